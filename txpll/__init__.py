@@ -1,0 +1,1 @@
+"""Benches, measurements and the edge-by-edge model of the transmit-clock PLL."""

@@ -1,0 +1,114 @@
+"""Running ngspice from command benches."""
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    header: Path
+    netlist: Path
+    folder: Path
+    vdd: float
+    temp: float
+    coil_q: float
+    seed: str
+
+    @classmethod
+    def from_environment(cls):
+        missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+                   if not os.environ.get(key)]
+        if missing:
+            raise SimulationError("not run by signoff: " + ", ".join(missing) + " unset")
+        return cls(
+            name=os.environ.get("SIGNOFF_CORNER", "tt"),
+            header=Path(os.environ["SIGNOFF_HEADER"]),
+            netlist=Path(os.environ["SIGNOFF_NETLIST"]),
+            folder=Path(os.environ["SIGNOFF_DIR"]),
+            vdd=float(os.environ["SIGNOFF_VDD"]),
+            temp=float(os.environ.get("SIGNOFF_TEMP", "27")),
+            coil_q=float(os.environ.get("SIGNOFF_COIL_Q", "11")),
+            seed=os.environ.get("SIGNOFF_SEED", ""),
+        )
+
+    def includes(self, *extra):
+        lines = [f".include {self.header}", f".include {self.netlist}"]
+        lines += [f".include {ROOT / name}" for name in extra]
+        return "\n".join(lines)
+
+
+ERROR_PATTERNS = (
+    re.compile(r"^\s*error", re.I),
+    re.compile(r"timestep too small", re.I),
+    re.compile(r"singular matrix", re.I),
+    re.compile(r"could not find a valid modelname", re.I),
+    re.compile(r"unknown subckt", re.I),
+    re.compile(r"no such (vector|node)", re.I),
+    re.compile(r"measure .* failed", re.I),
+    re.compile(r"meas.*: failed", re.I),
+)
+
+
+def run(deck_text, folder, name, timeout_steps_note=None, allow_failed_measures=()):
+    """Write a deck, run ngspice in batch mode and return its log text.
+
+    Any error line, a non-zero exit or a failed measurement raises, so that no
+    figure is printed from a broken run."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    bad = []
+    for line in text.splitlines():
+        if any(pattern.search(line) for pattern in ERROR_PATTERNS):
+            if not any(allowed in line for allowed in allow_failed_measures):
+                bad.append(line.strip())
+    if result.returncode != 0 or bad:
+        detail = "; ".join(bad[:5]) or f"exit {result.returncode}"
+        raise SimulationError(f"{deck}: {detail}")
+    return text
+
+
+VALUE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def values(log_text):
+    """Lines 'name = number' of an ngspice log, as a dict of floats."""
+    found = {}
+    for line in log_text.splitlines():
+        match = VALUE.match(line)
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    return found
+
+
+def read_table(path, columns):
+    """Read a wrdata file with the given column names.
+
+    wrdata writes a time column before every vector; all of them must agree."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path}: no data written")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(columns) or data.shape[0] < 2:
+        raise SimulationError(f"{path}: expected {2 * len(columns)} columns, found {data.shape[1]}")
+    time = data[:, 0]
+    return time, {name: data[:, 2 * index + 1] for index, name in enumerate(columns)}
