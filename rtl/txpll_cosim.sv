@@ -1,0 +1,24 @@
+// Single-vector wrapper of txpll_loop for ngspice's d_cosim
+
+module txpll_cosim (
+  input  logic [22:0] in_bits,
+  output logic [24:0] out_bits
+);
+
+  logic [8:0]  coarse;
+  logic [15:0] f_sel;
+
+  txpll_loop loop (
+    .ckv32(in_bits[0]),
+    .rst_n(in_bits[1]),
+    .early(in_bits[2]),
+    .coarse_preset(in_bits[11:3]),
+    .integ_preset(in_bits[22:12]),
+    .coarse(coarse),
+    .f_sel(f_sel)
+  );
+
+  // Each bit drives its bank input through one inverter on the bench
+  assign out_bits = {~coarse, ~f_sel};
+
+endmodule

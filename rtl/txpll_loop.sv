@@ -1,0 +1,86 @@
+// Loop logic of the transmit-clock PLL in the ckv32 domain.
+// The phase detector's early bit from one edge goes through the PI filter, the
+// modulator and DWA, and lands in f_sel at the next edge. Reset asserts at once
+// and releases two clean ckv32 cycles after rst_n rises. Until the first edge
+// after release the outputs show the presets.
+
+module txpll_loop #(
+  parameter int KP_ACQ      = 16384,
+  parameter int KI_ACQ      = 1024,
+  parameter int KP_FINE     = 2048,
+  parameter int KI_FINE     = 32,
+  parameter int GEAR_CYCLES = 48
+) (
+  input  logic        ckv32,
+  input  logic        rst_n,
+  input  logic        early,
+  input  logic [8:0]  coarse_preset,
+  input  logic [10:0] integ_preset,
+  output logic [8:0]  coarse,
+  output logic [15:0] f_sel
+);
+
+  logic [1:0]  reset_sync;
+  logic        loop_rst_n;
+  logic        running;
+  logic [8:0]  coarse_code;
+  logic [10:0] tune;
+  logic        fine_gear;
+  logic        dither;
+  logic signed [2:0] offset;
+  logic signed [5:0] units;
+  logic [15:0] f_sel_code;
+  logic [16:0] preset_ramp;
+
+  // Reset synchroniser
+  always_ff @(posedge ckv32 or negedge rst_n) begin
+    if (!rst_n)
+      reset_sync <= 2'b00;
+    else
+      reset_sync <= {reset_sync[0], 1'b1};
+  end
+
+  assign loop_rst_n = reset_sync[1];
+
+  always_ff @(posedge ckv32 or negedge loop_rst_n) begin
+    if (!loop_rst_n) begin
+      running     <= 1'b0;
+      coarse_code <= '0;
+    end else begin
+      running     <= 1'b1;
+      if (!running)
+        coarse_code <= coarse_preset;
+    end
+  end
+
+  // Filter, modulator and unit selection
+  loop_filter #(
+    .KP_ACQ(KP_ACQ), .KI_ACQ(KI_ACQ), .KP_FINE(KP_FINE), .KI_FINE(KI_FINE),
+    .GEAR_CYCLES(GEAR_CYCLES)
+  ) filter (
+    .clk(ckv32), .rst_n(loop_rst_n), .early(early), .preset(integ_preset),
+    .tune(tune), .fine_gear(fine_gear)
+  );
+
+  lfsr31 dither_source (
+    .clk(ckv32), .rst_n(loop_rst_n), .bit_out(dither)
+  );
+
+  dsm3 modulator (
+    .clk(ckv32), .rst_n(loop_rst_n), .fraction(tune[6:0]), .dither(dither),
+    .offset(offset)
+  );
+
+  assign units = $signed({2'b00, tune[10:7]}) + 6'(offset);
+
+  dwa shuffler (
+    .clk(ckv32), .rst_n(loop_rst_n), .count(units[4:0]), .f_sel(f_sel_code)
+  );
+
+  // Presets during reset
+  assign preset_ramp = (17'd1 << integ_preset[10:7]) - 17'd1;
+
+  assign coarse = running ? coarse_code : coarse_preset;
+  assign f_sel  = running ? f_sel_code  : preset_ramp[15:0];
+
+endmodule

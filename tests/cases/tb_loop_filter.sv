@@ -1,0 +1,52 @@
+// PI filter driven from stimulus.hex (early per cycle), preset from a plusarg
+`timescale 1ns / 1ps
+
+module tb_loop_filter #(
+  parameter int KP_ACQ      = 16384,
+  parameter int KI_ACQ      = 1024,
+  parameter int KP_FINE     = 2048,
+  parameter int KI_FINE     = 32,
+  parameter int GEAR_CYCLES = 48
+);
+
+  logic        clk = 1'b0;
+  logic        rst_n = 1'b0;
+  logic        early = 1'b0;
+  logic [10:0] preset = '0;
+  logic [10:0] tune;
+  logic        fine_gear;
+  logic        stimulus [0:1048575];
+  int          cycles, out, n, preset_value;
+
+  loop_filter #(
+    .KP_ACQ(KP_ACQ), .KI_ACQ(KI_ACQ), .KP_FINE(KP_FINE), .KI_FINE(KI_FINE),
+    .GEAR_CYCLES(GEAR_CYCLES)
+  ) dut (
+    .clk(clk), .rst_n(rst_n), .early(early), .preset(preset), .tune(tune),
+    .fine_gear(fine_gear)
+  );
+
+  always #5 clk = ~clk;
+
+  initial begin
+    if (!$value$plusargs("cycles=%d", cycles)) $fatal(1, "cycles not given");
+    if (!$value$plusargs("preset=%d", preset_value)) $fatal(1, "preset not given");
+    preset = 11'(preset_value);
+    $readmemh("stimulus.hex", stimulus);
+    out = $fopen("response.txt", "w");
+
+    repeat (3) @(posedge clk);
+    #1 rst_n = 1'b1;
+
+    // Each line holds the word computed from this cycle's early, and the gear
+    for (n = 0; n < cycles; n++) begin
+      #1 early = stimulus[n];
+      #3 $fdisplay(out, "%0d %0d", tune, fine_gear);
+      @(posedge clk);
+    end
+
+    $fclose(out);
+    $finish;
+  end
+
+endmodule

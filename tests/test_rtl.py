@@ -1,0 +1,404 @@
+import importlib.util
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+import scipy.signal
+
+from txpll import dsm, measure
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests/cases"
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+
+LOW_LIMIT = 2 << 13
+HIGH_LIMIT = (14 << 13) - 1
+
+
+def load_logic_bench():
+    spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches/logic.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def icarus(folder, bench, plusargs, stimulus=None, parameters=None):
+    """Compile rtl/*.sv with a bench from tests/cases and return its response lines."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    top = bench.stem
+    options = [f"-P{top}.{name}={value}" for name, value in (parameters or {}).items()]
+    compiled = subprocess.run(
+        ["iverilog", "-g2012", "-s", top, *options, "-o", str(folder / "bench.vvp"),
+         *map(str, RTL), str(bench)],
+        capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    if stimulus is not None:
+        (folder / "stimulus.hex").write_text("".join(f"{value:x}\n" for value in stimulus))
+    ran = subprocess.run(["vvp", "-n", "bench.vvp", *[f"+{key}={value}" for key, value in plusargs.items()]],
+                         cwd=folder, capture_output=True, text=True)
+    assert ran.returncode == 0, ran.stdout + ran.stderr
+    lines = (folder / "response.txt").read_text().splitlines()
+    assert lines, "bench wrote nothing"
+    return lines
+
+
+# References of the filter and DWA
+
+def filter_reference(early, preset, kp_acq=16384, ki_acq=1024, kp_fine=2048, ki_fine=32, gear=48):
+    def clamp(value):
+        return min(max(value, LOW_LIMIT), HIGH_LIMIT)
+
+    integrator = preset << 6
+    words, gears = [], []
+    for n, bit in enumerate(early):
+        fine = n >= gear
+        kp, ki = (kp_fine, ki_fine) if fine else (kp_acq, ki_acq)
+        integrator = clamp(integrator - ki if bit else integrator + ki)
+        words.append(clamp(integrator - kp if bit else integrator + kp) >> 6)
+        gears.append(int(fine))
+    return np.array(words), np.array(gears)
+
+
+def dwa_reference(counts):
+    pointer = 0
+    selections = []
+    for count in counts:
+        selections.append(sum(1 << ((pointer + k) % 16) for k in range(count)))
+        pointer = (pointer + count) % 16
+    return selections
+
+
+def loop_reference(early, integ_preset):
+    words, _ = filter_reference(early, integ_preset)
+    offsets = dsm.dsm3(words & 127, dsm.lfsr31(len(words)))
+    counts = (words >> 7) + offsets
+    return counts, dwa_reference(counts)
+
+
+def run_dsm(folder, fractions, dither):
+    stimulus = [(int(bit) << 7) | int(fraction) for fraction, bit in zip(fractions, dither)]
+    lines = icarus(folder, CASES / "tb_dsm3.sv", {"cycles": len(stimulus)}, stimulus)
+    return np.array([int(line) for line in lines])
+
+
+# Dither source
+
+def test_lfsr_period_31_and_never_zero(tmp_path):
+    lines = icarus(tmp_path, CASES / "tb_lfsr31.sv", {"cycles": 200})
+    states = [int(line.split()[0], 2) for line in lines]
+    bits = [int(line.split()[1]) for line in lines]
+    assert 0 not in states
+    assert len(set(states[:31])) == 31
+    assert states[31:] == states[:-31]
+    assert bits == list(dsm.lfsr31(200))
+
+
+# Modulator
+
+DSM_CASES = {
+    "half": (64, False),
+    "half_dithered": (64, True),
+    "low": (1, True),
+    "high": (127, True),
+    "spur_fraction": (51, True),
+}
+
+
+@pytest.mark.parametrize("name", DSM_CASES)
+def test_dsm_matches_reference(tmp_path, name):
+    fraction, dithered = DSM_CASES[name]
+    cycles = 4000
+    fractions = np.full(cycles, fraction)
+    dither = dsm.lfsr31(cycles) if dithered else np.zeros(cycles, dtype=int)
+    assert np.array_equal(run_dsm(tmp_path, fractions, dither), dsm.dsm3(fractions, dither))
+
+
+def test_dsm_matches_reference_on_moving_input(tmp_path):
+    rng = np.random.default_rng(11)
+    fractions = np.concatenate([rng.integers(0, 128, 2000), np.arange(2000) % 128])
+    dither = dsm.lfsr31(fractions.size)
+    offsets = run_dsm(tmp_path, fractions, dither)
+    assert np.array_equal(offsets, dsm.dsm3(fractions, dither))
+    assert offsets.min() >= -2 and offsets.max() <= 3
+
+
+def test_dsm_reference_realises_the_ntf_exactly():
+    rng = np.random.default_rng(5)
+    fractions = rng.integers(0, 128, 5000)
+    dither = dsm.lfsr31(5000)
+    quantiser_input = []
+    offsets = dsm.dsm3(fractions, dither, trace=quantiser_input)
+    error = offsets - np.array(quantiser_input)
+    shaped = scipy.signal.lfilter(dsm.NTF_NUMERATOR, dsm.NTF_DENOMINATOR, error)
+    assert np.max(np.abs(offsets - (fractions + dither) / 128 - shaped)) < 1e-9
+    assert np.max(np.abs(error)) <= 0.5
+
+
+@pytest.mark.parametrize("fraction", [1, 25, 64, 102, 127])
+def test_dsm_mean_follows_input(tmp_path, fraction):
+    cycles = 31 * 640
+    fractions = np.full(cycles, fraction)
+    offsets = run_dsm(tmp_path, fractions, dsm.lfsr31(cycles))
+    assert abs(offsets.mean() - fraction / 128) < 1 / 128
+
+
+@pytest.mark.parametrize("fraction", [51, 102])
+def test_dsm_noise_falls_60_db_per_decade(tmp_path, fraction):
+    cycles = 1 << 16
+    fractions = np.full(cycles, fraction)
+    dither = dsm.lfsr31(cycles)
+    offsets = run_dsm(tmp_path, fractions, dither)
+    slope = dsm.noise_slope(offsets - (fractions + dither) / 128)
+    assert 56 < slope < 64
+
+
+def test_dither_removes_eight_cycle_tone(tmp_path):
+    cycles = 8 * 1024
+    fractions = np.full(cycles, 64)
+    plain = run_dsm(tmp_path / "plain", fractions, np.zeros(cycles, dtype=int))
+    dithered = run_dsm(tmp_path / "dithered", fractions, dsm.lfsr31(cycles))
+    tone = dsm.tone_level(plain, 8)
+    assert tone > -20
+    assert dsm.tone_level(dithered, 8) < tone - 20
+
+
+# Spectral measurements on known signals
+
+@pytest.mark.parametrize("order", [1, 2, 3])
+def test_noise_slope_of_differenced_white_noise(order):
+    noise = np.random.default_rng(order).standard_normal(1 << 16)
+    assert dsm.noise_slope(np.diff(noise, order)) == pytest.approx(20 * order, abs=1.5)
+
+
+@pytest.mark.parametrize("amplitude", [0.25, 0.5])
+def test_tone_level_of_known_sine(amplitude):
+    n = np.arange(8000)
+    noise = 0.01 * np.random.default_rng(2).standard_normal(n.size)
+    signal = 0.3 + amplitude * np.sin(2 * np.pi * n / 8 + 0.4) + noise
+    assert dsm.tone_level(signal, 8) == pytest.approx(20 * np.log10(amplitude), abs=0.3)
+
+
+@pytest.mark.parametrize("signal", [
+    np.full(1 << 15, np.nan),
+    np.ones(100),
+    np.ones((2, 1 << 15)),
+    np.ones(1 << 15),
+])
+def test_noise_slope_rejects_garbled_input(signal):
+    with pytest.raises(dsm.MeasurementError):
+        dsm.noise_slope(signal)
+
+
+@pytest.mark.parametrize("signal, period", [
+    (np.full(4000, np.inf), 8),
+    (np.ones(20), 8),
+    (np.ones(4000), 2.5),
+    (np.ones(4000), 1),
+])
+def test_tone_level_rejects_garbled_input(signal, period):
+    with pytest.raises(dsm.MeasurementError):
+        dsm.tone_level(signal, period)
+
+
+def test_reference_rejects_bad_codes():
+    with pytest.raises(ValueError):
+        dsm.dsm3([128])
+    with pytest.raises(ValueError):
+        dsm.dsm3([3, 4], [0, 2])
+    with pytest.raises(ValueError):
+        dsm.lfsr31(10, seed=0)
+
+
+# Unit selection
+
+@pytest.mark.parametrize("count", [1, 3, 5, 7, 11, 16])
+def test_dwa_uses_units_equally_at_fixed_count(tmp_path, count):
+    cycles = 16 * 40
+    lines = icarus(tmp_path, CASES / "tb_dwa.sv", {"cycles": cycles}, [count] * cycles)
+    selections = [int(line, 2) for line in lines[1:]]
+    assert selections == dwa_reference([count] * cycles)
+    assert all(bin(value).count("1") == count for value in selections)
+    usage = np.array([[value >> unit & 1 for unit in range(16)] for value in selections]).sum(axis=0)
+    assert np.all(usage == count * cycles // 16)
+
+
+def test_dwa_follows_random_counts(tmp_path):
+    counts = list(np.random.default_rng(4).integers(0, 17, 3000))
+    lines = icarus(tmp_path, CASES / "tb_dwa.sv", {"cycles": len(counts)}, counts)
+    selections = [int(line, 2) for line in lines[1:]]
+    assert [bin(value).count("1") for value in selections] == counts
+    assert selections == dwa_reference(counts)
+    usage = np.array([[value >> unit & 1 for unit in range(16)] for value in selections]).sum(axis=0)
+    assert usage.max() - usage.min() <= 1
+
+
+# Loop filter
+
+def run_filter(folder, early, preset, parameters=None):
+    lines = icarus(folder, CASES / "tb_loop_filter.sv", {"cycles": len(early), "preset": preset},
+                   [int(bit) for bit in early], parameters)
+    words = np.array([int(line.split()[0]) for line in lines])
+    gears = np.array([int(line.split()[1]) for line in lines])
+    return words, gears
+
+
+def test_filter_signs_and_gains(tmp_path):
+    preset = 8 << 7
+    early = [1] * 20 + [0] * 20
+    words, _ = run_filter(tmp_path, early, preset)
+
+    # Early lowers the word by KP at once and by KI every cycle
+    assert words[0] == preset - (16384 + 1024) // 64
+    assert np.all(np.diff(words[:20]) == -1024 // 64)
+
+    # Late reverses the proportional step
+    assert words[20] - words[19] == (2 * 16384 + 1024) // 64
+    assert np.all(np.diff(words[20:]) == 1024 // 64)
+    assert np.array_equal(words, filter_reference(early, preset)[0])
+
+
+@pytest.mark.parametrize("gear_cycles", [10, 48])
+def test_filter_gear_shift(tmp_path, gear_cycles):
+    preset = 8 << 7
+    early = [1, 0] * 60
+    words, gears = run_filter(tmp_path, early, preset, {"GEAR_CYCLES": gear_cycles})
+    assert np.all(gears[:gear_cycles] == 0) and np.all(gears[gear_cycles:] == 1)
+
+    # Alternating early swings the word by 2 KP + KI, which is 64.5 LSB of the
+    # word in the fine gear and so truncates to 64 or 65
+    swing = np.abs(np.diff(words))
+    assert np.all(swing[:gear_cycles - 1] == (2 * 16384 + 1024) // 64)
+    assert set(swing[gear_cycles:]) <= {64, 65}
+    assert np.array_equal(words, filter_reference(early, preset, gear=gear_cycles)[0])
+
+
+def test_filter_clamps(tmp_path):
+    low, _ = run_filter(tmp_path / "low", [1] * 300, 0)
+    high, _ = run_filter(tmp_path / "high", [0] * 300, 2047)
+    assert low.min() == LOW_LIMIT >> 6 and np.all(low[200:] == LOW_LIMIT >> 6)
+    assert high.max() == HIGH_LIMIT >> 6 and np.all(high[200:] == HIGH_LIMIT >> 6)
+    assert np.array_equal(low, filter_reference([1] * 300, 0)[0])
+
+
+def test_filter_random_early(tmp_path):
+    early = list(np.random.default_rng(8).integers(0, 2, 2000))
+    words, _ = run_filter(tmp_path, early, 1000)
+    assert np.array_equal(words, filter_reference(early, 1000)[0])
+
+
+def test_clamp_keeps_count_within_bank():
+    # Worst tuning words at both clamps, dithered and not
+    for word in (LOW_LIMIT >> 6, HIGH_LIMIT >> 6):
+        rng = np.random.default_rng(word)
+        fractions = np.concatenate([np.full(4000, word & 127), rng.integers(0, 128, 20000)])
+        for dither in (np.zeros(fractions.size, dtype=int), dsm.lfsr31(fractions.size)):
+            counts = (word >> 7) + dsm.dsm3(fractions, dither)
+            assert counts.min() >= 0 and counts.max() <= 16
+
+
+# Loop top
+
+def test_loop_latency_and_outputs(tmp_path):
+    early = list(np.random.default_rng(21).integers(0, 2, 400))
+    coarse_preset, integ_preset = 301, 9 << 7 | 40
+    lines = icarus(tmp_path, CASES / "tb_txpll_loop.sv",
+                   {"cycles": len(early), "coarse": coarse_preset, "integ": integ_preset}, early)
+    records = [line.split() for line in lines]
+    active = [int(record[0]) for record in records]
+    coarse = [int(record[2]) for record in records]
+    f_sel = [int(record[3], 2) for record in records]
+    first = active.index(1)
+    assert 0 < first < 5 and all(active[first:])
+    assert all(value == coarse_preset for value in coarse)
+
+    # Presets until the first active edge, then early from cycle k lands at edge k + 1
+    assert all(value == (1 << (integ_preset >> 7)) - 1 for value in f_sel[:first + 1])
+    counts, selections = loop_reference(early[first:-1], integ_preset)
+    assert [bin(value).count("1") for value in f_sel[first + 1:]] == list(counts)
+    assert f_sel[first + 1:] == selections
+
+
+# Reset
+
+def test_reset_leaves_no_unknown_outputs(tmp_path):
+    bench = load_logic_bench()
+    for seed in (11, 12):
+        unknowns, checked = bench.run_reset_test(tmp_path / str(seed), seed, cycles=200)
+        assert unknowns == 0 and checked > 400
+
+
+def test_reset_test_sees_a_flop_without_reset(tmp_path):
+    bench = load_logic_bench()
+    sources = []
+    for source in RTL:
+        text = source.read_text()
+        if source.name == "dsm3.sv":
+            text = text.replace("stage1 <= '0;", "stage1 <= stage1;")
+        copy = tmp_path / source.name
+        copy.write_text(text)
+        sources.append(copy)
+    unknowns, _ = bench.run_reset_test(tmp_path / "run", 1, cycles=50, sources=sources)
+    assert unknowns > 0
+
+
+def test_logic_bench_fails_on_broken_source(tmp_path):
+    bench = load_logic_bench()
+    broken = tmp_path / "broken.sv"
+    broken.write_text("module txpll_loop(; endmodule\n")
+    with pytest.raises(bench.BenchError):
+        bench.run_reset_test(tmp_path / "run", 1, sources=[broken])
+
+
+# d_cosim library in ngspice
+
+RESET_RELEASE = 36e-9
+SMOKE_COARSE = 357
+SMOKE_INTEG = 1344
+
+
+def test_cosim_library_in_ngspice(tmp_path):
+    build = tmp_path / "cosim"
+    made = subprocess.run(["make", "-f", "rtl/rtl.mk", "cosim", f"COSIM_DIR={build}"],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert made.returncode == 0, made.stdout[-2000:] + made.stderr[-2000:]
+    shutil.copy(build / "txpll_cosim.so", tmp_path)
+    shutil.copy(CASES / "cosim_smoke.sp", tmp_path)
+    ran = subprocess.run(["ngspice", "-b", "cosim_smoke.sp"], cwd=tmp_path, capture_output=True, text=True)
+    log = ran.stdout + ran.stderr
+    assert ran.returncode == 0, log[-2000:]
+    assert "d_cosim failed" not in log and "Cannot open" not in log
+
+    data = np.loadtxt(tmp_path / "cosim_smoke.txt")
+    time, clock = data[:, 0], data[:, 1]
+    outputs = data[:, 3::2]
+    assert outputs.shape[1] == 25
+
+    # Sample mid-cycle; the outputs are complements
+    edges = measure.crossings(time, clock, 0.9, "rise")
+    samples = np.searchsorted(time, edges[:-1] + 5e-9)
+    bits = (outputs[samples] < 0.9).astype(int)
+    weights = 1 << np.arange(8, -1, -1)
+    coarse = bits[:, :9] @ weights
+    units = bits[:, 9:].sum(axis=1)
+    assert np.all(coarse == SMOKE_COARSE)
+
+    # Third edge after release is the first active one
+    first = int(np.searchsorted(edges, RESET_RELEASE)) + 2
+    assert np.all(units[:first] == SMOKE_INTEG >> 7)
+    counts, selections = loop_reference([1] * (len(samples) - first), SMOKE_INTEG)
+    f_sel = bits[:, 9:] @ (1 << np.arange(15, -1, -1))
+    assert list(f_sel[first:]) == selections
+    assert units[-10:].mean() < units[first:first + 10].mean() - 3
+
+    # Output changes about 1.5 ns after the clock edge
+    settled = time > edges[0]
+    delays = []
+    for column in outputs[settled].T:
+        for edge in ("rise", "fall"):
+            for change in measure.crossings(time[settled], column, 0.9, edge):
+                delays.append(change - edges[np.searchsorted(edges, change) - 1])
+    assert len(delays) > 50
+    assert 1.45e-9 < min(delays) and max(delays) < 1.65e-9
