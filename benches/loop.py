@@ -1,0 +1,315 @@
+"""Closed loop on transistors with the loop logic co-simulated."""
+
+import math
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np
+
+from txpll import lockcheck
+from txpll.measure import MeasurementError, crossings, frequency
+from txpll.spice import KIT_CELLS, ROOT, Corner, SimulationError, read_table, run
+
+REFERENCE = 100e6
+TARGET = 3.2e9
+COARSE_BITS = 9
+FINE_UNITS = 16
+PRESET_CODE = 8
+STEPS_PER_CYCLE = 50
+COSIM = ROOT / "build/cosim/txpll_cosim.so"
+
+# Start-up and the run, in reference cycles
+RESTART_AT = 3e-9
+RESET_RELEASE_CYCLES = 3
+LOOP_CYCLES = 80
+JUDGED_CYCLES = 20
+START_PHASE = 40e-12
+
+
+def code_bits(code, width):
+    return [(code >> bit) & 1 for bit in range(width)]
+
+
+def thermometer(count):
+    return [1 if unit < count else 0 for unit in range(FINE_UNITS)]
+
+
+def supplies(vdd):
+    return f"""vanalog vdda 0 {vdd}
+vinterface vddi 0 {vdd}
+"""
+
+
+def tank(ibias_node="ibias_dco", en="vdda"):
+    coarse = " ".join(f"c{bit}" for bit in range(COARSE_BITS))
+    fine = " ".join(f"f{unit}" for unit in range(FINE_UNITS))
+    return f"""* oscillator and output buffer
+xbias vdda vdda 0 ibias_dco ibias_buf bias
+xcoil tp tn vdda 0 coil
+xcore tp tn vdda 0 {ibias_node} {en} {coarse} {fine} dco_core
+xbuffer tp tn ibias_buf vdda 0 ck_ser ck_div cml2cmos
+
+* serializer load
+xser_a ck_ser 0 0 vddi vddi ser_a sky130_fd_sc_hd__clkinv_4
+xser_b ck_ser 0 0 vddi vddi ser_b sky130_fd_sc_hd__clkinv_4
+cser_wire ck_ser 0 30f
+"""
+
+
+def static_codes(coarse, count):
+    lines = ["* static codes"]
+    for bit, value in enumerate(code_bits(coarse, COARSE_BITS)):
+        lines.append(f"rc{bit} c{bit} {'vddi' if value else '0'} 100")
+    for unit, value in enumerate(thermometer(count)):
+        lines.append(f"rf{unit} f{unit} {'vddi' if value else '0'} 100")
+    return "\n".join(lines) + "\n"
+
+
+def start_conditions(vdd):
+    return f".ic v(tp)={vdd + 0.3:.3f} v(tn)={vdd - 0.3:.3f}\n"
+
+
+def oscillator_deck(corner, coarse, count, stop):
+    step = 1 / TARGET / STEPS_PER_CYCLE
+    return f"""* oscillator at a static code
+{corner.includes("circuits/dco_core.spice")}
+.include {KIT_CELLS}
+{supplies(corner.vdd)}
+{tank()}
+{static_codes(coarse, count)}
+{start_conditions(corner.vdd)}
+.control
+set num_threads=1
+tran {step:.4g} {stop:.4g} uic
+wrdata oscillator.dat v(tp) v(tn)
+.endc
+.end
+"""
+
+
+def oscillator_frequency(corner, coarse, count):
+    """Tank frequency from differential zero crossings after start-up."""
+    stop = 14e-9
+    run(oscillator_deck(corner, coarse, count, stop), corner.folder, "oscillator")
+    time, wave = read_table(corner.folder / "oscillator.dat", ["tp", "tn"])
+    return frequency(time, wave["tp"] - wave["tn"], 0.0, start=6e-9)
+
+
+def choose_band(corner):
+    """Binary search of the coarse code for the band whose middle fine code is
+    nearest the target, then the fine gain of that band.
+
+    This stands in for band search, which is not built yet. The coarse code
+    rises as the frequency falls."""
+    low, high = 0, (1 << COARSE_BITS) - 1
+    measured = {}
+    while low < high:
+        middle = (low + high + 1) // 2
+        measured[middle] = oscillator_frequency(corner, middle, PRESET_CODE)
+        if measured[middle] >= TARGET:
+            low = middle
+        else:
+            high = middle - 1
+    coarse = low
+    top = oscillator_frequency(corner, coarse, 4)
+    bottom = oscillator_frequency(corner, coarse, 11)
+    gain = (top - bottom) / 7
+    if gain <= 0:
+        raise SimulationError(f"fine bank gain {gain:.4g} Hz per unit is not positive")
+    centre = 4 + (top - TARGET) / gain
+    if not 4 <= centre <= 11:
+        raise SimulationError(f"coarse code {coarse} puts {TARGET:.4g} Hz at fine code {centre:.2f}")
+    return coarse, centre, gain, top, bottom
+
+
+def blocks():
+    data = " ".join(f"d{unit}" for unit in range(FINE_UNITS))
+    fine = " ".join(f"f{unit}" for unit in range(FINE_UNITS))
+    return f"""* divider, snapshot, phase detector and retime
+xdivider ck_div restart q0 q1 q2 q3 q4 vdda 0 divider
+xsnapshot ref ck_div q0 q1 q2 q3 q4 0 snapshot_restart s0 s1 s2 s3 s4 vdda 0 snapshot
+xdetector ref q4 early vdda 0 bbpd
+xretime q4 {data} {fine} vdda 0 retime
+
+* logic inputs: the snapshot word and the detector output see a flop's D pin
+xsnap_load snapshot_restart 0 0 vddi vddi snapshot_restart_n sky130_fd_sc_hd__inv_1
+""" + "\n".join(f"xs{bit}_load 0 s{bit} 0 0 vddi vddi s{bit}_q sky130_fd_sc_hd__dfxtp_1" for bit in range(5)) + """
+xearly_load 0 early 0 0 vddi vddi early_q sky130_fd_sc_hd__dfxtp_1
+
+* logic clock tree stand-in
+xclock_a q4 0 0 vddi vddi ckv32_n sky130_fd_sc_hd__inv_2
+xclock_b ckv32_n 0 0 vddi vddi ckv32_logic sky130_fd_sc_hd__inv_4
+"""
+
+
+def reference(vdd, first_edge):
+    """REF from a crystal oscillator's CMOS output through two kit inverters."""
+    return f"""* reference clock
+vref_source ref_source 0 pulse(0 {vdd} {first_edge:.6g} 50p 50p {0.5 / REFERENCE - 50e-12:.6g} {1 / REFERENCE:.6g})
+xref_a ref_source 0 0 vddi vddi ref_n sky130_fd_sc_hd__inv_2
+xref_b ref_n 0 0 vddi vddi ref sky130_fd_sc_hd__inv_4
+"""
+
+
+def restart(vdd):
+    """The divider restart, held from power-up and released once the tank runs.
+
+    The sequencer that will drive it is not built, so the bench drives it
+    through a kit inverter."""
+    return f"""* divider restart
+vrestart_source restart_n 0 pwl(0 0 {RESTART_AT:.6g} 0 {RESTART_AT + 50e-12:.6g} {vdd})
+xrestart restart_n 0 0 vddi vddi restart sky130_fd_sc_hd__inv_2
+"""
+
+
+def static_data(count):
+    lines = ["* static retime data"]
+    for unit, value in enumerate(thermometer(count)):
+        lines.append(f"rd{unit} d{unit} {'vddi' if value else '0'} 100")
+    for bit, value in enumerate(code_bits(0, COARSE_BITS)):
+        pass
+    return "\n".join(lines) + "\n"
+
+
+def coarse_ties(coarse):
+    lines = ["* coarse code"]
+    for bit, value in enumerate(code_bits(coarse, COARSE_BITS)):
+        lines.append(f"rc{bit} c{bit} {'vddi' if value else '0'} 100")
+    return "\n".join(lines) + "\n"
+
+
+def timing_deck(corner, coarse, count, first_edge, stop):
+    step = 1 / TARGET / STEPS_PER_CYCLE
+    return f"""* loop blocks at a static code
+{corner.includes("circuits/dco_core.spice")}
+.include {KIT_CELLS}
+{supplies(corner.vdd)}
+{tank()}
+{blocks()}
+{reference(corner.vdd, first_edge)}
+{restart(corner.vdd)}
+{coarse_ties(coarse)}
+{static_data(count)}
+{start_conditions(corner.vdd)}
+.control
+set num_threads=1
+tran {step:.4g} {stop:.4g} uic
+wrdata timing.dat v(ref) v(q4)
+.endc
+.end
+"""
+
+
+def plan_reference(corner, coarse, count):
+    """First REF edge that puts ckv32 START_PHASE late after the restart.
+
+    A run of every block at the preset code, with the logic absent, gives the
+    ckv32 edges after the restart and the delay of the REF path; the loop run
+    repeats the same start, so its ckv32 edges land at the same times."""
+    probe_edge = 20e-9
+    stop = 62e-9
+    run(timing_deck(corner, coarse, count, probe_edge, stop), corner.folder, "timing")
+    time, wave = read_table(corner.folder / "timing.dat", ["ref", "q4"])
+    level = corner.vdd / 2
+    ref_edges = crossings(time, wave["ref"], level, "rise")
+    clock_edges = crossings(time, wave["q4"], level, "rise")
+    clock_edges = clock_edges[clock_edges > RESTART_AT]
+    if ref_edges.size < 2 or clock_edges.size < 4:
+        raise SimulationError("timing run: too few REF or ckv32 edges")
+    ref_delay = ref_edges[0] - probe_edge
+    period = np.mean(np.diff(clock_edges))
+    aim = clock_edges[1] - START_PHASE
+    first_edge = aim - ref_delay
+    while first_edge > 1e-9 + 1 / REFERENCE:
+        first_edge -= 1 / REFERENCE
+    return first_edge, period
+
+
+def logic(coarse, preset_word):
+    """d_cosim instance, its bridges and the inverters into the analog inputs."""
+    integ_bits = [(preset_word >> bit) & 1 for bit in range(11)]
+    coarse_bits = code_bits(coarse, COARSE_BITS)
+    ties = lambda bits: " ".join("logic_high" if bit else "logic_low" for bit in reversed(bits))
+    coarse_out = " ".join(f"coarse_bit{bit}" for bit in reversed(range(COARSE_BITS)))
+    fine_out = " ".join(f"fine_bit{unit}" for unit in reversed(range(FINE_UNITS)))
+    coarse_n = " ".join(f"coarse_n{bit}" for bit in reversed(range(COARSE_BITS)))
+    fine_n = " ".join(f"fine_n{unit}" for unit in reversed(range(FINE_UNITS)))
+    inverters = [f"xcoarse_drive{bit} coarse_n{bit} 0 0 vddi vddi c{bit} sky130_fd_sc_hd__inv_1"
+                 for bit in range(COARSE_BITS)]
+    inverters += [f"xfine_drive{unit} fine_n{unit} 0 0 vddi vddi d{unit} sky130_fd_sc_hd__inv_1"
+                  for unit in range(FINE_UNITS)]
+    return f"""* loop logic
+vreset_source reset_source 0 pwl(0 0 {RESET_RELEASE_CYCLES / REFERENCE:.6g} 0 {RESET_RELEASE_CYCLES / REFERENCE + 50e-12:.6g} 1.8)
+ainputs [ckv32_logic early reset_source vddi 0] [clock_bit early_bit reset_bit logic_high logic_low] to_logic
+.model to_logic adc_bridge(in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p)
+
+* d_cosim takes each vector most significant bit first
+acosim [{ties(integ_bits)} {ties(coarse_bits)} early_bit reset_bit clock_bit]
++ [{coarse_out} {fine_out}] loop_logic
+.model loop_logic d_cosim(simulation="{COSIM}" delay=1.5n)
+
+aoutputs [{coarse_out} {fine_out}] [{coarse_n} {fine_n}] to_analog
+.model to_analog dac_bridge(out_low=0 out_high=1.8 out_undef=0.9 t_rise=30p t_fall=30p)
+""" + "\n".join(inverters) + "\n"
+
+
+def loop_deck(corner, coarse, preset_word, first_edge, stop):
+    step = 1 / TARGET / STEPS_PER_CYCLE
+    fine = " + ".join(f"v(f{unit})" for unit in range(FINE_UNITS))
+    return f"""* closed loop on transistors
+{corner.includes("circuits/dco_core.spice")}
+.include {KIT_CELLS}
+{supplies(corner.vdd)}
+{tank()}
+{blocks()}
+{reference(corner.vdd, first_edge)}
+{restart(corner.vdd)}
+{logic(coarse, preset_word)}
+{start_conditions(corner.vdd)}
+* fine code probe, not part of the loop
+bcount fine_count 0 v=({fine})/{corner.vdd}
+
+.control
+set num_threads=1
+tran {step:.4g} {stop:.4g} uic
+wrdata loop.dat v(ref) v(q4) v(ck_div) v(fine_count) i(vanalog)
+rusage totiter traniter tranpoints
+.endc
+.end
+"""
+
+
+def main():
+    corner = Corner.from_environment()
+    if not COSIM.exists():
+        raise SimulationError(f"{COSIM} is missing; run 'make cosim' first")
+
+    coarse, centre, gain, top, bottom = choose_band(corner)
+    preset_word = int(round(centre * 128))
+    first_edge, period = plan_reference(corner, coarse, PRESET_CODE)
+
+    stop = (RESET_RELEASE_CYCLES + LOOP_CYCLES) / REFERENCE
+    log = run(loop_deck(corner, coarse, preset_word, first_edge, stop), corner.folder, "loop")
+    time, wave = read_table(corner.folder / "loop.dat", ["ref", "q4", "ck_div", "fine_count", "supply"])
+    result = lockcheck.judge(time, wave["ref"], wave["q4"], wave["ck_div"], wave["fine_count"],
+                             -wave["supply"], corner.vdd, JUDGED_CYCLES)
+
+    print(f"preset_coarse = {coarse}")
+    print(f"preset_fine = {centre:.3f}")
+    print(f"fine_gain_mhz = {gain / 1e6:.4f}")
+    print(f"start_phase_ps = {result.start_phase * 1e12:.2f}")
+    print(f"phase_pp_ps = {result.phase_pp * 1e12:.2f}")
+    print(f"mean_fine_code = {result.mean_code:.3f}")
+    print(f"counts_ok = {int(result.counts_ok)}")
+    print(f"power_mw = {result.power * 1e3:.3f}")
+    print(f"locked = {int(result.locked)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, MeasurementError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,82 @@
+import numpy as np
+import pytest
+
+from txpll import lockcheck
+from txpll.measure import MeasurementError
+
+VDD = 1.8
+REF_PERIOD = 10e-9
+
+
+def clock(time, edges, period, rise=20e-12):
+    """Clock with linear 20 ps edges whose mid-rail rising crossings are the given times."""
+    edges = np.asarray(edges)
+    times = np.stack([edges - rise / 2, edges + rise / 2,
+                      edges + period / 2 - rise / 2, edges + period / 2 + rise / 2], axis=1).ravel()
+    levels = np.tile([0.0, VDD, VDD, 0.0], edges.size)
+    return np.interp(time, times, levels, left=0.0, right=0.0)
+
+
+def loop_run(cycles=30, phase=None, dco_per_cycle=32, code=7.5, current=5e-3):
+    """A made-up locked run: ckv32 edges at REF plus a phase, 32 DCO edges a cycle."""
+    step = 2e-12
+    stop = (cycles + 1) * REF_PERIOD
+    time = np.arange(0, stop, step)
+    ref_edges = np.arange(1, cycles + 1) * REF_PERIOD + 0.3e-9
+    if phase is None:
+        phase = np.zeros(cycles)
+    clock_edges = ref_edges + phase
+    dco_edges = np.concatenate([ref_edges[index] - 50e-12 + np.arange(dco_per_cycle) * REF_PERIOD / dco_per_cycle
+                                for index in range(cycles)])
+    ref = clock(time, ref_edges, REF_PERIOD)
+    ckv32 = clock(time, clock_edges, REF_PERIOD)
+    ck_div = clock(time, dco_edges, REF_PERIOD / dco_per_cycle)
+    fine = np.full_like(time, code)
+    supply = np.full_like(time, current)
+    return time, ref, ckv32, ck_div, fine, supply
+
+
+def test_locked_run():
+    phase = np.concatenate([np.linspace(60e-12, 5e-12, 9), 3e-12 * np.cos(np.arange(21) * np.pi)])
+    result = lockcheck.judge(*loop_run(phase=phase), VDD, 20)
+    assert result.locked
+    assert result.phase_pp == pytest.approx(6e-12, abs=0.2e-12)
+    assert result.start_phase == pytest.approx(60e-12, abs=0.2e-12)
+    assert result.mean_code == pytest.approx(7.5)
+    assert result.power == pytest.approx(VDD * 5e-3, rel=1e-3)
+
+
+def test_late_and_early_start_keep_their_sign():
+    late = lockcheck.judge(*loop_run(phase=np.full(30, 40e-12)), VDD, 20)
+    early = lockcheck.judge(*loop_run(phase=np.full(30, -25e-12)), VDD, 20)
+    assert late.start_phase == pytest.approx(40e-12, abs=0.2e-12)
+    assert early.start_phase == pytest.approx(-25e-12, abs=0.2e-12)
+
+
+def test_wide_phase_is_not_locked():
+    phase = 6e-12 * np.cos(np.arange(30) * np.pi)
+    result = lockcheck.judge(*loop_run(phase=phase), VDD, 20)
+    assert result.phase_pp == pytest.approx(12e-12, abs=0.2e-12)
+    assert not result.locked
+
+
+def test_wrong_count_is_not_locked():
+    result = lockcheck.judge(*loop_run(dco_per_cycle=31), VDD, 20)
+    assert not result.counts_ok
+    assert not result.locked
+
+
+@pytest.mark.parametrize("code,locked", [(3.9, False), (4.0, True), (11.0, True), (11.2, False)])
+def test_code_range(code, locked):
+    assert lockcheck.judge(*loop_run(code=code), VDD, 20).locked is locked
+
+
+def test_too_short_run_fails():
+    with pytest.raises(MeasurementError):
+        lockcheck.judge(*loop_run(cycles=10), VDD, 20)
+
+
+def test_slipping_clock_fails():
+    phase = np.linspace(0, 8e-9, 30)
+    with pytest.raises(MeasurementError):
+        lockcheck.judge(*loop_run(phase=phase), VDD, 20)

@@ -1,0 +1,65 @@
+"""Lock judgement of a closed-loop run."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from txpll.measure import MeasurementError, crossings, cycle_counts, phase_errors
+
+DIVISION = 32
+PHASE_LIMIT = 10e-12
+CODE_RANGE = (4.0, 11.0)
+
+
+@dataclass
+class LockResult:
+    start_phase: float
+    phase_pp: float
+    mean_code: float
+    counts: np.ndarray
+    power: float
+    locked: bool
+
+    @property
+    def counts_ok(self):
+        return bool(np.all(self.counts == DIVISION))
+
+
+def judge(time, ref, ckv32, ck_div, fine_count, supply_current, vdd, judged_cycles):
+    """Lock over the last judged_cycles reference cycles.
+
+    Every cycle must count exactly 32 DCO cycles, the REF-to-ckv32 phase must
+    stay within 10 ps peak to peak, and the mean fine code must lie within 4 to
+    11. The fine code is read in the middle of each ckv32 cycle, away from the
+    retime edge."""
+    time = np.asarray(time, dtype=float)
+    level = vdd / 2
+    ref_edges = crossings(time, ref, level, "rise")
+    clock_edges = crossings(time, ckv32, level, "rise")
+    dco_edges = crossings(time, ck_div, level, "rise")
+    if ref_edges.size < judged_cycles + 2 or clock_edges.size < judged_cycles + 2:
+        raise MeasurementError(f"only {ref_edges.size} REF and {clock_edges.size} ckv32 edges")
+    period = np.median(np.diff(ref_edges))
+
+    # Phase from the first ckv32 edge after the restart onwards
+    paired = ref_edges[ref_edges > clock_edges[0] - period / 2]
+    paired = paired[paired < clock_edges[-1] + period / 2]
+    errors = phase_errors(paired, clock_edges, period / 2)
+    last = errors[-(judged_cycles + 1):]
+    phase_pp = float(np.max(last) - np.min(last))
+
+    window = ref_edges[-(judged_cycles + 1):]
+    counts = cycle_counts(window, dco_edges)
+
+    reads = clock_edges[(clock_edges >= window[0]) & (clock_edges < window[-1])] + period / 2
+    codes = np.interp(reads, time, fine_count)
+    mean_code = float(np.mean(codes))
+
+    inside = (time >= window[0]) & (time <= window[-1])
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError("no supply samples in the judged window")
+    power = float(vdd * np.trapezoid(supply_current[inside], time[inside]) / (window[-1] - window[0]))
+
+    locked = (np.all(counts == DIVISION) and phase_pp <= PHASE_LIMIT
+              and CODE_RANGE[0] <= mean_code <= CODE_RANGE[1])
+    return LockResult(float(errors[0]), phase_pp, mean_code, counts, power, bool(locked))
