@@ -8,16 +8,15 @@ module dwa (
 );
 
   logic [3:0]  pointer;
-  logic [16:0] ramp;
-  logic [15:0] thermometer;
-  logic [31:0] rotated;
+  logic [15:0] selected;
 
-  // Thermometer of count units, sixteen included
-  assign ramp        = (17'd1 << count) - 17'd1;
-  assign thermometer = ramp[15:0];
-
-  // Rotate to start at the pointer
-  assign rotated = {16'd0, thermometer} << pointer;
+  // Unit i is taken when it lies fewer than count places past the pointer.
+  // Its distance comes from the pointer register alone, so only sixteen small
+  // comparisons wait for count.
+  always_comb begin
+    for (int i = 0; i < 16; i++)
+      selected[i] = ({1'b0, 4'(i) - pointer} < count);
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -25,7 +24,7 @@ module dwa (
       f_sel   <= '0;
     end else begin
       pointer <= pointer + count[3:0];
-      f_sel   <= rotated[15:0] | rotated[31:16];
+      f_sel   <= selected;
     end
   end
 

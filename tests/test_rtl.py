@@ -1,4 +1,5 @@
 import importlib.util
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -260,7 +261,7 @@ def test_filter_signs_and_gains(tmp_path):
     assert np.array_equal(words, filter_reference(early, preset)[0])
 
 
-@pytest.mark.parametrize("gear_cycles", [10, 48])
+@pytest.mark.parametrize("gear_cycles", [1, 10, 48])
 def test_filter_gear_shift(tmp_path, gear_cycles):
     preset = 8 << 7
     early = [1, 0] * 60
@@ -271,6 +272,7 @@ def test_filter_gear_shift(tmp_path, gear_cycles):
     # word in the fine gear and so truncates to 64 or 65
     swing = np.abs(np.diff(words))
     assert np.all(swing[:gear_cycles - 1] == (2 * 16384 + 1024) // 64)
+    assert words[0] == (8 << 7) - (16384 + 1024) // 64
     assert set(swing[gear_cycles:]) <= {64, 65}
     assert np.array_equal(words, filter_reference(early, preset, gear=gear_cycles)[0])
 
@@ -336,7 +338,8 @@ def test_reset_test_sees_a_flop_without_reset(tmp_path):
     for source in RTL:
         text = source.read_text()
         if source.name == "dsm3.sv":
-            text = text.replace("stage1 <= '0;", "stage1 <= stage1;")
+            text, replaced = re.subn(r"stage1(\s*)<= '0;", r"stage1\1<= stage1;", text)
+            assert replaced == 1
         copy = tmp_path / source.name
         copy.write_text(text)
         sources.append(copy)
