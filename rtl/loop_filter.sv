@@ -4,8 +4,8 @@
 // The acquisition gains apply for GEAR_CYCLES cycles after reset release and
 // the fine gains after. The integrator starts from the preset.
 
-// Gains in integrator LSBs, 8192 to a fine unit
 module loop_filter #(
+  // Gains in integrator LSBs, 8192 to a fine unit
   parameter int KP_ACQ      = 16384,
   parameter int KI_ACQ      = 1024,
   parameter int KP_FINE     = 2048,
