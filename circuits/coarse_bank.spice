@@ -1,0 +1,43 @@
+* Binary coarse capacitor bank of the LC DCO, nine bits
+
+* One bit, a tiled array of units. Each side is a unit MIM from the tank to a
+* grounded switch. An off switch node idles at vdd/2 from its own divider off
+* the tank, which keeps the off switch under 1.95 V gate to drain with the tank
+* swinging around vdd. A line shared by all cells would sag as bits turn on.
+.subckt coarse_cell tp tn vss c units=1
+
+* unit MIMs
+* The kit model uses mult only in its mismatch term, so m= carries the count.
+xcapp tp ap sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 m={units} mult={units} $ 5.1 fF a unit, about twice the 2.6 fF step since the off switch keeps half
+xcapn tn an sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 m={units} mult={units} $ as xcapp
+
+* switches to ground
+* The kit bins stop at 100 um of total width, so the units repeat with m= and
+* the unit's two drain strips are shared between finger pairs, as drawn.
+xswp ap c vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 m={units} ad=1.16 as=1.74 pd=9.16 ps=13.74 $ four 2 um fingers a unit, off capacitance near the MIM's so half of it switches
+xswn an c vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 m={units} ad=1.16 as=1.74 pd=9.16 ps=13.74 $ as xswp
+
+* off-state bias
+xuppp ap tp  vss sky130_fd_pr__res_xhigh_po_0p35 l=4.5 $ about 30 k, short so its plate adds only 0.1 fF to the node
+xlowp ap vss vss sky130_fd_pr__res_xhigh_po_0p35 l=4.5 $ equal to xuppp for vdd/2
+xuppn an tn  vss sky130_fd_pr__res_xhigh_po_0p35 l=4.5 $ as xuppp
+xlown an vss vss sky130_fd_pr__res_xhigh_po_0p35 l=4.5 $ as xlowp
+
+cwirep ap vss {0.3f*units} $ wire, per tiled unit
+cwiren an vss {0.3f*units} $ wire, per tiled unit
+.ends coarse_cell
+
+.subckt coarse_bank tp tn vss c0 c1 c2 c3 c4 c5 c6 c7 c8
+
+* bits
+xbit0 tp tn vss c0 coarse_cell units=1
+xbit1 tp tn vss c1 coarse_cell units=2
+xbit2 tp tn vss c2 coarse_cell units=4
+xbit3 tp tn vss c3 coarse_cell units=8
+xbit4 tp tn vss c4 coarse_cell units=16
+xbit5 tp tn vss c5 coarse_cell units=32
+xbit6 tp tn vss c6 coarse_cell units=64
+xbit7 tp tn vss c7 coarse_cell units=128
+xbit8 tp tn vss c8 coarse_cell units=256
+
+.ends coarse_bank
