@@ -1,0 +1,326 @@
+#!/usr/bin/env python3
+"""Tuning range, band overlap and fine step of the LC DCO at one corner."""
+
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np
+
+from txpll.measure import MeasurementError, frequency
+from txpll.spice import Corner, read_table, run, values
+
+COARSE_BITS = 9
+FINE_UNITS = 16
+FINE_LOW = 4
+FINE_HIGH = 11
+BAND_LOW = 3.12e9
+BAND_HIGH = 3.28e9
+TARGET = 3.2e9
+SETTLE = 5e-9
+STOP = 9e-9
+MAX_STEP = 6e-12
+
+# Which figures come from where: f_high_ghz, f_low_ghz, tail_ma, swing_v and
+# the run-time figures are read straight from transients. overlap_mhz,
+# fine_step_mhz, fine_mhz_per_unit, coarse_lsb_mhz and the preset code come
+# from the tank model, which takes the small-signal capacitance of every coarse
+# bit and fine code and fits the inductance and fixed capacitance to the
+# transients.
+
+
+# Tank model
+
+def fit_tank(capacitance, measured):
+    """Least-squares inductance and fixed capacitance from f = 1/(2 pi sqrt(L (C0 + C)))."""
+    capacitance = np.asarray(capacitance, dtype=float)
+    measured = np.asarray(measured, dtype=float)
+    if capacitance.shape != measured.shape or capacitance.ndim != 1 or capacitance.size < 2:
+        raise ValueError("need two or more matching capacitance and frequency points")
+    if not (np.all(np.isfinite(capacitance)) and np.all(np.isfinite(measured))) or np.any(measured <= 0):
+        raise ValueError("capacitance and frequency must be finite, frequency positive")
+    if np.ptp(capacitance) <= 0:
+        raise ValueError("the points must differ in capacitance")
+    period_squared = 1.0 / (2 * np.pi * measured) ** 2
+    slope, intercept = np.polyfit(capacitance, period_squared, 1)
+    if slope <= 0:
+        raise ValueError("fitted inductance is not positive")
+    return slope, intercept / slope
+
+
+def tank_frequency(inductance, fixed, capacitance):
+    total = fixed + np.asarray(capacitance, dtype=float)
+    if np.any(total <= 0):
+        raise ValueError("total tank capacitance is not positive")
+    return 1.0 / (2 * np.pi * np.sqrt(inductance * total))
+
+
+def coarse_capacitance(all_off, bit_steps):
+    """Bank capacitance for every coarse code, the bits being independent cells."""
+    steps = np.asarray(bit_steps, dtype=float)
+    codes = np.arange(2 ** steps.size)
+    bits = (codes[:, None] >> np.arange(steps.size)) & 1
+    return all_off + bits @ steps
+
+
+# Figures from the frequency table
+
+def _checked_table(table):
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] < 2:
+        raise ValueError("frequency table must be coarse codes by fine codes, two or more of each")
+    if not np.all(np.isfinite(table)) or np.any(table <= 0):
+        raise ValueError("frequency table holds a non-positive or non-finite value")
+    if np.any(np.diff(table, axis=1) >= 0):
+        raise ValueError("frequency must fall as the fine code rises")
+    return table
+
+
+def touches(table, low, high, fine_low, fine_high):
+    """Coarse codes whose band from fine_high up to fine_low meets [low, high]."""
+    return (table[:, fine_high] <= high) & (table[:, fine_low] >= low)
+
+
+def band_overlap(table, low, high, fine_low=FINE_LOW, fine_high=FINE_HIGH):
+    """Least overlap of adjacent coarse bands that meet [low, high].
+
+    A higher coarse code gives a lower band, so code k+1 at fine_low must reach
+    above code k at fine_high."""
+    table = _checked_table(table)
+    meets = touches(table, low, high, fine_low, fine_high)
+    pairs = np.nonzero(meets[:-1] | meets[1:])[0]
+    if pairs.size == 0:
+        raise ValueError("no coarse band meets the range")
+    return float(np.min(table[pairs + 1, fine_low] - table[pairs, fine_high]))
+
+
+def largest_fine_step(table, low, high):
+    """Largest one-unit fine step with either end inside [low, high]."""
+    table = _checked_table(table)
+    steps = table[:, :-1] - table[:, 1:]
+    inside = ((table[:, :-1] >= low) & (table[:, :-1] <= high)) | ((table[:, 1:] >= low) & (table[:, 1:] <= high))
+    if not np.any(inside):
+        raise ValueError("no fine step lies in the range")
+    return float(np.max(steps[inside]))
+
+
+def preset_code(table, target, fine_codes=(7, 8)):
+    """Coarse code whose frequency at one of fine_codes is nearest the target."""
+    table = _checked_table(table)
+    error = np.min(np.abs(table[:, list(fine_codes)] - target), axis=1)
+    return int(np.argmin(error))
+
+
+def coarse_step(table, low, high, fine):
+    """Mean step between adjacent coarse codes with both ends in [low, high]."""
+    table = _checked_table(table)
+    column = table[:, fine]
+    inside = (column >= low) & (column <= high)
+    pairs = inside[:-1] & inside[1:]
+    if not np.any(pairs):
+        raise ValueError("no pair of coarse codes lies in the range")
+    return float(np.mean((column[:-1] - column[1:])[pairs]))
+
+
+# Decks
+
+def code_lines(coarse, fine):
+    if not (0 <= coarse < 2 ** COARSE_BITS and 0 <= fine <= FINE_UNITS):
+        raise ValueError(f"code {coarse}/{fine} out of range")
+    coarse_bits = ["vdd" if coarse >> k & 1 else "vss" for k in range(COARSE_BITS)]
+    fine_units = ["vdd" if k < fine else "vss" for k in range(FINE_UNITS)]
+    return coarse_bits, fine_units
+
+
+def capacitance_deck(corner):
+    """Small-signal capacitance per side of each coarse bit and fine code at the tank's bias."""
+    lines = [f"* DCO bank capacitance, {corner.name}", corner.includes("circuits/dco_core.spice"),
+             f"vsupply vdd 0 {corner.vdd}", "vground vss 0 0"]
+    probes = []
+
+    def bank(name, kind, code):
+        lines.append(f"vp_{name} tp_{name} vss dc {corner.vdd} ac 0.5")
+        lines.append(f"vn_{name} tn_{name} vss dc {corner.vdd} ac 0.5 180")
+        coarse_bits, fine_units = code_lines(code if kind == "coarse" else 0, code if kind == "fine" else 0)
+        controls = coarse_bits if kind == "coarse" else fine_units
+        lines.append(f"x_{name} tp_{name} tn_{name} vss {' '.join(controls)} {kind}_bank")
+        probes.append(name)
+
+    bank("coarse_off", "coarse", 0)
+    for k in range(COARSE_BITS):
+        bank(f"coarse_bit{k}", "coarse", 1 << k)
+    for j in range(FINE_UNITS + 1):
+        bank(f"fine_code{j}", "fine", j)
+
+    lines += [".control", "set num_threads=1", f"ac lin 1 {TARGET} {TARGET}"]
+    for name in probes:
+        lines.append(f"let c_{name} = imag(i(vn_{name}) - i(vp_{name})) / (2 * pi * {TARGET})")
+        lines.append(f"print c_{name}")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), probes
+
+
+def buffer_lines():
+    """The output buffer as its tank load and its share of the bias block."""
+    return ["cbufferp tp vss 30f",
+            "cbuffern tn vss 30f",
+            "xbufferdiode ibias_buf ibias_buf vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16"]
+
+
+def transient_deck(corner, coarse, fine, data_file, netlist_text):
+    coarse_bits, fine_units = code_lines(coarse, fine)
+    tail = "@m.xcore.xpair.xtail.msky130_fd_pr__nfet_01v8[id]"
+    lines = [f"* DCO at coarse {coarse} fine {fine}, {corner.name}",
+             corner.includes("circuits/dco_core.spice"),
+             ".options method=trap",
+             f"vsupply vdd 0 {corner.vdd}",
+             "vground vss 0 0",
+             "xbias vdd vdd vss ibias ibias_buf bias",
+             "xcoil tp tn vdd vss coil",
+             f"xcore tp tn vdd vss ibias vdd {' '.join(coarse_bits)} {' '.join(fine_units)} dco_core",
+             *buffer_lines(),
+             f".ic v(tp)={corner.vdd + 0.15:.3f} v(tn)={corner.vdd - 0.15:.3f}",
+             ".control",
+             "set num_threads=1",
+             f"save v(tp) v(tn) {tail}",
+             f"tran {MAX_STEP} {STOP} 0 {MAX_STEP}",
+             f"wrdata {data_file} v(tp) v(tn) {tail}",
+             "rusage all",
+             ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def count_devices(deck_text, netlist_text):
+    """Device instances the simulator sees, with kit devices and cells counted once each."""
+    text = "\n".join([netlist_text, (Path(__file__).resolve().parent.parent / "circuits/dco_core.spice").read_text(),
+                      deck_text])
+    bodies, top, current = {}, [], None
+    for raw in text.splitlines():
+        line = raw.split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        word = line.split()
+        if word[0].lower() == ".subckt":
+            current = word[1].lower()
+            bodies[current] = []
+        elif word[0].lower() == ".ends":
+            current = None
+        elif word[0][0].lower() in "xrcl":
+            (top if current is None else bodies[current]).append(word)
+
+    def expand(instances):
+        total = 0
+        for word in instances:
+            if word[0][0].lower() != "x":
+                total += 1
+                continue
+            master = next(w.lower() for w in reversed(word[1:]) if "=" not in w)
+            total += expand(bodies[master]) if master in bodies else 1
+        return total
+
+    return expand(top)
+
+
+def run_time(log_text):
+    """Accepted time points and transient seconds from ngspice's resource report."""
+    points = re.search(r"Accepted timepoints\s*=\s*(\d+)", log_text)
+    seconds = re.search(r"Transient analysis time\s*=\s*([-+0-9.eE]+)", log_text)
+    if not points or not seconds or float(seconds.group(1)) <= 0:
+        raise MeasurementError("ngspice printed no transient run time")
+    return int(points.group(1)), float(seconds.group(1))
+
+
+# Run
+
+def oscillation(corner, coarse, fine, netlist_text):
+    name = f"dco_{coarse}_{fine}"
+    data = corner.folder / f"{name}.txt"
+    deck = transient_deck(corner, coarse, fine, data, netlist_text)
+    log = run(deck, corner.folder, name)
+    points, seconds = run_time(log)
+    time_axis, wave = read_table(data, ["tp", "tn", "tail"])
+    difference = wave["tp"] - wave["tn"]
+    settled = time_axis >= SETTLE
+    middle = SETTLE + (STOP - SETTLE) / 2
+    early = np.max(np.abs(difference[settled & (time_axis < middle)]))
+    late = np.max(np.abs(difference[time_axis >= middle]))
+    if late < 0.9 * early:
+        raise MeasurementError(f"coarse {coarse} fine {fine}: oscillation decays from {early:.3f} V to {late:.3f} V")
+    return {
+        "frequency": frequency(time_axis, difference, 0.0, start=SETTLE),
+        "swing": late,
+        "tail": float(np.mean(wave["tail"][settled])),
+        "points": points,
+        "seconds": seconds,
+        "deck": deck,
+    }
+
+
+def main():
+    corner = Corner.from_environment()
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    netlist_text = corner.netlist.read_text()
+
+    deck, probes = capacitance_deck(corner)
+    found = values(run(deck, corner.folder, "bank_capacitance"))
+    try:
+        capacitance = {name: found[f"c_{name}"] for name in probes}
+    except KeyError as missing:
+        raise MeasurementError(f"capacitance {missing} not printed") from None
+    bit_steps = [capacitance[f"coarse_bit{k}"] - capacitance["coarse_off"] for k in range(COARSE_BITS)]
+    coarse = coarse_capacitance(capacitance["coarse_off"], bit_steps)
+    fine = np.array([capacitance[f"fine_code{j}"] for j in range(FINE_UNITS + 1)])
+    fine = fine - fine[0]
+
+    def bank(code, unit):
+        return coarse[code] + fine[unit]
+
+    # ends of the range
+    top = oscillation(corner, 0, FINE_LOW, netlist_text)
+    bottom = oscillation(corner, 2 ** COARSE_BITS - 1, FINE_HIGH, netlist_text)
+    middle_low = oscillation(corner, 256, FINE_LOW, netlist_text)
+    middle_high = oscillation(corner, 256, FINE_HIGH, netlist_text)
+    runs = {(0, FINE_LOW): top, (511, FINE_HIGH): bottom, (256, FINE_LOW): middle_low, (256, FINE_HIGH): middle_high}
+
+    def table_from(runs):
+        keys = list(runs)
+        inductance, fixed = fit_tank([bank(*key) for key in keys], [runs[key]["frequency"] for key in keys])
+        return tank_frequency(inductance, fixed, coarse[:, None] + fine[None, :]), inductance, fixed
+
+    # preset band, then refit with it
+    table, _, _ = table_from(runs)
+    preset = preset_code(table, TARGET)
+    for unit in (FINE_LOW, FINE_HIGH):
+        if (preset, unit) not in runs:
+            runs[(preset, unit)] = oscillation(corner, preset, unit, netlist_text)
+    table, inductance, fixed = table_from(runs)
+    preset = preset_code(table, TARGET)
+    residual = max(abs(table[key] - result["frequency"]) for key, result in runs.items())
+
+    nearest = min((key[0] for key in runs), key=lambda code: abs(code - preset))
+    preset_runs = [result for key, result in runs.items() if key[0] == nearest]
+    figures = {
+        "f_low_ghz": bottom["frequency"] / 1e9,
+        "f_high_ghz": top["frequency"] / 1e9,
+        "overlap_mhz": band_overlap(table, BAND_LOW, BAND_HIGH) / 1e6,
+        "fine_step_mhz": largest_fine_step(table, BAND_LOW, BAND_HIGH) / 1e6,
+        "fine_mhz_per_unit": (table[preset, 0] - table[preset, FINE_UNITS]) / FINE_UNITS / 1e6,
+        "coarse_lsb_mhz": coarse_step(table, BAND_LOW, BAND_HIGH, 8) / 1e6,
+        "preset_code": preset,
+        "preset_ghz": table[preset, 8] / 1e9,
+        "tail_ma": min(result["tail"] for result in preset_runs) * 1e3,
+        "swing_v": min(result["swing"] for result in preset_runs),
+        "fit_error_mhz": residual / 1e6,
+        "inductance_nh": inductance * 1e9,
+        "fixed_ff": fixed * 1e15,
+        "steps_per_second": top["points"] / top["seconds"],
+        "devices": count_devices(top["deck"], netlist_text),
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
