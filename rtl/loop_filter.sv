@@ -7,10 +7,10 @@
 module loop_filter #(
   // Gains in integrator LSBs, 8192 to a fine unit
   parameter int KP_ACQ      = 16384,
-  parameter int KI_ACQ      = 1024,
+  parameter int KI_ACQ      = 256,
   parameter int KP_FINE     = 4096,
   parameter int KI_FINE     = 128,
-  parameter int GEAR_CYCLES = 32
+  parameter int GEAR_CYCLES = 20
 ) (
   input  logic        clk,
   input  logic        rst_n,

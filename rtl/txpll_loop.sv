@@ -6,10 +6,10 @@
 
 module txpll_loop #(
   parameter int KP_ACQ      = 16384,
-  parameter int KI_ACQ      = 1024,
+  parameter int KI_ACQ      = 256,
   parameter int KP_FINE     = 4096,
   parameter int KI_FINE     = 128,
-  parameter int GEAR_CYCLES = 32
+  parameter int GEAR_CYCLES = 20
 ) (
   input  logic        ckv32,
   input  logic        rst_n,

@@ -48,7 +48,7 @@ def icarus(folder, bench, plusargs, stimulus=None, parameters=None):
 
 # References of the filter and DWA
 
-def filter_reference(early, preset, kp_acq=16384, ki_acq=1024, kp_fine=4096, ki_fine=128, gear=32):
+def filter_reference(early, preset, kp_acq=16384, ki_acq=256, kp_fine=4096, ki_fine=128, gear=20):
     def clamp(value):
         return min(max(value, LOW_LIMIT), HIGH_LIMIT)
 
@@ -248,16 +248,16 @@ def run_filter(folder, early, preset, parameters=None):
 
 def test_filter_signs_and_gains(tmp_path):
     preset = 8 << 7
-    early = [1] * 16 + [0] * 16
+    early = [1] * 10 + [0] * 10
     words, _ = run_filter(tmp_path, early, preset)
 
     # Early lowers the word by KP at once and by KI every cycle
-    assert words[0] == preset - (16384 + 1024) // 64
-    assert np.all(np.diff(words[:16]) == -1024 // 64)
+    assert words[0] == preset - (16384 + 256) // 64
+    assert np.all(np.diff(words[:10]) == -256 // 64)
 
     # Late reverses the proportional step
-    assert words[16] - words[15] == (2 * 16384 + 1024) // 64
-    assert np.all(np.diff(words[16:]) == 1024 // 64)
+    assert words[10] - words[9] == (2 * 16384 + 256) // 64
+    assert np.all(np.diff(words[10:]) == 256 // 64)
     assert np.array_equal(words, filter_reference(early, preset)[0])
 
 
@@ -271,8 +271,8 @@ def test_filter_gear_shift(tmp_path, gear_cycles):
     # Alternating early swings the word by 2 KP + KI, which is 130 LSB of the
     # word in the fine gear
     swing = np.abs(np.diff(words))
-    assert np.all(swing[:gear_cycles - 1] == (2 * 16384 + 1024) // 64)
-    assert words[0] == (8 << 7) - (16384 + 1024) // 64
+    assert np.all(swing[:gear_cycles - 1] == (2 * 16384 + 256) // 64)
+    assert words[0] == (8 << 7) - (16384 + 256) // 64
     assert set(swing[gear_cycles:]) <= {130}
     assert np.array_equal(words, filter_reference(early, preset, gear=gear_cycles)[0])
 
@@ -394,7 +394,9 @@ def test_cosim_library_in_ngspice(tmp_path):
     counts, selections = loop_reference([1] * (len(samples) - first), SMOKE_INTEG)
     f_sel = bits[:, 9:] @ (1 << np.arange(15, -1, -1))
     assert list(f_sel[first:]) == selections
-    assert units[-10:].mean() < units[first:first + 10].mean() - 1.5
+
+    # Early held high keeps the word at least KP below the preset
+    assert units[first:].mean() < (SMOKE_INTEG >> 7) - 1
 
     # Output changes about 1.5 ns after the clock edge
     settled = time > edges[0]

@@ -3,10 +3,10 @@
 
 module tb_loop_filter #(
   parameter int KP_ACQ      = 16384,
-  parameter int KI_ACQ      = 1024,
+  parameter int KI_ACQ      = 256,
   parameter int KP_FINE     = 4096,
   parameter int KI_FINE     = 128,
-  parameter int GEAR_CYCLES = 32
+  parameter int GEAR_CYCLES = 20
 );
 
   logic        clk = 1'b0;
