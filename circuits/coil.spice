@@ -16,7 +16,7 @@ rp sp ct {series_loss}
 ln tn sn {half_inductance}
 rn sn ct {series_loss}
 
-* winding capacitance, about 30 fF per side for a two-turn coil of this size
-cwp tp vss 30f
+* winding capacitance
+cwp tp vss 30f $ about 30 fF a side for a 2 nH coil
 cwn tn vss 30f
 .ends coil
