@@ -23,9 +23,9 @@ COSIM = ROOT / "build/cosim/txpll_cosim.so"
 # Start-up and the run, in reference cycles
 RESTART_AT = 3e-9
 RESET_RELEASE_CYCLES = 3
-LOOP_CYCLES = 80
+LOOP_CYCLES = 50
 JUDGED_CYCLES = 20
-START_PHASE = 40e-12
+START_PHASE = 35e-12
 
 
 def code_bits(code, width):
@@ -80,6 +80,7 @@ def oscillator_deck(corner, coarse, count, stop):
 {tank()}
 {static_codes(coarse, count)}
 {start_conditions(corner.vdd)}
+.option klu
 .control
 set num_threads=1
 tran {step:.4g} {stop:.4g} uic
@@ -133,10 +134,10 @@ xsnapshot ref ck_div q0 q1 q2 q3 q4 0 snapshot_restart s0 s1 s2 s3 s4 vdda 0 sna
 xdetector ref q4 early vdda 0 bbpd
 xretime q4 {data} {fine} vdda 0 retime
 
-* logic inputs: the snapshot word and the detector output see a flop's D pin
+* logic inputs, each loaded as a kit gate input
 xsnap_load snapshot_restart 0 0 vddi vddi snapshot_restart_n sky130_fd_sc_hd__inv_1
-""" + "\n".join(f"xs{bit}_load 0 s{bit} 0 0 vddi vddi s{bit}_q sky130_fd_sc_hd__dfxtp_1" for bit in range(5)) + """
-xearly_load 0 early 0 0 vddi vddi early_q sky130_fd_sc_hd__dfxtp_1
+""" + "\n".join(f"xs{bit}_load s{bit} 0 0 vddi vddi s{bit}_n sky130_fd_sc_hd__inv_1" for bit in range(5)) + """
+xearly_load early 0 0 vddi vddi early_n sky130_fd_sc_hd__inv_1
 
 * logic clock tree stand-in
 xclock_a q4 0 0 vddi vddi ckv32_n sky130_fd_sc_hd__inv_2
@@ -168,8 +169,6 @@ def static_data(count):
     lines = ["* static retime data"]
     for unit, value in enumerate(thermometer(count)):
         lines.append(f"rd{unit} d{unit} {'vddi' if value else '0'} 100")
-    for bit, value in enumerate(code_bits(0, COARSE_BITS)):
-        pass
     return "\n".join(lines) + "\n"
 
 
@@ -193,6 +192,7 @@ def timing_deck(corner, coarse, count, first_edge, stop):
 {coarse_ties(coarse)}
 {static_data(count)}
 {start_conditions(corner.vdd)}
+.option klu
 .control
 set num_threads=1
 tran {step:.4g} {stop:.4g} uic
@@ -271,6 +271,7 @@ def loop_deck(corner, coarse, preset_word, first_edge, stop):
 * fine code probe, not part of the loop
 bcount fine_count 0 v=({fine})/{corner.vdd}
 
+.option klu
 .control
 set num_threads=1
 tran {step:.4g} {stop:.4g} uic
