@@ -17,6 +17,8 @@ cprecharge precharge vss 0.5f $ wire
 ceval_mid eval_mid vss 0.3f $ wire
 
 * output stage
+* A falling output passes one gate more than a rising one, so this stage pulls
+* up hard and down gently to bring the two within a few ps of each other.
 xoutp hold precharge vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ strong rise to catch up one gate delay
 xoutn1 hold clock out_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ stack sized against the rising path
 xoutn2 out_mid precharge vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ stack sized against the rising path
@@ -32,6 +34,8 @@ xdriven q hold vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd
 .subckt retime ckv32 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 vdd vss
 
 * delay cell
+* Four stages up to the flop clocks put it about 230 ps after ckv32 at tt
+* (180 to 300 ps over corners), well before the logic's earliest change at 0.5 ns.
 xdelay1p delay1 ckv32 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ small load on ckv32
 xdelay1n delay1 ckv32 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 xdelay2p delay2 delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ taper of about three
