@@ -32,9 +32,9 @@ cop   outp vss 3f $ wire
 con   outn vss 3f $ wire
 
 * coupling
-* xrfa is high_po because the xhigh_po model's voltage coefficient turns its
-* resistance negative at tens of volts, and ngspice once settled on an operating
-* point with a0 at -26 V through that branch.
+* We use high_po for xrfa, not xhigh_po. The xhigh_po model's voltage term turns
+* its resistance negative at tens of volts, and with mismatch on ngspice can
+* find an operating point through that branch with a0 near -26 V.
 xcca  outn a0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF, nine times the a1 gate
 xrfa  a1 a0 vss sky130_fd_pr__res_high_po_0p35 l=20.6 $ 20 k self-bias, the trim current moves a1 by I times this
 xccb  outp vss sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2 $ about 11 fF, the load that xcca and a1 put on outn
