@@ -12,16 +12,17 @@ xcapp tp ap sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 m={units} mult={units} $ 5.
 xcapn tn an sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 m={units} mult={units} $ as xcapp
 
 * switches to ground
-* The kit bins stop at 100 um of total width, so the units repeat with m= and
-* the unit's two drain strips are shared between finger pairs, as drawn.
-xswp ap c vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 m={units} ad=1.16 as=1.74 pd=9.16 ps=13.74 $ four 2 um fingers a unit, off capacitance near the MIM's so half of it switches
-xswn an c vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 m={units} ad=1.16 as=1.74 pd=9.16 ps=13.74 $ as xswp
+* Every bit drops one 2 um finger from its four a unit. The divider's poly adds
+* the same plate capacitance to each bit whatever its size, which would leave
+* each carry short by a fixed amount, and the missing finger takes it back out.
+xswp ap c vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m={4*units-1} ad=0.29 as=0.435 pd=2.29 ps=3.435 $ 2 um fingers with shared-diffusion areas, off capacitance near the MIM's so half of it switches
+xswn an c vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m={4*units-1} ad=0.29 as=0.435 pd=2.29 ps=3.435 $ as xswp
 
 * off-state bias
-xuppp ap tp  vss sky130_fd_pr__res_xhigh_po_0p35 l=4.5 $ about 30 k, short so its plate adds only 0.1 fF to the node
-xlowp ap vss vss sky130_fd_pr__res_xhigh_po_0p35 l=4.5 $ equal to xuppp for vdd/2
-xuppn an tn  vss sky130_fd_pr__res_xhigh_po_0p35 l=4.5 $ as xuppp
-xlown an vss vss sky130_fd_pr__res_xhigh_po_0p35 l=4.5 $ as xlowp
+xuppp ap tp  vss sky130_fd_pr__res_high_po_0p35 l=20 $ about 21 k, as short as the 0.8 mA of the nine dividers allows, for a plate near one finger's off capacitance
+xlowp ap vss vss sky130_fd_pr__res_high_po_0p35 l=20 $ equal to xuppp for vdd/2
+xuppn an tn  vss sky130_fd_pr__res_high_po_0p35 l=20 $ as xuppp
+xlown an vss vss sky130_fd_pr__res_high_po_0p35 l=20 $ as xlowp
 
 cwirep ap vss {0.3f*units} $ wire, per tiled unit
 cwiren an vss {0.3f*units} $ wire, per tiled unit

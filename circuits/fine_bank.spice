@@ -1,15 +1,17 @@
 * Fine capacitor bank of the LC DCO, sixteen equal units behind a MIM divider
 
-* One fine unit, the same unit MIM and switch as the coarse LSB.
+* One fine unit, the coarse unit's MIM with a three-finger switch. The bias
+* poly adds about 1.8 fF to the switch node, and the finger we leave out takes
+* back most of the step that this costs.
 .subckt fine_cell tp tn xp xn vss f
 xcapp xp ap sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ the bank unit MIM, 5.1 fF
 xcapn xn an sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ as xcapp
-xswp ap f vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ as the coarse unit, about 2.4 fF of step at the inner node
-xswn an f vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ as xswp
-xuppp ap tp  vss sky130_fd_pr__res_xhigh_po_0p35 l=30 $ about 200 k, since it sees most of the tank swing
-xlowp ap vss vss sky130_fd_pr__res_xhigh_po_0p35 l=30 $ equal to xuppp for vdd/2
-xuppn an tn  vss sky130_fd_pr__res_xhigh_po_0p35 l=30 $ as xuppp
-xlown an vss vss sky130_fd_pr__res_xhigh_po_0p35 l=30 $ as xlowp
+xswp ap f vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=3 ad=0.29 as=0.435 pd=2.29 ps=3.435 $ three 2 um fingers, about 2.4 fF of step at the inner node
+xswn an f vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=3 ad=0.29 as=0.435 pd=2.29 ps=3.435 $ as xswp
+xuppp ap tp  vss sky130_fd_pr__res_high_po_0p35 l=50 $ about 51 k, long since it sees most of the tank swing, short enough for its plate
+xlowp ap vss vss sky130_fd_pr__res_high_po_0p35 l=50 $ equal to xuppp for vdd/2
+xuppn an tn  vss sky130_fd_pr__res_high_po_0p35 l=50 $ as xuppp
+xlown an vss vss sky130_fd_pr__res_high_po_0p35 l=50 $ as xlowp
 cwirep ap vss 0.3f $ wire
 cwiren an vss 0.3f $ wire
 .ends fine_cell
@@ -25,8 +27,8 @@ xcoupp tp xp sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3 $ about 1.1 pF, for a rati
 xcoupn tn xn sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3 $ as xcoupp
 xshuntp xp vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 m=212 mult=212 $ about 1.1 pF, keeps the 16 units within 4 % of the inner node
 xshuntn xn vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 m=212 mult=212 $ as xshuntp
-xinnerp xp tp vss sky130_fd_pr__res_xhigh_po_0p35 l=30 $ about 200 k, carries vdd to the inner node
-xinnern xn tn vss sky130_fd_pr__res_xhigh_po_0p35 l=30 $ as xinnerp
+xinnerp xp tp vss sky130_fd_pr__res_high_po_0p35 l=50 $ about 51 k, carries vdd to the inner node; its plate is lost in the shunt
+xinnern xn tn vss sky130_fd_pr__res_high_po_0p35 l=50 $ as xinnerp
 cxp xp vss 5f $ wire
 cxn xn vss 5f $ wire
 
