@@ -8,8 +8,8 @@
 
 * unit MIMs
 * The kit model uses mult only in its mismatch term, so m= carries the count.
-xcapp tp ap sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 m={units} mult={units} $ 5.1 fF a unit, about twice the 2.6 fF step since the off switch keeps half
-xcapn tn an sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 m={units} mult={units} $ as xcapp
+xcapp tp ap sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42 m={units} mult={units} $ 4.9 fF a unit, sized so the LSB stays under 7 fine units at ss_hot and the range still reaches 3.12 GHz at ff_cold
+xcapn tn an sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42 m={units} mult={units} $ as xcapp
 
 * switches to ground
 * Every bit drops one 2 um finger from its four a unit. The divider's poly adds

@@ -1,17 +1,17 @@
 * Fine capacitor bank of the LC DCO, sixteen equal units behind a MIM divider
 
-* One fine unit, the coarse unit's MIM with a three-finger switch. The bias
-* poly adds about 1.8 fF to the switch node, and the finger we leave out takes
-* back most of the step that this costs.
+* One fine unit. Its bias poly puts about 3.5 fF on the switch node, which
+* shrinks the step but also steadies it over the corners, since the poly moves
+* far less than the switch junction. A single switch finger wins back the step.
 .subckt fine_cell tp tn xp xn vss f
-xcapp xp ap sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ the bank unit MIM, 5.1 fF
+xcapp xp ap sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ 5.1 fF, a little larger than the coarse unit
 xcapn xn an sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ as xcapp
-xswp ap f vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=3 ad=0.29 as=0.435 pd=2.29 ps=3.435 $ three 2 um fingers, about 2.4 fF of step at the inner node
-xswn an f vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=3 ad=0.29 as=0.435 pd=2.29 ps=3.435 $ as xswp
-xuppp ap tp  vss sky130_fd_pr__res_high_po_0p35 l=50 $ about 51 k, long since it sees most of the tank swing, short enough for its plate
-xlowp ap vss vss sky130_fd_pr__res_high_po_0p35 l=50 $ equal to xuppp for vdd/2
-xuppn an tn  vss sky130_fd_pr__res_high_po_0p35 l=50 $ as xuppp
-xlown an vss vss sky130_fd_pr__res_high_po_0p35 l=50 $ as xlowp
+xswp ap f vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 as=0.435 pd=2.29 ps=3.435 $ one 2 um finger, about 2.4 fF of step at the inner node; its loss is diluted by the divider
+xswn an f vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 as=0.435 pd=2.29 ps=3.435 $ as xswp
+xuppp ap tp  vss sky130_fd_pr__res_high_po_0p35 l=100 $ about 100 k, long since an on unit puts it across the tank
+xlowp ap vss vss sky130_fd_pr__res_high_po_0p35 l=100 $ equal to xuppp for vdd/2
+xuppn an tn  vss sky130_fd_pr__res_high_po_0p35 l=100 $ as xuppp
+xlown an vss vss sky130_fd_pr__res_high_po_0p35 l=100 $ as xlowp
 cwirep ap vss 0.3f $ wire
 cwiren an vss 0.3f $ wire
 .ends fine_cell
