@@ -124,6 +124,55 @@ def coarse_step(table, low, high, fine):
     return float(np.mean((column[:-1] - column[1:])[pairs]))
 
 
+# Device stress
+
+def largest_terminal_voltage(devices):
+    """Largest voltage across any two terminals of any device.
+
+    Each device maps its terminals to a waveform or a fixed level."""
+    largest = None
+    for name, terminals in devices.items():
+        levels = [np.atleast_1d(np.asarray(level, dtype=float)) for level in terminals.values()]
+        if len(levels) < 2:
+            raise ValueError(f"{name} needs two or more terminals")
+        if not all(np.all(np.isfinite(level)) for level in levels):
+            raise ValueError(f"{name} has a non-finite terminal voltage")
+        for i in range(len(levels)):
+            for j in range(i + 1, len(levels)):
+                across = float(np.max(np.abs(levels[i] - levels[j])))
+                largest = across if largest is None else max(largest, across)
+    if largest is None:
+        raise ValueError("no device given")
+    return largest
+
+
+def stressed_devices(coarse, fine, vdd, wave):
+    """Terminals of the gm pair and of every bank switch, from the saved nodes."""
+    coarse_bits, fine_units = code_lines(coarse, fine)
+    level = {"vdd": vdd, "vss": 0.0}
+    devices = {
+        "xpp": {"d": wave["tp"], "g": wave["tn"], "s": wave["tail"], "b": 0.0},
+        "xpn": {"d": wave["tn"], "g": wave["tp"], "s": wave["tail"], "b": 0.0},
+    }
+    for k, control in enumerate(coarse_bits):
+        for side in ("ap", "an"):
+            devices[f"coarse{k}_{side}"] = {"d": wave[f"coarse{k}_{side}"], "g": level[control], "s": 0.0, "b": 0.0}
+    for j, control in enumerate(fine_units):
+        for side in ("ap", "an"):
+            devices[f"fine{j}_{side}"] = {"d": wave[f"fine{j}_{side}"], "g": level[control], "s": 0.0, "b": 0.0}
+    return devices
+
+
+def switch_nodes():
+    """Saved switch drains of both banks, as column name and simulator node."""
+    nodes = []
+    for k in range(COARSE_BITS):
+        nodes += [(f"coarse{k}_{side}", f"xcore.xcoarse.xbit{k}.{side}") for side in ("ap", "an")]
+    for j in range(FINE_UNITS):
+        nodes += [(f"fine{j}_{side}", f"xcore.xfine.xunit{j}.{side}") for side in ("ap", "an")]
+    return nodes
+
+
 # Decks
 
 def code_lines(coarse, fine):
@@ -172,6 +221,7 @@ def buffer_lines():
 def transient_deck(corner, coarse, fine, data_file, netlist_text):
     coarse_bits, fine_units = code_lines(coarse, fine)
     tail = "@m.xcore.xpair.xtail.msky130_fd_pr__nfet_01v8[id]"
+    probes = f"v(tp) v(tn) {tail} v(xcore.xpair.tail) " + " ".join(f"v({node})" for _, node in switch_nodes())
     lines = [f"* DCO at coarse {coarse} fine {fine}, {corner.name}",
              corner.includes("circuits/dco_core.spice"),
              ".options method=trap",
@@ -184,9 +234,9 @@ def transient_deck(corner, coarse, fine, data_file, netlist_text):
              f".ic v(tp)={corner.vdd + 0.15:.3f} v(tn)={corner.vdd - 0.15:.3f}",
              ".control",
              "set num_threads=1",
-             f"save v(tp) v(tn) {tail}",
+             f"save {probes}",
              f"tran {MAX_STEP} {STOP} 0 {MAX_STEP}",
-             f"wrdata {data_file} v(tp) v(tn) {tail}",
+             f"wrdata {data_file} {probes}",
              "rusage all",
              ".endc", ".end", ""]
     return "\n".join(lines)
@@ -240,18 +290,21 @@ def oscillation(corner, coarse, fine, netlist_text):
     deck = transient_deck(corner, coarse, fine, data, netlist_text)
     log = run(deck, corner.folder, name)
     points, seconds = run_time(log)
-    time_axis, wave = read_table(data, ["tp", "tn", "tail"])
+    columns = ["tp", "tn", "tail_current", "tail"] + [name for name, _ in switch_nodes()]
+    time_axis, wave = read_table(data, columns)
     difference = wave["tp"] - wave["tn"]
     settled = time_axis >= SETTLE
     middle = SETTLE + (STOP - SETTLE) / 2
     early = np.max(np.abs(difference[settled & (time_axis < middle)]))
     late = np.max(np.abs(difference[time_axis >= middle]))
+    settled_wave = {name: values[settled] for name, values in wave.items()}
     if late < 0.9 * early:
         raise MeasurementError(f"coarse {coarse} fine {fine}: oscillation decays from {early:.3f} V to {late:.3f} V")
     return {
         "frequency": frequency(time_axis, difference, 0.0, start=SETTLE),
         "swing": late,
-        "tail": float(np.mean(wave["tail"][settled])),
+        "tail": float(np.mean(wave["tail_current"][settled])),
+        "stress": largest_terminal_voltage(stressed_devices(coarse, fine, corner.vdd, settled_wave)),
         "points": points,
         "seconds": seconds,
         "deck": deck,
@@ -312,6 +365,7 @@ def main():
         "preset_ghz": table[preset, 8] / 1e9,
         "tail_ma": min(result["tail"] for result in preset_runs) * 1e3,
         "swing_v": min(result["swing"] for result in preset_runs),
+        "vmax_device_v": max(result["stress"] for result in preset_runs),
         "fit_error_mhz": residual / 1e6,
         "inductance_nh": inductance * 1e9,
         "fixed_ff": fixed * 1e15,

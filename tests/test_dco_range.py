@@ -102,3 +102,30 @@ def test_run_time_needs_the_report():
     assert dco_range.run_time("Accepted timepoints = 1500\nTransient analysis time = 7.5\n") == (1500, 7.5)
     with pytest.raises(dco_range.MeasurementError):
         dco_range.run_time("Total analysis time = 7.5\n")
+
+
+def test_terminal_voltage_takes_the_worst_pair():
+    time = np.linspace(0, 1, 101)
+    drain = 1.8 + 0.4 * np.sin(2 * np.pi * time)
+    devices = {"pair": {"d": drain, "g": 1.8 - 0.4 * np.sin(2 * np.pi * time), "s": 0.3, "b": 0.0},
+               "switch": {"d": np.full_like(time, 0.9), "g": 0.0, "s": 0.0, "b": 0.0}}
+    assert dco_range.largest_terminal_voltage(devices) == pytest.approx(2.2, abs=1e-3)
+
+
+def test_terminal_voltage_rejects_bad_devices():
+    with pytest.raises(ValueError):
+        dco_range.largest_terminal_voltage({})
+    with pytest.raises(ValueError):
+        dco_range.largest_terminal_voltage({"lone": {"d": 1.0}})
+    with pytest.raises(ValueError):
+        dco_range.largest_terminal_voltage({"broken": {"d": np.array([1.0, np.nan]), "s": 0.0}})
+
+
+def test_stressed_devices_cover_pair_and_switches():
+    wave = {name: np.zeros(3) for name, _ in dco_range.switch_nodes()}
+    wave.update(tp=np.full(3, 2.0), tn=np.full(3, 1.6), tail=np.full(3, 0.3))
+    devices = dco_range.stressed_devices(3, 5, 1.8, wave)
+    assert len(devices) == 2 + 2 * (dco_range.COARSE_BITS + dco_range.FINE_UNITS)
+    assert devices["coarse1_ap"]["g"] == 1.8 and devices["coarse2_an"]["g"] == 0.0
+    assert devices["fine4_ap"]["g"] == 1.8 and devices["fine5_ap"]["g"] == 0.0
+    assert dco_range.largest_terminal_voltage(devices) == pytest.approx(2.0)
