@@ -17,12 +17,13 @@ TARGET = 3.2e9
 COARSE_BITS = 9
 FINE_UNITS = 16
 PRESET_CODE = 8
+MIDDLE_CODE = 7.5
 STEPS_PER_CYCLE = 50
 COSIM = ROOT / "build/cosim/txpll_cosim.so"
 
 # Start-up and the run, in reference cycles
 RESTART_AT = 3e-9
-RESET_RELEASE_CYCLES = 3
+RESET_RELEASE = 12e-9
 LOOP_CYCLES = 50
 JUDGED_CYCLES = 20
 START_PHASE = 35e-12
@@ -67,8 +68,19 @@ def static_codes(coarse, count):
     return "\n".join(lines) + "\n"
 
 
-def start_conditions(vdd):
-    return f".ic v(tp)={vdd + 0.3:.3f} v(tn)={vdd - 0.3:.3f}\n"
+def start_conditions(vdd, coarse=None, count=None):
+    """Tank nodes apart at the operating point, so the oscillator starts at once
+    while every bias settles from its DC solution.
+
+    The logic's outputs are unknown until d_cosim first answers, 1.5 ns in, so
+    the code lines start at the preset levels. The kit inverters then hold
+    them, and a coarse line, with nanofarads-per-ampere of gate load, has
+    no time to move in between."""
+    lines = [f".ic v(tp)={vdd + 0.3:.3f} v(tn)={vdd - 0.3:.3f}"]
+    if coarse is not None:
+        lines += [f".ic v(c{bit})={vdd if value else 0}" for bit, value in enumerate(code_bits(coarse, COARSE_BITS))]
+        lines += [f".ic v(d{unit})={vdd if value else 0}" for unit, value in enumerate(thermometer(count))]
+    return "\n".join(lines) + "\n"
 
 
 def oscillator_deck(corner, coarse, count, stop):
@@ -83,7 +95,7 @@ def oscillator_deck(corner, coarse, count, stop):
 .option klu
 .control
 set num_threads=1
-tran {step:.4g} {stop:.4g} uic
+tran {step:.4g} {stop:.4g}
 wrdata oscillator.dat v(tp) v(tn)
 .endc
 .end
@@ -98,31 +110,35 @@ def oscillator_frequency(corner, coarse, count):
     return frequency(time, wave["tp"] - wave["tn"], 0.0, start=6e-9)
 
 
-def choose_band(corner):
-    """Binary search of the coarse code for the band whose middle fine code is
-    nearest the target, then the fine gain of that band.
-
-    This stands in for band search, which is not built yet. The coarse code
-    rises as the frequency falls."""
-    low, high = 0, (1 << COARSE_BITS) - 1
-    measured = {}
-    while low < high:
-        middle = (low + high + 1) // 2
-        measured[middle] = oscillator_frequency(corner, middle, PRESET_CODE)
-        if measured[middle] >= TARGET:
-            low = middle
-        else:
-            high = middle - 1
-    coarse = low
+def band_centre(corner, coarse):
+    """Fine code that puts the band at the target, and the band's fine gain."""
     top = oscillator_frequency(corner, coarse, 4)
     bottom = oscillator_frequency(corner, coarse, 11)
     gain = (top - bottom) / 7
     if gain <= 0:
         raise SimulationError(f"fine bank gain {gain:.4g} Hz per unit is not positive")
-    centre = 4 + (top - TARGET) / gain
+    return 4 + (top - TARGET) / gain, gain
+
+
+def choose_band(corner):
+    """Binary search of the coarse code, then the neighbouring band whose
+    target fine code lies nearest the middle of the bank.
+
+    This stands in for band search, which is not built yet. The coarse code
+    rises as the frequency falls."""
+    low, high = 0, (1 << COARSE_BITS) - 1
+    while low < high:
+        middle = (low + high + 1) // 2
+        if oscillator_frequency(corner, middle, PRESET_CODE) >= TARGET:
+            low = middle
+        else:
+            high = middle - 1
+    candidates = [(coarse, *band_centre(corner, coarse)) for coarse in (low, low + 1)
+                  if coarse < (1 << COARSE_BITS)]
+    coarse, centre, gain = min(candidates, key=lambda band: abs(band[1] - MIDDLE_CODE))
     if not 4 <= centre <= 11:
         raise SimulationError(f"coarse code {coarse} puts {TARGET:.4g} Hz at fine code {centre:.2f}")
-    return coarse, centre, gain, top, bottom
+    return coarse, centre, gain
 
 
 def blocks():
@@ -165,53 +181,17 @@ xrestart restart_n 0 0 vddi vddi restart sky130_fd_sc_hd__inv_2
 """
 
 
-def static_data(count):
-    lines = ["* static retime data"]
-    for unit, value in enumerate(thermometer(count)):
-        lines.append(f"rd{unit} d{unit} {'vddi' if value else '0'} 100")
-    return "\n".join(lines) + "\n"
+def plan_reference(corner, coarse, preset_word):
+    """First REF edge that puts ckv32 START_PHASE late once the loop runs.
 
-
-def coarse_ties(coarse):
-    lines = ["* coarse code"]
-    for bit, value in enumerate(code_bits(coarse, COARSE_BITS)):
-        lines.append(f"rc{bit} c{bit} {'vddi' if value else '0'} 100")
-    return "\n".join(lines) + "\n"
-
-
-def timing_deck(corner, coarse, count, first_edge, stop):
-    step = 1 / TARGET / STEPS_PER_CYCLE
-    return f"""* loop blocks at a static code
-{corner.includes("circuits/dco_core.spice")}
-.include {KIT_CELLS}
-{supplies(corner.vdd)}
-{tank()}
-{blocks()}
-{reference(corner.vdd, first_edge)}
-{restart(corner.vdd)}
-{coarse_ties(coarse)}
-{static_data(count)}
-{start_conditions(corner.vdd)}
-.option klu
-.control
-set num_threads=1
-tran {step:.4g} {stop:.4g} uic
-wrdata timing.dat v(ref) v(q4)
-.endc
-.end
-"""
-
-
-def plan_reference(corner, coarse, count):
-    """First REF edge that puts ckv32 START_PHASE late after the restart.
-
-    A run of every block at the preset code, with the logic absent, gives the
-    ckv32 edges after the restart and the delay of the REF path; the loop run
-    repeats the same start, so its ckv32 edges land at the same times."""
+    The loop deck is run once with its reset held, so the logic shows the
+    presets throughout. That gives the ckv32 edges after the restart and the
+    delay of the REF path, and the closed-loop run repeats the same start, so
+    its ckv32 edges land at the same times until the loop moves the code."""
     probe_edge = 20e-9
-    stop = 62e-9
-    run(timing_deck(corner, coarse, count, probe_edge, stop), corner.folder, "timing")
-    time, wave = read_table(corner.folder / "timing.dat", ["ref", "q4"])
+    stop = probe_edge + 3 / REFERENCE
+    run(loop_deck(corner, coarse, preset_word, probe_edge, stop, release=False), corner.folder, "timing")
+    time, wave = read_table(corner.folder / "timing.dat", ["ref", "q4", "ck_div", "fine_count", "supply"])
     level = corner.vdd / 2
     ref_edges = crossings(time, wave["ref"], level, "rise")
     clock_edges = crossings(time, wave["q4"], level, "rise")
@@ -219,15 +199,15 @@ def plan_reference(corner, coarse, count):
     if ref_edges.size < 2 or clock_edges.size < 4:
         raise SimulationError("timing run: too few REF or ckv32 edges")
     ref_delay = ref_edges[0] - probe_edge
-    period = np.mean(np.diff(clock_edges))
-    aim = clock_edges[1] - START_PHASE
+    period = np.median(np.diff(clock_edges))
+    aim = clock_edges[-1] + period - START_PHASE
     first_edge = aim - ref_delay
-    while first_edge > 1e-9 + 1 / REFERENCE:
+    while first_edge > RESTART_AT + 1 / REFERENCE:
         first_edge -= 1 / REFERENCE
-    return first_edge, period
+    return first_edge
 
 
-def logic(coarse, preset_word):
+def logic(coarse, preset_word, release):
     """d_cosim instance, its bridges and the inverters into the analog inputs."""
     integ_bits = [(preset_word >> bit) & 1 for bit in range(11)]
     coarse_bits = code_bits(coarse, COARSE_BITS)
@@ -240,8 +220,9 @@ def logic(coarse, preset_word):
                  for bit in range(COARSE_BITS)]
     inverters += [f"xfine_drive{unit} fine_n{unit} 0 0 vddi vddi d{unit} sky130_fd_sc_hd__inv_1"
                   for unit in range(FINE_UNITS)]
+    reset_high = 1.8 if release else 0
     return f"""* loop logic
-vreset_source reset_source 0 pwl(0 0 {RESET_RELEASE_CYCLES / REFERENCE:.6g} 0 {RESET_RELEASE_CYCLES / REFERENCE + 50e-12:.6g} 1.8)
+vreset_source reset_source 0 pwl(0 0 {RESET_RELEASE:.6g} 0 {RESET_RELEASE + 50e-12:.6g} {reset_high})
 ainputs [ckv32_logic early reset_source vddi 0] [clock_bit early_bit reset_bit logic_high logic_low] to_logic
 .model to_logic adc_bridge(in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p)
 
@@ -255,7 +236,7 @@ aoutputs [{coarse_out} {fine_out}] [{coarse_n} {fine_n}] to_analog
 """ + "\n".join(inverters) + "\n"
 
 
-def loop_deck(corner, coarse, preset_word, first_edge, stop):
+def loop_deck(corner, coarse, preset_word, first_edge, stop, release=True):
     step = 1 / TARGET / STEPS_PER_CYCLE
     fine = " + ".join(f"v(f{unit})" for unit in range(FINE_UNITS))
     return f"""* closed loop on transistors
@@ -266,16 +247,16 @@ def loop_deck(corner, coarse, preset_word, first_edge, stop):
 {blocks()}
 {reference(corner.vdd, first_edge)}
 {restart(corner.vdd)}
-{logic(coarse, preset_word)}
-{start_conditions(corner.vdd)}
+{logic(coarse, preset_word, release)}
+{start_conditions(corner.vdd, coarse, preset_word >> 7)}
 * fine code probe, not part of the loop
 bcount fine_count 0 v=({fine})/{corner.vdd}
 
 .option klu
 .control
 set num_threads=1
-tran {step:.4g} {stop:.4g} uic
-wrdata loop.dat v(ref) v(q4) v(ck_div) v(fine_count) i(vanalog)
+tran {step:.4g} {stop:.4g}
+wrdata {'loop' if release else 'timing'}.dat v(ref) v(q4) v(ck_div) v(fine_count) i(vanalog)
 rusage totiter traniter tranpoints
 .endc
 .end
@@ -287,11 +268,11 @@ def main():
     if not COSIM.exists():
         raise SimulationError(f"{COSIM} is missing; run 'make cosim' first")
 
-    coarse, centre, gain, top, bottom = choose_band(corner)
+    coarse, centre, gain = choose_band(corner)
     preset_word = int(round(centre * 128))
-    first_edge, period = plan_reference(corner, coarse, PRESET_CODE)
+    first_edge = plan_reference(corner, coarse, preset_word)
 
-    stop = (RESET_RELEASE_CYCLES + LOOP_CYCLES) / REFERENCE
+    stop = RESET_RELEASE + LOOP_CYCLES / REFERENCE
     log = run(loop_deck(corner, coarse, preset_word, first_edge, stop), corner.folder, "loop")
     time, wave = read_table(corner.folder / "loop.dat", ["ref", "q4", "ck_div", "fine_count", "supply"])
     result = lockcheck.judge(time, wave["ref"], wave["q4"], wave["ck_div"], wave["fine_count"],
