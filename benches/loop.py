@@ -24,9 +24,9 @@ COSIM = ROOT / "build/cosim/txpll_cosim.so"
 # Start-up and the run, in reference cycles
 RESTART_AT = 3e-9
 RESET_RELEASE = 12e-9
-LOOP_CYCLES = 50
+LOOP_CYCLES = 60
 JUDGED_CYCLES = 20
-START_PHASE = 35e-12
+START_PHASE = 25e-12
 
 
 def code_bits(code, width):
@@ -282,6 +282,8 @@ def main():
     print(f"preset_fine = {centre:.3f}")
     print(f"fine_gain_mhz = {gain / 1e6:.4f}")
     print(f"start_phase_ps = {result.start_phase * 1e12:.2f}")
+    print(f"settled_phase_ps = {result.settled_phase * 1e12:.2f}")
+    print(f"start_error_ps = {result.start_error * 1e12:.2f}")
     print(f"phase_pp_ps = {result.phase_pp * 1e12:.2f}")
     print(f"mean_fine_code = {result.mean_code:.3f}")
     print(f"counts_ok = {int(result.counts_ok)}")

@@ -42,6 +42,8 @@ def test_locked_run():
     assert result.locked
     assert result.phase_pp == pytest.approx(6e-12, abs=0.2e-12)
     assert result.start_phase == pytest.approx(60e-12, abs=0.2e-12)
+    assert result.settled_phase == pytest.approx(3e-12 / 21, abs=0.2e-12)
+    assert result.start_error == pytest.approx(60e-12 - 3e-12 / 21, abs=0.3e-12)
     assert result.mean_code == pytest.approx(7.5)
     assert result.power == pytest.approx(VDD * 5e-3, rel=1e-3)
 
@@ -51,6 +53,14 @@ def test_late_and_early_start_keep_their_sign():
     early = lockcheck.judge(*loop_run(phase=np.full(30, -25e-12)), VDD, 20)
     assert late.start_phase == pytest.approx(40e-12, abs=0.2e-12)
     assert early.start_phase == pytest.approx(-25e-12, abs=0.2e-12)
+    assert late.settled_phase == pytest.approx(40e-12, abs=0.2e-12)
+    assert early.settled_phase == pytest.approx(-25e-12, abs=0.2e-12)
+
+
+def test_start_error_is_measured_from_the_settled_phase():
+    phase = np.concatenate([np.full(5, 30e-12), np.full(25, -10e-12)])
+    result = lockcheck.judge(*loop_run(phase=phase), VDD, 20)
+    assert result.start_error == pytest.approx(40e-12, abs=0.3e-12)
 
 
 def test_wide_phase_is_not_locked():

@@ -14,11 +14,17 @@ CODE_RANGE = (4.0, 11.0)
 @dataclass
 class LockResult:
     start_phase: float
+    settled_phase: float
     phase_pp: float
     mean_code: float
     counts: np.ndarray
     power: float
     locked: bool
+
+    @property
+    def start_error(self):
+        """Phase error at the start, seen from where the loop settles."""
+        return self.start_phase - self.settled_phase
 
     @property
     def counts_ok(self):
@@ -62,4 +68,4 @@ def judge(time, ref, ckv32, ck_div, fine_count, supply_current, vdd, judged_cycl
 
     locked = (np.all(counts == DIVISION) and phase_pp <= PHASE_LIMIT
               and CODE_RANGE[0] <= mean_code <= CODE_RANGE[1])
-    return LockResult(float(errors[0]), phase_pp, mean_code, counts, power, bool(locked))
+    return LockResult(float(errors[0]), float(np.mean(last)), phase_pp, mean_code, counts, power, bool(locked))
