@@ -121,20 +121,27 @@ def band_centre(corner, coarse):
 
 
 def choose_band(corner):
-    """Binary search of the coarse code, then the neighbouring band whose
-    target fine code lies nearest the middle of the bank.
+    """Coarse code whose band puts the target nearest the middle fine code.
 
-    This stands in for band search, which is not built yet. The coarse code
-    rises as the frequency falls."""
-    low, high = 0, (1 << COARSE_BITS) - 1
-    while low < high:
-        middle = (low + high + 1) // 2
-        if oscillator_frequency(corner, middle, PRESET_CODE) >= TARGET:
-            low = middle
+    This stands in for band search, which is not built yet. The tank
+    capacitance is close to linear in the coarse code, so 1/f^2 is too, and a
+    bracketed interpolation in 1/f^2 finds the crossing in a few runs. The
+    coarse code rises as the frequency falls."""
+    top = (1 << COARSE_BITS) - 1
+    measured = {code: oscillator_frequency(corner, code, PRESET_CODE) for code in (0, top)}
+    if not measured[top] < TARGET <= measured[0]:
+        raise SimulationError(f"{TARGET:.4g} Hz lies outside {measured[top]:.4g} to {measured[0]:.4g} Hz")
+    low, high = 0, top
+    while high - low > 1:
+        inverse = {code: measured[code] ** -2 for code in (low, high)}
+        guess = low + (TARGET ** -2 - inverse[low]) / (inverse[high] - inverse[low]) * (high - low)
+        code = min(max(int(round(guess)), low + 1), high - 1)
+        measured[code] = oscillator_frequency(corner, code, PRESET_CODE)
+        if measured[code] >= TARGET:
+            low = code
         else:
-            high = middle - 1
-    candidates = [(coarse, *band_centre(corner, coarse)) for coarse in (low, low + 1)
-                  if coarse < (1 << COARSE_BITS)]
+            high = code
+    candidates = [(code, *band_centre(corner, code)) for code in (low, high)]
     coarse, centre, gain = min(candidates, key=lambda band: abs(band[1] - MIDDLE_CODE))
     if not 4 <= centre <= 11:
         raise SimulationError(f"coarse code {coarse} puts {TARGET:.4g} Hz at fine code {centre:.2f}")
