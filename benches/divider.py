@@ -1,0 +1,213 @@
+#!/usr/bin/env python3
+"""Divider bench: division at 2.6, 3.2 and 3.6 GHz, and the restart from REF."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np
+
+from txpll import digital
+from txpll.measure import MeasurementError
+from txpll.spice import KIT_CELLS, Corner, SimulationError, read_table, run
+
+RESTART_CYCLES = 29
+MAX_STEP = "6p"
+STAGES = ["q0", "q1", "q2", "q3", "q4"]
+
+
+def deck(corner, frequency, stop, arm_on=None, arm_off=None, ref_start=1.0e-9):
+    """ck_div from a pulse through two kit inverters, REF from a kit inverter.
+
+    q0 to q4 load the real snapshot block; q4 also carries the PD clock (5 fF),
+    the logic's kit inverter and the retime delay cell (10 fF)."""
+    period = 1 / frequency
+    ref_period = 32 * period
+    if arm_on is None:
+        arm = "Varm arm_source 0 {vdd}"
+    else:
+        arm = (f"Varm arm_source 0 pwl(0 {{vdd}} {arm_on:.4g} {{vdd}} {arm_on + 50e-12:.4g} 0 "
+               f"{arm_off:.4g} 0 {arm_off + 50e-12:.4g} {{vdd}})")
+    columns = ["ck_div", "ref", "restart"] + STAGES
+    return f"""* divider bench, {frequency / 1e9:.2f} GHz
+{corner.includes()}
+.include {KIT_CELLS}
+
+Vdd vdd 0 {{vdd}}
+Vdivider vdd_divider 0 {{vdd}}
+Vsnapshot vdd_snapshot 0 {{vdd}}
+Vss vss 0 0
+
+* ck_div, tapered up to drive about 45 fF of TSPC clock gates with 40 ps edges
+Vclock clock_source 0 pulse(0 {{vdd}} {period / 4:.4g} 30p 30p {period / 2 - 30e-12:.4g} {period:.4g})
+Rclock clock_source clock_a 300
+Xclock_a clock_a vss vss vdd vdd clock_b sky130_fd_sc_hd__inv_2
+Xclock_b clock_b vss vss vdd vdd clock_c sky130_fd_sc_hd__inv_4
+Xclock_c clock_c vss vss vdd vdd ck_div sky130_fd_sc_hd__inv_8
+Cclock ck_div vss 5f
+
+* REF and arm
+Vref ref_source 0 pulse({{vdd}} 0 {ref_start:.4g} 50p 50p {ref_period / 2 - 50e-12:.4g} {ref_period:.4g})
+Rref ref_source ref_a 300
+Xref ref_a vss vss vdd vdd ref sky130_fd_sc_hd__inv_2
+Cref ref vss 8f
+{arm}
+Rarm arm_source arm_a 300
+Xarm arm_a vss vss vdd vdd arm sky130_fd_sc_hd__inv_1
+
+Xdivider ck_div restart q0 q1 q2 q3 q4 vdd_divider vss divider
+Xsnapshot ref ck_div q0 q1 q2 q3 q4 arm restart s0 s1 s2 s3 s4 vdd_snapshot vss snapshot
+
+* ckv32 loads
+Cpd q4 vss 5f
+Cretime q4 vss 10f
+Xlogic q4 vss vss vdd vdd logic_clock sky130_fd_sc_hd__inv_2
+Cs0 s0 vss 5f
+Cs1 s1 vss 5f
+Cs2 s2 vss 5f
+Cs3 s3 vss 5f
+Cs4 s4 vss 5f
+
+.control
+set num_threads=1
+option method=trap
+tran {MAX_STEP} {stop:.4g} uic
+wrdata waves.txt {" ".join(f"v({name})" for name in columns)} i(Vdivider) i(Vsnapshot)
+.endc
+.end
+""", columns + ["i_divider", "i_snapshot"]
+
+
+def simulate(corner, name, frequency, stop, **options):
+    folder = corner.folder / name
+    text, columns = deck(corner, frequency, stop, **options)
+    run(text, folder, name)
+    return read_table(folder / "waves.txt", columns)
+
+
+def stage_edges(time, waves, level, start):
+    found = {}
+    for name in ["ck_div"] + STAGES:
+        rises, falls = digital.edges(time, waves[name], level)
+        found[name] = (rises[rises > start], falls[falls > start])
+    return found
+
+
+def divides(found, start, stop):
+    """Each stage toggles once per rising edge of its clock, and q4 spans 32 ck_div edges."""
+    clocks = ["ck_div"] + STAGES[:-1]
+    for clock, stage in zip(clocks, STAGES):
+        clock_rises = found[clock][0]
+        clock_rises = clock_rises[(clock_rises > start) & (clock_rises < stop)]
+        output = np.sort(np.concatenate(found[stage]))
+        if not digital.toggles_once_per_clock(clock_rises, output, 0.0):
+            return False
+    q4_rises = found["q4"][0]
+    q4_rises = q4_rises[(q4_rises > start) & (q4_rises < stop)]
+    return digital.divides_by(found["ck_div"][0], q4_rises, 32)
+
+
+def runt_free(found, period, start):
+    """No level shorter than half the stage's nominal half period."""
+    for k, stage in enumerate(STAGES):
+        rises, falls = found[stage]
+        rises, falls = rises[rises > start], falls[falls > start]
+        first = min(rises[0], falls[0])
+        rises, falls = rises[rises >= first], falls[falls >= first]
+        if digital.shortest_level(rises, falls) < 0.5 * (2 ** k) * period:
+            return False
+    return True
+
+
+def free_run(corner, frequency):
+    period = 1 / frequency
+    stop = 92 * period
+    time, waves = simulate(corner, f"free_{frequency / 1e9:.1f}", frequency, stop)
+    level = corner.vdd / 2
+    start = 12 * period
+    found = stage_edges(time, waves, level, start)
+    return divides(found, start + 12 * period, stop), runt_free(found, period, start + 12 * period)
+
+
+def restart_run(corner):
+    """arm high from just after REF0 to just after REF2; the chain parks and leaves on REF."""
+    frequency = 3.2e9
+    period = 1 / frequency
+    ref_period = 32 * period
+    ref_start = 1.0e-9
+    stop = ref_start + 4.25 * ref_period
+    time, waves = simulate(corner, "restart", frequency, stop, ref_start=ref_start,
+                           arm_on=ref_start + 0.8e-9, arm_off=ref_start + 2 * ref_period + 0.8e-9)
+    level = corner.vdd / 2
+    start = ref_start
+    found = stage_edges(time, waves, level, start)
+    ref_rises = digital.edges(time, waves["ref"], level)[0]
+    restart_falls = digital.edges(time, waves["restart"], level)[1]
+    restart_falls = restart_falls[restart_falls > start]
+
+    # the release by the REF edge while arm is still high
+    released = [fall for fall in restart_falls if np.any((fall > ref_rises) & (fall < ref_rises + 2e-9))
+                and fall > ref_start + ref_period]
+    if not released:
+        raise MeasurementError("restart never fell on a REF edge")
+    release = released[-1]
+    q4_rises = found["q4"][0]
+    first = q4_rises[q4_rises > release][0]
+    stage_rises = [found[stage][0] for stage in reversed(STAGES[:-1])]
+    trigger = digital.trigger_edge(stage_rises, found["ck_div"][0], first)
+    cycles = digital.count_between(found["ck_div"][0], release, trigger)
+    offset = first - ref_rises[ref_rises < first][-1]
+
+    after = release + 2 * period
+    runs_on = divides(found, after, stop)
+    clean = runt_free(found, period, start + 2e-9)
+
+    window = (time > release) & (time < stop)
+    supply = -np.trapezoid(waves["i_divider"][window], time[window]) / (time[window][-1] - time[window][0])
+    snapshot_supply = -np.trapezoid(waves["i_snapshot"][window], time[window]) / (time[window][-1] - time[window][0])
+    plot(corner, time, waves, release)
+    return cycles, clean, runs_on, offset, supply, snapshot_supply
+
+
+def plot(corner, time, waves, release):
+    """Waveforms around the park and the release, for the review."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    names = ["ref", "restart"] + STAGES
+    figure, axes = plt.subplots(len(names), 1, sharex=True, figsize=(10, 9))
+    for axis, name in zip(axes, names):
+        axis.plot(time * 1e9, waves[name], linewidth=0.8)
+        axis.set_ylabel(name, rotation=0, labelpad=25)
+        axis.axvline(release * 1e9, color="grey", linewidth=0.5)
+    axes[-1].set_xlabel("time (ns)")
+    figure.suptitle(f"divider restart, {corner.name}")
+    figure.savefig(corner.folder / "restart.png", dpi=110)
+    plt.close(figure)
+
+
+def main():
+    corner = Corner.from_environment()
+    try:
+        low = free_run(corner, 2.6e9)
+        high = free_run(corner, 3.6e9)
+        cycles, clean, runs_on, offset, supply, snapshot_supply = restart_run(corner)
+    except (SimulationError, MeasurementError, IndexError) as error:
+        print(f"divider bench failed: {error}", file=sys.stderr)
+        return 1
+
+    divides_ok = int(low[0] and high[0] and runs_on)
+    restart_ok = int(cycles == RESTART_CYCLES and clean and low[1] and high[1])
+    print(f"divides_ok = {divides_ok}")
+    print(f"restart_ok = {restart_ok}")
+    print(f"restart_cycles = {cycles}")
+    print(f"restart_offset_ps = {offset * 1e12:.0f}")
+    print(f"supply_ua = {supply * 1e6:.1f}")
+    print(f"snapshot_supply_ua = {snapshot_supply * 1e6:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
