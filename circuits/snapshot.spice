@@ -6,8 +6,8 @@
 * holds the count after E4, counting up by one per DCO cycle modulo 32. The bits are
 * captured by about E5 + 0.3 ns and re-registered on the strobe, which is REF's falling
 * edge retimed the same way (about 5 ns + 3 T after REF rises). s[4:0] then holds for a
-* whole REF period, so the logic reads it on the next ref_clk edge with about 4 ns of
-* setup and 5 ns of hold.
+* whole REF period, so the logic reads it on the next ref_clk edge with about 3.5 ns of
+* setup and 6 ns of hold.
 
 * reference retiming
 Xr1_in_p r1_xp ref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                                  $ two in series recharge x in a half cycle at ss, 3.6 GHz
