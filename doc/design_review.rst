@@ -1,0 +1,181 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and a second reading of the plan
+and the specification added four cases later. Each entry below is a failing case
+that was shown by arithmetic or simulation, with the fix that the design carries
+and the test or run that covers it. Where the part that carries a fix is not
+built yet, the entry says so and the case stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - An 8-bit coarse bank cannot hold the fine step under 0.5 MHz, the band
+       overlap over 0.5 MHz and the whole range at every corner, because a fixed
+       capacitance step grows as f cubed and a small MIM moves by up to 25 % with
+       the cap corner.
+     - high
+     - Coarse bank of 9 binary bits with an LSB of four fine steps (about
+       1.55 MHz), fine step 0.38 to 0.40 MHz at tt, one MIM unit geometry for both
+       banks.
+     - ``dco_range`` bench at every corner (rows ``fine_step``,
+       ``band_overlap``, ``range_low``, ``range_high``). The crossing runs (ss with
+       cap low, ff with cap high) are not run yet.
+   * - 2
+     - A coarse step while locked throws the phase by hundreds of picoseconds,
+       because the coarse and fine paths reach the tank cycles apart and a code
+       pair's step differs from the mean ratio by up to its DNL.
+     - high
+     - The coarse code is held once lock is declared. Drift beyond the fine range
+       ends in loss of lock and a new search.
+     - Model case with a frequency ramp past the fine range. Not built yet: the
+       lock detector and the model come with the sequencer.
+   * - 3
+     - Lock and gear decisions read every-cycle ckv32 data from the ref_clk
+       domain, where the sampling point can sit in a flop's aperture every cycle.
+     - high
+     - Run length, balance, gear and mean-code decisions live in the ckv32
+       domain. Only sticky flags cross, through two-flop synchronisers, and the
+       coarse code and presets cross by handshake.
+     - Logic bench case with equal clock frequencies and a swept phase. Not built
+       yet. The gear shift already lives in the ckv32 domain (``loop_filter``).
+   * - 4
+     - A stopped reference, DCO or divider leaves lock asserted, because a frozen
+       snapshot word counts exactly 32.
+     - high
+     - Each domain watches the other's clock. A lost REF freezes the integrator
+       and clears lock, a lost DCO returns to band search, and the lock output is
+       the AND of both domains' flags.
+     - Logic bench cases with a stopped reference and a stopped divider. Not
+       built yet.
+   * - 5
+     - With a free-running divider, ckv32 starts up to 16 DCO cycles from REF at
+       release, and the fine bank needs 4 to 9 us to pull that in.
+     - high
+     - The divider restarts from a held state on REF retimed by the DCO clock,
+       so ckv32 starts within two DCO cycles of REF.
+     - ``divider`` bench (``restart_ok``, ``restart_cycles``). The cold-start
+       sweep (row ``lock_time``) needs the model and is not built yet.
+   * - 6
+     - Band search with re-measured windows overruns its time budget, and its
+       last window resolves 0.78 MHz where 0.28 to 0.48 MHz is needed.
+     - high
+     - A redundant search with windows from 8 to 256 reference cycles (420 in the
+       worst case), then band confirmation in closed loop with at most two
+       single-LSB moves.
+     - Model cold-start runs and logic bench search cases near band edges. Not
+       built yet.
+   * - 7
+     - The closed loop on transistors has over 600 devices and must run 1.2 to
+       2 us, which may not fit a 30-minute run.
+     - medium
+     - Each bank bit is one scaled switch and MIM multiple. The step rate is
+       measured on a block bench and the loop's time is projected for each
+       corner, with a two-run form for a corner over 30 minutes.
+     - Run-time table in the README, from the ``dco_range`` step rate and the
+       ``loop`` run.
+   * - 8
+     - With every tank capacitance moving with the corner, an 8-bit bank leaves a
+       6 fF window for the fixed capacitance.
+     - medium
+     - A 9-bit span of about 1.2 pF switched per side, with the tank listed item
+       by item per side at ss_hot and ff_cold.
+     - ``dco_range`` at ss_hot and ff_cold.
+   * - 9
+     - Where the locked REF edge lands on the snapshot's retiming edge, the
+       per-cycle count reads 31, 32 or 33 at random, so a lock rule that needs
+       exactly 32 every cycle never fires.
+     - high
+     - Lock and loss of lock judge the count summed over 64 reference cycles,
+       within 2 of 2048.
+     - ``snapshot`` bench with REF stepped across one DCO period
+       (``count_error_max``). The logic bench case with alternating 31 and 33
+       is not built yet.
+   * - 10
+     - The snapshot bits are captured over 0.2 to 2.9 ns after REF, so a
+       half-updated carry can be read as a count off by 7 or a wrap off by 32.
+     - high
+     - All five bits are re-registered on one strobe inside the snapshot block,
+       and the logic's analog inputs and outputs get delays in the flow's
+       constraints.
+     - ``snapshot`` bench (``word_stable_ns`` at least 5). The flow rows are not
+       built yet.
+   * - 11
+     - Duty-cycle and power rows were missing, and the buffer budget of 45 to
+       55 % was looser than the specification.
+     - high
+     - Rows ``duty_cycle`` and ``power``. The buffer is designed to 48 to 52 %
+       under mismatch.
+     - ``buffer`` bench (``duty_pct``, five fixed-seed samples a corner) and the
+       ``loop`` bench (``power_mw``).
+
+Second review
+-------------
+
+These cases came from reading the plan and were checked here by arithmetic and
+by the shortest run that shows each one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - A1
+     - The loop may settle at a mean fine code of 10.5, which band confirmation
+       accepts, and the loss test trips above 11. Half a unit (0.2 MHz) of drift,
+       a few degrees of self-heating, then drops lock and a new search moves the
+       live clock by megahertz.
+     - high
+     - A unit-weighted tracking bank, stepped before the mean code nears 4 or
+       11, so that lock holds through ordinary warming. Acceptance alone is not
+       enough.
+     - Not built yet. The rule is part of the sequencer's description in the
+       design notes, and the case is listed in ``signoff/pending``.
+   * - A2
+     - The divider restart can leave a runt pulse on ckv32 while the ckv32
+       logic is running, and a runt can push the LFSR into its all-zero state,
+       which ends the dither.
+     - high
+     - The divider holds and releases without a runt on any output, and every
+       ckv32 flop sits in asynchronous reset until two clean ckv32 cycles after
+       reset is released. The sequencer must assert that reset before each
+       restart.
+     - ``divider`` bench (``restart_ok`` checks every output for runts). The
+       reset synchroniser is in ``txpll_loop``. The sequence of reset and restart
+       is not built yet and is listed.
+   * - A3
+     - If the filter limits the tuning word to the range that the loss test
+       watches, the word can sit at its limit while the DCO is 1 MHz off, and the
+       64-cycle count stays within its tolerance, so lock stays high while the
+       serializer slips.
+     - high
+     - Lock also clears when the PD run length exceeds the fine gear's limit, or
+       when the tuning word sits at either limit for 64 cycles. The filter's
+       clamp (2 to 14 units) lies outside the loss test's range (4 to 11).
+     - Not built yet (lock detection). Listed, with a drift case for the logic
+       bench.
+   * - A4
+     - After a restart the fine bank slews the phase by at most 4.3 ps a
+       reference cycle, so pulling in two DCO cycles (625 ps) takes longer than
+       the 1 us budget, and a band left half a coarse step slow takes 3.4 us.
+     - medium
+     - The divider's held state cancels the retiming delay, leaving less than one
+       DCO cycle. The loop starts in an acquisition gear whose proportional step
+       is two whole units, and the band is judged only once the PD output
+       alternates.
+     - ``divider`` bench (``restart_cycles``). The lock-time sweep (row
+       ``lock_time``) needs the model and is not built yet.

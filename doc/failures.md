@@ -1,0 +1,47 @@
+# Design failures
+
+Each failure met while designing, with its cause and its fix.
+
+## DCO and banks
+
+- **Kit MIM count ignored.** The kit MIM's `mult` enters only its mismatch term, so a multi-unit bit had the capacitance of one unit. Fix: `m=` on the kit MIM carries the count, with `mult` beside it for mismatch.
+- **No model for the wide switch.** The kit's nFET bins stop at 100 um of total width, so the 256-unit switch failed with "could not find a valid modelname". Fix: units repeat with `m=` on the kit device.
+- **BSIM4 parameter checks.** Some geometries fail the kit's parameter check at one corner: nFET w=4 l=1 nf=2 ("Dsub is negative"), pFET w=0.42 l=20 at ss ("Pclm not positive"), an off-grid finger of 1.81 um ("negative u0"), and `m=0` aborts ngspice. Fix: other geometries (w=8 nf=2 for the mirror, l=8 for the long pFET, 2 um fingers with `m={4*units-1}`).
+- **Shared bias line sagged.** A bias line shared by all coarse cells moved as bits turned on, and one bit added 95 fF instead of 2.4 fF. Fix: each cell biases its own switch nodes from the tank.
+- **Slow bank resistors.** The xhigh_po poly model has a voltage-dependent expression that ngspice evaluates as a behavioural element, and it took 85 % of every DCO transient (17 s against 1.2 s for 14 ns). Fix: the linear high_po poly for the bank bias.
+- **Carry error after the resistor change.** high_po has about five times more plate capacitance per ohm than xhigh_po, which added a fixed error to every bit and took the top carry from 0.27 to 0.94 LSB at tt. Fix: a 21 kohm bias and one switch finger less per bit, whose off capacitance cancels the plate.
+- **Swing lost at ss_hot.** With 50 kohm fine dividers, an on unit put its upper resistor across the tank, and code 511 with fine code 11 decayed. Fix: 100 kohm fine dividers with a one-finger fine switch.
+- **Too little gm at ss_hot.** A 24 um pair gave 9 mS and stopped oscillating at the low end of the range at ss_hot. Fix: a 48 um pair.
+- **Bias start-up skipped.** A transient with `uic` skips the bias block's start-up, and the tail ran at 0.8 mA. Fix: `.ic` on the tank with the operating point solved.
+- **ff_cold low end.** A 1.35 um coarse MIM, chosen for overlap at ss_hot, left the ff_cold low end at 3.209 GHz. Fix: 1.42 um, which leaves 25 MHz.
+- `pi` is not defined inside `.param`, so the coil states the number.
+
+## Output buffer and bias
+
+- **Inverter chain too slow at ss_hot.** At 1.71 V and 125 C the first inverter has about 0.1 V of overdrive and a gain near 2 at 3.3 GHz, so one CML stage with fanout-3 inverters stopped switching at 0.25 V of swing. Fix: a second CML stage with 0.8 V swing, a larger first inverter and a three-stage chain.
+- **Cross-coupling latched.** Weak cross-coupled inverters between the two chains at the first stage held their state against the capacitor-coupled input. Fix: removed, with one chain left.
+- **Duty loop oscillated.** Partly switched inverters amplify a DC shift far more than the clock, so the loop gain was ten times the estimate. Fix: a small trim current into the first inverter's self-biased input, a 20 kohm bias resistor, a 3 uA comparator and a 0.4 pF integrator.
+- **Duty loop error of 12 mV.** The control node fed a resistor, which limited the loop's DC gain. Fix: the control node drives only a pMOS gate.
+- **Reference resistor mismatch.** A mid-rail divider of 0.35 um xhigh_po gave 0.9 % duty sigma. Fix: 1.41 um wide, 50 um long.
+- **False operating point.** One ff_cold mismatch sample converged with an inverter input near -26 V, where the xhigh_po resistance turns negative. Fix: plain high_po in the self-bias and filter positions.
+
+## Phase detector and retime
+
+- **Reference side lost the race.** Comparing REF with a mid-rail reference left early stuck at 1 even with REF 90 ps late. Fix: REF and its complement from two delay-matched paths.
+- **Slow settling when the input moved.** When REF flipped during a decision, the losing side lost its current path and the latch took 700 ps. Fix: a small always-on nMOS between the input-pair drains.
+- **Offset of -15 ps.** The sense amplifier decides about 40 ps after the clock. Fix: the REF splitter delays REF by about that much, and the offset is about -1 ps at every corner.
+- **Time step too small at a source edge.** Breakpoints spaced by exact multiples of the maximum step stopped ngspice. Fix: a 9.7 ps maximum step and a first edge at 2.0037 ns in the bench.
+- **Retime clock too late.** A long-channel inverter in the delay cell put the flop clock 1 ns late, past the data change. Fix: a tapered chain of minimum-length inverters.
+- **pFET fingers.** A `pfet_01v8` with nf=4 at 1 to 1.5 um a finger conducts five to six times less than one finger of the same width in this kit. Fix: nf=2 or single fingers.
+
+## Logic
+
+- **Hidden library.** ngspice's vlnggen names its output after the first `.v` argument, so `.sv` sources gave a hidden `.so`, and ngspice exits 0 when Verilator fails. Fix: the make rule renames the output and fails if no library appears.
+- **Bit order.** d_cosim takes vectors most significant bit first, so ckv32 (`in_bits[0]`) is the last node of the instance.
+- **Flop without reset hidden from the reset test.** An if-chain in the quantiser masked an unknown from a flop with no reset. Fix: the quantiser is a sum of threshold comparisons.
+- **Long path.** The first loop logic was estimated at 14.8 ns at the slow corner. Fix: the filter word is formed a cycle ahead, the modulator feedback is registered and DWA compares per unit, about 8.6 ns, still at the 8.5 ns clock.
+
+## Closed loop
+
+- **Coarse code slow to settle at start.** The logic's outputs are unknown until d_cosim first answers, so the operating point put every coarse bit on, and a kit inverter needs tens of nanoseconds to move the MSB's nanofarad-scale gate load. The DCO ran 10 % slow for 30 ns and ckv32 started 3.4 ns from REF. Fix: the code lines start at the preset levels, and the timing run that places REF is the loop deck itself with its reset held.
+- **Band at the edge of the fine range.** Taking the last coarse code above the target left the loop at fine code 10.4. Fix: the neighbouring band whose target code lies nearest 7.5.
