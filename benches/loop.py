@@ -22,11 +22,11 @@ STEPS_PER_CYCLE = 50
 COSIM = ROOT / "build/cosim/txpll_cosim.so"
 
 # Start-up and the run, in reference cycles
-RESTART_AT = 3e-9
-RESET_RELEASE = 12e-9
-LOOP_CYCLES = 60
+RESTART_AT = 2e-9
+RESET_RELEASE = 8e-9
+LOOP_CYCLES = 48
 JUDGED_CYCLES = 20
-START_PHASE = 25e-12
+START_PHASE = 15e-12
 
 
 def code_bits(code, width):
@@ -110,14 +110,14 @@ def oscillator_frequency(corner, coarse, count):
     return frequency(time, wave["tp"] - wave["tn"], 0.0, start=6e-9)
 
 
-def band_centre(corner, coarse):
-    """Fine code that puts the band at the target, and the band's fine gain."""
-    top = oscillator_frequency(corner, coarse, 4)
+def band_centre(corner, coarse, at_preset):
+    """Fine code that puts the band at the target, and the band's fine gain,
+    from the frequency at the preset code and one more run at fine code 11."""
     bottom = oscillator_frequency(corner, coarse, 11)
-    gain = (top - bottom) / 7
+    gain = (at_preset - bottom) / (11 - PRESET_CODE)
     if gain <= 0:
         raise SimulationError(f"fine bank gain {gain:.4g} Hz per unit is not positive")
-    return 4 + (top - TARGET) / gain, gain
+    return PRESET_CODE + (at_preset - TARGET) / gain, gain
 
 
 def choose_band(corner):
@@ -141,7 +141,7 @@ def choose_band(corner):
             low = code
         else:
             high = code
-    candidates = [(code, *band_centre(corner, code)) for code in (low, high)]
+    candidates = [(code, *band_centre(corner, code, measured[code])) for code in (low, high)]
     coarse, centre, gain = min(candidates, key=lambda band: abs(band[1] - MIDDLE_CODE))
     if not 4 <= centre <= 11:
         raise SimulationError(f"coarse code {coarse} puts {TARGET:.4g} Hz at fine code {centre:.2f}")
@@ -195,15 +195,15 @@ def plan_reference(corner, coarse, preset_word):
     presets throughout. That gives the ckv32 edges after the restart and the
     delay of the REF path, and the closed-loop run repeats the same start, so
     its ckv32 edges land at the same times until the loop moves the code."""
-    probe_edge = 20e-9
-    stop = probe_edge + 3 / REFERENCE
+    probe_edge = 15e-9
+    stop = probe_edge + 2 / REFERENCE
     run(loop_deck(corner, coarse, preset_word, probe_edge, stop, release=False), corner.folder, "timing")
     time, wave = read_table(corner.folder / "timing.dat", ["ref", "q4", "ck_div", "fine_count", "supply"])
     level = corner.vdd / 2
     ref_edges = crossings(time, wave["ref"], level, "rise")
     clock_edges = crossings(time, wave["q4"], level, "rise")
     clock_edges = clock_edges[clock_edges > RESTART_AT]
-    if ref_edges.size < 2 or clock_edges.size < 4:
+    if ref_edges.size < 1 or clock_edges.size < 3:
         raise SimulationError("timing run: too few REF or ckv32 edges")
     ref_delay = ref_edges[0] - probe_edge
     period = np.median(np.diff(clock_edges))
@@ -291,6 +291,7 @@ def main():
     print(f"start_phase_ps = {result.start_phase * 1e12:.2f}")
     print(f"settled_phase_ps = {result.settled_phase * 1e12:.2f}")
     print(f"start_error_ps = {result.start_error * 1e12:.2f}")
+    print(f"start_ratio = {abs(result.start_error) / (result.phase_pp / 2):.2f}")
     print(f"phase_pp_ps = {result.phase_pp * 1e12:.2f}")
     print(f"mean_fine_code = {result.mean_code:.3f}")
     print(f"counts_ok = {int(result.counts_ok)}")

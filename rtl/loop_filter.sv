@@ -10,7 +10,7 @@ module loop_filter #(
   parameter int KI_ACQ      = 256,
   parameter int KP_FINE     = 4096,
   parameter int KI_FINE     = 128,
-  parameter int GEAR_CYCLES = 20
+  parameter int GEAR_CYCLES = 16
 ) (
   input  logic        clk,
   input  logic        rst_n,

@@ -9,7 +9,7 @@ module txpll_loop #(
   parameter int KI_ACQ      = 256,
   parameter int KP_FINE     = 4096,
   parameter int KI_FINE     = 128,
-  parameter int GEAR_CYCLES = 20
+  parameter int GEAR_CYCLES = 16
 ) (
   input  logic        ckv32,
   input  logic        rst_n,

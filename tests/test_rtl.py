@@ -48,7 +48,7 @@ def icarus(folder, bench, plusargs, stimulus=None, parameters=None):
 
 # References of the filter and DWA
 
-def filter_reference(early, preset, kp_acq=16384, ki_acq=256, kp_fine=4096, ki_fine=128, gear=20):
+def filter_reference(early, preset, kp_acq=16384, ki_acq=256, kp_fine=4096, ki_fine=128, gear=16):
     def clamp(value):
         return min(max(value, LOW_LIMIT), HIGH_LIMIT)
 
@@ -248,16 +248,16 @@ def run_filter(folder, early, preset, parameters=None):
 
 def test_filter_signs_and_gains(tmp_path):
     preset = 8 << 7
-    early = [1] * 10 + [0] * 10
+    early = [1] * 8 + [0] * 8
     words, _ = run_filter(tmp_path, early, preset)
 
     # Early lowers the word by KP at once and by KI every cycle
     assert words[0] == preset - (16384 + 256) // 64
-    assert np.all(np.diff(words[:10]) == -256 // 64)
+    assert np.all(np.diff(words[:8]) == -256 // 64)
 
     # Late reverses the proportional step
-    assert words[10] - words[9] == (2 * 16384 + 256) // 64
-    assert np.all(np.diff(words[10:]) == 256 // 64)
+    assert words[8] - words[7] == (2 * 16384 + 256) // 64
+    assert np.all(np.diff(words[8:]) == 256 // 64)
     assert np.array_equal(words, filter_reference(early, preset)[0])
 
 

@@ -6,7 +6,7 @@ module tb_loop_filter #(
   parameter int KI_ACQ      = 256,
   parameter int KP_FINE     = 4096,
   parameter int KI_FINE     = 128,
-  parameter int GEAR_CYCLES = 20
+  parameter int GEAR_CYCLES = 16
 );
 
   logic        clk = 1'b0;
