@@ -195,18 +195,18 @@ def plan_reference(corner, coarse, preset_word):
     presets throughout. That gives the ckv32 edges after the restart and the
     delay of the REF path, and the closed-loop run repeats the same start, so
     its ckv32 edges land at the same times until the loop moves the code."""
-    probe_edge = 15e-9
-    stop = probe_edge + 2 / REFERENCE
+    probe_edge = 5e-9
+    stop = RESTART_AT + 2.5 / REFERENCE
     run(loop_deck(corner, coarse, preset_word, probe_edge, stop, release=False), corner.folder, "timing")
     time, wave = read_table(corner.folder / "timing.dat", ["ref", "q4", "ck_div", "fine_count", "supply"])
     level = corner.vdd / 2
     ref_edges = crossings(time, wave["ref"], level, "rise")
     clock_edges = crossings(time, wave["q4"], level, "rise")
     clock_edges = clock_edges[clock_edges > RESTART_AT]
-    if ref_edges.size < 1 or clock_edges.size < 3:
+    if ref_edges.size < 1 or clock_edges.size < 2:
         raise SimulationError("timing run: too few REF or ckv32 edges")
     ref_delay = ref_edges[0] - probe_edge
-    period = np.median(np.diff(clock_edges))
+    period = clock_edges[-1] - clock_edges[-2]
     aim = clock_edges[-1] + period - START_PHASE
     first_edge = aim - ref_delay
     while first_edge > RESTART_AT + 1 / REFERENCE:
