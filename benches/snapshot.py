@@ -30,7 +30,7 @@ def deck(corner, stop, ref_start, ref_period):
 Vdd vdd 0 {{vdd}}
 Vss vss 0 0
 
-* ck_div, tapered up to drive about 45 fF of TSPC clock gates with 40 ps edges
+* ck_div, tapered up to drive about 20 fF of TSPC clock gates with 40 ps edges
 Vclock clock_source 0 pulse(0 {{vdd}} {period / 4:.4g} 30p 30p {period / 2 - 30e-12:.4g} {period:.4g})
 Rclock clock_source clock_a 300
 Xclock_a clock_a vss vss vdd vdd clock_b sky130_fd_sc_hd__inv_2
@@ -92,7 +92,9 @@ def count_error(time, waves, level):
 def word_timing(time, waves, level):
     """Least stable time after a strobe, and the latest word change after its REF edge.
 
-    With REF at 33 DCO periods the word steps every cycle, so bit 0 moves at every strobe."""
+    The latches are open from ref_2 to the strobe, so a strobe owns the changes from its
+    REF edge to SETTLE after it. With REF at 33 DCO periods the word steps every cycle,
+    so bit 0 moves in every one of these spans."""
     ref_rises = digital.edges(time, waves["ref"], level)[0]
     strobes = digital.edges(time, waves["strobe"], level)[0]
     changes = np.sort(np.concatenate([np.concatenate(digital.edges(time, waves[b], level)) for b in BITS]))
@@ -100,10 +102,11 @@ def word_timing(time, waves, level):
     stable = digital.stable_after(strobes, changes, SETTLE)
     delays = []
     for strobe in strobes:
-        own = changes[(changes > strobe) & (changes <= strobe + SETTLE)]
+        ref_edge = ref_rises[ref_rises < strobe][-1]
+        own = changes[(changes > ref_edge) & (changes <= strobe + SETTLE)]
         if own.size == 0:
             raise MeasurementError("a strobe moved no bit of the word")
-        delays.append(own[-1] - ref_rises[ref_rises < strobe][-1])
+        delays.append(own[-1] - ref_edge)
     return stable, max(delays)
 
 
