@@ -62,8 +62,10 @@ First review
      - With a free-running divider, ckv32 starts up to 16 DCO cycles from REF at
        release, and the fine bank needs 4 to 9 us to pull that in.
      - high
-     - The divider restarts from a held state on REF retimed by the DCO clock,
-       so ckv32 starts within two DCO cycles of REF.
+     - The divider restarts on REF retimed by the DCO clock. It parks at a
+       fixed state and leaves it a fixed count of DCO cycles after the retimed
+       REF edge, so ckv32 starts within two DCO cycles of REF (376 ps after REF
+       at tt in the divider bench).
      - ``divider`` bench (``restart_ok``, ``restart_cycles``). The cold-start
        sweep (row ``lock_time``) needs the model and is not built yet.
    * - 6
@@ -150,9 +152,11 @@ by the shortest run that shows each one.
        logic is running, and a runt can push the LFSR into its all-zero state,
        which ends the dither.
      - high
-     - The divider holds and releases without a runt on any output, and every
-       ckv32 flop sits in asynchronous reset until two clean ckv32 cycles after
-       reset is released. The sequencer must assert that reset before each
+     - The divider restart never forces a state. While restart is high the
+       chain keeps counting and parks at state 28 with q0 held, which only
+       stretches levels, so no output can carry a runt at any phase. Every ckv32
+       flop also sits in asynchronous reset until two clean ckv32 cycles after
+       reset is released, and the sequencer must assert that reset before each
        restart.
      - ``divider`` bench (``restart_ok`` checks every output for runts). The
        reset synchroniser is in ``txpll_loop``. The sequence of reset and restart
@@ -173,9 +177,10 @@ by the shortest run that shows each one.
        reference cycle, so pulling in two DCO cycles (625 ps) takes longer than
        the 1 us budget, and a band left half a coarse step slow takes 3.4 us.
      - medium
-     - The divider's held state cancels the retiming delay, leaving less than one
-       DCO cycle. The loop starts in an acquisition gear whose proportional step
-       is two whole units, and the band is judged only once the PD output
-       alternates.
-     - ``divider`` bench (``restart_cycles``). The lock-time sweep (row
-       ``lock_time``) needs the model and is not built yet.
+     - A divider preload that cancels the retiming delay, leaving half a DCO
+       cycle, acquisition with the whole fine bank and the modulator bypassed,
+       and the band judged only once the PD output alternates.
+     - Still open. The divider bench shows the park restart putting q4 376 ps
+       after REF at tt, which the acquisition gear's 2.6 ps a cycle takes about
+       145 cycles to pull in. The preload, the acquisition mode and the
+       lock-time sweep (row ``lock_time``) are listed.

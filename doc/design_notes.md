@@ -17,9 +17,15 @@ The PLL follows the DCO study cited in the specification, "Analysis on Influence
 | Period-31 LFSR on the fraction LSB | the same, added one LSB below the 7-bit fraction | it removes the eight-cycle tone at code 0.5, at a mean offset of half an LSB |
 | Bank switched on a delayed divided clock | retime block of 16 TSPC flops on a delayed ckv32 | the bank then moves at a fixed point of the tank swing |
 
+## Divider restart
+
+The plan held the divider in a forced state during restart. A state forced at an arbitrary phase shortens whichever level it interrupts, so a runt on ckv32 cannot be ruled out that way. Instead, while `restart` is high the chain keeps counting and parks at state 28 (q4 to q0 = 11100) with q0 held low, which only stretches levels. The snapshot drops `restart` for the one DCO cycle after the third ck_div edge that follows REF, and q4 rises on the 29th DCO edge after that, one ripple delay after the next REF edge. While `arm` is high the divider is held 0 to 31 cycles the first time and 0 to 1 cycles at each later REF edge, so the sequencer must hold `arm` for at least two reference cycles and drop it just after a REF edge, and it must ignore the snapshot word while the chain is parked.
+
 ## Loop gains
 
-The loop is a bang-bang PI loop. One fine unit (0.39 MHz at tt) moves the ckv32 phase by 1.22 ps per reference cycle, and the path from the phase detector to the bank takes two ckv32 cycles (one in the logic, one in the retime flops). We studied the gains on a cycle-by-cycle phase model with the exact modulator before any circuit existed. The acquisition gear uses a proportional step of 2 units and an integral step of 1/32 unit, so a 40 ps phase error closes in about ten cycles. After 20 cycles the gear shifts to 1/2 unit and 1/64 unit, which gives a limit cycle of 4 to 6 ps peak to peak with the modulator's noise included. In that study every start within 40 ps of phase and 0.3 unit of frequency met the lock rule of the closed-loop bench within 45 reference cycles.
+The loop is a bang-bang PI loop. One fine unit (0.39 to 0.42 MHz at tt) moves the ckv32 phase by 1.2 to 1.3 ps per reference cycle, and the path from the phase detector to the bank takes two ckv32 cycles (one in the logic, one in the retime flops). We chose the gains on a cycle-by-cycle phase model with the exact modulator before the circuits existed. The acquisition gear uses a proportional step of 2 units and an integral step of 1/32 unit, so a 30 ps phase error closes in about ten cycles. After 16 cycles the gear shifts to 1/2 unit and 1/64 unit. In that model every start from 20 to 35 ps of phase, 0.3 unit of frequency and a fine gain from 0.38 to 0.46 MHz met the closed-loop bench's lock rule with margin (8 ps peak to peak at most over the last 20 of 45 cycles). These are first-cut gains for the transistor loop. The fine gear's bandwidth and peaking are judged on the edge-by-edge model once it exists.
+
+On transistors the phase settles about 10 ps from where the 0.9 V crossings of REF and ckv32 coincide, because the sense-amplifier flop's decision point depends on the slope of the divider's heavily loaded q4 edge. A static offset of this kind moves no row, but the loop bench reports its start error from the settled phase rather than from zero for that reason.
 
 The gear shifts on a cycle count in this version. The lock detector, band search and sequencer come later.
 
