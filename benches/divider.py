@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Divider bench: division at 2.6, 3.2 and 3.6 GHz, and the restart from REF."""
+"""Divider bench: division at 2.6 GHz from kit inverters and at 3.6 GHz from the clock buffer, and the restart from REF."""
 
 import sys
 from pathlib import Path
@@ -17,12 +17,46 @@ MAX_STEP = "6p"
 STAGES = ["q0", "q1", "q2", "q3", "q4"]
 
 
-def deck(corner, frequency, stop, arm_on=None, arm_off=None, ref_start=1.0e-9):
-    """ck_div from a pulse through two kit inverters, REF from a kit inverter.
+KIT_CLOCK = """* ck_div, tapered up to drive about 20 fF of TSPC clock gates with 40 ps edges
+Vclock clock_source 0 pulse(0 {{vdd}} {quarter:.4g} 30p 30p {high:.4g} {period:.4g})
+Rclock clock_source clock_a 300
+Xclock_a clock_a vss vss vdd vdd clock_b sky130_fd_sc_hd__inv_2
+Xclock_b clock_b vss vss vdd vdd clock_c sky130_fd_sc_hd__inv_4
+Xclock_c clock_c vss vss vdd vdd ck_div sky130_fd_sc_hd__inv_8
+Cclock ck_div vss 5f
+"""
+
+# The tank's smallest swing, through its parallel resistance, as in the buffer bench
+BUFFER_CLOCK = """* ck_div from the clock buffer, the tank at its smallest swing
+Vbuffer vdd_buffer 0 {{vdd}}
+Xbias vdd vdd vss ibias_dco ibias_buf bias
+Xdco ibias_dco ibias_dco vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Vtankp tank_p 0 sin({{vdd}} 0.25 {frequency:.6g} 0 0 0)
+Vtankn tank_n 0 sin({{vdd}} 0.25 {frequency:.6g} 0 0 180)
+Rtankp tank_p tp 250
+Rtankn tank_n tn 250
+Xbuffer tp tn ibias_buf vdd_buffer vss ck_ser ck_div cml2cmos
+Xserial0 ck_ser vss vss vdd vdd serial0 sky130_fd_sc_hd__clkinv_4
+Xserial1 ck_ser vss vss vdd vdd serial1 sky130_fd_sc_hd__clkinv_4
+Cserial0 serial0 vss 5f
+Cserial1 serial1 vss 5f
+Cserial ck_ser vss 30f
+Cclock ck_div vss 5f
+"""
+
+
+def deck(corner, frequency, stop, arm_on=None, arm_off=None, ref_start=1.0e-9, buffer=False):
+    """ck_div from a pulse through kit inverters, or from the clock buffer; REF from a kit inverter.
 
     q0 to q4 load the real snapshot block; q4 also carries the PD clock (5 fF),
     the logic's kit inverter and the retime delay cell (10 fF)."""
     period = 1 / frequency
+    if buffer:
+        clock = BUFFER_CLOCK.format(frequency=frequency)
+        start, supplies = "", " i(Vbuffer)"
+    else:
+        clock = KIT_CLOCK.format(quarter=period / 4, high=period / 2 - 30e-12, period=period)
+        start, supplies = " uic", ""
     ref_period = 32 * period
     if arm_on is None:
         arm = "Varm arm_source 0 {vdd}"
@@ -39,14 +73,7 @@ Vdivider vdd_divider 0 {{vdd}}
 Vsnapshot vdd_snapshot 0 {{vdd}}
 Vss vss 0 0
 
-* ck_div, tapered up to drive about 45 fF of TSPC clock gates with 40 ps edges
-Vclock clock_source 0 pulse(0 {{vdd}} {period / 4:.4g} 30p 30p {period / 2 - 30e-12:.4g} {period:.4g})
-Rclock clock_source clock_a 300
-Xclock_a clock_a vss vss vdd vdd clock_b sky130_fd_sc_hd__inv_2
-Xclock_b clock_b vss vss vdd vdd clock_c sky130_fd_sc_hd__inv_4
-Xclock_c clock_c vss vss vdd vdd ck_div sky130_fd_sc_hd__inv_8
-Cclock ck_div vss 5f
-
+{clock}
 * REF and arm
 Vref ref_source 0 pulse({{vdd}} 0 {ref_start:.4g} 50p 50p {ref_period / 2 - 50e-12:.4g} {ref_period:.4g})
 Rref ref_source ref_a 300
@@ -72,11 +99,11 @@ Cs4 s4 vss 5f
 .control
 set num_threads=1
 option method=trap
-tran {MAX_STEP} {stop:.4g} uic
-wrdata waves.txt {" ".join(f"v({name})" for name in columns)} i(Vdivider) i(Vsnapshot)
+tran {MAX_STEP} {stop:.4g}{start}
+wrdata waves.txt {" ".join(f"v({name})" for name in columns)} i(Vdivider) i(Vsnapshot){supplies}
 .endc
 .end
-""", columns + ["i_divider", "i_snapshot"]
+""", columns + ["i_divider", "i_snapshot"] + (["i_buffer"] if buffer else [])
 
 
 def simulate(corner, name, frequency, stop, **options):
@@ -120,14 +147,38 @@ def runt_free(found, period, start):
     return True
 
 
-def free_run(corner, frequency):
+def free_run(corner, frequency, buffer=False):
     period = 1 / frequency
     stop = 92 * period
-    time, waves = simulate(corner, f"free_{frequency / 1e9:.1f}", frequency, stop)
+    name = f"{'buffer' if buffer else 'free'}_{frequency / 1e9:.1f}"
+    time, waves = simulate(corner, name, frequency, stop, buffer=buffer)
     level = corner.vdd / 2
     start = 12 * period
     found = stage_edges(time, waves, level, start)
-    return divides(found, start + 12 * period, stop), runt_free(found, period, start + 12 * period)
+    result = divides(found, start + 12 * period, stop), runt_free(found, period, start + 12 * period)
+    if not buffer:
+        return result
+    return result + swing(time, waves["ck_div"], period, start + 12 * period, stop) + (
+        mean_current(time, waves["i_buffer"], start + 12 * period, stop),)
+
+
+def swing(time, signal, period, start, stop):
+    """Lowest high and highest low level of ck_div, cycle by cycle."""
+    highs, lows = [], []
+    for begin in np.arange(start, stop - period, period):
+        inside = (time >= begin) & (time < begin + period)
+        if not np.any(inside):
+            raise MeasurementError("a ck_div cycle holds no time point")
+        highs.append(signal[inside].max())
+        lows.append(signal[inside].min())
+    if not highs:
+        raise MeasurementError("no whole ck_div cycle to judge the swing")
+    return min(highs), max(lows)
+
+
+def mean_current(time, current, start, stop):
+    window = (time > start) & (time < stop)
+    return -np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
 
 
 def restart_run(corner):
@@ -191,19 +242,26 @@ def plot(corner, time, waves, release):
 def main():
     corner = Corner.from_environment()
     try:
+        # the slow end from kit inverters, the fast end from the clock buffer itself
         low = free_run(corner, 2.6e9)
-        high = free_run(corner, 3.6e9)
+        high = free_run(corner, 3.6e9, buffer=True)
         cycles, clean, runs_on, offset, supply, snapshot_supply = restart_run(corner)
     except (SimulationError, MeasurementError, IndexError) as error:
         print(f"divider bench failed: {error}", file=sys.stderr)
         return 1
 
+    clock_high, clock_low, buffer_supply = high[2], high[3], high[4]
     divides_ok = int(low[0] and high[0] and runs_on)
     restart_ok = int(cycles == RESTART_CYCLES and clean and low[1] and high[1])
+    drive_ok = int(clock_high > 0.9 * corner.vdd and clock_low < 0.1 * corner.vdd)
     print(f"divides_ok = {divides_ok}")
     print(f"restart_ok = {restart_ok}")
+    print(f"drive_ok = {drive_ok}")
     print(f"restart_cycles = {cycles}")
     print(f"restart_offset_ps = {offset * 1e12:.0f}")
+    print(f"ck_div_high_v = {clock_high:.3f}")
+    print(f"ck_div_low_v = {clock_low:.3f}")
+    print(f"buffer_supply_ua = {buffer_supply * 1e6:.0f}")
     print(f"supply_ua = {supply * 1e6:.1f}")
     print(f"snapshot_supply_ua = {snapshot_supply * 1e6:.1f}")
     return 0

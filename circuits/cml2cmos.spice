@@ -47,8 +47,8 @@ xa2p a2 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.
 xa2n a2 a1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ fanout near 3
 xa3p ck_ser a2 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.2 ps=31.7 $ drives about 65 fF, wide enough that rise and fall nearly match
 xa3n ck_ser a2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ drives about 65 fF
-xdp ck_div a2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 $ drives about 15 fF
-xdn ck_div a2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives about 15 fF
+xdp ck_div a2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ full swing into about 25 fF at 3.6 GHz, ss
+xdn ck_div a2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.2 $ wider than half of xdp, keeps the low phase near half a cycle at ss
 ca1   a1 vss 1f $ wire
 ca2   a2 vss 2f $ wire
 

@@ -18,8 +18,8 @@ Xpre_p0 y0 ck_div vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 Xeval_n0 y0 x0 y0_n1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                   $ evaluation stack sets the ck_div to q0 rise delay
 Xevalck_n0 y0_n1 ck_div vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58            $ as eval_n0
 Xout_p0 q0 y0 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                      $ pulls q0 up into about 20 fF in 40 ps
-Xoutck_n0 q0 ck_div q0_n1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58          $ falling q0 is not on the ripple path
-Xout_n0 q0_n1 y0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58               $ as outck_n0
+Xoutck_n0 q0 ck_div q0_n1 vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58          $ two in series pull q0 down within a 139 ps half cycle at ss
+Xout_n0 q0_n1 y0 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58               $ as outck_n0
 Cx0 x0 vss 1f                                                                                                 $ wire
 Cy0 y0 vss 1f                                                                                                 $ wire
 Cq0 q0 vss 2f                                                                                                 $ wire

@@ -41,13 +41,16 @@ Cref_2_b ref_2_b vss 2f                                                         
 * restart = arm and not ref_2. We put arm in the evaluation stack rather than invert it.
 * A rising arm can then lift restart inside a high clock phase, which is safe because a
 * park only stretches levels, while a falling arm or REF releases it on a rising edge.
+* While restart is high, its output stage pulls it down at every rising edge until y
+* falls, so we put the clock device next to y, where the stack below it is already
+* discharged, and keep that dip well clear of the divider's threshold at ss.
 Xrestart_in_p restart_xp ref_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78          $ as r1_in_p
 Xrestart_ck_p restart_x ck_div restart_xp vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78   $ as r1_ck_p
 Xrestart_in_n restart_x ref_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ as r1_in_n
 Xrestart_pre_p restart_y ck_div vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78         $ as r1_pre_p
-Xrestart_eval_n restart_y restart_x restart_y1 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ three in series, y falls within a half cycle at ss
-Xrestart_arm_n restart_y1 arm restart_y2 vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18    $ as restart_eval_n
-Xrestart_evalck_n restart_y2 ck_div vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18     $ as restart_eval_n
+Xrestart_evalck_n restart_y ck_div restart_y1 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ three in series, y falls within 60 ps at ss
+Xrestart_eval_n restart_y1 restart_x restart_y2 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ as restart_evalck_n
+Xrestart_arm_n restart_y2 arm vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98           $ as restart_evalck_n
 Xrestart_out_p restart restart_y vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58            $ drives 3 um of divider stage 0 gates and the wire
 Xrestart_outck_n restart ck_div restart_qn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ fast falling restart releases the park in time
 Xrestart_out_n restart_qn restart_y vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58         $ as restart_outck_n
@@ -60,14 +63,14 @@ Crestart restart vss 1.5f                                                       
 * latches close on the first falling q0 after ref_2 rises. We open them half a cycle
 * earlier, on ref_1, because that q0 edge can follow ref_2 by as little as 100 ps.
 Xtake_in_p take_x ref_2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78               $ x may rise in either phase of q0
-Xtake_ck_n take_x q0 take_xn vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78                $ two in series pull x down within a half cycle
-Xtake_in_n take_xn ref_2_b vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78              $ as take_ck_n
+Xtake_ck_n take_x q0 take_xn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42             $ minimum load on q0, x has a half cycle to fall
+Xtake_in_n take_xn ref_2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ as take_ck_n
 Xtake_dis_n take_y q0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                $ minimum, y has a whole DCO cycle to fall
 Xtake_eval_p take_yp take_x vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78             $ two in series, y rises within a half cycle
 Xtake_evalck_p take_y q0 take_yp vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78            $ as take_eval_p
 Xtake_out_n taken take_y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42             $ falling taken is not timed
-Xtake_out_p taken_qp take_y vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                 $ two in series, rising taken ends the window
-Xtake_outck_p taken q0 taken_qp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                 $ as take_out_p
+Xtake_out_p taken_qp take_y vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18             $ two in series, rising taken ends the window
+Xtake_outck_p taken q0 taken_qp vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18             $ as take_out_p, light on q0
 Ctake_x take_x vss 0.5f                                                                                                $ wire
 Ctake_y take_y vss 0.5f                                                                                                $ wire
 Ctaken taken vss 1f                                                                                                    $ wire
