@@ -38,6 +38,11 @@ def thermometer(count):
 
 
 def supplies(vdd):
+    """Separate supplies, so that the analog power is the vdda source alone.
+
+    Every deck runs with rshunt, a teraohm from each node to ground. The TSPC
+    stages' dynamic nodes have no DC path, and without it the operating point
+    of the whole loop does not converge at ff_cold."""
     return f"""vanalog vdda 0 {vdd}
 vinterface vddi 0 {vdd}
 """
@@ -92,7 +97,7 @@ def oscillator_deck(corner, coarse, count, stop):
 {tank()}
 {static_codes(coarse, count)}
 {start_conditions(corner.vdd)}
-.option klu
+.option klu rshunt=1e12
 .control
 set num_threads=1
 tran {step:.4g} {stop:.4g}
@@ -259,7 +264,7 @@ def loop_deck(corner, coarse, preset_word, first_edge, stop, release=True):
 * fine code probe, not part of the loop
 bcount fine_count 0 v=({fine})/{corner.vdd}
 
-.option klu
+.option klu rshunt=1e12
 .control
 set num_threads=1
 tran {step:.4g} {stop:.4g}
