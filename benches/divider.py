@@ -158,22 +158,8 @@ def free_run(corner, frequency, buffer=False):
     result = divides(found, start + 12 * period, stop), runt_free(found, period, start + 12 * period)
     if not buffer:
         return result
-    return result + swing(time, waves["ck_div"], period, start + 12 * period, stop) + (
+    return result + digital.clock_levels(time, waves["ck_div"], period, start + 12 * period, stop) + (
         mean_current(time, waves["i_buffer"], start + 12 * period, stop),)
-
-
-def swing(time, signal, period, start, stop):
-    """Lowest high and highest low level of ck_div, cycle by cycle."""
-    highs, lows = [], []
-    for begin in np.arange(start, stop - period, period):
-        inside = (time >= begin) & (time < begin + period)
-        if not np.any(inside):
-            raise MeasurementError("a ck_div cycle holds no time point")
-        highs.append(signal[inside].max())
-        lows.append(signal[inside].min())
-    if not highs:
-        raise MeasurementError("no whole ck_div cycle to judge the swing")
-    return min(highs), max(lows)
 
 
 def mean_current(time, current, start, stop):

@@ -27,7 +27,7 @@ Xr2_in_n r2_xn ref_1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.
 Xr2_dis_n r2_y ck_div vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                $ minimum, discharges y in a half cycle
 Xr2_eval_p r2_yp r2_x vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                       $ two in series, rising y sets the ref_2 delay
 Xr2_evalck_p r2_y ck_div r2_yp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                  $ as r2_eval_p
-Xr2_out_n ref_2 r2_y vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78                    $ falling ref_2 is not timed, restart has a whole cycle
+Xr2_out_n ref_2 r2_y vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78                    $ falling ref_2 is not timed
 Xr2_out_p r2_qp r2_y vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98                    $ two in series lift ref_2 into about 6 fF within a half cycle
 Xr2_outck_p ref_2 ck_div r2_qp vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98              $ as r2_out_p
 Cr2_x r2_x vss 0.5f                                                                                                    $ wire
@@ -38,15 +38,18 @@ Xref_2_inv_p ref_2_b ref_2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as
 Cref_2_b ref_2_b vss 2f                                                                                                $ wire
 
 * restart
-* restart = arm and not ref_2. We put arm in the evaluation stack rather than invert it.
-* A rising arm can then lift restart inside a high clock phase, which is safe because a
-* park only stretches levels, while a falling arm or REF releases it on a rising edge.
+* restart = arm and not window, so restart drops for one or two cycles after REF rises
+* and the divider, parked at 28 since then, leaves on that edge. We put arm in the
+* evaluation stack rather than invert it. A rising arm can then lift restart inside a
+* high clock phase, which is safe because a park only stretches levels, while a falling
+* arm or REF releases it on a rising edge. The window closes at any phase of ck_div, but
+* the divider is far from 28 by then, so a late or slow rise of restart is harmless.
 * While restart is high, its output stage pulls it down at every rising edge until y
 * falls, so we put the clock device next to y, where the stack below it is already
 * discharged, and keep that dip well clear of the divider's threshold at ss.
-Xrestart_in_p restart_xp ref_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78          $ as r1_in_p
+Xrestart_in_p restart_xp window vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78         $ as r1_in_p
 Xrestart_ck_p restart_x ck_div restart_xp vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78   $ as r1_ck_p
-Xrestart_in_n restart_x ref_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ as r1_in_n
+Xrestart_in_n restart_x window vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42       $ as r1_in_n
 Xrestart_pre_p restart_y ck_div vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78         $ as r1_pre_p
 Xrestart_evalck_n restart_y ck_div restart_y1 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ three in series, y falls within 60 ps at ss
 Xrestart_eval_n restart_y1 restart_x restart_y2 vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ as restart_evalck_n
@@ -62,6 +65,8 @@ Crestart restart vss 1.5f                                                       
 * q1 to q4 move only after a rising q0 and their ripple can outlast a DCO cycle, so the
 * latches close on the first falling q0 after ref_2 rises. We open them half a cycle
 * earlier, on ref_1, because that q0 edge can follow ref_2 by as little as 100 ps.
+* q4 settles up to half a ns after the rising q0 at ss, so we delay the close by two
+* inverters, which puts it near the middle of q4's stable time at every corner.
 Xtake_in_p take_x ref_2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78               $ x may rise in either phase of q0
 Xtake_ck_n take_x q0 take_xn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42             $ minimum load on q0, x has a half cycle to fall
 Xtake_in_n take_xn ref_2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ as take_ck_n
@@ -74,11 +79,17 @@ Xtake_outck_p taken q0 taken_qp vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.23
 Ctake_x take_x vss 0.5f                                                                                                $ wire
 Ctake_y take_y vss 0.5f                                                                                                $ wire
 Ctaken taken vss 1f                                                                                                    $ wire
+Xdelay_a_n taken_b taken vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42             $ minimum, with delay_b about 100 ps at tt
+Xdelay_a_p taken_b taken vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42             $ minimum, falling taken_b sets half the delay
+Xdelay_b_n taken_late taken_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42        $ as delay_a_n
+Xdelay_b_p taken_late taken_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26        $ rising taken_late closes the window, two gate loads
+Ctaken_b taken_b vss 1f                                                                                                $ wire
+Ctaken_late taken_late vss 1f                                                                                          $ wire
 
 Xwindow_ref_p window_p ref_1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58                $ two in series, the window opens within a half cycle
-Xwindow_take_p window taken window_p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58            $ as window_ref_p
+Xwindow_take_p window taken_late window_p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ as window_ref_p
 Xwindow_ref_n window ref_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ minimum, holds the window shut while REF is low
-Xwindow_take_n window taken vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58             $ falling window shuts five latches together
+Xwindow_take_n window taken_late vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58        $ falling window shuts five latches together
 Xstrobe_n strobe window vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                     $ falling strobe is not timed
 Xstrobe_p strobe window vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58                     $ rising strobe shuts the latch pmos 30 ps after the nmos
 Cstrobe strobe vss 3f                                                                                                  $ wire

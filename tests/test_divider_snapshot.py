@@ -119,3 +119,19 @@ def test_stable_after_skips_the_strobe_own_changes():
     assert digital.stable_after(strobes, early, 1.0) == pytest.approx(6.0)
     with pytest.raises(MeasurementError):
         digital.stable_after(strobes, np.array([0.3]), 1.0)
+
+
+def test_clock_levels_finds_the_worst_cycle():
+    time, signal = square(10.0, 6, points=200)
+    signal = signal.copy()
+    signal[(time >= 20.0) & (time < 25.0)] = 1.5
+    signal[(time >= 45.0) & (time < 50.0)] = 0.2
+    high, low = digital.clock_levels(time, signal, 10.0, 0.0, 60.0)
+    assert high == pytest.approx(1.5)
+    assert low == pytest.approx(0.2)
+
+
+def test_clock_levels_needs_a_whole_cycle():
+    time, signal = square(10.0, 2)
+    with pytest.raises(MeasurementError):
+        digital.clock_levels(time, signal, 10.0, 0.0, 5.0)

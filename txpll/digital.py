@@ -141,3 +141,19 @@ def stable_after(strobes, changes, guard):
     if not spans:
         raise MeasurementError("no strobe is followed by a change")
     return float(np.min(spans))
+
+
+def clock_levels(time, signal, period, start, stop):
+    """Lowest high level and highest low level over the whole cycles from start to stop."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if period <= 0 or stop - start < period:
+        raise MeasurementError("no whole cycle between start and stop")
+    highs, lows = [], []
+    for begin in np.arange(start, stop - period * (1 - 1e-9), period):
+        inside = (time >= begin) & (time < begin + period)
+        if not np.any(inside):
+            raise MeasurementError("a cycle holds no time point")
+        highs.append(signal[inside].max())
+        lows.append(signal[inside].min())
+    return float(min(highs)), float(max(lows))
