@@ -24,9 +24,9 @@ COSIM = ROOT / "build/cosim/txpll_cosim.so"
 # Start-up and the run, in reference cycles
 RESTART_AT = 2e-9
 RESET_RELEASE = 8e-9
-LOOP_CYCLES = 48
+LOOP_CYCLES = 51
 JUDGED_CYCLES = 20
-START_PHASE = 15e-12
+START_PHASE = 25e-12
 
 
 def code_bits(code, width):

@@ -8,7 +8,7 @@ module loop_filter #(
   // Gains in integrator LSBs, 8192 to a fine unit
   parameter int KP_ACQ      = 16384,
   parameter int KI_ACQ      = 256,
-  parameter int KP_FINE     = 4096,
+  parameter int KP_FINE     = 2048,
   parameter int KI_FINE     = 128,
   parameter int GEAR_CYCLES = 16
 ) (

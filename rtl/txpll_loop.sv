@@ -7,7 +7,7 @@
 module txpll_loop #(
   parameter int KP_ACQ      = 16384,
   parameter int KI_ACQ      = 256,
-  parameter int KP_FINE     = 4096,
+  parameter int KP_FINE     = 2048,
   parameter int KI_FINE     = 128,
   parameter int GEAR_CYCLES = 16
 ) (

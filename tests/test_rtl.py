@@ -48,7 +48,7 @@ def icarus(folder, bench, plusargs, stimulus=None, parameters=None):
 
 # References of the filter and DWA
 
-def filter_reference(early, preset, kp_acq=16384, ki_acq=256, kp_fine=4096, ki_fine=128, gear=16):
+def filter_reference(early, preset, kp_acq=16384, ki_acq=256, kp_fine=2048, ki_fine=128, gear=16):
     def clamp(value):
         return min(max(value, LOW_LIMIT), HIGH_LIMIT)
 
@@ -268,12 +268,12 @@ def test_filter_gear_shift(tmp_path, gear_cycles):
     words, gears = run_filter(tmp_path, early, preset, {"GEAR_CYCLES": gear_cycles})
     assert np.all(gears[:gear_cycles] == 0) and np.all(gears[gear_cycles:] == 1)
 
-    # Alternating early swings the word by 2 KP + KI, which is 130 LSB of the
+    # Alternating early swings the word by 2 KP + KI, which is 66 LSB of the
     # word in the fine gear
     swing = np.abs(np.diff(words))
     assert np.all(swing[:gear_cycles - 1] == (2 * 16384 + 256) // 64)
     assert words[0] == (8 << 7) - (16384 + 256) // 64
-    assert set(swing[gear_cycles:]) <= {130}
+    assert set(swing[gear_cycles:]) <= {66}
     assert np.array_equal(words, filter_reference(early, preset, gear=gear_cycles)[0])
 
 
@@ -396,7 +396,7 @@ def test_cosim_library_in_ngspice(tmp_path):
     assert list(f_sel[first:]) == selections
 
     # Early held high keeps the word at least KP below the preset
-    assert units[first:].mean() < (SMOKE_INTEG >> 7) - 1
+    assert units[first:].mean() < SMOKE_INTEG / 128 - 0.25
 
     # Output changes about 1.5 ns after the clock edge
     settled = time > edges[0]
