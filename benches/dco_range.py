@@ -357,12 +357,9 @@ def main():
     figures = {
         "f_low_ghz": bottom["frequency"] / 1e9,
         "f_high_ghz": top["frequency"] / 1e9,
-        "overlap_mhz": band_overlap(table, BAND_LOW, BAND_HIGH) / 1e6,
-        "fine_step_mhz": largest_fine_step(table, BAND_LOW, BAND_HIGH) / 1e6,
-        "fine_mhz_per_unit": (table[preset, 0] - table[preset, FINE_UNITS]) / FINE_UNITS / 1e6,
-        "coarse_lsb_mhz": coarse_step(table, BAND_LOW, BAND_HIGH, 8) / 1e6,
         "preset_code": preset,
         "preset_ghz": table[preset, 8] / 1e9,
+        "fine_mhz_per_unit": (table[preset, 0] - table[preset, FINE_UNITS]) / FINE_UNITS / 1e6,
         "tail_ma": min(result["tail"] for result in preset_runs) * 1e3,
         "swing_v": min(result["swing"] for result in preset_runs),
         "vmax_device_v": max(result["stress"] for result in preset_runs),
@@ -372,6 +369,21 @@ def main():
         "steps_per_second": top["points"] / top["seconds"],
         "devices": count_devices(top["deck"], netlist_text),
     }
+
+    # A bank that misses the range still prints its ends, and the figures that
+    # need bands inside the range are left out, so that their rows fail as
+    # unmeasured while range_low and range_high show the miss.
+    in_range = {
+        "overlap_mhz": lambda: band_overlap(table, BAND_LOW, BAND_HIGH) / 1e6,
+        "fine_step_mhz": lambda: largest_fine_step(table, BAND_LOW, BAND_HIGH) / 1e6,
+        "coarse_lsb_mhz": lambda: coarse_step(table, BAND_LOW, BAND_HIGH, 8) / 1e6,
+    }
+    for name, figure in in_range.items():
+        try:
+            figures[name] = figure()
+        except ValueError as error:
+            print(f"dco_range: {name} not measured: {error}", file=sys.stderr)
+
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
