@@ -15,41 +15,35 @@ ilotxclock is transistor-level clocking IP on SKY130. Its first product is the 3
 
 ## Results
 
-Figures from the schematic (no layout is drawn yet), run by `signoff sim signoff/txpll.toml BENCH --corner CORNER` on the commit named in the last column, or by CI where that is said. The closed-loop figures come from `benches/loop.py` at tt with the corner header and the committed netlists, run by hand before CI ran it.
+Every figure comes from the schematic, since no block is drawn yet. The run is CI's `signoff run signoff/txpll.toml` at commit 8e983de, whose design is the one committed here (later commits change only the pending list, the `dco_range` bench's handling of a bank that misses the range, and documents).
 
-| Row | Limit | tt | ss_hot | ff_cold | Run |
-|---|---|---|---|---|---|
-| range_low (`dco_range.f_low_ghz`) | at most 3.12 GHz | 2.764 | 2.482 | 3.095 | dco_range, c3abd14 |
-| range_high (`dco_range.f_high_ghz`) | at least 3.28 GHz | 3.596 | 3.339 | 3.887 | dco_range, c3abd14 |
-| band_overlap (`dco_range.overlap_mhz`) | at least 0.5 MHz | 0.980 | 0.732 | 1.028 | dco_range, c3abd14 |
-| fine_step (`dco_range.fine_step_mhz`) | at most 0.5 MHz | 0.435 | 0.494 | 0.369 | dco_range, c3abd14 |
-| duty_cycle (`buffer.duty_pct`), 5 mismatch samples | 47 to 53 % | 50.32 to 50.77 | 50.38 to 50.86 | 50.30 to 50.73 | buffer, 425dd25 |
-| power (`loop.power_mw`) | at most 90 mW | 13.1 | | | loop by hand, 84e71c1 |
-| lock_typical (`loop.locked`) | 1 | 1 | | | loop by hand, 84e71c1 |
-| lock_phase (`loop.phase_pp_ps`) | at most 10 ps | 8.75 | | | loop by hand, 84e71c1 |
-| logic_reset (`logic.reset_unknowns`) | 0 | 0 | | | logic, fe5afa9 |
+| Row | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| range_low (`dco_range.f_low_ghz`) | at most 3.12 GHz | 2.764 | 2.482 | 3.094 |
+| range_high (`dco_range.f_high_ghz`) | at least 3.28 GHz | 3.596 | 3.339 | 3.887 |
+| band_overlap (`dco_range.overlap_mhz`) | at least 0.5 MHz | 0.980 | 0.732 | 1.028 |
+| fine_step (`dco_range.fine_step_mhz`) | at most 0.5 MHz | 0.435 | 0.494 | 0.369 |
+| duty_cycle (`buffer.duty_pct`), 5 mismatch samples | 47 to 53 % | 50.32 to 50.75 | 50.50 to 50.92 | 50.24 to 50.67 |
+| lock_typical, lock_corners (`loop.locked`) | 1 | 1 | 1 | 1 |
+| lock_phase (`loop.phase_pp_ps`) | at most 10 ps | 9.17 | 6.96 | 2.70 |
+| power (`loop.power_mw`) | at most 90 mW | 12.4 | 11.9 | 13.6 |
+| logic_reset (`logic.reset_unknowns`) | 0 | 0 | | |
 
-The lock run at tt started 26.5 ps from REF, 36 ps from where the loop settled (about 8 times the settled limit cycle's amplitude), found coarse code 204 with the integrator preset at fine code 7.21, and settled at a mean fine code of 7.35 with every reference cycle counting 32 DCO cycles. The rows for spurs, jitter, lock time, bandwidth, peaking, model agreement, the logic bench and the flow wait for parts that are not built yet, and `lock_corners` for the runs at ss_hot and ff_cold. `signoff/pending` lists each with its reason.
+The closed loop runs every analog block on transistors with the logic in d_cosim. It finds its band by simulation (band search is not built), presets the coarse code and the integrator, places REF so that ckv32 starts about 24 ps late, and runs 51 reference cycles. The figures of each run are below. The start error is measured from where the phase settles, and the start ratio divides it by half the settled peak-to-peak phase.
+
+| Loop run | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| coarse code, integrator preset (fine code) | 204, 7.79 | 62, 9.26 | 435, 8.36 |
+| fine gain (MHz a unit) | 0.417 | 0.473 | 0.362 |
+| start error (ps), start ratio | 35.9, 7.8 | 39.9, 11.5 | 39.5, 29.3 |
+| settled phase (ps), mean fine code | -11.6, 7.76 | -15.8, 9.30 | -16.8, 8.55 |
+| minutes in CI (pre-runs and loop) | 30.6 | 29.3 | 35.1 |
+
+At tt the phase is still creeping by about 0.3 ps a cycle at the end of the run, so most of the 9.17 ps is the integrator's last approach rather than the limit cycle, and the margin to 10 ps is small. The settled phase sits 12 to 17 ps early on the 0.9 V crossings, because the sense-amplifier flop decides on the slope of the heavily loaded q4 edge.
+
+The rows for spurs, jitter, lock time, bandwidth, peaking, model agreement, the logic bench and the flow wait for parts that are not built yet, and `signoff/pending` lists each with its reason. `doc/datasheet.md` has the block figures.
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
-
-Block figures that no row judges, from the same benches:
-
-| Block | Figure | tt | ss_hot | ff_cold |
-|---|---|---|---|---|
-| DCO | fine step per unit (MHz) | 0.397 | 0.451 | 0.337 |
-| DCO | coarse LSB (MHz) | 1.71 | 2.32 | 1.22 |
-| DCO | tail current (mA) | 2.83 | 3.17 | 2.58 |
-| DCO | differential swing, peak (V) | 0.72 | 0.74 | 0.69 |
-| DCO | largest voltage across a device (V), budget 1.95 at ff_cold | 2.17 | 2.09 | 2.25 |
-| Buffer | supply (mA) | 1.70 to 1.88 | 1.69 to 1.79 | 1.69 to 1.88 |
-| Buffer | input capacitance per side (fF) | 6.1 to 6.4 | 6.2 to 6.4 | 5.8 to 6.2 |
-| Phase detector | offset (ps) | -1.13 | -1.15 | -0.39 |
-| Phase detector | clock to output, rising (ps) | 189 | 276 | 143 |
-| Retime | ckv32 to fine line (ps) | 369 | 490 | 286 |
-| Retime | skew of the 16 lines (ps) | 3.3 | 7.8 | 0.6 |
-
-The phase-detector figures at ss_hot and ff_cold and the retime figures there were run by hand with the same header and netlist, before the divider existed for signoff's netlist.
 
 ## Getting started
 
@@ -80,4 +74,13 @@ The project needs `signoff`, the sign-off tool of this workplace, on the PATH. `
 
 ## Run time
 
-RUNTIME_TABLE
+The run time of the closed loop was projected as the design review asked. The first DCO transient of the `dco_range` bench ran at 159 steps a second with 301 devices at tt. The loop deck holds 562 MOSFETs (kit cells included) besides the bank resistors and MIMs, and runs about 50 steps a DCO cycle for 518 ns. In CI, with the three corners and the other benches sharing eight cores, it took 29 to 35 minutes a corner, at or over the 30-minute aim. The two-run form for such corners is not built yet and stands in `signoff/pending`.
+
+| CI step | Minutes |
+|---|---|
+| packages and the Verilator library | about 1 |
+| tests (`make test`, 138 tests) | about 1 |
+| sign-off: block benches, all corners and samples in parallel | about 1 |
+| sign-off: closed loop, three corners in parallel | 35 |
+| sign-off: faults | under 1 |
+| in all | about 38 |
