@@ -285,7 +285,7 @@ def main():
     first_edge = plan_reference(corner, coarse, preset_word)
 
     stop = RESET_RELEASE + LOOP_CYCLES / REFERENCE
-    log = run(loop_deck(corner, coarse, preset_word, first_edge, stop), corner.folder, "loop")
+    run(loop_deck(corner, coarse, preset_word, first_edge, stop), corner.folder, "loop")
     time, wave = read_table(corner.folder / "loop.dat", ["ref", "q4", "ck_div", "fine_count", "supply"])
     result = lockcheck.judge(time, wave["ref"], wave["q4"], wave["ck_div"], wave["fine_count"],
                              -wave["supply"], corner.vdd, JUDGED_CYCLES)
@@ -296,7 +296,7 @@ def main():
     print(f"start_phase_ps = {result.start_phase * 1e12:.2f}")
     print(f"settled_phase_ps = {result.settled_phase * 1e12:.2f}")
     print(f"start_error_ps = {result.start_error * 1e12:.2f}")
-    print(f"start_ratio = {abs(result.start_error) / (result.phase_pp / 2):.2f}")
+    print(f"start_ratio = {result.start_ratio:.2f}")
     print(f"phase_pp_ps = {result.phase_pp * 1e12:.2f}")
     print(f"mean_fine_code = {result.mean_code:.3f}")
     print(f"counts_ok = {int(result.counts_ok)}")

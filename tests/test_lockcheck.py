@@ -63,6 +63,15 @@ def test_start_error_is_measured_from_the_settled_phase():
     assert result.start_error == pytest.approx(40e-12, abs=0.3e-12)
 
 
+def test_start_ratio_against_the_limit_cycle():
+    phase = np.concatenate([np.full(9, -30e-12), 3e-12 * np.cos(np.arange(21) * np.pi)])
+    result = lockcheck.judge(*loop_run(phase=phase), VDD, 20)
+    assert result.start_ratio == pytest.approx((30e-12 + 3e-12 / 21) / 3e-12, rel=0.02)
+    steady = lockcheck.judge(*loop_run(phase=np.full(30, 5e-12)), VDD, 20)
+    with pytest.raises(MeasurementError):
+        steady.start_ratio
+
+
 def test_wide_phase_is_not_locked():
     phase = 6e-12 * np.cos(np.arange(30) * np.pi)
     result = lockcheck.judge(*loop_run(phase=phase), VDD, 20)

@@ -27,6 +27,13 @@ class LockResult:
         return self.start_phase - self.settled_phase
 
     @property
+    def start_ratio(self):
+        """Start error over the settled limit cycle's amplitude (half its peak to peak)."""
+        if self.phase_pp < 1e-15:
+            raise MeasurementError("no limit cycle to compare the start error with")
+        return abs(self.start_error) / (self.phase_pp / 2)
+
+    @property
     def counts_ok(self):
         return bool(np.all(self.counts == DIVISION))
 
