@@ -76,7 +76,7 @@ The project needs `signoff`, the sign-off tool of this workplace, on the PATH. `
 
 ## Run time
 
-The run time of the closed loop was projected as the design review asked. The first DCO transient of the `dco_range` bench ran at 159 steps a second with 301 devices at tt. The loop deck holds 562 MOSFETs (kit cells included) besides the bank resistors and MIMs, and runs about 50 steps a DCO cycle for 518 ns. In CI, with the three corners and the other benches sharing eight cores, it took 29 to 35 minutes a corner, at or over the 30-minute aim. The two-run form for such corners is not built yet and stands in `signoff/pending`.
+The run time of the closed loop was projected as the design review asked. The first DCO transient of the `dco_range` bench ran at 159 steps a second with 301 devices at tt (`signoff sim` at commit 6cf048f, schematic). The loop deck holds 562 MOSFETs (kit cells included) besides the bank resistors and MIMs, and runs about 50 steps a DCO cycle for 518 ns. In CI, with the three corners and the other benches sharing eight cores, it took 29 to 35 minutes a corner, at or over the 30-minute aim. The two-run form for such corners is not built yet and stands in `signoff/pending`.
 
 | CI step | Minutes |
 |---|---|

@@ -23,7 +23,7 @@ The plan held the divider in a forced state during restart. A state forced at an
 
 ## Loop gains
 
-The loop is a bang-bang PI loop. One fine unit (0.39 to 0.42 MHz at tt) moves the ckv32 phase by 1.2 to 1.3 ps per reference cycle, and the path from the phase detector to the bank takes two ckv32 cycles (one in the logic, one in the retime flops). We chose the gains on a cycle-by-cycle phase model with the exact modulator before the circuits existed. The acquisition gear uses a proportional step of 2 units and an integral step of 1/32 unit, so a 30 ps phase error closes in about ten cycles. After 16 cycles the gear shifts to 1/4 unit and 1/64 unit. In that model every start from 30 to 40 ps of phase, 0.3 unit of frequency and a fine gain from 0.34 to 0.47 MHz settled to 7.3 ps peak to peak at most over the last 20 of 51 cycles. A first transistor run with a fine-gear step of 1/2 unit settled to 9.8 ps at tt and 13.1 ps at ss_hot, about twice the model's figure, so the step was halved. These are first-cut gains for the transistor loop. The fine gear's bandwidth and peaking are judged on the edge-by-edge model once it exists.
+The loop is a bang-bang PI loop. One fine unit (0.39 to 0.42 MHz at tt) moves the ckv32 phase by 1.2 to 1.3 ps per reference cycle, and the path from the phase detector to the bank takes two ckv32 cycles (one in the logic, one in the retime flops). We chose the gains on a cycle-by-cycle phase model with the exact modulator before the circuits existed. The acquisition gear uses a proportional step of 2 units and an integral step of 1/32 unit, so a 30 ps phase error closes in about ten cycles. After 16 cycles the gear shifts to 1/4 unit and 1/64 unit. In that model every start from 30 to 40 ps of phase, 0.3 unit of frequency and a fine gain from 0.34 to 0.47 MHz settled to 7.3 ps peak to peak at most over the last 20 of 51 cycles. A first transistor run with a fine-gear step of 1/2 unit (CI's sign-off run of commit c0eb666, schematic) settled to 9.8 ps at tt and 13.1 ps at ss_hot, about twice the model's figure, so the step was halved. These are first-cut gains for the transistor loop. The fine gear's bandwidth and peaking are judged on the edge-by-edge model once it exists.
 
 On transistors the phase settles about 10 ps from where the 0.9 V crossings of REF and ckv32 coincide, because the sense-amplifier flop's decision point depends on the slope of the divider's heavily loaded q4 edge. A static offset of this kind moves no row, but the loop bench reports its start error from the settled phase rather than from zero for that reason.
 

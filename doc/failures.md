@@ -34,6 +34,18 @@ Each failure met while designing, with its cause and its fix.
 - **Retime clock too late.** A long-channel inverter in the delay cell put the flop clock 1 ns late, past the data change. Fix: a tapered chain of minimum-length inverters.
 - **pFET fingers.** A `pfet_01v8` with nf=4 at 1 to 1.5 um a finger conducts five to six times less than one finger of the same width in this kit. Fix: nf=2 or single fingers.
 
+## Divider and snapshot
+
+- **Forced restart gave runts on q4.** Any state forced at an arbitrary phase shortens a level. Fix: the chain parks at state 28, which only stretches levels.
+- **Restart took an extra cycle.** The release went through two extra gates and finished after the clock rose. Fix: stage 0's internal node is gated directly by restart and a decode of q4 to q1.
+- **Capture clocks gated with the DCO clock gave runts.** Fix: a flop on the falling edge of q0 with a delayed window as its D input.
+- **Bit 0 wrong every other cycle.** Its sampling point fell on a q0 edge. Fix: bit 0 is sampled on the same clock as bits 1 to 4, from a delayed retimed REF.
+- **Snapshot too large for the loop.** 217 MOSFETs made a quarter of the closed loop's devices and about 45 fF of ck_div load, which the buffer's ck_div inverter could not drive at ss_hot, where stage 0 divided by 3. Fix: an 88-device snapshot with two ck_div retiming flops and one strobe, a stronger ck_div inverter and a stronger q0 pull-down.
+- **Latches dragged q1 to q3 to mid-rail.** Pass-gate latches read divider outputs that float while their stage clock is low. Fix: clocked-inverter inputs.
+- **Floating low nodes at 125 C.** An off pFET leaks enough to lift a 2 fF node by about 1 V in 5 ns. Fix: an nMOS keeper on each low word bit.
+- **Divider never parked at ff_cold.** Restart low for a whole REF-high half missed state 28. Fix: restart follows the capture window, low for one or two cycles.
+- **Still open.** The summed count is off by 2 at ss_hot in the snapshot bench.
+
 ## Logic
 
 - **Hidden library.** ngspice's vlnggen names its output after the first `.v` argument, so `.sv` sources gave a hidden `.so`, and ngspice exits 0 when Verilator fails. Fix: the make rule renames the output and fails if no library appears.
@@ -45,3 +57,6 @@ Each failure met while designing, with its cause and its fix.
 
 - **Coarse code slow to settle at start.** The logic's outputs are unknown until d_cosim first answers, so the operating point put every coarse bit on, and a kit inverter needs tens of nanoseconds to move the MSB's nanofarad-scale gate load. The DCO ran 10 % slow for 30 ns and ckv32 started 3.4 ns from REF. Fix: the code lines start at the preset levels, and the timing run that places REF is the loop deck itself with its reset held.
 - **Band at the edge of the fine range.** Taking the last coarse code above the target left the loop at fine code 10.4. Fix: the neighbouring band whose target code lies nearest 7.5.
+- **No operating point at ff_cold.** Gmin and source stepping failed on the whole loop deck at ff_cold (singular at the retime clock node), and ngspice fell back on a transient operating point that did not finish. Fix: rshunt of 1 Tohm on every node, which gives the TSPC dynamic nodes a DC path.
+- **Limit cycle twice the model's.** With a fine-gear step of 1/2 unit the transistor loop settled to 9.8 ps at tt and 13.1 ps at ss_hot. Fix: 1/4 unit, which gave 9.2, 7.0 and 2.7 ps at tt, ss_hot and ff_cold.
+- **Fault run crashed the range bench.** With the coarse MSB halved no band met 3.12 to 3.28 GHz at ff_cold and dco_range raised, so the fault was a crash, not a catch. Fix: the bench prints the range ends and leaves out only the figures that need a band in the range.
