@@ -11,6 +11,7 @@ import numpy as np
 
 from txpll.measure import MeasurementError, frequency
 from txpll.spice import Corner, read_table, run, values
+from txpll.tank import coarse_capacitance, fit_tank, tank_frequency
 
 COARSE_BITS = 9
 FINE_UNITS = 16
@@ -29,40 +30,6 @@ MAX_STEP = 6e-12
 # from the tank model, which takes the small-signal capacitance of every coarse
 # bit and fine code and fits the inductance and fixed capacitance to the
 # transients.
-
-
-# Tank model
-
-def fit_tank(capacitance, measured):
-    """Least-squares inductance and fixed capacitance from f = 1/(2 pi sqrt(L (C0 + C)))."""
-    capacitance = np.asarray(capacitance, dtype=float)
-    measured = np.asarray(measured, dtype=float)
-    if capacitance.shape != measured.shape or capacitance.ndim != 1 or capacitance.size < 2:
-        raise ValueError("need two or more matching capacitance and frequency points")
-    if not (np.all(np.isfinite(capacitance)) and np.all(np.isfinite(measured))) or np.any(measured <= 0):
-        raise ValueError("capacitance and frequency must be finite, frequency positive")
-    if np.ptp(capacitance) <= 0:
-        raise ValueError("the points must differ in capacitance")
-    period_squared = 1.0 / (2 * np.pi * measured) ** 2
-    slope, intercept = np.polyfit(capacitance, period_squared, 1)
-    if slope <= 0:
-        raise ValueError("fitted inductance is not positive")
-    return slope, intercept / slope
-
-
-def tank_frequency(inductance, fixed, capacitance):
-    total = fixed + np.asarray(capacitance, dtype=float)
-    if np.any(total <= 0):
-        raise ValueError("total tank capacitance is not positive")
-    return 1.0 / (2 * np.pi * np.sqrt(inductance * total))
-
-
-def coarse_capacitance(all_off, bit_steps):
-    """Bank capacitance for every coarse code, the bits being independent cells."""
-    steps = np.asarray(bit_steps, dtype=float)
-    codes = np.arange(2 ** steps.size)
-    bits = (codes[:, None] >> np.arange(steps.size)) & 1
-    return all_off + bits @ steps
 
 
 # Figures from the frequency table
