@@ -10,7 +10,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np
 
 from txpll.measure import MeasurementError, frequency
-from txpll.spice import Corner, read_table, run, values
+from txpll.spice import KIT_CELLS, ROOT, Corner, SimulationError, instance_nodes, read_table, run, values
+from txpll.stress import JUNCTION_PAIRS, MOSFET_TERMINALS, STRESS_PAIRS, largest_voltage
 from txpll.tank import coarse_capacitance, fit_tank, tank_frequency
 
 COARSE_BITS = 9
@@ -23,13 +24,14 @@ TARGET = 3.2e9
 SETTLE = 5e-9
 STOP = 9e-9
 MAX_STEP = 6e-12
+DCO_CORE = ROOT / "circuits/dco_core.spice"
 
-# Which figures come from where: f_high_ghz, f_low_ghz, tail_ma, swing_v and
-# the run-time figures are read straight from transients. overlap_mhz,
-# fine_step_mhz, fine_mhz_per_unit, coarse_lsb_mhz and the preset code come
-# from the tank model, which takes the small-signal capacitance of every coarse
-# bit and fine code and fits the inductance and fixed capacitance to the
-# transients.
+# Which figures come from where: f_high_ghz, f_low_ghz, tail_ma, swing_v, the
+# device voltages and the run-time figures are read straight from transients.
+# overlap_mhz, fine_step_mhz, fine_mhz_per_unit, coarse_lsb_mhz and the preset
+# code come from the tank model, which takes the small-signal capacitance of
+# every coarse bit and fine code and fits the inductance and fixed capacitance
+# to the transients.
 
 
 # Figures from the frequency table
@@ -93,51 +95,34 @@ def coarse_step(table, low, high, fine):
 
 # Device stress
 
-def largest_terminal_voltage(devices):
-    """Largest voltage across any two terminals of any device.
-
-    Each device maps its terminals to a waveform or a fixed level."""
-    largest = None
-    for name, terminals in devices.items():
-        levels = [np.atleast_1d(np.asarray(level, dtype=float)) for level in terminals.values()]
-        if len(levels) < 2:
-            raise ValueError(f"{name} needs two or more terminals")
-        if not all(np.all(np.isfinite(level)) for level in levels):
-            raise ValueError(f"{name} has a non-finite terminal voltage")
-        for i in range(len(levels)):
-            for j in range(i + 1, len(levels)):
-                across = float(np.max(np.abs(levels[i] - levels[j])))
-                largest = across if largest is None else max(largest, across)
-    if largest is None:
-        raise ValueError("no device given")
-    return largest
-
-
-def stressed_devices(coarse, fine, vdd, wave):
-    """Terminals of the gm pair and of every bank switch, from the saved nodes."""
-    coarse_bits, fine_units = code_lines(coarse, fine)
-    level = {"vdd": vdd, "vss": 0.0}
-    devices = {
-        "xpp": {"d": wave["tp"], "g": wave["tn"], "s": wave["tail"], "b": 0.0},
-        "xpn": {"d": wave["tn"], "g": wave["tp"], "s": wave["tail"], "b": 0.0},
-    }
-    for k, control in enumerate(coarse_bits):
-        for side in ("ap", "an"):
-            devices[f"coarse{k}_{side}"] = {"d": wave[f"coarse{k}_{side}"], "g": level[control], "s": 0.0, "b": 0.0}
-    for j, control in enumerate(fine_units):
-        for side in ("ap", "an"):
-            devices[f"fine{j}_{side}"] = {"d": wave[f"fine{j}_{side}"], "g": level[control], "s": 0.0, "b": 0.0}
-    return devices
-
-
-def switch_nodes():
-    """Saved switch drains of both banks, as column name and simulator node."""
-    nodes = []
+def tank_devices():
+    """Every MOSFET with a terminal on the tank, by instance path."""
+    devices = ["xcore.xpair.xpp", "xcore.xpair.xpn", "xcore.xpair.xtail"]
     for k in range(COARSE_BITS):
-        nodes += [(f"coarse{k}_{side}", f"xcore.xcoarse.xbit{k}.{side}") for side in ("ap", "an")]
+        devices += [f"xcore.xcoarse.xbit{k}.xswp", f"xcore.xcoarse.xbit{k}.xswn"]
     for j in range(FINE_UNITS):
-        nodes += [(f"fine{j}_{side}", f"xcore.xfine.xunit{j}.{side}") for side in ("ap", "an")]
-    return nodes
+        devices += [f"xcore.xfine.xunit{j}.xswp", f"xcore.xfine.xunit{j}.xswn"]
+    return devices + ["xbuffer.xinp", "xbuffer.xinn"]
+
+
+TANK_DEVICES = tank_devices()
+
+
+def device_terminals(netlist_text):
+    """Saved node of each terminal of every tank device."""
+    terminals = {}
+    for path in TANK_DEVICES:
+        nodes = instance_nodes(netlist_text, path)
+        if len(nodes) != len(MOSFET_TERMINALS):
+            raise SimulationError(f"{path} has {len(nodes)} nodes, not a MOSFET")
+        terminals[path] = dict(zip(MOSFET_TERMINALS, nodes))
+    return terminals
+
+
+def terminal_waves(terminals, wave):
+    """Device terminals as waveforms; ground is a level."""
+    return {path: {terminal: 0.0 if node == "0" else wave[node] for terminal, node in nodes.items()}
+            for path, nodes in terminals.items()}
 
 
 # Decks
@@ -179,40 +164,48 @@ def capacitance_deck(corner):
 
 
 def buffer_lines():
-    """The output buffer as its tank load and its share of the bias block."""
-    return ["cbufferp tp vss 30f",
-            "cbuffern tn vss 30f",
-            "xbufferdiode ibias_buf ibias_buf vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16"]
+    """The output buffer into the serializer's clock inputs and the divider."""
+    return ["xbuffer tp tn ibias_buf vdd vss ck_ser ck_div cml2cmos",
+            "xserial0 ck_ser vss vss vdd vdd serial0 sky130_fd_sc_hd__clkinv_4",
+            "xserial1 ck_ser vss vss vdd vdd serial1 sky130_fd_sc_hd__clkinv_4",
+            "cwire ck_ser vss 30f",
+            "xdivider ck_div vss q0 q1 q2 q3 q4 vdd vss divider"]
 
 
 def transient_deck(corner, coarse, fine, data_file, netlist_text):
+    """Deck of one oscillator run, with the saved columns and each tank device's terminals."""
     coarse_bits, fine_units = code_lines(coarse, fine)
-    tail = "@m.xcore.xpair.xtail.msky130_fd_pr__nfet_01v8[id]"
-    probes = f"v(tp) v(tn) {tail} v(xcore.xpair.tail) " + " ".join(f"v({node})" for _, node in switch_nodes())
-    lines = [f"* DCO at coarse {coarse} fine {fine}, {corner.name}",
-             corner.includes("circuits/dco_core.spice"),
-             ".options method=trap",
-             f"vsupply vdd 0 {corner.vdd}",
-             "vground vss 0 0",
-             "xbias vdd vdd vss ibias ibias_buf bias",
-             "xcoil tp tn vdd vss coil",
-             f"xcore tp tn vdd vss ibias vdd {' '.join(coarse_bits)} {' '.join(fine_units)} dco_core",
-             *buffer_lines(),
-             f".ic v(tp)={corner.vdd + 0.15:.3f} v(tn)={corner.vdd - 0.15:.3f}",
-             ".control",
-             "set num_threads=1",
-             f"save {probes}",
-             f"tran {MAX_STEP} {STOP} 0 {MAX_STEP}",
-             f"wrdata {data_file} {probes}",
-             "rusage all",
-             ".endc", ".end", ""]
-    return "\n".join(lines)
+    circuit = [f"* DCO at coarse {coarse} fine {fine}, {corner.name}",
+               corner.includes("circuits/dco_core.spice"),
+               f".include {KIT_CELLS}",
+               ".options method=trap",
+               f"vsupply vdd 0 {corner.vdd}",
+               "vground vss 0 0",
+               "xbias vdd vdd vss ibias ibias_buf bias",
+               "xcoil tp tn vdd vss coil",
+               f"xcore tp tn vdd vss ibias vdd {' '.join(coarse_bits)} {' '.join(fine_units)} dco_core",
+               *buffer_lines(),
+               f".ic v(tp)={corner.vdd + 0.15:.3f} v(tn)={corner.vdd - 0.15:.3f}"]
+
+    terminals = device_terminals("\n".join([netlist_text, DCO_CORE.read_text(), *circuit]))
+    nodes = sorted({node for device in terminals.values() for node in device.values()} - {"0", "tp", "tn"})
+    columns = ["tp", "tn", "tail_current"] + nodes
+    probes = " ".join(["v(tp)", "v(tn)", "@m.xcore.xpair.xtail.msky130_fd_pr__nfet_01v8[id]"]
+                      + [f"v({node})" for node in nodes])
+
+    control = [".control",
+               "set num_threads=1",
+               f"save {probes}",
+               f"tran {MAX_STEP} {STOP} 0 {MAX_STEP}",
+               f"wrdata {data_file} {probes}",
+               "rusage all",
+               ".endc", ".end", ""]
+    return "\n".join(circuit + control), columns, terminals
 
 
 def count_devices(deck_text, netlist_text):
     """Device instances the simulator sees, with kit devices and cells counted once each."""
-    text = "\n".join([netlist_text, (Path(__file__).resolve().parent.parent / "circuits/dco_core.spice").read_text(),
-                      deck_text])
+    text = "\n".join([netlist_text, DCO_CORE.read_text(), deck_text])
     bodies, top, current = {}, [], None
     for raw in text.splitlines():
         line = raw.split("$")[0].strip()
@@ -254,24 +247,30 @@ def run_time(log_text):
 def oscillation(corner, coarse, fine, netlist_text):
     name = f"dco_{coarse}_{fine}"
     data = corner.folder / f"{name}.txt"
-    deck = transient_deck(corner, coarse, fine, data, netlist_text)
+    deck, columns, terminals = transient_deck(corner, coarse, fine, data, netlist_text)
     log = run(deck, corner.folder, name)
     points, seconds = run_time(log)
-    columns = ["tp", "tn", "tail_current", "tail"] + [name for name, _ in switch_nodes()]
     time_axis, wave = read_table(data, columns)
+
     difference = wave["tp"] - wave["tn"]
     settled = time_axis >= SETTLE
     middle = SETTLE + (STOP - SETTLE) / 2
     early = np.max(np.abs(difference[settled & (time_axis < middle)]))
     late = np.max(np.abs(difference[time_axis >= middle]))
-    settled_wave = {name: values[settled] for name, values in wave.items()}
     if late < 0.9 * early:
         raise MeasurementError(f"coarse {coarse} fine {fine}: oscillation decays from {early:.3f} V to {late:.3f} V")
+
+    # Device voltages are read after SETTLE. The .ic start drives tens of
+    # milliamperes through the coil, and the first nanoseconds swing far past
+    # the steady state (3.4 V differential at tt).
+    devices = terminal_waves(terminals, {node: samples[settled] for node, samples in wave.items()})
     return {
         "frequency": frequency(time_axis, difference, 0.0, start=SETTLE),
         "swing": late,
         "tail": float(np.mean(wave["tail_current"][settled])),
-        "stress": largest_terminal_voltage(stressed_devices(coarse, fine, corner.vdd, settled_wave)),
+        "stress": largest_voltage(devices, STRESS_PAIRS),
+        "junction": largest_voltage(devices, JUNCTION_PAIRS),
+        "by_pair": {pair: largest_voltage(devices, (pair,))[0] for pair in STRESS_PAIRS},
         "points": points,
         "seconds": seconds,
         "deck": deck,
@@ -329,7 +328,10 @@ def main():
         "fine_mhz_per_unit": (table[preset, 0] - table[preset, FINE_UNITS]) / FINE_UNITS / 1e6,
         "tail_ma": min(result["tail"] for result in preset_runs) * 1e3,
         "swing_v": min(result["swing"] for result in preset_runs),
-        "vmax_device_v": max(result["stress"] for result in preset_runs),
+        "device_stress_v": max(result["stress"][0] for result in runs.values()),
+        "drain_junction_v": max(result["junction"][0] for result in runs.values()),
+        **{f"stress_{first}{second}_v": max(result["by_pair"][(first, second)] for result in runs.values())
+           for first, second in STRESS_PAIRS},
         "fit_error_mhz": residual / 1e6,
         "inductance_nh": inductance * 1e9,
         "fixed_ff": fixed * 1e15,
@@ -350,6 +352,11 @@ def main():
             figures[name] = figure()
         except ValueError as error:
             print(f"dco_range: {name} not measured: {error}", file=sys.stderr)
+
+    for kind in ("stress", "junction"):
+        key = max(runs, key=lambda key: runs[key][kind][0])
+        value, device, pair = runs[key][kind]
+        print(f"dco_range: {kind} {value:.3f} V, {pair} of {device} at coarse {key[0]} fine {key[1]}", file=sys.stderr)
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -104,28 +104,30 @@ def test_run_time_needs_the_report():
         dco_range.run_time("Total analysis time = 7.5\n")
 
 
-def test_terminal_voltage_takes_the_worst_pair():
-    time = np.linspace(0, 1, 101)
-    drain = 1.8 + 0.4 * np.sin(2 * np.pi * time)
-    devices = {"pair": {"d": drain, "g": 1.8 - 0.4 * np.sin(2 * np.pi * time), "s": 0.3, "b": 0.0},
-               "switch": {"d": np.full_like(time, 0.9), "g": 0.0, "s": 0.0, "b": 0.0}}
-    assert dco_range.largest_terminal_voltage(devices) == pytest.approx(2.2, abs=1e-3)
+def circuits_text():
+    root = Path(__file__).resolve().parent.parent / "circuits"
+    return "\n".join(path.read_text() for path in sorted(root.glob("*.spice")))
 
 
-def test_terminal_voltage_rejects_bad_devices():
-    with pytest.raises(ValueError):
-        dco_range.largest_terminal_voltage({})
-    with pytest.raises(ValueError):
-        dco_range.largest_terminal_voltage({"lone": {"d": 1.0}})
-    with pytest.raises(ValueError):
-        dco_range.largest_terminal_voltage({"broken": {"d": np.array([1.0, np.nan]), "s": 0.0}})
+def test_tank_devices_resolve_from_the_circuits(tmp_path):
+    corner = dco_range.Corner("tt", tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.8, 27, 11, "")
+    _, columns, terminals = dco_range.transient_deck(corner, 5, 3, tmp_path / "run.txt", circuits_text())
+    assert len(terminals) == 3 + 2 * (dco_range.COARSE_BITS + dco_range.FINE_UNITS) + 2
+    assert terminals["xcore.xpair.xpp"] == {"d": "tp", "g": "tn", "s": "xcore.xpair.tail", "b": "vss"}
+    assert terminals["xcore.xpair.xtail"] == {"d": "xcore.xpair.tail", "g": "ibias", "s": "vss", "b": "vss"}
+    assert terminals["xbuffer.xinn"] == {"d": "xbuffer.m1p", "g": "tn", "s": "xbuffer.tail1", "b": "vss"}
+    assert terminals["xcore.xcoarse.xbit2.xswn"]["d"] == "xcore.xcoarse.xbit2.an"
+    assert [terminals[f"xcore.xcoarse.xbit{k}.xswp"]["g"] for k in range(4)] == ["vdd", "vss", "vdd", "vss"]
+    assert [terminals[f"xcore.xfine.xunit{j}.xswn"]["g"] for j in range(2, 5)] == ["vdd", "vss", "vss"]
+    saved = {node for device in terminals.values() for node in device.values()}
+    assert saved <= set(columns)
 
 
-def test_stressed_devices_cover_pair_and_switches():
-    wave = {name: np.zeros(3) for name, _ in dco_range.switch_nodes()}
-    wave.update(tp=np.full(3, 2.0), tn=np.full(3, 1.6), tail=np.full(3, 0.3))
-    devices = dco_range.stressed_devices(3, 5, 1.8, wave)
-    assert len(devices) == 2 + 2 * (dco_range.COARSE_BITS + dco_range.FINE_UNITS)
-    assert devices["coarse1_ap"]["g"] == 1.8 and devices["coarse2_an"]["g"] == 0.0
-    assert devices["fine4_ap"]["g"] == 1.8 and devices["fine5_ap"]["g"] == 0.0
-    assert dco_range.largest_terminal_voltage(devices) == pytest.approx(2.0)
+def test_settled_waves_feed_the_stress():
+    terminals = {"xpp": {"d": "tp", "g": "tn", "s": "tail", "b": "0"}}
+    wave = {"tp": np.array([2.2, 1.3]), "tn": np.array([1.3, 2.3]), "tail": np.array([0.4, 0.4])}
+    devices = dco_range.terminal_waves(terminals, wave)
+    assert devices["xpp"]["b"] == 0.0
+    assert dco_range.largest_voltage(devices) == (pytest.approx(1.9), "xpp", "gs")
+    with pytest.raises(KeyError):
+        dco_range.terminal_waves({"xpp": {"d": "missing"}}, wave)

@@ -112,3 +112,68 @@ def read_table(path, columns):
         raise SimulationError(f"{path}: expected {2 * len(columns)} columns, found {data.shape[1]}")
     time = data[:, 0]
     return time, {name: data[:, 2 * index + 1] for index, name in enumerate(columns)}
+
+
+# Netlist reading
+
+def _statements(text):
+    """Lower-case statements of a netlist, with continuations joined and comments dropped."""
+    statements = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].strip().lower()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and statements:
+            statements[-1] += " " + line[1:].strip()
+        else:
+            statements.append(line)
+    return statements
+
+
+def _nodes_and_master(word):
+    """Nodes and master of a subcircuit instance, parameters left out."""
+    positional = [token for token in word[1:] if "=" not in token]
+    if len(positional) < 2:
+        raise SimulationError(f"instance {word[0]} has no nodes")
+    return positional[:-1], positional[-1]
+
+
+def subcircuits(text):
+    """Ports and instance statements of every .subckt, and the top level under ''."""
+    bodies = {"": ([], [])}
+    current = ""
+    for statement in _statements(text):
+        word = statement.split()
+        if word[0] == ".subckt":
+            current = word[1]
+            bodies[current] = ([token for token in word[2:] if "=" not in token], [])
+        elif word[0] == ".ends":
+            current = ""
+        elif word[0][0] == "x":
+            bodies[current][1].append(word)
+    return bodies
+
+
+def instance_nodes(text, path):
+    """Nodes of the instance at a dotted path, named as ngspice saves them.
+
+    Ports map to the nodes of the level above and inner nodes take the path
+    of their subcircuit, so xcore.xpair.xpp gives tp, tn, xcore.xpair.tail,
+    vss for a pair whose tail is an inner node."""
+    bodies = subcircuits(text)
+    names = path.lower().split(".")
+    mapping, prefix, body = {}, "", bodies[""]
+    for depth, name in enumerate(names):
+        found = [word for word in body[1] if word[0] == name]
+        if len(found) != 1:
+            raise SimulationError(f"{path}: {len(found)} instances named {name}")
+        local, master = _nodes_and_master(found[0])
+        nodes = [node if node == "0" else mapping.get(node, prefix + node) for node in local]
+        if depth == len(names) - 1:
+            return nodes
+        if master not in bodies:
+            raise SimulationError(f"{path}: no subcircuit {master}")
+        ports, _ = bodies[master]
+        if len(ports) != len(nodes):
+            raise SimulationError(f"{path}: {name} gives {len(nodes)} nodes to {len(ports)} ports of {master}")
+        mapping, prefix, body = dict(zip(ports, nodes)), prefix + name + ".", bodies[master]
