@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/txpll.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps cosim test loop signoff blocks clean
+.PHONY: all deps cosim test loop signoff blocks crossings clean
 
 all: test
 
@@ -30,6 +30,18 @@ loop: deps cosim
 blocks: deps
 	for bench in dco_range buffer divider snapshot bbpd retime; do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; done
+
+# The DCO and the buffer at the crossings of the supply, temperature and
+# passive ranges, outside CI. Every run goes ahead even when one fails, and
+# the target fails at the end.
+CROSSINGS := benches/crossings.toml
+CROSSING_CORNERS := ss_cold ff_hot_low_supply ss_hot_cap_low ff_cold_cap_high
+
+crossings: deps
+	@status=0; for corner in $(CROSSING_CORNERS); do \
+	  $(SIGNOFF) sim $(CROSSINGS) dco_range --corner $$corner --out build/crossings/$$corner/dco_range || status=1; \
+	  $(SIGNOFF) sim $(CROSSINGS) buffer --corner $$corner --samples 2 --out build/crossings/$$corner/buffer || status=1; \
+	done; exit $$status
 
 signoff: deps cosim
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
