@@ -56,7 +56,7 @@ On a fresh machine of the project's kind, from a clone:
 | `make loop` | installs the Python packages, builds the Verilator library for d_cosim, and runs the closed loop on transistors at the typical corner |
 | `make test` | installs the same, builds the library, and runs the tests (`pytest`) |
 
-`make blocks` runs every block bench at tt, and `make signoff` runs the whole sign-off with every core.
+`make blocks` runs every block bench at tt, and `make signoff` runs the whole sign-off with every core. `make crossings` runs the DCO and buffer benches at the four crossings of the supply, temperature and passive ranges, outside CI (design notes, section Crossings).
 
 ## Sign-off
 

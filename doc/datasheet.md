@@ -49,8 +49,11 @@ The logic (`rtl/txpll_loop.sv`) runs on ckv32 and takes `early`, the presets `co
 | Coarse LSB (MHz) | 1.71 | 2.32 | 1.22 | |
 | DCO tail (mA) | 2.83 | 3.17 | 2.58 | |
 | Tank swing, differential peak (V) | 0.72 | 0.74 | 0.69 | |
+| Device stress on the tank, largest gate-source, gate-drain, drain-source or bulk-source (V) | 1.805 | 1.718 | 1.893 | at most 1.95 |
 | ck_ser duty cycle, 5 mismatch samples (%) | 50.32 to 50.75 | 50.50 to 50.92 | 50.24 to 50.67 | 47 to 53 |
 | Buffer supply, 5 samples (mA) | 1.75 to 1.94 | 1.73 to 1.83 | 1.75 to 1.95 | |
+
+Device stress comes from `signoff sim signoff/txpll.toml dco_range --corner C` at commit 4c01391 (schematic), in which the tank drives the real output buffer and divider. The other rows of this table come from CI's run. The design notes explain why drain-to-bulk voltage is not counted and give each part of the figure.
 
 | Closed loop on transistors | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
@@ -65,6 +68,6 @@ Integrated jitter, spurs, lock time from cold start, loop bandwidth and peaking 
 
 ## Known limits of this version
 
-- The pair's drain reaches 2.25 V at ff_cold, above the 1.95 V budget, because the tank is centred on vdd.
+- At the crossings run outside CI, the output buffer gives no clock from the smallest tank swing at ss, 1.71 V and -40 C, the DCO swings only about 0.2 V at the bottom of its range in the cold with res and cap high, and device stress reaches 1.955 V at ss, 1.71 V and 125 C with res and cap low. The design notes list these under Crossings.
 - The snapshot's summed count is off by 2 at ss_hot in its own bench (limit 1).
 - Band search, the sequencer, lock detection and the register block are not built. The closed-loop bench finds the band by simulation and presets the coarse code and the integrator.

@@ -17,6 +17,31 @@ The PLL follows the DCO study cited in the specification, "Analysis on Influence
 | Period-31 LFSR on the fraction LSB | the same, added one LSB below the 7-bit fraction | it removes the eight-cycle tone at code 0.5, at a mean offset of half an LSB |
 | Bank switched on a delayed divided clock | retime block of 16 TSPC flops on a delayed ckv32 | the bank then moves at a fixed point of the tank swing |
 
+## Device voltage
+
+The coil's centre tap sits at vdd, so the tank swings about vdd and each drain of the pair rises above the supply by its single-ended peak. The kit models its 1.8 V devices for gate-source, drain-source and bulk-source voltages up to 1.95 V, and we hold gate-drain to the same value because it stresses the same oxide at the other end of the channel. Drain-bulk is not held to 1.95 V. A drain above vdd against the grounded p-well reverse-biases the n-diffusion to p-well junction, which the kit models with its 5.5 V diode (`diode_pw2nd_05v5`).
+
+The dco_range bench prints the largest of these four voltages as `device_stress_v` (row device_voltage). It covers every MOSFET with a terminal on the tank: the cross-coupled pair, its tail, both switches of each coarse bit and each fine unit, and the input pair of cml2cmos. The devices are listed once, by instance path, in `tank_devices()`, and the bench reads their nodes from the subcircuits, so a change of wiring in circuits/ is followed without editing the bench. Every oscillator run of the bench counts (both ends of the range, code 256 and the preset band, each at fine codes 4 and 11). In these runs the tank drives the real cml2cmos, whose ck_ser goes into two sky130_fd_sc_hd__clkinv_4 inputs and 30 fF of wire and whose ck_div goes into the divider.
+
+Each run is read from 5 ns on. The bench starts the tank from an `.ic`, which puts tens of milliamperes through the coil, and for the first few nanoseconds the tank swings far past anything the oscillator does in use (3.4 V differential at tt). The bench also prints `drain_junction_v`, the largest drain-to-bulk voltage of the same devices. No row reads it, and it is given only for comparison with the 5.5 V junction.
+
+The figures below come from `signoff sim signoff/txpll.toml dco_range --corner C` at commit 4c01391, on the schematic.
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| Gate-source (V) | 1.800 | 1.710 | 1.890 | |
+| Gate-drain (V) | 1.805 | 1.718 | 1.893 | |
+| Drain-source (V) | 1.199 | 1.225 | 1.245 | |
+| Bulk-source (V) | 1.108 | 0.937 | 1.245 | |
+| `device_stress_v` (V) | 1.805 | 1.718 | 1.893 | at most 1.95 |
+| `drain_junction_v` (V) | 2.304 | 2.148 | 2.465 | not held |
+| Lowest frequency (GHz) | 2.774 | 2.489 | 3.109 | at most 3.12 |
+| Highest frequency (GHz) | 3.619 | 3.358 | 3.916 | at least 3.28 |
+| Least band overlap (MHz) | 0.982 | 0.709 | 1.027 | at least 0.5 |
+| Largest fine step (MHz) | 0.435 | 0.494 | 0.369 | at most 0.5 |
+
+At all three corners the worst is the gate-drain voltage of an on fine switch. Its gate sits at vdd and the tank current pulls its drain a few millivolts below ground, so the 57 mV of margin at ff_cold is set by the supply rather than by the swing. The pair's drains set `drain_junction_v`, at coarse code 0 where the swing is largest. The real buffer loads the tank less than the 30 fF a side that stood in for it before, so every band moved up by 0.3 to 0.8 % from CI's run at commit 8e983de. The low end at ff_cold rose from 3.094 GHz to 3.109 GHz, which leaves 11 MHz under the 3.12 GHz limit.
+
 ## Divider restart
 
 The plan held the divider in a forced state during restart. A state forced at an arbitrary phase shortens whichever level it interrupts, so a runt on ckv32 cannot be ruled out that way. Instead, while `restart` is high the chain keeps counting and parks at state 28 (q4 to q0 = 11100) with q0 held low, which only stretches levels. The snapshot drops `restart` for the one DCO cycle after the third ck_div edge that follows REF, and q4 rises on the 29th DCO edge after that, one ripple delay after the next REF edge. While `arm` is high the divider is held 0 to 31 cycles the first time and 0 to 1 cycles at each later REF edge, so the sequencer must hold `arm` for at least two reference cycles and drop it just after a REF edge, and it must ignore the snapshot word while the chain is parked.
@@ -28,6 +53,39 @@ The loop is a bang-bang PI loop. One fine unit (0.39 to 0.42 MHz at tt) moves th
 On transistors the phase settles about 10 ps from where the 0.9 V crossings of REF and ckv32 coincide, because the sense-amplifier flop's decision point depends on the slope of the divider's heavily loaded q4 edge. A static offset of this kind moves no row, but the loop bench reports its start error from the settled phase rather than from zero for that reason.
 
 The gear shifts on a cycle count in this version. The lock detector, band search and sequencer come later.
+
+## Crossings
+
+Each block's shortest bench also runs once, outside CI, at the crossings of the supply, temperature and passive ranges. For the DCO and the output buffer these corners are in `benches/crossings.toml`, which holds the same cells and benches as `signoff/txpll.toml` and no rows. It sits outside signoff/ because CI signs off every configuration there. `make crossings` runs dco_range and buffer at each crossing, the buffer with two fixed-seed mismatch samples, since `signoff sim` takes no single sample. These corners are not limits of the specification's rows, which hold at the three sign-off corners. A block that stops working at a crossing is recorded here as a finding.
+
+| Crossing | Process | vdd (V) | Temperature (C) | res and cap | coil_q |
+|---|---|---|---|---|---|
+| ss_cold | ss | 1.71 | -40 | high | 10 |
+| ff_hot_low_supply | ff | 1.71 | 125 | low | 12 |
+| ss_hot_cap_low | ss | 1.71 | 125 | low | 10 |
+| ff_cold_cap_high | ff | 1.89 | -40 | high | 12 |
+
+The figures come from `make crossings` at commit 4c01391, on the schematic. A dash marks a figure that the bench did not print because it stopped.
+
+| Figure | ss_cold | ff_hot_low_supply | ss_hot_cap_low | ff_cold_cap_high |
+|---|---|---|---|---|
+| dco_range | stopped at coarse 511, fine 11 | completed | completed | stopped at coarse 511, fine 11 |
+| Lowest frequency (GHz) | - | 3.102 | 3.096 | - |
+| Highest frequency (GHz) | - | 3.842 | 3.782 | - |
+| Least band overlap (MHz) | - | 0.970 | 0.933 | - |
+| Largest fine step (MHz) | - | 0.347 | 0.330 | - |
+| DCO tail at the preset band (mA) | - | 4.38 | 4.86 | - |
+| Swing at the preset band, differential peak (V) | - | 1.14 | 1.05 | - |
+| `device_stress_v` (V) | - | 1.894 | 1.955 | - |
+| `drain_junction_v` (V) | - | 2.587 | 2.511 | - |
+| buffer, ck_ser duty cycle of two samples (%) | no clock in either | 50.42 to 50.76 | 50.77, and one sample unsettled | 50.40 to 50.66 |
+
+Four findings stand. None of the blocks was changed for them.
+
+- At ss_cold and ff_cold_cap_high the DCO barely oscillates at the bottom of its range. At coarse 511 and fine 11 the swing fell from 0.223 to 0.197 V (ss_cold) and from 0.275 to 0.241 V (ff_cold_cap_high) between the two halves of the bench's window, and the bench stops on a decaying oscillation. The same decks, run by hand in ngspice to 40 ns instead of 9 ns, settle at 0.181 V and 0.229 V, so the oscillation holds but is weak. The tail current at these crossings is 1.8 and 1.6 mA, against 2.8 mA at tt, from the waveforms that the stopped runs left. We think the constant-gm reference is the cause, since its current falls as mobility rises in the cold and as the resistors rise at res high. Code 511, with every coarse switch on, is the lossiest tank. The top runs at coarse 0 completed first, at 3.371 GHz with 0.50 V of swing (ss_cold) and 3.465 GHz with 0.56 V (ff_cold_cap_high), read from their waveforms.
+- At ss_cold the buffer gives no clock at the bench's small swing (0.25 V single-ended at 3.28 GHz) in either sample, so the bench finds too few edges for a duty cycle. A nominal run of the same deck with the inner nodes saved shows the second CML stage swinging 0.6 V (1.11 to 1.71 V) and the first inverter's output a1 swinging no more (0.4 to 1.05 V), so the inverter chain has no gain left at 3.28 GHz. ck_ser then toggles only while the duty-cycle loop holds a2 near the last inverter's threshold. The loop hunts, and ck_ser sits at one rail for tens of nanoseconds at a time.
+- At ss_hot_cap_low `device_stress_v` is 1.955 V, over 1.95 V. It is the gate-source voltage of the buffer's input device xinn at coarse 0 and fine 4 (3.78 GHz), where the tank swings from 0.91 to 2.51 V while the CML tail node stays between 0.45 and 0.60 V. At the preset band (coarse 415) the same device reaches 1.727 V, read from that run's waveforms. At ff_hot_low_supply the same device sets 1.894 V.
+- At ss_hot_cap_low one buffer sample stops on the bench's settling check, with the small-swing duty cycle at 51.35 % and then 50.85 % in the last two 10 ns windows. Both values lie within 47 to 53 %, but the duty-cycle loop has not settled by the end of the run.
 
 ## Rules for parts not built yet
 
