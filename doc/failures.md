@@ -14,6 +14,7 @@ Each failure met while designing, with its cause and its fix.
 - **Too little gm at ss_hot.** A 24 um pair gave 9 mS and stopped oscillating at the low end of the range at ss_hot. Fix: a 48 um pair.
 - **Bias start-up skipped.** A transient with `uic` skips the bias block's start-up, and the tail ran at 0.8 mA. Fix: `.ic` on the tank with the operating point solved.
 - **ff_cold low end.** A 1.35 um coarse MIM, chosen for overlap at ss_hot, left the ff_cold low end at 3.209 GHz. Fix: 1.42 um, which leaves 25 MHz.
+- **Stress read from the start-up kick.** The first device-stress figure read 3.37 V at tt, because the `.ic` that starts the tank swings it to 3.4 V differential for the first few nanoseconds. Fix: the stress is read from 5 ns on, the window of the other figures.
 - `pi` is not defined inside `.param`, so the coil states the number.
 
 ## Output buffer and bias
