@@ -2,7 +2,8 @@
 // The phase detector's early bit from one edge goes through the PI filter, the
 // modulator and DWA, and lands in f_sel at the next edge. Reset asserts at once
 // and releases two clean ckv32 cycles after rst_n rises. Until the first edge
-// after release the outputs show the presets.
+// after release the outputs show the presets. While freeze is high the modulator
+// takes hold_word in place of the filter's word (holdover).
 
 module txpll_loop #(
   parameter int KP_ACQ      = 16384,
@@ -16,8 +17,12 @@ module txpll_loop #(
   input  logic        early,
   input  logic [8:0]  coarse_preset,
   input  logic [10:0] integ_preset,
+  input  logic        freeze = 1'b0,
+  input  logic [10:0] hold_word = 11'd0,
   output logic [8:0]  coarse,
-  output logic [15:0] f_sel
+  output logic [15:0] f_sel,
+  output logic [10:0] word,
+  output logic        fine_gear
 );
 
   logic [1:0]  reset_sync;
@@ -25,7 +30,6 @@ module txpll_loop #(
   logic        running;
   logic [8:0]  coarse_code;
   logic [10:0] tune;
-  logic        fine_gear;
   logic        dither;
   logic signed [2:0] offset;
   logic signed [5:0] units;
@@ -62,16 +66,18 @@ module txpll_loop #(
     .tune(tune), .fine_gear(fine_gear)
   );
 
+  assign word = freeze ? hold_word : tune;
+
   lfsr31 dither_source (
     .clk(ckv32), .rst_n(loop_rst_n), .bit_out(dither)
   );
 
   dsm3 modulator (
-    .clk(ckv32), .rst_n(loop_rst_n), .fraction(tune[6:0]), .dither(dither),
+    .clk(ckv32), .rst_n(loop_rst_n), .fraction(word[6:0]), .dither(dither),
     .offset(offset)
   );
 
-  assign units = $signed({2'b00, tune[10:7]}) + 6'(offset);
+  assign units = $signed({2'b00, word[10:7]}) + 6'(offset);
 
   dwa shuffler (
     .clk(ckv32), .rst_n(loop_rst_n), .count(units[4:0]), .f_sel(f_sel_code)
@@ -84,3 +90,11 @@ module txpll_loop #(
   assign f_sel  = running ? f_sel_code  : preset_ramp[15:0];
 
 endmodule
+
+// The d_cosim wrapper leaves the monitor outputs open
+`ifdef VERILATOR
+`verilator_config
+lint_off -rule PINMISSING -file "*/txpll_cosim.sv" -match "*'word'*"
+lint_off -rule PINMISSING -file "*/txpll_cosim.sv" -match "*'fine_gear'*"
+`verilog
+`endif

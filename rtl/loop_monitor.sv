@@ -1,0 +1,146 @@
+// Lock, band and holdover decisions that read the loop every ckv32 cycle.
+// Each window of 64 cycles averages the applied word, records the longest run
+// of one PD sign and whether the word sat at a clamp, and is published with a
+// toggle for the ref_clk domain to copy.
+// The lock flag sets on a clean fine-gear window and clears on a long run, a
+// mean outside 4 to 11, a word held at a clamp or a lost REF, and a cleared flag
+// stays low for a whole window so that the other domain always sees it.
+
+module loop_monitor #(
+  parameter int RUN_LIMIT   = 32,
+  parameter int REF_TIMEOUT = 8
+) (
+  input  logic        ckv32,
+  input  logic        rst_n,
+  input  logic        early,
+  input  logic [10:0] word,
+  input  logic        fine_gear,
+  input  logic        ref_toggle,
+  output logic        freeze,
+  output logic [10:0] hold_word,
+  output logic        report_toggle,
+  output logic [10:0] report_mean,
+  output logic        report_balanced,
+  output logic        report_in_band,
+  output logic        report_clamped,
+  output logic        lock_flag
+);
+
+  // Mean fine codes in 4.7 format
+  localparam logic [10:0] LOCK_LOW  = 11'd512;
+  localparam logic [10:0] LOCK_HIGH = 11'd1408;
+  localparam logic [10:0] BAND_LOW  = 11'd576;
+  localparam logic [10:0] BAND_HIGH = 11'd1344;
+  localparam logic [10:0] MIDDLE    = 11'd960;
+
+  // The filter's clamps as they reach the word
+  localparam logic [10:0] CLAMP_LOW  = 11'd256;
+  localparam logic [10:0] CLAMP_HIGH = 11'd1791;
+
+  localparam int RUN_BITS = $clog2(RUN_LIMIT + 2);
+  localparam logic [RUN_BITS-1:0] RUN_FULL = RUN_BITS'(RUN_LIMIT + 1);
+
+  logic                ref_dead;
+  logic                early_seen;
+  logic [RUN_BITS-1:0] run, longest, run_next, longest_next;
+  logic [5:0]          position;
+  logic [16:0]         sum, total;
+  logic [10:0]         mean, last_mean;
+  logic                window_fine;
+  logic                window_end, mean_in_lock, balanced, clean;
+  logic [6:0]          clamped;
+  logic                clamp_held, long_run, lose;
+
+  // REF watchdog and holdover
+  activity_monitor #(.TIMEOUT(REF_TIMEOUT)) ref_watch (
+    .clk(ckv32), .rst_n(rst_n), .toggle(ref_toggle), .dead(ref_dead)
+  );
+
+  always_ff @(posedge ckv32 or negedge rst_n) begin
+    if (!rst_n)
+      freeze <= 1'b0;
+    else if (ref_dead)
+      freeze <= 1'b1;
+  end
+
+  // Run length of one PD sign
+  assign run_next     = (early != early_seen) ? RUN_BITS'(1) : (run == RUN_FULL) ? run : run + 1'b1;
+  assign longest_next = (run_next > longest) ? run_next : longest;
+  assign long_run     = (run_next == RUN_FULL);
+
+  // Window of 64 cycles
+  assign total        = sum + 17'(word);
+  assign mean         = total[16:6];
+  assign window_end   = (position == 6'd63);
+  assign mean_in_lock = (mean >= LOCK_LOW) && (mean <= LOCK_HIGH);
+  assign balanced     = !long_run && (longest_next <= RUN_BITS'(RUN_LIMIT));
+  assign clean        = window_fine && fine_gear && balanced && mean_in_lock && !clamp_held && !freeze;
+
+  // Word at a clamp for 64 cycles in a row
+  assign clamp_held = clamped[6];
+
+  // Loss of lock
+  assign lose = lock_flag && (freeze || (fine_gear && long_run) || clamp_held
+                              || (window_end && !mean_in_lock));
+
+  always_ff @(posedge ckv32 or negedge rst_n) begin
+    if (!rst_n) begin
+      early_seen      <= 1'b0;
+      run             <= '0;
+      longest         <= '0;
+      position        <= '0;
+      sum             <= '0;
+      window_fine     <= 1'b1;
+      clamped         <= '0;
+      last_mean       <= MIDDLE;
+      hold_word       <= MIDDLE;
+      report_toggle   <= 1'b0;
+      report_mean     <= MIDDLE;
+      report_balanced <= 1'b0;
+      report_in_band  <= 1'b0;
+      report_clamped  <= 1'b0;
+      lock_flag       <= 1'b0;
+    end else begin
+      early_seen <= early;
+      run        <= run_next;
+
+      if (word == CLAMP_LOW || word == CLAMP_HIGH)
+        clamped <= clamp_held ? clamped : clamped + 1'b1;
+      else
+        clamped <= '0;
+
+      if (lose || window_end) begin
+        position    <= '0;
+        sum         <= '0;
+        longest     <= '0;
+        window_fine <= 1'b1;
+      end else begin
+        position    <= position + 1'b1;
+        sum         <= total;
+        longest     <= longest_next;
+        window_fine <= window_fine && fine_gear;
+      end
+
+      if (window_end) begin
+        report_toggle   <= !report_toggle;
+        report_mean     <= mean;
+        report_balanced <= balanced;
+        report_in_band  <= (mean >= BAND_LOW) && (mean <= BAND_HIGH);
+        report_clamped  <= clamp_held;
+
+        // Holdover takes the mean of the window before last, which the run-off
+        // before REF was missed cannot have reached
+        if (!freeze) begin
+          last_mean <= mean;
+          hold_word <= last_mean;
+        end
+      end
+
+      if (lose)
+        lock_flag <= 1'b0;
+      else if (window_end && clean)
+        lock_flag <= 1'b1;
+    end
+  end
+
+endmodule

@@ -1,0 +1,298 @@
+// Start-up sequencer of the PLL in the ref_clk domain.
+// It powers the bias and the DCO, runs the band search with the fine bank at
+// code 8, restarts the divider with the ckv32 logic held in reset and closes
+// the loop at a mean fine code of 7.5. Band confirmation then moves the coarse
+// code by one LSB at most twice, each time through a new restart, and lock
+// needs the count here and the flag from the ckv32 domain. A lost lock or a dead DCO clock goes back to start-up
+// and a new search, and a REF that returns after holdover restarts the divider.
+
+module sequencer #(
+  parameter int BIAS_CYCLES    = 16,
+  parameter int START_CYCLES   = 32,
+  parameter int ARM_CYCLES     = 3,
+  parameter int RESTART_CYCLES = 6,
+  parameter int CONFIRM_LIMIT  = 4000,
+  parameter int ACQUIRE_LIMIT  = 4000
+) (
+  input  logic        ref_clk,
+  input  logic        rst_n,
+
+  // Controls and presets
+  input  logic        enable,
+  input  logic        preset_mode,
+  input  logic [8:0]  coarse_setting,
+  input  logic [10:0] integ_setting,
+
+  // Band search
+  output logic        search_start,
+  input  logic [8:0]  search_code,
+  input  logic        search_done,
+  input  logic        search_fail,
+
+  // Monitors
+  input  logic        clock_dead,
+  input  logic        ref_lost,
+  input  logic        loop_locked,
+  input  logic        report_new,
+  input  logic [10:0] report_mean,
+  input  logic        report_balanced,
+  input  logic        report_in_band,
+  input  logic        report_clamped,
+  output logic        monitor_clear,
+  input  logic        block_done,
+  input  logic        block_ok,
+
+  // Analog controls and the ckv32 domain
+  output logic        bias_en,
+  output logic        dco_en,
+  output logic        arm,
+  output logic        loop_run,
+  output logic [8:0]  coarse,
+  output logic [10:0] integ_preset,
+
+  // Status
+  output logic        locked,
+  output logic        cal_fail,
+  output logic [3:0]  state,
+  output logic [1:0]  moves,
+  output logic [9:0]  search_cycles
+);
+
+  localparam logic [3:0] IDLE    = 4'd0;
+  localparam logic [3:0] BIAS    = 4'd1;
+  localparam logic [3:0] START   = 4'd2;
+  localparam logic [3:0] SEARCH  = 4'd3;
+  localparam logic [3:0] FAILED  = 4'd4;
+  localparam logic [3:0] RESTART = 4'd5;
+  localparam logic [3:0] CONFIRM = 4'd6;
+  localparam logic [3:0] ACQUIRE = 4'd7;
+  localparam logic [3:0] LOCKED  = 4'd8;
+
+  localparam logic [10:0] SEARCH_FINE = 11'd1024;
+  localparam logic [10:0] MIDDLE      = 11'd960;
+  localparam logic [10:0] BAND_UNITS  = 11'd512;
+  localparam logic [10:0] WORD_LOW    = 11'd256;
+  localparam logic [10:0] WORD_HIGH   = 11'd1791;
+
+  logic [11:0] timer;
+  logic [8:0]  coarse_code;
+  logic        relock, count_ok;
+  logic [8:0]  best_code;
+  logic [10:0] best_mean, best_distance, distance;
+  logic        nearer, go_search, move_up, move_down;
+  logic        watched, timed_out;
+  logic [10:0] preset_up, preset_down;
+
+  // The search drives the bank directly while it runs, so that a new code
+  // reaches the DCO on the edge that the search counts from
+  assign coarse = (state == SEARCH) ? search_code : coarse_code;
+
+  assign go_search = (state == START) && (timer >= 12'(START_CYCLES)) && !clock_dead && !preset_mode;
+  assign search_start = go_search;
+
+  assign watched   = (state == CONFIRM) || (state == ACQUIRE) || (state == LOCKED);
+  assign timed_out = ((state == CONFIRM) && (timer == 12'(CONFIRM_LIMIT)))
+                  || ((state == ACQUIRE) && (timer == 12'(ACQUIRE_LIMIT)));
+
+  // Band confirmation
+  assign distance  = (report_mean > MIDDLE) ? report_mean - MIDDLE : MIDDLE - report_mean;
+  assign nearer    = distance < best_distance;
+  assign move_up   = (report_mean > MIDDLE) && (coarse_code != 9'd511);
+  assign move_down = (report_mean < MIDDLE) && (coarse_code != 9'd0);
+
+  // A higher coarse code is a lower frequency, worth about four fine units
+  assign preset_up   = (report_mean < WORD_LOW + BAND_UNITS) ? WORD_LOW : report_mean - BAND_UNITS;
+  assign preset_down = (report_mean > WORD_HIGH - BAND_UNITS) ? WORD_HIGH : report_mean + BAND_UNITS;
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state         <= IDLE;
+      timer         <= '0;
+      bias_en       <= 1'b0;
+      dco_en        <= 1'b0;
+      arm           <= 1'b0;
+      loop_run      <= 1'b0;
+      coarse_code   <= 9'd256;
+      integ_preset  <= SEARCH_FINE;
+      monitor_clear <= 1'b0;
+      locked        <= 1'b0;
+      cal_fail      <= 1'b0;
+      moves         <= '0;
+      relock        <= 1'b0;
+      count_ok      <= 1'b0;
+      best_code     <= 9'd256;
+      best_mean     <= MIDDLE;
+      best_distance <= '1;
+      search_cycles <= '0;
+    end else begin
+      monitor_clear <= 1'b0;
+      if (timer != '1)
+        timer <= timer + 1'b1;
+
+      if (block_done)
+        count_ok <= block_ok;
+
+      if (!enable) begin
+        state       <= IDLE;
+        bias_en     <= 1'b0;
+        dco_en      <= 1'b0;
+        arm         <= 1'b0;
+        loop_run    <= 1'b0;
+        locked      <= 1'b0;
+        cal_fail    <= 1'b0;
+        coarse_code <= 9'd256;
+
+      // Dead clocks, holdover and time-outs while the loop runs
+      end else if (watched && clock_dead) begin
+        state        <= START;
+        timer        <= '0;
+        loop_run     <= 1'b0;
+        locked       <= 1'b0;
+        coarse_code  <= 9'd256;
+        integ_preset <= SEARCH_FINE;
+      end else if (watched && ref_lost) begin
+        state        <= RESTART;
+        timer        <= '0;
+        loop_run     <= 1'b0;
+        locked       <= 1'b0;
+        relock       <= 1'b1;
+        integ_preset <= report_mean;
+      end else if (timed_out) begin
+        state        <= START;
+        timer        <= '0;
+        loop_run     <= 1'b0;
+        coarse_code  <= 9'd256;
+        integ_preset <= SEARCH_FINE;
+
+      end else begin
+        case (state)
+          IDLE: begin
+            state   <= BIAS;
+            timer   <= '0;
+            bias_en <= 1'b1;
+          end
+
+          BIAS:
+            if (timer == 12'(BIAS_CYCLES - 1)) begin
+              state        <= START;
+              timer        <= '0;
+              dco_en       <= 1'b1;
+              coarse_code  <= 9'd256;
+              integ_preset <= SEARCH_FINE;
+            end
+
+          START:
+            if (timer >= 12'(START_CYCLES) && !clock_dead) begin
+              timer <= '0;
+              if (preset_mode) begin
+                state        <= RESTART;
+                coarse_code  <= coarse_setting;
+                integ_preset <= integ_setting;
+                relock       <= 1'b1;
+              end else begin
+                state         <= SEARCH;
+                search_cycles <= '0;
+              end
+            end
+
+          SEARCH: begin
+            if (search_cycles != '1)
+              search_cycles <= search_cycles + 1'b1;
+            if (clock_dead) begin
+              state <= START;
+              timer <= '0;
+            end else if (search_done) begin
+              coarse_code <= search_code;
+              timer       <= '0;
+              if (search_fail) begin
+                state    <= FAILED;
+                cal_fail <= 1'b1;
+              end else begin
+                state         <= RESTART;
+                integ_preset  <= MIDDLE;
+                moves         <= '0;
+                relock        <= 1'b0;
+                best_distance <= '1;
+              end
+            end
+          end
+
+          FAILED: ;
+
+          // The ckv32 logic is already in reset when arm rises, and arm falls
+          // just after a REF edge, which the park restart needs. The loop is
+          // released once the first ckv32 edge after the restart has passed.
+          RESTART: begin
+            arm <= (timer < 12'(ARM_CYCLES));
+            if (timer == 12'(RESTART_CYCLES)) begin
+              state         <= relock ? ACQUIRE : CONFIRM;
+              timer         <= '0;
+              loop_run      <= 1'b1;
+              monitor_clear <= 1'b1;
+              count_ok      <= 1'b0;
+            end
+          end
+
+          // A window is judged once the PD alternates, or at once if the word
+          // sits at a clamp, where the PD never will
+          CONFIRM:
+            if (report_new && (report_balanced || report_clamped)) begin
+              if (nearer) begin
+                best_code     <= coarse_code;
+                best_mean     <= report_mean;
+                best_distance <= distance;
+              end
+              if (report_in_band) begin
+                state         <= ACQUIRE;
+                monitor_clear <= 1'b1;
+                count_ok      <= 1'b0;
+              end else if (moves != 2'd2 && (move_up || move_down)) begin
+                state    <= RESTART;
+                timer    <= '0;
+                loop_run <= 1'b0;
+                moves    <= moves + 1'b1;
+                if (move_up) begin
+                  coarse_code  <= coarse_code + 1'b1;
+                  integ_preset <= preset_up;
+                end else begin
+                  coarse_code  <= coarse_code - 1'b1;
+                  integ_preset <= preset_down;
+                end
+              end else if (!nearer && best_code != coarse_code) begin
+                state        <= RESTART;
+                timer        <= '0;
+                loop_run     <= 1'b0;
+                relock       <= 1'b1;
+                coarse_code  <= best_code;
+                integ_preset <= best_mean;
+              end else begin
+                state         <= ACQUIRE;
+                monitor_clear <= 1'b1;
+                count_ok      <= 1'b0;
+              end
+            end
+
+          ACQUIRE:
+            if (count_ok && loop_locked) begin
+              state  <= LOCKED;
+              locked <= 1'b1;
+            end
+
+          LOCKED:
+            if ((block_done && !block_ok) || !loop_locked) begin
+              state        <= START;
+              timer        <= '0;
+              loop_run     <= 1'b0;
+              locked       <= 1'b0;
+              coarse_code  <= 9'd256;
+              integ_preset <= SEARCH_FINE;
+            end
+
+          default:
+            state <= IDLE;
+        endcase
+      end
+    end
+  end
+
+endmodule

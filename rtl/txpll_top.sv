@@ -1,0 +1,172 @@
+// Logic of the transmit-clock PLL with its two clock domains.
+// The ref_clk side runs start-up, band search, the count and clock monitors and
+// the registers. The ckv32 side runs the loop and the decisions that read it
+// every cycle. Only slow flags, toggles and handshaken words cross between them.
+
+module txpll_top (
+  input  logic        ref_clk,
+  input  logic        ckv32,
+  input  logic        rst_n,
+
+  input  logic        early,
+  input  logic [4:0]  snap,
+  output logic        bias_en,
+  output logic        dco_en,
+  output logic        arm,
+  output logic [8:0]  coarse,
+  output logic [15:0] f_sel,
+  output logic        lock,
+
+  input  logic [2:0]  bus_addr,
+  input  logic        bus_write,
+  input  logic [15:0] bus_wdata,
+  output logic [15:0] bus_rdata
+);
+
+  // ref_clk domain
+  logic        ref_rst_n;
+  logic [1:0]  ref_activity;
+  logic        ref_toggle;
+  logic        enable, preset_mode;
+  logic [8:0]  coarse_setting, coarse_code, search_code;
+  logic [10:0] integ_setting, integ_preset;
+  logic        search_start, search_done, search_fail;
+  logic [5:0]  count;
+  logic        monitor_clear, block_done, block_ok;
+  logic [11:0] block_sum;
+  logic        clock_dead, ref_lost, loop_locked;
+  logic        report_sync, report_seen, report_new;
+  logic [10:0] mean_code;
+  logic        report_balanced_copy, report_in_band_copy, report_clamped_copy;
+  logic        loop_run, locked, cal_fail;
+  logic [3:0]  state;
+  logic [1:0]  moves;
+  logic [9:0]  search_cycles;
+
+  // ckv32 domain
+  logic        clock_rst_n, loop_rst_n;
+  logic [1:0]  clock_activity;
+  logic        clock_toggle;
+  logic [10:0] word, hold_word;
+  logic        fine_gear, freeze;
+  logic        report_toggle, report_balanced, report_in_band, report_clamped;
+  logic [10:0] report_mean;
+  logic        lock_flag;
+
+  // Resets
+  reset_sync ref_reset (.clk(ref_clk), .rst_n(rst_n), .sync_rst_n(ref_rst_n));
+  reset_sync clock_reset (.clk(ckv32), .rst_n(rst_n), .sync_rst_n(clock_rst_n));
+  reset_sync loop_reset (.clk(ckv32), .rst_n(loop_run), .sync_rst_n(loop_rst_n));
+
+  // Activity toggles for the other domain's watchdog. Each holds for two cycles
+  // of its own clock, because a toggle on every edge, sampled by a clock in
+  // lock with it, can read as stuck when the edges dither about each other.
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n)
+      ref_activity <= '0;
+    else
+      ref_activity <= ref_activity + 1'b1;
+  end
+
+  always_ff @(posedge ckv32 or negedge clock_rst_n) begin
+    if (!clock_rst_n)
+      clock_activity <= '0;
+    else
+      clock_activity <= clock_activity + 1'b1;
+  end
+
+  assign ref_toggle   = ref_activity[1];
+  assign clock_toggle = clock_activity[1];
+
+  activity_monitor #(.TIMEOUT(16)) clock_watch (
+    .clk(ref_clk), .rst_n(ref_rst_n), .toggle(clock_toggle), .dead(clock_dead)
+  );
+
+  // Flags from the ckv32 domain
+  sync2 ref_lost_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d(freeze), .q(ref_lost));
+  sync2 lock_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d(lock_flag), .q(loop_locked));
+
+  // Window reports cross on a toggle and are copied once it has settled here.
+  // The report registers hold for 64 ckv32 cycles, far longer than the copy takes.
+  sync2 report_sync_stage (.clk(ref_clk), .rst_n(ref_rst_n), .d(report_toggle), .q(report_sync));
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n) begin
+      report_seen          <= 1'b0;
+      report_new           <= 1'b0;
+      mean_code            <= 11'd960;
+      report_balanced_copy <= 1'b0;
+      report_in_band_copy  <= 1'b0;
+      report_clamped_copy  <= 1'b0;
+    end else begin
+      report_seen <= report_sync;
+      report_new  <= (report_sync != report_seen);
+      if (report_sync != report_seen) begin
+        mean_code            <= report_mean;
+        report_balanced_copy <= report_balanced;
+        report_in_band_copy  <= report_in_band;
+        report_clamped_copy  <= report_clamped;
+      end
+    end
+  end
+
+  // Count, search and sequence
+  freq_monitor counter (
+    .ref_clk(ref_clk), .rst_n(ref_rst_n), .snap(snap), .clear(monitor_clear),
+    .count(count), .block_done(block_done), .block_ok(block_ok), .block_sum(block_sum)
+  );
+
+  band_search search (
+    .ref_clk(ref_clk), .rst_n(ref_rst_n), .start(search_start), .count(count),
+    .code(search_code), .done(search_done), .fail(search_fail)
+  );
+
+  sequencer control (
+    .ref_clk(ref_clk), .rst_n(ref_rst_n),
+    .enable(enable), .preset_mode(preset_mode),
+    .coarse_setting(coarse_setting), .integ_setting(integ_setting),
+    .search_start(search_start), .search_code(search_code),
+    .search_done(search_done), .search_fail(search_fail),
+    .clock_dead(clock_dead), .ref_lost(ref_lost), .loop_locked(loop_locked),
+    .report_new(report_new), .report_mean(mean_code),
+    .report_balanced(report_balanced_copy), .report_in_band(report_in_band_copy),
+    .report_clamped(report_clamped_copy),
+    .monitor_clear(monitor_clear), .block_done(block_done), .block_ok(block_ok),
+    .bias_en(bias_en), .dco_en(dco_en), .arm(arm), .loop_run(loop_run),
+    .coarse(coarse_code), .integ_preset(integ_preset),
+    .locked(locked), .cal_fail(cal_fail), .state(state), .moves(moves),
+    .search_cycles(search_cycles)
+  );
+
+  txpll_regs registers (
+    .ref_clk(ref_clk), .rst_n(ref_rst_n),
+    .bus_addr(bus_addr), .bus_write(bus_write), .bus_wdata(bus_wdata), .bus_rdata(bus_rdata),
+    .enable(enable), .preset_mode(preset_mode),
+    .coarse_setting(coarse_setting), .integ_setting(integ_setting),
+    .lock(locked && loop_locked), .cal_fail(cal_fail), .clock_dead(clock_dead),
+    .holdover(ref_lost), .state(state), .moves(moves), .coarse(coarse_code),
+    .mean_code(mean_code), .block_sum(block_sum), .search_cycles(search_cycles)
+  );
+
+  // Loop and its monitor. The loop takes the presets while it is in reset and
+  // loads them on release, which is the handshake for the coarse code and the
+  // integrator.
+  txpll_loop loop (
+    .ckv32(ckv32), .rst_n(loop_run), .early(early),
+    .coarse_preset(coarse_code), .integ_preset(integ_preset),
+    .freeze(freeze), .hold_word(hold_word),
+    .coarse(coarse), .f_sel(f_sel), .word(word), .fine_gear(fine_gear)
+  );
+
+  loop_monitor monitor (
+    .ckv32(ckv32), .rst_n(loop_rst_n), .early(early), .word(word),
+    .fine_gear(fine_gear), .ref_toggle(ref_toggle),
+    .freeze(freeze), .hold_word(hold_word),
+    .report_toggle(report_toggle), .report_mean(report_mean),
+    .report_balanced(report_balanced), .report_in_band(report_in_band),
+    .report_clamped(report_clamped), .lock_flag(lock_flag)
+  );
+
+  assign lock = locked && lock_flag;
+
+endmodule

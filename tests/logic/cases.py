@@ -1,0 +1,450 @@
+"""Cases of the logic bench: txpll_top in Verilator around the analog model."""
+
+import dataclasses
+from pathlib import Path
+
+import cocotb
+import numpy as np
+
+from analog import REFERENCE_PERIOD, best_band, fine_code_for
+from driver import (ACQUIRE, COARSE_CODE, COARSE_PRESET, CONFIRM, CONTROL, FAILED, INTEG_PRESET,
+                    LOCKED, MEAN_CODE, SEARCH, SEARCH_TIME, START, STATUS, SUMMED_COUNT, TARGET, Bench)
+from txpll.tank import TankParameters
+
+ROOT = Path(__file__).resolve().parents[2]
+TANK = TankParameters.load(ROOT / "tests/cases/tank_tt.json")
+UNIT = float(np.mean(TANK.fine))
+
+# With the fine gear's present gains a loop released a few units off frequency
+# rings for 10 to 20 us, so a case waits up to 45 us for lock and reports the
+# time it took as a figure
+LOCK_TIMEOUT = 45e-6
+SEARCH_CYCLES_LIMIT = 420
+
+
+def shifted(tank, share):
+    """The tank with its fixed capacitance moved by a share, as at the ends of the corners."""
+    return dataclasses.replace(tank, fixed=tank.fixed * (1 + share))
+
+
+def shift_for(tank, code, mean):
+    """Fixed capacitance to add so that 3.2 GHz needs the given mean fine code in band code."""
+    return -(mean - fine_code_for(tank, code, TARGET)) * UNIT
+
+
+async def run_case(dut, name, body, tank=TANK, **options):
+    bench = Bench(dut, name, tank, **options)
+    figures = {}
+    try:
+        await bench.start()
+        await body(bench, figures)
+        check_coarse_held_in_lock(bench)
+        log_states(bench)
+    except Exception:
+        bench.save(False, figures)
+        raise
+    result = bench.save(True, figures)
+    failed = [check["check"] for check in result["checks"] if not check["passed"]]
+    assert not failed, f"{name}: failed checks {failed}"
+
+
+def log_states(bench):
+    steps = []
+    for record in bench.records:
+        if not steps or steps[-1][1:] != (record.state, record.coarse, record.lock):
+            steps.append((round(record.time * 1e6, 3), record.state, record.coarse, record.lock))
+    bench.dut._log.info("%s states (us, state, coarse, lock): %s", bench.name, steps)
+
+
+def check_coarse_held_in_lock(bench):
+    moves = 0
+    for previous, record in zip(bench.records, bench.records[1:]):
+        if previous.lock and record.lock and record.coarse != previous.coarse:
+            moves += 1
+    bench.check("no coarse move while locked", moves == 0, f"{moves} moves")
+
+
+def needed_code(bench, coarse):
+    return fine_code_for(bench.loop.tank, coarse, TARGET, bench.loop.fixed_shift)
+
+
+async def cold_start(bench, figures, prefix=""):
+    """Reset, enable and wait for lock; check the search and the band it found."""
+    await bench.reset()
+    await bench.enable()
+    locked = await bench.wait_for_lock(LOCK_TIMEOUT)
+    lock_time = bench.loop.time - bench.enabled_at
+    bench.check(f"{prefix}locks", locked, f"{lock_time * 1e6:.2f} us")
+    figures[f"{prefix}lock_time_us"] = round(lock_time * 1e6, 3)
+
+    search_cycles = await bench.read(SEARCH_TIME)
+    bench.check(f"{prefix}search within 420 cycles", 0 < search_cycles <= SEARCH_CYCLES_LIMIT,
+                f"{search_cycles} cycles")
+    figures[f"{prefix}search_cycles"] = search_cycles
+
+    coarse = await bench.read(COARSE_CODE)
+    best = best_band(bench.loop.tank, TARGET, bench.loop.fixed_shift)
+    needed = needed_code(bench, coarse)
+    bench.check(f"{prefix}band within one LSB of the best", abs(coarse - best) <= 1,
+                f"coarse {coarse}, best {best}")
+    bench.check(f"{prefix}band needs a mean code of 4.5 to 10.5", 4.5 <= needed <= 10.5,
+                f"needs {needed:.2f}")
+    figures[f"{prefix}coarse"] = coarse
+    figures[f"{prefix}needed_code"] = round(needed, 3)
+    return locked, coarse, needed
+
+
+async def hold_lock(bench, duration, prefix=""):
+    start = bench.loop.time
+    await bench.run_for(duration)
+    held = bench.since(start)
+    bench.check(f"{prefix}lock held", held and all(record.lock for record in held),
+                f"{sum(1 - record.lock for record in held)} cycles unlocked")
+    frequency = bench.mean_frequency(start, bench.loop.time)
+    bench.check(f"{prefix}locked at 3.2 GHz", abs(frequency / TARGET - 1) < 2e-5,
+                f"{frequency / 1e9:.7f} GHz")
+    return start
+
+
+async def check_mean_code(bench, needed, prefix=""):
+    mean = await bench.read(MEAN_CODE) / 128
+    bench.check(f"{prefix}mean fine code read back", abs(mean - needed) <= 0.25,
+                f"register {mean:.3f}, needed {needed:.3f}")
+    return mean
+
+
+def restart_sequence_errors(bench):
+    """Restarts whose ckv32 reset was not held from before arm until after the restart."""
+    errors = []
+    records = bench.records
+    edges = [edge for edge, _ in bench.ckv_edges]
+    for index in range(1, len(records)):
+        if records[index].arm and not records[index - 1].arm:
+            if records[index].loop_run:
+                errors.append(f"arm rose at {records[index].time * 1e6:.3f} us with the loop running")
+            fall = next((record.time for record in records[index:] if not record.arm), None)
+            release = next((record.time for record in records[index:] if record.loop_run), None)
+            if fall is None or release is None:
+                continue
+            if release < fall or not any(fall < edge < release for edge in edges):
+                errors.append(f"loop released at {release * 1e6:.3f} us before the restart ended")
+    return errors
+
+
+async def cold_start_case(bench, figures):
+    _, coarse, needed = await cold_start(bench, figures)
+    search = [record for record in bench.records if record.state == SEARCH]
+    first_start = next(record for record in bench.records if record.state == START)
+    bench.check("DCO starts at coarse code 256", first_start.coarse == 256, f"{first_start.coarse}")
+    bench.check("fine bank at code 8 during search", search and all(record.units == 8 for record in search),
+                f"units {sorted(set(record.units for record in search))}")
+    errors = restart_sequence_errors(bench)
+    bench.check("ckv32 reset held around the restart", not errors and any(r.arm for r in bench.records),
+                "; ".join(errors))
+    await hold_lock(bench, 3e-6)
+    await check_mean_code(bench, needed)
+    status = await bench.read(STATUS)
+    bench.check("status shows lock", status & 1 and (status >> 4) & 15 == LOCKED, f"status {status:#x}")
+
+
+# Cold start at the typical tank and at the corners' ends
+
+@cocotb.test()
+async def cold_start_tt(dut):
+    await run_case(dut, "cold_start_tt", cold_start_case)
+
+
+@cocotb.test()
+async def cold_start_fixed_high(dut):
+    await run_case(dut, "cold_start_fixed_high", cold_start_case, tank=shifted(TANK, 0.05))
+
+
+@cocotb.test()
+async def cold_start_fixed_low(dut):
+    await run_case(dut, "cold_start_fixed_low", cold_start_case, tank=shifted(TANK, -0.05))
+
+
+# Target outside the bank, on either side
+
+@cocotb.test()
+async def calibration_fails(dut):
+    async def body(bench, figures):
+        for side, share in (("slow", 0.4), ("fast", -0.5)):
+            bench.loop.tank = shifted(TANK, share)
+            bench.loop._frequencies.clear()
+            await bench.reset()
+            await bench.enable()
+            failed = await bench.run_for(10e-6, until=lambda record: record.state == FAILED)
+            status = await bench.read(STATUS)
+            bench.check(f"{side}: calibration failure reported", failed and status & 2,
+                        f"status {status:#x}")
+            stop = bench.loop.time
+            await bench.run_for(3e-6)
+            after = bench.since(stop)
+            bench.check(f"{side}: sequencer stops",
+                        all(r.state == FAILED and not r.arm and not r.loop_run and not r.lock
+                            and r.coarse == after[0].coarse for r in after),
+                        f"coarse {after[0].coarse}")
+            bench.check(f"{side}: never locked", not any(record.lock for record in bench.records))
+            await bench.write(CONTROL, 0)
+    await run_case(dut, "calibration_fails", body)
+
+
+async def preset_lock(bench, figures, timeout=LOCK_TIMEOUT):
+    """Lock from the registers' presets at the best band, skipping the search."""
+    await bench.reset()
+    band = best_band(bench.loop.tank, TARGET, bench.loop.fixed_shift)
+    needed = needed_code(bench, band)
+    await bench.write(COARSE_PRESET, band)
+    await bench.write(INTEG_PRESET, round(needed * 128))
+    await bench.enable(3)
+    locked = await bench.wait_for_lock(timeout)
+    bench.check("locks from presets", locked, f"{(bench.loop.time - bench.enabled_at) * 1e6:.2f} us")
+    return band, needed
+
+
+# Equal clock frequencies with the REF-to-ckv32 phase swept through zero
+
+@cocotb.test()
+async def equal_clocks_aperture(dut):
+    async def body(bench, figures):
+        low, high, sweep = -40e-12, 40e-12, 16e-6
+        bench.loop.pd_offset = low
+        band, needed = await preset_lock(bench, figures)
+        await bench.run_for(1e-6)
+        start = bench.loop.time
+
+        reads = []
+        while bench.loop.time < start + sweep:
+            share = (bench.loop.time - start) / sweep
+            bench.loop.pd_offset = low + (high - low) * share
+            await bench.run_for(20 * REFERENCE_PERIOD)
+            if len(reads) < (bench.loop.time - start) / 1e-6:
+                reads.append(await bench.read(MEAN_CODE) / 128)
+        swept = bench.since(start)
+        bench.check("lock held through the sweep", all(record.lock for record in swept),
+                    f"{sum(1 - record.lock for record in swept)} cycles unlocked")
+
+        # ckv32 edges against the nearest REF edge
+        references = np.array([record.time - bench.loop.output_delay for record in swept])
+        before = after = same = 0
+        for edge, _ in bench.ckv_edges:
+            if start < edge < start + sweep:
+                nearest = references[np.argmin(np.abs(references - edge))]
+                gap = round((edge - nearest) * 1e12)
+                before += gap < 0
+                after += gap > 0
+                same += gap == 0
+        bench.check("ckv32 edges on both sides of REF", before > 100 and after > 100,
+                    f"{before} before, {same} together, {after} after")
+        figures["edges_before_after_together"] = [before, after, same]
+        worst = max(abs(value - needed) for value in reads)
+        bench.check("mean code reads consistent", worst <= 0.25, f"worst {worst:.3f} units off")
+        frequency = bench.mean_frequency(start, bench.loop.time)
+        bench.check("DCO at 32 times REF", abs(frequency / TARGET - 1) < 2e-5, f"{frequency / 1e9:.7f} GHz")
+    await run_case(dut, "equal_clocks_aperture", body)
+
+
+# A reference that stops: holdover, lock cleared, relock without a search
+
+@cocotb.test()
+async def stopped_reference(dut):
+    async def body(bench, figures):
+        band, needed = await preset_lock(bench, figures)
+        await bench.run_for(2e-6)
+        before = bench.mean_frequency(bench.loop.time - 1e-6, bench.loop.time)
+        stop = bench.loop.time
+        bench.loop.stop_reference()
+        await bench.run_for(3e-6)
+        cleared = next((moment for moment, lock in bench.lock_at_ckv if moment > stop and not lock), None)
+        delay = (cleared - stop) if cleared is not None else None
+        bench.check("lock clears within 20 cycles", delay is not None and delay <= 20 * REFERENCE_PERIOD,
+                    f"{delay * 1e9:.0f} ns" if delay is not None else "never")
+        held = bench.mean_frequency(stop + 0.5e-6, bench.loop.time)
+        error_units = (held - before) / (bench.loop.tank.frequency(band, np.zeros(16, dtype=int))
+                                         - bench.loop.tank.frequency(band, np.ones(16, dtype=int))) * 16
+        bench.check("holdover keeps the frequency", abs(error_units) <= 0.25,
+                    f"{(held - before) / 1e3:.1f} kHz, {error_units:.3f} units")
+        figures["holdover_error_khz"] = round((held - before) / 1e3, 2)
+
+        resume = bench.loop.time + 3.7e-9
+        bench.loop.start_reference(resume)
+        await bench.run_for(5e-9)
+        locked = await bench.wait_for_lock(LOCK_TIMEOUT)
+        after = bench.since(resume)
+        bench.check("relocks after REF returns", locked, f"{(bench.loop.time - resume) * 1e6:.2f} us")
+        bench.check("relock without a band search",
+                    not any(record.state in (START, SEARCH) for record in after)
+                    and all(record.coarse == band for record in after),
+                    f"states {sorted(set(record.state for record in after))}")
+        figures["relock_us"] = round((bench.loop.time - resume) * 1e6, 3)
+    await run_case(dut, "stopped_reference", body)
+
+
+# A divider that stops: seen in the ref_clk domain, back to band search
+
+@cocotb.test()
+async def stopped_divider(dut):
+    async def body(bench, figures):
+        await preset_lock(bench, figures)
+        await bench.write(CONTROL, 1)
+        await bench.run_for(1e-6)
+        stop = bench.loop.time
+        bench.loop.divider_stopped = True
+        await bench.run_for(2e-6)
+        stopped = bench.since(stop)
+        cleared = next((record.time for record in stopped if not record.lock), None)
+        delay = (cleared - stop) if cleared is not None else None
+        bench.check("lock clears within 30 cycles", delay is not None and delay <= 30 * REFERENCE_PERIOD,
+                    f"{delay * 1e9:.0f} ns" if delay is not None else "never")
+        bench.check("sequencer returns to start-up", any(record.state == START for record in stopped))
+        status = await bench.read(STATUS)
+        bench.check("status shows the dead clock", status & 4, f"status {status:#x}")
+
+        resume = bench.loop.time
+        bench.loop.divider_stopped = False
+        locked = await bench.wait_for_lock(LOCK_TIMEOUT)
+        after = bench.since(resume)
+        bench.check("relocks after a new search", locked and any(record.state == SEARCH for record in after),
+                    f"{(bench.loop.time - resume) * 1e6:.2f} us")
+    await run_case(dut, "stopped_divider", body)
+
+
+# Per-cycle counts alternating 31 and 33
+
+@cocotb.test()
+async def counts_31_33(dut):
+    async def body(bench, figures):
+        bench.loop.word_jitter = True
+        _, _, needed = await cold_start(bench, figures)
+        await hold_lock(bench, 3e-6)
+        words = bench.words[-100:]
+        counts = {32 + ((b - a + 16) % 32 - 16) for a, b in zip(words, words[1:])}
+        bench.check("counts alternate 31 and 33", counts == {31, 33}, f"counts {sorted(counts)}")
+        summed = await bench.read(SUMMED_COUNT)
+        bench.check("summed count 2048", summed == 2048, f"{summed}")
+    await run_case(dut, "counts_31_33", body)
+
+
+# Searches at band edges, and band confirmation after a drift
+
+@cocotb.test()
+async def band_edges(dut):
+    async def body(bench, figures):
+        for label, code, mean in (("MSB decision", 256, 7.5), ("between bands", 300, 9.7),
+                                  ("bottom of range", 2, 7.5), ("top of range", 509, 7.5)):
+            bench.loop.fixed_shift = shift_for(TANK, code, mean)
+            await cold_start(bench, figures, prefix=f"{label}: ")
+            await bench.write(CONTROL, 0)
+
+        # A drift between search and loop puts the mean outside 4.5 to 10.5
+        for label, drift, moves_expected in (("one move", 6.5, 1), ("two moves", 10.5, 2)):
+            bench.loop.fixed_shift = shift_for(TANK, 195, 6.35)
+            await bench.reset()
+            await bench.enable()
+            await bench.run_for(10e-6, until=lambda record: record.state == CONFIRM)
+            landed = bench.records[-1].coarse
+            bench.loop.fixed_shift -= drift * UNIT
+            locked = await bench.wait_for_lock(LOCK_TIMEOUT)
+            status = await bench.read(STATUS)
+            coarse = await bench.read(COARSE_CODE)
+            needed = needed_code(bench, coarse)
+            bench.check(f"{label}: locks after confirmation", locked)
+            bench.check(f"{label}: {moves_expected} band moves", (status >> 8) & 3 == moves_expected,
+                        f"moves {(status >> 8) & 3}, coarse {landed} to {coarse}")
+            bench.check(f"{label}: band needs 4.5 to 10.5", 4.5 <= needed <= 10.5, f"needs {needed:.2f}")
+            await bench.write(CONTROL, 0)
+    await run_case(dut, "band_edges", body)
+
+
+# A frequency ramp past the fine range
+
+@cocotb.test()
+async def frequency_ramp(dut):
+    async def body(bench, figures):
+        _, coarse, _ = await cold_start(bench, figures)
+        await bench.run_for(1e-6)
+        start = bench.loop.time
+        base = bench.loop.fixed_shift
+        rate = 0.5 * UNIT / 1e-6
+        ramp = 8e-6
+        bench.drift = lambda moment: base + rate * min(max(moment - start, 0.0), ramp)
+        lost = await bench.run_for(ramp + 1e-6, until=lambda record: not record.lock)
+        lost_at = bench.loop.time
+        needed = needed_code(bench, coarse)
+        bench.check("lock lost on the ramp", lost, f"needed code {needed:.2f} at the loss")
+        bench.check("lost before the code leaves 3.5 to 11.5", 3.5 <= needed <= 11.5, f"{needed:.2f}")
+        figures["code_at_loss"] = round(needed, 3)
+        locked = await bench.wait_for_lock(ramp + LOCK_TIMEOUT)
+        bench.check("relocks", locked, f"{(bench.loop.time - lost_at) * 1e6:.2f} us after the loss")
+        await bench.run_for(max(start + ramp - bench.loop.time, 0.0) + 1e-6)
+        new = await bench.read(COARSE_CODE)
+        bench.check("new band", new != coarse, f"coarse {coarse} to {new}")
+    await run_case(dut, "frequency_ramp", body)
+
+
+# Reset while the search runs and while locked
+
+@cocotb.test()
+async def reset_mid_run(dut):
+    async def body(bench, figures):
+        await bench.reset()
+        await bench.enable()
+        for label, moment in (("during search", lambda r: r.state == SEARCH and bench.loop.time > 2e-6),
+                              ("while locked", lambda r: r.state == LOCKED)):
+            await bench.run_for(LOCK_TIMEOUT, until=moment)
+            await bench.run_for(3.3e-9)
+            dut.rst_n.value = 0
+            await bench.run_for(40e-9)
+            outputs = {name: int(getattr(dut, name).value)
+                       for name in ("bias_en", "dco_en", "arm", "lock", "coarse", "f_sel", "bus_rdata")}
+            expected = {"bias_en": 0, "dco_en": 0, "arm": 0, "lock": 0, "coarse": 256,
+                        "f_sel": 0x00FF, "bus_rdata": 0}
+            bench.check(f"{label}: outputs at reset values", outputs == expected, f"{outputs}")
+            dut.rst_n.value = 1
+            await bench.run_for(3 * REFERENCE_PERIOD)
+            control = await bench.read(CONTROL)
+            bench.check(f"{label}: enable cleared", control == 0, f"control {control}")
+            await bench.enable()
+            locked = await bench.wait_for_lock(LOCK_TIMEOUT)
+            bench.check(f"{label}: locks again", locked)
+    await run_case(dut, "reset_mid_run", body)
+
+
+# Register access and the preset mode
+
+@cocotb.test()
+async def register_access(dut):
+    async def body(bench, figures):
+        await bench.reset()
+        await bench.run_for(20 * REFERENCE_PERIOD)
+        expected = {CONTROL: 0, COARSE_PRESET: 256, INTEG_PRESET: 960, STATUS: 0x4,
+                    COARSE_CODE: 256, MEAN_CODE: 960, SUMMED_COUNT: 0, SEARCH_TIME: 0}
+        values = {address: await bench.read(address) for address in expected}
+        bench.check("reset values", values == expected, f"{values}")
+
+        for address, written, read in ((COARSE_PRESET, 0x1A5, 0x1A5), (COARSE_PRESET, 0xFFFF, 0x1FF),
+                                       (INTEG_PRESET, 0x2AA, 0x2AA), (INTEG_PRESET, 0xFFFF, 0x7FF),
+                                       (CONTROL, 0xFFFC, 0)):
+            await bench.write(address, written)
+            value = await bench.read(address)
+            bench.check(f"write {written:#x} to {address} reads {read:#x}", value == read, f"{value:#x}")
+
+        status_registers = (STATUS, COARSE_CODE, MEAN_CODE, SUMMED_COUNT, SEARCH_TIME)
+        for address in status_registers:
+            await bench.write(address, 0x5A5A)
+        values = [await bench.read(address) for address in status_registers]
+        bench.check("status registers ignore writes", 0x5A5A not in values, f"{values}")
+
+        band, needed = await preset_lock(bench, figures)
+        bench.check("preset mode skips the search", not any(record.state == SEARCH for record in bench.records))
+        coarse = await bench.read(COARSE_CODE)
+        bench.check("preset mode uses the coarse preset", coarse == band, f"{coarse}")
+        await bench.run_for(1e-6)
+        await check_mean_code(bench, needed)
+    await run_case(dut, "register_access", body)
+
+
+
+
+
