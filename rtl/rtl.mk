@@ -25,5 +25,7 @@ $(COSIM_LIBRARY): $(RTL_SOURCES) $(lastword $(MAKEFILE_LIST))
 	@test -f $(COSIM_LIBRARY) || { tail -n 30 $(COSIM_DIR)/vlnggen.log; exit 1; }
 
 rtl-lint:
-	verilator --lint-only --top-module txpll_cosim $(RTL_SOURCES)
-	yosys -q -p "read_slang $(RTL_SOURCES) --top txpll_cosim; hierarchy -check; proc; check -assert"
+	for top in txpll_cosim txpll_top; do \
+	  verilator --lint-only --top-module $$top $(RTL_SOURCES) || exit 1; \
+	  yosys -q -p "read_slang $(RTL_SOURCES) --top $$top; hierarchy -check; proc; check -assert" || exit 1; \
+	done
