@@ -343,7 +343,8 @@ def test_reset_test_sees_a_flop_without_reset(tmp_path):
         copy = tmp_path / source.name
         copy.write_text(text)
         sources.append(copy)
-    unknowns, _ = bench.run_reset_test(tmp_path / "run", 1, cycles=50, sources=sources)
+    # The sequencer releases the loop about 60 reference cycles after enable
+    unknowns, _ = bench.run_reset_test(tmp_path / "run", 1, cycles=120, sources=sources)
     assert unknowns > 0
 
 

@@ -37,6 +37,77 @@ The logic (`rtl/txpll_loop.sv`) runs on ckv32 and takes `early`, the presets `co
 | Integral step | 1/32 unit | 1/64 unit |
 | Duration | 16 ckv32 cycles after reset release | from then on |
 
+## Logic top
+
+`rtl/txpll_top.sv` holds the whole logic in its two clock domains. The ref_clk side starts the PLL, runs the band search and confirmation, watches the cycle count and the DCO clock, and carries the registers. The ckv32 side is `txpll_loop` with a monitor that judges the loop every cycle. Only slow flags, toggles and handshaken words cross between the two, and the coarse code and the integrator preset are loaded by the loop while its reset is held.
+
+| Port | Direction | Clock | Function |
+|---|---|---|---|
+| ref_clk | in | | 100 MHz reference |
+| ckv32 | in | | divider output q4 |
+| rst_n | in | asynchronous | reset, low active |
+| early | in | ckv32 | phase detector output |
+| snap[4:0] | in | ref_clk | snapshot word s[4:0], read on the REF edge after its strobe |
+| bias_en, dco_en | out | ref_clk | bias and DCO enables |
+| arm | out | ref_clk | restart arm of the snapshot and divider |
+| coarse[8:0] | out | ref_clk | coarse bank code |
+| f_sel[15:0] | out | ckv32 | fine units to the retime flops |
+| lock | out | both | AND of the lock flags of the two domains |
+| bus_addr[2:0], bus_write, bus_wdata[15:0] | in | ref_clk | register bus, sampled on the rising edge |
+| bus_rdata[15:0] | out | ref_clk | addressed register, one cycle after its address |
+
+### Start-up
+
+After enable the sequencer turns the bias on for 16 reference cycles, then the DCO at coarse code 256 with the fine bank at code 8 and the modulator held in reset for 32 cycles. Band search then runs a redundant successive approximation on the summed count: seven sign decisions on windows of 8, 8, 8, 8, 16, 32 and 64 cycles with steps of 144, 76, 40, 22, 12, 7 and 4 codes, and a last window of 256 cycles whose error is rounded to whole coarse LSBs at four counts an LSB. Each window starts two cycles after the code moves, so the search takes 416 cycles plus its start. If the residual at the end lies outside -4 to +3 counts, which the fine bank cannot take up, the sequencer sets the calibration failure bit and stops.
+
+The divider restart follows with the ckv32 logic in reset. The sequencer raises arm for three reference cycles, drops it just after a REF edge, and releases the loop three cycles later, once the first ckv32 edge after the restart has passed. The loop starts in the acquisition gear at a mean fine code of 7.5.
+
+Band confirmation waits for a 64-cycle window in which no PD run is longer than 32 cycles, or in which the word has sat at a clamp for 64 cycles. If that window's mean fine code lies outside 4.5 to 10.5, the coarse code moves by one LSB in the direction that brings the mean back towards 7.5, the integrator preset moves four units the other way, and the divider is restarted. After two moves the band whose mean lay nearest 7.5 is kept.
+
+### Lock
+
+Lock is the AND of a flag in each domain.
+
+| Domain | Sets when | Clears when |
+|---|---|---|
+| ref_clk | a block of 64 reference cycles counts 2048 plus or minus 2 DCO cycles | a block is off by more than 2, or no ckv32 edge for 16 reference cycles |
+| ckv32 | a 64-cycle window in the fine gear has no PD run over 32 cycles, a mean fine code of 4 to 11 and no word held at a clamp | a PD run over 32 cycles, a window mean outside 4 to 11, the word at a clamp (2 or 14 units) for 64 cycles, or REF lost for 8 ckv32 cycles |
+
+A lost lock or a dead ckv32 sends the sequencer back to start-up and a new band search. The coarse code never moves while locked. When REF stops, the ckv32 domain freezes the fine code at the mean of an earlier window (holdover), and when REF returns the sequencer restarts the divider and releases the loop from that code without a new search.
+
+| State | Code |
+|---|---|
+| idle | 0 |
+| bias on | 1 |
+| DCO start | 2 |
+| band search | 3 |
+| calibration failed | 4 |
+| divider restart | 5 |
+| band confirmation | 6 |
+| acquisition | 7 |
+| locked | 8 |
+
+## Registers
+
+The registers are 16 bits wide. Bits not listed read 0, and writes to the status registers are ignored.
+
+| Address | Register | Bits | Reset | Meaning |
+|---|---|---|---|---|
+| 0 | CONTROL | 0 enable | 0 | starts the sequence. Clearing it turns the bias and DCO off and returns to idle |
+| 0 | CONTROL | 1 preset_mode | 0 | skips band search and confirmation and starts from the two presets below |
+| 1 | COARSE_PRESET | 8:0 | 256 | coarse code in preset mode |
+| 2 | INTEG_PRESET | 10:0 | 960 | mean fine code in preset mode, 4.7 format (960 is 7.5) |
+| 3 | STATUS | 0 lock | 0 | lock, as on the lock output |
+| 3 | STATUS | 1 cal_fail | 0 | band search found no code within the fine bank's reach |
+| 3 | STATUS | 2 clock_dead | 0 | no ckv32 edge for 16 reference cycles. It reads 1 while the DCO is off |
+| 3 | STATUS | 3 holdover | 0 | REF was lost and the fine code is frozen |
+| 3 | STATUS | 7:4 state | 0 | sequencer state, from the table above |
+| 3 | STATUS | 9:8 moves | 0 | band moves made by the last confirmation |
+| 4 | COARSE_CODE | 8:0 | 256 | coarse code outside band search |
+| 5 | MEAN_CODE | 10:0 | 960 | mean fine code of the last 64-cycle window, 4.7 format |
+| 6 | SUMMED_COUNT | 11:0 | 0 | DCO cycles in the last block of 64 reference cycles |
+| 7 | SEARCH_TIME | 9:0 | 0 | reference cycles taken by the last band search |
+
 ## Performance
 
 | Figure | tt | ss_hot | ff_cold | Limit |
@@ -67,4 +138,4 @@ Integrated jitter, spurs, lock time from cold start, loop bandwidth and peaking 
 
 - The pair's drain reaches 2.25 V at ff_cold, above the 1.95 V budget, because the tank is centred on vdd.
 - The snapshot's summed count is off by 2 at ss_hot in its own bench (limit 1).
-- Band search, the sequencer, lock detection and the register block are not built. The closed-loop bench finds the band by simulation and presets the coarse code and the integrator.
+- The closed-loop bench on transistors still runs `txpll_loop` alone from presets and finds its band by simulation. The sequencer, band search, lock detection and registers of `txpll_top` have run only in the logic bench, around a Python model of the analog blocks.
