@@ -1,9 +1,8 @@
 // DCO cycles per reference cycle from the snapshot word, and their sum over
 // blocks of 64 reference cycles. A cycle counts 32 + wrap(s[n] - s[n-1]), which
-// holds while the DCO is within half of 32 times REF. The count that leaves
-// here belongs to the cycle two REF edges back, because the word of an edge is
-// registered on the next one. After clear the block starts afresh and skips
-// the two counts still in the pipeline.
+// holds while the DCO is within half of 32 times REF. The word of a REF edge is
+// registered on the next edge, so the count here is that of the cycle two REF
+// edges back, and a cleared block skips the two counts still in the pipeline.
 
 module freq_monitor (
   input  logic        ref_clk,

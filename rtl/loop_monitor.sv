@@ -45,7 +45,7 @@ module loop_monitor #(
   logic [RUN_BITS-1:0] run, longest, run_next, longest_next;
   logic [5:0]          position;
   logic [16:0]         sum, total;
-  logic [10:0]         mean, last_mean;
+  logic [10:0]         word_seen, mean, last_mean;
   logic                window_fine;
   logic                window_end, mean_in_lock, balanced, clean;
   logic [6:0]          clamped;
@@ -68,12 +68,13 @@ module loop_monitor #(
   assign longest_next = (run_next > longest) ? run_next : longest;
   assign long_run     = (run_next == RUN_FULL);
 
-  // Window of 64 cycles
-  assign total        = sum + 17'(word);
+  // Window of 64 cycles. The word is registered first to keep the adder off
+  // the loop's own path from early to the modulator.
+  assign total        = sum + 17'(word_seen);
   assign mean         = total[16:6];
   assign window_end   = (position == 6'd63);
   assign mean_in_lock = (mean >= LOCK_LOW) && (mean <= LOCK_HIGH);
-  assign balanced     = !long_run && (longest_next <= RUN_BITS'(RUN_LIMIT));
+  assign balanced     = (longest_next <= RUN_BITS'(RUN_LIMIT));
   assign clean        = window_fine && fine_gear && balanced && mean_in_lock && !clamp_held && !freeze;
 
   // Word at a clamp for 64 cycles in a row
@@ -86,6 +87,7 @@ module loop_monitor #(
   always_ff @(posedge ckv32 or negedge rst_n) begin
     if (!rst_n) begin
       early_seen      <= 1'b0;
+      word_seen       <= MIDDLE;
       run             <= '0;
       longest         <= '0;
       position        <= '0;
@@ -102,9 +104,10 @@ module loop_monitor #(
       lock_flag       <= 1'b0;
     end else begin
       early_seen <= early;
+      word_seen  <= word;
       run        <= run_next;
 
-      if (word == CLAMP_LOW || word == CLAMP_HIGH)
+      if (word_seen == CLAMP_LOW || word_seen == CLAMP_HIGH)
         clamped <= clamp_held ? clamped : clamped + 1'b1;
       else
         clamped <= '0;
@@ -128,8 +131,8 @@ module loop_monitor #(
         report_in_band  <= (mean >= BAND_LOW) && (mean <= BAND_HIGH);
         report_clamped  <= clamp_held;
 
-        // Holdover takes the mean of the window before last, which the run-off
-        // before REF was missed cannot have reached
+        // Holdover takes the mean of the window before last, because the last
+        // one can hold the run-off of the cycles before a lost REF was seen
         if (!freeze) begin
           last_mean <= mean;
           hold_word <= last_mean;

@@ -1,10 +1,9 @@
 // Start-up sequencer of the PLL in the ref_clk domain.
 // It powers the bias and the DCO, runs the band search with the fine bank at
-// code 8, restarts the divider with the ckv32 logic held in reset and closes
-// the loop at a mean fine code of 7.5. Band confirmation then moves the coarse
-// code by one LSB at most twice, each time through a new restart, and lock
-// needs the count here and the flag from the ckv32 domain. A lost lock or a dead DCO clock goes back to start-up
-// and a new search, and a REF that returns after holdover restarts the divider.
+// code 8, restarts the divider with the ckv32 logic in reset and closes the loop
+// at a mean fine code of 7.5. Band confirmation moves the coarse code by one LSB
+// at most twice, each move with a new restart. A lost lock or a dead DCO clock
+// leads back to start-up, and a REF that returns from holdover restarts the divider.
 
 module sequencer #(
   parameter int BIAS_CYCLES    = 16,
