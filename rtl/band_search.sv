@@ -23,17 +23,17 @@ module band_search (
   localparam logic signed [15:0] REACH_LOW  = -16'sd4;
   localparam logic signed [15:0] REACH_HIGH = 16'sd3;
 
-  logic        busy;
+  logic        busy, finishing, checking;
   logic [2:0]  decision;
   logic [8:0]  position;
   logic [1:0]  skip;
-  logic [13:0] sum, total;
   logic [8:0]  window;
   logic [7:0]  step;
 
-  logic signed [14:0] error;
-  logic signed [12:0] correction;
-  logic signed [15:0] target, residual;
+  logic signed [4:0]  excess;
+  logic signed [13:0] sum, error, last_error;
+  logic signed [13:0] correction;
+  logic signed [15:0] target, moved, residual;
   logic [8:0]         landed;
 
   always_comb begin
@@ -55,13 +55,15 @@ module band_search (
     endcase
   end
 
-  // Window error, positive when the DCO is fast
-  assign total = sum + 14'(count);
-  assign error = $signed({1'b0, total}) - $signed({1'b0, window, 5'd0});
+  // Window error in counts, positive when the DCO is fast. A count of 16 to 47
+  // less 32 is its own low five bits read as a signed number.
+  assign excess = $signed(count[4:0]);
+  assign error  = sum + {{9{excess[4]}}, excess};
 
-  // Last window, rounded to whole LSBs
-  assign correction = 13'((error + 15'sd2) >>> 2);
-  assign target     = $signed({7'd0, code}) + {{3{correction[12]}}, correction};
+  // Last window, rounded to whole LSBs one cycle after it closes and checked
+  // against the fine bank's reach on the next
+  assign correction = (last_error + 14'sd2) >>> 2;
+  assign target     = $signed({7'd0, code}) + {{2{correction[13]}}, correction};
 
   always_comb begin
     if (target < 16'sd0)
@@ -72,20 +74,26 @@ module band_search (
       landed = target[8:0];
   end
 
-  assign residual = {error[14], error} - 16'sd4 * ($signed({7'd0, landed}) - $signed({7'd0, code}));
+  assign residual = {{2{last_error[13]}}, last_error} - (moved <<< 2);
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
-      code     <= 9'd256;
-      busy     <= 1'b0;
-      done     <= 1'b0;
-      fail     <= 1'b0;
-      decision <= '0;
-      position <= '0;
-      skip     <= '0;
-      sum      <= '0;
+      code       <= 9'd256;
+      busy       <= 1'b0;
+      finishing  <= 1'b0;
+      checking   <= 1'b0;
+      done       <= 1'b0;
+      fail       <= 1'b0;
+      decision   <= '0;
+      position   <= '0;
+      skip       <= '0;
+      sum        <= '0;
+      last_error <= '0;
+      moved      <= '0;
     end else begin
-      done <= 1'b0;
+      done      <= 1'b0;
+      finishing <= 1'b0;
+      checking  <= 1'b0;
       if (start) begin
         code     <= 9'd256;
         busy     <= 1'b1;
@@ -94,12 +102,20 @@ module band_search (
         position <= '0;
         skip     <= 2'd2;
         sum      <= '0;
+      end else if (finishing) begin
+        code     <= landed;
+        moved    <= $signed({7'd0, landed}) - $signed({7'd0, code});
+        checking <= 1'b1;
+      end else if (checking) begin
+        busy <= 1'b0;
+        done <= 1'b1;
+        fail <= (residual < REACH_LOW) || (residual > REACH_HIGH);
       end else if (busy) begin
         if (skip != 2'd0) begin
           skip <= skip - 1'b1;
         end else if (position != window - 9'd1) begin
           position <= position + 1'b1;
-          sum      <= total;
+          sum      <= error;
         end else begin
           position <= '0;
           sum      <= '0;
@@ -108,15 +124,13 @@ module band_search (
           skip <= 2'd2;
           if (decision != LAST) begin
             decision <= decision + 1'b1;
-            if (error > 15'sd0)
+            if (error > 14'sd0)
               code <= (code > 9'd511 - 9'(step)) ? 9'd511 : code + 9'(step);
             else
               code <= (code < 9'(step)) ? 9'd0 : code - 9'(step);
           end else begin
-            code <= landed;
-            busy <= 1'b0;
-            done <= 1'b1;
-            fail <= (residual < REACH_LOW) || (residual > REACH_HIGH);
+            last_error <= error;
+            finishing  <= 1'b1;
           end
         end
       end

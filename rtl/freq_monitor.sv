@@ -15,16 +15,14 @@ module freq_monitor (
   output logic [11:0] block_sum
 );
 
-  localparam logic [11:0] TARGET    = 12'd2048;
-  localparam logic [11:0] TOLERANCE = 12'd2;
+  localparam logic [11:0] TARGET = 12'd2048;
 
-  logic [4:0]  word, previous;
-  logic [4:0]  step;
-  logic [5:0]  position;
-  logic [1:0]  skip;
-  logic [11:0] sum, total;
+  logic [4:0]         word, previous, step;
+  logic [5:0]         position;
+  logic [1:0]         skip;
+  logic signed [11:0] excess, total;
 
-  // Count of one cycle
+  // Count of one cycle, and its excess over 32, which is the wrapped step
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       word     <= '0;
@@ -38,14 +36,14 @@ module freq_monitor (
   assign step  = word - previous;
   assign count = 6'd32 + {step[4], step};
 
-  // Block sum
-  assign total = sum + 12'(count);
+  // Block sum, kept as the excess over 2048
+  assign total = excess + {{7{step[4]}}, step};
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       position   <= '0;
       skip       <= 2'd2;
-      sum        <= '0;
+      excess     <= '0;
       block_done <= 1'b0;
       block_ok   <= 1'b0;
       block_sum  <= '0;
@@ -54,18 +52,18 @@ module freq_monitor (
       if (clear) begin
         position <= '0;
         skip     <= 2'd2;
-        sum      <= '0;
+        excess   <= '0;
       end else if (skip != 2'd0) begin
         skip <= skip - 1'b1;
       end else if (position == 6'd63) begin
         position   <= '0;
-        sum        <= '0;
+        excess     <= '0;
         block_done <= 1'b1;
-        block_sum  <= total;
-        block_ok   <= (total >= TARGET - TOLERANCE) && (total <= TARGET + TOLERANCE);
+        block_sum  <= TARGET + total;
+        block_ok   <= (total >= -12'sd2) && (total <= 12'sd2);
       end else begin
         position <= position + 1'b1;
-        sum      <= total;
+        excess   <= total;
       end
     end
   end

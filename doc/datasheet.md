@@ -58,7 +58,7 @@ The logic (`rtl/txpll_loop.sv`) runs on ckv32 and takes `early`, the presets `co
 
 ### Start-up
 
-After enable the sequencer turns the bias on for 16 reference cycles, then the DCO at coarse code 256 with the fine bank at code 8 and the modulator held in reset for 32 cycles. Band search then runs a redundant successive approximation on the summed count: seven sign decisions on windows of 8, 8, 8, 8, 16, 32 and 64 cycles with steps of 144, 76, 40, 22, 12, 7 and 4 codes, and a last window of 256 cycles whose error is rounded to whole coarse LSBs at four counts an LSB. Each window starts two cycles after the code moves, so the search takes 416 cycles plus its start. If the residual at the end lies outside -4 to +3 counts, which the fine bank cannot take up, the sequencer sets the calibration failure bit and stops.
+After enable the sequencer turns the bias on for 16 reference cycles, then the DCO at coarse code 256 with the fine bank at code 8 and the modulator held in reset for 32 cycles. Band search then runs a redundant successive approximation on the summed count: seven sign decisions on windows of 8, 8, 8, 8, 16, 32 and 64 cycles with steps of 144, 76, 40, 22, 12, 7 and 4 codes, and a last window of 256 cycles whose error is rounded to whole coarse LSBs at four counts an LSB. Each window starts two cycles after the code moves, and the last one is rounded and checked in two more, so the search takes 419 reference cycles. If the residual at the end lies outside -4 to +3 counts, which the fine bank cannot take up, the sequencer sets the calibration failure bit and stops.
 
 The divider restart follows with the ckv32 logic in reset. The sequencer raises arm for three reference cycles, drops it just after a REF edge, and releases the loop three cycles later, once the first ckv32 edge after the restart has passed. The loop starts in the acquisition gear at a mean fine code of 7.5.
 
