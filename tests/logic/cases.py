@@ -7,7 +7,7 @@ import cocotb
 import numpy as np
 
 from analog import REFERENCE_PERIOD, best_band, fine_code_for
-from driver import (ACQUIRE, COARSE_CODE, COARSE_PRESET, CONFIRM, CONTROL, FAILED, INTEG_PRESET,
+from driver import (COARSE_CODE, COARSE_PRESET, CONFIRM, CONTROL, FAILED, INTEG_PRESET,
                     LOCKED, MEAN_CODE, SEARCH, SEARCH_TIME, START, STATUS, SUMMED_COUNT, TARGET, Bench)
 from txpll.tank import TankParameters
 
