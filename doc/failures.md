@@ -61,3 +61,12 @@ Each failure met while designing, with its cause and its fix.
 - **No operating point at ff_cold.** Gmin and source stepping failed on the whole loop deck at ff_cold (singular at the retime clock node), and ngspice fell back on a transient operating point that did not finish. Fix: rshunt of 1 Tohm on every node, which gives the TSPC dynamic nodes a DC path.
 - **Limit cycle twice the model's.** With a fine-gear step of 1/2 unit the transistor loop settled to 9.8 ps at tt and 13.1 ps at ss_hot. Fix: 1/4 unit, which gave 9.2, 7.0 and 2.7 ps at tt, ss_hot and ff_cold.
 - **Fault run crashed the range bench.** With the coarse MSB halved no band met 3.12 to 3.28 GHz at ff_cold and dco_range raised, so the fault was a crash, not a catch. Fix: the bench prints the range ends and leaves out only the figures that need a band in the range.
+
+## Start-up, band search and lock logic
+
+- **Watchdog read as stuck.** A REF watchdog that toggled every cycle looked dead when the locked edges dithered by about 1 ps about each other, and it froze the loop falsely on the drift ramp. Fix: the toggles hold for two cycles.
+- **Band move without a restart.** After a band that pinned the word at a clamp, a coarse move without a divider restart left a slow oscillation of the mean code (5 to 12.8, about 9 us period) that had not decayed after 20 us. Fix: every coarse move restarts the divider.
+- **Pinned band never judged.** A band that held the word at a clamp never gave a balanced window, so confirmation timed out. Fix: windows with the word held at a clamp are judged too.
+- **Coarse code lost on relock.** A default assignment of code 256 in the sequencer's case statement survived the later holdover override, so relock started from band 256. Fix: a priority if/else ahead of the case.
+- **Long timing path in band search.** The chain from the count to the decision took 10.5 ns at tt before placement, against a 10 ns ref_clk. Fix: the search accumulates the excess over 32 counts and rounds the last window in two registered steps.
+- **Bench timing slips.** The logic bench's analog model read the restart arm 1.5 ns late, and the reset test's first register write was lost to the reset synchroniser. Fix: the model reads arm at the REF edge, and the reset test writes after the synchroniser releases.
