@@ -23,11 +23,25 @@ def test_lc_frequency_by_hand():
 
 
 def test_each_unit_has_its_own_value():
-    fine = list(FINE)
-    fine[3] = 1.2e-15
+    deviation = [0.0] * 16
+    deviation[3] = 0.05e-15
     lone_three = [0, 0, 0, 1] + [0] * 12
     lone_two = [0, 0, 1] + [0] * 13
-    assert tank(fine=tuple(fine)).frequency(0, lone_three) < tank(fine=tuple(fine)).frequency(0, lone_two)
+    mismatched = tank(deviation=tuple(deviation))
+    assert mismatched.frequency(0, lone_three) < mismatched.frequency(0, lone_two)
+    assert mismatched.capacitance(0, lone_three) - mismatched.capacitance(0, lone_two) == pytest.approx(0.05e-15)
+
+
+def test_curve_follows_the_count_not_the_units():
+    # A shrinking step, as behind the MIM divider: any three units give the
+    # first three steps of the curve
+    fine = tuple(0.61e-15 - 0.0015e-15 * k for k in range(16))
+    shrinking = tank(fine=fine)
+    first = [1, 1, 1] + [0] * 13
+    rotated = [0] * 9 + [1, 1, 1] + [0] * 4
+    assert shrinking.capacitance(0, rotated) == shrinking.capacitance(0, first)
+    assert shrinking.capacitance(0, first) - shrinking.capacitance(0, [0] * 16) == pytest.approx(sum(fine[:3]))
+    assert shrinking.fine_curve[16] == pytest.approx(sum(fine))
 
 
 def test_higher_coarse_code_is_lower_frequency():
@@ -44,6 +58,8 @@ def test_rejects_bad_parameters(tmp_path):
         tank().frequency(512, [0] * 16)
     with pytest.raises(ValueError):
         tank().frequency(0, [2] + [0] * 15)
+    with pytest.raises(ValueError):
+        tank(deviation=(1e-15,) * 16)
     garbled = tmp_path / "tank.json"
     garbled.write_text('{"inductance": 1e-9}')
     with pytest.raises(ValueError):
@@ -54,3 +70,6 @@ def test_round_trip(tmp_path):
     path = tmp_path / "tank.json"
     path.write_text(tank().to_json())
     assert TankParameters.load(path) == tank()
+    mismatched = tank(deviation=tuple(0.001e-15 * k for k in range(16)))
+    path.write_text(mismatched.to_json())
+    assert TankParameters.load(path) == mismatched

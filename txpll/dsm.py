@@ -16,24 +16,70 @@ class MeasurementError(ValueError):
     pass
 
 
+class Lfsr31:
+    """The dither LFSR, one clock at a time."""
+
+    def __init__(self, seed=LFSR_SEED):
+        if not 0 < seed < 32:
+            raise ValueError("the seed must be a non-zero 5-bit value")
+        self.seed = seed
+        self.state = seed
+
+    def reset(self):
+        self.state = self.seed
+
+    @property
+    def bit(self):
+        return self.state & 1
+
+    def clock(self):
+        feedback = ((self.state >> 4) ^ (self.state >> 2)) & 1
+        self.state = ((self.state << 1) | feedback) & 0b11111
+
+
 def lfsr31(cycles, seed=LFSR_SEED):
     """Dither bits of the 5-bit LFSR, one per cycle, starting from its seed."""
-    if not 0 < seed < 32:
-        raise ValueError("the seed must be a non-zero 5-bit value")
-    state = seed
+    source = Lfsr31(seed)
     bits = np.empty(cycles, dtype=np.int64)
     for n in range(cycles):
-        bits[n] = state & 1
-        feedback = ((state >> 4) ^ (state >> 2)) & 1
-        state = ((state << 1) | feedback) & 0b11111
+        bits[n] = source.bit
+        source.clock()
     return bits
+
+
+class Modulator:
+    """dsm3 one clock at a time, in the RTL's arithmetic scaled by ten so that it is exact."""
+
+    def __init__(self):
+        self.reset()
+
+    def reset(self):
+        self.stage1 = self.stage2 = self.stage3 = 0
+
+    def offset(self, fraction, dither):
+        """Quantiser output for this cycle's input, before the clock."""
+        return (self.scaled(fraction, dither) + 5 * UNIT) // (10 * UNIT)
+
+    def scaled(self, fraction, dither):
+        return 10 * (fraction + dither) + 20 * self.stage1 + 15 * self.stage2 + 4 * self.stage3
+
+    def clock(self, fraction, dither):
+        """Offset of this cycle; the integrators then take the residue."""
+        offset = self.offset(fraction, dither)
+        if not OFFSET_RANGE[0] <= offset <= OFFSET_RANGE[1]:
+            raise OverflowError(f"offset {offset} outside the quantiser")
+        residue = fraction + dither - UNIT * offset
+        self.stage1, self.stage2, self.stage3 = (self.stage1 + residue, self.stage2 + self.stage1,
+                                                 self.stage3 + self.stage2)
+        if max(abs(self.stage1), abs(self.stage2), abs(self.stage3)) > STATE_LIMIT:
+            raise OverflowError("integrator beyond ten bits")
+        return offset
 
 
 def dsm3(fractions, dither=None, trace=None):
     """Offsets of the modulator for a sequence of 7-bit fractions.
 
-    The arithmetic is the RTL's, scaled by ten so that it is exact. With trace
-    a list, the quantiser input in units is appended to it each cycle."""
+    With trace a list, the quantiser input in units is appended to it each cycle."""
     fractions = np.asarray(fractions, dtype=np.int64)
     if fractions.ndim != 1 or np.any((fractions < 0) | (fractions >= UNIT)):
         raise ValueError("fractions must be a 1-D sequence of 7-bit codes")
@@ -43,21 +89,15 @@ def dsm3(fractions, dither=None, trace=None):
     if dither.shape != fractions.shape or np.any((dither != 0) & (dither != 1)):
         raise ValueError("dither must be one bit per fraction")
 
-    stage1 = stage2 = stage3 = 0
+    modulator = Modulator()
     offsets = np.empty_like(fractions)
-    for n, (fraction, bit) in enumerate(zip(fractions, dither)):
-        code = int(fraction) + int(bit)
-        scaled = 10 * code + 20 * stage1 + 15 * stage2 + 4 * stage3
-        offset = (scaled + 5 * UNIT) // (10 * UNIT)
-        if not OFFSET_RANGE[0] <= offset <= OFFSET_RANGE[1]:
-            raise OverflowError(f"offset {offset} outside the quantiser at cycle {n}")
+    for n, (fraction, bit) in enumerate(zip(fractions.tolist(), dither.tolist())):
         if trace is not None:
-            trace.append(scaled / (10 * UNIT))
-        residue = code - UNIT * offset
-        stage1, stage2, stage3 = stage1 + residue, stage2 + stage1, stage3 + stage2
-        if max(abs(stage1), abs(stage2), abs(stage3)) > STATE_LIMIT:
-            raise OverflowError(f"integrator beyond ten bits at cycle {n}")
-        offsets[n] = offset
+            trace.append(modulator.scaled(fraction, bit) / (10 * UNIT))
+        try:
+            offsets[n] = modulator.clock(fraction, bit)
+        except OverflowError as error:
+            raise OverflowError(f"{error} at cycle {n}") from None
     return offsets
 
 

@@ -1,0 +1,117 @@
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from txpll import dsm
+from txpll.loop_reference import HIGH_LIMIT, LOW_LIMIT, CycleCountGear, Dwa, Gains, LoopFilter, LoopLogic
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests/cases"
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+
+
+def simulate_rtl(folder, bench, stimulus, plusargs, parameters=None):
+    folder.mkdir(parents=True, exist_ok=True)
+    top = bench.stem
+    overrides = [f"-P{top}.{name}={value}" for name, value in (parameters or {}).items()]
+    build = subprocess.run(["iverilog", "-g2012", "-s", top, *overrides, "-o", "bench.vvp", *map(str, RTL), str(bench)],
+                           cwd=folder, capture_output=True, text=True)
+    assert build.returncode == 0, build.stderr
+    (folder / "stimulus.hex").write_text("".join(f"{int(value):x}\n" for value in stimulus))
+    ran = subprocess.run(["vvp", "-n", "bench.vvp", *[f"+{key}={value}" for key, value in plusargs.items()]],
+                         cwd=folder, capture_output=True, text=True)
+    assert ran.returncode == 0, ran.stdout + ran.stderr
+    lines = (folder / "response.txt").read_text().split("\n")
+    return [line.split() for line in lines if line.strip()]
+
+
+# Whole loop logic against txpll_loop
+
+@pytest.mark.parametrize("seed, coarse, integ", [(3, 301, 9 << 7 | 40), (4, 17, 4 << 7 | 127), (5, 500, 12 << 7 | 1)])
+def test_reference_is_cycle_exact_to_txpll_loop(tmp_path, seed, coarse, integ):
+    rng = np.random.default_rng(seed)
+    # Runs of one sign reach the clamps; alternation shows the limit cycle
+    early = np.concatenate([rng.integers(0, 2, 300), np.ones(150, int), np.zeros(250, int), np.tile([0, 1], 100)])
+    records = simulate_rtl(tmp_path, CASES / "tb_txpll_loop.sv", early,
+                           {"cycles": early.size, "coarse": coarse, "integ": integ})
+    assert len(records) == early.size
+
+    logic = LoopLogic(coarse, integ)
+    seen = 0
+    for n, record in enumerate(records):
+        # The edge of record n samples the early that the bench set after edge n - 1
+        sampled = int(early[n - 1]) if n > 0 else 0
+        logic.clock(sampled)
+        assert int(record[0]) == logic.active, f"reset at edge {n}"
+        assert int(record[2]) == logic.coarse, f"coarse at edge {n}"
+        assert int(record[3], 2) == logic.f_sel, f"f_sel at edge {n}"
+        seen += logic.running
+    assert seen == early.size - 2
+
+
+def test_reference_filter_follows_the_gear_rule(tmp_path):
+    early = np.tile([1, 1, 0], 40)
+    for gear_cycles in (1, 10):
+        records = simulate_rtl(tmp_path / str(gear_cycles), CASES / "tb_loop_filter.sv", early,
+                               {"cycles": early.size, "preset": 8 << 7}, {"GEAR_CYCLES": gear_cycles})
+        reference = LoopFilter(Gains(gear_cycles=gear_cycles))
+        for bit, record in zip(early, records):
+            gear = reference.fine_gear
+            assert int(record[1]) == gear
+            assert int(record[0]) == reference.clock(int(bit), 8 << 7)
+
+
+def test_reference_dwa_matches_rtl(tmp_path):
+    counts = np.random.default_rng(9).integers(0, 17, 500)
+    records = simulate_rtl(tmp_path, CASES / "tb_dwa.sv", counts, {"cycles": counts.size})
+    reference = Dwa()
+    expected = [reference.clock(int(count)) for count in counts]
+    assert [int(record[0], 2) for record in records[1:]] == expected
+
+
+# Reference alone
+
+def test_filter_gear_and_clamps_by_hand():
+    early_filter = LoopFilter(Gains(gear_cycles=2))
+    assert early_filter.clock(1, 8 << 7) == (8 << 7) - (16384 + 256) // 64
+    assert early_filter.clock(1, 8 << 7) == (8 << 7) - (16384 + 512) // 64
+    assert early_filter.fine_gear
+    assert early_filter.clock(0, 8 << 7) == ((8 << 13) - 512 + 128 + 2048) >> 6
+
+    low = LoopFilter()
+    assert min(low.clock(1, 0) for _ in range(400)) == LOW_LIMIT >> 6
+    high = LoopFilter()
+    assert max(high.clock(0, 2047) for _ in range(400)) == HIGH_LIMIT >> 6
+
+
+def test_gear_rule_counts_cycles_after_release():
+    gear = CycleCountGear(16)
+    shifts = []
+    for _ in range(20):
+        shifts.append(gear.fine)
+        gear.clock(1)
+    assert shifts == [False] * 16 + [True] * 4
+
+
+def test_counts_follow_the_word_on_average():
+    logic = LoopLogic(0, 7 << 7 | 51)
+    counts = []
+    for n in range(31 * 200):
+        logic.clock(n % 2)
+        if logic.count is not None:
+            counts.append(logic.count)
+    counts = np.array(counts[1000:])
+    assert counts.min() >= 0 and counts.max() <= 16
+    assert abs(counts.mean() - (7 + 51 / 128 + 1 / 256)) < 0.01
+
+
+def test_without_dither_the_modulator_matches_dsm3():
+    logic = LoopLogic(0, 7 << 7 | 64, gains=Gains(0, 0, 0, 0, 0), dither=False)
+    offsets = []
+    for _ in range(200):
+        logic.clock(0)
+        if logic.count is not None:
+            offsets.append(logic.count - 7)
+    assert np.array_equal(offsets, dsm.dsm3(np.full(len(offsets), 64)))

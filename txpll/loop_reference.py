@@ -1,0 +1,155 @@
+"""Cycle-exact Python reference of the ckv32-domain loop logic."""
+
+from dataclasses import dataclass
+
+from txpll.dsm import FRACTION_BITS, Lfsr31, Modulator
+
+FINE_UNITS = 16
+EXTRA_BITS = 6
+UNIT_LSBS = 1 << (FRACTION_BITS + EXTRA_BITS)
+LOW_LIMIT = 2 * UNIT_LSBS
+HIGH_LIMIT = 14 * UNIT_LSBS - 1
+WORD_MASK = (1 << 11) - 1
+
+
+@dataclass(frozen=True)
+class Gains:
+    """Filter gains in integrator LSBs, 8192 to a fine unit, as loop_filter's parameters."""
+
+    kp_acquire: int = 16384
+    ki_acquire: int = 256
+    kp_fine: int = 2048
+    ki_fine: int = 128
+    gear_cycles: int = 16
+
+
+class CycleCountGear:
+    """The filter's gear: acquisition for gear_cycles cycles after release, then fine."""
+
+    def __init__(self, gear_cycles):
+        self.gear_cycles = gear_cycles
+        self.reset()
+
+    def reset(self):
+        self.fine = self.gear_cycles == 0
+        self.cycles = 0
+
+    def clock(self, early):
+        fine_next = self.fine or self.cycles == self.gear_cycles - 1
+        if not self.fine:
+            self.cycles += 1
+        self.fine = fine_next
+
+
+def clamp(value):
+    return min(max(value, LOW_LIMIT), HIGH_LIMIT)
+
+
+class LoopFilter:
+    """loop_filter: the integrator steps by KI against early, the word is the new integrator plus or minus KP."""
+
+    def __init__(self, gains=Gains(), gear=None):
+        self.gains = gains
+        self.gear = gear if gear is not None else CycleCountGear(gains.gear_cycles)
+        self.reset()
+
+    def reset(self):
+        self.integrator = 0
+        self.loaded = False
+        self.gear.reset()
+
+    @property
+    def fine_gear(self):
+        return self.gear.fine
+
+    def clock(self, early, preset):
+        """Tuning word of this cycle (4.7 format) for this cycle's early; the registers then update."""
+        if self.gear.fine:
+            kp, ki = self.gains.kp_fine, self.gains.ki_fine
+        else:
+            kp, ki = self.gains.kp_acquire, self.gains.ki_acquire
+        start = self.integrator if self.loaded else (preset & WORD_MASK) << EXTRA_BITS
+        integrator = clamp(start - ki if early else start + ki)
+        word = clamp(integrator - kp if early else integrator + kp) >> EXTRA_BITS
+        self.integrator = integrator
+        self.loaded = True
+        self.gear.clock(early)
+        return word
+
+
+class Dwa:
+    """dwa: count units from the pointer on, registered; the pointer then moves by the count."""
+
+    def __init__(self):
+        self.reset()
+
+    def reset(self):
+        self.pointer = 0
+        self.f_sel = 0
+
+    def clock(self, count):
+        selected = 0
+        for unit in range(FINE_UNITS):
+            if (unit - self.pointer) % FINE_UNITS < count:
+                selected |= 1 << unit
+        self.f_sel = selected
+        self.pointer = (self.pointer + (count & 15)) % FINE_UNITS
+        return selected
+
+
+class LoopLogic:
+    """txpll_loop: reset synchroniser, presets, filter, LFSR, dsm3 and DWA on ckv32.
+
+    clock() is one rising edge of ckv32 with rst_n high, taking the early bit
+    that the logic sees at that edge (the phase detector's decision from the
+    edge before), and returns f_sel after the edge."""
+
+    def __init__(self, coarse_preset, integ_preset, gains=Gains(), gear=None, dither=True):
+        self.coarse_preset = coarse_preset
+        self.integ_preset = integ_preset
+        self.filter = LoopFilter(gains, gear)
+        self.dither_source = Lfsr31()
+        self.modulator = Modulator()
+        self.shuffler = Dwa()
+        self.dither = dither
+        self.reset()
+
+    def reset(self):
+        self.sync = (0, 0)
+        self.running = False
+        self.coarse_code = 0
+        self.filter.reset()
+        self.dither_source.reset()
+        self.modulator.reset()
+        self.shuffler.reset()
+        self.word = None
+        self.count = None
+
+    @property
+    def active(self):
+        return bool(self.sync[1])
+
+    def clock(self, early):
+        if self.sync[1]:
+            if not self.running:
+                self.coarse_code = self.coarse_preset
+            self.running = True
+            word = self.filter.clock(early, self.integ_preset)
+            dither = self.dither_source.bit if self.dither else 0
+            offset = self.modulator.clock(word & ((1 << FRACTION_BITS) - 1), dither)
+            count = (word >> FRACTION_BITS) + offset
+            self.shuffler.clock(count & 31)
+            self.dither_source.clock()
+            self.word, self.count = word, count
+        self.sync = (1, self.sync[0])
+        return self.f_sel
+
+    @property
+    def coarse(self):
+        return self.coarse_code if self.running else self.coarse_preset
+
+    @property
+    def f_sel(self):
+        if self.running:
+            return self.shuffler.f_sel
+        return (1 << (self.integ_preset >> FRACTION_BITS)) - 1
