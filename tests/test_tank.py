@@ -59,7 +59,7 @@ def test_rejects_bad_parameters(tmp_path):
     with pytest.raises(ValueError):
         tank().frequency(0, [2] + [0] * 15)
     with pytest.raises(ValueError):
-        tank(deviation=(1e-15,) * 16)
+        tank(deviation=(-0.7e-15,) * 16)
     garbled = tmp_path / "tank.json"
     garbled.write_text('{"inductance": 1e-9}')
     with pytest.raises(ValueError):

@@ -66,8 +66,8 @@ class TankParameters:
         values = [self.inductance, self.fixed, *self.coarse, *self.fine]
         if not all(np.isfinite(value) and value > 0 for value in values):
             raise ValueError("tank parameters must be finite and positive")
-        if not all(np.isfinite(value) and abs(value) < min(self.fine) for value in self.deviation):
-            raise ValueError("each deviation must be finite and smaller than the smallest fine step")
+        if not all(np.isfinite(value) and min(self.fine) + value > 0 for value in self.deviation):
+            raise ValueError("each deviation must be finite and leave every unit a positive step")
 
     @property
     def fine_curve(self):

@@ -1,0 +1,132 @@
+"""Spectral figures of edge-timing sequences: integrated jitter, spurs, transfer, agreement."""
+
+import numpy as np
+import scipy.signal
+
+from txpll.measure import MeasurementError
+
+
+def _timing(sequence, shortest=64):
+    sequence = np.asarray(sequence, dtype=float)
+    if sequence.ndim != 1:
+        raise MeasurementError("expected a 1-D timing sequence")
+    if sequence.size < shortest:
+        raise MeasurementError(f"need at least {shortest} samples, got {sequence.size}")
+    if not np.all(np.isfinite(sequence)):
+        raise MeasurementError("timing sequence holds NaN or infinity")
+    return sequence
+
+
+def timing_psd(deviation, rate):
+    """One-sided power spectral density (s^2/Hz) of edge-time deviations sampled at rate.
+
+    A straight line is taken out first, since a small frequency offset is
+    not jitter, and a Hann window keeps strong low frequencies out of the
+    upper bins."""
+    deviation = scipy.signal.detrend(_timing(deviation))
+    window = np.hanning(deviation.size)
+    spectrum = np.fft.rfft(deviation * window)
+    density = 2 * np.abs(spectrum) ** 2 / (rate * np.sum(window ** 2))
+    density[0] /= 2
+    if deviation.size % 2 == 0:
+        density[-1] /= 2
+    return np.fft.rfftfreq(deviation.size, 1 / rate), density
+
+
+def integrated_jitter(deviation, rate, low=10e3, high=50e6):
+    """Rms jitter in seconds between two offset frequencies."""
+    if not 0 < low < high <= rate / 2:
+        raise MeasurementError("need 0 < low < high <= rate / 2")
+    frequency, density = timing_psd(deviation, rate)
+    resolution = frequency[1]
+    if low < 4 * resolution:
+        raise MeasurementError(f"record too short: {resolution:.3g} Hz bins for a band from {low:.3g} Hz")
+    band = (frequency >= low) & (frequency <= high)
+    return float(np.sqrt(np.sum(density[band]) * resolution))
+
+
+def phase_noise(deviation, rate, carrier, offset, span=0.2):
+    """Single-sideband phase noise in dBc/Hz, averaged over offset * (1 +- span)."""
+    frequency, density = timing_psd(deviation, rate)
+    band = (frequency >= offset * (1 - span)) & (frequency <= offset * (1 + span))
+    if np.count_nonzero(band) < 8:
+        raise MeasurementError("fewer than eight bins around the offset")
+    return float(10 * np.log10(np.mean(density[band]) * (2 * np.pi * carrier) ** 2 / 2))
+
+
+def largest_spur(deviation, rate, carrier, low, high=None):
+    """Largest spur in dBc between offsets low and high, and its offset.
+
+    Each bin of a flat-top-windowed spectrum is read as a tone, so the figure
+    is exact for a line and an upper bound where the largest bin is noise."""
+    deviation = scipy.signal.detrend(_timing(deviation, 1024))
+    high = rate / 2 if high is None else high
+    if not 0 < low < high <= rate / 2:
+        raise MeasurementError("need 0 < low < high <= rate / 2")
+    window = scipy.signal.get_window("flattop", deviation.size)
+    amplitude = 2 * np.abs(np.fft.rfft(deviation * window)) / np.sum(window)
+    frequency = np.fft.rfftfreq(deviation.size, 1 / rate)
+    band = (frequency >= low) & (frequency <= high)
+    if np.count_nonzero(band) < 16 or low < 8 * frequency[1]:
+        raise MeasurementError("record too short for the spur band")
+    index = np.flatnonzero(band)[np.argmax(amplitude[band])]
+    phase = 2 * np.pi * carrier * amplitude[index]
+    return float(20 * np.log10(max(phase / 2, 1e-30))), float(frequency[index])
+
+
+def tone(sequence, rate, frequency):
+    """Complex amplitude of the tone at frequency, over the whole periods the sequence holds."""
+    sequence = _timing(sequence, 8)
+    if not 0 < frequency < rate / 2:
+        raise MeasurementError("tone frequency must lie between 0 and half the rate")
+    samples_per_period = rate / frequency
+    length = int(np.floor(sequence.size / samples_per_period) * samples_per_period)
+    periods = length / samples_per_period
+    if periods < 2 or abs(periods - round(periods)) > 1e-6:
+        raise MeasurementError("the sequence must hold two or more whole periods of the tone")
+    n = np.arange(length)
+    piece = sequence[:length] - np.mean(sequence[:length])
+    return 2 * np.sum(piece * np.exp(-2j * np.pi * frequency * n / rate)) / length
+
+
+def bandwidth_and_peaking(frequencies, gain_db):
+    """-3 dB bandwidth and peaking (dB) of a low-pass transfer sampled at rising frequencies.
+
+    The bandwidth is the first crossing of -3 dB after the largest gain,
+    interpolated in log frequency. The peaking is the largest gain, or 0 if
+    the transfer never rises above 0 dB."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    gain_db = np.asarray(gain_db, dtype=float)
+    if frequencies.ndim != 1 or frequencies.shape != gain_db.shape or frequencies.size < 3:
+        raise MeasurementError("need three or more frequencies with one gain each")
+    if not (np.all(np.isfinite(frequencies)) and np.all(np.isfinite(gain_db))) or np.any(frequencies <= 0):
+        raise MeasurementError("frequencies and gains must be finite, frequencies positive")
+    if np.any(np.diff(frequencies) <= 0):
+        raise MeasurementError("frequencies must rise")
+    top = int(np.argmax(gain_db))
+    below = np.flatnonzero(gain_db[top:] < -3.0)
+    if below.size == 0:
+        raise MeasurementError("the transfer never falls to -3 dB inside the sweep")
+    if gain_db[0] < -3.0:
+        raise MeasurementError("the transfer starts below -3 dB")
+    after = top + below[0]
+    before = after - 1
+    share = (gain_db[before] + 3.0) / (gain_db[before] - gain_db[after])
+    bandwidth = 10 ** (np.log10(frequencies[before]) + share * np.log10(frequencies[after] / frequencies[before]))
+    return float(bandwidth), float(max(gain_db[top], 0.0))
+
+
+def agreement_pct(model, transistor, step):
+    """Difference of two phase-step responses, in percent of the step.
+
+    Each response is the ckv32 phase at successive reference edges from the
+    step on, measured from its own mean over the cycles before the step. The
+    figure is the rms of their difference over the window, divided by the
+    step."""
+    model = _timing(model, 4)
+    transistor = _timing(transistor, 4)
+    if model.shape != transistor.shape:
+        raise MeasurementError("the two responses differ in length")
+    if not np.isfinite(step) or step == 0:
+        raise MeasurementError("the step must be finite and non-zero")
+    return float(100 * np.sqrt(np.mean((model - transistor) ** 2)) / abs(step))
