@@ -11,6 +11,7 @@ import numpy as np
 
 from txpll.measure import MeasurementError, frequency
 from txpll.spice import Corner, read_table, run, values
+from txpll.dco import STOP, code_lines, switch_nodes, transient_deck
 from txpll.tank import coarse_capacitance, fit_tank, tank_frequency
 
 COARSE_BITS = 9
@@ -21,8 +22,6 @@ BAND_LOW = 3.12e9
 BAND_HIGH = 3.28e9
 TARGET = 3.2e9
 SETTLE = 5e-9
-STOP = 9e-9
-MAX_STEP = 6e-12
 
 # Which figures come from where: f_high_ghz, f_low_ghz, tail_ma, swing_v and
 # the run-time figures are read straight from transients. overlap_mhz,
@@ -130,25 +129,7 @@ def stressed_devices(coarse, fine, vdd, wave):
     return devices
 
 
-def switch_nodes():
-    """Saved switch drains of both banks, as column name and simulator node."""
-    nodes = []
-    for k in range(COARSE_BITS):
-        nodes += [(f"coarse{k}_{side}", f"xcore.xcoarse.xbit{k}.{side}") for side in ("ap", "an")]
-    for j in range(FINE_UNITS):
-        nodes += [(f"fine{j}_{side}", f"xcore.xfine.xunit{j}.{side}") for side in ("ap", "an")]
-    return nodes
-
-
 # Decks
-
-def code_lines(coarse, fine):
-    if not (0 <= coarse < 2 ** COARSE_BITS and 0 <= fine <= FINE_UNITS):
-        raise ValueError(f"code {coarse}/{fine} out of range")
-    coarse_bits = ["vdd" if coarse >> k & 1 else "vss" for k in range(COARSE_BITS)]
-    fine_units = ["vdd" if k < fine else "vss" for k in range(FINE_UNITS)]
-    return coarse_bits, fine_units
-
 
 def capacitance_deck(corner):
     """Small-signal capacitance per side of each coarse bit and fine code at the tank's bias."""
@@ -176,37 +157,6 @@ def capacitance_deck(corner):
         lines.append(f"print c_{name}")
     lines += [".endc", ".end", ""]
     return "\n".join(lines), probes
-
-
-def buffer_lines():
-    """The output buffer as its tank load and its share of the bias block."""
-    return ["cbufferp tp vss 30f",
-            "cbuffern tn vss 30f",
-            "xbufferdiode ibias_buf ibias_buf vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16"]
-
-
-def transient_deck(corner, coarse, fine, data_file, netlist_text):
-    coarse_bits, fine_units = code_lines(coarse, fine)
-    tail = "@m.xcore.xpair.xtail.msky130_fd_pr__nfet_01v8[id]"
-    probes = f"v(tp) v(tn) {tail} v(xcore.xpair.tail) " + " ".join(f"v({node})" for _, node in switch_nodes())
-    lines = [f"* DCO at coarse {coarse} fine {fine}, {corner.name}",
-             corner.includes("circuits/dco_core.spice"),
-             ".options method=trap",
-             f"vsupply vdd 0 {corner.vdd}",
-             "vground vss 0 0",
-             "xbias vdd vdd vss ibias ibias_buf bias",
-             "xcoil tp tn vdd vss coil",
-             f"xcore tp tn vdd vss ibias vdd {' '.join(coarse_bits)} {' '.join(fine_units)} dco_core",
-             *buffer_lines(),
-             f".ic v(tp)={corner.vdd + 0.15:.3f} v(tn)={corner.vdd - 0.15:.3f}",
-             ".control",
-             "set num_threads=1",
-             f"save {probes}",
-             f"tran {MAX_STEP} {STOP} 0 {MAX_STEP}",
-             f"wrdata {data_file} {probes}",
-             "rusage all",
-             ".endc", ".end", ""]
-    return "\n".join(lines)
 
 
 def count_devices(deck_text, netlist_text):

@@ -1,0 +1,186 @@
+"""DCO decks at a corner: oscillator transients, bank capacitance by unit pattern, and the tank fit."""
+
+import numpy as np
+
+from txpll.measure import MeasurementError, frequency
+from txpll.model.loop import choose_band
+from txpll.spice import read_table, run, values
+from txpll.tank import COARSE_BITS, FINE_UNITS, TankParameters, fit_tank
+
+STOP = 9e-9
+SETTLE = 5e-9
+MAX_STEP = 6e-12
+TARGET = 3.2e9
+
+
+def switch_nodes():
+    """Saved switch drains of both banks, as column name and simulator node."""
+    nodes = []
+    for k in range(COARSE_BITS):
+        nodes += [(f"coarse{k}_{side}", f"xcore.xcoarse.xbit{k}.{side}") for side in ("ap", "an")]
+    for j in range(FINE_UNITS):
+        nodes += [(f"fine{j}_{side}", f"xcore.xfine.xunit{j}.{side}") for side in ("ap", "an")]
+    return nodes
+
+
+def code_lines(coarse, fine):
+    if not (0 <= coarse < 2 ** COARSE_BITS and 0 <= fine <= FINE_UNITS):
+        raise ValueError(f"code {coarse}/{fine} out of range")
+    coarse_bits = ["vdd" if coarse >> k & 1 else "vss" for k in range(COARSE_BITS)]
+    fine_units = ["vdd" if k < fine else "vss" for k in range(FINE_UNITS)]
+    return coarse_bits, fine_units
+
+
+def buffer_lines():
+    """The output buffer as its tank load and its share of the bias block."""
+    return ["cbufferp tp vss 30f",
+            "cbuffern tn vss 30f",
+            "xbufferdiode ibias_buf ibias_buf vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16"]
+
+
+def transient_deck(corner, coarse, fine, data_file, netlist_text, temperature=None, stop=STOP):
+    coarse_bits, fine_units = code_lines(coarse, fine)
+    tail = "@m.xcore.xpair.xtail.msky130_fd_pr__nfet_01v8[id]"
+    probes = f"v(tp) v(tn) {tail} v(xcore.xpair.tail) " + " ".join(f"v({node})" for _, node in switch_nodes())
+    # The last .temp card wins, so this one overrides the header's
+    heat = [] if temperature is None else [f".temp {temperature:g}"]
+    lines = [f"* DCO at coarse {coarse} fine {fine}, {corner.name}",
+             corner.includes("circuits/dco_core.spice"),
+             *heat,
+             ".options method=trap",
+             f"vsupply vdd 0 {corner.vdd}",
+             "vground vss 0 0",
+             "xbias vdd vdd vss ibias ibias_buf bias",
+             "xcoil tp tn vdd vss coil",
+             f"xcore tp tn vdd vss ibias vdd {' '.join(coarse_bits)} {' '.join(fine_units)} dco_core",
+             *buffer_lines(),
+             f".ic v(tp)={corner.vdd + 0.15:.3f} v(tn)={corner.vdd - 0.15:.3f}",
+             ".control",
+             "set num_threads=1",
+             f"save {probes}",
+             f"tran {MAX_STEP} {stop} 0 {MAX_STEP}",
+             f"wrdata {data_file} {probes}",
+             "rusage all",
+             ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def oscillator_frequency(corner, coarse, fine, temperature=None, stop=STOP):
+    """Frequency of the DCO at a thermometer fine code, after the bias has settled."""
+    heat = "" if temperature is None else f"_{temperature:g}c"
+    name = f"dco_{coarse}_{fine}{heat}"
+    data = corner.folder / f"{name}.txt"
+    run(transient_deck(corner, coarse, fine, data, "", temperature, stop), corner.folder, name)
+    time_axis, wave = read_table(data, ["tp", "tn", "tail_current", "tail"] + [name for name, _ in switch_nodes()])
+    difference = wave["tp"] - wave["tn"]
+    settled = time_axis >= SETTLE
+    if np.max(np.abs(difference[settled])) < 0.1:
+        raise MeasurementError(f"coarse {coarse} fine {fine}: no oscillation")
+    return frequency(time_axis, difference, 0.0, start=SETTLE)
+
+
+# Bank capacitance by pattern
+
+def pattern_names():
+    coarse = ["coarse_off"] + [f"coarse_bit{k}" for k in range(COARSE_BITS)]
+    thermometer = [f"fine_code{n}" for n in range(FINE_UNITS + 1)]
+    lone = [f"fine_unit{j}" for j in range(FINE_UNITS)]
+    return coarse, thermometer, lone
+
+
+def bank_deck(corner):
+    """Small-signal capacitance per side of one coarse and one fine bank instance, pattern by pattern.
+
+    Each bank is a single instance whose control lines are altered between
+    AC runs, so that a mismatch sample keeps its own draw throughout."""
+    vdd = corner.vdd
+    coarse_lines = " ".join(f"c{k}" for k in range(COARSE_BITS))
+    fine_lines = " ".join(f"f{j}" for j in range(FINE_UNITS))
+    lines = [f"* bank capacitance by pattern, {corner.name}", corner.includes(),
+             f"vsupply vdd 0 {vdd}", "vground vss 0 0",
+             f"vcp tcp vss dc {vdd} ac 0.5", f"vcn tcn vss dc {vdd} ac 0.5 180",
+             f"vfp tfp vss dc {vdd} ac 0.5", f"vfn tfn vss dc {vdd} ac 0.5 180"]
+    lines += [f"vc{k} c{k} vss dc 0" for k in range(COARSE_BITS)]
+    lines += [f"vf{j} f{j} vss dc 0" for j in range(FINE_UNITS)]
+    lines += [f"xcoarse tcp tcn vss {coarse_lines} coarse_bank", f"xfine tfp tfn vss {fine_lines} fine_bank"]
+
+    def measure(name, side, on, kind):
+        source = "vc" if kind == "coarse" else "vf"
+        count = COARSE_BITS if kind == "coarse" else FINE_UNITS
+        steps = [f"alter @{source}{k}[dc] = {vdd if k in on else 0}" for k in range(count)]
+        return steps + [f"ac lin 1 {TARGET} {TARGET}",
+                        f"let c_{name} = imag(i(v{side}n) - i(v{side}p)) / (2 * pi * {TARGET})",
+                        f"print c_{name}"]
+
+    coarse, thermometer, lone = pattern_names()
+    control = [".control", "set num_threads=1", "set numdgt=12"]
+    control += measure(coarse[0], "c", set(), "coarse")
+    for k in range(COARSE_BITS):
+        control += measure(coarse[k + 1], "c", {k}, "coarse")
+    for n in range(FINE_UNITS + 1):
+        control += measure(thermometer[n], "f", set(range(n)), "fine")
+    for j in range(FINE_UNITS):
+        control += measure(lone[j], "f", {j}, "fine")
+    return "\n".join(lines + control + [".endc", ".end", ""])
+
+
+
+def bank_capacitance(corner):
+    """Run the bank deck; coarse off and bit steps, and fine thermometer and lone-unit values (farads)."""
+    found = values(run(bank_deck(corner), corner.folder, "bank_patterns"))
+    coarse, thermometer, lone = pattern_names()
+    try:
+        read = {name: found[f"c_{name}"] for name in coarse + thermometer + lone}
+    except KeyError as missing:
+        raise MeasurementError(f"capacitance {missing} not printed") from None
+    off = read["coarse_off"]
+    bits = np.array([read[name] - off for name in coarse[1:]])
+    return off, bits, np.array([read[name] for name in thermometer]), np.array([read[name] for name in lone])
+
+
+def fine_bank_values(thermometer, lone):
+    """Count curve steps and each unit's own deviation from one bank instance.
+
+    A lone unit's step less the median of them all is its deviation. The
+    thermometer curve of the same instance holds the deviations of the units
+    it turned on, which we take back out."""
+    thermometer = np.asarray(thermometer, dtype=float)
+    lone = np.asarray(lone, dtype=float)
+    if thermometer.shape != (FINE_UNITS + 1,) or lone.shape != (FINE_UNITS,):
+        raise MeasurementError(f"need {FINE_UNITS + 1} thermometer and {FINE_UNITS} lone values")
+    if not (np.all(np.isfinite(thermometer)) and np.all(np.isfinite(lone))):
+        raise MeasurementError("bank capacitance holds NaN or infinity")
+    steps = lone - thermometer[0]
+    deviation = steps - np.median(steps)
+    curve = thermometer - thermometer[0] - np.concatenate(([0.0], np.cumsum(deviation)))
+    fine = np.diff(curve)
+    if np.any(fine <= 0) or np.any(steps <= 0):
+        raise MeasurementError("a fine step is not positive")
+    return fine, deviation
+
+
+def fit_corner_tank(corner, target=TARGET, middle=7.5):
+    """Tank of this corner from the bank deck and DCO transients, refitted around the band in use.
+
+    Returns the tank, the band's coarse code and every transient's frequency."""
+    off, bits, thermometer, lone = bank_capacitance(corner)
+    fine, deviation = fine_bank_values(thermometer, lone)
+    measured = {}
+
+    def fitted():
+        keys = list(measured)
+        codes = np.array([code for code, _ in keys])
+        coarse = ((codes[:, None] >> np.arange(COARSE_BITS)) & 1) @ bits
+        capacitance = off + coarse + thermometer[[unit for _, unit in keys]] - thermometer[0]
+        inductance, fixed = fit_tank(capacitance, [measured[key] for key in keys])
+        tank = TankParameters(inductance, fixed + off, tuple(bits), tuple(fine), tuple(deviation))
+        return tank, choose_band(tank, target, middle)[0]
+
+    for key in ((0, 4), (511, 11), (256, 4), (256, 11)):
+        measured[key] = oscillator_frequency(corner, *key)
+    tank, band = fitted()
+    for unit in (4, 11):
+        if (band, unit) not in measured:
+            measured[(band, unit)] = oscillator_frequency(corner, band, unit)
+    tank, band = fitted()
+    return tank, band, measured
