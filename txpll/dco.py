@@ -65,18 +65,18 @@ def transient_deck(corner, coarse, fine, data_file, netlist_text, temperature=No
     return "\n".join(lines)
 
 
-def oscillator_frequency(corner, coarse, fine, temperature=None, stop=STOP):
-    """Frequency of the DCO at a thermometer fine code, after the bias has settled."""
+def oscillator_frequency(corner, coarse, fine, temperature=None, stop=STOP, start=SETTLE):
+    """Frequency of the DCO at a thermometer fine code, over the run from start on."""
     heat = "" if temperature is None else f"_{temperature:g}c"
     name = f"dco_{coarse}_{fine}{heat}"
     data = corner.folder / f"{name}.txt"
     run(transient_deck(corner, coarse, fine, data, "", temperature, stop), corner.folder, name)
     time_axis, wave = read_table(data, ["tp", "tn", "tail_current", "tail"] + [name for name, _ in switch_nodes()])
     difference = wave["tp"] - wave["tn"]
-    settled = time_axis >= SETTLE
+    settled = time_axis >= start
     if np.max(np.abs(difference[settled])) < 0.1:
         raise MeasurementError(f"coarse {coarse} fine {fine}: no oscillation")
-    return frequency(time_axis, difference, 0.0, start=SETTLE)
+    return frequency(time_axis, difference, 0.0, start=start)
 
 
 # Bank capacitance by pattern
