@@ -45,7 +45,8 @@ def main():
     tank, band, measured = dco.fit_corner_tank(corner, TARGET)
     fit_error = max(abs(code_frequency(tank, code, unit) - frequency) for (code, unit), frequency in measured.items())
     pd_figures = detector.measure(corner)
-    clock_delay = divider.dco_to_clock_delay(corner)
+    # The buffer's own delay is left out, since it only moves the locked phase
+    clock_delay = divider.ripple_delay(corner)
     drift, _, _ = temperature_drift(corner, band)
     parameters = LoopParameters(tank, band, clock_delay, pd_figures["offset"], RETIME_DELAY)
     (corner.folder / "tank.json").write_text(tank.to_json())
@@ -75,7 +76,7 @@ def main():
         "centre_code": centre,
         "fine_mhz_per_unit": unit_step / 1e6,
         "pd_offset_ps": pd_figures["offset"] * 1e12,
-        "clock_delay_ps": clock_delay * 1e12,
+        "divider_delay_ps": clock_delay * 1e12,
         "inductance_nh": tank.inductance * 1e9,
         "fit_error_mhz": fit_error / 1e6,
         "phase_rms_ps": np.std(settled) * 1e12,

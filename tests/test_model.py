@@ -6,8 +6,8 @@ import pytest
 from txpll import dsm
 from txpll.measure import MeasurementError
 from txpll.model import figures, spectra
-from txpll.model.loop import (DIVISION, LoopParameters, RandomSources, dco_period_noise, simulate,
-                              white_period_jitter)
+from txpll.model.loop import (DIVISION, LoopParameters, RandomSources, dco_period_noise, frequency_stepped_reference,
+                              simulate, white_period_jitter)
 from txpll.tank import TankParameters
 
 UNIT = 0.6e-15
@@ -115,6 +115,16 @@ def test_phase_step_settles_at_the_step():
         response = figures.phase_step_response(loop(), step=step, window=120)
         assert abs(response[0]) < 2e-12
         assert np.mean(response[80:]) == pytest.approx(step, abs=1.5e-12)
+
+
+def test_frequency_step_is_tracked_by_the_integrator():
+    # REF 30 ppm fast needs 96 kHz more from the DCO, about a quarter of a unit
+    run = simulate(loop(), frequency_stepped_reference(5000, 30e-6, 1500))
+    before = run.words[1000:1500].mean() / 128
+    after = run.words[4000:].mean() / 128
+    step = 30e-6 * TARGET * 2 * (1 / ((2 * np.pi * TARGET) ** 2 * INDUCTANCE)) / (TARGET * UNIT)
+    assert before - after == pytest.approx(step, rel=0.1)
+    assert abs(run.phase_error[4000:].mean()) < 0.5e-12
 
 
 def test_step_in_the_acquisition_gear_is_refused():

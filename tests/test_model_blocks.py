@@ -41,7 +41,7 @@ def test_bank_deck_keeps_one_instance_of_each_bank(tmp_path):
     text = dco.bank_deck(corner(tmp_path))
     assert text.count(" fine_bank") == 1 and text.count(" coarse_bank") == 1
     assert text.count("ac lin 1") == 1 + 9 + 17 + 16
-    assert "print c_fine_unit15" in text and "print c_coarse_bit8" in text
+    assert "print c_fine_unit15 >>" in text and "print c_coarse_bit8 >>" in text
 
 
 def test_transient_deck_sets_the_temperature_after_the_header(tmp_path):

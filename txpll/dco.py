@@ -12,6 +12,10 @@ SETTLE = 5e-9
 MAX_STEP = 6e-12
 TARGET = 3.2e9
 
+# The bank deck prints into a file of its own, because ngspice's notes from
+# the operating point can land in the middle of a printed line in the log
+BANK_VALUES = "bank_values.txt"
+
 
 def switch_nodes():
     """Saved switch drains of both banks, as column name and simulator node."""
@@ -110,7 +114,7 @@ def bank_deck(corner):
         steps = [f"alter @{source}{k}[dc] = {vdd if k in on else 0}" for k in range(count)]
         return steps + [f"ac lin 1 {TARGET} {TARGET}",
                         f"let c_{name} = imag(i(v{side}n) - i(v{side}p)) / (2 * pi * {TARGET})",
-                        f"print c_{name}"]
+                        f"print c_{name} >> {BANK_VALUES}"]
 
     coarse, thermometer, lone = pattern_names()
     control = [".control", "set num_threads=1", "set numdgt=12"]
@@ -127,7 +131,12 @@ def bank_deck(corner):
 
 def bank_capacitance(corner):
     """Run the bank deck; coarse off and bit steps, and fine thermometer and lone-unit values (farads)."""
-    found = values(run(bank_deck(corner), corner.folder, "bank_patterns"))
+    output = corner.folder / BANK_VALUES
+    output.unlink(missing_ok=True)
+    run(bank_deck(corner), corner.folder, "bank_patterns")
+    if not output.exists():
+        raise MeasurementError(f"{output}: no values written")
+    found = values(output.read_text())
     coarse, thermometer, lone = pattern_names()
     try:
         read = {name: found[f"c_{name}"] for name in coarse + thermometer + lone}

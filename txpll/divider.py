@@ -116,27 +116,22 @@ def stage_edges(time, waves, level, start):
 
 
 
-def dco_to_clock_delay(corner, frequency=3.2e9):
-    """Delay from a rising tank crossing to the ckv32 (q4) edge that it starts, through the buffer and the chain.
+def ripple_delay(corner, frequency=3.2e9):
+    """Delay from a rising ck_div edge to the ckv32 (q4) edge that it starts.
 
-    The tank is the buffer bench's sine source behind its parallel
-    resistance, so the crossing is the source's. The buffer's own delay is
-    taken within one DCO period."""
+    ck_div comes from kit inverters, whose start needs no operating point.
+    The buffer's deck has none at ff_cold, and a transient operating point
+    there takes many minutes."""
     period = 1 / frequency
     stop = 92 * period
-    time, waves = simulate(corner, "ripple", frequency, stop, buffer=True)
+    time, waves = simulate(corner, "ripple", frequency, stop)
     level = corner.vdd / 2
     found = stage_edges(time, waves, level, 12 * period)
-    clock_rises = found["ck_div"][0]
     q4_rises = found["q4"][0]
     if q4_rises.size < 2:
         raise MeasurementError("fewer than two ckv32 edges after start-up")
     stage_rises = [found[stage][0] for stage in reversed(STAGES[:-1])]
-    delays = []
-    for edge in q4_rises[1:]:
-        trigger = digital.trigger_edge(stage_rises, clock_rises, edge)
-        buffer_delay = (trigger - 0.0) % period
-        delays.append(edge - trigger + buffer_delay)
+    delays = [edge - digital.trigger_edge(stage_rises, found["ck_div"][0], edge) for edge in q4_rises[1:]]
     if np.ptp(delays) > 5e-12:
         raise MeasurementError("ckv32 delay differs between cycles by more than 5 ps")
     return float(np.mean(delays))

@@ -1,6 +1,6 @@
 """Edge-by-edge model of the bang-bang loop around the LC tank."""
 
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -16,7 +16,7 @@ WORD_UNIT = 1 << FRACTION_BITS
 class LoopParameters:
     """One corner's loop: the tank, the band in use and the timing of the blocks around it.
 
-    divider_delay runs from a DCO edge to the ckv32 edge that it makes,
+    divider_delay runs from a DCO (ck_div) edge to the ckv32 edge that it makes,
     pd_offset is the ckv32-minus-REF skew at which the detector's decision
     flips, and retime_delay runs from a ckv32 edge to the bank switching."""
 
@@ -276,5 +276,7 @@ def stepped_reference(cycles, step, at):
     return np.where(np.arange(cycles) >= at, step, 0.0)
 
 
-def with_tank(parameters, tank):
-    return replace(parameters, tank=tank)
+def frequency_stepped_reference(cycles, offset, at, period=REFERENCE_PERIOD):
+    """REF edge deviations when the REF frequency moves by offset (a fraction, 1e-6 for 1 ppm) at cycle at."""
+    elapsed = np.maximum(np.arange(cycles) - at, 0)
+    return -offset / (1 + offset) * period * elapsed
