@@ -61,7 +61,60 @@ The logic (`rtl/txpll_loop.sv`) runs on ckv32 and takes `early`, the presets `co
 
 The loop figures come from a noiseless transient: the phase figures are the loop's own limit cycle and settling, not random jitter.
 
-Integrated jitter, spurs, lock time from cold start, loop bandwidth and peaking need the edge-by-edge model, which is not built yet, so no figure is given for them. No random jitter is quoted: ngspice's devices are silent in transient, and the jitter of a noiseless run is not random jitter.
+No random jitter is quoted: ngspice's devices are silent in transient, and the jitter of a noiseless run is not random jitter. Integrated jitter waits for the random sources, and lock time from cold start waits for band search and the sequencer.
+
+## Loop model
+
+The edge-by-edge model (`txpll/model`) runs the loop one DCO edge at a time. Each DCO period is 2 pi sqrt(L C) of the tank's summed capacitance: the fixed part, the coarse bits that are on, the fine bank's curve at the number of units on, and the own deviation of each unit that is on. The fine bank sits behind a MIM divider, so its n-th unit adds a little less than the one before it. We keep that curve apart from the units' mismatch so that DWA's rotation does not read the curve as mismatch. ckv32 follows every 32nd DCO edge after the divider's delay, and the phase detector decides early when ckv32 minus REF exceeds its offset. The logic is a Python reference (`txpll/loop_reference.py`) that an Icarus test holds cycle-exact to `txpll_loop`. A decision reaches the bank two ckv32 cycles later, one cycle in the logic and one in the retime flops, and the bank switches at the retime point, 353 ps after the ckv32 edge.
+
+`benches/model.py` fits the model at each corner from block runs of that corner. The bank deck gives the capacitance of each coarse bit, of each thermometer fine code and of each lone fine unit, on one instance of each bank. Six DCO transients give the inductance and the fixed capacitance, the phase detector's sweep gives its offset, and the divider deck gives the ck_div-to-ckv32 delay. The retime delay comes from the retime bench at tt. The detector is taken as ideal apart from its offset, since the sweep only bounds its resolution from above.
+
+### Definitions
+
+| Figure | Definition |
+|---|---|
+| Jitter transfer | ckv32 phase over REF phase at the modulation frequency, in the fine gear. REF carries a sinusoidal phase modulation of 1 ps peak and white jitter of 0.2 ps rms on every REF edge, with no other noise. Each point runs 1500 reference cycles to settle and 4096 to measure, and two seeds are averaged. The sweep has 13 points from 0.1 to 16 MHz. |
+| Bandwidth, peaking | Bandwidth is the first -3 dB crossing above the frequency of the largest gain, interpolated in log frequency. Peaking is that largest gain, or 0 dB if it stays below 0 dB. |
+| Limit cycle, modulator | Rms jitter of the DCO edges from 10 kHz to 50 MHz in a noiseless run of 65536 reference cycles after 1500 to settle. The limit-cycle part is the jitter that the DCO would have if the bank followed the tuning word exactly, and the modulator part is what the whole-unit steps add to it. Both are deterministic. |
+| Drift hold | Degrees of warming and of cooling that the fine bank absorbs from the worst landing that band confirmation accepts (mean fine code 4.5 or 10.5) to the loss-of-lock limit (4 or 11). The drift is measured at the corner by two DCO runs at the band and fine code 8, at the corner's temperature and 20 degrees away (20 degrees below at ss_hot). |
+| Phase step | REF is stepped by 10 ps in the fine gear after lock. The response is the ckv32 phase at the 40 reference edges from the step on, measured from its mean over the 20 cycles before the step. |
+| Agreement | The rms difference of the model's and the transistor loop's phase-step responses over those 40 cycles, divided by the step, in percent. |
+
+Random noise goes into the same runs as plain numbers per corner (`RandomSources` in `txpll/model/loop.py`): the free-running DCO's phase noise in dBc/Hz at 1 MHz in its 1/f^2 region with its flicker corner, and white rms jitter on each REF edge, each ckv32 edge, the detector's decision and each ck_ser edge. `settled_jitter` then integrates the ck_ser edges from 10 kHz to 50 MHz. No random source is measured yet, so no total is given here.
+
+### Results
+
+The model's figures below come from `signoff sim signoff/txpll.toml model --corner CORNER` at commit b282052, with the schematic's block runs.
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| Fine-gear bandwidth (MHz) | 8.23 | 8.92 | 7.22 | 1 to 4 |
+| Jitter peaking (dB) | 3.23 | 3.72 | 2.91 | at most 1 |
+| Limit cycle with detector quantisation, 10 kHz to 50 MHz (ps rms) | 0.417 | 0.496 | 0.343 | |
+| Modulator quantisation, 10 kHz to 50 MHz (ps rms) | 0.413 | 0.472 | 0.350 | |
+| DCO drift at a fixed code (MHz per degree) | -0.0387 | -0.0535 | -0.0158 | |
+| Warming held from fine code 4.5 (degrees) | 5.18 | 4.25 | 10.8 | |
+| Cooling held from fine code 10.5 (degrees) | 5.09 | 4.18 | 10.6 | |
+| Band, centre fine code | 195, 6.15 | 56, 6.26 | 423, 6.16 | |
+| Detector offset (ps) | -1.13 | -1.26 | -0.09 | |
+| Divider delay, ck_div to ckv32 (ps) | 468 | 605 | 362 | |
+| Phase error in lock, noiseless (ps rms) | 0.66 | 0.74 | 0.54 | |
+
+Both loop rows fail at every corner with the fine-gear gains of the RTL (1/4 unit proportional, 1/64 unit integral). In the model the fine gear is a bang-bang loop whose detector is linearised by the loop's own limit cycle and the modulator's noise, about 0.6 ps rms at the detector, and at that gain the proportional step alone puts the bandwidth near 8 MHz. The two-cycle latency then costs most of the phase margin, which gives the peaking.
+
+### Mismatch spur
+
+`benches/mismatch.py` takes the fine bank's unit values from the bank deck of its own sample (signoff switches the kit's mismatch on with `MC_MM_SWITCH`, and the kit's MIM model carries 0.47 % over the square root of its area in um2). It then runs the model open loop at the band's integer code plus each of the fractions 25, 51, 76 and 102 /128, with dither and DWA, for 32768 reference cycles. The spur is the largest line from 1 MHz to 1.6 GHz off the carrier in a flat-top spectrum of the DCO edges. Below 1 MHz the closed loop removes what the open-loop model shows. A bin of noise is read as a tone too, so the figure bounds the spur from above.
+
+The figures below come from `signoff sim signoff/txpll.toml mismatch --corner CORNER -j 1` at commit b282052, four mismatch samples a corner, with the schematic's bank.
+
+| Mismatch spur, 4 samples | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| Largest spur (dBc) | -65.41 to -65.34 | -64.32 to -64.23 | -66.80 to -66.69 | at most -45 |
+| Offset of the largest spur (MHz) | 19.5 | 19.5 | 19.5 | |
+| Unit mismatch, sigma over the 16 units (% of a step) | 0.28 to 0.35 | 0.26 to 0.33 | 0.30 to 0.38 | |
+
+The largest line sits at 19.5 MHz at the fraction 51 in every sample and barely moves with the draw, so it belongs to the modulator's sequence rather than to mismatch. With a unit drawn as the other fifteen, DWA moves its error to the pointer's rotation frequency, 26 to 50 MHz off the carrier for mean codes 4 to 11, where it lies far below that line.
 
 ## Known limits of this version
 
