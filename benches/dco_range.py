@@ -12,6 +12,7 @@ import numpy as np
 from txpll.measure import MeasurementError, frequency
 from txpll.spice import KIT_CELLS, ROOT, Corner, SimulationError, instance_nodes, read_table, run, values
 from txpll.stress import JUNCTION_PAIRS, MOSFET_TERMINALS, STRESS_PAIRS, largest_voltage
+from txpll.dco import buffer_lines, code_lines
 from txpll.tank import coarse_capacitance, fit_tank, tank_frequency
 
 COARSE_BITS = 9
@@ -127,14 +128,6 @@ def terminal_waves(terminals, wave):
 
 # Decks
 
-def code_lines(coarse, fine):
-    if not (0 <= coarse < 2 ** COARSE_BITS and 0 <= fine <= FINE_UNITS):
-        raise ValueError(f"code {coarse}/{fine} out of range")
-    coarse_bits = ["vdd" if coarse >> k & 1 else "vss" for k in range(COARSE_BITS)]
-    fine_units = ["vdd" if k < fine else "vss" for k in range(FINE_UNITS)]
-    return coarse_bits, fine_units
-
-
 def capacitance_deck(corner):
     """Small-signal capacitance per side of each coarse bit and fine code at the tank's bias."""
     lines = [f"* DCO bank capacitance, {corner.name}", corner.includes("circuits/dco_core.spice"),
@@ -161,15 +154,6 @@ def capacitance_deck(corner):
         lines.append(f"print c_{name}")
     lines += [".endc", ".end", ""]
     return "\n".join(lines), probes
-
-
-def buffer_lines():
-    """The output buffer into the serializer's clock inputs and the divider."""
-    return ["xbuffer tp tn ibias_buf vdd vss ck_ser ck_div cml2cmos",
-            "xserial0 ck_ser vss vss vdd vdd serial0 sky130_fd_sc_hd__clkinv_4",
-            "xserial1 ck_ser vss vss vdd vdd serial1 sky130_fd_sc_hd__clkinv_4",
-            "cwire ck_ser vss 30f",
-            "xdivider ck_div vss q0 q1 q2 q3 q4 vdd vss divider"]
 
 
 def transient_deck(corner, coarse, fine, data_file, netlist_text):
