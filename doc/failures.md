@@ -70,3 +70,11 @@ Each failure met while designing, with its cause and its fix.
 - **Coarse code lost on relock.** A default assignment of code 256 in the sequencer's case statement survived the later holdover override, so relock started from band 256. Fix: a priority if/else ahead of the case.
 - **Long timing path in band search.** The chain from the count to the decision took 10.5 ns at tt before placement, against a 10 ns ref_clk. Fix: the search accumulates the excess over 32 counts and rounds the last window in two registered steps.
 - **Bench timing slips.** The logic bench's analog model read the restart arm 1.5 ns late, and the reset test's first register write was lost to the reset synchroniser. Fix: the model reads arm at the REF edge, and the reset test writes after the synchroniser releases.
+
+## Model
+
+- **Bank values garbled at ff_cold.** ngspice's notes from the operating point landed inside a printed value in the log. Fix: the bank deck prints into a file of its own.
+- **Divider deck fed by the buffer hung at ff_cold.** It found no operating point (singular matrix at the buffer's reference node), and a teraohm shunt did not help. Fix: the model takes the divider delay from the deck clocked by kit inverters and started with `uic`. The buffer's delay is left out, which only moves the locked phase.
+- **False mismatch under DWA.** Taking the fine steps in thermometer order as each unit's own value made DWA's rotation read the divider's curve as mismatch. Fix: the tank keeps the count curve and each unit's deviation apart.
+- **Modulator slope flattened in the tank.** The square-root law of the LC frequency leaves an unshaped floor about 80 dB down, which flattens the modulator's 60 dB a decade to 44 in the DCO's frequency. Fix: the slope is tested on the code, and on the tank a decade higher.
+- **Drift read during the bias settling.** The bias still pulls the frequency by about 0.1 MHz between 5 and 8 ns. Fix: drift is read from 8 ns in 15 ns runs.
