@@ -159,10 +159,12 @@ def capacitance_deck(corner):
 def transient_deck(corner, coarse, fine, data_file, netlist_text):
     """Deck of one oscillator run, with the saved columns and each tank device's terminals."""
     coarse_bits, fine_units = code_lines(coarse, fine)
+    # The divider's TSPC nodes have no DC path, so a teraohm shunt lets the operating
+    # point converge (a mismatch sample at ff_cold hung without it).
     circuit = [f"* DCO at coarse {coarse} fine {fine}, {corner.name}",
                corner.includes("circuits/dco_core.spice"),
                f".include {KIT_CELLS}",
-               ".options method=trap",
+               ".options method=trap rshunt=1e12",
                f"vsupply vdd 0 {corner.vdd}",
                "vground vss 0 0",
                "xbias vdd vdd vss ibias ibias_buf bias",

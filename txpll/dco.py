@@ -50,11 +50,13 @@ def transient_deck(corner, coarse, fine, data_file, netlist_text, temperature=No
     probes = f"v(tp) v(tn) {tail} v(xcore.xpair.tail) " + " ".join(f"v({node})" for _, node in switch_nodes())
     # The last .temp card wins, so this one overrides the header's
     heat = [] if temperature is None else [f".temp {temperature:g}"]
+    # The divider's TSPC nodes have no DC path, so a teraohm shunt lets the operating
+    # point converge (a mismatch sample at ff_cold hung without it).
     lines = [f"* DCO at coarse {coarse} fine {fine}, {corner.name}",
              corner.includes("circuits/dco_core.spice"),
              f".include {KIT_CELLS}",
              *heat,
-             ".options method=trap",
+             ".options method=trap rshunt=1e12",
              f"vsupply vdd 0 {corner.vdd}",
              "vground vss 0 0",
              "xbias vdd vdd vss ibias ibias_buf bias",
