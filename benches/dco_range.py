@@ -159,8 +159,7 @@ def capacitance_deck(corner):
 def transient_deck(corner, coarse, fine, data_file, netlist_text):
     """Deck of one oscillator run, with the saved columns and each tank device's terminals."""
     coarse_bits, fine_units = code_lines(coarse, fine)
-    # The divider's TSPC nodes have no DC path, so a teraohm shunt lets the operating
-    # point converge (a mismatch sample at ff_cold hung without it).
+    # The divider's dynamic TSPC nodes have no DC path, hence the teraohm shunt
     circuit = [f"* DCO at coarse {coarse} fine {fine}, {corner.name}",
                corner.includes("circuits/dco_core.spice"),
                f".include {KIT_CELLS}",

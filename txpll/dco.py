@@ -36,12 +36,17 @@ def code_lines(coarse, fine):
 
 
 def buffer_lines():
-    """The output buffer into the serializer's clock inputs and the divider."""
+    """The output buffer into the serializer's clock inputs and the divider.
+
+    The divider's loop of TSPC stages has no unique DC solution, and with a
+    mismatch draw at ff_cold every stepping method failed and the transient
+    operating point ran for many minutes. A nodeset of its outputs settles it."""
     return ["xbuffer tp tn ibias_buf vdd vss ck_ser ck_div cml2cmos",
             "xserial0 ck_ser vss vss vdd vdd serial0 sky130_fd_sc_hd__clkinv_4",
             "xserial1 ck_ser vss vss vdd vdd serial1 sky130_fd_sc_hd__clkinv_4",
             "cwire ck_ser vss 30f",
-            "xdivider ck_div vss q0 q1 q2 q3 q4 vdd vss divider"]
+            "xdivider ck_div vss q0 q1 q2 q3 q4 vdd vss divider",
+            ".nodeset v(q0)=0 v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0"]
 
 
 def transient_deck(corner, coarse, fine, data_file, netlist_text, temperature=None, stop=STOP):
@@ -50,8 +55,7 @@ def transient_deck(corner, coarse, fine, data_file, netlist_text, temperature=No
     probes = f"v(tp) v(tn) {tail} v(xcore.xpair.tail) " + " ".join(f"v({node})" for _, node in switch_nodes())
     # The last .temp card wins, so this one overrides the header's
     heat = [] if temperature is None else [f".temp {temperature:g}"]
-    # The divider's TSPC nodes have no DC path, so a teraohm shunt lets the operating
-    # point converge (a mismatch sample at ff_cold hung without it).
+    # The divider's dynamic TSPC nodes have no DC path, hence the teraohm shunt
     lines = [f"* DCO at coarse {coarse} fine {fine}, {corner.name}",
              corner.includes("circuits/dco_core.spice"),
              f".include {KIT_CELLS}",
