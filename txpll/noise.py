@@ -38,6 +38,7 @@ PUSH_WINDOW = 8e-9
 PHASES = 32
 HARMONICS = 5
 FLICKER_FREQUENCY = 1e3
+VALUES = "values.txt"
 
 # edges
 EDGE_STEP = 2e-12
@@ -601,28 +602,41 @@ def frozen_cycle(corner, coarse, reference, isf, pair):
                   f"alter hweightp gain={weight_p[m]:.6e}", f"alter hweightn gain={weight_n[m]:.6e}",
                   "destroy all", "op",
                   f"noise v(weighted) vnoise_input lin 1 {frequency:.6e} {frequency:.6e}",
-                  f"let white_{m} = onoise_spectrum", f"print white_{m}", "destroy all",
+                  f"let white_{m} = onoise_spectrum", f"print white_{m} >> {VALUES}", "destroy all",
                   f"noise v(weighted) vnoise_input lin 1 {FLICKER_FREQUENCY:g} {FLICKER_FREQUENCY:g} 1"]
-        lines += [f"print onoise.{device}.1overf" for device, _ in pair]
+        lines += [f"print onoise.{device}.1overf >> {VALUES}" for device, _ in pair]
         for j, _ in enumerate(pair):
             lines += ["destroy all", f"tf v(weighted) itest{j}", f"let transfer_{m}_{j} = transfer_function",
-                      f"print transfer_{m}_{j}"]
+                      f"print transfer_{m}_{j} >> {VALUES}"]
     lines += [".endc", ".end", ""]
-    log = run("\n".join(lines), corner.folder, "dco_frozen")
-    found = values(log)
+    text = _run_with_values("\n".join(lines), corner.folder, "dco_frozen")
+    found = values(text)
     try:
         white = np.array([found[f"white_{m}"] for m in range(PHASES)])
         transfer = np.array([[found[f"transfer_{m}_{j}"] for m in range(PHASES)] for j in range(len(pair))])
     except KeyError as missing:
         raise MeasurementError(f"frozen cycle: {missing} not printed") from None
-    flicker = np.array([printed_series(log, f"onoise.{device}.1overf", PHASES) for device, _ in pair])
+    flicker = np.array([printed_series(text, f"onoise.{device}.1overf", PHASES) for device, _ in pair])
     return white, np.sign(transfer) * np.sqrt(flicker * FLICKER_FREQUENCY)
 
 
-def printed_series(log_text, name, count):
+def _run_with_values(deck_text, folder, name):
+    """Run a deck whose control block prints its results to VALUES, and return that file's text.
+
+    Printing to the log is not used, because ngspice's notes on stderr can
+    land in the middle of a printed line there."""
+    values_file = Path(folder) / VALUES
+    values_file.unlink(missing_ok=True)
+    run(deck_text, folder, name)
+    if not values_file.exists():
+        raise SimulationError(f"{name}: no values written")
+    return values_file.read_text()
+
+
+def printed_series(text, name, count):
     """Every value printed under one name, in order; exactly count of them."""
     pattern = re.compile(rf"^\s*{re.escape(name.lower())}\s*=\s*([-+0-9.eE]+)\s*$")
-    found = [float(match.group(1)) for line in log_text.lower().splitlines() if (match := pattern.match(line))]
+    found = [float(match.group(1)) for line in text.lower().splitlines() if (match := pattern.match(line))]
     if len(found) != count:
         raise MeasurementError(f"{name}: {len(found)} values printed, {count} expected")
     return np.array(found)
@@ -642,10 +656,10 @@ def tail_flicker(corner, coarse, reference, devices):
              "vnoise_input noise_input 0 dc 0 ac 1", "rnoise_input noise_input 0 1k noisy=0",
              ".control", "set num_threads=1", "set sqrnoise", "op",
              f"noise v(tail_current) vnoise_input lin 1 {FLICKER_FREQUENCY:g} {FLICKER_FREQUENCY:g} 1"]
-    lines += [f"let tail_flicker_{j} = onoise.{device}.1overf\nprint tail_flicker_{j}"
+    lines += [f"let tail_flicker_{j} = onoise.{device}.1overf\nprint tail_flicker_{j} >> {VALUES}"
               for j, (device, _) in enumerate(devices)]
     lines += [".endc", ".end", ""]
-    found = values(run("\n".join(lines), corner.folder, "dco_tail"))
+    found = values(_run_with_values("\n".join(lines), corner.folder, "dco_tail"))
     try:
         return float(sum(found[f"tail_flicker_{j}"] for j in range(len(devices))))
     except KeyError as missing:
