@@ -204,6 +204,15 @@ def test_crystal_floor_as_edge_jitter():
         noise.crystal_jitter(-150.0, 0.0)
 
 
+def test_worse_edge_in_both_orders():
+    assert noise.worse_edge(40e-15, 60e-15) == 60e-15
+    assert noise.worse_edge(60e-15, 40e-15) == 60e-15
+    with pytest.raises(MeasurementError):
+        noise.worse_edge(np.nan, 40e-15)
+    with pytest.raises(MeasurementError):
+        noise.worse_edge(40e-15, -1e-15)
+
+
 def test_combined_adds_powers():
     assert noise.combined(30e-15, 40e-15) == pytest.approx(50e-15, rel=1e-12)
     with pytest.raises(MeasurementError):
@@ -348,3 +357,12 @@ def test_read_raw_fails_on_missing_or_garbled_files(tmp_path):
     (tmp_path / "text.raw").write_text("Title: test\nNo. Variables: 2\nValues:\n")
     with pytest.raises(SimulationError):
         noise.read_raw(tmp_path / "text.raw")
+
+
+def test_printed_series_keeps_order_and_count():
+    text = "white_0 = 1e-22\nonoise.m.x1.1overf = 2.0e-24\nnoise\nONOISE.M.X1.1OVERF = 3.5e-24\n"
+    assert noise.printed_series(text, "onoise.m.x1.1overf", 2) == pytest.approx([2.0e-24, 3.5e-24])
+    with pytest.raises(MeasurementError):
+        noise.printed_series(text, "onoise.m.x1.1overf", 3)
+    with pytest.raises(MeasurementError):
+        noise.printed_series("onoise.m.x1.1overf 2.0e-24\n", "onoise.m.x1.1overf", 1)

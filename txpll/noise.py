@@ -265,6 +265,13 @@ def crystal_jitter(floor_dbc, frequency):
     return float(np.sqrt(10 ** (floor_dbc / 10) * frequency) / (2 * np.pi * frequency))
 
 
+def worse_edge(rising, falling):
+    for value in (rising, falling):
+        if not (np.isfinite(value) and value >= 0):
+            raise MeasurementError("edge jitter must be finite and not negative")
+    return max(rising, falling)
+
+
 def combined(*parts):
     parts = _finite(parts, "jitter parts")
     if np.any(parts < 0):
@@ -441,7 +448,7 @@ def read_raw(path):
         if len(words) < 3:
             raise SimulationError(f"{path}: garbled variable line {line!r}")
         names.append((words[1].lower(), words[2].lower()))
-    if len(names) != count or body.__len__() < 8 * count * points or points < 2:
+    if len(names) != count or len(body) < 8 * count * points or points < 2:
         raise SimulationError(f"{path}: {points} points of {count} variables not all present")
     data = np.frombuffer(body, dtype="<f8", count=count * points).reshape(points, count)
     if names[0][1] != "time":
@@ -489,19 +496,20 @@ def preset_band(corner):
     fine = np.array([capacitance[f"fine_code{j}"] for j in range(dco_range.FINE_UNITS + 1)])
     fine -= fine[0]
     top = 2 ** dco_range.COARSE_BITS - 1
-    points = [(0, dco_range.FINE_LOW), (top, dco_range.FINE_HIGH), (256, dco_range.FINE_LOW),
-              (256, dco_range.FINE_HIGH)]
-    measured = {}
-    for _ in range(2):
-        for point in points:
-            if point not in measured:
-                measured[point] = dco_range.oscillation(local, *point, netlist_text)["frequency"]
-        inductance, fixed = dco_range.fit_tank([coarse[c] + fine[f] for c, f in measured],
-                                               list(measured.values()))
+
+    def frequency(coarse_code, fine_code):
+        return dco_range.oscillation(local, coarse_code, fine_code, netlist_text)["frequency"]
+
+    def nearest(measured):
+        inductance, fixed = dco_range.fit_tank([coarse[c] + fine[f] for c, f in measured], list(measured.values()))
         table = dco_range.tank_frequency(inductance, fixed, coarse[:, None] + fine[None, :])
-        preset = dco_range.preset_code(table, TARGET, fine_codes=(PRESET_FINE,))
-        points = [(preset, PRESET_FINE)]
-    return preset
+        return dco_range.preset_code(table, TARGET, fine_codes=(PRESET_FINE,))
+
+    ends = [(0, dco_range.FINE_LOW), (top, dco_range.FINE_HIGH), (256, dco_range.FINE_LOW), (256, dco_range.FINE_HIGH)]
+    measured = {point: frequency(*point) for point in ends}
+    first = nearest(measured)
+    measured[(first, PRESET_FINE)] = frequency(first, PRESET_FINE)
+    return nearest(measured)
 
 
 def _moved(corner, folder):
@@ -840,14 +848,14 @@ def buffer_jitter(corner, amplitude):
     deck = buffer.deck(corner, amplitude, TARGET, "unused.dat")
     circuit = split_control(deck)
     time, waves = edge_transient(corner, "buffer_noise", circuit, stop, stop - 2e-9)
-    worst = []
+    jitter = {}
     for edge, other in (("rise", "fall"), ("fall", "rise")):
         steps = [Step("xbuffer.m1p", edge, "xbuffer.m1n"), Step("xbuffer.outp", edge, "xbuffer.outn"),
                  Step("xbuffer.a0", other), Step("xbuffer.a1", edge), Step("xbuffer.a2", other),
                  Step("ck_ser", edge)]
         path = trace_edge(time, waves, steps)
-        worst.append(path_jitter(corner, f"buffer_noise_{edge}", circuit, time, waves, path)[0])
-    return max(worst)
+        jitter[edge] = path_jitter(corner, f"buffer_noise_{edge}", circuit, time, waves, path)[0]
+    return worse_edge(jitter["rise"], jitter["fall"])
 
 
 def reference_jitter(corner):
