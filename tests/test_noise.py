@@ -172,7 +172,7 @@ def test_edge_jitter_of_a_capacitive_node_over_its_transition():
 
 
 def test_edge_jitter_keeps_the_variance_of_a_wide_node():
-    # a resistive node whose pole lies far above 1/(4 pi T) keeps nearly all of S R / (4 C) ... in volts
+    # a resistive node whose pole lies far above 1/(4 pi T) keeps nearly all of its variance, S R / (4 C)
     resistance, capacitance = 1e3, 10e-15
     frequency = np.geomspace(1e3, 1e16, 261)
     density = 1e-23 * resistance ** 2 / (1 + (2 * np.pi * frequency * resistance * capacitance) ** 2)
