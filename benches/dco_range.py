@@ -12,7 +12,7 @@ import numpy as np
 from txpll.measure import MeasurementError, frequency
 from txpll.spice import KIT_CELLS, ROOT, Corner, SimulationError, instance_nodes, read_table, run, values
 from txpll.stress import JUNCTION_PAIRS, MOSFET_TERMINALS, STRESS_PAIRS, largest_voltage
-from txpll.dco import buffer_lines, code_lines
+from txpll.dco import code_lines
 from txpll.tank import coarse_capacitance, fit_tank, tank_frequency
 
 COARSE_BITS = 9
@@ -154,6 +154,16 @@ def capacitance_deck(corner):
         lines.append(f"print c_{name}")
     lines += [".endc", ".end", ""]
     return "\n".join(lines), probes
+
+
+def buffer_lines():
+    """The output buffer into the serializer's clock inputs and the divider."""
+    return ["xbuffer tp tn ibias_buf vdd vss ck_ser ck_div cml2cmos",
+            "xserial0 ck_ser vss vss vdd vdd serial0 sky130_fd_sc_hd__clkinv_4",
+            "xserial1 ck_ser vss vss vdd vdd serial1 sky130_fd_sc_hd__clkinv_4",
+            "cwire ck_ser vss 30f",
+            "xdivider ck_div vss q0 q1 q2 q3 q4 vdd vss divider",
+            ".nodeset v(q0)=0 v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0"]
 
 
 def transient_deck(corner, coarse, fine, data_file, netlist_text):

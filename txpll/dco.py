@@ -4,7 +4,7 @@ import numpy as np
 
 from txpll.measure import MeasurementError, frequency
 from txpll.model.loop import choose_band
-from txpll.spice import KIT_CELLS, read_table, run, values
+from txpll.spice import read_table, run, values
 from txpll.tank import COARSE_BITS, FINE_UNITS, TankParameters, fit_tank
 
 STOP = 9e-9
@@ -36,17 +36,15 @@ def code_lines(coarse, fine):
 
 
 def buffer_lines():
-    """The output buffer into the serializer's clock inputs and the divider.
+    """The output buffer as its tank load and its share of the bias block.
 
-    The divider's loop of TSPC stages has no unique DC solution, and with a
-    mismatch draw at ff_cold every stepping method failed and the transient
-    operating point ran for many minutes. A nodeset of its outputs settles it."""
-    return ["xbuffer tp tn ibias_buf vdd vss ck_ser ck_div cml2cmos",
-            "xserial0 ck_ser vss vss vdd vdd serial0 sky130_fd_sc_hd__clkinv_4",
-            "xserial1 ck_ser vss vss vdd vdd serial1 sky130_fd_sc_hd__clkinv_4",
-            "cwire ck_ser vss 30f",
-            "xdivider ck_div vss q0 q1 q2 q3 q4 vdd vss divider",
-            ".nodeset v(q0)=0 v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0"]
+    The real buffer and divider on the tank left some mismatch samples at
+    ff_cold with no operating point, whatever stepping ngspice tried, so these
+    decks take the buffer's input as 30 fF a side. dco_range drives the real
+    buffer, and the loop deck too."""
+    return ["cbufferp tp vss 30f",
+            "cbuffern tn vss 30f",
+            "xbufferdiode ibias_buf ibias_buf vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16"]
 
 
 def transient_deck(corner, coarse, fine, data_file, netlist_text, temperature=None, stop=STOP):
@@ -55,12 +53,10 @@ def transient_deck(corner, coarse, fine, data_file, netlist_text, temperature=No
     probes = f"v(tp) v(tn) {tail} v(xcore.xpair.tail) " + " ".join(f"v({node})" for _, node in switch_nodes())
     # The last .temp card wins, so this one overrides the header's
     heat = [] if temperature is None else [f".temp {temperature:g}"]
-    # The divider's dynamic TSPC nodes have no DC path, hence the teraohm shunt
     lines = [f"* DCO at coarse {coarse} fine {fine}, {corner.name}",
              corner.includes("circuits/dco_core.spice"),
-             f".include {KIT_CELLS}",
              *heat,
-             ".options method=trap rshunt=1e12",
+             ".options method=trap",
              f"vsupply vdd 0 {corner.vdd}",
              "vground vss 0 0",
              "xbias vdd vdd vss ibias ibias_buf bias",
