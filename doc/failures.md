@@ -77,4 +77,15 @@ Each failure met while designing, with its cause and its fix.
 - **Divider deck fed by the buffer hung at ff_cold.** It found no operating point (singular matrix at the buffer's reference node), and a teraohm shunt did not help. Fix: the model takes the divider delay from the deck clocked by kit inverters and started with `uic`. The buffer's delay is left out, which only moves the locked phase.
 - **False mismatch under DWA.** Taking the fine steps in thermometer order as each unit's own value made DWA's rotation read the divider's curve as mismatch. Fix: the tank keeps the count curve and each unit's deviation apart.
 - **Modulator slope flattened in the tank.** The square-root law of the LC frequency leaves an unshaped floor about 80 dB down, which flattens the modulator's 60 dB a decade to 44 in the DCO's frequency. Fix: the slope is tested on the code, and on the tank a decade higher.
+- **No operating point with the real buffer on a mismatch sample.** With the real buffer and divider on the tank, some mismatch samples at ff_cold failed every stepping method and the transient operating point ran for many minutes; a nodeset of the divider outputs and a teraohm shunt helped some samples but not all. Fix: the model's and the mismatch bench's DCO decks take the buffer's input as 30 fF a side, and dco_range, which runs without mismatch, keeps the real buffer and divider.
 - **Drift read during the bias settling.** The bias still pulls the frequency by about 0.1 MHz between 5 and 8 ns. Fix: drift is read from 8 ns in 15 ns runs.
+
+## Noise estimate
+
+- **Frozen-cycle runs too slow and too large.** Each `alter` and `ac` for the sign of a device's flicker took 0.1 to 0.25 s, and plots piled up to 10 GB. Fix: `tf` gives the signed DC transfer, and `destroy all` runs between analyses.
+- **Wrong plot after a swept `.noise`.** The totals plot is left current. Fix: `destroy all`, then `setplot noise1`.
+- **Kicks left gaps in the cycle.** They were planned on the nominal 3.2 GHz period while the DCO ran at 3.22 GHz, which left 40 degree gaps. Fix: a short start-up run at the same step measures the period first.
+- **Tail flicker overstated about threefold.** The frozen cycle's small mean depends on where it puts the pair's switching. Fix: the tail's flicker goes through the pushing measured by a run that draws 30 uA from the tail node.
+- **Buffer edge traced one cycle early.** The capacitor-coupled input of the first inverter crosses 0.2 ps after the CML output, so a trace that demanded an earlier crossing skipped back a cycle. Fix: the nearest crossing within 1 ns.
+- **Buffer deck read as a B source.** Inside the frozen deck the buffer deck's title line, which has no `*`, was read as an element. Fix: frozen decks drop the title line.
+- **Start-up swing of several volts.** A 0.35 V tank `.ic` put about 0.2 A through the coil's series loss and swung the tank to 5 V for 2 ns. Fix: a start offset of 0.75/(2Q) a side, about 34 mV at Q of 11. The loop deck still starts from 0.3 V and is not changed yet.
