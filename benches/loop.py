@@ -298,6 +298,7 @@ def main():
     print(f"start_error_ps = {result.start_error * 1e12:.2f}")
     print(f"start_ratio = {result.start_ratio:.2f}")
     print(f"phase_pp_ps = {result.phase_pp * 1e12:.2f}")
+    print(f"phase_drift_ps = {result.phase_drift * 1e12:.2f}")
     print(f"mean_fine_code = {result.mean_code:.3f}")
     print(f"counts_ok = {int(result.counts_ok)}")
     print(f"power_mw = {result.power * 1e3:.3f}")

@@ -184,3 +184,76 @@ by the shortest run that shows each one.
        after REF at tt, which the acquisition gear's 2.6 ps a cycle takes about
        145 cycles to pull in. The preload, the acquisition mode and the
        lock-time sweep (row ``lock_time``) are listed.
+
+Review of the first closed loop
+-------------------------------
+
+These cases came from the netlists, benches and waveforms of the first loop that
+locked on transistors at all three corners, and from a few short runs of the
+project's own decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The DCO bench took the largest voltage between any two terminals, bulk
+       included, so the drains against the grounded p-well read 2.25 V at
+       ff_cold, while the kit models its 1.8 V devices for gate-source,
+       drain-source and bulk-source voltages up to 1.95 V.
+     - medium
+     - The tank stays centred on vdd. The bench prints ``device_stress_v``,
+       the largest gate-source, gate-drain, drain-source or bulk-source voltage
+       of every device on the tank (pair, tail, bank switches, buffer input
+       pair) with the real buffer and divider as the load. Drain to p-well is
+       the junction of the kit's 5.5 V diode and is printed apart.
+     - ``dco_range`` at every corner (row ``device_voltage``).
+   * - R2
+     - The DCO moves by about -0.06 MHz a degree at a fixed code, so a band
+       accepted at a mean fine code of 4.6 loses lock after a few degrees of
+       warming and starts a new search.
+     - medium
+     - Of the bands tried in confirmation the loop keeps the one whose mean
+       lies nearest 7.5. The model reports the hold in degrees from the worst
+       accepted landing. The tracking bank stays the first mode beyond the
+       specification.
+     - ``model`` bench (``hold_warming_c``, ``hold_cooling_c``) and the logic
+       bench's drift case.
+   * - R3
+     - The divider, snapshot, phase-detector and retime benches printed
+       figures that no row judged, so CI never ran them at the corners, and the
+       snapshot's summed count was off by 2 at ss_hot.
+     - high
+     - The snapshot is mended, and rows of the project's own in
+       ``signoff/txpll.toml`` run those benches at every corner.
+     - BLOCK_ROWS
+   * - R4
+     - At tt and ss_hot the loop was judged before it had settled. The gear
+       shifted on a count of 16 cycles while the phase still slewed at about
+       2.6 ps a cycle, overshot by about 10 ps, and the fine gear slewed back
+       through the judged window.
+     - high
+     - GEAR_RULE The loop bench prints the drift of the mean phase between the
+       two halves of the judged window, and lock needs it under 1 ps.
+     - ``loop`` bench at every corner (rows ``lock_typical``,
+       ``lock_corners``, ``lock_phase``).
+   * - R5
+     - CI took 34 minutes against a 30-minute aim before the model and logic
+       benches existed, with the loop at 29 to 35 minutes a corner.
+     - medium
+     - LOOP_TIME
+     - The CI time table in the README.
+   * - R6
+     - Where the transistor loop had settled, its noiseless limit cycle was
+       0.69 ps rms about its mean, inside the 10 kHz to 50 MHz band, against
+       the 0.5 ps that the jitter budget gave the phase detector.
+     - high
+     - The model counts the loop's own limit cycle and the modulator's
+       quantisation as deterministic jitter beside the random sources, and the
+       fine-gear gains are chosen with it inside the 1 to 4 MHz bandwidth.
+     - ``model`` bench (rows ``jitter``, ``bandwidth``, ``peaking``).

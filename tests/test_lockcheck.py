@@ -46,6 +46,7 @@ def test_locked_run():
     assert result.start_error == pytest.approx(60e-12 - 3e-12 / 21, abs=0.3e-12)
     assert result.mean_code == pytest.approx(7.5)
     assert result.power == pytest.approx(VDD * 5e-3, rel=1e-3)
+    assert result.phase_drift == pytest.approx(0, abs=0.05e-12)
 
 
 def test_late_and_early_start_keep_their_sign():
@@ -70,6 +71,39 @@ def test_start_ratio_against_the_limit_cycle():
     steady = lockcheck.judge(*loop_run(phase=np.full(30, 5e-12)), VDD, 20)
     with pytest.raises(MeasurementError):
         steady.start_ratio
+
+
+@pytest.mark.parametrize("slope", [0.4e-12, -0.4e-12])
+def test_ramp_drifts_by_half_the_window_times_its_slope(slope):
+    phase = -4e-12 + slope * (np.arange(30) - 20)
+    result = lockcheck.judge(*loop_run(phase=phase), VDD, 20)
+    assert result.phase_drift == pytest.approx(10 * slope, abs=0.05e-12)
+    assert result.phase_pp == pytest.approx(20 * abs(slope), abs=0.1e-12)
+
+
+@pytest.mark.parametrize("step", [1.1e-12, -1.1e-12])
+def test_drift_of_a_step_in_the_later_half(step):
+    phase = np.concatenate([np.full(20, 2e-12), np.full(10, 2e-12 + step)])
+    result = lockcheck.judge(*loop_run(phase=phase), VDD, 20)
+    assert result.phase_drift == pytest.approx(step, abs=0.05e-12)
+
+
+def test_drift_compares_the_later_half_with_the_earlier():
+    phase = np.concatenate([np.full(10, 9e-12), np.full(10, -3e-12), np.full(10, 1e-12)])
+    result = lockcheck.judge(*loop_run(phase=phase), VDD, 20)
+    assert result.phase_drift == pytest.approx(4e-12, abs=0.05e-12)
+
+
+def test_odd_window_fails():
+    with pytest.raises(MeasurementError):
+        lockcheck.judge(*loop_run(), VDD, 19)
+
+
+def test_garbled_waveform_fails():
+    time, ref, ckv32, ck_div, fine, supply = loop_run()
+    ref[len(ref) // 2] = np.nan
+    with pytest.raises(MeasurementError):
+        lockcheck.judge(time, ref, ckv32, ck_div, fine, supply, VDD, 20)
 
 
 def test_wide_phase_is_not_locked():

@@ -7,6 +7,7 @@ import numpy as np
 from txpll.measure import MeasurementError, crossings, cycle_counts, phase_errors
 
 DIVISION = 32
+JUDGED_CYCLES = 20
 PHASE_LIMIT = 10e-12
 CODE_RANGE = (4.0, 11.0)
 
@@ -16,6 +17,7 @@ class LockResult:
     start_phase: float
     settled_phase: float
     phase_pp: float
+    phase_drift: float
     mean_code: float
     counts: np.ndarray
     power: float
@@ -38,13 +40,18 @@ class LockResult:
         return bool(np.all(self.counts == DIVISION))
 
 
-def judge(time, ref, ckv32, ck_div, fine_count, supply_current, vdd, judged_cycles):
+def judge(time, ref, ckv32, ck_div, fine_count, supply_current, vdd, judged_cycles=JUDGED_CYCLES):
     """Lock over the last judged_cycles reference cycles.
 
     Every cycle must count exactly 32 DCO cycles, the REF-to-ckv32 phase must
     stay within 10 ps peak to peak, and the mean fine code must lie within 4 to
-    11. The fine code is read in the middle of each ckv32 cycle, away from the
+    11. The drift is the mean phase of the window's second half less its first
+    half's, the halves holding the phases at the last judged_cycles ckv32 edges
+    split evenly. It is reported beside the verdict and does not enter it yet.
+    The fine code is read in the middle of each ckv32 cycle, away from the
     retime edge."""
+    if judged_cycles < 2 or judged_cycles % 2:
+        raise MeasurementError(f"the judged window needs an even number of cycles, not {judged_cycles}")
     time = np.asarray(time, dtype=float)
     level = vdd / 2
     ref_edges = crossings(time, ref, level, "rise")
@@ -60,6 +67,8 @@ def judge(time, ref, ckv32, ck_div, fine_count, supply_current, vdd, judged_cycl
     errors = phase_errors(paired, clock_edges, period / 2)
     last = errors[-(judged_cycles + 1):]
     phase_pp = float(np.max(last) - np.min(last))
+    half = judged_cycles // 2
+    phase_drift = float(np.mean(last[-half:]) - np.mean(last[-2 * half:-half]))
 
     window = ref_edges[-(judged_cycles + 1):]
     counts = cycle_counts(window, dco_edges)
@@ -75,4 +84,5 @@ def judge(time, ref, ckv32, ck_div, fine_count, supply_current, vdd, judged_cycl
 
     locked = (np.all(counts == DIVISION) and phase_pp <= PHASE_LIMIT
               and CODE_RANGE[0] <= mean_code <= CODE_RANGE[1])
-    return LockResult(float(errors[0]), float(np.mean(last)), phase_pp, mean_code, counts, power, bool(locked))
+    return LockResult(float(errors[0]), float(np.mean(last)), phase_pp, phase_drift, mean_code, counts, power,
+                      bool(locked))
