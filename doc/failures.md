@@ -61,6 +61,9 @@ Each failure met while designing, with its cause and its fix.
 - **No operating point at ff_cold.** Gmin and source stepping failed on the whole loop deck at ff_cold (singular at the retime clock node), and ngspice fell back on a transient operating point that did not finish. Fix: rshunt of 1 Tohm on every node, which gives the TSPC dynamic nodes a DC path.
 - **Limit cycle twice the model's.** With a fine-gear step of 1/2 unit the transistor loop settled to 9.8 ps at tt and 13.1 ps at ss_hot. Fix: 1/4 unit, which gave 9.2, 7.0 and 2.7 ps at tt, ss_hot and ff_cold.
 - **Fault run crashed the range bench.** With the coarse MSB halved no band met 3.12 to 3.28 GHz at ff_cold and dco_range raised, so the fault was a crash, not a catch. Fix: the bench prints the range ends and leaves out only the figures that need a band in the range.
+- **Gear shifted while the phase still slewed.** On a count of 16 cycles the acquisition gear handed over at about 2.6 ps a cycle, overshot by about 10 ps, and the fine gear was still slewing back through the judged window. Tried: a shift on a swing of the early bit (three and three over six cycles). Not yet mended, because of the next item.
+- **Phase detector hysteresis.** With the gear shifted on a swing, no corner settled to under 1 ps of drift. The bbpd holds its last decision over a 4 to 5 ps band, because its set-reset latch loads the sense-amplifier outputs according to its own state. Tried: an inverter pair on each sense-amplifier output, which brings both flip points within about 1 ps of each other and settles tt and ss_hot, but the transient operating point at ff_cold then ran past 17 minutes. Not yet mended.
+- **Oscillator-deck preset is fragile.** The preset's frequency window (6 to 14 ns) lies inside the start transient, so decks that differ only in stop time or an unused subcircuit moved the preset by 0.6 unit at tt and switched the band from 62 to 63 at ss_hot. The loop deck also settles about one unit above the oscillator deck. Not yet mended.
 
 ## Start-up, band search and lock logic
 
