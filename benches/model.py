@@ -1,17 +1,20 @@
 #!/usr/bin/env python3
 """Edge-by-edge model at one corner, with its parameters from the block decks at that corner."""
 
+import concurrent.futures
+import dataclasses
 import sys
+import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from txpll import dco, detector, divider
+from txpll import dco, detector, divider, noise
 from txpll.measure import MeasurementError
-from txpll.model import figures
-from txpll.model.loop import LoopParameters, centre_code, code_frequency, simulate
+from txpll.model import figures, lock, spectra
+from txpll.model.loop import LoopParameters, centre_code, code_frequency, measured_sources, simulate
 from txpll.spice import Corner, SimulationError
 
 # From ckv32 at the retime block to its outputs, 352.9 ps in the retime bench
@@ -28,6 +31,10 @@ DRIFT_START = 8e-9
 DRIFT_STOP = 15e-9
 TARGET = 3.2e9
 
+PRINTED_PARTS = {"dco": "jitter_dco_ps", "reference": "jitter_reference_ps", "divider": "jitter_divider_ps",
+                 "detector": "jitter_pd_ps", "buffer": "jitter_buffer_ps", "limit_cycle": "limit_cycle_ps",
+                 "modulator": "modulator_ps"}
+
 
 def temperature_drift(corner, band):
     """DCO frequency change per degree at the band and fine code 8, from two runs."""
@@ -37,23 +44,55 @@ def temperature_drift(corner, band):
     return (there - here) / (other - corner.temp), here, there
 
 
+def measure_noise(corner):
+    """Random sources from the noise decks, in a folder of their own since they share names with ours."""
+    # noise.py still loads the divider and phase-detector decks from the bench
+    # scripts, which now keep them in txpll.divider and txpll.detector, so its
+    # loader is pointed there for those two
+    load_bench = noise.bench_module
+    moved = {"divider": divider, "bbpd": detector}
+    noise.bench_module = lambda name: moved.get(name) or load_bench(name)
+    try:
+        return noise.measure(dataclasses.replace(corner, folder=corner.folder / "noise"))
+    finally:
+        noise.bench_module = load_bench
+
+
+def save_lock_cases(results, path):
+    lines = ["case locked lock_time_us coarse moves"]
+    lines += [f"{result.name} {int(result.locked)} {result.lock_time * 1e6:.3f} {result.coarse} {result.moves}"
+              for result in results]
+    path.write_text("\n".join(lines) + "\n")
+
+
 def main():
+    began = time.monotonic()
     corner = Corner.from_environment()
     corner.folder.mkdir(parents=True, exist_ok=True)
 
-    # block runs
+    # block runs, with the RTL's cold starts around the fitted tank beside them
     tank, band, measured = dco.fit_corner_tank(corner, TARGET)
     fit_error = max(abs(code_frequency(tank, code, unit) - frequency) for (code, unit), frequency in measured.items())
-    pd_figures = detector.measure(corner)
-    # The buffer's own delay is left out, since it only moves the locked phase
-    clock_delay = divider.ripple_delay(corner)
-    drift, _, _ = temperature_drift(corner, band)
-    parameters = LoopParameters(tank, band, clock_delay, pd_figures["offset"], RETIME_DELAY)
     (corner.folder / "tank.json").write_text(tank.to_json())
+    centre = centre_code(tank, band, TARGET)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        sweep = pool.submit(lock.run_sweep, tank, lock.sweep_cases(tank, band, centre), corner.folder / "lock")
+        pd_figures = detector.measure(corner)
+        # The buffer's own delay is left out, since it only moves the locked phase
+        clock_delay = divider.ripple_delay(corner)
+        drift, _, _ = temperature_drift(corner, band)
+        lock_results = sweep.result()
+    parameters = LoopParameters(tank, band, clock_delay, pd_figures["offset"], RETIME_DELAY)
+    save_lock_cases(lock_results, corner.folder / "lock_cases.txt")
+    slowest, missed = lock.worst_lock(lock_results)
+
+    measured_noise = measure_noise(corner)
+    sources = measured_sources(measured_noise)
 
     # model runs
     transfer = figures.jitter_transfer(parameters)
-    jitter = figures.settled_jitter(parameters)
+    budget = figures.jitter_budget(parameters, sources)
+    figures.write_spectra(budget, corner.folder / "jitter_spectra.txt", TARGET)
     warming, cooling = figures.drift_hold(tank, band, drift)
     settled = simulate(parameters, np.zeros(figures.SETTLE_CYCLES + 2000)).phase_error[figures.SETTLE_CYCLES:]
     response = figures.phase_step_response(parameters)
@@ -62,13 +101,25 @@ def main():
     np.savetxt(corner.folder / "transfer.txt", np.column_stack((transfer.frequencies / 1e6, transfer.gain_db)),
                header="modulation_mhz gain_db", fmt="%.4f")
 
-    centre = centre_code(tank, band, TARGET)
     unit_step = code_frequency(tank, band, np.floor(centre)) - code_frequency(tank, band, np.floor(centre) + 1)
+    print("Random jitter is an estimate from simulated sensitivities and device noise, since ngspice has no "
+          "periodic noise analysis and its devices are silent in transient. limit_cycle_ps and modulator_ps "
+          "are deterministic jitter of a noiseless run.")
     printed = {
         "bandwidth_mhz": transfer.bandwidth / 1e6,
         "peaking_db": transfer.peaking,
-        "limit_cycle_ps": jitter.limit_cycle * 1e12,
-        "modulator_ps": jitter.modulator * 1e12,
+        "jitter_ps": budget.total * 1e12,
+        **{name: budget.parts[part] * 1e12 for part, name in PRINTED_PARTS.items()},
+        "jitter_quadrature_sum_ps": spectra.signed_root(sum(np.sign(value) * value ** 2
+                                                             for value in budget.parts.values())) * 1e12,
+        "dco_pn_dbc_1mhz": measured_noise.dco_dbc_at_1mhz,
+        "dco_flicker_corner_khz": measured_noise.dco_flicker_corner_hz / 1e3,
+        "reference_jitter_fs": measured_noise.reference_jitter_s * 1e15,
+        "divider_jitter_fs": measured_noise.divider_jitter_s * 1e15,
+        "pd_jitter_fs": measured_noise.pd_jitter_s * 1e15,
+        "buffer_jitter_fs": measured_noise.buffer_jitter_s * 1e15,
+        "lock_time_cases": len(lock_results),
+        "lock_time_missed": len(missed),
         "hold_warming_c": warming,
         "hold_cooling_c": cooling,
         "drift_mhz_per_c": drift / 1e6,
@@ -82,6 +133,14 @@ def main():
         "phase_rms_ps": np.std(settled) * 1e12,
         "step_final_ps": np.mean(response[-10:]) * 1e12,
     }
+    # A case that never locked leaves the worst lock time unknown, so none is printed
+    if missed:
+        print(f"model bench: {len(missed)} lock cases did not lock within {lock.TIMEOUT * 1e6:g} us: "
+              + ", ".join(missed), file=sys.stderr)
+    else:
+        printed["lock_time_us"] = slowest.lock_time * 1e6
+        print(f"model bench: slowest lock case {slowest.name}", file=sys.stderr)
+    printed["minutes"] = (time.monotonic() - began) / 60
     for name, value in printed.items():
         print(f"{name} = {value:.6g}")
 

@@ -107,7 +107,7 @@ def test_phase_step_slews_as_the_gains_say():
     kp, ki = 2048 / 8192, 128 / 8192
     cycles = range(12, 50)
     by_hand = [unit_gain() * sum(kp + (m + 1) * ki for m in range(n - 2)) for n in cycles]
-    assert sum(response[n] for n in cycles) == pytest.approx(sum(by_hand), rel=0.04)
+    assert sum(response[n] for n in cycles) == pytest.approx(sum(by_hand), rel=0.04, abs=0)
 
 
 def test_phase_step_settles_at_the_step():
@@ -137,12 +137,14 @@ def test_step_in_the_acquisition_gear_is_refused():
 
 def test_period_jitter_of_a_known_dco_level():
     # L(f) = f0^3 sigma^2 / f^2: -100 dBc/Hz at 1 MHz on 3.2 GHz is 55.2 fs a period
-    assert white_period_jitter(-100, 3.2e9) == pytest.approx(55.24e-15, rel=1e-3)
+    assert white_period_jitter(-100, 3.2e9) == pytest.approx(55.24e-15, rel=1e-3, abs=0)
     noise = dco_period_noise(1 << 18, RandomSources(dco_dbc=-100), 3.2e9, np.random.default_rng(3))
-    assert np.std(noise) == pytest.approx(55.24e-15, rel=0.01)
+    assert np.std(noise) == pytest.approx(55.24e-15, rel=0.01, abs=0)
 
 
-@pytest.mark.parametrize("corner, offset, expected", [(0.0, 1e6, -100.0), (0.0, 0.3e6, -89.54), (1e6, 1e6, -97.0)])
+# The last case lies in the 1/f^3 region: -100 + 10.46 + 10 log10(1 + 3.1 / 0.3) dBc/Hz
+@pytest.mark.parametrize("corner, offset, expected", [(0.0, 1e6, -100.0), (0.0, 0.3e6, -89.54), (1e6, 1e6, -97.0),
+                                                      (3.1e6, 0.3e6, -79.0)])
 def test_free_running_dco_phase_noise(corner, offset, expected):
     sources = RandomSources(dco_dbc=-100, flicker_corner=corner)
     run = simulate(loop(), np.zeros(1 << 16), sources, preset_code=7.0, dither=False, open_loop=True)
@@ -154,16 +156,16 @@ def test_white_buffer_jitter_integrates_to_its_share_of_the_band():
     quiet = simulate(loop(), np.zeros(8192), seed=5)
     noisy = simulate(loop(), np.zeros(8192), sources, seed=5)
     added = noisy.output - quiet.output
-    assert np.std(added) == pytest.approx(1e-12, rel=0.01)
+    assert np.std(added) == pytest.approx(1e-12, rel=0.01, abs=0)
     share = np.sqrt(2 * (50e6 - 100e3) / noisy.dco_rate)
-    assert spectra.integrated_jitter(added, noisy.dco_rate, 100e3) == pytest.approx(1e-12 * share, rel=0.03)
+    assert spectra.integrated_jitter(added, noisy.dco_rate, 100e3) == pytest.approx(1e-12 * share, rel=0.03, abs=0)
 
 
 def test_reference_jitter_lands_on_ref_edges_only():
     sources = RandomSources(reference=0.5e-12)
     quiet = simulate(loop(), np.zeros(2000), seed=7)
     noisy = simulate(loop(), np.zeros(2000), sources, seed=7)
-    assert np.std(noisy.reference - quiet.reference) == pytest.approx(0.5e-12, rel=0.05)
+    assert np.std(noisy.reference - quiet.reference) == pytest.approx(0.5e-12, rel=0.05, abs=0)
     assert np.array_equal(noisy.dco[:2 * DIVISION], quiet.dco[:2 * DIVISION])
 
 

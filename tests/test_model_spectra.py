@@ -23,12 +23,12 @@ def second_order(frequencies, natural, damping):
 def test_white_jitter_integrates_to_its_share_of_the_band():
     white = 1e-12 * np.random.default_rng(1).standard_normal(1 << 21)
     expected = 1e-12 * np.sqrt(2 * (50e6 - 10e3) / RATE)
-    assert spectra.integrated_jitter(white, RATE) == pytest.approx(expected, rel=0.03)
+    assert spectra.integrated_jitter(white, RATE) == pytest.approx(expected, rel=0.03, abs=0)
 
 
 def test_a_tone_counts_inside_the_band_only():
     inside = sine(2e-12, 3.1e6, 1 << 21)
-    assert spectra.integrated_jitter(inside, RATE) == pytest.approx(2e-12 / np.sqrt(2), rel=0.01)
+    assert spectra.integrated_jitter(inside, RATE) == pytest.approx(2e-12 / np.sqrt(2), rel=0.01, abs=0)
     outside = sine(2e-12, 200e6, 1 << 21)
     assert spectra.integrated_jitter(outside, RATE) < 0.01e-12
 

@@ -1,4 +1,4 @@
-"""Plots for the datasheet, made from a closed-loop run folder.
+"""Plots for the datasheet, made from a closed-loop or model run folder.
 
     python3 -m txpll.plots RUN_FOLDER doc/plots
 """
@@ -12,8 +12,13 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from txpll.measure import crossings, phase_errors
+from txpll.measure import MeasurementError, crossings, phase_errors
 from txpll.spice import read_table
+
+SPECTRA = "jitter_spectra.txt"
+LABELS = {"total": "total, every source", "limit_cycle": "limit cycle (deterministic)",
+          "modulator": "modulator (deterministic)", "dco": "DCO", "reference": "reference",
+          "divider": "divider", "detector": "phase detector", "buffer": "output buffer"}
 
 
 def lock_transient(folder, output, vdd=1.8):
@@ -38,7 +43,52 @@ def lock_transient(folder, output, vdd=1.8):
     figure.savefig(Path(output) / "lock_transient.png", dpi=90)
 
 
+def read_spectra(path):
+    """Carrier and the densities (s^2/Hz) by name from the model bench's spectra file."""
+    lines = Path(path).read_text().splitlines()
+    try:
+        carrier = float(lines[0].lstrip("# ").split(",")[0].split()[1])
+        names = lines[1].lstrip("# ").split()
+        data = np.loadtxt(path, ndmin=2)
+    except (IndexError, ValueError) as error:
+        raise MeasurementError(f"{path}: not a spectra file ({error})") from None
+    if names[:2] != ["frequency_hz", "width_hz"] or "total" not in names or data.shape[1] != len(names):
+        raise MeasurementError(f"{path}: columns {names} do not match the data")
+    if data.shape[0] < 2 or not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasurementError(f"{path}: need two or more finite rows at rising frequency")
+    return carrier, {name: data[:, index] for index, name in enumerate(names)}
+
+
+def jitter_spectra(folder, output, corner="tt"):
+    carrier, columns = read_spectra(Path(folder) / SPECTRA)
+    frequency = columns.pop("frequency_hz")
+    columns.pop("width_hz")
+
+    figure, axis = plt.subplots(figsize=(7, 4.5))
+    for name, density in columns.items():
+        # A random part is its runs less the noiseless run, so where it adds
+        # less than the limit cycle moves between runs it can dip below zero
+        level = np.full(density.shape, np.nan)
+        shown = density > 0
+        level[shown] = 10 * np.log10(density[shown] * (2 * np.pi * carrier) ** 2 / 2)
+        style = dict(color="black", linewidth=2) if name == "total" else dict(linewidth=1)
+        axis.semilogx(frequency, level, label=LABELS.get(name, name), **style)
+    axis.set_xlabel("offset from the carrier (Hz)")
+    axis.set_ylabel("phase noise at ck_ser (dBc/Hz)")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=7, ncol=2)
+    axis.set_title(f"Output phase noise by source, model at {corner}")
+    figure.tight_layout()
+    figure.savefig(Path(output) / "jitter_spectra.png", dpi=90)
+
+
 if __name__ == "__main__":
     if len(sys.argv) != 3:
         sys.exit("usage: python3 -m txpll.plots RUN_FOLDER OUTPUT_FOLDER")
-    lock_transient(sys.argv[1], sys.argv[2])
+    folder, output = Path(sys.argv[1]), sys.argv[2]
+    if (folder / SPECTRA).exists():
+        jitter_spectra(folder, output, folder.name)
+    elif (folder / "loop.dat").exists():
+        lock_transient(folder, output)
+    else:
+        sys.exit(f"{folder} holds neither {SPECTRA} nor loop.dat")

@@ -1,4 +1,4 @@
-"""Loop figures from model runs: jitter transfer, deterministic and total jitter, phase step, drift hold."""
+"""Loop figures from model runs: jitter transfer, jitter budget, phase step, drift hold."""
 
 from dataclasses import dataclass
 
@@ -60,30 +60,72 @@ def jitter_transfer(parameters, amplitude=TRANSFER_AMPLITUDE, sources=TRANSFER_S
     return Transfer(np.array(used), np.array(gains), bandwidth, peaking)
 
 
+RANDOM_PARTS = ("dco", "reference", "divider", "detector", "buffer")
+JITTER_SEEDS = (1, 2, 3)
+
+
+def alone(sources, part):
+    """The one random source named by part, with every other one at zero."""
+    if part == "dco":
+        return RandomSources(dco_dbc=sources.dco_dbc, flicker_corner=sources.flicker_corner)
+    if part not in RANDOM_PARTS:
+        raise ValueError(f"no random source called {part}")
+    return RandomSources(**{part: getattr(sources, part)})
+
+
 @dataclass(frozen=True)
-class Jitter:
-    """Rms jitter over the band, in seconds."""
+class Budget:
+    """Jitter at ck_ser over the band by cause, in seconds, with the spectra behind it.
 
-    limit_cycle: float
-    modulator: float
+    total comes from runs with every source. limit_cycle is the noiseless
+    loop seen through the tuning word, as if the bank followed it exactly,
+    and modulator is what the whole-unit steps add to that. Each random part
+    is what its source adds in quadrature to the noiseless run when it runs
+    alone. That can come out negative, since noise at the detector lowers a
+    bang-bang loop's gain and can shrink the limit cycle, so the sign is kept.
+    spectra holds each part's density (s^2/Hz) in the groups of frequency and
+    width, a random part as its runs less the noiseless run."""
+
     total: float
+    parts: dict
+    frequency: np.ndarray
+    width: np.ndarray
+    spectra: dict
 
 
-def settled_jitter(parameters, sources=NOISELESS, seed=1, cycles=JITTER_CYCLES, band=JITTER_BAND):
-    """Jitter at ck_ser in lock, with the deterministic part split into its two causes.
-
-    limit_cycle is the bang-bang loop with its detector's one-bit decisions,
-    seen through the tuning word as if the bank followed it exactly, and
-    modulator is what the bank's whole-unit steps add to that. total is the
-    output with every source given, random ones included."""
-    run = simulate(parameters, np.zeros(SETTLE_CYCLES + cycles), sources, seed=seed)
+def jitter_budget(parameters, sources, seeds=JITTER_SEEDS, cycles=JITTER_CYCLES, band=JITTER_BAND):
+    """Jitter budget in lock, every random run repeated over seeds and its density averaged."""
+    stimulus = np.zeros(SETTLE_CYCLES + cycles)
     settled = slice(SETTLE_CYCLES * DIVISION, None)
-    rate = run.dco_rate
-    word = run.dco_word[settled]
-    quantisation = run.dco[settled] - run.dco_word[settled]
-    return Jitter(spectra.integrated_jitter(word, rate, *band),
-                  spectra.integrated_jitter(quantisation, rate, *band),
-                  spectra.integrated_jitter(run.output[settled], rate, *band))
+
+    # noiseless run
+    quiet = simulate(parameters, stimulus)
+    rate = quiet.dco_rate
+    word = quiet.dco_word[settled]
+    frequency, width, noiseless = spectra.grouped_psd(quiet.output[settled], rate, *band)
+    densities = {"limit_cycle": spectra.grouped_psd(word, rate, *band)[2],
+                 "modulator": spectra.grouped_psd(quiet.dco[settled] - word, rate, *band)[2]}
+    parts = {name: float(np.sqrt(np.sum(density * width))) for name, density in densities.items()}
+
+    def averaged(chosen):
+        runs = [simulate(parameters, stimulus, chosen, seed=seed).output[settled] for seed in seeds]
+        return np.mean([spectra.grouped_psd(run, rate, *band)[2] for run in runs], axis=0)
+
+    # each source alone, then all together
+    for part in RANDOM_PARTS:
+        densities[part] = averaged(alone(sources, part)) - noiseless
+        parts[part] = spectra.signed_root(np.sum(densities[part] * width))
+    densities["total"] = averaged(sources)
+    total = float(np.sqrt(np.sum(densities["total"] * width)))
+    return Budget(total, parts, frequency, width, densities)
+
+
+def write_spectra(budget, path, carrier):
+    """The budget's densities as a table, total first, for the plot of phase noise by source."""
+    names = ["total", "limit_cycle", "modulator", *RANDOM_PARTS]
+    columns = [budget.frequency, budget.width] + [budget.spectra[name] for name in names]
+    np.savetxt(path, np.column_stack(columns), fmt="%.6e",
+               header=f"carrier_hz {carrier:g}, densities in s^2/Hz\nfrequency_hz width_hz " + " ".join(names))
 
 
 def phase_step_response(parameters, step=STEP, sources=NOISELESS, seed=1, before=STEP_BEFORE, window=STEP_WINDOW):

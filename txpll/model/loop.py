@@ -61,6 +61,13 @@ class RandomSources:
 NOISELESS = RandomSources()
 
 
+def measured_sources(noise):
+    """RandomSources from the noise bench's NoiseSources."""
+    return RandomSources(dco_dbc=noise.dco_dbc_at_1mhz, flicker_corner=noise.dco_flicker_corner_hz,
+                         reference=noise.reference_jitter_s, divider=noise.divider_jitter_s,
+                         detector=noise.pd_jitter_s, buffer=noise.buffer_jitter_s)
+
+
 def white_period_jitter(dco_dbc, carrier, offset=1e6):
     """Rms jitter of each DCO period that gives dco_dbc at offset in the 1/f^2 region.
 

@@ -130,3 +130,52 @@ def agreement_pct(model, transistor, step):
     if not np.isfinite(step) or step == 0:
         raise MeasurementError("the step must be finite and non-zero")
     return float(100 * np.sqrt(np.mean((model - transistor) ** 2)) / abs(step))
+
+
+
+# Spectra in groups of bins
+
+def band_groups(frequency, low, high, least=16, per_decade=20):
+    """Index ranges (start, stop) that split the bins from low to high into groups.
+
+    A group spans about 1/per_decade of a decade and at least least bins, so
+    low frequencies get groups of equal width and high ones groups of equal
+    ratio. A short last group is merged into the one before."""
+    frequency = np.asarray(frequency, dtype=float)
+    inside = np.flatnonzero((frequency >= low) & (frequency <= high))
+    if inside.size < least:
+        raise MeasurementError(f"fewer than {least} bins between {low:.3g} and {high:.3g} Hz")
+    start, end = int(inside[0]), int(inside[-1]) + 1
+    groups = []
+    while start < end:
+        stop = max(start + least, int(np.searchsorted(frequency, frequency[start] * 10 ** (1 / per_decade))))
+        if end - stop < least:
+            stop = end
+        groups.append((start, stop))
+        start = stop
+    return groups
+
+
+def grouped_psd(deviation, rate, low=10e3, high=50e6, least=16, per_decade=20):
+    """timing_psd averaged over band_groups, as (centre, width, density).
+
+    The sum of density times width is the square of integrated_jitter over
+    the same band."""
+    if not 0 < low < high <= rate / 2:
+        raise MeasurementError("need 0 < low < high <= rate / 2")
+    frequency, density = timing_psd(deviation, rate)
+    resolution = frequency[1]
+    if low < 4 * resolution:
+        raise MeasurementError(f"record too short: {resolution:.3g} Hz bins for a band from {low:.3g} Hz")
+    groups = band_groups(frequency, low, high, least, per_decade)
+    centre = np.array([np.sqrt(frequency[start] * frequency[stop - 1]) for start, stop in groups])
+    width = np.array([(stop - start) * resolution for start, stop in groups])
+    average = np.array([np.mean(density[start:stop]) for start, stop in groups])
+    return centre, width, average
+
+
+def signed_root(power):
+    """Square root that keeps the sign, for a difference of squares that can come out negative."""
+    if not np.isfinite(power):
+        raise MeasurementError("power difference is not finite")
+    return float(np.sign(power) * np.sqrt(abs(power)))
