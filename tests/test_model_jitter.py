@@ -61,7 +61,7 @@ def test_grouped_density_puts_a_tone_in_its_group():
     frequency, width, density = spectra.grouped_psd(tone, RATE)
     power = density * width
     where = np.argmax(power)
-    assert frequency[where] == pytest.approx(3.1e6, rel=0.07)
+    assert frequency[where] == pytest.approx(3.1e6, rel=0.13)
     assert power[where] == pytest.approx(2e-24, rel=0.01, abs=0)
 
 

@@ -135,7 +135,7 @@ def agreement_pct(model, transistor, step):
 
 # Spectra in groups of bins
 
-def band_groups(frequency, low, high, least=16, per_decade=20):
+def band_groups(frequency, low, high, least=64, per_decade=10):
     """Index ranges (start, stop) that split the bins from low to high into groups.
 
     A group spans about 1/per_decade of a decade and at least least bins, so
@@ -156,7 +156,7 @@ def band_groups(frequency, low, high, least=16, per_decade=20):
     return groups
 
 
-def grouped_psd(deviation, rate, low=10e3, high=50e6, least=16, per_decade=20):
+def grouped_psd(deviation, rate, low=10e3, high=50e6, least=64, per_decade=10):
     """timing_psd averaged over band_groups, as (centre, width, density).
 
     The sum of density times width is the square of integrated_jitter over
