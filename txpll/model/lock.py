@@ -17,8 +17,8 @@ TARGET = 3.2e9
 PHASES = 8
 TIMEOUT = 45e-6
 
-# Mean fine codes that the target needs in the corner's band. The search
-# rounds at about 6 and 10, and confirmation moves a band outside 4.5 to 10.5.
+# Mean fine codes that the target needs in the corner's band, just inside and
+# just outside the 4.5 to 10.5 that band confirmation accepts
 EDGE_CODES = (4.4, 4.6, 10.4, 10.6)
 
 
