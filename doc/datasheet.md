@@ -135,13 +135,13 @@ Device stress comes from `signoff sim signoff/txpll.toml dco_range --corner C` a
 
 The loop figures come from a noiseless transient: the phase figures are the loop's own limit cycle and settling, not random jitter.
 
-No random jitter is quoted: ngspice's devices are silent in transient, and the jitter of a noiseless run is not random jitter. Integrated jitter waits for the random sources, and lock time from cold start waits for band search and the sequencer.
+No random jitter is taken from the transistor loop, since ngspice's devices are silent in transient. Integrated jitter and lock time from cold start come from the model (section Loop model).
 
 ## Loop model
 
 The edge-by-edge model (`txpll/model`) runs the loop one DCO edge at a time. Each DCO period is 2 pi sqrt(L C) of the tank's summed capacitance: the fixed part, the coarse bits that are on, the fine bank's curve at the number of units on, and the own deviation of each unit that is on. The fine bank sits behind a MIM divider, so its n-th unit adds a little less than the one before it. We keep that curve apart from the units' mismatch so that DWA's rotation does not read the curve as mismatch. ckv32 follows every 32nd DCO edge after the divider's delay, and the phase detector decides early when ckv32 minus REF exceeds its offset. The logic is a Python reference (`txpll/loop_reference.py`) that an Icarus test holds cycle-exact to `txpll_loop`. A decision reaches the bank two ckv32 cycles later, one cycle in the logic and one in the retime flops, and the bank switches at the retime point, 353 ps after the ckv32 edge.
 
-`benches/model.py` fits the model at each corner from block runs of that corner. The bank deck gives the capacitance of each coarse bit, of each thermometer fine code and of each lone fine unit, on one instance of each bank. Six DCO transients give the inductance and the fixed capacitance, the phase detector's sweep gives its offset, and the divider deck gives the ck_div-to-ckv32 delay. The retime delay comes from the retime bench at tt. The detector is taken as ideal apart from its offset, since the sweep only bounds its resolution from above.
+`benches/model.py` fits the model at each corner from block runs of that corner. The bank deck gives the capacitance of each coarse bit, of each thermometer fine code and of each lone fine unit, on one instance of each bank. Six DCO transients give the inductance and the fixed capacitance, the phase detector's sweep gives its offset, and the divider deck gives the ck_div-to-ckv32 delay. The retime delay comes from the retime bench at tt. The detector is taken as ideal apart from its offset, since the sweep only bounds its resolution from above. The same bench also runs the noise decks of `txpll/noise.py` at the corner and the RTL's cold starts around the fitted tank.
 
 ### Definitions
 
@@ -153,8 +153,9 @@ The edge-by-edge model (`txpll/model`) runs the loop one DCO edge at a time. Eac
 | Drift hold | Degrees of warming and of cooling that the fine bank absorbs from the worst landing that band confirmation accepts (mean fine code 4.5 or 10.5) to the loss-of-lock limit (4 or 11). The drift is measured at the corner by two DCO runs at the band and fine code 8, at the corner's temperature and 20 degrees away (20 degrees below at ss_hot). |
 | Phase step | REF is stepped by 10 ps in the fine gear after lock. The response is the ckv32 phase at the 40 reference edges from the step on, measured from its mean over the 20 cycles before the step. |
 | Agreement | The rms difference of the model's and the transistor loop's phase-step responses over those 40 cycles, divided by the step, in percent. |
-
-Random noise goes into the same runs as plain numbers per corner (`RandomSources` in `txpll/model/loop.py`): the free-running DCO's phase noise in dBc/Hz at 1 MHz in its 1/f^2 region with its flicker corner, and white rms jitter on each REF edge, each ckv32 edge, the detector's decision and each ck_ser edge. `settled_jitter` then integrates the ck_ser edges from 10 kHz to 50 MHz. No random source is measured yet, so no total is given here.
+| Integrated jitter | Rms jitter of the ck_ser edges from 10 kHz to 50 MHz with every random source in, over 65536 reference cycles after 1500 to settle, its density averaged over seeds 1, 2 and 3. |
+| Part of a random source | What the source adds in quadrature to the noiseless run when it runs alone, with the same seeds and record. A negative part means that the source left the loop quieter than the noiseless run. |
+| Lock time | Time from the write of the enable bit to the rise of the lock output, band search included, in `txpll_top` around the analog model. The figure is the slowest of the cases below. |
 
 ### Results
 
@@ -176,6 +177,58 @@ The model's figures below come from `signoff sim signoff/txpll.toml model --corn
 
 Both loop rows fail at every corner with the fine-gear gains of the RTL (1/4 unit proportional, 1/64 unit integral). In the model the fine gear is a bang-bang loop whose detector is linearised by the loop's own limit cycle and the modulator's noise, about 0.6 ps rms at the detector, and at that gain the proportional step alone puts the bandwidth near 8 MHz. The two-cycle latency then costs most of the phase margin, which gives the peaking.
 
+### Integrated jitter
+
+The random sources are estimates from simulated sensitivities and device noise, since ngspice has no periodic noise analysis and its devices are silent in transient. `txpll/noise.py` takes the free-running DCO's phase noise from charge kicks in one transient (the impulse sensitivity function) and `.noise` at frozen points of the cycle, and its 1/f^3 corner from the flicker of the pair and of the tail. The edges of REF, ckv32, the detector's decision and ck_ser get white jitter from `.noise` along each edge's path, and REF adds the crystal oscillator's floor of -150 dBc/Hz. The model bench runs these decks at its own corner, which takes about two thirds of its time.
+
+| Random source | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| DCO phase noise at 1 MHz, 1/f^2 region (dBc/Hz) | -118.06 | -117.24 | -118.67 |
+| DCO 1/f^3 corner (MHz) | 3.09 | 1.21 | 4.27 |
+| REF edge, with the crystal floor (fs rms) | 503.5 | 504.0 | 503.4 |
+| ckv32 edge, divider (fs rms) | 114.9 | 176.3 | 96.5 |
+| Detector decision (fs rms) | 71.4 | 118.6 | 60.7 |
+| ck_ser edge, output buffer (fs rms) | 84.7 | 103.2 | 81.6 |
+
+In the model each DCO period gets white jitter that gives the measured level at 1 MHz, plus a seeded 1/f frequency noise that equals it at the flicker corner, so the 1/f^3 region below the corner is in. A test checks both regions against a known level. REF, ckv32 and the detector get one Gaussian draw per reference cycle and ck_ser one per edge. Every stream has its own fixed seed.
+
+| Jitter at ck_ser, 10 kHz to 50 MHz (ps rms) | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| Total, every source (`jitter_ps`) | 0.705 | 0.794 | 0.618 | at most 1.5, stretch 1.2 |
+| DCO, random | 0.165 | 0.105 | 0.161 | |
+| Reference, random | 0.369 | 0.375 | 0.348 | |
+| Divider, random | 0.187 | 0.218 | 0.165 | |
+| Phase detector, random | 0.128 | 0.154 | 0.099 | |
+| Output buffer, random | 0.013 | 0.014 | 0.015 | |
+| Limit cycle with detector quantisation, deterministic | 0.417 | 0.496 | 0.343 | |
+| Modulator quantisation, deterministic | 0.413 | 0.472 | 0.350 | |
+| All parts summed in quadrature | 0.747 | 0.832 | 0.651 | |
+
+The figures come from `signoff sim signoff/txpll.toml model --corner CORNER` at commit 1703560 (tt) and c0ed92b (ss_hot, ff_cold), which differ only in a comment, with the schematic's block runs. Both jitter rows are met at every corner, with the fine-gear gains that miss the bandwidth and peaking rows.
+
+The parts do not add in quadrature to the total, and we should not expect them to. A bang-bang detector's gain falls as the jitter at its input rises, so every source changes the loop that carries the others, and noise at the detector breaks up the noiseless limit cycle. The plot shows both effects. The reference and detector parts dip below zero near 11 MHz, where the noiseless limit cycle has most of its energy. Below the loop bandwidth the divider and detector parts sit near -123 and -125 dBc/Hz at tt, about 10 dB above what their own white jitter would give if passed unchanged (-133 and -137 dBc/Hz), so most of what they add there is the detector's quantisation turned into wander. The small parts are differences of two nearly equal figures, so they are less certain than the total.
+
+![Output phase noise by source at tt](plots/jitter_spectra.png)
+
+The plot comes from the tt run above, made by `python3 -m txpll.plots RUN_FOLDER doc/plots` on the run's folder (`spec/model/tt` under the output of `signoff sim`). A random part is drawn only where it is above zero.
+
+### Lock time
+
+The model bench builds `txpll_top` in Verilator once a run and drives it through the logic bench's cocotb driver and analog model (`tests/logic`), with the corner's fitted tank in place of the typical one. Each case resets the logic, writes the enable bit and waits up to 45 us for lock. Band search, band confirmation, the gear and lock detection are all the RTL's own.
+
+The sweep has 40 cases. There are five targets, each as a mean fine code that 3.2 GHz needs in the corner's band. One is the corner's own tank, and the other four move its fixed capacitance so that the target needs 4.4, 4.6, 10.4 or 10.6, just inside and just outside the 4.5 to 10.5 that band confirmation accepts. Each target runs at eight phases of REF against ckv32, in steps of an eighth of a reference period. The analog model starts the DCO on a REF edge, so we set the phase through the divider's state at that moment.
+
+| Lock time from enable (us) | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| Corner's own tank (mean code 6.15, 6.26, 6.16) | 9.34 | 12.54 to 13.18 | 15.10 to 15.74 | |
+| Target at mean code 4.4 | 19.05 to 19.71 | 15.98 to 17.26 | 9.97 to 9.98 | |
+| Target at mean code 4.6 | 15.74 to 16.38 | 15.21 to 15.22 | 6.79 to 17.02 | |
+| Target at mean code 10.4 | 18.30 to 21.51 | 15.74 to 16.38 | 6.79 to 7.43 | |
+| Target at mean code 10.6 | 13.17 to 13.82 | 10.61 to 11.26 | 14.46 to 15.10 | |
+| Slowest case (`lock_time_us`) | 21.51 | 17.26 | 17.02 | at most 10 |
+
+The figures come from the same runs as the jitter. Band confirmation moved the band once for the target at 4.4 at tt, twice for 4.4 and once for 4.6 at ss_hot, and never elsewhere. At ff_cold the search itself ends on band 422 or 423 for the target at 4.6, depending on the phase, which gives the wide spread of that row. A few targets lock within 10 us at every phase (the corner's own tank at tt, and 4.4 and 10.4 at ff_cold), but the slowest case takes 17 to 21.5 us at every corner, so the row fails with the gear shifted after 16 cycles.
+
 ### Mismatch spur
 
 `benches/mismatch.py` takes the fine bank's unit values from the bank deck of its own sample (signoff switches the kit's mismatch on with `MC_MM_SWITCH`, and the kit's MIM model carries 0.47 % over the square root of its area in um2). It then runs the model open loop at the band's integer code plus each of the fractions 25, 51, 76 and 102 /128, with dither and DWA, for 32768 reference cycles. The spur is the largest line from 1 MHz to 1.6 GHz off the carrier in a flat-top spectrum of the DCO edges. Below 1 MHz the closed loop removes what the open-loop model shows. A bin of noise is read as a tone too, so the figure bounds the spur from above.
@@ -194,4 +247,5 @@ The largest line sits at 19.5 MHz at the fraction 51 in every sample and barely 
 
 - At the crossings run outside CI, the output buffer gives no clock from the smallest tank swing at ss, 1.71 V and -40 C, the DCO swings only about 0.2 V at the bottom of its range in the cold with res and cap high, and device stress reaches 1.955 V at ss, 1.71 V and 125 C with res and cap low. The design notes list these under Crossings.
 - The snapshot's summed count is off by 2 at ss_hot in its own bench (limit 1).
+- Lock from enable takes up to 21.5 us in the model's sweep, over the 10 us limit, with the gear shifted on a 16-cycle count.
 - The closed-loop bench on transistors still runs `txpll_loop` alone from presets and finds its band by simulation. The sequencer, band search, lock detection and registers of `txpll_top` have run only in the logic bench, around a Python model of the analog blocks.
