@@ -165,8 +165,6 @@ The model's figures below come from `signoff sim signoff/txpll.toml model --corn
 |---|---|---|---|---|
 | Fine-gear bandwidth (MHz) | 8.23 | 8.92 | 7.22 | 1 to 4 |
 | Jitter peaking (dB) | 3.23 | 3.72 | 2.91 | at most 1 |
-| Limit cycle with detector quantisation, 10 kHz to 50 MHz (ps rms) | 0.417 | 0.496 | 0.343 | |
-| Modulator quantisation, 10 kHz to 50 MHz (ps rms) | 0.413 | 0.472 | 0.350 | |
 | DCO drift at a fixed code (MHz per degree) | -0.0387 | -0.0535 | -0.0158 | |
 | Warming held from fine code 4.5 (degrees) | 5.18 | 4.25 | 10.8 | |
 | Cooling held from fine code 10.5 (degrees) | 5.09 | 4.18 | 10.6 | |
