@@ -46,16 +46,7 @@ def temperature_drift(corner, band):
 
 def measure_noise(corner):
     """Random sources from the noise decks, in a folder of their own since they share names with ours."""
-    # noise.py still loads the divider and phase-detector decks from the bench
-    # scripts, which now keep them in txpll.divider and txpll.detector, so its
-    # loader is pointed there for those two
-    load_bench = noise.bench_module
-    moved = {"divider": divider, "bbpd": detector}
-    noise.bench_module = lambda name: moved.get(name) or load_bench(name)
-    try:
-        return noise.measure(dataclasses.replace(corner, folder=corner.folder / "noise"))
-    finally:
-        noise.bench_module = load_bench
+    return noise.measure(dataclasses.replace(corner, folder=corner.folder / "noise"))
 
 
 def save_lock_cases(results, path):

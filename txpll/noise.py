@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from txpll import detector as detector_decks
+from txpll import divider as divider_decks
 from txpll.measure import MeasurementError, crossings, phase_errors
 from txpll.spice import KIT_CELLS, ROOT, SimulationError, read_table, run, values
 
@@ -825,7 +827,7 @@ def path_jitter(corner, name, circuit, time, waves, path):
 
 
 def divider_jitter(corner):
-    divider = bench_module("divider")
+    divider = divider_decks
     period = 1 / TARGET
     stop = 80 * period
     deck, _ = divider.deck(corner, TARGET, stop)
@@ -885,7 +887,7 @@ def pd_jitter(corner):
     time to the sense difference comes from two runs with REF moved by
     GAIN_SKEW either way. The REF splitter's own edge jitter is added,
     weighted by the slews of ref_true and ref_bar."""
-    bbpd = bench_module("bbpd")
+    bbpd = detector_decks
     stop = bbpd.FIRST_EDGE + 0.6e-9
     runs = []
     for skew, name in ((0.0, "pd_noise"), (GAIN_SKEW, "pd_noise_early"), (-GAIN_SKEW, "pd_noise_late")):
