@@ -19,12 +19,12 @@ def test_fit_recovers_known_tank():
     capacitance = np.array([0.0, 0.4e-12, 1.2e-12])
     measured = dco_range.tank_frequency(1.02e-9, 0.7e-12, capacitance)
     inductance, fixed = dco_range.fit_tank(capacitance, measured)
-    assert inductance == pytest.approx(1.02e-9, rel=1e-9)
-    assert fixed == pytest.approx(0.7e-12, rel=1e-9)
+    assert inductance == pytest.approx(1.02e-9, rel=1e-9, abs=0)
+    assert fixed == pytest.approx(0.7e-12, rel=1e-9, abs=0)
 
 
 def test_known_tank_frequency():
-    assert dco_range.tank_frequency(1e-9, 2.47e-12, 0.0) == pytest.approx(3.2025e9, rel=1e-4)
+    assert dco_range.tank_frequency(1e-9, 2.47e-12, 0.0) == pytest.approx(3.2025e9, rel=1e-4, abs=0)
 
 
 def test_fit_rejects_garbled_points():
@@ -46,7 +46,7 @@ def test_overlap_of_ideal_bank():
     overlap = dco_range.band_overlap(table, 3.12e9, 3.28e9)
     # near 3.12 GHz seven units of 0.6 fF outweigh one 2.5 fF step by 1.7 fF
     slope = 3.12e9 / (2 * (1 / ((2 * np.pi * 3.12e9) ** 2 * 1e-9)))
-    assert overlap == pytest.approx(1.7e-15 * slope, rel=0.03)
+    assert overlap == pytest.approx(1.7e-15 * slope, rel=0.03, abs=0)
     assert overlap > 0
 
 
@@ -69,11 +69,11 @@ def test_fine_step_is_largest_in_band():
     table = ideal_table()
     step = dco_range.largest_fine_step(table, 3.12e9, 3.28e9)
     slope = 3.28e9 / (2 * (1 / ((2 * np.pi * 3.28e9) ** 2 * 1e-9)))
-    assert step == pytest.approx(0.6e-15 * slope, rel=0.02)
+    assert step == pytest.approx(0.6e-15 * slope, rel=0.02, abs=0)
     for column in (3, 12):
         uneven = table.copy()
         uneven[:, column:] -= 0.2e6
-        assert dco_range.largest_fine_step(uneven, 3.12e9, 3.28e9) == pytest.approx(step + 0.2e6, rel=0.02)
+        assert dco_range.largest_fine_step(uneven, 3.12e9, 3.28e9) == pytest.approx(step + 0.2e6, rel=0.02, abs=0)
 
 
 def test_preset_and_coarse_step():
@@ -128,6 +128,6 @@ def test_settled_waves_feed_the_stress():
     wave = {"tp": np.array([2.2, 1.3]), "tn": np.array([1.3, 2.3]), "tail": np.array([0.4, 0.4])}
     devices = dco_range.terminal_waves(terminals, wave)
     assert devices["xpp"]["b"] == 0.0
-    assert dco_range.largest_voltage(devices) == (pytest.approx(1.9), "xpp", "gs")
+    assert dco_range.largest_voltage(devices) == (pytest.approx(1.9, rel=1e-6, abs=0), "xpp", "gs")
     with pytest.raises(KeyError):
         dco_range.terminal_waves({"xpp": {"d": "missing"}}, wave)

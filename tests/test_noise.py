@@ -53,7 +53,7 @@ def test_isf_scales_with_swing_and_charge():
 
 def test_charge_swing_uses_the_node_peak():
     # 2.5 pF per side and 0.76 V differential peak: 0.38 V on each node
-    assert noise.charge_swing(2.5e-12, 0.76) == pytest.approx(0.95e-12, rel=1e-12)
+    assert noise.charge_swing(2.5e-12, 0.76) == pytest.approx(0.95e-12, rel=1e-12, abs=0)
     with pytest.raises(MeasurementError):
         noise.charge_swing(2.5e-12, 0.0)
 
@@ -140,12 +140,12 @@ def test_flicker_corner_by_hand():
     white = np.full(8, 1e-22)
     theta = np.linspace(0, 2 * np.pi, 8, endpoint=False)
     steady = np.full((1, 8), 1e-9)
-    assert noise.flicker_corner(steady, white) == pytest.approx(1e-18 / 1e-22, rel=1e-12)
+    assert noise.flicker_corner(steady, white) == pytest.approx(1e-18 / 1e-22, rel=1e-12, abs=0)
     # a transfer that changes sign over the cycle upconverts nothing
     assert noise.flicker_corner(1e-9 * np.cos(theta)[None, :], white) == pytest.approx(0.0, abs=1e-9)
     # devices add as powers of their cycle means
     both = np.vstack((np.full(8, 1e-9), np.full(8, -2e-9)))
-    assert noise.flicker_corner(both, white) == pytest.approx(5e-18 / 1e-22, rel=1e-12)
+    assert noise.flicker_corner(both, white) == pytest.approx(5e-18 / 1e-22, rel=1e-12, abs=0)
     with pytest.raises(MeasurementError):
         noise.flicker_corner(np.ones((1, 7)), white)
     with pytest.raises(MeasurementError):
@@ -158,17 +158,17 @@ def test_edge_jitter_from_flat_voltage_noise():
     # 1e-16 V^2/Hz over 10 GHz is 1 mV rms; at 20 V/ns that is 50 fs
     frequency = np.geomspace(1e6, 1e10, 41)
     density = np.full(41, 1e-16 * 1e10 / (1e10 - 1e6))
-    assert noise.edge_jitter(frequency, density, 20e9) == pytest.approx(50e-15, rel=1e-6)
-    assert noise.edge_jitter(frequency, density, -20e9) == pytest.approx(50e-15, rel=1e-6)
-    assert noise.edge_jitter(frequency, 4 * density, 20e9) == pytest.approx(100e-15, rel=1e-6)
+    assert noise.edge_jitter(frequency, density, 20e9) == pytest.approx(50e-15, rel=1e-6, abs=0)
+    assert noise.edge_jitter(frequency, density, -20e9) == pytest.approx(50e-15, rel=1e-6, abs=0)
+    assert noise.edge_jitter(frequency, 4 * density, 20e9) == pytest.approx(100e-15, rel=1e-6, abs=0)
 
 
 def test_edge_jitter_of_a_capacitive_node_over_its_transition():
     # 1e-23 A^2/Hz into 10 fF for 20 ps: sqrt(1e-23 * 20e-12 / 2) / 10 fF = 1 mV, 50 fs at 20 V/ns
     frequency = np.geomspace(1e3, 1e16, 261)
     density = 1e-23 / (2 * np.pi * frequency * 10e-15) ** 2
-    assert noise.edge_jitter(frequency, density, 20e9, 20e-12) == pytest.approx(50e-15, rel=0.01)
-    assert noise.edge_jitter(frequency, density, 20e9, 80e-12) == pytest.approx(100e-15, rel=0.01)
+    assert noise.edge_jitter(frequency, density, 20e9, 20e-12) == pytest.approx(50e-15, rel=0.01, abs=0)
+    assert noise.edge_jitter(frequency, density, 20e9, 80e-12) == pytest.approx(100e-15, rel=0.01, abs=0)
 
 
 def test_edge_jitter_keeps_the_variance_of_a_wide_node():
@@ -177,7 +177,7 @@ def test_edge_jitter_keeps_the_variance_of_a_wide_node():
     frequency = np.geomspace(1e3, 1e16, 261)
     density = 1e-23 * resistance ** 2 / (1 + (2 * np.pi * frequency * resistance * capacitance) ** 2)
     whole = np.sqrt(1e-23 * resistance / (4 * capacitance))
-    assert noise.edge_jitter(frequency, density, 1.0, 200e-12) == pytest.approx(whole, rel=0.03)
+    assert noise.edge_jitter(frequency, density, 1.0, 200e-12) == pytest.approx(whole, rel=0.03, abs=0)
 
 
 def test_edge_jitter_rejects_bad_input():
@@ -198,8 +198,8 @@ def test_edge_jitter_rejects_bad_input():
 
 def test_crystal_floor_as_edge_jitter():
     # -150 dBc/Hz at 100 MHz: sqrt(1e-15 * 1e8) / (2 pi 1e8) = 0.503 ps
-    assert noise.crystal_jitter(-150.0, 100e6) == pytest.approx(0.50329e-12, rel=1e-4)
-    assert noise.crystal_jitter(-140.0, 100e6) == pytest.approx(0.50329e-12 * np.sqrt(10), rel=1e-4)
+    assert noise.crystal_jitter(-150.0, 100e6) == pytest.approx(0.50329e-12, rel=1e-4, abs=0)
+    assert noise.crystal_jitter(-140.0, 100e6) == pytest.approx(0.50329e-12 * np.sqrt(10), rel=1e-4, abs=0)
     with pytest.raises(MeasurementError):
         noise.crystal_jitter(-150.0, 0.0)
 
@@ -214,7 +214,7 @@ def test_worse_edge_in_both_orders():
 
 
 def test_combined_adds_powers():
-    assert noise.combined(30e-15, 40e-15) == pytest.approx(50e-15, rel=1e-12)
+    assert noise.combined(30e-15, 40e-15) == pytest.approx(50e-15, rel=1e-12, abs=0)
     with pytest.raises(MeasurementError):
         noise.combined(30e-15, -1e-15)
     with pytest.raises(MeasurementError):
@@ -236,8 +236,8 @@ def test_trace_edge_finds_each_stage_and_its_slew():
     waves["a"] = np.where(time > 600e-12, ramp(time, 600e-12, 640e-12, 0.0, 1.8), waves["a"])
     path = noise.trace_edge(time, waves, [noise.Step("a", "fall"), noise.Step("b", "rise"), noise.Step("c", "fall")])
     assert [crossing.moment for crossing in path] == pytest.approx([120e-12, 160e-12, 200e-12], abs=1e-15)
-    assert [crossing.slew for crossing in path] == pytest.approx([-45e9, 30e9, -60e9], rel=1e-6)
-    assert path[1].transition == pytest.approx(30e-12, rel=1e-6)
+    assert [crossing.slew for crossing in path] == pytest.approx([-45e9, 30e9, -60e9], rel=1e-6, abs=0)
+    assert path[1].transition == pytest.approx(30e-12, rel=1e-6, abs=0)
 
 
 def test_trace_edge_takes_a_coupled_node_that_crosses_late():
@@ -255,8 +255,8 @@ def test_trace_edge_differential_step():
     waves = {"p": ramp(time, 100e-12, 140e-12, 1.0, 1.8), "n": ramp(time, 100e-12, 140e-12, 1.8, 1.0)}
     (crossing,) = noise.trace_edge(time, waves, [noise.Step("p", "rise", "n")])
     assert crossing.moment == pytest.approx(120e-12, abs=1e-15)
-    assert crossing.slew == pytest.approx(40e9, rel=1e-6)
-    assert crossing.half_swing == pytest.approx(0.8, rel=1e-9)
+    assert crossing.slew == pytest.approx(40e9, rel=1e-6, abs=0)
+    assert crossing.half_swing == pytest.approx(0.8, rel=1e-9, abs=0)
 
 
 def test_trace_edge_fails_on_a_broken_path():
@@ -303,12 +303,12 @@ def test_kit_transistors_rejects_wrong_port_count():
 
 
 def test_spice_numbers_and_the_coil():
-    assert noise.spice_number("1n") == pytest.approx(1e-9)
-    assert noise.spice_number("2.5meg") == pytest.approx(2.5e6)
-    assert noise.spice_number("30f") == pytest.approx(30e-15)
-    assert noise.spice_number("1e-9") == pytest.approx(1e-9)
+    assert noise.spice_number("1n") == pytest.approx(1e-9, rel=1e-6, abs=0)
+    assert noise.spice_number("2.5meg") == pytest.approx(2.5e6, rel=1e-6, abs=0)
+    assert noise.spice_number("30f") == pytest.approx(30e-15, rel=1e-6, abs=0)
+    assert noise.spice_number("1e-9") == pytest.approx(1e-9, rel=1e-6, abs=0)
     assert noise.coil_half_inductance(".subckt coil tp tn ct vss\n.param half_inductance=1.2n\n") == \
-        pytest.approx(1.2e-9)
+        pytest.approx(1.2e-9, rel=1e-6, abs=0)
     with pytest.raises(MeasurementError):
         noise.spice_number("one")
     with pytest.raises(MeasurementError):
@@ -342,9 +342,9 @@ def test_read_raw_keeps_node_voltages(tmp_path):
     rows = [(0.0, 0.1, 0.2, 0.3, 0.4), (1e-12, 1.1, 1.2, 1.3, 1.4), (2e-12, 2.1, 2.2, 2.3, 2.4)]
     write_raw(tmp_path / "run.raw", names, rows)
     time, waves = noise.read_raw(tmp_path / "run.raw")
-    assert time == pytest.approx([0.0, 1e-12, 2e-12])
+    assert time == pytest.approx([0.0, 1e-12, 2e-12], rel=1e-6, abs=0)
     assert set(waves) == {"a", "xdut.b"}
-    assert waves["xdut.b"] == pytest.approx([0.2, 1.2, 2.2])
+    assert waves["xdut.b"] == pytest.approx([0.2, 1.2, 2.2], rel=1e-6, abs=0)
 
 
 def test_read_raw_fails_on_missing_or_garbled_files(tmp_path):
@@ -361,7 +361,7 @@ def test_read_raw_fails_on_missing_or_garbled_files(tmp_path):
 
 def test_printed_series_keeps_order_and_count():
     text = "white_0 = 1e-22\nonoise.m.x1.1overf = 2.0e-24\nnoise\nONOISE.M.X1.1OVERF = 3.5e-24\n"
-    assert noise.printed_series(text, "onoise.m.x1.1overf", 2) == pytest.approx([2.0e-24, 3.5e-24])
+    assert noise.printed_series(text, "onoise.m.x1.1overf", 2) == pytest.approx([2.0e-24, 3.5e-24], rel=1e-6, abs=0)
     with pytest.raises(MeasurementError):
         noise.printed_series(text, "onoise.m.x1.1overf", 3)
     with pytest.raises(MeasurementError):

@@ -21,19 +21,19 @@ def ramp(edges, cycles_high=2e-9, edge=20e-12, stop=50e-9, step=1e-12):
 def test_flip_point_between_last_low_and_first_high():
     skews = np.array([-3, -2, -1, 0, 1, 2, 3]) * 1e-12
     decisions = np.array([0, 0, 0, 0, 1, 1, 1])
-    assert pd.flip_point(skews, decisions) == pytest.approx(0.5e-12)
+    assert pd.flip_point(skews, decisions) == pytest.approx(0.5e-12, rel=1e-6, abs=0)
 
 
 def test_flip_point_sign_not_swapped():
     skews = np.array([-3, -2, -1, 0, 1, 2, 3]) * 1e-12
     decisions = np.array([0, 1, 1, 1, 1, 1, 1])
-    assert pd.flip_point(skews, decisions) == pytest.approx(-2.5e-12)
+    assert pd.flip_point(skews, decisions) == pytest.approx(-2.5e-12, rel=1e-6, abs=0)
 
 
 def test_flip_point_unsorted_input():
     skews = np.array([3, -1, 2, -3, 0.5, -2, 1]) * 1e-12
     decisions = np.array([1, 0, 1, 0, 1, 0, 1])
-    assert pd.flip_point(skews, decisions) == pytest.approx(-0.25e-12)
+    assert pd.flip_point(skews, decisions) == pytest.approx(-0.25e-12, rel=1e-6, abs=0)
 
 
 def test_flip_point_without_a_flip_raises():
@@ -49,13 +49,13 @@ def test_flip_point_garbled_decision_raises():
 def test_resolution_counts_the_worst_wrong_point():
     skews = np.array([-5, -2, -1, -0.5, 0.5, 1, 2, 5]) * 1e-12
     decisions = np.array([0, 0, -1, 0, 1, 0, 1, 1])
-    assert pd.resolution(skews, decisions, 0.0) == pytest.approx(2e-12)
+    assert pd.resolution(skews, decisions, 0.0) == pytest.approx(2e-12, rel=1e-6, abs=0)
 
 
 def test_resolution_clean_sweep_is_the_nearest_point():
     skews = np.array([-2, -0.3, 0.2, 2]) * 1e-12
     decisions = np.array([0, 0, 1, 1])
-    assert pd.resolution(skews, decisions, 0.0) == pytest.approx(0.2e-12)
+    assert pd.resolution(skews, decisions, 0.0) == pytest.approx(0.2e-12, rel=1e-6, abs=0)
 
 
 def test_resolution_nothing_right_beyond_raises():
@@ -92,7 +92,7 @@ def test_decide_levels():
 
 def test_paired_skews_sign_positive_when_reference_leads():
     skews = pd.paired_skews([10e-9, 20e-9], [10.005e-9, 19.997e-9], window=1e-9)
-    assert skews == pytest.approx([5e-12, -3e-12])
+    assert skews == pytest.approx([5e-12, -3e-12], rel=1e-6, abs=0)
 
 
 def test_paired_skews_lost_edge_raises():
@@ -108,7 +108,7 @@ def test_levels_outside_the_run_raise():
 def test_average_of_a_square_wave():
     time = np.linspace(0, 4e-9, 4001)
     current = np.where((time % 1e-9) < 0.25e-9, 4e-3, 0.0)
-    assert pd.average(time, current, 0.0, 4e-9) == pytest.approx(1e-3, rel=0.01)
+    assert pd.average(time, current, 0.0, 4e-9) == pytest.approx(1e-3, rel=0.01, abs=0)
 
 
 def test_average_window_outside_raises():

@@ -17,8 +17,8 @@ def test_lc_frequency_by_hand():
     # 1 nH with 2.0 pF + coarse code 5 (1.6 + 6.4 fF) + three units (1.8 fF)
     units = [1, 1, 1] + [0] * 13
     total = 2.0e-12 + 8.0e-15 + 1.8e-15
-    assert tank().frequency(5, units) == pytest.approx(1 / (2 * np.pi * np.sqrt(1e-9 * total)), rel=1e-12)
-    assert tank().period(5, units) == pytest.approx(2 * np.pi * np.sqrt(1e-9 * total), rel=1e-12)
+    assert tank().frequency(5, units) == pytest.approx(1 / (2 * np.pi * np.sqrt(1e-9 * total)), rel=1e-12, abs=0)
+    assert tank().period(5, units) == pytest.approx(2 * np.pi * np.sqrt(1e-9 * total), rel=1e-12, abs=0)
     assert 3.5e9 < tank().frequency(5, units) < 3.6e9
 
 
@@ -29,7 +29,7 @@ def test_each_unit_has_its_own_value():
     lone_two = [0, 0, 1] + [0] * 13
     mismatched = tank(deviation=tuple(deviation))
     assert mismatched.frequency(0, lone_three) < mismatched.frequency(0, lone_two)
-    assert mismatched.capacitance(0, lone_three) - mismatched.capacitance(0, lone_two) == pytest.approx(0.05e-15)
+    assert mismatched.capacitance(0, lone_three) - mismatched.capacitance(0, lone_two) == pytest.approx(0.05e-15, rel=1e-6, abs=0)
 
 
 def test_curve_follows_the_count_not_the_units():
@@ -40,8 +40,8 @@ def test_curve_follows_the_count_not_the_units():
     first = [1, 1, 1] + [0] * 13
     rotated = [0] * 9 + [1, 1, 1] + [0] * 4
     assert shrinking.capacitance(0, rotated) == shrinking.capacitance(0, first)
-    assert shrinking.capacitance(0, first) - shrinking.capacitance(0, [0] * 16) == pytest.approx(sum(fine[:3]))
-    assert shrinking.fine_curve[16] == pytest.approx(sum(fine))
+    assert shrinking.capacitance(0, first) - shrinking.capacitance(0, [0] * 16) == pytest.approx(sum(fine[:3]), rel=1e-6, abs=0)
+    assert shrinking.fine_curve[16] == pytest.approx(sum(fine), rel=1e-6, abs=0)
 
 
 def test_higher_coarse_code_is_lower_frequency():

@@ -82,6 +82,10 @@ Each failure met while designing, with its cause and its fix.
 - **Modulator slope flattened in the tank.** The square-root law of the LC frequency leaves an unshaped floor about 80 dB down, which flattens the modulator's 60 dB a decade to 44 in the DCO's frequency. Fix: the slope is tested on the code, and on the tank a decade higher.
 - **No operating point with the real buffer on a mismatch sample.** With the real buffer and divider on the tank, some mismatch samples at ff_cold failed every stepping method and the transient operating point ran for many minutes; a nodeset of the divider outputs and a teraohm shunt helped some samples but not all. Fix: the model's and the mismatch bench's DCO decks take the buffer's input as 30 fF a side, and dco_range, which runs without mismatch, keeps the real buffer and divider.
 - **Drift read during the bias settling.** The bias still pulls the frequency by about 0.1 MHz between 5 and 8 ns. Fix: drift is read from 8 ns in 15 ns runs.
+- **Jitter parts read low by coherence.** Measuring each part by how well the output tracks its source read the buffer's known 14.8 fs as 9 to 11 fs, because the limit cycle's spectral lines bias the estimate. Fix: each part is the increase in quadrature over the noiseless run with that source alone.
+- **Lock sweep and noise decks in series.** The first whole model run took 10.3 minutes at tt. Fix: the lock sweep runs beside the phase-detector, divider and drift runs, two processes at most.
+- **Noise decks lost after a move.** The noise module loaded the divider and phase-detector decks from the bench scripts after the model had moved them into the package, and raised. Fix: it imports them from the package.
+- **Tests that passed whatever the value.** `pytest.approx` keeps its default absolute tolerance of 1e-12 when only `rel` is given, so tests on seconds and farads accepted anything within a picosecond or a picofarad. Fix: `abs=0` on every such comparison.
 
 ## Noise estimate
 
