@@ -18,6 +18,7 @@ SETTLE = 1e-9
 COARSE_SKEWS_PS = np.arange(-20.0, 20.5, 1.0)
 FINE_SKEWS_PS = np.arange(-1.5, 1.55, 0.1)
 TCQ_SKEW_PS = 50.0
+RESOLUTION = 1e-12
 
 
 def ramp_points(edges, high):
@@ -114,14 +115,14 @@ def main():
     skews = np.concatenate((sweep_skews, fine_skews))
     decisions = np.concatenate((sweep_decisions, fine_decisions))
     resolve = pd.resolution(skews, decisions, offset)
-    pd_ok = int(pd.signs_right(skews, decisions, offset, resolve) and resolve <= 1e-12)
+    wrong = pd.wrong_decisions(skews, decisions, offset, RESOLUTION)
 
     print(f"offset_ps = {offset * 1e12:.3f}")
     print(f"resolve_ps = {resolve * 1e12:.3f}")
     print(f"tcq_ps = {tcq_rise * 1e12:.1f}")
     print(f"tcq_fall_ps = {tcq_fall * 1e12:.1f}")
     print(f"supply_ua = {supply * 1e6:.2f}")
-    print(f"pd_ok = {pd_ok}")
+    print(f"wrong_decisions = {wrong}")
 
 
 if __name__ == "__main__":

@@ -111,7 +111,7 @@ def main():
     end = pd.words(time, outputs, np.minimum(late, time[-1]), corner.vdd)
     if not np.array_equal(launched, table):
         raise MeasurementError("the d lines do not carry the intended pattern")
-    retime_ok = int(pd.retimed_correctly(launched, middle) and pd.retimed_correctly(launched, end))
+    errors = pd.capture_errors(launched, middle) + pd.capture_errors(launched, end)
 
     # timing of the outputs
     delays = pd.output_delays(time, outputs, edges, 2e-9, level)
@@ -126,7 +126,7 @@ def main():
     print(f"hold_margin_ps = {(LOGIC_DELAY - np.max(arrival)) * 1e12:.1f}")
     print(f"data_after_clock_ps = {np.min(data_after) * 1e12:.1f}")
     print(f"supply_ua = {supply * 1e6:.2f}")
-    print(f"retime_ok = {retime_ok}")
+    print(f"capture_errors = {errors}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Snapshot bench: summed cycle count with REF stepped across one DCO period, and word timing."""
+"""Snapshot bench: summed cycle count and word timing with REF walking across a DCO period and every carry."""
 
 import sys
 from pathlib import Path
@@ -13,7 +13,8 @@ from txpll.measure import MeasurementError
 from txpll.spice import KIT_CELLS, Corner, SimulationError, read_table, run
 
 FREQUENCY = 3.2e9
-STEPS = 16
+CYCLES = 32
+STEP = 1 / 32
 SETTLE = 1.0e-9
 MAX_STEP = "8p"
 BITS = ["s0", "s1", "s2", "s3", "s4"]
@@ -77,8 +78,8 @@ def count_error(time, waves, level):
         later = strobes[strobes > edge]
         if later.size and later[0] + SETTLE < time[-1]:
             pairs.append((n, digital.sample_word(time, [waves[b] for b in BITS], later[0] + SETTLE, level)))
-    if len(pairs) < STEPS + 1:
-        raise MeasurementError(f"only {len(pairs)} words read, {STEPS + 1} needed")
+    if len(pairs) < CYCLES + 1:
+        raise MeasurementError(f"only {len(pairs)} words read, {CYCLES + 1} needed")
     index = [n for n, _ in pairs]
     words = [word for _, word in pairs]
     if np.any(np.diff(index) != 1):
@@ -92,9 +93,9 @@ def count_error(time, waves, level):
 def word_timing(time, waves, level):
     """Least stable time after a strobe, and the latest word change after its REF edge.
 
-    The latches are open from ref_2 to the strobe, so a strobe owns the changes from its
-    REF edge to SETTLE after it. With REF at 33 DCO periods the word steps every cycle,
-    so bit 0 moves in every one of these spans."""
+    The latches are open from ref_1 to the strobe, and bit 4 closes a little after it,
+    so a strobe owns the changes from its REF edge to SETTLE after it. The word steps
+    every cycle, so bit 0 moves in every one of these spans."""
     ref_rises = digital.edges(time, waves["ref"], level)[0]
     strobes = digital.edges(time, waves["strobe"], level)[0]
     changes = np.sort(np.concatenate([np.concatenate(digital.edges(time, waves[b], level)) for b in BITS]))
@@ -113,19 +114,19 @@ def word_timing(time, waves, level):
 def main():
     corner = Corner.from_environment()
     period = 1 / FREQUENCY
-    ref_start = 1.5e-9
     level = corner.vdd / 2
-    try:
-        # REF moves a sixteenth of a DCO period every cycle, across a whole period
-        stepped = 32 * period + period / STEPS
-        text, columns = deck(corner, ref_start + (STEPS + 1.7) * stepped, ref_start, stepped)
-        run(text, corner.folder / "stepped", "stepped")
-        time, waves = read_table(corner.folder / "stepped" / "waves.txt", columns)
-        error, cycles = count_error(time, waves, level)
 
-        text, columns = deck(corner, ref_start + 4.7 * 33 * period, ref_start, 33 * period)
-        run(text, corner.folder / "stepping_word", "stepping_word")
-        time, waves = read_table(corner.folder / "stepping_word" / "waves.txt", columns)
+    # REF at 33 + 1/32 DCO periods: the word steps by one state a cycle, so 32 cycles
+    # capture every carry of the ripple counter once, while REF walks across one whole
+    # DCO period against ck_div. The first edge comes after every divider stage has
+    # toggled, since uic leaves the dynamic nodes at arbitrary levels.
+    ref_period = (33 + STEP) * period
+    ref_start = 6.5e-9
+    try:
+        text, columns = deck(corner, ref_start + (CYCLES + 1.7) * ref_period, ref_start, ref_period)
+        run(text, corner.folder / "walk", "walk")
+        time, waves = read_table(corner.folder / "walk" / "waves.txt", columns)
+        error, cycles = count_error(time, waves, level)
         stable, delay = word_timing(time, waves, level)
     except (SimulationError, MeasurementError) as failure:
         print(f"snapshot bench failed: {failure}", file=sys.stderr)
@@ -134,7 +135,6 @@ def main():
     print(f"count_error_max = {error:.0f}")
     print(f"count_cycles = {cycles}")
     print(f"word_stable_ns = {stable * 1e9:.2f}")
-    print(f"word_ok = {int(stable >= 5e-9)}")
     print(f"ref_to_word_ns = {delay * 1e9:.2f}")
     return 0
 

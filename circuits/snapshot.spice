@@ -3,8 +3,10 @@
 
 * We retime REF on a rising and then a falling ck_div edge, so ref_2 moves midway
 * between q0 edges. The word is the count as it stands after the next rising ck_div
-* edge. q1 to q4 are latched on the first falling q0 after ref_2 rises, once their
-* ripple has settled, and bit 0 comes from q0 as sampled by ref_2 itself.
+* edge. q1 to q4 are latched after the first falling q0 that follows ref_2, once their
+* ripple has settled. Bit 0 says whether ref_2 came before or after the rising q0 that
+* precedes that falling q0, so both choices rest on ref_2 as seen at q0 edges one DCO
+* cycle apart and cannot disagree.
 
 * reference retiming, rising edge
 Xr1_in_p r1_xp ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78                      $ two in series recharge x within a half cycle
@@ -63,10 +65,13 @@ Crestart restart vss 1.5f                                                       
 
 * capture strobe
 * q1 to q4 move only after a rising q0 and their ripple can outlast a DCO cycle, so the
-* latches close on the first falling q0 after ref_2 rises. We open them half a cycle
+* latches close after the first falling q0 that follows ref_2. We open them half a cycle
 * earlier, on ref_1, because that q0 edge can follow ref_2 by as little as 100 ps.
-* q4 settles up to half a ns after the rising q0 at ss, so we delay the close by two
-* inverters, which puts it near the middle of q4's stable time at every corner.
+* Bits 0 to 3 close two inverters after the take, near the middle of q3's stable time.
+* q4 comes through the divider's output buffer and settles up to 510 ps after the rising
+* q0 at ss_hot, which is later than that close, so its latch closes on window_4, about
+* 180 ps later at ss_hot and 90 ps at ff_cold. q4 cannot move again for another DCO
+* cycle and a ripple.
 Xtake_in_p take_x ref_2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78               $ x may rise in either phase of q0
 Xtake_ck_n take_x q0 take_xn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42             $ minimum load on q0, x has a half cycle to fall
 Xtake_in_n take_xn ref_2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ as take_ck_n
@@ -91,60 +96,76 @@ Xwindow_take_p window taken_late window_p vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 Xwindow_ref_n window ref_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ minimum, holds the window shut while REF is low
 Xwindow_take_n window taken_late vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58        $ falling window shuts five latches together
 Xstrobe_n strobe window vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                     $ falling strobe is not timed
-Xstrobe_p strobe window vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58                     $ rising strobe shuts the latch pmos 30 ps after the nmos
+Xstrobe_p strobe window vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58                     $ rising strobe shuts the latch pmos 30 ps after the nmos
 Cstrobe strobe vss 3f                                                                                                  $ wire
 Cwindow window vss 3f                                                                                                  $ wire
+Xlate_a_n window_4 strobe vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42            $ long, delays the close alone so a short window still opens bit 4
+Xlate_a_p window_4 strobe vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xlate_b_n strobe_4 window_4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xlate_b_p strobe_4 window_4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Cwindow_4 window_4 vss 1f                                                                                              $ wire
+Cstrobe_4 strobe_4 vss 1f                                                                                              $ wire
 
 * bit 0
-* The strobe comes half a DCO cycle after ref_2 when q0 is high there, and one and a half
-* when it is low, so q0 as it stood on ref_2 tells the two cases apart. This latch holds
-* it only until the strobe, so it needs no feedback.
-Xbit_in_p bit_p q0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58                      $ two in series settle within 100 ps of a q0 edge
-Xbit_ck_p q0_sample_b ref_2 bit_p vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58           $ as bit_in_p
-Xbit_ck_n q0_sample_b ref_2_b bit_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58             $ as bit_in_p
-Xbit_in_n bit_n q0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                          $ as bit_in_p
-Cq0_sample_b q0_sample_b vss 1f                                                                                        $ wire
+* A flop on rising q0 samples ref_2. If ref_2 was still low at the rising q0 before the
+* take, the count had not stepped past that q0 edge when REF was retimed and bit 0 is 1.
+* Sampling q0 on ref_2 would be a second decision on the race that the take decides,
+* and at ss_hot a late ref_2 lands on the q0 edge, where the two can disagree by 2.
+Xseen_in_p seen_xp ref_2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+Xseen_ck_p seen_x q0 seen_xp vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+Xseen_in_n seen_x ref_2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xseen_pre_p seen_y q0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xseen_eval_n seen_y seen_x seen_yn vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+Xseen_evalck_n seen_yn q0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+Xseen_out_p ref_seen seen_y vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+Xseen_outck_n ref_seen q0 seen_qn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xseen_out_n seen_qn seen_y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Cseen_x seen_x vss 0.5f                                                                                                $ wire
+Cseen_y seen_y vss 0.5f                                                                                                $ wire
+Cref_seen ref_seen vss 1f                                                                                              $ wire
 
 * word latches
 * Each latch is open from ref_1 to the strobe. Its input is a clocked inverter because
 * q1 to q3 float while their stage clocks are low. A floating low node in this kit
 * charges up through pmos leakage within a few ns at 125 C, so an nmos keeper holds a
-* low s. A high s floats, and leakage only pulls it further up.
-Xlatch0_in_p latch0_p q0_sample_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58       $ two in series lift s past the keeper within 100 ps
-Xlatch0_ck_p s0 strobe latch0_p vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58             $ as latch0_in_p
+* low s. A high s floats, and leakage only pulls it further up, but a rising s that has
+* not passed the keeper's inverter when the latch closes is pulled back down, so the
+* input pmos are sized for the slowest rise at ss_hot.
+Xlatch0_in_p latch0_p ref_seen vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58       $ two in series lift s past the keeper within 100 ps at ss_hot
+Xlatch0_ck_p s0 strobe latch0_p vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58             $ as latch0_in_p
 Xlatch0_ck_n s0 window latch0_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                 $ as latch0_in_p
-Xlatch0_in_n latch0_n q0_sample_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ as latch0_in_p
+Xlatch0_in_n latch0_n ref_seen vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ as latch0_in_p
 Xback0_n back_0 s0 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78                      $ turns the keeper off within 100 ps of a rising s
 Xback0_p back_0 s0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                   $ minimum, rising back is not timed
-Xkeep0_n s0 back_0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                      $ long and weak, a fifth of the latch input current
+Xkeep0_n s0 back_0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                      $ long and weak, a tenth of the latch input current
 Cback_0 back_0 vss 0.5f                                                                                                $ wire
-Xlatch1_in_p latch1_p q1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58                $ as latch0_in_p
-Xlatch1_ck_p s1 strobe latch1_p vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58             $ as latch0_in_p
+Xlatch1_in_p latch1_p q1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58                $ as latch0_in_p
+Xlatch1_ck_p s1 strobe latch1_p vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58             $ as latch0_in_p
 Xlatch1_ck_n s1 window latch1_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                 $ as latch0_in_p
 Xlatch1_in_n latch1_n q1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                    $ as latch0_in_p
 Xback1_n back_1 s1 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78                      $ as back0_n
 Xback1_p back_1 s1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                   $ as back0_p
 Xkeep1_n s1 back_1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                      $ as keep0_n
 Cback_1 back_1 vss 0.5f                                                                                                $ wire
-Xlatch2_in_p latch2_p q2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58                $ as latch0_in_p
-Xlatch2_ck_p s2 strobe latch2_p vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58             $ as latch0_in_p
+Xlatch2_in_p latch2_p q2 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58                $ as latch0_in_p
+Xlatch2_ck_p s2 strobe latch2_p vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58             $ as latch0_in_p
 Xlatch2_ck_n s2 window latch2_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                 $ as latch0_in_p
 Xlatch2_in_n latch2_n q2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                    $ as latch0_in_p
 Xback2_n back_2 s2 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78                      $ as back0_n
 Xback2_p back_2 s2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                   $ as back0_p
 Xkeep2_n s2 back_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                      $ as keep0_n
 Cback_2 back_2 vss 0.5f                                                                                                $ wire
-Xlatch3_in_p latch3_p q3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58                $ as latch0_in_p
-Xlatch3_ck_p s3 strobe latch3_p vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58             $ as latch0_in_p
+Xlatch3_in_p latch3_p q3 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58                $ as latch0_in_p
+Xlatch3_ck_p s3 strobe latch3_p vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58             $ as latch0_in_p
 Xlatch3_ck_n s3 window latch3_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                 $ as latch0_in_p
 Xlatch3_in_n latch3_n q3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                    $ as latch0_in_p
 Xback3_n back_3 s3 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78                      $ as back0_n
 Xback3_p back_3 s3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                   $ as back0_p
 Xkeep3_n s3 back_3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                      $ as keep0_n
 Cback_3 back_3 vss 0.5f                                                                                                $ wire
-Xlatch4_in_p latch4_p q4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58                $ as latch0_in_p
-Xlatch4_ck_p s4 strobe latch4_p vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58             $ as latch0_in_p
-Xlatch4_ck_n s4 window latch4_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                 $ as latch0_in_p
+Xlatch4_in_p latch4_p q4 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58                $ as latch0_in_p
+Xlatch4_ck_p s4 strobe_4 latch4_p vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58             $ as latch0_in_p
+Xlatch4_ck_n s4 window_4 latch4_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                 $ as latch0_in_p
 Xlatch4_in_n latch4_n q4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                    $ as latch0_in_p
 Xback4_n back_4 s4 vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78                      $ as back0_n
 Xback4_p back_4 s4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                   $ as back0_p

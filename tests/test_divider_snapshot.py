@@ -19,27 +19,62 @@ def test_count_between_is_open_then_closed():
         digital.count_between(times, 3.0, 1.0)
 
 
-def test_divides_by_known_ratio():
+def test_ratio_errors_known_ratio():
     clock = np.arange(200) * 1.0 + 0.1
     output = np.arange(0, 200, 32) * 1.0 + 0.5
-    assert digital.divides_by(clock, output, 32)
-    assert not digital.divides_by(clock, output, 16)
-    assert not digital.divides_by(clock, output[::2], 32)
+    assert digital.ratio_errors(clock, output, 32) == 0
+    assert digital.ratio_errors(clock, output, 16) == output.size - 1
+    assert digital.ratio_errors(clock, output[::2], 32) == output[::2].size - 1
 
 
-def test_divides_by_needs_two_edges():
+def test_ratio_errors_counts_one_short_period():
+    clock = np.arange(200) * 1.0 + 0.1
+    output = np.arange(0, 200, 32) * 1.0 + 0.5
+    output[3] -= 1.0
+    assert digital.ratio_errors(clock, output, 32) == 2
+
+
+def test_ratio_errors_needs_two_edges():
     with pytest.raises(MeasurementError):
-        digital.divides_by(np.arange(10.0), [3.5], 2)
+        digital.ratio_errors(np.arange(10.0), [3.5], 2)
 
 
-def test_toggles_once_per_clock():
+def test_toggle_errors_counts_missing_and_extra_edges():
     clock = np.arange(20) * 1.0
     good = clock[:-1] + 0.3
-    assert digital.toggles_once_per_clock(clock, good, 0.0)
+    assert digital.toggle_errors(clock, good, 0.0) == 0
     missing = np.delete(good, 5)
-    assert not digital.toggles_once_per_clock(clock, missing, 0.0)
+    assert digital.toggle_errors(clock, missing, 0.0) == 1
     doubled = np.sort(np.concatenate([good, [7.6]]))
-    assert not digital.toggles_once_per_clock(clock, doubled, 0.0)
+    assert digital.toggle_errors(clock, doubled, 0.0) == 1
+
+
+def test_toggle_errors_delay_moves_edges_back():
+    clock = np.arange(20) * 1.0
+    late = clock[:-1] + 1.2
+    assert digital.toggle_errors(clock, late, 1.0) == 0
+    assert digital.toggle_errors(clock, late, 0.0) >= 1
+
+
+def test_toggle_errors_garbled_edges_fail():
+    with pytest.raises(MeasurementError):
+        digital.toggle_errors(np.arange(20.0), [3.3, 2.3, 4.3], 0.0)
+    with pytest.raises(MeasurementError):
+        digital.toggle_errors([0.0, 1.0], [0.3], 0.0)
+
+
+def test_nearest_offset_signs():
+    reference = np.array([0.0, 10.0, 20.0])
+    assert digital.nearest_offset(10.3, reference) == pytest.approx(0.3)
+    assert digital.nearest_offset(9.6, reference) == pytest.approx(-0.4)
+    assert digital.nearest_offset(19.9, reference) == pytest.approx(-0.1)
+
+
+def test_nearest_offset_bad_input_fails():
+    with pytest.raises(MeasurementError):
+        digital.nearest_offset(float("nan"), [0.0, 10.0])
+    with pytest.raises(MeasurementError):
+        digital.nearest_offset(1.0, [10.0, 0.0])
 
 
 def test_level_times_high_and_low_not_swapped():

@@ -63,12 +63,30 @@ def test_resolution_nothing_right_beyond_raises():
         pd.resolution(np.array([-1.0, 1.0]), np.array([1, 0]), 0.0)
 
 
-def test_signs_right_needs_both_sides():
-    skews = np.array([1, 2, 3]) * 1e-12
-    assert not pd.signs_right(skews, np.array([1, 1, 1]), 0.0, 0.5e-12)
-    both = np.array([-2, -1, 1, 2]) * 1e-12
-    assert pd.signs_right(both, np.array([0, 0, 1, 1]), 0.0, 0.5e-12)
-    assert not pd.signs_right(both, np.array([1, 1, 0, 0]), 0.0, 0.5e-12)
+def test_wrong_decisions_counts_each_side():
+    skews = np.array([-3, -2, -0.5, 0.5, 2, 3]) * 1e-12
+    assert pd.wrong_decisions(skews, np.array([0, 0, 1, 0, 1, 1]), 0.0, 1e-12) == 0
+    assert pd.wrong_decisions(skews, np.array([0, 1, 0, 1, 1, 1]), 0.0, 1e-12) == 1
+    assert pd.wrong_decisions(skews, np.array([0, 0, 0, 1, -1, 0]), 0.0, 1e-12) == 2
+
+
+def test_wrong_decisions_swapped_sign_counts_every_point():
+    skews = np.array([-3, -2, 2, 3]) * 1e-12
+    assert pd.wrong_decisions(skews, np.array([1, 1, 0, 0]), 0.0, 1e-12) == 4
+
+
+def test_wrong_decisions_follow_the_offset():
+    skews = np.array([-3, -2, 2, 3, 4, 5]) * 1e-12
+    decisions = np.array([0, 0, 0, 0, 1, 1])
+    assert pd.wrong_decisions(skews, decisions, 3.5e-12, 0.4e-12) == 0
+    assert pd.wrong_decisions(skews, decisions, 0.0, 1e-12) == 2
+
+
+def test_wrong_decisions_one_sided_sweep_fails():
+    with pytest.raises(MeasurementError):
+        pd.wrong_decisions(np.array([1, 2, 3]) * 1e-12, np.array([1, 1, 1]), 0.0, 0.5e-12)
+    with pytest.raises(MeasurementError):
+        pd.wrong_decisions(np.array([-1.0, 1.0]), np.array([0]), 0.0, 0.5)
 
 
 def test_single_edge_after_known_and_wrong_direction():
@@ -118,22 +136,24 @@ def test_average_window_outside_raises():
 
 # retiming checks
 
-def test_retimed_correctly_and_one_cycle_slip():
+def test_capture_errors_one_cycle_slip():
     launched = np.array([[0, 1], [1, 0], [0, 0], [1, 1]])
-    assert pd.retimed_correctly(launched, launched.copy())
+    assert pd.capture_errors(launched, launched.copy()) == 0
     slipped = np.vstack((launched[1:], launched[-1:]))
-    assert not pd.retimed_correctly(launched, slipped)
+    assert pd.capture_errors(launched, slipped) == 5
 
 
-def test_retimed_undecided_bit_fails():
+def test_capture_errors_counts_undecided_bits():
     launched = np.array([[0, 1], [1, 0]])
     captured = np.array([[0, 1], [1, -1]])
-    assert not pd.retimed_correctly(launched, captured)
+    assert pd.capture_errors(launched, captured) == 1
 
 
-def test_retimed_shape_mismatch_raises():
+def test_capture_errors_bad_input_fails():
     with pytest.raises(MeasurementError):
-        pd.retimed_correctly(np.zeros((3, 2)), np.zeros((2, 2)))
+        pd.capture_errors(np.zeros((3, 2)), np.zeros((2, 2)))
+    with pytest.raises(MeasurementError):
+        pd.capture_errors(np.array([[0, -1]]), np.array([[0, 1]]))
 
 
 def test_toggles_both_ways():

@@ -27,18 +27,18 @@ def count_between(times, start, stop):
     return int(np.searchsorted(times, stop, "right") - np.searchsorted(times, start, "right"))
 
 
-def divides_by(clock_rises, output_rises, ratio):
-    """True if every output period holds exactly ratio clock rising edges."""
+def ratio_errors(clock_rises, output_rises, ratio):
+    """Number of output periods that do not hold exactly ratio clock rising edges."""
     clock = _sorted(clock_rises, "clock_rises")
     output = _sorted(output_rises, "output_rises")
     if output.size < 2:
         raise MeasurementError("fewer than two output rising edges")
     counts = np.diff(np.searchsorted(clock, output))
-    return bool(np.all(counts == ratio))
+    return int(np.count_nonzero(counts != ratio))
 
 
-def toggles_once_per_clock(clock_rises, output_edges, delay):
-    """True if the output changes exactly once after each clock rising edge.
+def toggle_errors(clock_rises, output_edges, delay):
+    """Number of clock intervals in which the output does not change exactly once.
 
     Each output edge is moved back by delay, the stage's clock-to-output time,
     and then every interval between two clock rising edges must hold one."""
@@ -48,7 +48,15 @@ def toggles_once_per_clock(clock_rises, output_edges, delay):
         raise MeasurementError("fewer than three clock rising edges")
     inside = moved[(moved > clock[0]) & (moved <= clock[-1])]
     counts = np.diff(np.searchsorted(inside, clock, "left"))
-    return bool(np.all(counts == 1))
+    return int(np.count_nonzero(counts != 1))
+
+
+def nearest_offset(moment, reference_edges):
+    """moment minus the nearest reference edge, negative when the moment comes first."""
+    reference = _sorted(reference_edges, "reference_edges")
+    if not np.isfinite(moment):
+        raise MeasurementError("moment is not a finite time")
+    return float(moment - reference[np.argmin(np.abs(reference - moment))])
 
 
 def level_times(rises, falls):

@@ -119,8 +119,11 @@ def resolution(skews, decisions, offset):
     return beyond.min()
 
 
-def signs_right(skews, decisions, offset, margin):
-    """True when every point at margin or further from the offset is full-rail and right, on both sides."""
+def wrong_decisions(skews, decisions, offset, margin):
+    """Number of points at margin or further from the offset whose decision is not full-rail and right.
+
+    Both sides must hold at least one such point, since a sweep that misses one
+    side says nothing about the sign there."""
     skews = _vector(skews, "skews")
     decisions = np.asarray(decisions)
     if decisions.shape != skews.shape:
@@ -128,8 +131,8 @@ def signs_right(skews, decisions, offset, margin):
     below = skews <= offset - margin
     above = skews >= offset + margin
     if not (np.any(below) and np.any(above)):
-        return False
-    return bool(np.all(decisions[below] == 0) and np.all(decisions[above] == 1))
+        raise MeasurementError("the sweep has no point beyond the margin on one side")
+    return int(np.count_nonzero(decisions[below] != 0) + np.count_nonzero(decisions[above] != 1))
 
 
 def words(time, signals, moments, vdd):
@@ -137,19 +140,15 @@ def words(time, signals, moments, vdd):
     return np.stack([decide(levels_at(time, signal, moments), vdd) for signal in signals], axis=1)
 
 
-def retimed_correctly(launched, captured):
-    """True when each captured word equals the word launched one cycle earlier.
-
-    Row k of launched is the data in front of the flops at clock edge k, row k
-    of captured is the flop outputs in the cycle after that edge. An undecided
-    bit anywhere fails."""
+def capture_errors(launched, captured):
+    """Number of bits that differ from the word launched one cycle earlier, undecided bits included."""
     launched = np.asarray(launched)
     captured = np.asarray(captured)
     if launched.ndim != 2 or launched.shape != captured.shape or launched.shape[0] == 0:
         raise MeasurementError("launched and captured must be equal, non-empty 2-D arrays")
     if np.any(launched < 0):
         raise MeasurementError("the stimulus itself is not full-rail")
-    return bool(np.all(captured == launched))
+    return int(np.count_nonzero(captured != launched))
 
 
 def toggles_both_ways(launched):
