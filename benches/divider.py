@@ -171,15 +171,18 @@ def mean_current(time, current, start, stop):
     return -np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
 
 
-def restart_run(corner):
-    """arm high from just after REF0 to just after REF2; the chain parks and leaves on REF."""
+def restart_run(corner, ref_start, name):
+    """arm high from just after REF0 to just after REF2; the chain parks and leaves on REF.
+
+    The release counted is the last one that REF makes while arm is still high,
+    so a divider that only leaves the park when arm falls has not restarted."""
     frequency = 3.2e9
     period = 1 / frequency
     ref_period = 32 * period
-    ref_start = 1.0e-9
     stop = ref_start + 4.25 * ref_period
-    time, waves = simulate(corner, "restart", frequency, stop, ref_start=ref_start,
-                           arm_on=ref_start + 0.8e-9, arm_off=ref_start + 2 * ref_period + 0.8e-9)
+    arm_off = ref_start + 2 * ref_period + 0.8e-9
+    time, waves = simulate(corner, name, frequency, stop, ref_start=ref_start,
+                           arm_on=ref_start + 0.8e-9, arm_off=arm_off)
     level = corner.vdd / 2
     start = ref_start
     found = stage_edges(time, waves, level, start)
@@ -187,11 +190,10 @@ def restart_run(corner):
     restart_falls = digital.edges(time, waves["restart"], level)[1]
     restart_falls = restart_falls[restart_falls > start]
 
-    # the release by the REF edge while arm is still high
     released = [fall for fall in restart_falls if np.any((fall > ref_rises) & (fall < ref_rises + 2e-9))
-                and fall > ref_start + ref_period]
+                and ref_start + ref_period < fall < arm_off]
     if not released:
-        raise MeasurementError("restart never fell on a REF edge")
+        raise MeasurementError(f"{name}: restart never fell on a REF edge while arm was high")
     release = released[-1]
     q4_rises = found["q4"][0]
     first = q4_rises[q4_rises > release][0]
@@ -207,11 +209,11 @@ def restart_run(corner):
     window = (time > release) & (time < stop)
     supply = -np.trapezoid(waves["i_divider"][window], time[window]) / (time[window][-1] - time[window][0])
     snapshot_supply = -np.trapezoid(waves["i_snapshot"][window], time[window]) / (time[window][-1] - time[window][0])
-    plot(corner, time, waves, release)
+    plot(corner, time, waves, release, name)
     return cycles, clean, runs_on, offset, supply, snapshot_supply
 
 
-def plot(corner, time, waves, release):
+def plot(corner, time, waves, release, name):
     """Waveforms around the park and the release, for the review."""
     import matplotlib
     matplotlib.use("Agg")
@@ -225,7 +227,7 @@ def plot(corner, time, waves, release):
         axis.axvline(release * 1e9, color="grey", linewidth=0.5)
     axes[-1].set_xlabel("time (ns)")
     figure.suptitle(f"divider restart, {corner.name}")
-    figure.savefig(corner.folder / "restart.png", dpi=110)
+    figure.savefig(corner.folder / f"{name}.png", dpi=110)
     plt.close(figure)
 
 
@@ -235,14 +237,20 @@ def main():
         # the slow end from kit inverters, the fast end from the clock buffer itself
         low = free_run(corner, 2.6e9)
         high = free_run(corner, 3.6e9, buffer=True)
-        cycles, clean, runs_on, offset, supply, snapshot_supply = restart_run(corner)
+        # Two REF phases half a reference period apart, so that the first park begins
+        # while REF is high in one of them.
+        restarts = [restart_run(corner, ref_start, f"restart_{index}")
+                    for index, ref_start in enumerate((1.0e-9, 6.0e-9))]
     except (SimulationError, MeasurementError, IndexError) as error:
         print(f"divider bench failed: {error}", file=sys.stderr)
         return 1
 
     clock_high, clock_low, buffer_supply = high[2], high[3], high[4]
-    errors = low[0] + high[0] + runs_on
-    shortest = min(low[1], high[1], clean)
+    cycles = int(digital.farthest([run[0] for run in restarts], RESTART_CYCLES))
+    offset = digital.farthest([run[3] for run in restarts], 0.0)
+    supply, snapshot_supply = restarts[0][4], restarts[0][5]
+    errors = low[0] + high[0] + sum(run[2] for run in restarts)
+    shortest = min([low[1], high[1]] + [run[1] for run in restarts])
     print(f"divide_errors = {errors}")
     print(f"shortest_level_pct = {100 * shortest:.1f}")
     print(f"divides_ok = {int(errors == 0)}")

@@ -35,7 +35,7 @@ Xr2_outck_p ref_2 ck_div r2_qp vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348
 Cr2_x r2_x vss 0.5f                                                                                                    $ wire
 Cr2_y r2_y vss 0.5f                                                                                                    $ wire
 Cref_2 ref_2 vss 1f                                                                                                    $ wire
-Xref_2_inv_n ref_2_b ref_2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                  $ falling ref_2_b closes the bit 0 latch and feeds the take flop
+Xref_2_inv_n ref_2_b ref_2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                  $ feeds the bit 0 flop
 Xref_2_inv_p ref_2_b ref_2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                  $ rising ref_2_b is not timed
 Cref_2_b ref_2_b vss 2f                                                                                                $ wire
 
@@ -72,16 +72,15 @@ Crestart restart vss 1.5f                                                       
 * q0 at ss_hot, which is later than that close, so its latch closes on window_4, about
 * 180 ps later at ss_hot and 90 ps at ff_cold. q4 cannot move again for another DCO
 * cycle and a ripple.
-Xtake_in_p take_x ref_2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78               $ x may rise in either phase of q0
-Xtake_ck_n take_x q0 take_xn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42             $ minimum load on q0, x has a half cycle to fall
-Xtake_in_n take_xn ref_2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42           $ as take_ck_n
+* The take flop has no input latch, so taken clears when ref_2 falls even while the
+* divider is parked with q0 low. A latch clocked by q0 would hold taken high through a
+* park that begins after the take, which keeps the next window shut until arm falls.
 Xtake_dis_n take_y q0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                $ minimum, y has a whole DCO cycle to fall
-Xtake_eval_p take_yp take_x vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78             $ two in series, y rises within a half cycle
+Xtake_eval_p take_yp ref_2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78             $ two in series, y rises within a half cycle
 Xtake_evalck_p take_y q0 take_yp vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78            $ as take_eval_p
 Xtake_out_n taken take_y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42             $ falling taken is not timed
 Xtake_out_p taken_qp take_y vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18             $ two in series, rising taken ends the window
 Xtake_outck_p taken q0 taken_qp vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18             $ as take_out_p, light on q0
-Ctake_x take_x vss 0.5f                                                                                                $ wire
 Ctake_y take_y vss 0.5f                                                                                                $ wire
 Ctaken taken vss 1f                                                                                                    $ wire
 Xdelay_a_n taken_b taken vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42             $ minimum, with delay_b about 100 ps at tt

@@ -170,3 +170,17 @@ def test_clock_levels_needs_a_whole_cycle():
     time, signal = square(10.0, 2)
     with pytest.raises(MeasurementError):
         digital.clock_levels(time, signal, 10.0, 0.0, 5.0)
+
+
+def test_farthest_in_both_orders():
+    assert digital.farthest([29, 31], 29) == 31
+    assert digital.farthest([31, 29], 29) == 31
+    assert digital.farthest([-40e-12, 30e-12], 0.0) == pytest.approx(-40e-12)
+    assert digital.farthest([30e-12, -40e-12], 0.0) == pytest.approx(-40e-12)
+
+
+def test_farthest_rejects_empty_or_garbled():
+    with pytest.raises(MeasurementError):
+        digital.farthest([], 0.0)
+    with pytest.raises(MeasurementError):
+        digital.farthest([1.0, float("nan")], 0.0)

@@ -59,6 +59,14 @@ def nearest_offset(moment, reference_edges):
     return float(moment - reference[np.argmin(np.abs(reference - moment))])
 
 
+def farthest(values, target):
+    """The value farthest from target; the first of equals."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasurementError("values must be a non-empty 1-D array of finite numbers")
+    return float(values[np.argmax(np.abs(values - target))])
+
+
 def level_times(rises, falls):
     """Durations of the complete high and low levels between the given edges."""
     rises = _sorted(rises, "rises")
