@@ -231,22 +231,33 @@ project's own decks.
      - high
      - The snapshot is mended, and rows of the project's own in
        ``signoff/txpll.toml`` run those benches at every corner.
-     - BLOCK_ROWS
+     - ``divider``, ``snapshot``, ``bbpd`` and ``retime`` benches at every
+       corner (rows ``divider_division``, ``divider_restart_cycles``,
+       ``divider_restart_phase``, ``divider_levels``, ``snapshot_count``,
+       ``snapshot_word``, ``bbpd_offset``, ``bbpd_sign``, ``retime_capture``,
+       ``retime_hold``).
    * - R4
      - At tt and ss_hot the loop was judged before it had settled. The gear
        shifted on a count of 16 cycles while the phase still slewed at about
        2.6 ps a cycle, overshot by about 10 ps, and the fine gear slewed back
        through the judged window.
      - high
-     - GEAR_RULE The loop bench prints the drift of the mean phase between the
-       two halves of the judged window, and lock needs it under 1 ps.
+     - Still open. The loop bench prints the drift of the mean phase between
+       the two halves of the judged window, but lock does not need it under
+       1 ps yet. A gear shift on a swing of the early bit failed to settle
+       because the phase detector holds its last decision over a 4 to 5 ps
+       band. With an inverter pair between its sense amplifier and latch and
+       the model's fine gains, tt settled to 0.48 ps of drift, but the ff_cold
+       operating point did not converge. Listed in ``signoff/pending``.
      - ``loop`` bench at every corner (rows ``lock_typical``,
        ``lock_corners``, ``lock_phase``).
    * - R5
      - CI took 34 minutes against a 30-minute aim before the model and logic
        benches existed, with the loop at 29 to 35 minutes a corner.
      - medium
-     - LOOP_TIME
+     - Still open. The loop costs about 3 s of CPU a nanosecond, almost all
+       device evaluation, so a corner needs 25 to 35 minutes. The two-run
+       form is not built and is listed.
      - The CI time table in the README.
    * - R6
      - Where the transistor loop had settled, its noiseless limit cycle was
