@@ -13,6 +13,7 @@ SETTLE = 1e-9
 COARSE_SKEWS_PS = np.arange(-20.0, 20.5, 1.0)
 FINE_SKEWS_PS = np.arange(-1.5, 1.55, 0.1)
 TCQ_SKEW_PS = 50.0
+RESOLUTION = 1e-12
 
 
 def ramp_points(edges, high):
@@ -109,7 +110,7 @@ def measure(corner):
     skews = np.concatenate((sweep_skews, fine_skews))
     decisions = np.concatenate((sweep_decisions, fine_decisions))
     resolve = pd.resolution(skews, decisions, offset)
-    pd_ok = int(pd.signs_right(skews, decisions, offset, resolve) and resolve <= 1e-12)
+    wrong = pd.wrong_decisions(skews, decisions, offset, RESOLUTION)
 
     return {"offset": offset, "resolve": resolve, "tcq_rise": tcq_rise, "tcq_fall": tcq_fall,
-            "supply": supply, "pd_ok": pd_ok}
+            "supply": supply, "wrong": wrong}

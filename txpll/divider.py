@@ -89,6 +89,10 @@ Cs2 s2 vss 5f
 Cs3 s3 vss 5f
 Cs4 s4 vss 5f
 
+* A teraohm from every node to ground gives the TSPC dynamic nodes a DC path, without
+* which the operating point of the buffer deck fails at ff_cold.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 option method=trap
