@@ -52,7 +52,9 @@ The loop is a bang-bang PI loop. One fine unit (0.39 to 0.42 MHz at tt) moves th
 
 On transistors the phase settles about 10 ps from where the 0.9 V crossings of REF and ckv32 coincide, because the sense-amplifier flop's decision point depends on the slope of the divider's heavily loaded q4 edge. A static offset of this kind moves no row, but the loop bench reports its start error from the settled phase rather than from zero for that reason.
 
-The gear shifts on a cycle count in this version. The lock detector, band search and sequencer come later.
+The gear still shifts on a cycle count, and the edge-by-edge model puts these fine gains at 8.2, 8.9 and 7.2 MHz of bandwidth with 3.2, 3.7 and 2.9 dB of peaking at tt, ss_hot and ff_cold (`signoff sim signoff/txpll.toml model` at commit b282052, model), outside the 1 to 4 MHz and 1 dB that the specification allows. In the model a proportional step of 1/16 unit with an integral step of 1/2048 unit gives 1.6 to 2.0 MHz and 0.46 dB, with the limit cycle near 0.1 ps.
+
+We tried three changes towards a loop that has settled when it is judged (the bench now prints `phase_drift_ps`, the mean phase of the judged window's second half less its first half's). First, a gear shift on a swing of the early bit, three cycles one way and three the other over the last six, which the cycle-by-cycle model hands over within 4.5 ps of phase and 0.3 unit of frequency. On transistors no corner settled to under 1 ps of drift (-2.55, -2.00 and +1.80 ps), because the phase detector holds its last decision over a band of 4 to 5 ps. Its set-reset latch loads the two sense-amplifier outputs according to its own state, so the flip point sits near -1 ps with the skew rising and near -7 ps with it falling. Second, an inverter pair between each sense-amplifier output and the latch, which brings the two flip points within about 1 ps. That settled tt and ss_hot to 0.26 ps of drift and 2.2 ps peak to peak, but at ff_cold the whole loop's transient operating point ran past 17 minutes. Third, the same with the model's fine gains, which settled tt to 0.48 ps of drift and 1.9 ps peak to peak. None of the three is in this version, since the ff_cold operating point is still open and the other corners have not run with the third.
 
 ## Crossings
 
