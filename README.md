@@ -15,37 +15,46 @@ ilotxclock is transistor-level clocking IP on SKY130. Its first product is the 3
 
 ## Results
 
-Every figure comes from the schematic, since no block is drawn yet. The run is CI's `signoff run signoff/txpll.toml` at commit 8e983de, whose design is the one committed here (later commits change only the pending list, the `dco_range` bench's handling of a bank that misses the range, and documents).
+Every figure comes from the schematic or from the model fitted to schematic block runs, since no block is drawn yet. The run is a clean-clone run of `.ci/run` at commit 3679542, whose design is the one committed here (later commits change only the pending list and documents). Its verdict was SIGNOFF FAIL for one reason: the pending list still held `mismatch_spur`, which is met, and the row has since been removed. Every other failure of that run stands in `signoff/pending`.
 
-| Row | Limit | tt | ss_hot | ff_cold |
-|---|---|---|---|---|
-| range_low (`dco_range.f_low_ghz`) | at most 3.12 GHz | 2.764 | 2.482 | 3.094 |
-| range_high (`dco_range.f_high_ghz`) | at least 3.28 GHz | 3.596 | 3.339 | 3.887 |
-| band_overlap (`dco_range.overlap_mhz`) | at least 0.5 MHz | 0.980 | 0.732 | 1.028 |
-| fine_step (`dco_range.fine_step_mhz`) | at most 0.5 MHz | 0.435 | 0.494 | 0.369 |
-| duty_cycle (`buffer.duty_pct`), 5 mismatch samples | 47 to 53 % | 50.32 to 50.75 | 50.50 to 50.92 | 50.24 to 50.67 |
-| lock_typical, lock_corners (`loop.locked`) | 1 | 1 | 1 | 1 |
-| lock_phase (`loop.phase_pp_ps`) | at most 10 ps | 9.17 | 6.96 | 2.70 |
-| power (`loop.power_mw`) | at most 90 mW | 12.4 | 11.9 | 13.6 |
-| logic_reset (`logic.reset_unknowns`) | 0 | 0 | | |
+| Row | Limit | tt | ss_hot | ff_cold | From |
+|---|---|---|---|---|---|
+| range_low (GHz) | at most 3.12 | 2.774 | 2.489 | 3.109 | schematic |
+| range_high (GHz) | at least 3.28 | 3.619 | 3.358 | 3.916 | schematic |
+| band_overlap (MHz) | at least 0.5 | 0.982 | 0.709 | 1.027 | schematic |
+| fine_step (MHz) | at most 0.5 | 0.435 | 0.494 | 0.369 | schematic |
+| device_voltage (V) | at most 1.95 | 1.805 | 1.718 | 1.893 | schematic |
+| duty_cycle (%), 5 mismatch samples | 47 to 53 | 50.32 to 50.75 | 50.50 to 50.92 | 50.24 to 50.67 | schematic |
+| lock_typical, lock_corners | 1 | 1 | 1 | 1 | schematic |
+| lock_phase (ps peak to peak) | at most 10 | 8.86 | 7.03 | 2.94 | schematic |
+| power (mW) | at most 90 at tt | 12.41 | | | schematic |
+| mismatch_spur (dBc), 4 samples | at most -45 | -65.41 to -65.34 | -64.32 to -64.23 | -66.80 to -66.69 | model |
+| jitter (ps rms, 10 kHz to 50 MHz, an estimate) | at most 1.5 (stretch 1.2) | 0.707 | 0.795 | 0.615 | model |
+| lock_time (us), worst of 40 starts | at most 10 | 21.5 | 17.3 | 17.0 | model, RTL in cocotb |
+| bandwidth (MHz) | 1 to 4 | 8.31 | 8.97 | 7.22 | model |
+| peaking (dB) | at most 1 | 3.12 | 3.68 | 2.91 | model |
+| logic_bench, logic_reset (failures, unknowns) | 0 | 0, 0 | | | RTL |
 
-The closed loop runs every analog block on transistors with the logic in d_cosim. It finds its band by simulation (band search is not built), presets the coarse code and the integrator, places REF so that ckv32 starts about 24 ps late, and runs 51 reference cycles. The figures of each run are below. The start error is measured from where the phase settles, and the start ratio divides it by half the settled peak-to-peak phase.
+The project's own block rows held at every corner in the same run: the divider divides from 2.6 to 3.6 GHz and restarts in 29 cycles with its first q4 edge 77, 555 and -43 ps from REF, the snapshot's summed count is off by at most 1 cycle with the word stable 9.7 ns after its strobe, the phase detector flips at -1.13, -1.26 and -0.09 ps with no wrong decision, and the retime flops capture every word with 200 ps or more of hold margin.
+
+Lock time, bandwidth and peaking miss with the present fine-gear gains and a gear shift on a 16-cycle count. The model puts gains of 1/16 and 1/2048 unit inside 1 to 4 MHz, and a gear shift on PD balance settles the loop, but the phase detector's hysteresis must be mended before either can go in (see `doc/design_notes.md`, "Loop gains"). The reference spur, the model's agreement with the transistors and the flow are not built.
+
+The closed loop runs every analog block on transistors with the logic in d_cosim. It finds its band by simulation, presets the coarse code and the integrator, places REF so that ckv32 starts about 24 ps late, and runs 51 reference cycles. The start error is measured from where the phase settles, and the start ratio divides it by half the settled peak-to-peak phase. The drift is the mean phase of the judged window's second half less its first half's.
 
 | Loop run | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | coarse code, integrator preset (fine code) | 204, 7.79 | 62, 9.26 | 435, 8.36 |
 | fine gain (MHz a unit) | 0.417 | 0.473 | 0.362 |
-| start error (ps), start ratio | 35.9, 7.8 | 39.9, 11.5 | 39.5, 29.3 |
-| settled phase (ps), mean fine code | -11.6, 7.76 | -15.8, 9.30 | -16.8, 8.55 |
-| minutes in CI (pre-runs and loop) | 30.6 | 29.3 | 35.1 |
+| start error (ps), start ratio | 36.2, 8.2 | 39.6, 11.2 | 38.9, 26.4 |
+| settled phase (ps), mean fine code | -12.8, 7.79 | -16.5, 9.30 | -17.2, 8.55 |
+| drift over the judged window (ps) | 3.97 | 3.35 | 0.77 |
+| minutes in CI | 35 | 33 | 36 |
 
-At tt the phase is still creeping by about 0.3 ps a cycle at the end of the run, so most of the 9.17 ps is the integrator's last approach rather than the limit cycle, and the margin to 10 ps is small. The settled phase sits 12 to 17 ps early on the 0.9 V crossings, because the sense-amplifier flop decides on the slope of the heavily loaded q4 edge.
-
-The rows for spurs, jitter, lock time, bandwidth, peaking, model agreement, the logic bench and the flow wait for parts that are not built yet, and `signoff/pending` lists each with its reason. `doc/datasheet.md` has the block figures.
+At tt and ss_hot the phase is still moving through the judged window (3 to 4 ps of drift), so the loop is judged before it has settled. The settled phase sits 13 to 17 ps early on the 0.9 V crossings, because the sense-amplifier flop decides on the slope of the heavily loaded q4 edge.
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
-The plot is generated by `python3 -m txpll.plots RUN_FOLDER doc/plots` from the tt run folder of that CI run.
+The lock transient is generated by `python3 -m txpll.plots RUN_FOLDER doc/plots` from the tt loop folder of CI's run at commit 8e983de. The phase noise by source (`doc/plots/jitter_spectra.png`, from the tt model folder of `signoff sim` at commit 1703560) comes from the same command on a model folder.
 
 ## Getting started
 
@@ -67,22 +76,20 @@ The project needs `signoff`, the sign-off tool of this workplace, on the PATH. `
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block |
-| `rtl/` | loop logic and the d_cosim wrapper |
+| `rtl/` | the loop, the start-up, band-search, lock and register logic, and the d_cosim wrapper |
 | `benches/` | command benches that signoff runs at each corner |
-| `txpll/` | the Python package behind the benches: ngspice runner, measurements, modulator reference |
-| `tests/` | pytest tests, Icarus test benches and deliberate faults |
+| `txpll/` | the Python package behind the benches: ngspice runner, measurements, the edge-by-edge model and the noise estimate |
+| `tests/` | pytest tests, Icarus test benches, the cocotb logic bench and deliberate faults |
 | `signoff/` | configuration, locked limits and the pending list |
 | `doc/` | design notes, design review and failure log |
 
 ## Run time
 
-The run time of the closed loop was projected as the design review asked. The first DCO transient of the `dco_range` bench ran at 159 steps a second with 301 devices at tt (`signoff sim` at commit 6cf048f, schematic). The loop deck holds 562 MOSFETs (kit cells included) besides the bank resistors and MIMs, and runs about 50 steps a DCO cycle for 518 ns. In CI, with the three corners and the other benches sharing eight cores, it took 29 to 35 minutes a corner, at or over the 30-minute aim. The two-run form for such corners is not built yet and stands in `signoff/pending`.
+The closed loop on transistors is the longest run. The loop deck holds 562 MOSFETs (kit cells included) besides the bank resistors and MIMs and runs about 50 steps a DCO cycle for 518 ns, at about 3 s of CPU a nanosecond, almost all of it device evaluation. The clean-clone run of `.ci/run` at commit 3679542 on eight cores took the times below, against the 30-minute aim. The loop corners start about 12 minutes into sign-off, behind the sampled benches, and then take 33 to 36 minutes with the model, noise and block benches sharing the cores. The two-run form for such corners is not built yet and stands in `signoff/pending`.
 
 | CI step | Minutes |
 |---|---|
-| packages and the Verilator library | about 1 |
-| tests (`make test`, 138 tests) | about 1 |
-| sign-off: block benches, all corners and samples in parallel | about 1 |
-| sign-off: closed loop, three corners in parallel | 35 |
-| sign-off: faults | under 1 |
-| in all | about 38 |
+| packages, the Verilator library and the tests (`make test`, 312 tests) | about 3 |
+| sign-off: every bench at every corner and sample, in parallel, the closed loop last to finish | 52 |
+| sign-off: faults (four) | 3 |
+| in all | about 58 |
