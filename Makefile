@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/txpll.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps cosim test loop signoff blocks crossings clean
+.PHONY: all deps cosim test loop signoff blocks crossings crossings_blocks clean
 
 all: test
 
@@ -41,6 +41,19 @@ crossings: deps
 	@status=0; for corner in $(CROSSING_CORNERS); do \
 	  $(SIGNOFF) sim $(CROSSINGS) dco_range --corner $$corner --out build/crossings/$$corner/dco_range || status=1; \
 	  $(SIGNOFF) sim $(CROSSINGS) buffer --corner $$corner --samples 2 --out build/crossings/$$corner/buffer || status=1; \
+	done; exit $$status
+
+# The divider, snapshot, phase detector and retime at the same crossings.
+# Slow and cold and fast and hot at low supply are the sign-off corners moved
+# with --at, and the passive swaps come from benches/crossings_blocks.toml.
+BLOCK_CROSSINGS := benches/crossings_blocks.toml
+
+crossings_blocks: deps
+	@status=0; for bench in divider snapshot bbpd retime; do \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner ss_hot --at temp=-40 --out build/crossings/ss_cold/$$bench || status=1; \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner ff_cold --at temp=125 --at vdd=1.71 --out build/crossings/ff_hot_low_supply/$$bench || status=1; \
+	  $(SIGNOFF) sim $(BLOCK_CROSSINGS) $$bench --corner ss_cap_low --out build/crossings/ss_hot_cap_low/$$bench || status=1; \
+	  $(SIGNOFF) sim $(BLOCK_CROSSINGS) $$bench --corner ff_cap_high --out build/crossings/ff_cold_cap_high/$$bench || status=1; \
 	done; exit $$status
 
 signoff: deps cosim

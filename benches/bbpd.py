@@ -1,4 +1,4 @@
-"""Bang-bang phase detector bench: flip point, resolution and clock-to-output."""
+"""Bang-bang phase detector bench: flip point both ways, resolution and clock-to-output."""
 
 import sys
 from pathlib import Path
@@ -13,6 +13,7 @@ from txpll.spice import Corner, SimulationError
 def main():
     figures = detector.measure(Corner.from_environment())
     print(f"offset_ps = {figures['offset'] * 1e12:.3f}")
+    print(f"hysteresis_ps = {figures['hysteresis'] * 1e12:.3f}")
     print(f"resolve_ps = {figures['resolve'] * 1e12:.3f}")
     print(f"tcq_ps = {figures['tcq_rise'] * 1e12:.1f}")
     print(f"tcq_fall_ps = {figures['tcq_fall'] * 1e12:.1f}")

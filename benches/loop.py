@@ -24,7 +24,7 @@ COSIM = ROOT / "build/cosim/txpll_cosim.so"
 # Start-up and the run, in reference cycles
 RESTART_AT = 2e-9
 RESET_RELEASE = 8e-9
-LOOP_CYCLES = 51
+LOOP_CYCLES = 71
 JUDGED_CYCLES = 20
 START_PHASE = 25e-12
 
@@ -42,7 +42,10 @@ def supplies(vdd):
 
     Every deck runs with rshunt, a teraohm from each node to ground. The TSPC
     stages' dynamic nodes have no DC path, and without it the operating point
-    of the whole loop does not converge at ff_cold."""
+    of the whole loop does not converge at ff_cold. Even so the closed loop's
+    operating point falls through gmin and source stepping at ff_cold, and
+    ngspice's transient operating point runs 10 us by default, so the loop
+    deck limits that run to 4 ns in steps of 20 ps."""
     return f"""vanalog vdda 0 {vdd}
 vinterface vddi 0 {vdd}
 """
@@ -267,6 +270,7 @@ bcount fine_count 0 v=({fine})/{corner.vdd}
 .option klu rshunt=1e12
 .control
 set num_threads=1
+optran 1 1 1 20p 4n 0
 tran {step:.4g} {stop:.4g}
 wrdata {'loop' if release else 'timing'}.dat v(ref) v(q4) v(ck_div) v(fine_count) i(vanalog)
 rusage totiter traniter tranpoints

@@ -43,14 +43,30 @@ xpreout_bar latch_bar ckv32 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1
 xpresense_ref sense_ref ckv32 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ clears the previous decision from the inner node
 xpresense_bar sense_bar ckv32 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ clears the previous decision from the inner node
 
+* latch buffers
+* The set-reset latch loads its inputs by its own state, which would move the flip
+* point by 4 to 5 ps with the last decision. Two small inverters a side hide it.
+xholdp_ref ref_mid latch_ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ light, equal load on the regenerative node
+xholdn_ref ref_mid latch_ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
+xdrivep_ref set_n ref_mid vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.47 as=0.47 pd=3.7 ps=3.7 $ drives the latch input in one fast edge
+xdriven_ref set_n ref_mid vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ half the pMOS
+xholdp_bar bar_mid latch_bar vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ mirror of the REF side
+xholdn_bar bar_mid latch_bar vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ mirror of the REF side
+xdrivep_bar reset_n bar_mid vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.47 as=0.47 pd=3.7 ps=3.7 $ mirror of the REF side
+xdriven_bar reset_n bar_mid vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ mirror of the REF side
+cref_mid ref_mid vss 0.5f $ wire
+cbar_mid bar_mid vss 0.5f $ wire
+cset_n set_n vss 0.5f $ wire
+creset_n reset_n vss 0.5f $ wire
+
 * set-reset latch
-xsetp1 early latch_ref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the 8 fF logic load in one stage
+xsetp1 early set_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the 8 fF logic load in one stage
 xsetp2 early late vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as its neighbour
-xsetn1 early latch_ref set_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked, as strong as the pMOS
+xsetn1 early set_n set_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked, as strong as the pMOS
 xsetn2 set_mid late vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked, as strong as the pMOS
-xresetp1 late latch_bar vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirrors the set side so both outputs load alike
+xresetp1 late reset_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirrors the set side so both outputs load alike
 xresetp2 late early vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirrors the set side
-xresetn1 late latch_bar reset_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirrors the set side
+xresetn1 late reset_n reset_mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirrors the set side
 xresetn2 reset_mid early vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirrors the set side
 cset_mid set_mid vss 0.5f $ wire
 creset_mid reset_mid vss 0.5f $ wire

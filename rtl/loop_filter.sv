@@ -1,20 +1,33 @@
 // Gear-shifted proportional-integral filter of the bang-bang loop.
 // Each cycle the integrator steps by KI against the sign of early, and the
 // tuning word is the new integrator value plus or minus KP, both clamped.
-// The acquisition gains apply for GEAR_CYCLES cycles after reset release and
-// the fine gains after. The integrator starts from the preset.
+// From release the acquisition gains apply. While shift_enable is high, a swing
+// of the detector (GEAR_RUN decisions of one sign, then GEAR_RUN of the other)
+// moves the filter to the middle gains, and the first sign change after
+// MIDDLE_CYCLES cycles there moves it to the fine gains. A run of FALLBACK_RUN
+// equal decisions in either later gear means that the frequency is lost, so the
+// filter goes back to acquisition. With shift_load high the integrator takes
+// shift_word on leaving acquisition, since the acquisition integrator can sit
+// far from the mean word after a long phase slew.
 
 module loop_filter #(
   // Gains in integrator LSBs, 8192 to a fine unit
   parameter int KP_ACQ      = 16384,
   parameter int KI_ACQ      = 256,
-  parameter int KP_FINE     = 2048,
-  parameter int KI_FINE     = 128,
-  parameter int GEAR_CYCLES = 16
+  parameter int KP_MID      = 2048,
+  parameter int KI_MID      = 128,
+  parameter int KP_FINE     = 512,
+  parameter int KI_FINE     = 4,
+  parameter int GEAR_RUN    = 3,
+  parameter int MIDDLE_CYCLES = 24,
+  parameter int FALLBACK_RUN  = 32
 ) (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        early,
+  input  logic        shift_enable,
+  input  logic        shift_load,
+  input  logic [10:0] shift_word,
   input  logic [10:0] preset,
   output logic [10:0] tune,
   output logic        fine_gear
@@ -28,16 +41,27 @@ module loop_filter #(
   localparam int LOW_LIMIT  = 2 << (7 + EXTRA_BITS);
   localparam int HIGH_LIMIT = (14 << (7 + EXTRA_BITS)) - 1;
 
-  localparam int GEAR_BITS = $clog2(GEAR_CYCLES + 2);
+  // Two runs of decisions, newest in bit 0
+  localparam int HISTORY  = 2 * GEAR_RUN;
+  localparam int RUN_BITS   = $clog2(FALLBACK_RUN + 1);
+  localparam int DWELL_BITS = $clog2(MIDDLE_CYCLES + 1);
+
+  localparam logic [1:0] ACQUIRE = 2'd0;
+  localparam logic [1:0] MIDDLE  = 2'd1;
+  localparam logic [1:0] FINE    = 2'd2;
+  localparam logic [HISTORY-1:0] EARLY_LATE = {{GEAR_RUN{1'b1}}, {GEAR_RUN{1'b0}}};
 
   logic [16:0]          integrator;
   logic                 loaded;
-  logic                 fine_gear_next;
-  logic [GEAR_BITS-1:0] cycles;
+  logic [1:0]           gear, gear_next;
+  logic [DWELL_BITS-1:0] dwell;
+  logic [HISTORY-1:0]   history, history_next, seen, seen_next;
+  logic                 swing_now, crossing, shifting, settling, falling_back;
+  logic [RUN_BITS-1:0]  run, run_next;
   logic [10:0]          word_up_ahead, word_down_ahead;
 
   logic signed [19:0] start, ki, kp, kpi, kp_next, kpi_next, preset_start;
-  logic signed [19:0] integrator_up, integrator_down, next_integrator;
+  logic signed [19:0] integrator_up, integrator_down, stepped, next_integrator;
   logic signed [19:0] preset_up, preset_down, ahead_up, ahead_down;
 
   // Same as clamping value + step to low and high. We compare value with the
@@ -55,20 +79,48 @@ module loop_filter #(
       return value + step;
   endfunction
 
-  // Gear of this cycle and of the next
-  assign fine_gear_next = fine_gear || (cycles == GEAR_BITS'(GEAR_CYCLES - 1));
-  assign ki       = fine_gear ? 20'(KI_FINE) : 20'(KI_ACQ);
-  assign kp       = fine_gear ? 20'(KP_FINE) : 20'(KP_ACQ);
-  assign kpi      = fine_gear ? 20'(KP_FINE + KI_FINE) : 20'(KP_ACQ + KI_ACQ);
-  assign kp_next  = fine_gear_next ? 20'(KP_FINE) : 20'(KP_ACQ);
-  assign kpi_next = fine_gear_next ? 20'(KP_FINE + KI_FINE) : 20'(KP_ACQ + KI_ACQ);
+  function automatic logic signed [19:0] gain(input logic [1:0] which, input int acquire, input int middle,
+                                              input int fine);
+    return (which == FINE) ? 20'(fine) : (which == MIDDLE) ? 20'(middle) : 20'(acquire);
+  endfunction
+
+  // Gear of this cycle and of the next. seen fills with ones as decisions
+  // arrive, so the swing is judged only over decisions made since release.
+  assign history_next   = {history[HISTORY-2:0], early};
+  assign seen_next      = {seen[HISTORY-2:0], 1'b1};
+  assign swing_now      = (&seen_next) && (history_next == EARLY_LATE || history_next == ~EARLY_LATE);
+  assign crossing       = seen[0] && (early != history[0]);
+  assign run_next       = (seen[0] && !crossing) ? ((run == RUN_BITS'(FALLBACK_RUN)) ? run : run + 1'b1)
+                                                 : RUN_BITS'(1);
+  assign falling_back   = (gear != ACQUIRE) && (run_next == RUN_BITS'(FALLBACK_RUN));
+  assign shifting       = (gear == ACQUIRE) && shift_enable && swing_now;
+  assign settling       = (gear == MIDDLE) && crossing && (dwell >= DWELL_BITS'(MIDDLE_CYCLES - 1));
+
+  always_comb begin
+    if (falling_back)
+      gear_next = ACQUIRE;
+    else if (shifting)
+      gear_next = MIDDLE;
+    else if (settling)
+      gear_next = FINE;
+    else
+      gear_next = gear;
+  end
+
+  assign fine_gear = (gear == FINE);
+  assign ki        = gain(gear, KI_ACQ, KI_MID, KI_FINE);
+  assign kp        = gain(gear, KP_ACQ, KP_MID, KP_FINE);
+  assign kpi       = gain(gear, KP_ACQ + KI_ACQ, KP_MID + KI_MID, KP_FINE + KI_FINE);
+  assign kp_next   = gain(gear_next, KP_ACQ, KP_MID, KP_FINE);
+  assign kpi_next  = gain(gear_next, KP_ACQ + KI_ACQ, KP_MID + KI_MID, KP_FINE + KI_FINE);
 
   // Integrator, which falls when early says the DCO is slow
   assign preset_start    = 20'({preset, EXTRA_BITS'(0)});
   assign start           = loaded ? 20'(integrator) : preset_start;
   assign integrator_up   = step_within(start, ki, 20'(LOW_LIMIT), 20'(HIGH_LIMIT));
   assign integrator_down = step_within(start, -ki, 20'(LOW_LIMIT), 20'(HIGH_LIMIT));
-  assign next_integrator = early ? integrator_down : integrator_up;
+  assign stepped         = early ? integrator_down : integrator_up;
+  assign next_integrator = (shift_load && shifting) ? 20'({shift_word, EXTRA_BITS'(0)}) : stepped;
 
   // Next cycle's word for either sign of its early. Clamping the integrator
   // and then the word is the same as one clamp of the integrator +- (KI + KP)
@@ -95,16 +147,24 @@ module loop_filter #(
       word_up_ahead   <= '0;
       word_down_ahead <= '0;
       loaded          <= 1'b0;
-      cycles          <= '0;
-      fine_gear       <= (GEAR_CYCLES == 0);
+      history         <= '0;
+      seen            <= '0;
+      run             <= '0;
+      gear            <= ACQUIRE;
+      dwell           <= '0;
     end else begin
       integrator      <= next_integrator[16:0];
       word_up_ahead   <= ahead_up[16:EXTRA_BITS];
       word_down_ahead <= ahead_down[16:EXTRA_BITS];
       loaded          <= 1'b1;
-      fine_gear       <= fine_gear_next;
-      if (!fine_gear)
-        cycles <= cycles + 1'b1;
+      gear            <= gear_next;
+      if (gear != MIDDLE)
+        dwell <= '0;
+      else if (dwell != '1)
+        dwell <= dwell + 1'b1;
+      history         <= history_next;
+      seen            <= seen_next;
+      run             <= run_next;
     end
   end
 

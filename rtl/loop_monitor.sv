@@ -1,13 +1,15 @@
 // Lock, band and holdover decisions that read the loop every ckv32 cycle.
 // Each window of 64 cycles averages the applied word, records the longest run
 // of one PD sign and whether the word sat at a clamp, and is published with a
-// toggle for the ref_clk domain to copy.
+// toggle for the ref_clk domain to copy. A window with no run over SETTLE_RUN
+// is settled, and its mean is the word that the gear shift may load.
 // The lock flag sets on a clean fine-gear window and clears on a long run, a
 // mean outside 4 to 11, a word held at a clamp or a lost REF, and a cleared flag
 // stays low for a whole window so that the other domain always sees it.
 
 module loop_monitor #(
   parameter int RUN_LIMIT   = 32,
+  parameter int SETTLE_RUN  = 8,
   parameter int REF_TIMEOUT = 8
 ) (
   input  logic        ckv32,
@@ -20,6 +22,7 @@ module loop_monitor #(
   output logic [10:0] hold_word,
   output logic        report_toggle,
   output logic [10:0] report_mean,
+  output logic        report_settled,
   output logic        report_balanced,
   output logic        report_in_band,
   output logic        report_clamped,
@@ -98,6 +101,7 @@ module loop_monitor #(
       hold_word       <= MIDDLE;
       report_toggle   <= 1'b0;
       report_mean     <= MIDDLE;
+      report_settled  <= 1'b0;
       report_balanced <= 1'b0;
       report_in_band  <= 1'b0;
       report_clamped  <= 1'b0;
@@ -127,6 +131,7 @@ module loop_monitor #(
       if (window_end) begin
         report_toggle   <= !report_toggle;
         report_mean     <= mean;
+        report_settled  <= (longest_next <= RUN_BITS'(SETTLE_RUN)) && !freeze;
         report_balanced <= balanced;
         report_in_band  <= (mean >= BAND_LOW) && (mean <= BAND_HIGH);
         report_clamped  <= clamp_held;

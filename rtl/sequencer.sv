@@ -2,7 +2,8 @@
 // It powers the bias and the DCO, runs the band search with the fine bank at
 // code 8, restarts the divider with the ckv32 logic in reset and closes the loop
 // at a mean fine code of 7.5. Band confirmation moves the coarse code by one LSB
-// at most twice, each move with a new restart. A lost lock or a dead DCO clock
+// at most twice, each move with a new restart, and only then may the loop's gear
+// shift. A lost lock or a dead DCO clock
 // leads back to start-up, and a REF that returns from holdover restarts the divider.
 
 module sequencer #(
@@ -46,6 +47,7 @@ module sequencer #(
   output logic        dco_en,
   output logic        arm,
   output logic        loop_run,
+  output logic        gear_enable,
   output logic [8:0]  coarse,
   output logic [10:0] integ_preset,
 
@@ -102,6 +104,14 @@ module sequencer #(
   // A higher coarse code is a lower frequency, worth about four fine units
   assign preset_up   = (report_mean < WORD_LOW + BAND_UNITS) ? WORD_LOW : report_mean - BAND_UNITS;
   assign preset_down = (report_mean > WORD_HIGH - BAND_UNITS) ? WORD_HIGH : report_mean + BAND_UNITS;
+
+  // Registered, since it crosses into the ckv32 domain
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n)
+      gear_enable <= 1'b0;
+    else
+      gear_enable <= loop_run && ((state == ACQUIRE) || (state == LOCKED));
+  end
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin

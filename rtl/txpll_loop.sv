@@ -3,20 +3,27 @@
 // modulator and DWA, and lands in f_sel at the next edge. Reset asserts at once
 // and releases two clean ckv32 cycles after rst_n rises. Until the first edge
 // after release the outputs show the presets. While freeze is high the modulator
-// takes hold_word in place of the filter's word (holdover).
+// takes hold_word in place of the filter's word (holdover). The gear may shift
+// only while gear_enable is high, and with shift_load high the integrator takes
+// shift_word as it does.
 
 module txpll_loop #(
   parameter int KP_ACQ      = 16384,
   parameter int KI_ACQ      = 256,
-  parameter int KP_FINE     = 2048,
-  parameter int KI_FINE     = 128,
-  parameter int GEAR_CYCLES = 16
+  parameter int KP_MID      = 2048,
+  parameter int KI_MID      = 128,
+  parameter int KP_FINE     = 512,
+  parameter int KI_FINE     = 4,
+  parameter int GEAR_RUN    = 3
 ) (
   input  logic        ckv32,
   input  logic        rst_n,
   input  logic        early,
   input  logic [8:0]  coarse_preset,
   input  logic [10:0] integ_preset,
+  input  logic        gear_enable = 1'b1,
+  input  logic        shift_load = 1'b0,
+  input  logic [10:0] shift_word = 11'd0,
   input  logic        freeze = 1'b0,
   input  logic [10:0] hold_word = 11'd0,
   output logic [8:0]  coarse,
@@ -59,10 +66,11 @@ module txpll_loop #(
 
   // Filter, modulator and unit selection
   loop_filter #(
-    .KP_ACQ(KP_ACQ), .KI_ACQ(KI_ACQ), .KP_FINE(KP_FINE), .KI_FINE(KI_FINE),
-    .GEAR_CYCLES(GEAR_CYCLES)
+    .KP_ACQ(KP_ACQ), .KI_ACQ(KI_ACQ), .KP_MID(KP_MID), .KI_MID(KI_MID), .KP_FINE(KP_FINE), .KI_FINE(KI_FINE),
+    .GEAR_RUN(GEAR_RUN)
   ) filter (
-    .clk(ckv32), .rst_n(loop_rst_n), .early(early), .preset(integ_preset),
+    .clk(ckv32), .rst_n(loop_rst_n), .early(early), .shift_enable(gear_enable),
+    .shift_load(shift_load), .shift_word(shift_word), .preset(integ_preset),
     .tune(tune), .fine_gear(fine_gear)
   );
 

@@ -38,7 +38,7 @@ module txpll_top (
   logic        report_sync, report_seen, report_new;
   logic [10:0] mean_code;
   logic        report_balanced_copy, report_in_band_copy, report_clamped_copy;
-  logic        loop_run, locked, cal_fail;
+  logic        loop_run, gear_enable, locked, cal_fail;
   logic [3:0]  state;
   logic [1:0]  moves;
   logic [9:0]  search_cycles;
@@ -48,9 +48,10 @@ module txpll_top (
   logic [1:0]  clock_activity;
   logic        clock_toggle;
   logic [10:0] word, hold_word;
-  logic        fine_gear, freeze;
+  logic        fine_gear, gear_allowed, freeze;
   logic        report_toggle, report_balanced, report_in_band, report_clamped;
   logic [10:0] report_mean;
+  logic        report_settled;
   logic        lock_flag;
 
   // Resets
@@ -132,7 +133,7 @@ module txpll_top (
     .report_balanced(report_balanced_copy), .report_in_band(report_in_band_copy),
     .report_clamped(report_clamped_copy),
     .monitor_clear(monitor_clear), .block_done(block_done), .block_ok(block_ok),
-    .bias_en(bias_en), .dco_en(dco_en), .arm(arm), .loop_run(loop_run),
+    .bias_en(bias_en), .dco_en(dco_en), .arm(arm), .loop_run(loop_run), .gear_enable(gear_enable),
     .coarse(coarse_code), .integ_preset(integ_preset),
     .locked(locked), .cal_fail(cal_fail), .state(state), .moves(moves),
     .search_cycles(search_cycles)
@@ -150,9 +151,13 @@ module txpll_top (
 
   // Loop and its monitor. The loop takes the presets while it is in reset and
   // loads them on release, which is the handshake for the coarse code and the
-  // integrator.
+  // integrator. The gear waits for the sequencer and for a settled window,
+  // whose mean word the integrator takes as the gear shifts.
+  sync2 gear_sync (.clk(ckv32), .rst_n(loop_rst_n), .d(gear_enable), .q(gear_allowed));
+
   txpll_loop loop (
-    .ckv32(ckv32), .rst_n(loop_run), .early(early),
+    .ckv32(ckv32), .rst_n(loop_run), .early(early), .gear_enable(gear_allowed && report_settled),
+    .shift_load(1'b1), .shift_word(report_mean),
     .coarse_preset(coarse_code), .integ_preset(integ_preset),
     .freeze(freeze), .hold_word(hold_word),
     .coarse(coarse), .f_sel(f_sel), .word(word), .fine_gear(fine_gear)
@@ -162,7 +167,7 @@ module txpll_top (
     .ckv32(ckv32), .rst_n(loop_rst_n), .early(early), .word(word),
     .fine_gear(fine_gear), .ref_toggle(ref_toggle),
     .freeze(freeze), .hold_word(hold_word),
-    .report_toggle(report_toggle), .report_mean(report_mean),
+    .report_toggle(report_toggle), .report_mean(report_mean), .report_settled(report_settled),
     .report_balanced(report_balanced), .report_in_band(report_in_band),
     .report_clamped(report_clamped), .lock_flag(lock_flag)
   );

@@ -86,6 +86,13 @@ def test_drift_of_a_step_in_the_later_half(step):
     phase = np.concatenate([np.full(20, 2e-12), np.full(10, 2e-12 + step)])
     result = lockcheck.judge(*loop_run(phase=phase), VDD, 20)
     assert result.phase_drift == pytest.approx(step, abs=0.05e-12)
+    assert not result.locked
+
+
+@pytest.mark.parametrize("step", [0.9e-12, -0.9e-12])
+def test_drift_under_a_picosecond_keeps_lock(step):
+    phase = np.concatenate([np.full(20, 2e-12), np.full(10, 2e-12 + step)])
+    assert lockcheck.judge(*loop_run(phase=phase), VDD, 20).locked
 
 
 def test_drift_compares_the_later_half_with_the_earlier():

@@ -47,8 +47,11 @@ def test_dco_period_is_the_lc_period():
     assert np.all(run.counts[5:] == 5)
 
 
+# The modulator runs with the word held, since in the closed loop the fine
+# gear's proportional kicks follow the phase that the quantisation moves, and
+# the code-minus-word sequence is then no longer the modulator's alone
 def test_modulator_noise_falls_60_db_per_decade():
-    run = simulate(loop(), np.zeros(1 << 15))
+    run = simulate(loop(), np.zeros(1 << 15), open_loop=True)
     quantisation = run.counts[2000:] - run.words[2000:] / 128
     assert 56 < dsm.noise_slope(quantisation) < 64
 
@@ -94,7 +97,8 @@ def test_loop_locks_at_the_detector_flip_point():
     settled = run.phase_error[1500:]
     assert abs(settled.mean()) < 0.5e-12
     assert np.ptp(settled) < 10e-12
-    assert run.fine_gear[20] and not run.fine_gear[10]
+    # A swing after the 20 ps slew, then 24 cycles in the middle gear
+    assert run.fine_gear[60] and not run.fine_gear[30]
     assert np.allclose(run.clock, run.dco[::DIVISION] + 0.4e-9, atol=1e-18)
 
 
@@ -102,9 +106,10 @@ def test_phase_step_slews_as_the_gains_say():
     # A 100 ps step keeps early low, so the word climbs by KP at once and by KI
     # a cycle. With two cycles from decision to bank, the ckv32 phase after n
     # cycles is g times the sum of (KP + (m + 1) KI) for m up to n - 3.
-    parameters = loop()
+    # The fallback to acquisition on a long run is held off for this case
+    parameters = loop(gains=replace(loop().gains, fallback_run=10000))
     response = figures.phase_step_response(parameters, step=100e-12, window=50)
-    kp, ki = 2048 / 8192, 128 / 8192
+    kp, ki = 512 / 8192, 4 / 8192
     cycles = range(12, 50)
     by_hand = [unit_gain() * sum(kp + (m + 1) * ki for m in range(n - 2)) for n in cycles]
     assert sum(response[n] for n in cycles) == pytest.approx(sum(by_hand), rel=0.04, abs=0)
@@ -128,7 +133,7 @@ def test_frequency_step_is_tracked_by_the_integrator():
 
 
 def test_step_in_the_acquisition_gear_is_refused():
-    parameters = loop(gains=replace(loop().gains, gear_cycles=4000))
+    parameters = loop(gains=replace(loop().gains, gear_run=100000))
     with pytest.raises(MeasurementError):
         figures.phase_step_response(parameters)
 

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from txpll import dsm
-from txpll.loop_reference import HIGH_LIMIT, LOW_LIMIT, CycleCountGear, Dwa, Gains, LoopFilter, LoopLogic
+from txpll.loop_reference import HIGH_LIMIT, LOW_LIMIT, Dwa, Gains, LoopFilter, LoopLogic, SwingGear
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases"
@@ -52,15 +52,18 @@ def test_reference_is_cycle_exact_to_txpll_loop(tmp_path, seed, coarse, integ):
 
 
 def test_reference_filter_follows_the_gear_rule(tmp_path):
-    early = np.tile([1, 1, 0], 40)
-    for gear_cycles in (1, 10):
-        records = simulate_rtl(tmp_path / str(gear_cycles), CASES / "tb_loop_filter.sv", early,
-                               {"cycles": early.size, "preset": 8 << 7}, {"GEAR_CYCLES": gear_cycles})
-        reference = LoopFilter(Gains(gear_cycles=gear_cycles))
+    early = np.concatenate([np.tile([1, 1, 0], 20), [0, 0, 1, 1, 1], np.tile([1, 1, 0, 0], 10), [1] * 40,
+                            np.tile([1, 1, 0], 20)])
+    for run in (2, 3):
+        records = simulate_rtl(tmp_path / str(run), CASES / "tb_loop_filter.sv", early,
+                               {"cycles": early.size, "preset": 8 << 7}, {"GEAR_RUN": run})
+        reference = LoopFilter(Gains(gear_run=run))
+        gears = []
         for bit, record in zip(early, records):
-            gear = reference.fine_gear
-            assert int(record[1]) == gear
+            gears.append(reference.gear.level)
+            assert int(record[1]) == gears[-1]
             assert int(record[0]) == reference.clock(int(bit), 8 << 7)
+        assert set(gears) == {0, 1, 2}
 
 
 def test_reference_dwa_matches_rtl(tmp_path):
@@ -74,11 +77,13 @@ def test_reference_dwa_matches_rtl(tmp_path):
 # Reference alone
 
 def test_filter_gear_and_clamps_by_hand():
-    early_filter = LoopFilter(Gains(gear_cycles=2))
+    early_filter = LoopFilter(Gains(gear_run=1, middle_cycles=1))
     assert early_filter.clock(1, 8 << 7) == (8 << 7) - (16384 + 256) // 64
-    assert early_filter.clock(1, 8 << 7) == (8 << 7) - (16384 + 512) // 64
+    assert early_filter.clock(0, 8 << 7) == (8 << 7) + 16384 // 64
+    assert early_filter.gear.level == 1
+    assert early_filter.clock(1, 8 << 7) == ((8 << 13) - 128 - 2048) >> 6
     assert early_filter.fine_gear
-    assert early_filter.clock(0, 8 << 7) == ((8 << 13) - 512 + 128 + 2048) >> 6
+    assert early_filter.clock(0, 8 << 7) == ((8 << 13) - 128 + 4 + 512) >> 6
 
     low = LoopFilter()
     assert min(low.clock(1, 0) for _ in range(400)) == LOW_LIMIT >> 6
@@ -86,25 +91,50 @@ def test_filter_gear_and_clamps_by_hand():
     assert max(high.clock(0, 2047) for _ in range(400)) == HIGH_LIMIT >> 6
 
 
-def test_gear_rule_counts_cycles_after_release():
-    gear = CycleCountGear(16)
-    shifts = []
-    for _ in range(20):
-        shifts.append(gear.fine)
+def test_gear_steps_on_a_swing_and_a_later_crossing():
+    gear = SwingGear(3, 4, 32)
+    levels = []
+    for bit in [1, 1, 0, 1, 1, 1, 1, 0, 0, 0, 1, 1, 1, 0, 1]:
+        levels.append(gear.level)
+        gear.clock(bit)
+    assert levels == [0] * 10 + [1] * 4 + [2]
+
+
+def test_gear_holds_through_alternation():
+    gear = SwingGear(3, 24, 32)
+    for bit in [1, 0] * 50 + [1, 1, 0, 0] * 20:
+        gear.clock(bit)
+    assert gear.level == 0
+
+
+def test_gear_falls_back_after_a_long_run():
+    for middle_cycles in (1, 100):
+        gear = SwingGear(3, middle_cycles, 32)
+        for bit in [1, 1, 1, 0, 0, 0, 1]:
+            gear.clock(bit)
+        assert gear.level == (2 if middle_cycles == 1 else 1)
+        for _ in range(30):
+            gear.clock(1)
+        assert gear.level > 0
         gear.clock(1)
-    assert shifts == [False] * 16 + [True] * 4
+        assert gear.level == 0
 
 
 def test_counts_follow_the_word_on_average():
     logic = LoopLogic(0, 7 << 7 | 51)
     counts = []
-    for n in range(31 * 200):
-        logic.clock(n % 2)
+    # After the reset synchroniser a swing and 24 cycles put the filter in the
+    # fine gear, where alternation moves the mean word by KI / 2, under a
+    # thousandth of a unit
+    early = [1] * 5 + [0] * 3 + [n % 2 for n in range(31 * 200)]
+    for bit in early:
+        logic.clock(bit)
         if logic.count is not None:
             counts.append(logic.count)
     counts = np.array(counts[1000:])
+    assert logic.filter.fine_gear
     assert counts.min() >= 0 and counts.max() <= 16
-    assert abs(counts.mean() - (7 + 51 / 128 + 1 / 256)) < 0.01
+    assert abs(counts.mean() - (7 + 51 / 128)) < 0.01
 
 
 def test_without_dither_the_modulator_matches_dsm3():

@@ -188,3 +188,40 @@ def test_output_delays_known():
     time, output = ramp([10.3e-9], cycles_high=5e-9)
     delays = pd.output_delays(time, [output], [10e-9], 2e-9, 0.9)
     assert delays == pytest.approx([0.31e-9], abs=1e-12)
+
+
+# hysteresis between the two sweep directions
+
+def test_hysteresis_of_a_detector_that_holds_its_decision():
+    rising = np.arange(-6, 7) * 1e-12
+    falling = rising[::-1]
+    assert pd.hysteresis(rising, (rising > 2e-12).astype(int),
+                         falling, (falling > -3e-12).astype(int)) == pytest.approx(5e-12, rel=1e-6, abs=0)
+
+
+def test_hysteresis_sign_follows_the_directions():
+    rising = np.arange(-6, 7) * 1e-12
+    falling = rising[::-1]
+    assert pd.hysteresis(rising, (rising > -3e-12).astype(int),
+                         falling, (falling > 2e-12).astype(int)) == pytest.approx(-5e-12, rel=1e-6, abs=0)
+
+
+def test_hysteresis_rejects_a_sweep_in_the_wrong_order():
+    rising = np.arange(-6, 7) * 1e-12
+    with pytest.raises(MeasurementError):
+        pd.hysteresis(rising[::-1], (rising[::-1] > 0).astype(int), rising, (rising > 0).astype(int))
+
+
+def test_hysteresis_rejects_garbled_decisions():
+    rising = np.arange(-6, 7) * 1e-12
+    falling = rising[::-1]
+    garbled = np.full(rising.size, 2)
+    with pytest.raises(MeasurementError):
+        pd.hysteresis(rising, garbled, falling, (falling > 0).astype(int))
+
+
+def test_hysteresis_takes_a_small_wobble_in_the_measured_skews():
+    rising = np.arange(-6, 7) * 1e-12 + np.tile([0.0, 0.3e-12], 7)[:13]
+    falling = rising[::-1]
+    assert pd.hysteresis(rising, (rising > 2.5e-12).astype(int),
+                         falling, (falling > -2.5e-12).astype(int)) == pytest.approx(5e-12, rel=0.05, abs=0)

@@ -48,18 +48,29 @@ def icarus(folder, bench, plusargs, stimulus=None, parameters=None):
 
 # References of the filter and DWA
 
-def filter_reference(early, preset, kp_acq=16384, ki_acq=256, kp_fine=2048, ki_fine=128, gear=16):
+def filter_reference(early, preset, gains=((16384, 256), (2048, 128), (512, 4)), run=3, middle=24, fallback=32):
     def clamp(value):
         return min(max(value, LOW_LIMIT), HIGH_LIMIT)
 
+    swing = "1" * run + "0" * run, "0" * run + "1" * run
     integrator = preset << 6
     words, gears = [], []
+    gear = dwell = same = 0
     for n, bit in enumerate(early):
-        fine = n >= gear
-        kp, ki = (kp_fine, ki_fine) if fine else (kp_acq, ki_acq)
+        kp, ki = gains[gear]
         integrator = clamp(integrator - ki if bit else integrator + ki)
         words.append(clamp(integrator - kp if bit else integrator + kp) >> 6)
-        gears.append(int(fine))
+        gears.append(gear)
+        crossing = n > 0 and early[n - 1] != bit
+        same = 1 if n == 0 or crossing else min(same + 1, fallback)
+        shifts = "".join(str(int(b)) for b in early[max(0, n + 1 - 2 * run):n + 1]) in swing
+        dwell = dwell + 1 if gear == 1 else 0
+        if gear and same == fallback:
+            gear = 0
+        elif gear == 0 and shifts:
+            gear = 1
+        elif gear == 1 and crossing and dwell >= middle:
+            gear = 2
     return np.array(words), np.array(gears)
 
 
@@ -248,7 +259,8 @@ def run_filter(folder, early, preset, parameters=None):
 
 def test_filter_signs_and_gains(tmp_path):
     preset = 8 << 7
-    early = [1] * 8 + [0] * 8
+    # Two late decisions after eight early ones are not yet a swing
+    early = [1] * 8 + [0] * 2
     words, _ = run_filter(tmp_path, early, preset)
 
     # Early lowers the word by KP at once and by KI every cycle
@@ -261,20 +273,54 @@ def test_filter_signs_and_gains(tmp_path):
     assert np.array_equal(words, filter_reference(early, preset)[0])
 
 
-@pytest.mark.parametrize("gear_cycles", [1, 10, 48])
-def test_filter_gear_shift(tmp_path, gear_cycles):
+@pytest.mark.parametrize("lead", [3, 10, 47])
+def test_filter_gears_step_on_a_swing_and_a_later_crossing(tmp_path, lead):
     preset = 8 << 7
-    early = [1, 0] * 60
-    words, gears = run_filter(tmp_path, early, preset, {"GEAR_CYCLES": gear_cycles})
-    assert np.all(gears[:gear_cycles] == 0) and np.all(gears[gear_cycles:] == 1)
+    early = [0] * lead + [1] * 3 + [1, 1, 0, 0] * 12 + [1, 0] * 20
+    words, gears = run_filter(tmp_path, early, preset)
+    middle = lead + 3
+    # 24 cycles in the middle gear, then the next sign change
+    fine = middle + 25
+    assert np.all(gears[:middle] == 0) and np.all(gears[middle:fine] == 1) and np.all(gears[fine:] == 2)
 
-    # Alternating early swings the word by 2 KP + KI, which is 66 LSB of the
-    # word in the fine gear
+    # A sign change swings the word by 2 KP + KI, which is 66 LSB of the word in
+    # the middle gear and 16 or 17 in the fine gear, and a repeat moves it by KI
+    # (2 LSB in the middle gear, 0 or 1 in the fine one)
     swing = np.abs(np.diff(words))
-    assert np.all(swing[:gear_cycles - 1] == (2 * 16384 + 256) // 64)
-    assert words[0] == (8 << 7) - (16384 + 256) // 64
-    assert set(swing[gear_cycles:]) <= {66}
-    assert np.array_equal(words, filter_reference(early, preset, gear=gear_cycles)[0])
+    assert words[0] == (8 << 7) + (16384 + 256) // 64
+    assert np.all(swing[:lead - 1] == 256 // 64)
+    assert set(swing[middle + 1:fine - 1]) == {2, 66}
+    assert set(swing[fine + 1:]) == {0, 1, 16, 17}
+    assert np.array_equal(words, filter_reference(early, preset)[0])
+    assert np.array_equal(gears, filter_reference(early, preset)[1])
+
+
+def test_filter_gear_holds_through_alternation_and_short_runs(tmp_path):
+    early = [1, 0] * 20 + [1, 1, 0, 0] * 10 + [1] * 2 + [0] * 5
+    words, gears = run_filter(tmp_path, early, 8 << 7)
+    assert np.all(gears == 0)
+    assert np.array_equal(words, filter_reference(early, 8 << 7)[0])
+
+
+def test_filter_gear_ignores_the_history_before_release(tmp_path):
+    # The cleared history and three early decisions would read as a swing
+    early = [1] * 8 + [0] * 2
+    words, gears = run_filter(tmp_path, early, 8 << 7)
+    assert np.all(gears == 0)
+    assert np.array_equal(words, filter_reference(early, 8 << 7)[0])
+
+
+@pytest.mark.parametrize("settle", [False, True])
+def test_filter_gear_falls_back_on_a_long_run(tmp_path, settle):
+    early = [0] * 3 + [1] * 3 + [0, 1] * (20 if settle else 10) + [1] * 40 + [0] * 3 + [1] * 3
+    words, gears = run_filter(tmp_path, early, 8 << 7)
+    # The run of ones starts with the last one of the alternation, and its
+    # 32nd decision ends the later gear; the swing at the end restarts them
+    start = 6 + (40 if settle else 20) - 1
+    assert gears[start + 31] == (2 if settle else 1) and np.all(gears[start + 32:start + 44] == 0)
+    assert np.all(gears[-3:] == 1)
+    assert np.array_equal(gears, filter_reference(early, 8 << 7)[1])
+    assert np.array_equal(words, filter_reference(early, 8 << 7)[0])
 
 
 def test_filter_clamps(tmp_path):

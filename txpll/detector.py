@@ -12,6 +12,7 @@ SOURCE_EDGE = 30e-12
 SETTLE = 1e-9
 COARSE_SKEWS_PS = np.arange(-20.0, 20.5, 1.0)
 FINE_SKEWS_PS = np.arange(-1.5, 1.55, 0.1)
+FALLING_SKEWS_PS = np.arange(8.0, -8.1, -0.25)
 TCQ_SKEW_PS = 50.0
 RESOLUTION = 1e-12
 
@@ -85,7 +86,7 @@ def simulate(corner, source_skews_ps, name):
 
 
 def measure(corner):
-    """Flip point, resolution, clock-to-output times and supply current of the detector, in SI units."""
+    """Flip point, hysteresis, resolution, clock-to-output times and supply current of the detector, in SI units."""
 
     # coarse sweep, with the clock-to-output cycles in front
     lead = [-TCQ_SKEW_PS, TCQ_SKEW_PS, -TCQ_SKEW_PS]
@@ -104,7 +105,12 @@ def measure(corner):
     fine_skews, fine_decisions = fine_skews[1:], fine_decisions[1:]
     offset = pd.flip_point(fine_skews, fine_decisions)
 
-    # resolution over both sweeps
+    # falling sweep, each decision following one of the early side
+    falling_sources = coarse_offset * 1e12 - chain_mismatch + FALLING_SKEWS_PS
+    _, _, _, falling_skews, falling_decisions, _ = simulate(corner, [TCQ_SKEW_PS] + list(falling_sources), "falling")
+    hysteresis = pd.hysteresis(fine_skews, fine_decisions, falling_skews[1:], falling_decisions[1:])
+
+    # resolution over both rising sweeps
     # With every point right, this is the distance to the nearest point and
     # only bounds the true figure from above.
     skews = np.concatenate((sweep_skews, fine_skews))
@@ -113,4 +119,4 @@ def measure(corner):
     wrong = pd.wrong_decisions(skews, decisions, offset, RESOLUTION)
 
     return {"offset": offset, "resolve": resolve, "tcq_rise": tcq_rise, "tcq_fall": tcq_fall,
-            "supply": supply, "wrong": wrong}
+            "supply": supply, "wrong": wrong, "hysteresis": hysteresis}

@@ -9,6 +9,7 @@ from txpll.measure import MeasurementError, crossings, cycle_counts, phase_error
 DIVISION = 32
 JUDGED_CYCLES = 20
 PHASE_LIMIT = 10e-12
+DRIFT_LIMIT = 1e-12
 CODE_RANGE = (4.0, 11.0)
 
 
@@ -44,11 +45,10 @@ def judge(time, ref, ckv32, ck_div, fine_count, supply_current, vdd, judged_cycl
     """Lock over the last judged_cycles reference cycles.
 
     Every cycle must count exactly 32 DCO cycles, the REF-to-ckv32 phase must
-    stay within 10 ps peak to peak, and the mean fine code must lie within 4 to
-    11. The drift is the mean phase of the window's second half less its first
-    half's, the halves holding the phases at the last judged_cycles ckv32 edges
-    split evenly. It is reported beside the verdict and does not enter it yet.
-    The fine code is read in the middle of each ckv32 cycle, away from the
+    stay within 10 ps peak to peak and drift by less than 1 ps, and the mean
+    fine code must lie within 4 to 11. The drift is the mean phase of the
+    window's second half less its first half's, the halves holding the phases
+    at the last judged_cycles ckv32 edges split evenly. The fine code is read in the middle of each ckv32 cycle, away from the
     retime edge."""
     if judged_cycles < 2 or judged_cycles % 2:
         raise MeasurementError(f"the judged window needs an even number of cycles, not {judged_cycles}")
@@ -82,7 +82,7 @@ def judge(time, ref, ckv32, ck_div, fine_count, supply_current, vdd, judged_cycl
         raise MeasurementError("no supply samples in the judged window")
     power = float(vdd * np.trapezoid(supply_current[inside], time[inside]) / (window[-1] - window[0]))
 
-    locked = (np.all(counts == DIVISION) and phase_pp <= PHASE_LIMIT
+    locked = (np.all(counts == DIVISION) and phase_pp <= PHASE_LIMIT and abs(phase_drift) < DRIFT_LIMIT
               and CODE_RANGE[0] <= mean_code <= CODE_RANGE[1])
     return LockResult(float(errors[0]), float(np.mean(last)), phase_pp, phase_drift, mean_code, counts, power,
                       bool(locked))

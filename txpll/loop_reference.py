@@ -18,27 +18,62 @@ class Gains:
 
     kp_acquire: int = 16384
     ki_acquire: int = 256
-    kp_fine: int = 2048
-    ki_fine: int = 128
-    gear_cycles: int = 16
+    kp_middle: int = 2048
+    ki_middle: int = 128
+    kp_fine: int = 512
+    ki_fine: int = 4
+    gear_run: int = 3
+    middle_cycles: int = 24
+    fallback_run: int = 32
+
+    def at(self, gear):
+        """(KP, KI) of gear 0 (acquisition), 1 (middle) or 2 (fine)."""
+        return ((self.kp_acquire, self.ki_acquire), (self.kp_middle, self.ki_middle), (self.kp_fine, self.ki_fine))[gear]
 
 
-class CycleCountGear:
-    """The filter's gear: acquisition for gear_cycles cycles after release, then fine."""
+class SwingGear:
+    """The filter's gear. It steps from acquisition to the middle gear on a swing,
+    run decisions of one sign followed by run of the other, and from the middle
+    gear to the fine one on the first swing after middle_cycles cycles there. A
+    run of fallback equal decisions in either of the later gears returns it to
+    acquisition."""
 
-    def __init__(self, gear_cycles):
-        self.gear_cycles = gear_cycles
+    def __init__(self, run, middle_cycles, fallback):
+        self.run = run
+        self.middle_cycles = middle_cycles
+        self.fallback = fallback
         self.reset()
 
     def reset(self):
-        self.fine = self.gear_cycles == 0
-        self.cycles = 0
+        self.level = 0
+        self.history = []
+        self.same = 0
+        self.dwell = 0
 
-    def clock(self, early):
-        fine_next = self.fine or self.cycles == self.gear_cycles - 1
-        if not self.fine:
-            self.cycles += 1
-        self.fine = fine_next
+    @property
+    def fine(self):
+        return self.level == 2
+
+    def shifts_on(self, early):
+        """Whether this decision completes a swing, before clock() takes it."""
+        history = (self.history + [int(early)])[-2 * self.run:]
+        older, newer = history[:self.run], history[self.run:]
+        return (len(history) == 2 * self.run and len(set(older)) == 1 and len(set(newer)) == 1
+                and older[0] != newer[0])
+
+    def clock(self, early, enabled=True):
+        swing = self.shifts_on(early)
+        crossing = bool(self.history) and self.history[-1] != int(early)
+        self.same = min(self.same + 1, self.fallback) if self.history and self.history[-1] == int(early) else 1
+        self.history = (self.history + [int(early)])[-2 * self.run:]
+        if self.level and self.same == self.fallback:
+            self.level, self.dwell = 0, 0
+        elif self.level == 0 and swing and enabled:
+            self.level, self.dwell = 1, 0
+        elif self.level == 1 and crossing and self.dwell >= self.middle_cycles - 1:
+            self.level = 2
+        elif self.level == 1:
+            self.dwell += 1
 
 
 def clamp(value):
@@ -50,7 +85,7 @@ class LoopFilter:
 
     def __init__(self, gains=Gains(), gear=None):
         self.gains = gains
-        self.gear = gear if gear is not None else CycleCountGear(gains.gear_cycles)
+        self.gear = gear if gear is not None else SwingGear(gains.gear_run, gains.middle_cycles, gains.fallback_run)
         self.reset()
 
     def reset(self):
@@ -64,10 +99,7 @@ class LoopFilter:
 
     def clock(self, early, preset):
         """Tuning word of this cycle (4.7 format) for this cycle's early; the registers then update."""
-        if self.gear.fine:
-            kp, ki = self.gains.kp_fine, self.gains.ki_fine
-        else:
-            kp, ki = self.gains.kp_acquire, self.gains.ki_acquire
+        kp, ki = self.gains.at(self.gear.level)
         start = self.integrator if self.loaded else (preset & WORD_MASK) << EXTRA_BITS
         integrator = clamp(start - ki if early else start + ki)
         word = clamp(integrator - kp if early else integrator + kp) >> EXTRA_BITS

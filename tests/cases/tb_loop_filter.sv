@@ -4,9 +4,11 @@
 module tb_loop_filter #(
   parameter int KP_ACQ      = 16384,
   parameter int KI_ACQ      = 256,
-  parameter int KP_FINE     = 2048,
-  parameter int KI_FINE     = 128,
-  parameter int GEAR_CYCLES = 16
+  parameter int KP_MID      = 2048,
+  parameter int KI_MID      = 128,
+  parameter int KP_FINE     = 512,
+  parameter int KI_FINE     = 4,
+  parameter int GEAR_RUN    = 3
 );
 
   logic        clk = 1'b0;
@@ -19,10 +21,11 @@ module tb_loop_filter #(
   int          cycles, out, n, preset_value;
 
   loop_filter #(
-    .KP_ACQ(KP_ACQ), .KI_ACQ(KI_ACQ), .KP_FINE(KP_FINE), .KI_FINE(KI_FINE),
-    .GEAR_CYCLES(GEAR_CYCLES)
+    .KP_ACQ(KP_ACQ), .KI_ACQ(KI_ACQ), .KP_MID(KP_MID), .KI_MID(KI_MID), .KP_FINE(KP_FINE), .KI_FINE(KI_FINE),
+    .GEAR_RUN(GEAR_RUN)
   ) dut (
-    .clk(clk), .rst_n(rst_n), .early(early), .preset(preset), .tune(tune),
+    .clk(clk), .rst_n(rst_n), .early(early), .shift_enable(1'b1),
+    .shift_load(1'b0), .shift_word(11'd0), .preset(preset), .tune(tune),
     .fine_gear(fine_gear)
   );
 
@@ -38,10 +41,10 @@ module tb_loop_filter #(
     repeat (3) @(posedge clk);
     #1 rst_n = 1'b1;
 
-    // Each line holds the word computed from this cycle's early, and the gear
+    // Each line holds the word computed from this cycle's early, and the gear (0 to 2)
     for (n = 0; n < cycles; n++) begin
       #1 early = stimulus[n];
-      #3 $fdisplay(out, "%0d %0d", tune, fine_gear);
+      #3 $fdisplay(out, "%0d %0d", tune, dut.gear);
       @(posedge clk);
     end
 
