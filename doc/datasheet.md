@@ -31,11 +31,13 @@ The PLL makes the 3.2 GHz clock of a 6.4 Gb/s half-rate serializer from a 100 MH
 
 The logic (`rtl/txpll_loop.sv`) runs on ckv32 and takes `early`, the presets `coarse_preset[8:0]` and `integ_preset[10:0]` (fine code in 4.7 format) and `rst_n`. It drives `coarse[8:0]` and `f_sel[15:0]`.
 
-| Loop parameter | Acquisition gear | Fine gear |
-|---|---|---|
-| Proportional step | 2 units | 1/4 unit |
-| Integral step | 1/32 unit | 1/64 unit |
-| Duration | 16 ckv32 cycles after reset release | from then on |
+| Loop parameter | Acquisition gear | Middle gear | Fine gear |
+|---|---|---|---|
+| Proportional step | 2 units | 1/4 unit | 1/16 unit |
+| Integral step | 1/32 unit | 1/64 unit | 1/2048 unit |
+| Entered | at reset release, or after a run of 32 equal decisions in a later gear | on a swing of the detector (three decisions one way, then three the other) while `gear_enable` is high | on the first sign change after 24 cycles in the middle gear |
+
+Leaving acquisition, the integrator takes `shift_word` when `shift_load` is high. Both are tied low in the co-simulation wrapper, where `gear_enable` is high, and `txpll_top` drives all three (see below).
 
 ## Logic top
 
@@ -63,6 +65,8 @@ After enable the sequencer turns the bias on for 16 reference cycles, then the D
 The divider restart follows with the ckv32 logic in reset. The sequencer raises arm for three reference cycles, drops it just after a REF edge, and releases the loop three cycles later, once the first ckv32 edge after the restart has passed. The loop starts in the acquisition gear at a mean fine code of 7.5.
 
 Band confirmation waits for a 64-cycle window in which no PD run is longer than 32 cycles, or in which the word has sat at a clamp for 64 cycles. If that window's mean fine code lies outside 4.5 to 10.5, the coarse code moves by one LSB in the direction that brings the mean back towards 7.5, the integrator preset moves four units the other way, and the divider is restarted. After two moves the band whose mean lay nearest 7.5 is kept.
+
+The gear may leave acquisition only once the sequencer has confirmed the band (or, with presets, released the loop) and the last 64-cycle window was settled, with no PD run over 8 cycles. On the swing that moves it to the middle gear the integrator takes that window's mean word. The acquisition integrator can end a long phase slew far from the frequency that the loop needs, while a settled window's mean word is that frequency to within a few hundredths of a unit.
 
 ### Lock
 

@@ -61,8 +61,13 @@ Each failure met while designing, with its cause and its fix.
 - **No operating point at ff_cold.** Gmin and source stepping failed on the whole loop deck at ff_cold (singular at the retime clock node), and ngspice fell back on a transient operating point that did not finish. Fix: rshunt of 1 Tohm on every node, which gives the TSPC dynamic nodes a DC path.
 - **Limit cycle twice the model's.** With a fine-gear step of 1/2 unit the transistor loop settled to 9.8 ps at tt and 13.1 ps at ss_hot. Fix: 1/4 unit, which gave 9.2, 7.0 and 2.7 ps at tt, ss_hot and ff_cold.
 - **Fault run crashed the range bench.** With the coarse MSB halved no band met 3.12 to 3.28 GHz at ff_cold and dco_range raised, so the fault was a crash, not a catch. Fix: the bench prints the range ends and leaves out only the figures that need a band in the range.
-- **Gear shifted while the phase still slewed.** On a count of 16 cycles the acquisition gear handed over at about 2.6 ps a cycle, overshot by about 10 ps, and the fine gear was still slewing back through the judged window. Tried: a shift on a swing of the early bit (three and three over six cycles). Not yet mended, because of the next item.
-- **Phase detector hysteresis.** With the gear shifted on a swing, no corner settled to under 1 ps of drift. The bbpd holds its last decision over a 4 to 5 ps band, because its set-reset latch loads the sense-amplifier outputs according to its own state. Tried: an inverter pair on each sense-amplifier output, which brings both flip points within about 1 ps of each other and settles tt and ss_hot, but the transient operating point at ff_cold then ran past 17 minutes. Not yet mended.
+- **Gear shifted while the phase still slewed.** On a count of 16 cycles the acquisition gear handed over at about 2.6 ps a cycle, overshot by about 10 ps, and the fine gear was still slewing back through the judged window. Fix: the gear leaves acquisition on a swing of the detector (three decisions one way, then three the other) and steps through a middle gear.
+- **Phase detector hysteresis.** With the gear shifted on a swing, no corner settled to under 1 ps of drift. The bbpd held its last decision over a 4 to 5 ps band, because its set-reset latch loaded the sense-amplifier outputs according to its own state. Fix: an inverter pair between each sense-amplifier output and the latch. The bench now sweeps both ways and reads 0.18, -0.09 and -0.05 ps of hysteresis at tt, ss_hot and ff_cold.
+- **Closed-loop operating point at ff_cold.** With the buffered detector the loop deck's transient operating point ran past 17 minutes at ff_cold, after gmin and source stepping failed. ngspice runs that transient for 10 us by default, with the tank ringing all the while. Fix: `optran` limits it to 4 ns in 20 ps steps, and the operating point takes about a minute.
+- **Fine gear lost the frequency after a cold start.** With an integral step of 1/2048 unit the fine gear needs some 20 us to move a unit, and the acquisition integrator had ended 0.4 unit off after the phase slew, so the sweep's cold start did not lock in 45 us. Fix: on leaving acquisition the integrator takes the mean word of the last settled 64-cycle window.
+- **Mean word taken from a slewing window.** In preset mode the loop left acquisition on the first swing and loaded a window mean of 3.4 units while 6.35 was needed, because the window held the long phase slew after the restart. Fix: the gear waits for a window with no PD run over 8 cycles.
+- **No relock on a fast frequency ramp.** The drift ramp of the logic bench (half a unit a microsecond) let the fine gear lock on during the ramp and then hold a unit off for 20 us. Fix: a run of 32 equal decisions sends the filter back to acquisition.
+- **Phase still drifting in the fine gear from presets.** In the model a start 25 ps early left the acquisition integrator 0.4 unit off, and the fine gear drifted by 8 ps over 40 cycles. Fix: a middle gear with the former fine gains for at least 24 cycles, which settles the frequency to within the fine gear's hold.
 - **Oscillator-deck preset is fragile.** The preset's frequency window (6 to 14 ns) lies inside the start transient, so decks that differ only in stop time or an unused subcircuit moved the preset by 0.6 unit at tt and switched the band from 62 to 63 at ss_hot. The loop deck also settles about one unit above the oscillator deck. Not yet mended.
 
 ## Start-up, band search and lock logic
