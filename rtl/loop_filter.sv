@@ -12,7 +12,7 @@
 
 module loop_filter #(
   // Gains in integrator LSBs, 8192 to a fine unit
-  parameter int KP_ACQ      = 16384,
+  parameter int KP_ACQ      = 32768,
   parameter int KI_ACQ      = 256,
   parameter int KP_MID      = 2048,
   parameter int KI_MID      = 128,

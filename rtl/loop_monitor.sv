@@ -2,7 +2,9 @@
 // Each window of 64 cycles averages the applied word, records the longest run
 // of one PD sign and whether the word sat at a clamp, and is published with a
 // toggle for the ref_clk domain to copy. A window with no run over SETTLE_RUN
-// is settled, and its mean is the word that the gear shift may load.
+// is settled, and its mean is the word that the gear shift may load. A window
+// starts afresh when the filter reaches the fine gear, so that the first clean
+// window can follow at once.
 // The lock flag sets on a clean fine-gear window and clears on a long run, a
 // mean outside 4 to 11, a word held at a clamp or a lost REF, and a cleared flag
 // stays low for a whole window so that the other domain always sees it.
@@ -49,7 +51,7 @@ module loop_monitor #(
   logic [5:0]          position;
   logic [16:0]         sum, total;
   logic [10:0]         word_seen, mean, last_mean;
-  logic                window_fine;
+  logic                window_fine, fine_seen, fine_start;
   logic                window_end, mean_in_lock, balanced, clean;
   logic [6:0]          clamped;
   logic                clamp_held, long_run, lose;
@@ -80,6 +82,8 @@ module loop_monitor #(
   assign balanced     = (longest_next <= RUN_BITS'(RUN_LIMIT));
   assign clean        = window_fine && fine_gear && balanced && mean_in_lock && !clamp_held && !freeze;
 
+  assign fine_start = fine_gear && !fine_seen;
+
   // Word at a clamp for 64 cycles in a row
   assign clamp_held = clamped[6];
 
@@ -96,6 +100,7 @@ module loop_monitor #(
       position        <= '0;
       sum             <= '0;
       window_fine     <= 1'b1;
+      fine_seen       <= 1'b0;
       clamped         <= '0;
       last_mean       <= MIDDLE;
       hold_word       <= MIDDLE;
@@ -108,6 +113,7 @@ module loop_monitor #(
       lock_flag       <= 1'b0;
     end else begin
       early_seen <= early;
+      fine_seen  <= fine_gear;
       word_seen  <= word;
       run        <= run_next;
 
@@ -116,7 +122,7 @@ module loop_monitor #(
       else
         clamped <= '0;
 
-      if (lose || window_end) begin
+      if (lose || window_end || fine_start) begin
         position    <= '0;
         sum         <= '0;
         longest     <= '0;

@@ -8,7 +8,7 @@
 // shift_word as it does.
 
 module txpll_loop #(
-  parameter int KP_ACQ      = 16384,
+  parameter int KP_ACQ      = 32768,
   parameter int KI_ACQ      = 256,
   parameter int KP_MID      = 2048,
   parameter int KI_MID      = 128,

@@ -78,8 +78,8 @@ def test_reference_dwa_matches_rtl(tmp_path):
 
 def test_filter_gear_and_clamps_by_hand():
     early_filter = LoopFilter(Gains(gear_run=1, middle_cycles=1))
-    assert early_filter.clock(1, 8 << 7) == (8 << 7) - (16384 + 256) // 64
-    assert early_filter.clock(0, 8 << 7) == (8 << 7) + 16384 // 64
+    assert early_filter.clock(1, 8 << 7) == (8 << 7) - (32768 + 256) // 64
+    assert early_filter.clock(0, 8 << 7) == (8 << 7) + 32768 // 64
     assert early_filter.gear.level == 1
     assert early_filter.clock(1, 8 << 7) == ((8 << 13) - 128 - 2048) >> 6
     assert early_filter.fine_gear

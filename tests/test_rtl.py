@@ -48,7 +48,7 @@ def icarus(folder, bench, plusargs, stimulus=None, parameters=None):
 
 # References of the filter and DWA
 
-def filter_reference(early, preset, gains=((16384, 256), (2048, 128), (512, 4)), run=3, middle=24, fallback=32):
+def filter_reference(early, preset, gains=((32768, 256), (2048, 128), (512, 4)), run=3, middle=24, fallback=32):
     def clamp(value):
         return min(max(value, LOW_LIMIT), HIGH_LIMIT)
 
@@ -264,11 +264,11 @@ def test_filter_signs_and_gains(tmp_path):
     words, _ = run_filter(tmp_path, early, preset)
 
     # Early lowers the word by KP at once and by KI every cycle
-    assert words[0] == preset - (16384 + 256) // 64
+    assert words[0] == preset - (32768 + 256) // 64
     assert np.all(np.diff(words[:8]) == -256 // 64)
 
     # Late reverses the proportional step
-    assert words[8] - words[7] == (2 * 16384 + 256) // 64
+    assert words[8] - words[7] == (2 * 32768 + 256) // 64
     assert np.all(np.diff(words[8:]) == 256 // 64)
     assert np.array_equal(words, filter_reference(early, preset)[0])
 
@@ -287,7 +287,7 @@ def test_filter_gears_step_on_a_swing_and_a_later_crossing(tmp_path, lead):
     # the middle gear and 16 or 17 in the fine gear, and a repeat moves it by KI
     # (2 LSB in the middle gear, 0 or 1 in the fine one)
     swing = np.abs(np.diff(words))
-    assert words[0] == (8 << 7) + (16384 + 256) // 64
+    assert words[0] == (8 << 7) + (32768 + 256) // 64
     assert np.all(swing[:lead - 1] == 256 // 64)
     assert set(swing[middle + 1:fine - 1]) == {2, 66}
     assert set(swing[fine + 1:]) == {0, 1, 16, 17}

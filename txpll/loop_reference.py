@@ -16,7 +16,7 @@ WORD_MASK = (1 << 11) - 1
 class Gains:
     """Filter gains in integrator LSBs, 8192 to a fine unit, as loop_filter's parameters."""
 
-    kp_acquire: int = 16384
+    kp_acquire: int = 32768
     ki_acquire: int = 256
     kp_middle: int = 2048
     ki_middle: int = 128

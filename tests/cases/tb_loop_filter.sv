@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module tb_loop_filter #(
-  parameter int KP_ACQ      = 16384,
+  parameter int KP_ACQ      = 32768,
   parameter int KI_ACQ      = 256,
   parameter int KP_MID      = 2048,
   parameter int KI_MID      = 128,

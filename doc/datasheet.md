@@ -33,7 +33,7 @@ The logic (`rtl/txpll_loop.sv`) runs on ckv32 and takes `early`, the presets `co
 
 | Loop parameter | Acquisition gear | Middle gear | Fine gear |
 |---|---|---|---|
-| Proportional step | 2 units | 1/4 unit | 1/16 unit |
+| Proportional step | 4 units | 1/4 unit | 1/16 unit |
 | Integral step | 1/32 unit | 1/64 unit | 1/2048 unit |
 | Entered | at reset release, or after a run of 32 equal decisions in a later gear | on a swing of the detector (three decisions one way, then three the other) while `gear_enable` is high | on the first sign change after 24 cycles in the middle gear |
 
