@@ -3,8 +3,9 @@
 // tuning word is the new integrator value plus or minus KP, both clamped.
 // From release the acquisition gains apply. While shift_enable is high, a swing
 // of the detector (GEAR_RUN decisions of one sign, then GEAR_RUN of the other)
-// moves the filter to the middle gains, and the first sign change after
-// MIDDLE_CYCLES cycles there moves it to the fine gains. A run of FALLBACK_RUN
+// moves the filter to the middle gains. The first sign change after
+// MIDDLE_CYCLES cycles there, with the last BALANCE_WINDOW decisions split
+// evenly to within one, moves it to the fine gains. A run of FALLBACK_RUN
 // equal decisions in either later gear means that the frequency is lost, so the
 // filter goes back to acquisition. With shift_load high the integrator takes
 // shift_word on leaving acquisition, since the acquisition integrator can sit
@@ -20,6 +21,7 @@ module loop_filter #(
   parameter int KI_FINE     = 4,
   parameter int GEAR_RUN    = 3,
   parameter int MIDDLE_CYCLES = 24,
+  parameter int BALANCE_WINDOW = 16,
   parameter int FALLBACK_RUN  = 32
 ) (
   input  logic        clk,
@@ -42,21 +44,24 @@ module loop_filter #(
   localparam int HIGH_LIMIT = (14 << (7 + EXTRA_BITS)) - 1;
 
   // Two runs of decisions, newest in bit 0
-  localparam int HISTORY  = 2 * GEAR_RUN;
+  localparam int SWING    = 2 * GEAR_RUN;
+  localparam int HISTORY  = (BALANCE_WINDOW > SWING) ? BALANCE_WINDOW : SWING;
+  localparam int COUNT_BITS = $clog2(BALANCE_WINDOW + 1);
   localparam int RUN_BITS   = $clog2(FALLBACK_RUN + 1);
   localparam int DWELL_BITS = $clog2(MIDDLE_CYCLES + 1);
 
   localparam logic [1:0] ACQUIRE = 2'd0;
   localparam logic [1:0] MIDDLE  = 2'd1;
   localparam logic [1:0] FINE    = 2'd2;
-  localparam logic [HISTORY-1:0] EARLY_LATE = {{GEAR_RUN{1'b1}}, {GEAR_RUN{1'b0}}};
+  localparam logic [SWING-1:0] EARLY_LATE = {{GEAR_RUN{1'b1}}, {GEAR_RUN{1'b0}}};
 
   logic [16:0]          integrator;
   logic                 loaded;
   logic [1:0]           gear, gear_next;
   logic [DWELL_BITS-1:0] dwell;
   logic [HISTORY-1:0]   history, history_next, seen, seen_next;
-  logic                 swing_now, crossing, shifting, settling, falling_back;
+  logic                 swing_now, crossing, shifting, settling, falling_back, balanced;
+  logic [COUNT_BITS-1:0] early_count;
   logic [RUN_BITS-1:0]  run, run_next;
   logic [10:0]          word_up_ahead, word_down_ahead;
 
@@ -88,13 +93,18 @@ module loop_filter #(
   // arrive, so the swing is judged only over decisions made since release.
   assign history_next   = {history[HISTORY-2:0], early};
   assign seen_next      = {seen[HISTORY-2:0], 1'b1};
-  assign swing_now      = (&seen_next) && (history_next == EARLY_LATE || history_next == ~EARLY_LATE);
+  assign swing_now      = (&seen_next[SWING-1:0]) && (history_next[SWING-1:0] == EARLY_LATE
+                                                    || history_next[SWING-1:0] == ~EARLY_LATE);
+  assign early_count    = COUNT_BITS'($countones(history_next[BALANCE_WINDOW-1:0]));
+  assign balanced       = (&seen_next[BALANCE_WINDOW-1:0])
+                       && (early_count >= COUNT_BITS'(BALANCE_WINDOW / 2 - 1))
+                       && (early_count <= COUNT_BITS'(BALANCE_WINDOW / 2 + 1));
   assign crossing       = seen[0] && (early != history[0]);
   assign run_next       = (seen[0] && !crossing) ? ((run == RUN_BITS'(FALLBACK_RUN)) ? run : run + 1'b1)
                                                  : RUN_BITS'(1);
   assign falling_back   = (gear != ACQUIRE) && (run_next == RUN_BITS'(FALLBACK_RUN));
   assign shifting       = (gear == ACQUIRE) && shift_enable && swing_now;
-  assign settling       = (gear == MIDDLE) && crossing && (dwell >= DWELL_BITS'(MIDDLE_CYCLES - 1));
+  assign settling       = (gear == MIDDLE) && crossing && balanced && (dwell >= DWELL_BITS'(MIDDLE_CYCLES - 1));
 
   always_comb begin
     if (falling_back)

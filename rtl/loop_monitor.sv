@@ -5,8 +5,9 @@
 // is settled, and its mean is the word that the gear shift may load. A window
 // starts afresh when the filter reaches the fine gear, so that the first clean
 // window can follow at once.
-// The lock flag sets on a clean fine-gear window and clears on a long run, a
-// mean outside 4 to 11, a word held at a clamp or a lost REF, and a cleared flag
+// The lock flag sets on a clean fine-gear window and clears when the filter
+// leaves the fine gear, on a long run, a mean outside 4 to 11, a word held at a
+// clamp or a lost REF, and a cleared flag
 // stays low for a whole window so that the other domain always sees it.
 
 module loop_monitor #(
@@ -88,7 +89,7 @@ module loop_monitor #(
   assign clamp_held = clamped[6];
 
   // Loss of lock
-  assign lose = lock_flag && (freeze || (fine_gear && long_run) || clamp_held
+  assign lose = lock_flag && (freeze || !fine_gear || long_run || clamp_held
                               || (window_end && !mean_in_lock));
 
   always_ff @(posedge ckv32 or negedge rst_n) begin

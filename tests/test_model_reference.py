@@ -77,7 +77,7 @@ def test_reference_dwa_matches_rtl(tmp_path):
 # Reference alone
 
 def test_filter_gear_and_clamps_by_hand():
-    early_filter = LoopFilter(Gains(gear_run=1, middle_cycles=1))
+    early_filter = LoopFilter(Gains(gear_run=1, middle_cycles=1, balance_window=2))
     assert early_filter.clock(1, 8 << 7) == (8 << 7) - (32768 + 256) // 64
     assert early_filter.clock(0, 8 << 7) == (8 << 7) + 32768 // 64
     assert early_filter.gear.level == 1
@@ -92,12 +92,22 @@ def test_filter_gear_and_clamps_by_hand():
 
 
 def test_gear_steps_on_a_swing_and_a_later_crossing():
-    gear = SwingGear(3, 4, 32)
+    gear = SwingGear(3, 4, 32, window=4)
     levels = []
     for bit in [1, 1, 0, 1, 1, 1, 1, 0, 0, 0, 1, 1, 1, 0, 1]:
         levels.append(gear.level)
         gear.clock(bit)
     assert levels == [0] * 10 + [1] * 4 + [2]
+
+
+def test_gear_waits_for_balance_in_the_middle_gear():
+    gear = SwingGear(3, 4, 32)
+    for bit in [1, 1, 1, 0, 0, 0] + [1, 1, 1, 0] * 10:
+        gear.clock(bit)
+    assert gear.level == 1
+    for bit in [1, 0] * 8:
+        gear.clock(bit)
+    assert gear.level == 2
 
 
 def test_gear_holds_through_alternation():
@@ -109,7 +119,7 @@ def test_gear_holds_through_alternation():
 
 def test_gear_falls_back_after_a_long_run():
     for middle_cycles in (1, 100):
-        gear = SwingGear(3, middle_cycles, 32)
+        gear = SwingGear(3, middle_cycles, 32, window=6)
         for bit in [1, 1, 1, 0, 0, 0, 1]:
             gear.clock(bit)
         assert gear.level == (2 if middle_cycles == 1 else 1)

@@ -48,7 +48,8 @@ def icarus(folder, bench, plusargs, stimulus=None, parameters=None):
 
 # References of the filter and DWA
 
-def filter_reference(early, preset, gains=((32768, 256), (2048, 128), (512, 4)), run=3, middle=24, fallback=32):
+def filter_reference(early, preset, gains=((32768, 256), (2048, 128), (512, 4)), run=3, middle=24, fallback=32,
+                     window=16):
     def clamp(value):
         return min(max(value, LOW_LIMIT), HIGH_LIMIT)
 
@@ -64,12 +65,14 @@ def filter_reference(early, preset, gains=((32768, 256), (2048, 128), (512, 4)),
         crossing = n > 0 and early[n - 1] != bit
         same = 1 if n == 0 or crossing else min(same + 1, fallback)
         shifts = "".join(str(int(b)) for b in early[max(0, n + 1 - 2 * run):n + 1]) in swing
+        recent = early[n + 1 - window:n + 1] if n + 1 >= window else None
+        balanced = recent is not None and window // 2 - 1 <= sum(recent) <= window // 2 + 1
         dwell = dwell + 1 if gear == 1 else 0
         if gear and same == fallback:
             gear = 0
         elif gear == 0 and shifts:
             gear = 1
-        elif gear == 1 and crossing and dwell >= middle:
+        elif gear == 1 and crossing and balanced and dwell >= middle:
             gear = 2
     return np.array(words), np.array(gears)
 
@@ -308,6 +311,14 @@ def test_filter_gear_ignores_the_history_before_release(tmp_path):
     words, gears = run_filter(tmp_path, early, 8 << 7)
     assert np.all(gears == 0)
     assert np.array_equal(words, filter_reference(early, 8 << 7)[0])
+
+
+def test_filter_middle_gear_waits_for_balance(tmp_path):
+    # Three early decisions to one late one leave the middle gear in place
+    early = [0] * 3 + [1] * 3 + [1, 1, 1, 0] * 20 + [1, 0] * 12
+    _, gears = run_filter(tmp_path, early, 8 << 7)
+    assert np.all(gears[6:86] == 1) and gears[-1] == 2
+    assert np.array_equal(gears, filter_reference(early, 8 << 7)[1])
 
 
 @pytest.mark.parametrize("settle", [False, True])

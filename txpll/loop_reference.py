@@ -24,6 +24,7 @@ class Gains:
     ki_fine: int = 4
     gear_run: int = 3
     middle_cycles: int = 24
+    balance_window: int = 16
     fallback_run: int = 32
 
     def at(self, gear):
@@ -34,19 +35,22 @@ class Gains:
 class SwingGear:
     """The filter's gear. It steps from acquisition to the middle gear on a swing,
     run decisions of one sign followed by run of the other, and from the middle
-    gear to the fine one on the first swing after middle_cycles cycles there. A
-    run of fallback equal decisions in either of the later gears returns it to
+    gear to the fine one on the first sign change after middle_cycles cycles
+    there with the last window decisions balanced to within one of half. A run
+    of fallback equal decisions in either of the later gears returns it to
     acquisition."""
 
-    def __init__(self, run, middle_cycles, fallback):
+    def __init__(self, run, middle_cycles, fallback, window=16):
         self.run = run
         self.middle_cycles = middle_cycles
         self.fallback = fallback
+        self.window = window
         self.reset()
 
     def reset(self):
         self.level = 0
         self.history = []
+        self.recent = []
         self.same = 0
         self.dwell = 0
 
@@ -66,11 +70,13 @@ class SwingGear:
         crossing = bool(self.history) and self.history[-1] != int(early)
         self.same = min(self.same + 1, self.fallback) if self.history and self.history[-1] == int(early) else 1
         self.history = (self.history + [int(early)])[-2 * self.run:]
+        self.recent = (self.recent + [int(early)])[-self.window:]
+        balanced = len(self.recent) == self.window and abs(2 * sum(self.recent) - self.window) <= 2
         if self.level and self.same == self.fallback:
             self.level, self.dwell = 0, 0
         elif self.level == 0 and swing and enabled:
             self.level, self.dwell = 1, 0
-        elif self.level == 1 and crossing and self.dwell >= self.middle_cycles - 1:
+        elif self.level == 1 and crossing and balanced and self.dwell >= self.middle_cycles - 1:
             self.level = 2
         elif self.level == 1:
             self.dwell += 1
@@ -85,7 +91,8 @@ class LoopFilter:
 
     def __init__(self, gains=Gains(), gear=None):
         self.gains = gains
-        self.gear = gear if gear is not None else SwingGear(gains.gear_run, gains.middle_cycles, gains.fallback_run)
+        self.gear = gear if gear is not None else SwingGear(gains.gear_run, gains.middle_cycles, gains.fallback_run,
+                                                            gains.balance_window)
         self.reset()
 
     def reset(self):
