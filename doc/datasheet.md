@@ -35,9 +35,9 @@ The logic (`rtl/txpll_loop.sv`) runs on ckv32 and takes `early`, the presets `co
 |---|---|---|---|
 | Proportional step | 4 units | 1/4 unit | 1/16 unit |
 | Integral step | 1/32 unit | 1/64 unit | 1/2048 unit |
-| Entered | at reset release, or after a run of 32 equal decisions in a later gear | on a swing of the detector (three decisions one way, then three the other) while `gear_enable` is high | on the first sign change after 24 cycles in the middle gear |
+| Entered | at reset release, or after a run of 32 equal decisions in a later gear | on a swing of the detector (three decisions one way, then three the other) while `gear_enable` is high | on the first sign change after 24 cycles in the middle gear, with 7 to 9 of the last 16 decisions early |
 
-Leaving acquisition, the integrator takes `shift_word` when `shift_load` is high. Both are tied low in the co-simulation wrapper, where `gear_enable` is high, and `txpll_top` drives all three (see below).
+Leaving acquisition, the integrator takes `shift_word` when `shift_load` is high. In the co-simulation wrapper `gear_enable` is tied high and `shift_load` low, and `txpll_top` drives all three (see below).
 
 ## Logic top
 
@@ -75,7 +75,7 @@ Lock is the AND of a flag in each domain.
 | Domain | Sets when | Clears when |
 |---|---|---|
 | ref_clk | a block of 64 reference cycles counts 2048 plus or minus 2 DCO cycles | a block is off by more than 2, or no ckv32 edge for 16 reference cycles |
-| ckv32 | a 64-cycle window in the fine gear has no PD run over 32 cycles, a mean fine code of 4 to 11 and no word held at a clamp | a PD run over 32 cycles, a window mean outside 4 to 11, the word at a clamp (2 or 14 units) for 64 cycles, or REF lost for 8 ckv32 cycles |
+| ckv32 | a 64-cycle window in the fine gear has no PD run over 32 cycles, a mean fine code of 4 to 11 and no word held at a clamp | the filter leaving the fine gear, a PD run over 32 cycles, a window mean outside 4 to 11, the word at a clamp (2 or 14 units) for 64 cycles, or REF lost for 8 ckv32 cycles |
 
 A lost lock or a dead ckv32 sends the sequencer back to start-up and a new band search. The coarse code never moves while locked. When REF stops, the ckv32 domain freezes the fine code at the mean of an earlier window (holdover), and when REF returns the sequencer restarts the divider and releases the loop from that code without a new search.
 
