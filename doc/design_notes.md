@@ -48,13 +48,23 @@ The plan held the divider in a forced state during restart. A state forced at an
 
 ## Loop gains
 
-The loop is a bang-bang PI loop. One fine unit (0.39 to 0.42 MHz at tt) moves the ckv32 phase by 1.2 to 1.3 ps per reference cycle, and the path from the phase detector to the bank takes two ckv32 cycles (one in the logic, one in the retime flops). We chose the gains on a cycle-by-cycle phase model with the exact modulator before the circuits existed. The acquisition gear uses a proportional step of 2 units and an integral step of 1/32 unit, so a 30 ps phase error closes in about ten cycles. After 16 cycles the gear shifts to 1/4 unit and 1/64 unit. In that model every start from 30 to 40 ps of phase, 0.3 unit of frequency and a fine gain from 0.34 to 0.47 MHz settled to 7.3 ps peak to peak at most over the last 20 of 51 cycles. A first transistor run with a fine-gear step of 1/2 unit (CI's sign-off run of commit c0eb666, schematic) settled to 9.8 ps at tt and 13.1 ps at ss_hot, about twice the model's figure, so the step was halved. These are first-cut gains for the transistor loop. The fine gear's bandwidth and peaking are judged on the edge-by-edge model once it exists.
+The loop is a bang-bang PI loop in three gears. One fine unit (0.39 MHz at tt, 0.45 MHz at ss_hot) moves the ckv32 phase by 1.2 to 1.4 ps per reference cycle, and a decision reaches the bank two ckv32 cycles later, one in the logic and one in the retime flops.
 
-On transistors the phase settles about 10 ps from where the 0.9 V crossings of REF and ckv32 coincide, because the sense-amplifier flop's decision point depends on the slope of the divider's heavily loaded q4 edge. A static offset of this kind moves no row, but the loop bench reports its start error from the settled phase rather than from zero for that reason.
+| Gear | Proportional step | Integral step | Entered |
+|---|---|---|---|
+| Acquisition | 4 units | 1/32 unit | at release, and after a run of 32 equal decisions in a later gear |
+| Middle | 1/4 unit | 1/64 unit | on a swing of the detector (three decisions one way, then three the other) once the sequencer allows it |
+| Fine | 1/16 unit | 1/2048 unit | on the first sign change after 24 cycles in the middle gear, with 7 to 9 of the last 16 decisions early |
 
-The gear still shifts on a cycle count, and the edge-by-edge model puts these fine gains at 8.2, 8.9 and 7.2 MHz of bandwidth with 3.2, 3.7 and 2.9 dB of peaking at tt, ss_hot and ff_cold (`signoff sim signoff/txpll.toml model` at commit b282052, model), outside the 1 to 4 MHz and 1 dB that the specification allows. In the model a proportional step of 1/16 unit with an integral step of 1/2048 unit gives 1.6 to 2.0 MHz and 0.46 dB, with the limit cycle near 0.1 ps.
+The fine gains come from the edge-by-edge model, where they give FINE_FIGURES. The first-cut fine gains (1/4 and 1/64 unit, now the middle gear) gave 7 to 9 MHz and 3 to 3.7 dB, because at that step the proportional path alone sets the bandwidth and the two cycles of latency take most of the phase margin.
 
-We tried three changes towards a loop that has settled when it is judged (the bench now prints `phase_drift_ps`, the mean phase of the judged window's second half less its first half's). First, a gear shift on a swing of the early bit, three cycles one way and three the other over the last six, which the cycle-by-cycle model hands over within 4.5 ps of phase and 0.3 unit of frequency. On transistors no corner settled to under 1 ps of drift (-2.55, -2.00 and +1.80 ps), because the phase detector holds its last decision over a band of 4 to 5 ps. Its set-reset latch loads the two sense-amplifier outputs according to its own state, so the flip point sits near -1 ps with the skew rising and near -7 ps with it falling. Second, an inverter pair between each sense-amplifier output and the latch, which brings the two flip points within about 1 ps. That settled tt and ss_hot to 0.26 ps of drift and 2.2 ps peak to peak, but at ff_cold the whole loop's transient operating point ran past 17 minutes. Third, the same with the model's fine gains, which settled tt to 0.48 ps of drift and 1.9 ps peak to peak. None of the three is in this version, since the ff_cold operating point is still open and the other corners have not run with the third.
+We shift on a swing because, with two cycles of latency, the acquisition gear's limit cycle has runs of three decisions, so a run of three each way is the first sign that the phase has come round the detector's flip point. A count of cycles (16 in the first cut) handed over while the phase still slewed at 2.6 ps a cycle. The swing alone is not enough for the fine gear, though. After a long phase slew the acquisition integrator can sit 0.4 unit from the word that the loop needs, and the fine gear's integral step would take some 800 cycles to walk that off while the phase drifts by several picoseconds. The middle gear's integral step absorbs it, and the fine gear follows only once the middle gear's decisions are balanced (7 to 9 early of the last 16), since an imbalance is the proportional step making up a frequency error. Without that condition the transistor loop at ff_cold (old DCO core, 24 cycles in the middle gear) reached the fine gear with a residual error, drifted at 0.25 ps a cycle and fell back to acquisition after 32 late decisions. In the model, runs from presets that start 25 ps early, 25 ps late and 10 ps early all stay within 1.5 ps of the flip point from about the 17th cycle on and reach the fine gear between cycles 32 and 50.
+
+In `txpll_top` the sequencer allows the shift only once the band is confirmed, and the loop monitor only after a 64-cycle window with no run over 8 decisions. On the swing the integrator takes that window's mean word, which in the logic bench lies within 0.04 unit of the needed one. A run of 32 equal decisions in the middle or fine gear means that the loop has lost the frequency (a drift faster than the fine gear's integral can follow, about 0.05 unit a microsecond), and the filter drops back to acquisition. In lock the same run also ends lock.
+
+The acquisition step of 4 units halves the phase slew after a divider restart, which starts ckv32 some 380 ps after REF at tt. In the model's lock sweep on the tt tank of the first DCO core it took the slowest of the 40 cold starts from 11.0 to 9.8 us, and the balance condition then brought it to 8.5 us, since the first clean fine-gear window follows sooner.
+
+The phase detector now has an inverter pair between each sense-amplifier output and its set-reset latch. Without them the latch loaded the sense amplifier according to its own state, the flip point moved by 4 to 5 ps with the last decision, and no corner settled under a gear shift on a swing. The bench now sweeps both ways, and the flip points lie 0.18, -0.09 and -0.05 ps apart at tt, ss_hot and ff_cold (`signoff sim signoff/txpll.toml bbpd` at commit 7d6eb43's circuit, schematic), against 1 ps for row bbpd_hysteresis.
 
 ## Crossings
 
