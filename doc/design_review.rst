@@ -242,15 +242,16 @@ project's own decks.
        2.6 ps a cycle, overshot by about 10 ps, and the fine gear slewed back
        through the judged window.
      - high
-     - Still open. The loop bench prints the drift of the mean phase between
-       the two halves of the judged window, but lock does not need it under
-       1 ps yet. A gear shift on a swing of the early bit failed to settle
-       because the phase detector holds its last decision over a 4 to 5 ps
-       band. With an inverter pair between its sense amplifier and latch and
-       the model's fine gains, tt settled to 0.48 ps of drift, but the ff_cold
-       operating point did not converge. Listed in ``signoff/pending``.
+     - The gear leaves acquisition on a swing of the detector, three
+       decisions one way and three the other, and reaches the model's fine
+       gains through a middle gear once the middle gear's decisions balance.
+       An inverter pair between the detector's sense amplifier and its latch
+       removes the 4 to 5 ps of hysteresis that kept the swing rule from
+       settling. The loop runs 71 reference cycles, and lock needs under 1 ps
+       of drift between the halves of the judged window.
      - ``loop`` bench at every corner (rows ``lock_typical``,
-       ``lock_corners``, ``lock_phase``).
+       ``lock_corners``, ``lock_phase``), ``bbpd`` bench (row
+       ``bbpd_hysteresis``) and the filter's Icarus tests.
    * - R5
      - CI took 34 minutes against a 30-minute aim before the model and logic
        benches existed, with the loop at 29 to 35 minutes a corner.

@@ -2,7 +2,9 @@
 // Each window of 64 cycles averages the applied word, records the longest run
 // of one PD sign and whether the word sat at a clamp, and is published with a
 // toggle for the ref_clk domain to copy. A window with no run over SETTLE_RUN
-// is settled, and its mean is the word that the gear shift may load. A window
+// and within SETTLE_SPREAD of as many early decisions as late ones is settled,
+// and its mean is the word that the gear shift may load. A phase still slewing
+// through the window would bias that mean. A window
 // starts afresh when the filter reaches the fine gear, so that the first clean
 // window can follow at once.
 // The lock flag sets on a clean fine-gear window and clears when the filter
@@ -13,6 +15,7 @@
 module loop_monitor #(
   parameter int RUN_LIMIT   = 32,
   parameter int SETTLE_RUN  = 8,
+  parameter int SETTLE_SPREAD = 8,
   parameter int REF_TIMEOUT = 8
 ) (
   input  logic        ckv32,
@@ -50,6 +53,7 @@ module loop_monitor #(
   logic                early_seen;
   logic [RUN_BITS-1:0] run, longest, run_next, longest_next;
   logic [5:0]          position;
+  logic [6:0]          early_count, early_total;
   logic [16:0]         sum, total;
   logic [10:0]         word_seen, mean, last_mean;
   logic                window_fine, fine_seen, fine_start;
@@ -79,6 +83,7 @@ module loop_monitor #(
   assign total        = sum + 17'(word_seen);
   assign mean         = total[16:6];
   assign window_end   = (position == 6'd63);
+  assign early_total  = early_count + 7'(early);
   assign mean_in_lock = (mean >= LOCK_LOW) && (mean <= LOCK_HIGH);
   assign balanced     = (longest_next <= RUN_BITS'(RUN_LIMIT));
   assign clean        = window_fine && fine_gear && balanced && mean_in_lock && !clamp_held && !freeze;
@@ -99,6 +104,7 @@ module loop_monitor #(
       run             <= '0;
       longest         <= '0;
       position        <= '0;
+      early_count     <= '0;
       sum             <= '0;
       window_fine     <= 1'b1;
       fine_seen       <= 1'b0;
@@ -125,11 +131,13 @@ module loop_monitor #(
 
       if (lose || window_end || fine_start) begin
         position    <= '0;
+        early_count <= '0;
         sum         <= '0;
         longest     <= '0;
         window_fine <= 1'b1;
       end else begin
         position    <= position + 1'b1;
+        early_count <= early_total;
         sum         <= total;
         longest     <= longest_next;
         window_fine <= window_fine && fine_gear;
@@ -138,7 +146,8 @@ module loop_monitor #(
       if (window_end) begin
         report_toggle   <= !report_toggle;
         report_mean     <= mean;
-        report_settled  <= (longest_next <= RUN_BITS'(SETTLE_RUN)) && !freeze;
+        report_settled  <= (longest_next <= RUN_BITS'(SETTLE_RUN)) && !freeze
+                        && (early_total >= 7'(32 - SETTLE_SPREAD)) && (early_total <= 7'(32 + SETTLE_SPREAD));
         report_balanced <= balanced;
         report_in_band  <= (mean >= BAND_LOW) && (mean <= BAND_HIGH);
         report_clamped  <= clamp_held;

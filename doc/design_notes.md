@@ -58,13 +58,15 @@ The loop is a bang-bang PI loop in three gears. One fine unit (0.39 MHz at tt, 0
 
 The fine gains come from the edge-by-edge model, where they give FINE_FIGURES. The first-cut fine gains (1/4 and 1/64 unit, now the middle gear) gave 7 to 9 MHz and 3 to 3.7 dB, because at that step the proportional path alone sets the bandwidth and the two cycles of latency take most of the phase margin.
 
-We shift on a swing because, with two cycles of latency, the acquisition gear's limit cycle has runs of three decisions, so a run of three each way is the first sign that the phase has come round the detector's flip point. A count of cycles (16 in the first cut) handed over while the phase still slewed at 2.6 ps a cycle. The swing alone is not enough for the fine gear, though. After a long phase slew the acquisition integrator can sit 0.4 unit from the word that the loop needs, and the fine gear's integral step would take some 800 cycles to walk that off while the phase drifts by several picoseconds. The middle gear's integral step absorbs it, and the fine gear follows only once the middle gear's decisions are balanced (7 to 9 early of the last 16), since an imbalance is the proportional step making up a frequency error. Without that condition the transistor loop at ff_cold (old DCO core, 24 cycles in the middle gear) reached the fine gear with a residual error, drifted at 0.25 ps a cycle and fell back to acquisition after 32 late decisions. In the model, runs from presets that start 25 ps early, 25 ps late and 10 ps early all stay within 1.5 ps of the flip point from about the 17th cycle on and reach the fine gear between cycles 32 and 50.
+We shift on a swing because, with two cycles of latency, the acquisition gear's limit cycle has runs of three decisions, so a run of three each way is the first sign that the phase has come round the detector's flip point. A count of cycles (16 in the first cut) handed over while the phase still slewed at 2.6 ps a cycle. The swing alone is not enough for the fine gear, though. After a long phase slew the acquisition integrator can sit 0.4 unit from the word that the loop needs, and the fine gear's integral step would take some 800 cycles to walk that off while the phase drifts by several picoseconds. The middle gear's integral step absorbs it, and the fine gear follows only once the middle gear's decisions are balanced (7 to 9 early of the last 16), since an imbalance is the proportional step making up a frequency error. Without that condition the transistor loop at ff_cold (24 cycles in the middle gear, then the next sign change) reached the fine gear with a residual error, drifted at 0.25 ps a cycle and fell back to acquisition after 32 late decisions. In the model, runs from presets that start 25 ps early, 25 ps late and 10 ps early all stay within 1.5 ps of the flip point from about the 17th cycle on and reach the fine gear between cycles 32 and 50.
 
 In `txpll_top` the sequencer allows the shift only once the band is confirmed, and the loop monitor only after a 64-cycle window with no run over 8 decisions. On the swing the integrator takes that window's mean word, which in the logic bench lies within 0.04 unit of the needed one. A run of 32 equal decisions in the middle or fine gear means that the loop has lost the frequency (a drift faster than the fine gear's integral can follow, about 0.05 unit a microsecond), and the filter drops back to acquisition. In lock the same run also ends lock.
 
-The acquisition step of 4 units halves the phase slew after a divider restart, which starts ckv32 some 380 ps after REF at tt. In the model's lock sweep on the tt tank of the first DCO core it took the slowest of the 40 cold starts from 11.0 to 9.8 us, and the balance condition then brought it to 8.5 us, since the first clean fine-gear window follows sooner.
+The acquisition step of 4 units halves the phase slew after a divider restart, which starts ckv32 some 380 ps after REF at tt. In the model's lock sweep on the tt tank it took the slowest of the 40 cold starts from 11.0 to 9.8 us, and the balance condition then brought it to 8.5 us (hand runs of the sweep on the tank of `signoff sim signoff/txpll.toml model --corner tt`, model).
 
 The phase detector now has an inverter pair between each sense-amplifier output and its set-reset latch. Without them the latch loaded the sense amplifier according to its own state, the flip point moved by 4 to 5 ps with the last decision, and no corner settled under a gear shift on a swing. The bench now sweeps both ways, and the flip points lie 0.18, -0.09 and -0.05 ps apart at tt, ss_hot and ff_cold (`signoff sim signoff/txpll.toml bbpd` at commit 7d6eb43's circuit, schematic), against 1 ps for row bbpd_hysteresis.
+
+The loop bench takes its band and preset from oscillator decks that hold the tank, the bias and the buffer with its loads, and then corrects the preset once from the closed-loop deck itself. With its reset held, that deck shows the DCO at the preset's whole code after the first ckv32 edge, and the preset moves by the difference from 3.2 GHz over the band's fine gain. The two decks differ by a unit or two at some corners, because the divider, snapshot, detector and retime load the tank and the supplies differently, and a start two units off frequency is more than the middle gear can take up before its run limit. A run that needs a new whole code repeats the timing run, so that REF is placed on the ckv32 edges of the corrected preset.
 
 ## Crossings
 
@@ -98,6 +100,8 @@ Four findings stand. None of the blocks was changed for them.
 - At ss_cold the buffer gives no clock at the bench's small swing (0.25 V single-ended at 3.28 GHz) in either sample, so the bench finds too few edges for a duty cycle. A nominal run of the same deck with the inner nodes saved shows the second CML stage swinging 0.6 V (1.11 to 1.71 V) and the first inverter's output a1 swinging no more (0.4 to 1.05 V), so the inverter chain has no gain left at 3.28 GHz. ck_ser then toggles only while the duty-cycle loop holds a2 near the last inverter's threshold. The loop hunts, and ck_ser sits at one rail for tens of nanoseconds at a time.
 - At ss_hot_cap_low `device_stress_v` is 1.955 V, over 1.95 V. It is the gate-source voltage of the buffer's input device xinn at coarse 0 and fine 4 (3.78 GHz), where the tank swings from 0.91 to 2.51 V while the CML tail node stays between 0.45 and 0.60 V. At the preset band (coarse 415) the same device reaches 1.727 V, read from that run's waveforms. At ff_hot_low_supply the same device sets 1.894 V.
 - At ss_hot_cap_low one buffer sample stops on the bench's settling check, with the small-swing duty cycle at 51.35 % and then 50.85 % in the last two 10 ns windows. Both values lie within 47 to 53 %, but the duty-cycle loop has not settled by the end of the run.
+
+A variant of the DCO core, bias and buffer was built against these findings and not merged. It put the pair at 72 um on a fixed 36-unit tail with a start-up boost that a peak detector and comparator turn off above about 0.6 V of swing, blended the DCO bias from the constant-gm core and a threshold-referenced core, fed the buffer from the threshold-referenced core alone, raised the second CML load to 2 k and added a zero to the duty-cycle loop. It met dco_range and the buffer's duty cycle at the three sign-off corners and ran at all four crossings, with the largest fine step at 0.512 MHz (ss_cold) and 0.532 MHz (ff_cold_cap_high) and 1.724 V of stress at ss_hot_cap_low. The closed loop locked with it at tt and ss_hot. At ff_cold, though, the model's noise runs of that core put the DCO's flicker corner near 97 MHz and the integrated jitter at 1.77 ps, over the 1.5 ps of row jitter, and its drift at a fixed code rose to -0.14 MHz a degree, which leaves about 1 degree of drift hold (`signoff sim signoff/txpll.toml model --corner ff_cold` on that variant, model). We do not trade a met jitter row for the crossings, so the findings above stand and the crossing repair is still open.
 
 ## Rules for parts not built yet
 

@@ -16,6 +16,7 @@ Each failure met while designing, with its cause and its fix.
 - **ff_cold low end.** A 1.35 um coarse MIM, chosen for overlap at ss_hot, left the ff_cold low end at 3.209 GHz. Fix: 1.42 um, which leaves 25 MHz.
 - **Stress read from the start-up kick.** The first device-stress figure read 3.37 V at tt, because the `.ic` that starts the tank swings it to 3.4 V differential for the first few nanoseconds. Fix: the stress is read from 5 ns on, the window of the other figures.
 - `pi` is not defined inside `.param`, so the coil states the number.
+- **Crossing repair raised the jitter at ff_cold.** A core variant with a start-up boost, a peak detector and a threshold-referenced bias ran at every crossing, but the model's noise runs put its flicker corner near 97 MHz and the jitter at 1.77 ps at ff_cold, over 1.5 ps. Not merged, and the crossing findings stay open (design notes, Crossings).
 
 ## Output buffer and bias
 
@@ -45,7 +46,8 @@ Each failure met while designing, with its cause and its fix.
 - **Latches dragged q1 to q3 to mid-rail.** Pass-gate latches read divider outputs that float while their stage clock is low. Fix: clocked-inverter inputs.
 - **Floating low nodes at 125 C.** An off pFET leaks enough to lift a 2 fF node by about 1 V in 5 ns. Fix: an nMOS keeper on each low word bit.
 - **Divider never parked at ff_cold.** Restart low for a whole REF-high half missed state 28. Fix: restart follows the capture window, low for one or two cycles.
-- **Still open.** The summed count is off by 2 at ss_hot in the snapshot bench.
+- **Count off by 2 at ss_hot.** The summed count missed by 2 cycles at ss_hot in the snapshot bench. Fix: the snapshot repair of the design review's R3; rows snapshot_count and snapshot_word now hold it at every corner.
+- **Counts of 32 and 34 at ss and -40 C.** At the ss_cold crossing the first REF retiming stage could still be half-way when the second sampled it, so the second stalled mid-rail for a cycle, and the bit 0 flop missed an edge half a cycle before q0. Fix: a stronger retiming output and evaluation stack and wider input pMOS in the bit 0 flop.
 
 ## Logic
 
@@ -68,7 +70,7 @@ Each failure met while designing, with its cause and its fix.
 - **Mean word taken from a slewing window.** In preset mode the loop left acquisition on the first swing and loaded a window mean of 3.4 units while 6.35 was needed, because the window held the long phase slew after the restart. Fix: the gear waits for a window with no PD run over 8 cycles.
 - **No relock on a fast frequency ramp.** The drift ramp of the logic bench (half a unit a microsecond) let the fine gear lock on during the ramp and then hold a unit off for 20 us. Fix: a run of 32 equal decisions sends the filter back to acquisition.
 - **Phase still drifting in the fine gear from presets.** In the model a start 25 ps early left the acquisition integrator 0.4 unit off, and the fine gear drifted by 8 ps over 40 cycles. Fix: a middle gear with the former fine gains for at least 24 cycles, which settles the frequency to within the fine gear's hold.
-- **Oscillator-deck preset is fragile.** The preset's frequency window (6 to 14 ns) lies inside the start transient, so decks that differ only in stop time or an unused subcircuit moved the preset by 0.6 unit at tt and switched the band from 62 to 63 at ss_hot. The loop deck also settles about one unit above the oscillator deck. Not yet mended.
+- **Oscillator-deck preset is fragile.** The preset's frequency window (6 to 14 ns) lies inside the start transient, so decks that differ only in stop time or an unused subcircuit moved the preset by 0.6 unit at tt and switched the band from 62 to 63 at ss_hot. The loop deck also settles about one unit above the oscillator deck, and two units above it at ff_cold on the core variant described under Crossings in the design notes. Fix: the loop bench corrects the preset from the loop deck's own frequency at the preset code, read after the first ckv32 edge of its timing run.
 
 ## Start-up, band search and lock logic
 
