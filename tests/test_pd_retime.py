@@ -225,3 +225,15 @@ def test_hysteresis_takes_a_small_wobble_in_the_measured_skews():
     falling = rising[::-1]
     assert pd.hysteresis(rising, (rising > 2.5e-12).astype(int),
                          falling, (falling > -2.5e-12).astype(int)) == pytest.approx(5e-12, rel=0.05, abs=0)
+
+
+def test_hysteresis_takes_a_step_back_of_a_tenth_but_not_half_a_picosecond():
+    rising = np.arange(0, 13) * 0.1e-12
+    decisions = (rising > 0.6e-12).astype(int)
+    falling = rising[::-1]
+    wobbly = rising.copy()
+    wobbly[5] = wobbly[4] - 0.1e-12
+    assert pd.hysteresis(wobbly, decisions, falling, (falling > 0.6e-12).astype(int)) == pytest.approx(0, abs=0.11e-12)
+    wobbly[5] = wobbly[4] - 0.5e-12
+    with pytest.raises(MeasurementError):
+        pd.hysteresis(wobbly, decisions, falling, (falling > 0.6e-12).astype(int))

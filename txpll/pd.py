@@ -99,17 +99,20 @@ def flip_point(skews, decisions):
     return 0.5 * (bounds[best[0]] + bounds[best[-1]])
 
 
+WOBBLE = 0.3e-12
+
+
 def hysteresis(rising_skews, rising_decisions, falling_skews, falling_decisions):
     """Flip point of the rising sweep less that of the falling sweep.
 
     Each sweep must run one way in the order applied, so that every decision
-    follows one made on the same side. The measured skews wobble by a few
-    femtoseconds about the applied ones, so a step back of under half the
-    median step is taken as noise. A detector that holds its last decision
-    gives a positive figure."""
+    follows one made on the same side. The measured skews wobble by up to
+    about 0.1 ps about the applied ones, more than a fine sweep's step, so a
+    step back of up to 0.3 ps is taken as noise. A detector that holds its
+    last decision gives a positive figure."""
     for skews, sense, name in ((rising_skews, 1, "rising"), (falling_skews, -1, "falling")):
         steps = np.diff(_vector(skews, f"{name} skews")) * sense
-        if steps.size == 0 or np.median(steps) <= 0 or np.any(steps < -0.5 * np.median(steps)):
+        if steps.size == 0 or np.median(steps) <= 0 or np.any(steps < -WOBBLE):
             raise MeasurementError(f"the {name} sweep does not run one way")
     return flip_point(rising_skews, rising_decisions) - flip_point(falling_skews, falling_decisions)
 

@@ -66,7 +66,7 @@ The divider restart follows with the ckv32 logic in reset. The sequencer raises 
 
 Band confirmation waits for a 64-cycle window in which no PD run is longer than 32 cycles, or in which the word has sat at a clamp for 64 cycles. If that window's mean fine code lies outside 4.5 to 10.5, the coarse code moves by one LSB in the direction that brings the mean back towards 7.5, the integrator preset moves four units the other way, and the divider is restarted. After two moves the band whose mean lay nearest 7.5 is kept.
 
-The gear may leave acquisition only once the sequencer has confirmed the band (or, with presets, released the loop) and the last 64-cycle window was settled, with no PD run over 8 cycles. On the swing that moves it to the middle gear the integrator takes that window's mean word. The acquisition integrator can end a long phase slew far from the frequency that the loop needs, while a settled window's mean word is that frequency to within a few hundredths of a unit.
+The gear may leave acquisition only once the sequencer has confirmed the band (or, with presets, released the loop) and the last 64-cycle window was settled, with no PD run over 8 cycles and 24 to 40 early decisions. On the swing that moves it to the middle gear the integrator takes that window's mean word. The acquisition integrator can end a long phase slew far from the frequency that the loop needs, while a settled window's mean word is that frequency to within a few hundredths of a unit. A phase still slewing through the window would bias its mean, which the split of early and late decisions rules out.
 
 ### Lock
 

@@ -60,7 +60,7 @@ The fine gains come from the edge-by-edge model, where they give FINE_FIGURES. T
 
 We shift on a swing because, with two cycles of latency, the acquisition gear's limit cycle has runs of three decisions, so a run of three each way is the first sign that the phase has come round the detector's flip point. A count of cycles (16 in the first cut) handed over while the phase still slewed at 2.6 ps a cycle. The swing alone is not enough for the fine gear, though. After a long phase slew the acquisition integrator can sit 0.4 unit from the word that the loop needs, and the fine gear's integral step would take some 800 cycles to walk that off while the phase drifts by several picoseconds. The middle gear's integral step absorbs it, and the fine gear follows only once the middle gear's decisions are balanced (7 to 9 early of the last 16), since an imbalance is the proportional step making up a frequency error. Without that condition the transistor loop at ff_cold (24 cycles in the middle gear, then the next sign change) reached the fine gear with a residual error, drifted at 0.25 ps a cycle and fell back to acquisition after 32 late decisions. In the model, runs from presets that start 25 ps early, 25 ps late and 10 ps early all stay within 1.5 ps of the flip point from about the 17th cycle on and reach the fine gear between cycles 32 and 50.
 
-In `txpll_top` the sequencer allows the shift only once the band is confirmed, and the loop monitor only after a 64-cycle window with no run over 8 decisions. On the swing the integrator takes that window's mean word, which in the logic bench lies within 0.04 unit of the needed one. A run of 32 equal decisions in the middle or fine gear means that the loop has lost the frequency (a drift faster than the fine gear's integral can follow, about 0.05 unit a microsecond), and the filter drops back to acquisition. In lock the same run also ends lock.
+In `txpll_top` the sequencer allows the shift only once the band is confirmed, and the loop monitor only after a 64-cycle window with no run over 8 decisions and 24 to 40 early decisions, so that the phase was not slewing through it. On the swing the integrator takes that window's mean word, which in the logic bench lies within 0.04 unit of the needed one. A run of 32 equal decisions in the middle or fine gear means that the loop has lost the frequency (a drift faster than the fine gear's integral can follow, about 0.05 unit a microsecond), and the filter drops back to acquisition. In lock the same run also ends lock.
 
 The acquisition step of 4 units halves the phase slew after a divider restart, which starts ckv32 some 380 ps after REF at tt. In the model's lock sweep on the tt tank it took the slowest of the 40 cold starts from 11.0 to 9.8 us, and the balance condition then brought it to 8.5 us (hand runs of the sweep on the tank of `signoff sim signoff/txpll.toml model --corner tt`, model).
 
