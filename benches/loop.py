@@ -197,15 +197,12 @@ xrestart restart_n 0 0 vddi vddi restart sky130_fd_sc_hd__inv_2
 
 
 def plan_reference(corner, coarse, preset_word):
-    """First REF edge that puts ckv32 START_PHASE late once the loop runs, and
-    the DCO frequency at the preset's whole code in the loop deck.
+    """First REF edge that puts ckv32 START_PHASE late once the loop runs.
 
     The loop deck is run once with its reset held, so the logic shows the
     presets throughout. That gives the ckv32 edges after the restart and the
     delay of the REF path, and the closed-loop run repeats the same start, so
-    its ckv32 edges land at the same times until the loop moves the code. The
-    retime flops take the preset code at the first ckv32 edge, so the
-    frequency is read after it."""
+    its ckv32 edges land at the same times until the loop moves the code."""
     probe_edge = 5e-9
     stop = RESTART_AT + 2.5 / REFERENCE
     run(loop_deck(corner, coarse, preset_word, probe_edge, stop, release=False), corner.folder, "timing")
@@ -222,8 +219,7 @@ def plan_reference(corner, coarse, preset_word):
     first_edge = aim - ref_delay
     while first_edge > RESTART_AT + 1 / REFERENCE:
         first_edge -= 1 / REFERENCE
-    measured = frequency(time, wave["ck_div"], level, start=clock_edges[0] + 1e-9)
-    return first_edge, measured
+    return first_edge
 
 
 def logic(coarse, preset_word, release):
@@ -288,17 +284,9 @@ def main():
     if not COSIM.exists():
         raise SimulationError(f"{COSIM} is missing; run 'make cosim' first")
 
-    # The oscillator deck lacks the loop's other loads and sits a unit or two
-    # off the loop deck at some corners, so the preset is corrected once from
-    # the timing run, which is repeated if the whole code moves
-    coarse, oscillator_centre, gain = choose_band(corner)
-    preset_word = int(round(oscillator_centre * 128))
-    first_edge, measured = plan_reference(corner, coarse, preset_word)
-    centre = lockcheck.code_for_target(preset_word >> 7, measured, TARGET, gain)
-    corrected_word = int(round(centre * 128))
-    if corrected_word >> 7 != preset_word >> 7:
-        first_edge, _ = plan_reference(corner, coarse, corrected_word)
-    preset_word = corrected_word
+    coarse, centre, gain = choose_band(corner)
+    preset_word = int(round(centre * 128))
+    first_edge = plan_reference(corner, coarse, preset_word)
 
     stop = RESET_RELEASE + LOOP_CYCLES / REFERENCE
     run(loop_deck(corner, coarse, preset_word, first_edge, stop), corner.folder, "loop")
@@ -307,7 +295,6 @@ def main():
                              -wave["supply"], corner.vdd, JUDGED_CYCLES)
 
     print(f"preset_coarse = {coarse}")
-    print(f"oscillator_fine = {oscillator_centre:.3f}")
     print(f"preset_fine = {centre:.3f}")
     print(f"fine_gain_mhz = {gain / 1e6:.4f}")
     print(f"start_phase_ps = {result.start_phase * 1e12:.2f}")

@@ -140,16 +140,3 @@ def test_slipping_clock_fails():
     phase = np.linspace(0, 8e-9, 30)
     with pytest.raises(MeasurementError):
         lockcheck.judge(*loop_run(phase=phase), VDD, 20)
-
-
-# Preset correction
-
-def test_code_for_target_adds_units_when_fast():
-    assert lockcheck.code_for_target(6, 3.2006e9, 3.2e9, 0.3e6) == pytest.approx(8.0, rel=1e-9, abs=0)
-    assert lockcheck.code_for_target(6, 3.1994e9, 3.2e9, 0.3e6) == pytest.approx(4.0, rel=1e-9, abs=0)
-
-
-@pytest.mark.parametrize("gain, measured", [(0.0, 3.2e9), (-0.3e6, 3.2e9), (0.3e6, float("nan")), (0.3e6, 0.0)])
-def test_code_for_target_refuses_bad_input(gain, measured):
-    with pytest.raises(MeasurementError):
-        lockcheck.code_for_target(6, measured, 3.2e9, gain)

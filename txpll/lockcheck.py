@@ -41,17 +41,6 @@ class LockResult:
         return bool(np.all(self.counts == DIVISION))
 
 
-def code_for_target(code, measured, target, gain):
-    """Fine code that puts the DCO on target, from its frequency at a code.
-
-    gain is the frequency that one more unit takes away, in Hz."""
-    if not gain > 0:
-        raise MeasurementError(f"fine gain {gain:.4g} Hz a unit is not positive")
-    if not (np.isfinite(measured) and measured > 0):
-        raise MeasurementError(f"no usable frequency ({measured})")
-    return code + (measured - target) / gain
-
-
 def judge(time, ref, ckv32, ck_div, fine_count, supply_current, vdd, judged_cycles=JUDGED_CYCLES):
     """Lock over the last judged_cycles reference cycles.
 

@@ -66,8 +66,6 @@ The acquisition step of 4 units halves the phase slew after a divider restart, w
 
 The phase detector now has an inverter pair between each sense-amplifier output and its set-reset latch. Without them the latch loaded the sense amplifier according to its own state, the flip point moved by 4 to 5 ps with the last decision, and no corner settled under a gear shift on a swing. The bench now sweeps both ways, and the flip points lie 0.18, -0.09 and -0.05 ps apart at tt, ss_hot and ff_cold (`signoff sim signoff/txpll.toml bbpd` at commit 7d6eb43's circuit, schematic), against 1 ps for row bbpd_hysteresis.
 
-The loop bench takes its band and preset from oscillator decks that hold the tank, the bias and the buffer with its loads, and then corrects the preset once from the closed-loop deck itself. With its reset held, that deck shows the DCO at the preset's whole code after the first ckv32 edge, and the preset moves by the difference from 3.2 GHz over the band's fine gain. The two decks differ by a unit or two at some corners, because the divider, snapshot, detector and retime load the tank and the supplies differently, and a start two units off frequency is more than the middle gear can take up before its run limit. A run that needs a new whole code repeats the timing run, so that REF is placed on the ckv32 edges of the corrected preset.
-
 ## Crossings
 
 Each block's shortest bench also runs once, outside CI, at the crossings of the supply, temperature and passive ranges. For the DCO and the output buffer these corners are in `benches/crossings.toml`, which holds the same cells and benches as `signoff/txpll.toml` and no rows. It sits outside signoff/ because CI signs off every configuration there. `make crossings` runs dco_range and buffer at each crossing, the buffer with two fixed-seed mismatch samples, since `signoff sim` takes no single sample. These corners are not limits of the specification's rows, which hold at the three sign-off corners. A block that stops working at a crossing is recorded here as a finding.

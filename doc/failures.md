@@ -70,7 +70,7 @@ Each failure met while designing, with its cause and its fix.
 - **Mean word taken from a slewing window.** In preset mode the loop left acquisition on the first swing and loaded a window mean of 3.4 units while 6.35 was needed, because the window held the long phase slew after the restart. Fix: the gear waits for a window with no PD run over 8 cycles.
 - **No relock on a fast frequency ramp.** The drift ramp of the logic bench (half a unit a microsecond) let the fine gear lock on during the ramp and then hold a unit off for 20 us. Fix: a run of 32 equal decisions sends the filter back to acquisition.
 - **Phase still drifting in the fine gear from presets.** In the model a start 25 ps early left the acquisition integrator 0.4 unit off, and the fine gear drifted by 8 ps over 40 cycles. Fix: a middle gear with the former fine gains for at least 24 cycles, which settles the frequency to within the fine gear's hold.
-- **Oscillator-deck preset is fragile.** The preset's frequency window (6 to 14 ns) lies inside the start transient, so decks that differ only in stop time or an unused subcircuit moved the preset by 0.6 unit at tt and switched the band from 62 to 63 at ss_hot. The loop deck also settles about one unit above the oscillator deck, and two units above it at ff_cold on the core variant described under Crossings in the design notes. Fix: the loop bench corrects the preset from the loop deck's own frequency at the preset code, read after the first ckv32 edge of its timing run.
+- **Oscillator-deck preset is fragile.** The preset's frequency window (6 to 14 ns) lies inside the start transient, so decks that differ only in stop time or an unused subcircuit moved the preset by 0.6 unit at tt and switched the band from 62 to 63 at ss_hot. The loop deck also settles about one unit above the oscillator deck, and two units above it at ff_cold on the core variant described under Crossings in the design notes. Tried: correcting the preset from the loop deck's own frequency, read in its timing run after the first ckv32 edge. That read 1.2 MHz low at ss_hot, because the REF-rate activity of the divider, snapshot and detector moves the DCO by about 1.5 MHz within a reference cycle and the window held a cycle and a half, and the repeated timing run found no operating point at ff_cold. Not kept, and not yet mended.
 
 ## Start-up, band search and lock logic
 
