@@ -9,19 +9,15 @@
 * cycle apart and cannot disagree.
 
 * reference retiming, rising edge
-* ref_1 has only half a cycle to fall before r2 samples it, and a ref_1 caught half-way
-* leaves ref_2 mid-rail for a whole cycle. The output stack is sized for that fall at ss
-* and -40 C, and the larger evaluation stack keeps the dip of a high ref_1 at each rising
-* ck_div edge small.
 Xr1_in_p r1_xp ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78                      $ two in series recharge x within a half cycle
 Xr1_ck_p r1_x ck_div r1_xp vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78                  $ as r1_in_p, kept small for the ck_div load
 Xr1_in_n r1_x ref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                    $ minimum, x has the whole half cycle to fall
 Xr1_pre_p r1_y ck_div vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78                   $ precharges y in a half cycle at ss
-Xr1_eval_n r1_y r1_x r1_yn vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58                  $ y falls well before ref_1 does, so a high ref_1 only dips to 1.3 V at ss
-Xr1_evalck_n r1_yn ck_div vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58               $ as r1_eval_n
+Xr1_eval_n r1_y r1_x r1_yn vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78                  $ y falls within a half cycle at ss
+Xr1_evalck_n r1_yn ck_div vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78               $ as r1_eval_n
 Xr1_out_p ref_1 r1_y vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18                    $ drives r2 and the window gate, about 5 fF
-Xr1_outck_n ref_1 ck_div r1_qn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                  $ two in series, ref_1 falls within the half cycle at ss and -40 C
-Xr1_out_n r1_qn r1_y vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                    $ as r1_outck_n
+Xr1_outck_n ref_1 ck_div r1_qn vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78              $ two in series, falling ref_1 opens the window
+Xr1_out_n r1_qn r1_y vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78                    $ as r1_outck_n
 Cr1_x r1_x vss 0.5f                                                                                                    $ wire
 Cr1_y r1_y vss 0.5f                                                                                                    $ wire
 Cref_1 ref_1 vss 1.5f                                                                                                  $ wire
@@ -114,8 +110,8 @@ Cstrobe_4 strobe_4 vss 1f                                                       
 * take, the count had not stepped past that q0 edge when REF was retimed and bit 0 is 1.
 * Sampling q0 on ref_2 would be a second decision on the race that the take decides,
 * and at ss_hot a late ref_2 lands on the q0 edge, where the two can disagree by 2.
-Xseen_in_p seen_xp ref_2_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98              $ two in series, x rises in the half cycle from ref_2 to rising q0 at ss and -40 C
-Xseen_ck_p seen_x q0 seen_xp vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98                $ as seen_in_p
+Xseen_in_p seen_xp ref_2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
+Xseen_ck_p seen_x q0 seen_xp vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
 Xseen_in_n seen_x ref_2_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xseen_pre_p seen_y q0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xseen_eval_n seen_y seen_x seen_yn vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78
