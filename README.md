@@ -39,7 +39,7 @@ The project's own block rows held at every corner in the same run: the divider d
 
 Lock time, bandwidth and peaking miss with the present fine-gear gains and a gear shift on a 16-cycle count. The model puts gains of 1/16 and 1/2048 unit inside 1 to 4 MHz, and a gear shift on PD balance settles the loop, but the phase detector's hysteresis must be mended before either can go in (see `doc/design_notes.md`, "Loop gains"). The reference spur, the model's agreement with the transistors and the flow are not built.
 
-The closed loop runs every analog block on transistors with the logic in d_cosim. It finds its band by simulation, presets the coarse code and the integrator, places REF so that ckv32 starts about 24 ps late, and runs 51 reference cycles. The start error is measured from where the phase settles, and the start ratio divides it by half the settled peak-to-peak phase. The drift is the mean phase of the judged window's second half less its first half's.
+The closed loop runs every analog block on transistors with the logic in d_cosim. It finds its band by simulation, presets the coarse code and the integrator, places REF so that ckv32 starts about 24 ps late, and runs 71 reference cycles, so that the last 20 lie in the fine gear. Lock needs every count right, the phase within 10 ps peak to peak, under 1 ps of drift and a mean fine code of 4 to 11. The start error is measured from where the phase settles, and the start ratio divides it by half the settled peak-to-peak phase. The drift is the mean phase of the judged window's second half less its first half's.
 
 | Loop run | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -65,7 +65,7 @@ On a fresh machine of the project's kind, from a clone:
 | `make loop` | installs the Python packages, builds the Verilator library for d_cosim, and runs the closed loop on transistors at the typical corner |
 | `make test` | installs the same, builds the library, and runs the tests (`pytest`) |
 
-`make blocks` runs every block bench at tt, and `make signoff` runs the whole sign-off with every core. `make crossings` runs the DCO and buffer benches at the four crossings of the supply, temperature and passive ranges, outside CI (design notes, section Crossings).
+`make blocks` runs every block bench at tt, and `make signoff` runs the whole sign-off with every core. `make crossings` runs the DCO and buffer benches at the four crossings of the supply, temperature and passive ranges, and `make crossings_blocks` the divider, snapshot, phase detector and retime benches, both outside CI (design notes, section Crossings).
 
 ## Sign-off
 

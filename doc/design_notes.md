@@ -99,7 +99,7 @@ Four findings stand. None of the blocks was changed for them.
 - At ss_hot_cap_low `device_stress_v` is 1.955 V, over 1.95 V. It is the gate-source voltage of the buffer's input device xinn at coarse 0 and fine 4 (3.78 GHz), where the tank swings from 0.91 to 2.51 V while the CML tail node stays between 0.45 and 0.60 V. At the preset band (coarse 415) the same device reaches 1.727 V, read from that run's waveforms. At ff_hot_low_supply the same device sets 1.894 V.
 - At ss_hot_cap_low one buffer sample stops on the bench's settling check, with the small-swing duty cycle at 51.35 % and then 50.85 % in the last two 10 ns windows. Both values lie within 47 to 53 %, but the duty-cycle loop has not settled by the end of the run.
 
-The divider, snapshot, phase detector and retime benches ran at the same crossings with `make crossings_blocks` at commit 7abf26e (schematic). Slow and cold and fast and hot at low supply are the sign-off corners moved with `--at`, and the passive swaps come from `benches/crossings_blocks.toml`. The phase detector at the first two crossings stopped on the sweep's direction check, which then allowed no measured step back at all, and ran again by hand with `signoff sim` at commit 3c5d95e after the check was widened to 0.3 ps.
+The divider, snapshot, phase detector and retime benches ran at the same crossings with `make crossings_blocks` at commit 7abf26e (schematic). That commit held a snapshot with a stronger REF retiming stage and bit 0 flop, made for the ss_cold crossing, which was taken out again because the closed-loop deck then found no operating point at ff_cold (see the failure log). The divider and snapshot rows of the table below are therefore those of that snapshot. With the snapshot kept here, the ss_cold crossing reads counts of 32 and 34 in turn, and these two benches have not run again at the crossings. Slow and cold and fast and hot at low supply are the sign-off corners moved with `--at`, and the passive swaps come from `benches/crossings_blocks.toml`. The phase detector at the first two crossings stopped on the sweep's direction check, which then allowed no measured step back at all, and ran again by hand with `signoff sim` at commit 3c5d95e after the check was widened to 0.3 ps.
 
 | Figure | ss_cold | ff_hot_low_supply | ss_hot_cap_low | ff_cold_cap_high |
 |---|---|---|---|---|
@@ -109,7 +109,7 @@ The divider, snapshot, phase detector and retime benches ran at the same crossin
 | bbpd: flip point (ps), hysteresis (ps), wrong decisions | -7.90, -0.02, 0 | -1.73, 0.04, 0 | -2.65, -0.09, 0 | -1.45, -0.05, 0 |
 | retime: capture errors, hold margin (ps) | 0, 198 | 0, 283 | 0, 201 | 0, 320 |
 
-Every block row holds at these crossings except the divider at ss_cold, which has no clock to divide, since the buffer gives none there (the second finding above). The detector's flip point moves to -7.9 ps at ss_cold, inside the 10 ps of row bbpd_offset. The phase detector holds no kit resistor or capacitor, so its passive swaps give the figures of its sign-off corners.
+With that snapshot every block row held at these crossings except the divider at ss_cold, which has no clock to divide, since the buffer gives none there (the second finding above). The detector's flip point moves to -7.9 ps at ss_cold, inside the 10 ps of row bbpd_offset. The phase detector holds no kit resistor or capacitor, so its passive swaps give the figures of its sign-off corners.
 
 A variant of the DCO core, bias and buffer was built against these findings and not merged. It put the pair at 72 um on a fixed 36-unit tail with a start-up boost that a peak detector and comparator turn off above about 0.6 V of swing, blended the DCO bias from the constant-gm core and a threshold-referenced core, fed the buffer from the threshold-referenced core alone, raised the second CML load to 2 k and added a zero to the duty-cycle loop. It met dco_range and the buffer's duty cycle at the three sign-off corners and ran at all four crossings, with the largest fine step at 0.512 MHz (ss_cold) and 0.532 MHz (ff_cold_cap_high) and 1.724 V of stress at ss_hot_cap_low. The closed loop locked with it at tt and ss_hot. At ff_cold, though, the model's noise runs of that core put the DCO's flicker corner near 97 MHz and the integrated jitter at 1.77 ps, over the 1.5 ps of row jitter, and its drift at a fixed code rose to -0.14 MHz a degree, which leaves about 1 degree of drift hold (`signoff sim signoff/txpll.toml model --corner ff_cold` on that variant, model). We do not trade a met jitter row for the crossings, so the findings above stand and the crossing repair is still open.
 

@@ -47,7 +47,7 @@ Each failure met while designing, with its cause and its fix.
 - **Floating low nodes at 125 C.** An off pFET leaks enough to lift a 2 fF node by about 1 V in 5 ns. Fix: an nMOS keeper on each low word bit.
 - **Divider never parked at ff_cold.** Restart low for a whole REF-high half missed state 28. Fix: restart follows the capture window, low for one or two cycles.
 - **Count off by 2 at ss_hot.** The summed count missed by 2 cycles at ss_hot in the snapshot bench. Fix: the snapshot repair of the design review's R3; rows snapshot_count and snapshot_word now hold it at every corner.
-- **Counts of 32 and 34 at ss and -40 C.** At the ss_cold crossing the first REF retiming stage could still be half-way when the second sampled it, so the second stalled mid-rail for a cycle, and the bit 0 flop missed an edge half a cycle before q0. Fix: a stronger retiming output and evaluation stack and wider input pMOS in the bit 0 flop.
+- **Counts of 32 and 34 at ss and -40 C.** At the ss_cold crossing the first REF retiming stage could still be half-way when the second sampled it, so the second stalled mid-rail for a cycle, and the bit 0 flop missed an edge half a cycle before q0. Tried: a stronger retiming output and evaluation stack and wider input pMOS in the bit 0 flop, which held the count within 1 at every crossing. With it the closed-loop deck found no operating point at ff_cold (31 transient operating points over 34 minutes, then too many iterations), so it was not kept. Not yet mended.
 
 ## Logic
 
