@@ -257,8 +257,11 @@ project's own decks.
        benches existed, with the loop at 29 to 35 minutes a corner.
      - medium
      - Still open. The loop costs about 3 s of CPU a nanosecond, almost all
-       device evaluation, so a corner needs 25 to 35 minutes. The two-run
-       form is not built and is listed.
+       device evaluation, and now runs 71 cycles so that the judged window
+       lies in the fine gear. It is listed first, so its corners start at
+       once, and took 40 to 48 minutes a corner in the clean-clone run at
+       commit 401828f, which took 56 minutes in all. The two-run form is not
+       built and is listed.
      - The CI time table in the README.
    * - R6
      - Where the transistor loop had settled, its noiseless limit cycle was

@@ -15,7 +15,7 @@ ilotxclock is transistor-level clocking IP on SKY130. Its first product is the 3
 
 ## Results
 
-Every figure comes from the schematic or from the model fitted to schematic block runs, since no block is drawn yet. The run is a clean-clone run of `.ci/run` at commit 3679542, whose design is the one committed here (later commits change only the pending list and documents). Its verdict was SIGNOFF FAIL for one reason: the pending list still held `mismatch_spur`, which is met, and the row has since been removed. Every other failure of that run stands in `signoff/pending`.
+Every figure comes from the schematic or from the model fitted to schematic block runs, since no block is drawn yet. The run is a clean-clone run of `.ci/run` at commit 401828f, whose design is the one committed here (later commits change only documents and plots). Its verdict was SIGNOFF OPEN: every row that failed stands in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | From |
 |---|---|---|---|---|---|
@@ -26,18 +26,19 @@ Every figure comes from the schematic or from the model fitted to schematic bloc
 | device_voltage (V) | at most 1.95 | 1.805 | 1.718 | 1.893 | schematic |
 | duty_cycle (%), 5 mismatch samples | 47 to 53 | 50.32 to 50.75 | 50.50 to 50.92 | 50.24 to 50.67 | schematic |
 | lock_typical, lock_corners | 1 | 1 | 1 | 1 | schematic |
-| lock_phase (ps peak to peak) | at most 10 | 8.86 | 7.03 | 2.94 | schematic |
+| lock_phase (ps peak to peak) | at most 10 | 2.04 | 2.45 | 1.87 | schematic |
 | power (mW) | at most 90 at tt | 12.41 | | | schematic |
 | mismatch_spur (dBc), 4 samples | at most -45 | -65.41 to -65.34 | -64.32 to -64.23 | -66.80 to -66.69 | model |
-| jitter (ps rms, 10 kHz to 50 MHz, an estimate) | at most 1.5 (stretch 1.2) | 0.707 | 0.795 | 0.615 | model |
-| lock_time (us), worst of 40 starts | at most 10 | 21.5 | 17.3 | 17.0 | model, RTL in cocotb |
-| bandwidth (MHz) | 1 to 4 | 8.31 | 8.97 | 7.22 | model |
-| peaking (dB) | at most 1 | 3.12 | 3.68 | 2.91 | model |
+| jitter (ps rms, 10 kHz to 50 MHz, an estimate) | at most 1.5 (stretch 1.2) | 0.508 | 0.543 | 0.483 | model |
+| lock_time (us), worst of 40 starts | at most 10 | 8.59 | 11.35 | 7.43 | model, RTL in cocotb |
+| bandwidth (MHz) | 1 to 4 | 1.78 | 1.96 | 1.59 | model |
+| peaking (dB) | at most 1 | 0.50 | 0.52 | 0.53 | model |
 | logic_bench, logic_reset (failures, unknowns) | 0 | 0, 0 | | | RTL |
+| bbpd_hysteresis (ps), the project's own | -1 to 1 | 0.18 | -0.09 | -0.05 | schematic |
 
-The project's own block rows held at every corner in the same run: the divider divides from 2.6 to 3.6 GHz and restarts in 29 cycles with its first q4 edge 77, 555 and -43 ps from REF, the snapshot's summed count is off by at most 1 cycle with the word stable 9.7 ns after its strobe, the phase detector flips at -1.13, -1.26 and -0.09 ps with no wrong decision, and the retime flops capture every word with 200 ps or more of hold margin.
+The project's own block rows held at every corner in the same run: the divider divides from 2.6 to 3.6 GHz and restarts in 29 cycles with its first q4 edge 77, 555 and -43 ps from REF, the snapshot's summed count is off by at most 1 cycle with the word stable 9.6 ns after its strobe, the phase detector flips at -2.64, -2.65 and -1.45 ps with no wrong decision and its two sweep directions within 0.2 ps, and the retime flops capture every word with 200 ps or more of hold margin.
 
-Lock time, bandwidth and peaking miss with the present fine-gear gains and a gear shift on a 16-cycle count. The model puts gains of 1/16 and 1/2048 unit inside 1 to 4 MHz, and a gear shift on PD balance settles the loop, but the phase detector's hysteresis must be mended before either can go in (see `doc/design_notes.md`, "Loop gains"). The reference spur, the model's agreement with the transistors and the flow are not built.
+The loop filter has three gears. It leaves acquisition on a swing of the phase detector, settles the frequency in a middle gear, and takes the fine gains of 1/16 and 1/2048 unit once the middle gear's decisions balance (see `doc/design_notes.md`, "Loop gains"). Bandwidth and peaking are met with them at every corner. Lock time misses at ss_hot, where targets near a band edge take one or two coarse moves. The reference spur, the model's agreement with the transistors and the flow are not built.
 
 The closed loop runs every analog block on transistors with the logic in d_cosim. It finds its band by simulation, presets the coarse code and the integrator, places REF so that ckv32 starts about 24 ps late, and runs 71 reference cycles, so that the last 20 lie in the fine gear. Lock needs every count right, the phase within 10 ps peak to peak, under 1 ps of drift and a mean fine code of 4 to 11. The start error is measured from where the phase settles, and the start ratio divides it by half the settled peak-to-peak phase. The drift is the mean phase of the judged window's second half less its first half's.
 
@@ -45,16 +46,16 @@ The closed loop runs every analog block on transistors with the logic in d_cosim
 |---|---|---|---|
 | coarse code, integrator preset (fine code) | 204, 7.79 | 62, 9.26 | 435, 8.36 |
 | fine gain (MHz a unit) | 0.417 | 0.473 | 0.362 |
-| start error (ps), start ratio | 36.2, 8.2 | 39.6, 11.2 | 38.9, 26.4 |
-| settled phase (ps), mean fine code | -12.8, 7.79 | -16.5, 9.30 | -17.2, 8.55 |
-| drift over the judged window (ps) | 3.97 | 3.35 | 0.77 |
-| minutes in CI | 35 | 33 | 36 |
+| start error (ps), start ratio | 32.9, 32.2 | 34.3, 28.0 | 29.6, 31.6 |
+| settled phase (ps), mean fine code | -9.6, 7.44 | -11.2, 9.05 | -7.9, 8.45 |
+| drift over the judged window (ps) | -0.02 | 0.07 | -0.05 |
+| minutes in CI | 43 | 40 | 48 |
 
-At tt and ss_hot the phase is still moving through the judged window (3 to 4 ps of drift), so the loop is judged before it has settled. The settled phase sits 13 to 17 ps early on the 0.9 V crossings, because the sense-amplifier flop decides on the slope of the heavily loaded q4 edge.
+Every corner has settled when it is judged, with the drift well under 1 ps and about 2 ps of phase peak to peak in the fine gear. The settled phase sits 8 to 11 ps early on the 0.9 V crossings, because the sense-amplifier flop decides on the slope of the heavily loaded q4 edge.
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
-The lock transient is generated by `python3 -m txpll.plots RUN_FOLDER doc/plots` from the tt loop folder of CI's run at commit 8e983de. The phase noise by source (`doc/plots/jitter_spectra.png`, from the tt model folder of `signoff sim` at commit 1703560) comes from the same command on a model folder.
+The lock transient is generated by `python3 -m txpll.plots RUN_FOLDER doc/plots` from the tt loop folder of CI's run at commit 401828f. The phase noise by source (`doc/plots/jitter_spectra.png`, from the tt model folder of the same run) comes from the same command on a model folder.
 
 ## Getting started
 
@@ -85,11 +86,11 @@ The project needs `signoff`, the sign-off tool of this workplace, on the PATH. `
 
 ## Run time
 
-The closed loop on transistors is the longest run. The loop deck holds 562 MOSFETs (kit cells included) besides the bank resistors and MIMs and runs about 50 steps a DCO cycle for 518 ns, at about 3 s of CPU a nanosecond, almost all of it device evaluation. The clean-clone run of `.ci/run` at commit 3679542 on eight cores took the times below, against the 30-minute aim. The loop corners start about 12 minutes into sign-off, behind the sampled benches, and then take 33 to 36 minutes with the model, noise and block benches sharing the cores. The two-run form for such corners is not built yet and stands in `signoff/pending`.
+The closed loop on transistors is the longest run. The loop deck holds about 570 MOSFETs (kit cells included) besides the bank resistors and MIMs and runs about 50 steps a DCO cycle for 718 ns, at about 3 s of CPU a nanosecond, almost all of it device evaluation. The loop bench is listed first in `signoff/txpll.toml`, and in the clean-clone run of `.ci/run` at commit 401828f on eight cores its three corners started within the first three minutes of sign-off and took 43 (tt), 40 (ss_hot) and 48 (ff_cold) minutes beside the other benches, against the 30-minute aim. The two-run form for such corners is not built yet and stands in `signoff/pending`.
 
 | CI step | Minutes |
 |---|---|
-| packages, the Verilator library and the tests (`make test`, 312 tests) | about 3 |
-| sign-off: every bench at every corner and sample, in parallel, the closed loop last to finish | 52 |
+| packages, the Verilator library and the tests (`make test`, 328 tests) | about 2 |
+| sign-off: every bench at every corner and sample, in parallel, the closed loop last to finish | 51 |
 | sign-off: faults (four) | 3 |
-| in all | about 58 |
+| in all | 56 |

@@ -1,6 +1,6 @@
 # Transmit-clock PLL datasheet
 
-The PLL makes the 3.2 GHz clock of a 6.4 Gb/s half-rate serializer from a 100 MHz reference on SKY130 at 1.8 V. It is a bang-bang digital PLL around an LC DCO with a 9-bit coarse bank and a 16-unit fine bank, whose fine code is dithered by a third-order delta-sigma modulator and shuffled by DWA. Every figure here comes from the schematic, since no block is drawn yet, and names the run that made it. CI's run is `signoff run signoff/txpll.toml` at commit 8e983de.
+The PLL makes the 3.2 GHz clock of a 6.4 Gb/s half-rate serializer from a 100 MHz reference on SKY130 at 1.8 V. It is a bang-bang digital PLL around an LC DCO with a 9-bit coarse bank and a 16-unit fine bank, whose fine code is dithered by a third-order delta-sigma modulator and shuffled by DWA. Every figure here comes from the schematic, since no block is drawn yet, and names the run that made it. CI's run is the clean-clone run of `.ci/run` at commit 401828f.
 
 ## Operating conditions
 
@@ -116,25 +116,26 @@ The registers are 16 bits wide. Bits not listed read 0, and writes to the status
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Lowest frequency, fine code 11 (GHz) | 2.764 | 2.482 | 3.094 | at most 3.12 |
-| Highest frequency, fine code 4 (GHz) | 3.596 | 3.339 | 3.887 | at least 3.28 |
-| Least band overlap (MHz) | 0.98 | 0.73 | 1.03 | at least 0.5 |
+| Lowest frequency, fine code 11 (GHz) | 2.774 | 2.489 | 3.109 | at most 3.12 |
+| Highest frequency, fine code 4 (GHz) | 3.619 | 3.358 | 3.916 | at least 3.28 |
+| Least band overlap (MHz) | 0.98 | 0.71 | 1.03 | at least 0.5 |
 | Largest fine step over 3.12 to 3.28 GHz (MHz) | 0.435 | 0.494 | 0.369 | at most 0.5 |
-| Mean fine step (MHz a unit) | 0.397 | 0.451 | 0.337 | |
+| Mean fine step (MHz a unit) | 0.397 | 0.450 | 0.337 | |
 | Coarse LSB (MHz) | 1.71 | 2.32 | 1.22 | |
-| DCO tail (mA) | 2.83 | 3.17 | 2.58 | |
-| Tank swing, differential peak (V) | 0.72 | 0.74 | 0.69 | |
+| DCO tail (mA) | 2.83 | 3.17 | 2.59 | |
+| Tank swing, differential peak (V) | 0.71 | 0.73 | 0.70 | |
 | Device stress on the tank, largest gate-source, gate-drain, drain-source or bulk-source (V) | 1.805 | 1.718 | 1.893 | at most 1.95 |
 | ck_ser duty cycle, 5 mismatch samples (%) | 50.32 to 50.75 | 50.50 to 50.92 | 50.24 to 50.67 | 47 to 53 |
 | Buffer supply, 5 samples (mA) | 1.75 to 1.94 | 1.73 to 1.83 | 1.75 to 1.95 | |
 
-Device stress comes from `signoff sim signoff/txpll.toml dco_range --corner C` at commit 4c01391 (schematic), in which the tank drives the real output buffer and divider. The other rows of this table come from CI's run. The design notes explain why drain-to-bulk voltage is not counted and give each part of the figure.
+Every row of this table comes from CI's run, in which the tank drives the real output buffer and divider. The design notes explain why drain-to-bulk voltage is not counted and give each part of the figure.
 
 | Closed loop on transistors | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Locked (every cycle counts 32, phase within 10 ps, mean code 4 to 11) | 1 | 1 | 1 | 1 |
-| REF-to-ckv32 phase over the last 20 cycles, peak to peak (ps) | 9.17 | 6.96 | 2.70 | at most 10 |
-| Mean fine code in lock | 7.76 | 9.30 | 8.55 | 4 to 11 |
+| Locked (every cycle counts 32, phase within 10 ps with under 1 ps of drift, mean code 4 to 11) | 1 | 1 | 1 | 1 |
+| REF-to-ckv32 phase over the last 20 cycles, peak to peak (ps) | 2.04 | 2.45 | 1.87 | at most 10 |
+| Drift of the mean phase between the halves of those cycles (ps) | -0.02 | 0.07 | -0.05 | under 1 |
+| Mean fine code in lock | 7.44 | 9.05 | 8.45 | 4 to 11 |
 | Analog supply power in lock (mW) | 12.4 | 11.9 | 13.6 | at most 90 at tt |
 
 The loop figures come from a noiseless transient: the phase figures are the loop's own limit cycle and settling, not random jitter.
@@ -163,21 +164,21 @@ The edge-by-edge model (`txpll/model`) runs the loop one DCO edge at a time. Eac
 
 ### Results
 
-The model's figures below come from `signoff sim signoff/txpll.toml model --corner CORNER` at commit b282052, with the schematic's block runs.
+The model's figures below come from CI's clean-clone run of `.ci/run` at commit 401828f (`signoff run`, model bench), with the schematic's block runs.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Fine-gear bandwidth (MHz) | 8.23 | 8.92 | 7.22 | 1 to 4 |
-| Jitter peaking (dB) | 3.23 | 3.72 | 2.91 | at most 1 |
+| Fine-gear bandwidth (MHz) | 1.78 | 1.96 | 1.59 | 1 to 4 |
+| Jitter peaking (dB) | 0.50 | 0.52 | 0.53 | at most 1 |
 | DCO drift at a fixed code (MHz per degree) | -0.0387 | -0.0535 | -0.0158 | |
 | Warming held from fine code 4.5 (degrees) | 5.18 | 4.25 | 10.8 | |
 | Cooling held from fine code 10.5 (degrees) | 5.09 | 4.18 | 10.6 | |
 | Band, centre fine code | 195, 6.15 | 56, 6.26 | 423, 6.16 | |
-| Detector offset (ps) | -1.13 | -1.26 | -0.09 | |
-| Divider delay, ck_div to ckv32 (ps) | 468 | 605 | 362 | |
-| Phase error in lock, noiseless (ps rms) | 0.66 | 0.74 | 0.54 | |
+| Detector offset (ps) | -2.64 | -2.65 | -1.45 | |
+| Divider delay, ck_div to ckv32 (ps) | 474 | 612 | 367 | |
+| Phase error in lock, noiseless (ps rms) | 0.49 | 0.57 | 0.43 | |
 
-Both loop rows fail at every corner with the fine-gear gains of the RTL (1/4 unit proportional, 1/64 unit integral). In the model the fine gear is a bang-bang loop whose detector is linearised by the loop's own limit cycle and the modulator's noise, about 0.6 ps rms at the detector, and at that gain the proportional step alone puts the bandwidth near 8 MHz. The two-cycle latency then costs most of the phase margin, which gives the peaking.
+Both loop rows are met at every corner with the fine gains of 1/16 unit proportional and 1/2048 unit integral. At the first-cut fine gains (1/4 and 1/64 unit, now the middle gear) the proportional step alone put the bandwidth near 8 MHz, and the two-cycle latency took most of the phase margin, which gave 3 to 3.7 dB of peaking.
 
 ### Integrated jitter
 
@@ -196,23 +197,23 @@ In the model each DCO period gets white jitter that gives the measured level at 
 
 | Jitter at ck_ser, 10 kHz to 50 MHz (ps rms) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Total, every source (`jitter_ps`) | 0.705 | 0.794 | 0.618 | at most 1.5, stretch 1.2 |
-| DCO, random | 0.165 | 0.105 | 0.161 | |
-| Reference, random | 0.369 | 0.375 | 0.348 | |
-| Divider, random | 0.187 | 0.218 | 0.165 | |
-| Phase detector, random | 0.128 | 0.154 | 0.099 | |
-| Output buffer, random | 0.013 | 0.014 | 0.015 | |
-| Limit cycle with detector quantisation, deterministic | 0.417 | 0.496 | 0.343 | |
-| Modulator quantisation, deterministic | 0.413 | 0.472 | 0.350 | |
-| All parts summed in quadrature | 0.747 | 0.832 | 0.651 | |
+| Total, every source (`jitter_ps`) | 0.508 | 0.543 | 0.483 | at most 1.5, stretch 1.2 |
+| DCO, random | 0.183 | 0.131 | 0.252 | |
+| Reference, random | 0.157 | 0.153 | 0.171 | |
+| Divider, random | 0.054 | 0.062 | 0.095 | |
+| Phase detector, random | 0.049 | 0.049 | 0.082 | |
+| Output buffer, random | 0.015 | 0.018 | 0.014 | |
+| Limit cycle with detector quantisation, deterministic | 0.097 | 0.111 | 0.076 | |
+| Modulator quantisation, deterministic | 0.413 | 0.476 | 0.343 | |
+| All parts summed in quadrature | 0.494 | 0.535 | 0.482 | |
 
-The figures come from `signoff sim signoff/txpll.toml model --corner CORNER` at commit 1703560 (tt) and c0ed92b (ss_hot, ff_cold), which differ only in a comment, with the schematic's block runs. Both jitter rows are met at every corner, with the fine-gear gains that miss the bandwidth and peaking rows.
+The figures come from the model bench of CI's run at commit 401828f, with the schematic's block runs. Both jitter rows are met at every corner. With the fine gains the loop's own limit cycle has fallen to about 0.1 ps, and the modulator's quantisation is now the largest part. The narrower loop also lets through more of the DCO's own noise than the first-cut gains did.
 
-The parts do not add in quadrature to the total, and we should not expect them to. A bang-bang detector's gain falls as the jitter at its input rises, so every source changes the loop that carries the others, and noise at the detector breaks up the noiseless limit cycle. The plot shows both effects. The reference and detector parts dip below zero near 11 MHz, where the noiseless limit cycle has most of its energy. Below the loop bandwidth the divider and detector parts sit near -123 and -125 dBc/Hz at tt, about 10 dB above what their own white jitter would give if passed unchanged (-133 and -137 dBc/Hz), so most of what they add there is the detector's quantisation turned into wander. The small parts are differences of two nearly equal figures, so they are less certain than the total.
+The parts need not add in quadrature to the total. A bang-bang detector's gain falls as the jitter at its input rises, so every source changes the loop that carries the others, and noise at the detector breaks up the noiseless limit cycle. The small parts are differences of two nearly equal figures, so they are less certain than the total.
 
 ![Output phase noise by source at tt](plots/jitter_spectra.png)
 
-The plot comes from the tt run above, made by `python3 -m txpll.plots RUN_FOLDER doc/plots` on the run's folder (`spec/model/tt` under the output of `signoff sim`). A random part is drawn only where it is above zero.
+The plot comes from the tt run above, made by `python3 -m txpll.plots RUN_FOLDER doc/plots` on the run's folder (`build/signoff/txpll/spec/model/tt`). A random part is drawn only where it is above zero.
 
 ### Lock time
 
@@ -222,20 +223,20 @@ The sweep has 40 cases. There are five targets, each as a mean fine code that 3.
 
 | Lock time from enable (us) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Corner's own tank (mean code 6.15, 6.26, 6.16) | 9.34 | 12.54 to 13.18 | 15.10 to 15.74 | |
-| Target at mean code 4.4 | 19.05 to 19.71 | 15.98 to 17.26 | 9.97 to 9.98 | |
-| Target at mean code 4.6 | 15.74 to 16.38 | 15.21 to 15.22 | 6.79 to 17.02 | |
-| Target at mean code 10.4 | 18.30 to 21.51 | 15.74 to 16.38 | 6.79 to 7.43 | |
-| Target at mean code 10.6 | 13.17 to 13.82 | 10.61 to 11.26 | 14.46 to 15.10 | |
-| Slowest case (`lock_time_us`) | 21.51 | 17.26 | 17.02 | at most 10 |
+| Corner's own tank (mean code 6.15, 6.26, 6.16) | 7.01 to 7.63 | 7.05 to 7.37 | 7.07 to 7.32 | |
+| Target at mean code 4.4 | 8.28 to 8.53 | 9.12 to 11.35 | 6.99 to 7.29 | |
+| Target at mean code 4.6 | 7.38 to 8.59 | 8.51 to 10.71 | 7.20 to 7.24 | |
+| Target at mean code 10.4 | 7.71 to 8.52 | 7.05 to 7.88 | 6.42 to 7.42 | |
+| Target at mean code 10.6 | 7.04 to 7.72 | 7.03 to 7.66 | 7.04 to 7.38 | |
+| Slowest case (`lock_time_us`) | 8.59 | 11.35 | 7.43 | at most 10 |
 
-The figures come from the same runs as the jitter. Band confirmation moved the band once for the target at 4.4 at tt, twice for 4.4 and once for 4.6 at ss_hot, and never elsewhere. At ff_cold the search itself ends on band 422 or 423 for the target at 4.6, depending on the phase, which gives the wide spread of that row. A few targets lock within 10 us at every phase (the corner's own tank at tt, and 4.4 and 10.4 at ff_cold), but the slowest case takes 17 to 21.5 us at every corner, so the row fails with the gear shifted after 16 cycles.
+The figures come from the same runs as the jitter. Every case locks. Band confirmation moved the band at most once at tt and ff_cold, and once or twice for the targets at 4.4 and 4.6 at ss_hot, whose coarse step is about five fine units. Those are the slow cases. After a search that ends a band or two off, each move costs a divider restart, some 100 cycles of phase slew at ss_hot and two or three 64-cycle windows before the band is judged, so the row fails at ss_hot.
 
 ### Mismatch spur
 
 `benches/mismatch.py` takes the fine bank's unit values from the bank deck of its own sample (signoff switches the kit's mismatch on with `MC_MM_SWITCH`, and the kit's MIM model carries 0.47 % over the square root of its area in um2). It then runs the model open loop at the band's integer code plus each of the fractions 25, 51, 76 and 102 /128, with dither and DWA, for 32768 reference cycles. The spur is the largest line from 1 MHz to 1.6 GHz off the carrier in a flat-top spectrum of the DCO edges. Below 1 MHz the closed loop removes what the open-loop model shows. A bin of noise is read as a tone too, so the figure bounds the spur from above.
 
-The figures below come from `signoff sim signoff/txpll.toml mismatch --corner CORNER -j 1` at commit b282052, four mismatch samples a corner, with the schematic's bank.
+The figures below come from the mismatch bench of CI's run at commit 401828f, four mismatch samples a corner, with the schematic's bank.
 
 | Mismatch spur, 4 samples | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
@@ -247,7 +248,6 @@ The largest line sits at 19.5 MHz at the fraction 51 in every sample and barely 
 
 ## Known limits of this version
 
-- At the crossings run outside CI, the output buffer gives no clock from the smallest tank swing at ss, 1.71 V and -40 C, the DCO swings only about 0.2 V at the bottom of its range in the cold with res and cap high, and device stress reaches 1.955 V at ss, 1.71 V and 125 C with res and cap low. The design notes list these under Crossings.
-- The snapshot's summed count is off by 2 at ss_hot in its own bench (limit 1).
-- Lock from enable takes up to 21.5 us in the model's sweep, over the 10 us limit, with the gear shifted on a 16-cycle count.
-- The closed-loop bench on transistors still runs `txpll_loop` alone from presets and finds its band by simulation. The sequencer, band search, lock detection and registers of `txpll_top` have run only in the logic bench, around a Python model of the analog blocks.
+- At the crossings run outside CI, the output buffer gives no clock from the smallest tank swing at ss, 1.71 V and -40 C, the DCO swings only about 0.2 V at the bottom of its range in the cold with res and cap high, device stress reaches 1.955 V at ss, 1.71 V and 125 C with res and cap low, and the snapshot reads counts of 32 and 34 in turn at ss, 1.71 V and -40 C. The design notes list these under Crossings.
+- Lock from enable takes up to 11.35 us in the model's sweep at ss_hot, over the 10 us limit, for targets near a band edge that need one or two coarse moves. tt and ff_cold lock within 8.6 and 7.5 us.
+- The closed-loop bench on transistors still runs `txpll_loop` alone from presets and finds its band by simulation. The sequencer, band search, lock detection and registers of `txpll_top` have run only in the logic bench and the model's lock sweep, around a Python model of the analog blocks.
