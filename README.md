@@ -15,7 +15,7 @@ ilotxclock is transistor-level clocking IP on SKY130. Its first product is the 3
 
 ## Results
 
-Every figure comes from the schematic or from the model fitted to schematic block runs, since no block is drawn yet. The run is a clean-clone run of `.ci/run` at commit 401828f, whose design is the one committed here (later commits change only documents and plots). Its verdict was SIGNOFF OPEN: every row that failed stands in `signoff/pending`.
+Every figure comes from the schematic or from the model fitted to schematic block runs, since no block is drawn yet. The run is a clean-clone run of `.ci/run` at commit 401828f, whose design is the one committed here (later commits change only documents, plots and the wording of two pending reasons). Its verdict was SIGNOFF OPEN: every row that failed stands in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | From |
 |---|---|---|---|---|---|
