@@ -4,13 +4,12 @@
 // toggle for the ref_clk domain to copy. A window with no run over SETTLE_RUN
 // and within SETTLE_SPREAD of as many early decisions as late ones is settled,
 // and its mean is the word that the gear shift may load. A phase still slewing
-// through the window would bias that mean. A window
-// starts afresh when the filter reaches the fine gear, so that the first clean
-// window can follow at once.
+// through the window would bias that mean. A window starts afresh when the
+// filter reaches the fine gear, so that the first clean window can follow at once.
 // The lock flag sets on a clean fine-gear window and clears when the filter
 // leaves the fine gear, on a long run, a mean outside 4 to 11, a word held at a
-// clamp or a lost REF, and a cleared flag
-// stays low for a whole window so that the other domain always sees it.
+// clamp or a lost REF. A cleared flag stays low for a whole window so that the
+// other domain always sees it.
 
 module loop_monitor #(
   parameter int RUN_LIMIT   = 32,

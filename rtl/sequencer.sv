@@ -3,8 +3,8 @@
 // code 8, restarts the divider with the ckv32 logic in reset and closes the loop
 // at a mean fine code of 7.5. Band confirmation moves the coarse code by one LSB
 // at most twice, each move with a new restart, and only then may the loop's gear
-// shift. A lost lock or a dead DCO clock
-// leads back to start-up, and a REF that returns from holdover restarts the divider.
+// shift. A lost lock or a dead DCO clock leads back to start-up, and a REF that
+// returns from holdover restarts the divider.
 
 module sequencer #(
   parameter int BIAS_CYCLES    = 16,

@@ -48,8 +48,8 @@ def judge(time, ref, ckv32, ck_div, fine_count, supply_current, vdd, judged_cycl
     stay within 10 ps peak to peak and drift by less than 1 ps, and the mean
     fine code must lie within 4 to 11. The drift is the mean phase of the
     window's second half less its first half's, the halves holding the phases
-    at the last judged_cycles ckv32 edges split evenly. The fine code is read in the middle of each ckv32 cycle, away from the
-    retime edge."""
+    at the last judged_cycles ckv32 edges split evenly. The fine code is read
+    in the middle of each ckv32 cycle, away from the retime edge."""
     if judged_cycles < 2 or judged_cycles % 2:
         raise MeasurementError(f"the judged window needs an even number of cycles, not {judged_cycles}")
     time = np.asarray(time, dtype=float)
