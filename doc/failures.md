@@ -65,9 +65,10 @@ Each failure met while designing, with its cause and its fix.
 - **Fault run crashed the range bench.** With the coarse MSB halved no band met 3.12 to 3.28 GHz at ff_cold and dco_range raised, so the fault was a crash, not a catch. Fix: the bench prints the range ends and leaves out only the figures that need a band in the range.
 - **Gear shifted while the phase still slewed.** On a count of 16 cycles the acquisition gear handed over at about 2.6 ps a cycle, overshot by about 10 ps, and the fine gear was still slewing back through the judged window. Fix: the gear leaves acquisition on a swing of the detector (three decisions one way, then three the other) and steps through a middle gear.
 - **Phase detector hysteresis.** With the gear shifted on a swing, no corner settled to under 1 ps of drift. The bbpd held its last decision over a 4 to 5 ps band, because its set-reset latch loaded the sense-amplifier outputs according to its own state. Fix: an inverter pair between each sense-amplifier output and the latch. The bench now sweeps both ways and reads 0.18, -0.09 and -0.05 ps of hysteresis at tt, ss_hot and ff_cold.
+- **Hysteresis sweep refused at the crossings.** The direction check allowed no measured step back, and the measured skews wobble by up to 0.09 ps about the applied 0.1 ps steps, so the bench stopped at ss_cold and ff_hot_low_supply. Fix: a step back of up to 0.3 ps is taken as noise.
 - **Closed-loop operating point at ff_cold.** With the buffered detector the loop deck's transient operating point ran past 17 minutes at ff_cold, after gmin and source stepping failed. ngspice runs that transient for 10 us by default, with the tank ringing all the while. Fix: `optran` limits it to 4 ns in 20 ps steps, and the operating point takes about a minute.
 - **Fine gear lost the frequency after a cold start.** With an integral step of 1/2048 unit the fine gear needs some 20 us to move a unit, and the acquisition integrator had ended 0.4 unit off after the phase slew, so the sweep's cold start did not lock in 45 us. Fix: on leaving acquisition the integrator takes the mean word of the last settled 64-cycle window.
-- **Mean word taken from a slewing window.** In preset mode the loop left acquisition on the first swing and loaded a window mean of 3.4 units while 6.35 was needed, because the window held the long phase slew after the restart. Fix: the gear waits for a window with no PD run over 8 cycles.
+- **Mean word taken from a slewing window.** In preset mode the loop left acquisition on the first swing and loaded a window mean of 3.4 units while 6.35 was needed, because the window held the long phase slew after the restart. Fix: the gear waits for a window with no PD run over 8 cycles. At ss_hot a window with short runs could still hold the phase slew after a band move and read 0.3 unit off, and the middle gear then fell back to acquisition twice. Fix: a settled window also needs 24 to 40 early decisions of 64.
 - **No relock on a fast frequency ramp.** The drift ramp of the logic bench (half a unit a microsecond) let the fine gear lock on during the ramp and then hold a unit off for 20 us. Fix: a run of 32 equal decisions sends the filter back to acquisition.
 - **Phase still drifting in the fine gear from presets.** In the model a start 25 ps early left the acquisition integrator 0.4 unit off, and the fine gear drifted by 8 ps over 40 cycles. Fix: a middle gear with the former fine gains for at least 24 cycles, which settles the frequency to within the fine gear's hold.
 - **Oscillator-deck preset is fragile.** The preset's frequency window (6 to 14 ns) lies inside the start transient, so decks that differ only in stop time or an unused subcircuit moved the preset by 0.6 unit at tt and switched the band from 62 to 63 at ss_hot. The loop deck also settles about one unit above the oscillator deck, and two units above it at ff_cold on the core variant described under Crossings in the design notes. Tried: correcting the preset from the loop deck's own frequency, read in its timing run after the first ckv32 edge. That read 1.2 MHz low at ss_hot, because the REF-rate activity of the divider, snapshot and detector moves the DCO by about 1.5 MHz within a reference cycle and the window held a cycle and a half, and the repeated timing run found no operating point at ff_cold. Not kept, and not yet mended.
