@@ -10,6 +10,8 @@ import numpy as np
 
 from txpll import lockcheck
 from txpll.measure import MeasurementError, crossings, frequency
+from txpll.model import figures, spectra
+from txpll.model.loop import RETIME_DELAY, LoopParameters, band_tank
 from txpll.spice import KIT_CELLS, ROOT, Corner, SimulationError, read_table, run
 
 REFERENCE = 100e6
@@ -279,6 +281,18 @@ rusage totiter traniter tranpoints
 """
 
 
+def model_response(centre, gain, preset_word, result):
+    """The model's start from the transistor run's presets and start error, over the same edges.
+
+    Its tank is the chosen band's two oscillator runs. The divider's delay
+    moves every edge alike, so it is left at zero, and phases are measured
+    from the settled phase, so the detector's offset drops out too."""
+    frequency = TARGET + (centre - PRESET_CODE) * gain
+    parameters = LoopParameters(band_tank(frequency, gain, PRESET_CODE), 0, 0.0, 0.0, RETIME_DELAY)
+    return figures.start_response(parameters, result.start_error, preset_word / 128, result.phases.size,
+                                  JUDGED_CYCLES + 1)
+
+
 def main():
     corner = Corner.from_environment()
     if not COSIM.exists():
@@ -294,6 +308,14 @@ def main():
     result = lockcheck.judge(time, wave["ref"], wave["q4"], wave["ck_div"], wave["fine_count"],
                              -wave["supply"], corner.vdd, JUDGED_CYCLES)
 
+    # phase-step response: the start against the model's, over the edges before the judged window
+    model = model_response(centre, gain, preset_word, result)
+    compared = result.phases.size - (JUDGED_CYCLES + 1)
+    agreement = spectra.agreement_pct(model[:compared], result.response[:compared], result.start_error)
+    np.savetxt(corner.folder / "start_response.txt",
+               np.column_stack((np.arange(model.size), result.response * 1e12, model * 1e12)),
+               header="edge transistor_ps model_ps, from the settled phase", fmt="%.3f")
+
     print(f"preset_coarse = {coarse}")
     print(f"preset_fine = {centre:.3f}")
     print(f"fine_gain_mhz = {gain / 1e6:.4f}")
@@ -306,6 +328,7 @@ def main():
     print(f"mean_fine_code = {result.mean_code:.3f}")
     print(f"counts_ok = {int(result.counts_ok)}")
     print(f"power_mw = {result.power * 1e3:.3f}")
+    print(f"agreement_pct = {agreement:.2f}")
     print(f"locked = {int(result.locked)}")
 
 

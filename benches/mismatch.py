@@ -11,7 +11,7 @@ import numpy as np
 from txpll import dco
 from txpll.measure import MeasurementError
 from txpll.model import spectra
-from txpll.model.loop import DIVISION, LoopParameters, centre_code, simulate
+from txpll.model.loop import DIVISION, RETIME_DELAY, LoopParameters, centre_code, simulate
 from txpll.spice import Corner, SimulationError
 
 FRACTIONS = (25, 51, 76, 102)
@@ -23,10 +23,9 @@ TARGET = 3.2e9
 # what the open-loop model shows there
 SPUR_LOW = 1e6
 
-# The switching point inside the cycle moves no open-loop spur, so typical
-# delays serve here
+# The switching point inside the cycle moves no open-loop spur, so a typical
+# divider delay serves here
 CLOCK_DELAY = 0.4e-9
-RETIME_DELAY = 353e-12
 
 
 def main():

@@ -14,14 +14,8 @@ import numpy as np
 from txpll import dco, detector, divider, noise
 from txpll.measure import MeasurementError
 from txpll.model import figures, lock, spectra
-from txpll.model.loop import LoopParameters, centre_code, code_frequency, measured_sources, simulate
+from txpll.model.loop import RETIME_DELAY, LoopParameters, centre_code, code_frequency, measured_sources, simulate
 from txpll.spice import Corner, SimulationError
-
-# From ckv32 at the retime block to its outputs, 352.9 ps in the retime bench
-# at tt (signoff sim signoff/txpll.toml retime --corner tt, commit a153ebc,
-# schematic). It only places the bank switching inside the DCO cycle, where
-# 100 ps is a third of one of the 32 periods, so we keep the one value.
-RETIME_DELAY = 353e-12
 
 # The bias still pulls the frequency by about 0.1 MHz between 5 and 8 ns,
 # so the drift runs are longer and read from 8 ns on

@@ -49,6 +49,16 @@ def test_locked_run():
     assert result.phase_drift == pytest.approx(0, abs=0.05e-12)
 
 
+def test_response_runs_from_the_start_error_to_the_settled_phase():
+    phase = np.concatenate([np.linspace(40e-12, 8e-12, 9), np.full(21, -2e-12)])
+    result = lockcheck.judge(*loop_run(phase=phase), VDD, 20)
+    assert result.response.size == 30
+    assert result.response[0] == pytest.approx(result.start_error)
+    assert result.response[0] == pytest.approx(42e-12, abs=0.3e-12)
+    assert result.response[5] == pytest.approx(22e-12, abs=0.3e-12)
+    assert np.mean(result.response[-21:]) == pytest.approx(0, abs=0.05e-12)
+
+
 def test_late_and_early_start_keep_their_sign():
     late = lockcheck.judge(*loop_run(phase=np.full(30, 40e-12)), VDD, 20)
     early = lockcheck.judge(*loop_run(phase=np.full(30, -25e-12)), VDD, 20)

@@ -6,8 +6,8 @@ import pytest
 from txpll import dsm
 from txpll.measure import MeasurementError
 from txpll.model import figures, spectra
-from txpll.model.loop import (DIVISION, LoopParameters, RandomSources, dco_period_noise, frequency_stepped_reference,
-                              simulate, white_period_jitter)
+from txpll.model.loop import (DIVISION, LoopParameters, RandomSources, band_tank, code_frequency, dco_period_noise,
+                              frequency_stepped_reference, simulate, white_period_jitter)
 from txpll.tank import TankParameters
 
 UNIT = 0.6e-15
@@ -130,6 +130,35 @@ def test_frequency_step_is_tracked_by_the_integrator():
     step = 30e-6 * TARGET * 2 * (1 / ((2 * np.pi * TARGET) ** 2 * INDUCTANCE)) / (TARGET * UNIT)
     assert before - after == pytest.approx(step, rel=0.1)
     assert abs(run.phase_error[4000:].mean()) < 0.5e-12
+
+
+@pytest.mark.parametrize("start", [40e-12, -40e-12])
+def test_start_response_drifts_then_slews_at_the_acquisition_gain(start):
+    # The bank sits at the preset's integer part, half a unit high, until the
+    # logic acts, so ckv32 gains half a unit's phase a cycle. Acquisition then
+    # moves the word by its 4 units against the start error.
+    response = figures.start_response(loop(), start, 7.5, 80, 21)
+    assert response[0] == pytest.approx(start - np.mean(response[-21:] - response[0] + start), abs=1e-15)
+    assert np.diff(response[:4]) == pytest.approx(np.full(3, -0.5 * unit_gain()), rel=1e-3)
+    slew = (response[10] - response[3]) / 7
+    assert slew == pytest.approx(-np.sign(start) * 4 * unit_gain(), rel=0.1)
+    assert abs(np.mean(response[-21:])) < 1e-18
+
+
+def test_start_response_needs_a_settled_window_inside_the_run():
+    for settled in (0, 80):
+        with pytest.raises(MeasurementError):
+            figures.start_response(loop(), 40e-12, 7.5, 80, settled)
+
+
+def test_band_tank_runs_at_both_codes():
+    tank = band_tank(3.2e9, 0.4e6, 8)
+    assert code_frequency(tank, 0, 8) == pytest.approx(3.2e9, rel=1e-12)
+    assert code_frequency(tank, 0, 11) == pytest.approx(3.2e9 - 1.2e6, rel=1e-12)
+    assert code_frequency(tank, 0, 9) == pytest.approx(3.2e9 - 0.4e6, rel=1e-7)
+    for bad in ((3.2e9, -0.4e6, 8), (3.2e9, 0.4e6, 14)):
+        with pytest.raises(ValueError):
+            band_tank(*bad)
 
 
 def test_step_in_the_acquisition_gear_is_refused():

@@ -23,6 +23,12 @@ class LockResult:
     counts: np.ndarray
     power: float
     locked: bool
+    phases: np.ndarray
+
+    @property
+    def response(self):
+        """Phase at each ckv32 edge from the first on, measured from the settled phase."""
+        return self.phases - self.settled_phase
 
     @property
     def start_error(self):
@@ -85,4 +91,4 @@ def judge(time, ref, ckv32, ck_div, fine_count, supply_current, vdd, judged_cycl
     locked = (np.all(counts == DIVISION) and phase_pp <= PHASE_LIMIT and abs(phase_drift) < DRIFT_LIMIT
               and CODE_RANGE[0] <= mean_code <= CODE_RANGE[1])
     return LockResult(float(errors[0]), float(np.mean(last)), phase_pp, phase_drift, mean_code, counts, power,
-                      bool(locked))
+                      bool(locked), errors)

@@ -31,14 +31,27 @@ def lock_transient(folder, output, vdd=1.8):
     codes = np.interp(clock_edges + 5e-9, time, wave["fine_count"])
 
     figure, (phase_axis, code_axis) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
-    phase_axis.plot(ref_edges * 1e9, errors * 1e12, ".-")
+    phase_axis.plot(ref_edges * 1e9, errors * 1e12, ".-", label="transistors")
     phase_axis.set_ylabel("ckv32 - REF (ps)")
+
+    # The model's start, drawn about the transistors' settled phase
+    responses = Path(folder) / "start_response.txt"
+    if responses.exists():
+        _, transistor, model = np.loadtxt(responses, ndmin=2).T
+        if transistor.size != errors.size:
+            raise MeasurementError(f"{responses} holds {transistor.size} edges, the run {errors.size}")
+        settled = errors * 1e12 - transistor
+        phase_axis.plot(ref_edges * 1e9, model + settled, "-", label="model")
+        phase_axis.legend(fontsize=7)
+        title = "Start from presets on transistors and in the model, tt"
+    else:
+        title = "Closed loop on transistors, tt"
     phase_axis.grid(True, alpha=0.3)
     code_axis.step(clock_edges * 1e9, codes, where="post")
     code_axis.set_ylabel("fine units on")
     code_axis.set_xlabel("time (ns)")
     code_axis.grid(True, alpha=0.3)
-    figure.suptitle("Closed loop on transistors, tt")
+    figure.suptitle(title)
     figure.tight_layout()
     figure.savefig(Path(output) / "lock_transient.png", dpi=90)
 

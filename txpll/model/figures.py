@@ -141,6 +141,17 @@ def phase_step_response(parameters, step=STEP, sources=NOISELESS, seed=1, before
     return run.clock[SETTLE_CYCLES:total] - baseline
 
 
+def start_response(parameters, start_error, preset_code, cycles, settled):
+    """ckv32 phase at each reference edge of a start from reset, measured from its mean over the last settled edges.
+
+    The loop starts with its integrator at preset_code and ckv32 start_error
+    late of the detector's flip point, as the transistor loop bench starts."""
+    if not 0 < settled < cycles:
+        raise MeasurementError(f"cannot settle over {settled} of {cycles} edges")
+    phase = simulate(parameters, np.zeros(cycles), start_error=start_error, preset_code=preset_code).phase_error
+    return phase - np.mean(phase[-settled:])
+
+
 def hold_degrees(tank, coarse_code, drift, landing, limit):
     """Degrees of temperature change that the fine bank absorbs from a landing code to a loss limit.
 

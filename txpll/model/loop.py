@@ -11,6 +11,15 @@ DIVISION = 32
 REFERENCE_PERIOD = 10e-9
 WORD_UNIT = 1 << FRACTION_BITS
 
+# From ckv32 at the retime block to its outputs, 352.9 ps in the retime bench
+# at tt (signoff sim signoff/txpll.toml retime --corner tt, commit a153ebc,
+# schematic). It only places the bank switching inside the DCO cycle, where
+# 100 ps is a third of one of the 32 periods, so we keep the one value.
+RETIME_DELAY = 353e-12
+
+# Half inductance of the coil as drawn in circuits/coil.spice
+COIL_INDUCTANCE = 1e-9
+
 
 @dataclass(frozen=True)
 class LoopParameters:
@@ -117,6 +126,20 @@ def choose_band(tank, target, middle=7.5):
     if not found:
         raise ValueError(f"no band reaches {target:.6g} Hz")
     return min(found, key=lambda band: abs(band[1] - middle))
+
+
+def band_tank(frequency, gain, code, span=3, inductance=COIL_INDUCTANCE):
+    """Tank of equal fine units for one band, from two oscillator runs of it.
+
+    The band runs at frequency at fine code and gain Hz a unit slower span
+    units higher. Over a few units the inductance only bends the line a
+    little, so the coil's own value serves. The coarse bits stay off at
+    coarse code 0."""
+    if not (gain > 0 and frequency - span * gain > 0 and 0 <= code <= FINE_UNITS - span):
+        raise ValueError("the band needs a positive gain and both codes inside the fine bank")
+    low, high = (1 / (inductance * (2 * np.pi * f) ** 2) for f in (frequency, frequency - span * gain))
+    unit = (high - low) / span
+    return TankParameters(inductance, low - code * unit, (unit,) * COARSE_BITS, (unit,) * FINE_UNITS)
 
 
 def _pattern_periods(tank, coarse_code):

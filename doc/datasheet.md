@@ -156,8 +156,9 @@ The edge-by-edge model (`txpll/model`) runs the loop one DCO edge at a time. Eac
 | Bandwidth, peaking | Bandwidth is the first -3 dB crossing above the frequency of the largest gain, interpolated in log frequency. Peaking is that largest gain, or 0 dB if it stays below 0 dB. |
 | Limit cycle, modulator | Rms jitter of the DCO edges from 10 kHz to 50 MHz in a noiseless run of 65536 reference cycles after 1500 to settle. The limit-cycle part is the jitter that the DCO would have if the bank followed the tuning word exactly, and the modulator part is what the whole-unit steps add to it. Both are deterministic. |
 | Drift hold | Degrees of warming and of cooling that the fine bank absorbs from the worst landing that band confirmation accepts (mean fine code 4.5 or 10.5) to the loss-of-lock limit (4 or 11). The drift is measured at the corner by two DCO runs at the band and fine code 8, at the corner's temperature and 20 degrees away (20 degrees below at ss_hot). |
-| Phase step | REF is stepped by 10 ps in the fine gear after lock. The response is the ckv32 phase at the 40 reference edges from the step on, measured from its mean over the 20 cycles before the step. |
-| Agreement | The rms difference of the model's and the transistor loop's phase-step responses over those 40 cycles, divided by the step, in percent. |
+| Phase step | REF is stepped by 10 ps in the fine gear after lock, in the model alone. The response is the ckv32 phase at the 40 reference edges from the step on, measured from its mean over the 20 cycles before the step. |
+| Start response | The loop bench starts the transistor loop from reset with preset codes and ckv32 about 30 ps late of the detector's flip point, in the acquisition gear. The response is the ckv32-minus-REF phase at each ckv32 edge from the first after the divider restart, less its mean over the last 21 edges. The model runs the same start (the same preset word and start error) on a tank of equal units through the loop bench's two oscillator runs of the band (fine codes 8 and 11), with the retime delay above. |
+| Agreement | The rms difference of the model's and the transistor loop's start responses over the edges before the judged window (the first 50 or 51), divided by the start error, in percent. |
 | Integrated jitter | Rms jitter of the ck_ser edges from 10 kHz to 50 MHz with every random source in, over 65536 reference cycles after 1500 to settle, its density averaged over seeds 1, 2 and 3. |
 | Part of a random source | What the source adds in quadrature to the noiseless run when it runs alone, with the same seeds and record. A negative part means that the source left the loop quieter than the noiseless run. |
 | Lock time | Time from the write of the enable bit to the rise of the lock output, band search included, in `txpll_top` around the analog model. The figure is the slowest of the cases below. |
