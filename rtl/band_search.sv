@@ -1,9 +1,12 @@
 // Coarse band search by redundant successive approximation on the cycle count.
-// Seven sign decisions on windows of 8 to 64 reference cycles move the code from
+// Six sign decisions on windows of 8 to 32 reference cycles move the code from
 // 256 by steps that shrink by less than half, so a decision spoiled by its
-// window's quantisation is made good by the later ones. The last window of 256
-// cycles is read as a signed error and rounded at four counts a coarse LSB,
-// and a residual outside the fine bank's reach flags a failure.
+// window's quantisation is made good by the later ones. A window of 64 cycles
+// then reads the error in counts and moves the code at the nominal four counts
+// a coarse LSB (256-cycle terms). A last window of 256 cycles reads the error
+// again, and the drop that the move made gives the corner's own counts per LSB,
+// by which the last error is rounded to whole LSBs. A residual outside the fine
+// bank's reach flags a failure.
 
 module band_search (
   input  logic       ref_clk,
@@ -15,7 +18,8 @@ module band_search (
   output logic       fail
 );
 
-  localparam logic [2:0] LAST = 3'd7;
+  localparam logic [2:0] FIRST_READ = 3'd6;
+  localparam logic [2:0] LAST       = 3'd7;
 
   // The fine bank sits at code 8 during the search and the loop can hold mean
   // codes 4 to 11, so a DCO fast by e counts in 256 cycles (about e fine units)
@@ -23,7 +27,7 @@ module band_search (
   localparam logic signed [15:0] REACH_LOW  = -16'sd4;
   localparam logic signed [15:0] REACH_HIGH = 16'sd3;
 
-  logic        busy, finishing, checking;
+  logic        busy, scaling, rounding, finishing;
   logic [2:0]  decision;
   logic [8:0]  position;
   logic [1:0]  skip;
@@ -31,9 +35,22 @@ module band_search (
   logic [7:0]  step;
 
   logic signed [4:0]  excess;
-  logic signed [13:0] sum, error, last_error;
-  logic signed [13:0] correction;
-  logic signed [15:0] target, moved, residual;
+  logic signed [13:0] sum, error, first_error, last_error;
+  logic signed [15:0] first_target, first_moved;
+  logic [8:0]         first_landed;
+  logic               moved_down;
+  logic signed [15:0] span;
+
+  logic signed [15:0] raw_drop, drop;
+  logic               plausible;
+  logic signed [5:0]  lsb_span;
+  logic signed [8:0]  lsb_drop;
+  logic signed [19:0] product, magnitude;
+  logic [2:0]         steps;
+  logic signed [3:0]  nearest, correction;
+  logic signed [15:0] target;
+  logic signed [4:0]  moved;
+  logic signed [20:0] residual;
   logic [8:0]         landed;
 
   always_comb begin
@@ -50,8 +67,7 @@ module band_search (
       3'd2:    step = 8'd40;
       3'd3:    step = 8'd22;
       3'd4:    step = 8'd12;
-      3'd5:    step = 8'd7;
-      default: step = 8'd4;
+      default: step = 8'd7;
     endcase
   end
 
@@ -60,10 +76,30 @@ module band_search (
   assign excess = $signed(count[4:0]);
   assign error  = sum + {{9{excess[4]}}, excess};
 
-  // Last window, rounded to whole LSBs one cycle after it closes and checked
-  // against the fine bank's reach on the next
-  assign correction = (last_error + 14'sd2) >>> 2;
-  assign target     = $signed({7'd0, code}) + {{2{correction[13]}}, correction};
+  // First read: one count of a 64-cycle window is one LSB at the nominal rate
+  assign first_target = $signed({7'd0, code}) + {{2{error[13]}}, error};
+  assign first_landed = (first_target < 16'sd0) ? 9'd0 : (first_target > 16'sd511) ? 9'd511 : first_target[8:0];
+
+  // The first move and the drop in error that it made give the counts per LSB
+  // as drop / span, in 256-cycle counts. A move of none, or a rate outside 2 to
+  // 8 counts, falls back to the nominal 4 (span 1, drop 4).
+  assign span      = moved_down ? -first_moved : first_moved;
+  assign raw_drop  = ({{2{first_error[13]}}, first_error} <<< 2) - {{2{last_error[13]}}, last_error};
+  assign drop      = moved_down ? -raw_drop : raw_drop;
+  assign plausible = (span != 16'sd0) && (span < 16'sd32) && (drop >= (span <<< 1)) && (drop <= (span <<< 3));
+
+  // Last read, rounded to the nearest whole LSB: last_error span / drop
+  assign magnitude = product[19] ? -product : product;
+
+  always_comb begin
+    steps = '0;
+    for (int half = 1; half < 15; half += 2)
+      if ((magnitude <<< 1) >= 20'(half) * 20'(lsb_drop))
+        steps = steps + 3'd1;
+    nearest = product[19] ? -$signed({1'b0, steps}) : $signed({1'b0, steps});
+  end
+
+  assign target = $signed({7'd0, code}) + {{12{correction[3]}}, correction};
 
   always_comb begin
     if (target < 16'sd0)
@@ -74,26 +110,36 @@ module band_search (
       landed = target[8:0];
   end
 
-  assign residual = {{2{last_error[13]}}, last_error} - (moved <<< 2);
+  // Residual in 256-cycle counts, times the span: last_error span - moved drop
+  assign moved    = 5'($signed({7'd0, landed}) - $signed({7'd0, code}));
+  assign residual = 21'(product) - 21'(moved * lsb_drop);
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
-      code       <= 9'd256;
-      busy       <= 1'b0;
-      finishing  <= 1'b0;
-      checking   <= 1'b0;
-      done       <= 1'b0;
-      fail       <= 1'b0;
-      decision   <= '0;
-      position   <= '0;
-      skip       <= '0;
-      sum        <= '0;
-      last_error <= '0;
-      moved      <= '0;
+      code        <= 9'd256;
+      busy        <= 1'b0;
+      scaling     <= 1'b0;
+      rounding    <= 1'b0;
+      finishing   <= 1'b0;
+      done        <= 1'b0;
+      fail        <= 1'b0;
+      decision    <= '0;
+      position    <= '0;
+      skip        <= '0;
+      sum         <= '0;
+      first_error <= '0;
+      first_moved <= '0;
+      moved_down  <= 1'b0;
+      last_error  <= '0;
+      lsb_span    <= '0;
+      lsb_drop    <= '0;
+      product     <= '0;
+      correction  <= '0;
     end else begin
       done      <= 1'b0;
+      scaling   <= 1'b0;
+      rounding  <= 1'b0;
       finishing <= 1'b0;
-      checking  <= 1'b0;
       if (start) begin
         code     <= 9'd256;
         busy     <= 1'b1;
@@ -102,14 +148,19 @@ module band_search (
         position <= '0;
         skip     <= 2'd2;
         sum      <= '0;
+      end else if (scaling) begin
+        lsb_span <= plausible ? span[5:0] : 6'sd1;
+        lsb_drop <= plausible ? drop[8:0] : 9'sd4;
+        product  <= plausible ? 20'(last_error) * 20'(span[5:0]) : 20'(last_error);
+        rounding <= 1'b1;
+      end else if (rounding) begin
+        correction <= nearest;
+        finishing  <= 1'b1;
       end else if (finishing) begin
-        code     <= landed;
-        moved    <= $signed({7'd0, landed}) - $signed({7'd0, code});
-        checking <= 1'b1;
-      end else if (checking) begin
+        code <= landed;
         busy <= 1'b0;
         done <= 1'b1;
-        fail <= (residual < REACH_LOW) || (residual > REACH_HIGH);
+        fail <= (residual < 21'(REACH_LOW) * 21'(lsb_span)) || (residual > 21'(REACH_HIGH) * 21'(lsb_span));
       end else if (busy) begin
         if (skip != 2'd0) begin
           skip <= skip - 1'b1;
@@ -122,15 +173,21 @@ module band_search (
 
           // The first two counts after a move still belong to the old code
           skip <= 2'd2;
-          if (decision != LAST) begin
+          if (decision < FIRST_READ) begin
             decision <= decision + 1'b1;
             if (error > 14'sd0)
               code <= (code > 9'd511 - 9'(step)) ? 9'd511 : code + 9'(step);
             else
               code <= (code < 9'(step)) ? 9'd0 : code - 9'(step);
+          end else if (decision == FIRST_READ) begin
+            decision    <= LAST;
+            first_error <= error;
+            code        <= first_landed;
+            first_moved <= $signed({7'd0, first_landed}) - $signed({7'd0, code});
+            moved_down  <= first_landed < code;
           end else begin
             last_error <= error;
-            finishing  <= 1'b1;
+            scaling    <= 1'b1;
           end
         end
       end

@@ -60,7 +60,7 @@ Leaving acquisition, the integrator takes `shift_word` when `shift_load` is high
 
 ### Start-up
 
-After enable the sequencer turns the bias on for 16 reference cycles, then the DCO at coarse code 256 with the fine bank at code 8 and the modulator held in reset for 32 cycles. Band search then runs a redundant successive approximation on the summed count: seven sign decisions on windows of 8, 8, 8, 8, 16, 32 and 64 cycles with steps of 144, 76, 40, 22, 12, 7 and 4 codes, and a last window of 256 cycles whose error is rounded to whole coarse LSBs at four counts an LSB. Each window starts two cycles after the code moves, and the last one is rounded and checked in two more, so the search takes 419 reference cycles. If the residual at the end lies outside -4 to +3 counts, which the fine bank cannot take up, the sequencer sets the calibration failure bit and stops.
+After enable the sequencer turns the bias on for 16 reference cycles, then the DCO at coarse code 256 with the fine bank at code 8 and the modulator held in reset for 32 cycles. Band search then runs a redundant successive approximation on the summed count: six sign decisions on windows of 8, 8, 8, 8, 16 and 32 cycles with steps of 144, 76, 40, 22, 12 and 7 codes. A window of 64 cycles then reads the error in counts and moves the code by it at the nominal four counts an LSB (in 256-cycle counts). A last window of 256 cycles reads the error again. The drop in error over that move gives the corner's own counts per LSB, which run from about 3 at ff_cold to 6 at ss_hot, and the last error is rounded to whole LSBs at that rate. A rate outside 2 to 8 counts, or a move of none, falls back to the nominal four. Each window starts two cycles after the code moves, and the end takes three more, so the search takes 420 reference cycles. If the residual at the end lies outside -4 to +3 counts, which the fine bank cannot take up, the sequencer sets the calibration failure bit and stops.
 
 The divider restart follows with the ckv32 logic in reset. The sequencer raises arm for three reference cycles, drops it just after a REF edge, and releases the loop three cycles later, once the first ckv32 edge after the restart has passed. The loop starts in the acquisition gear at a mean fine code of 7.5.
 
