@@ -38,7 +38,7 @@ Every figure comes from the schematic or from the model fitted to schematic bloc
 
 The project's own block rows held at every corner in the same run: the divider divides from 2.6 to 3.6 GHz and restarts in 29 cycles with its first q4 edge 77, 555 and -43 ps from REF, the snapshot's summed count is off by at most 1 cycle with the word stable 9.6 ns after its strobe, the phase detector flips at -2.64, -2.65 and -1.45 ps with no wrong decision and its two sweep directions within 0.2 ps, and the retime flops capture every word with 200 ps or more of hold margin.
 
-The loop filter has three gears. It leaves acquisition on a swing of the phase detector, settles the frequency in a middle gear, and takes the fine gains of 1/16 and 1/2048 unit once the middle gear's decisions balance (see `doc/design_notes.md`, "Loop gains"). Bandwidth and peaking are met with them at every corner. Lock time misses at ss_hot, where targets near a band edge take one or two coarse moves. The reference spur, the model's agreement with the transistors and the flow are not built.
+The loop filter has three gears. It leaves acquisition on a swing of the phase detector, settles the frequency in a middle gear, and takes the fine gains of 1/16 and 1/2048 unit once the middle gear's decisions balance (see `doc/design_notes.md`, "Loop gains"). Bandwidth and peaking are met with them at every corner. Band search reads its last error at the corner's own counts per coarse LSB, so targets near a band edge need at most one band move after it. The loop bench also runs the model from the transistor loop's presets and start error and prints the agreement of the two starts (defined in `doc/datasheet.md`, "Loop model"). The reference spur and the flow are not built.
 
 The closed loop runs every analog block on transistors with the logic in d_cosim. It finds its band by simulation, presets the coarse code and the integrator, places REF so that ckv32 starts about 24 ps late, and runs 71 reference cycles, so that the last 20 lie in the fine gear. Lock needs every count right, the phase within 10 ps peak to peak, under 1 ps of drift and a mean fine code of 4 to 11. The start error is measured from where the phase settles, and the start ratio divides it by half the settled peak-to-peak phase. The drift is the mean phase of the judged window's second half less its first half's.
 
