@@ -9,7 +9,9 @@
 // equal decisions in either later gear means that the frequency is lost, so the
 // filter goes back to acquisition. With shift_load high the integrator takes
 // shift_word on leaving acquisition, since the acquisition integrator can sit
-// far from the mean word after a long phase slew.
+// far from the mean word after a long phase slew. On entering the fine gear the
+// integrator takes the mean tuning word of the balanced window, since the
+// middle gear's integrator still swings by more than the fine gear's KP.
 
 module loop_filter #(
   // Gains in integrator LSBs, 8192 to a fine unit
@@ -49,6 +51,8 @@ module loop_filter #(
   localparam int COUNT_BITS = $clog2(BALANCE_WINDOW + 1);
   localparam int RUN_BITS   = $clog2(FALLBACK_RUN + 1);
   localparam int DWELL_BITS = $clog2(MIDDLE_CYCLES + 1);
+  localparam int WINDOW_BITS = $clog2(BALANCE_WINDOW);
+  localparam int RAMP_SUM    = BALANCE_WINDOW * (BALANCE_WINDOW - 1) / 2;
 
   localparam logic [1:0] ACQUIRE = 2'd0;
   localparam logic [1:0] MIDDLE  = 2'd1;
@@ -62,6 +66,8 @@ module loop_filter #(
   logic [HISTORY-1:0]   history, history_next, seen, seen_next;
   logic                 swing_now, crossing, shifting, settling, falling_back, balanced;
   logic [COUNT_BITS-1:0] early_count;
+  logic [7:0]           weighted;
+  logic signed [19:0]   window_excess, window_mean;
   logic [RUN_BITS-1:0]  run, run_next;
   logic [10:0]          word_up_ahead, word_down_ahead;
 
@@ -130,7 +136,29 @@ module loop_filter #(
   assign integrator_up   = step_within(start, ki, 20'(LOW_LIMIT), 20'(HIGH_LIMIT));
   assign integrator_down = step_within(start, -ki, 20'(LOW_LIMIT), 20'(HIGH_LIMIT));
   assign stepped         = early ? integrator_down : integrator_up;
-  assign next_integrator = (shift_load && shifting) ? 20'({shift_word, EXTRA_BITS'(0)}) : stepped;
+  // Mean word of the balanced window. Going back m cycles, the integrator
+  // was KI times the sum of the m newest decisions' signs away, and each word
+  // was its integrator +- KP, so the window's words sum to BALANCE_WINDOW times
+  // the new integrator plus window_excess. The window lies in the middle gear.
+  always_comb begin
+    weighted = '0;
+    for (int age = 0; age < BALANCE_WINDOW - 1; age++)
+      if (history_next[age])
+        weighted = weighted + 8'(BALANCE_WINDOW - 1 - age);
+  end
+
+  assign window_excess = 20'(2 * KI_MID) * 20'(weighted) - 20'(KI_MID * RAMP_SUM)
+                       + 20'(KP_MID * BALANCE_WINDOW) - 20'(2 * KP_MID) * 20'(early_count);
+  assign window_mean   = step_within(stepped, window_excess >>> WINDOW_BITS, 20'(LOW_LIMIT), 20'(HIGH_LIMIT));
+
+  always_comb begin
+    if (shift_load && shifting)
+      next_integrator = 20'({shift_word, EXTRA_BITS'(0)});
+    else if (settling)
+      next_integrator = window_mean;
+    else
+      next_integrator = stepped;
+  end
 
   // Next cycle's word for either sign of its early. Clamping the integrator
   // and then the word is the same as one clamp of the integrator +- (KI + KP)

@@ -83,7 +83,10 @@ def test_filter_gear_and_clamps_by_hand():
     assert early_filter.gear.level == 1
     assert early_filter.clock(1, 8 << 7) == ((8 << 13) - 128 - 2048) >> 6
     assert early_filter.fine_gear
-    assert early_filter.clock(0, 8 << 7) == ((8 << 13) - 128 + 4 + 512) >> 6
+    # The fine gear starts from the mean of the window's two words at the middle
+    # gains: (8 << 13) - 128 - 2048 now, (8 << 13) + 2048 the cycle before
+    assert early_filter.integrator == (8 << 13) - 64
+    assert early_filter.clock(0, 8 << 7) == ((8 << 13) - 64 + 4 + 512) >> 6
 
     low = LoopFilter()
     assert min(low.clock(1, 0) for _ in range(400)) == LOW_LIMIT >> 6
@@ -134,7 +137,9 @@ def test_counts_follow_the_word_on_average():
     logic = LoopLogic(0, 7 << 7 | 51)
     counts = []
     # After the reset synchroniser a swing and 24 cycles put the filter in the
-    # fine gear, where alternation moves the mean word by KI / 2, under a
+    # fine gear. It starts from the middle gear's mean word, which alternation
+    # leaves KI / 2 (64 LSB) above the integrator after the early decision that
+    # ends the window, and its own alternation moves that by under a
     # thousandth of a unit
     early = [1] * 5 + [0] * 3 + [n % 2 for n in range(31 * 200)]
     for bit in early:
@@ -144,7 +149,7 @@ def test_counts_follow_the_word_on_average():
     counts = np.array(counts[1000:])
     assert logic.filter.fine_gear
     assert counts.min() >= 0 and counts.max() <= 16
-    assert abs(counts.mean() - (7 + 51 / 128)) < 0.01
+    assert abs(counts.mean() - (7 + 51 / 128 + 64 / 8192)) < 0.01
 
 
 def test_without_dither_the_modulator_matches_dsm3():

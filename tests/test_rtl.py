@@ -55,12 +55,13 @@ def filter_reference(early, preset, gains=((32768, 256), (2048, 128), (512, 4)),
 
     swing = "1" * run + "0" * run, "0" * run + "1" * run
     integrator = preset << 6
-    words, gears = [], []
+    words, gears, unclamped = [], [], []
     gear = dwell = same = 0
     for n, bit in enumerate(early):
         kp, ki = gains[gear]
         integrator = clamp(integrator - ki if bit else integrator + ki)
         words.append(clamp(integrator - kp if bit else integrator + kp) >> 6)
+        unclamped.append(integrator - kp if bit else integrator + kp)
         gears.append(gear)
         crossing = n > 0 and early[n - 1] != bit
         same = 1 if n == 0 or crossing else min(same + 1, fallback)
@@ -73,7 +74,9 @@ def filter_reference(early, preset, gains=((32768, 256), (2048, 128), (512, 4)),
         elif gear == 0 and shifts:
             gear = 1
         elif gear == 1 and crossing and balanced and dwell >= middle:
+            # The fine gear starts from the mean of the window's words
             gear = 2
+            integrator = clamp(sum(unclamped[-window:]) // window)
     return np.array(words), np.array(gears)
 
 

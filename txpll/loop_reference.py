@@ -106,14 +106,32 @@ class LoopFilter:
 
     def clock(self, early, preset):
         """Tuning word of this cycle (4.7 format) for this cycle's early; the registers then update."""
-        kp, ki = self.gains.at(self.gear.level)
+        level = self.gear.level
+        kp, ki = self.gains.at(level)
         start = self.integrator if self.loaded else (preset & WORD_MASK) << EXTRA_BITS
         integrator = clamp(start - ki if early else start + ki)
         word = clamp(integrator - kp if early else integrator + kp) >> EXTRA_BITS
         self.integrator = integrator
         self.loaded = True
         self.gear.clock(early)
+        if level == 1 and self.gear.level == 2:
+            self.integrator = clamp(integrator + self.window_excess() // self.gains.balance_window)
         return word
+
+    def window_excess(self):
+        """Sum of the balanced window's words less the window times the new integrator, in the middle gear.
+
+        Going back m cycles the integrator was KI times the sum of the m
+        newest decisions' signs away, and each word was its integrator plus
+        or minus KP."""
+        window = self.gains.balance_window
+        newest_first = self.gear.recent[::-1]
+        kp, ki = self.gains.at(1)
+        excess = 0
+        for age in range(window):
+            signs = [-1 if early else 1 for early in newest_first[:age + 1]]
+            excess += -ki * sum(signs[:age]) + kp * signs[age]
+        return excess
 
 
 class Dwa:
