@@ -5,7 +5,8 @@
 // of the detector (GEAR_RUN decisions of one sign, then GEAR_RUN of the other)
 // moves the filter to the middle gains. The first sign change after
 // MIDDLE_CYCLES cycles there, with the last BALANCE_WINDOW decisions split
-// evenly to within one, moves it to the fine gains. A run of FALLBACK_RUN
+// evenly to within one and changing sign at least BALANCE_CHANGES times, moves
+// it to the fine gains. A run of FALLBACK_RUN
 // equal decisions in either later gear means that the frequency is lost, so the
 // filter goes back to acquisition. With shift_load high the integrator takes
 // shift_word on leaving acquisition, since the acquisition integrator can sit
@@ -24,6 +25,7 @@ module loop_filter #(
   parameter int GEAR_RUN    = 3,
   parameter int MIDDLE_CYCLES = 24,
   parameter int BALANCE_WINDOW = 16,
+  parameter int BALANCE_CHANGES = 5,
   parameter int FALLBACK_RUN  = 32
 ) (
   input  logic        clk,
@@ -65,7 +67,7 @@ module loop_filter #(
   logic [DWELL_BITS-1:0] dwell;
   logic [HISTORY-1:0]   history, history_next, seen, seen_next;
   logic                 swing_now, crossing, shifting, settling, falling_back, balanced;
-  logic [COUNT_BITS-1:0] early_count;
+  logic [COUNT_BITS-1:0] early_count, change_count;
   logic [7:0]           weighted;
   logic signed [19:0]   window_excess, window_mean;
   logic [RUN_BITS-1:0]  run, run_next;
@@ -102,9 +104,11 @@ module loop_filter #(
   assign swing_now      = (&seen_next[SWING-1:0]) && (history_next[SWING-1:0] == EARLY_LATE
                                                     || history_next[SWING-1:0] == ~EARLY_LATE);
   assign early_count    = COUNT_BITS'($countones(history_next[BALANCE_WINDOW-1:0]));
+  assign change_count   = COUNT_BITS'($countones(history_next[BALANCE_WINDOW-1:1] ^ history_next[BALANCE_WINDOW-2:0]));
   assign balanced       = (&seen_next[BALANCE_WINDOW-1:0])
                        && (early_count >= COUNT_BITS'(BALANCE_WINDOW / 2 - 1))
-                       && (early_count <= COUNT_BITS'(BALANCE_WINDOW / 2 + 1));
+                       && (early_count <= COUNT_BITS'(BALANCE_WINDOW / 2 + 1))
+                       && (change_count >= COUNT_BITS'(BALANCE_CHANGES));
   assign crossing       = seen[0] && (early != history[0]);
   assign run_next       = (seen[0] && !crossing) ? ((run == RUN_BITS'(FALLBACK_RUN)) ? run : run + 1'b1)
                                                  : RUN_BITS'(1);

@@ -77,7 +77,7 @@ def test_reference_dwa_matches_rtl(tmp_path):
 # Reference alone
 
 def test_filter_gear_and_clamps_by_hand():
-    early_filter = LoopFilter(Gains(gear_run=1, middle_cycles=1, balance_window=2))
+    early_filter = LoopFilter(Gains(gear_run=1, middle_cycles=1, balance_window=2, balance_changes=1))
     assert early_filter.clock(1, 8 << 7) == (8 << 7) - (32768 + 256) // 64
     assert early_filter.clock(0, 8 << 7) == (8 << 7) + 32768 // 64
     assert early_filter.gear.level == 1
@@ -95,7 +95,7 @@ def test_filter_gear_and_clamps_by_hand():
 
 
 def test_gear_steps_on_a_swing_and_a_later_crossing():
-    gear = SwingGear(3, 4, 32, window=4)
+    gear = SwingGear(3, 4, 32, window=4, changes=1)
     levels = []
     for bit in [1, 1, 0, 1, 1, 1, 1, 0, 0, 0, 1, 1, 1, 0, 1]:
         levels.append(gear.level)
@@ -113,6 +113,18 @@ def test_gear_waits_for_balance_in_the_middle_gear():
     assert gear.level == 2
 
 
+def test_middle_gear_waits_through_a_slow_swing():
+    # Eight early then eight late decisions are balanced but change sign once,
+    # which is the phase still swinging through the detector
+    gear = SwingGear(3, 4, 32)
+    for bit in [1, 1, 1, 0, 0, 0] + [1] * 8 + [0] * 8 + [1]:
+        gear.clock(bit)
+    assert gear.level == 1
+    for bit in [0, 1] * 8:
+        gear.clock(bit)
+    assert gear.level == 2
+
+
 def test_gear_holds_through_alternation():
     gear = SwingGear(3, 24, 32)
     for bit in [1, 0] * 50 + [1, 1, 0, 0] * 20:
@@ -122,7 +134,7 @@ def test_gear_holds_through_alternation():
 
 def test_gear_falls_back_after_a_long_run():
     for middle_cycles in (1, 100):
-        gear = SwingGear(3, middle_cycles, 32, window=6)
+        gear = SwingGear(3, middle_cycles, 32, window=6, changes=1)
         for bit in [1, 1, 1, 0, 0, 0, 1]:
             gear.clock(bit)
         assert gear.level == (2 if middle_cycles == 1 else 1)

@@ -49,7 +49,7 @@ def icarus(folder, bench, plusargs, stimulus=None, parameters=None):
 # References of the filter and DWA
 
 def filter_reference(early, preset, gains=((32768, 256), (2048, 128), (512, 4)), run=3, middle=24, fallback=32,
-                     window=16):
+                     window=16, changes=5):
     def clamp(value):
         return min(max(value, LOW_LIMIT), HIGH_LIMIT)
 
@@ -67,7 +67,8 @@ def filter_reference(early, preset, gains=((32768, 256), (2048, 128), (512, 4)),
         same = 1 if n == 0 or crossing else min(same + 1, fallback)
         shifts = "".join(str(int(b)) for b in early[max(0, n + 1 - 2 * run):n + 1]) in swing
         recent = early[n + 1 - window:n + 1] if n + 1 >= window else None
-        balanced = recent is not None and window // 2 - 1 <= sum(recent) <= window // 2 + 1
+        balanced = (recent is not None and window // 2 - 1 <= sum(recent) <= window // 2 + 1
+                    and sum(a != b for a, b in zip(recent, recent[1:])) >= changes)
         dwell = dwell + 1 if gear == 1 else 0
         if gear and same == fallback:
             gear = 0
@@ -322,6 +323,15 @@ def test_filter_middle_gear_waits_for_balance(tmp_path):
     _, gears = run_filter(tmp_path, early, 8 << 7)
     assert np.all(gears[6:86] == 1) and gears[-1] == 2
     assert np.array_equal(gears, filter_reference(early, 8 << 7)[1])
+
+
+def test_filter_middle_gear_waits_through_a_slow_swing(tmp_path):
+    # Balanced windows of long runs change sign too seldom for the fine gear
+    early = [0] * 3 + [1] * 3 + ([1] * 8 + [0] * 8) * 3 + [1, 0] * 10
+    words, gears = run_filter(tmp_path, early, 8 << 7)
+    assert np.all(gears[6:54] == 1) and gears[-1] == 2
+    assert np.array_equal(gears, filter_reference(early, 8 << 7)[1])
+    assert np.array_equal(words, filter_reference(early, 8 << 7)[0])
 
 
 @pytest.mark.parametrize("settle", [False, True])

@@ -25,6 +25,7 @@ class Gains:
     gear_run: int = 3
     middle_cycles: int = 24
     balance_window: int = 16
+    balance_changes: int = 5
     fallback_run: int = 32
 
     def at(self, gear):
@@ -36,15 +37,17 @@ class SwingGear:
     """The filter's gear. It steps from acquisition to the middle gear on a swing,
     run decisions of one sign followed by run of the other, and from the middle
     gear to the fine one on the first sign change after middle_cycles cycles
-    there with the last window decisions balanced to within one of half. A run
+    there with the last window decisions balanced to within one of half and
+    changing sign at least changes times. A run
     of fallback equal decisions in either of the later gears returns it to
     acquisition."""
 
-    def __init__(self, run, middle_cycles, fallback, window=16):
+    def __init__(self, run, middle_cycles, fallback, window=16, changes=5):
         self.run = run
         self.middle_cycles = middle_cycles
         self.fallback = fallback
         self.window = window
+        self.changes = changes
         self.reset()
 
     def reset(self):
@@ -71,7 +74,9 @@ class SwingGear:
         self.same = min(self.same + 1, self.fallback) if self.history and self.history[-1] == int(early) else 1
         self.history = (self.history + [int(early)])[-2 * self.run:]
         self.recent = (self.recent + [int(early)])[-self.window:]
-        balanced = len(self.recent) == self.window and abs(2 * sum(self.recent) - self.window) <= 2
+        changes = sum(older != newer for older, newer in zip(self.recent, self.recent[1:]))
+        balanced = (len(self.recent) == self.window and abs(2 * sum(self.recent) - self.window) <= 2
+                    and changes >= self.changes)
         if self.level and self.same == self.fallback:
             self.level, self.dwell = 0, 0
         elif self.level == 0 and swing and enabled:
@@ -92,7 +97,7 @@ class LoopFilter:
     def __init__(self, gains=Gains(), gear=None):
         self.gains = gains
         self.gear = gear if gear is not None else SwingGear(gains.gear_run, gains.middle_cycles, gains.fallback_run,
-                                                            gains.balance_window)
+                                                            gains.balance_window, gains.balance_changes)
         self.reset()
 
     def reset(self):
