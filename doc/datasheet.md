@@ -35,9 +35,9 @@ The logic (`rtl/txpll_loop.sv`) runs on ckv32 and takes `early`, the presets `co
 |---|---|---|---|
 | Proportional step | 4 units | 1/4 unit | 1/16 unit |
 | Integral step | 1/32 unit | 1/64 unit | 1/2048 unit |
-| Entered | at reset release, or after a run of 32 equal decisions in a later gear | on a swing of the detector (three decisions one way, then three the other) while `gear_enable` is high | on the first sign change after 24 cycles in the middle gear, with 7 to 9 of the last 16 decisions early |
+| Entered | at reset release, or after a run of 32 equal decisions in a later gear | on a swing of the detector (three decisions one way, then three the other) while `gear_enable` is high | on the first sign change after 24 cycles in the middle gear, with 7 to 9 of the last 16 decisions early and five or more sign changes among them |
 
-Leaving acquisition, the integrator takes `shift_word` when `shift_load` is high. In the co-simulation wrapper `gear_enable` is tied high and `shift_load` low, and `txpll_top` drives all three (see below).
+Leaving acquisition, the integrator takes `shift_word` when `shift_load` is high. Entering the fine gear, it takes the mean tuning word of those 16 cycles. In the co-simulation wrapper `gear_enable` is tied high and `shift_load` low, and `txpll_top` drives all three (see below).
 
 ## Logic top
 

@@ -80,7 +80,7 @@ Each failure met while designing, with its cause and its fix.
 - **Pinned band never judged.** A band that held the word at a clamp never gave a balanced window, so confirmation timed out. Fix: windows with the word held at a clamp are judged too.
 - **Coarse code lost on relock.** A default assignment of code 256 in the sequencer's case statement survived the later holdover override, so relock started from band 256. Fix: a priority if/else ahead of the case.
 - **Search ends a band or two off at the corners.** The last window's error was rounded at a fixed four counts a coarse LSB, but an LSB is 5.9 counts at ss_hot and 3.1 at ff_cold, so targets near a band edge at ss_hot took two band moves and 11.35 us to lock. Fix: the search reads the error over 64 and then 256 cycles and rounds the last read at the counts per LSB that the first move showed.
-- **Fine gear entered off frequency.** With a search that read over two 128-cycle windows, one ff_cold start reached the fine gear with the integrator about 0.07 unit off, ran 32 decisions one way and fell back to acquisition four times (14.1 us). The model's start from the ss_hot loop bench's presets 5 ps later than the bench's own start falls back the same way. Tried: the fine gear starts from the middle gear's mean word over the balanced window. That mended the model's start, but in the 80-case lock sweep at ff_cold a target at mean code 4.6 still entered 0.1 unit low twice while the phase was still moving, fell back, and took 10.26 us, so it was not kept (branch fineentry). A run of 32 equal decisions in the fine gear is what a phase offset of about 2.5 ps at entry gives, since the fine gear's KP moves the phase by only 0.08 ps a cycle, so the entry rule has to judge the phase as well as the balance. Not mended.
+- **Fine gear entered off frequency.** With a search that read over two 128-cycle windows, one ff_cold start reached the fine gear with the integrator about 0.07 unit off, ran 32 decisions one way and fell back to acquisition four times (14.1 us). The model's start from the ss_hot loop bench's presets 5 ps later than the bench's own start fell back the same way: the fine gear's KP just cancelled the integrator's error, so the phase sat 1.2 ps below the flip point for 32 cycles. Starting the fine gear from the middle gear's mean word over the balanced window mended the model's start, but in the lock sweep at ff_cold a target at mean code 4.6 still entered 0.1 unit low twice, from a window of two long runs that was balanced while the phase swung, and took 10.26 us. Fix: both the mean word and a window with five or more sign changes.
 - **Long timing path in band search.** The chain from the count to the decision took 10.5 ns at tt before placement, against a 10 ns ref_clk. Fix: the search accumulates the excess over 32 counts and rounds the last window in two registered steps.
 - **Bench timing slips.** The logic bench's analog model read the restart arm 1.5 ns late, and the reset test's first register write was lost to the reset synchroniser. Fix: the model reads arm at the REF edge, and the reset test writes after the synchroniser releases.
 
