@@ -88,7 +88,7 @@ The project needs `signoff`, the sign-off tool of this workplace, on the PATH. `
 
 The closed loop on transistors is the longest run. The loop deck holds about 570 MOSFETs (kit cells included) besides the bank resistors and MIMs and runs about 50 steps a DCO cycle for 718 ns, at about 3 s of CPU a nanosecond, almost all of it device evaluation. The loop bench is listed first in `signoff/txpll.toml`, and in the clean-clone run of `.ci/run` at commit 401828f on eight cores its three corners started within the first three minutes of sign-off and took 43 (tt), 40 (ss_hot) and 48 (ff_cold) minutes beside the other benches, against the 30-minute aim. The two-run form for such corners is not built yet and stands in `signoff/pending`.
 
-Two things stand in the way of its transistor run, which would start in lock in the fine gear from a settling run on fitted models. The fine gear holds a word error of only 1/16 unit (its KP), while the loop deck's DCO settles 0.1 to 0.35 unit from where the oscillator deck's fit puts it (preset against mean fine code in the table above). The deck also starts from its operating point, and for its first 40 ns or so the DCO runs 1 to 2 units slow (the transistor start against the model's in `doc/plots/lock_transient.png`), so a run started in lock would first drift by several picoseconds. Simulator settings gain little: ngspice's device bypass took 12 % off a 60 ns run of the tt loop deck, and Gear integration made it slower. Device evaluation is three quarters of the time (`rusage all` on a 24 ns run: 45 s of 60 s in matrix loads, 3428 equations).
+Two things stand in the way of its transistor run, which would start in lock in the fine gear from a settling run on fitted models. The fine gear holds a word error of only 1/16 unit (its KP), while the loop deck's DCO settles 0.1 to 0.35 unit from where the oscillator deck's fit puts it (preset against mean fine code in the table above). The deck also starts from its operating point, and for its first 40 ns or so the DCO runs 1 to 2 units slow (the transistor start against the model's in `doc/plots/lock_transient.png`), so a run started in lock would first drift by several picoseconds. Simulator settings gain little. ngspice's device bypass took 12 % off a 60 ns run of the tt loop deck, but in a whole run with it the divider missed its start after the restart (the first ckv32 edge came at 36 ns instead of 7.7 ns), so it is not used. Gear integration made the run slower. Device evaluation is three quarters of the time (`rusage all` on a 24 ns run: 45 s of 60 s in matrix loads, 3428 equations).
 
 | CI step | Minutes |
 |---|---|
