@@ -66,17 +66,19 @@ First review
        fixed state and leaves it a fixed count of DCO cycles after the retimed
        REF edge, so ckv32 starts within two DCO cycles of REF (376 ps after REF
        at tt in the divider bench).
-     - ``divider`` bench (``restart_ok``, ``restart_cycles``). The cold-start
-       sweep (row ``lock_time``) needs the model and is not built yet.
+     - ``divider`` bench (``restart_ok``, ``restart_cycles``) and the model's
+       cold-start sweep (row ``lock_time``), met at every corner in CI's run
+       at commit 1c399bb.
    * - 6
      - Band search with re-measured windows overruns its time budget, and its
        last window resolves 0.78 MHz where 0.28 to 0.48 MHz is needed.
      - high
-     - A redundant search with windows from 8 to 256 reference cycles (420 in the
-       worst case), then band confirmation in closed loop with at most two
-       single-LSB moves.
-     - Model cold-start runs and logic bench search cases near band edges. Not
-       built yet.
+     - A redundant search with windows from 8 to 256 reference cycles (420 in
+       all), then band confirmation in closed loop with at most two single-LSB
+       moves. The last error is rounded at the corner's own counts per LSB,
+       which the search reads from a 64-cycle and a 256-cycle window.
+     - The model's cold-start sweep (row ``lock_time``) and the logic bench's
+       search cases near band edges (row ``logic_bench``).
    * - 7
      - The closed loop on transistors has over 600 devices and must run 1.2 to
        2 us, which may not fit a 30-minute run.
@@ -180,10 +182,12 @@ by the shortest run that shows each one.
      - A divider preload that cancels the retiming delay, leaving half a DCO
        cycle, acquisition with the whole fine bank and the modulator bypassed,
        and the band judged only once the PD output alternates.
-     - Still open. The divider bench shows the park restart putting q4 376 ps
-       after REF at tt, which the acquisition gear's 2.6 ps a cycle takes about
-       145 cycles to pull in. The preload, the acquisition mode and the
-       lock-time sweep (row ``lock_time``) are listed.
+     - Partly built. The band is judged only once the PD output alternates,
+       and the acquisition step of 4 units slews about 5 ps a cycle, so the
+       park restart's 77 to 555 ps (divider bench) takes up to about 110
+       cycles. Row ``lock_time`` is met at every corner in CI's run at commit
+       1c399bb. The preload and the acquisition mode without the modulator
+       are listed.
 
 Review of the first closed loop
 -------------------------------
@@ -259,9 +263,10 @@ project's own decks.
      - Still open. The loop costs about 3 s of CPU a nanosecond, almost all
        device evaluation, and now runs 71 cycles so that the judged window
        lies in the fine gear. It is listed first, so its corners start at
-       once, and took 40 to 48 minutes a corner in the clean-clone run at
-       commit 401828f, which took 56 minutes in all. The two-run form is not
-       built and is listed.
+       once, and took 42 to 48 minutes a corner in the clean-clone run at
+       commit 1c399bb, which took 56 minutes in all. The two-run form is not
+       built and is listed, with the reasons that stand in its way in the
+       README's run-time section.
      - The CI time table in the README.
    * - R6
      - Where the transistor loop had settled, its noiseless limit cycle was

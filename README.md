@@ -15,7 +15,7 @@ ilotxclock is transistor-level clocking IP on SKY130. Its first product is the 3
 
 ## Results
 
-Every figure comes from the schematic or from the model fitted to schematic block runs, since no block is drawn yet. The run is a clean-clone run of `.ci/run` at commit 401828f, whose design is the one committed here (later commits change only documents, plots and the wording of two pending reasons). Its verdict was SIGNOFF OPEN: every row that failed stands in `signoff/pending`.
+Every figure comes from the schematic or from the model fitted to schematic block runs, since no block is drawn yet. The run is a clean-clone run of `.ci/run` at commit 1c399bb, whose design is the one committed here (later commits change only documents and plots). Its verdict was SIGNOFF OPEN: every row that failed stands in `signoff/pending`.
 
 | Row | Limit | tt | ss_hot | ff_cold | From |
 |---|---|---|---|---|---|
@@ -26,19 +26,20 @@ Every figure comes from the schematic or from the model fitted to schematic bloc
 | device_voltage (V) | at most 1.95 | 1.805 | 1.718 | 1.893 | schematic |
 | duty_cycle (%), 5 mismatch samples | 47 to 53 | 50.32 to 50.75 | 50.50 to 50.92 | 50.24 to 50.67 | schematic |
 | lock_typical, lock_corners | 1 | 1 | 1 | 1 | schematic |
-| lock_phase (ps peak to peak) | at most 10 | 2.04 | 2.45 | 1.87 | schematic |
+| lock_phase (ps peak to peak) | at most 10 | 1.98 | 2.43 | 1.97 | schematic |
 | power (mW) | at most 90 at tt | 12.41 | | | schematic |
 | mismatch_spur (dBc), 4 samples | at most -45 | -65.41 to -65.34 | -64.32 to -64.23 | -66.80 to -66.69 | model |
-| jitter (ps rms, 10 kHz to 50 MHz, an estimate) | at most 1.5 (stretch 1.2) | 0.508 | 0.543 | 0.483 | model |
-| lock_time (us), worst of 40 starts | at most 10 | 8.59 | 11.35 | 7.43 | model, RTL in cocotb |
-| bandwidth (MHz) | 1 to 4 | 1.78 | 1.96 | 1.59 | model |
-| peaking (dB) | at most 1 | 0.50 | 0.52 | 0.53 | model |
+| jitter (ps rms, 10 kHz to 50 MHz, an estimate) | at most 1.5 (stretch 1.2) | 0.510 | 0.540 | 0.477 | model |
+| lock_time (us), worst of 40 starts | at most 10 | 8.23 | 8.62 | 9.08 | model, RTL in cocotb |
+| bandwidth (MHz) | 1 to 4 | 1.77 | 1.98 | 1.59 | model |
+| peaking (dB) | at most 1 | 0.59 | 0.53 | 0.52 | model |
+| agreement (%), model against transistors | at most 20 | 19.11 | 16.42 | 5.77 | model and schematic |
 | logic_bench, logic_reset (failures, unknowns) | 0 | 0, 0 | | | RTL |
 | bbpd_hysteresis (ps), the project's own | -1 to 1 | 0.18 | -0.09 | -0.05 | schematic |
 
 The project's own block rows held at every corner in the same run: the divider divides from 2.6 to 3.6 GHz and restarts in 29 cycles with its first q4 edge 77, 555 and -43 ps from REF, the snapshot's summed count is off by at most 1 cycle with the word stable 9.6 ns after its strobe, the phase detector flips at -2.64, -2.65 and -1.45 ps with no wrong decision and its two sweep directions within 0.2 ps, and the retime flops capture every word with 200 ps or more of hold margin.
 
-The loop filter has three gears. It leaves acquisition on a swing of the phase detector, settles the frequency in a middle gear, and takes the fine gains of 1/16 and 1/2048 unit once the middle gear's decisions balance (see `doc/design_notes.md`, "Loop gains"). Bandwidth and peaking are met with them at every corner. Band search reads its last error at the corner's own counts per coarse LSB, so targets near a band edge need at most one band move after it. The loop bench also runs the model from the transistor loop's presets and start error and prints the agreement of the two starts (defined in `doc/datasheet.md`, "Loop model"). The reference spur and the flow are not built.
+The loop filter has three gears. It leaves acquisition on a swing of the phase detector, settles the frequency in a middle gear, and takes the fine gains of 1/16 and 1/2048 unit, from the middle gear's mean word, once the middle gear's decisions balance and change sign often (see `doc/design_notes.md`, "Loop gains"). Bandwidth and peaking are met with them at every corner. Band search reads its last error at the corner's own counts per coarse LSB, so targets near a band edge need at most one band move after it. The loop bench also runs the model from the transistor loop's presets and start error and prints the agreement of the two starts (defined in `doc/datasheet.md`, "Loop model"). The reference spur and the flow are not built.
 
 The closed loop runs every analog block on transistors with the logic in d_cosim. It finds its band by simulation, presets the coarse code and the integrator, places REF so that ckv32 starts about 24 ps late, and runs 71 reference cycles, so that the last 20 lie in the fine gear. Lock needs every count right, the phase within 10 ps peak to peak, under 1 ps of drift and a mean fine code of 4 to 11. The start error is measured from where the phase settles, and the start ratio divides it by half the settled peak-to-peak phase. The drift is the mean phase of the judged window's second half less its first half's.
 
@@ -46,16 +47,16 @@ The closed loop runs every analog block on transistors with the logic in d_cosim
 |---|---|---|---|
 | coarse code, integrator preset (fine code) | 204, 7.79 | 62, 9.26 | 435, 8.36 |
 | fine gain (MHz a unit) | 0.417 | 0.473 | 0.362 |
-| start error (ps), start ratio | 32.9, 32.2 | 34.3, 28.0 | 29.6, 31.6 |
-| settled phase (ps), mean fine code | -9.6, 7.44 | -11.2, 9.05 | -7.9, 8.45 |
-| drift over the judged window (ps) | -0.02 | 0.07 | -0.05 |
-| minutes in CI | 43 | 40 | 48 |
+| start error (ps), start ratio | 32.8, 33.2 | 33.8, 27.9 | 28.7, 29.2 |
+| settled phase (ps), mean fine code | -9.5, 7.51 | -10.8, 9.10 | -7.0, 8.45 |
+| drift over the judged window (ps) | 0.26 | 0.07 | 0.20 |
+| minutes in CI | 44 | 42 | 48 |
 
-Every corner has settled when it is judged, with the drift well under 1 ps and about 2 ps of phase peak to peak in the fine gear. The settled phase sits 8 to 11 ps early on the 0.9 V crossings, because the sense-amplifier flop decides on the slope of the heavily loaded q4 edge.
+Every corner has settled when it is judged, with the drift well under 1 ps and about 2 ps of phase peak to peak in the fine gear. The settled phase sits 7 to 11 ps early on the 0.9 V crossings, because the sense-amplifier flop decides on the slope of the heavily loaded q4 edge.
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
-The lock transient is generated by `python3 -m txpll.plots RUN_FOLDER doc/plots` from the tt loop folder of CI's run at commit 401828f. The phase noise by source (`doc/plots/jitter_spectra.png`, from the tt model folder of the same run) comes from the same command on a model folder.
+The lock transient is generated by `python3 -m txpll.plots RUN_FOLDER doc/plots` from the tt loop folder of CI's run at commit 1c399bb, with the model's start from the same presets drawn beside it. The phase noise by source (`doc/plots/jitter_spectra.png`, from the tt model folder of the same run) comes from the same command on a model folder.
 
 ## Getting started
 
@@ -86,13 +87,13 @@ The project needs `signoff`, the sign-off tool of this workplace, on the PATH. `
 
 ## Run time
 
-The closed loop on transistors is the longest run. The loop deck holds about 570 MOSFETs (kit cells included) besides the bank resistors and MIMs and runs about 50 steps a DCO cycle for 718 ns, at about 3 s of CPU a nanosecond, almost all of it device evaluation. The loop bench is listed first in `signoff/txpll.toml`, and in the clean-clone run of `.ci/run` at commit 401828f on eight cores its three corners started within the first three minutes of sign-off and took 43 (tt), 40 (ss_hot) and 48 (ff_cold) minutes beside the other benches, against the 30-minute aim. The two-run form for such corners is not built yet and stands in `signoff/pending`.
+The closed loop on transistors is the longest run. The loop deck holds about 570 MOSFETs (kit cells included) besides the bank resistors and MIMs and runs about 50 steps a DCO cycle for 718 ns, at about 3 s of CPU a nanosecond, almost all of it device evaluation. The loop bench is listed first in `signoff/txpll.toml`, and in the clean-clone run of `.ci/run` at commit 1c399bb on eight cores its three corners started within the first three minutes of sign-off and took 44 (tt), 42 (ss_hot) and 48 (ff_cold) minutes beside the other benches, against the 30-minute aim. Every other bench had finished by the 17th minute. The two-run form for such corners is not built yet and stands in `signoff/pending`.
 
 Two things stand in the way of its transistor run, which would start in lock in the fine gear from a settling run on fitted models. The fine gear holds a word error of only 1/16 unit (its KP), while the loop deck's DCO settles 0.1 to 0.35 unit from where the oscillator deck's fit puts it (preset against mean fine code in the table above). The deck also starts from its operating point, and for its first 40 ns or so the DCO runs 1 to 2 units slow (the transistor start against the model's in `doc/plots/lock_transient.png`), so a run started in lock would first drift by several picoseconds. Simulator settings gain little. ngspice's device bypass took 12 % off a 60 ns run of the tt loop deck, but in a whole run with it the divider missed its start after the restart (the first ckv32 edge came at 36 ns instead of 7.7 ns), so it is not used. Gear integration made the run slower. Device evaluation is three quarters of the time (`rusage all` on a 24 ns run: 45 s of 60 s in matrix loads, 3428 equations).
 
 | CI step | Minutes |
 |---|---|
-| packages, the Verilator library and the tests (`make test`, 328 tests) | about 2 |
+| packages, the Verilator library and the tests (`make test`, 335 tests) | about 2 |
 | sign-off: every bench at every corner and sample, in parallel, the closed loop last to finish | 51 |
 | sign-off: faults (four) | 3 |
 | in all | 56 |

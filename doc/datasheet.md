@@ -1,6 +1,6 @@
 # Transmit-clock PLL datasheet
 
-The PLL makes the 3.2 GHz clock of a 6.4 Gb/s half-rate serializer from a 100 MHz reference on SKY130 at 1.8 V. It is a bang-bang digital PLL around an LC DCO with a 9-bit coarse bank and a 16-unit fine bank, whose fine code is dithered by a third-order delta-sigma modulator and shuffled by DWA. Every figure here comes from the schematic, since no block is drawn yet, and names the run that made it. CI's run is the clean-clone run of `.ci/run` at commit 401828f.
+The PLL makes the 3.2 GHz clock of a 6.4 Gb/s half-rate serializer from a 100 MHz reference on SKY130 at 1.8 V. It is a bang-bang digital PLL around an LC DCO with a 9-bit coarse bank and a 16-unit fine bank, whose fine code is dithered by a third-order delta-sigma modulator and shuffled by DWA. Every figure here comes from the schematic, since no block is drawn yet, and names the run that made it. CI's run is the clean-clone run of `.ci/run` at commit 1c399bb.
 
 ## Operating conditions
 
@@ -133,9 +133,11 @@ Every row of this table comes from CI's run, in which the tank drives the real o
 | Closed loop on transistors | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
 | Locked (every cycle counts 32, phase within 10 ps with under 1 ps of drift, mean code 4 to 11) | 1 | 1 | 1 | 1 |
-| REF-to-ckv32 phase over the last 20 cycles, peak to peak (ps) | 2.04 | 2.45 | 1.87 | at most 10 |
-| Drift of the mean phase between the halves of those cycles (ps) | -0.02 | 0.07 | -0.05 | under 1 |
-| Mean fine code in lock | 7.44 | 9.05 | 8.45 | 4 to 11 |
+| REF-to-ckv32 phase over the last 20 cycles, peak to peak (ps) | 1.98 | 2.43 | 1.97 | at most 10 |
+| Drift of the mean phase between the halves of those cycles (ps) | 0.26 | 0.07 | 0.20 | under 1 |
+| Mean fine code in lock | 7.51 | 9.10 | 8.45 | 4 to 11 |
+| Start error from the settled phase (ps) | 32.8 | 33.8 | 28.7 | |
+| Agreement of the start with the model's (%) | 19.11 | 16.42 | 5.77 | at most 20 |
 | Analog supply power in lock (mW) | 12.4 | 11.9 | 13.6 | at most 90 at tt |
 
 The loop figures come from a noiseless transient: the phase figures are the loop's own limit cycle and settling, not random jitter.
@@ -165,50 +167,50 @@ The edge-by-edge model (`txpll/model`) runs the loop one DCO edge at a time. Eac
 
 ### Results
 
-The model's figures below come from CI's clean-clone run of `.ci/run` at commit 401828f (`signoff run`, model bench), with the schematic's block runs.
+The model's figures below come from CI's clean-clone run of `.ci/run` at commit 1c399bb (`signoff run`, model bench), with the schematic's block runs.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Fine-gear bandwidth (MHz) | 1.78 | 1.96 | 1.59 | 1 to 4 |
-| Jitter peaking (dB) | 0.50 | 0.52 | 0.53 | at most 1 |
+| Fine-gear bandwidth (MHz) | 1.77 | 1.98 | 1.59 | 1 to 4 |
+| Jitter peaking (dB) | 0.59 | 0.53 | 0.52 | at most 1 |
 | DCO drift at a fixed code (MHz per degree) | -0.0387 | -0.0535 | -0.0158 | |
 | Warming held from fine code 4.5 (degrees) | 5.18 | 4.25 | 10.8 | |
 | Cooling held from fine code 10.5 (degrees) | 5.09 | 4.18 | 10.6 | |
 | Band, centre fine code | 195, 6.15 | 56, 6.26 | 423, 6.16 | |
 | Detector offset (ps) | -2.64 | -2.65 | -1.45 | |
 | Divider delay, ck_div to ckv32 (ps) | 474 | 612 | 367 | |
-| Phase error in lock, noiseless (ps rms) | 0.49 | 0.57 | 0.43 | |
+| Phase error in lock, noiseless (ps rms) | 0.52 | 0.58 | 0.43 | |
 
 Both loop rows are met at every corner with the fine gains of 1/16 unit proportional and 1/2048 unit integral. At the first-cut fine gains (1/4 and 1/64 unit, now the middle gear) the proportional step alone put the bandwidth near 8 MHz, and the two-cycle latency took most of the phase margin, which gave 3 to 3.7 dB of peaking.
 
 ### Integrated jitter
 
-The random sources are estimates from simulated sensitivities and device noise, since ngspice has no periodic noise analysis and its devices are silent in transient. `txpll/noise.py` takes the free-running DCO's phase noise from charge kicks in one transient (the impulse sensitivity function) and `.noise` at frozen points of the cycle, and its 1/f^3 corner from the flicker of the pair and of the tail. The edges of REF, ckv32, the detector's decision and ck_ser get white jitter from `.noise` along each edge's path, and REF adds the crystal oscillator's floor of -150 dBc/Hz. The model bench runs these decks at its own corner, which takes about two thirds of its time. The table comes from the model bench of CI's run at commit 401828f (model).
+The random sources are estimates from simulated sensitivities and device noise, since ngspice has no periodic noise analysis and its devices are silent in transient. `txpll/noise.py` takes the free-running DCO's phase noise from charge kicks in one transient (the impulse sensitivity function) and `.noise` at frozen points of the cycle, and its 1/f^3 corner from the flicker of the pair and of the tail. The edges of REF, ckv32, the detector's decision and ck_ser get white jitter from `.noise` along each edge's path, and REF adds the crystal oscillator's floor of -150 dBc/Hz. The model bench runs these decks at its own corner, which takes about two thirds of its time. The table comes from the model bench of CI's run at commit 1c399bb (model).
 
 | Random source | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | DCO phase noise at 1 MHz, 1/f^2 region (dBc/Hz) | -118.06 | -117.24 | -118.67 |
 | DCO 1/f^3 corner (MHz) | 3.09 | 1.21 | 4.27 |
 | REF edge, with the crystal floor (fs rms) | 503.5 | 504.0 | 503.4 |
-| ckv32 edge, divider (fs rms) | 114.9 | 176.3 | 96.5 |
-| Detector decision (fs rms) | 71.4 | 118.6 | 60.7 |
-| ck_ser edge, output buffer (fs rms) | 84.7 | 103.2 | 81.6 |
+| ckv32 edge, divider (fs rms) | 115.1 | 176.8 | 95.8 |
+| Detector decision (fs rms) | 71.3 | 118.7 | 60.7 |
+| ck_ser edge, output buffer (fs rms) | 84.7 | 103.1 | 81.6 |
 
 In the model each DCO period gets white jitter that gives the measured level at 1 MHz, plus a seeded 1/f frequency noise that equals it at the flicker corner, so the 1/f^3 region below the corner is in. A test checks both regions against a known level. REF, ckv32 and the detector get one Gaussian draw per reference cycle and ck_ser one per edge. Every stream has its own fixed seed.
 
 | Jitter at ck_ser, 10 kHz to 50 MHz (ps rms) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Total, every source (`jitter_ps`) | 0.508 | 0.543 | 0.483 | at most 1.5, stretch 1.2 |
-| DCO, random | 0.183 | 0.131 | 0.252 | |
-| Reference, random | 0.157 | 0.153 | 0.171 | |
-| Divider, random | 0.054 | 0.062 | 0.095 | |
-| Phase detector, random | 0.049 | 0.049 | 0.082 | |
-| Output buffer, random | 0.015 | 0.018 | 0.014 | |
-| Limit cycle with detector quantisation, deterministic | 0.097 | 0.111 | 0.076 | |
-| Modulator quantisation, deterministic | 0.413 | 0.476 | 0.343 | |
-| All parts summed in quadrature | 0.494 | 0.535 | 0.482 | |
+| Total, every source (`jitter_ps`) | 0.510 | 0.540 | 0.477 | at most 1.5, stretch 1.2 |
+| DCO, random | 0.194 | 0.133 | 0.228 | |
+| Reference, random | 0.164 | 0.162 | 0.171 | |
+| Divider, random | 0.071 | 0.059 | 0.090 | |
+| Phase detector, random | 0.050 | 0.062 | 0.079 | |
+| Output buffer, random | 0.015 | 0.017 | 0.014 | |
+| Limit cycle with detector quantisation, deterministic | 0.096 | 0.113 | 0.077 | |
+| Modulator quantisation, deterministic | 0.413 | 0.477 | 0.344 | |
+| All parts summed in quadrature | 0.502 | 0.540 | 0.469 | |
 
-The figures come from the model bench of CI's run at commit 401828f, with the schematic's block runs. Both jitter rows are met at every corner. With the fine gains the loop's own limit cycle has fallen to about 0.1 ps, and the modulator's quantisation is now the largest part. The narrower loop also lets through more of the DCO's own noise than the first-cut gains did.
+The figures come from the model bench of CI's run at commit 1c399bb, with the schematic's block runs. Both jitter rows are met at every corner. With the fine gains the loop's own limit cycle has fallen to about 0.1 ps, and the modulator's quantisation is now the largest part. The narrower loop also lets through more of the DCO's own noise than the first-cut gains did.
 
 The parts need not add in quadrature to the total. A bang-bang detector's gain falls as the jitter at its input rises, so every source changes the loop that carries the others, and noise at the detector breaks up the noiseless limit cycle. The small parts are differences of two nearly equal figures, so they are less certain than the total.
 
@@ -224,20 +226,20 @@ The sweep has 40 cases. There are five targets, each as a mean fine code that 3.
 
 | Lock time from enable (us) | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Corner's own tank (mean code 6.15, 6.26, 6.16) | 7.01 to 7.63 | 7.05 to 7.37 | 7.07 to 7.32 | |
-| Target at mean code 4.4 | 8.28 to 8.53 | 9.12 to 11.35 | 6.99 to 7.29 | |
-| Target at mean code 4.6 | 7.38 to 8.59 | 8.51 to 10.71 | 7.20 to 7.24 | |
-| Target at mean code 10.4 | 7.71 to 8.52 | 7.05 to 7.88 | 6.42 to 7.42 | |
-| Target at mean code 10.6 | 7.04 to 7.72 | 7.03 to 7.66 | 7.04 to 7.38 | |
-| Slowest case (`lock_time_us`) | 8.59 | 11.35 | 7.43 | at most 10 |
+| Corner's own tank (mean code 6.15, 6.26, 6.16) | 7.05 to 7.37 | 7.13 to 7.26 | 7.01 to 7.25 | |
+| Target at mean code 4.4 | 7.86 to 8.10 | 7.01 to 7.33 | 8.69 to 9.07 | |
+| Target at mean code 4.6 | 7.78 to 8.22 | 7.64 to 7.92 | 7.74 to 8.49 | |
+| Target at mean code 10.4 | 7.24 to 8.13 | 7.66 to 8.39 | 8.68 to 8.79 | |
+| Target at mean code 10.6 | 7.08 to 7.28 | 8.36 to 8.62 | 6.99 to 7.21 | |
+| Slowest case (`lock_time_us`) | 8.23 | 8.62 | 9.08 | at most 10 |
 
-The figures come from the same runs as the jitter. Every case locks. Band confirmation moved the band at most once at tt and ff_cold, and once or twice for the targets at 4.4 and 4.6 at ss_hot, whose coarse step is about five fine units. Those are the slow cases. After a search that ends a band or two off, each move costs a divider restart, some 100 cycles of phase slew at ss_hot and two or three 64-cycle windows before the band is judged, so the row fails at ss_hot.
+The figures come from the same runs as the jitter. Every case locks, and the row is met at every corner. Band confirmation moved the band at most once. Search now rounds its last read at the corner's own counts per coarse LSB (about 4.4, 5.9 and 3.1 counts in 256 cycles at tt, ss_hot and ff_cold), so it lands in the band the target needs, or one band off where the target sits near a band edge. A move still costs a divider restart, the phase slew after it and two or three 64-cycle windows, so the slowest cases at ff_cold are those with one move.
 
 ### Mismatch spur
 
 `benches/mismatch.py` takes the fine bank's unit values from the bank deck of its own sample (signoff switches the kit's mismatch on with `MC_MM_SWITCH`, and the kit's MIM model carries 0.47 % over the square root of its area in um2). It then runs the model open loop at the band's integer code plus each of the fractions 25, 51, 76 and 102 /128, with dither and DWA, for 32768 reference cycles. The spur is the largest line from 1 MHz to 1.6 GHz off the carrier in a flat-top spectrum of the DCO edges. Below 1 MHz the closed loop removes what the open-loop model shows. A bin of noise is read as a tone too, so the figure bounds the spur from above.
 
-The figures below come from the mismatch bench of CI's run at commit 401828f, four mismatch samples a corner, with the schematic's bank.
+The figures below come from the mismatch bench of CI's run at commit 1c399bb, four mismatch samples a corner, with the schematic's bank.
 
 | Mismatch spur, 4 samples | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
@@ -250,5 +252,5 @@ The largest line sits at 19.5 MHz at the fraction 51 in every sample and barely 
 ## Known limits of this version
 
 - At the crossings run outside CI, the output buffer gives no clock from the smallest tank swing at ss, 1.71 V and -40 C, the DCO swings only about 0.2 V at the bottom of its range in the cold with res and cap high, device stress reaches 1.955 V at ss, 1.71 V and 125 C with res and cap low, and the snapshot reads counts of 32 and 34 in turn at ss, 1.71 V and -40 C. The design notes list these under Crossings.
-- Lock from enable takes up to 11.35 us in the model's sweep at ss_hot, over the 10 us limit, for targets near a band edge that need one or two coarse moves. tt and ff_cold lock within 8.6 and 7.5 us.
+- The margin on lock time is thinnest at ff_cold (9.08 us against 10 us), where a target near a band edge takes one coarse move after the search.
 - The closed-loop bench on transistors still runs `txpll_loop` alone from presets and finds its band by simulation. The sequencer, band search, lock detection and registers of `txpll_top` have run only in the logic bench and the model's lock sweep, around a Python model of the analog blocks.
