@@ -6,13 +6,13 @@
 // moves the filter to the middle gains. The first sign change after
 // MIDDLE_CYCLES cycles there, with the last BALANCE_WINDOW decisions split
 // evenly to within one and changing sign at least BALANCE_CHANGES times, moves
-// it to the fine gains. A run of FALLBACK_RUN
-// equal decisions in either later gear means that the frequency is lost, so the
-// filter goes back to acquisition. With shift_load high the integrator takes
-// shift_word on leaving acquisition, since the acquisition integrator can sit
-// far from the mean word after a long phase slew. On entering the fine gear the
-// integrator takes the mean tuning word of the balanced window, since the
-// middle gear's integrator still swings by more than the fine gear's KP.
+// it to the fine gains. A run of FALLBACK_RUN equal decisions in either later
+// gear means that the frequency is lost, so the filter goes back to acquisition.
+// With shift_load high the integrator takes shift_word on leaving acquisition,
+// since the acquisition integrator can sit far from the mean word after a long
+// phase slew. On entering the fine gear the integrator takes the mean tuning
+// word of the balanced window, since the middle gear's integrator still swings
+// by more than the fine gear's KP.
 
 module loop_filter #(
   // Gains in integrator LSBs, 8192 to a fine unit
@@ -140,6 +140,7 @@ module loop_filter #(
   assign integrator_up   = step_within(start, ki, 20'(LOW_LIMIT), 20'(HIGH_LIMIT));
   assign integrator_down = step_within(start, -ki, 20'(LOW_LIMIT), 20'(HIGH_LIMIT));
   assign stepped         = early ? integrator_down : integrator_up;
+
   // Mean word of the balanced window. Going back m cycles, the integrator
   // was KI times the sum of the m newest decisions' signs away, and each word
   // was its integrator +- KP, so the window's words sum to BALANCE_WINDOW times

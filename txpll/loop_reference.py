@@ -38,9 +38,8 @@ class SwingGear:
     run decisions of one sign followed by run of the other, and from the middle
     gear to the fine one on the first sign change after middle_cycles cycles
     there with the last window decisions balanced to within one of half and
-    changing sign at least changes times. A run
-    of fallback equal decisions in either of the later gears returns it to
-    acquisition."""
+    changing sign at least changes times. A run of fallback equal decisions in
+    either of the later gears returns it to acquisition."""
 
     def __init__(self, run, middle_cycles, fallback, window=16, changes=5):
         self.run = run
