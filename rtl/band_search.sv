@@ -38,7 +38,6 @@ module band_search (
   logic signed [13:0] sum, error, first_error, last_error;
   logic signed [15:0] first_target, first_moved;
   logic [8:0]         first_landed;
-  logic               moved_down;
   logic signed [15:0] span;
 
   logic signed [15:0] raw_drop, drop;
@@ -83,9 +82,9 @@ module band_search (
   // The first move and the drop in error that it made give the counts per LSB
   // as drop / span, in 256-cycle counts. A move of none, or a rate outside 2 to
   // 8 counts, falls back to the nominal 4 (span 1, drop 4).
-  assign span      = moved_down ? -first_moved : first_moved;
+  assign span      = first_moved[15] ? -first_moved : first_moved;
   assign raw_drop  = ({{2{first_error[13]}}, first_error} <<< 2) - {{2{last_error[13]}}, last_error};
-  assign drop      = moved_down ? -raw_drop : raw_drop;
+  assign drop      = first_moved[15] ? -raw_drop : raw_drop;
   assign plausible = (span != 16'sd0) && (span < 16'sd32) && (drop >= (span <<< 1)) && (drop <= (span <<< 3));
 
   // Last read, rounded to the nearest whole LSB: last_error span / drop
@@ -129,7 +128,6 @@ module band_search (
       sum         <= '0;
       first_error <= '0;
       first_moved <= '0;
-      moved_down  <= 1'b0;
       last_error  <= '0;
       lsb_span    <= '0;
       lsb_drop    <= '0;
@@ -184,7 +182,6 @@ module band_search (
             first_error <= error;
             code        <= first_landed;
             first_moved <= $signed({7'd0, first_landed}) - $signed({7'd0, code});
-            moved_down  <= first_landed < code;
           end else begin
             last_error <= error;
             scaling    <= 1'b1;

@@ -15,7 +15,6 @@ CODE_RANGE = (4.0, 11.0)
 
 @dataclass
 class LockResult:
-    start_phase: float
     settled_phase: float
     phase_pp: float
     phase_drift: float
@@ -24,6 +23,11 @@ class LockResult:
     power: float
     locked: bool
     phases: np.ndarray
+
+    @property
+    def start_phase(self):
+        """Phase at the first ckv32 edge after the restart."""
+        return float(self.phases[0])
 
     @property
     def response(self):
@@ -90,5 +94,5 @@ def judge(time, ref, ckv32, ck_div, fine_count, supply_current, vdd, judged_cycl
 
     locked = (np.all(counts == DIVISION) and phase_pp <= PHASE_LIMIT and abs(phase_drift) < DRIFT_LIMIT
               and CODE_RANGE[0] <= mean_code <= CODE_RANGE[1])
-    return LockResult(float(errors[0]), float(np.mean(last)), phase_pp, phase_drift, mean_code, counts, power,
+    return LockResult(float(np.mean(last)), phase_pp, phase_drift, mean_code, counts, power,
                       bool(locked), errors)
