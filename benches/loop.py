@@ -243,8 +243,9 @@ vreset_source reset_source 0 pwl(0 0 {RESET_RELEASE:.6g} 0 {RESET_RELEASE + 50e-
 ainputs [ckv32_logic early reset_source vddi 0] [clock_bit early_bit reset_bit logic_high logic_low] to_logic
 .model to_logic adc_bridge(in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p)
 
-* d_cosim takes each vector most significant bit first
-acosim [{ties(integ_bits)} {ties(coarse_bits)} early_bit reset_bit clock_bit]
+* d_cosim takes each vector most significant bit first; the first, start_fine,
+* is low, so the loop starts in the acquisition gear
+acosim [logic_low {ties(integ_bits)} {ties(coarse_bits)} early_bit reset_bit clock_bit]
 + [{coarse_out} {fine_out}] loop_logic
 .model loop_logic d_cosim(simulation="{COSIM}" delay=1.5n)
 

@@ -6,8 +6,11 @@
 // moves the filter to the middle gains. The first sign change after
 // MIDDLE_CYCLES cycles there, with the last BALANCE_WINDOW decisions split
 // evenly to within one and changing sign at least BALANCE_CHANGES times, moves
-// it to the fine gains. A run of FALLBACK_RUN equal decisions in either later
-// gear means that the frequency is lost, so the filter goes back to acquisition.
+// it to the fine gains. A run of FALLBACK_RUN equal decisions means that the gear
+// cannot follow the phase: the fine gear falls back to the middle gear, which
+// counts a run of its own from there, and the middle gear falls back to
+// acquisition. With start_fine high the filter starts in the fine gear at the
+// preset, for a loop restored at a word that it has locked at before.
 // With shift_load high the integrator takes shift_word on leaving acquisition,
 // since the acquisition integrator can sit far from the mean word after a long
 // phase slew. On entering the fine gear the integrator takes the mean tuning
@@ -35,6 +38,7 @@ module loop_filter #(
   input  logic        shift_load,
   input  logic [10:0] shift_word,
   input  logic [10:0] preset,
+  input  logic        start_fine,
   output logic [10:0] tune,
   output logic        fine_gear
 );
@@ -63,7 +67,7 @@ module loop_filter #(
 
   logic [16:0]          integrator;
   logic                 loaded;
-  logic [1:0]           gear, gear_next;
+  logic [1:0]           gear, gear_now, gear_next;
   logic [DWELL_BITS-1:0] dwell;
   logic [HISTORY-1:0]   history, history_next, seen, seen_next;
   logic                 swing_now, crossing, shifting, settling, falling_back, balanced;
@@ -112,25 +116,26 @@ module loop_filter #(
   assign crossing       = seen[0] && (early != history[0]);
   assign run_next       = (seen[0] && !crossing) ? ((run == RUN_BITS'(FALLBACK_RUN)) ? run : run + 1'b1)
                                                  : RUN_BITS'(1);
-  assign falling_back   = (gear != ACQUIRE) && (run_next == RUN_BITS'(FALLBACK_RUN));
-  assign shifting       = (gear == ACQUIRE) && shift_enable && swing_now;
-  assign settling       = (gear == MIDDLE) && crossing && balanced && (dwell >= DWELL_BITS'(MIDDLE_CYCLES - 1));
+  assign gear_now       = loaded ? gear : (start_fine ? FINE : ACQUIRE);
+  assign falling_back   = (gear_now != ACQUIRE) && (run_next == RUN_BITS'(FALLBACK_RUN));
+  assign shifting       = (gear_now == ACQUIRE) && shift_enable && swing_now;
+  assign settling       = (gear_now == MIDDLE) && crossing && balanced && (dwell >= DWELL_BITS'(MIDDLE_CYCLES - 1));
 
   always_comb begin
     if (falling_back)
-      gear_next = ACQUIRE;
+      gear_next = (gear_now == FINE) ? MIDDLE : ACQUIRE;
     else if (shifting)
       gear_next = MIDDLE;
     else if (settling)
       gear_next = FINE;
     else
-      gear_next = gear;
+      gear_next = gear_now;
   end
 
-  assign fine_gear = (gear == FINE);
-  assign ki        = gain(gear, KI_ACQ, KI_MID, KI_FINE);
-  assign kp        = gain(gear, KP_ACQ, KP_MID, KP_FINE);
-  assign kpi       = gain(gear, KP_ACQ + KI_ACQ, KP_MID + KI_MID, KP_FINE + KI_FINE);
+  assign fine_gear = (gear_now == FINE);
+  assign ki        = gain(gear_now, KI_ACQ, KI_MID, KI_FINE);
+  assign kp        = gain(gear_now, KP_ACQ, KP_MID, KP_FINE);
+  assign kpi       = gain(gear_now, KP_ACQ + KI_ACQ, KP_MID + KI_MID, KP_FINE + KI_FINE);
   assign kp_next   = gain(gear_next, KP_ACQ, KP_MID, KP_FINE);
   assign kpi_next  = gain(gear_next, KP_ACQ + KI_ACQ, KP_MID + KI_MID, KP_FINE + KI_FINE);
 
@@ -201,13 +206,13 @@ module loop_filter #(
       word_down_ahead <= ahead_down[16:EXTRA_BITS];
       loaded          <= 1'b1;
       gear            <= gear_next;
-      if (gear != MIDDLE)
+      if (gear_now != MIDDLE)
         dwell <= '0;
       else if (dwell != '1)
         dwell <= dwell + 1'b1;
       history         <= history_next;
       seen            <= seen_next;
-      run             <= run_next;
+      run             <= (falling_back && gear_now == FINE) ? '0 : run_next;
     end
   end
 

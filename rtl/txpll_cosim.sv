@@ -1,7 +1,7 @@
 // Single-vector wrapper of txpll_loop for ngspice's d_cosim
 
 module txpll_cosim (
-  input  logic [22:0] in_bits,
+  input  logic [23:0] in_bits,
   output logic [24:0] out_bits
 );
 
@@ -14,6 +14,7 @@ module txpll_cosim (
     .early(in_bits[2]),
     .coarse_preset(in_bits[11:3]),
     .integ_preset(in_bits[22:12]),
+    .start_fine(in_bits[23]),
     .coarse(coarse),
     .f_sel(f_sel)
   );

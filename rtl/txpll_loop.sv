@@ -5,7 +5,8 @@
 // after release the outputs show the presets. While freeze is high the modulator
 // takes hold_word in place of the filter's word (holdover). The gear may shift
 // only while gear_enable is high, and with shift_load high the integrator takes
-// shift_word as it does.
+// shift_word as it does. With start_fine high the filter starts in the fine gear
+// at the integrator preset.
 
 module txpll_loop #(
   parameter int KP_ACQ      = 32768,
@@ -21,6 +22,7 @@ module txpll_loop #(
   input  logic        early,
   input  logic [8:0]  coarse_preset,
   input  logic [10:0] integ_preset,
+  input  logic        start_fine = 1'b0,
   input  logic        gear_enable = 1'b1,
   input  logic        shift_load = 1'b0,
   input  logic [10:0] shift_word = 11'd0,
@@ -70,7 +72,7 @@ module txpll_loop #(
     .GEAR_RUN(GEAR_RUN)
   ) filter (
     .clk(ckv32), .rst_n(loop_rst_n), .early(early), .shift_enable(gear_enable),
-    .shift_load(shift_load), .shift_word(shift_word), .preset(integ_preset),
+    .shift_load(shift_load), .shift_word(shift_word), .preset(integ_preset), .start_fine(start_fine),
     .tune(tune), .fine_gear(fine_gear)
   );
 

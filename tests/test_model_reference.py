@@ -133,6 +133,8 @@ def test_gear_holds_through_alternation():
 
 
 def test_gear_falls_back_after_a_long_run():
+    # The 32nd equal decision takes the middle gear to acquisition, and the
+    # fine gear to the middle gear, which counts 32 of its own from there
     for middle_cycles in (1, 100):
         gear = SwingGear(3, middle_cycles, 32, window=6, changes=1)
         for bit in [1, 1, 1, 0, 0, 0, 1]:
@@ -142,7 +144,23 @@ def test_gear_falls_back_after_a_long_run():
             gear.clock(1)
         assert gear.level > 0
         gear.clock(1)
-        assert gear.level == 0
+        assert gear.level == (1 if middle_cycles == 1 else 0)
+        if middle_cycles == 1:
+            for _ in range(31):
+                gear.clock(1)
+            assert gear.level == 1
+            gear.clock(1)
+            assert gear.level == 0
+
+
+def test_gear_starts_fine_when_asked():
+    gear = SwingGear(3, 24, 32, start_fine=True)
+    assert gear.fine
+    for bit in [1, 0] * 20:
+        gear.clock(bit)
+    assert gear.fine
+    gear.reset()
+    assert gear.fine and SwingGear(3, 24, 32).level == 0
 
 
 def test_counts_follow_the_word_on_average():

@@ -49,14 +49,15 @@ def icarus(folder, bench, plusargs, stimulus=None, parameters=None):
 # References of the filter and DWA
 
 def filter_reference(early, preset, gains=((32768, 256), (2048, 128), (512, 4)), run=3, middle=24, fallback=32,
-                     window=16, changes=5):
+                     window=16, changes=5, start_fine=False):
     def clamp(value):
         return min(max(value, LOW_LIMIT), HIGH_LIMIT)
 
     swing = "1" * run + "0" * run, "0" * run + "1" * run
     integrator = preset << 6
     words, gears, unclamped = [], [], []
-    gear = dwell = same = 0
+    gear = 2 if start_fine else 0
+    dwell = same = 0
     for n, bit in enumerate(early):
         kp, ki = gains[gear]
         integrator = clamp(integrator - ki if bit else integrator + ki)
@@ -70,7 +71,10 @@ def filter_reference(early, preset, gains=((32768, 256), (2048, 128), (512, 4)),
         balanced = (recent is not None and window // 2 - 1 <= sum(recent) <= window // 2 + 1
                     and sum(a != b for a, b in zip(recent, recent[1:])) >= changes)
         dwell = dwell + 1 if gear == 1 else 0
-        if gear and same == fallback:
+        if gear == 2 and same == fallback:
+            # the middle gear counts its own run from the next decision
+            gear, same = 1, 0
+        elif gear == 1 and same == fallback:
             gear = 0
         elif gear == 0 and shifts:
             gear = 1
@@ -256,8 +260,8 @@ def test_dwa_follows_random_counts(tmp_path):
 
 # Loop filter
 
-def run_filter(folder, early, preset, parameters=None):
-    lines = icarus(folder, CASES / "tb_loop_filter.sv", {"cycles": len(early), "preset": preset},
+def run_filter(folder, early, preset, parameters=None, plusargs=None):
+    lines = icarus(folder, CASES / "tb_loop_filter.sv", {"cycles": len(early), "preset": preset, **(plusargs or {})},
                    [int(bit) for bit in early], parameters)
     words = np.array([int(line.split()[0]) for line in lines])
     gears = np.array([int(line.split()[1]) for line in lines])
@@ -339,12 +343,39 @@ def test_filter_gear_falls_back_on_a_long_run(tmp_path, settle):
     early = [0] * 3 + [1] * 3 + [0, 1] * (20 if settle else 10) + [1] * 40 + [0] * 3 + [1] * 3
     words, gears = run_filter(tmp_path, early, 8 << 7)
     # The run of ones starts with the last one of the alternation, and its
-    # 32nd decision ends the later gear; the swing at the end restarts them
+    # 32nd decision ends the gear. The middle gear falls back to acquisition,
+    # and the swing at the end restarts it; the fine gear falls back to the
+    # middle gear, which the rest of the run does not move
     start = 6 + (40 if settle else 20) - 1
-    assert gears[start + 31] == (2 if settle else 1) and np.all(gears[start + 32:start + 44] == 0)
-    assert np.all(gears[-3:] == 1)
+    if settle:
+        assert gears[start + 31] == 2 and np.all(gears[start + 32:] == 1)
+    else:
+        assert gears[start + 31] == 1 and np.all(gears[start + 32:start + 44] == 0)
+        assert np.all(gears[-3:] == 1)
     assert np.array_equal(gears, filter_reference(early, 8 << 7)[1])
     assert np.array_equal(words, filter_reference(early, 8 << 7)[0])
+
+
+def test_filter_middle_gear_counts_its_own_run_after_the_fine_gear(tmp_path):
+    # 32 equal decisions end the fine gear and 32 more the middle gear
+    early = [0] * 3 + [1] * 3 + [0, 1] * 20 + [1] * 70
+    words, gears = run_filter(tmp_path, early, 8 << 7)
+    start = 6 + 40 - 1
+    assert gears[start + 31] == 2 and np.all(gears[start + 32:start + 64] == 1)
+    assert np.all(gears[start + 64:] == 0)
+    assert np.array_equal(gears, filter_reference(early, 8 << 7)[1])
+    assert np.array_equal(words, filter_reference(early, 8 << 7)[0])
+
+
+def test_filter_starts_in_the_fine_gear(tmp_path):
+    preset = 7 << 7 | 77
+    early = [1, 0] * 20 + [0] * 40
+    words, gears = run_filter(tmp_path, early, preset, plusargs={"start_fine": 1})
+    # The first word already takes the fine gains, KP 8 and KI 1/16 of a word LSB
+    assert words[0] == ((preset << 6) - 4 - 512) >> 6
+    assert np.all(gears[:71] == 2) and np.all(gears[71:] == 1)
+    reference = filter_reference(early, preset, start_fine=True)
+    assert np.array_equal(words, reference[0]) and np.array_equal(gears, reference[1])
 
 
 def test_filter_clamps(tmp_path):

@@ -38,10 +38,13 @@ class SwingGear:
     run decisions of one sign followed by run of the other, and from the middle
     gear to the fine one on the first sign change after middle_cycles cycles
     there with the last window decisions balanced to within one of half and
-    changing sign at least changes times. A run of fallback equal decisions in
-    either of the later gears returns it to acquisition."""
+    changing sign at least changes times. A run of fallback equal decisions
+    returns the fine gear to the middle one, which then counts a run of its own,
+    and the middle gear to acquisition. With start_fine it starts in the fine
+    gear."""
 
-    def __init__(self, run, middle_cycles, fallback, window=16, changes=5):
+    def __init__(self, run, middle_cycles, fallback, window=16, changes=5, start_fine=False):
+        self.start_fine = start_fine
         self.run = run
         self.middle_cycles = middle_cycles
         self.fallback = fallback
@@ -50,7 +53,7 @@ class SwingGear:
         self.reset()
 
     def reset(self):
-        self.level = 0
+        self.level = 2 if self.start_fine else 0
         self.history = []
         self.recent = []
         self.same = 0
@@ -76,7 +79,9 @@ class SwingGear:
         changes = sum(older != newer for older, newer in zip(self.recent, self.recent[1:]))
         balanced = (len(self.recent) == self.window and abs(2 * sum(self.recent) - self.window) <= 2
                     and changes >= self.changes)
-        if self.level and self.same == self.fallback:
+        if self.level == 2 and self.same == self.fallback:
+            self.level, self.dwell, self.same = 1, 0, 0
+        elif self.level == 1 and self.same == self.fallback:
             self.level, self.dwell = 0, 0
         elif self.level == 0 and swing and enabled:
             self.level, self.dwell = 1, 0
@@ -93,10 +98,10 @@ def clamp(value):
 class LoopFilter:
     """loop_filter: the integrator steps by KI against early, the word is the new integrator plus or minus KP."""
 
-    def __init__(self, gains=Gains(), gear=None):
+    def __init__(self, gains=Gains(), gear=None, start_fine=False):
         self.gains = gains
         self.gear = gear if gear is not None else SwingGear(gains.gear_run, gains.middle_cycles, gains.fallback_run,
-                                                            gains.balance_window, gains.balance_changes)
+                                                            gains.balance_window, gains.balance_changes, start_fine)
         self.reset()
 
     def reset(self):
@@ -163,12 +168,13 @@ class LoopLogic:
 
     clock() is one rising edge of ckv32 with rst_n high, taking the early bit
     that the logic sees at that edge (the phase detector's decision from the
-    edge before), and returns f_sel after the edge."""
+    edge before), and returns f_sel after the edge. start_fine is the input
+    of that name, which starts the filter in the fine gear."""
 
-    def __init__(self, coarse_preset, integ_preset, gains=Gains(), gear=None, dither=True):
+    def __init__(self, coarse_preset, integ_preset, gains=Gains(), gear=None, dither=True, start_fine=False):
         self.coarse_preset = coarse_preset
         self.integ_preset = integ_preset
-        self.filter = LoopFilter(gains, gear)
+        self.filter = LoopFilter(gains, gear, start_fine)
         self.dither_source = Lfsr31()
         self.modulator = Modulator()
         self.shuffler = Dwa()

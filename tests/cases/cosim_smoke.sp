@@ -20,7 +20,8 @@ ainputs [ckv32 rst_n early vdd 0] [clock_bit reset_bit early_bit logic_high logi
 
 * d_cosim takes and gives each vector most significant bit first, so ckv32
 * (in_bits[0]) is the last input and the complement of f_sel[0] the last output.
-acosim [logic_high logic_low logic_high logic_low logic_high logic_low logic_low logic_low
+* The first input, start_fine, is low.
+acosim [logic_low logic_high logic_low logic_high logic_low logic_high logic_low logic_low logic_low
 + logic_low logic_low logic_low
 + logic_high logic_low logic_high logic_high logic_low logic_low logic_high logic_low logic_high
 + early_bit reset_bit clock_bit]

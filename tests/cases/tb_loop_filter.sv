@@ -15,6 +15,7 @@ module tb_loop_filter #(
   logic        rst_n = 1'b0;
   logic        early = 1'b0;
   logic [10:0] preset = '0;
+  logic        start_fine = 1'b0;
   logic [10:0] tune;
   logic        fine_gear;
   logic        stimulus [0:1048575];
@@ -25,7 +26,7 @@ module tb_loop_filter #(
     .GEAR_RUN(GEAR_RUN)
   ) dut (
     .clk(clk), .rst_n(rst_n), .early(early), .shift_enable(1'b1),
-    .shift_load(1'b0), .shift_word(11'd0), .preset(preset), .tune(tune),
+    .shift_load(1'b0), .shift_word(11'd0), .preset(preset), .start_fine(start_fine), .tune(tune),
     .fine_gear(fine_gear)
   );
 
@@ -35,6 +36,7 @@ module tb_loop_filter #(
     if (!$value$plusargs("cycles=%d", cycles)) $fatal(1, "cycles not given");
     if (!$value$plusargs("preset=%d", preset_value)) $fatal(1, "preset not given");
     preset = 11'(preset_value);
+    if ($test$plusargs("start_fine")) start_fine = 1'b1;
     $readmemh("stimulus.hex", stimulus);
     out = $fopen("response.txt", "w");
 
@@ -44,7 +46,7 @@ module tb_loop_filter #(
     // Each line holds the word computed from this cycle's early, and the gear (0 to 2)
     for (n = 0; n < cycles; n++) begin
       #1 early = stimulus[n];
-      #3 $fdisplay(out, "%0d %0d", tune, dut.gear);
+      #3 $fdisplay(out, "%0d %0d", tune, dut.gear_now);
       @(posedge clk);
     end
 

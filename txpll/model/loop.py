@@ -201,12 +201,13 @@ def _cycle_periods(old, new, switch, count=DIVISION):
 
 
 def simulate(parameters, reference_offsets, sources=NOISELESS, seed=1, start_error=0.0, preset_code=None,
-             dither=True, open_loop=False):
+             dither=True, open_loop=False, start_fine=False):
     """Run the loop for one reference cycle per entry of reference_offsets (REF edge deviations, s).
 
     The logic starts from reset with its integrator preset to preset_code
     (the band's centre code by default) and the fine bank at the preset's
-    integer part. ckv32 starts start_error after the detector's flip point.
+    integer part, in the acquisition gear or with start_fine in the fine gear.
+    ckv32 starts start_error after the detector's flip point.
     With open_loop the filter's gains are zero, so the word stays at the
     preset and only the modulator and DWA move the bank."""
     reference_offsets = np.asarray(reference_offsets, dtype=float)
@@ -221,7 +222,7 @@ def simulate(parameters, reference_offsets, sources=NOISELESS, seed=1, start_err
             raise ValueError("the band does not reach the target")
     preset = int(round(preset_code * WORD_UNIT))
     gains = Gains(0, 0, 0, 0, 0) if open_loop else parameters.gains
-    logic = LoopLogic(parameters.coarse_code, preset, gains=gains, dither=dither)
+    logic = LoopLogic(parameters.coarse_code, preset, gains=gains, dither=dither, start_fine=start_fine)
 
     # noise drawn up front, one stream each
     reference_noise = sources.reference * rng.standard_normal(cycles)
