@@ -260,13 +260,13 @@ project's own decks.
      - CI took 34 minutes against a 30-minute aim before the model and logic
        benches existed, with the loop at 29 to 35 minutes a corner.
      - medium
-     - Still open. The loop costs about 3 s of CPU a nanosecond, almost all
-       device evaluation, and now runs 71 cycles so that the judged window
-       lies in the fine gear. It is listed first, so its corners start at
-       once, and took 42 to 48 minutes a corner in the clean-clone run at
-       commit 1c399bb, which took 56 minutes in all. The two-run form is not
-       built and is listed, with the reasons that stand in its way in the
-       README's run-time section.
+     - Still open, and carried on as R11. The loop costs about 3 s of CPU a
+       nanosecond on the CI machine, almost all device evaluation, and runs
+       71 cycles so that the judged window lies in the fine gear. It is
+       listed first, so its corners start at once, and took 42 to 48 minutes
+       a corner in the clean-clone run at commit 1c399bb, which took 56
+       minutes in all. The two-run form is not built and is listed, with the
+       reasons that stand in its way in the README's run-time section.
      - The CI time table in the README.
    * - R6
      - Where the transistor loop had settled, its noiseless limit cycle was
@@ -277,3 +277,78 @@ project's own decks.
        quantisation as deterministic jitter beside the random sources, and the
        fine-gear gains are chosen with it inside the 1 to 4 MHz bandwidth.
      - ``model`` bench (rows ``jitter``, ``bandwidth``, ``peaking``).
+
+Review of the logic, model and corners
+--------------------------------------
+
+These cases came from a clean clone's CI run at commit d468c23, the netlists
+of the bias, the buffer and the phase detector, the sequencer, the loop filter
+and the model, and short runs of the model on the test tank. Each row says how
+far its fix is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R7
+     - In the fine gear a run of 32 equal decisions corrects only 2.5 ps, so a
+       REF phase step of 5 ps or a 10 ppm frequency step sent the filter back
+       to acquisition, ``txpll_top`` cleared lock, and the sequencer searched
+       again from coarse code 256.
+     - high
+     - In part. The fine gear now falls back to the middle gear, which counts
+       32 decisions of its own before acquisition. The loss rules (summed
+       count, clamp, window mean, dead clock), reacquisition in the band held
+       and the logic bench's disturbance cases are not built, and the loop
+       monitor still ends lock when the filter leaves the fine gear.
+     - The filter's Icarus tests and the reference's tests (fallback to the
+       middle gear, the middle gear's own run); the logic bench.
+   * - R8
+     - Row ``agreement`` compares acquisition starts that the fine gear hardly
+       enters, on a model without divider delay or detector offset, and
+       cannot see a wrong fine-gear model; bandwidth and peaking come from one
+       REF modulation amplitude.
+     - high
+     - Not built: the fine-gear step comparison, the fitted model behind it,
+       and bandwidth and peaking over 0.3, 1 and 3 ps.
+     - Listed in ``signoff/pending``.
+   * - R9
+     - The constant-gm bias follows 1/(mu R^2), so at ss, 1.71 V, -40 C with
+       res high the DCO swings 0.18 V at coarse 511 and the buffer gives no
+       clock.
+     - high
+     - Not built. ss_cold is a sign-off corner, and every row that fails
+       there is listed with its figure.
+     - Every bench at ss_cold in CI.
+   * - R10
+     - Band confirmation keeps the first band whose mean lies in 4.5 to 10.5,
+       so a landing at 4.6 keeps 0.6 unit to the loss limit.
+     - medium
+     - Not built.
+     - Listed in ``signoff/pending``.
+   * - R11
+     - CI took 50 minutes at commit d468c23 against the 30-minute aim; the
+       loop spends 30 of its 71 cycles waiting for the gear.
+     - medium
+     - Open. The two-run form would start the transistor run in the fine gear
+       (``start_fine``), but in the model on the tt tank a fine-gear start
+       stays in the fine gear only with the word within about 0.05 unit and
+       the start error inside a window about 4 ps wide (-1 to +3 ps late at
+       the exact word), and the loop deck settles 7 to 11 ps early, 5 to 8 ps
+       from the phase detector bench's flip point, so the bench would first
+       need that deck's own flip point (README, Run time).
+     - The CI time table in the README.
+   * - R12
+     - The transistor loop runs ``txpll_loop`` from presets, so the snapshot
+       word, the summed count, lock detection and the ref_clk domain never
+       meet transistors.
+     - medium
+     - Not built: ``txpll_top``'s preset path restarts the divider, whose
+       park leaves up to 555 ps for acquisition, and its lock flag needs a
+       64-cycle fine-gear window, so the run grows past today's 71 cycles.
+     - Listed in ``signoff/pending``.

@@ -35,9 +35,9 @@ The logic (`rtl/txpll_loop.sv`) runs on ckv32 and takes `early`, the presets `co
 |---|---|---|---|
 | Proportional step | 4 units | 1/4 unit | 1/16 unit |
 | Integral step | 1/32 unit | 1/64 unit | 1/2048 unit |
-| Entered | at reset release, or after a run of 32 equal decisions in a later gear | on a swing of the detector (three decisions one way, then three the other) while `gear_enable` is high | on the first sign change after 24 cycles in the middle gear, with 7 to 9 of the last 16 decisions early and five or more sign changes among them |
+| Entered | at reset release, or after a run of 32 equal decisions in the middle gear | on a swing of the detector (three decisions one way, then three the other) while `gear_enable` is high, or after a run of 32 equal decisions in the fine gear | on the first sign change after 24 cycles in the middle gear, with 7 to 9 of the last 16 decisions early and five or more sign changes among them; at reset release with `start_fine` high |
 
-Leaving acquisition, the integrator takes `shift_word` when `shift_load` is high. Entering the fine gear, it takes the mean tuning word of those 16 cycles. In the co-simulation wrapper `gear_enable` is tied high and `shift_load` low, and `txpll_top` drives all three (see below).
+Leaving acquisition, the integrator takes `shift_word` when `shift_load` is high. Entering the fine gear, it takes the mean tuning word of those 16 cycles. Falling back from the fine gear, the middle gear counts a run of its own from the next decision, so a disturbance that the fine gear's 1/16-unit step cannot follow is taken up by the middle gear without a new acquisition. `start_fine` starts the filter in the fine gear at the integrator preset, for a loop restored at a word it has locked at. In the co-simulation wrapper `gear_enable` is tied high and `shift_load` low, the loop bench ties `start_fine` low, and `txpll_top` drives `gear_enable`, `shift_load` and `shift_word` and ties `start_fine` low (see below).
 
 ## Logic top
 

@@ -52,15 +52,15 @@ The loop is a bang-bang PI loop in three gears. One fine unit (0.39 MHz at tt, 0
 
 | Gear | Proportional step | Integral step | Entered |
 |---|---|---|---|
-| Acquisition | 4 units | 1/32 unit | at release, and after a run of 32 equal decisions in a later gear |
-| Middle | 1/4 unit | 1/64 unit | on a swing of the detector (three decisions one way, then three the other) once the sequencer allows it |
+| Acquisition | 4 units | 1/32 unit | at release, and after a run of 32 equal decisions in the middle gear |
+| Middle | 1/4 unit | 1/64 unit | on a swing of the detector (three decisions one way, then three the other) once the sequencer allows it, and after a run of 32 equal decisions in the fine gear |
 | Fine | 1/16 unit | 1/2048 unit | on the first sign change after 24 cycles in the middle gear, with 7 to 9 of the last 16 decisions early and five or more sign changes among them |
 
 The fine gains come from the edge-by-edge model, where they give 1.77, 1.98 and 1.59 MHz of bandwidth and 0.59, 0.53 and 0.52 dB of peaking at tt, ss_hot and ff_cold (CI's run at commit 1c399bb, model). The first-cut fine gains (1/4 and 1/64 unit, now the middle gear) gave 7 to 9 MHz and 3 to 3.7 dB, because at that step the proportional path alone sets the bandwidth and the two cycles of latency take most of the phase margin.
 
 We shift on a swing because, with two cycles of latency, the acquisition gear's limit cycle has runs of three decisions, so a run of three each way is the first sign that the phase has come round the detector's flip point. A count of cycles (16 in the first cut) handed over while the phase still slewed at 2.6 ps a cycle. The swing alone is not enough for the fine gear, though. After a long phase slew the acquisition integrator can sit 0.4 unit from the word that the loop needs, and the fine gear's integral step would take some 800 cycles to walk that off while the phase drifts by several picoseconds. The middle gear's integral step absorbs it, and the fine gear follows only once the middle gear's decisions are balanced (7 to 9 early of the last 16), since an imbalance is the proportional step making up a frequency error. Without that condition the transistor loop at ff_cold (24 cycles in the middle gear, then the next sign change) reached the fine gear with a residual error, drifted at 0.25 ps a cycle and fell back to acquisition after 32 late decisions. In the model, runs from presets that start 25 ps early, 25 ps late and 10 ps early all stay within 1.5 ps of the flip point from about the 17th cycle on and reach the fine gear between cycles 32 and 50. Balance alone still let the fine gear start badly in two ways. A window of two long runs (eight early, eight late) is balanced while the phase swings through the detector, and the middle gear's integrator, which swings by about 0.06 unit, can hand over 1/16 unit or more from the word the loop needs. Then the fine gear's KP just cancels the error, the phase sits a picosecond or two to one side of the flip point, and after 32 equal decisions the filter falls back to acquisition. The model's start from the ss_hot presets 5 ps later than the loop bench's did so, and so did lock-sweep starts at ff_cold. So the window must also change sign five times or more, and the fine gear starts from the mean tuning word of the window, which the filter works out from the integrator and the window's decisions. With both, the model's starts from the presets of every corner, 10 ps either side of the bench's own, reach the fine gear between cycles 37 and 57 and stay there.
 
-In `txpll_top` the sequencer allows the shift only once the band is confirmed, and the loop monitor only after a 64-cycle window with no run over 8 decisions and 24 to 40 early decisions, so that the phase was not slewing through it. On the swing the integrator takes that window's mean word, which in the logic bench lies within 0.04 unit of the needed one. A run of 32 equal decisions in the middle or fine gear means that the loop has lost the frequency (a drift faster than the fine gear's integral can follow, about 0.05 unit a microsecond), and the filter drops back to acquisition. In lock the same run also ends lock.
+In `txpll_top` the sequencer allows the shift only once the band is confirmed, and the loop monitor only after a 64-cycle window with no run over 8 decisions and 24 to 40 early decisions, so that the phase was not slewing through it. On the swing the integrator takes that window's mean word, which in the logic bench lies within 0.04 unit of the needed one. A run of 32 equal decisions in the middle gear means that the loop has lost the frequency, and the filter drops back to acquisition. In the fine gear the same run only says that the fine gear's step is too small for what happened: its proportional step slews the phase 0.078 ps a reference cycle, so 32 decisions correct 2.5 ps, and a REF phase step of 5 ps or a drift faster than its integral can follow (about 0.05 unit a microsecond) ends it. The fine gear therefore falls back to the middle gear, which counts 32 decisions of its own before acquisition (design review, R7). In `txpll_top` the loop monitor still ends lock whenever the filter leaves the fine gear; the loss rules that R7 asks for are not built yet.
 
 The acquisition step of 4 units halves the phase slew after a divider restart, which starts ckv32 77 to 555 ps from REF (divider bench, tt and ss_hot). In hand runs of the model's lock sweep on the tt tank it took the slowest of the 40 cold starts from 11.0 to 9.8 us, and the balance condition then brought it to 8.6 us (CI's run at commit 401828f, model). At ss_hot the slowest start in that run took 11.35 us, over the 10 us of row lock_time, because the search ended one or two bands off and each band move costs a divider restart, the phase slew after it and two or three monitor windows. The search had rounded its last error at a fixed four counts a coarse LSB, while an LSB is 5.9 counts at ss_hot and 3.1 at ff_cold (256-cycle counts, from the fitted tanks of that run), so a residual of two LSBs at ss_hot became three. The search now reads the error twice, over 64 and then 256 cycles, and takes the counts per LSB from the drop that the first move made. With the fine-gear entry described above, the slowest of the 40 starts took 8.23, 8.62 and 9.08 us at tt, ss_hot and ff_cold (CI's run at commit 1c399bb, model), and 8.23, 8.66 and 9.41 us in hand runs with 16 phases instead of 8 on that run's fitted tanks (`lock.run_sweep`, model). An intermediate version that read over two windows of 128 cycles was not kept. Its last read resolved only about half an LSB, so the logic bench's band-edge case landed a band off, and at ff_cold one start fell back from the fine gear four times and took 14.1 us.
 
