@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/txpll.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps cosim test loop signoff blocks crossings crossings_blocks clean
+.PHONY: all deps cosim cosim_top test loop loop_top signoff blocks crossings crossings_blocks clean
 
 all: test
 
@@ -26,6 +26,11 @@ test: deps cosim
 # The closed loop on transistors at the typical corner
 loop: deps cosim
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+
+# The whole logic, txpll_top from its register block, on transistors at the
+# typical corner: the full run that the loop bench stands for, kept outside CI
+loop_top: deps cosim_top
+	$(SIGNOFF) sim benches/loop_top.toml loop_top --corner tt --out build/loop_top/tt
 
 blocks: deps
 	for bench in dco_range buffer divider snapshot bbpd retime; do \
