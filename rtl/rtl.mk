@@ -19,25 +19,23 @@ cosim_top: $(COSIM_TOP_LIBRARY)
 # vlnggen names its output after the first .v argument and so writes a bare
 # ".so" for .sv sources. We rename whatever it wrote, and fail if nothing came
 # out, because ngspice exits 0 even when Verilator stops on an error.
-$(COSIM_LIBRARY): $(RTL_SOURCES) $(lastword $(MAKEFILE_LIST))
-	rm -rf $(COSIM_DIR)
-	mkdir -p $(COSIM_DIR)
-	cd $(COSIM_DIR) && $(NGSPICE) vlnggen -- --top-module txpll_cosim \
+# $(call library,top module,folder)
+define library
+	rm -rf $(2)
+	mkdir -p $(2)
+	cd $(2) && $(NGSPICE) vlnggen -- --top-module $(1) \
 	    --build-jobs $(VERILATOR_JOBS) $(RTL_SOURCES) < /dev/null > vlnggen.log 2>&1
-	cd $(COSIM_DIR) && for name in .so verilated.so txpll_cosim.so; do \
-	    if [ -f $$name ] && [ $$name != txpll_cosim.so ]; then mv $$name txpll_cosim.so; fi; \
+	cd $(2) && for name in .so verilated.so $(1).so; do \
+	    if [ -f $$name ] && [ $$name != $(1).so ]; then mv $$name $(1).so; fi; \
 	done
-	@test -f $(COSIM_LIBRARY) || { tail -n 30 $(COSIM_DIR)/vlnggen.log; exit 1; }
+	@test -f $(2)/$(1).so || { tail -n 30 $(2)/vlnggen.log; exit 1; }
+endef
+
+$(COSIM_LIBRARY): $(RTL_SOURCES) $(lastword $(MAKEFILE_LIST))
+	$(call library,txpll_cosim,$(COSIM_DIR))
 
 $(COSIM_TOP_LIBRARY): $(RTL_SOURCES) $(lastword $(MAKEFILE_LIST))
-	rm -rf $(COSIM_TOP_DIR)
-	mkdir -p $(COSIM_TOP_DIR)
-	cd $(COSIM_TOP_DIR) && $(NGSPICE) vlnggen -- --top-module txpll_top_cosim \
-	    --build-jobs $(VERILATOR_JOBS) $(RTL_SOURCES) < /dev/null > vlnggen.log 2>&1
-	cd $(COSIM_TOP_DIR) && for name in .so verilated.so txpll_top_cosim.so; do \
-	    if [ -f $$name ] && [ $$name != txpll_top_cosim.so ]; then mv $$name txpll_top_cosim.so; fi; \
-	done
-	@test -f $(COSIM_TOP_LIBRARY) || { tail -n 30 $(COSIM_TOP_DIR)/vlnggen.log; exit 1; }
+	$(call library,txpll_top_cosim,$(COSIM_TOP_DIR))
 
 rtl-lint:
 	for top in txpll_cosim txpll_top txpll_top_cosim; do \

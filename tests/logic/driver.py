@@ -10,15 +10,8 @@ from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
 
 from analog import FINE_UNITS, REFERENCE_PERIOD, AnalogLoop, bits
-
-CONTROL = 0
-COARSE_PRESET = 1
-INTEG_PRESET = 2
-STATUS = 3
-COARSE_CODE = 4
-MEAN_CODE = 5
-SUMMED_COUNT = 6
-SEARCH_TIME = 7
+from txpll.registers import (COARSE_CODE, COARSE_PRESET, CONTROL, INTEG_PRESET, MEAN_CODE,  # noqa: F401
+                             SEARCH_TIME, STATUS, SUMMED_COUNT)
 
 # Sequencer states as the STATUS register shows them
 IDLE, BIAS, START, SEARCH, FAILED, RESTART, CONFIRM, ACQUIRE, LOCKED = range(9)
