@@ -335,7 +335,12 @@ far its fix is built.
      - CI took 50 minutes at commit d468c23 against the 30-minute aim; the
        loop spends 30 of its 71 cycles waiting for the gear.
      - medium
-     - Open. The two-run form would start the transistor run in the fine gear
+     - Open. In the clean-clone run at commit ca9f44f the whole of CI took
+       25 minutes on the machine of this work, with the loop unchanged, since
+       that machine runs the loop deck at about 1.2 s of CPU a nanosecond
+       against about 3 s on the machine of the earlier runs; the aim holds
+       there but rests on the machine. The two-run form would start the
+       transistor run in the fine gear
        (``start_fine``), but in the model on the tt tank a fine-gear start
        stays in the fine gear only with the word within about 0.05 unit and
        the start error inside a window about 4 ps wide (-1 to +3 ps late at

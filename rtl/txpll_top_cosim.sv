@@ -1,11 +1,14 @@
-// Single-vector wrapper of txpll_top for ngspice's d_cosim, used by the
-// transistor run of the whole logic (make loop_top). Each output drives its
-// analog input through one kit inverter on the bench, so the code lines and
-// arm leave inverted; the other outputs are read back through bridges.
+// Wrapper of txpll_top for ngspice's d_cosim, used by the transistor run of
+// the whole logic (make loop_top). Each code line and arm drives its analog
+// input through one kit inverter on the bench, so they leave inverted; the
+// other outputs are read back through bridges. d_cosim's Verilator shim shifts
+// a 32-bit int by the bit index, so no port may be wider than 32 bits; the
+// outputs are two ports, which d_cosim lists in this order, each from its MSB.
 
 module txpll_top_cosim (
   input  logic [28:0] in_bits,
-  output logic [44:0] out_bits
+  output logic [24:0] code_bits,
+  output logic [19:0] status_bits
 );
 
   logic [8:0]  coarse;
@@ -31,6 +34,7 @@ module txpll_top_cosim (
     .bus_rdata(bus_rdata)
   );
 
-  assign out_bits = {~coarse, ~f_sel, ~arm, lock, bias_en, dco_en, bus_rdata};
+  assign code_bits   = {~coarse, ~f_sel};
+  assign status_bits = {~arm, lock, bias_en, dco_en, bus_rdata};
 
 endmodule

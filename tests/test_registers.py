@@ -1,5 +1,6 @@
 """The register bus as the whole-logic bench drives and reads it."""
 
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -29,22 +30,28 @@ def test_status_rejects_garbled_words(word):
         registers.Status.from_word(word)
 
 
-def test_bus_levels_hold_from_half_a_cycle_before_each_edge():
+def test_bus_levels_hold_from_a_quarter_cycle_before_each_edge():
     plan = [(2, registers.INTEG_PRESET, 1, 0b101), (4, registers.STATUS, 0, 0)]
     levels = registers.bus_levels(plan, 3e-9, PERIOD, 10)
     expected = {"addr0": [0, 0, 1], "addr1": [0, 1, 1], "write": [0, 1, 0], "data0": [0, 1, 0],
                 "data1": [0, 0, 0], "data2": [0, 1, 0]}
     for name, steps in expected.items():
         assert [level for _, level in levels[name]] == steps
-        assert np.allclose([time for time, _ in levels[name]], [0.0, 18e-9, 38e-9], rtol=0, atol=1e-15)
+        assert np.allclose([time for time, _ in levels[name]], [0.0, 20.5e-9, 40.5e-9], rtol=0, atol=1e-15)
     assert len(levels) == 3 + 1 + 16
 
 
 @pytest.mark.parametrize("plan", [[(3, 0, 1, 1), (3, 1, 1, 2)], [(12, 0, 0, 0)], [(2, 8, 0, 0)],
-                                  [(2, 0, 1, 1 << 16)], [(0, 0, 1, 1)]])
+                                  [(2, 0, 1, 1 << 16)]])
 def test_bus_levels_reject_bad_plans(plan):
     with pytest.raises(ValueError):
         registers.bus_levels(plan, 3e-9, PERIOD, 10)
+
+
+def test_bus_levels_reject_an_entry_before_the_run():
+    # A quarter period before an edge at 2 ns lies before time 0
+    with pytest.raises(ValueError):
+        registers.bus_levels([(0, 0, 1, 1)], 2e-9, PERIOD, 10)
 
 
 def test_pwl_changes_only_where_the_level_does():
@@ -90,8 +97,20 @@ def test_read_words_rejects_missing_lines_and_late_edges():
         registers.read_words(time, bits, 1.8, np.array([3e-9, 38e-9]))
 
 
-def test_whole_logic_library_builds(tmp_path):
+def test_whole_logic_in_ngspice_shows_the_reset_codes(tmp_path):
     made = subprocess.run(["make", "-f", "rtl/rtl.mk", "cosim_top", f"COSIM_TOP_DIR={tmp_path}"],
                           cwd=ROOT, capture_output=True, text=True)
     assert made.returncode == 0, made.stdout[-2000:] + made.stderr[-2000:]
-    assert (tmp_path / "txpll_top_cosim.so").is_file()
+    shutil.copy(ROOT / "tests/cases/cosim_top_smoke.sp", tmp_path)
+    ran = subprocess.run(["ngspice", "-b", "cosim_top_smoke.sp"], cwd=tmp_path, capture_output=True, text=True)
+    log = ran.stdout + ran.stderr
+    assert ran.returncode == 0 and "d_cosim failed" not in log and "Cannot open" not in log, log[-2000:]
+    data = np.loadtxt(tmp_path / "cosim_top_smoke.txt")
+    assert data.shape[1] == 2 * 45
+    # Read at 40 ns, long after the library's first answer
+    row = data[np.searchsorted(data[:, 0], 40e-9), 1::2] > 0.9
+    coarse = sum(int(not bit) << (8 - index) for index, bit in enumerate(row[:9]))
+    f_sel = sum(int(not bit) << (15 - index) for index, bit in enumerate(row[9:25]))
+    assert coarse == 256 and f_sel == 0x00FF
+    # arm low (its complement high), lock, enables and the bus all low
+    assert row[25] and not row[26:].any()

@@ -1,9 +1,9 @@
 """The register block's bus as the transistor bench drives and reads it.
 
 The bench writes registers with the levels of bus_addr, bus_write and
-bus_wdata held from half a reference cycle before a REF edge to half a cycle
-after it, and reads bus_rdata, which the block registers on REF, half a cycle
-after each edge. Addresses and fields are those of rtl/txpll_regs.sv."""
+bus_wdata set a quarter of a reference cycle before a REF edge and held until
+the next entry, away from both edges of the REF source, and reads bus_rdata,
+which the block registers on REF, half a cycle after each edge. Addresses and fields are those of rtl/txpll_regs.sv."""
 
 from dataclasses import dataclass
 
@@ -56,7 +56,7 @@ class Status:
 def bus_levels(plan, first_edge, period, cycles):
     """Bus lines for a plan of (REF edge index, address, write, data) over the run.
 
-    Each entry holds its levels from half a period before its REF edge until
+    Each entry holds its levels from a quarter period before its REF edge until
     the next entry takes over; before the first entry every line is low.
     Returns {line name: [(time, level 0 or 1), ...]} with lines addr0..2,
     write and data0..15, each list starting at time 0."""
@@ -69,7 +69,7 @@ def bus_levels(plan, first_edge, period, cycles):
         if not 0 <= address < 1 << ADDRESS_BITS or not 0 <= data < 1 << DATA_BITS:
             raise ValueError(f"bus plan entry at edge {edge} does not fit the bus")
         last = edge
-        at = first_edge + (edge - 0.5) * period
+        at = first_edge + (edge - 0.25) * period
         if at <= 0:
             raise ValueError(f"bus plan edge {edge} comes before the run starts")
         levels = {f"addr{bit}": (address >> bit) & 1 for bit in range(ADDRESS_BITS)}

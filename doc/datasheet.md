@@ -114,6 +114,8 @@ The registers are 16 bits wide. Bits not listed read 0, and writes to the status
 
 ## Performance
 
+The figures of this section come from CI's clean-clone run at commit 1c399bb (schematic, or the model where it says so). CI's clean-clone run at commit ca9f44f gave the same range, band overlap, fine step, device stress, duty cycle, DCO tail, swing and closed-loop figures at tt, ss_hot and ff_cold, to the digits shown; the other rows of the table were not compared. The fourth sign-off corner, ss_cold (ss, 1.71 V, -40 C, res and cap high, coil Q 10), has no column: there the DCO bench stops on a decaying oscillation at coarse 511, the buffer gives no clock at ck_ser, the divider and snapshot have no clock, and the loop and model benches stop in their first runs (design review R9, listed in `signoff/pending`). Of the block rows only the phase detector (flip point -7.9 ps) and the retime (hold margin 197.5 ps) hold there, and the mismatch spur, from the model, is -64.04 to -63.99 dBc.
+
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
 | Lowest frequency, fine code 11 (GHz) | 2.774 | 2.489 | 3.109 | at most 3.12 |
