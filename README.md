@@ -100,3 +100,5 @@ Simulator settings gain little. ngspice's device bypass took 12 % off a 60 ns ru
 | sign-off: faults (four) | 2 |
 | in all | 25 |
 | sum of the bench runs of sign-off on one core each (loop 17, 16, 19 and 1 at ss_cold; model 7, 7, 8 and 2; every other bench 39) | 117 |
+
+The closing clean-clone run of `.ci/run`, at commit a7fd14b, ended in `SIGNOFF OPEN` with 356 tests passed and the same figures at tt, ss_hot and ff_cold. It took 29 minutes in all (sign-off 25, loop 20, 18 and 22 minutes), with the 4.4 us run of `make loop_top` on a ninth process beside it.

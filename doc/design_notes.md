@@ -68,6 +68,14 @@ The phase detector now has an inverter pair between each sense-amplifier output 
 
 On transistors, in CI's run at commit 1c399bb (schematic), the loop started 29 to 34 ps from where it settles and locked at all three corners with 1.98, 2.43 and 1.97 ps of phase peak to peak and 0.26, 0.07 and 0.20 ps of drift over the judged window, at tt, ss_hot and ff_cold. Its start agreed with the model's start from the same presets to within 19.1, 16.4 and 5.8 % (row agreement). Most of the difference at tt and ss_hot lies in the first few cycles, where the transistor DCO still runs 1 to 2 units slow after the deck starts from its operating point. The first cut had been judged with 3 to 4 ps of drift and 7 to 9 ps peak to peak.
 
+## Whole logic on transistors
+
+The loop bench in CI runs `txpll_loop` alone, from presets, with the divider restarted by the bench, so the sequencer, the snapshot's count into the frequency monitor, lock detection and the register block meet transistors nowhere in CI (design review R12). Running `txpll_top` there would lengthen every corner several times over: its preset path restarts the divider from arm, whose park leaves ckv32 up to 555 ps from REF for the acquisition gear, the gear waits for a settled 64-cycle window, and the lock flag for a clean 64-cycle window in the fine gear.
+
+`make loop_top` runs that whole path once, outside CI, at tt (`benches/loop_top.py`, configuration `benches/loop_top.toml`). The deck is the loop deck with `txpll_top` in d_cosim (`rtl/txpll_top_cosim.sv`): REF also clocks the logic through two kit inverters, the snapshot's five bits feed the frequency monitor, and arm goes through a kit inverter into the snapshot, whose restart edge restarts the divider. The bench writes the band and the integrator preset through the bus and sets enable and preset mode. The sequencer then runs its shipping waits (16 cycles of bias and 32 of start) and its restart, and the loop acquires from wherever the park leaves it. The bench reads the status register at every REF edge, and the coarse code, mean fine code and summed count at the end, beside its own lock judgement of the last 20 cycles. The bias and the DCO run from the start, since the deck starts the tank from its operating point, so `bias_en` and `dco_en` are read, not wired.
+
+The first run, at commit ca9f44f, found that d_cosim's Verilator shim takes no port wider than 32 bits, which put the DCO at the bottom of its range (failure log, Closed loop). In that run the sequencer still went from bias through start and restart to acquisition at the REF edges its waits give (edges 8, 24, 57 and 64 after the writes at edges 4 to 6), and the bus read back coarse code 204, as written. The run with the mended wrapper, started at commit a7fd14b, had not ended when these notes were written, so it gives no figure here, and `review_R12` stays in `signoff/pending`.
+
 ## Crossings
 
 Each block's shortest bench also runs once, outside CI, at the crossings of the supply, temperature and passive ranges. For the DCO and the output buffer these corners are in `benches/crossings.toml`, which holds the same cells and benches as `signoff/txpll.toml` and no rows. It sits outside signoff/ because CI signs off every configuration there. `make crossings` runs dco_range and buffer at each crossing, the buffer with two fixed-seed mismatch samples, since `signoff sim` takes no single sample. These corners are not limits of the specification's rows, which hold at the three sign-off corners. A block that stops working at a crossing is recorded here as a finding.
