@@ -157,8 +157,12 @@ def main():
     arm_falls = crossings(time, wave["arm"], level, "fall")
     if arm_falls.size == 0:
         raise MeasurementError("arm never fell: the sequencer never restarted the divider")
-    result = lockcheck.judge(time, wave["ref"], wave["q4"], wave["ck_div"], wave["fine_count"], -wave["supply"],
-                             corner.vdd, JUDGED_CYCLES)
+    # Before the restart ckv32 runs at the search band and slips against REF, so
+    # the bench judges from one REF period after arm falls, once the divider has
+    # left its park
+    after = time >= arm_falls[-1] + 1 / loop.REFERENCE
+    result = lockcheck.judge(time[after], wave["ref"][after], wave["q4"][after], wave["ck_div"][after],
+                             wave["fine_count"][after], -wave["supply"][after], corner.vdd, JUDGED_CYCLES)
     clock_edges = crossings(time, wave["q4"], level, "rise")
     first_clock = clock_edges[clock_edges > arm_falls[-1]][0]
     restart_offset = first_clock - ref_edges[np.argmin(np.abs(ref_edges - first_clock))]

@@ -255,4 +255,4 @@ The largest line sits at 19.5 MHz at the fraction 51 in every sample and barely 
 
 - At ss_cold (ss, 1.71 V, -40 C, res and cap high), a sign-off corner since the review of the corners, the PLL has no clock: the DCO swings only about 0.2 V at the bottom of its range, the output buffer gives no clock from the smallest tank swing, and the divider, snapshot, loop and model benches stop there (CI's run at ca9f44f; design review R9). At the crossings run outside CI the DCO also swings only about 0.2 V at the bottom of its range at ff, 1.89 V, -40 C with res and cap high, and device stress reaches 1.955 V at ss, 1.71 V and 125 C with res and cap low. The design notes list these under Crossings.
 - The margin on lock time is thinnest at ff_cold (9.08 us against 10 us), where a target near a band edge takes one coarse move after the search.
-- The closed-loop bench on transistors still runs `txpll_loop` alone from presets and finds its band by simulation. The sequencer, band search, lock detection and registers of `txpll_top` have run in CI only in the logic bench and the model's lock sweep, around a Python model of the analog blocks. `make loop_top` runs `txpll_top` whole on transistors at tt outside CI, and no complete run of it is recorded yet (design notes, Whole logic on transistors).
+- The closed-loop bench on transistors still runs `txpll_loop` alone from presets and finds its band by simulation. The sequencer, band search, lock detection and registers of `txpll_top` have run in CI only in the logic bench and the model's lock sweep, around a Python model of the analog blocks. `make loop_top` runs `txpll_top` whole on transistors at tt outside CI. In its run at commit a7fd14b the logic locked at 3.77 us with a summed count of 2048 and a mean fine code of 7.48, and the last 20 cycles held 1.88 ps of phase peak to peak (design notes, Whole logic on transistors).

@@ -74,7 +74,7 @@ The loop bench in CI runs `txpll_loop` alone, from presets, with the divider res
 
 `make loop_top` runs that whole path once, outside CI, at tt (`benches/loop_top.py`, configuration `benches/loop_top.toml`). The deck is the loop deck with `txpll_top` in d_cosim (`rtl/txpll_top_cosim.sv`): REF also clocks the logic through two kit inverters, the snapshot's five bits feed the frequency monitor, and arm goes through a kit inverter into the snapshot, whose restart edge restarts the divider. The bench writes the band and the integrator preset through the bus and sets enable and preset mode. The sequencer then runs its shipping waits (16 cycles of bias and 32 of start) and its restart, and the loop acquires from wherever the park leaves it. The bench reads the status register at every REF edge, and the coarse code, mean fine code and summed count at the end, beside its own lock judgement of the last 20 cycles. The bias and the DCO run from the start, since the deck starts the tank from its operating point, so `bias_en` and `dco_en` are read, not wired.
 
-The first run, at commit ca9f44f, found that d_cosim's Verilator shim takes no port wider than 32 bits, which put the DCO at the bottom of its range (failure log, Closed loop). In that run the sequencer still went from bias through start and restart to acquisition at the REF edges its waits give (edges 8, 24, 57 and 64 after the writes at edges 4 to 6), and the bus read back coarse code 204, as written. The run with the mended wrapper, started at commit a7fd14b, had not ended when these notes were written, so it gives no figure here, and `review_R12` stays in `signoff/pending`.
+The first run, at commit ca9f44f, found that d_cosim's Verilator shim takes no port wider than 32 bits, which put the DCO at the bottom of its range (failure log, Closed loop). In that run the sequencer still went from bias through start and restart to acquisition at the REF edges its waits give (edges 8, 24, 57 and 64 after the writes at edges 4 to 6), and the bus read back coarse code 204, as written. The run with the mended wrapper (`make loop_top` at commit a7fd14b, schematic, about 110 minutes beside CI) locked. The sequencer reached LOCKED at REF edge 378 and the lock output rose at 3.77 us. After the writes at edges 4 to 6 it had passed through bias, start and restart at edges 8, 24 and 57, and reached acquisition at edge 64. The park restart put the first ckv32 edge 254 ps late of REF, and the phase came within 10 ps of its settled value about 70 cycles later. At the end the bus read coarse code 204, a mean fine code of 958/128 = 7.48 and a summed count of 2048 over 64 cycles, which is 32 a cycle. Over the last 20 cycles the bench's own judgement gave 1.88 ps peak to peak, 0.10 ps of drift, a settled phase of -5.95 ps, a mean fine code of 7.55, every count 32 and 12.4 mW. The bench stopped before printing these, because it judged the whole run, including the cycles before the restart, where ckv32 slips against REF. It now judges from one REF period after arm falls. The figures above come from its saved waveforms, read by hand with the same functions and that window; the mended bench has not been run whole.
 
 ## Crossings
 
