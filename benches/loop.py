@@ -169,13 +169,27 @@ xretime q4 {data} {fine} vdda 0 retime
 
 * logic inputs, each loaded as a kit gate input
 xsnap_load snapshot_restart 0 0 vddi vddi snapshot_restart_n sky130_fd_sc_hd__inv_1
-""" + "\n".join(f"xs{bit}_load s{bit} 0 0 vddi vddi s{bit}_n sky130_fd_sc_hd__inv_1" for bit in range(5)) + """
+""" + logic_loads()
+
+
+def logic_loads():
+    """Kit gate loads on the snapshot word and the detector output, and the ckv32 clock tree stand-in."""
+    return "\n".join(f"xs{bit}_load s{bit} 0 0 vddi vddi s{bit}_n sky130_fd_sc_hd__inv_1" for bit in range(5)) + """
 xearly_load early 0 0 vddi vddi early_n sky130_fd_sc_hd__inv_1
 
 * logic clock tree stand-in
 xclock_a q4 0 0 vddi vddi ckv32_n sky130_fd_sc_hd__inv_2
 xclock_b ckv32_n 0 0 vddi vddi ckv32_logic sky130_fd_sc_hd__inv_4
 """
+
+
+def code_drives():
+    """One kit inverter from each inverted logic output onto its coarse or fine code line."""
+    lines = [f"xcoarse_drive{bit} coarse_n{bit} 0 0 vddi vddi c{bit} sky130_fd_sc_hd__inv_1"
+             for bit in range(COARSE_BITS)]
+    lines += [f"xfine_drive{unit} fine_n{unit} 0 0 vddi vddi d{unit} sky130_fd_sc_hd__inv_1"
+              for unit in range(FINE_UNITS)]
+    return "\n".join(lines) + "\n"
 
 
 def reference(vdd, first_edge):
@@ -233,10 +247,6 @@ def logic(coarse, preset_word, release):
     fine_out = " ".join(f"fine_bit{unit}" for unit in reversed(range(FINE_UNITS)))
     coarse_n = " ".join(f"coarse_n{bit}" for bit in reversed(range(COARSE_BITS)))
     fine_n = " ".join(f"fine_n{unit}" for unit in reversed(range(FINE_UNITS)))
-    inverters = [f"xcoarse_drive{bit} coarse_n{bit} 0 0 vddi vddi c{bit} sky130_fd_sc_hd__inv_1"
-                 for bit in range(COARSE_BITS)]
-    inverters += [f"xfine_drive{unit} fine_n{unit} 0 0 vddi vddi d{unit} sky130_fd_sc_hd__inv_1"
-                  for unit in range(FINE_UNITS)]
     reset_high = 1.8 if release else 0
     return f"""* loop logic
 vreset_source reset_source 0 pwl(0 0 {RESET_RELEASE:.6g} 0 {RESET_RELEASE + 50e-12:.6g} {reset_high})
@@ -251,7 +261,7 @@ acosim [logic_low {ties(integ_bits)} {ties(coarse_bits)} early_bit reset_bit clo
 
 aoutputs [{coarse_out} {fine_out}] [{coarse_n} {fine_n}] to_analog
 .model to_analog dac_bridge(out_low=0 out_high=1.8 out_undef=0.9 t_rise=30p t_fall=30p)
-""" + "\n".join(inverters) + "\n"
+""" + code_drives()
 
 
 def loop_deck(corner, coarse, preset_word, first_edge, stop, release=True):

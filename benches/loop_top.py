@@ -36,6 +36,7 @@ JUDGED_CYCLES = 20
 # the reads at the end: each address is held for two edges
 WRITES_AT = 4
 READS = (registers.COARSE_CODE, registers.MEAN_CODE, registers.SUMMED_COUNT)
+FIRST_READ = CYCLES - 2 * len(READS) - 2
 
 
 def bus_plan(coarse, preset_word):
@@ -43,8 +44,7 @@ def bus_plan(coarse, preset_word):
             (WRITES_AT + 1, registers.INTEG_PRESET, 1, preset_word),
             (WRITES_AT + 2, registers.CONTROL, 1, registers.ENABLE | registers.PRESET_MODE),
             (WRITES_AT + 3, registers.STATUS, 0, 0)]
-    first_read = CYCLES - 2 * len(READS) - 2
-    plan += [(first_read + 2 * index, address, 0, 0) for index, address in enumerate(READS)]
+    plan += [(FIRST_READ + 2 * index, address, 0, 0) for index, address in enumerate(READS)]
     plan.append((CYCLES - 2, registers.STATUS, 0, 0))
     return plan
 
@@ -70,10 +70,6 @@ def deck(corner, coarse, preset_word, stop):
     coarse_n = " ".join(f"coarse_n{bit}" for bit in reversed(range(loop.COARSE_BITS)))
     fine_n = " ".join(f"fine_n{unit}" for unit in reversed(range(loop.FINE_UNITS)))
     read_v = " ".join(f"rd{bit}" for bit in reversed(range(16)))
-    drives = [f"xcoarse_drive{bit} coarse_n{bit} 0 0 vddi vddi c{bit} sky130_fd_sc_hd__inv_1"
-              for bit in range(loop.COARSE_BITS)]
-    drives += [f"xfine_drive{unit} fine_n{unit} 0 0 vddi vddi d{unit} sky130_fd_sc_hd__inv_1"
-               for unit in range(loop.FINE_UNITS)]
     fine_sum = " + ".join(f"v(f{unit})" for unit in range(loop.FINE_UNITS))
     rdata = " ".join(f"v(rd{bit})" for bit in range(16))
     return f"""* whole logic in preset mode on transistors
@@ -88,11 +84,9 @@ xdetector ref q4 early vdda 0 bbpd
 xretime q4 {data} {fine} vdda 0 retime
 xarm_drive arm_n 0 0 vddi vddi arm sky130_fd_sc_hd__inv_1
 
-* logic inputs, each loaded as a kit gate input, and the clock tree stand-ins
-""" + "\n".join(f"xs{bit}_load s{bit} 0 0 vddi vddi s{bit}_n sky130_fd_sc_hd__inv_1" for bit in range(5)) + f"""
-xearly_load early 0 0 vddi vddi early_n sky130_fd_sc_hd__inv_1
-xclock_a q4 0 0 vddi vddi ckv32_n sky130_fd_sc_hd__inv_2
-xclock_b ckv32_n 0 0 vddi vddi ckv32_logic sky130_fd_sc_hd__inv_4
+* logic inputs, each loaded as a kit gate input
+""" + loop.logic_loads() + f"""
+* REF into the logic through a clock tree stand-in
 xref_clock_a ref 0 0 vddi vddi ref_clk_n sky130_fd_sc_hd__inv_2
 xref_clock_b ref_clk_n 0 0 vddi vddi ref_clk_logic sky130_fd_sc_hd__inv_4
 {loop.reference(vdd, FIRST_REF)}
@@ -113,8 +107,7 @@ acosim [{" ".join(bus_bits)} {" ".join(snap_bits)} early_bit reset_bit clock_bit
 aoutputs [{coarse_out} {fine_out} arm_bit lock_bit bias_bit dco_bit {read_out}]
 + [{coarse_n} {fine_n} arm_n lock_v bias_v dco_v {read_v}] to_analog
 .model to_analog dac_bridge(out_low=0 out_high={vdd:.4g} out_undef={vdd / 2:.4g} t_rise=30p t_fall=30p)
-""" + "\n".join(drives) + f"""
-
+""" + loop.code_drives() + f"""
 {loop.start_conditions(vdd, SEARCH_COARSE, SEARCH_COUNT)}
 * fine code probe, not part of the loop
 bcount fine_count 0 v=({fine_sum})/{vdd}
@@ -145,13 +138,11 @@ def main():
     words = registers.read_words(time, [wave[f"rd{bit}"] for bit in range(16)], corner.vdd, ref_edges[:-1])
 
     # status at every edge from the writes on; each read address is held for two edges
-    plan = bus_plan(coarse, preset_word)
     status_from = WRITES_AT + 4
-    first_read = plan[4][0]
-    statuses = [registers.Status.from_word(int(word)) for word in words[status_from:first_read]]
+    statuses = [registers.Status.from_word(int(word)) for word in words[status_from:FIRST_READ]]
     states = [status.state_name for status in statuses]
     locked_at = next((status_from + index for index, status in enumerate(statuses) if status.lock), None)
-    reads = {address: int(words[edge + 1]) for edge, address, _, _ in plan[4:-1]}
+    reads = {address: int(words[FIRST_READ + 2 * index + 1]) for index, address in enumerate(READS)}
     final = registers.Status.from_word(int(words[-1]))
 
     arm_falls = crossings(time, wave["arm"], level, "fall")

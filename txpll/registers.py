@@ -3,7 +3,8 @@
 The bench writes registers with the levels of bus_addr, bus_write and
 bus_wdata set a quarter of a reference cycle before a REF edge and held until
 the next entry, away from both edges of the REF source, and reads bus_rdata,
-which the block registers on REF, half a cycle after each edge. Addresses and fields are those of rtl/txpll_regs.sv."""
+which the block registers on REF, half a cycle after each edge. Addresses and
+fields are those of rtl/txpll_regs.sv."""
 
 from dataclasses import dataclass
 

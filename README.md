@@ -89,9 +89,9 @@ The project needs `signoff`, the sign-off tool of this workplace, on the PATH. `
 
 The closed loop on transistors is the longest run. The loop deck holds about 570 MOSFETs (kit cells included) besides the bank resistors and MIMs and runs about 50 steps a DCO cycle for 718 ns, almost all of it device evaluation. The loop bench is listed first in `signoff/txpll.toml`, so its corners start at once. In the clean-clone run of `.ci/run` at commit ca9f44f on the eight cores of the machine of this work, the whole of CI took 25 minutes, with the loop corners at 17 (tt), 16 (ss_hot) and 19 (ff_cold) minutes and every other bench done by the 12th minute of sign-off. That machine ran the loop deck at about 1.2 s of CPU a nanosecond. The same work took 56 minutes in the clean-clone run at commit 1c399bb, on a machine that ran the deck at about 3 s a nanosecond, and the landing of that work took 61 minutes in the project's CI. The 30-minute aim therefore holds on the machine of this work and not on the slower one, with the loop unchanged. The two-run form, which would hold it on either, is not built and stands in `signoff/pending`.
 
-Three things stand in the way of its transistor run, which would start in lock in the fine gear from a settling run on fitted models. The logic can now start there (`start_fine`), and a fine gear that loses the phase falls back to the middle gear rather than to acquisition. But in the model on the tt test tank (`tests/cases/tank_tt.json`, 100-cycle runs with `start_fine`) such a start stays in the fine gear only with the word within about 0.05 unit and the start error inside a window about 4 ps wide, -1 to +3 ps late at the exact word. The loop deck's DCO settles 0.1 to 0.35 unit from where the oscillator deck's fit puts it (preset against mean fine code in the table above), so the word would have to be measured in the loop deck itself. The loop deck's flip point is 5 to 8 ps from the phase detector bench's (the settled phase in the table above against the detector offset in the datasheet), since the detector decides on the slope of the loaded q4 edge, so the phase would need a REF sweep in that deck too. And for its first 40 ns or so the deck's DCO runs 1 to 2 units slow (the transistor start against the model's in `doc/plots/lock_transient.png`), so the release would wait for it.
+Three things stand in the way of its transistor run, which would start in lock in the fine gear from a settling run on fitted models. The logic can now start there (`start_fine`), and a fine gear that loses the phase falls back to the middle gear rather than to acquisition. But in the model on the tt test tank (`tests/cases/tank_tt.json`, 100-cycle runs with `start_fine`, by hand with the logic of commit 22cc9e6) such a start stays in the fine gear only with the word within about 0.05 unit and the start error inside a window about 4 ps wide, -1 to +3 ps late at the exact word. The loop deck's DCO settles 0.1 to 0.35 unit from where the oscillator deck's fit puts it (preset against mean fine code in the table above), so the word would have to be measured in the loop deck itself. The loop deck's flip point is 5 to 8 ps from the phase detector bench's (the settled phase in the table above against the detector offset in the datasheet), since the detector decides on the slope of the loaded q4 edge, so the phase would need a REF sweep in that deck too. And for its first 40 ns or so the deck's DCO runs 1 to 2 units slow (the transistor start against the model's in `doc/plots/lock_transient.png`), so the release would wait for it.
 
-Simulator settings gain little. ngspice's device bypass took 12 % off a 60 ns run of the tt loop deck, but in a whole run with it the divider missed its start after the restart (the first ckv32 edge came at 36 ns instead of 7.7 ns), so it is not used. Gear integration made the run slower. Device evaluation is three quarters of the time (`rusage all` on a 24 ns run: 45 s of 60 s in matrix loads, 3428 equations). The retime block is 184 of the deck's MOSFETs; a 108 ns run of the tt loop deck without it (16 resistors in its place, measured only) took 56.5 s against 87.6 s. The step rate also depends on the machine: on the machine of this work a 308 ns run of the tt loop deck took 374 s (1.2 s a nanosecond), and eight 48 ns runs side by side took 50 to 59 s each against 46 s alone, so the 3 s a nanosecond of the CI machine comes from a slower machine, not from sharing it.
+Simulator settings gain little. ngspice's device bypass took 12 % off a 60 ns run of the tt loop deck, but in a whole run with it the divider missed its start after the restart (the first ckv32 edge came at 36 ns instead of 7.7 ns), so it is not used. Gear integration made the run slower. Device evaluation is three quarters of the time (`rusage all` on a 24 ns run: 45 s of 60 s in matrix loads, 3428 equations). The retime block is 184 of the deck's MOSFETs; a 108 ns run of the tt loop deck of commit d468c23 without it (schematic, by hand, 16 resistors in its place, measured only) took 56.5 s against 87.6 s. The step rate also depends on the machine: on the machine of this work a 308 ns run of the tt loop deck of commit d468c23 (schematic, by hand) took 374 s (1.2 s a nanosecond), and eight 48 ns runs side by side took 50 to 59 s each against 46 s alone, so the 3 s a nanosecond of the CI machine comes from a slower machine, not from sharing it.
 
 | CI step, clean-clone run at ca9f44f on eight cores | Minutes |
 |---|---|
