@@ -9,12 +9,21 @@ cenb  enb vss 1f $ wire
 
 * bias diode and tail
 xdiode ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ one unit of the 1:30 mirror, long for matching
-xtail  tail  ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 m=30 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ thirty units, 3 mA
-xoff   ibias enb   vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks the 100 uA input and holds the tail gate low
+xtail  tail  tgate vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 m=30 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ thirty units, 3.4 mA at tt from the bias block's 115 uA
+xoff   ibias enb   vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks the bias input and, through the filter, pulls the tail gate low
 cbias  ibias vss 5f $ wire
+
+* mirror gate filter
+* The tail multiplies the noise current of the bias block and the diode by 30.
+* A 3 MHz pole keeps that noise off the tail above the loop bandwidth, and its
+* 50 ns settle is short against the 32 reference cycles that the sequencer
+* waits after enabling the DCO.
+xrtg   ibias tgate vss sky130_fd_pr__res_high_po_0p35 l=50 $ about 51 k
+xctg   tgate vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF
+ctg    tgate vss 2f $ wire
 ctail  tail  vss 10f $ wire
 
 * cross-coupled pair
-xpp tp tn tail vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=24 ad=6.96 as=7.54 pd=54.96 ps=59.54 $ wide for gm/Id near 9, about 13.5 mS at 1.5 mA (12 mS at ss_hot)
+xpp tp tn tail vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=24 ad=6.96 as=7.54 pd=54.96 ps=59.54 $ wide for gm/Id near 9, about 15 mS at 1.7 mA (13 mS at ss_hot)
 xpn tn tp tail vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=24 ad=6.96 as=7.54 pd=54.96 ps=59.54 $ matches xpp
 .ends dco_pair

@@ -4,8 +4,8 @@
 * shrinks the step but also steadies it over the corners, since the poly moves
 * far less than the switch junction. A single switch finger wins back the step.
 .subckt fine_cell tp tn xp xn vss f
-xcapp xp ap sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ 5.1 fF, a little larger than the coarse unit
-xcapn xn an sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 $ as xcapp
+xcapp xp ap sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42 $ about 5 fF, a little larger than the coarse unit; 1.45 gave a 0.51 MHz step at ss_cold
+xcapn xn an sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42 $ as xcapp
 xswp ap f vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 as=0.435 pd=2.29 ps=3.435 $ one 2 um finger, about 2.4 fF of step at the inner node; its loss is diluted by the divider
 xswn an f vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.29 as=0.435 pd=2.29 ps=3.435 $ as xswp
 xuppp ap tp  vss sky130_fd_pr__res_high_po_0p35 l=100 $ about 100 k, long since an on unit puts it across the tank

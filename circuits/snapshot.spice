@@ -16,8 +16,8 @@ Xr1_pre_p r1_y ck_div vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0
 Xr1_eval_n r1_y r1_x r1_yn vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78                  $ y falls within a half cycle at ss
 Xr1_evalck_n r1_yn ck_div vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78               $ as r1_eval_n
 Xr1_out_p ref_1 r1_y vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18                    $ drives r2 and the window gate, about 5 fF
-Xr1_outck_n ref_1 ck_div r1_qn vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78              $ two in series, falling ref_1 opens the window
-Xr1_out_n r1_qn r1_y vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78                    $ as r1_outck_n
+Xr1_outck_n ref_1 ck_div r1_qn vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18              $ two in series, ref_1 falls within the half cycle at ss_cold; at 1 um the restart at ff_cold took 30 cycles
+Xr1_out_n r1_qn r1_y vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18                    $ as r1_outck_n
 Cr1_x r1_x vss 0.5f                                                                                                    $ wire
 Cr1_y r1_y vss 0.5f                                                                                                    $ wire
 Cref_1 ref_1 vss 1.5f                                                                                                  $ wire

@@ -114,7 +114,7 @@ def test_tank_devices_resolve_from_the_circuits(tmp_path):
     _, columns, terminals = dco_range.transient_deck(corner, 5, 3, tmp_path / "run.txt", circuits_text())
     assert len(terminals) == 3 + 2 * (dco_range.COARSE_BITS + dco_range.FINE_UNITS) + 2
     assert terminals["xcore.xpair.xpp"] == {"d": "tp", "g": "tn", "s": "xcore.xpair.tail", "b": "vss"}
-    assert terminals["xcore.xpair.xtail"] == {"d": "xcore.xpair.tail", "g": "ibias", "s": "vss", "b": "vss"}
+    assert terminals["xcore.xpair.xtail"] == {"d": "xcore.xpair.tail", "g": "xcore.xpair.tgate", "s": "vss", "b": "vss"}
     assert terminals["xbuffer.xinn"] == {"d": "xbuffer.m1p", "g": "tn", "s": "xbuffer.tail1", "b": "vss"}
     assert terminals["xcore.xcoarse.xbit2.xswn"]["d"] == "xcore.xcoarse.xbit2.an"
     assert [terminals[f"xcore.xcoarse.xbit{k}.xswp"]["g"] for k in range(4)] == ["vdd", "vss", "vdd", "vss"]
