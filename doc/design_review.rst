@@ -322,9 +322,16 @@ far its fix is built.
        res high the DCO swings 0.18 V at coarse 511 and the buffer gives no
        clock.
      - high
-     - Not built. ss_cold is a sign-off corner, and every row that fails
-       there is listed with its figure.
-     - Every bench at ss_cold in CI.
+     - In part. The bias blends a constant-gm core and a threshold-referenced
+       core per output, with the tail mirror's gate behind a 3 MHz filter;
+       the buffer, the fine unit and the snapshot's REF retiming were sized
+       for ss_cold (design notes, Bias over the corners). The DCO, buffer,
+       snapshot and model rows now hold at ss_cold. The divider's first stage
+       still divides by 3 at 3.6 GHz there, and the transistor loop's phase
+       runs 14 ps peak to peak at ss_cold; both are listed with their
+       attempts.
+     - Every bench at ss_cold in CI; ``make crossings`` and
+       ``make crossings_blocks``.
    * - R10
      - Band confirmation keeps the first band whose mean lies in 4.5 to 10.5,
        so a landing at 4.6 keeps 0.6 unit to the loss limit.
@@ -356,4 +363,9 @@ far its fix is built.
      - Not built: ``txpll_top``'s preset path restarts the divider, whose
        park leaves up to 555 ps for acquisition, and its lock flag needs a
        64-cycle fine-gear window, so the run grows past today's 71 cycles.
+       The difference now shows: ``txpll_loop`` keeps its acquisition
+       integrator at the gear shift, where ``txpll_top`` loads the loop
+       monitor's mean word, and at ss_cold and ff_cold the bench's preset
+       lies 0.4 unit off the deck's own word, which the middle gear does not
+       absorb within the run (design notes, Loop at ss_cold and ff_cold).
      - Listed in ``signoff/pending``.

@@ -15,48 +15,50 @@ ilotxclock is transistor-level clocking IP on SKY130. Its first product is the 3
 
 ## Results
 
-Every figure comes from the schematic or from the model fitted to schematic block runs, since no block is drawn yet. The run is a clean-clone run of `.ci/run` at commit ca9f44f, whose design is the one committed here. Its sign-off verdict was SIGNOFF FAIL only because two rows that fail at ss_cold were listed under misspelt keys and the coarse-bank fault, whose row fails at ss_cold without it, was not listed; both are mended in `signoff/pending`, and the closing run is named in the run-time section. The figures at tt, ss_hot and ff_cold are those of the run at commit 1c399bb to the digits shown, except the model's jitter at ff_cold (0.475 against 0.477 ps). ss_cold (ss, 1.71 V, -40 C, res and cap high, coil Q 10) is a sign-off corner of the locked limits since the review of the corners; a dash there marks a bench that stopped, and every such row stands in `signoff/pending`.
+Every figure comes from the schematic or from the model fitted to schematic block runs, since no block is drawn yet. The run is the clean-clone run of `.ci/run` at commit 4b137e6, whose design is the one committed here. It ended in `SIGNOFF OPEN` with 356 tests passed, 23 of the 35 specification items met and 4 of 4 faults caught; every failure stands in `signoff/pending`. ss_cold (ss, 1.71 V, -40 C, res and cap high, coil Q 10) is the fourth sign-off corner of the locked limits. The bias, the buffer and the fine unit changed for it in this commit (design notes, Bias over the corners), so every column moved from the earlier runs.
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_cold | From |
 |---|---|---|---|---|---|---|
-| range_low (GHz) | at most 3.12 | 2.774 | 2.489 | 3.109 | - (dco_range stops at coarse 511) | schematic |
-| range_high (GHz) | at least 3.28 | 3.619 | 3.358 | 3.916 | - | schematic |
-| band_overlap (MHz) | at least 0.5 | 0.982 | 0.709 | 1.027 | - | schematic |
-| fine_step (MHz) | at most 0.5 | 0.435 | 0.494 | 0.369 | - | schematic |
-| device_voltage (V) | at most 1.95 | 1.805 | 1.718 | 1.893 | - | schematic |
-| duty_cycle (%), 5 mismatch samples | 47 to 53 | 50.32 to 50.75 | 50.50 to 50.92 | 50.24 to 50.67 | - (no clock at ck_ser) | schematic |
-| lock_typical, lock_corners | 1 | 1 | 1 | 1 | - (no ckv32 in the timing run) | schematic |
-| lock_phase (ps peak to peak) | at most 10 | 1.98 | 2.43 | 1.97 | - | schematic |
-| power (mW) | at most 90 at tt | 12.41 | | | | schematic |
-| mismatch_spur (dBc), 4 samples | at most -45 | -65.41 to -65.34 | -64.32 to -64.23 | -66.80 to -66.69 | -64.04 to -63.99 | model |
-| jitter (ps rms, 10 kHz to 50 MHz, an estimate) | at most 1.5 (stretch 1.2) | 0.510 | 0.540 | 0.475 | - (model bench stops at its DCO run) | model |
-| lock_time (us), worst of 40 starts | at most 10 | 8.23 | 8.62 | 9.08 | - | model, RTL in cocotb |
-| bandwidth (MHz) | 1 to 4 | 1.77 | 1.98 | 1.59 | - | model |
-| peaking (dB) | at most 1 | 0.59 | 0.53 | 0.52 | - | model |
-| agreement (%), model against transistors | at most 20 | 19.11 | 16.42 | 5.77 | - | model and schematic |
+| range_low (GHz) | at most 3.12 | 2.776 | 2.490 | 3.112 | 2.491 | schematic |
+| range_high (GHz) | at least 3.28 | 3.613 | 3.358 | 3.893 | 3.377 | schematic |
+| band_overlap (MHz) | at least 0.5 | 0.832 | 0.561 | 0.873 | 0.680 | schematic |
+| fine_step (MHz) | at most 0.5 | 0.408 | 0.468 | 0.338 | 0.483 | schematic |
+| device_voltage (V) | at most 1.95 | 1.806 | 1.719 | 1.895 | 1.713 | schematic |
+| duty_cycle (%), 5 mismatch samples | 47 to 53 | 50.19 to 50.55 | 50.66 to 51.11 | 49.87 to 50.27 | 50.31 to 50.67 | schematic |
+| lock_typical, lock_corners | 1 | 1 | 1 | 1 | 0 (listed) | schematic |
+| lock_phase (ps peak to peak) | at most 10 | 2.32 | 1.62 | 9.87 | 14.28 (listed) | schematic |
+| power (mW) | at most 90 at tt (stretch 15) | 14.07 | | | | schematic |
+| mismatch_spur (dBc), 4 samples | at most -45 | -65.96 to -65.85 | -64.78 to -64.73 | -67.59 to -67.42 | -64.51 to -64.45 | model |
+| jitter (ps rms, 10 kHz to 50 MHz, an estimate) | at most 1.5 (stretch 1.2) | 0.440 | 0.498 | 0.371 | 0.578 | model |
+| lock_time (us), worst of 40 starts | at most 10 | 9.10 | 8.70 | 8.78 | 8.93 | model, RTL in cocotb |
+| bandwidth (MHz) | 1 to 4 | 1.74 | 1.90 | 1.49 | 1.92 | model |
+| peaking (dB) | at most 1 | 0.57 | 0.52 | 0.47 | 0.57 | model |
+| agreement (%), model against transistors | at most 20 | 14.82 | 16.19 | 14.27 | 17.52 | model and schematic |
 | logic_bench, logic_reset (failures, unknowns) | 0 | 0, 0 | | | | RTL |
 | bbpd_hysteresis (ps), the project's own | -1 to 1 | 0.18 | -0.09 | -0.05 | -0.02 | schematic |
 
-The project's own block rows held at tt, ss_hot and ff_cold in the same run: the divider divides from 2.6 to 3.6 GHz and restarts in 29 cycles with its first q4 edge 77, 555 and -43 ps from REF, the snapshot's summed count is off by at most 1 cycle with the word stable 9.6 ns after its strobe, the phase detector flips at -2.64, -2.65 and -1.45 ps with no wrong decision and its two sweep directions within 0.2 ps, and the retime flops capture every word with 200 ps or more of hold margin. At ss_cold the phase detector (flip point -7.9 ps) and the retime (197.5 ps of hold margin) hold their rows, while the divider has no ck_div to divide and the snapshot's strobe moves no bit, because the buffer gives no clock there (design review, R9).
+The project's own block rows held at tt, ss_hot and ff_cold in the same run: the divider divides from 2.6 to 3.6 GHz and restarts in 29 cycles with its first q4 edge 77, 236 and -42 ps from REF, the snapshot's summed count is off by at most 1 cycle with the word stable 9.6 ns after its strobe, the phase detector flips at -2.65, -2.65 and -1.45 ps with no wrong decision and its two sweep directions within 0.2 ps, and the retime flops capture every word with 200 ps or more of hold margin. At ss_cold the snapshot, the phase detector (flip point -7.9 ps) and the retime (197.1 ps of hold margin) hold their rows. The divider's first stage divides by 3 at 3.6 GHz there, so the divider bench stops and its four rows are listed; the DCO itself reaches only 3.38 GHz at ss_cold.
+
+Two loop figures are not good enough yet. At ss_cold the transistor loop does not lock within its run, and at ff_cold it locks with 9.87 ps peak to peak against the 10 ps limit, where the run at commit ca9f44f gave 1.97 ps. Both runs show the same fault: after acquisition the middle gear starts about 0.4 unit from the word that the loop deck needs, the phase walks away from the detector's flip point for about 30 cycles while the middle gear's integral removes that error, the run of 32 equal decisions sends the filter back to acquisition at cycle 46, and the judged window still holds the reacquisition (design notes, Loop at ss_cold and ff_cold).
 
 The loop filter has three gears. It leaves acquisition on a swing of the phase detector, settles the frequency in a middle gear, and takes the fine gains of 1/16 and 1/2048 unit, from the middle gear's mean word, once the middle gear's decisions balance and change sign often (see `doc/design_notes.md`, "Loop gains"). Bandwidth and peaking are met with them at every corner. Band search reads its last error at the corner's own counts per coarse LSB, so targets near a band edge need at most one band move after it. The loop bench also runs the model from the transistor loop's presets and start error and prints the agreement of the two starts (defined in `doc/datasheet.md`, "Loop model"). The reference spur and the flow are not built.
 
 The closed loop runs every analog block on transistors with the logic in d_cosim. It finds its band by simulation, presets the coarse code and the integrator, places REF so that ckv32 starts about 24 ps late, and runs 71 reference cycles, so that the last 20 lie in the fine gear. Lock needs every count right, the phase within 10 ps peak to peak, under 1 ps of drift and a mean fine code of 4 to 11. The start error is measured from where the phase settles, and the start ratio divides it by half the settled peak-to-peak phase. The drift is the mean phase of the judged window's second half less its first half's.
 
-| Loop run | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| coarse code, integrator preset (fine code) | 204, 7.79 | 62, 9.26 | 435, 8.36 |
-| fine gain (MHz a unit) | 0.417 | 0.473 | 0.362 |
-| start error (ps), start ratio | 32.8, 33.2 | 33.8, 27.9 | 28.7, 29.2 |
-| settled phase (ps), mean fine code | -9.5, 7.51 | -10.8, 9.10 | -7.0, 8.45 |
-| drift over the judged window (ps) | 0.26 | 0.07 | 0.20 |
-| minutes in CI | 44 | 42 | 48 |
+| Loop run | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|
+| coarse code, integrator preset (fine code) | 205, 9.45 | 63, 8.43 | 437, 8.19 | 69, 5.61 |
+| fine gain (MHz a unit) | 0.391 | 0.446 | 0.331 | 0.465 |
+| start error (ps), start ratio | 30.7, 26.5 | 29.4, 36.3 | 35.6, 7.2 | 64.7, 9.1 |
+| settled phase (ps), mean fine code | -9.75, 9.50 | -10.60, 8.40 | -9.05, 8.60 | -16.69, 5.90 |
+| drift over the judged window (ps) | 0.54 | 0.08 | 0.66 | 0.55 |
+| minutes in CI | 24 | 24 | 27 | 24 |
 
-Every corner has settled when it is judged, with the drift well under 1 ps and about 2 ps of phase peak to peak in the fine gear. The settled phase sits 7 to 11 ps early on the 0.9 V crossings, because the sense-amplifier flop decides on the slope of the heavily loaded q4 edge.
+At tt and ss_hot the loop has settled when it is judged, with about 2 ps of phase peak to peak in the fine gear. At ff_cold and ss_cold the judged window holds the reacquisition described above. The settled phase sits 9 to 11 ps early on the 0.9 V crossings at the first three corners and 17 ps early at ss_cold, because the sense-amplifier flop decides on the slope of the heavily loaded q4 edge, which is slowest there.
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
-The lock transient is generated by `python3 -m txpll.plots RUN_FOLDER doc/plots` from the tt loop folder of CI's run at commit 1c399bb, with the model's start from the same presets drawn beside it. The phase noise by source (`doc/plots/jitter_spectra.png`, from the tt model folder of the same run) comes from the same command on a model folder.
+The lock transient is generated by `python3 -m txpll.plots RUN_FOLDER doc/plots` from the tt loop folder of CI's run at commit 4b137e6, with the model's start from the same presets drawn beside it. The phase noise by source (`doc/plots/jitter_spectra.png`, from the tt model folder of the same run) comes from the same command on a model folder.
 
 ## Getting started
 
@@ -89,16 +91,16 @@ The project needs `signoff`, the sign-off tool of this workplace, on the PATH. `
 
 The closed loop on transistors is the longest run. The loop deck holds about 570 MOSFETs (kit cells included) besides the bank resistors and MIMs and runs about 50 steps a DCO cycle for 718 ns, almost all of it device evaluation. The loop bench is listed first in `signoff/txpll.toml`, so its corners start at once. In the clean-clone run of `.ci/run` at commit ca9f44f on the eight cores of the machine of this work, the whole of CI took 25 minutes, with the loop corners at 17 (tt), 16 (ss_hot) and 19 (ff_cold) minutes and every other bench done by the 12th minute of sign-off. That machine ran the loop deck at about 1.2 s of CPU a nanosecond. The same work took 56 minutes in the clean-clone run at commit 1c399bb, on a machine that ran the deck at about 3 s a nanosecond, and the landing of that work took 61 minutes in the project's CI. The 30-minute aim therefore holds on the machine of this work and not on the slower one, with the loop unchanged. The two-run form, which would hold it on either, is not built and stands in `signoff/pending`.
 
-Three things stand in the way of its transistor run, which would start in lock in the fine gear from a settling run on fitted models. The logic can now start there (`start_fine`), and a fine gear that loses the phase falls back to the middle gear rather than to acquisition. But in the model on the tt test tank (`tests/cases/tank_tt.json`, 100-cycle runs with `start_fine`, by hand with the logic of commit 22cc9e6) such a start stays in the fine gear only with the word within about 0.05 unit and the start error inside a window about 4 ps wide, -1 to +3 ps late at the exact word. The loop deck's DCO settles 0.1 to 0.35 unit from where the oscillator deck's fit puts it (preset against mean fine code in the table above), so the word would have to be measured in the loop deck itself. The loop deck's flip point is 5 to 8 ps from the phase detector bench's (the settled phase in the table above against the detector offset in the datasheet), since the detector decides on the slope of the loaded q4 edge, so the phase would need a REF sweep in that deck too. And for its first 40 ns or so the deck's DCO runs 1 to 2 units slow (the transistor start against the model's in `doc/plots/lock_transient.png`), so the release would wait for it.
+Three things stand in the way of its transistor run, which would start in lock in the fine gear from a settling run on fitted models. The logic can now start there (`start_fine`), and a fine gear that loses the phase falls back to the middle gear rather than to acquisition. But in the model on the tt test tank (`tests/cases/tank_tt.json`, 100-cycle runs with `start_fine`, by hand with the logic of commit 22cc9e6) such a start stays in the fine gear only with the word within about 0.05 unit and the start error inside a window about 4 ps wide, -1 to +3 ps late at the exact word. The loop deck's DCO settles 0.03 to 0.41 unit from where the oscillator deck's fit puts it (preset against mean fine code in the table above), so the word would have to be measured in the loop deck itself. The loop deck's flip point is 7 to 9 ps from the phase detector bench's (the settled phase in the table above against the detector offset in the datasheet), since the detector decides on the slope of the loaded q4 edge, so the phase would need a REF sweep in that deck too. And for its first 40 ns or so the deck's DCO runs 1 to 2 units slow (the transistor start against the model's in `doc/plots/lock_transient.png`), so the release would wait for it.
 
 Simulator settings gain little. ngspice's device bypass took 12 % off a 60 ns run of the tt loop deck, but in a whole run with it the divider missed its start after the restart (the first ckv32 edge came at 36 ns instead of 7.7 ns), so it is not used. Gear integration made the run slower. Device evaluation is three quarters of the time (`rusage all` on a 24 ns run: 45 s of 60 s in matrix loads, 3428 equations). The retime block is 184 of the deck's MOSFETs; a 108 ns run of the tt loop deck of commit d468c23 without it (schematic, by hand, 16 resistors in its place, measured only) took 56.5 s against 87.6 s. The step rate also depends on the machine: on the machine of this work a 308 ns run of the tt loop deck of commit d468c23 (schematic, by hand) took 374 s (1.2 s a nanosecond), and eight 48 ns runs side by side took 50 to 59 s each against 46 s alone, so the 3 s a nanosecond of the CI machine comes from a slower machine, not from sharing it.
 
-| CI step, clean-clone run at ca9f44f on eight cores | Minutes |
+| CI step, clean-clone run at 4b137e6 on eight cores | Minutes |
 |---|---|
-| packages, the Verilator libraries and the tests (`make test`, 356 tests) | 1.5 |
-| sign-off: every bench at every corner and sample, in parallel, the closed loop last to finish | 22 |
-| sign-off: faults (four) | 2 |
-| in all | 25 |
-| sum of the bench runs of sign-off on one core each (loop 17, 16, 19 and 1 at ss_cold; model 7, 7, 8 and 2; every other bench 39) | 117 |
+| packages, the Verilator libraries and the tests (`make test`, 356 tests) | 2 |
+| sign-off: every bench at every corner and sample, in parallel, the closed loop last to finish | 31 |
+| sign-off: faults (four) | 2.5 |
+| in all | 35 |
+| sum of the bench runs of sign-off on one core each (loop 24, 24, 27 and 24; model 10, 10, 10 and 10; every other bench 57) | 186 |
 
-The closing clean-clone run of `.ci/run`, at commit a7fd14b, ended in `SIGNOFF OPEN` with 356 tests passed and the same figures at tt, ss_hot and ff_cold. It took 29 minutes in all (sign-off 25, loop 20, 18 and 22 minutes), with the 4.4 us run of `make loop_top` on a ninth process beside it.
+That run had two more processes beside it, a by-hand run of the ss_cold loop deck and `make crossings`, and the 30-minute aim was not met. The loop now runs whole at ss_cold, a fourth loop corner, where it stopped in its timing run before; the loop corners took 24 to 27 minutes against 16 to 19 at commit ca9f44f, which had no run beside it.

@@ -1,6 +1,6 @@
 # Transmit-clock PLL datasheet
 
-The PLL makes the 3.2 GHz clock of a 6.4 Gb/s half-rate serializer from a 100 MHz reference on SKY130 at 1.8 V. It is a bang-bang digital PLL around an LC DCO with a 9-bit coarse bank and a 16-unit fine bank, whose fine code is dithered by a third-order delta-sigma modulator and shuffled by DWA. Every figure here comes from the schematic, since no block is drawn yet, and names the run that made it. CI's run is the clean-clone run of `.ci/run` at commit 1c399bb.
+The PLL makes the 3.2 GHz clock of a 6.4 Gb/s half-rate serializer from a 100 MHz reference on SKY130 at 1.8 V. It is a bang-bang digital PLL around an LC DCO with a 9-bit coarse bank and a 16-unit fine bank, whose fine code is dithered by a third-order delta-sigma modulator and shuffled by DWA. Every figure here comes from the schematic, since no block is drawn yet, and names the run that made it. CI's run is the clean-clone run of `.ci/run` at commit 4b137e6.
 
 ## Operating conditions
 
@@ -114,33 +114,33 @@ The registers are 16 bits wide. Bits not listed read 0, and writes to the status
 
 ## Performance
 
-The figures of this section come from CI's clean-clone run at commit 1c399bb (schematic, or the model where it says so). CI's clean-clone run at commit ca9f44f gave the same range, band overlap, fine step, device stress, duty cycle, DCO tail, swing and closed-loop figures at tt, ss_hot and ff_cold, to the digits shown; the other rows of the table were not compared. The fourth sign-off corner, ss_cold (ss, 1.71 V, -40 C, res and cap high, coil Q 10), has no column: there the DCO bench stops on a decaying oscillation at coarse 511, the buffer gives no clock at ck_ser, the divider and snapshot have no clock, and the loop and model benches stop in their first runs (design review R9, listed in `signoff/pending`). Of the block rows only the phase detector (flip point -7.9 ps) and the retime (hold margin 197.5 ps) hold there, and the mismatch spur, from the model, is -64.04 to -63.99 dBc.
+The figures of this section come from CI's clean-clone run at commit 4b137e6 (schematic, or the model where it says so), at the four sign-off corners. ss_cold (ss, 1.71 V, -40 C, res and cap high, coil Q 10) became the fourth corner at the review of the corners, and the bias, buffer and fine unit changed for it in that commit (design notes, Bias over the corners). At ss_cold the divider's first stage divides by 3 at 3.6 GHz, so the divider's rows are not measured there, and the transistor loop does not lock within its run; both stand in `signoff/pending`.
 
-| Figure | tt | ss_hot | ff_cold | Limit |
-|---|---|---|---|---|
-| Lowest frequency, fine code 11 (GHz) | 2.774 | 2.489 | 3.109 | at most 3.12 |
-| Highest frequency, fine code 4 (GHz) | 3.619 | 3.358 | 3.916 | at least 3.28 |
-| Least band overlap (MHz) | 0.98 | 0.71 | 1.03 | at least 0.5 |
-| Largest fine step over 3.12 to 3.28 GHz (MHz) | 0.435 | 0.494 | 0.369 | at most 0.5 |
-| Mean fine step (MHz a unit) | 0.397 | 0.450 | 0.337 | |
-| Coarse LSB (MHz) | 1.71 | 2.32 | 1.22 | |
-| DCO tail (mA) | 2.83 | 3.17 | 2.59 | |
-| Tank swing, differential peak (V) | 0.71 | 0.73 | 0.70 | |
-| Device stress on the tank, largest gate-source, gate-drain, drain-source or bulk-source (V) | 1.805 | 1.718 | 1.893 | at most 1.95 |
-| ck_ser duty cycle, 5 mismatch samples (%) | 50.32 to 50.75 | 50.50 to 50.92 | 50.24 to 50.67 | 47 to 53 |
-| Buffer supply, 5 samples (mA) | 1.75 to 1.94 | 1.73 to 1.83 | 1.75 to 1.95 | |
+| Figure | tt | ss_hot | ff_cold | ss_cold | Limit |
+|---|---|---|---|---|---|
+| Lowest frequency, fine code 11 (GHz) | 2.776 | 2.490 | 3.112 | 2.491 | at most 3.12 |
+| Highest frequency, fine code 4 (GHz) | 3.613 | 3.358 | 3.893 | 3.377 | at least 3.28 |
+| Least band overlap (MHz) | 0.83 | 0.56 | 0.87 | 0.68 | at least 0.5 |
+| Largest fine step over 3.12 to 3.28 GHz (MHz) | 0.408 | 0.468 | 0.338 | 0.483 | at most 0.5 |
+| Mean fine step (MHz a unit) | 0.372 | 0.428 | 0.309 | 0.441 |  |
+| Coarse LSB (MHz) | 1.70 | 2.32 | 1.19 | 2.34 |  |
+| DCO tail (mA) | 3.48 | 3.63 | 3.45 | 2.46 |  |
+| Tank swing, differential peak (V) | 0.88 | 0.84 | 0.92 | 0.58 |  |
+| Device stress on the tank, largest gate-source, gate-drain, drain-source or bulk-source (V) | 1.806 | 1.719 | 1.895 | 1.713 | at most 1.95 |
+| ck_ser duty cycle, 5 mismatch samples (%) | 50.19 to 50.55 | 50.66 to 51.11 | 49.87 to 50.27 | 50.31 to 50.67 | 47 to 53 |
+| Buffer supply, 5 samples (mA) | 1.97 to 2.01 | 1.73 to 1.76 | 2.22 to 2.27 | 1.71 to 1.74 |  |
 
 Every row of this table comes from CI's run, in which the tank drives the real output buffer and divider. The design notes explain why drain-to-bulk voltage is not counted and give each part of the figure.
 
-| Closed loop on transistors | tt | ss_hot | ff_cold | Limit |
-|---|---|---|---|---|
-| Locked (every cycle counts 32, phase within 10 ps with under 1 ps of drift, mean code 4 to 11) | 1 | 1 | 1 | 1 |
-| REF-to-ckv32 phase over the last 20 cycles, peak to peak (ps) | 1.98 | 2.43 | 1.97 | at most 10 |
-| Drift of the mean phase between the halves of those cycles (ps) | 0.26 | 0.07 | 0.20 | under 1 |
-| Mean fine code in lock | 7.51 | 9.10 | 8.45 | 4 to 11 |
-| Start error from the settled phase (ps) | 32.8 | 33.8 | 28.7 | |
-| Agreement of the start with the model's (%) | 19.11 | 16.42 | 5.77 | at most 20 |
-| Analog supply power in lock (mW) | 12.4 | 11.9 | 13.6 | at most 90 at tt |
+| Closed loop on transistors | tt | ss_hot | ff_cold | ss_cold | Limit |
+|---|---|---|---|---|---|
+| Locked (every cycle counts 32, phase within 10 ps with under 1 ps of drift, mean code 4 to 11) | 1 | 1 | 1 | 0 | 1 |
+| REF-to-ckv32 phase over the last 20 cycles, peak to peak (ps) | 2.32 | 1.62 | 9.87 | 14.28 | at most 10 |
+| Drift of the mean phase between the halves of those cycles (ps) | 0.54 | 0.08 | 0.66 | 0.55 | under 1 |
+| Mean fine code in lock | 9.50 | 8.40 | 8.60 | 5.90 | 4 to 11 |
+| Start error from the settled phase (ps) | 30.7 | 29.4 | 35.6 | 64.7 |  |
+| Agreement of the start with the model's (%) | 14.82 | 16.19 | 14.27 | 17.52 | at most 20 |
+| Analog supply power in lock (mW) | 14.1 | 12.8 | 16.1 | 10.3 | at most 90 at tt |
 
 The loop figures come from a noiseless transient: the phase figures are the loop's own limit cycle and settling, not random jitter.
 
@@ -169,50 +169,50 @@ The edge-by-edge model (`txpll/model`) runs the loop one DCO edge at a time. Eac
 
 ### Results
 
-The model's figures below come from CI's clean-clone run of `.ci/run` at commit 1c399bb (`signoff run`, model bench), with the schematic's block runs.
+The model's figures below come from CI's clean-clone run of `.ci/run` at commit 4b137e6 (`signoff run`, model bench), with the schematic's block runs.
 
-| Figure | tt | ss_hot | ff_cold | Limit |
-|---|---|---|---|---|
-| Fine-gear bandwidth (MHz) | 1.77 | 1.98 | 1.59 | 1 to 4 |
-| Jitter peaking (dB) | 0.59 | 0.53 | 0.52 | at most 1 |
-| DCO drift at a fixed code (MHz per degree) | -0.0387 | -0.0535 | -0.0158 | |
-| Warming held from fine code 4.5 (degrees) | 5.18 | 4.25 | 10.8 | |
-| Cooling held from fine code 10.5 (degrees) | 5.09 | 4.18 | 10.6 | |
-| Band, centre fine code | 195, 6.15 | 56, 6.26 | 423, 6.16 | |
-| Detector offset (ps) | -2.64 | -2.65 | -1.45 | |
-| Divider delay, ck_div to ckv32 (ps) | 474 | 612 | 367 | |
-| Phase error in lock, noiseless (ps rms) | 0.52 | 0.58 | 0.43 | |
+| Figure | tt | ss_hot | ff_cold | ss_cold | Limit |
+|---|---|---|---|---|---|
+| Fine-gear bandwidth (MHz) | 1.74 | 1.90 | 1.49 | 1.92 | 1 to 4 |
+| Jitter peaking (dB) | 0.57 | 0.52 | 0.47 | 0.57 | at most 1 |
+| DCO drift at a fixed code (MHz per degree) | -0.0697 | -0.0719 | -0.0757 | -0.0900 |  |
+| Warming held from fine code 4.5 (degrees) | 2.69 | 3.01 | 2.06 | 2.48 |  |
+| Cooling held from fine code 10.5 (degrees) | 2.65 | 2.96 | 2.03 | 2.44 |  |
+| Band, centre fine code | 195, 8.67 | 56, 9.58 | 425, 5.74 | 62, 8.42 |  |
+| Detector offset (ps) | -2.64 | -2.65 | -1.45 | -7.90 |  |
+| Divider delay, ck_div to ckv32 (ps) | 474 | 612 | 367 | 597 |  |
+| Phase error in lock, noiseless (ps rms) | 0.48 | 0.52 | 0.40 | 0.56 |  |
 
 Both loop rows are met at every corner with the fine gains of 1/16 unit proportional and 1/2048 unit integral. At the first-cut fine gains (1/4 and 1/64 unit, now the middle gear) the proportional step alone put the bandwidth near 8 MHz, and the two-cycle latency took most of the phase margin, which gave 3 to 3.7 dB of peaking.
 
 ### Integrated jitter
 
-The random sources are estimates from simulated sensitivities and device noise, since ngspice has no periodic noise analysis and its devices are silent in transient. `txpll/noise.py` takes the free-running DCO's phase noise from charge kicks in one transient (the impulse sensitivity function) and `.noise` at frozen points of the cycle, and its 1/f^3 corner from the flicker of the pair and of the tail. The edges of REF, ckv32, the detector's decision and ck_ser get white jitter from `.noise` along each edge's path, and REF adds the crystal oscillator's floor of -150 dBc/Hz. The model bench runs these decks at its own corner, which takes about two thirds of its time. The table comes from the model bench of CI's run at commit 1c399bb (model).
+The random sources are estimates from simulated sensitivities and device noise, since ngspice has no periodic noise analysis and its devices are silent in transient. `txpll/noise.py` takes the free-running DCO's phase noise from charge kicks in one transient (the impulse sensitivity function) and `.noise` at frozen points of the cycle, and its 1/f^3 corner from the flicker of the pair and of the tail. The edges of REF, ckv32, the detector's decision and ck_ser get white jitter from `.noise` along each edge's path, and REF adds the crystal oscillator's floor of -150 dBc/Hz. The model bench runs these decks at its own corner, which takes about two thirds of its time. The table comes from the model bench of CI's run at commit 4b137e6 (model).
 
-| Random source | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| DCO phase noise at 1 MHz, 1/f^2 region (dBc/Hz) | -118.06 | -117.24 | -118.67 |
-| DCO 1/f^3 corner (MHz) | 3.09 | 1.21 | 4.27 |
-| REF edge, with the crystal floor (fs rms) | 503.5 | 504.0 | 503.4 |
-| ckv32 edge, divider (fs rms) | 115.1 | 176.8 | 95.8 |
-| Detector decision (fs rms) | 71.3 | 118.7 | 60.7 |
-| ck_ser edge, output buffer (fs rms) | 84.7 | 103.1 | 81.6 |
+| Random source | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|
+| DCO phase noise at 1 MHz, 1/f^2 region (dBc/Hz) | -119.66 | -118.35 | -120.77 | -117.18 |
+| DCO 1/f^3 corner (kHz) | 324 | 219 | 19 | 4493 |
+| REF edge, with the crystal floor (fs rms) | 503.5 | 504.0 | 503.4 | 503.8 |
+| ckv32 edge, divider (fs rms) | 115.5 | 177.3 | 96.1 | 127.2 |
+| Detector decision (fs rms) | 71.3 | 118.7 | 60.7 | 73.9 |
+| ck_ser edge, output buffer (fs rms) | 69.5 | 88.9 | 60.5 | 77.8 |
 
 In the model each DCO period gets white jitter that gives the measured level at 1 MHz, plus a seeded 1/f frequency noise that equals it at the flicker corner, so the 1/f^3 region below the corner is in. A test checks both regions against a known level. REF, ckv32 and the detector get one Gaussian draw per reference cycle and ck_ser one per edge. Every stream has its own fixed seed.
 
-| Jitter at ck_ser, 10 kHz to 50 MHz (ps rms) | tt | ss_hot | ff_cold | Limit |
-|---|---|---|---|---|
-| Total, every source (`jitter_ps`) | 0.510 | 0.540 | 0.477 | at most 1.5, stretch 1.2 |
-| DCO, random | 0.194 | 0.133 | 0.228 | |
-| Reference, random | 0.164 | 0.162 | 0.171 | |
-| Divider, random | 0.071 | 0.059 | 0.090 | |
-| Phase detector, random | 0.050 | 0.062 | 0.079 | |
-| Output buffer, random | 0.015 | 0.017 | 0.014 | |
-| Limit cycle with detector quantisation, deterministic | 0.096 | 0.113 | 0.077 | |
-| Modulator quantisation, deterministic | 0.413 | 0.477 | 0.344 | |
-| All parts summed in quadrature | 0.502 | 0.540 | 0.469 | |
+| Jitter at ck_ser, 10 kHz to 50 MHz (ps rms) | tt | ss_hot | ff_cold | ss_cold | Limit |
+|---|---|---|---|---|---|
+| Total, every source (`jitter_ps`) | 0.440 | 0.498 | 0.371 | 0.578 | at most 1.5, stretch 1.2 |
+| DCO, random | -0.027 | 0.087 | 0.072 | 0.242 |  |
+| Reference, random | 0.131 | 0.160 | 0.150 | 0.132 |  |
+| Divider, random | -0.064 | 0.091 | 0.070 | 0.034 |  |
+| Phase detector, random | -0.075 | 0.061 | 0.053 | -0.026 |  |
+| Output buffer, random | 0.013 | 0.014 | 0.009 | 0.015 |  |
+| Limit cycle with detector quantisation, deterministic | 0.109 | 0.109 | 0.072 | 0.105 |  |
+| Modulator quantisation, deterministic | 0.389 | 0.443 | 0.321 | 0.460 |  |
+| All parts summed in quadrature | 0.412 | 0.504 | 0.379 | 0.547 |  |
 
-The figures come from the model bench of CI's run at commit 1c399bb, with the schematic's block runs. Both jitter rows are met at every corner. With the fine gains the loop's own limit cycle has fallen to about 0.1 ps, and the modulator's quantisation is now the largest part. The narrower loop also lets through more of the DCO's own noise than the first-cut gains did.
+The figures come from the model bench of CI's run at commit 4b137e6, with the schematic's block runs. Both jitter rows are met at every corner. With the fine gains the loop's own limit cycle has fallen to about 0.1 ps, and the modulator's quantisation is now the largest part. The narrower loop also lets through more of the DCO's own noise than the first-cut gains did.
 
 The parts need not add in quadrature to the total. A bang-bang detector's gain falls as the jitter at its input rises, so every source changes the loop that carries the others, and noise at the detector breaks up the noiseless limit cycle. The small parts are differences of two nearly equal figures, so they are less certain than the total.
 
@@ -226,33 +226,34 @@ The model bench builds `txpll_top` in Verilator once a run and drives it through
 
 The sweep has 40 cases. There are five targets, each as a mean fine code that 3.2 GHz needs in the corner's band. One is the corner's own tank, and the other four move its fixed capacitance so that the target needs 4.4, 4.6, 10.4 or 10.6, just inside and just outside the 4.5 to 10.5 that band confirmation accepts. Each target runs at eight phases of REF against ckv32, in steps of an eighth of a reference period. The analog model starts the DCO on a REF edge, so we set the phase through the divider's state at that moment.
 
-| Lock time from enable (us) | tt | ss_hot | ff_cold | Limit |
-|---|---|---|---|---|
-| Corner's own tank (mean code 6.15, 6.26, 6.16) | 7.05 to 7.37 | 7.13 to 7.26 | 7.01 to 7.25 | |
-| Target at mean code 4.4 | 7.86 to 8.10 | 7.01 to 7.33 | 8.69 to 9.07 | |
-| Target at mean code 4.6 | 7.78 to 8.22 | 7.64 to 7.92 | 7.74 to 8.49 | |
-| Target at mean code 10.4 | 7.24 to 8.13 | 7.66 to 8.39 | 8.68 to 8.79 | |
-| Target at mean code 10.6 | 7.08 to 7.28 | 8.36 to 8.62 | 6.99 to 7.21 | |
-| Slowest case (`lock_time_us`) | 8.23 | 8.62 | 9.08 | at most 10 |
+| Lock time from enable (us) | tt | ss_hot | ff_cold | ss_cold | Limit |
+|---|---|---|---|---|---|
+| Corner's own tank (mean code 8.67, 9.58, 5.74, 8.42) | 7.72 to 7.93 | 7.08 to 7.95 | 7.74 to 7.86 | 7.03 to 7.67 |  |
+| Target at mean code 4.4 | 7.17 to 9.10 | 7.67 to 8.49 | 7.72 to 8.78 | 8.06 to 8.57 |  |
+| Target at mean code 4.6 | 7.64 to 8.56 | 8.53 to 8.70 | 7.00 to 7.84 | 7.74 to 8.93 |  |
+| Target at mean code 10.4 | 7.34 to 8.52 | 8.38 to 8.65 | 6.50 to 6.71 | 7.68 to 8.27 |  |
+| Target at mean code 10.6 | 7.32 to 7.79 | 7.61 to 8.03 | 7.29 to 8.03 | 7.79 to 8.56 |  |
+| Slowest case (`lock_time_us`) | 9.10 | 8.70 | 8.78 | 8.93 | at most 10 |
 
-The figures come from the same runs as the jitter. Every case locks, and the row is met at every corner. Band confirmation moved the band at most once. Search now rounds its last read at the corner's own counts per coarse LSB (about 4.4, 5.9 and 3.1 counts in 256 cycles at tt, ss_hot and ff_cold), so it lands in the band the target needs, or one band off where the target sits near a band edge. A move still costs a divider restart, the phase slew after it and two or three 64-cycle windows, so the slowest cases at ff_cold are those with one move.
+The figures come from the same runs as the jitter. Every case locks at every corner, and band confirmation moved the band at most once. Search rounds its last read at the corner's own counts per coarse LSB, so it lands in the band the target needs, or one band off where the target sits near a band edge. A move still costs a divider restart, the phase slew after it and two or three 64-cycle windows.
 
 ### Mismatch spur
 
 `benches/mismatch.py` takes the fine bank's unit values from the bank deck of its own sample (signoff switches the kit's mismatch on with `MC_MM_SWITCH`, and the kit's MIM model carries 0.47 % over the square root of its area in um2). It then runs the model open loop at the band's integer code plus each of the fractions 25, 51, 76 and 102 /128, with dither and DWA, for 32768 reference cycles. The spur is the largest line from 1 MHz to 1.6 GHz off the carrier in a flat-top spectrum of the DCO edges. Below 1 MHz the closed loop removes what the open-loop model shows. A bin of noise is read as a tone too, so the figure bounds the spur from above.
 
-The figures below come from the mismatch bench of CI's run at commit 1c399bb, four mismatch samples a corner, with the schematic's bank.
+The figures below come from the mismatch bench of CI's run at commit 4b137e6, four mismatch samples a corner, with the schematic's bank.
 
-| Mismatch spur, 4 samples | tt | ss_hot | ff_cold | Limit |
-|---|---|---|---|---|
-| Largest spur (dBc) | -65.41 to -65.34 | -64.32 to -64.23 | -66.80 to -66.69 | at most -45 |
-| Offset of the largest spur (MHz) | 19.5 | 19.5 | 19.5 | |
-| Unit mismatch, sigma over the 16 units (% of a step) | 0.28 to 0.35 | 0.26 to 0.33 | 0.30 to 0.38 | |
+| Mismatch spur, 4 samples | tt | ss_hot | ff_cold | ss_cold | Limit |
+|---|---|---|---|---|---|
+| Largest spur (dBc) | -65.96 to -65.85 | -64.78 to -64.73 | -67.59 to -67.42 | -64.51 to -64.45 | at most -45 |
+| Offset of the largest spur (MHz) | 19.5 | 19.5 | 19.5 | 19.5 |  |
+| Unit mismatch, sigma over the 16 units (% of a step) | 0.29 to 0.36 | 0.27 to 0.34 | 0.31 to 0.39 | 0.27 to 0.33 |  |
 
 The largest line sits at 19.5 MHz at the fraction 51 in every sample and barely moves with the draw, so it belongs to the modulator's sequence rather than to mismatch. With a unit drawn as the other fifteen, DWA moves its error to the pointer's rotation frequency, 26 to 50 MHz off the carrier for mean codes 4 to 11, where it lies far below that line.
 
 ## Known limits of this version
 
-- At ss_cold (ss, 1.71 V, -40 C, res and cap high), a sign-off corner since the review of the corners, the PLL has no clock: the DCO swings only about 0.2 V at the bottom of its range, the output buffer gives no clock from the smallest tank swing, and the divider, snapshot, loop and model benches stop there (CI's run at ca9f44f; design review R9). At the crossings run outside CI the DCO also swings only about 0.2 V at the bottom of its range at ff, 1.89 V, -40 C with res and cap high, and device stress reaches 1.955 V at ss, 1.71 V and 125 C with res and cap low. The design notes list these under Crossings.
-- The margin on lock time is thinnest at ff_cold (9.08 us against 10 us), where a target near a band edge takes one coarse move after the search.
+- At ss_cold (ss, 1.71 V, -40 C, res and cap high) the divider's first stage divides by 3 at 3.6 GHz with ck_div from the buffer, although the DCO there reaches only 3.38 GHz, and the transistor loop does not lock within its run (14.28 ps peak to peak). At ff_cold the loop locks with 9.87 ps against the 10 ps limit. Both loops show the middle gear starting about 0.4 unit off the deck's word and falling back to acquisition (design notes, Loop at ss_cold and ff_cold). Outside the sign-off corners, device stress reaches 1.995 V at ff, 1.71 V and 125 C with res and cap low, and the largest fine step is 0.505 MHz at ff, 1.89 V, -40 C with res and cap high (design notes, Crossings).
+- Drift hold is 2.0 to 3.0 degrees from the worst landing that band confirmation accepts, since the blended bias no longer cancels part of the tank's drift; the tracking bank that holds lock through warming is not built.
+- The margin on lock time is thinnest at tt (9.10 us against 10 us), in a start with the target at mean code 4.4.
 - The closed-loop bench on transistors still runs `txpll_loop` alone from presets and finds its band by simulation. The sequencer, band search, lock detection and registers of `txpll_top` have run in CI only in the logic bench and the model's lock sweep, around a Python model of the analog blocks. `make loop_top` runs `txpll_top` whole on transistors at tt outside CI. In its run at commit a7fd14b the logic locked at 3.77 us with a summed count of 2048 and a mean fine code of 7.48, and the last 20 cycles held 1.88 ps of phase peak to peak (design notes, Whole logic on transistors).

@@ -42,6 +42,40 @@ The figures below come from `signoff sim signoff/txpll.toml dco_range --corner C
 
 At all three corners the worst is the gate-drain voltage of an on fine switch. Its gate sits at vdd and the tank current pulls its drain a few millivolts below ground, so the 57 mV of margin at ff_cold is set by the supply rather than by the swing. The pair's drains set `drain_junction_v`, at coarse code 0 where the swing is largest. The real buffer loads the tank less than the 30 fF a side that stood in for it before, so every band moved up by 0.3 to 0.8 % from CI's run at commit 8e983de. The low end at ff_cold rose from 3.094 GHz to 3.109 GHz, which leaves 11 MHz under the 3.12 GHz limit.
 
+## Bias over the corners
+
+The first bias was one constant-gm core (a beta multiplier), whose current follows 1/(mu R^2). The three first sign-off corners pair hot with res high and cold with res low, where the two terms partly cancel. At ss_cold (ss, 1.71 V, -40 C, res and cap high) both fall the same way: the core gave the DCO 1.9 mA of tail against 2.9 mA at tt (DC runs of the bias and the tail mirror, by hand, schematic), the oscillation at coarse 511 died, and the buffer gave no clock (design review, R9).
+
+A current from one kit resistor cannot be held over that resistor's own spread. The kit moves res_high_po by 45 of its 325 ohm a square (about 14 %) each way, and every poly and diffusion resistor of the kit moves the same way at a corner, so no ratio of two of them cancels it. We therefore hold the currents over temperature and process and size the DCO for the resistor's spread. The bias (`circuits/bias.spice`) has two cores of the kinds the field uses, which move the opposite ways in temperature:
+
+- the constant-gm core, whose current rises hot as mobility falls;
+- a threshold-referenced core, one nMOS gate-source voltage over a resistor (Vgs/R), whose current falls hot as the threshold falls. Its mirror pMOS are low-threshold devices, since a standard pMOS needs about 1.3 V of gate-source voltage at 25 uA and the branch has to fit above the resistor's 0.6 V in 1.71 V.
+
+Each output sums mirrored units of both. The DCO needs the most current hot, not cold: with the tail mirror scaled by hand, coarse 511 at ss_hot died at 2.6 mA and at 3.2 mA, while ss_cold held it at 2.1 mA (dco_range by hand, schematic). So the DCO output is four constant-gm units and a fifth as much from the threshold-referenced core, which lifts the cold end. The buffer's CML loads are the same poly as the reference resistors, so its swing I*R follows only what the current follows apart from 1/R. Its output is mostly threshold-referenced, with a third from the constant-gm core so that it does not fall hot.
+
+Both cores have a start-up and a disable. In transient runs that enable the bias at 20 ns, every output settles within 160 ns, the 16 reference cycles that the sequencer waits, at the four corners and at the ss_hot_cap_low and ff_cold_cap_high crossings (by hand, schematic).
+
+The tail mirror multiplies the bias block's noise current by 30. Its gate now sits behind 51 kohm and 1 pF, a 3 MHz pole, so the white noise of the cores and the diode above the loop bandwidth does not reach the tail. The filter settles in about 50 ns, short against the 32 reference cycles that the sequencer waits after it enables the DCO. It does nothing for flicker at 1 kHz, which the noise bench reads.
+
+The buffer also changed for ss_cold. With both thresholds standard, the self-biased first inverter has almost no overdrive at 1.71 V and -40 C, so the first two inverters have low-threshold nMOS. The second CML stage's loads rose from 1.5 to 2 kohm, since at 3.6 GHz and ss_cold the duty-cycle loop went into a limit cycle with the smaller swing. The duty loop's trim pMOS is low-threshold and 2 um long, which keeps its control between 0.6 and 1 V over the corners, and the integrator has a 20 kohm zero, without which the loop rang for 60 ns at ss_cold.
+
+Two small repairs followed. The fine unit's MIM went from 1.45 to 1.42 um, since 1.45 gave a 0.51 MHz step at ss_cold. The snapshot's first REF retiming stage has a 0.8 um output stack in place of 0.6 um, so that ref_1 falls within the half cycle at ss_cold. The earlier repair of the same fault, a 1 um stack with a larger evaluation stack and bit 0 flop, made the closed-loop deck at ff_cold lose its operating point; at 1 um the output stack alone made the divider's restart at ff_cold take 30 cycles.
+
+The figures below come from `signoff sim signoff/txpll.toml BENCH --corner C` by hand on the working tree that became commit 4b137e6, schematic; CI's figures are in the README.
+
+| Figure | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|
+| DCO tail (mA), constant-gm core alone, DC run | 2.88 | 3.23 | 2.65 | 1.94 |
+| DCO tail at the preset band (mA), now | 3.44 | 3.61 | 3.39 | 2.46 |
+| Differential swing at the preset band (V peak) | 0.87 | 0.84 | 0.91 | 0.58 |
+| Buffer supply (mA) | 2.04 to 2.09 | 1.78 to 1.81 | 2.31 to 2.36 | 1.74 to 1.77 |
+| DCO 1/f^3 corner (kHz), model's noise runs | 324 | 219 | 18 | 4499 |
+| Drift at a fixed code (MHz a degree) | -0.070 | -0.072 | -0.076 | -0.090 |
+
+The first row is the old bias, from DC runs of the bias and the tail mirror with the tail's drain held at 0.45 V. With more tail current the DCO at tt, ss_hot and ff_cold runs further into its voltage-limited region, where the tail current moves the frequency less, and the 1/f^3 corners fell from 1.2 to 4.3 MHz to the figures above. At ss_cold the swing is smallest and the corner is 4.5 MHz. The noise bench holds the tank and tail nodes at their cycle means for the tail's flicker; this bias senses no swing, so that is also its operating point in the cycle. The core variant of the crossings, whose flicker corner of 97 MHz came from the same bench with a swing-sensing start-up boost held at zero swing, was not rerun.
+
+The drift at a fixed code grew: the constant-gm current rose with temperature and partly cancelled the tank's own drift, most at ff_cold. From the worst landing that band confirmation accepts (4.5 or 10.5), the model now gives 2.0 to 3.0 degrees of drift hold at the four corners, against 4.3 to 10.8 before. The tracking bank of the architecture (design review, A1) is the part that holds lock through warming, and it is not built.
+
 ## Divider restart
 
 The plan held the divider in a forced state during restart. A state forced at an arbitrary phase shortens whichever level it interrupts, so a runt on ckv32 cannot be ruled out that way. Instead, while `restart` is high the chain keeps counting and parks at state 28 (q4 to q0 = 11100) with q0 held low, which only stretches levels. The snapshot drops `restart` for the one DCO cycle after the third ck_div edge that follows REF, and q4 rises on the 29th DCO edge after that, one ripple delay after the next REF edge. While `arm` is high the divider is held 0 to 31 cycles the first time and 0 to 1 cycles at each later REF edge, so the sequencer must hold `arm` for at least two reference cycles and drop it just after a REF edge, and it must ignore the snapshot word while the chain is parked.
@@ -68,6 +102,16 @@ The phase detector now has an inverter pair between each sense-amplifier output 
 
 On transistors, in CI's run at commit 1c399bb (schematic), the loop started 29 to 34 ps from where it settles and locked at all three corners with 1.98, 2.43 and 1.97 ps of phase peak to peak and 0.26, 0.07 and 0.20 ps of drift over the judged window, at tt, ss_hot and ff_cold. Its start agreed with the model's start from the same presets to within 19.1, 16.4 and 5.8 % (row agreement). Most of the difference at tt and ss_hot lies in the first few cycles, where the transistor DCO still runs 1 to 2 units slow after the deck starts from its operating point. The first cut had been judged with 3 to 4 ps of drift and 7 to 9 ps peak to peak.
 
+### Loop at ss_cold and ff_cold
+
+In CI's run at commit 4b137e6 (schematic), with the bias of this commit, the loop locked at tt and ss_hot with 2.32 and 1.62 ps of phase peak to peak. At ff_cold it locked with 9.87 ps, against 1.97 ps at commit 1c399bb, and at ss_cold it did not lock (14.28 ps). Both runs show the same fault, which a by-hand run of the ss_cold deck with the detector output saved made plain (the working tree before commit 4b137e6, with the divider's precharge at 1.5 um; its phase matched CI's run to 0.1 ps in the judged window's spread):
+
+- The bench presets the integrator from the oscillator deck's fit, 5.61 at ss_cold and 8.19 at ff_cold, while the loop deck settles at 5.90 and 8.60 (its mean fine code over the judged window); in the by-hand ss_cold run the deck's frequency against its fine code, read cycle by cycle, puts 3.2 GHz at 5.98. The preset is therefore about 0.4 unit off, against 0.03 to 0.05 unit at tt and ss_hot.
+- The acquisition gear hands over on its first swing with the integrator still near the preset, so the middle gear starts with the DCO about 0.16 MHz fast. Its step of 1/4 unit about cancels that, and its integral step of 1/64 unit a cycle needs some 25 cycles to walk the rest off. Meanwhile the phase walks away from the detector's flip point: in the by-hand ss_cold run the detector gave the same decision at every one of the 35 edges from cycle 13 on.
+- The 32nd equal decision sends the filter back to acquisition at cycle 46, and the judged window (the last 21 edges) still holds that reacquisition.
+
+The edge-by-edge model gives the same result from the same start once its tank is centred on the deck's own word: with CI's presets, start errors and fine gains (by hand, `simulate` with the loop bench's band tank, model), the last 21 edges span 18.6 ps at ss_cold and 5.1 ps at ff_cold, with the fallback to acquisition between cycles 45 and 50, while tt and ss_hot give 1.8 and 2.1 ps. Over preset errors of up to 0.6 unit either way and start errors 15 ps either side of the bench's, 7 to 12 of 21 such starts end outside 10 ps or 1 ps of drift at every corner. A longer fallback run does not help within the 71 cycles (48 or 64 decisions leave 7 to 22 ps), and a middle gear with twice the integral step, twice the proportional step, or both, still leaves 0 to 9 of the 21 starts outside. In `txpll_top` the integrator leaves acquisition at the mean word of the loop monitor's last window, which in the logic bench lies within 0.04 unit of the word the loop needs; the transistor loop bench runs `txpll_loop` alone, which keeps its acquisition integrator (design review, R12). Not mended: ss_cold's two loop rows stand in `signoff/pending`, and ff_cold holds with 0.13 ps to spare.
+
 ## Whole logic on transistors
 
 The loop bench in CI runs `txpll_loop` alone, from presets, with the divider restarted by the bench, so the sequencer, the snapshot's count into the frequency monitor, lock detection and the register block meet transistors nowhere in CI (design review R12). Running `txpll_top` there would lengthen every corner several times over: its preset path restarts the divider from arm, whose park leaves ckv32 up to 555 ps from REF for the acquisition gear, the gear waits for a settled 64-cycle window, and the lock flag for a clean 64-cycle window in the fine gear.
@@ -78,7 +122,7 @@ The first run, at commit ca9f44f, found that d_cosim's Verilator shim takes no p
 
 ## Crossings
 
-Each block's shortest bench also runs once, outside CI, at the crossings of the supply, temperature and passive ranges. For the DCO and the output buffer these corners are in `benches/crossings.toml`, which holds the same cells and benches as `signoff/txpll.toml` and no rows. It sits outside signoff/ because CI signs off every configuration there. `make crossings` runs dco_range and buffer at each crossing, the buffer with two fixed-seed mismatch samples, since `signoff sim` takes no single sample. These corners are not limits of the specification's rows, which hold at the three sign-off corners. A block that stops working at a crossing is recorded here as a finding.
+Each block's shortest bench also runs once, outside CI, at the crossings of the supply, temperature and passive ranges. For the DCO and the output buffer these corners are in `benches/crossings.toml`, which holds the same cells and benches as `signoff/txpll.toml` and no rows. It sits outside signoff/ because CI signs off every configuration there. `make crossings` runs dco_range and buffer at each crossing, the buffer with two fixed-seed mismatch samples, since `signoff sim` takes no single sample. These corners are not limits of the specification's rows, which hold at the four sign-off corners. A block that stops working at a crossing is recorded here as a finding.
 
 | Crossing | Process | vdd (V) | Temperature (C) | res and cap | coil_q |
 |---|---|---|---|---|---|
@@ -87,41 +131,32 @@ Each block's shortest bench also runs once, outside CI, at the crossings of the 
 | ss_hot_cap_low | ss | 1.71 | 125 | low | 10 |
 | ff_cold_cap_high | ff | 1.89 | -40 | high | 12 |
 
-The figures come from `make crossings` at commit 4c01391, on the schematic. A dash marks a figure that the bench did not print because it stopped.
+The figures come from `make crossings` and `make crossings_blocks` at commit 4b137e6, on the schematic, with the bias of the section above. ss_cold is now also a sign-off corner, and its figures here match CI's at the same commit. For the divider, snapshot, phase detector and retime, slow and cold and fast and hot at low supply are sign-off corners moved with `--at`, and the passive swaps come from `benches/crossings_blocks.toml`.
 
 | Figure | ss_cold | ff_hot_low_supply | ss_hot_cap_low | ff_cold_cap_high |
 |---|---|---|---|---|
-| dco_range | stopped at coarse 511, fine 11 | completed | completed | stopped at coarse 511, fine 11 |
-| Lowest frequency (GHz) | - | 3.102 | 3.096 | - |
-| Highest frequency (GHz) | - | 3.842 | 3.782 | - |
-| Least band overlap (MHz) | - | 0.970 | 0.933 | - |
-| Largest fine step (MHz) | - | 0.347 | 0.330 | - |
-| DCO tail at the preset band (mA) | - | 4.38 | 4.86 | - |
-| Swing at the preset band, differential peak (V) | - | 1.14 | 1.05 | - |
-| `device_stress_v` (V) | - | 1.894 | 1.955 | - |
-| `drain_junction_v` (V) | - | 2.587 | 2.511 | - |
-| buffer, ck_ser duty cycle of two samples (%) | no clock in either | 50.42 to 50.76 | 50.77, and one sample unsettled | 50.40 to 50.66 |
-
-Four findings stand. None of the blocks was changed for them.
-
-- At ss_cold and ff_cold_cap_high the DCO barely oscillates at the bottom of its range. At coarse 511 and fine 11 the swing fell from 0.223 to 0.197 V (ss_cold) and from 0.275 to 0.241 V (ff_cold_cap_high) between the two halves of the bench's window, and the bench stops on a decaying oscillation. The same decks, run by hand in ngspice to 40 ns instead of 9 ns, settle at 0.181 V and 0.229 V, so the oscillation holds but is weak. The tail current at these crossings is 1.8 and 1.6 mA, against 2.8 mA at tt, from the waveforms that the stopped runs left. We think the constant-gm reference is the cause, since its current falls as mobility rises in the cold and as the resistors rise at res high. Code 511, with every coarse switch on, is the lossiest tank. The top runs at coarse 0 completed first, at 3.371 GHz with 0.50 V of swing (ss_cold) and 3.465 GHz with 0.56 V (ff_cold_cap_high), read from their waveforms.
-- At ss_cold the buffer gives no clock at the bench's small swing (0.25 V single-ended at 3.28 GHz) in either sample, so the bench finds too few edges for a duty cycle. A nominal run of the same deck with the inner nodes saved shows the second CML stage swinging 0.6 V (1.11 to 1.71 V) and the first inverter's output a1 swinging no more (0.4 to 1.05 V), so the inverter chain has no gain left at 3.28 GHz. ck_ser then toggles only while the duty-cycle loop holds a2 near the last inverter's threshold. The loop hunts, and ck_ser sits at one rail for tens of nanoseconds at a time.
-- At ss_hot_cap_low `device_stress_v` is 1.955 V, over 1.95 V. It is the gate-source voltage of the buffer's input device xinn at coarse 0 and fine 4 (3.78 GHz), where the tank swings from 0.91 to 2.51 V while the CML tail node stays between 0.45 and 0.60 V. At the preset band (coarse 415) the same device reaches 1.727 V, read from that run's waveforms. At ff_hot_low_supply the same device sets 1.894 V.
-- At ss_hot_cap_low one buffer sample stops on the bench's settling check, with the small-swing duty cycle at 51.35 % and then 50.85 % in the last two 10 ns windows. Both values lie within 47 to 53 %, but the duty-cycle loop has not settled by the end of the run.
-
-The divider, snapshot, phase detector and retime benches ran at the same crossings with `make crossings_blocks` at commit 7abf26e (schematic). That commit held a snapshot with a stronger REF retiming stage and bit 0 flop, made for the ss_cold crossing, which was taken out again because the closed-loop deck then found no operating point at ff_cold (see the failure log). The divider and snapshot rows of the table below are therefore those of that snapshot. With the snapshot kept here, the ss_cold crossing reads counts of 32 and 34 in turn, and these two benches have not run again at the crossings. Slow and cold and fast and hot at low supply are the sign-off corners moved with `--at`, and the passive swaps come from `benches/crossings_blocks.toml`. The phase detector at the first two crossings stopped on the sweep's direction check, which then allowed no measured step back at all, and ran again by hand with `signoff sim` at commit 3c5d95e after the check was widened to 0.3 ps.
-
-| Figure | ss_cold | ff_hot_low_supply | ss_hot_cap_low | ff_cold_cap_high |
-|---|---|---|---|---|
-| divider: wrong divisions, restart cycles | stopped, no ck_div from the buffer | 0, 29 | 0, 29 | 0, 29 |
-| divider: first q4 edge after REF (ps), shortest level (%) | - | 64, 86.3 | 238, 80.8 | -40, 87.0 |
-| snapshot: summed-count error (cycles), word stable after strobe (ns) | 1, 9.60 | 0, 9.66 | 1, 9.60 | 1, 9.66 |
+| Lowest frequency (GHz) | 2.492 | 3.099 | 3.096 | 2.501 |
+| Highest frequency (GHz) | 3.377 | 3.833 | 3.773 | 3.470 |
+| Least band overlap (MHz) | 0.680 | 0.842 | 0.805 | 0.674 |
+| Largest fine step (MHz) | 0.483 | 0.325 | 0.307 | 0.505 |
+| DCO tail at the preset band (mA) | 2.46 | 4.96 | 5.49 | 2.21 |
+| Swing at the preset band, differential peak (V) | 0.58 | 1.28 | 1.19 | 0.63 |
+| `device_stress_v` (V) | 1.713 | 1.995 | 1.897 | 1.893 |
+| `drain_junction_v` (V) | 2.057 | 2.674 | 2.596 | 2.295 |
+| buffer, ck_ser duty cycle of two samples (%) | 50.52 to 50.67 | 50.57 to 50.77 | 50.56 to 50.75 | 49.90 to 50.18 |
+| divider: wrong divisions, restart cycles | stopped at 3.6 GHz (first stage divides by 3) | 0, 29 | 0, 29 | 0, 29 |
+| divider: first q4 edge after REF (ps), shortest level (%) | - | 62, 86.5 | 236, 81.1 | -42, 86.9 |
+| snapshot: summed-count error (cycles), word stable after strobe (ns) | 1, 9.61 | 1, 9.67 | 1, 9.61 | 1, 9.66 |
 | bbpd: flip point (ps), hysteresis (ps), wrong decisions | -7.90, -0.02, 0 | -1.73, 0.04, 0 | -2.65, -0.09, 0 | -1.45, -0.05, 0 |
-| retime: capture errors, hold margin (ps) | 0, 198 | 0, 283 | 0, 201 | 0, 320 |
+| retime: capture errors, hold margin (ps) | 0, 197 | 0, 283 | 0, 200 | 0, 321 |
 
-With that snapshot every block row held at these crossings except the divider at ss_cold, which has no clock to divide, since the buffer gives none there (the second finding above). The detector's flip point moves to -7.9 ps at ss_cold, inside the 10 ps of row bbpd_offset. The phase detector holds no kit resistor or capacitor, so its passive swaps give the figures of its sign-off corners.
+The DCO now oscillates over its whole range and the buffer gives a clock at every crossing, and the snapshot, the phase detector and the retime hold their rows at all four. Three findings stand:
 
-A variant of the DCO core, bias and buffer was built against these findings and not merged. It put the pair at 72 um on a fixed 36-unit tail with a start-up boost that a peak detector and comparator turn off above about 0.6 V of swing, blended the DCO bias from the constant-gm core and a threshold-referenced core, fed the buffer from the threshold-referenced core alone, raised the second CML load to 2 k and added a zero to the duty-cycle loop. It met dco_range and the buffer's duty cycle at the three sign-off corners and ran at all four crossings, with the largest fine step at 0.512 MHz (ss_cold) and 0.532 MHz (ff_cold_cap_high) and 1.724 V of stress at ss_hot_cap_low. The closed loop locked with it at tt and ss_hot. At ff_cold, though, the model's noise runs of that core put the DCO's flicker corner near 97 MHz and the integrated jitter at 1.77 ps, over the 1.5 ps of row jitter, and its drift at a fixed code rose to -0.14 MHz a degree, which leaves about 1 degree of drift hold (`signoff sim signoff/txpll.toml model --corner ff_cold` on that variant, model). We do not trade a met jitter row for the crossings, so the findings above stand and the crossing repair is still open.
+- At ff_hot_low_supply `device_stress_v` is 1.995 V, over 1.95 V. It is the gate-source and drain-source voltage of the pair, whose tank swings 1.28 V differential at 4.96 mA while the tail node sits low. The constant-gm part of the bias gives its most current there (ff, hot, res low); with the old bias the same crossing read 1.894 V at 4.38 mA. The sign-off corners hold the row (at most 1.895 V at ff_cold).
+- At ff_cold_cap_high the largest fine step is 0.505 MHz, over 0.5 MHz. The crossing pairs the high-capacitance MIMs with the fast corner's tank.
+- At ss_cold (crossing and sign-off corner) the divider's first stage divides by 3 at 3.6 GHz, with ck_div from the buffer; it divides at 2.6 GHz from kit inverters. The DCO itself reaches only 3.38 GHz there. The stage's precharge attempts are in the failure log.
+
+The core variant built against the first crossings (a 72 um pair on a fixed 36-unit tail, a start-up boost switched by a peak detector, and a blended bias) was not merged. Its model noise runs put the DCO's flicker corner near 97 MHz and the jitter at 1.77 ps at ff_cold; the noise bench held its swing-sensing boost at zero swing, so that figure may not be the variant's. It was not rerun.
 
 ## Rules for parts not built yet
 

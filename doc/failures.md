@@ -17,6 +17,8 @@ Each failure met while designing, with its cause and its fix.
 - **Stress read from the start-up kick.** The first device-stress figure read 3.37 V at tt, because the `.ic` that starts the tank swings it to 3.4 V differential for the first few nanoseconds. Fix: the stress is read from 5 ns on, the window of the other figures.
 - `pi` is not defined inside `.param`, so the coil states the number.
 - **Crossing repair raised the jitter at ff_cold.** A core variant with a start-up boost, a peak detector and a threshold-referenced bias ran at every crossing, but the model's noise runs put its flicker corner near 97 MHz and the jitter at 1.77 ps at ff_cold, over 1.5 ps. Not merged, and the crossing findings stay open (design notes, Crossings).
+- **Bottom band dead at ss_cold.** The constant-gm bias gave 1.9 mA of tail at ss, 1.71 V, -40 C with res high, and coarse 511 decayed from 0.22 to 0.20 V in the range bench. Fix: a bias blended from the constant-gm core and a threshold-referenced core, 2.5 mA at ss_cold and 3.6 mA at ss_hot, where coarse 511 needs more (design notes, Bias over the corners).
+- **Fine step 0.51 MHz at ss_cold.** Once the range bench ran there, the largest step was 0.510 MHz. Fix: the fine unit's MIM from 1.45 to 1.42 um, 0.484 MHz at ss_cold and 0.56 MHz of least overlap at ss_hot.
 
 ## Output buffer and bias
 
@@ -26,6 +28,9 @@ Each failure met while designing, with its cause and its fix.
 - **Duty loop error of 12 mV.** The control node fed a resistor, which limited the loop's DC gain. Fix: the control node drives only a pMOS gate.
 - **Reference resistor mismatch.** A mid-rail divider of 0.35 um xhigh_po gave 0.9 % duty sigma. Fix: 1.41 um wide, 50 um long.
 - **False operating point.** One ff_cold mismatch sample converged with an inverter input near -26 V, where the xhigh_po resistance turns negative. Fix: plain high_po in the self-bias and filter positions.
+- **No clock at ss_cold.** The self-biased first inverter has almost no overdrive with both thresholds standard at 1.71 V and -40 C, and the constant-gm current left the CML swing at 0.6 V. Fix: low-threshold nMOS in the first two inverters and a buffer current mostly from the threshold-referenced core.
+- **Duty loop rang at ss_cold.** With the trim pMOS at a low threshold the loop rang for 60 ns; at 2 um long alone it settled too slowly at ss_hot. Fix: 2 um long and a 20 kohm zero in the integrator.
+- **Duty loop limit cycle at 3.6 GHz.** At ss_cold and 0.25 V of tank swing the loop held ck_div's high time swinging from 24 to 168 ps at about 100 MHz, while the 10 ns means looked fine. Fix: second CML loads of 2 kohm.
 
 ## Phase detector and retime
 
@@ -47,7 +52,9 @@ Each failure met while designing, with its cause and its fix.
 - **Floating low nodes at 125 C.** An off pFET leaks enough to lift a 2 fF node by about 1 V in 5 ns. Fix: an nMOS keeper on each low word bit.
 - **Divider never parked at ff_cold.** Restart low for a whole REF-high half missed state 28. Fix: restart follows the capture window, low for one or two cycles.
 - **Count off by 2 at ss_hot.** The summed count missed by 2 cycles at ss_hot in the snapshot bench. Fix: the snapshot repair of the design review's R3; rows snapshot_count and snapshot_word now hold it at every corner.
-- **Counts of 32 and 34 at ss and -40 C.** At the ss_cold crossing the first REF retiming stage could still be half-way when the second sampled it, so the second stalled mid-rail for a cycle, and the bit 0 flop missed an edge half a cycle before q0. Tried: a stronger retiming output and evaluation stack and wider input pMOS in the bit 0 flop, which held the count within 1 at every crossing. With it the closed-loop deck found no operating point at ff_cold (31 transient operating points over 34 minutes, then too many iterations), so it was not kept. Not yet mended.
+- **Counts of 32 and 34 at ss and -40 C.** At the ss_cold crossing the first REF retiming stage could still be half-way when the second sampled it, so the second stalled mid-rail for a cycle, and the bit 0 flop missed an edge half a cycle before q0. First tried: a stronger retiming output and evaluation stack and wider input pMOS in the bit 0 flop, which held the count within 1 at every crossing, but with it the closed-loop deck found no operating point at ff_cold (31 transient operating points over 34 minutes, then too many iterations). With ss_cold a sign-off corner the snapshot read no bit 0 change at all there. Tried next: the bit 0 flop alone (still failed), the evaluation stack with it (failed, and the restart at ff_cold took 30 cycles), and the output stack alone at 1 um (held the count, restart 30 cycles at ff_cold). Fix: the output stack alone at 0.8 um, which holds the count within 1 at the four corners with the restart at 29 cycles at tt, ss_hot and ff_cold.
+- **First stage divides by 3 at 3.6 GHz, ss_cold.** With ck_div from the buffer, y0's 1 um precharge reaches only 1.05 V in the 139 ps low phase, q0 stalls at 0.47 V and the stage misses every third edge. Tried: a 2 um precharge (divides, but the restart took 30 cycles at ss_hot and ff_cold), 1.5 um (the loop deck at ff_cold lost its operating point, and the restart at ss_cold took 30 cycles), 1.25 um (restart 30 cycles at ss_cold), a 3 um output pMOS, and a 3.5 um output nMOS stack (neither divides at ss_cold). Not mended; the DCO reaches only 3.38 GHz at ss_cold.
+- **Restart count flips on small delays.** In the divider bench's second release the chain, released from 28 one reference period earlier, reaches 28 again on the same ck_div edge at which the snapshot releases it, since the period is exactly 32 cycles (design notes, Divider restart: 0 to 1 cycles of park after the first REF edge). Any change in stage 0 or in the REF retiming moves that race, and the count reads 29 or 30. Not mended; each change above was judged by it.
 
 ## Logic
 
@@ -73,6 +80,7 @@ Each failure met while designing, with its cause and its fix.
 - **Phase still drifting in the fine gear from presets.** In the model a start 25 ps early left the acquisition integrator 0.4 unit off, and the fine gear drifted by 8 ps over 40 cycles. Fix: a middle gear with the former fine gains for at least 24 cycles, which settles the frequency to within the fine gear's hold.
 - **Oscillator-deck preset is fragile.** The preset's frequency window (6 to 14 ns) lies inside the start transient, so decks that differ only in stop time or an unused subcircuit moved the preset by 0.6 unit at tt and switched the band from 62 to 63 at ss_hot. The loop deck also settles about one unit above the oscillator deck, and two units above it at ff_cold on the core variant described under Crossings in the design notes. Tried: correcting the preset from the loop deck's own frequency, read in its timing run after the first ckv32 edge. That read 1.2 MHz low at ss_hot, because the REF-rate activity of the divider, snapshot and detector moves the DCO by about 1.5 MHz within a reference cycle and the window held a cycle and a half, and the repeated timing run found no operating point at ff_cold. Not kept, and not yet mended.
 - **Whole logic run with a 45-bit output port.** The first `make loop_top` run at tt (commit ca9f44f) ran the DCO at 2.77 GHz from the start, the bottom of the range, while the register bus read coarse code 204, and the loop sat in acquisition for the 370 cycles after the restart with the phase slipping 1.5 ns a cycle. d_cosim's Verilator shim shifts a 32-bit int by the bit index, so the upper bits of the wrapper's 45-bit output port, the coarse code, aliased lower ones. The run also stopped at 4.378 us on a timestep too small where a bus change met the REF source's falling edge. Fix: two output ports of at most 32 bits, a smoke test that reads the reset codes through ngspice, and bus changes a quarter cycle before each REF edge. The rerun locked, but the bench then stopped on its own lock judgement, which paired edges over the whole run, including the cycles before the restart, where ckv32 runs at the search band. Fix: the judgement starts one REF period after arm falls.
+- **Hand reruns differ from the bench's.** A buffer sample's deck rerun by hand in its own folder reached other node voltages than the bench's run of the same deck, and an operating point of the closed-loop deck at ff_cold stopped on a kit parameter check of a low-threshold nMOS. signoff's runs read a start-up file (`SPICE_USERINIT_DIR`, which sets the kit's compatibility mode and skips model checks) that a plain `ngspice -b` does not. Fix: hand reruns set `SPICE_USERINIT_DIR` to the run's `spice` folder.
 
 ## Start-up, band search and lock logic
 
