@@ -25,22 +25,22 @@ The dco_range bench prints the largest of these four voltages as `device_stress_
 
 Each run is read from 5 ns on. The bench starts the tank from an `.ic`, which puts tens of milliamperes through the coil, and for the first few nanoseconds the tank swings far past anything the oscillator does in use (3.4 V differential at tt). The bench also prints `drain_junction_v`, the largest drain-to-bulk voltage of the same devices. No row reads it, and it is given only for comparison with the 5.5 V junction.
 
-The figures below come from `signoff sim signoff/txpll.toml dco_range --corner C` at commit 4c01391, on the schematic.
+The figures below come from CI's run at commit 4b137e6, on the schematic.
 
-| Figure | tt | ss_hot | ff_cold | Limit |
-|---|---|---|---|---|
-| Gate-source (V) | 1.800 | 1.710 | 1.890 | |
-| Gate-drain (V) | 1.805 | 1.718 | 1.893 | |
-| Drain-source (V) | 1.199 | 1.225 | 1.245 | |
-| Bulk-source (V) | 1.108 | 0.937 | 1.245 | |
-| `device_stress_v` (V) | 1.805 | 1.718 | 1.893 | at most 1.95 |
-| `drain_junction_v` (V) | 2.304 | 2.148 | 2.465 | not held |
-| Lowest frequency (GHz) | 2.774 | 2.489 | 3.109 | at most 3.12 |
-| Highest frequency (GHz) | 3.619 | 3.358 | 3.916 | at least 3.28 |
-| Least band overlap (MHz) | 0.982 | 0.709 | 1.027 | at least 0.5 |
-| Largest fine step (MHz) | 0.435 | 0.494 | 0.369 | at most 0.5 |
+| Figure | tt | ss_hot | ff_cold | ss_cold | Limit |
+|---|---|---|---|---|---|
+| Gate-source (V) | 1.800 | 1.710 | 1.890 | 1.710 |  |
+| Gate-drain (V) | 1.806 | 1.719 | 1.895 | 1.713 |  |
+| Drain-source (V) | 1.334 | 1.281 | 1.502 | 1.162 |  |
+| Bulk-source (V) | 1.080 | 0.935 | 1.214 | 0.909 |  |
+| `device_stress_v` (V) | 1.806 | 1.719 | 1.895 | 1.713 | at most 1.95 |
+| `drain_junction_v` (V) | 2.402 | 2.210 | 2.612 | 2.057 | not held |
+| Lowest frequency (GHz) | 2.776 | 2.490 | 3.112 | 2.491 | at most 3.12 |
+| Highest frequency (GHz) | 3.613 | 3.358 | 3.893 | 3.377 | at least 3.28 |
+| Least band overlap (MHz) | 0.832 | 0.561 | 0.873 | 0.680 | at least 0.5 |
+| Largest fine step (MHz) | 0.408 | 0.468 | 0.338 | 0.483 | at most 0.5 |
 
-At all three corners the worst is the gate-drain voltage of an on fine switch. Its gate sits at vdd and the tank current pulls its drain a few millivolts below ground, so the 57 mV of margin at ff_cold is set by the supply rather than by the swing. The pair's drains set `drain_junction_v`, at coarse code 0 where the swing is largest. The real buffer loads the tank less than the 30 fF a side that stood in for it before, so every band moved up by 0.3 to 0.8 % from CI's run at commit 8e983de. The low end at ff_cold rose from 3.094 GHz to 3.109 GHz, which leaves 11 MHz under the 3.12 GHz limit.
+At every corner the worst is a gate-drain voltage 3 to 9 mV above the supply. At commit 4c01391 that was an on fine switch, whose gate sits at vdd while the tank current pulls its drain a few millivolts below ground; the bench prints the figure, not the device. The 55 mV of margin at ff_cold is therefore set by the supply rather than by the swing. The pair's drains set `drain_junction_v`, at coarse code 0 where the swing is largest. The low end at ff_cold lies at 3.112 GHz, 8 MHz under the 3.12 GHz limit, against 3.109 GHz at commit 1c399bb.
 
 ## Bias over the corners
 
