@@ -30,12 +30,6 @@ LOOP_CYCLES = 71
 JUDGED_CYCLES = 20
 START_PHASE = 25e-12
 
-# The timing run holds the presets for this many reference cycles after the
-# restart and reads the deck's frequency from FREQUENCY_FROM on, past the
-# first 40 ns or so, in which the deck's DCO runs one to two units slow.
-TIMING_CYCLES = 10.5
-FREQUENCY_FROM = 50e-9
-
 
 def code_bits(code, width):
     return [(code >> bit) & 1 for bit in range(width)]
@@ -219,34 +213,29 @@ xrestart restart_n 0 0 vddi vddi restart sky130_fd_sc_hd__inv_2
 
 
 def plan_reference(corner, coarse, preset_word):
-    """First REF edge that puts ckv32 START_PHASE late once the loop runs, and
-    the mean ckv32 frequency of the deck held at the preset.
+    """First REF edge that puts ckv32 START_PHASE late once the loop runs.
 
     The loop deck is run once with its reset held, so the logic shows the
-    presets throughout. Its second and third ckv32 edges after the restart and
-    the delay of the REF path place REF, and the closed-loop run repeats the
-    same start, so its ckv32 edges land at the same times until the loop moves
-    the code. The run goes on past the deck's start transient, and the whole
-    ckv32 periods from FREQUENCY_FROM on give the DCO's frequency at the
-    preset's integer code, with the divider, snapshot, detector and retime
-    working around it as they do in the loop."""
+    presets throughout. That gives the ckv32 edges after the restart and the
+    delay of the REF path, and the closed-loop run repeats the same start, so
+    its ckv32 edges land at the same times until the loop moves the code."""
     probe_edge = 5e-9
-    stop = RESTART_AT + TIMING_CYCLES / REFERENCE
+    stop = RESTART_AT + 2.5 / REFERENCE
     run(loop_deck(corner, coarse, preset_word, probe_edge, stop, release=False), corner.folder, "timing")
     time, wave = read_table(corner.folder / "timing.dat", ["ref", "q4", "ck_div", "fine_count", "supply"])
     level = corner.vdd / 2
     ref_edges = crossings(time, wave["ref"], level, "rise")
     clock_edges = crossings(time, wave["q4"], level, "rise")
     clock_edges = clock_edges[clock_edges > RESTART_AT]
-    if ref_edges.size < 1 or clock_edges.size < 3:
+    if ref_edges.size < 1 or clock_edges.size < 2:
         raise SimulationError("timing run: too few REF or ckv32 edges")
     ref_delay = ref_edges[0] - probe_edge
-    period = clock_edges[2] - clock_edges[1]
-    aim = clock_edges[2] + period - START_PHASE
+    period = clock_edges[-1] - clock_edges[-2]
+    aim = clock_edges[-1] + period - START_PHASE
     first_edge = aim - ref_delay
     while first_edge > RESTART_AT + 1 / REFERENCE:
         first_edge -= 1 / REFERENCE
-    return first_edge, (time, wave["q4"], level)
+    return first_edge
 
 
 def logic(coarse, preset_word, release):
@@ -320,19 +309,9 @@ def main():
     if not COSIM.exists():
         raise SimulationError(f"{COSIM} is missing; run 'make cosim' first")
 
-    # The oscillator deck's fit can lie 0.4 unit from the word that the loop
-    # deck needs, since the divider, snapshot, detector and retime work on the
-    # same supply and tank in the loop. The middle gear does not walk that off
-    # within the run, so the integrator is preset to the loop deck's own word,
-    # read with the presets held. txpll_top leaves acquisition at the loop
-    # monitor's mean word, within about 0.04 unit of the one that it needs.
-    coarse, fitted, gain = choose_band(corner)
-    held = int(round(fitted * 128))
-    first_edge, (time, clock, level) = plan_reference(corner, coarse, held)
-    centre = lockcheck.deck_centre(time, clock, level, FREQUENCY_FROM, held >> 7, gain, TARGET)
-    if not 4 <= centre <= 11:
-        raise SimulationError(f"the loop deck puts {TARGET:.4g} Hz at fine code {centre:.2f}")
+    coarse, centre, gain = choose_band(corner)
     preset_word = int(round(centre * 128))
+    first_edge = plan_reference(corner, coarse, preset_word)
 
     stop = RESET_RELEASE + LOOP_CYCLES / REFERENCE
     run(loop_deck(corner, coarse, preset_word, first_edge, stop), corner.folder, "loop")
@@ -350,7 +329,6 @@ def main():
 
     print(f"preset_coarse = {coarse}")
     print(f"preset_fine = {centre:.3f}")
-    print(f"oscillator_fine = {fitted:.3f}")
     print(f"fine_gain_mhz = {gain / 1e6:.4f}")
     print(f"start_phase_ps = {result.start_phase * 1e12:.2f}")
     print(f"settled_phase_ps = {result.settled_phase * 1e12:.2f}")
