@@ -72,9 +72,9 @@ The figures below come from `signoff sim signoff/txpll.toml BENCH --corner C` by
 | DCO 1/f^3 corner (kHz), model's noise runs | 324 | 219 | 18 | 4499 |
 | Drift at a fixed code (MHz a degree) | -0.070 | -0.072 | -0.076 | -0.090 |
 
-The first row is the old bias, from DC runs of the bias and the tail mirror with the tail's drain held at 0.45 V. With more tail current the DCO at tt, ss_hot and ff_cold runs further into its voltage-limited region, where the tail current moves the frequency less, and the 1/f^3 corners fell from 1.2 to 4.3 MHz to the figures above. At ss_cold the swing is smallest and the corner is 4.5 MHz. The noise bench holds the tank and tail nodes at their cycle means for the tail's flicker; this bias senses no swing, so that is also its operating point in the cycle. The core variant of the crossings, whose flicker corner of 97 MHz came from the same bench with a swing-sensing start-up boost held at zero swing, was not rerun.
+The first row is the old bias, from DC runs of the bias and the tail mirror with the tail's drain held at 0.45 V. The 1/f^3 corners at tt, ss_hot and ff_cold fell from 1.2 to 4.3 MHz (CI's run at commit 1c399bb) to the figures above. We think the larger tail current puts the DCO further into its voltage-limited region, where the tail current moves the frequency less; the model bench's pushing figures were not compared to check it. At ss_cold the swing is smallest and the corner is 4.5 MHz. The noise bench holds the tank and tail nodes at their cycle means for the tail's flicker; this bias senses no swing, so that is also its operating point in the cycle. The core variant of the crossings, whose flicker corner of 97 MHz came from the same bench with a swing-sensing start-up boost held at zero swing, was not rerun.
 
-The drift at a fixed code grew: the constant-gm current rose with temperature and partly cancelled the tank's own drift, most at ff_cold. From the worst landing that band confirmation accepts (4.5 or 10.5), the model now gives 2.0 to 3.0 degrees of drift hold at the four corners, against 4.3 to 10.8 before. The tracking bank of the architecture (design review, A1) is the part that holds lock through warming, and it is not built.
+The drift at a fixed code grew, most at ff_cold. We think the constant-gm current, which rises with temperature, had partly cancelled the tank's own drift; the bias's share of the drift was not measured apart. From the worst landing that band confirmation accepts (4.5 or 10.5), the model now gives 2.0 to 3.0 degrees of drift hold at the four corners, against 4.3 to 10.8 before. The tracking bank of the architecture (design review, A1) is the part that holds lock through warming, and it is not built.
 
 ## Divider restart
 
