@@ -15,7 +15,7 @@ ilotxclock is transistor-level clocking IP on SKY130. Its first product is the 3
 
 ## Results
 
-Every figure comes from the schematic or from the model fitted to schematic block runs, since no block is drawn yet. The run is the clean-clone run of `.ci/run` at commit 4b137e6, whose design is the one committed here. It ended in `SIGNOFF OPEN` with 356 tests passed, 23 of the 35 specification items met and 4 of 4 faults caught; every failure stands in `signoff/pending`. ss_cold (ss, 1.71 V, -40 C, res and cap high, coil Q 10) is the fourth sign-off corner of the locked limits. The bias, the buffer and the fine unit changed for it in this commit (design notes, Bias over the corners), so every column moved from the earlier runs.
+Every figure comes from the schematic or from the model fitted to schematic block runs, since no block is drawn yet. The run is the clean-clone run of `.ci/run` at commit 4b137e6, whose design is the one committed here. It ended in `SIGNOFF OPEN` with 356 tests passed, 23 of the 35 specification items met and 4 of 4 faults caught; every failure stands in `signoff/pending`. The closing clean-clone run at commit c877b1f, whose circuits and benches are those of 4b137e6, gave the same verdict and the same loop figures (section Run time). ss_cold (ss, 1.71 V, -40 C, res and cap high, coil Q 10) is the fourth sign-off corner of the locked limits. The bias, the buffer and the fine unit changed for it in this commit (design notes, Bias over the corners), so every column moved from the earlier runs.
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_cold | From |
 |---|---|---|---|---|---|---|
@@ -95,12 +95,12 @@ Three things stand in the way of its transistor run, which would start in lock i
 
 Simulator settings gain little. ngspice's device bypass took 12 % off a 60 ns run of the tt loop deck, but in a whole run with it the divider missed its start after the restart (the first ckv32 edge came at 36 ns instead of 7.7 ns), so it is not used. Gear integration made the run slower. Device evaluation is three quarters of the time (`rusage all` on a 24 ns run: 45 s of 60 s in matrix loads, 3428 equations). The retime block is 184 of the deck's MOSFETs; a 108 ns run of the tt loop deck of commit d468c23 without it (schematic, by hand, 16 resistors in its place, measured only) took 56.5 s against 87.6 s. The step rate also depends on the machine: on the machine of this work a 308 ns run of the tt loop deck of commit d468c23 (schematic, by hand) took 374 s (1.2 s a nanosecond), and eight 48 ns runs side by side took 50 to 59 s each against 46 s alone, so the 3 s a nanosecond of the CI machine comes from a slower machine, not from sharing it.
 
-| CI step, clean-clone run at 4b137e6 on eight cores | Minutes |
+| CI step, clean-clone run at c877b1f on eight cores, nothing else running | Minutes |
 |---|---|
-| packages, the Verilator libraries and the tests (`make test`, 356 tests) | 2 |
-| sign-off: every bench at every corner and sample, in parallel, the closed loop last to finish | 31 |
-| sign-off: faults (four) | 2.5 |
-| in all | 35 |
-| sum of the bench runs of sign-off on one core each (loop 24, 24, 27 and 24; model 10, 10, 10 and 10; every other bench 57) | 186 |
+| packages, the Verilator libraries and the tests (`make test`, 356 tests) | 1 |
+| sign-off: every bench at every corner and sample, in parallel, the closed loop last to finish | 16 |
+| sign-off: faults (four) | 2 |
+| in all | 19 |
+| sum of the bench runs of sign-off on one core each (loop 12, 11, 14 and 12; model 5, 5, 6 and 5; every other bench 26) | 96 |
 
-That run had two more processes beside it, a by-hand run of the ss_cold loop deck and `make crossings`, and the 30-minute aim was not met. The loop now runs whole at ss_cold, a fourth loop corner, where it stopped in its timing run before; the loop corners took 24 to 27 minutes against 16 to 19 at commit ca9f44f, which had no run beside it.
+That run's design is the one of commit 4b137e6, and its figures are those of the Results section to the digits shown there. The loop runs whole at ss_cold too, a fourth loop corner. The same work took 35 minutes at commit 4b137e6, with a by-hand run of the ss_cold loop deck and `make crossings` beside it (sign-off 31 minutes, loop corners 24 to 27, sum of bench runs 186 minutes), so the machine's load moves CI's time by more than the fourth corner does.
