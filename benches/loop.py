@@ -30,6 +30,13 @@ LOOP_CYCLES = 71
 JUDGED_CYCLES = 20
 START_PHASE = 25e-12
 
+# The timing run holds the presets for TIMING_CYCLES reference cycles and reads
+# the deck's frequency from FREQUENCY_FROM on. The deck's DCO creeps for some
+# 300 ns after its start: at ss_cold the oscillator's swing is still growing,
+# and at tt the held deck rose 0.13 MHz between 40 and 100 ns.
+TIMING_CYCLES = 40
+FREQUENCY_FROM = 300e-9
+
 
 def code_bits(code, width):
     return [(code >> bit) & 1 for bit in range(width)]
@@ -213,29 +220,34 @@ xrestart restart_n 0 0 vddi vddi restart sky130_fd_sc_hd__inv_2
 
 
 def plan_reference(corner, coarse, preset_word):
-    """First REF edge that puts ckv32 START_PHASE late once the loop runs.
+    """First REF edge that puts ckv32 START_PHASE late once the loop runs, and
+    the held deck's ckv32 waveform for its frequency.
 
     The loop deck is run once with its reset held, so the logic shows the
-    presets throughout. That gives the ckv32 edges after the restart and the
-    delay of the REF path, and the closed-loop run repeats the same start, so
-    its ckv32 edges land at the same times until the loop moves the code."""
+    presets throughout. Its second and third ckv32 edges after the restart and
+    the delay of the REF path place REF, and the closed-loop run repeats the
+    same start, so its ckv32 edges land at the same times until the loop moves
+    the code. The run goes on for TIMING_CYCLES, past the deck's slow start,
+    so that its last ckv32 periods give the DCO's frequency at the preset's
+    integer code with the divider, snapshot, detector and retime working
+    around it as they do in the loop."""
     probe_edge = 5e-9
-    stop = RESTART_AT + 2.5 / REFERENCE
+    stop = RESTART_AT + TIMING_CYCLES / REFERENCE
     run(loop_deck(corner, coarse, preset_word, probe_edge, stop, release=False), corner.folder, "timing")
     time, wave = read_table(corner.folder / "timing.dat", ["ref", "q4", "ck_div", "fine_count", "supply"])
     level = corner.vdd / 2
     ref_edges = crossings(time, wave["ref"], level, "rise")
     clock_edges = crossings(time, wave["q4"], level, "rise")
     clock_edges = clock_edges[clock_edges > RESTART_AT]
-    if ref_edges.size < 1 or clock_edges.size < 2:
+    if ref_edges.size < 1 or clock_edges.size < 3:
         raise SimulationError("timing run: too few REF or ckv32 edges")
     ref_delay = ref_edges[0] - probe_edge
-    period = clock_edges[-1] - clock_edges[-2]
-    aim = clock_edges[-1] + period - START_PHASE
+    period = clock_edges[2] - clock_edges[1]
+    aim = clock_edges[2] + period - START_PHASE
     first_edge = aim - ref_delay
     while first_edge > RESTART_AT + 1 / REFERENCE:
         first_edge -= 1 / REFERENCE
-    return first_edge
+    return first_edge, (time, wave["q4"], level)
 
 
 def logic(coarse, preset_word, release):
@@ -309,9 +321,21 @@ def main():
     if not COSIM.exists():
         raise SimulationError(f"{COSIM} is missing; run 'make cosim' first")
 
-    coarse, centre, gain = choose_band(corner)
+    # The oscillator deck's fit can lie 0.4 unit from the word at which the
+    # loop deck runs at the target: at ss_cold the oscillator is still
+    # settling in the fit's window, and at ff_cold the divider, snapshot,
+    # detector and retime move the loop deck's DCO. The middle gear does not
+    # walk that off within the run, so the integrator is preset to the loop
+    # deck's own word, read with the presets held. txpll_top leaves
+    # acquisition at the loop monitor's mean word, which the logic bench puts
+    # within about 0.04 unit of the one it needs.
+    coarse, fitted, gain = choose_band(corner)
+    held = int(round(fitted * 128))
+    first_edge, (time, clock, level) = plan_reference(corner, coarse, held)
+    centre = lockcheck.deck_centre(time, clock, level, FREQUENCY_FROM, held >> 7, gain, TARGET)
+    if not 4 <= centre <= 11:
+        raise SimulationError(f"the loop deck puts {TARGET:.4g} Hz at fine code {centre:.2f}")
     preset_word = int(round(centre * 128))
-    first_edge = plan_reference(corner, coarse, preset_word)
 
     stop = RESET_RELEASE + LOOP_CYCLES / REFERENCE
     run(loop_deck(corner, coarse, preset_word, first_edge, stop), corner.folder, "loop")
@@ -329,6 +353,7 @@ def main():
 
     print(f"preset_coarse = {coarse}")
     print(f"preset_fine = {centre:.3f}")
+    print(f"oscillator_fine = {fitted:.3f}")
     print(f"fine_gain_mhz = {gain / 1e6:.4f}")
     print(f"start_phase_ps = {result.start_phase * 1e12:.2f}")
     print(f"settled_phase_ps = {result.settled_phase * 1e12:.2f}")

@@ -150,3 +150,27 @@ def test_slipping_clock_fails():
     phase = np.linspace(0, 8e-9, 30)
     with pytest.raises(MeasurementError):
         lockcheck.judge(*loop_run(phase=phase), VDD, 20)
+
+
+def test_deck_centre_reads_the_code_for_the_target():
+    # ckv32 at 100.03125 MHz is a DCO at 3.201 GHz, 1 MHz fast; at 0.4 MHz a unit
+    # that asks for 2.5 units more than the code the run held
+    period = 1 / 100.03125e6
+    time = np.arange(0, 120e-9, 1e-12)
+    wave = clock(time, 2e-9 + np.arange(11) * period, period)
+    centre = lockcheck.deck_centre(time, wave, VDD / 2, 40e-9, 5, 0.4e6, 3.2e9)
+    assert centre == pytest.approx(7.5, abs=0.01)
+    slow = clock(time, 2e-9 + np.arange(11) / 99.96875e6, 1 / 99.96875e6)
+    assert lockcheck.deck_centre(time, slow, VDD / 2, 40e-9, 5, 0.4e6, 3.2e9) == pytest.approx(2.5, abs=0.01)
+
+
+def test_deck_centre_needs_edges_and_a_gain():
+    period = REF_PERIOD
+    time = np.arange(0, 60e-9, 1e-12)
+    wave = clock(time, 2e-9 + np.arange(5) * period, period)
+    with pytest.raises(MeasurementError):
+        lockcheck.deck_centre(time, wave, VDD / 2, 40e-9, 5, 0.4e6, 3.2e9)
+    with pytest.raises(MeasurementError):
+        lockcheck.deck_centre(time, wave, VDD / 2, 0.0, 5, 0.0, 3.2e9)
+    with pytest.raises(MeasurementError):
+        lockcheck.deck_centre(time, np.zeros_like(time), VDD / 2, 0.0, 5, 0.4e6, 3.2e9)

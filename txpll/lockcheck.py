@@ -96,3 +96,19 @@ def judge(time, ref, ckv32, ck_div, fine_count, supply_current, vdd, judged_cycl
               and CODE_RANGE[0] <= mean_code <= CODE_RANGE[1])
     return LockResult(float(np.mean(last)), phase_pp, phase_drift, mean_code, counts, power,
                       bool(locked), errors)
+
+
+def deck_centre(time, ckv32, level, start, fine_code, gain, target):
+    """Fine code at which the loop deck's DCO runs at target, from a run held at one code.
+
+    The DCO runs DIVISION times the mean ckv32 frequency over the whole
+    ckv32 periods after start. gain is the band's fall in Hz for each fine
+    unit added, so a DCO above target needs more units than fine_code."""
+    if not gain > 0:
+        raise MeasurementError(f"fine gain {gain!r} Hz a unit is not positive")
+    edges = crossings(time, ckv32, level, "rise")
+    edges = edges[edges >= start]
+    if edges.size < 3:
+        raise MeasurementError("fewer than three ckv32 edges after the start of the window")
+    dco = DIVISION * (edges.size - 1) / (edges[-1] - edges[0])
+    return fine_code + (dco - target) / gain
