@@ -326,10 +326,9 @@ far its fix is built.
        core per output, with the tail mirror's gate behind a 3 MHz filter;
        the buffer, the fine unit and the snapshot's REF retiming were sized
        for ss_cold (design notes, Bias over the corners). The DCO, buffer,
-       snapshot and model rows now hold at ss_cold. The divider's first stage
-       still divides by 3 at 3.6 GHz there, and the transistor loop's phase
-       runs 14 ps peak to peak at ss_cold; both are listed with their
-       attempts.
+       snapshot, model and loop rows now hold at ss_cold, the loop once the
+       bench presets the deck's own word. The divider's first stage still
+       divides by 3 at 3.6 GHz there, which is listed with its attempts.
      - Every bench at ss_cold in CI; ``make crossings`` and
        ``make crossings_blocks``.
    * - R10
@@ -363,9 +362,10 @@ far its fix is built.
      - Not built: ``txpll_top``'s preset path restarts the divider, whose
        park leaves up to 555 ps for acquisition, and its lock flag needs a
        64-cycle fine-gear window, so the run grows past today's 71 cycles.
-       The difference now shows: ``txpll_loop`` keeps its acquisition
+       The difference showed: ``txpll_loop`` keeps its acquisition
        integrator at the gear shift, where ``txpll_top`` loads the loop
        monitor's mean word, and at ss_cold and ff_cold the bench's preset
-       lies 0.4 unit off the deck's own word, which the middle gear does not
-       absorb within the run (design notes, Loop at ss_cold and ff_cold).
+       lay 0.4 unit off the deck's own word, which the middle gear did not
+       absorb within the run. The bench now presets the deck's own word,
+       read in its timing run (design notes, Loop at ss_cold and ff_cold).
      - Listed in ``signoff/pending``.

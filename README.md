@@ -15,7 +15,7 @@ ilotxclock is transistor-level clocking IP on SKY130. Its first product is the 3
 
 ## Results
 
-Every figure comes from the schematic or from the model fitted to schematic block runs, since no block is drawn yet. The run is the clean-clone run of `.ci/run` at commit 4b137e6, whose design is the one committed here. It ended in `SIGNOFF OPEN` with 356 tests passed, 23 of the 35 specification items met and 4 of 4 faults caught; every failure stands in `signoff/pending`. The closing clean-clone run at commit c877b1f, whose circuits and benches are those of 4b137e6, gave the same verdict and the same loop figures (section Run time). ss_cold (ss, 1.71 V, -40 C, res and cap high, coil Q 10) is the fourth sign-off corner of the locked limits. The bias, the buffer and the fine unit changed for it in this commit (design notes, Bias over the corners), so every column moved from the earlier runs.
+Every figure comes from the schematic or from the model fitted to schematic block runs, since no block is drawn yet. The run is the clean-clone run of `.ci/run` at commit c63d807, whose design is the one committed here. It ended in `SIGNOFF OPEN` with 358 tests passed, 25 of the 35 specification items met and 4 of 4 faults caught; every failure stands in `signoff/pending`. ss_cold (ss, 1.71 V, -40 C, res and cap high, coil Q 10) is the fourth sign-off corner of the locked limits. The bias, the buffer and the fine unit changed for it (commit 4b137e6; design notes, Bias over the corners), and the loop bench now presets the loop deck's own word (commit 5d4b093), so every column moved from the earlier runs.
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_cold | From |
 |---|---|---|---|---|---|---|
@@ -25,40 +25,41 @@ Every figure comes from the schematic or from the model fitted to schematic bloc
 | fine_step (MHz) | at most 0.5 | 0.408 | 0.468 | 0.338 | 0.483 | schematic |
 | device_voltage (V) | at most 1.95 | 1.806 | 1.719 | 1.895 | 1.713 | schematic |
 | duty_cycle (%), 5 mismatch samples | 47 to 53 | 50.19 to 50.55 | 50.66 to 51.11 | 49.87 to 50.27 | 50.31 to 50.67 | schematic |
-| lock_typical, lock_corners | 1 | 1 | 1 | 1 | 0 (listed) | schematic |
-| lock_phase (ps peak to peak) | at most 10 | 2.32 | 1.62 | 9.87 | 14.28 (listed) | schematic |
+| lock_typical, lock_corners | 1 | 1 | 1 | 1 | 1 | schematic |
+| lock_phase (ps peak to peak) | at most 10 | 2.07 | 2.58 | 1.80 | 3.19 | schematic |
 | power (mW) | at most 90 at tt (stretch 15) | 14.07 | | | | schematic |
 | mismatch_spur (dBc), 4 samples | at most -45 | -65.96 to -65.85 | -64.78 to -64.73 | -67.59 to -67.42 | -64.51 to -64.45 | model |
 | jitter (ps rms, 10 kHz to 50 MHz, an estimate) | at most 1.5 (stretch 1.2) | 0.440 | 0.498 | 0.371 | 0.578 | model |
 | lock_time (us), worst of 40 starts | at most 10 | 9.10 | 8.70 | 8.78 | 8.93 | model, RTL in cocotb |
 | bandwidth (MHz) | 1 to 4 | 1.74 | 1.90 | 1.49 | 1.92 | model |
 | peaking (dB) | at most 1 | 0.57 | 0.52 | 0.47 | 0.57 | model |
-| agreement (%), model against transistors | at most 20 | 14.82 | 16.19 | 14.27 | 17.52 | model and schematic |
+| agreement (%), model against transistors | at most 20 | 13.46 | 13.23 | 6.61 | 13.63 | model and schematic |
 | logic_bench, logic_reset (failures, unknowns) | 0 | 0, 0 | | | | RTL |
 | bbpd_hysteresis (ps), the project's own | -1 to 1 | 0.18 | -0.09 | -0.05 | -0.02 | schematic |
 
 The project's own block rows held at tt, ss_hot and ff_cold in the same run: the divider divides from 2.6 to 3.6 GHz and restarts in 29 cycles with its first q4 edge 77, 236 and -42 ps from REF, the snapshot's summed count is off by at most 1 cycle with the word stable 9.6 ns after its strobe, the phase detector flips at -2.65, -2.65 and -1.45 ps with no wrong decision and its two sweep directions within 0.2 ps, and the retime flops capture every word with 200 ps or more of hold margin. At ss_cold the snapshot, the phase detector (flip point -7.9 ps) and the retime (197.1 ps of hold margin) hold their rows. The divider's first stage divides by 3 at 3.6 GHz there, so the divider bench stops and its four rows are listed; the DCO itself reaches only 3.38 GHz at ss_cold.
 
-Two loop figures are not good enough yet. At ss_cold the transistor loop does not lock within its run, and at ff_cold it locks with 9.87 ps peak to peak against the 10 ps limit, where the run at commit ca9f44f gave 1.97 ps. Both runs show the same fault: after acquisition the middle gear starts about 0.4 unit from the word that the loop deck needs, the phase walks away from the detector's flip point for about 30 cycles while the middle gear's integral removes that error, the run of 32 equal decisions sends the filter back to acquisition at cycle 46, and the judged window still holds the reacquisition (design notes, Loop at ss_cold and ff_cold).
+The loop bench presets the integrator at the word at which the loop deck itself runs at 3.2 GHz. In CI's run at commit 4b137e6 it still took the oscillator deck's fit, which lay about 0.4 unit off at ss_cold and ff_cold: there the middle gear fell back to acquisition inside the run, ss_cold did not lock (14.28 ps peak to peak) and ff_cold locked with 9.87 ps (design notes, Loop at ss_cold and ff_cold).
 
 The loop filter has three gears. It leaves acquisition on a swing of the phase detector, settles the frequency in a middle gear, and takes the fine gains of 1/16 and 1/2048 unit, from the middle gear's mean word, once the middle gear's decisions balance and change sign often (see `doc/design_notes.md`, "Loop gains"). Bandwidth and peaking are met with them at every corner. Band search reads its last error at the corner's own counts per coarse LSB, so targets near a band edge need at most one band move after it. The loop bench also runs the model from the transistor loop's presets and start error and prints the agreement of the two starts (defined in `doc/datasheet.md`, "Loop model"). The reference spur and the flow are not built.
 
-The closed loop runs every analog block on transistors with the logic in d_cosim. It finds its band by simulation, presets the coarse code and the integrator, places REF so that ckv32 starts about 24 ps late, and runs 71 reference cycles, so that the last 20 lie in the fine gear. Lock needs every count right, the phase within 10 ps peak to peak, under 1 ps of drift and a mean fine code of 4 to 11. The start error is measured from where the phase settles, and the start ratio divides it by half the settled peak-to-peak phase. The drift is the mean phase of the judged window's second half less its first half's.
+The closed loop runs every analog block on transistors with the logic in d_cosim. It finds its band by simulation and presets the coarse code. It presets the integrator at the word at which the loop deck itself runs at 3.2 GHz, read from the deck's ckv32 frequency from 300 to 400 ns in a run with the presets held, since the deck's DCO creeps for some 300 ns after its start. It then places REF so that ckv32 starts about 24 ps late and runs 71 reference cycles, so that the last 20 lie in the fine gear. Lock needs every count right, the phase within 10 ps peak to peak, under 1 ps of drift and a mean fine code of 4 to 11. The start error is measured from where the phase settles, and the start ratio divides it by half the settled peak-to-peak phase. The drift is the mean phase of the judged window's second half less its first half's.
 
 | Loop run | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|
-| coarse code, integrator preset (fine code) | 205, 9.45 | 63, 8.43 | 437, 8.19 | 69, 5.61 |
+| coarse code, integrator preset (fine code) | 205, 9.45 | 63, 8.42 | 437, 8.64 | 69, 5.98 |
+| preset from the oscillator deck's fit, not used (fine code) | 9.45 | 8.43 | 8.19 | 5.61 |
 | fine gain (MHz a unit) | 0.391 | 0.446 | 0.331 | 0.465 |
-| start error (ps), start ratio | 30.7, 26.5 | 29.4, 36.3 | 35.6, 7.2 | 64.7, 9.1 |
-| settled phase (ps), mean fine code | -9.75, 9.50 | -10.60, 8.40 | -9.05, 8.60 | -16.69, 5.90 |
-| drift over the judged window (ps) | 0.54 | 0.08 | 0.66 | 0.55 |
-| minutes in CI | 24 | 24 | 27 | 24 |
+| start error (ps), start ratio | 31.7, 30.7 | 29.8, 23.2 | 33.0, 36.6 | 63.8, 40.0 |
+| settled phase (ps), mean fine code | -9.67, 9.50 | -10.38, 8.40 | -6.52, 8.70 | -15.83, 5.95 |
+| drift over the judged window (ps) | 0.31 | -0.33 | -0.14 | -0.31 |
+| minutes in CI | 19 | 18 | 22 | 19 |
 
-At tt and ss_hot the loop has settled when it is judged, with about 2 ps of phase peak to peak in the fine gear. At ff_cold and ss_cold the judged window holds the reacquisition described above. The settled phase sits 9 to 11 ps early on the 0.9 V crossings at the first three corners and 17 ps early at ss_cold, because the sense-amplifier flop decides on the slope of the heavily loaded q4 edge, which is slowest there.
+Every corner has settled when it is judged, with 1.8 to 3.2 ps of phase peak to peak in the fine gear. The settled phase sits 7 to 10 ps early on the 0.9 V crossings at the first three corners and 16 ps early at ss_cold, because the sense-amplifier flop decides on the slope of the heavily loaded q4 edge, which is slowest there.
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
-The lock transient is generated by `python3 -m txpll.plots RUN_FOLDER doc/plots` from the tt loop folder of CI's run at commit 4b137e6, with the model's start from the same presets drawn beside it. The phase noise by source (`doc/plots/jitter_spectra.png`, from the tt model folder of the same run) comes from the same command on a model folder.
+The lock transient is generated by `python3 -m txpll.plots RUN_FOLDER doc/plots` from the tt loop folder of CI's run at commit c63d807, with the model's start from the same presets drawn beside it. The phase noise by source (`doc/plots/jitter_spectra.png`, from the tt model folder of the same run) comes from the same command on a model folder.
 
 ## Getting started
 
@@ -95,12 +96,12 @@ Three things stand in the way of its transistor run, which would start in lock i
 
 Simulator settings gain little. ngspice's device bypass took 12 % off a 60 ns run of the tt loop deck, but in a whole run with it the divider missed its start after the restart (the first ckv32 edge came at 36 ns instead of 7.7 ns), so it is not used. Gear integration made the run slower. Device evaluation is three quarters of the time (`rusage all` on a 24 ns run: 45 s of 60 s in matrix loads, 3428 equations). The retime block is 184 of the deck's MOSFETs; a 108 ns run of the tt loop deck of commit d468c23 without it (schematic, by hand, 16 resistors in its place, measured only) took 56.5 s against 87.6 s. The step rate also depends on the machine: on the machine of this work a 308 ns run of the tt loop deck of commit d468c23 (schematic, by hand) took 374 s (1.2 s a nanosecond), and eight 48 ns runs side by side took 50 to 59 s each against 46 s alone, so the 3 s a nanosecond of the CI machine comes from a slower machine, not from sharing it.
 
-| CI step, clean-clone run at c877b1f on eight cores, nothing else running | Minutes |
+| CI step, clean-clone run at c63d807 on eight cores, nothing else running | Minutes |
 |---|---|
-| packages, the Verilator libraries and the tests (`make test`, 356 tests) | 1 |
-| sign-off: every bench at every corner and sample, in parallel, the closed loop last to finish | 16 |
+| packages, the Verilator libraries and the tests (`make test`, 358 tests) | 1 |
+| sign-off: every bench at every corner and sample, in parallel, the closed loop last to finish | 24 |
 | sign-off: faults (four) | 2 |
-| in all | 19 |
-| sum of the bench runs of sign-off on one core each (loop 12, 11, 14 and 12; model 5, 5, 6 and 5; every other bench 26) | 96 |
+| in all | 26.5 |
+| sum of the bench runs of sign-off on one core each (loop 19, 18, 22 and 19; model 6, 5, 6 and 6; every other bench 26) | 126 |
 
-That run's design is the one of commit 4b137e6, and its figures are those of the Results section to the digits shown there. The loop runs whole at ss_cold too, a fourth loop corner. The same work took 35 minutes at commit 4b137e6, with a by-hand run of the ss_cold loop deck and `make crossings` beside it (sign-off 31 minutes, loop corners 24 to 27, sum of bench runs 186 minutes), so the machine's load moves CI's time by more than the fourth corner does.
+The loop runs at four corners, and each loop corner now holds a 400 ns timing run with the presets held before its 718 ns closed-loop run, which adds about 6 minutes a corner. The clean-clone run at commit c877b1f, with the short timing run, took 19 minutes (loop corners 11 to 14 minutes, sum of bench runs 96 minutes), and the run at commit 4b137e6 took 35 minutes with a by-hand loop run and `make crossings` beside it, so the machine's load moves CI's time by as much as the design does.

@@ -1,6 +1,6 @@
 # Transmit-clock PLL datasheet
 
-The PLL makes the 3.2 GHz clock of a 6.4 Gb/s half-rate serializer from a 100 MHz reference on SKY130 at 1.8 V. It is a bang-bang digital PLL around an LC DCO with a 9-bit coarse bank and a 16-unit fine bank, whose fine code is dithered by a third-order delta-sigma modulator and shuffled by DWA. Every figure here comes from the schematic, since no block is drawn yet, and names the run that made it. CI's run is the clean-clone run of `.ci/run` at commit 4b137e6.
+The PLL makes the 3.2 GHz clock of a 6.4 Gb/s half-rate serializer from a 100 MHz reference on SKY130 at 1.8 V. It is a bang-bang digital PLL around an LC DCO with a 9-bit coarse bank and a 16-unit fine bank, whose fine code is dithered by a third-order delta-sigma modulator and shuffled by DWA. Every figure here comes from the schematic, since no block is drawn yet, and names the run that made it. CI's run is the clean-clone run of `.ci/run` at commit c63d807, whose circuits are those of commit 4b137e6 and whose loop bench presets the loop deck's own word.
 
 ## Operating conditions
 
@@ -114,7 +114,7 @@ The registers are 16 bits wide. Bits not listed read 0, and writes to the status
 
 ## Performance
 
-The figures of this section come from CI's clean-clone run at commit 4b137e6 (schematic, or the model where it says so), at the four sign-off corners. ss_cold (ss, 1.71 V, -40 C, res and cap high, coil Q 10) became the fourth corner at the review of the corners, and the bias, buffer and fine unit changed for it in that commit (design notes, Bias over the corners). At ss_cold the divider's first stage divides by 3 at 3.6 GHz, so the divider's rows are not measured there, and the transistor loop does not lock within its run; both stand in `signoff/pending`.
+The figures of this section come from CI's clean-clone run at commit c63d807 (schematic, or the model where it says so), at the four sign-off corners. Every figure but the closed loop's repeats that of the run at commit 4b137e6 to the digits shown. ss_cold (ss, 1.71 V, -40 C, res and cap high, coil Q 10) became the fourth corner at the review of the corners, and the bias, buffer and fine unit changed for it in that commit (design notes, Bias over the corners). At ss_cold the divider's first stage divides by 3 at 3.6 GHz, so the divider's rows are not measured there; they stand in `signoff/pending`.
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | Limit |
 |---|---|---|---|---|---|
@@ -134,12 +134,12 @@ Every row of this table comes from CI's run, in which the tank drives the real o
 
 | Closed loop on transistors | tt | ss_hot | ff_cold | ss_cold | Limit |
 |---|---|---|---|---|---|
-| Locked (every cycle counts 32, phase within 10 ps with under 1 ps of drift, mean code 4 to 11) | 1 | 1 | 1 | 0 | 1 |
-| REF-to-ckv32 phase over the last 20 cycles, peak to peak (ps) | 2.32 | 1.62 | 9.87 | 14.28 | at most 10 |
-| Drift of the mean phase between the halves of those cycles (ps) | 0.54 | 0.08 | 0.66 | 0.55 | under 1 |
-| Mean fine code in lock | 9.50 | 8.40 | 8.60 | 5.90 | 4 to 11 |
-| Start error from the settled phase (ps) | 30.7 | 29.4 | 35.6 | 64.7 |  |
-| Agreement of the start with the model's (%) | 14.82 | 16.19 | 14.27 | 17.52 | at most 20 |
+| Locked (every cycle counts 32, phase within 10 ps with under 1 ps of drift, mean code 4 to 11) | 1 | 1 | 1 | 1 | 1 |
+| REF-to-ckv32 phase over the last 20 cycles, peak to peak (ps) | 2.07 | 2.58 | 1.80 | 3.19 | at most 10 |
+| Drift of the mean phase between the halves of those cycles (ps) | 0.31 | -0.33 | -0.14 | -0.31 | under 1 |
+| Mean fine code in lock | 9.50 | 8.40 | 8.70 | 5.95 | 4 to 11 |
+| Start error from the settled phase (ps) | 31.7 | 29.8 | 33.0 | 63.8 |  |
+| Agreement of the start with the model's (%) | 13.46 | 13.23 | 6.61 | 13.63 | at most 20 |
 | Analog supply power in lock (mW) | 14.1 | 12.8 | 16.1 | 10.3 | at most 90 at tt |
 
 The loop figures come from a noiseless transient: the phase figures are the loop's own limit cycle and settling, not random jitter.
@@ -161,7 +161,7 @@ The edge-by-edge model (`txpll/model`) runs the loop one DCO edge at a time. Eac
 | Limit cycle, modulator | Rms jitter of the DCO edges from 10 kHz to 50 MHz in a noiseless run of 65536 reference cycles after 1500 to settle. The limit-cycle part is the jitter that the DCO would have if the bank followed the tuning word exactly, and the modulator part is what the whole-unit steps add to it. Both are deterministic. |
 | Drift hold | Degrees of warming and of cooling that the fine bank absorbs from the worst landing that band confirmation accepts (mean fine code 4.5 or 10.5) to the loss-of-lock limit (4 or 11). The drift is measured at the corner by two DCO runs at the band and fine code 8, at the corner's temperature and 20 degrees away (20 degrees below at ss_hot). |
 | Phase step | REF is stepped by 10 ps in the fine gear after lock, in the model alone. The response is the ckv32 phase at the 40 reference edges from the step on, measured from its mean over the 20 cycles before the step. |
-| Start response | The loop bench starts the transistor loop from reset with preset codes and ckv32 about 30 ps late of the detector's flip point, in the acquisition gear. The response is the ckv32-minus-REF phase at each ckv32 edge from the first after the divider restart, less its mean over the last 21 edges. The model runs the same start (the same preset word and start error) on a tank of equal units through the loop bench's two oscillator runs of the band (fine codes 8 and 11), with the retime delay above. |
+| Start response | The loop bench starts the transistor loop from reset with preset codes and ckv32 about 30 ps late of the detector's flip point, in the acquisition gear. The integrator's preset is the fine code at which the loop deck runs at 3.2 GHz, from its mean ckv32 frequency over the whole periods from 300 to 400 ns of a run with the presets held, and the oscillator deck's fine gain. The response is the ckv32-minus-REF phase at each ckv32 edge from the first after the divider restart, less its mean over the last 21 edges. The model runs the same start (the same preset word and start error) on a tank of equal units through the loop bench's two oscillator runs of the band (fine codes 8 and 11), with the retime delay above. |
 | Agreement | The rms difference of the model's and the transistor loop's start responses over the edges before the judged window (the first 50 or 51), divided by the start error, in percent. |
 | Integrated jitter | Rms jitter of the ck_ser edges from 10 kHz to 50 MHz with every random source in, over 65536 reference cycles after 1500 to settle, its density averaged over seeds 1, 2 and 3. |
 | Part of a random source | What the source adds in quadrature to the noiseless run when it runs alone, with the same seeds and record. A negative part means that the source left the loop quieter than the noiseless run. |
@@ -218,7 +218,7 @@ The parts need not add in quadrature to the total. A bang-bang detector's gain f
 
 ![Output phase noise by source at tt](plots/jitter_spectra.png)
 
-The plot comes from the tt run above, made by `python3 -m txpll.plots RUN_FOLDER doc/plots` on the run's folder (`build/signoff/txpll/spec/model/tt`). A random part is drawn only where it is above zero.
+The plot comes from the tt model run of CI's run at commit c63d807, whose model figures repeat those above, made by `python3 -m txpll.plots RUN_FOLDER doc/plots` on the run's folder (`build/signoff/txpll/spec/model/tt`). A random part is drawn only where it is above zero.
 
 ### Lock time
 
@@ -253,7 +253,7 @@ The largest line sits at 19.5 MHz at the fraction 51 in every sample and barely 
 
 ## Known limits of this version
 
-- At ss_cold (ss, 1.71 V, -40 C, res and cap high) the divider's first stage divides by 3 at 3.6 GHz with ck_div from the buffer, although the DCO there reaches only 3.38 GHz, and the transistor loop does not lock within its run (14.28 ps peak to peak). At ff_cold the loop locks with 9.87 ps against the 10 ps limit. Both loops show the middle gear starting about 0.4 unit off the deck's word and falling back to acquisition (design notes, Loop at ss_cold and ff_cold). Outside the sign-off corners, device stress reaches 1.995 V at ff, 1.71 V and 125 C with res and cap low, and the largest fine step is 0.505 MHz at ff, 1.89 V, -40 C with res and cap high (design notes, Crossings).
+- At ss_cold (ss, 1.71 V, -40 C, res and cap high) the divider's first stage divides by 3 at 3.6 GHz with ck_div from the buffer, although the DCO there reaches only 3.38 GHz. Outside the sign-off corners, device stress reaches 1.995 V at ff, 1.71 V and 125 C with res and cap low, and the largest fine step is 0.505 MHz at ff, 1.89 V, -40 C with res and cap high (design notes, Crossings).
 - Drift hold is 2.0 to 3.0 degrees from the worst landing that band confirmation accepts, since the blended bias no longer cancels part of the tank's drift; the tracking bank that holds lock through warming is not built.
 - The margin on lock time is thinnest at tt (9.10 us against 10 us), in a start with the target at mean code 4.4.
 - The closed-loop bench on transistors still runs `txpll_loop` alone from presets and finds its band by simulation. The sequencer, band search, lock detection and registers of `txpll_top` have run in CI only in the logic bench and the model's lock sweep, around a Python model of the analog blocks. `make loop_top` runs `txpll_top` whole on transistors at tt outside CI. In its run at commit a7fd14b the logic locked at 3.77 us with a summed count of 2048 and a mean fine code of 7.48, and the last 20 cycles held 1.88 ps of phase peak to peak (design notes, Whole logic on transistors).

@@ -80,7 +80,7 @@ Each failure met while designing, with its cause and its fix.
 - **Phase still drifting in the fine gear from presets.** In the model a start 25 ps early left the acquisition integrator 0.4 unit off, and the fine gear drifted by 8 ps over 40 cycles. Fix: a middle gear with the former fine gains for at least 24 cycles, which settles the frequency to within the fine gear's hold.
 - **Oscillator-deck preset is fragile.** The preset's frequency window (6 to 14 ns) lies inside the start transient, so decks that differ only in stop time or an unused subcircuit moved the preset by 0.6 unit at tt and switched the band from 62 to 63 at ss_hot. The loop deck also settles about one unit above the oscillator deck, and two units above it at ff_cold on the core variant described under Crossings in the design notes. Tried: correcting the preset from the loop deck's own frequency, read in its timing run after the first ckv32 edge. That read 1.2 MHz low at ss_hot, because the REF-rate activity of the divider, snapshot and detector moves the DCO by about 1.5 MHz within a reference cycle and the window held a cycle and a half, and the repeated timing run found no operating point at ff_cold. Not kept, and not yet mended.
 - **Whole logic run with a 45-bit output port.** The first `make loop_top` run at tt (commit ca9f44f) ran the DCO at 2.77 GHz from the start, the bottom of the range, while the register bus read coarse code 204, and the loop sat in acquisition for the 370 cycles after the restart with the phase slipping 1.5 ns a cycle. d_cosim's Verilator shim shifts a 32-bit int by the bit index, so the upper bits of the wrapper's 45-bit output port, the coarse code, aliased lower ones. The run also stopped at 4.378 us on a timestep too small where a bus change met the REF source's falling edge. Fix: two output ports of at most 32 bits, a smoke test that reads the reset codes through ngspice, and bus changes a quarter cycle before each REF edge. The rerun locked, but the bench then stopped on its own lock judgement, which paired edges over the whole run, including the cycles before the restart, where ckv32 runs at the search band. Fix: the judgement starts one REF period after arm falls.
-- **Bench preset 0.4 unit off at ss_cold and ff_cold.** The loop bench presets the integrator from the oscillator deck's fit, which lay 0.4 unit from the word that the loop deck settles at, and the middle gear fell back to acquisition inside the run (design notes, Loop at ss_cold and ff_cold). Tried: a preset read from the loop deck's own ckv32 frequency with the presets held, over whole periods from 50 to 107 ns. The deck was still settling then (at tt the frequency rose 0.13 MHz from 40 to 100 ns), so the word read 9.36 at tt against 9.50 in lock and 8.20 at ss_hot against about 8.4; ss_hot then failed on 4.72 ps of drift and ss_cold still missed (8.24 ps peak to peak, 2.82 ps of drift). Reverted. Tried next, by hand on the loop bench: the chosen band's two oscillator runs taken to 400 ns and read over their last 100 ns, since the free-running oscillator at ss_cold creeps up by 0.18 MHz over its first 300 ns. The preset at ss_cold became 5.92 and that corner locked (2.30 ps peak to peak, -0.35 ps of drift), tt and ss_hot held (3.00 and 2.38 ps), but at ff_cold the preset fell to 8.05, 0.55 unit under the deck's word, and the loop failed there (14.98 ps, -2.78 ps of drift). At ff_cold the oscillator does not creep; the loop deck's own word lies higher. Not kept; not yet mended.
+- **Bench preset 0.4 unit off at ss_cold and ff_cold.** The loop bench presets the integrator from the oscillator deck's fit, which lay 0.4 unit from the word that the loop deck settles at, and the middle gear fell back to acquisition inside the run (design notes, Loop at ss_cold and ff_cold). Tried: a preset read from the loop deck's own ckv32 frequency with the presets held, over whole periods from 50 to 107 ns. The deck was still settling then (at tt the frequency rose 0.13 MHz from 40 to 100 ns), so the word read 9.36 at tt against 9.50 in lock and 8.20 at ss_hot against about 8.4; ss_hot then failed on 4.72 ps of drift and ss_cold still missed (8.24 ps peak to peak, 2.82 ps of drift). Reverted. Tried next, by hand on the loop bench: the chosen band's two oscillator runs taken to 400 ns and read over their last 100 ns, since the free-running oscillator at ss_cold creeps up by 0.18 MHz over its first 300 ns. The preset at ss_cold became 5.92 and that corner locked (2.30 ps peak to peak, -0.35 ps of drift), tt and ss_hot held (3.00 and 2.38 ps), but at ff_cold the preset fell to 8.05, 0.55 unit under the deck's word, and the loop failed there (14.98 ps, -2.78 ps of drift). At ff_cold the oscillator does not creep; the loop deck's own word lies higher. Not kept. Fix: the held loop deck run for 40 reference cycles and read from 300 to 400 ns, past its slow start, which puts the preset within 0.05 unit of the settled word at all four corners.
 - **Hand reruns differ from the bench's.** A buffer sample's deck rerun by hand in its own folder reached other node voltages than the bench's run of the same deck, and an operating point of the closed-loop deck at ff_cold stopped on a kit parameter check of a low-threshold nMOS. signoff's runs read a start-up file (`SPICE_USERINIT_DIR`, which sets the kit's compatibility mode and skips model checks) that a plain `ngspice -b` does not. Fix: hand reruns set `SPICE_USERINIT_DIR` to the run's `spice` folder.
 
 ## Start-up, band search and lock logic
