@@ -341,8 +341,11 @@ far its fix is built.
      - CI took 50 minutes at commit d468c23 against the 30-minute aim; the
        loop spends 30 of its 71 cycles waiting for the gear.
      - medium
-     - Open. In the clean-clone run at commit ca9f44f the whole of CI took
-       25 minutes on the machine of this work, with the loop unchanged, since
+     - Open. In the clean-clone run at commit c63d807 the whole of CI took
+       26.5 minutes with the loop at four corners, each with a 400 ns timing
+       run for its preset. In the clean-clone run at commit ca9f44f the whole
+       of CI took 25 minutes on the machine of this work, with the loop
+       unchanged, since
        that machine runs the loop deck at about 1.2 s of CPU a nanosecond
        against about 3 s on the machine of the earlier runs; the aim holds
        there but rests on the machine. The two-run form would start the

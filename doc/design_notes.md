@@ -110,7 +110,7 @@ In CI's run at commit 4b137e6 (schematic), with the new bias, the loop locked at
 - The acquisition gear hands over on its first swing with the integrator still near the preset, so the middle gear starts with the DCO about 0.16 MHz fast. Its step of 1/4 unit about cancels that, and its integral step of 1/64 unit a cycle needs some 25 cycles to walk the rest off. Meanwhile the phase walks away from the detector's flip point: in the by-hand ss_cold run the detector gave the same decision at every one of the 35 edges from cycle 13 on.
 - The 32nd equal decision sends the filter back to acquisition at cycle 46, and the judged window (the last 21 edges) still holds that reacquisition.
 
-The edge-by-edge model gives the same result from the same start once its tank is centred on the deck's own word: with CI's presets, start errors and fine gains (by hand, `simulate` with the loop bench's band tank, model), the last 21 edges span 18.6 ps at ss_cold and 5.1 ps at ff_cold, with the fallback to acquisition between cycles 45 and 50, while tt and ss_hot give 1.8 and 2.1 ps. Over preset errors of up to 0.6 unit either way and start errors 15 ps either side of the bench's, 7 to 12 of 21 such starts end outside 10 ps or 1 ps of drift at every corner. A longer fallback run does not help within the 71 cycles (48 or 64 decisions leave 7 to 22 ps), and a middle gear with twice the integral step, twice the proportional step, or both, still leaves 0 to 9 of the 21 starts outside. In `txpll_top` the integrator leaves acquisition at the mean word of the loop monitor's last window, which in the logic bench lies within 0.04 unit of the word the loop needs; the transistor loop bench runs `txpll_loop` alone, which keeps its acquisition integrator (design review, R12). A by-hand run of the same ss_cold deck with the integrator preset at 5.98 in place of 5.61 settled: its last 21 ckv32 edges spanned 2.29 ps with -0.32 ps of drift (schematic, read by hand from its waveforms over the bench's window, not judged by the bench), so the preset is the cause. Reading the preset from the loop deck itself did not work: with the presets held, the deck's DCO was still settling from 50 to 107 ns (its frequency at tt rose 0.13 MHz over that span), so the word read 0.14 to 0.2 unit low at tt and ss_hot, and ss_hot then failed on drift (failure log). The free-running oscillator deck settles slowly at ss_cold as well: 0.23 MHz between 10 and 550 ns at a fixed code, while at tt it moves by 0.02 MHz (by hand, schematic). Reading the band's two oscillator runs after 300 ns puts the preset at 5.92 at ss_cold, and the loop then locked there with 2.30 ps peak to peak; but at ff_cold, where the oscillator does not creep, the preset fell to 8.05 against the deck's 8.60 and the loop failed (by-hand loop bench runs at all four corners, schematic). So at ss_cold the preset error is the oscillator's slow start, and at ff_cold it is the loop deck itself, whose divider, snapshot, detector and retime work on the same supply and tank. The fix is in the bench. The timing run, which holds the presets to place REF, now runs for 40 reference cycles, and the loop deck's own word comes from its mean ckv32 frequency over the whole periods from 300 to 400 ns, with the oscillator deck's fine gain (`lockcheck.deck_centre`). Read there, the word lies within 0.05 unit of where each corner settles: 9.45, 8.42, 8.64 and 5.98 against 9.50, 8.40, 8.70 and 5.95. With it the loop locked at all four corners (by-hand runs of the loop bench at commit 5d4b093, schematic): 2.07, 2.58, 1.80 and 3.19 ps peak to peak with 0.31, -0.33, -0.14 and -0.31 ps of drift at tt, ss_hot, ff_cold and ss_cold. The longer timing run adds about 6 minutes to each loop corner. The logic keeps its middle gear and its fallback of 32 decisions; a start 0.4 unit off still falls back, as the model shows, and `txpll_top` avoids it by loading the monitor's mean word.
+The edge-by-edge model gives the same result from the same start once its tank is centred on the deck's own word: with CI's presets, start errors and fine gains (by hand, `simulate` with the loop bench's band tank, model), the last 21 edges span 18.6 ps at ss_cold and 5.1 ps at ff_cold, with the fallback to acquisition between cycles 45 and 50, while tt and ss_hot give 1.8 and 2.1 ps. Over preset errors of up to 0.6 unit either way and start errors 15 ps either side of the bench's, 7 to 12 of 21 such starts end outside 10 ps or 1 ps of drift at every corner. A longer fallback run does not help within the 71 cycles (48 or 64 decisions leave 7 to 22 ps), and a middle gear with twice the integral step, twice the proportional step, or both, still leaves 0 to 9 of the 21 starts outside. In `txpll_top` the integrator leaves acquisition at the mean word of the loop monitor's last window, which in the logic bench lies within 0.04 unit of the word the loop needs; the transistor loop bench runs `txpll_loop` alone, which keeps its acquisition integrator (design review, R12). A by-hand run of the same ss_cold deck with the integrator preset at 5.98 in place of 5.61 settled: its last 21 ckv32 edges spanned 2.29 ps with -0.32 ps of drift (schematic, read by hand from its waveforms over the bench's window, not judged by the bench), so the preset is the cause. Reading the preset from the loop deck itself did not work: with the presets held, the deck's DCO was still settling from 50 to 107 ns (its frequency at tt rose 0.13 MHz over that span), so the word read 0.14 to 0.2 unit low at tt and ss_hot, and ss_hot then failed on drift (failure log). The free-running oscillator deck settles slowly at ss_cold as well: 0.23 MHz between 10 and 550 ns at a fixed code, while at tt it moves by 0.02 MHz (by hand, schematic). Reading the band's two oscillator runs after 300 ns puts the preset at 5.92 at ss_cold, and the loop then locked there with 2.30 ps peak to peak; but at ff_cold, where the oscillator does not creep, the preset fell to 8.05 against the deck's 8.60 and the loop failed (by-hand loop bench runs at all four corners, schematic). So at ss_cold the preset error is the oscillator's slow start, and at ff_cold it is the loop deck itself, whose divider, snapshot, detector and retime work on the same supply and tank. The fix is in the bench. The timing run, which holds the presets to place REF, now runs for 40 reference cycles, and the loop deck's own word comes from its mean ckv32 frequency over the whole periods from 300 to 400 ns, with the oscillator deck's fine gain (`lockcheck.deck_centre`). Read there, the word lies within 0.05 unit of where each corner settles: 9.45, 8.42, 8.64 and 5.98 against 9.50, 8.40, 8.70 and 5.95. With it the loop locked at all four corners (by-hand runs of the loop bench at commit 5d4b093, and CI's run at commit c63d807 with the same figures, schematic): 2.07, 2.58, 1.80 and 3.19 ps peak to peak with 0.31, -0.33, -0.14 and -0.31 ps of drift at tt, ss_hot, ff_cold and ss_cold. The longer timing run adds about 6 minutes to each loop corner. The logic keeps its middle gear and its fallback of 32 decisions; a start 0.4 unit off still falls back, as the model shows, and `txpll_top` avoids it by loading the monitor's mean word.
 
 ## Whole logic on transistors
 
