@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from txpll.measure import MeasurementError, crossings, cycle_counts, phase_errors
+from txpll.measure import MeasurementError, crossings, cycle_counts, frequency, phase_errors
 
 DIVISION = 32
 JUDGED_CYCLES = 20
@@ -106,9 +106,5 @@ def deck_centre(time, ckv32, level, start, fine_code, gain, target):
     unit added, so a DCO above target needs more units than fine_code."""
     if not gain > 0:
         raise MeasurementError(f"fine gain {gain!r} Hz a unit is not positive")
-    edges = crossings(time, ckv32, level, "rise")
-    edges = edges[edges >= start]
-    if edges.size < 3:
-        raise MeasurementError("fewer than three ckv32 edges after the start of the window")
-    dco = DIVISION * (edges.size - 1) / (edges[-1] - edges[0])
+    dco = DIVISION * frequency(time, ckv32, level, start=start)
     return fine_code + (dco - target) / gain
