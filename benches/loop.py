@@ -1,6 +1,6 @@
 """Closed loop on transistors with the loop logic co-simulated."""
 
-import math
+import concurrent.futures
 import sys
 from pathlib import Path
 
@@ -8,10 +8,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from txpll import lockcheck
-from txpll.measure import MeasurementError, crossings, frequency
+from txpll import dco, detector, divider, lockcheck
+from txpll.measure import MeasurementError, crossings, frequency, phase_errors
 from txpll.model import figures, spectra
-from txpll.model.loop import RETIME_DELAY, LoopParameters, band_tank
+from txpll.model.loop import NOISELESS, RETIME_DELAY, LoopParameters, band_tank
 from txpll.spice import KIT_CELLS, ROOT, Corner, SimulationError, read_table, run
 
 REFERENCE = 100e6
@@ -26,9 +26,18 @@ COSIM = ROOT / "build/cosim/txpll_cosim.so"
 # Start-up and the run, in reference cycles
 RESTART_AT = 2e-9
 RESET_RELEASE = 8e-9
-LOOP_CYCLES = 71
+LOOP_CYCLES = 91
 JUDGED_CYCLES = 20
 START_PHASE = 25e-12
+
+# REF phase step in the fine gear, after the judged window. Steps of 3 ps and
+# more give a run of 32 equal decisions in the model, and the fine gear falls
+# back. The responses are compared through a running mean, which takes out the
+# modulator's dither of about 0.5 ps rms (2 ps peak to peak) that neither
+# loop places alike.
+STEP = 2e-12
+STEP_CYCLES = 40
+STEP_AVERAGE = 8
 
 # The timing run holds the presets for TIMING_CYCLES reference cycles and reads
 # the deck's frequency from FREQUENCY_FROM on. The deck's DCO creeps for some
@@ -199,10 +208,29 @@ def code_drives():
     return "\n".join(lines) + "\n"
 
 
-def reference(vdd, first_edge):
-    """REF from a crystal oscillator's CMOS output through two kit inverters."""
+def reference(vdd, first_edge, stop=None, step_at=None, step=0.0):
+    """REF from a crystal oscillator's CMOS output through two kit inverters.
+
+    With step_at, every edge from the first one at or after step_at comes
+    step later, so the source is written out edge by edge up to stop."""
+    period = 1 / REFERENCE
+    if not first_edge > 0:
+        raise SimulationError(f"first REF edge at {first_edge:.4g} s")
+    if step_at is None:
+        source = f"pulse(0 {vdd} {first_edge:.6g} 50p 50p {0.5 * period - 50e-12:.6g} {period:.6g})"
+    else:
+        # Edges k < count start before stop, and edges from stepped on come step late
+        count = int(np.ceil((stop - first_edge) / period - 1e-6))
+        stepped = int(np.ceil((step_at - first_edge) / period - 1e-6))
+        points = ["0 0"]
+        for index in range(count):
+            edge = first_edge + index * period + (step if index >= stepped else 0.0)
+            for at, level in ((edge, 0), (edge + 50e-12, vdd), (edge + 0.5 * period, vdd),
+                              (edge + 0.5 * period + 50e-12, 0)):
+                points.append(f"{at * 1e12:.4f}p {level}")
+        source = "pwl(" + "\n+ ".join(points) + ")"
     return f"""* reference clock
-vref_source ref_source 0 pulse(0 {vdd} {first_edge:.6g} 50p 50p {0.5 / REFERENCE - 50e-12:.6g} {1 / REFERENCE:.6g})
+vref_source ref_source 0 {source}
 xref_a ref_source 0 0 vddi vddi ref_n sky130_fd_sc_hd__inv_2
 xref_b ref_n 0 0 vddi vddi ref sky130_fd_sc_hd__inv_4
 """
@@ -234,7 +262,7 @@ def plan_reference(corner, coarse, preset_word):
     probe_edge = 5e-9
     stop = RESTART_AT + TIMING_CYCLES / REFERENCE
     run(loop_deck(corner, coarse, preset_word, probe_edge, stop, release=False), corner.folder, "timing")
-    time, wave = read_table(corner.folder / "timing.dat", ["ref", "q4", "ck_div", "fine_count", "supply"])
+    time, wave = read_table(corner.folder / "timing.dat", ["ref", "q4", "ck_div", "fine_count", "supply", "gear"])
     level = corner.vdd / 2
     ref_edges = crossings(time, wave["ref"], level, "rise")
     clock_edges = crossings(time, wave["q4"], level, "rise")
@@ -265,18 +293,20 @@ vreset_source reset_source 0 pwl(0 0 {RESET_RELEASE:.6g} 0 {RESET_RELEASE + 50e-
 ainputs [ckv32_logic early reset_source vddi 0] [clock_bit early_bit reset_bit logic_high logic_low] to_logic
 .model to_logic adc_bridge(in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p)
 
-* d_cosim takes each vector most significant bit first; the first, start_fine,
-* is low, so the loop starts in the acquisition gear
+* d_cosim takes each vector most significant bit first; the first input,
+* start_fine, is low, so the loop starts in the acquisition gear, and the first
+* output is the gear, which goes to a probe node alone
 acosim [logic_low {ties(integ_bits)} {ties(coarse_bits)} early_bit reset_bit clock_bit]
-+ [{coarse_out} {fine_out}] loop_logic
++ [gear_bit {coarse_out} {fine_out}] loop_logic
 .model loop_logic d_cosim(simulation="{COSIM}" delay=1.5n)
 
 aoutputs [{coarse_out} {fine_out}] [{coarse_n} {fine_n}] to_analog
+agear [gear_bit] [fine_gear] to_analog
 .model to_analog dac_bridge(out_low=0 out_high=1.8 out_undef=0.9 t_rise=30p t_fall=30p)
 """ + code_drives()
 
 
-def loop_deck(corner, coarse, preset_word, first_edge, stop, release=True):
+def loop_deck(corner, coarse, preset_word, first_edge, stop, release=True, step_at=None):
     step = 1 / TARGET / STEPS_PER_CYCLE
     fine = " + ".join(f"v(f{unit})" for unit in range(FINE_UNITS))
     return f"""* closed loop on transistors
@@ -285,7 +315,7 @@ def loop_deck(corner, coarse, preset_word, first_edge, stop, release=True):
 {supplies(corner.vdd)}
 {tank()}
 {blocks()}
-{reference(corner.vdd, first_edge)}
+{reference(corner.vdd, first_edge, stop, step_at, STEP)}
 {restart(corner.vdd)}
 {logic(coarse, preset_word, release)}
 {start_conditions(corner.vdd, coarse, preset_word >> 7)}
@@ -297,7 +327,7 @@ bcount fine_count 0 v=({fine})/{corner.vdd}
 set num_threads=1
 optran 1 1 1 20p 4n 0
 tran {step:.4g} {stop:.4g}
-wrdata {'loop' if release else 'timing'}.dat v(ref) v(q4) v(ck_div) v(fine_count) i(vanalog)
+wrdata {'loop' if release else 'timing'}.dat v(ref) v(q4) v(ck_div) v(fine_count) i(vanalog) v(fine_gear)
 rusage totiter traniter tranpoints
 .endc
 .end
@@ -309,11 +339,20 @@ def model_response(centre, gain, preset_word, result):
 
     Its tank is the chosen band's two oscillator runs. The divider's delay
     moves every edge alike, so it is left at zero, and phases are measured
-    from the settled phase, so the detector's offset drops out too."""
+    from the settled phase, so the detector's offset drops out too. This
+    start is plotted beside the transistors' own and is not the row."""
     frequency = TARGET + (centre - PRESET_CODE) * gain
     parameters = LoopParameters(band_tank(frequency, gain, PRESET_CODE), 0, 0.0, 0.0, RETIME_DELAY)
     return figures.start_response(parameters, result.start_error, preset_word / 128, result.phases.size,
                                   JUDGED_CYCLES + 1)
+
+
+def fitted_model(corner):
+    """The corner's model as the model bench builds it: the fitted tank and its band, the divider's
+    ripple delay and the detector's flip point from their block decks."""
+    tank, band, _ = dco.fit_corner_tank(corner, TARGET)
+    offset = detector.measure(corner)["offset"]
+    return LoopParameters(tank, band, divider.ripple_delay(corner), offset, RETIME_DELAY)
 
 
 def main():
@@ -337,19 +376,38 @@ def main():
         raise SimulationError(f"the loop deck puts {TARGET:.4g} Hz at fine code {centre:.2f}")
     preset_word = int(round(centre * 128))
 
-    stop = RESET_RELEASE + LOOP_CYCLES / REFERENCE
-    run(loop_deck(corner, coarse, preset_word, first_edge, stop), corner.folder, "loop")
-    time, wave = read_table(corner.folder / "loop.dat", ["ref", "q4", "ck_div", "fine_count", "supply"])
-    result = lockcheck.judge(time, wave["ref"], wave["q4"], wave["ck_div"], wave["fine_count"],
-                             -wave["supply"], corner.vdd, JUDGED_CYCLES)
+    # The judged window ends where the run without the step ended, and REF
+    # steps at its next edge
+    judged_end = RESET_RELEASE + LOOP_CYCLES / REFERENCE
+    step_at = first_edge + np.ceil((judged_end - first_edge) * REFERENCE) / REFERENCE
+    stop = step_at + (STEP_CYCLES + 1.5) / REFERENCE
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        fitting = pool.submit(fitted_model, corner)
+        run(loop_deck(corner, coarse, preset_word, first_edge, stop, step_at=step_at), corner.folder, "loop")
+        parameters = fitting.result()
+    time, wave = read_table(corner.folder / "loop.dat", ["ref", "q4", "ck_div", "fine_count", "supply", "gear"])
+    before = time <= judged_end
+    result = lockcheck.judge(time[before], wave["ref"][before], wave["q4"][before], wave["ck_div"][before],
+                             wave["fine_count"][before], -wave["supply"][before], corner.vdd, JUDGED_CYCLES)
 
-    # phase-step response: the start against the model's, over the edges before the judged window
-    model = model_response(centre, gain, preset_word, result)
+    # the start, against the start model's, over the edges before the judged window
+    start_model = model_response(centre, gain, preset_word, result)
     compared = result.phases.size - (JUDGED_CYCLES + 1)
-    agreement = spectra.agreement_pct(model[:compared], result.response[:compared], result.start_error)
+    start_agreement = spectra.agreement_pct(start_model[:compared], result.response[:compared], result.start_error)
     np.savetxt(corner.folder / "start_response.txt",
-               np.column_stack((np.arange(model.size), result.response * 1e12, model * 1e12)),
+               np.column_stack((np.arange(start_model.size), result.response * 1e12, start_model * 1e12)),
                header="edge transistor_ps model_ps, from the settled phase", fmt="%.3f")
+
+    # REF step in the fine gear, against the fitted model's
+    stepped = lockcheck.step_response(time, wave["ref"], wave["q4"], corner.vdd, step_at, STEP, JUDGED_CYCLES,
+                                      STEP_CYCLES)
+    fine_from = lockcheck.fine_gear_since(time, wave["q4"], wave["gear"], corner.vdd, stepped.last_edge)
+    model, model_fine = figures.fine_step_response(parameters, STEP, JUDGED_CYCLES, STEP_CYCLES)
+    np.savetxt(corner.folder / "step_response.txt",
+               np.column_stack((np.arange(STEP_CYCLES), stepped.response * 1e12, model * 1e12)),
+               header=f"cycle transistor_ps model_ps, ckv32 phase after REF stepped by {STEP * 1e12:g} ps",
+               fmt="%.3f")
+    transistor_fine = fine_from is not None and fine_from <= stepped.first_judged_edge
 
     print(f"preset_coarse = {coarse}")
     print(f"preset_fine = {centre:.3f}")
@@ -364,8 +422,19 @@ def main():
     print(f"mean_fine_code = {result.mean_code:.3f}")
     print(f"counts_ok = {int(result.counts_ok)}")
     print(f"power_mw = {result.power * 1e3:.3f}")
-    print(f"agreement_pct = {agreement:.2f}")
+    print(f"start_agreement_pct = {start_agreement:.2f}")
+    print(f"fine_gear_from_ns = {fine_from * 1e9 if fine_from is not None else float('nan'):.1f}")
+    print(f"step_fine_gear = {int(transistor_fine)}")
+    print(f"model_step_fine_gear = {int(model_fine)}")
     print(f"locked = {int(result.locked)}")
+
+    # A response in which either loop left the fine gear is not the fine gear's
+    if transistor_fine and model_fine:
+        agreement = spectra.agreement_pct(model, stepped.response, STEP, average=STEP_AVERAGE)
+        print(f"agreement_pct = {agreement:.2f}")
+    else:
+        print("loop: a loop left the fine gear between the judged window and the step's end, "
+              "so no agreement is given", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -2,11 +2,12 @@
 
 module txpll_cosim (
   input  logic [23:0] in_bits,
-  output logic [24:0] out_bits
+  output logic [25:0] out_bits
 );
 
   logic [8:0]  coarse;
   logic [15:0] f_sel;
+  logic        fine_gear;
 
   txpll_loop loop (
     .ckv32(in_bits[0]),
@@ -16,10 +17,12 @@ module txpll_cosim (
     .integ_preset(in_bits[22:12]),
     .start_fine(in_bits[23]),
     .coarse(coarse),
-    .f_sel(f_sel)
+    .f_sel(f_sel),
+    .fine_gear(fine_gear)
   );
 
-  // Each bit drives its bank input through one inverter on the bench
-  assign out_bits = {~coarse, ~f_sel};
+  // Each code bit drives its bank input through one inverter on the bench.
+  // The gear goes to a probe node only.
+  assign out_bits = {fine_gear, ~coarse, ~f_sel};
 
 endmodule

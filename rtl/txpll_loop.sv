@@ -101,10 +101,9 @@ module txpll_loop #(
 
 endmodule
 
-// The d_cosim wrapper leaves the monitor outputs open
+// The d_cosim wrapper leaves the word open
 `ifdef VERILATOR
 `verilator_config
 lint_off -rule PINMISSING -file "*/txpll_cosim.sv" -match "*'word'*"
-lint_off -rule PINMISSING -file "*/txpll_cosim.sv" -match "*'fine_gear'*"
 `verilog
 `endif

@@ -174,3 +174,61 @@ def test_deck_centre_needs_edges_and_a_gain():
         lockcheck.deck_centre(time, wave, VDD / 2, 0.0, 5, 0.0, 3.2e9)
     with pytest.raises(MeasurementError):
         lockcheck.deck_centre(time, np.zeros_like(time), VDD / 2, 0.0, 5, 0.4e6, 3.2e9)
+
+
+# REF step and the gear probe
+
+def stepped_run(step, response, before=10, settled=-3e-12, buffer_delay=0.1e-9):
+    """REF moved by step from edge before on; ckv32 at the settled phase, then following the given response."""
+    cycles = before + len(response)
+    time = np.arange(0, (cycles + 2) * REF_PERIOD, 2e-12)
+    nominal = np.arange(1, cycles + 1) * REF_PERIOD + buffer_delay
+    ref_edges = nominal + np.where(np.arange(cycles) >= before, step, 0.0)
+    clock_edges = nominal + settled + np.concatenate([np.zeros(before), response])
+    step_at = nominal[before] - buffer_delay
+    return time, clock(time, ref_edges, REF_PERIOD), clock(time, clock_edges, REF_PERIOD), step_at
+
+
+@pytest.mark.parametrize("step", [4e-12, -4e-12])
+def test_step_response_follows_ckv32_from_the_old_grid(step):
+    response = step * np.minimum(np.arange(12) / 8, 1)
+    time, ref, ckv32, step_at = stepped_run(step, response)
+    result = lockcheck.step_response(time, ref, ckv32, VDD, step_at, step, 10, 12)
+    assert result.response == pytest.approx(response, abs=0.05e-12)
+    assert result.first_judged_edge == pytest.approx(REF_PERIOD + 0.1e-9, abs=1e-12)
+    assert result.last_edge == pytest.approx(22 * REF_PERIOD + 0.1e-9 + step, abs=1e-12)
+
+
+def test_step_response_needs_its_edges():
+    response = np.zeros(12)
+    time, ref, ckv32, step_at = stepped_run(2e-12, response)
+    with pytest.raises(MeasurementError):
+        lockcheck.step_response(time, ref, ckv32, VDD, step_at, 2e-12, 11, 12)
+    with pytest.raises(MeasurementError):
+        lockcheck.step_response(time, ref, ckv32, VDD, step_at, 2e-12, 10, 13)
+    with pytest.raises(MeasurementError):
+        lockcheck.step_response(time, ref, ckv32, VDD, time[-1] + REF_PERIOD, 2e-12, 10, 12)
+
+
+def gear_run(fine_cycles):
+    """ckv32 at every REF period from 10 ns, the gear probe high in the cycles listed."""
+    time = np.arange(0, 21 * REF_PERIOD, 10e-12)
+    edges = np.arange(1, 21) * REF_PERIOD
+    gear = np.zeros_like(time)
+    for cycle in fine_cycles:
+        gear[(time > edges[cycle] + 1.5e-9) & (time < edges[cycle] + REF_PERIOD + 1.5e-9)] = VDD
+    return time, clock(time, edges, REF_PERIOD), gear, edges
+
+
+def test_gear_held_since_its_last_rise():
+    time, ckv32, gear, edges = gear_run(list(range(3, 6)) + list(range(9, 20)))
+    assert lockcheck.fine_gear_since(time, ckv32, gear, VDD, edges[18]) == pytest.approx(edges[9], abs=1e-12)
+    assert lockcheck.fine_gear_since(time, ckv32, gear, VDD, edges[5]) == pytest.approx(edges[3], abs=1e-12)
+    assert lockcheck.fine_gear_since(time, ckv32, gear, VDD, edges[7]) is None
+
+
+def test_gear_read_past_the_run_fails():
+    time, ckv32, gear, edges = gear_run(range(20))
+    short = time < edges[-1] + 2e-9
+    with pytest.raises(MeasurementError):
+        lockcheck.fine_gear_since(time[short], ckv32[short], gear[short], VDD, edges[-1])

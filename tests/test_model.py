@@ -122,6 +122,15 @@ def test_phase_step_settles_at_the_step():
         assert np.mean(response[80:]) == pytest.approx(step, abs=1.5e-12)
 
 
+def test_fine_step_response_reports_the_gear():
+    # 2 ps is corrected within the fine gear's run limit, 10 ps is not
+    small, held = figures.fine_step_response(loop(), 2e-12, 20, 40)
+    assert held and small.size == 40
+    assert np.mean(small[30:]) == pytest.approx(2e-12, abs=1e-12)
+    large, held = figures.fine_step_response(loop(), -10e-12, 20, 40)
+    assert not held and np.mean(large[30:]) < -2e-12
+
+
 def test_frequency_step_is_tracked_by_the_integrator():
     # REF 30 ppm fast needs 96 kHz more from the DCO, about a quarter of a unit
     run = simulate(loop(), frequency_stepped_reference(5000, 30e-6, 1500))

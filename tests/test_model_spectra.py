@@ -131,3 +131,20 @@ def test_agreement_of_known_responses():
         spectra.agreement_pct(model, model[:30], step)
     with pytest.raises(MeasurementError):
         spectra.agreement_pct(model, model, 0.0)
+
+
+def test_agreement_running_mean():
+    step = 2e-12
+    model = step * np.minimum(np.arange(40) / 30, 1)
+    dither = 1e-12 * (-1.0) ** np.arange(40)
+    assert spectra.agreement_pct(model, model + dither, step) == pytest.approx(50.0)
+    assert spectra.agreement_pct(model, model + dither, step, average=8) == pytest.approx(0.0, abs=1e-9)
+
+    # a slower transistor ramp still shows through the mean
+    slower = step * np.minimum(np.arange(40) / 60, 1)
+    plain = spectra.agreement_pct(model, slower, step)
+    assert spectra.agreement_pct(model, slower, step, average=8) == pytest.approx(plain, rel=0.1)
+    assert plain > 10
+    for average in (0, 21):
+        with pytest.raises(MeasurementError):
+            spectra.agreement_pct(model, model, step, average=average)

@@ -478,8 +478,9 @@ def test_cosim_library_in_ngspice(tmp_path):
 
     data = np.loadtxt(tmp_path / "cosim_smoke.txt")
     time, clock = data[:, 0], data[:, 1]
-    outputs = data[:, 3::2]
-    assert outputs.shape[1] == 25
+    outputs = data[:, 3:53:2]
+    gear = data[:, 53]
+    assert outputs.shape[1] == 25 and data.shape[1] == 54
 
     # Sample mid-cycle; the outputs are complements
     edges = measure.crossings(time, clock, 0.9, "rise")
@@ -499,6 +500,21 @@ def test_cosim_library_in_ngspice(tmp_path):
 
     # Early held high keeps the word at least KP below the preset
     assert units[first:].mean() < SMOKE_INTEG / 128 - 0.25
+
+    # With no swing of the detector the gear never leaves acquisition
+    assert np.all(gear[time > edges[1]] < 0.9)
+
+    # Started in the fine gear, the same run of early decisions sends it back
+    deck = (CASES / "cosim_smoke.sp").read_text()
+    deck = deck.replace("acosim [logic_low", "acosim [logic_high", 1).replace("cosim_smoke.txt", "cosim_fine.txt")
+    (tmp_path / "cosim_fine.sp").write_text(deck)
+    ran = subprocess.run(["ngspice", "-b", "cosim_fine.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert ran.returncode == 0, (ran.stdout + ran.stderr)[-2000:]
+    data = np.loadtxt(tmp_path / "cosim_fine.txt")
+    gear_time, gear = data[:, 0], data[:, 53]
+    after_release = gear_time > RESET_RELEASE + 30e-9
+    assert np.any(gear[after_release] > 0.9)
+    assert gear[-1] < 0.9
 
     # Output changes about 1.5 ns after the clock edge
     settled = time > edges[0]

@@ -108,3 +108,56 @@ def deck_centre(time, ckv32, level, start, fine_code, gain, target):
         raise MeasurementError(f"fine gain {gain!r} Hz a unit is not positive")
     dco = DIVISION * frequency(time, ckv32, level, start=start)
     return fine_code + (dco - target) / gain
+
+
+@dataclass
+class StepResult:
+    response: np.ndarray
+    first_judged_edge: float
+    last_edge: float
+
+
+def step_response(time, ref, ckv32, vdd, step_at, step, before, cycles):
+    """ckv32 phase after REF steps by step, from its mean over the before cycles ahead.
+
+    step_at is the REF source's time of its first stepped edge, which the REF
+    node passes a buffer delay later. Entry n is the ckv32 edge paired with
+    the REF edge n cycles after the step, taken against the REF edge where it
+    would have been, so the response starts near 0 and settles at step."""
+    level = vdd / 2
+    ref_edges = crossings(np.asarray(time, dtype=float), ref, level, "rise")
+    clock_edges = crossings(np.asarray(time, dtype=float), ckv32, level, "rise")
+    if ref_edges.size < 2 or clock_edges.size < 2:
+        raise MeasurementError("too few REF or ckv32 edges for the step")
+    period = np.median(np.diff(ref_edges))
+    first = int(np.searchsorted(ref_edges, step_at))
+    if first == ref_edges.size or ref_edges[first] - step_at > period / 2:
+        raise MeasurementError(f"no REF edge follows the step at {step_at:.4g} s")
+    if first < before or first + cycles > ref_edges.size:
+        raise MeasurementError(f"the run holds {first} REF edges before the step and "
+                               f"{ref_edges.size - first} after it, not {before} and {cycles}")
+    edges = ref_edges[first - before:first + cycles]
+    errors = phase_errors(edges, clock_edges, period / 2)
+    response = errors[before:] + step - np.mean(errors[:before])
+    return StepResult(response, float(edges[0]), float(edges[-1]))
+
+
+def fine_gear_since(time, ckv32, gear, vdd, until):
+    """Time of the ckv32 edge from which the gear probe stayed high up to until, or None.
+
+    The logic's outputs change 1.5 ns after its clock, so the probe is read in
+    the middle of each ckv32 cycle."""
+    time = np.asarray(time, dtype=float)
+    clock_edges = crossings(time, ckv32, vdd / 2, "rise")
+    if clock_edges.size < 2:
+        raise MeasurementError("too few ckv32 edges to read the gear")
+    period = np.median(np.diff(clock_edges))
+    clock_edges = clock_edges[clock_edges <= until]
+    reads = clock_edges + period / 2
+    if clock_edges.size == 0 or reads[-1] > time[-1]:
+        raise MeasurementError("the run ends before the gear can be read")
+    fine = np.interp(reads, time, gear) > vdd / 2
+    if not fine[-1]:
+        return None
+    low = np.flatnonzero(~fine)
+    return float(clock_edges[low[-1] + 1] if low.size else clock_edges[0])

@@ -22,7 +22,7 @@ LABELS = {"total": "total, every source", "limit_cycle": "limit cycle (determini
 
 
 def lock_transient(folder, output, vdd=1.8):
-    time, wave = read_table(Path(folder) / "loop.dat", ["ref", "q4", "ck_div", "fine_count", "supply"])
+    time, wave = read_table(Path(folder) / "loop.dat", ["ref", "q4", "ck_div", "fine_count", "supply", "gear"])
     level = vdd / 2
     ref_edges = crossings(time, wave["ref"], level, "rise")
     clock_edges = crossings(time, wave["q4"], level, "rise")
@@ -30,28 +30,38 @@ def lock_transient(folder, output, vdd=1.8):
     errors = phase_errors(ref_edges, clock_edges, 5e-9)
     codes = np.interp(clock_edges + 5e-9, time, wave["fine_count"])
 
-    figure, (phase_axis, code_axis) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.5))
+    figure, (phase_axis, step_axis, code_axis) = plt.subplots(3, 1, figsize=(6, 6.5))
     phase_axis.plot(ref_edges * 1e9, errors * 1e12, ".-", label="transistors")
     phase_axis.set_ylabel("ckv32 - REF (ps)")
+    phase_axis.set_xlabel("time (ns)")
 
     # The model's start, drawn about the transistors' settled phase
-    responses = Path(folder) / "start_response.txt"
-    if responses.exists():
-        _, transistor, model = np.loadtxt(responses, ndmin=2).T
-        if transistor.size != errors.size:
-            raise MeasurementError(f"{responses} holds {transistor.size} edges, the run {errors.size}")
-        settled = errors * 1e12 - transistor
-        phase_axis.plot(ref_edges * 1e9, model + settled, "-", label="model")
+    starts = Path(folder) / "start_response.txt"
+    if starts.exists():
+        _, transistor, model = np.loadtxt(starts, ndmin=2).T
+        if transistor.size > errors.size:
+            raise MeasurementError(f"{starts} holds {transistor.size} edges, the run {errors.size}")
+        settled = errors[:transistor.size] * 1e12 - transistor
+        phase_axis.plot(ref_edges[:transistor.size] * 1e9, model + settled, "-", label="model from presets")
         phase_axis.legend(fontsize=7)
-        title = "Start from presets on transistors and in the model, tt"
-    else:
-        title = "Closed loop on transistors, tt"
     phase_axis.grid(True, alpha=0.3)
+
+    # REF step in the fine gear
+    steps = Path(folder) / "step_response.txt"
+    if steps.exists():
+        cycle, stepped, step_model = np.loadtxt(steps, ndmin=2).T
+        step_axis.plot(cycle, stepped, ".-", label="transistors")
+        step_axis.plot(cycle, step_model, ".-", label="fitted model")
+        step_axis.legend(fontsize=7)
+    step_axis.set_xlabel("reference cycles after the REF step")
+    step_axis.set_ylabel("ckv32 shift (ps)")
+    step_axis.grid(True, alpha=0.3)
+
     code_axis.step(clock_edges * 1e9, codes, where="post")
     code_axis.set_ylabel("fine units on")
     code_axis.set_xlabel("time (ns)")
     code_axis.grid(True, alpha=0.3)
-    figure.suptitle(title)
+    figure.suptitle("Start from presets and REF step on transistors and in the model, tt")
     figure.tight_layout()
     figure.savefig(Path(output) / "lock_transient.png", dpi=90)
 

@@ -128,17 +128,30 @@ def write_spectra(budget, path, carrier):
                header=f"carrier_hz {carrier:g}, densities in s^2/Hz\nfrequency_hz width_hz " + " ".join(names))
 
 
+def _step_run(parameters, step, sources, seed, before, window):
+    """ckv32 phase after the step from its mean over the cycles before, and the gear over both."""
+    total = SETTLE_CYCLES + window
+    run = simulate(parameters, stepped_reference(total, step, SETTLE_CYCLES), sources, seed=seed)
+    baseline = np.mean(run.clock[SETTLE_CYCLES - before:SETTLE_CYCLES])
+    return run.clock[SETTLE_CYCLES:total] - baseline, run.fine_gear[SETTLE_CYCLES - before:total]
+
+
 def phase_step_response(parameters, step=STEP, sources=NOISELESS, seed=1, before=STEP_BEFORE, window=STEP_WINDOW):
     """ckv32 phase after REF steps by step in the fine gear, from its mean over the cycles before.
 
     Entry n is the ckv32 edge n reference cycles after the first stepped REF
     edge, so the response starts near 0 and settles at step."""
-    total = SETTLE_CYCLES + window
-    run = simulate(parameters, stepped_reference(total, step, SETTLE_CYCLES), sources, seed=seed)
-    if not run.fine_gear[SETTLE_CYCLES - before]:
+    response, gear = _step_run(parameters, step, sources, seed, before, window)
+    if not gear[0]:
         raise MeasurementError("the loop is not in the fine gear before the step")
-    baseline = np.mean(run.clock[SETTLE_CYCLES - before:SETTLE_CYCLES])
-    return run.clock[SETTLE_CYCLES:total] - baseline
+    return response
+
+
+def fine_step_response(parameters, step, before, window, seed=1):
+    """Noiseless response to a REF step as phase_step_response, and whether the fine gear
+    held from before cycles ahead of the step to the window's end."""
+    response, gear = _step_run(parameters, step, NOISELESS, seed, before, window)
+    return response, bool(np.all(gear))
 
 
 def start_response(parameters, start_error, preset_code, cycles, settled):

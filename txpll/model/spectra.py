@@ -116,21 +116,25 @@ def bandwidth_and_peaking(frequencies, gain_db):
     return float(bandwidth), float(max(gain_db[top], 0.0))
 
 
-def agreement_pct(model, transistor, step):
+def agreement_pct(model, transistor, step, average=1):
     """Difference of two phase-step responses, in percent of the step.
 
     Each response is the ckv32 phase at successive reference edges from the
     step on, measured from its own mean over the cycles before the step. The
     figure is the rms of their difference over the window, divided by the
-    step."""
+    step. With average above 1 both responses first take a running mean over
+    that many edges, which keeps the modulator's dither out of the figure."""
     model = _timing(model, 4)
     transistor = _timing(transistor, 4)
     if model.shape != transistor.shape:
         raise MeasurementError("the two responses differ in length")
     if not np.isfinite(step) or step == 0:
         raise MeasurementError("the step must be finite and non-zero")
-    return float(100 * np.sqrt(np.mean((model - transistor) ** 2)) / abs(step))
-
+    if not 1 <= average <= model.size // 2:
+        raise MeasurementError(f"a running mean over {average} of {model.size} edges")
+    kernel = np.ones(average) / average
+    difference = np.convolve(model - transistor, kernel, mode="valid")
+    return float(100 * np.sqrt(np.mean(difference ** 2)) / abs(step))
 
 
 # Spectra in groups of bins

@@ -1,0 +1,46 @@
+import importlib.util
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from txpll.spice import SimulationError
+
+spec = importlib.util.spec_from_file_location(
+    "loop_bench", Path(__file__).resolve().parent.parent / "benches/loop.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+PERIOD = 10e-9
+
+
+def ref_rises(text):
+    """Times at which the REF source's PWL starts each rise."""
+    values = re.findall(r"([-\d.e]+)p ([\d.]+)", text)
+    points = [(float(time) * 1e-12, float(level)) for time, level in values]
+    return np.array([time for (time, level), (_, after) in zip(points, points[1:]) if level == 0 and after > 0])
+
+
+def test_stepped_reference_keeps_every_edge_on_its_grid():
+    first, step_at, step = 3.2e-9, 3.2e-9 + 120 * PERIOD, 2e-12
+    rises = ref_rises(bench.reference(1.8, first, 3.2e-9 + 140 * PERIOD, step_at, step))
+    assert rises.size == 140
+    expected = first + np.arange(140) * PERIOD + np.where(np.arange(140) >= 120, step, 0.0)
+    assert np.max(np.abs(rises - expected)) < 1e-16
+
+
+def test_negative_step_moves_ref_earlier():
+    first = 3.2e-9
+    rises = ref_rises(bench.reference(1.8, first, first + 10 * PERIOD, first + 5 * PERIOD, -4e-12))
+    assert np.diff(rises)[4] == pytest.approx(PERIOD - 4e-12, abs=1e-16)
+    assert np.diff(rises)[3] == pytest.approx(PERIOD, abs=1e-16)
+
+
+def test_unstepped_reference_is_a_pulse():
+    assert "pulse(0 1.8 3.2e-09" in bench.reference(1.8, 3.2e-9)
+
+
+def test_reference_before_time_zero_fails():
+    with pytest.raises(SimulationError):
+        bench.reference(1.8, 0.0, 100e-9, 50e-9, 2e-12)
