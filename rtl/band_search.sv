@@ -6,7 +6,8 @@
 // a coarse LSB (256-cycle terms). A last window of 256 cycles reads the error
 // again, and the drop that the move made gives the corner's own counts per LSB,
 // by which the last error is rounded to whole LSBs. A residual outside the fine
-// bank's reach flags a failure.
+// bank's reach flags a failure. The rate is also divided out to counts per LSB
+// for band confirmation, which reads it in fine units.
 
 module band_search (
   input  logic       ref_clk,
@@ -15,7 +16,8 @@ module band_search (
   input  logic [5:0] count,
   output logic [8:0] code,
   output logic       done,
-  output logic       fail
+  output logic       fail,
+  output logic [7:0] lsb_rate
 );
 
   localparam logic [2:0] FIRST_READ = 3'd6;
@@ -51,6 +53,12 @@ module band_search (
   logic signed [4:0]  moved;
   logic signed [20:0] residual;
   logic [8:0]         landed;
+
+  logic [3:0]         divide_steps;
+  logic [11:0]        division;
+  logic [5:0]         remainder, trial;
+  logic [4:0]         divisor;
+  logic               fits, measured;
 
   always_comb begin
     case (decision)
@@ -188,6 +196,37 @@ module band_search (
           end
         end
       end
+    end
+  end
+
+  // Counts per LSB in 4.4 format, drop / span by restoring division. The 12
+  // steps end ten cycles after done, long before the first window of band
+  // confirmation, so done does not wait for them and the search stays within
+  // its 420 cycles. The drop is within five counts of its truth, so a move of
+  // one or two LSBs measures the rate no better than the nominal four that it
+  // then gives.
+  assign measured = plausible && (span >= 16'sd3);
+  assign trial    = {remainder[4:0], division[11]};
+  assign fits     = (trial >= {1'b0, divisor});
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      divide_steps <= '0;
+      division     <= '0;
+      remainder    <= '0;
+      divisor      <= 5'd1;
+      lsb_rate     <= 8'd64;
+    end else if (scaling) begin
+      divide_steps <= 4'd12;
+      division     <= measured ? {drop[7:0], 4'd0} : {8'd4, 4'd0};
+      divisor      <= measured ? span[4:0] : 5'd1;
+      remainder    <= '0;
+    end else if (divide_steps != '0) begin
+      divide_steps <= divide_steps - 1'b1;
+      division     <= {division[10:0], fits};
+      remainder    <= fits ? trial - {1'b0, divisor} : trial;
+      if (divide_steps == 4'd1)
+        lsb_rate <= {division[6:0], fits};
     end
   end
 

@@ -1,16 +1,19 @@
-// Start-up sequencer of the PLL in the ref_clk domain.
-// It powers the bias and the DCO, runs the band search with the fine bank at
-// code 8, restarts the divider with the ckv32 logic in reset and closes the loop
-// at a mean fine code of 7.5. Band confirmation moves the coarse code by one LSB
-// at most twice, each move with a new restart, and only then may the loop's gear
-// shift. A lost lock or a dead DCO clock leads back to start-up, and a REF that
-// returns from holdover restarts the divider.
+// Start-up sequencer of the PLL in the ref_clk domain, which powers the bias
+// and the DCO, runs the band search with the fine bank at code 8, restarts the
+// divider with the ckv32 logic in reset and closes the loop at a mean fine code
+// of 7.5. Band confirmation moves the coarse code by one LSB while the settled
+// mean lies more than half an LSB from 7.5, at most twice, and keeps the band
+// tried nearest 7.5 before the loop's gear may shift. A lost lock or a REF back
+// from holdover restarts the loop in the band it has. Only a count that stays
+// wrong there, a word at a clamp, a mean outside 4 to 11, a time-out or a dead
+// DCO clock lead back to band search.
 
 module sequencer #(
   parameter int BIAS_CYCLES    = 16,
   parameter int START_CYCLES   = 32,
   parameter int ARM_CYCLES     = 3,
   parameter int RESTART_CYCLES = 6,
+  parameter int STEP_CYCLES    = 2,
   parameter int CONFIRM_LIMIT  = 4000,
   parameter int ACQUIRE_LIMIT  = 4000
 ) (
@@ -28,6 +31,7 @@ module sequencer #(
   input  logic [8:0]  search_code,
   input  logic        search_done,
   input  logic        search_fail,
+  input  logic [7:0]  lsb_rate,
 
   // Monitors
   input  logic        clock_dead,
@@ -35,7 +39,7 @@ module sequencer #(
   input  logic        loop_locked,
   input  logic        report_new,
   input  logic [10:0] report_mean,
-  input  logic        report_balanced,
+  input  logic        report_settled,
   input  logic        report_in_band,
   input  logic        report_clamped,
   output logic        monitor_clear,
@@ -50,12 +54,14 @@ module sequencer #(
   output logic        gear_enable,
   output logic [8:0]  coarse,
   output logic [10:0] integ_preset,
+  output logic        preset_settled,
 
   // Status
   output logic        locked,
   output logic        cal_fail,
   output logic [3:0]  state,
   output logic [1:0]  moves,
+  output logic [2:0]  searches,
   output logic [9:0]  search_cycles
 );
 
@@ -71,17 +77,20 @@ module sequencer #(
 
   localparam logic [10:0] SEARCH_FINE = 11'd1024;
   localparam logic [10:0] MIDDLE      = 11'd960;
-  localparam logic [10:0] BAND_UNITS  = 11'd512;
-  localparam logic [10:0] WORD_LOW    = 11'd256;
-  localparam logic [10:0] WORD_HIGH   = 11'd1791;
+  localparam logic [10:0] LOCK_LOW    = 11'd512;
+  localparam logic [10:0] LOCK_HIGH   = 11'd1408;
+  localparam logic [11:0] WORD_LOW    = 12'd256;
+  localparam logic [11:0] WORD_HIGH   = 12'd1791;
 
   logic [11:0] timer;
   logic [8:0]  coarse_code;
-  logic        relock, count_ok;
+  logic        relock, recovering, park, last_up, count_ok;
   logic [8:0]  best_code;
   logic [10:0] best_mean, best_distance, distance;
-  logic        nearer, go_search, move_up, move_down;
-  logic        watched, timed_out;
+  logic        nearer, far, go_search, move_up, move_down, turning;
+  logic        judged;
+  logic        watched, timed_out, mean_in_lock, band_lost;
+  logic [11:0] band_step, half_band, mean_wide;
   logic [10:0] preset_up, preset_down;
 
   // The search drives the bank directly while it runs, so that a new code
@@ -95,15 +104,37 @@ module sequencer #(
   assign timed_out = ((state == CONFIRM) && (timer == 12'(CONFIRM_LIMIT)))
                   || ((state == ACQUIRE) && (timer == 12'(ACQUIRE_LIMIT)));
 
-  // Band confirmation
+  // Band confirmation. The search's counts per LSB (4.4, 256-cycle counts) are
+  // read as fine units per LSB, since a count is close to a fine unit, so
+  // band_step is one LSB in 4.7 and half_band half of it.
+  assign band_step = {1'b0, lsb_rate, 3'd0};
+  assign half_band = {2'b0, lsb_rate, 2'd0};
+  assign mean_wide = {1'b0, report_mean};
   assign distance  = (report_mean > MIDDLE) ? report_mean - MIDDLE : MIDDLE - report_mean;
   assign nearer    = distance < best_distance;
+  assign far       = !report_in_band || ({1'b0, distance} > half_band);
   assign move_up   = (report_mean > MIDDLE) && (coarse_code != 9'd511);
   assign move_down = (report_mean < MIDDLE) && (coarse_code != 9'd0);
 
-  // A higher coarse code is a lower frequency, worth about four fine units
-  assign preset_up   = (report_mean < WORD_LOW + BAND_UNITS) ? WORD_LOW : report_mean - BAND_UNITS;
-  assign preset_down = (report_mean > WORD_HIGH - BAND_UNITS) ? WORD_HIGH : report_mean + BAND_UNITS;
+  // A move back towards the band before is never made, since that band's mean is known
+  assign turning   = (moves != 2'd0) && ((report_mean > MIDDLE) != last_up);
+
+  // A window is judged once it has settled, or at once if the word sits at a
+  // clamp, where the PD never alternates
+  assign judged = report_new && (report_settled || report_clamped);
+
+  // A higher coarse code is a lower frequency
+  assign preset_up   = 11'((mean_wide < WORD_LOW + band_step) ? WORD_LOW : mean_wide - band_step);
+  assign preset_down = 11'((mean_wide + band_step > WORD_HIGH) ? WORD_HIGH : mean_wide + band_step);
+
+  // Reacquisition in the band held fails on a wrong count, a word at a clamp
+  // or a judged mean that lock could never accept
+  assign mean_in_lock = (report_mean >= LOCK_LOW) && (report_mean <= LOCK_HIGH);
+  assign band_lost    = (block_done && !block_ok) || (judged && (report_clamped || !mean_in_lock));
+
+  // Only a return to a band already judged restarts at a mean settled in that
+  // band with the divider running
+  assign preset_settled = relock && !park;
 
   // Registered, since it crosses into the ckv32 domain
   always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -127,7 +158,11 @@ module sequencer #(
       locked        <= 1'b0;
       cal_fail      <= 1'b0;
       moves         <= '0;
+      searches      <= '0;
       relock        <= 1'b0;
+      recovering    <= 1'b0;
+      park          <= 1'b1;
+      last_up       <= 1'b0;
       count_ok      <= 1'b0;
       best_code     <= 9'd256;
       best_mean     <= MIDDLE;
@@ -150,6 +185,8 @@ module sequencer #(
         locked      <= 1'b0;
         cal_fail    <= 1'b0;
         coarse_code <= 9'd256;
+        searches    <= '0;
+        recovering  <= 1'b0;
 
       // Dead clocks, holdover and time-outs while the loop runs
       end else if (watched && clock_dead) begin
@@ -165,6 +202,8 @@ module sequencer #(
         loop_run     <= 1'b0;
         locked       <= 1'b0;
         relock       <= 1'b1;
+        recovering   <= 1'b1;
+        park         <= 1'b1;
         integ_preset <= report_mean;
       end else if (timed_out) begin
         state        <= START;
@@ -198,9 +237,13 @@ module sequencer #(
                 coarse_code  <= coarse_setting;
                 integ_preset <= integ_setting;
                 relock       <= 1'b1;
+                park         <= 1'b1;
               end else begin
                 state         <= SEARCH;
                 search_cycles <= '0;
+                recovering    <= 1'b0;
+                if (searches != '1)
+                  searches <= searches + 1'b1;
               end
             end
 
@@ -221,6 +264,7 @@ module sequencer #(
                 integ_preset  <= MIDDLE;
                 moves         <= '0;
                 relock        <= 1'b0;
+                park          <= 1'b1;
                 best_distance <= '1;
               end
             end
@@ -231,9 +275,13 @@ module sequencer #(
           // The ckv32 logic is already in reset when arm rises, and arm falls
           // just after a REF edge, which the park restart needs. The loop is
           // released once the first ckv32 edge after the restart has passed.
+          // A band step in confirmation leaves the divider running, because
+          // ckv32 is still in phase with REF and a park would throw that away.
+          // After a window at a clamp the phase has run off, so the divider
+          // restarts as usual.
           RESTART: begin
-            arm <= (timer < 12'(ARM_CYCLES));
-            if (timer == 12'(RESTART_CYCLES)) begin
+            arm <= park && (timer < 12'(ARM_CYCLES));
+            if (timer == (park ? 12'(RESTART_CYCLES) : 12'(STEP_CYCLES))) begin
               state         <= relock ? ACQUIRE : CONFIRM;
               timer         <= '0;
               loop_run      <= 1'b1;
@@ -242,24 +290,20 @@ module sequencer #(
             end
           end
 
-          // A window is judged once the PD alternates, or at once if the word
-          // sits at a clamp, where the PD never will
           CONFIRM:
-            if (report_new && (report_balanced || report_clamped)) begin
+            if (judged) begin
               if (nearer) begin
                 best_code     <= coarse_code;
                 best_mean     <= report_mean;
                 best_distance <= distance;
               end
-              if (report_in_band) begin
-                state         <= ACQUIRE;
-                monitor_clear <= 1'b1;
-                count_ok      <= 1'b0;
-              end else if (moves != 2'd2 && (move_up || move_down)) begin
+              if (far && moves != 2'd2 && !turning && (move_up || move_down)) begin
                 state    <= RESTART;
                 timer    <= '0;
                 loop_run <= 1'b0;
+                park     <= report_clamped;
                 moves    <= moves + 1'b1;
+                last_up  <= move_up;
                 if (move_up) begin
                   coarse_code  <= coarse_code + 1'b1;
                   integ_preset <= preset_up;
@@ -272,6 +316,7 @@ module sequencer #(
                 timer        <= '0;
                 loop_run     <= 1'b0;
                 relock       <= 1'b1;
+                park         <= 1'b0;
                 coarse_code  <= best_code;
                 integ_preset <= best_mean;
               end else begin
@@ -282,19 +327,31 @@ module sequencer #(
             end
 
           ACQUIRE:
-            if (count_ok && loop_locked) begin
-              state  <= LOCKED;
-              locked <= 1'b1;
-            end
-
-          LOCKED:
-            if ((block_done && !block_ok) || !loop_locked) begin
+            if (recovering && band_lost) begin
               state        <= START;
               timer        <= '0;
               loop_run     <= 1'b0;
-              locked       <= 1'b0;
+              recovering   <= 1'b0;
               coarse_code  <= 9'd256;
               integ_preset <= SEARCH_FINE;
+            end else if (count_ok && loop_locked) begin
+              state      <= LOCKED;
+              locked     <= 1'b1;
+              recovering <= 1'b0;
+            end
+
+          // The coarse code holds in lock. A loss restarts the loop in the same
+          // band at the last window's mean.
+          LOCKED:
+            if ((block_done && !block_ok) || !loop_locked) begin
+              state        <= RESTART;
+              timer        <= '0;
+              loop_run     <= 1'b0;
+              locked       <= 1'b0;
+              relock       <= 1'b1;
+              recovering   <= 1'b1;
+              park         <= 1'b1;
+              integ_preset <= report_mean;
             end
 
           default:

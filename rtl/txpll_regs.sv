@@ -19,6 +19,7 @@ module txpll_regs (
   input  logic        holdover,
   input  logic [3:0]  state,
   input  logic [1:0]  moves,
+  input  logic [2:0]  searches,
   input  logic [8:0]  coarse,
   input  logic [10:0] mean_code,
   input  logic [11:0] block_sum,
@@ -61,7 +62,7 @@ module txpll_regs (
         CONTROL:       bus_rdata <= {14'd0, preset_mode, enable};
         COARSE_PRESET: bus_rdata <= {7'd0, coarse_setting};
         INTEG_PRESET:  bus_rdata <= {5'd0, integ_setting};
-        STATUS:        bus_rdata <= {6'd0, moves, state, holdover, clock_dead, cal_fail, lock};
+        STATUS:        bus_rdata <= {3'd0, searches, moves, state, holdover, clock_dead, cal_fail, lock};
         COARSE_CODE:   bus_rdata <= {7'd0, coarse};
         MEAN_CODE:     bus_rdata <= {5'd0, mean_code};
         SUMMED_COUNT:  bus_rdata <= {4'd0, block_sum};

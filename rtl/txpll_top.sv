@@ -30,17 +30,20 @@ module txpll_top (
   logic        enable, preset_mode;
   logic [8:0]  coarse_setting, coarse_code, search_code;
   logic [10:0] integ_setting, integ_preset;
+  logic        preset_settled;
   logic        search_start, search_done, search_fail;
+  logic [7:0]  lsb_rate;
   logic [5:0]  count;
   logic        monitor_clear, block_done, block_ok;
   logic [11:0] block_sum;
   logic        clock_dead, ref_lost, loop_locked;
   logic        report_sync, report_seen, report_new;
   logic [10:0] mean_code;
-  logic        report_balanced_copy, report_in_band_copy, report_clamped_copy;
+  logic        report_settled_copy, report_in_band_copy, report_clamped_copy;
   logic        loop_run, gear_enable, locked, cal_fail;
   logic [3:0]  state;
   logic [1:0]  moves;
+  logic [2:0]  searches;
   logic [9:0]  search_cycles;
 
   // ckv32 domain
@@ -49,7 +52,7 @@ module txpll_top (
   logic        clock_toggle;
   logic [10:0] word, hold_word;
   logic        fine_gear, gear_allowed, freeze;
-  logic        report_toggle, report_balanced, report_in_band, report_clamped;
+  logic        report_toggle, report_in_band, report_clamped;
   logic [10:0] report_mean;
   logic        report_settled;
   logic        lock_flag;
@@ -96,7 +99,7 @@ module txpll_top (
       report_seen          <= 1'b0;
       report_new           <= 1'b0;
       mean_code            <= 11'd960;
-      report_balanced_copy <= 1'b0;
+      report_settled_copy  <= 1'b0;
       report_in_band_copy  <= 1'b0;
       report_clamped_copy  <= 1'b0;
     end else begin
@@ -104,7 +107,7 @@ module txpll_top (
       report_new  <= (report_sync != report_seen);
       if (report_sync != report_seen) begin
         mean_code            <= report_mean;
-        report_balanced_copy <= report_balanced;
+        report_settled_copy  <= report_settled;
         report_in_band_copy  <= report_in_band;
         report_clamped_copy  <= report_clamped;
       end
@@ -119,7 +122,7 @@ module txpll_top (
 
   band_search search (
     .ref_clk(ref_clk), .rst_n(ref_rst_n), .start(search_start), .count(count),
-    .code(search_code), .done(search_done), .fail(search_fail)
+    .code(search_code), .done(search_done), .fail(search_fail), .lsb_rate(lsb_rate)
   );
 
   sequencer control (
@@ -127,16 +130,16 @@ module txpll_top (
     .enable(enable), .preset_mode(preset_mode),
     .coarse_setting(coarse_setting), .integ_setting(integ_setting),
     .search_start(search_start), .search_code(search_code),
-    .search_done(search_done), .search_fail(search_fail),
+    .search_done(search_done), .search_fail(search_fail), .lsb_rate(lsb_rate),
     .clock_dead(clock_dead), .ref_lost(ref_lost), .loop_locked(loop_locked),
     .report_new(report_new), .report_mean(mean_code),
-    .report_balanced(report_balanced_copy), .report_in_band(report_in_band_copy),
+    .report_settled(report_settled_copy), .report_in_band(report_in_band_copy),
     .report_clamped(report_clamped_copy),
     .monitor_clear(monitor_clear), .block_done(block_done), .block_ok(block_ok),
     .bias_en(bias_en), .dco_en(dco_en), .arm(arm), .loop_run(loop_run), .gear_enable(gear_enable),
-    .coarse(coarse_code), .integ_preset(integ_preset),
+    .coarse(coarse_code), .integ_preset(integ_preset), .preset_settled(preset_settled),
     .locked(locked), .cal_fail(cal_fail), .state(state), .moves(moves),
-    .search_cycles(search_cycles)
+    .searches(searches), .search_cycles(search_cycles)
   );
 
   txpll_regs registers (
@@ -145,7 +148,7 @@ module txpll_top (
     .enable(enable), .preset_mode(preset_mode),
     .coarse_setting(coarse_setting), .integ_setting(integ_setting),
     .lock(locked && loop_locked), .cal_fail(cal_fail), .clock_dead(clock_dead),
-    .holdover(ref_lost), .state(state), .moves(moves), .coarse(coarse_code),
+    .holdover(ref_lost), .state(state), .moves(moves), .searches(searches), .coarse(coarse_code),
     .mean_code(mean_code), .block_sum(block_sum), .search_cycles(search_cycles)
   );
 
@@ -165,10 +168,10 @@ module txpll_top (
 
   loop_monitor monitor (
     .ckv32(ckv32), .rst_n(loop_rst_n), .early(early), .word(word),
-    .fine_gear(fine_gear), .ref_toggle(ref_toggle),
+    .fine_gear(fine_gear), .ref_toggle(ref_toggle), .preset(integ_preset), .preset_settled(preset_settled),
     .freeze(freeze), .hold_word(hold_word),
     .report_toggle(report_toggle), .report_mean(report_mean), .report_settled(report_settled),
-    .report_balanced(report_balanced), .report_in_band(report_in_band),
+    .report_in_band(report_in_band),
     .report_clamped(report_clamped), .lock_flag(lock_flag)
   );
 

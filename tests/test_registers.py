@@ -15,16 +15,17 @@ PERIOD = 10e-9
 
 
 def test_status_fields():
-    # lock, holdover, state 8 (locked), one move
-    status = registers.Status.from_word(0b01_1000_1001)
+    # lock, holdover, state 8 (locked), one move, after one search
+    status = registers.Status.from_word(0b001_01_1000_1001)
     assert status.lock and status.holdover and not status.cal_fail and not status.clock_dead
-    assert status.state_name == "locked" and status.moves == 1
-    # clock_dead and cal_fail alone, state 1
-    status = registers.Status.from_word(0b00_0001_0110)
+    assert status.state_name == "locked" and status.moves == 1 and status.searches == 1
+    # clock_dead and cal_fail alone, state 1, searches saturated at 7
+    status = registers.Status.from_word(0b111_00_0001_0110)
     assert not status.lock and status.cal_fail and status.clock_dead and status.state_name == "bias"
+    assert status.moves == 0 and status.searches == 7
 
 
-@pytest.mark.parametrize("word", [1 << 10, 0x8000, 9 << 4, 15 << 4, -1, 1 << 16])
+@pytest.mark.parametrize("word", [1 << 13, 0x8000, 9 << 4, 15 << 4, -1, 1 << 16])
 def test_status_rejects_garbled_words(word):
     with pytest.raises(MeasurementError):
         registers.Status.from_word(word)

@@ -402,6 +402,33 @@ def test_clamp_keeps_count_within_bank():
             assert counts.min() >= 0 and counts.max() <= 16
 
 
+# Band search
+
+def run_search(folder, rate, target, phase):
+    lines = icarus(folder, CASES / "tb_band_search.sv",
+                   {"rate": round(rate * 1000), "target": round(target * 1000), "phase": round(phase * 1000)})
+    code, lsb_rate, span, fail = (int(field) for field in lines[0].split())
+    return code, lsb_rate / 16, span, fail
+
+
+@pytest.mark.parametrize("rate", [3.0, 4.4, 6.0])
+@pytest.mark.parametrize("phase", [0.0, 0.5])
+def test_search_measures_counts_per_lsb(tmp_path, rate, phase):
+    # From code 256 the sign decisions leave this target six to eight LSBs
+    # away, so the first read moves far enough to measure the rate
+    code, measured, span, fail = run_search(tmp_path, rate, 262.1, phase)
+    assert not fail and code == 262
+    assert span >= 3
+    assert abs(measured - rate) <= 5 / span + 1 / 16
+
+
+@pytest.mark.parametrize("rate, target", [(3.0, 60.2), (6.0, 301.7), (4.4, 255.5)])
+def test_search_gives_nominal_rate_after_a_short_move(tmp_path, rate, target):
+    code, measured, span, fail = run_search(tmp_path, rate, target, 0.0)
+    assert not fail and abs(code - target) <= 1
+    assert span < 3 and measured == 4
+
+
 # Loop top
 
 def test_loop_latency_and_outputs(tmp_path):

@@ -39,15 +39,17 @@ class Status:
     holdover: bool
     state: int
     moves: int
+    searches: int
 
     @classmethod
     def from_word(cls, word):
-        if not 0 <= word < 1 << DATA_BITS or word >> 10:
+        if not 0 <= word < 1 << DATA_BITS or word >> 13:
             raise MeasurementError(f"status word {word:#06x} has bits outside its fields")
         state = (word >> 4) & 15
         if state >= len(STATES):
             raise MeasurementError(f"status word {word:#06x} holds no sequencer state")
-        return cls(bool(word & 1), bool(word & 2), bool(word & 4), bool(word & 8), state, (word >> 8) & 3)
+        return cls(bool(word & 1), bool(word & 2), bool(word & 4), bool(word & 8), state, (word >> 8) & 3,
+                   (word >> 10) & 7)
 
     @property
     def state_name(self):
