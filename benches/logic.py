@@ -84,6 +84,19 @@ def read_results(folder, names):
     return results
 
 
+def searches_of(results):
+    """Band searches that each case reports after its disturbance, by case name."""
+    searches = {}
+    for name, result in results.items():
+        value = result.get("figures", {}).get("searches")
+        if value is None:
+            continue
+        if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+            raise BenchError(f"case {name}: search count {value!r} is not a count")
+        searches[name] = value
+    return searches
+
+
 def run_cases(folder, names):
     """Build txpll_top in Verilator and run the cocotb cases; return their results."""
     sys.path[:0] = [str(ROOT), str(ROOT / "tests/logic")]
@@ -121,6 +134,7 @@ def main():
             checked += cycles
         names = case_names()
         results = run_cases(folder / "cocotb", names)
+        searches = searches_of(results)
     except Exception as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
@@ -139,6 +153,8 @@ def main():
     print(f"cases = {len(results)}")
     print(f"checks = {checks}")
     print(f"failures = {failures}")
+    for name, count in searches.items():
+        print(f"{name}_searches = {count}")
     print(f"bench_seconds = {time.monotonic() - started:.0f}")
     return 0
 

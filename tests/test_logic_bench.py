@@ -122,6 +122,37 @@ def test_early_when_ref_leads_by_more_than_the_offset():
     assert loop.early(5e-9 + 4e-9) == 1
 
 
+def test_reference_phase_step_moves_the_later_edges():
+    loop = model_at(3.2e9)
+    before = run(loop, 46e-9)["ref_rise"]
+    loop.step_reference(delay=100e-12)
+    after = run(loop, 120e-9)["ref_rise"]
+    assert after[0] == pytest.approx(before[-1] + 10e-9 + 100e-12, abs=1e-15)
+    assert np.allclose(np.diff(after), 10e-9, rtol=0, atol=1e-15)
+
+    # The PD still sees the edge before the step high, and the next one late
+    assert loop.early(47e-9) == 1 and loop.early(53e-9) == 0
+    assert loop.early(55.05e-9) == 0 and loop.early(55.15e-9) == 1
+
+
+def test_reference_frequency_step_changes_the_period():
+    loop = model_at(3.2e9)
+    before = run(loop, 46e-9)["ref_rise"]
+    period = 10e-9 / (1 + 20e-6)
+    loop.step_reference(period=period)
+    after = run(loop, 2e-6)["ref_rise"]
+    assert after[0] == pytest.approx(before[-1] + 10e-9, abs=1e-15)
+    assert np.allclose(np.diff(after), period, rtol=1e-9)
+    assert np.mean(np.diff(after)) < 10e-9 * (1 - 19e-6)
+
+
+def test_reference_step_into_the_past_is_refused():
+    loop = model_at(3.2e9)
+    run(loop, 46e-9)
+    with pytest.raises(analog.ModelError):
+        loop.step_reference(delay=-10.5e-9)
+
+
 def test_stopped_reference_holds_its_level():
     loop = analog.AnalogLoop(TANK, ref_start=5e-9)
     loop.stop_reference()
@@ -178,7 +209,9 @@ def test_case_names_takes_only_cocotb_tests(tmp_path):
 def test_case_names_of_the_bench():
     names = load_logic_bench().case_names()
     for name in ("cold_start_tt", "calibration_fails", "equal_clocks_aperture", "stopped_reference",
-                 "stopped_divider", "counts_31_33", "band_edges", "frequency_ramp", "reset_mid_run",
+                 "stopped_divider", "counts_31_33", "band_edges", "confirmation_landings",
+                 "reference_phase_step_5ps", "reference_phase_step_20ps", "reference_phase_step_100ps",
+                 "reference_phase_jump_1ns", "reference_frequency_step_20ppm", "frequency_ramp", "reset_mid_run",
                  "register_access"):
         assert name in names
 
@@ -209,3 +242,17 @@ def test_read_results_refuses_a_case_that_did_not_run(tmp_path, damage):
         (tmp_path / "bad.json").write_text("{not json")
     with pytest.raises(bench.BenchError):
         bench.read_results(tmp_path, ["good", "bad"])
+
+
+def test_searches_of_takes_the_cases_that_count_them():
+    bench = load_logic_bench()
+    results = {"step": {"figures": {"searches": 0}}, "ramp": {"figures": {"searches": 2}},
+               "reset": {"figures": {}}, "plain": {}}
+    assert bench.searches_of(results) == {"step": 0, "ramp": 2}
+
+
+@pytest.mark.parametrize("value", [-1, 1.5, "0", True])
+def test_searches_of_refuses_a_garbled_count(value):
+    bench = load_logic_bench()
+    with pytest.raises(bench.BenchError):
+        bench.searches_of({"step": {"figures": {"searches": value}}})

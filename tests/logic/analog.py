@@ -61,6 +61,8 @@ class AnalogLoop:
         self.ref_origin = ref_start
         self.ref_index = 0
         self.next_ref_rise = ref_start
+        self.period = REFERENCE_PERIOD
+        self.earlier_edges = None
 
         self._queue = []
         self._serial = 0
@@ -165,9 +167,9 @@ class AnalogLoop:
             word = (word + self.ref_index % 2) % DIVISION
         self.schedule(self.time + self.output_delay, "outputs")
         self.schedule(self.time + self.word_delay, "word", word)
-        self.schedule(self.time + REFERENCE_PERIOD / 2, "ref_fall")
+        self.schedule(self.time + self.period / 2, "ref_fall")
         self.ref_index += 1
-        self.next_ref_rise = self.ref_origin + self.ref_index * REFERENCE_PERIOD
+        self.next_ref_rise = self.ref_origin + self.ref_index * self.period
 
         if self.arm and self.dco_on:
             edge = math.floor(self.phase) + RELEASE_EDGE
@@ -216,13 +218,32 @@ class AnalogLoop:
         self.ref_origin = moment
         self.ref_index = 0
         self.next_ref_rise = moment
+        self.earlier_edges = None
+
+    def step_reference(self, delay=0.0, period=None):
+        """REF from its next edge on comes delay later and then every period: a phase or frequency step."""
+        moment = self.next_ref_rise + delay
+        if moment <= self.time:
+            raise ModelError(f"REF step of {delay} s puts its next edge in the past")
+        self.earlier_edges = (self.ref_origin, self.period, self.next_ref_rise)
+        self.ref_origin = moment
+        self.ref_index = 0
+        self.next_ref_rise = moment
+        self.period = self.period if period is None else period
 
     def early(self, moment):
         """Phase detector: REF sampled by the ckv32 edge at moment, less the offset."""
         if not self.ref_running:
             return self.ref_level
-        elapsed = (moment - self.pd_offset - self.ref_origin) % REFERENCE_PERIOD
-        return int(elapsed < REFERENCE_PERIOD / 2 and moment - self.pd_offset >= self.ref_origin)
+        sampled = moment - self.pd_offset
+        origin, period = self.ref_origin, self.period
+        if sampled < origin and self.earlier_edges is not None:
+            # Before a step the old edges hold, up to the edge that the step moved
+            origin, period, moved = self.earlier_edges
+            if sampled >= moved:
+                return 0
+        elapsed = (sampled - origin) % period
+        return int(elapsed < period / 2 and sampled >= origin)
 
 
 def bits(value, width):

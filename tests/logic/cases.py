@@ -6,9 +6,10 @@ from pathlib import Path
 import cocotb
 import numpy as np
 
-from analog import REFERENCE_PERIOD, best_band, fine_code_for
+from analog import DIVISION, REFERENCE_PERIOD, best_band, fine_code_for
 from driver import (COARSE_CODE, COARSE_PRESET, CONFIRM, CONTROL, FAILED, INTEG_PRESET,
-                    LOCKED, MEAN_CODE, SEARCH, SEARCH_TIME, START, STATUS, SUMMED_COUNT, TARGET, Bench)
+                    LOCKED, MEAN_CODE, RESTART, SEARCH, SEARCH_TIME, START, STATUS, SUMMED_COUNT, TARGET,
+                    Bench)
 from txpll.tank import TankParameters
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -131,8 +132,37 @@ def restart_sequence_errors(bench):
     return errors
 
 
+def lsb_units(bench, coarse):
+    """Fine units that one coarse LSB is worth at the target in band coarse."""
+    return needed_code(bench, coarse) - needed_code(bench, coarse + 1)
+
+
+def lsb_counts(bench, coarse):
+    """Counts of a 256-cycle window that one coarse LSB is worth in band coarse."""
+    units = np.zeros(16, dtype=int)
+    tank = dataclasses.replace(bench.loop.tank, fixed=bench.loop.tank.fixed + bench.loop.fixed_shift)
+    return (tank.frequency(coarse, units) - tank.frequency(coarse + 1, units)) * 256 * REFERENCE_PERIOD
+
+
 async def cold_start_case(bench, figures):
     _, coarse, needed = await cold_start(bench, figures)
+    rate = bench.dut.search.lsb_rate.value.to_unsigned() / 16
+    span = bench.dut.search.lsb_span.value.to_signed()
+    expected = lsb_counts(bench, coarse)
+
+    # The rate is the drop over a move of span LSBs. Each windowed count is
+    # within one count of the phase it sums, so the drop of four 64-cycle
+    # counts less one 256-cycle count is within five, and the 4.4 format
+    # truncates by up to 1/16 more. A move of one or two LSBs gives the nominal 4.
+    if span >= 3:
+        reach = 5 / span + 1 / 16
+        bench.check("counts per LSB within the quantisation of its counts", abs(rate - expected) <= reach,
+                    f"{rate:.3f} counts over a move of {span} LSBs, tank {expected:.3f}, reach {reach:.3f}")
+    else:
+        bench.check("nominal counts per LSB after a short move", rate == 4,
+                    f"{rate:.3f} counts, move of {span} LSBs")
+    figures["counts_per_lsb"] = rate
+    figures["rate_span_lsbs"] = span
     search = [record for record in bench.records if record.state == SEARCH]
     first_start = next(record for record in bench.records if record.state == START)
     bench.check("DCO starts at coarse code 256", first_start.coarse == 256, f"{first_start.coarse}")
@@ -357,6 +387,123 @@ async def band_edges(dut):
     await run_case(dut, "band_edges", body)
 
 
+# Landings near the edges of 4.5 to 10.5. Each is more than half an LSB from
+# 7.5, so confirmation moves one band towards it and keeps the new band.
+
+@cocotb.test()
+async def confirmation_landings(dut):
+    async def body(bench, figures):
+        for mean, step in ((4.6, -1), (10.4, 1)):
+            label = f"landing at {mean}"
+            bench.loop.fixed_shift = shift_for(TANK, 195, 6.35)
+            await bench.reset()
+            await bench.enable()
+            await bench.run_for(10e-6, until=lambda record: record.state == CONFIRM)
+            landed = bench.records[-1].coarse
+            bench.loop.fixed_shift = shift_for(TANK, landed, mean)
+            confirming = bench.loop.time
+            locked = await bench.wait_for_lock(LOCK_TIMEOUT)
+            lock_time = bench.loop.time - confirming
+            status = await bench.read(STATUS)
+            coarse = await bench.read(COARSE_CODE)
+            needed = needed_code(bench, coarse)
+            half = lsb_units(bench, coarse) / 2
+            bench.check(f"{label}: locks", locked, f"{lock_time * 1e6:.2f} us after confirmation began")
+            bench.check(f"{label}: one band move", (status >> 8) & 3 == 1 and coarse == landed + step,
+                        f"moves {(status >> 8) & 3}, coarse {landed} to {coarse}")
+            bench.check(f"{label}: band within half an LSB of 7.5", abs(needed - 7.5) <= half,
+                        f"needs {needed:.2f}, half an LSB {half:.2f}")
+            figures[f"{mean}: coarse"] = [landed, coarse]
+            figures[f"{mean}: needed_code"] = round(needed, 3)
+            figures[f"{mean}: lock_us"] = round(lock_time * 1e6, 3)
+            await bench.write(CONTROL, 0)
+    await run_case(dut, "confirmation_landings", body)
+
+
+# REF phase and frequency steps in lock. The fine gear may fall back to the
+# middle gear, but the loop keeps its band and starts no new search. A jump
+# of a nanosecond slips the summed count by three and so loses lock, and the
+# loop then reacquires in the band it has.
+
+STEP_RUN = 20e-6
+
+
+async def reference_step_case(bench, figures, delay=0.0, ppm=0.0, held=True):
+    _, coarse, _ = await cold_start(bench, figures)
+    await bench.run_for(2e-6)
+    step = bench.loop.time
+    period = REFERENCE_PERIOD / (1 + ppm * 1e-6)
+    bench.loop.step_reference(delay, period)
+    await bench.run_for(STEP_RUN)
+    after = bench.since(step)
+
+    searches = bench.searches_since(step)
+    status = await bench.read(STATUS)
+    figures["searches"] = searches
+    bench.dut._log.info("%s: %d band searches after the step", bench.name, searches)
+    bench.check("no band search after the step", searches == 0 and (status >> 10) & 7 == 1,
+                f"{searches} searches, {(status >> 10) & 7} since enable")
+    bench.check("band held", all(record.coarse == coarse for record in after),
+                f"coarse {sorted(set(record.coarse for record in after))}")
+
+    unlocked = sum(1 - record.lock for record in after)
+    exits = sum(1 for before, now in zip(after, after[1:]) if before.fine and not now.fine)
+    back = next((record.time for record in reversed(after) if not (record.fine and record.lock)), step)
+    figures["unlocked_cycles"] = unlocked
+    figures["fine_gear_exits"] = exits
+    figures["settled_us"] = round((back - step) * 1e6, 3)
+    if held:
+        bench.check("lock held through the step", unlocked == 0, f"{unlocked} cycles unlocked")
+    else:
+        restarts = [record for record in after if record.state == RESTART]
+        bench.check("lock lost and the loop restarted in its band",
+                    unlocked > 0 and restarts and all(record.coarse == coarse for record in restarts),
+                    f"{unlocked} cycles unlocked, {len(restarts)} cycles in restart")
+    tail = bench.since(bench.loop.time - 2e-6)
+    bench.check("ends in lock in the fine gear", all(record.lock and record.fine and record.state == LOCKED
+                                                     for record in tail),
+                f"{unlocked} cycles unlocked, {exits} fine-gear exits, back at {figures['settled_us']} us")
+    frequency = bench.mean_frequency(bench.loop.time - 2e-6, bench.loop.time)
+    target = DIVISION / period
+    bench.check("locked to the new REF", abs(frequency / target - 1) < 2e-6,
+                f"{(frequency / target - 1) * 1e6:.3f} ppm")
+
+
+@cocotb.test()
+async def reference_phase_step_5ps(dut):
+    async def body(bench, figures):
+        await reference_step_case(bench, figures, delay=5e-12)
+    await run_case(dut, "reference_phase_step_5ps", body)
+
+
+@cocotb.test()
+async def reference_phase_step_20ps(dut):
+    async def body(bench, figures):
+        await reference_step_case(bench, figures, delay=20e-12)
+    await run_case(dut, "reference_phase_step_20ps", body)
+
+
+@cocotb.test()
+async def reference_phase_step_100ps(dut):
+    async def body(bench, figures):
+        await reference_step_case(bench, figures, delay=100e-12)
+    await run_case(dut, "reference_phase_step_100ps", body)
+
+
+@cocotb.test()
+async def reference_phase_jump_1ns(dut):
+    async def body(bench, figures):
+        await reference_step_case(bench, figures, delay=1e-9, held=False)
+    await run_case(dut, "reference_phase_jump_1ns", body)
+
+
+@cocotb.test()
+async def reference_frequency_step_20ppm(dut):
+    async def body(bench, figures):
+        await reference_step_case(bench, figures, ppm=20.0)
+    await run_case(dut, "reference_frequency_step_20ppm", body)
+
+
 # A frequency ramp past the fine range
 
 @cocotb.test()
@@ -380,6 +527,15 @@ async def frequency_ramp(dut):
         await bench.run_for(max(start + ramp - bench.loop.time, 0.0) + 1e-6)
         new = await bench.read(COARSE_CODE)
         bench.check("new band", new != coarse, f"coarse {coarse} to {new}")
+
+        # The band held is tried first, and its mean below 4 then calls one search
+        after = bench.since(lost_at)
+        first = next((record for record in after if record.state != LOCKED), None)
+        bench.check("reacquires in its band first", first is not None and first.state == RESTART
+                    and first.coarse == coarse, f"{first}")
+        searches = bench.searches_since(lost_at)
+        figures["searches"] = searches
+        bench.check("one new search", searches == 1, f"{searches} searches")
     await run_case(dut, "frequency_ramp", body)
 
 

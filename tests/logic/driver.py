@@ -31,6 +31,7 @@ class Record:
     loop_run: int
     phase: float
     units: int
+    fine: int
 
 
 @dataclass
@@ -135,7 +136,7 @@ class Bench:
             time=moment, lock=int(dut.lock.value), coarse=coarse,
             state=dut.control.state.value.to_unsigned(), arm=arm,
             loop_run=int(dut.loop_run.value), phase=self.reference_phase,
-            units=int(sum(self.loop.units))))
+            units=int(sum(self.loop.units)), fine=int(dut.fine_gear.value)))
 
     # Register bus
 
@@ -185,6 +186,12 @@ class Bench:
 
     def since(self, moment):
         return [record for record in self.records if record.time >= moment]
+
+    def searches_since(self, moment):
+        """Band searches begun after moment."""
+        states = [record.state for record in self.records if record.time < moment][-1:]
+        states += [record.state for record in self.since(moment)]
+        return sum(1 for before, after in zip(states, states[1:]) if after == SEARCH and before != SEARCH)
 
     def mean_frequency(self, start, stop):
         """Average DCO frequency between the first and last ckv32 edges of an interval."""
