@@ -154,8 +154,9 @@ module txpll_top (
 
   // Loop and its monitor. The loop takes the presets while it is in reset and
   // loads them on release, which is the handshake for the coarse code and the
-  // integrator. The gear waits for the sequencer and for a settled window,
-  // whose mean word the integrator takes as the gear shifts.
+  // integrator, and the monitor takes preset_settled the same way. The gear
+  // waits for the sequencer and for a settled window, whose mean word the
+  // integrator takes as the gear shifts.
   sync2 gear_sync (.clk(ckv32), .rst_n(loop_rst_n), .d(gear_enable), .q(gear_allowed));
 
   txpll_loop loop (
@@ -171,8 +172,7 @@ module txpll_top (
     .fine_gear(fine_gear), .ref_toggle(ref_toggle), .preset(integ_preset), .preset_settled(preset_settled),
     .freeze(freeze), .hold_word(hold_word),
     .report_toggle(report_toggle), .report_mean(report_mean), .report_settled(report_settled),
-    .report_in_band(report_in_band),
-    .report_clamped(report_clamped), .lock_flag(lock_flag)
+    .report_in_band(report_in_band), .report_clamped(report_clamped), .lock_flag(lock_flag)
   );
 
   assign lock = locked && lock_flag;
