@@ -43,6 +43,16 @@ def measure_noise(corner):
     return noise.measure(dataclasses.replace(corner, folder=corner.folder / "noise"))
 
 
+def save_transfers(transfers, path):
+    rows = [(transfer.amplitude * 1e12, frequency / 1e6, gain)
+            for transfer in transfers for frequency, gain in zip(transfer.frequencies, transfer.gain_db)]
+    np.savetxt(path, np.array(rows), header="amplitude_ps modulation_mhz gain_db", fmt="%.4f")
+
+
+def amplitude_name(amplitude):
+    return f"{amplitude * 1e15:.0f}fs"
+
+
 def save_lock_cases(results, path):
     lines = ["case locked lock_time_us coarse moves"]
     lines += [f"{result.name} {int(result.locked)} {result.lock_time * 1e6:.3f} {result.coarse} {result.moves}"
@@ -75,28 +85,56 @@ def main():
     sources = measured_sources(measured_noise)
 
     # model runs
-    transfer = figures.jitter_transfer(parameters)
-    budget = figures.jitter_budget(parameters, sources)
-    figures.write_spectra(budget, corner.folder / "jitter_spectra.txt", TARGET)
+    transfers = [figures.jitter_transfer(parameters, amplitude, sources, cycles)
+                 for amplitude, cycles in figures.TRANSFER_STIMULI]
+    bandwidth, peaking = figures.worst_transfer(transfers)
+    tripled = dataclasses.replace(sources, flicker_corner=figures.FLICKER_FACTOR * sources.flicker_corner)
+    records = {"measured": figures.lock_record(parameters, sources),
+               "tripled": figures.lock_record(parameters, tripled)}
+    try:
+        budget = figures.jitter_budget(parameters, sources)
+        figures.write_spectra(budget, corner.folder / "jitter_spectra.txt", TARGET)
+        judged = (f"Jitter comes only from records that held the fine gear throughout: {budget.used} used, "
+                  f"{budget.dropped} dropped for leaving it.")
+    except MeasurementError as error:
+        budget = None
+        judged = f"No jitter figure, since {error}; a record that left the fine gear is not a lock figure."
     warming, cooling = figures.drift_hold(tank, band, drift)
     settled = simulate(parameters, np.zeros(figures.SETTLE_CYCLES + 2000)).phase_error[figures.SETTLE_CYCLES:]
     response = figures.phase_step_response(parameters)
     np.savetxt(corner.folder / "step_response.txt", np.column_stack((np.arange(response.size), response * 1e12)),
                header=f"cycle ckv32_phase_ps, REF stepped by {figures.STEP * 1e12:g} ps", fmt="%.4f")
-    np.savetxt(corner.folder / "transfer.txt", np.column_stack((transfer.frequencies / 1e6, transfer.gain_db)),
-               header="modulation_mhz gain_db", fmt="%.4f")
+    save_transfers(transfers, corner.folder / "transfer.txt")
 
     unit_step = code_frequency(tank, band, np.floor(centre)) - code_frequency(tank, band, np.floor(centre) + 1)
     print("Random jitter is an estimate from simulated sensitivities and device noise, since ngspice has no "
           "periodic noise analysis and its devices are silent in transient. limit_cycle_ps and modulator_ps "
           "are deterministic jitter of a noiseless run.")
+    print(judged)
     printed = {
-        "bandwidth_mhz": transfer.bandwidth / 1e6,
-        "peaking_db": transfer.peaking,
-        "jitter_ps": budget.total * 1e12,
-        **{name: budget.parts[part] * 1e12 for part, name in PRINTED_PARTS.items()},
-        "jitter_quadrature_sum_ps": spectra.signed_root(sum(np.sign(value) * value ** 2
-                                                             for value in budget.parts.values())) * 1e12,
+        "bandwidth_mhz": bandwidth / 1e6,
+        "peaking_db": peaking,
+    }
+    for transfer in transfers:
+        name = amplitude_name(transfer.amplitude)
+        printed[f"bandwidth_{name}_mhz"] = transfer.bandwidth / 1e6
+        printed[f"peaking_{name}_db"] = transfer.peaking
+        printed[f"transfer_left_fine_{name}"] = transfer.left_fine
+    for name, record in records.items():
+        printed[f"lock_exits_{name}"] = record.exits
+        printed[f"lock_drops_{name}"] = record.drops
+    printed["lock_record_cycles"] = figures.LOCK_CYCLES
+    printed["lock_drops"] = sum(record.exits + record.drops for record in records.values())
+    if budget is not None:
+        printed.update({
+            "jitter_ps": budget.total * 1e12,
+            **{name: budget.parts[part] * 1e12 for part, name in PRINTED_PARTS.items()},
+            "jitter_quadrature_sum_ps": spectra.signed_root(sum(np.sign(value) * value ** 2
+                                                                 for value in budget.parts.values())) * 1e12,
+            "jitter_records_used": budget.used,
+            "jitter_records_dropped": budget.dropped,
+        })
+    printed.update({
         "dco_pn_dbc_1mhz": measured_noise.dco_dbc_at_1mhz,
         "dco_flicker_corner_khz": measured_noise.dco_flicker_corner_hz / 1e3,
         "reference_jitter_fs": measured_noise.reference_jitter_s * 1e15,
@@ -117,7 +155,7 @@ def main():
         "fit_error_mhz": fit_error / 1e6,
         "phase_rms_ps": np.std(settled) * 1e12,
         "step_final_ps": np.mean(response[-10:]) * 1e12,
-    }
+    })
     # A case that never locked leaves the worst lock time unknown, so none is printed
     if missed:
         print(f"model bench: {len(missed)} lock cases did not lock within {lock.TIMEOUT * 1e6:g} us: "

@@ -5,7 +5,7 @@ from test_model import TARGET, loop
 from txpll.measure import MeasurementError
 from txpll import plots
 from txpll.model import figures, spectra
-from txpll.model.loop import RandomSources, measured_sources
+from txpll.model.loop import DIVISION, RandomSources, measured_sources, simulate
 from txpll.noise import NoiseSources
 
 RATE = 3.2e9
@@ -121,10 +121,20 @@ def test_buffer_jitter_counts_its_share_of_the_band(noiseless):
 
 
 def test_dco_noise_is_free_running_far_outside_the_loop():
-    found = budget(RandomSources(dco_dbc=-80))
-    high = found.frequency > 30e6
-    expected = -80 - 20 * np.log10(found.frequency[high] / 1e6)
-    assert np.mean(level_dbc(found.spectra["dco"][high]) - expected) == pytest.approx(0, abs=1.0)
+    # So loud a DCO throws the loop out of the fine gear, so we read its
+    # spectrum from the runs and check that the budget refuses them
+    sources = RandomSources(dco_dbc=-80)
+    settled = slice(figures.SETTLE_CYCLES * DIVISION, None)
+    stimulus = np.zeros(figures.SETTLE_CYCLES + CYCLES)
+    quiet = simulate(loop(), stimulus).output[settled]
+    noisy = simulate(loop(), stimulus, sources).output[settled]
+    frequency, _, density = spectra.grouped_psd(noisy, RATE, *BAND)
+    density -= spectra.grouped_psd(quiet, RATE, *BAND)[2]
+    high = frequency > 30e6
+    expected = -80 - 20 * np.log10(frequency[high] / 1e6)
+    assert np.mean(level_dbc(density[high]) - expected) == pytest.approx(0, abs=1.0)
+    with pytest.raises(MeasurementError):
+        budget(sources)
 
 
 # Spectra file and plot

@@ -1,24 +1,39 @@
-"""Loop figures from model runs: jitter transfer, jitter budget, phase step, drift hold."""
+"""Loop figures from model runs: jitter transfer, jitter budget, lock records, phase step, drift hold."""
 
 from dataclasses import dataclass
 
 import numpy as np
 
+from txpll.loop_reference import EXTRA_BITS, HIGH_LIMIT, LOW_LIMIT
 from txpll.model import spectra
-from txpll.model.loop import (DIVISION, NOISELESS, RandomSources, code_frequency, simulate, sinusoidal_reference,
-                              stepped_reference)
+from txpll.model.loop import (DIVISION, NOISELESS, WORD_UNIT, RandomSources, code_frequency, simulate,
+                              sinusoidal_reference, stepped_reference)
 from txpll.measure import MeasurementError
 
 SETTLE_CYCLES = 1500
 JITTER_CYCLES = 1 << 16
 JITTER_BAND = (10e3, 50e6)
 
-# Jitter-transfer stimulus, as the datasheet defines it
-TRANSFER_AMPLITUDE = 1e-12
-TRANSFER_SOURCES = RandomSources(reference=0.2e-12)
+# Jitter-transfer stimuli, REF phase amplitude and record length, with every
+# random source in. The record grows as the amplitude falls so that the tone
+# stands about as far above the loop's own jitter at each amplitude.
+TRANSFER_STIMULI = ((0.3e-12, 65536), (1e-12, 8192), (3e-12, 4096))
 TRANSFER_FREQUENCIES = (0.1e6, 0.2e6, 0.4e6, 0.7e6, 1.0e6, 1.4e6, 2.0e6, 2.8e6, 4.0e6, 5.6e6, 8.0e6, 11e6, 16e6)
 TRANSFER_CYCLES = 4096
 TRANSFER_SEEDS = (1, 2)
+
+# The bandwidth window of 1 to 4 MHz is symmetric in log frequency about
+# 2 MHz, so the bandwidth farthest from 2 MHz in ratio is the one nearest to
+# leaving it
+BANDWIDTH_MIDDLE = 2e6
+
+# Lock records
+LOCK_CYCLES = 1 << 17
+LOCK_WINDOW = 64
+LOCK_CODES = (4.0, 11.0)
+COUNT_SLACK = 2
+FLICKER_FACTOR = 3
+LOCK_SEED = 1
 
 # Phase step
 STEP = 10e-12
@@ -28,14 +43,22 @@ STEP_WINDOW = 40
 
 @dataclass(frozen=True)
 class Transfer:
+    amplitude: float
     frequencies: np.ndarray
     gain_db: np.ndarray
     bandwidth: float
     peaking: float
+    left_fine: int
+
+
+def in_fine_gear(run, start=SETTLE_CYCLES):
+    """Whether the loop held the fine gear at every reference edge from start on."""
+    return bool(np.all(run.fine_gear[start:]))
 
 
 def transfer_point(parameters, frequency, amplitude, sources, seed, cycles=TRANSFER_CYCLES):
-    """Complex REF-to-ckv32 transfer at one modulation frequency, moved onto a whole number of periods."""
+    """Complex REF-to-ckv32 transfer at one modulation frequency, moved onto a whole number of periods,
+    and whether the loop stayed in the fine gear under the modulation."""
     rate = 1 / parameters.reference_period
     periods = max(2, round(frequency * cycles / rate))
     frequency = periods * rate / cycles
@@ -45,19 +68,36 @@ def transfer_point(parameters, frequency, amplitude, sources, seed, cycles=TRANS
     window = slice(SETTLE_CYCLES, total)
     output = spectra.tone(run.clock[window], rate, frequency)
     applied = spectra.tone(stimulus[window], rate, frequency)
-    return frequency, output / applied
+    return frequency, output / applied, in_fine_gear(run)
 
 
-def jitter_transfer(parameters, amplitude=TRANSFER_AMPLITUDE, sources=TRANSFER_SOURCES,
-                    frequencies=TRANSFER_FREQUENCIES, seeds=TRANSFER_SEEDS):
-    """Jitter transfer of the fine gear, averaged over seeds, with its bandwidth and peaking."""
-    used, gains = [], []
+def jitter_transfer(parameters, amplitude, sources, cycles=TRANSFER_CYCLES, frequencies=TRANSFER_FREQUENCIES,
+                    seeds=TRANSFER_SEEDS):
+    """Jitter transfer of the fine gear at one REF modulation amplitude, averaged over seeds,
+    with its bandwidth, its peaking and the number of records that left the fine gear."""
+    if not (np.isfinite(amplitude) and amplitude > 0):
+        raise MeasurementError(f"REF modulation amplitude {amplitude} is not positive")
+    used, gains, left = [], [], 0
     for frequency in frequencies:
-        points = [transfer_point(parameters, frequency, amplitude, sources, seed) for seed in seeds]
+        points = [transfer_point(parameters, frequency, amplitude, sources, seed, cycles) for seed in seeds]
         used.append(points[0][0])
         gains.append(20 * np.log10(abs(np.mean([point[1] for point in points]))))
+        left += sum(not point[2] for point in points)
     bandwidth, peaking = spectra.bandwidth_and_peaking(used, gains)
-    return Transfer(np.array(used), np.array(gains), bandwidth, peaking)
+    return Transfer(amplitude, np.array(used), np.array(gains), bandwidth, peaking, left)
+
+
+def worst_transfer(transfers, middle=BANDWIDTH_MIDDLE):
+    """The bandwidth farthest from middle in ratio and the largest peaking over transfers at several amplitudes."""
+    transfers = list(transfers)
+    if not transfers:
+        raise MeasurementError("no jitter transfer to judge")
+    bandwidths = [transfer.bandwidth for transfer in transfers]
+    peakings = [transfer.peaking for transfer in transfers]
+    if not all(np.isfinite(value) and value > 0 for value in bandwidths) or not all(map(np.isfinite, peakings)):
+        raise MeasurementError("every transfer needs a finite positive bandwidth and a finite peaking")
+    bandwidth = max(bandwidths, key=lambda value: abs(np.log(value / middle)))
+    return float(bandwidth), float(max(peakings))
 
 
 RANDOM_PARTS = ("dco", "reference", "divider", "detector", "buffer")
@@ -84,40 +124,53 @@ class Budget:
     alone. That can come out negative, since noise at the detector lowers a
     bang-bang loop's gain and can shrink the limit cycle, so the sign is kept.
     spectra holds each part's density (s^2/Hz) in the groups of frequency and
-    width, a random part as its runs less the noiseless run."""
+    width, a random part as its runs less the noiseless run. used and dropped
+    count the random records that held the fine gear throughout and those
+    that left it, which are not lock figures and stay out of the densities."""
 
     total: float
     parts: dict
     frequency: np.ndarray
     width: np.ndarray
     spectra: dict
+    used: int
+    dropped: int
 
 
 def jitter_budget(parameters, sources, seeds=JITTER_SEEDS, cycles=JITTER_CYCLES, band=JITTER_BAND):
-    """Jitter budget in lock, every random run repeated over seeds and its density averaged."""
+    """Jitter budget in lock, every random run repeated over seeds and its density averaged
+    over the records that held the fine gear."""
     stimulus = np.zeros(SETTLE_CYCLES + cycles)
     settled = slice(SETTLE_CYCLES * DIVISION, None)
 
     # noiseless run
     quiet = simulate(parameters, stimulus)
+    if not in_fine_gear(quiet):
+        raise MeasurementError("the noiseless jitter record left the fine gear")
     rate = quiet.dco_rate
     word = quiet.dco_word[settled]
     frequency, width, noiseless = spectra.grouped_psd(quiet.output[settled], rate, *band)
     densities = {"limit_cycle": spectra.grouped_psd(word, rate, *band)[2],
                  "modulator": spectra.grouped_psd(quiet.dco[settled] - word, rate, *band)[2]}
     parts = {name: float(np.sqrt(np.sum(density * width))) for name, density in densities.items()}
+    records = {"used": 0, "dropped": 0}
 
-    def averaged(chosen):
-        runs = [simulate(parameters, stimulus, chosen, seed=seed).output[settled] for seed in seeds]
-        return np.mean([spectra.grouped_psd(run, rate, *band)[2] for run in runs], axis=0)
+    def averaged(chosen, name):
+        runs = [simulate(parameters, stimulus, chosen, seed=seed) for seed in seeds]
+        kept = [run.output[settled] for run in runs if in_fine_gear(run)]
+        records["used"] += len(kept)
+        records["dropped"] += len(runs) - len(kept)
+        if not kept:
+            raise MeasurementError(f"every {name} jitter record left the fine gear")
+        return np.mean([spectra.grouped_psd(run, rate, *band)[2] for run in kept], axis=0)
 
     # each source alone, then all together
     for part in RANDOM_PARTS:
-        densities[part] = averaged(alone(sources, part)) - noiseless
+        densities[part] = averaged(alone(sources, part), part) - noiseless
         parts[part] = spectra.signed_root(np.sum(densities[part] * width))
-    densities["total"] = averaged(sources)
+    densities["total"] = averaged(sources, "total")
     total = float(np.sqrt(np.sum(densities["total"] * width)))
-    return Budget(total, parts, frequency, width, densities)
+    return Budget(total, parts, frequency, width, densities, records["used"], records["dropped"])
 
 
 def write_spectra(budget, path, carrier):
@@ -126,6 +179,94 @@ def write_spectra(budget, path, carrier):
     columns = [budget.frequency, budget.width] + [budget.spectra[name] for name in names]
     np.savetxt(path, np.column_stack(columns), fmt="%.6e",
                header=f"carrier_hz {carrier:g}, densities in s^2/Hz\nfrequency_hz width_hz " + " ".join(names))
+
+
+@dataclass(frozen=True)
+class LockRecord:
+    """Fine-gear exits and lock drops over one record in lock.
+
+    An exit is a step from the fine gear down to the middle gear. A drop is a
+    window of 64 reference cycles that breaks a loss rule: its mean fine code
+    lies outside 4 to 11, its summed count lies more than 2 from 2048, or a
+    run of 64 words at a clamp ends in it."""
+
+    exits: int
+    drops: int
+    cycles: int
+
+
+def gear_exits(fine_gear):
+    """Steps out of the fine gear in a sequence of fine-gear flags."""
+    fine = np.asarray(fine_gear)
+    if fine.ndim != 1 or fine.size < 2 or fine.dtype != bool:
+        raise MeasurementError("fine-gear flags must be a 1-D boolean sequence of two or more cycles")
+    return int(np.count_nonzero(fine[:-1] & ~fine[1:]))
+
+
+def summed_counts(dco_edges, reference_edges, window=LOCK_WINDOW):
+    """DCO edges counted over each window of reference cycles, between its first REF edge and the next window's."""
+    dco_edges = np.asarray(dco_edges, dtype=float)
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    for name, edges in (("DCO", dco_edges), ("REF", reference_edges)):
+        if edges.ndim != 1 or edges.size < 2 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+            raise MeasurementError(f"{name} edge times must be finite and rising")
+    boundaries = reference_edges[::window]
+    if boundaries.size < 2:
+        raise MeasurementError(f"fewer than {window + 1} REF edges for one window")
+    if boundaries[0] < dco_edges[0] or boundaries[-1] > dco_edges[-1]:
+        raise MeasurementError("the DCO edges do not cover the REF windows")
+    return np.diff(np.searchsorted(dco_edges, boundaries, side="right"))
+
+
+def lost_windows(words, counts, window=LOCK_WINDOW, codes=LOCK_CODES, slack=COUNT_SLACK):
+    """Flags of the windows that break a loss rule, from the 4.7 tuning word at each reference
+    cycle and the summed count of each window."""
+    words = np.asarray(words)
+    counts = np.asarray(counts)
+    if words.ndim != 1 or counts.ndim != 1 or counts.size == 0 or words.size != counts.size * window:
+        raise MeasurementError(f"need {window} words for each summed count")
+    if not np.issubdtype(words.dtype, np.integer) or words.min() < 0 or words.max() >= 1 << 11:
+        raise MeasurementError("tuning words must be 11-bit integers")
+    mean = words.reshape(-1, window).mean(axis=1) / WORD_UNIT
+    off_code = (mean < codes[0]) | (mean > codes[1])
+    off_count = np.abs(counts - window * DIVISION) > slack
+
+    # Run of words at a clamp, counted cycle by cycle
+    clamped = (words == LOW_LIMIT >> EXTRA_BITS) | (words == HIGH_LIMIT >> EXTRA_BITS)
+    position = np.arange(words.size)
+    last_free = np.maximum.accumulate(np.where(clamped, -1, position))
+    held = (position - last_free) >= window
+    return off_code | off_count | held.reshape(-1, window).any(axis=1)
+
+
+def edge_times(run):
+    """Absolute REF and DCO edge times of a model run."""
+    reference = np.arange(run.reference.size) * run.parameters.reference_period + run.reference
+    dco = np.arange(run.dco.size) * run.parameters.dco_period + run.dco
+    return reference, dco
+
+
+def lock_record(parameters, sources, cycles=LOCK_CYCLES, seed=LOCK_SEED, reference=None):
+    """Fine-gear exits and lock drops over cycles reference cycles that follow SETTLE_CYCLES from reset.
+
+    reference holds the REF edge deviations of the whole run, settling
+    included, and is still by default."""
+    total = SETTLE_CYCLES + cycles + 1
+    if cycles < LOCK_WINDOW or cycles % LOCK_WINDOW:
+        raise MeasurementError(f"a lock record needs a whole number of {LOCK_WINDOW}-cycle windows, not {cycles}")
+    reference = np.zeros(total) if reference is None else np.asarray(reference, dtype=float)
+    if reference.shape != (total,):
+        raise MeasurementError(f"the REF deviations need {total} entries")
+    run = simulate(parameters, reference, sources, seed=seed)
+    if not run.fine_gear[SETTLE_CYCLES - 1]:
+        raise MeasurementError(f"the loop has not reached the fine gear {SETTLE_CYCLES} cycles after reset")
+
+    judged = slice(SETTLE_CYCLES, SETTLE_CYCLES + cycles)
+    exits = gear_exits(run.fine_gear[SETTLE_CYCLES - 1:SETTLE_CYCLES + cycles])
+    reference_edges, dco_edges = edge_times(run)
+    counts = summed_counts(dco_edges, reference_edges[SETTLE_CYCLES:total])
+    drops = int(np.count_nonzero(lost_windows(run.words[judged], counts)))
+    return LockRecord(exits, drops, cycles)
 
 
 def phase_step_response(parameters, step=STEP, sources=NOISELESS, seed=1, before=STEP_BEFORE, window=STEP_WINDOW):

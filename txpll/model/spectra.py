@@ -80,9 +80,12 @@ def tone(sequence, rate, frequency):
     if not 0 < frequency < rate / 2:
         raise MeasurementError("tone frequency must lie between 0 and half the rate")
     samples_per_period = rate / frequency
-    length = int(np.floor(sequence.size / samples_per_period) * samples_per_period)
-    periods = length / samples_per_period
-    if periods < 2 or abs(periods - round(periods)) > 1e-6:
+
+    # The small allowance keeps a record of exactly whole periods from
+    # rounding down a period when rate / frequency is not a whole number
+    periods = np.floor(sequence.size / samples_per_period + 1e-9)
+    length = int(round(periods * samples_per_period))
+    if periods < 2 or abs(periods * samples_per_period - length) > 1e-6:
         raise MeasurementError("the sequence must hold two or more whole periods of the tone")
     n = np.arange(length)
     piece = sequence[:length] - np.mean(sequence[:length])
