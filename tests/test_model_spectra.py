@@ -88,6 +88,18 @@ def test_tone_reads_amplitude_and_phase():
         spectra.tone(signal, rate, 2.51e6)
 
 
+@pytest.mark.parametrize("count, periods", [(8192, 459), (65536, 918)])
+def test_tone_of_whole_periods_that_round_badly(count, periods):
+    # rate / frequency is not a whole number here, and the record's length in
+    # periods comes out a hair under the whole count
+    rate = 100e6
+    frequency = periods * rate / count
+    signal = 0.3 * np.sin(2 * np.pi * frequency * np.arange(count) / rate)
+    assert spectra.tone(signal, rate, frequency) == pytest.approx(-0.3j, abs=1e-9)
+    with pytest.raises(MeasurementError):
+        spectra.tone(signal[:-7], rate, frequency * 1.0001)
+
+
 @pytest.mark.parametrize("damping", [0.35, 0.5, 0.9])
 def test_bandwidth_and_peaking_of_a_second_order_loop(damping):
     natural = 2e6
