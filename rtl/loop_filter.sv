@@ -23,13 +23,13 @@ module loop_filter #(
   parameter int KI_ACQ      = 256,
   parameter int KP_MID      = 2048,
   parameter int KI_MID      = 128,
-  parameter int KP_FINE     = 512,
-  parameter int KI_FINE     = 4,
+  parameter int KP_FINE     = 864,
+  parameter int KI_FINE     = 8,
   parameter int GEAR_RUN    = 3,
   parameter int MIDDLE_CYCLES = 24,
   parameter int BALANCE_WINDOW = 16,
   parameter int BALANCE_CHANGES = 5,
-  parameter int FALLBACK_RUN  = 32
+  parameter int FALLBACK_RUN  = 64
 ) (
   input  logic        clk,
   input  logic        rst_n,

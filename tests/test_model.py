@@ -109,7 +109,7 @@ def test_phase_step_slews_as_the_gains_say():
     # The fallback to acquisition on a long run is held off for this case
     parameters = loop(gains=replace(loop().gains, fallback_run=10000))
     response = figures.phase_step_response(parameters, step=100e-12, window=50)
-    kp, ki = 512 / 8192, 4 / 8192
+    kp, ki = parameters.gains.kp_fine / 8192, parameters.gains.ki_fine / 8192
     cycles = range(12, 50)
     by_hand = [unit_gain() * sum(kp + (m + 1) * ki for m in range(n - 2)) for n in cycles]
     assert sum(response[n] for n in cycles) == pytest.approx(sum(by_hand), rel=0.04, abs=0)

@@ -105,7 +105,7 @@ def test_one_source_alone():
 def test_noiseless_budget(noiseless):
     found = noiseless
     assert all(found.parts[part] == 0.0 for part in figures.RANDOM_PARTS)
-    # The fine gear's proportional step moves the phase 0.08 ps a cycle, and the
+    # The fine gear's proportional step moves the phase 0.13 ps a cycle, and the
     # limit cycle spans a few such steps
     assert 0.02e-12 < found.parts["limit_cycle"] < 0.2e-12
     assert 0.2e-12 < found.parts["modulator"] < 1e-12

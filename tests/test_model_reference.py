@@ -86,7 +86,7 @@ def test_filter_gear_and_clamps_by_hand():
     # The fine gear starts from the mean of the window's two words at the middle
     # gains: (8 << 13) - 128 - 2048 now, (8 << 13) + 2048 the cycle before
     assert early_filter.integrator == (8 << 13) - 64
-    assert early_filter.clock(0, 8 << 7) == ((8 << 13) - 64 + 4 + 512) >> 6
+    assert early_filter.clock(0, 8 << 7) == ((8 << 13) - 64 + Gains().ki_fine + Gains().kp_fine) >> 6
 
     low = LoopFilter()
     assert min(low.clock(1, 0) for _ in range(400)) == LOW_LIMIT >> 6

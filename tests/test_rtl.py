@@ -48,8 +48,13 @@ def icarus(folder, bench, plusargs, stimulus=None, parameters=None):
 
 # References of the filter and DWA
 
-def filter_reference(early, preset, gains=((32768, 256), (2048, 128), (512, 4)), run=3, middle=24, fallback=32,
-                     window=16, changes=5, start_fine=False):
+# Fine-gear gains and fall-back run of loop_filter
+FINE_KP, FINE_KI = 864, 8
+FALLBACK = 64
+
+
+def filter_reference(early, preset, gains=((32768, 256), (2048, 128), (FINE_KP, FINE_KI)), run=3, middle=24,
+                     fallback=FALLBACK, window=16, changes=5, start_fine=False):
     def clamp(value):
         return min(max(value, LOW_LIMIT), HIGH_LIMIT)
 
@@ -295,13 +300,14 @@ def test_filter_gears_step_on_a_swing_and_a_later_crossing(tmp_path, lead):
     assert np.all(gears[:middle] == 0) and np.all(gears[middle:fine] == 1) and np.all(gears[fine:] == 2)
 
     # A sign change swings the word by 2 KP + KI, which is 66 LSB of the word in
-    # the middle gear and 16 or 17 in the fine gear, and a repeat moves it by KI
+    # the middle gear and 27 or 28 in the fine gear, and a repeat moves it by KI
     # (2 LSB in the middle gear, 0 or 1 in the fine one)
     swing = np.abs(np.diff(words))
     assert words[0] == (8 << 7) + (32768 + 256) // 64
     assert np.all(swing[:lead - 1] == 256 // 64)
     assert set(swing[middle + 1:fine - 1]) == {2, 66}
-    assert set(swing[fine + 1:]) == {0, 1, 16, 17}
+    fine_swing = (2 * FINE_KP + FINE_KI) // 64
+    assert {fine_swing} <= set(swing[fine + 1:]) <= {0, 1, fine_swing, fine_swing + 1}
     assert np.array_equal(words, filter_reference(early, preset)[0])
     assert np.array_equal(gears, filter_reference(early, preset)[1])
 
@@ -340,40 +346,41 @@ def test_filter_middle_gear_waits_through_a_slow_swing(tmp_path):
 
 @pytest.mark.parametrize("settle", [False, True])
 def test_filter_gear_falls_back_on_a_long_run(tmp_path, settle):
-    early = [0] * 3 + [1] * 3 + [0, 1] * (20 if settle else 10) + [1] * 40 + [0] * 3 + [1] * 3
+    early = [0] * 3 + [1] * 3 + [0, 1] * (20 if settle else 10) + [1] * (FALLBACK + 8) + [0] * 3 + [1] * 3
     words, gears = run_filter(tmp_path, early, 8 << 7)
     # The run of ones starts with the last one of the alternation, and its
-    # 32nd decision ends the gear. The middle gear falls back to acquisition,
+    # 64th decision ends the gear. The middle gear falls back to acquisition,
     # and the swing at the end restarts it; the fine gear falls back to the
     # middle gear, which the rest of the run does not move
     start = 6 + (40 if settle else 20) - 1
     if settle:
-        assert gears[start + 31] == 2 and np.all(gears[start + 32:] == 1)
+        assert gears[start + FALLBACK - 1] == 2 and np.all(gears[start + FALLBACK:] == 1)
     else:
-        assert gears[start + 31] == 1 and np.all(gears[start + 32:start + 44] == 0)
+        assert gears[start + FALLBACK - 1] == 1 and np.all(gears[start + FALLBACK:start + FALLBACK + 12] == 0)
         assert np.all(gears[-3:] == 1)
     assert np.array_equal(gears, filter_reference(early, 8 << 7)[1])
     assert np.array_equal(words, filter_reference(early, 8 << 7)[0])
 
 
 def test_filter_middle_gear_counts_its_own_run_after_the_fine_gear(tmp_path):
-    # 32 equal decisions end the fine gear and 32 more the middle gear
-    early = [0] * 3 + [1] * 3 + [0, 1] * 20 + [1] * 70
+    # 64 equal decisions end the fine gear and 64 more the middle gear
+    early = [0] * 3 + [1] * 3 + [0, 1] * 20 + [1] * (2 * FALLBACK + 6)
     words, gears = run_filter(tmp_path, early, 8 << 7)
     start = 6 + 40 - 1
-    assert gears[start + 31] == 2 and np.all(gears[start + 32:start + 64] == 1)
-    assert np.all(gears[start + 64:] == 0)
+    assert gears[start + FALLBACK - 1] == 2 and np.all(gears[start + FALLBACK:start + 2 * FALLBACK] == 1)
+    assert np.all(gears[start + 2 * FALLBACK:] == 0)
     assert np.array_equal(gears, filter_reference(early, 8 << 7)[1])
     assert np.array_equal(words, filter_reference(early, 8 << 7)[0])
 
 
 def test_filter_starts_in_the_fine_gear(tmp_path):
     preset = 7 << 7 | 77
-    early = [1, 0] * 20 + [0] * 40
+    early = [1, 0] * 20 + [0] * (FALLBACK + 8)
     words, gears = run_filter(tmp_path, early, preset, plusargs={"start_fine": 1})
-    # The first word already takes the fine gains, KP 8 and KI 1/16 of a word LSB
-    assert words[0] == ((preset << 6) - 4 - 512) >> 6
-    assert np.all(gears[:71] == 2) and np.all(gears[71:] == 1)
+    # The first word already takes the fine gains, and the run of zeros from
+    # the last decision of the alternation ends the fine gear
+    assert words[0] == ((preset << 6) - FINE_KI - FINE_KP) >> 6
+    assert np.all(gears[:39 + FALLBACK] == 2) and np.all(gears[39 + FALLBACK:] == 1)
     reference = filter_reference(early, preset, start_fine=True)
     assert np.array_equal(words, reference[0]) and np.array_equal(gears, reference[1])
 

@@ -20,13 +20,13 @@ class Gains:
     ki_acquire: int = 256
     kp_middle: int = 2048
     ki_middle: int = 128
-    kp_fine: int = 512
-    ki_fine: int = 4
+    kp_fine: int = 864
+    ki_fine: int = 8
     gear_run: int = 3
     middle_cycles: int = 24
     balance_window: int = 16
     balance_changes: int = 5
-    fallback_run: int = 32
+    fallback_run: int = 64
 
     def at(self, gear):
         """(KP, KI) of gear 0 (acquisition), 1 (middle) or 2 (fine)."""

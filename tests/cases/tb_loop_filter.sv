@@ -6,8 +6,8 @@ module tb_loop_filter #(
   parameter int KI_ACQ      = 256,
   parameter int KP_MID      = 2048,
   parameter int KI_MID      = 128,
-  parameter int KP_FINE     = 512,
-  parameter int KI_FINE     = 4,
+  parameter int KP_FINE     = 864,
+  parameter int KI_FINE     = 8,
   parameter int GEAR_RUN    = 3
 );
 
