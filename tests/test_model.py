@@ -109,7 +109,7 @@ def test_phase_step_slews_as_the_gains_say():
     # The fallback to acquisition on a long run is held off for this case
     parameters = loop(gains=replace(loop().gains, fallback_run=10000))
     response = figures.phase_step_response(parameters, step=100e-12, window=50)
-    kp, ki = 512 / 8192, 4 / 8192
+    kp, ki = parameters.gains.kp_fine / 8192, parameters.gains.ki_fine / 8192
     cycles = range(12, 50)
     by_hand = [unit_gain() * sum(kp + (m + 1) * ki for m in range(n - 2)) for n in cycles]
     assert sum(response[n] for n in cycles) == pytest.approx(sum(by_hand), rel=0.04, abs=0)
@@ -123,12 +123,12 @@ def test_phase_step_settles_at_the_step():
 
 
 def test_fine_step_response_reports_the_gear():
-    # 2 ps is corrected within the fine gear's run limit, 10 ps is not
-    small, held = figures.fine_step_response(loop(), 2e-12, 20, 40)
+    # 4 ps is corrected within the fine gear's run limit, 30 ps is not
+    small, held = figures.fine_step_response(loop(), 4e-12, 20, 40)
     assert held and small.size == 40
-    assert np.mean(small[30:]) == pytest.approx(2e-12, abs=1e-12)
-    large, held = figures.fine_step_response(loop(), -10e-12, 20, 40)
-    assert not held and np.mean(large[30:]) < -2e-12
+    assert np.mean(small[30:]) == pytest.approx(4e-12, abs=1e-12)
+    large, held = figures.fine_step_response(loop(), -30e-12, 20, 80)
+    assert not held and np.mean(large[70:]) < -10e-12
 
 
 def test_frequency_step_is_tracked_by_the_integrator():
