@@ -30,12 +30,12 @@ LOOP_CYCLES = 91
 JUDGED_CYCLES = 20
 START_PHASE = 25e-12
 
-# REF phase step in the fine gear, after the judged window. Steps of 3 ps and
-# more give a run of 32 equal decisions in the model, and the fine gear falls
-# back. The responses are compared through a running mean, which takes out the
-# modulator's dither of about 0.5 ps rms (2 ps peak to peak) that neither
-# loop places alike.
-STEP = 2e-12
+# REF phase step in the fine gear, after the judged window. In the model a
+# step of 4 ps is taken up within the fine gear's fall-back run of 64 at
+# every corner. The responses are compared through a running mean, which
+# takes out the modulator's dither of about 0.5 ps rms that the two loops
+# do not place alike.
+STEP = 4e-12
 STEP_CYCLES = 40
 STEP_AVERAGE = 8
 
