@@ -70,8 +70,9 @@ def main():
     fit_error = max(abs(code_frequency(tank, code, unit) - frequency) for (code, unit), frequency in measured.items())
     (corner.folder / "tank.json").write_text(tank.to_json())
     centre = centre_code(tank, band, TARGET)
+    cases = lock.sweep_cases(tank, band, centre)
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        sweep = pool.submit(lock.run_sweep, tank, lock.sweep_cases(tank, band, centre), corner.folder / "lock")
+        sweep = pool.submit(lock.run_sweep, tank, cases, corner.folder / "lock")
         pd_figures = detector.measure(corner)
         # The buffer's own delay is left out, since it only moves the locked phase
         clock_delay = divider.ripple_delay(corner)
@@ -99,7 +100,9 @@ def main():
     except MeasurementError as error:
         budget = None
         judged = f"No jitter figure, since {error}; a record that left the fine gear is not a lock figure."
-    warming, cooling = figures.drift_hold(tank, band, drift)
+    # hold from the worst landings that band confirmation kept in the sweep
+    landed = lock.landings(tank, cases, lock_results)
+    warming, cooling = figures.drift_hold(tank, band, drift, min(landed), max(landed))
     settled = simulate(parameters, np.zeros(figures.SETTLE_CYCLES + 2000)).phase_error[figures.SETTLE_CYCLES:]
     response = figures.phase_step_response(parameters)
     np.savetxt(corner.folder / "step_response.txt", np.column_stack((np.arange(response.size), response * 1e12)),
@@ -143,6 +146,8 @@ def main():
         "buffer_jitter_fs": measured_noise.buffer_jitter_s * 1e15,
         "lock_time_cases": len(lock_results),
         "lock_time_missed": len(missed),
+        "landing_low_code": min(landed),
+        "landing_high_code": max(landed),
         "hold_warming_c": warming,
         "hold_cooling_c": cooling,
         "drift_mhz_per_c": drift / 1e6,

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from test_model import UNIT, linear_tank
+from test_model import COARSE, UNIT, linear_tank
 from txpll.measure import MeasurementError
 from txpll.model import lock
 from txpll.model.loop import choose_band
@@ -29,6 +29,23 @@ def test_target_shift_by_hand():
     assert lock.target_shift(tank, 0, 7.5) == pytest.approx(0.0, abs=1e-21)
     assert lock.target_shift(tank, 0, 4.4) == pytest.approx(3.1 * UNIT, rel=1e-9, abs=0)
     assert lock.target_shift(tank, 0, 10.6) == pytest.approx(-3.1 * UNIT, rel=1e-9, abs=0)
+
+
+def test_landing_in_the_band_kept():
+    # A coarse LSB of the linear tank is COARSE[0] / UNIT fine units
+    tank = linear_tank()
+    cases = [lock.LockCase(f"code{code}", 0.0, lock.target_shift(tank, 0, code), code) for code in (4.4, 10.6)]
+    lsb = COARSE[0] / UNIT
+    results = [lock.LockResult("code4.4", True, 9e-6, 0, 0), lock.LockResult("code10.6", True, 9e-6, 1, 1)]
+    low, high = lock.landings(tank, cases, results)
+    assert low == pytest.approx(4.4, abs=1e-3)
+    assert high == pytest.approx(10.6 - lsb, abs=1e-3)
+    unlocked = [lock.LockResult("code4.4", False, 45e-6, 0, 0), results[1]]
+    assert lock.landings(tank, cases, unlocked) == pytest.approx([10.6 - lsb], abs=1e-3)
+    with pytest.raises(MeasurementError):
+        lock.landings(tank, cases[:1], results)
+    with pytest.raises(MeasurementError):
+        lock.landings(tank, cases, [unlocked[0]])
 
 
 def test_sweep_covers_every_phase_and_target():

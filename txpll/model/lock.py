@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from txpll.measure import MeasurementError
-from txpll.model.loop import word_capacitance
+from txpll.model.loop import centre_code, word_capacitance
 from txpll.tank import TankParameters
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -86,6 +86,26 @@ def worst_lock(results):
     locked = [result for result in results if result.locked]
     worst = max(locked, key=lambda result: result.lock_time) if locked else None
     return worst, missed
+
+
+def landings(tank, cases, results, target=TARGET):
+    """Mean fine code at which each case that locked holds the target, in the band it kept."""
+    shifts = {case.name: case.fixed_shift for case in cases}
+    codes = []
+    for result in results:
+        if not result.locked:
+            continue
+        if result.name not in shifts:
+            raise MeasurementError(f"lock result {result.name} has no case")
+        shifted = TankParameters(tank.inductance, tank.fixed + shifts[result.name], tank.coarse, tank.fine,
+                                 tank.deviation)
+        code = centre_code(shifted, result.coarse, target)
+        if code is None:
+            raise MeasurementError(f"lock case {result.name}: band {result.coarse} does not reach the target")
+        codes.append(code)
+    if not codes:
+        raise MeasurementError("no lock case locked, so no landing is known")
+    return codes
 
 
 def run_sweep(tank, cases, folder, timeout=TIMEOUT):
