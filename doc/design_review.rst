@@ -251,8 +251,10 @@ project's own decks.
        gains through a middle gear once the middle gear's decisions balance.
        An inverter pair between the detector's sense amplifier and its latch
        removes the 4 to 5 ps of hysteresis that kept the swing rule from
-       settling. The loop runs 71 reference cycles, and lock needs under 1 ps
-       of drift between the halves of the judged window.
+       settling. Lock needs under 1 ps of drift between the halves of the
+       judged window. The loop ran 71 reference cycles until the gear probe
+       of R8 showed the fine gear starting at cycle 51 to 62 at tt, inside
+       the judged window; it now runs 91 to the window's end.
      - ``loop`` bench at every corner (rows ``lock_typical``,
        ``lock_corners``, ``lock_phase``), ``bbpd`` bench (row
        ``bbpd_hysteresis``) and the filter's Icarus tests.
@@ -301,22 +303,38 @@ far its fix is built.
        to acquisition, ``txpll_top`` cleared lock, and the sequencer searched
        again from coarse code 256.
      - high
-     - In part. The fine gear now falls back to the middle gear, which counts
-       32 decisions of its own before acquisition. The loss rules (summed
-       count, clamp, window mean, dead clock), reacquisition in the band held
-       and the logic bench's disturbance cases are not built, and the loop
-       monitor still ends lock when the filter leaves the fine gear.
-     - The filter's Icarus tests and the reference's tests (fallback to the
-       middle gear, the middle gear's own run); the logic bench.
+     - The fine gear falls back to the middle gear after 64 equal
+       decisions, and the middle gear to acquisition after 64 of its own. A
+       change of gear or a long run no longer clears lock. Lock is lost on a
+       summed count off by more than 2, a window mean outside 4 to 11, a word
+       held at a clamp, a lost REF or a dead clock. After a loss the divider
+       restarts in the band held with the last window mean as preset, and a
+       new search follows only on a wrong count, a clamp, a settled mean
+       outside 4 to 11 or the time-out during that reacquisition. The fine
+       gains moved to 864/8192 and 8/8192 unit, since with 512 and 4 the
+       tripled-corner record left the fine gear 80 times at ss_cold. A jitter
+       record that leaves the fine gear is dropped from the jitter figure.
+     - Logic bench: REF phase steps of 5, 20 and 100 ps, a 1 ns jump and a
+       20 ppm frequency step in lock, each ending in lock in its band with no
+       search. Model bench: row ``lock_drops`` over two records of 131072
+       cycles at every corner.
    * - R8
      - Row ``agreement`` compares acquisition starts that the fine gear hardly
        enters, on a model without divider delay or detector offset, and
        cannot see a wrong fine-gear model; bandwidth and peaking come from one
        REF modulation amplitude.
      - high
-     - Not built: the fine-gear step comparison, the fitted model behind it,
-       and bandwidth and peaking over 0.3, 1 and 3 ps.
-     - Listed in ``signoff/pending``.
+     - The transistor loop takes a REF step of 4 ps after its judged window,
+       with the filter's gear on a probe node, and row ``agreement`` compares
+       the response over 40 cycles with the model fitted at that corner (its
+       tank, divider delay and detector offset from the block decks). Both
+       must hold the fine gear from the judged window to the end. Bandwidth
+       and peaking are the worst over REF modulations of 0.3, 1 and 3 ps with
+       every random source in. At 3 ps the ff_cold bandwidth is 0.96 MHz,
+       under the 1 MHz floor, after three recorded settings of the fine
+       proportional gain (design notes, Fine gains over three amplitudes).
+     - Loop bench (row ``agreement``); model bench (rows ``bandwidth``,
+       ``peaking``).
    * - R9
      - The constant-gm bias follows 1/(mu R^2), so at ss, 1.71 V, -40 C with
        res high the DCO swings 0.18 V at coarse 511 and the buffer gives no
@@ -335,8 +353,15 @@ far its fix is built.
      - Band confirmation keeps the first band whose mean lies in 4.5 to 10.5,
        so a landing at 4.6 keeps 0.6 unit to the loss limit.
      - medium
-     - Not built.
-     - Listed in ``signoff/pending``.
+     - Confirmation moves while the settled mean lies more than half a coarse
+       LSB from 7.5, at the counts per LSB that band search measures, taken as
+       fine units, at most twice, and keeps the band nearest 7.5. A move keeps
+       the divider running. The count is not quite a fine unit (5.9 counts
+       against 5.4 units an LSB at ss_hot) and the measured rate is good to
+       about 5 counts over the span of the search's move, so at ss_hot one
+       sweep case still keeps a band 3.2 units from 7.5.
+     - Logic bench: landings at 4.6 and 10.4 each move one band. Model bench:
+       the drift hold from the worst landings of the lock sweep.
    * - R11
      - CI took 50 minutes at commit d468c23 against the 30-minute aim; the
        loop spends 30 of its 71 cycles waiting for the gear.
@@ -364,7 +389,7 @@ far its fix is built.
      - medium
      - Not built: ``txpll_top``'s preset path restarts the divider, whose
        park leaves up to 555 ps for acquisition, and its lock flag needs a
-       64-cycle fine-gear window, so the run grows past today's 71 cycles.
+       64-cycle fine-gear window, so the run grows past today's 132 cycles.
        The difference showed: ``txpll_loop`` keeps its acquisition
        integrator at the gear shift, where ``txpll_top`` loads the loop
        monitor's mean word, and at ss_cold and ff_cold the bench's preset

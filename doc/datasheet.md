@@ -33,11 +33,11 @@ The logic (`rtl/txpll_loop.sv`) runs on ckv32 and takes `early`, the presets `co
 
 | Loop parameter | Acquisition gear | Middle gear | Fine gear |
 |---|---|---|---|
-| Proportional step | 4 units | 1/4 unit | 1/16 unit |
-| Integral step | 1/32 unit | 1/64 unit | 1/2048 unit |
-| Entered | at reset release, or after a run of 32 equal decisions in the middle gear | on a swing of the detector (three decisions one way, then three the other) while `gear_enable` is high, or after a run of 32 equal decisions in the fine gear | on the first sign change after 24 cycles in the middle gear, with 7 to 9 of the last 16 decisions early and five or more sign changes among them; at reset release with `start_fine` high |
+| Proportional step | 4 units | 1/4 unit | 864/8192 unit |
+| Integral step | 1/32 unit | 1/64 unit | 8/8192 unit |
+| Entered | at reset release, or after a run of 64 equal decisions in the middle gear | on a swing of the detector (three decisions one way, then three the other) while `gear_enable` is high, or after a run of 64 equal decisions in the fine gear | on the first sign change after 24 cycles in the middle gear, with 7 to 9 of the last 16 decisions early and five or more sign changes among them; at reset release with `start_fine` high |
 
-Leaving acquisition, the integrator takes `shift_word` when `shift_load` is high. Entering the fine gear, it takes the mean tuning word of those 16 cycles. Falling back from the fine gear, the middle gear counts a run of its own from the next decision, so a disturbance that the fine gear's 1/16-unit step cannot follow is taken up by the middle gear without a new acquisition. `start_fine` starts the filter in the fine gear at the integrator preset, for a loop restored at a word it has locked at. In the co-simulation wrapper `gear_enable` is tied high and `shift_load` low, the loop bench ties `start_fine` low, and `txpll_top` drives `gear_enable`, `shift_load` and `shift_word` and ties `start_fine` low (see below).
+Leaving acquisition, the integrator takes `shift_word` when `shift_load` is high. Entering the fine gear, it takes the mean tuning word of those 16 cycles. Falling back from the fine gear, the middle gear counts a run of its own from the next decision, so a disturbance that the fine gear's step cannot follow is taken up by the middle gear without a new acquisition. `start_fine` starts the filter in the fine gear at the integrator preset, for a loop restored at a word it has locked at. In the co-simulation wrapper `gear_enable` is tied high and `shift_load` low, and the gear comes out beside the codes for the loop bench's probe. The loop bench ties `start_fine` low, and `txpll_top` drives `gear_enable`, `shift_load` and `shift_word` and ties `start_fine` low (see below).
 
 ## Logic top
 
@@ -64,7 +64,7 @@ After enable the sequencer turns the bias on for 16 reference cycles, then the D
 
 The divider restart follows with the ckv32 logic in reset. The sequencer raises arm for three reference cycles, drops it just after a REF edge, and releases the loop three cycles later, once the first ckv32 edge after the restart has passed. The loop starts in the acquisition gear at a mean fine code of 7.5.
 
-Band confirmation waits for a 64-cycle window in which no PD run is longer than 32 cycles, or in which the word has sat at a clamp for 64 cycles. If that window's mean fine code lies outside 4.5 to 10.5, the coarse code moves by one LSB in the direction that brings the mean back towards 7.5, the integrator preset moves four units the other way, and the divider is restarted. After two moves the band whose mean lay nearest 7.5 is kept.
+Band confirmation judges a 64-cycle window once it has settled, or at once if the word has sat at a clamp for 64 cycles. A window is settled when no PD run is longer than 8 cycles and 24 to 40 of its decisions are early, or when no run is longer than 32 cycles and its mean lies within a quarter unit of the window before (the two means are then averaged). While the settled mean fine code lies more than half a coarse LSB from 7.5, the coarse code moves by one LSB in the direction that brings it back towards 7.5 and the integrator preset moves one LSB the other way. The LSB is the counts per LSB that band search measured, read as fine units. A move keeps the divider running, except after a window at a clamp, where the divider restarts. Confirmation makes at most two moves, never moves back towards the band it came from, and keeps the band whose mean lay nearest 7.5.
 
 The gear may leave acquisition only once the sequencer has confirmed the band (or, with presets, released the loop) and the last 64-cycle window was settled, with no PD run over 8 cycles and 24 to 40 early decisions. On the swing that moves it to the middle gear the integrator takes that window's mean word. The acquisition integrator can end a long phase slew far from the frequency that the loop needs, while a settled window's mean word is that frequency to within a few hundredths of a unit. A phase still slewing through the window would bias its mean, which the split of early and late decisions rules out.
 
@@ -75,9 +75,9 @@ Lock is the AND of a flag in each domain.
 | Domain | Sets when | Clears when |
 |---|---|---|
 | ref_clk | a block of 64 reference cycles counts 2048 plus or minus 2 DCO cycles | a block is off by more than 2, or no ckv32 edge for 16 reference cycles |
-| ckv32 | a 64-cycle window in the fine gear has no PD run over 32 cycles, a mean fine code of 4 to 11 and no word held at a clamp | the filter leaving the fine gear, a PD run over 32 cycles, a window mean outside 4 to 11, the word at a clamp (2 or 14 units) for 64 cycles, or REF lost for 8 ckv32 cycles |
+| ckv32 | a 64-cycle window in the fine gear has no PD run over 32 cycles, a mean fine code of 4 to 11 and no word held at a clamp | a window mean outside 4 to 11, the word at a clamp (2 or 14 units) for 64 cycles, or REF lost for 8 ckv32 cycles |
 
-A lost lock or a dead ckv32 sends the sequencer back to start-up and a new band search. The coarse code never moves while locked. When REF stops, the ckv32 domain freezes the fine code at the mean of an earlier window (holdover), and when REF returns the sequencer restarts the divider and releases the loop from that code without a new search.
+A change of gear is not a loss of lock. The fine gear falls back to the middle gear after 64 equal decisions, and lock stays high while the loop recovers. After a loss the sequencer restarts the divider in the band it holds, with the integrator preset at the last window mean. A new band search follows only if, during that reacquisition, a block counts wrong, the word sits at a clamp, a settled mean lies outside 4 to 11 or the acquire time-out of 4000 cycles runs out. A dead ckv32 always returns to start-up and band search. The coarse code never moves while locked. When REF stops, the ckv32 domain freezes the fine code at the mean of an earlier window (holdover), and when REF returns the sequencer restarts the divider and releases the loop from that code without a new search.
 
 | State | Code |
 |---|---|
@@ -107,6 +107,7 @@ The registers are 16 bits wide. Bits not listed read 0, and writes to the status
 | 3 | STATUS | 3 holdover | 0 | REF was lost and the fine code is frozen |
 | 3 | STATUS | 7:4 state | 0 | sequencer state, from the table above |
 | 3 | STATUS | 9:8 moves | 0 | band moves made by the last confirmation |
+| 3 | STATUS | 12:10 searches | 0 | band searches since enable, held at 7 |
 | 4 | COARSE_CODE | 8:0 | 256 | coarse code outside band search |
 | 5 | MEAN_CODE | 10:0 | 960 | mean fine code of the last 64-cycle window, 4.7 format |
 | 6 | SUMMED_COUNT | 11:0 | 0 | DCO cycles in the last block of 64 reference cycles |
@@ -114,7 +115,7 @@ The registers are 16 bits wide. Bits not listed read 0, and writes to the status
 
 ## Performance
 
-The figures of this section come from CI's clean-clone run at commit c63d807 (schematic, or the model where it says so), at the four sign-off corners. Every figure but the closed loop's repeats that of the run at commit 4b137e6 to the digits shown. ss_cold (ss, 1.71 V, -40 C, res and cap high, coil Q 10) became the fourth corner at the review of the corners, and the bias, buffer and fine unit changed for it in that commit (design notes, Bias over the corners). At ss_cold the divider's first stage divides by 3 at 3.6 GHz, so the divider's rows are not measured there; they stand in `signoff/pending`.
+The figures of this section come from CI's clean-clone run at commit 6fb8ffd (schematic, or the model where it says so), at the four sign-off corners. Every figure but the closed loop's repeats those of the runs at commits 4b137e6 and c63d807 to the digits shown. ss_cold (ss, 1.71 V, -40 C, res and cap high, coil Q 10) became the fourth corner at the review of the corners, and the bias, buffer and fine unit changed for it in that commit (design notes, Bias over the corners). At ss_cold the divider's first stage divides by 3 at 3.6 GHz, so the divider's rows are not measured there; they stand in `signoff/pending`.
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | Limit |
 |---|---|---|---|---|---|
@@ -135,12 +136,16 @@ Every row of this table comes from CI's run, in which the tank drives the real o
 | Closed loop on transistors | tt | ss_hot | ff_cold | ss_cold | Limit |
 |---|---|---|---|---|---|
 | Locked (every cycle counts 32, phase within 10 ps with under 1 ps of drift, mean code 4 to 11) | 1 | 1 | 1 | 1 | 1 |
-| REF-to-ckv32 phase over the last 20 cycles, peak to peak (ps) | 2.07 | 2.58 | 1.80 | 3.19 | at most 10 |
-| Drift of the mean phase between the halves of those cycles (ps) | 0.31 | -0.33 | -0.14 | -0.31 | under 1 |
-| Mean fine code in lock | 9.50 | 8.40 | 8.70 | 5.95 | 4 to 11 |
-| Start error from the settled phase (ps) | 31.7 | 29.8 | 33.0 | 63.8 |  |
-| Agreement of the start with the model's (%) | 13.46 | 13.23 | 6.61 | 13.63 | at most 20 |
+| REF-to-ckv32 phase over the last 20 cycles, peak to peak (ps) | 1.97 | 2.28 | 1.57 | 2.43 | at most 10 |
+| Drift of the mean phase between the halves of those cycles (ps) | 0.17 | -0.19 | -0.03 | 0.06 | under 1 |
+| Mean fine code in lock | 9.50 | 8.50 | 8.70 | 6.10 | 4 to 11 |
+| Start error from the settled phase (ps) | 31.5 | 30.3 | 32.9 | 64.2 |  |
+| Fine gear from (ns after the restart at 2 ns) | 517 | 638 | 566 | 653 |  |
+| Agreement with the fitted model on a 4 ps REF step (%) | 7.56 | 4.10 | 9.93 | 35.12 | at most 20 |
+| Agreement of the start with the model's start (%, not a row) | 12.11 | 11.16 | 5.64 | 11.16 |  |
 | Analog supply power in lock (mW) | 14.1 | 12.8 | 16.1 | 10.3 | at most 90 at tt |
+
+At ss_cold the transistor loop holds its phase 0.8 to 1.8 ps along for some 20 cycles after the step, with its mean fine code back at 6.0, while the fitted model slews 0.16 ps a cycle to the full 4 ps by cycle 25. Both loops held the fine gear throughout. The transistor detector there decides on the slow, heavily loaded q4 edge (its locked phase sits 16 ps early), which the model's detector, ideal apart from one offset, does not have. The row is listed in `signoff/pending`.
 
 The loop figures come from a noiseless transient: the phase figures are the loop's own limit cycle and settling, not random jitter.
 
@@ -156,38 +161,48 @@ The edge-by-edge model (`txpll/model`) runs the loop one DCO edge at a time. Eac
 
 | Figure | Definition |
 |---|---|
-| Jitter transfer | ckv32 phase over REF phase at the modulation frequency, in the fine gear. REF carries a sinusoidal phase modulation of 1 ps peak and white jitter of 0.2 ps rms on every REF edge, with no other noise. Each point runs 1500 reference cycles to settle and 4096 to measure, and two seeds are averaged. The sweep has 13 points from 0.1 to 16 MHz. |
-| Bandwidth, peaking | Bandwidth is the first -3 dB crossing above the frequency of the largest gain, interpolated in log frequency. Peaking is that largest gain, or 0 dB if it stays below 0 dB. |
+| Jitter transfer | ckv32 phase over REF phase at the modulation frequency, in the fine gear, with every measured random source in. REF carries a sinusoidal phase modulation of 0.3, 1 or 3 ps peak. Each point runs 1500 reference cycles to settle and 65536, 8192 or 4096 cycles to measure at the three amplitudes, and two seeds are averaged. The sweep has 13 points from 0.1 to 16 MHz. |
+| Bandwidth, peaking | Bandwidth is the first -3 dB crossing above the frequency of the largest gain, interpolated in log frequency. Peaking is that largest gain, or 0 dB if it stays below 0 dB. The rows take the worst over the three amplitudes: the bandwidth farthest from 2 MHz in ratio, and the largest peaking. |
 | Limit cycle, modulator | Rms jitter of the DCO edges from 10 kHz to 50 MHz in a noiseless run of 65536 reference cycles after 1500 to settle. The limit-cycle part is the jitter that the DCO would have if the bank followed the tuning word exactly, and the modulator part is what the whole-unit steps add to it. Both are deterministic. |
-| Drift hold | Degrees of warming and of cooling that the fine bank absorbs from the worst landing that band confirmation accepts (mean fine code 4.5 or 10.5) to the loss-of-lock limit (4 or 11). The drift is measured at the corner by two DCO runs at the band and fine code 8, at the corner's temperature and 20 degrees away (20 degrees below at ss_hot). |
+| Drift hold | Degrees of warming and of cooling that the fine bank absorbs from the worst landings of the lock sweep (the lowest and highest mean fine code at which a case locked, in the band that it kept) to the loss-of-lock limit (4 or 11). The drift is measured at the corner by two DCO runs at the band and fine code 8, at the corner's temperature and 20 degrees away (20 degrees below at ss_hot). |
 | Phase step | REF is stepped by 10 ps in the fine gear after lock, in the model alone. The response is the ckv32 phase at the 40 reference edges from the step on, measured from its mean over the 20 cycles before the step. |
-| Start response | The loop bench starts the transistor loop from reset with preset codes and ckv32 about 30 ps late of the detector's flip point, in the acquisition gear. The integrator's preset is the fine code at which the loop deck runs at 3.2 GHz, from its mean ckv32 frequency over the whole periods from 300 to 400 ns of a run with the presets held, and the oscillator deck's fine gain. The response is the ckv32-minus-REF phase at each ckv32 edge from the first after the divider restart, less its mean over the last 21 edges. The model runs the same start (the same preset word and start error) on a tank of equal units through the loop bench's two oscillator runs of the band (fine codes 8 and 11), with the retime delay above. |
-| Agreement | The rms difference of the model's and the transistor loop's start responses over the edges before the judged window (the first 50 or 51), divided by the start error, in percent. |
-| Integrated jitter | Rms jitter of the ck_ser edges from 10 kHz to 50 MHz with every random source in, over 65536 reference cycles after 1500 to settle, its density averaged over seeds 1, 2 and 3. |
+| Start response | The loop bench starts the transistor loop from reset with preset codes and ckv32 about 30 ps late of the detector's flip point, in the acquisition gear. The integrator's preset is the fine code at which the loop deck runs at 3.2 GHz, from its mean ckv32 frequency over the whole periods from 300 to 400 ns of a run with the presets held, and the oscillator deck's fine gain. The response is the ckv32-minus-REF phase at each ckv32 edge from the first after the divider restart, less its mean over the last 21 edges before the judged window's end. The model runs the same start on a tank of equal units through the loop bench's two oscillator runs of the band (fine codes 8 and 11). It is plotted and printed (`start_agreement_pct`), and is not a row. |
+| Agreement | After the judged window the loop bench steps REF 4 ps later and records the ckv32 phase at the 40 reference edges from the step on, against where REF would have been, less its mean over the 20 cycles before the step. The model fitted at that corner (its tank and band, the divider's ripple delay and the detector's flip point, from the block decks) takes the same step in its fine gear, noiseless. Agreement is the rms difference of the two responses after a running mean over 8 edges, divided by the step, in percent. It is given only if both loops held the fine gear from the judged window's start to the step's end. |
+| Integrated jitter | Rms jitter of the ck_ser edges from 10 kHz to 50 MHz with every random source in, over 65536 reference cycles after 1500 to settle, its density averaged over seeds 1, 2 and 3. A record that leaves the fine gear is not a lock figure and is dropped, and the bench prints how many records it used and dropped. |
 | Part of a random source | What the source adds in quadrature to the noiseless run when it runs alone, with the same seeds and record. A negative part means that the source left the loop quieter than the noiseless run. |
+| Lock records | Two runs of 131072 reference cycles after 1500 to settle, with every random source in, the second with the DCO's 1/f^3 corner tripled. An exit is a step from the fine gear to the middle gear. A drop is a 64-cycle window whose mean fine code lies outside 4 to 11, whose summed count lies more than 2 from 2048, or in which a run of 64 words at a clamp ends. Row lock_drops is the sum of exits and drops over both records. |
 | Lock time | Time from the write of the enable bit to the rise of the lock output, band search included, in `txpll_top` around the analog model. The figure is the slowest of the cases below. |
 
 ### Results
 
-The model's figures below come from CI's clean-clone run of `.ci/run` at commit 4b137e6 (`signoff run`, model bench), with the schematic's block runs.
+The model's figures below come from CI's clean-clone run of `.ci/run` at commit 6fb8ffd (`signoff run`, model bench), with the schematic's block runs.
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | Limit |
 |---|---|---|---|---|---|
-| Fine-gear bandwidth (MHz) | 1.74 | 1.90 | 1.49 | 1.92 | 1 to 4 |
-| Jitter peaking (dB) | 0.57 | 0.52 | 0.47 | 0.57 | at most 1 |
+| Fine-gear bandwidth at 0.3 ps (MHz) | 3.44 | 3.84 | 3.00 | 3.86 |  |
+| Fine-gear bandwidth at 1 ps (MHz) | 2.58 | 2.86 | 2.17 | 2.90 |  |
+| Fine-gear bandwidth at 3 ps (MHz) | 1.14 | 1.29 | 0.96 | 1.29 |  |
+| Bandwidth, worst of the three (MHz) | 1.14 | 3.84 | 0.96 | 3.86 | 1 to 4 |
+| Jitter peaking at 0.3, 1 and 3 ps (dB) | 0.53, 0.57, 0.54 | 0.55, 0.47, 0.52 | 0.43, 0.50, 0.64 | 0.46, 0.59, 0.55 |  |
+| Jitter peaking, worst of the three (dB) | 0.57 | 0.55 | 0.64 | 0.59 | at most 1 |
+| Transfer records that left the fine gear, of 26 at each amplitude (0.3, 1, 3 ps) | 0, 0, 0 | 0, 0, 0 | 0, 0, 2 | 0, 0, 0 |  |
+| Fine-gear exits and lock drops, record as measured | 0, 0 | 0, 0 | 0, 0 | 0, 0 |  |
+| Fine-gear exits and lock drops, 1/f^3 corner tripled | 0, 0 | 0, 0 | 0, 0 | 0, 0 |  |
+| lock_drops (sum over both records) | 0 | 0 | 0 | 0 | at most 0 |
 | DCO drift at a fixed code (MHz per degree) | -0.0697 | -0.0719 | -0.0757 | -0.0900 |  |
-| Warming held from fine code 4.5 (degrees) | 2.69 | 3.01 | 2.06 | 2.48 |  |
-| Cooling held from fine code 10.5 (degrees) | 2.65 | 2.96 | 2.03 | 2.44 |  |
+| Worst landings of the lock sweep (mean fine code) | 5.86, 9.18 | 4.60, 10.60 | 5.74, 8.55 | 5.11, 9.93 |  |
+| Warming held from the low landing (degrees) | 10.03 | 3.61 | 7.13 | 5.51 |  |
+| Cooling held from the high landing (degrees) | 9.66 | 2.37 | 9.98 | 5.23 |  |
 | Band, centre fine code | 195, 8.67 | 56, 9.58 | 425, 5.74 | 62, 8.42 |  |
 | Detector offset (ps) | -2.64 | -2.65 | -1.45 | -7.90 |  |
 | Divider delay, ck_div to ckv32 (ps) | 474 | 612 | 367 | 597 |  |
-| Phase error in lock, noiseless (ps rms) | 0.48 | 0.52 | 0.40 | 0.56 |  |
+| Phase error in lock, noiseless (ps rms) | 0.47 | 0.55 | 0.41 | 0.56 |  |
 
-Both loop rows are met at every corner with the fine gains of 1/16 unit proportional and 1/2048 unit integral. At the first-cut fine gains (1/4 and 1/64 unit, now the middle gear) the proportional step alone put the bandwidth near 8 MHz, and the two-cycle latency took most of the phase margin, which gave 3 to 3.7 dB of peaking.
+The fine gains are 864/8192 unit proportional and 8/8192 unit integral, and the fine gear falls back to the middle gear after 64 equal decisions. Peaking is met at every corner. At 3 ps the proportional step slews, so the bandwidth there follows KP times the fine unit step, which is smallest at ff_cold, while at 0.3 ps the loop runs about three times higher. That spread is wider than the 1 to 4 MHz of the row, and ff_cold misses its floor at 3 ps (design notes, Fine gains over three amplitudes). At ss_hot band confirmation kept the sweep's targets at mean codes 4.6 and 10.6 in their own band, because the counts per LSB that band search measures there run above the LSB in fine units, so the drift hold is shortest there.
 
 ### Integrated jitter
 
-The random sources are estimates from simulated sensitivities and device noise, since ngspice has no periodic noise analysis and its devices are silent in transient. `txpll/noise.py` takes the free-running DCO's phase noise from charge kicks in one transient (the impulse sensitivity function) and `.noise` at frozen points of the cycle, and its 1/f^3 corner from the flicker of the pair and of the tail. The edges of REF, ckv32, the detector's decision and ck_ser get white jitter from `.noise` along each edge's path, and REF adds the crystal oscillator's floor of -150 dBc/Hz. The model bench runs these decks at its own corner, which takes about two thirds of its time. The table comes from the model bench of CI's run at commit 4b137e6 (model).
+The random sources are estimates from simulated sensitivities and device noise, since ngspice has no periodic noise analysis and its devices are silent in transient. `txpll/noise.py` takes the free-running DCO's phase noise from charge kicks in one transient (the impulse sensitivity function) and `.noise` at frozen points of the cycle, and its 1/f^3 corner from the flicker of the pair and of the tail. The edges of REF, ckv32, the detector's decision and ck_ser get white jitter from `.noise` along each edge's path, and REF adds the crystal oscillator's floor of -150 dBc/Hz. The model bench runs these decks at its own corner, which takes about two thirds of its time. The table comes from the model bench of CI's run at commit 6fb8ffd (model).
 
 | Random source | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|
@@ -202,23 +217,24 @@ In the model each DCO period gets white jitter that gives the measured level at 
 
 | Jitter at ck_ser, 10 kHz to 50 MHz (ps rms) | tt | ss_hot | ff_cold | ss_cold | Limit |
 |---|---|---|---|---|---|
-| Total, every source (`jitter_ps`) | 0.440 | 0.498 | 0.371 | 0.578 | at most 1.5, stretch 1.2 |
-| DCO, random | -0.027 | 0.087 | 0.072 | 0.242 |  |
-| Reference, random | 0.131 | 0.160 | 0.150 | 0.132 |  |
-| Divider, random | -0.064 | 0.091 | 0.070 | 0.034 |  |
-| Phase detector, random | -0.075 | 0.061 | 0.053 | -0.026 |  |
-| Output buffer, random | 0.013 | 0.014 | 0.009 | 0.015 |  |
-| Limit cycle with detector quantisation, deterministic | 0.109 | 0.109 | 0.072 | 0.105 |  |
-| Modulator quantisation, deterministic | 0.389 | 0.443 | 0.321 | 0.460 |  |
-| All parts summed in quadrature | 0.412 | 0.504 | 0.379 | 0.547 |  |
+| Total, every source (`jitter_ps`) | 0.467 | 0.531 | 0.393 | 0.570 | at most 1.5, stretch 1.2 |
+| DCO, random | 0.105 | 0.084 | 0.071 | 0.184 |  |
+| Reference, random | 0.204 | 0.210 | 0.183 | 0.228 |  |
+| Divider, random | 0.100 | 0.118 | 0.063 | 0.117 |  |
+| Phase detector, random | 0.082 | 0.093 | 0.054 | 0.072 |  |
+| Output buffer, random | 0.013 | 0.015 | 0.009 | 0.014 |  |
+| Limit cycle with detector quantisation, deterministic | 0.142 | 0.161 | 0.109 | 0.164 |  |
+| Modulator quantisation, deterministic | 0.379 | 0.441 | 0.323 | 0.451 |  |
+| All parts summed in quadrature | 0.483 | 0.543 | 0.402 | 0.579 |  |
+| Records used, records dropped for leaving the fine gear | 18, 0 | 18, 0 | 18, 0 | 18, 0 |  |
 
-The figures come from the model bench of CI's run at commit 4b137e6, with the schematic's block runs. Both jitter rows are met at every corner. With the fine gains the loop's own limit cycle has fallen to about 0.1 ps, and the modulator's quantisation is now the largest part. The narrower loop also lets through more of the DCO's own noise than the first-cut gains did.
+The figures come from the model bench of CI's run at commit 6fb8ffd, with the schematic's block runs. Both jitter rows are met at every corner, and every record held the fine gear. With the wider fine gains of this version the loop's limit cycle is about 0.15 ps, the loop passes more of the reference's jitter than the narrower gains did (0.13 to 0.16 ps before), and the modulator's quantisation is still the largest part.
 
 The parts need not add in quadrature to the total. A bang-bang detector's gain falls as the jitter at its input rises, so every source changes the loop that carries the others, and noise at the detector breaks up the noiseless limit cycle. The small parts are differences of two nearly equal figures, so they are less certain than the total.
 
 ![Output phase noise by source at tt](plots/jitter_spectra.png)
 
-The plot comes from the tt model run of CI's run at commit c63d807, whose model figures repeat those above, made by `python3 -m txpll.plots RUN_FOLDER doc/plots` on the run's folder (`build/signoff/txpll/spec/model/tt`). A random part is drawn only where it is above zero.
+The plot comes from the tt model run of CI's run at commit 6fb8ffd, made by `python3 -m txpll.plots RUN_FOLDER doc/plots` on the run's folder (`build/signoff/txpll/spec/model/tt`). A random part is drawn only where it is above zero.
 
 ### Lock time
 
@@ -228,14 +244,15 @@ The sweep has 40 cases. There are five targets, each as a mean fine code that 3.
 
 | Lock time from enable (us) | tt | ss_hot | ff_cold | ss_cold | Limit |
 |---|---|---|---|---|---|
-| Corner's own tank (mean code 8.67, 9.58, 5.74, 8.42) | 7.72 to 7.93 | 7.08 to 7.95 | 7.74 to 7.86 | 7.03 to 7.67 |  |
-| Target at mean code 4.4 | 7.17 to 9.10 | 7.67 to 8.49 | 7.72 to 8.78 | 8.06 to 8.57 |  |
-| Target at mean code 4.6 | 7.64 to 8.56 | 8.53 to 8.70 | 7.00 to 7.84 | 7.74 to 8.93 |  |
-| Target at mean code 10.4 | 7.34 to 8.52 | 8.38 to 8.65 | 6.50 to 6.71 | 7.68 to 8.27 |  |
-| Target at mean code 10.6 | 7.32 to 7.79 | 7.61 to 8.03 | 7.29 to 8.03 | 7.79 to 8.56 |  |
-| Slowest case (`lock_time_us`) | 9.10 | 8.70 | 8.78 | 8.93 | at most 10 |
+| Corner's own tank (mean code 8.67, 9.58, 5.74, 8.42) | 7.84 to 8.07 | 7.25 to 8.03 | 8.52 to 9.39 | 7.08 to 7.29 |  |
+| Target at mean code 4.4 | 7.25 to 8.04 | 7.99 to 8.65 | 9.12 to 9.35 | 7.71 to 8.53 |  |
+| Target at mean code 4.6 | 7.75 to 8.14 | 7.71 to 7.74 | 7.30 to 7.93 | 7.95 to 8.72 |  |
+| Target at mean code 10.4 | 8.43 to 9.16 | 8.38 to 8.88 | 6.50 to 6.71 | 8.47 to 9.04 |  |
+| Target at mean code 10.6 | 7.32 to 7.79 | 7.51 to 9.09 | 7.29 to 7.42 | 7.83 to 8.04 |  |
+| Cases with no band move, one move | 32, 8 | 28, 12 | 24, 16 | 24, 16 |  |
+| Slowest case (`lock_time_us`) | 9.17 | 9.09 | 9.40 | 9.05 | at most 10 |
 
-The figures come from the same runs as the jitter. Every case locks at every corner, and band confirmation moved the band at most once. Search rounds its last read at the corner's own counts per coarse LSB, so it lands in the band the target needs, or one band off where the target sits near a band edge. A move still costs a divider restart, the phase slew after it and two or three 64-cycle windows.
+The figures come from the same runs as the jitter. Every case locks at every corner, and band confirmation moved the band at most once. A move keeps the divider running and costs about one 64-cycle window. At ff_cold the measured counts per LSB put the half-LSB threshold low, so targets 1.4 to 1.9 units from 7.5 move and come back, which is where its slowest cases lie.
 
 ### Mismatch spur
 
@@ -254,6 +271,7 @@ The largest line sits at 19.5 MHz at the fraction 51 in every sample and barely 
 ## Known limits of this version
 
 - At ss_cold (ss, 1.71 V, -40 C, res and cap high) the divider's first stage divides by 3 at 3.6 GHz with ck_div from the buffer, although the DCO there reaches only 3.38 GHz. Outside the sign-off corners, device stress reaches 1.995 V at ff, 1.71 V and 125 C with res and cap low, and the largest fine step is 0.505 MHz at ff, 1.89 V, -40 C with res and cap high (design notes, Crossings).
-- Drift hold is 2.0 to 3.0 degrees from the worst landing that band confirmation accepts, since the blended bias no longer cancels part of the tank's drift; the tracking bank that holds lock through warming is not built.
-- The margin on lock time is thinnest at tt (9.10 us against 10 us), in a start with the target at mean code 4.4.
+- Drift hold is 2.4 to 10.0 degrees from the worst landings that band confirmation kept in the lock sweep, shortest at ss_hot, where targets at mean codes 4.6 and 10.6 kept their band. The tracking bank that holds lock through warming is not built.
+- The fine-gear bandwidth at a REF modulation of 3 ps is 0.96 MHz at ff_cold, under the 1 MHz of the row, and the transistor loop at ss_cold answers a 4 ps REF step at about half the fitted model's rate (agreement 35.12 %).
+- The margin on lock time is thinnest at ff_cold (9.40 us against 10 us).
 - The closed-loop bench on transistors still runs `txpll_loop` alone from presets and finds its band by simulation. The sequencer, band search, lock detection and registers of `txpll_top` have run in CI only in the logic bench and the model's lock sweep, around a Python model of the analog blocks. `make loop_top` runs `txpll_top` whole on transistors at tt outside CI. In its run at commit a7fd14b the logic locked at 3.77 us with a summed count of 2048 and a mean fine code of 7.48, and the last 20 cycles held 1.88 ps of phase peak to peak (design notes, Whole logic on transistors).

@@ -86,21 +86,49 @@ The loop is a bang-bang PI loop in three gears. One fine unit (0.39 MHz at tt, 0
 
 | Gear | Proportional step | Integral step | Entered |
 |---|---|---|---|
-| Acquisition | 4 units | 1/32 unit | at release, and after a run of 32 equal decisions in the middle gear |
-| Middle | 1/4 unit | 1/64 unit | on a swing of the detector (three decisions one way, then three the other) once the sequencer allows it, and after a run of 32 equal decisions in the fine gear |
-| Fine | 1/16 unit | 1/2048 unit | on the first sign change after 24 cycles in the middle gear, with 7 to 9 of the last 16 decisions early and five or more sign changes among them |
+| Acquisition | 4 units | 1/32 unit | at release, and after a run of 64 equal decisions in the middle gear |
+| Middle | 1/4 unit | 1/64 unit | on a swing of the detector (three decisions one way, then three the other) once the sequencer allows it, and after a run of 64 equal decisions in the fine gear |
+| Fine | 864/8192 unit | 8/8192 unit | on the first sign change after 24 cycles in the middle gear, with 7 to 9 of the last 16 decisions early and five or more sign changes among them |
 
-The fine gains come from the edge-by-edge model, where they give 1.77, 1.98 and 1.59 MHz of bandwidth and 0.59, 0.53 and 0.52 dB of peaking at tt, ss_hot and ff_cold (CI's run at commit 1c399bb, model). The first-cut fine gains (1/4 and 1/64 unit, now the middle gear) gave 7 to 9 MHz and 3 to 3.7 dB, because at that step the proportional path alone sets the bandwidth and the two cycles of latency take most of the phase margin.
+The fine gains come from the edge-by-edge model (section Fine gains over three amplitudes below). The gains of 1/16 and 1/2048 unit before them gave 1.77, 1.98 and 1.59 MHz of bandwidth and 0.59, 0.53 and 0.52 dB of peaking at tt, ss_hot and ff_cold with a REF modulation of 1 ps (CI's run at commit 1c399bb, model). The first-cut fine gains (1/4 and 1/64 unit, now the middle gear) gave 7 to 9 MHz and 3 to 3.7 dB, because at that step the proportional path alone sets the bandwidth and the two cycles of latency take most of the phase margin.
 
 We shift on a swing because, with two cycles of latency, the acquisition gear's limit cycle has runs of three decisions, so a run of three each way is the first sign that the phase has come round the detector's flip point. A count of cycles (16 in the first cut) handed over while the phase still slewed at 2.6 ps a cycle. The swing alone is not enough for the fine gear, though. After a long phase slew the acquisition integrator can sit 0.4 unit from the word that the loop needs, and the fine gear's integral step would take some 800 cycles to walk that off while the phase drifts by several picoseconds. The middle gear's integral step absorbs it, and the fine gear follows only once the middle gear's decisions are balanced (7 to 9 early of the last 16), since an imbalance is the proportional step making up a frequency error. Without that condition the transistor loop at ff_cold (24 cycles in the middle gear, then the next sign change) reached the fine gear with a residual error, drifted at 0.25 ps a cycle and fell back to acquisition after 32 late decisions. In the model, runs from presets that start 25 ps early, 25 ps late and 10 ps early all stay within 1.5 ps of the flip point from about the 17th cycle on and reach the fine gear between cycles 32 and 50. Balance alone still let the fine gear start badly in two ways. A window of two long runs (eight early, eight late) is balanced while the phase swings through the detector, and the middle gear's integrator, which swings by about 0.06 unit, can hand over 1/16 unit or more from the word the loop needs. Then the fine gear's KP just cancels the error, the phase sits a picosecond or two to one side of the flip point, and after 32 equal decisions the filter falls back to acquisition. The model's start from the ss_hot presets 5 ps later than the loop bench's did so, and so did lock-sweep starts at ff_cold. So the window must also change sign five times or more, and the fine gear starts from the mean tuning word of the window, which the filter works out from the integrator and the window's decisions. With both, the model's starts from the presets of every corner, 10 ps either side of the bench's own, reach the fine gear between cycles 37 and 57 and stay there.
 
-In `txpll_top` the sequencer allows the shift only once the band is confirmed, and the loop monitor only after a 64-cycle window with no run over 8 decisions and 24 to 40 early decisions, so that the phase was not slewing through it. On the swing the integrator takes that window's mean word, which in the logic bench lies within 0.04 unit of the needed one. A run of 32 equal decisions in the middle gear means that the loop has lost the frequency, and the filter drops back to acquisition. In the fine gear the same run only says that the fine gear's step is too small for what happened: its proportional step slews the phase 0.078 ps a reference cycle, so 32 decisions correct 2.5 ps, and a REF phase step of 5 ps or a drift faster than its integral can follow (about 0.05 unit a microsecond) ends it. The fine gear therefore falls back to the middle gear, which counts 32 decisions of its own before acquisition (design review, R7). In `txpll_top` the loop monitor still ends lock whenever the filter leaves the fine gear; the loss rules that R7 asks for are not built yet.
+In `txpll_top` the sequencer allows the shift only once the band is confirmed, and the loop monitor only after a 64-cycle window with no run over 8 decisions and 24 to 40 early decisions, so that the phase was not slewing through it. On the swing the integrator takes that window's mean word, which in the logic bench lies within 0.04 unit of the needed one. A run of 32 equal decisions in the middle gear means that the loop has lost the frequency, and the filter drops back to acquisition. In the fine gear the same run only says that the fine gear's step is too small for what happened: its proportional step slews the phase 0.078 ps a reference cycle, so 32 decisions correct 2.5 ps, and a REF phase step of 5 ps or a drift faster than its integral can follow (about 0.05 unit a microsecond) ends it. The fine gear therefore falls back to the middle gear, which counts a run of its own before acquisition (design review, R7). Both runs are now 64 decisions long (section Fine gains over three amplitudes), and a change of gear no longer ends lock (section Loss of lock).
 
 The acquisition step of 4 units halves the phase slew after a divider restart, which starts ckv32 77 to 555 ps from REF (divider bench, tt and ss_hot). In hand runs of the model's lock sweep on the tt tank it took the slowest of the 40 cold starts from 11.0 to 9.8 us, and the balance condition then brought it to 8.6 us (CI's run at commit 401828f, model). At ss_hot the slowest start in that run took 11.35 us, over the 10 us of row lock_time, because the search ended one or two bands off and each band move costs a divider restart, the phase slew after it and two or three monitor windows. The search had rounded its last error at a fixed four counts a coarse LSB, while an LSB is 5.9 counts at ss_hot and 3.1 at ff_cold (256-cycle counts, from the fitted tanks of that run), so a residual of two LSBs at ss_hot became three. The search now reads the error twice, over 64 and then 256 cycles, and takes the counts per LSB from the drop that the first move made. With the fine-gear entry described above, the slowest of the 40 starts took 8.23, 8.62 and 9.08 us at tt, ss_hot and ff_cold (CI's run at commit 1c399bb, model), and 8.23, 8.66 and 9.41 us in hand runs with 16 phases instead of 8 on that run's fitted tanks (`lock.run_sweep`, model). An intermediate version that read over two windows of 128 cycles was not kept. Its last read resolved only about half an LSB, so the logic bench's band-edge case landed a band off, and at ff_cold one start fell back from the fine gear four times and took 14.1 us.
 
 The phase detector now has an inverter pair between each sense-amplifier output and its set-reset latch. Without them the latch loaded the sense amplifier according to its own state, the flip point moved by 4 to 5 ps with the last decision, and no corner settled under a gear shift on a swing. The bench now sweeps both ways, and the flip points lie 0.18, -0.09 and -0.05 ps apart at tt, ss_hot and ff_cold (CI's run at commit 401828f, schematic), against 1 ps for row bbpd_hysteresis.
 
 On transistors, in CI's run at commit 1c399bb (schematic), the loop started 29 to 34 ps from where it settles and locked at all three corners with 1.98, 2.43 and 1.97 ps of phase peak to peak and 0.26, 0.07 and 0.20 ps of drift over the judged window, at tt, ss_hot and ff_cold. Its start agreed with the model's start from the same presets to within 19.1, 16.4 and 5.8 % (row agreement). Most of the difference at tt and ss_hot lies in the first few cycles, where the transistor DCO still runs 1 to 2 units slow after the deck starts from its operating point. The first cut had been judged with 3 to 4 ps of drift and 7 to 9 ps peak to peak.
+
+### Fine gains over three amplitudes
+
+A bang-bang loop is not linear, so its jitter transfer depends on how large the REF modulation is next to the loop's own jitter. The model bench now measures it at 0.3, 1 and 3 ps peak with every measured random source in, and rows bandwidth and peaking take the worst (the bandwidth farthest from 2 MHz in ratio, since 1 to 4 MHz is symmetric about it in log frequency). The points run 65536, 8192 and 4096 cycles at 0.3, 1 and 3 ps, so that the tone stands about as far above the loop's jitter at each amplitude. With the gains of 1/16 and 1/2048 unit the model gave 3.14 to 3.61 dB of peaking at 3 ps, because the phase then slews through the detector for many cycles and the integral path overshoots (model bench at each corner, by hand at commit 0a756ee, model). The same gains also failed the lock records: at ss_cold, with the DCO's 1/f^3 corner tripled, the loop left the fine gear 80 times in 131072 cycles, with runs up to 69 decisions.
+
+The fine gains are now 864/8192 unit proportional and 8/8192 unit integral, and both fall-back runs are 64 decisions. With them the model gives 3.44, 3.84, 3.00 and 3.86 MHz at 0.3 ps, 2.58, 2.86, 2.17 and 2.90 MHz at 1 ps, and 1.14, 1.29, 0.96 and 1.29 MHz at 3 ps at tt, ss_hot, ff_cold and ss_cold, with at most 0.64 dB of peaking (model bench at each corner, by hand at commit f880c69, and the same figures in CI's run at commit 6fb8ffd, model). At 3 ps the loop is limited by how fast its proportional step slews, so the bandwidth there follows KP times the fine unit step, which is smallest at ff_cold (0.31 MHz a unit) and largest at ss_cold (0.44 MHz). At 0.3 ps the loop behaves close to linearly and runs about three times higher. The two ends span about 4.1 to 1, which is wider than the window of rows bandwidth (1 to 4 MHz), so no single KP meets it at every corner. Three settings were run at an integral step of 8/8192: 864 gives 0.963 MHz at ff_cold, 3 ps (the bench), 880 gives 0.98 MHz, and 896 gives 1.00 MHz at ff_cold but 4.06 MHz at ss_cold, 0.3 ps (both by script on CI's fitted tanks at commit c06bfec, model). A larger integral step hardly moves that ratio and raises the peaking (1.5 dB at 24/8192). We keep 864, with ff_cold listed at 0.96 MHz. The way out is a KP that band search scales by the DCO gain that it measures (its counts per coarse LSB), or a fine bank whose unit step varies less over the corners. Even at 1 ps the bandwidth spans 2.17 to 2.90 MHz, so the architecture's budget of 1.5 to 2.5 MHz is not met either.
+
+An integral step of 4/8192 was too weak for the lock records: over eight records at ss_cold with the corner tripled it left the fine gear twice, with runs up to 69 decisions, where 8/8192 gave no exit and runs of at most 46 (by script, model). A fall-back after 64 decisions keeps those runs inside the fine gear.
+
+### Loss of lock
+
+A change of gear is not a loss of lock. The fine gear falls back to the middle gear on a run of 64 equal decisions, and the lock output stays high while the loop recovers. Lock is lost on a summed count off by more than 2, a 64-cycle mean fine code outside 4 to 11, a word held at a clamp, a lost REF or a dead DCO clock. After a loss the sequencer restarts the divider in the band it holds, with the integrator preset at the last window mean, and the coarse code never moves while locked. A new band search follows only if, during that reacquisition, the summed count is wrong, the word sits at a clamp, a settled mean lies outside 4 to 11, or the acquire time-out runs out.
+
+In the logic bench on the typical tank (model), REF phase steps of 5, 20 and 100 ps and a 20 ppm REF frequency step in lock each end in lock in the same band with no search and no cycle out of lock. A 1 ns jump slips the count by 3, loses lock, and relocks in its band 2.65 us after the jump, again without a search. On the RTL before this change the same steps each started a new search, with 658 to 771 cycles unlocked (hand runs of the logic bench at commits c06bfec and cd47f9d, model).
+
+### Band confirmation
+
+Confirmation judges only a settled window. A window is settled when the detector alternates (no run over 8 decisions and 24 to 40 early ones), or when it is balanced (no run over 32) and its mean lies within a quarter unit of the window before, in which case the two means are averaged. The second form is needed near the bank's edges, where the acquisition gear's step is clipped on one side and its decisions never split evenly. The coarse code moves one LSB while the settled mean lies more than half an LSB from 7.5. Band search measures the LSB in counts over 256 cycles, and we read one count as one fine unit. Confirmation makes at most two moves, never moves back towards the band it came from, and keeps the band whose mean lies nearest 7.5. A move keeps the divider running, since ckv32 is still in phase with REF, so it costs about one window. After a window at a clamp the phase has run off, and the divider restarts as before.
+
+The count is close to a fine unit but not equal to it. On the fitted tanks of CI's run at commit c06bfec an LSB is 4.34, 5.89, 3.06 and 5.99 counts against 4.54, 5.37, 3.86 and 5.30 fine units at tt, ss_hot, ff_cold and ss_cold, and the measured rate is good to about 5 counts over the span of the search's move. At ff_cold the threshold comes out small, so landings 1.4 to 1.9 units from 7.5 move and come back. At the ss corners it reaches about 3.1 units, and the ss_hot sweep case at code 10.60 keeps a band that needs 10.66. In the lock sweep on CI's tanks the farthest landing from 7.5 is 1.75, 3.16, 1.70 and 2.50 units at tt, ss_hot, ff_cold and ss_cold, against 2.96, 3.16, 3.05 and 2.97 before (hand runs of `lock.run_sweep` at commit cd47f9d, model). Capping the rate at the nominal 4 counts would bring ss_hot to 2.71 units at the cost of one move in every ss_hot case (mean lock 8.55 us), and it was not kept.
+
+The drift hold now starts from the worst landings of the lock sweep, not from 4.5 and 10.5.
+
+### REF step on transistors
+
+The loop bench steps REF by 4 ps once the transistor loop has settled in the fine gear, and row agreement compares the response with the model fitted at that corner. The run is 91 cycles to the end of the judged window and 40 more after the step. The filter's gear comes out of d_cosim onto a probe node, and both loops must hold the fine gear from the start of the judged window to the end of the step's response. In the model a 4 ps step is taken up within the fine gear at every corner, and the transistor loop entered the fine gear at cycles 51, 63, 56 and 65 at tt, ss_hot, ff_cold and ss_cold (CI's run at commit 6fb8ffd, schematic). The bench's model is the one behind the jitter and bandwidth: the fitted tank and its band, the divider's ripple delay and the detector's flip point, from the same block decks as the model bench, run beside the loop deck. The modulator's dither moves both phases by about 0.5 ps rms, and the two loops do not place it alike, so both responses take a running mean over 8 reference cycles before the rms of their difference is taken. The dither is shaped to high frequencies and the step's response is a slow ramp, so the mean leaves the response itself nearly unchanged. In CI's run at commit 6fb8ffd the responses agreed to within 7.56, 4.10 and 9.93 % at tt, ss_hot and ff_cold (schematic and model). At ss_cold they differ by 35.12 %: the transistor loop holds its phase 0.8 to 1.8 ps along for some 20 cycles after the step, its mean fine code back at 6.0 over cycles 10 to 20, while the fitted model slews 0.16 ps a cycle to the full 4 ps by cycle 25. Both held the fine gear throughout. The detector at ss_cold decides on the slow, heavily loaded q4 edge (the locked phase sits 16 ps early), and the model's detector is ideal apart from one offset. A flip point that moves with that edge, for example with the retime's switching on it, would give such a lag, but that has not been checked. This is not mended, and the row is listed.
+
+The first runs of the step found a fault in the bench. The REF source was written with six significant digits, which beyond 1 us is a resolution of 10 ps, so one REF edge came 4 ps early and the loop answered a step that was never meant (failure log, Closed loop).
 
 ### Loop at ss_cold and ff_cold
 

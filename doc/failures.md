@@ -82,6 +82,8 @@ Each failure met while designing, with its cause and its fix.
 - **Whole logic run with a 45-bit output port.** The first `make loop_top` run at tt (commit ca9f44f) ran the DCO at 2.77 GHz from the start, the bottom of the range, while the register bus read coarse code 204, and the loop sat in acquisition for the 370 cycles after the restart with the phase slipping 1.5 ns a cycle. d_cosim's Verilator shim shifts a 32-bit int by the bit index, so the upper bits of the wrapper's 45-bit output port, the coarse code, aliased lower ones. The run also stopped at 4.378 us on a timestep too small where a bus change met the REF source's falling edge. Fix: two output ports of at most 32 bits, a smoke test that reads the reset codes through ngspice, and bus changes a quarter cycle before each REF edge. The rerun locked, but the bench then stopped on its own lock judgement, which paired edges over the whole run, including the cycles before the restart, where ckv32 runs at the search band. Fix: the judgement starts one REF period after arm falls.
 - **Bench preset 0.4 unit off at ss_cold and ff_cold.** The loop bench presets the integrator from the oscillator deck's fit, which lay 0.4 unit from the word that the loop deck settles at, and the middle gear fell back to acquisition inside the run (design notes, Loop at ss_cold and ff_cold). Tried: a preset read from the loop deck's own ckv32 frequency with the presets held, over whole periods from 50 to 107 ns. The deck was still settling then (at tt the frequency rose 0.13 MHz from 40 to 100 ns), so the word read 9.36 at tt against 9.50 in lock and 8.20 at ss_hot against about 8.4; ss_hot then failed on 4.72 ps of drift and ss_cold still missed (8.24 ps peak to peak, 2.82 ps of drift). Reverted. Tried next, by hand on the loop bench: the chosen band's two oscillator runs taken to 400 ns and read over their last 100 ns, since the free-running oscillator at ss_cold creeps up by 0.18 MHz over its first 300 ns. The preset at ss_cold became 5.92 and that corner locked (2.30 ps peak to peak, -0.35 ps of drift), tt and ss_hot held (3.00 and 2.38 ps), but at ff_cold the preset fell to 8.05, 0.55 unit under the deck's word, and the loop failed there (14.98 ps, -2.78 ps of drift). At ff_cold the oscillator does not creep; the loop deck's own word lies higher. Not kept. Fix: the held loop deck run for 40 reference cycles and read from 300 to 400 ns, past its slow start, which puts the preset within 0.05 unit of the settled word at all four corners.
 - **Hand reruns differ from the bench's.** A buffer sample's deck rerun by hand in its own folder reached other node voltages than the bench's run of the same deck, and an operating point of the closed-loop deck at ff_cold stopped on a kit parameter check of a low-threshold nMOS. signoff's runs read a start-up file (`SPICE_USERINIT_DIR`, which sets the kit's compatibility mode and skips model checks) that a plain `ngspice -b` does not. Fix: hand reruns set `SPICE_USERINIT_DIR` to the run's `spice` folder.
+- **REF step that was never applied.** The first runs of the loop bench's REF step wrote the REF source's PWL points with six significant digits, which beyond 1 us is a resolution of 10 ps. One REF edge came 4.15 ps early, the transistor loop jumped by 4 ps eight cycles after the real step, and the agreement read 87 to 121 %. Fix: points in picoseconds to four decimals, each edge placed from its index, and a test that every edge of a 140-cycle source lies on its grid to within 0.1 fs.
+- **Judged window in the middle gear.** With the gear on a probe node, the transistor loop at tt reached the fine gear only at cycle 51 to 62, so the judged window of cycles 51 to 71 held the gear shift, and a by-hand run of the same deck with only the REF source written as a PWL failed on 1.32 ps of drift. Fix: the run lasts 91 cycles to the end of the judged window.
 
 ## Start-up, band search and lock logic
 
@@ -92,6 +94,9 @@ Each failure met while designing, with its cause and its fix.
 - **Search ends a band or two off at the corners.** The last window's error was rounded at a fixed four counts a coarse LSB, but an LSB is 5.9 counts at ss_hot and 3.1 at ff_cold, so targets near a band edge at ss_hot took two band moves and 11.35 us to lock. Fix: the search reads the error over 64 and then 256 cycles and rounds the last read at the counts per LSB that the first move showed.
 - **Fine gear entered off frequency.** With a search that read over two 128-cycle windows, one ff_cold start reached the fine gear with the integrator about 0.07 unit off, ran 32 decisions one way and fell back to acquisition four times (14.1 us). The model's start from the ss_hot loop bench's presets 5 ps later than the bench's own start fell back the same way: the fine gear's KP just cancelled the integrator's error, so the phase sat 1.2 ps below the flip point for 32 cycles. Starting the fine gear from the middle gear's mean word over the balanced window mended the model's start, but in the lock sweep at ff_cold a target at mean code 4.6 still entered 0.1 unit low twice, from a window of two long runs that was balanced while the phase swung, and took 10.26 us. Fix: both the mean word and a window with five or more sign changes.
 - **Long timing path in band search.** The chain from the count to the decision took 10.5 ns at tt before placement, against a 10 ns ref_clk. Fix: the search accumulates the excess over 32 counts and rounds the last window in two registered steps.
+- **A step in lock started a new search.** In the fine gear a REF phase step of 5 ps or a 10 ppm frequency step gave a run of 32 equal decisions, the filter fell back, the loop monitor cleared lock on the change of gear, and the sequencer searched again from coarse code 256 (design review, R7). Fix: lock is lost only on the count, the window mean, a clamp, a lost REF or a dead clock, and after a loss the divider restarts in the band held.
+- **Confirmation over 10 us at the corners.** The first form of the half-LSB rule took up to 10.5 us at ss_hot and ss_cold and 11.1 us at ff_cold in the lock sweep, because a mean read from a window still settling was loaded at the gear shift, each move cost a divider restart and a window, and a return to the best band waited a whole window. Fix: a window is judged once it has settled, a move keeps the divider running, and a return loads a mean already settled in that band.
+- **Balanced window read off its band.** A window with no run over 32 read 7.96 in a band that needs 10.4. Fix: confirmation waits for a settled window.
 - **Bench timing slips.** The logic bench's analog model read the restart arm 1.5 ns late, and the reset test's first register write was lost to the reset synchroniser. Fix: the model reads arm at the REF edge, and the reset test writes after the synchroniser releases.
 
 ## Model
@@ -106,6 +111,7 @@ Each failure met while designing, with its cause and its fix.
 - **Lock sweep and noise decks in series.** The first whole model run took 10.3 minutes at tt. Fix: the lock sweep runs beside the phase-detector, divider and drift runs, two processes at most.
 - **Noise decks lost after a move.** The noise module loaded the divider and phase-detector decks from the bench scripts after the model had moved them into the package, and raised. Fix: it imports them from the package.
 - **Tests that passed whatever the value.** `pytest.approx` keeps its default absolute tolerance of 1e-12 when only `rel` is given, so tests on seconds and farads accepted anything within a picosecond or a picofarad. Fix: `abs=0` on every such comparison.
+- **Peaking and fine-gear exits at the corners.** With fine gains of 1/16 and 1/2048 unit, REF modulation of 3 ps gave 3.14 to 3.61 dB of peaking, and at ss_cold the record with the 1/f^3 corner tripled left the fine gear 80 times in 131072 cycles. Fix: 864/8192 and 8/8192 unit with 64-decision fall-backs (design notes, Fine gains over three amplitudes). The ff_cold bandwidth at 3 ps is then 0.96 MHz and stays listed.
 
 ## Noise estimate
 
