@@ -15,7 +15,7 @@ ilotxclock is transistor-level clocking IP on SKY130. Its first product is the 3
 
 ## Results
 
-Every figure comes from the schematic or from the model fitted to schematic block runs, since no block is drawn yet. The run is the clean-clone run of `.ci/run` at commit 6fb8ffd, whose design is the one committed here (only the documents and `signoff/pending` changed after it). It ended with 435 tests passed, 24 of the 36 specification items met and 4 of 4 faults caught. Two rows failed that were not yet listed, bandwidth at ff_cold and agreement at ss_cold, and now stand in `signoff/pending` with every other failure. ss_cold (ss, 1.71 V, -40 C, res and cap high, coil Q 10) is the fourth sign-off corner of the locked limits. The bias, the buffer and the fine unit changed for it (commit 4b137e6; design notes, Bias over the corners), and the loop bench presets the loop deck's own word (commit 5d4b093). The loss-of-lock rules, band confirmation, the fine gains, the model's bandwidth and peaking and the loop bench's agreement changed since the run at commit c63d807 (design notes, Fine gains over three amplitudes, Loss of lock, Band confirmation and REF step on transistors).
+Every figure comes from the schematic or from the model fitted to schematic block runs, since no block is drawn yet. The run is the clean-clone run of `.ci/run` at commit 6fb8ffd, whose design is the one committed here (only the documents and `signoff/pending` changed after it). It ended with 435 tests passed, 24 of the 36 specification items met and 4 of 4 faults caught. Two rows failed that were not yet listed, bandwidth at ff_cold and agreement at ss_cold, and now stand in `signoff/pending` with every other failure. The clean-clone run at commit 625354c, with both listed, repeated every figure and ended in `SIGNOFF OPEN` (62 minutes, with a by-hand loop run at ss_cold beside it). ss_cold (ss, 1.71 V, -40 C, res and cap high, coil Q 10) is the fourth sign-off corner of the locked limits. The bias, the buffer and the fine unit changed for it (commit 4b137e6; design notes, Bias over the corners), and the loop bench presets the loop deck's own word (commit 5d4b093). The loss-of-lock rules, band confirmation, the fine gains, the model's bandwidth and peaking and the loop bench's agreement changed since the run at commit c63d807 (design notes, Fine gains over three amplitudes, Loss of lock, Band confirmation and REF step on transistors).
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_cold | From |
 |---|---|---|---|---|---|---|

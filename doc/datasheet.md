@@ -145,7 +145,7 @@ Every row of this table comes from CI's run, in which the tank drives the real o
 | Agreement of the start with the model's start (%, not a row) | 12.11 | 11.16 | 5.64 | 11.16 |  |
 | Analog supply power in lock (mW) | 14.1 | 12.8 | 16.1 | 10.3 | at most 90 at tt |
 
-At ss_cold the transistor loop holds its phase 0.8 to 1.8 ps along for some 20 cycles after the step, with its mean fine code back at 6.0, while the fitted model slews 0.16 ps a cycle to the full 4 ps by cycle 25. Both loops held the fine gear throughout. The transistor detector there decides on the slow, heavily loaded q4 edge (its locked phase sits 16 ps early), which the model's detector, ideal apart from one offset, does not have. The row is listed in `signoff/pending`.
+At ss_cold the transistor loop slews about 0.09 ps a cycle after the step, while the fitted model slews 0.16 ps a cycle and reaches the full 4 ps by cycle 25. Both loops held the fine gear throughout. A by-hand rerun of the same deck with the detector output saved (commit 625354c, schematic, the same 35.12 %) shows the detector giving the same decision at each of the 40 cycles after the step, so the detector is not the cause. The mean fine code applied rose by only about 0.05 unit over those cycles, against the 0.125 unit that the fine gear's proportional and integral steps give in the model. The cause is not found, and the row is listed in `signoff/pending`.
 
 The loop figures come from a noiseless transient: the phase figures are the loop's own limit cycle and settling, not random jitter.
 

@@ -120,13 +120,13 @@ In the logic bench on the typical tank (model), REF phase steps of 5, 20 and 100
 
 Confirmation judges only a settled window. A window is settled when the detector alternates (no run over 8 decisions and 24 to 40 early ones), or when it is balanced (no run over 32) and its mean lies within a quarter unit of the window before, in which case the two means are averaged. The second form is needed near the bank's edges, where the acquisition gear's step is clipped on one side and its decisions never split evenly. The coarse code moves one LSB while the settled mean lies more than half an LSB from 7.5. Band search measures the LSB in counts over 256 cycles, and we read one count as one fine unit. Confirmation makes at most two moves, never moves back towards the band it came from, and keeps the band whose mean lies nearest 7.5. A move keeps the divider running, since ckv32 is still in phase with REF, so it costs about one window. After a window at a clamp the phase has run off, and the divider restarts as before.
 
-The count is close to a fine unit but not equal to it. On the fitted tanks of CI's run at commit c06bfec an LSB is 4.34, 5.89, 3.06 and 5.99 counts against 4.54, 5.37, 3.86 and 5.30 fine units at tt, ss_hot, ff_cold and ss_cold, and the measured rate is good to about 5 counts over the span of the search's move. At ff_cold the threshold comes out small, so landings 1.4 to 1.9 units from 7.5 move and come back. At the ss corners it reaches about 3.1 units, and the ss_hot sweep case at code 10.60 keeps a band that needs 10.66. In the lock sweep on CI's tanks the farthest landing from 7.5 is 1.75, 3.16, 1.70 and 2.50 units at tt, ss_hot, ff_cold and ss_cold, against 2.96, 3.16, 3.05 and 2.97 before (hand runs of `lock.run_sweep` at commit cd47f9d, model). Capping the rate at the nominal 4 counts would bring ss_hot to 2.71 units at the cost of one move in every ss_hot case (mean lock 8.55 us), and it was not kept.
+The count is close to a fine unit but not equal to it. On the fitted tanks of CI's run at commit c06bfec an LSB is 4.34, 5.89, 3.06 and 5.99 counts against 4.54, 5.37, 3.86 and 5.30 fine units at tt, ss_hot, ff_cold and ss_cold, and the measured rate is good to about 5 counts over the span of the search's move. At ff_cold the threshold comes out small, so landings 1.4 to 1.9 units from 7.5 move and come back. At the ss corners it reaches about 3.1 units, so at ss_hot the sweep's targets at mean codes 4.6 and 10.6 keep their own band. In the lock sweep of CI's run at commit 6fb8ffd the worst landings are 5.86 and 9.18 at tt, 4.60 and 10.60 at ss_hot, 5.74 and 8.55 at ff_cold and 5.11 and 9.93 at ss_cold (model). The farthest from 7.5 had been 2.96, 3.16, 3.05 and 2.97 units before the change (hand runs of `lock.run_sweep` on the tanks of CI's run at commit c06bfec, model). Capping the rate at the nominal 4 counts would bring ss_hot to 2.71 units at the cost of one move in every ss_hot case (mean lock 8.55 us), and it was not kept.
 
 The drift hold now starts from the worst landings of the lock sweep, not from 4.5 and 10.5.
 
 ### REF step on transistors
 
-The loop bench steps REF by 4 ps once the transistor loop has settled in the fine gear, and row agreement compares the response with the model fitted at that corner. The run is 91 cycles to the end of the judged window and 40 more after the step. The filter's gear comes out of d_cosim onto a probe node, and both loops must hold the fine gear from the start of the judged window to the end of the step's response. In the model a 4 ps step is taken up within the fine gear at every corner, and the transistor loop entered the fine gear at cycles 51, 63, 56 and 65 at tt, ss_hot, ff_cold and ss_cold (CI's run at commit 6fb8ffd, schematic). The bench's model is the one behind the jitter and bandwidth: the fitted tank and its band, the divider's ripple delay and the detector's flip point, from the same block decks as the model bench, run beside the loop deck. The modulator's dither moves both phases by about 0.5 ps rms, and the two loops do not place it alike, so both responses take a running mean over 8 reference cycles before the rms of their difference is taken. The dither is shaped to high frequencies and the step's response is a slow ramp, so the mean leaves the response itself nearly unchanged. In CI's run at commit 6fb8ffd the responses agreed to within 7.56, 4.10 and 9.93 % at tt, ss_hot and ff_cold (schematic and model). At ss_cold they differ by 35.12 %: the transistor loop holds its phase 0.8 to 1.8 ps along for some 20 cycles after the step, its mean fine code back at 6.0 over cycles 10 to 20, while the fitted model slews 0.16 ps a cycle to the full 4 ps by cycle 25. Both held the fine gear throughout. The detector at ss_cold decides on the slow, heavily loaded q4 edge (the locked phase sits 16 ps early), and the model's detector is ideal apart from one offset. A flip point that moves with that edge, for example with the retime's switching on it, would give such a lag, but that has not been checked. This is not mended, and the row is listed.
+The loop bench steps REF by 4 ps once the transistor loop has settled in the fine gear, and row agreement compares the response with the model fitted at that corner. The run is 91 cycles to the end of the judged window and 40 more after the step. The filter's gear comes out of d_cosim onto a probe node, and both loops must hold the fine gear from the start of the judged window to the end of the step's response. In the model a 4 ps step is taken up within the fine gear at every corner, and the transistor loop entered the fine gear at cycles 51, 63, 56 and 65 at tt, ss_hot, ff_cold and ss_cold (CI's run at commit 6fb8ffd, schematic). The bench's model is the one behind the jitter and bandwidth: the fitted tank and its band, the divider's ripple delay and the detector's flip point, from the same block decks as the model bench, run beside the loop deck. The modulator's dither moves both phases by about 0.5 ps rms, and the two loops do not place it alike, so both responses take a running mean over 8 reference cycles before the rms of their difference is taken. The dither is shaped to high frequencies and the step's response is a slow ramp, so the mean leaves the response itself nearly unchanged. In CI's run at commit 6fb8ffd the responses agreed to within 7.56, 4.10 and 9.93 % at tt, ss_hot and ff_cold (schematic and model). At ss_cold they differ by 35.12 %: the transistor loop slews about 0.09 ps a cycle after the step, while the fitted model slews 0.16 ps a cycle and reaches the full 4 ps by cycle 25. Both held the fine gear throughout. A by-hand rerun of the ss_cold deck with the detector output and the sixteen bank lines saved (the loop bench at commit 625354c with one more `wrdata`, schematic) gave the same 35.12 % and showed the detector deciding the same way at each of the 40 cycles after the step, so the detector's flip point is not the cause. The fine code applied, averaged over 10-cycle spans, read 6.10, 6.00, 6.20 and 6.10 after the step against 6.05 over the 20 cycles before. That is a rise of about 0.05 unit, where the fine gear's proportional step and integral ramp give 0.125 unit in the model. The same averages wander by about 0.07 unit in lock, so the modulator's short-term error may account for part of it. A period regression over those 100 cycles gives about 1.2 ps a cycle per unit, against 1.45 ps from the oscillator deck's 0.465 MHz a unit. The cause is not found, this is not mended, and the row is listed.
 
 The first runs of the step found a fault in the bench. The REF source was written with six significant digits, which beyond 1 us is a resolution of 10 ps, so one REF edge came 4 ps early and the loop answered a step that was never meant (failure log, Closed loop).
 
