@@ -9,9 +9,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np
 
 from txpll import dco, detector, divider, lockcheck
-from txpll.measure import MeasurementError, crossings, frequency, phase_errors
+from txpll.measure import MeasurementError, crossings, frequency
 from txpll.model import figures, spectra
-from txpll.model.loop import NOISELESS, RETIME_DELAY, LoopParameters, band_tank
+from txpll.model.loop import RETIME_DELAY, LoopParameters, band_tank
 from txpll.spice import KIT_CELLS, ROOT, Corner, SimulationError, read_table, run
 
 REFERENCE = 100e6
