@@ -2,16 +2,17 @@
 
 import concurrent.futures
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from txpll import dco, detector, divider, lockcheck
+from txpll import dco, detector, divider, lockcheck, pd, settling
 from txpll.measure import MeasurementError, crossings, frequency
 from txpll.model import figures, spectra
-from txpll.model.loop import RETIME_DELAY, LoopParameters, band_tank
+from txpll.model.loop import RETIME_DELAY, LoopParameters
 from txpll.spice import KIT_CELLS, ROOT, Corner, SimulationError, read_table, run
 
 REFERENCE = 100e6
@@ -22,13 +23,23 @@ PRESET_CODE = 8
 MIDDLE_CODE = 7.5
 STEPS_PER_CYCLE = 50
 COSIM = ROOT / "build/cosim/txpll_cosim.so"
+WAVES = ["ref", "q4", "ck_div", "fine_count", "supply", "gear", "early"]
+DIVISION = 32
 
-# Start-up and the run, in reference cycles
+# Start-up and the run, in reference cycles. The closed loop starts in lock
+# in the fine gear, START_PHASE late of the deck's own flip point, and runs
+# START_CYCLES before the judged window.
 RESTART_AT = 2e-9
 RESET_RELEASE = 8e-9
-LOOP_CYCLES = 91
+START_CYCLES = 10
 JUDGED_CYCLES = 20
-START_PHASE = 25e-12
+START_PHASE = 2.5e-12
+
+# The settling run on the fitted model starts from the presets in the
+# acquisition gear, SETTLE_PHASE late, and is judged over its last
+# JUDGED_CYCLES of SETTLE_CYCLES.
+SETTLE_PHASE = 25e-12
+SETTLE_CYCLES = 150
 
 # REF phase step in the fine gear, after the judged window. In the model a
 # step of 4 ps is taken up within the fine gear's fall-back run of 64 at
@@ -39,12 +50,17 @@ STEP = 4e-12
 STEP_CYCLES = 40
 STEP_AVERAGE = 8
 
-# The timing run holds the presets for TIMING_CYCLES reference cycles and reads
-# the deck's frequency from FREQUENCY_FROM on. The deck's DCO creeps for some
-# 300 ns after its start: at ss_cold the oscillator's swing is still growing,
-# and at tt the held deck rose 0.13 MHz between 40 and 100 ns.
-TIMING_CYCLES = 40
-FREQUENCY_FROM = 300e-9
+# The placement run holds the presets up to the third ckv32 edge after the
+# restart. The timing run repeats that start and holds the presets for
+# TIMING_CYCLES reference cycles, reading the deck's frequency from
+# FREQUENCY_FROM on, while REF walks across ckv32 from WALK_SKEWS[0] to
+# WALK_SKEWS[1] over its last WALK_CYCLES edges for the deck's flip point.
+PLACEMENT_CYCLES = 3.5
+TIMING_CYCLES = 20
+FREQUENCY_FROM = 100e-9
+WALK_CYCLES = 16
+WALK_SKEWS = (6e-12, -26e-12)
+PROBE_EDGE = 5e-9
 
 
 def code_bits(code, width):
@@ -208,27 +224,39 @@ def code_drives():
     return "\n".join(lines) + "\n"
 
 
-def reference(vdd, first_edge, stop=None, step_at=None, step=0.0):
+def reference_source(vdd, edges):
+    """REF source with a rising edge starting at each of the given times, high for half a period."""
+    edges = np.asarray(edges, dtype=float)
+    period = 1 / REFERENCE
+    if edges.size == 0 or not edges[0] > 0 or np.any(np.diff(edges) < 0.6 * period):
+        raise SimulationError("REF edges must start after time zero and lie about a period apart")
+    points = ["0 0"]
+    for edge in edges:
+        for at, level in ((edge, 0), (edge + 50e-12, vdd), (edge + 0.5 * period, vdd),
+                          (edge + 0.5 * period + 50e-12, 0)):
+            points.append(f"{at * 1e12:.4f}p {level}")
+    return "pwl(" + "\n+ ".join(points) + ")"
+
+
+def reference(vdd, first_edge, stop=None, step_at=None, step=0.0, edges=None):
     """REF from a crystal oscillator's CMOS output through two kit inverters.
 
     With step_at, every edge from the first one at or after step_at comes
-    step later, so the source is written out edge by edge up to stop."""
+    step later, so the source is written out edge by edge up to stop. With
+    edges, the source's rising edges start at those times."""
     period = 1 / REFERENCE
-    if not first_edge > 0:
+    if edges is not None:
+        source = reference_source(vdd, edges)
+    elif not first_edge > 0:
         raise SimulationError(f"first REF edge at {first_edge:.4g} s")
-    if step_at is None:
+    elif step_at is None:
         source = f"pulse(0 {vdd} {first_edge:.6g} 50p 50p {0.5 * period - 50e-12:.6g} {period:.6g})"
     else:
         # Edges k < count start before stop, and edges from stepped on come step late
         count = int(np.ceil((stop - first_edge) / period - 1e-6))
         stepped = int(np.ceil((step_at - first_edge) / period - 1e-6))
-        points = ["0 0"]
-        for index in range(count):
-            edge = first_edge + index * period + (step if index >= stepped else 0.0)
-            for at, level in ((edge, 0), (edge + 50e-12, vdd), (edge + 0.5 * period, vdd),
-                              (edge + 0.5 * period + 50e-12, 0)):
-                points.append(f"{at * 1e12:.4f}p {level}")
-        source = "pwl(" + "\n+ ".join(points) + ")"
+        index = np.arange(count)
+        source = reference_source(vdd, first_edge + index * period + np.where(index >= stepped, step, 0.0))
     return f"""* reference clock
 vref_source ref_source 0 {source}
 xref_a ref_source 0 0 vddi vddi ref_n sky130_fd_sc_hd__inv_2
@@ -247,38 +275,91 @@ xrestart restart_n 0 0 vddi vddi restart sky130_fd_sc_hd__inv_2
 """
 
 
-def plan_reference(corner, coarse, preset_word):
-    """First REF edge that puts ckv32 START_PHASE late once the loop runs, and
-    the held deck's ckv32 waveform for its frequency.
+@dataclass
+class Placement:
+    """ckv32's start in the held loop deck, and the delay of the REF path.
 
-    The loop deck is run once with its reset held, so the logic shows the
-    presets throughout. Its second and third ckv32 edges after the restart and
-    the delay of the REF path place REF, and the closed-loop run repeats the
-    same start, so its ckv32 edges land at the same times until the loop moves
-    the code. The run goes on for TIMING_CYCLES, past the deck's slow start,
-    so that its last ckv32 periods give the DCO's frequency at the preset's
-    integer code with the divider, snapshot, detector and retime working
-    around it as they do in the loop."""
-    probe_edge = 5e-9
-    stop = RESTART_AT + TIMING_CYCLES / REFERENCE
-    run(loop_deck(corner, coarse, preset_word, probe_edge, stop, release=False), corner.folder, "timing")
-    time, wave = read_table(corner.folder / "timing.dat", ["ref", "q4", "ck_div", "fine_count", "supply", "gear"])
+    The closed-loop run repeats the same start, so its ckv32 edges land at
+    these times until the loop moves the code."""
+
+    clock_edges: np.ndarray
+    dco_period: float
+    ref_delay: float
+
+    def expected_edge(self, index):
+        """Time of ckv32 edge index after the restart at the held code."""
+        last = self.clock_edges.size - 1
+        return self.clock_edges[min(index, last)] + max(index - last, 0) * DIVISION * self.dco_period
+
+    def source_edge(self, index, skew):
+        """REF source edge that puts ckv32 edge index skew late of REF."""
+        return self.expected_edge(index) - skew - self.ref_delay
+
+
+def held_run(corner, coarse, preset_word, name, stop, edges):
+    """The loop deck with its reset held, so that the logic shows the presets throughout."""
+    run(loop_deck(corner, coarse, preset_word, None, stop, release=False, edges=edges, name=name),
+        corner.folder, name)
+    time, wave = read_table(corner.folder / f"{name}.dat", WAVES)
+    level = corner.vdd / 2
+    clock_edges = crossings(time, wave["q4"], level, "rise")
+    return time, wave, clock_edges[clock_edges > RESTART_AT]
+
+
+def place(corner, coarse, preset_word):
+    """ckv32's first three edges after the restart, the DCO period before the third and the REF path's delay."""
+    stop = RESTART_AT + PLACEMENT_CYCLES / REFERENCE
+    edges = PROBE_EDGE + np.arange(int(PLACEMENT_CYCLES)) / REFERENCE
+    time, wave, clock_edges = held_run(corner, coarse, preset_word, "placement", stop, edges)
     level = corner.vdd / 2
     ref_edges = crossings(time, wave["ref"], level, "rise")
-    clock_edges = crossings(time, wave["q4"], level, "rise")
-    clock_edges = clock_edges[clock_edges > RESTART_AT]
     if ref_edges.size < 1 or clock_edges.size < 3:
-        raise SimulationError("timing run: too few REF or ckv32 edges")
-    ref_delay = ref_edges[0] - probe_edge
-    period = clock_edges[2] - clock_edges[1]
-    aim = clock_edges[2] + period - START_PHASE
-    first_edge = aim - ref_delay
-    while first_edge > RESTART_AT + 1 / REFERENCE:
-        first_edge -= 1 / REFERENCE
-    return first_edge, (time, wave["q4"], level)
+        raise SimulationError("placement run: too few REF or ckv32 edges")
+    dco_edges = crossings(time, wave["ck_div"], level, "rise")
+    last = dco_edges[(dco_edges > clock_edges[1]) & (dco_edges <= clock_edges[2])]
+    if last.size < DIVISION - 2:
+        raise SimulationError(f"placement run: {last.size} DCO edges in the last ckv32 period")
+    return Placement(clock_edges[:3], float(np.mean(np.diff(last))), float(ref_edges[0] - PROBE_EDGE))
 
 
-def logic(coarse, preset_word, release):
+def walk_edges(placement):
+    """REF source edges of the timing run and the skews that the walk aims at.
+
+    REF runs on from the probe edge until the walk, whose edges put ckv32
+    edges 3 onwards from WALK_SKEWS[0] to WALK_SKEWS[1] late of REF."""
+    skews = np.linspace(*WALK_SKEWS, WALK_CYCLES)
+    walk = np.array([placement.source_edge(3 + index, skew) for index, skew in enumerate(skews)])
+    lead = PROBE_EDGE + np.arange(int(PLACEMENT_CYCLES)) / REFERENCE
+    return np.concatenate((lead[lead < walk[0] - 0.6 / REFERENCE], walk)), skews
+
+
+def deck_timing(corner, coarse, preset_word, placement, gain):
+    """Fine code at which the held deck's DCO runs at the target, and the deck's own flip point.
+
+    The held deck runs at the preset's integer code with the divider,
+    snapshot, detector and retime working around it as they do in the loop,
+    so its ckv32 frequency after FREQUENCY_FROM gives the word. The detector
+    in the loop decides on the slope of the loaded q4 edge, 4 to 9 ps from
+    the detector bench's flip point, so the walk finds the flip point where
+    it stands in this deck."""
+    edges, _ = walk_edges(placement)
+    stop = RESTART_AT + TIMING_CYCLES / REFERENCE
+    time, wave, clock_edges = held_run(corner, coarse, preset_word, "timing", stop, edges)
+    level = corner.vdd / 2
+    centre = lockcheck.deck_centre(time, wave["q4"], level, FREQUENCY_FROM, preset_word >> 7, gain, TARGET)
+
+    walked = clock_edges[3:3 + WALK_CYCLES]
+    if walked.size != WALK_CYCLES:
+        raise SimulationError(f"timing run: {walked.size} ckv32 edges in a walk of {WALK_CYCLES}")
+    ref_edges = crossings(time, wave["ref"], level, "rise")
+    skews = pd.paired_skews(ref_edges, walked, window=0.25 / REFERENCE)
+    decisions = pd.decide(pd.levels_at(time, wave["early"], walked + 0.5 / REFERENCE), corner.vdd)
+    np.savetxt(corner.folder / "walk.txt", np.column_stack((skews * 1e12, decisions)),
+               header="skew_ps decision, ckv32 minus REF in the held deck", fmt="%.3f %d")
+    return centre, pd.flip_point(skews, decisions)
+
+
+def logic(coarse, preset_word, release, start_fine=False):
     """d_cosim instance, its bridges and the inverters into the analog inputs."""
     integ_bits = [(preset_word >> bit) & 1 for bit in range(11)]
     coarse_bits = code_bits(coarse, COARSE_BITS)
@@ -293,10 +374,9 @@ vreset_source reset_source 0 pwl(0 0 {RESET_RELEASE:.6g} 0 {RESET_RELEASE + 50e-
 ainputs [ckv32_logic early reset_source vddi 0] [clock_bit early_bit reset_bit logic_high logic_low] to_logic
 .model to_logic adc_bridge(in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p)
 
-* d_cosim takes each vector most significant bit first; the first input,
-* start_fine, is low, so the loop starts in the acquisition gear, and the first
-* output is the gear, which goes to a probe node alone
-acosim [logic_low {ties(integ_bits)} {ties(coarse_bits)} early_bit reset_bit clock_bit]
+* d_cosim takes each vector most significant bit first. The first input is
+* start_fine, and the first output the gear, which goes to a probe node alone.
+acosim [{ties([start_fine])} {ties(integ_bits)} {ties(coarse_bits)} early_bit reset_bit clock_bit]
 + [gear_bit {coarse_out} {fine_out}] loop_logic
 .model loop_logic d_cosim(simulation="{COSIM}" delay=1.5n)
 
@@ -306,7 +386,8 @@ agear [gear_bit] [fine_gear] to_analog
 """ + code_drives()
 
 
-def loop_deck(corner, coarse, preset_word, first_edge, stop, release=True, step_at=None):
+def loop_deck(corner, coarse, preset_word, first_edge, stop, release=True, step_at=None, edges=None,
+              start_fine=False, name="loop"):
     step = 1 / TARGET / STEPS_PER_CYCLE
     fine = " + ".join(f"v(f{unit})" for unit in range(FINE_UNITS))
     return f"""* closed loop on transistors
@@ -315,9 +396,9 @@ def loop_deck(corner, coarse, preset_word, first_edge, stop, release=True, step_
 {supplies(corner.vdd)}
 {tank()}
 {blocks()}
-{reference(corner.vdd, first_edge, stop, step_at, STEP)}
+{reference(corner.vdd, first_edge, stop, step_at, STEP, edges)}
 {restart(corner.vdd)}
-{logic(coarse, preset_word, release)}
+{logic(coarse, preset_word, release, start_fine)}
 {start_conditions(corner.vdd, coarse, preset_word >> 7)}
 * fine code probe, not part of the loop
 bcount fine_count 0 v=({fine})/{corner.vdd}
@@ -327,24 +408,11 @@ bcount fine_count 0 v=({fine})/{corner.vdd}
 set num_threads=1
 optran 1 1 1 20p 4n 0
 tran {step:.4g} {stop:.4g}
-wrdata {'loop' if release else 'timing'}.dat v(ref) v(q4) v(ck_div) v(fine_count) i(vanalog) v(fine_gear)
+wrdata {name}.dat v(ref) v(q4) v(ck_div) v(fine_count) i(vanalog) v(fine_gear) v(early)
 rusage totiter traniter tranpoints
 .endc
 .end
 """
-
-
-def model_response(centre, gain, preset_word, result):
-    """The model's start from the transistor run's presets and start error, over the same edges.
-
-    Its tank is the chosen band's two oscillator runs. The divider's delay
-    moves every edge alike, so it is left at zero, and phases are measured
-    from the settled phase, so the detector's offset drops out too. This
-    start is plotted beside the transistors' own and is not the row."""
-    frequency = TARGET + (centre - PRESET_CODE) * gain
-    parameters = LoopParameters(band_tank(frequency, gain, PRESET_CODE), 0, 0.0, 0.0, RETIME_DELAY)
-    return figures.start_response(parameters, result.start_error, preset_word / 128, result.phases.size,
-                                  JUDGED_CYCLES + 1)
 
 
 def fitted_model(corner):
@@ -359,44 +427,50 @@ def main():
     corner = Corner.from_environment()
     if not COSIM.exists():
         raise SimulationError(f"{COSIM} is missing; run 'make cosim' first")
+    deck_ns = 0.0
 
-    # The oscillator deck's fit can lie 0.4 unit from the word at which the
-    # loop deck runs at the target: at ss_cold the oscillator is still
-    # settling in the fit's window, and at ff_cold the divider, snapshot,
-    # detector and retime move the loop deck's DCO. The middle gear does not
-    # walk that off within the run, so the integrator is preset to the loop
-    # deck's own word, read with the presets held. txpll_top leaves
-    # acquisition at the loop monitor's mean word, which the logic bench puts
-    # within about 0.04 unit of the one it needs.
-    coarse, fitted, gain = choose_band(corner)
-    held = int(round(fitted * 128))
-    first_edge, (time, clock, level) = plan_reference(corner, coarse, held)
-    centre = lockcheck.deck_centre(time, clock, level, FREQUENCY_FROM, held >> 7, gain, TARGET)
-    if not 4 <= centre <= 11:
-        raise SimulationError(f"the loop deck puts {TARGET:.4g} Hz at fine code {centre:.2f}")
-    preset_word = int(round(centre * 128))
-
-    # The judged window ends where the run without the step ended, and REF
-    # steps at its next edge
-    judged_end = RESET_RELEASE + LOOP_CYCLES / REFERENCE
-    step_at = first_edge + np.ceil((judged_end - first_edge) * REFERENCE) / REFERENCE
-    stop = step_at + (STEP_CYCLES + 1.5) / REFERENCE
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         fitting = pool.submit(fitted_model, corner)
-        run(loop_deck(corner, coarse, preset_word, first_edge, stop, step_at=step_at), corner.folder, "loop")
+
+        # Presets from the held deck. The oscillator deck's fit lies up to 0.4
+        # unit from the word at which the loop deck runs at the target, and the
+        # detector flips 4 to 9 ps from its bench's flip point in the loop, so
+        # both are read in the loop deck itself.
+        coarse, fitted, gain = choose_band(corner)
+        held = int(round(fitted * 128))
+        placement = place(corner, coarse, held)
+        centre, flip = deck_timing(corner, coarse, held, placement, gain)
+        deck_ns += (PLACEMENT_CYCLES + TIMING_CYCLES) / REFERENCE * 1e9
+        if not 4 <= centre <= 11:
+            raise SimulationError(f"the loop deck puts {TARGET:.4g} Hz at fine code {centre:.2f}")
+        preset_word = int(round(centre * 128))
+
+        # Closed loop, started in lock in the fine gear with ckv32 START_PHASE
+        # late of the flip point; the judged window, then the REF step
+        first_edge = placement.source_edge(3, flip + START_PHASE)
+        while first_edge > RESTART_AT + 1 / REFERENCE:
+            first_edge -= 1 / REFERENCE
+        aligned = placement.source_edge(3, flip + START_PHASE)
+        judged_end = aligned + (START_CYCLES + JUDGED_CYCLES + 0.5) / REFERENCE
+        step_at = aligned + (START_CYCLES + JUDGED_CYCLES + 1) / REFERENCE
+        stop = step_at + (STEP_CYCLES + 1.5) / REFERENCE
+        run(loop_deck(corner, coarse, preset_word, first_edge, stop, step_at=step_at, start_fine=True),
+            corner.folder, "loop")
+        deck_ns += stop * 1e9
         parameters = fitting.result()
-    time, wave = read_table(corner.folder / "loop.dat", ["ref", "q4", "ck_div", "fine_count", "supply", "gear"])
+
+    time, wave = read_table(corner.folder / "loop.dat", WAVES)
     before = time <= judged_end
     result = lockcheck.judge(time[before], wave["ref"][before], wave["q4"][before], wave["ck_div"][before],
                              wave["fine_count"][before], -wave["supply"][before], corner.vdd, JUDGED_CYCLES)
 
-    # the start, against the start model's, over the edges before the judged window
-    start_model = model_response(centre, gain, preset_word, result)
-    compared = result.phases.size - (JUDGED_CYCLES + 1)
-    start_agreement = spectra.agreement_pct(start_model[:compared], result.response[:compared], result.start_error)
-    np.savetxt(corner.folder / "start_response.txt",
-               np.column_stack((np.arange(start_model.size), result.response * 1e12, start_model * 1e12)),
-               header="edge transistor_ps model_ps, from the settled phase", fmt="%.3f")
+    # The first START_CYCLES after the start: every count right, and the
+    # phase moving back towards where it settles
+    start = lockcheck.start_cycles(time, wave["ref"], wave["q4"], wave["ck_div"], corner.vdd,
+                                   aligned + placement.ref_delay, result.settled_phase, START_CYCLES)
+
+    # Settling run on the fitted model from the presets with a phase error
+    settled = settling.settle(parameters, SETTLE_PHASE, SETTLE_CYCLES, JUDGED_CYCLES)
 
     # REF step in the fine gear, against the fitted model's
     stepped = lockcheck.step_response(time, wave["ref"], wave["q4"], corner.vdd, step_at, STEP, JUDGED_CYCLES,
@@ -408,25 +482,32 @@ def main():
                header=f"cycle transistor_ps model_ps, ckv32 phase after REF stepped by {STEP * 1e12:g} ps",
                fmt="%.3f")
     transistor_fine = fine_from is not None and fine_from <= stepped.first_judged_edge
+    locked = result.locked and start.counts_ok and start.corrected and settled.locked
 
     print(f"preset_coarse = {coarse}")
     print(f"preset_fine = {centre:.3f}")
     print(f"oscillator_fine = {fitted:.3f}")
     print(f"fine_gain_mhz = {gain / 1e6:.4f}")
+    print(f"deck_flip_ps = {flip * 1e12:.2f}")
     print(f"start_phase_ps = {result.start_phase * 1e12:.2f}")
     print(f"settled_phase_ps = {result.settled_phase * 1e12:.2f}")
-    print(f"start_error_ps = {result.start_error * 1e12:.2f}")
-    print(f"start_ratio = {result.start_ratio:.2f}")
+    print(f"start_error_ps = {start.start_error * 1e12:.2f}")
+    print(f"start_correction_ps = {start.correction * 1e12:.2f}")
+    print(f"start_counts_ok = {int(start.counts_ok)}")
     print(f"phase_pp_ps = {result.phase_pp * 1e12:.2f}")
     print(f"phase_drift_ps = {result.phase_drift * 1e12:.2f}")
     print(f"mean_fine_code = {result.mean_code:.3f}")
     print(f"counts_ok = {int(result.counts_ok)}")
     print(f"power_mw = {result.power * 1e3:.3f}")
-    print(f"start_agreement_pct = {start_agreement:.2f}")
     print(f"fine_gear_from_ns = {fine_from * 1e9 if fine_from is not None else float('nan'):.1f}")
+    print(f"settle_fine_from = {settled.fine_from if settled.fine_from is not None else -1}")
+    print(f"settle_phase_pp_ps = {settled.phase_pp * 1e12:.2f}")
+    print(f"settle_drift_ps = {settled.phase_drift * 1e12:.2f}")
+    print(f"settle_locked = {int(settled.locked)}")
     print(f"step_fine_gear = {int(transistor_fine)}")
     print(f"model_step_fine_gear = {int(model_fine)}")
-    print(f"locked = {int(result.locked)}")
+    print(f"deck_ns = {deck_ns:.0f}")
+    print(f"locked = {int(locked)}")
 
     # A response in which either loop left the fine gear is not the fine gear's
     if transistor_fine and model_fine:

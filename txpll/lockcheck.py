@@ -161,3 +161,45 @@ def fine_gear_since(time, ckv32, gear, vdd, until):
         return None
     low = np.flatnonzero(~fine)
     return float(clock_edges[low[-1] + 1] if low.size else clock_edges[0])
+
+
+@dataclass
+class StartResult:
+    counts: np.ndarray
+    start_error: float
+    correction: float
+
+    @property
+    def counts_ok(self):
+        return bool(np.all(self.counts == DIVISION))
+
+    @property
+    def corrected(self):
+        """Whether the phase moved back against the start error."""
+        return bool(self.start_error * self.correction < 0)
+
+
+def start_cycles(time, ref, ckv32, ck_div, vdd, first_ref, settled_phase, cycles):
+    """Counts and the phase's correction over the cycles reference cycles from the REF edge at first_ref.
+
+    The start error is the phase at that edge less the settled phase, and the
+    correction is the mean phase over the second half of the cycles less the
+    phase at that edge, so a loop that corrects gives the two opposite signs."""
+    if cycles < 2:
+        raise MeasurementError(f"a start of {cycles} cycles shows no correction")
+    time = np.asarray(time, dtype=float)
+    level = vdd / 2
+    ref_edges = crossings(time, ref, level, "rise")
+    clock_edges = crossings(time, ckv32, level, "rise")
+    dco_edges = crossings(time, ck_div, level, "rise")
+    if ref_edges.size < 2:
+        raise MeasurementError("too few REF edges for the start")
+    period = np.median(np.diff(ref_edges))
+    first = int(np.argmin(np.abs(ref_edges - first_ref)))
+    if abs(ref_edges[first] - first_ref) > period / 4 or first + cycles >= ref_edges.size:
+        raise MeasurementError(f"the run holds no {cycles} REF cycles from {first_ref:.4g} s")
+    edges = ref_edges[first:first + cycles + 1]
+    phases = phase_errors(edges, clock_edges, period / 2)
+    counts = cycle_counts(edges, dco_edges)
+    return StartResult(counts, float(phases[0] - settled_phase),
+                       float(np.mean(phases[-(cycles // 2):]) - phases[0]))
