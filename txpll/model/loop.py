@@ -1,6 +1,7 @@
 """Edge-by-edge model of the bang-bang loop around the LC tank."""
 
-from dataclasses import dataclass, field
+import copy
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 
@@ -142,6 +143,15 @@ def band_tank(frequency, gain, code, span=3, inductance=COIL_INDUCTANCE):
     return TankParameters(inductance, low - code * unit, (unit,) * COARSE_BITS, (unit,) * FINE_UNITS)
 
 
+def centred_tank(tank, coarse_code, code, frequency):
+    """The tank with its fixed part moved so that the band runs at frequency at a fractional fine code.
+
+    The inductance, the coarse and fine steps and the units' mismatch stay as
+    they are, so the band keeps its fine gain."""
+    wanted = 1 / (tank.inductance * (2 * np.pi * frequency) ** 2)
+    return replace(tank, fixed=tank.fixed + wanted - float(word_capacitance(tank, coarse_code, code)))
+
+
 def _pattern_periods(tank, coarse_code):
     """Tank period for each of the 65536 unit patterns."""
     patterns = np.arange(1 << FINE_UNITS)
@@ -155,6 +165,21 @@ def _word_periods(tank, coarse_code):
     """Tank period for each 4.7 tuning word, as a continuous code with no mismatch."""
     capacitance = word_capacitance(tank, coarse_code, np.arange(1 << 11) / WORD_UNIT)
     return 2 * np.pi * np.sqrt(tank.inductance * capacitance)
+
+
+@dataclass(frozen=True)
+class LogicState:
+    """The logic just before one ckv32 edge.
+
+    logic has taken every edge before this one. bank is the f_sel pattern
+    that the retime flops hold from the edge before, with bank_word its
+    tuning word, and early is the detector's decision at the edge before,
+    which the logic takes at this edge."""
+
+    logic: LoopLogic
+    bank: int
+    bank_word: int
+    early: int
 
 
 @dataclass
@@ -201,28 +226,37 @@ def _cycle_periods(old, new, switch, count=DIVISION):
 
 
 def simulate(parameters, reference_offsets, sources=NOISELESS, seed=1, start_error=0.0, preset_code=None,
-             dither=True, open_loop=False, start_fine=False):
+             dither=True, open_loop=False, start_fine=False, state=None, forced=()):
     """Run the loop for one reference cycle per entry of reference_offsets (REF edge deviations, s).
 
     The logic starts from reset with its integrator preset to preset_code
     (the band's centre code by default) and the fine bank at the preset's
     integer part, in the acquisition gear or with start_fine in the fine gear.
-    ckv32 starts start_error after the detector's flip point.
-    With open_loop the filter's gains are zero, so the word stays at the
-    preset and only the modulator and DWA move the bank."""
+    Given a LogicState it starts from that state instead, which it leaves
+    untouched. ckv32 starts start_error after the detector's flip point.
+    The logic takes the decisions in forced in place of the detector's at
+    the first edges. With open_loop the filter's gains are zero, so the word
+    stays at the preset and only the modulator and DWA move the bank."""
     reference_offsets = np.asarray(reference_offsets, dtype=float)
     cycles = reference_offsets.size
     tank = parameters.tank
     period = parameters.dco_period
     rng = np.random.default_rng(seed)
+    forced = [int(bool(decision)) for decision in forced]
+    if len(forced) > cycles:
+        raise ValueError(f"{len(forced)} forced decisions for a run of {cycles} cycles")
 
-    if preset_code is None:
-        preset_code = centre_code(tank, parameters.coarse_code, 1 / period)
+    if state is None:
         if preset_code is None:
-            raise ValueError("the band does not reach the target")
-    preset = int(round(preset_code * WORD_UNIT))
-    gains = Gains(0, 0, 0, 0, 0) if open_loop else parameters.gains
-    logic = LoopLogic(parameters.coarse_code, preset, gains=gains, dither=dither, start_fine=start_fine)
+            preset_code = centre_code(tank, parameters.coarse_code, 1 / period)
+            if preset_code is None:
+                raise ValueError("the band does not reach the target")
+        preset = int(round(preset_code * WORD_UNIT))
+        gains = Gains(0, 0, 0, 0, 0) if open_loop else parameters.gains
+        logic = LoopLogic(parameters.coarse_code, preset, gains=gains, dither=dither, start_fine=start_fine)
+    else:
+        logic = copy.deepcopy(state.logic)
+        preset = logic.integ_preset
 
     # noise drawn up front, one stream each
     reference_noise = sources.reference * rng.standard_normal(cycles)
@@ -248,13 +282,19 @@ def simulate(parameters, reference_offsets, sources=NOISELESS, seed=1, start_err
     old_word = np.empty(cycles, dtype=int)
     new_word = np.empty(cycles, dtype=int)
 
-    bank = logic.f_sel
-    bank_word = preset & ~(WORD_UNIT - 1)
-    waiting, waiting_word = bank, bank_word
+    if state is None:
+        bank = logic.f_sel
+        bank_word = preset & ~(WORD_UNIT - 1)
+        waiting, waiting_word = bank, bank_word
+        previous_early = 0
+    else:
+        bank, bank_word = state.bank, state.bank_word
+        waiting = logic.f_sel
+        waiting_word = logic.word if logic.word is not None else preset & ~(WORD_UNIT - 1)
+        previous_early = int(state.early)
     first = parameters.pd_offset + start_error - parameters.divider_delay
     dco_time = first
     offset, resolution = parameters.pd_offset, parameters.pd_resolution
-    previous_early = 0
     for k in range(cycles):
         clock[k] = dco_time + parameters.divider_delay + divider_noise[k]
 
@@ -273,6 +313,8 @@ def simulate(parameters, reference_offsets, sources=NOISELESS, seed=1, start_err
         decision = int(skew > 0)
         if resolution > 0 and abs(skew) < resolution / 2:
             decision = int(coin[k])
+        if k < len(forced):
+            decision = forced[k]
         early[k] = previous_early = decision
 
         # this cycle's 32 DCO periods, the bank switching at the retime point
