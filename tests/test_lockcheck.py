@@ -232,3 +232,155 @@ def test_gear_read_past_the_run_fails():
     short = time < edges[-1] + 2e-9
     with pytest.raises(MeasurementError):
         lockcheck.fine_gear_since(time[short], ckv32[short], gear[short], VDD, edges[-1])
+
+
+# Edges for the replay and the in-loop gain
+
+def held_levels(time, edges, values, delay):
+    """A waveform that takes values[n] delay after edge n and holds it to the next."""
+    place = np.searchsorted(edges + delay, time, side="right") - 1
+    return np.where(place >= 0, np.asarray(values, dtype=float)[np.maximum(place, 0)], 0.0)
+
+
+def edge_run(phases, decisions, counts, step=0.0, step_from=None):
+    """REF every period from 10.1 ns, stepped by step from edge step_from on; ckv32 at the given
+    phases against the unstepped REF; the detector's output and the fine count set after each edge."""
+    cycles = len(phases)
+    time = np.arange(0, (cycles + 2) * REF_PERIOD, 2e-12)
+    nominal = np.arange(1, cycles + 1) * REF_PERIOD + 0.1e-9
+    ref_edges = nominal + (np.where(np.arange(cycles) >= step_from, step, 0.0) if step_from is not None else 0.0)
+    clock_edges = nominal + np.asarray(phases)
+    early = VDD * held_levels(time, clock_edges, decisions, 0.3e-9)
+    fine = held_levels(time, clock_edges, counts, 0.35e-9)
+    step_at = nominal[step_from] - 0.1e-9 if step_from is not None else None
+    return time, clock(time, ref_edges, REF_PERIOD), clock(time, clock_edges, REF_PERIOD), early, fine, step_at
+
+
+@pytest.mark.parametrize("step", [4e-12, -4e-12])
+def test_loop_edges_from_the_release_with_the_step(step):
+    rng = np.random.default_rng(4)
+    phases = rng.normal(-9e-12, 1e-12, 16)
+    decisions = rng.integers(0, 2, 16)
+    counts = rng.integers(4, 9, 16)
+    time, ref, ckv32, early, fine, step_at = edge_run(phases, decisions, counts, step, 10)
+    release = 2.5 * REF_PERIOD
+    edges = lockcheck.loop_edges(time, ref, ckv32, early, fine, VDD, release, step_at, step)
+    assert edges.phases.size == 14
+    assert edges.phases == pytest.approx(phases[2:], abs=0.05e-12)
+    assert np.array_equal(edges.decisions, decisions[2:])
+    assert edges.counts == pytest.approx(counts[2:])
+    assert edges.step_edge == 8
+    assert edges.skews[8:] == pytest.approx(phases[10:] - step, abs=0.05e-12)
+    assert edges.skews[:8] == pytest.approx(phases[2:10], abs=0.05e-12)
+
+
+def test_loop_edges_without_a_step():
+    phases = np.full(8, 5e-12)
+    time, ref, ckv32, early, fine, _ = edge_run(phases, np.ones(8), np.full(8, 6))
+    edges = lockcheck.loop_edges(time, ref, ckv32, early, fine, VDD, 0.0)
+    assert edges.step_edge is None and edges.phases.size == 8
+    assert edges.skews == pytest.approx(phases, abs=0.05e-12)
+
+
+def test_loop_edges_need_their_edges():
+    time, ref, ckv32, early, fine, step_at = edge_run(np.zeros(8), np.ones(8), np.full(8, 6), 4e-12, 5)
+    with pytest.raises(MeasurementError):
+        lockcheck.loop_edges(time, ref, ckv32, early, fine, VDD, 7 * REF_PERIOD)
+    with pytest.raises(MeasurementError):
+        lockcheck.loop_edges(time, ref, ckv32, early, fine, VDD, 0.0, time[-1] + REF_PERIOD, 4e-12)
+    slipped = clock(time, np.arange(1, 11) * 0.8 * REF_PERIOD + 0.1e-9, 0.8 * REF_PERIOD)
+    with pytest.raises(MeasurementError):
+        lockcheck.loop_edges(time, ref, slipped, early, fine, VDD, 0.0)
+
+
+@pytest.mark.parametrize("flip", [-7.9e-12, -16.3e-12])
+def test_flip_point_splits_the_decisions(flip):
+    phases = flip + np.linspace(-1.2e-12, 1.0e-12, 23)
+    order = np.random.default_rng(2).permutation(23)
+    decisions = (phases > flip + 0.05e-12).astype(int)
+    found = lockcheck.flip_point(phases[order], decisions[order])
+    assert found.misses == 0
+    assert found.phase == pytest.approx(flip + 0.05e-12, abs=0.06e-12)
+    assert found.gap == pytest.approx(0.1e-12, rel=0.01)
+
+
+def test_flip_point_with_one_stray_decision():
+    phases = np.linspace(-3e-12, 3e-12, 31)
+    decisions = (phases > 0.5e-12).astype(int)
+    decisions[3] = 1
+    found = lockcheck.flip_point(phases, decisions)
+    assert found.misses == 1
+    assert found.phase == pytest.approx(0.5e-12, abs=0.11e-12)
+
+
+@pytest.mark.parametrize("garble", ["inverted", "one_sided", "nan", "length", "value"])
+def test_flip_point_refuses_garbled_decisions(garble):
+    phases = np.linspace(-3e-12, 3e-12, 20)
+    decisions = (phases > 0).astype(int)
+    if garble == "inverted":
+        decisions = 1 - decisions
+    elif garble == "one_sided":
+        decisions[:] = 1
+    elif garble == "nan":
+        phases[4] = np.nan
+    elif garble == "length":
+        decisions = decisions[:-1]
+    else:
+        decisions[4] = 2
+    with pytest.raises(MeasurementError):
+        lockcheck.flip_point(phases, decisions)
+
+
+def test_unit_cycle_gain_from_megahertz():
+    assert lockcheck.unit_cycle_gain(1e6) == pytest.approx(3.125e-12)
+    assert lockcheck.unit_cycle_gain(0.4645e6) == pytest.approx(1.4516e-12, abs=1e-16)
+
+
+def counted_phases(gain, share, balance, cycles=120, noise=0.0, seed=5):
+    """Phases of a DCO that answers its counts with the given gain, share before the switch and balance."""
+    rng = np.random.default_rng(seed)
+    counts = rng.integers(4, 9, cycles).astype(float)
+    phases = np.zeros(cycles)
+    phases[1] = -9e-12
+    for k in range(1, cycles - 1):
+        phases[k + 1] = phases[k] + gain * ((1 - share) * counts[k] + share * counts[k - 1] - balance)
+    return phases + noise * rng.standard_normal(cycles), counts
+
+
+@pytest.mark.parametrize("gain, share, balance", [(1.476e-12, 0.1, 6.047), (2.952e-12, 0.1, 6.047),
+                                                  (1.244e-12, 0.9, 7.5), (1.093e-12, 0.12, 8.6)])
+def test_in_loop_gain_of_known_sequences(gain, share, balance):
+    phases, counts = counted_phases(gain, share, balance)
+    found = lockcheck.in_loop_gain(phases, counts)
+    assert found.gain == pytest.approx(gain, rel=1e-9)
+    assert found.share == pytest.approx(share, abs=1e-9)
+    assert found.balance == pytest.approx(balance, abs=1e-9)
+    assert found.residual < 1e-20 and found.cycles == 118
+    assert found.fine_gain == pytest.approx(gain / 3.125e-12 * 1e6)
+
+
+def test_in_loop_gain_through_phase_noise():
+    phases, counts = counted_phases(1.476e-12, 0.1, 6.047, cycles=400, noise=0.02e-12)
+    found = lockcheck.in_loop_gain(phases, counts)
+    assert found.gain == pytest.approx(1.476e-12, rel=0.01)
+    assert found.share == pytest.approx(0.1, abs=0.01)
+    assert found.balance == pytest.approx(6.047, abs=0.005)
+    # each change carries two phase reads
+    assert found.residual == pytest.approx(0.02e-12 * np.sqrt(2), rel=0.15)
+
+
+@pytest.mark.parametrize("garble", ["sign", "flat", "short", "nan", "length"])
+def test_in_loop_gain_refuses_garbled_input(garble):
+    phases, counts = counted_phases(1.476e-12, 0.1, 6.047)
+    if garble == "sign":
+        phases = -phases
+    elif garble == "flat":
+        counts[:] = 6
+    elif garble == "short":
+        phases, counts = phases[:11], counts[:11]
+    elif garble == "nan":
+        counts[7] = np.nan
+    else:
+        counts = counts[:-1]
+    with pytest.raises(MeasurementError):
+        lockcheck.in_loop_gain(phases, counts)

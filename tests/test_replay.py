@@ -3,7 +3,8 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from test_model import loop
+from test_model import loop, unit_gain
+from txpll import lockcheck
 from txpll.loop_reference import Gains
 from txpll.measure import MeasurementError
 from txpll.model import figures
@@ -166,3 +167,19 @@ def test_gains_must_agree(stepped, replayed):
 def test_too_many_forced_decisions_fail():
     with pytest.raises(ValueError):
         simulate(loop(), np.zeros(5), forced=[1] * 6)
+
+
+def test_in_loop_fit_of_the_model_gives_its_own_tank(stepped):
+    # Tank gain by hand, and the switching point at the divider and retime
+    # delays, 0.75 ns of the 10 ns cycle
+    _, centre, _, run, bank = stepped
+    settled = slice(STEP_EDGE - 200, STEP_EDGE)
+    found = lockcheck.in_loop_gain(run.clock[settled], bank[settled])
+    assert found.gain == pytest.approx(unit_gain(), rel=1e-3)
+    assert found.share == pytest.approx(0.075, abs=1e-3)
+    assert found.balance == pytest.approx(centre, abs=1e-3)
+    assert found.residual < 1e-15
+
+    # the logic's own count, a cycle ahead of the bank, fits far worse
+    ahead = lockcheck.in_loop_gain(run.clock[settled], run.counts[settled])
+    assert ahead.residual > 100 * found.residual
