@@ -3,6 +3,7 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
+from test_lockcheck import VDD, clock, held_levels
 from test_model import loop, unit_gain
 from txpll import lockcheck
 from txpll.loop_reference import Gains
@@ -183,3 +184,32 @@ def test_in_loop_fit_of_the_model_gives_its_own_tank(stepped):
     # the logic's own count, a cycle ahead of the bank, fits far worse
     ahead = lockcheck.in_loop_gain(run.clock[settled], run.counts[settled])
     assert ahead.residual > 100 * found.residual
+
+
+def test_bench_chain_on_model_waveforms_gives_back_the_model_step():
+    # The model's run drawn as the loop deck's waveforms, from the release
+    # 1 ns before its first ckv32 edge, with the step at edge 120
+    parameters = loop()
+    step_edge, period, first = 120, parameters.reference_period, 20e-9
+    run = simulate(parameters, stepped_reference(step_edge + WINDOW, STEP, step_edge))
+    preset = int(round(centre_code(parameters.tank, parameters.coarse_code, 1 / parameters.dco_period) * 128))
+    bank = np.concatenate(([preset >> 7], run.counts[:-1]))
+    grid = first + np.arange(step_edge + WINDOW) * period
+    ref_edges, clock_edges = grid + run.reference, grid + run.clock
+    time = np.arange(0, grid[-1] + 2 * period, 2e-12)
+    waves = (clock(time, ref_edges, period), clock(time, clock_edges, period),
+             VDD * held_levels(time, clock_edges, run.early, 0.3e-9), held_levels(time, clock_edges, bank, 0.35e-9))
+
+    edges = lockcheck.loop_edges(time, *waves, VDD, first - 1e-9, grid[step_edge] - 0.1e-9, STEP)
+    assert edges.step_edge == step_edge
+    fine = slice(60, step_edge)
+    flip = lockcheck.flip_point(edges.skews[fine], edges.decisions[fine])
+    assert flip.misses == 0 and abs(flip.phase - parameters.pd_offset) < flip.gap
+    fit = lockcheck.in_loop_gain(edges.phases[fine], edges.counts[fine])
+    replayed = replay.replay(parameters.coarse_code, preset, False, edges.decisions, edges.counts)
+    response, held = replay.step_response(parameters, replayed, edges.step_edge,
+                                          edges.phases[edges.step_edge] - flip.phase, fit.balance, STEP, BEFORE,
+                                          WINDOW)
+    free = run.clock[step_edge:] - np.mean(run.clock[step_edge - BEFORE:step_edge])
+    assert held
+    assert np.max(np.abs(response - free)) < 0.02e-12
