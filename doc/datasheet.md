@@ -167,7 +167,8 @@ The edge-by-edge model (`txpll/model`) runs the loop one DCO edge at a time. Eac
 | Drift hold | Degrees of warming and of cooling that the fine bank absorbs from the worst landings of the lock sweep (the lowest and highest mean fine code at which a case locked, in the band that it kept) to the loss-of-lock limit (4 or 11). The drift is measured at the corner by two DCO runs at the band and fine code 8, at the corner's temperature and 20 degrees away (20 degrees below at ss_hot). |
 | Phase step | REF is stepped by 10 ps in the fine gear after lock, in the model alone. The response is the ckv32 phase at the 40 reference edges from the step on, measured from its mean over the 20 cycles before the step. |
 | Start response | The loop bench starts the transistor loop from reset with preset codes and ckv32 about 30 ps late of the detector's flip point, in the acquisition gear. The integrator's preset is the fine code at which the loop deck runs at 3.2 GHz, from its mean ckv32 frequency over the whole periods from 300 to 400 ns of a run with the presets held, and the oscillator deck's fine gain. The response is the ckv32-minus-REF phase at each ckv32 edge from the first after the divider restart, less its mean over the last 21 edges before the judged window's end. The model runs the same start on a tank of equal units through the loop bench's two oscillator runs of the band (fine codes 8 and 11). It is plotted and printed (`start_agreement_pct`), and is not a row. |
-| Agreement | After the judged window the loop bench steps REF 4 ps later and records the ckv32 phase at the 40 reference edges from the step on, against where REF would have been, less its mean over the 20 cycles before the step. The model fitted at that corner (its tank and band, the divider's ripple delay and the detector's flip point, from the block decks) takes the same step in its fine gear, noiseless. Agreement is the rms difference of the two responses after a running mean over 8 edges, divided by the step, in percent. It is given only if both loops held the fine gear from the judged window's start to the step's end. |
+| Agreement | After the judged window the loop bench steps REF 4 ps later and records the ckv32 phase at the 40 reference edges from the step on, against where REF would have been, less its mean over the 20 cycles before the step. How fast one step is answered depends on where the integrator's limit cycle, the modulator, the LFSR and the DWA pointer stand when it comes, so the model fitted at that corner (its tank, the divider's ripple delay and the detector's flip point, from the block decks) takes the step from the transistor loop's own state, noiseless. The bench reads the detector's decision and the fine count half a ckv32 period after every edge from the logic's release, and replays the decisions through the Python reference of the logic from the same presets. The replay must give the measured fine count in every cycle, or no agreement is given. The model starts 20 edges ahead of the step from the replayed state, its logic takes the transistor loop's decisions up to the step, and from the step on its own detector decides. Its ckv32 meets the step as far from its flip point as the transistor's stands from the flip point that the run's own decisions give, and its band is moved, keeping its fine gain, to run at 3.2 GHz at the balance of the in-loop fit. Both the flip point and the balance come from the fine gear's cycles before the step. Agreement is the rms difference of the two responses after a running mean over 8 edges, divided by the step, in percent. It is given only if both loops held the fine gear from the judged window's start to the step's end. |
+| In-loop gain | A fit over the transistor loop's cycles in the fine gear of each cycle's change of ckv32 phase to the fine count of that cycle after the bank's switching point and of the cycle before ahead of it, less a balance. It gives the gain in ps for one unit held over one reference cycle, the share of the cycle before the switch, the balance (the fine count at which the phase holds still) and the rms residual. At 3.2 GHz and a 10 ns reference cycle a fine gain of 1 MHz a unit is 3.125 ps a unit-cycle. |
 | Integrated jitter | Rms jitter of the ck_ser edges from 10 kHz to 50 MHz with every random source in, over 65536 reference cycles after 1500 to settle, its density averaged over seeds 1, 2 and 3. A record that leaves the fine gear is not a lock figure and is dropped, and the bench prints how many records it used and dropped. |
 | Part of a random source | What the source adds in quadrature to the noiseless run when it runs alone, with the same seeds and record. A negative part means that the source left the loop quieter than the noiseless run. |
 | Lock records | Two runs of 131072 reference cycles after 1500 to settle, with every random source in, the second with the DCO's 1/f^3 corner tripled. An exit is a step from the fine gear to the middle gear. A drop is a 64-cycle window whose mean fine code lies outside 4 to 11, whose summed count lies more than 2 from 2048, or in which a run of 64 words at a clamp ends. Row lock_drops is the sum of exits and drops over both records. |
