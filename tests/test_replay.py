@@ -51,6 +51,16 @@ def test_replay_repeats_the_model_logic(stepped, replayed):
     assert len(replayed.states) == replayed.edges + 1
 
 
+def test_fine_gear_from_the_replay(stepped, replayed):
+    run = stepped[3]
+    first = int(np.flatnonzero(~run.fine_gear[:STEP_EDGE])[-1] + 1)
+    assert replayed.fine_from(STEP_EDGE) == first
+    assert replayed.fine_from(first) is None
+    assert replayed.fine_from(first + 1) == first
+    with pytest.raises(MeasurementError):
+        replayed.fine_from(replayed.edges + 1)
+
+
 @pytest.mark.parametrize("shift", [1, -1])
 def test_decisions_one_edge_off_fail(stepped, shift):
     parameters, _, preset, run, bank = stepped

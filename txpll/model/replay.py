@@ -40,6 +40,17 @@ class Replay:
     def edges(self):
         return self.decisions.size
 
+    def fine_from(self, until):
+        """The edge from which the filter was in the fine gear after every edge up to until - 1, or None
+        if it was not after that one."""
+        if not 1 <= until <= self.edges:
+            raise MeasurementError(f"edge {until} lies outside the replay's {self.edges} edges")
+        gear = self.fine_gear[:until]
+        if not gear[-1]:
+            return None
+        coarser = np.flatnonzero(~gear)
+        return int(coarser[-1] + 1) if coarser.size else 0
+
 
 def _decisions(decisions):
     decisions = np.asarray(decisions)
