@@ -175,9 +175,11 @@ def test_gains_must_agree(stepped, replayed):
         replay.step_response(other, replayed, STEP_EDGE, 0.0, centre, STEP, BEFORE, WINDOW)
 
 
-def test_too_many_forced_decisions_fail():
+def test_too_many_forced_decisions_or_a_second_preset_fail(replayed):
     with pytest.raises(ValueError):
         simulate(loop(), np.zeros(5), forced=[1] * 6)
+    with pytest.raises(ValueError):
+        simulate(loop(), np.zeros(5), state=replayed.states[10], preset_code=7.0)
 
 
 def test_in_loop_fit_of_the_model_gives_its_own_tank(stepped):

@@ -255,6 +255,8 @@ def simulate(parameters, reference_offsets, sources=NOISELESS, seed=1, start_err
         gains = Gains(0, 0, 0, 0, 0) if open_loop else parameters.gains
         logic = LoopLogic(parameters.coarse_code, preset, gains=gains, dither=dither, start_fine=start_fine)
     else:
+        if open_loop or preset_code is not None:
+            raise ValueError("a run from a logic state takes that state's presets and gains")
         logic = copy.deepcopy(state.logic)
         preset = logic.integ_preset
 
