@@ -11,7 +11,7 @@ import numpy as np
 
 from txpll import dco, detector, divider, lockcheck, pd, settling
 from txpll.measure import MeasurementError, crossings, frequency
-from txpll.model import figures, spectra
+from txpll.model import replay, spectra
 from txpll.model.loop import RETIME_DELAY, LoopParameters
 from txpll.spice import KIT_CELLS, ROOT, Corner, SimulationError, read_table, run
 
@@ -264,6 +264,19 @@ xref_b ref_n 0 0 vddi vddi ref sky130_fd_sc_hd__inv_4
 """
 
 
+def dco_enable(vdd):
+    """The DCO enabled at the start, with the bias already settled, as the sequencer does after its bias wait.
+
+    The enable fires the core's start-up bypass, which carries the charge
+    that the tank's first swings pump onto the tail gate. With the enable
+    tied high the tail gate recovers through its filter alone, and the deck's
+    frequency crept for some 300 ns at ss_cold."""
+    return f"""* DCO enable
+vdco_enable_source dco_enable_n 0 pwl(0 {vdd} 50p {vdd} 100p 0)
+xdco_enable dco_enable_n 0 0 vddi vddi dco_en sky130_fd_sc_hd__inv_2
+"""
+
+
 def restart(vdd):
     """The divider restart, held from power-up and released once the tank runs.
 
@@ -394,7 +407,8 @@ def loop_deck(corner, coarse, preset_word, first_edge, stop, release=True, step_
 {corner.includes("circuits/dco_core.spice")}
 .include {KIT_CELLS}
 {supplies(corner.vdd)}
-{tank()}
+{tank(en="dco_en")}
+{dco_enable(corner.vdd)}
 {blocks()}
 {reference(corner.vdd, first_edge, stop, step_at, STEP, edges)}
 {restart(corner.vdd)}
@@ -471,12 +485,28 @@ def main():
 
     # Settling run on the fitted model from the presets with a phase error
     settled = settling.settle(parameters, SETTLE_PHASE, SETTLE_CYCLES, JUDGED_CYCLES)
+    np.savetxt(corner.folder / "settling.txt", np.column_stack((np.arange(SETTLE_CYCLES), settled.phases * 1e12)),
+               header="cycle model_ps, ckv32 minus REF from the detector's flip point, settling run", fmt="%.3f")
 
-    # REF step in the fine gear, against the fitted model's
+    # REF step in the fine gear. The model answers it from the transistor
+    # loop's own logic state at the step, replayed from the presets through
+    # the decisions that the logic took, with ckv32 where the transistor's
+    # stood against the flip point in the loop.
     stepped = lockcheck.step_response(time, wave["ref"], wave["q4"], corner.vdd, step_at, STEP, JUDGED_CYCLES,
                                       STEP_CYCLES)
     fine_from = lockcheck.fine_gear_since(time, wave["q4"], wave["gear"], corner.vdd, stepped.last_edge)
-    model, model_fine = figures.fine_step_response(parameters, STEP, JUDGED_CYCLES, STEP_CYCLES)
+    edges = lockcheck.loop_edges(time, wave["ref"], wave["q4"], wave["early"], wave["fine_count"], corner.vdd,
+                                 RESET_RELEASE + 25e-12, step_at, STEP)
+    replayed = replay.replay(coarse, preset_word, True, edges.decisions, edges.counts)
+    held_from = replayed.fine_from(edges.step_edge)
+    if held_from is None:
+        raise SimulationError("the replayed logic is not in the fine gear at the step")
+    held = slice(held_from, edges.step_edge)
+    loop_flip = lockcheck.flip_point(edges.skews[held], edges.decisions[held])
+    bank = lockcheck.in_loop_gain(edges.phases[held], edges.counts[held])
+    model, model_fine = replay.step_response(parameters, replayed, edges.step_edge,
+                                             edges.phases[edges.step_edge] - loop_flip.phase, bank.balance,
+                                             STEP, JUDGED_CYCLES, STEP_CYCLES)
     np.savetxt(corner.folder / "step_response.txt",
                np.column_stack((np.arange(STEP_CYCLES), stepped.response * 1e12, model * 1e12)),
                header=f"cycle transistor_ps model_ps, ckv32 phase after REF stepped by {STEP * 1e12:g} ps",
@@ -504,6 +534,12 @@ def main():
     print(f"settle_phase_pp_ps = {settled.phase_pp * 1e12:.2f}")
     print(f"settle_drift_ps = {settled.phase_drift * 1e12:.2f}")
     print(f"settle_locked = {int(settled.locked)}")
+    print(f"in_loop_gain_ps = {bank.gain * 1e12:.4f}")
+    print(f"deck_gain_ps = {lockcheck.unit_cycle_gain(gain) * 1e12:.4f}")
+    print(f"in_loop_share = {bank.share:.3f}")
+    print(f"in_loop_balance = {bank.balance:.3f}")
+    print(f"in_loop_residual_ps = {bank.residual * 1e12:.4f}")
+    print(f"loop_flip_ps = {loop_flip.phase * 1e12:.2f}")
     print(f"step_fine_gear = {int(transistor_fine)}")
     print(f"model_step_fine_gear = {int(model_fine)}")
     print(f"deck_ns = {deck_ns:.0f}")

@@ -384,3 +384,43 @@ def test_in_loop_gain_refuses_garbled_input(garble):
         counts = counts[:-1]
     with pytest.raises(MeasurementError):
         lockcheck.in_loop_gain(phases, counts)
+
+
+def start_run(start, correction, dco_per_cycle=32, cycles=12):
+    """A run whose phase steps from start to start + correction halfway through, and the REF edge it starts at."""
+    phase = np.where(np.arange(cycles) < cycles // 2, start, start + correction)
+    time, ref, ckv32, ck_div, _, _ = loop_run(cycles=cycles, phase=phase, dco_per_cycle=dco_per_cycle)
+    return (time, ref, ckv32, ck_div), REF_PERIOD + 0.3e-9
+
+
+@pytest.mark.parametrize("start, correction", [(3e-12, -2e-12), (-3e-12, 2e-12)])
+def test_start_that_moves_back_is_corrected(start, correction):
+    waves, first = start_run(start - 1e-12, correction)
+    result = lockcheck.start_cycles(*waves, VDD, first, -1e-12, 10)
+    assert result.counts_ok
+    assert result.start_error == pytest.approx(start, abs=0.1e-12)
+    assert result.correction == pytest.approx(correction, abs=0.1e-12)
+    assert result.corrected
+
+
+@pytest.mark.parametrize("start, correction", [(3e-12, 2e-12), (-3e-12, -2e-12)])
+def test_start_that_runs_away_is_not_corrected(start, correction):
+    waves, first = start_run(start, correction)
+    assert not lockcheck.start_cycles(*waves, VDD, first, 0.0, 10).corrected
+
+
+def test_start_with_a_wrong_count_is_seen():
+    waves, first = start_run(3e-12, -2e-12, dco_per_cycle=33)
+    result = lockcheck.start_cycles(*waves, VDD, first, 0.0, 10)
+    assert not result.counts_ok
+    assert np.all(result.counts == 33)
+
+
+def test_start_needs_its_cycles_and_its_edge():
+    waves, first = start_run(3e-12, -2e-12)
+    with pytest.raises(MeasurementError):
+        lockcheck.start_cycles(*waves, VDD, first, 0.0, 12)
+    with pytest.raises(MeasurementError):
+        lockcheck.start_cycles(*waves, VDD, first + REF_PERIOD / 2, 0.0, 4)
+    with pytest.raises(MeasurementError):
+        lockcheck.start_cycles(*waves, VDD, first, 0.0, 1)

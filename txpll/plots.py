@@ -22,7 +22,7 @@ LABELS = {"total": "total, every source", "limit_cycle": "limit cycle (determini
 
 
 def lock_transient(folder, output, vdd=1.8):
-    time, wave = read_table(Path(folder) / "loop.dat", ["ref", "q4", "ck_div", "fine_count", "supply", "gear"])
+    time, wave = read_table(Path(folder) / "loop.dat", ["ref", "q4", "ck_div", "fine_count", "supply", "gear", "early"])
     level = vdd / 2
     ref_edges = crossings(time, wave["ref"], level, "rise")
     clock_edges = crossings(time, wave["q4"], level, "rise")
@@ -30,20 +30,21 @@ def lock_transient(folder, output, vdd=1.8):
     errors = phase_errors(ref_edges, clock_edges, 5e-9)
     codes = np.interp(clock_edges + 5e-9, time, wave["fine_count"])
 
-    figure, (phase_axis, step_axis, code_axis) = plt.subplots(3, 1, figsize=(6, 6.5))
-    phase_axis.plot(ref_edges * 1e9, errors * 1e12, ".-", label="transistors")
+    figure, (settle_axis, phase_axis, step_axis, code_axis) = plt.subplots(4, 1, figsize=(6, 8.5))
+
+    # Settling run on the fitted model, from the presets with a phase error
+    cycle, settling = np.loadtxt(Path(folder) / "settling.txt", ndmin=2).T
+    settle_axis.plot(cycle, settling, ".-", markersize=3, label="fitted model from presets")
+    settle_axis.set_xlabel("reference cycles from the release")
+    settle_axis.set_ylabel("ckv32 - REF - flip (ps)")
+    settle_axis.legend(fontsize=7)
+    settle_axis.grid(True, alpha=0.3)
+
+    # Transistor run, started in lock
+    phase_axis.plot(ref_edges * 1e9, errors * 1e12, ".-", label="transistors, started in lock")
     phase_axis.set_ylabel("ckv32 - REF (ps)")
     phase_axis.set_xlabel("time (ns)")
-
-    # The model's start, drawn about the transistors' settled phase
-    starts = Path(folder) / "start_response.txt"
-    if starts.exists():
-        _, transistor, model = np.loadtxt(starts, ndmin=2).T
-        if transistor.size > errors.size:
-            raise MeasurementError(f"{starts} holds {transistor.size} edges, the run {errors.size}")
-        settled = errors[:transistor.size] * 1e12 - transistor
-        phase_axis.plot(ref_edges[:transistor.size] * 1e9, model + settled, "-", label="model from presets")
-        phase_axis.legend(fontsize=7)
+    phase_axis.legend(fontsize=7)
     phase_axis.grid(True, alpha=0.3)
 
     # REF step in the fine gear
@@ -61,7 +62,7 @@ def lock_transient(folder, output, vdd=1.8):
     code_axis.set_ylabel("fine units on")
     code_axis.set_xlabel("time (ns)")
     code_axis.grid(True, alpha=0.3)
-    figure.suptitle("Start from presets and REF step on transistors and in the model, tt")
+    figure.suptitle("Settling on the fitted model, then the loop on transistors and its REF step, tt")
     figure.tight_layout()
     figure.savefig(Path(output) / "lock_transient.png", dpi=90)
 

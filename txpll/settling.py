@@ -18,6 +18,7 @@ class Settling:
     mean_code: float
     counts_ok: bool
     locked: bool
+    phases: np.ndarray
 
 
 def judge_run(run, judged_cycles):
@@ -47,7 +48,7 @@ def judge_run(run, judged_cycles):
 
     locked = (held and counts_ok and phase_pp <= PHASE_LIMIT and abs(phase_drift) < DRIFT_LIMIT
               and CODE_RANGE[0] <= mean_code <= CODE_RANGE[1])
-    return Settling(fine_from, phase_pp, phase_drift, mean_code, counts_ok, bool(locked))
+    return Settling(fine_from, phase_pp, phase_drift, mean_code, counts_ok, bool(locked), phases)
 
 
 def settle(parameters, start_error, cycles, judged_cycles, preset_code=None):
