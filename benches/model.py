@@ -3,6 +3,7 @@
 
 import concurrent.futures
 import dataclasses
+import json
 import sys
 import time
 from pathlib import Path
@@ -49,6 +50,15 @@ def save_transfers(transfers, path):
     np.savetxt(path, np.array(rows), header="amplitude_ps modulation_mhz gain_db", fmt="%.4f")
 
 
+def save_model(path, parameters, sources, landed, landing, wander):
+    """The fitted loop beside tank.json, so that a script can rerun the model at this corner."""
+    data = {"coarse_code": parameters.coarse_code, "divider_delay": parameters.divider_delay,
+            "pd_offset": parameters.pd_offset, "retime_delay": parameters.retime_delay,
+            "sources": dataclasses.asdict(sources), "landings": [float(code) for code in landed],
+            "worst_landing": landing, "wander_frequency": wander}
+    path.write_text(json.dumps(data, indent=1) + "\n")
+
+
 def amplitude_name(amplitude):
     return f"{amplitude * 1e15:.0f}fs"
 
@@ -88,10 +98,28 @@ def main():
     # model runs
     transfers = [figures.jitter_transfer(parameters, amplitude, sources, cycles)
                  for amplitude, cycles in figures.TRANSFER_STIMULI]
-    bandwidth, peaking = figures.worst_transfer(transfers)
+    transfer_left = sum(transfer.left_fine for transfer in transfers)
+    try:
+        bandwidth, peaking = figures.worst_transfer(transfers)
+    except MeasurementError as error:
+        bandwidth = peaking = None
+        print(f"No bandwidth or peaking, since {error}.")
+    print(f"Bandwidth and peaking come only from transfer records that held the fine gear: {transfer_left} of "
+          f"{len(transfers) * len(figures.TRANSFER_FREQUENCIES) * len(figures.TRANSFER_SEEDS)} left it and count "
+          "under lock_drops.")
+
+    # lock records from the worst landing that band confirmation kept in the sweep
+    landed = lock.landings(tank, cases, lock_results)
+    landing = figures.worst_landing(landed)
     tripled = dataclasses.replace(sources, flicker_corner=figures.FLICKER_FACTOR * sources.flicker_corner)
-    records = {"measured": figures.lock_record(parameters, sources),
-               "tripled": figures.lock_record(parameters, tripled)}
+    try:
+        wander = figures.wander_frequency(transfers)
+    except MeasurementError as error:
+        wander, records = None, None
+        print(f"No lock records and so no lock_drops, since {error}.")
+    if wander is not None:
+        records = {name: figures.wander_record(parameters, chosen, landing, wander)
+                   for name, chosen in (("measured", sources), ("tripled", tripled))}
     try:
         budget = figures.jitter_budget(parameters, sources)
         figures.write_spectra(budget, corner.folder / "jitter_spectra.txt", TARGET)
@@ -100,9 +128,8 @@ def main():
     except MeasurementError as error:
         budget = None
         judged = f"No jitter figure, since {error}; a record that left the fine gear is not a lock figure."
-    # hold from the worst landings that band confirmation kept in the sweep
-    landed = lock.landings(tank, cases, lock_results)
     warming, cooling = figures.drift_hold(tank, band, drift, min(landed), max(landed))
+    save_model(corner.folder / "model.json", parameters, sources, landed, landing, wander)
     settled = simulate(parameters, np.zeros(figures.SETTLE_CYCLES + 2000)).phase_error[figures.SETTLE_CYCLES:]
     response = figures.phase_step_response(parameters)
     np.savetxt(corner.folder / "step_response.txt", np.column_stack((np.arange(response.size), response * 1e12)),
@@ -114,20 +141,24 @@ def main():
           "periodic noise analysis and its devices are silent in transient. limit_cycle_ps and modulator_ps "
           "are deterministic jitter of a noiseless run.")
     print(judged)
-    printed = {
-        "bandwidth_mhz": bandwidth / 1e6,
-        "peaking_db": peaking,
-    }
+    printed = {}
+    if bandwidth is not None:
+        printed.update({"bandwidth_mhz": bandwidth / 1e6, "peaking_db": peaking})
+    printed["transfer_records_left"] = transfer_left
     for transfer in transfers:
         name = amplitude_name(transfer.amplitude)
-        printed[f"bandwidth_{name}_mhz"] = transfer.bandwidth / 1e6
-        printed[f"peaking_{name}_db"] = transfer.peaking
+        if transfer.complete:
+            printed[f"bandwidth_{name}_mhz"] = transfer.bandwidth / 1e6
+            printed[f"peaking_{name}_db"] = transfer.peaking
         printed[f"transfer_left_fine_{name}"] = transfer.left_fine
-    for name, record in records.items():
-        printed[f"lock_exits_{name}"] = record.exits
-        printed[f"lock_drops_{name}"] = record.drops
-    printed["lock_record_cycles"] = figures.LOCK_CYCLES
-    printed["lock_drops"] = sum(record.exits + record.drops for record in records.values())
+    if records is not None:
+        printed["lock_wander_mhz"] = wander / 1e6
+        printed["lock_landing_code"] = landing
+        for name, record in records.items():
+            printed[f"lock_exits_{name}"] = record.exits
+            printed[f"lock_drops_{name}"] = record.drops
+        printed["lock_record_cycles"] = figures.LOCK_CYCLES
+        printed["lock_drops"] = figures.lock_drops(records.values(), transfers)
     if budget is not None:
         printed.update({
             "jitter_ps": budget.total * 1e12,

@@ -1,11 +1,12 @@
 """Loop figures from model runs: jitter transfer, jitter budget, lock records, phase step, drift hold."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
 from txpll.loop_reference import EXTRA_BITS, HIGH_LIMIT, LOW_LIMIT
 from txpll.model import spectra
+from txpll.model.lock import target_shift
 from txpll.model.loop import (DIVISION, NOISELESS, WORD_UNIT, RandomSources, code_frequency, simulate,
                               sinusoidal_reference, stepped_reference)
 from txpll.measure import MeasurementError
@@ -34,6 +35,7 @@ LOCK_CODES = (4.0, 11.0)
 COUNT_SLACK = 2
 FLICKER_FACTOR = 3
 LOCK_SEED = 1
+WANDER_AMPLITUDE = 3e-12
 
 # Phase step
 STEP = 10e-12
@@ -43,12 +45,22 @@ STEP_WINDOW = 40
 
 @dataclass(frozen=True)
 class Transfer:
+    """Jitter transfer at one REF modulation amplitude, from the records that held the fine gear.
+
+    A point none of whose records held the fine gear has no gain (NaN), and
+    then the transfer has no bandwidth or peaking either (NaN). left_fine
+    counts the records that left the fine gear, which count as lock drops."""
+
     amplitude: float
     frequencies: np.ndarray
     gain_db: np.ndarray
     bandwidth: float
     peaking: float
     left_fine: int
+
+    @property
+    def complete(self):
+        return bool(np.all(np.isfinite(self.gain_db)))
 
 
 def in_fine_gear(run, start=SETTLE_CYCLES):
@@ -73,17 +85,20 @@ def transfer_point(parameters, frequency, amplitude, sources, seed, cycles=TRANS
 
 def jitter_transfer(parameters, amplitude, sources, cycles=TRANSFER_CYCLES, frequencies=TRANSFER_FREQUENCIES,
                     seeds=TRANSFER_SEEDS):
-    """Jitter transfer of the fine gear at one REF modulation amplitude, averaged over seeds,
-    with its bandwidth, its peaking and the number of records that left the fine gear."""
+    """Jitter transfer of the fine gear at one REF modulation amplitude, averaged over the seeds
+    whose records held the fine gear, with its bandwidth, its peaking and the number of records that left it."""
     if not (np.isfinite(amplitude) and amplitude > 0):
         raise MeasurementError(f"REF modulation amplitude {amplitude} is not positive")
     used, gains, left = [], [], 0
     for frequency in frequencies:
         points = [transfer_point(parameters, frequency, amplitude, sources, seed, cycles) for seed in seeds]
+        kept = [point[1] for point in points if point[2]]
         used.append(points[0][0])
-        gains.append(20 * np.log10(abs(np.mean([point[1] for point in points]))))
-        left += sum(not point[2] for point in points)
-    bandwidth, peaking = spectra.bandwidth_and_peaking(used, gains)
+        gains.append(20 * np.log10(abs(np.mean(kept))) if kept else np.nan)
+        left += len(points) - len(kept)
+    bandwidth, peaking = np.nan, np.nan
+    if all(np.isfinite(gains)):
+        bandwidth, peaking = spectra.bandwidth_and_peaking(used, gains)
     return Transfer(amplitude, np.array(used), np.array(gains), bandwidth, peaking, left)
 
 
@@ -92,6 +107,10 @@ def worst_transfer(transfers, middle=BANDWIDTH_MIDDLE):
     transfers = list(transfers)
     if not transfers:
         raise MeasurementError("no jitter transfer to judge")
+    missing = [transfer.amplitude for transfer in transfers if not transfer.complete]
+    if missing:
+        raise MeasurementError("no fine-gear record at some transfer point at "
+                               + ", ".join(f"{amplitude * 1e12:g} ps" for amplitude in missing))
     bandwidths = [transfer.bandwidth for transfer in transfers]
     peakings = [transfer.peaking for transfer in transfers]
     if not all(np.isfinite(value) and value > 0 for value in bandwidths) or not all(map(np.isfinite, peakings)):
@@ -267,6 +286,52 @@ def lock_record(parameters, sources, cycles=LOCK_CYCLES, seed=LOCK_SEED, referen
     counts = summed_counts(dco_edges, reference_edges[SETTLE_CYCLES:total])
     drops = int(np.count_nonzero(lost_windows(run.words[judged], counts)))
     return LockRecord(exits, drops, cycles)
+
+
+def worst_landing(landings, limits=LOCK_CODES):
+    """The landing nearest its own loss limit, of the mean fine codes at which lock sweep cases held the target."""
+    landings = np.asarray(landings, dtype=float)
+    if landings.ndim != 1 or landings.size == 0 or not np.all(np.isfinite(landings)):
+        raise MeasurementError("need one or more finite landings")
+    if np.any((landings <= limits[0]) | (landings >= limits[1])):
+        raise MeasurementError(f"a landing lies outside the loss limits {limits[0]:g} to {limits[1]:g}")
+    margins = np.minimum(landings - limits[0], limits[1] - landings)
+    return float(landings[np.argmin(margins)])
+
+
+def wander_frequency(transfers, amplitude=WANDER_AMPLITUDE):
+    """Modulation frequency of the largest gain of the jitter transfer at amplitude."""
+    found = [transfer for transfer in transfers if np.isclose(transfer.amplitude, amplitude, rtol=1e-9, atol=0)]
+    if len(found) != 1:
+        raise MeasurementError(f"need exactly one jitter transfer at {amplitude * 1e12:g} ps, not {len(found)}")
+    transfer = found[0]
+    if not transfer.complete:
+        raise MeasurementError(f"the transfer at {amplitude * 1e12:g} ps has a point with no fine-gear record, "
+                               "so its largest gain is unknown")
+    return float(transfer.frequencies[np.argmax(transfer.gain_db)])
+
+
+def landed(parameters, code):
+    """The loop with the tank's fixed capacitance moved so that the target needs mean fine code code in its band."""
+    tank = parameters.tank
+    shift = target_shift(tank, parameters.coarse_code, code, 1 / parameters.dco_period)
+    return replace(parameters, tank=replace(tank, fixed=tank.fixed + shift))
+
+
+def wander_record(parameters, sources, landing, frequency, amplitude=WANDER_AMPLITUDE, cycles=LOCK_CYCLES,
+                  seed=LOCK_SEED):
+    """Lock record from a landing code, with REF wandering by amplitude at frequency over the judged cycles."""
+    if not (np.isfinite(frequency) and frequency > 0 and np.isfinite(amplitude) and amplitude > 0):
+        raise MeasurementError("the REF wander needs a positive amplitude and frequency")
+    total = SETTLE_CYCLES + cycles + 1
+    reference = sinusoidal_reference(total, amplitude, frequency, parameters.reference_period, start=SETTLE_CYCLES)
+    return lock_record(landed(parameters, landing), sources, cycles, seed, reference)
+
+
+def lock_drops(records, transfers):
+    """Row lock_drops: exits and drops over the lock records, and the jitter-transfer records that left the fine gear."""
+    return (sum(record.exits + record.drops for record in records)
+            + sum(transfer.left_fine for transfer in transfers))
 
 
 def _step_run(parameters, step, sources, seed, before, window):
