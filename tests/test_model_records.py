@@ -7,8 +7,8 @@ from test_model import loop
 from txpll.loop_reference import EXTRA_BITS, HIGH_LIMIT, LOW_LIMIT
 from txpll.measure import MeasurementError
 from txpll.model import figures
-from txpll.model.loop import (DIVISION, NOISELESS, RandomSources, frequency_stepped_reference, simulate,
-                              stepped_reference)
+from txpll.model.loop import (DIVISION, NOISELESS, WORD_UNIT, RandomSources, frequency_stepped_reference,
+                              simulate, stepped_reference)
 
 CYCLES = 4096
 TOTAL = figures.SETTLE_CYCLES + CYCLES + 1
@@ -245,3 +245,141 @@ def test_worst_transfer_refuses_garbled_transfers(values):
 def test_transfer_refuses_a_modulation_of_no_amplitude():
     with pytest.raises(MeasurementError):
         figures.jitter_transfer(loop(), 0.0, NOISELESS)
+
+
+# Transfer records that leave the fine gear
+
+SWEEP = (0.1e6, 0.4e6, 1.0e6, 2.0e6, 4.0e6, 8.0e6, 16e6)
+
+
+def first_order(frequency, corner=2e6):
+    return 1 / (1 + 1j * frequency / corner)
+
+
+def scripted(left):
+    """transfer_point answering a first-order transfer of 2 MHz; a (frequency, seed) in left
+    leaves the fine gear and answers four times as much."""
+    def point(parameters, frequency, amplitude, sources, seed, cycles):
+        out = (frequency, seed) in left
+        return frequency, first_order(frequency) * (4 if out else 1), not out
+    return point
+
+
+@pytest.mark.parametrize("seeds", [(1, 2), (2, 1)])
+def test_transfer_leaves_out_records_that_left_the_fine_gear(monkeypatch, seeds):
+    monkeypatch.setattr(figures, "transfer_point", scripted({(1.0e6, 2), (4.0e6, 1)}))
+    found = figures.jitter_transfer(loop(), 3e-12, NOISELESS, frequencies=SWEEP, seeds=seeds)
+    monkeypatch.setattr(figures, "transfer_point", scripted(set()))
+    clean = figures.jitter_transfer(loop(), 3e-12, NOISELESS, frequencies=SWEEP, seeds=seeds)
+    assert found.left_fine == 2 and clean.left_fine == 0
+    assert found.complete
+    assert np.allclose(found.gain_db, 20 * np.log10(np.abs(first_order(np.array(SWEEP)))), rtol=0, atol=1e-12)
+    assert (found.bandwidth, found.peaking) == (clean.bandwidth, clean.peaking)
+    assert 1.8e6 < found.bandwidth < 2.2e6
+
+
+def test_a_point_with_no_fine_gear_record_gives_no_bandwidth(monkeypatch):
+    monkeypatch.setattr(figures, "transfer_point", scripted({(2.0e6, 1), (2.0e6, 2)}))
+    found = figures.jitter_transfer(loop(), 3e-12, NOISELESS, frequencies=SWEEP)
+    assert found.left_fine == 2
+    assert not found.complete
+    assert np.isnan(found.gain_db[SWEEP.index(2.0e6)]) and np.isnan(found.bandwidth) and np.isnan(found.peaking)
+    with pytest.raises(MeasurementError):
+        figures.worst_transfer([found])
+    with pytest.raises(MeasurementError):
+        figures.wander_frequency([found])
+
+
+def test_lock_drops_add_every_record_and_transfer():
+    records = [figures.LockRecord(1, 2, CYCLES), figures.LockRecord(0, 3, CYCLES)]
+    transfers = [figures.Transfer(amplitude, np.array([1e6]), np.array([0.0]), 1e6, 0.0, left)
+                 for amplitude, left in ((0.3e-12, 0), (3e-12, 4))]
+    assert figures.lock_drops(records, transfers) == 10
+    assert figures.lock_drops(records[::-1], transfers[::-1]) == 10
+    assert figures.lock_drops([], []) == 0
+
+
+# Records under a REF wander from the worst landing
+
+@pytest.mark.parametrize("landings, worst", [((5.86, 9.18), 9.18), ((4.6, 10.2), 4.6), ((7.0, 10.9, 4.2), 10.9)])
+def test_worst_landing_in_either_order(landings, worst):
+    # 9.18 lies 1.82 from 11 and 5.86 lies 1.86 from 4
+    for order in (landings, landings[::-1]):
+        assert figures.worst_landing(order) == worst
+
+
+@pytest.mark.parametrize("landings", [(), (np.nan, 7.0), (3.9, 7.0), (7.0, 11.0), ((5.0, 6.0),)])
+def test_worst_landing_refuses_garbled_landings(landings):
+    with pytest.raises(MeasurementError):
+        figures.worst_landing(landings)
+
+
+def peaked(gains, amplitude=3e-12):
+    return figures.Transfer(amplitude, np.array([0.1e6, 0.7e6, 1.4e6, 4e6]), np.array(gains), 2e6, max(gains), 0)
+
+
+def test_wander_sits_at_the_largest_gain_of_the_3_ps_transfer():
+    assert figures.wander_frequency([peaked([0.1, 0.6, 0.3, -5.0])]) == 0.7e6
+    assert figures.wander_frequency([peaked([-5.0, 0.3, 0.6, 0.1])]) == 1.4e6
+    others = [peaked([0.9, 0.1, 0.0, -5.0], 0.3e-12), peaked([0.1, 0.6, 0.3, -5.0]),
+              peaked([-1.0, -2.0, 0.8, -5.0], 1e-12)]
+    assert figures.wander_frequency(others) == 0.7e6
+    assert figures.wander_frequency(others[::-1]) == 0.7e6
+
+
+@pytest.mark.parametrize("transfers", [[], [peaked([0.1, 0.6, 0.3, -5.0], 1e-12)],
+                                       [peaked([0.1, 0.6, 0.3, -5.0])] * 2])
+def test_wander_needs_exactly_one_3_ps_transfer(transfers):
+    with pytest.raises(MeasurementError):
+        figures.wander_frequency(transfers)
+
+
+@pytest.mark.parametrize("code", [4.6, 10.4])
+def test_a_landed_loop_settles_at_its_landing(code):
+    run = simulate(figures.landed(loop(), code), np.zeros(figures.SETTLE_CYCLES + 2000))
+    assert np.mean(run.words[figures.SETTLE_CYCLES:]) / WORD_UNIT == pytest.approx(code, abs=0.03)
+
+
+def test_the_wander_is_a_3_ps_sine_over_the_judged_cycles(monkeypatch):
+    seen = {}
+
+    def captured(parameters, sources, cycles, seed, reference):
+        seen.update(parameters=parameters, reference=reference)
+        return figures.LockRecord(0, 0, cycles)
+
+    monkeypatch.setattr(figures, "lock_record", captured)
+    figures.wander_record(loop(), NOISELESS, 4.6, 0.625e6, cycles=CYCLES)
+    reference = seen["reference"]
+    assert reference.size == TOTAL
+    assert not np.any(reference[:figures.SETTLE_CYCLES])
+
+    # 0.625 MHz is 160 reference cycles a period, so its peak comes 40 cycles in
+    judged = reference[figures.SETTLE_CYCLES:]
+    assert judged[40] == pytest.approx(3e-12, rel=1e-9, abs=0)
+    assert judged[120] == pytest.approx(-3e-12, rel=1e-9, abs=0)
+    assert np.max(np.abs(judged)) == pytest.approx(3e-12, rel=1e-9, abs=0)
+    assert seen["parameters"].tank.fixed > loop().tank.fixed
+
+
+@pytest.mark.parametrize("frequency, amplitude", [(0.0, 3e-12), (np.nan, 3e-12), (0.7e6, 0.0), (0.7e6, -3e-12)])
+def test_a_wander_of_no_size_or_frequency_fails(frequency, amplitude):
+    with pytest.raises(MeasurementError):
+        figures.wander_record(loop(), NOISELESS, 7.5, frequency, amplitude, cycles=CYCLES)
+
+
+@pytest.mark.parametrize("code", [4.05, 10.95])
+def test_a_wander_near_a_loss_limit_drops_lock(code):
+    # A 3 ps wander at 0.7 MHz moves the window mean by about 0.07 unit, so a
+    # landing 0.05 from a limit crosses it twice a period, and a still REF does not
+    still = figures.lock_record(figures.landed(loop(), code), NOISELESS, CYCLES)
+    wandering = figures.wander_record(loop(), NOISELESS, code, 0.7e6, cycles=CYCLES)
+    assert still == figures.LockRecord(0, 0, CYCLES)
+    assert wandering.exits == 0
+    assert wandering.drops >= 8
+    assert figures.wander_record(loop(), NOISELESS, 7.5, 0.7e6, cycles=CYCLES) == figures.LockRecord(0, 0, CYCLES)
+
+
+def test_a_wander_faster_than_the_fine_gear_slews_leaves_it():
+    # 6 ps at 0.7 MHz needs 0.26 ps a cycle, about twice what the fine gear's step slews
+    found = figures.wander_record(loop(), NOISELESS, 7.5, 0.7e6, 6e-12, cycles=CYCLES)
+    assert found.exits >= 4
