@@ -71,9 +71,13 @@ def test_each_corner_runs_with_its_own_step(tmp_path, monkeypatch, capsys):
     # A unit 1.2 times larger moves the frequency 1.2 times as much, so it takes 864 / 1.2
     seen = []
     monkeypatch.setattr(scaled_gain, "evaluate",
-                        lambda parameters, sources, landing: seen.append(parameters.gains.kp_fine) or {})
+                        lambda parameters, sources, landing: seen.append(parameters.gains) or {})
     reference = corner_folder(tmp_path / "tt")
     fast = corner_folder(tmp_path / "fast", unit=1.2 * UNIT)
     scaled_gain.main([str(reference), str(fast), str(reference)])
-    assert seen == [720, 864]
+    assert [(gains.kp_fine, gains.ki_fine) for gains in seen] == [(720, 8), (864, 8)]
     assert "kp_fine = 720" in capsys.readouterr().out
+
+    seen.clear()
+    scaled_gain.main([str(fast), str(reference), "--reference-kp", "1000", "--ki-fine", "16"])
+    assert [(gains.kp_fine, gains.ki_fine) for gains in seen] == [(1200, 16)]

@@ -107,10 +107,10 @@ def worst_transfer(transfers, middle=BANDWIDTH_MIDDLE):
     transfers = list(transfers)
     if not transfers:
         raise MeasurementError("no jitter transfer to judge")
-    missing = [transfer.amplitude for transfer in transfers if not transfer.complete]
+    missing = [f"{frequency / 1e6:.3g} MHz at {transfer.amplitude * 1e12:g} ps" for transfer in transfers
+               for frequency, gain in zip(transfer.frequencies, transfer.gain_db) if not np.isfinite(gain)]
     if missing:
-        raise MeasurementError("no fine-gear record at some transfer point at "
-                               + ", ".join(f"{amplitude * 1e12:g} ps" for amplitude in missing))
+        raise MeasurementError("no record held the fine gear at " + ", ".join(missing))
     bandwidths = [transfer.bandwidth for transfer in transfers]
     peakings = [transfer.peaking for transfer in transfers]
     if not all(np.isfinite(value) and value > 0 for value in bandwidths) or not all(map(np.isfinite, peakings)):

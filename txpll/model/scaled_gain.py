@@ -63,7 +63,11 @@ def evaluate(parameters, sources, landing):
     except MeasurementError as error:
         print(f"no bandwidth or peaking: {error}", file=sys.stderr)
 
-    wander = figures.wander_frequency(transfers)
+    try:
+        wander = figures.wander_frequency(transfers)
+    except MeasurementError as error:
+        print(f"no lock records and so no lock_drops: {error}", file=sys.stderr)
+        return found
     tripled = replace(sources, flicker_corner=figures.FLICKER_FACTOR * sources.flicker_corner)
     records = {name: figures.wander_record(parameters, chosen, landing, wander)
                for name, chosen in (("measured", sources), ("tripled", tripled))}
@@ -80,6 +84,7 @@ def main(arguments=None):
     parser.add_argument("reference", help="model bench folder of the corner whose gain takes the reference step")
     parser.add_argument("folders", nargs="+", help="model bench folders to rerun")
     parser.add_argument("--reference-kp", type=int, default=REFERENCE_KP)
+    parser.add_argument("--ki-fine", type=int, help="fine integral step at every corner, the logic's own by default")
     options = parser.parse_args(arguments)
 
     reference, _, _ = load_corner(options.reference)
@@ -88,9 +93,10 @@ def main(arguments=None):
         parameters, sources, landing = load_corner(folder)
         gain = unit_gain(parameters.tank, parameters.coarse_code)
         kp = scaled_kp(reference_gain, gain, options.reference_kp)
-        scaled = replace(parameters, gains=replace(parameters.gains, kp_fine=kp))
+        ki = parameters.gains.ki_fine if options.ki_fine is None else options.ki_fine
+        scaled = replace(parameters, gains=replace(parameters.gains, kp_fine=kp, ki_fine=ki))
         found = {"reference_gain_mhz": reference_gain / 1e6, "fine_mhz_per_unit": gain / 1e6, "kp_fine": kp,
-                 **evaluate(scaled, sources, landing)}
+                 "ki_fine": ki, **evaluate(scaled, sources, landing)}
         print(f"[{folder}]")
         for name, value in found.items():
             print(f"{name} = {value:.6g}")
