@@ -397,3 +397,44 @@ far its fix is built.
        absorb within the run. The bench now presets the deck's own word,
        read in its timing run (design notes, Loop at ss_cold and ff_cold).
      - Listed in ``signoff/pending``.
+
+Review of the lock that holds
+-----------------------------
+
+These cases came from CI's clean-clone runs at commits 6fb8ffd and 23d812c and
+from the model's figures of lock. Each row says how far its fix is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R16
+     - The figures that judge the loop never saw a wandering REF. The jitter
+       transfer averaged the records that had left the fine gear into
+       bandwidth and peaking (both records of one point at 3 ps at ff_cold),
+       so the 0.96 MHz there was not a fine-gear figure. The lock records ran
+       a still REF from the band centre, which moves the window mean by
+       hundredths of a unit, so the drop half of ``lock_drops`` could not
+       fire.
+     - medium
+     - A transfer record that leaves the fine gear is left out of bandwidth
+       and peaking and counted under ``lock_drops``, and a point where no
+       record held the fine gear gives no bandwidth or peaking at all. The
+       lock records start from the lock sweep's landing nearest a loss limit,
+       with REF wandering by 3 ps at the frequency of the largest gain of the
+       corner's own 3 ps transfer. With these definitions ff_cold has no
+       bandwidth, peaking or ``lock_drops`` (its 3 ps point at 0.71 MHz
+       leaves the fine gear), and at ss_cold the record with the 1/f^3
+       corner tripled leaves the fine gear 5 times. Both stand in
+       ``signoff/pending``. A fine proportional step scaled by the DCO gain
+       answers ff_cold in the model but not ss_cold (datasheet, Fine step
+       scaled by the DCO gain); the logic keeps its gains.
+     - Model bench at commit 5c2fa5a at the four corners (rows
+       ``bandwidth``, ``peaking`` and ``lock_drops``), with tests of the
+       fine-gear transfer, the worst landing and the wander records that
+       include a drop from a landing near a loss limit.

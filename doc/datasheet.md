@@ -161,8 +161,8 @@ The edge-by-edge model (`txpll/model`) runs the loop one DCO edge at a time. Eac
 
 | Figure | Definition |
 |---|---|
-| Jitter transfer | ckv32 phase over REF phase at the modulation frequency, in the fine gear, with every measured random source in. REF carries a sinusoidal phase modulation of 0.3, 1 or 3 ps peak. Each point runs 1500 reference cycles to settle and 65536, 8192 or 4096 cycles to measure at the three amplitudes, and two seeds are averaged. The sweep has 13 points from 0.1 to 16 MHz. |
-| Bandwidth, peaking | Bandwidth is the first -3 dB crossing above the frequency of the largest gain, interpolated in log frequency. Peaking is that largest gain, or 0 dB if it stays below 0 dB. The rows take the worst over the three amplitudes: the bandwidth farthest from 2 MHz in ratio, and the largest peaking. |
+| Jitter transfer | ckv32 phase over REF phase at the modulation frequency, in the fine gear, with every measured random source in. REF carries a sinusoidal phase modulation of 0.3, 1 or 3 ps peak. Each point runs 1500 reference cycles to settle and 65536, 8192 or 4096 cycles to measure at the three amplitudes, and two seeds are averaged. A record that leaves the fine gear is not a fine-gear figure, so its point averages only the seeds that held the fine gear, and the record counts under row lock_drops. The sweep has 13 points from 0.1 to 16 MHz. |
+| Bandwidth, peaking | Bandwidth is the first -3 dB crossing above the frequency of the largest gain, interpolated in log frequency. Peaking is that largest gain, or 0 dB if it stays below 0 dB. The rows take the worst over the three amplitudes: the bandwidth farthest from 2 MHz in ratio, and the largest peaking. A point at which no record held the fine gear has no gain, and then neither row is given, so both fail at that corner. The bench prints the number of transfer records that left the fine gear beside them (`transfer_records_left`). |
 | Limit cycle, modulator | Rms jitter of the DCO edges from 10 kHz to 50 MHz in a noiseless run of 65536 reference cycles after 1500 to settle. The limit-cycle part is the jitter that the DCO would have if the bank followed the tuning word exactly, and the modulator part is what the whole-unit steps add to it. Both are deterministic. |
 | Drift hold | Degrees of warming and of cooling that the fine bank absorbs from the worst landings of the lock sweep (the lowest and highest mean fine code at which a case locked, in the band that it kept) to the loss-of-lock limit (4 or 11). The drift is measured at the corner by two DCO runs at the band and fine code 8, at the corner's temperature and 20 degrees away (20 degrees below at ss_hot). |
 | Phase step | REF is stepped by 10 ps in the fine gear after lock, in the model alone. The response is the ckv32 phase at the 40 reference edges from the step on, measured from its mean over the 20 cycles before the step. |
@@ -170,35 +170,56 @@ The edge-by-edge model (`txpll/model`) runs the loop one DCO edge at a time. Eac
 | Agreement | After the judged window the loop bench steps REF 4 ps later and records the ckv32 phase at the 40 reference edges from the step on, against where REF would have been, less its mean over the 20 cycles before the step. The model fitted at that corner (its tank and band, the divider's ripple delay and the detector's flip point, from the block decks) takes the same step in its fine gear, noiseless. Agreement is the rms difference of the two responses after a running mean over 8 edges, divided by the step, in percent. It is given only if both loops held the fine gear from the judged window's start to the step's end. |
 | Integrated jitter | Rms jitter of the ck_ser edges from 10 kHz to 50 MHz with every random source in, over 65536 reference cycles after 1500 to settle, its density averaged over seeds 1, 2 and 3. A record that leaves the fine gear is not a lock figure and is dropped, and the bench prints how many records it used and dropped. |
 | Part of a random source | What the source adds in quadrature to the noiseless run when it runs alone, with the same seeds and record. A negative part means that the source left the loop quieter than the noiseless run. |
-| Lock records | Two runs of 131072 reference cycles after 1500 to settle, with every random source in, the second with the DCO's 1/f^3 corner tripled. An exit is a step from the fine gear to the middle gear. A drop is a 64-cycle window whose mean fine code lies outside 4 to 11, whose summed count lies more than 2 from 2048, or in which a run of 64 words at a clamp ends. Row lock_drops is the sum of exits and drops over both records. |
+| Lock records | Two runs of 131072 reference cycles after 1500 to settle, with every random source in, the second with the DCO's 1/f^3 corner tripled. Both start from the landing of the lock sweep nearest its loss limit (4 or 11), with the tank's fixed capacitance moved so that 3.2 GHz needs that mean fine code in the band. Over the judged cycles REF wanders sinusoidally by 3 ps at the frequency of the largest gain of the corner's own 3 ps jitter transfer. If that transfer has a point with no fine-gear record, the frequency is unknown, the records are not run and row lock_drops is not given. An exit is a step from the fine gear to the middle gear. A drop is a 64-cycle window whose mean fine code lies outside 4 to 11, whose summed count lies more than 2 from 2048, or in which a run of 64 words at a clamp ends. Row lock_drops is the sum of exits and drops over both records and of the jitter-transfer records that left the fine gear. |
 | Lock time | Time from the write of the enable bit to the rise of the lock output, band search included, in `txpll_top` around the analog model. The figure is the slowest of the cases below. |
 
 ### Results
 
-The model's figures below come from CI's clean-clone run of `.ci/run` at commit 6fb8ffd (`signoff run`, model bench), with the schematic's block runs.
+The model's figures below come from the model bench at commit 5c2fa5a (`signoff sim signoff/txpll.toml model --corner C`, one corner at a time), with the schematic's block runs. Every figure that the bench had before, jitter and lock time included, repeats CI's run at commit 6fb8ffd to the digits given here, apart from those that the new definitions change.
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | Limit |
 |---|---|---|---|---|---|
 | Fine-gear bandwidth at 0.3 ps (MHz) | 3.44 | 3.84 | 3.00 | 3.86 |  |
 | Fine-gear bandwidth at 1 ps (MHz) | 2.58 | 2.86 | 2.17 | 2.90 |  |
-| Fine-gear bandwidth at 3 ps (MHz) | 1.14 | 1.29 | 0.96 | 1.29 |  |
-| Bandwidth, worst of the three (MHz) | 1.14 | 3.84 | 0.96 | 3.86 | 1 to 4 |
-| Jitter peaking at 0.3, 1 and 3 ps (dB) | 0.53, 0.57, 0.54 | 0.55, 0.47, 0.52 | 0.43, 0.50, 0.64 | 0.46, 0.59, 0.55 |  |
-| Jitter peaking, worst of the three (dB) | 0.57 | 0.55 | 0.64 | 0.59 | at most 1 |
+| Fine-gear bandwidth at 3 ps (MHz) | 1.14 | 1.29 | none | 1.29 |  |
+| Bandwidth, worst of the three (MHz) | 1.14 | 3.84 | none (missed) | 3.86 | 1 to 4 |
+| Jitter peaking at 0.3, 1 and 3 ps (dB) | 0.53, 0.57, 0.54 | 0.55, 0.47, 0.52 | 0.43, 0.50, none | 0.46, 0.59, 0.55 |  |
+| Jitter peaking, worst of the three (dB) | 0.57 | 0.55 | none (missed) | 0.59 | at most 1 |
 | Transfer records that left the fine gear, of 26 at each amplitude (0.3, 1, 3 ps) | 0, 0, 0 | 0, 0, 0 | 0, 0, 2 | 0, 0, 0 |  |
-| Fine-gear exits and lock drops, record as measured | 0, 0 | 0, 0 | 0, 0 | 0, 0 |  |
-| Fine-gear exits and lock drops, 1/f^3 corner tripled | 0, 0 | 0, 0 | 0, 0 | 0, 0 |  |
-| lock_drops (sum over both records) | 0 | 0 | 0 | 0 | at most 0 |
+| REF wander of the lock records (MHz) | 0.39 | 0.39 | none | 0.39 |  |
+| Landing that the lock records start from (mean fine code) | 9.18 | 10.60 | 5.74 | 9.93 |  |
+| Fine-gear exits and lock drops, record as measured | 0, 0 | 0, 0 | not run | 0, 0 |  |
+| Fine-gear exits and lock drops, 1/f^3 corner tripled | 0, 0 | 0, 0 | not run | 5, 0 |  |
+| lock_drops (both records and the transfer records) | 0 | 0 | none (missed) | 5 (missed) | at most 0 |
 | DCO drift at a fixed code (MHz per degree) | -0.0697 | -0.0719 | -0.0757 | -0.0900 |  |
 | Worst landings of the lock sweep (mean fine code) | 5.86, 9.18 | 4.60, 10.60 | 5.74, 8.55 | 5.11, 9.93 |  |
 | Warming held from the low landing (degrees) | 10.03 | 3.61 | 7.13 | 5.51 |  |
 | Cooling held from the high landing (degrees) | 9.66 | 2.37 | 9.98 | 5.23 |  |
 | Band, centre fine code | 195, 8.67 | 56, 9.58 | 425, 5.74 | 62, 8.42 |  |
+| Fine unit step at the centre code (MHz) | 0.372 | 0.427 | 0.311 | 0.441 |  |
 | Detector offset (ps) | -2.64 | -2.65 | -1.45 | -7.90 |  |
 | Divider delay, ck_div to ckv32 (ps) | 474 | 612 | 367 | 597 |  |
 | Phase error in lock, noiseless (ps rms) | 0.47 | 0.55 | 0.41 | 0.56 |  |
 
-The fine gains are 864/8192 unit proportional and 8/8192 unit integral, and the fine gear falls back to the middle gear after 64 equal decisions. Peaking is met at every corner. At 3 ps the proportional step slews, so the bandwidth there follows KP times the fine unit step, which is smallest at ff_cold, while at 0.3 ps the loop runs about three times higher. That spread is wider than the 1 to 4 MHz of the row, and ff_cold misses its floor at 3 ps (design notes, Fine gains over three amplitudes). At ss_hot band confirmation kept the sweep's targets at mean codes 4.6 and 10.6 in their own band, because the counts per LSB that band search measures there run above the LSB in fine units, so the drift hold is shortest there.
+The fine gains are 864/8192 unit proportional and 8/8192 unit integral, and the fine gear falls back to the middle gear after 64 equal decisions. At 3 ps the proportional step slews, so the bandwidth there follows KP times the fine unit step, while at 0.3 ps the loop runs about three times higher. At ff_cold the step slews 0.102 ps a reference cycle, and a 3 ps modulation at 0.71 MHz needs 0.133, so both records of that point left the fine gear. In CI's run at commit 6fb8ffd they were still averaged in, which gave the 0.96 MHz listed then. Under the present definition ff_cold has no bandwidth and no peaking, and no wander frequency either, so its lock records do not run. Run by hand on the bench's fitted loop at ff_cold (model), the records at 0.39 MHz, the next largest gain, gave no exit and no drop, and at 0.71 MHz they left the fine gear 521 and 366 times. At ss_cold the record with the 1/f^3 corner tripled left the fine gear 5 times. At every corner the wander asks the integrator for a frequency slope of 0.0013 to 0.0019 unit a cycle against its step of 0.001, so the proportional path carries the rest. Only at ss_cold, whose tripled 1/f^3 corner lies at 13.5 MHz, does the DCO's noise then complete runs of 64. The same record with REF still gave no exit, from the landing and from the centre code, and with the wander seeds 2, 3 and 4 gave 12, 3 and 8 exits (by hand, model). At ss_hot band confirmation kept the sweep's targets at mean codes 4.6 and 10.6 in their own band, because the counts per LSB that band search measures there run above the LSB in fine units, so the drift hold is shortest there. The fine proportional step scaled by the DCO gain was tried in the model (section Fine step scaled by the DCO gain below).
+
+### Fine step scaled by the DCO gain
+
+The fine gear's slew at 3 ps follows KP times the fine unit step, and that step runs from 0.311 MHz at ff_cold to 0.441 MHz at ss_cold. One design option is a fine proportional step that band search scales by the DCO gain that it measures, KP = 864 times a reference gain over the corner's gain, rounded. We tried it in the model only, by `python3 -m txpll.model.scaled_gain REFERENCE FOLDER ...` on the folders of the model bench runs at commit 5c2fa5a, with the fine unit step at the band's centre code standing in for the gain that band search measures. At ss_hot band search's counts per LSB run about 9 % above the LSB in fine units (design review, R10), which these runs leave out. The script repeats the bench's transfers, wander records and lock_drops with the scaled step, and with the logic's gains it gives the bench's figures exactly at tt and ss_cold. The logic and its default gains are unchanged.
+
+With tt's gain as the reference (0.372 MHz a unit):
+
+| Figure | tt | ss_hot | ff_cold | ss_cold | Limit |
+|---|---|---|---|---|---|
+| KP (1/8192 unit), KI 8 | 864 | 754 | 1034 | 730 |  |
+| Bandwidth at 0.3, 1 and 3 ps (MHz) | 3.44, 2.58, 1.14 | 3.10, 2.46, 1.14 | 3.85, 2.67, 1.14 | 3.01, 2.27, none |  |
+| Bandwidth, worst (MHz) | 1.14 | 1.14 | 3.85 | none (missed) | 1 to 4 |
+| Peaking, worst (dB) | 0.57 | 0.69 | 0.47 | none (missed; 0.73 at 0.3 and 1 ps) | at most 1 |
+| Transfer records that left the fine gear | 0 | 0 | 0 | 2, at 0.71 MHz and 3 ps |  |
+| Exits and drops, as measured and tripled | 0, 0 and 0, 0 | 0, 0 and 0, 0 | 0, 0 and 0, 0 | not run |  |
+| lock_drops | 0 | 0 | 0 | none (missed) | at most 0 |
+
+This answers ff_cold, where every loop row is met with KP 1034. It moves the failure to ss_cold, where KP 730 slews as slowly as tt's 864 does and the larger DCO noise there (a 1/f^3 corner of 4.5 MHz) takes the 3 ps point at 0.71 MHz out of the fine gear. A higher reference does not help. With ss_cold's gain as the reference (KP 1023, 892, 1224 and 864) the worst bandwidths are 4.35, 4.01, 4.90 and 3.86 MHz, so the 0.3 ps bandwidth leaves its window at the first three corners, while ss_cold keeps its lock_drops of 5. At ss_cold alone we also tried KP 1000 with KI 8, which gave 4.72 MHz at 0.3 ps and lock_drops of 2 (the tripled record), and KP 864 with KI 16, which gave 3.98 MHz and 0.99 dB with the transfer's peak at 0.71 MHz, where the wander records then left the fine gear 2 and 56 times. At ss_cold no step tried meets the 0.3 ps bandwidth and the wander records together, since the records need a faster step there than the bandwidth allows. A step scaled by the gain alone does not close R16, and the option is not built.
 
 ### Integrated jitter
 

@@ -112,6 +112,8 @@ Each failure met while designing, with its cause and its fix.
 - **Noise decks lost after a move.** The noise module loaded the divider and phase-detector decks from the bench scripts after the model had moved them into the package, and raised. Fix: it imports them from the package.
 - **Tests that passed whatever the value.** `pytest.approx` keeps its default absolute tolerance of 1e-12 when only `rel` is given, so tests on seconds and farads accepted anything within a picosecond or a picofarad. Fix: `abs=0` on every such comparison.
 - **Peaking and fine-gear exits at the corners.** With fine gains of 1/16 and 1/2048 unit, REF modulation of 3 ps gave 3.14 to 3.61 dB of peaking, and at ss_cold the record with the 1/f^3 corner tripled left the fine gear 80 times in 131072 cycles. Fix: 864/8192 and 8/8192 unit with 64-decision fall-backs (design notes, Fine gains over three amplitudes). The ff_cold bandwidth at 3 ps is then 0.96 MHz and stays listed.
+- **Transfer averaged records that left the fine gear.** At ff_cold both records of the 3 ps point at 0.71 MHz left the fine gear, since the fine step there slews 0.102 ps a cycle against the 0.133 that the modulation needs, and they were still averaged into bandwidth and peaking. Fix: such records stay out of the transfer and count under lock_drops. The point then has no gain, so ff_cold has no bandwidth or peaking, which stays listed.
+- **Lock records blind to a wandering REF.** A still REF from the band centre could not move the window mean far enough to fire the drop rule. Fix: the records start from the lock sweep's landing nearest a loss limit, with a 3 ps REF wander at the largest gain of the 3 ps transfer. At ss_cold the record with the 1/f^3 corner tripled then left the fine gear 5 times, which stays listed.
 
 ## Noise estimate
 
