@@ -31,9 +31,9 @@ Every figure comes from the schematic or from the model fitted to schematic bloc
 | mismatch_spur (dBc), 4 samples | at most -45 | -65.96 to -65.85 | -64.78 to -64.73 | -67.59 to -67.42 | -64.51 to -64.45 | model |
 | jitter (ps rms, 10 kHz to 50 MHz, an estimate) | at most 1.5 (stretch 1.2) | 0.467 | 0.531 | 0.393 | 0.570 | model |
 | lock_time (us), worst of 40 starts | at most 10 | 9.17 | 9.09 | 9.40 | 9.05 | model, RTL in cocotb |
-| bandwidth (MHz), worst of REF modulations of 0.3, 1 and 3 ps | 1 to 4 | 1.14 | 3.84 | 0.96 (missed) | 3.86 | model |
-| peaking (dB), worst of the same | at most 1 | 0.57 | 0.55 | 0.64 | 0.59 | model |
-| lock_drops, the project's own (fine-gear exits and lock drops in two records of 131072 cycles) | 0 | 0 | 0 | 0 | 0 | model |
+| bandwidth (MHz), worst of REF modulations of 0.3, 1 and 3 ps, fine-gear records only (model bench at 5c2fa5a) | 1 to 4 | 1.14 | 3.84 | none (missed) | 3.86 | model |
+| peaking (dB), worst of the same (model bench at 5c2fa5a) | at most 1 | 0.57 | 0.55 | none (missed) | 0.59 | model |
+| lock_drops, the project's own (exits and drops in two records of 131072 cycles under a 3 ps REF wander from the worst landing, and transfer records that left the fine gear; model bench at 5c2fa5a) | 0 | 0 | 0 | none (missed) | 5 (missed) | model |
 | agreement (%), 4 ps REF step in the fine gear, fitted model against transistors | at most 20 | 7.56 | 4.10 | 9.93 | 35.12 (missed) | model and schematic |
 | logic_bench, logic_reset (failures, unknowns) | 0 | 0, 0 | | | | RTL |
 | bbpd_hysteresis (ps), the project's own | -1 to 1 | 0.18 | -0.09 | -0.05 | -0.02 | schematic |
@@ -42,7 +42,7 @@ The project's own block rows held at tt, ss_hot and ff_cold in the same run: the
 
 The loop bench presets the integrator at the word at which the loop deck itself runs at 3.2 GHz. In CI's run at commit 4b137e6 it still took the oscillator deck's fit, which lay about 0.4 unit off at ss_cold and ff_cold: there the middle gear fell back to acquisition inside the run, ss_cold did not lock (14.28 ps peak to peak) and ff_cold locked with 9.87 ps (design notes, Loop at ss_cold and ff_cold).
 
-The loop filter has three gears. It leaves acquisition on a swing of the phase detector, settles the frequency in a middle gear, and takes the fine gains of 864/8192 and 8/8192 unit, from the middle gear's mean word, once the middle gear's decisions balance and change sign often (see `doc/design_notes.md`, "Loop gains"). The fine gear falls back to the middle gear after 64 equal decisions, and a change of gear is not a loss of lock. Bandwidth and peaking are the worst over REF modulations of 0.3, 1 and 3 ps with every random source in. Peaking is met at every corner, and bandwidth at all but ff_cold, where the proportional step's slew at 3 ps gives 0.96 MHz. Band confirmation moves while the mean lies more than half a coarse LSB from 7.5, at the counts per LSB that band search measures. The loop bench steps REF by 4 ps once the transistor loop has settled in the fine gear and compares the response with the model fitted at that corner (row agreement, defined in `doc/datasheet.md`, "Loop model"). At ss_cold the transistor loop answers the step at half the model's rate, which is listed. The reference spur and the flow are not built.
+The loop filter has three gears. It leaves acquisition on a swing of the phase detector, settles the frequency in a middle gear, and takes the fine gains of 864/8192 and 8/8192 unit, from the middle gear's mean word, once the middle gear's decisions balance and change sign often (see `doc/design_notes.md`, "Loop gains"). The fine gear falls back to the middle gear after 64 equal decisions, and a change of gear is not a loss of lock. Bandwidth and peaking are the worst over REF modulations of 0.3, 1 and 3 ps with every random source in. A transfer record that leaves the fine gear stays out of bandwidth and peaking and counts under lock_drops. At ff_cold both records of the 3 ps point at 0.71 MHz leave it, since the proportional step slews too slowly there, so ff_cold has no bandwidth, peaking or lock_drops, and at ss_cold the wander record with the 1/f^3 corner tripled leaves the fine gear 5 times (design notes, Wander records). Band confirmation moves while the mean lies more than half a coarse LSB from 7.5, at the counts per LSB that band search measures. The loop bench steps REF by 4 ps once the transistor loop has settled in the fine gear and compares the response with the model fitted at that corner (row agreement, defined in `doc/datasheet.md`, "Loop model"). At ss_cold the transistor loop answers the step at half the model's rate, which is listed. The reference spur and the flow are not built.
 
 The closed loop runs every analog block on transistors with the logic in d_cosim. It finds its band by simulation and presets the coarse code. It presets the integrator at the word at which the loop deck itself runs at 3.2 GHz, read from the deck's ckv32 frequency from 300 to 400 ns in a run with the presets held, since the deck's DCO creeps for some 300 ns after its start. It then places REF so that ckv32 starts about 24 ps late and runs 91 reference cycles, so that the last 20 lie in the fine gear, then steps REF 4 ps later and runs 40 more. The filter's gear comes out of d_cosim onto a probe node, and the bench prints when the fine gear began. Lock needs every count right, the phase within 10 ps peak to peak, under 1 ps of drift and a mean fine code of 4 to 11. The start error is measured from where the phase settles, and the start ratio divides it by half the settled peak-to-peak phase. The drift is the mean phase of the judged window's second half less its first half's.
 

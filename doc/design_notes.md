@@ -110,6 +110,12 @@ The fine gains are now 864/8192 unit proportional and 8/8192 unit integral, and 
 
 An integral step of 4/8192 was too weak for the lock records: over eight records at ss_cold with the corner tripled it left the fine gear twice, with runs up to 69 decisions, where 8/8192 gave no exit and runs of at most 46 (by script, model). A fall-back after 64 decisions keeps those runs inside the fine gear.
 
+### Wander records
+
+The 0.96 MHz at ff_cold at 3 ps came from averaging in both records of the 0.71 MHz point, which had left the fine gear. There the fine step slews 0.102 ps a reference cycle, and a 3 ps modulation at 0.71 MHz needs 0.133. A record that leaves the fine gear now stays out of bandwidth and peaking and counts under lock_drops, and a point with no fine-gear record gives no bandwidth or peaking at all. The lock records now start from the lock sweep's landing nearest a loss limit and carry a 3 ps REF wander at the frequency of the largest gain of the corner's own 3 ps transfer, since a still REF from the band centre never moved the window mean near a loss limit.
+
+In the model bench at commit 5c2fa5a (model) the wander sits at 0.39 MHz at tt, ss_hot and ss_cold, and the records hold there at tt and ss_hot. At ss_cold the record with the 1/f^3 corner tripled left the fine gear 5 times. At every corner the wander asks the integrator for a frequency slope above its step, so the proportional path carries the rest, and only ss_cold's noise then completes runs of 64. At ff_cold the transfer's largest gain is unknown, so the records do not run, and bandwidth, peaking and lock_drops are not given. All three are listed. A fine step scaled by the DCO gain answers ff_cold but moves the loss of the 0.71 MHz point to ss_cold, and at ss_cold no step that we tried meets both the 0.3 ps bandwidth and the wander records (datasheet, Fine step scaled by the DCO gain).
+
 ### Loss of lock
 
 A change of gear is not a loss of lock. The fine gear falls back to the middle gear on a run of 64 equal decisions, and the lock output stays high while the loop recovers. Lock is lost on a summed count off by more than 2, a 64-cycle mean fine code outside 4 to 11, a word held at a clamp, a lost REF or a dead DCO clock. After a loss the sequencer restarts the divider in the band it holds, with the integrator preset at the last window mean, and the coarse code never moves while locked. A new band search follows only if, during that reacquisition, the summed count is wrong, the word sits at a clamp, a settled mean lies outside 4 to 11, or the acquire time-out runs out.
