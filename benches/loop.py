@@ -50,16 +50,17 @@ STEP = 4e-12
 STEP_CYCLES = 40
 STEP_AVERAGE = 8
 
-# The placement run holds the presets up to the third ckv32 edge after the
-# restart. The timing run repeats that start and holds the presets for
-# TIMING_CYCLES reference cycles, reading the deck's frequency from
-# FREQUENCY_FROM on, while REF walks across ckv32 from WALK_SKEWS[0] to
-# WALK_SKEWS[1] over its last WALK_CYCLES edges for the deck's flip point.
-PLACEMENT_CYCLES = 3.5
-TIMING_CYCLES = 20
-FREQUENCY_FROM = 100e-9
-WALK_CYCLES = 16
-WALK_SKEWS = (6e-12, -26e-12)
+# The placement run holds the presets up to ckv32's fifth edge after the
+# restart, ALIGNED_EDGE, on which the closed loop places REF. The timing run
+# repeats that start and holds the presets for TIMING_CYCLES reference
+# cycles, reading the deck's frequency from FREQUENCY_FROM on, while REF walks
+# across the next ckv32 edges at WALK_SKEWS for the deck's flip point. The
+# walk is dense where the four corners' flip points lie, -6 to -17 ps.
+PLACEMENT_CYCLES = 5.2
+ALIGNED_EDGE = 4
+TIMING_CYCLES = 17.2
+FREQUENCY_FROM = 80e-9
+WALK_SKEWS = np.concatenate(([6e-12], np.linspace(-3e-12, -19e-12, 10), [-26e-12]))
 PROBE_EDGE = 5e-9
 
 
@@ -123,6 +124,17 @@ def start_conditions(vdd, coarse=None, count=None):
         lines += [f".ic v(c{bit})={vdd if value else 0}" for bit, value in enumerate(code_bits(coarse, COARSE_BITS))]
         lines += [f".ic v(d{unit})={vdd if value else 0}" for unit, value in enumerate(thermometer(count))]
     return "\n".join(lines) + "\n"
+
+
+def enable_edge(vdd):
+    """The DCO's start-up bypass as it stands just after the enable edge.
+
+    The deck starts with the enable high, from the operating point, so the
+    one-shot that holds the tail-gate filter's bypass for the first 85 ns is
+    set by hand. It carries away the charge that the tank's first swings pump
+    onto the tail gate; without it the tail gate recovers through its filter
+    alone, and the deck's frequency crept for some 300 ns at ss_cold."""
+    return f".ic v(xcore.xpair.armed)={vdd}\n"
 
 
 def oscillator_deck(corner, coarse, count, stop):
@@ -264,19 +276,6 @@ xref_b ref_n 0 0 vddi vddi ref sky130_fd_sc_hd__inv_4
 """
 
 
-def dco_enable(vdd):
-    """The DCO enabled at the start, with the bias already settled, as the sequencer does after its bias wait.
-
-    The enable fires the core's start-up bypass, which carries the charge
-    that the tank's first swings pump onto the tail gate. With the enable
-    tied high the tail gate recovers through its filter alone, and the deck's
-    frequency crept for some 300 ns at ss_cold."""
-    return f"""* DCO enable
-vdco_enable_source dco_enable_n 0 pwl(0 {vdd} 50p {vdd} 100p 0)
-xdco_enable dco_enable_n 0 0 vddi vddi dco_en sky130_fd_sc_hd__inv_2
-"""
-
-
 def restart(vdd):
     """The divider restart, held from power-up and released once the tank runs.
 
@@ -320,30 +319,31 @@ def held_run(corner, coarse, preset_word, name, stop, edges):
 
 
 def place(corner, coarse, preset_word):
-    """ckv32's first three edges after the restart, the DCO period before the third and the REF path's delay."""
+    """ckv32's edges after the restart up to ALIGNED_EDGE, the DCO period before the last and the REF path's delay."""
     stop = RESTART_AT + PLACEMENT_CYCLES / REFERENCE
     edges = PROBE_EDGE + np.arange(int(PLACEMENT_CYCLES)) / REFERENCE
     time, wave, clock_edges = held_run(corner, coarse, preset_word, "placement", stop, edges)
     level = corner.vdd / 2
     ref_edges = crossings(time, wave["ref"], level, "rise")
-    if ref_edges.size < 1 or clock_edges.size < 3:
+    if ref_edges.size < 1 or clock_edges.size <= ALIGNED_EDGE:
         raise SimulationError("placement run: too few REF or ckv32 edges")
+    clock_edges = clock_edges[:ALIGNED_EDGE + 1]
     dco_edges = crossings(time, wave["ck_div"], level, "rise")
-    last = dco_edges[(dco_edges > clock_edges[1]) & (dco_edges <= clock_edges[2])]
+    last = dco_edges[(dco_edges > clock_edges[-2]) & (dco_edges <= clock_edges[-1])]
     if last.size < DIVISION - 2:
         raise SimulationError(f"placement run: {last.size} DCO edges in the last ckv32 period")
-    return Placement(clock_edges[:3], float(np.mean(np.diff(last))), float(ref_edges[0] - PROBE_EDGE))
+    return Placement(clock_edges, float(np.mean(np.diff(last))), float(ref_edges[0] - PROBE_EDGE))
 
 
 def walk_edges(placement):
-    """REF source edges of the timing run and the skews that the walk aims at.
+    """REF source edges of the timing run.
 
-    REF runs on from the probe edge until the walk, whose edges put ckv32
-    edges 3 onwards from WALK_SKEWS[0] to WALK_SKEWS[1] late of REF."""
-    skews = np.linspace(*WALK_SKEWS, WALK_CYCLES)
-    walk = np.array([placement.source_edge(3 + index, skew) for index, skew in enumerate(skews)])
+    REF runs on from the probe edge until the walk, whose edges put the
+    ckv32 edges after ALIGNED_EDGE WALK_SKEWS late of REF."""
+    first = ALIGNED_EDGE + 1
+    walk = np.array([placement.source_edge(first + index, skew) for index, skew in enumerate(WALK_SKEWS)])
     lead = PROBE_EDGE + np.arange(int(PLACEMENT_CYCLES)) / REFERENCE
-    return np.concatenate((lead[lead < walk[0] - 0.6 / REFERENCE], walk)), skews
+    return np.concatenate((lead[lead < walk[0] - 0.6 / REFERENCE], walk))
 
 
 def deck_timing(corner, coarse, preset_word, placement, gain):
@@ -355,15 +355,15 @@ def deck_timing(corner, coarse, preset_word, placement, gain):
     in the loop decides on the slope of the loaded q4 edge, 4 to 9 ps from
     the detector bench's flip point, so the walk finds the flip point where
     it stands in this deck."""
-    edges, _ = walk_edges(placement)
+    edges = walk_edges(placement)
     stop = RESTART_AT + TIMING_CYCLES / REFERENCE
     time, wave, clock_edges = held_run(corner, coarse, preset_word, "timing", stop, edges)
     level = corner.vdd / 2
     centre = lockcheck.deck_centre(time, wave["q4"], level, FREQUENCY_FROM, preset_word >> 7, gain, TARGET)
 
-    walked = clock_edges[3:3 + WALK_CYCLES]
-    if walked.size != WALK_CYCLES:
-        raise SimulationError(f"timing run: {walked.size} ckv32 edges in a walk of {WALK_CYCLES}")
+    walked = clock_edges[ALIGNED_EDGE + 1:ALIGNED_EDGE + 1 + WALK_SKEWS.size]
+    if walked.size != WALK_SKEWS.size:
+        raise SimulationError(f"timing run: {walked.size} ckv32 edges in a walk of {WALK_SKEWS.size}")
     ref_edges = crossings(time, wave["ref"], level, "rise")
     skews = pd.paired_skews(ref_edges, walked, window=0.25 / REFERENCE)
     decisions = pd.decide(pd.levels_at(time, wave["early"], walked + 0.5 / REFERENCE), corner.vdd)
@@ -407,13 +407,13 @@ def loop_deck(corner, coarse, preset_word, first_edge, stop, release=True, step_
 {corner.includes("circuits/dco_core.spice")}
 .include {KIT_CELLS}
 {supplies(corner.vdd)}
-{tank(en="dco_en")}
-{dco_enable(corner.vdd)}
+{tank()}
 {blocks()}
 {reference(corner.vdd, first_edge, stop, step_at, STEP, edges)}
 {restart(corner.vdd)}
 {logic(coarse, preset_word, release, start_fine)}
 {start_conditions(corner.vdd, coarse, preset_word >> 7)}
+{enable_edge(corner.vdd)}
 * fine code probe, not part of the loop
 bcount fine_count 0 v=({fine})/{corner.vdd}
 
@@ -454,20 +454,20 @@ def main():
         held = int(round(fitted * 128))
         placement = place(corner, coarse, held)
         centre, flip = deck_timing(corner, coarse, held, placement, gain)
-        deck_ns += (PLACEMENT_CYCLES + TIMING_CYCLES) / REFERENCE * 1e9
+        deck_ns += (2 * RESTART_AT + (PLACEMENT_CYCLES + TIMING_CYCLES) / REFERENCE) * 1e9
         if not 4 <= centre <= 11:
             raise SimulationError(f"the loop deck puts {TARGET:.4g} Hz at fine code {centre:.2f}")
         preset_word = int(round(centre * 128))
 
         # Closed loop, started in lock in the fine gear with ckv32 START_PHASE
         # late of the flip point; the judged window, then the REF step
-        first_edge = placement.source_edge(3, flip + START_PHASE)
+        aligned = placement.source_edge(ALIGNED_EDGE, flip + START_PHASE)
+        first_edge = aligned
         while first_edge > RESTART_AT + 1 / REFERENCE:
             first_edge -= 1 / REFERENCE
-        aligned = placement.source_edge(3, flip + START_PHASE)
         judged_end = aligned + (START_CYCLES + JUDGED_CYCLES + 0.5) / REFERENCE
         step_at = aligned + (START_CYCLES + JUDGED_CYCLES + 1) / REFERENCE
-        stop = step_at + (STEP_CYCLES + 1.5) / REFERENCE
+        stop = step_at + (STEP_CYCLES + 1) / REFERENCE
         run(loop_deck(corner, coarse, preset_word, first_edge, stop, step_at=step_at, start_fine=True),
             corner.folder, "loop")
         deck_ns += stop * 1e9

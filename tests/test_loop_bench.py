@@ -44,3 +44,44 @@ def test_unstepped_reference_is_a_pulse():
 def test_reference_before_time_zero_fails():
     with pytest.raises(SimulationError):
         bench.reference(1.8, 0.0, 100e-9, 50e-9, 2e-12)
+
+
+def placement(period=0.3125e-9):
+    edges = np.array([7.4e-9, 17.4e-9, 27.4e-9, 37.4e-9, 47.4e-9])
+    return bench.Placement(edges, period, 0.1e-9)
+
+
+def test_expected_edges_follow_the_dco_period_after_the_last():
+    held = placement()
+    assert held.expected_edge(1) == pytest.approx(17.4e-9)
+    assert held.expected_edge(4) == pytest.approx(47.4e-9)
+    assert held.expected_edge(7) == pytest.approx(47.4e-9 + 3 * 32 * 0.3125e-9)
+
+
+def test_source_edge_puts_ckv32_late_by_the_skew():
+    held = placement()
+    assert held.source_edge(4, 3e-12) == pytest.approx(held.expected_edge(4) - 3e-12 - 0.1e-9)
+    assert held.source_edge(4, -3e-12) > held.source_edge(4, 3e-12)
+
+
+def test_walk_places_every_skew_one_edge_a_cycle():
+    held = placement(0.31e-9)
+    edges = bench.walk_edges(held)
+    walk = edges[-bench.WALK_SKEWS.size:]
+    first = bench.ALIGNED_EDGE + 1
+    clocks = np.array([held.expected_edge(first + index) for index in range(bench.WALK_SKEWS.size)])
+    assert np.allclose(clocks - (walk + held.ref_delay), bench.WALK_SKEWS, atol=1e-16)
+    assert bench.WALK_SKEWS[0] > 0 > bench.WALK_SKEWS[-1]
+    assert np.all(np.diff(edges) > 0.6 / bench.REFERENCE)
+    assert edges[0] == pytest.approx(bench.PROBE_EDGE)
+
+
+def test_reference_from_edges_starts_each_rise_there():
+    edges = 5e-9 + np.arange(4) * PERIOD + np.array([0, 1e-12, -2e-12, 0])
+    assert np.allclose(ref_rises(bench.reference(1.8, None, edges=edges)), edges, atol=1e-16)
+
+
+@pytest.mark.parametrize("edges", [[0.0, 10e-9], [5e-9, 8e-9], []])
+def test_reference_edges_out_of_order_fail(edges):
+    with pytest.raises(SimulationError):
+        bench.reference(1.8, None, edges=edges)
