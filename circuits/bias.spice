@@ -41,7 +41,7 @@ xcpg  vdd pgate sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ about 0.45 pF, a 20 MHz p
 xsup  start enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, under 1 uA of standing current
 xsdn  start ngate vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ overpowers xsup once ngate passes a threshold
 xsdis start enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeps the kick off while disabled
-xkick pgate start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pulls a few uA from pgate, enough to leave the zero state
+xkick pgate start vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls about 100 uA from pgate, so the core leaves the zero state and nears its current within 40 ns at ss_hot
 cst   start vss 1f $ wire
 
 * threshold-referenced core

@@ -32,6 +32,9 @@ Each failure met while designing, with its cause and its fix.
 - **Duty loop rang at ss_cold.** With the trim pMOS at a low threshold the loop rang for 60 ns; at 2 um long alone it settled too slowly at ss_hot. Fix: 2 um long and a 20 kohm zero in the integrator.
 - **Duty loop limit cycle at 3.6 GHz.** At ss_cold and 0.25 V of tank swing the loop held ck_div's high time swinging from 24 to 168 ps at about 100 MHz, while the 10 ns means looked fine. Fix: second CML loads of 2 kohm.
 
+- **DCO tail slow from enable.** Through the 51 kohm tail-gate filter alone, with the tail's own 1.8 pF of gate beside the 1 pF MIM (a 145 ns time constant, not the 50 ns assumed), the tail took 400 to 584 ns from enable to come within 10 % of its current (bias bench, schematic), and the constant-gm core took 80 ns at ss_hot. Fix: a start-up bypass across the filter resistor for about 85 ns after the DCO's enable edge, and a kick of about 100 uA in the constant-gm start-up. The switch's gate overlap still leaves 0.1 to 2 mV on the tail gate when it opens, which decays with the filter's time constant.
+- **Loop deck creep.** The loop deck's +-0.3 V tank kick swings the tank to 5 V and pumps charge onto the tail gate, which the filter then returns over some 400 ns (189 kHz low at ss_cold 20 to 40 ns after the start). A small kick pumps the other way. The deck start that settles fastest is the bias at its DC solution with the DCO enabled by an edge, so that the bypass holds the tail gate while the oscillation grows.
+
 ## Phase detector and retime
 
 - **Reference side lost the race.** Comparing REF with a mid-rail reference left early stuck at 1 even with REF 90 ps late. Fix: REF and its complement from two delay-matched paths.
