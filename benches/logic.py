@@ -97,6 +97,19 @@ def searches_of(results):
     return searches
 
 
+def out_of_lock_of(results):
+    """Time out of lock in microseconds that each case reports after its disturbance, by case name."""
+    times = {}
+    for name, result in results.items():
+        value = result.get("figures", {}).get("out_of_lock_us")
+        if value is None:
+            continue
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 <= value < float("inf"):
+            raise BenchError(f"case {name}: time out of lock {value!r} is not a time")
+        times[name] = float(value)
+    return times
+
+
 def run_cases(folder, names):
     """Build txpll_top in Verilator and run the cocotb cases; return their results."""
     sys.path[:0] = [str(ROOT), str(ROOT / "tests/logic")]
@@ -135,6 +148,7 @@ def main():
         names = case_names()
         results = run_cases(folder / "cocotb", names)
         searches = searches_of(results)
+        out_of_lock = out_of_lock_of(results)
     except Exception as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
@@ -155,6 +169,8 @@ def main():
     print(f"failures = {failures}")
     for name, count in searches.items():
         print(f"{name}_searches = {count}")
+    for name, time_out in out_of_lock.items():
+        print(f"{name}_out_of_lock_us = {time_out:.3f}")
     print(f"bench_seconds = {time.monotonic() - started:.0f}")
     return 0
 

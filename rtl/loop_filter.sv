@@ -11,6 +11,8 @@
 // counts a run of its own from there, and the middle gear falls back to
 // acquisition. With start_fine high the filter starts in the fine gear at the
 // preset, for a loop restored at a word that it has locked at before.
+// acquiring is high while the acquisition gains apply, which after lock means
+// that the middle gear has fallen back.
 // With shift_load high the integrator takes shift_word on leaving acquisition,
 // since the acquisition integrator can sit far from the mean word after a long
 // phase slew. On entering the fine gear the integrator takes the mean tuning
@@ -40,7 +42,8 @@ module loop_filter #(
   input  logic [10:0] preset,
   input  logic        start_fine,
   output logic [10:0] tune,
-  output logic        fine_gear
+  output logic        fine_gear,
+  output logic        acquiring
 );
 
   // Integrator in 4.13 format, six bits below the 4.7 tuning word
@@ -133,6 +136,7 @@ module loop_filter #(
   end
 
   assign fine_gear = (gear_now == FINE);
+  assign acquiring = (gear_now == ACQUIRE);
   assign ki        = gain(gear_now, KI_ACQ, KI_MID, KI_FINE);
   assign kp        = gain(gear_now, KP_ACQ, KP_MID, KP_FINE);
   assign kpi       = gain(gear_now, KP_ACQ + KI_ACQ, KP_MID + KI_MID, KP_FINE + KI_FINE);

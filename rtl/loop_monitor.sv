@@ -4,7 +4,8 @@
 // the ref_clk domain to copy. The mean of a settled window is the word that
 // the gear shift may load and the one that band confirmation judges. The lock
 // flag sets on a clean fine-gear window and clears on a mean outside 4 to 11,
-// a word held at a clamp or a lost REF, but not on a change of gear.
+// a word held at a clamp, a lost REF or a fall-back to the acquisition gear,
+// but not on a change between the fine and middle gears.
 
 module loop_monitor #(
   parameter int RUN_LIMIT   = 32,
@@ -17,6 +18,7 @@ module loop_monitor #(
   input  logic        early,
   input  logic [10:0] word,
   input  logic        fine_gear,
+  input  logic        acquiring,
   input  logic        ref_toggle,
   input  logic [10:0] preset,
   input  logic        preset_settled,
@@ -111,8 +113,9 @@ module loop_monitor #(
   // Word at a clamp for 64 cycles in a row
   assign clamp_held = clamped[6];
 
-  // Loss of lock
-  assign lose = lock_flag && (freeze || clamp_held || (window_end && !mean_in_lock));
+  // Loss of lock. The acquisition step of about 1.6 MHz gives the serializer a
+  // limit cycle near 15 ps peak to peak, so a fall-back there is a loss.
+  assign lose = lock_flag && (freeze || clamp_held || acquiring || (window_end && !mean_in_lock));
 
   always_ff @(posedge ckv32 or negedge rst_n) begin
     if (!rst_n) begin

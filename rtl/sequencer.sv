@@ -6,7 +6,9 @@
 // tried nearest 7.5 before the loop's gear may shift. A lost lock or a REF back
 // from holdover restarts the loop in the band it has. Only a count that stays
 // wrong there, a word at a clamp, a mean outside 4 to 11, a time-out or a dead
-// DCO clock lead back to band search.
+// DCO clock lead back to band search. A REF gap seen by the DCO-clock watchdog
+// restarts a search, or restarts confirmation in the same band, and a failed
+// search is declared only once the watchdog has had time to report a gap.
 
 module sequencer #(
   parameter int BIAS_CYCLES    = 16,
@@ -15,7 +17,8 @@ module sequencer #(
   parameter int RESTART_CYCLES = 6,
   parameter int STEP_CYCLES    = 2,
   parameter int CONFIRM_LIMIT  = 4000,
-  parameter int ACQUIRE_LIMIT  = 4000
+  parameter int ACQUIRE_LIMIT  = 4000,
+  parameter int FAIL_WAIT      = 32
 ) (
   input  logic        ref_clk,
   input  logic        rst_n,
@@ -36,6 +39,7 @@ module sequencer #(
   // Monitors
   input  logic        clock_dead,
   input  logic        ref_lost,
+  input  logic        ref_gap,
   input  logic        loop_locked,
   input  logic        report_new,
   input  logic [10:0] report_mean,
@@ -84,7 +88,7 @@ module sequencer #(
 
   logic [11:0] timer;
   logic [8:0]  coarse_code;
-  logic        relock, recovering, park, last_up, count_ok;
+  logic        relock, recovering, park, last_up, count_ok, failing;
   logic [8:0]  best_code;
   logic [10:0] best_mean, best_distance, distance;
   logic        nearer, far, go_search, move_up, move_down, turning;
@@ -164,6 +168,7 @@ module sequencer #(
       park          <= 1'b1;
       last_up       <= 1'b0;
       count_ok      <= 1'b0;
+      failing       <= 1'b0;
       best_code     <= 9'd256;
       best_mean     <= MIDDLE;
       best_distance <= '1;
@@ -187,6 +192,7 @@ module sequencer #(
         coarse_code <= 9'd256;
         searches    <= '0;
         recovering  <= 1'b0;
+        failing     <= 1'b0;
 
       // Dead clocks, holdover and time-outs while the loop runs
       end else if (watched && clock_dead) begin
@@ -196,6 +202,13 @@ module sequencer #(
         locked       <= 1'b0;
         coarse_code  <= 9'd256;
         integ_preset <= SEARCH_FINE;
+      // A REF lost in confirmation restarts confirmation in the same band,
+      // with the divider restarted and the moves and best band kept
+      end else if ((state == CONFIRM) && (ref_lost || ref_gap)) begin
+        state    <= RESTART;
+        timer    <= '0;
+        loop_run <= 1'b0;
+        park     <= 1'b1;
       end else if (watched && ref_lost) begin
         state        <= RESTART;
         timer        <= '0;
@@ -247,18 +260,31 @@ module sequencer #(
               end
             end
 
+          // The band search holds its failure for FAIL_WAIT cycles, which
+          // covers the watchdog's report of a gap that ended just before the
+          // search did. A search that met a gap starts again at once.
           SEARCH: begin
             if (search_cycles != '1)
               search_cycles <= search_cycles + 1'b1;
             if (clock_dead) begin
-              state <= START;
-              timer <= '0;
+              state   <= START;
+              timer   <= '0;
+              failing <= 1'b0;
+            end else if (ref_gap) begin
+              state   <= START;
+              timer   <= 12'(START_CYCLES);
+              failing <= 1'b0;
+            end else if (failing) begin
+              if (timer == 12'(FAIL_WAIT - 1)) begin
+                state    <= FAILED;
+                failing  <= 1'b0;
+                cal_fail <= 1'b1;
+              end
             end else if (search_done) begin
               coarse_code <= search_code;
               timer       <= '0;
               if (search_fail) begin
-                state    <= FAILED;
-                cal_fail <= 1'b1;
+                failing <= 1'b1;
               end else begin
                 state         <= RESTART;
                 integ_preset  <= MIDDLE;
@@ -278,10 +304,14 @@ module sequencer #(
           // A band step in confirmation leaves the divider running, because
           // ckv32 is still in phase with REF and a park would throw that away.
           // After a window at a clamp the phase has run off, so the divider
-          // restarts as usual.
+          // restarts as usual. A REF gap starts the restart over with a park.
           RESTART: begin
             arm <= park && (timer < 12'(ARM_CYCLES));
-            if (timer == (park ? 12'(RESTART_CYCLES) : 12'(STEP_CYCLES))) begin
+            if (ref_gap) begin
+              timer <= '0;
+              park  <= 1'b1;
+              arm   <= 1'b0;
+            end else if (timer == (park ? 12'(RESTART_CYCLES) : 12'(STEP_CYCLES))) begin
               state         <= relock ? ACQUIRE : CONFIRM;
               timer         <= '0;
               loop_run      <= 1'b1;

@@ -6,7 +6,8 @@
 // takes hold_word in place of the filter's word (holdover). The gear may shift
 // only while gear_enable is high, and with shift_load high the integrator takes
 // shift_word as it does. With start_fine high the filter starts in the fine gear
-// at the integrator preset.
+// at the integrator preset. acquiring shows the acquisition gear, for the
+// loss-of-lock rule.
 
 module txpll_loop #(
   parameter int KP_ACQ      = 32768,
@@ -31,7 +32,8 @@ module txpll_loop #(
   output logic [8:0]  coarse,
   output logic [15:0] f_sel,
   output logic [10:0] word,
-  output logic        fine_gear
+  output logic        fine_gear,
+  output logic        acquiring
 );
 
   logic [1:0]  reset_sync;
@@ -73,7 +75,7 @@ module txpll_loop #(
   ) filter (
     .clk(ckv32), .rst_n(loop_rst_n), .early(early), .shift_enable(gear_enable),
     .shift_load(shift_load), .shift_word(shift_word), .preset(integ_preset), .start_fine(start_fine),
-    .tune(tune), .fine_gear(fine_gear)
+    .tune(tune), .fine_gear(fine_gear), .acquiring(acquiring)
   );
 
   assign word = freeze ? hold_word : tune;
@@ -101,9 +103,10 @@ module txpll_loop #(
 
 endmodule
 
-// The d_cosim wrapper leaves the word open
+// The d_cosim wrapper leaves the word and the acquisition flag open
 `ifdef VERILATOR
 `verilator_config
 lint_off -rule PINMISSING -file "*/txpll_cosim.sv" -match "*'word'*"
+lint_off -rule PINMISSING -file "*/txpll_cosim.sv" -match "*'acquiring'*"
 `verilog
 `endif

@@ -37,6 +37,7 @@ module txpll_top (
   logic        monitor_clear, block_done, block_ok;
   logic [11:0] block_sum;
   logic        clock_dead, ref_lost, loop_locked;
+  logic        gap_seen, gap_ack, ref_gap;
   logic        report_sync, report_seen, report_new;
   logic [10:0] mean_code;
   logic        report_settled_copy, report_in_band_copy, report_clamped_copy;
@@ -51,7 +52,8 @@ module txpll_top (
   logic [1:0]  clock_activity;
   logic        clock_toggle;
   logic [10:0] word, hold_word;
-  logic        fine_gear, gear_allowed, freeze;
+  logic        fine_gear, acquiring, gear_allowed, freeze;
+  logic        ref_dead, gap_flag, gap_pending, gap_acked;
   logic        report_toggle, report_in_band, report_clamped;
   logic [10:0] report_mean;
   logic        report_settled;
@@ -86,8 +88,46 @@ module txpll_top (
     .clk(ref_clk), .rst_n(ref_rst_n), .toggle(clock_toggle), .dead(clock_dead)
   );
 
+  // REF watchdog on the DCO clock. It runs whenever the DCO does, search and
+  // confirmation included, because the ref_clk logic stops with REF and its
+  // first count after a gap spans the gap. A gap raises a sticky flag while
+  // REF is still away, so the ref_clk side sees it on its second edge back,
+  // before that count is used. The flag falls once the ref_clk side has
+  // answered and REF runs again, and a gap met before the answer has fallen
+  // waits as pending.
+  activity_monitor #(.TIMEOUT(8)) ref_watch (
+    .clk(ckv32), .rst_n(clock_rst_n), .toggle(ref_toggle), .dead(ref_dead)
+  );
+
+  sync2 gap_ack_sync (.clk(ckv32), .rst_n(clock_rst_n), .d(gap_ack), .q(gap_acked));
+
+  always_ff @(posedge ckv32 or negedge clock_rst_n) begin
+    if (!clock_rst_n) begin
+      gap_flag    <= 1'b0;
+      gap_pending <= 1'b0;
+    end else if (gap_flag) begin
+      if (gap_acked && !ref_dead)
+        gap_flag <= 1'b0;
+    end else if (!gap_acked && (ref_dead || gap_pending)) begin
+      gap_flag    <= 1'b1;
+      gap_pending <= 1'b0;
+    end else if (ref_dead) begin
+      gap_pending <= 1'b1;
+    end
+  end
+
   // Flags from the ckv32 domain
   sync2 ref_lost_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d(freeze), .q(ref_lost));
+  sync2 gap_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d(gap_flag), .q(gap_seen));
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n) begin
+    if (!ref_rst_n)
+      gap_ack <= 1'b0;
+    else
+      gap_ack <= gap_seen;
+  end
+
+  assign ref_gap = gap_seen && !gap_ack;
   sync2 lock_sync (.clk(ref_clk), .rst_n(ref_rst_n), .d(lock_flag), .q(loop_locked));
 
   // Window reports cross on a toggle and are copied once it has settled here.
@@ -131,7 +171,7 @@ module txpll_top (
     .coarse_setting(coarse_setting), .integ_setting(integ_setting),
     .search_start(search_start), .search_code(search_code),
     .search_done(search_done), .search_fail(search_fail), .lsb_rate(lsb_rate),
-    .clock_dead(clock_dead), .ref_lost(ref_lost), .loop_locked(loop_locked),
+    .clock_dead(clock_dead), .ref_lost(ref_lost), .ref_gap(ref_gap), .loop_locked(loop_locked),
     .report_new(report_new), .report_mean(mean_code),
     .report_settled(report_settled_copy), .report_in_band(report_in_band_copy),
     .report_clamped(report_clamped_copy),
@@ -164,12 +204,12 @@ module txpll_top (
     .shift_load(1'b1), .shift_word(report_mean),
     .coarse_preset(coarse_code), .integ_preset(integ_preset),
     .freeze(freeze), .hold_word(hold_word),
-    .coarse(coarse), .f_sel(f_sel), .word(word), .fine_gear(fine_gear)
+    .coarse(coarse), .f_sel(f_sel), .word(word), .fine_gear(fine_gear), .acquiring(acquiring)
   );
 
   loop_monitor monitor (
     .ckv32(ckv32), .rst_n(loop_rst_n), .early(early), .word(word),
-    .fine_gear(fine_gear), .ref_toggle(ref_toggle), .preset(integ_preset), .preset_settled(preset_settled),
+    .fine_gear(fine_gear), .acquiring(acquiring), .ref_toggle(ref_toggle), .preset(integ_preset), .preset_settled(preset_settled),
     .freeze(freeze), .hold_word(hold_word),
     .report_toggle(report_toggle), .report_mean(report_mean), .report_settled(report_settled),
     .report_in_band(report_in_band), .report_clamped(report_clamped), .lock_flag(lock_flag)

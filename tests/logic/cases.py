@@ -311,6 +311,124 @@ async def stopped_reference(dut):
     await run_case(dut, "stopped_reference", body)
 
 
+# REF stopped for a microsecond during band search and confirmation. A search
+# starts again once REF is back, confirmation starts again in its own band with
+# its moves kept, and the loop locks in the band nearest 7.5 with no
+# calibration failure.
+
+GAP = 1e-6
+RETURN_LIMIT = 10e-6
+FIRST_READ, LAST_READ = 6, 7
+
+
+def search_read(bench, decision, position):
+    def reached(record):
+        search = bench.dut.search
+        return (record.state == SEARCH and search.decision.value.to_unsigned() == decision
+                and search.position.value.to_unsigned() >= position)
+    return reached
+
+
+async def reference_gap(bench, figures, prefix=""):
+    """Stop REF for GAP, restart it and wait for lock; check the band and the status."""
+    stop = bench.loop.time
+    moves_before = bench.dut.control.moves.value.to_unsigned()
+    coarse_before = bench.records[-1].coarse
+    bench.loop.stop_reference()
+    await bench.run_for(GAP)
+    resume = bench.loop.time + 3.7e-9
+    bench.loop.start_reference(resume)
+    await bench.run_for(5e-9)
+    locked = await bench.wait_for_lock(resume + RETURN_LIMIT - bench.loop.time)
+    back = bench.loop.time - resume
+    searches = bench.searches_since(stop)
+    status = await bench.read(STATUS)
+    coarse = await bench.read(COARSE_CODE)
+    best = best_band(bench.loop.tank, TARGET, bench.loop.fixed_shift)
+    needed = needed_code(bench, coarse)
+    failed = [record for record in bench.since(stop) if record.state == FAILED]
+
+    figures[f"{prefix}searches"] = searches
+    figures[f"{prefix}out_of_lock_us"] = round(back * 1e6, 3)
+    figures[f"{prefix}coarse"] = [coarse_before, coarse, best]
+    bench.dut._log.info("%s: %s%d band searches, lock %.3f us after REF returned", bench.name, prefix,
+                        searches, back * 1e6)
+    bench.check(f"{prefix}locks within 10 us of REF's return", locked, f"{back * 1e6:.2f} us")
+    bench.check(f"{prefix}band nearest 7.5", coarse == best, f"coarse {coarse}, best {best}, needs {needed:.2f}")
+    bench.check(f"{prefix}no calibration failure", not status & 2 and not failed,
+                f"status {status:#x}, {len(failed)} cycles failed")
+    return stop, resume, searches, moves_before, coarse_before, status
+
+
+async def search_gap_case(bench, figures, decision, position):
+    await bench.reset()
+    await bench.enable()
+    reached = await bench.run_for(LOCK_TIMEOUT, until=search_read(bench, decision, position))
+    bench.check("REF stops inside the read", reached, f"decision {decision}, position {position}")
+    stop, resume, searches, _, _, _ = await reference_gap(bench, figures)
+    after = bench.since(resume)
+    left = next((index for index, record in enumerate(after) if record.state != SEARCH), len(after))
+    again = next((record for record in after[left:] if record.state == SEARCH), None)
+    bench.check("search starts again once REF returns", searches == 1 and again is not None
+                and after[left].state == START and again.time - resume < 0.5e-6,
+                f"{searches} searches, again {(again.time - resume) * 1e6:.3f} us after the return"
+                if again is not None else f"{searches} searches")
+    await hold_lock(bench, 2e-6)
+
+
+@cocotb.test()
+async def reference_gap_first_read(dut):
+    async def body(bench, figures):
+        await search_gap_case(bench, figures, FIRST_READ, 32)
+    await run_case(dut, "reference_gap_first_read", body)
+
+
+@cocotb.test()
+async def reference_gap_last_read(dut):
+    async def body(bench, figures):
+        await search_gap_case(bench, figures, LAST_READ, 128)
+    await run_case(dut, "reference_gap_last_read", body)
+
+
+# The landing at 4.6 needs one band move. REF stops before the move, and again
+# in a second run after it.
+
+@cocotb.test()
+async def reference_gap_confirmation(dut):
+    async def body(bench, figures):
+        for label, moves in (("before the move", 0), ("after the move", 1)):
+            prefix = f"{label}: "
+            bench.loop.fixed_shift = shift_for(TANK, 195, 6.35)
+            await bench.reset()
+            await bench.enable()
+            await bench.run_for(10e-6, until=lambda record: record.state == CONFIRM)
+            landed = bench.records[-1].coarse
+            bench.loop.fixed_shift = shift_for(TANK, landed, 4.6)
+            band = landed - moves
+            reached = await bench.run_for(10e-6, until=lambda record: record.state == CONFIRM
+                                          and record.coarse == band)
+            await bench.run_for(0.3e-6)
+            confirming = bench.records[-1].state == CONFIRM and bench.records[-1].coarse == band
+            bench.check(f"{prefix}REF stops in confirmation", reached and confirming,
+                        f"state {bench.records[-1].state}, coarse {bench.records[-1].coarse}")
+            stop, resume, searches, moves_before, _, status = await reference_gap(bench, figures, prefix)
+            after = bench.since(resume)
+            index = next((index for index, record in enumerate(after) if record.state != CONFIRM), len(after))
+            first = after[index] if index < len(after) else None
+            again = next((record for record in after[index:] if record.state == CONFIRM), None)
+            bench.check(f"{prefix}confirmation starts again in its band",
+                        searches == 0 and first is not None and first.state == RESTART and first.coarse == band
+                        and again is not None and again.coarse == band,
+                        f"{searches} searches, first {first}, then {again}")
+            bench.check(f"{prefix}moves kept", moves_before == moves and (status >> 8) & 3 == 1,
+                        f"moves {moves_before} at the stop, {(status >> 8) & 3} at lock")
+            await bench.write(CONTROL, 0)
+        parts = ("before the move: ", "after the move: ")
+        figures["searches"] = sum(figures.get(f"{part}searches", 0) for part in parts)
+        figures["out_of_lock_us"] = max(figures.get(f"{part}out_of_lock_us", 0.0) for part in parts)
+    await run_case(dut, "reference_gap_confirmation", body)
+
+
 # A divider that stops: seen in the ref_clk domain, back to band search
 
 @cocotb.test()
@@ -421,14 +539,27 @@ async def confirmation_landings(dut):
 
 
 # REF phase and frequency steps in lock. The fine gear may fall back to the
-# middle gear, but the loop keeps its band and starts no new search. A jump
-# of a nanosecond slips the summed count by three and so loses lock, and the
-# loop then reacquires in the band it has.
+# middle gear and keep lock. A fall-back on to the acquisition gear clears
+# lock, and the loop then reacquires in the band it has without a search, as
+# it does after a jump of a nanosecond, which slips the summed count by three.
 
 STEP_RUN = 20e-6
 
 
-async def reference_step_case(bench, figures, delay=0.0, ppm=0.0, held=True):
+def acquisition_lock_errors(records):
+    """Records locked with the filter in acquisition, less the one that the lock flag's register may lag."""
+    errors = []
+    for index, record in enumerate(records):
+        if record.acquiring and record.lock:
+            lagging = index > 0 and not records[index - 1].acquiring and (
+                index + 1 == len(records) or not records[index + 1].lock)
+            if not lagging:
+                errors.append(f"{record.time * 1e6:.3f} us")
+    return errors
+
+
+async def reference_step_case(bench, figures, delay=0.0, ppm=0.0, expect="held"):
+    """expect: held (lock kept), fallback (lock lost at the fall-back to acquisition) or lost."""
     _, coarse, _ = await cold_start(bench, figures)
     await bench.run_for(2e-6)
     step = bench.loop.time
@@ -448,12 +579,42 @@ async def reference_step_case(bench, figures, delay=0.0, ppm=0.0, held=True):
 
     unlocked = sum(1 - record.lock for record in after)
     exits = sum(1 for before, now in zip(after, after[1:]) if before.fine and not now.fine)
+    fallbacks = sum(1 for before, now in zip(after, after[1:])
+                    if before.loop_run and now.loop_run and not before.acquiring and now.acquiring)
     back = next((record.time for record in reversed(after) if not (record.fine and record.lock)), step)
     figures["unlocked_cycles"] = unlocked
+    figures["out_of_lock_us"] = round(unlocked * REFERENCE_PERIOD * 1e6, 3)
     figures["fine_gear_exits"] = exits
+    figures["acquisition_fallbacks"] = fallbacks
     figures["settled_us"] = round((back - step) * 1e6, 3)
-    if held:
-        bench.check("lock held through the step", unlocked == 0, f"{unlocked} cycles unlocked")
+    bench.dut._log.info("%s: %.3f us out of lock, %d fall-backs to acquisition", bench.name,
+                        figures["out_of_lock_us"], fallbacks)
+
+    errors = acquisition_lock_errors(after)
+    bench.check("lock low while the filter acquires", not errors, "; ".join(errors[:5]))
+    if expect == "held":
+        bench.check("lock held through the step", unlocked == 0 and fallbacks == 0,
+                    f"{unlocked} cycles unlocked, {fallbacks} fall-backs to acquisition")
+    elif expect == "fallback":
+        first = next((index for index, record in enumerate(after) if record.acquiring), None)
+        bench.check("filter falls back to acquisition", first is not None and fallbacks > 0,
+                    f"{fallbacks} fall-backs")
+        if first is not None:
+            relock = next((index for index in range(first + 1, len(after))
+                           if after[index].lock and after[index].state == LOCKED), None)
+            gap = after[first + 1:relock]
+            bench.check("lock low from the fall-back until the relock",
+                        relock is not None and not after[min(first + 1, len(after) - 1)].lock
+                        and not any(record.lock for record in gap),
+                        f"fall-back at {(after[first].time - step) * 1e6:.3f} us, relock at "
+                        + (f"{(after[relock].time - step) * 1e6:.3f} us" if relock is not None else "never"))
+            restarts = [record for record in gap if record.state == RESTART]
+            bench.check("relock in the band held", restarts and all(record.coarse == coarse for record in gap)
+                        and not any(record.state in (START, SEARCH) for record in gap),
+                        f"{len(restarts)} cycles in restart, states {sorted(set(r.state for r in gap))}")
+            if relock is not None:
+                figures["fallback_us"] = round((after[first].time - step) * 1e6, 3)
+                figures["relock_us"] = round((after[relock].time - step) * 1e6, 3)
     else:
         restarts = [record for record in after if record.state == RESTART]
         bench.check("lock lost and the loop restarted in its band",
@@ -484,16 +645,23 @@ async def reference_phase_step_20ps(dut):
 
 
 @cocotb.test()
+async def reference_phase_step_60ps(dut):
+    async def body(bench, figures):
+        await reference_step_case(bench, figures, delay=60e-12, expect="fallback")
+    await run_case(dut, "reference_phase_step_60ps", body)
+
+
+@cocotb.test()
 async def reference_phase_step_100ps(dut):
     async def body(bench, figures):
-        await reference_step_case(bench, figures, delay=100e-12)
+        await reference_step_case(bench, figures, delay=100e-12, expect="fallback")
     await run_case(dut, "reference_phase_step_100ps", body)
 
 
 @cocotb.test()
 async def reference_phase_jump_1ns(dut):
     async def body(bench, figures):
-        await reference_step_case(bench, figures, delay=1e-9, held=False)
+        await reference_step_case(bench, figures, delay=1e-9, expect="lost")
     await run_case(dut, "reference_phase_jump_1ns", body)
 
 

@@ -32,6 +32,7 @@ class Record:
     phase: float
     units: int
     fine: int
+    acquiring: int
 
 
 @dataclass
@@ -136,7 +137,8 @@ class Bench:
             time=moment, lock=int(dut.lock.value), coarse=coarse,
             state=dut.control.state.value.to_unsigned(), arm=arm,
             loop_run=int(dut.loop_run.value), phase=self.reference_phase,
-            units=int(sum(self.loop.units)), fine=int(dut.fine_gear.value)))
+            units=int(sum(self.loop.units)), fine=int(dut.fine_gear.value),
+            acquiring=int(dut.acquiring.value)))
 
     # Register bus
 
