@@ -210,9 +210,10 @@ def test_case_names_of_the_bench():
     names = load_logic_bench().case_names()
     for name in ("cold_start_tt", "calibration_fails", "equal_clocks_aperture", "stopped_reference",
                  "stopped_divider", "counts_31_33", "band_edges", "confirmation_landings",
-                 "reference_phase_step_5ps", "reference_phase_step_20ps", "reference_phase_step_100ps",
-                 "reference_phase_jump_1ns", "reference_frequency_step_20ppm", "frequency_ramp", "reset_mid_run",
-                 "register_access"):
+                 "reference_phase_step_5ps", "reference_phase_step_20ps", "reference_phase_step_60ps",
+                 "reference_phase_step_100ps", "reference_phase_jump_1ns", "reference_frequency_step_20ppm",
+                 "reference_gap_first_read", "reference_gap_last_read", "reference_gap_confirmation",
+                 "reference_gaps_through_start_up", "frequency_ramp", "reset_mid_run", "register_access"):
         assert name in names
 
 
@@ -256,3 +257,43 @@ def test_searches_of_refuses_a_garbled_count(value):
     bench = load_logic_bench()
     with pytest.raises(bench.BenchError):
         bench.searches_of({"step": {"figures": {"searches": value}}})
+
+
+def test_out_of_lock_of_takes_the_cases_that_time_it():
+    bench = load_logic_bench()
+    results = {"step": {"figures": {"out_of_lock_us": 2.54}}, "gap": {"figures": {"out_of_lock_us": 0}},
+               "reset": {"figures": {}}, "plain": {}}
+    assert bench.out_of_lock_of(results) == {"step": 2.54, "gap": 0.0}
+
+
+@pytest.mark.parametrize("value", [-0.01, "1.0", True, math.nan, math.inf, None])
+def test_out_of_lock_of_refuses_a_garbled_time(value):
+    bench = load_logic_bench()
+    results = {"step": {"figures": {"out_of_lock_us": value}}}
+    if value is None:
+        assert bench.out_of_lock_of(results) == {}
+        return
+    with pytest.raises(bench.BenchError):
+        bench.out_of_lock_of(results)
+
+
+# Lock against the acquisition gear
+
+def records_of(acquiring, lock):
+    from driver import Record
+    return [Record(time=n * 1e-8, lock=locked, coarse=195, state=8, arm=0, loop_run=1, phase=0.0, units=8, fine=0,
+                   acquiring=gear) for n, (gear, locked) in enumerate(zip(acquiring, lock))]
+
+
+def test_acquisition_lock_errors_allow_one_cycle_of_lag():
+    import cases
+    assert cases.acquisition_lock_errors(records_of([0, 0, 1, 1, 1, 0], [1, 1, 1, 0, 0, 0])) == []
+    assert cases.acquisition_lock_errors(records_of([0, 0, 0, 0], [1, 1, 1, 1])) == []
+
+
+def test_acquisition_lock_errors_find_lock_held_while_acquiring():
+    import cases
+    # Lock held two cycles into acquisition, and lock high in acquisition with no gear change before it
+    assert cases.acquisition_lock_errors(records_of([0, 1, 1, 1, 0], [1, 1, 1, 0, 0])) == ["0.010 us", "0.020 us"]
+    assert cases.acquisition_lock_errors(records_of([1, 1, 0], [1, 0, 0])) == ["0.000 us"]
+    assert cases.acquisition_lock_errors(records_of([1, 0, 0], [0, 1, 1])) == []

@@ -62,6 +62,7 @@ def test_reference_filter_follows_the_gear_rule(tmp_path):
         for bit, record in zip(early, records):
             gears.append(reference.gear.level)
             assert int(record[1]) == gears[-1]
+            assert int(record[2]) == reference.acquiring
             assert int(record[0]) == reference.clock(int(bit), 8 << 7)
         assert set(gears) == {0, 1, 2}
 

@@ -270,6 +270,8 @@ def run_filter(folder, early, preset, parameters=None, plusargs=None):
                    [int(bit) for bit in early], parameters)
     words = np.array([int(line.split()[0]) for line in lines])
     gears = np.array([int(line.split()[1]) for line in lines])
+    acquiring = np.array([int(line.split()[2]) for line in lines])
+    assert np.array_equal(acquiring, gears == 0)
     return words, gears
 
 

@@ -113,6 +113,10 @@ class LoopFilter:
     def fine_gear(self):
         return self.gear.fine
 
+    @property
+    def acquiring(self):
+        return self.gear.level == 0
+
     def clock(self, early, preset):
         """Tuning word of this cycle (4.7 format) for this cycle's early; the registers then update."""
         level = self.gear.level

@@ -17,7 +17,7 @@ module tb_loop_filter #(
   logic [10:0] preset = '0;
   logic        start_fine = 1'b0;
   logic [10:0] tune;
-  logic        fine_gear;
+  logic        fine_gear, acquiring;
   logic        stimulus [0:1048575];
   int          cycles, out, n, preset_value;
 
@@ -27,7 +27,7 @@ module tb_loop_filter #(
   ) dut (
     .clk(clk), .rst_n(rst_n), .early(early), .shift_enable(1'b1),
     .shift_load(1'b0), .shift_word(11'd0), .preset(preset), .start_fine(start_fine), .tune(tune),
-    .fine_gear(fine_gear)
+    .fine_gear(fine_gear), .acquiring(acquiring)
   );
 
   always #5 clk = ~clk;
@@ -43,10 +43,11 @@ module tb_loop_filter #(
     repeat (3) @(posedge clk);
     #1 rst_n = 1'b1;
 
-    // Each line holds the word computed from this cycle's early, and the gear (0 to 2)
+    // Each line holds the word computed from this cycle's early, the gear (0 to 2)
+    // and the acquisition flag
     for (n = 0; n < cycles; n++) begin
       #1 early = stimulus[n];
-      #3 $fdisplay(out, "%0d %0d", tune, dut.gear_now);
+      #3 $fdisplay(out, "%0d %0d %0d", tune, dut.gear_now, acquiring);
       @(posedge clk);
     end
 

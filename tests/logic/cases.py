@@ -429,6 +429,42 @@ async def reference_gap_confirmation(dut):
     await run_case(dut, "reference_gap_confirmation", body)
 
 
+# Gaps of 0.12 and 1 us at moments through start-up, from the DCO's start
+# through search, restart, confirmation and acquisition. The shorter one ends
+# a few cycles after the watchdog has seen it.
+
+@cocotb.test()
+async def reference_gaps_through_start_up(dut):
+    async def body(bench, figures):
+        slowest = 0.0
+        for duration in (0.12e-6, 1e-6):
+            for moment in (0.3e-6 + 0.7e-6 * step for step in range(11)):
+                await bench.reset()
+                await bench.enable()
+                await bench.run_for(moment)
+                state = bench.records[-1].state
+                stop = bench.loop.time
+                bench.loop.stop_reference()
+                await bench.run_for(duration)
+                resume = bench.loop.time + 3.7e-9
+                bench.loop.start_reference(resume)
+                await bench.run_for(5e-9)
+                locked = await bench.wait_for_lock(resume + RETURN_LIMIT - bench.loop.time)
+                back = bench.loop.time - resume
+                status = await bench.read(STATUS)
+                coarse = await bench.read(COARSE_CODE)
+                best = best_band(bench.loop.tank, TARGET, bench.loop.fixed_shift)
+                failed = any(record.state == FAILED for record in bench.since(stop))
+                bench.check(f"gap of {duration * 1e6:.2f} us at {moment * 1e6:.1f} us in state {state}",
+                            locked and coarse == best and not failed and not status & 2,
+                            f"lock {back * 1e6:.2f} us after the return, coarse {coarse}, best {best}, "
+                            f"status {status:#x}")
+                slowest = max(slowest, back)
+                await bench.write(CONTROL, 0)
+        figures["slowest_lock_us"] = round(slowest * 1e6, 3)
+    await run_case(dut, "reference_gaps_through_start_up", body)
+
+
 # A divider that stops: seen in the ref_clk domain, back to band search
 
 @cocotb.test()
