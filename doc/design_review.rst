@@ -397,3 +397,67 @@ far its fix is built.
        absorb within the run. The bench now presets the deck's own word,
        read in its timing run (design notes, Loop at ss_cold and ff_cold).
      - Listed in ``signoff/pending``.
+
+Review of the lock that holds
+-----------------------------
+
+These cases came from the repairs of R7 to R12 and the fourth corner at commit
+23d812c: a clean clone's CI run, the loop monitor and sequencer, and short runs
+of the model on the test tank. Each row says how far its fix is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R14
+     - A reference that drops out during band search or confirmation is not
+       seen. The REF watchdog sat in the loop monitor, held in reset while
+       the loop is not running, and the ref_clk logic is clocked by REF
+       itself, so the first count after REF returns spans the gap. A gap in
+       the last read landed the search at coarse code 199 against 195, and
+       the loop did not lock within 10 us of REF's return. A gap in
+       confirmation sent the loop straight to acquisition, so a landing at
+       4.6 kept its band with no move (this row's logic bench cases on the
+       logic of commit 23d812c, model).
+     - high
+     - A second REF watchdog runs on the DCO clock whenever the DCO runs. A
+       gap raises a sticky flag while REF is still away, which crosses
+       through a two-flop synchroniser and is answered back the same way, so
+       the sequencer sees it on the second REF edge after the return, before
+       the count that spans the gap is used. A gap in search restarts the
+       search at once. A failed search waits 32 cycles for such a flag before
+       calibration failure is declared. A gap in confirmation restarts
+       confirmation in the same band with a divider restart, keeping its
+       moves and best band. A gap of two to six reference cycles is too
+       short for the watchdog and is still not seen (design notes, REF gaps
+       during start-up); it is not mended.
+     - Logic bench: REF stopped for 1 us during the first read of the
+       search, during its last read, and during confirmation before and
+       after a band move, each locking in the band nearest 7.5 within 10 us
+       of REF's return (6.71, 6.61, 4.02 and 3.24 us) with no calibration
+       failure; gaps of 0.12 and 1 us at 11 moments through start-up, the
+       slowest locking 7.0 us after the return (logic bench at commit
+       c5fe687, model).
+   * - R15
+     - Lock stayed high while the filter ran in the acquisition gear, since
+       the loss rule had no gear term. On the test tank a REF phase step of
+       60 or 100 ps in lock sends the fine gear back to the middle gear and
+       then to acquisition, 1.85 and 1.29 us after the step, and the logic
+       bench's 100 ps case counted no cycle out of lock, so it passed the
+       fault. On the logic of commit 23d812c both new cases below hold lock
+       high through the acquisition gear.
+     - high
+     - The filter brings out an acquisition flag, and a fall-back from the
+       middle gear to acquisition clears the ckv32 lock flag. The sequencer
+       then restarts the loop in the band held, as after any loss. A change
+       between the fine and middle gears is still not a loss of lock.
+     - Logic bench: REF phase steps of 60 and 100 ps, each with lock low
+       from the fall-back until the relock in the same band with no search
+       (1.75 and 2.54 us out of lock); steps of 5 and 20 ps and of 20 ppm
+       keep lock with no fall-back to acquisition (logic bench at commit
+       c5fe687, model).

@@ -42,7 +42,7 @@ The project's own block rows held at tt, ss_hot and ff_cold in the same run: the
 
 The loop bench presets the integrator at the word at which the loop deck itself runs at 3.2 GHz. In CI's run at commit 4b137e6 it still took the oscillator deck's fit, which lay about 0.4 unit off at ss_cold and ff_cold: there the middle gear fell back to acquisition inside the run, ss_cold did not lock (14.28 ps peak to peak) and ff_cold locked with 9.87 ps (design notes, Loop at ss_cold and ff_cold).
 
-The loop filter has three gears. It leaves acquisition on a swing of the phase detector, settles the frequency in a middle gear, and takes the fine gains of 864/8192 and 8/8192 unit, from the middle gear's mean word, once the middle gear's decisions balance and change sign often (see `doc/design_notes.md`, "Loop gains"). The fine gear falls back to the middle gear after 64 equal decisions, and a change of gear is not a loss of lock. Bandwidth and peaking are the worst over REF modulations of 0.3, 1 and 3 ps with every random source in. Peaking is met at every corner, and bandwidth at all but ff_cold, where the proportional step's slew at 3 ps gives 0.96 MHz. Band confirmation moves while the mean lies more than half a coarse LSB from 7.5, at the counts per LSB that band search measures. The loop bench steps REF by 4 ps once the transistor loop has settled in the fine gear and compares the response with the model fitted at that corner (row agreement, defined in `doc/datasheet.md`, "Loop model"). At ss_cold the transistor loop answers the step at half the model's rate, which is listed. The reference spur and the flow are not built.
+The loop filter has three gears. It leaves acquisition on a swing of the phase detector, settles the frequency in a middle gear, and takes the fine gains of 864/8192 and 8/8192 unit, from the middle gear's mean word, once the middle gear's decisions balance and change sign often (see `doc/design_notes.md`, "Loop gains"). The fine gear falls back to the middle gear after 64 equal decisions without a loss of lock, while a fall-back on to the acquisition gear clears lock. Bandwidth and peaking are the worst over REF modulations of 0.3, 1 and 3 ps with every random source in. Peaking is met at every corner, and bandwidth at all but ff_cold, where the proportional step's slew at 3 ps gives 0.96 MHz. Band confirmation moves while the mean lies more than half a coarse LSB from 7.5, at the counts per LSB that band search measures. The loop bench steps REF by 4 ps once the transistor loop has settled in the fine gear and compares the response with the model fitted at that corner (row agreement, defined in `doc/datasheet.md`, "Loop model"). At ss_cold the transistor loop answers the step at half the model's rate, which is listed. The reference spur and the flow are not built.
 
 The closed loop runs every analog block on transistors with the logic in d_cosim. It finds its band by simulation and presets the coarse code. It presets the integrator at the word at which the loop deck itself runs at 3.2 GHz, read from the deck's ckv32 frequency from 300 to 400 ns in a run with the presets held, since the deck's DCO creeps for some 300 ns after its start. It then places REF so that ckv32 starts about 24 ps late and runs 91 reference cycles, so that the last 20 lie in the fine gear, then steps REF 4 ps later and runs 40 more. The filter's gear comes out of d_cosim onto a probe node, and the bench prints when the fine gear began. Lock needs every count right, the phase within 10 ps peak to peak, under 1 ps of drift and a mean fine code of 4 to 11. The start error is measured from where the phase settles, and the start ratio divides it by half the settled peak-to-peak phase. The drift is the mean phase of the judged window's second half less its first half's.
 

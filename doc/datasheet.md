@@ -29,7 +29,7 @@ The PLL makes the 3.2 GHz clock of a 6.4 Gb/s half-rate serializer from a 100 MH
 | bbpd | ref ckv32 early vdd vss | sense-amplifier flop, early = 1 when REF leads ckv32 |
 | retime | ckv32 d0..d15 f0..f15 vdd vss | delay cell and 16 TSPC flops driving the fine bank |
 
-The logic (`rtl/txpll_loop.sv`) runs on ckv32 and takes `early`, the presets `coarse_preset[8:0]` and `integ_preset[10:0]` (fine code in 4.7 format) and `rst_n`. It drives `coarse[8:0]` and `f_sel[15:0]`.
+The logic (`rtl/txpll_loop.sv`) runs on ckv32 and takes `early`, the presets `coarse_preset[8:0]` and `integ_preset[10:0]` (fine code in 4.7 format) and `rst_n`. It drives `coarse[8:0]` and `f_sel[15:0]`, and shows the filter's gear on `fine_gear` and `acquiring`.
 
 | Loop parameter | Acquisition gear | Middle gear | Fine gear |
 |---|---|---|---|
@@ -37,7 +37,7 @@ The logic (`rtl/txpll_loop.sv`) runs on ckv32 and takes `early`, the presets `co
 | Integral step | 1/32 unit | 1/64 unit | 8/8192 unit |
 | Entered | at reset release, or after a run of 64 equal decisions in the middle gear | on a swing of the detector (three decisions one way, then three the other) while `gear_enable` is high, or after a run of 64 equal decisions in the fine gear | on the first sign change after 24 cycles in the middle gear, with 7 to 9 of the last 16 decisions early and five or more sign changes among them; at reset release with `start_fine` high |
 
-Leaving acquisition, the integrator takes `shift_word` when `shift_load` is high. Entering the fine gear, it takes the mean tuning word of those 16 cycles. Falling back from the fine gear, the middle gear counts a run of its own from the next decision, so a disturbance that the fine gear's step cannot follow is taken up by the middle gear without a new acquisition. `start_fine` starts the filter in the fine gear at the integrator preset, for a loop restored at a word it has locked at. In the co-simulation wrapper `gear_enable` is tied high and `shift_load` low, and the gear comes out beside the codes for the loop bench's probe. The loop bench ties `start_fine` low, and `txpll_top` drives `gear_enable`, `shift_load` and `shift_word` and ties `start_fine` low (see below).
+Leaving acquisition, the integrator takes `shift_word` when `shift_load` is high. Entering the fine gear, it takes the mean tuning word of those 16 cycles. Falling back from the fine gear, the middle gear counts a run of its own from the next decision, so a disturbance that the fine gear's step cannot follow is taken up by the middle gear without a new acquisition. `start_fine` starts the filter in the fine gear at the integrator preset, for a loop restored at a word it has locked at. In the co-simulation wrapper `gear_enable` is tied high and `shift_load` low, and the fine gear comes out beside the codes for the loop bench's probe, while `acquiring` is left open. The loop bench ties `start_fine` low, and `txpll_top` drives `gear_enable`, `shift_load` and `shift_word` and ties `start_fine` low (see below).
 
 ## Logic top
 
@@ -60,11 +60,11 @@ Leaving acquisition, the integrator takes `shift_word` when `shift_load` is high
 
 ### Start-up
 
-After enable the sequencer turns the bias on for 16 reference cycles, then the DCO at coarse code 256 with the fine bank at code 8 and the modulator held in reset for 32 cycles. Band search then runs a redundant successive approximation on the summed count: six sign decisions on windows of 8, 8, 8, 8, 16 and 32 cycles with steps of 144, 76, 40, 22, 12 and 7 codes. A window of 64 cycles then reads the error in counts and moves the code by it at the nominal four counts an LSB (in 256-cycle counts). A last window of 256 cycles reads the error again. The drop in error over that move gives the corner's own counts per LSB, which run from about 3 at ff_cold to 6 at ss_hot, and the last error is rounded to whole LSBs at that rate. A rate outside 2 to 8 counts, or a move of none, falls back to the nominal four. Each window starts two cycles after the code moves, and the end takes three more, so the search takes 420 reference cycles. If the residual at the end lies outside -4 to +3 counts, which the fine bank cannot take up, the sequencer sets the calibration failure bit and stops.
+After enable the sequencer turns the bias on for 16 reference cycles, then the DCO at coarse code 256 with the fine bank at code 8 and the modulator held in reset for 32 cycles. Band search then runs a redundant successive approximation on the summed count: six sign decisions on windows of 8, 8, 8, 8, 16 and 32 cycles with steps of 144, 76, 40, 22, 12 and 7 codes. A window of 64 cycles then reads the error in counts and moves the code by it at the nominal four counts an LSB (in 256-cycle counts). A last window of 256 cycles reads the error again. The drop in error over that move gives the corner's own counts per LSB, which run from about 3 at ff_cold to 6 at ss_hot, and the last error is rounded to whole LSBs at that rate. A rate outside 2 to 8 counts, or a move of none, falls back to the nominal four. Each window starts two cycles after the code moves, and the end takes three more, so the search takes 420 reference cycles. If the residual at the end lies outside -4 to +3 counts, which the fine bank cannot take up, the sequencer waits 32 reference cycles, sets the calibration failure bit and stops. A REF watchdog on ckv32 runs from the DCO's start, and a REF gap of more than about eight cycles restarts a search at once, including during that wait, since the first count after a gap spans it.
 
 The divider restart follows with the ckv32 logic in reset. The sequencer raises arm for three reference cycles, drops it just after a REF edge, and releases the loop three cycles later, once the first ckv32 edge after the restart has passed. The loop starts in the acquisition gear at a mean fine code of 7.5.
 
-Band confirmation judges a 64-cycle window once it has settled, or at once if the word has sat at a clamp for 64 cycles. A window is settled when no PD run is longer than 8 cycles and 24 to 40 of its decisions are early, or when no run is longer than 32 cycles and its mean lies within a quarter unit of the window before (the two means are then averaged). While the settled mean fine code lies more than half a coarse LSB from 7.5, the coarse code moves by one LSB in the direction that brings it back towards 7.5 and the integrator preset moves one LSB the other way. The LSB is the counts per LSB that band search measured, read as fine units. A move keeps the divider running, except after a window at a clamp, where the divider restarts. Confirmation makes at most two moves, never moves back towards the band it came from, and keeps the band whose mean lay nearest 7.5.
+Band confirmation judges a 64-cycle window once it has settled, or at once if the word has sat at a clamp for 64 cycles. A window is settled when no PD run is longer than 8 cycles and 24 to 40 of its decisions are early, or when no run is longer than 32 cycles and its mean lies within a quarter unit of the window before (the two means are then averaged). While the settled mean fine code lies more than half a coarse LSB from 7.5, the coarse code moves by one LSB in the direction that brings it back towards 7.5 and the integrator preset moves one LSB the other way. The LSB is the counts per LSB that band search measured, read as fine units. A move keeps the divider running, except after a window at a clamp, where the divider restarts. Confirmation makes at most two moves, never moves back towards the band it came from, and keeps the band whose mean lay nearest 7.5. A REF gap in confirmation restarts the divider and confirmation in the same band, with the moves made and the best band kept.
 
 The gear may leave acquisition only once the sequencer has confirmed the band (or, with presets, released the loop) and the last 64-cycle window was settled, with no PD run over 8 cycles and 24 to 40 early decisions. On the swing that moves it to the middle gear the integrator takes that window's mean word. The acquisition integrator can end a long phase slew far from the frequency that the loop needs, while a settled window's mean word is that frequency to within a few hundredths of a unit. A phase still slewing through the window would bias its mean, which the split of early and late decisions rules out.
 
@@ -75,9 +75,9 @@ Lock is the AND of a flag in each domain.
 | Domain | Sets when | Clears when |
 |---|---|---|
 | ref_clk | a block of 64 reference cycles counts 2048 plus or minus 2 DCO cycles | a block is off by more than 2, or no ckv32 edge for 16 reference cycles |
-| ckv32 | a 64-cycle window in the fine gear has no PD run over 32 cycles, a mean fine code of 4 to 11 and no word held at a clamp | a window mean outside 4 to 11, the word at a clamp (2 or 14 units) for 64 cycles, or REF lost for 8 ckv32 cycles |
+| ckv32 | a 64-cycle window in the fine gear has no PD run over 32 cycles, a mean fine code of 4 to 11 and no word held at a clamp | a window mean outside 4 to 11, the word at a clamp (2 or 14 units) for 64 cycles, a fall-back of the filter to the acquisition gear, or REF lost for 8 ckv32 cycles |
 
-A change of gear is not a loss of lock. The fine gear falls back to the middle gear after 64 equal decisions, and lock stays high while the loop recovers. After a loss the sequencer restarts the divider in the band it holds, with the integrator preset at the last window mean. A new band search follows only if, during that reacquisition, a block counts wrong, the word sits at a clamp, a settled mean lies outside 4 to 11 or the acquire time-out of 4000 cycles runs out. A dead ckv32 always returns to start-up and band search. The coarse code never moves while locked. When REF stops, the ckv32 domain freezes the fine code at the mean of an earlier window (holdover), and when REF returns the sequencer restarts the divider and releases the loop from that code without a new search.
+A change between the fine and middle gears is not a loss of lock. The fine gear falls back to the middle gear after 64 equal decisions, and lock stays high while the middle gear recovers. A fall-back on to the acquisition gear clears lock. After a loss the sequencer restarts the divider in the band it holds, with the integrator preset at the last window mean. A new band search follows only if, during that reacquisition, a block counts wrong, the word sits at a clamp, a settled mean lies outside 4 to 11 or the acquire time-out of 4000 cycles runs out. A dead ckv32 always returns to start-up and band search. The coarse code never moves while locked. When REF stops, the ckv32 domain freezes the fine code at the mean of an earlier window (holdover), and when REF returns the sequencer restarts the divider and releases the loop from that code without a new search.
 
 | State | Code |
 |---|---|

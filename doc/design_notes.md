@@ -94,7 +94,7 @@ The fine gains come from the edge-by-edge model (section Fine gains over three a
 
 We shift on a swing because, with two cycles of latency, the acquisition gear's limit cycle has runs of three decisions, so a run of three each way is the first sign that the phase has come round the detector's flip point. A count of cycles (16 in the first cut) handed over while the phase still slewed at 2.6 ps a cycle. The swing alone is not enough for the fine gear, though. After a long phase slew the acquisition integrator can sit 0.4 unit from the word that the loop needs, and the fine gear's integral step would take some 800 cycles to walk that off while the phase drifts by several picoseconds. The middle gear's integral step absorbs it, and the fine gear follows only once the middle gear's decisions are balanced (7 to 9 early of the last 16), since an imbalance is the proportional step making up a frequency error. Without that condition the transistor loop at ff_cold (24 cycles in the middle gear, then the next sign change) reached the fine gear with a residual error, drifted at 0.25 ps a cycle and fell back to acquisition after 32 late decisions. In the model, runs from presets that start 25 ps early, 25 ps late and 10 ps early all stay within 1.5 ps of the flip point from about the 17th cycle on and reach the fine gear between cycles 32 and 50. Balance alone still let the fine gear start badly in two ways. A window of two long runs (eight early, eight late) is balanced while the phase swings through the detector, and the middle gear's integrator, which swings by about 0.06 unit, can hand over 1/16 unit or more from the word the loop needs. Then the fine gear's KP just cancels the error, the phase sits a picosecond or two to one side of the flip point, and after 32 equal decisions the filter falls back to acquisition. The model's start from the ss_hot presets 5 ps later than the loop bench's did so, and so did lock-sweep starts at ff_cold. So the window must also change sign five times or more, and the fine gear starts from the mean tuning word of the window, which the filter works out from the integrator and the window's decisions. With both, the model's starts from the presets of every corner, 10 ps either side of the bench's own, reach the fine gear between cycles 37 and 57 and stay there.
 
-In `txpll_top` the sequencer allows the shift only once the band is confirmed, and the loop monitor only after a 64-cycle window with no run over 8 decisions and 24 to 40 early decisions, so that the phase was not slewing through it. On the swing the integrator takes that window's mean word, which in the logic bench lies within 0.04 unit of the needed one. A run of 32 equal decisions in the middle gear means that the loop has lost the frequency, and the filter drops back to acquisition. In the fine gear the same run only says that the fine gear's step is too small for what happened: its proportional step slews the phase 0.078 ps a reference cycle, so 32 decisions correct 2.5 ps, and a REF phase step of 5 ps or a drift faster than its integral can follow (about 0.05 unit a microsecond) ends it. The fine gear therefore falls back to the middle gear, which counts a run of its own before acquisition (design review, R7). Both runs are now 64 decisions long (section Fine gains over three amplitudes), and a change of gear no longer ends lock (section Loss of lock).
+In `txpll_top` the sequencer allows the shift only once the band is confirmed, and the loop monitor only after a 64-cycle window with no run over 8 decisions and 24 to 40 early decisions, so that the phase was not slewing through it. On the swing the integrator takes that window's mean word, which in the logic bench lies within 0.04 unit of the needed one. A run of 32 equal decisions in the middle gear means that the loop has lost the frequency, and the filter drops back to acquisition. In the fine gear the same run only says that the fine gear's step is too small for what happened: its proportional step slews the phase 0.078 ps a reference cycle, so 32 decisions correct 2.5 ps, and a REF phase step of 5 ps or a drift faster than its integral can follow (about 0.05 unit a microsecond) ends it. The fine gear therefore falls back to the middle gear, which counts a run of its own before acquisition (design review, R7). Both runs are now 64 decisions long (section Fine gains over three amplitudes). A change between the fine and middle gears does not end lock, but a fall-back to acquisition does (section Loss of lock).
 
 The acquisition step of 4 units halves the phase slew after a divider restart, which starts ckv32 77 to 555 ps from REF (divider bench, tt and ss_hot). In hand runs of the model's lock sweep on the tt tank it took the slowest of the 40 cold starts from 11.0 to 9.8 us, and the balance condition then brought it to 8.6 us (CI's run at commit 401828f, model). At ss_hot the slowest start in that run took 11.35 us, over the 10 us of row lock_time, because the search ended one or two bands off and each band move costs a divider restart, the phase slew after it and two or three monitor windows. The search had rounded its last error at a fixed four counts a coarse LSB, while an LSB is 5.9 counts at ss_hot and 3.1 at ff_cold (256-cycle counts, from the fitted tanks of that run), so a residual of two LSBs at ss_hot became three. The search now reads the error twice, over 64 and then 256 cycles, and takes the counts per LSB from the drop that the first move made. With the fine-gear entry described above, the slowest of the 40 starts took 8.23, 8.62 and 9.08 us at tt, ss_hot and ff_cold (CI's run at commit 1c399bb, model), and 8.23, 8.66 and 9.41 us in hand runs with 16 phases instead of 8 on that run's fitted tanks (`lock.run_sweep`, model). An intermediate version that read over two windows of 128 cycles was not kept. Its last read resolved only about half an LSB, so the logic bench's band-edge case landed a band off, and at ff_cold one start fell back from the fine gear four times and took 14.1 us.
 
@@ -112,9 +112,9 @@ An integral step of 4/8192 was too weak for the lock records: over eight records
 
 ### Loss of lock
 
-A change of gear is not a loss of lock. The fine gear falls back to the middle gear on a run of 64 equal decisions, and the lock output stays high while the loop recovers. Lock is lost on a summed count off by more than 2, a 64-cycle mean fine code outside 4 to 11, a word held at a clamp, a lost REF or a dead DCO clock. After a loss the sequencer restarts the divider in the band it holds, with the integrator preset at the last window mean, and the coarse code never moves while locked. A new band search follows only if, during that reacquisition, the summed count is wrong, the word sits at a clamp, a settled mean lies outside 4 to 11, or the acquire time-out runs out.
+A change between the fine and middle gears is not a loss of lock. The fine gear falls back to the middle gear on a run of 64 equal decisions, and the lock output stays high while the middle gear takes the disturbance up. A fall-back from the middle gear to acquisition is a loss of lock (design review, R15). The acquisition step of 4 units is about 1.6 MHz, which gives the serializer a limit cycle near 15 ps peak to peak, so the filter brings out an acquisition flag and the loop monitor clears its lock flag on it. Lock is also lost on a summed count off by more than 2, a 64-cycle mean fine code outside 4 to 11, a word held at a clamp, a lost REF or a dead DCO clock. After a loss the sequencer restarts the divider in the band it holds, with the integrator preset at the last window mean, and the coarse code never moves while locked. A new band search follows only if, during that reacquisition, the summed count is wrong, the word sits at a clamp, a settled mean lies outside 4 to 11, or the acquire time-out runs out.
 
-In the logic bench on the typical tank (model), REF phase steps of 5, 20 and 100 ps and a 20 ppm REF frequency step in lock each end in lock in the same band with no search and no cycle out of lock. A 1 ns jump slips the count by 3, loses lock, and relocks in its band 2.65 us after the jump, again without a search. On the RTL before this change the same steps each started a new search, with 658 to 771 cycles unlocked (hand runs of the logic bench at commits c06bfec and cd47f9d, model).
+In the logic bench on the typical tank (logic bench at commit c5fe687, model), REF phase steps of 5 and 20 ps and a 20 ppm REF frequency step in lock each end in lock in the same band with no search, no cycle out of lock and no fall-back to acquisition. Steps of 60 and 100 ps send the filter to acquisition 1.85 and 1.29 us after the step. Lock falls there, the loop restarts in its band, and lock returns 3.61 and 3.84 us after the step, 1.75 and 2.54 us out of lock, again with no search. A 1 ns jump slips the count by 3, loses lock, and relocks in its band after 2.72 us out of lock. Before the acquisition flag, lock stayed high through the 60 and 100 ps steps while the filter acquired, and the bench's 100 ps case passed on no cycle out of lock. Before the fine gear fell back to the middle gear (R7), the steps of 5, 20 and 100 ps each started a new search, with 658 to 771 cycles unlocked (hand runs of the logic bench at commits c06bfec and cd47f9d, model).
 
 ### Band confirmation
 
@@ -123,6 +123,16 @@ Confirmation judges only a settled window. A window is settled when the detector
 The count is close to a fine unit but not equal to it. On the fitted tanks of CI's run at commit c06bfec an LSB is 4.34, 5.89, 3.06 and 5.99 counts against 4.54, 5.37, 3.86 and 5.30 fine units at tt, ss_hot, ff_cold and ss_cold, and the measured rate is good to about 5 counts over the span of the search's move. At ff_cold the threshold comes out small, so landings 1.4 to 1.9 units from 7.5 move and come back. At the ss corners it reaches about 3.1 units, so at ss_hot the sweep's targets at mean codes 4.6 and 10.6 keep their own band. In the lock sweep of CI's run at commit 6fb8ffd the worst landings are 5.86 and 9.18 at tt, 4.60 and 10.60 at ss_hot, 5.74 and 8.55 at ff_cold and 5.11 and 9.93 at ss_cold (model). The farthest from 7.5 had been 2.96, 3.16, 3.05 and 2.97 units before the change (hand runs of `lock.run_sweep` on the tanks of CI's run at commit c06bfec, model). Capping the rate at the nominal 4 counts would bring ss_hot to 2.71 units at the cost of one move in every ss_hot case (mean lock 8.55 us), and it was not kept.
 
 The drift hold now starts from the worst landings of the lock sweep, not from 4.5 and 10.5.
+
+### REF gaps during start-up
+
+The ref_clk logic stops with REF, and when REF returns the first count spans the whole gap, so a gap in band search corrupts one count by an arbitrary amount. The loop monitor's REF watchdog cannot see it, because the monitor is held in reset until the loop runs. A second REF watchdog therefore runs on ckv32 from the DCO's start, with the same activity toggle from the ref_clk side (one change every two REF cycles) and a quiet time of 8 ckv32 cycles. A gap raises a sticky flag while REF is still away. The flag crosses through a two-flop synchroniser and is answered the same way, and it falls only once the answer has come back and REF toggles again. A gap met while the answer is still falling is held as pending. The sequencer therefore sees a gap on the second REF edge after REF returns, which is the edge where the spanning count is first used (design review, R14).
+
+A gap in search restarts the search at once, without the DCO's start wait, since the DCO already runs. A failed search waits 32 reference cycles before the failure is declared, long enough for the flag of a gap that ended just before the last window did. A gap in confirmation restarts confirmation in the same band with a divider restart, since the phase has run off, and keeps the moves made and the best band so far. A gap during a divider restart starts the restart over. In acquisition and lock the existing holdover path still acts.
+
+In the logic bench (commit c5fe687, typical tank, model), REF stopped for 1 us in the first read of the search, in its last read, and in confirmation before and after a band move, led to lock in the band nearest 7.5 6.71, 6.61, 4.02 and 3.24 us after REF's return, with one new search in the first two cases and none in the others. Gaps of 0.12 and 1 us at 11 moments from the DCO's start to acquisition all locked in band 195 within 7.0 us of the return. On the logic before the change the last-read gap left the search at code 199 against 195 with no lock within 10 us, and the confirmation gap went straight to acquisition in a band at 4.6.
+
+A gap of two to six REF cycles is too short for either watchdog. In hand runs of the logic bench's driver on the typical tank at commit c5fe687 (model), gaps of 20, 40 and 60 ns at 21 moments through start-up, each with REF returning 3.7 ns later in its phase, left 27 of 63 starts without lock within 12 us, 6 of them with a calibration failure: 20 of 36 in search and 7 of 9 in confirmation, none in acquisition. The RTL before the change gives the same 27. A returning REF at another phase is a phase jump of up to half a period, which confirmation, with no count check, takes as the loop slewing. A count check of each cycle in the two reads and in confirmation (any count outside 30 to 34 treated as a gap) would catch most of these, but it is not built.
 
 ### REF step on transistors
 

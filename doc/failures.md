@@ -98,6 +98,9 @@ Each failure met while designing, with its cause and its fix.
 - **Confirmation over 10 us at the corners.** The first form of the half-LSB rule took up to 10.5 us at ss_hot and ss_cold and 11.1 us at ff_cold in the lock sweep, because a mean read from a window still settling was loaded at the gear shift, each move cost a divider restart and a window, and a return to the best band waited a whole window. Fix: a window is judged once it has settled, a move keeps the divider running, and a return loads a mean already settled in that band.
 - **Balanced window read off its band.** A window with no run over 32 read 7.96 in a band that needs 10.4. Fix: confirmation waits for a settled window.
 - **Bench timing slips.** The logic bench's analog model read the restart arm 1.5 ns late, and the reset test's first register write was lost to the reset synchroniser. Fix: the model reads arm at the REF edge, and the reset test writes after the synchroniser releases.
+- **Lock held in the acquisition gear.** A REF phase step of 60 or 100 ps in lock ran the fine gear and then the middle gear through their 64-decision runs, and the filter acquired with the lock output high, because the loss rule had no gear term. The logic bench's 100 ps case counted cycles out of lock and so passed the fault (design review, R15). Fix: the filter brings out an acquisition flag that clears the ckv32 lock flag, and the step cases check that lock is low from the fall-back to the relock in the band held.
+- **REF gap in search and confirmation unseen.** The only REF watchdog sat in the loop monitor, which is held in reset until the loop runs, and the ref_clk side cannot see its own clock stop, so the first count after a gap spanned it. A 1 us gap in the last read left the search at code 199 against 195, and a gap in confirmation went straight to acquisition in an unconfirmed band (design review, R14). Fix: a REF watchdog on ckv32 from the DCO's start, whose sticky flag restarts a search, holds a failed search's verdict for 32 cycles, and restarts confirmation in its band.
+- **Short REF gap unseen.** A gap of two to six REF cycles is shorter than the ckv32 watchdog's quiet time, and REF returning at another phase left 27 of 63 hand-run starts without lock within 12 us, on the RTL before the watchdog as well (design notes, REF gaps during start-up). Not mended.
 
 ## Model
 
