@@ -8,7 +8,9 @@
 // wrong there, a word at a clamp, a mean outside 4 to 11, a time-out or a dead
 // DCO clock lead back to band search. A REF gap seen by the DCO-clock watchdog
 // restarts a search, or restarts confirmation in the same band, and a failed
-// search is declared only once the watchdog has had time to report a gap.
+// search is declared only once the watchdog has had time to report a gap. A
+// count that jumps against the one before, with the code held, is taken as a
+// gap too short for the watchdog.
 
 module sequencer #(
   parameter int BIAS_CYCLES    = 16,
@@ -40,6 +42,7 @@ module sequencer #(
   input  logic        clock_dead,
   input  logic        ref_lost,
   input  logic        ref_gap,
+  input  logic [5:0]  count,
   input  logic        loop_locked,
   input  logic        report_new,
   input  logic [10:0] report_mean,
@@ -96,6 +99,10 @@ module sequencer #(
   logic        watched, timed_out, mean_in_lock, band_lost;
   logic [11:0] band_step, half_band, mean_wide;
   logic [10:0] preset_up, preset_down;
+  logic [5:0]  last_count, count_step;
+  logic [8:0]  last_coarse;
+  logic [1:0]  count_age;
+  logic        count_jump, loop_jump, search_gap, confirm_gap;
 
   // The search drives the bank directly while it runs, so that a new code
   // reaches the DCO on the edge that the search counts from
@@ -139,6 +146,33 @@ module sequencer #(
   // Only a return to a band already judged restarts at a mean settled in that
   // band with the divider running
   assign preset_settled = relock && !park;
+
+  // Count jumps. With the code held, one cycle's count differs from the one
+  // before by at most 3, one for the DCO's own rate and two for a snapshot
+  // word read one off where REF sits on its retiming edge. The first count
+  // after a REF gap spans the gap and reads anywhere from 16 to 47, so a
+  // larger step marks a gap too short for the watchdog, or a REF phase jump.
+  // The two counts after a code change hold the change and are not compared.
+  assign count_step  = (count > last_count) ? count - last_count : last_count - count;
+  assign count_jump  = (count_age == 2'd3) && (count_step > 6'd3);
+  assign loop_jump   = count_jump && (timer >= 12'd4);
+  assign search_gap  = ref_gap || count_jump;
+  assign confirm_gap = ref_lost || ref_gap || loop_jump;
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      last_count  <= 6'd32;
+      last_coarse <= 9'd256;
+      count_age   <= '0;
+    end else begin
+      last_count  <= count;
+      last_coarse <= coarse;
+      if (coarse != last_coarse)
+        count_age <= '0;
+      else if (count_age != 2'd3)
+        count_age <= count_age + 1'b1;
+    end
+  end
 
   // Registered, since it crosses into the ckv32 domain
   always_ff @(posedge ref_clk or negedge rst_n) begin
@@ -204,7 +238,7 @@ module sequencer #(
         integ_preset <= SEARCH_FINE;
       // A REF lost in confirmation restarts confirmation in the same band,
       // with the divider restarted and the moves and best band kept
-      end else if ((state == CONFIRM) && (ref_lost || ref_gap)) begin
+      end else if ((state == CONFIRM) && confirm_gap) begin
         state    <= RESTART;
         timer    <= '0;
         loop_run <= 1'b0;
@@ -270,7 +304,7 @@ module sequencer #(
               state   <= START;
               timer   <= '0;
               failing <= 1'b0;
-            end else if (ref_gap) begin
+            end else if (search_gap) begin
               state   <= START;
               timer   <= 12'(START_CYCLES);
               failing <= 1'b0;
@@ -305,8 +339,12 @@ module sequencer #(
           // ckv32 is still in phase with REF and a park would throw that away.
           // After a window at a clamp the phase has run off, so the divider
           // restarts as usual. A REF gap starts the restart over with a park.
+          // The count monitor is held clear throughout, because a block that
+          // spans the restart, or a REF jump before it, ends at a random
+          // moment and could otherwise end on the first cycle of acquisition.
           RESTART: begin
-            arm <= park && (timer < 12'(ARM_CYCLES));
+            arm           <= park && (timer < 12'(ARM_CYCLES));
+            monitor_clear <= 1'b1;
             if (ref_gap) begin
               timer <= '0;
               park  <= 1'b1;
@@ -315,7 +353,6 @@ module sequencer #(
               state         <= relock ? ACQUIRE : CONFIRM;
               timer         <= '0;
               loop_run      <= 1'b1;
-              monitor_clear <= 1'b1;
               count_ok      <= 1'b0;
             end
           end
@@ -356,8 +393,19 @@ module sequencer #(
               end
             end
 
+          // A count jump in acquisition is a REF phase jump, which the loop
+          // would take thousands of cycles to slew, so the divider restarts
+          // in the same band as after a loss of lock
           ACQUIRE:
-            if (recovering && band_lost) begin
+            if (loop_jump) begin
+              state        <= RESTART;
+              timer        <= '0;
+              loop_run     <= 1'b0;
+              relock       <= 1'b1;
+              recovering   <= 1'b1;
+              park         <= 1'b1;
+              integ_preset <= report_mean;
+            end else if (recovering && band_lost) begin
               state        <= START;
               timer        <= '0;
               loop_run     <= 1'b0;

@@ -171,7 +171,7 @@ module txpll_top (
     .coarse_setting(coarse_setting), .integ_setting(integ_setting),
     .search_start(search_start), .search_code(search_code),
     .search_done(search_done), .search_fail(search_fail), .lsb_rate(lsb_rate),
-    .clock_dead(clock_dead), .ref_lost(ref_lost), .ref_gap(ref_gap), .loop_locked(loop_locked),
+    .clock_dead(clock_dead), .ref_lost(ref_lost), .ref_gap(ref_gap), .count(count), .loop_locked(loop_locked),
     .report_new(report_new), .report_mean(mean_code),
     .report_settled(report_settled_copy), .report_in_band(report_in_band_copy),
     .report_clamped(report_clamped_copy),

@@ -213,7 +213,8 @@ def test_case_names_of_the_bench():
                  "reference_phase_step_5ps", "reference_phase_step_20ps", "reference_phase_step_60ps",
                  "reference_phase_step_100ps", "reference_phase_jump_1ns", "reference_frequency_step_20ppm",
                  "reference_gap_first_read", "reference_gap_last_read", "reference_gap_confirmation",
-                 "reference_gaps_through_start_up", "frequency_ramp", "reset_mid_run", "register_access"):
+                 "reference_gaps_through_start_up",
+                 "reference_short_gaps_and_jumps", "frequency_ramp", "reset_mid_run", "register_access"):
         assert name in names
 
 

@@ -465,6 +465,46 @@ async def reference_gaps_through_start_up(dut):
     await run_case(dut, "reference_gaps_through_start_up", body)
 
 
+# Gaps of 30 ns, too short for the watchdog, with REF back 5.1 ns later in its
+# phase, and REF phase jumps of 3 ns, at the same moments. The count that
+# spans either one jumps against the count before it.
+
+@cocotb.test()
+async def reference_short_gaps_and_jumps(dut):
+    async def body(bench, figures):
+        slowest = 0.0
+        for label in ("gap of 30 ns", "jump of 3 ns"):
+            for moment in (0.3e-6 + 0.7e-6 * step for step in range(11)):
+                await bench.reset()
+                await bench.enable()
+                await bench.run_for(moment)
+                state = bench.records[-1].state
+                stop = bench.loop.time
+                if label.startswith("gap"):
+                    bench.loop.stop_reference()
+                    await bench.run_for(30e-9)
+                    resume = bench.loop.time + 5.1e-9
+                    bench.loop.start_reference(resume)
+                else:
+                    resume = bench.loop.next_ref_rise + 3e-9
+                    bench.loop.step_reference(3e-9)
+                await bench.run_for(5e-9)
+                locked = await bench.wait_for_lock(resume + RETURN_LIMIT - bench.loop.time)
+                back = bench.loop.time - resume
+                status = await bench.read(STATUS)
+                coarse = await bench.read(COARSE_CODE)
+                best = best_band(bench.loop.tank, TARGET, bench.loop.fixed_shift)
+                failed = any(record.state == FAILED for record in bench.since(stop))
+                bench.check(f"{label} at {moment * 1e6:.1f} us in state {state}",
+                            locked and coarse == best and not failed and not status & 2,
+                            f"lock {back * 1e6:.2f} us after REF's return, coarse {coarse}, best {best}, "
+                            f"status {status:#x}")
+                slowest = max(slowest, back)
+                await bench.write(CONTROL, 0)
+        figures["slowest_lock_us"] = round(slowest * 1e6, 3)
+    await run_case(dut, "reference_short_gaps_and_jumps", body)
+
+
 # A divider that stops: seen in the ref_clk domain, back to band search
 
 @cocotb.test()
