@@ -434,15 +434,18 @@ of the model on the test tank. Each row says how far its fix is built.
        calibration failure is declared. A gap in confirmation restarts
        confirmation in the same band with a divider restart, keeping its
        moves and best band. A gap of two to six reference cycles is too
-       short for the watchdog and is still not seen (design notes, REF gaps
-       during start-up); it is not mended.
+       short for the watchdog, so with the code held a cycle count that
+       steps by more than 3 from the one before is taken as a gap in search
+       and confirmation, and restarts the loop in its band in acquisition
+       (design notes, REF gaps during start-up).
      - Logic bench: REF stopped for 1 us during the first read of the
        search, during its last read, and during confirmation before and
        after a band move, each locking in the band nearest 7.5 within 10 us
        of REF's return (6.71, 6.61, 4.02 and 3.24 us) with no calibration
        failure; gaps of 0.12 and 1 us at 11 moments through start-up, the
-       slowest locking 7.0 us after the return (logic bench at commit
-       c5fe687, model).
+       slowest locking 7.0 us after the return; gaps of 30 ns and REF
+       phase jumps of 3 ns at the same moments, the slowest locking 6.94 us
+       after the return (logic bench at commit 4487ec5, model).
    * - R15
      - Lock stayed high while the filter ran in the acquisition gear, since
        the loss rule had no gear term. On the test tank a REF phase step of
@@ -460,4 +463,4 @@ of the model on the test tank. Each row says how far its fix is built.
        from the fall-back until the relock in the same band with no search
        (1.75 and 2.54 us out of lock); steps of 5 and 20 ps and of 20 ppm
        keep lock with no fall-back to acquisition (logic bench at commit
-       c5fe687, model).
+       4487ec5, model).

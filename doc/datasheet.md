@@ -60,11 +60,11 @@ Leaving acquisition, the integrator takes `shift_word` when `shift_load` is high
 
 ### Start-up
 
-After enable the sequencer turns the bias on for 16 reference cycles, then the DCO at coarse code 256 with the fine bank at code 8 and the modulator held in reset for 32 cycles. Band search then runs a redundant successive approximation on the summed count: six sign decisions on windows of 8, 8, 8, 8, 16 and 32 cycles with steps of 144, 76, 40, 22, 12 and 7 codes. A window of 64 cycles then reads the error in counts and moves the code by it at the nominal four counts an LSB (in 256-cycle counts). A last window of 256 cycles reads the error again. The drop in error over that move gives the corner's own counts per LSB, which run from about 3 at ff_cold to 6 at ss_hot, and the last error is rounded to whole LSBs at that rate. A rate outside 2 to 8 counts, or a move of none, falls back to the nominal four. Each window starts two cycles after the code moves, and the end takes three more, so the search takes 420 reference cycles. If the residual at the end lies outside -4 to +3 counts, which the fine bank cannot take up, the sequencer waits 32 reference cycles, sets the calibration failure bit and stops. A REF watchdog on ckv32 runs from the DCO's start, and a REF gap of more than about eight cycles restarts a search at once, including during that wait, since the first count after a gap spans it.
+After enable the sequencer turns the bias on for 16 reference cycles, then the DCO at coarse code 256 with the fine bank at code 8 and the modulator held in reset for 32 cycles. Band search then runs a redundant successive approximation on the summed count: six sign decisions on windows of 8, 8, 8, 8, 16 and 32 cycles with steps of 144, 76, 40, 22, 12 and 7 codes. A window of 64 cycles then reads the error in counts and moves the code by it at the nominal four counts an LSB (in 256-cycle counts). A last window of 256 cycles reads the error again. The drop in error over that move gives the corner's own counts per LSB, which run from about 3 at ff_cold to 6 at ss_hot, and the last error is rounded to whole LSBs at that rate. A rate outside 2 to 8 counts, or a move of none, falls back to the nominal four. Each window starts two cycles after the code moves, and the end takes three more, so the search takes 420 reference cycles. If the residual at the end lies outside -4 to +3 counts, which the fine bank cannot take up, the sequencer waits 32 reference cycles, sets the calibration failure bit and stops. A REF watchdog on ckv32 runs from the DCO's start, and a REF gap of more than about eight cycles restarts a search at once, including during that wait, since the first count after a gap spans it. A shorter gap or a REF phase jump shows as a cycle count that steps by more than 3 from the one before while the code is held, which restarts the search too.
 
 The divider restart follows with the ckv32 logic in reset. The sequencer raises arm for three reference cycles, drops it just after a REF edge, and releases the loop three cycles later, once the first ckv32 edge after the restart has passed. The loop starts in the acquisition gear at a mean fine code of 7.5.
 
-Band confirmation judges a 64-cycle window once it has settled, or at once if the word has sat at a clamp for 64 cycles. A window is settled when no PD run is longer than 8 cycles and 24 to 40 of its decisions are early, or when no run is longer than 32 cycles and its mean lies within a quarter unit of the window before (the two means are then averaged). While the settled mean fine code lies more than half a coarse LSB from 7.5, the coarse code moves by one LSB in the direction that brings it back towards 7.5 and the integrator preset moves one LSB the other way. The LSB is the counts per LSB that band search measured, read as fine units. A move keeps the divider running, except after a window at a clamp, where the divider restarts. Confirmation makes at most two moves, never moves back towards the band it came from, and keeps the band whose mean lay nearest 7.5. A REF gap in confirmation restarts the divider and confirmation in the same band, with the moves made and the best band kept.
+Band confirmation judges a 64-cycle window once it has settled, or at once if the word has sat at a clamp for 64 cycles. A window is settled when no PD run is longer than 8 cycles and 24 to 40 of its decisions are early, or when no run is longer than 32 cycles and its mean lies within a quarter unit of the window before (the two means are then averaged). While the settled mean fine code lies more than half a coarse LSB from 7.5, the coarse code moves by one LSB in the direction that brings it back towards 7.5 and the integrator preset moves one LSB the other way. The LSB is the counts per LSB that band search measured, read as fine units. A move keeps the divider running, except after a window at a clamp, where the divider restarts. Confirmation makes at most two moves, never moves back towards the band it came from, and keeps the band whose mean lay nearest 7.5. A REF gap or count step in confirmation restarts the divider and confirmation in the same band, with the moves made and the best band kept, and in acquisition a count step restarts the divider in the band held as after a loss of lock.
 
 The gear may leave acquisition only once the sequencer has confirmed the band (or, with presets, released the loop) and the last 64-cycle window was settled, with no PD run over 8 cycles and 24 to 40 early decisions. On the swing that moves it to the middle gear the integrator takes that window's mean word. The acquisition integrator can end a long phase slew far from the frequency that the loop needs, while a settled window's mean word is that frequency to within a few hundredths of a unit. A phase still slewing through the window would bias its mean, which the split of early and late decisions rules out.
 

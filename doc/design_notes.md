@@ -114,7 +114,7 @@ An integral step of 4/8192 was too weak for the lock records: over eight records
 
 A change between the fine and middle gears is not a loss of lock. The fine gear falls back to the middle gear on a run of 64 equal decisions, and the lock output stays high while the middle gear takes the disturbance up. A fall-back from the middle gear to acquisition is a loss of lock (design review, R15). The acquisition step of 4 units is about 1.6 MHz, which gives the serializer a limit cycle near 15 ps peak to peak, so the filter brings out an acquisition flag and the loop monitor clears its lock flag on it. Lock is also lost on a summed count off by more than 2, a 64-cycle mean fine code outside 4 to 11, a word held at a clamp, a lost REF or a dead DCO clock. After a loss the sequencer restarts the divider in the band it holds, with the integrator preset at the last window mean, and the coarse code never moves while locked. A new band search follows only if, during that reacquisition, the summed count is wrong, the word sits at a clamp, a settled mean lies outside 4 to 11, or the acquire time-out runs out.
 
-In the logic bench on the typical tank (logic bench at commit c5fe687, model), REF phase steps of 5 and 20 ps and a 20 ppm REF frequency step in lock each end in lock in the same band with no search, no cycle out of lock and no fall-back to acquisition. Steps of 60 and 100 ps send the filter to acquisition 1.85 and 1.29 us after the step. Lock falls there, the loop restarts in its band, and lock returns 3.61 and 3.84 us after the step, 1.75 and 2.54 us out of lock, again with no search. A 1 ns jump slips the count by 3, loses lock, and relocks in its band after 2.72 us out of lock. Before the acquisition flag, lock stayed high through the 60 and 100 ps steps while the filter acquired, and the bench's 100 ps case passed on no cycle out of lock. Before the fine gear fell back to the middle gear (R7), the steps of 5, 20 and 100 ps each started a new search, with 658 to 771 cycles unlocked (hand runs of the logic bench at commits c06bfec and cd47f9d, model).
+In the logic bench on the typical tank (logic bench at commit 4487ec5, model), REF phase steps of 5 and 20 ps and a 20 ppm REF frequency step in lock each end in lock in the same band with no search, no cycle out of lock and no fall-back to acquisition. Steps of 60 and 100 ps send the filter to acquisition 1.85 and 1.29 us after the step. Lock falls there, the loop restarts in its band, and lock returns 3.61 and 3.84 us after the step, 1.75 and 2.54 us out of lock, again with no search. A 1 ns jump slips the count by 3, loses lock, and relocks in its band after 2.72 us out of lock. Before the acquisition flag, lock stayed high through the 60 and 100 ps steps while the filter acquired, and the bench's 100 ps case passed on no cycle out of lock. Before the fine gear fell back to the middle gear (R7), the steps of 5, 20 and 100 ps each started a new search, with 658 to 771 cycles unlocked (hand runs of the logic bench at commits c06bfec and cd47f9d, model).
 
 ### Band confirmation
 
@@ -130,9 +130,11 @@ The ref_clk logic stops with REF, and when REF returns the first count spans the
 
 A gap in search restarts the search at once, without the DCO's start wait, since the DCO already runs. A failed search waits 32 reference cycles before the failure is declared, long enough for the flag of a gap that ended just before the last window did. A gap in confirmation restarts confirmation in the same band with a divider restart, since the phase has run off, and keeps the moves made and the best band so far. A gap during a divider restart starts the restart over. In acquisition and lock the existing holdover path still acts.
 
-In the logic bench (commit c5fe687, typical tank, model), REF stopped for 1 us in the first read of the search, in its last read, and in confirmation before and after a band move, led to lock in the band nearest 7.5 6.71, 6.61, 4.02 and 3.24 us after REF's return, with one new search in the first two cases and none in the others. Gaps of 0.12 and 1 us at 11 moments from the DCO's start to acquisition all locked in band 195 within 7.0 us of the return. On the logic before the change the last-read gap left the search at code 199 against 195 with no lock within 10 us, and the confirmation gap went straight to acquisition in a band at 4.6.
+In the logic bench (commit 4487ec5, typical tank, model), REF stopped for 1 us in the first read of the search, in its last read, and in confirmation before and after a band move, led to lock in the band nearest 7.5 6.71, 6.61, 4.02 and 3.24 us after REF's return, with one new search in the first two cases and none in the others. Gaps of 0.12 and 1 us at 11 moments from the DCO's start to acquisition all locked in band 195 within 7.0 us of the return. On the logic before the change the last-read gap left the search at code 199 against 195 with no lock within 10 us, and the confirmation gap went straight to acquisition in a band at 4.6.
 
-A gap of two to six REF cycles is too short for either watchdog. In hand runs of the logic bench's driver on the typical tank at commit c5fe687 (model), gaps of 20, 40 and 60 ns at 21 moments through start-up, each with REF returning 3.7 ns later in its phase, left 27 of 63 starts without lock within 12 us, 6 of them with a calibration failure: 20 of 36 in search and 7 of 9 in confirmation, none in acquisition. The RTL before the change gives the same 27. A returning REF at another phase is a phase jump of up to half a period, which confirmation, with no count check, takes as the loop slewing. A count check of each cycle in the two reads and in confirmation (any count outside 30 to 34 treated as a gap) would catch most of these, but it is not built.
+A gap of two to six REF cycles is too short for either watchdog. In hand runs of the logic bench's driver on the typical tank at commit c5fe687 (model), gaps of 20, 40 and 60 ns at 21 moments through start-up, each with REF returning 3.7 ns later in its phase, left 27 of 63 starts without lock within 12 us, 6 of them with a calibration failure: 20 of 36 in search and 7 of 9 in confirmation, none in acquisition. The RTL before the watchdog gives the same 27. A REF that returns at another phase is a phase jump of up to half a period, which confirmation takes as the loop slewing and acquisition slews off at about 5 ps a cycle.
+
+The sequencer therefore also compares each cycle's count with the one before while the code is held. They differ by at most 3, one count for the DCO's own rate and two for a snapshot word read one off where REF sits on its retiming edge, while the count that spans a gap or a phase jump reads anywhere from 16 to 47. A step of more than 3 restarts the search, restarts confirmation in its band (from the fourth cycle of confirmation, after the divider restart), and in acquisition restarts the loop in its band as after a loss of lock. The two counts after a code change are not compared. The count monitor is also held clear through every divider restart, since a block that spans a jump could otherwise end on the first cycle of acquisition and start a needless search. A snapshot that misreads a word by 2 or more would now restart the loop, which the snapshot bench's summed-count row does not rule out, since such a misread cancels in the sum. In hand runs at commit 4487ec5 (model), gaps of 10 to 90 ns with REF back 0.7 or 5.1 ns later (210 starts), gaps of 0.08 to 1 us with REF back 2.2 or 8.3 ns later (168) and REF phase jumps of 0.5 to 7 ns (126), each at 21 moments through start-up, all locked in band 195 within 8.23 us of the disturbance with no calibration failure. On the logic of commit 23d812c the same jumps left 25 of 126 starts without lock within 10 us or in another band.
 
 ### REF step on transistors
 

@@ -100,7 +100,8 @@ Each failure met while designing, with its cause and its fix.
 - **Bench timing slips.** The logic bench's analog model read the restart arm 1.5 ns late, and the reset test's first register write was lost to the reset synchroniser. Fix: the model reads arm at the REF edge, and the reset test writes after the synchroniser releases.
 - **Lock held in the acquisition gear.** A REF phase step of 60 or 100 ps in lock ran the fine gear and then the middle gear through their 64-decision runs, and the filter acquired with the lock output high, because the loss rule had no gear term. The logic bench's 100 ps case counted cycles out of lock and so passed the fault (design review, R15). Fix: the filter brings out an acquisition flag that clears the ckv32 lock flag, and the step cases check that lock is low from the fall-back to the relock in the band held.
 - **REF gap in search and confirmation unseen.** The only REF watchdog sat in the loop monitor, which is held in reset until the loop runs, and the ref_clk side cannot see its own clock stop, so the first count after a gap spanned it. A 1 us gap in the last read left the search at code 199 against 195, and a gap in confirmation went straight to acquisition in an unconfirmed band (design review, R14). Fix: a REF watchdog on ckv32 from the DCO's start, whose sticky flag restarts a search, holds a failed search's verdict for 32 cycles, and restarts confirmation in its band.
-- **Short REF gap unseen.** A gap of two to six REF cycles is shorter than the ckv32 watchdog's quiet time, and REF returning at another phase left 27 of 63 hand-run starts without lock within 12 us, on the RTL before the watchdog as well (design notes, REF gaps during start-up). Not mended.
+- **Short REF gap unseen.** A gap of two to six REF cycles is shorter than the ckv32 watchdog's quiet time, and REF returning at another phase left 27 of 63 hand-run starts without lock within 12 us, on the RTL before the watchdog as well (design notes, REF gaps during start-up). Fix: with the code held, a cycle count that steps by more than 3 from the one before restarts the search, confirmation in its band, or acquisition in its band.
+- **Search after a jump in acquisition.** With that rule, one jump in acquisition restarted the loop and a new search followed at once, because the count block that held the jump ended on the first cycle of acquisition and read wrong. Fix: the count monitor is held clear through every divider restart.
 
 ## Model
 
