@@ -461,7 +461,13 @@ def main():
 
         # Closed loop, started in lock in the fine gear with ckv32 START_PHASE
         # late of the flip point; the judged window, then the REF step
-        aligned = placement.source_edge(ALIGNED_EDGE, flip + START_PHASE)
+        # The held runs show the fine units of the held word, the closed run
+        # those of the deck's word from the start, and each unit more holds
+        # ckv32 back by the unit-cycle gain every reference cycle up to the
+        # aligned edge
+        units = (preset_word >> 7) - (held >> 7)
+        lag = units * lockcheck.unit_cycle_gain(gain) * (placement.clock_edges[ALIGNED_EDGE] - RESTART_AT) * REFERENCE
+        aligned = placement.source_edge(ALIGNED_EDGE, flip + START_PHASE) + lag
         first_edge = aligned
         while first_edge > RESTART_AT + 1 / REFERENCE:
             first_edge -= 1 / REFERENCE
