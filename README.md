@@ -44,7 +44,7 @@ The loop bench presets the integrator at the word at which the loop deck itself 
 
 The loop filter has three gears. It leaves acquisition on a swing of the phase detector, settles the frequency in a middle gear, and takes the fine gains of 864/8192 and 8/8192 unit, from the middle gear's mean word, once the middle gear's decisions balance and change sign often (see `doc/design_notes.md`, "Loop gains"). The fine gear falls back to the middle gear after 64 equal decisions, and a change of gear is not a loss of lock. Bandwidth and peaking are the worst over REF modulations of 0.3, 1 and 3 ps with every random source in. A transfer record that leaves the fine gear stays out of bandwidth and peaking and counts under lock_drops. At ff_cold both records of the 3 ps point at 0.71 MHz leave it, since the proportional step slews too slowly there, so ff_cold has no bandwidth, peaking or lock_drops, and at ss_cold the wander record with the 1/f^3 corner tripled leaves the fine gear 5 times (design notes, Wander records). Band confirmation moves while the mean lies more than half a coarse LSB from 7.5, at the counts per LSB that band search measures. The loop bench steps REF by 4 ps once the transistor loop has settled in the fine gear and compares the response with the model fitted at that corner (row agreement, defined in `doc/datasheet.md`, "Loop model"). At ss_cold the transistor loop answers the step at half the model's rate, which is listed. The reference spur and the flow are not built.
 
-The closed loop runs every analog block on transistors with the logic in d_cosim. It finds its band by simulation and presets the coarse code. It presets the integrator at the word at which the loop deck itself runs at 3.2 GHz, read from the deck's ckv32 frequency from 300 to 400 ns in a run with the presets held, since the deck's DCO creeps for some 300 ns after its start. It then places REF so that ckv32 starts about 24 ps late and runs 91 reference cycles, so that the last 20 lie in the fine gear, then steps REF 4 ps later and runs 40 more. The filter's gear comes out of d_cosim onto a probe node, and the bench prints when the fine gear began. Lock needs every count right, the phase within 10 ps peak to peak, under 1 ps of drift and a mean fine code of 4 to 11. The start error is measured from where the phase settles, and the start ratio divides it by half the settled peak-to-peak phase. The drift is the mean phase of the judged window's second half less its first half's.
+The closed loop runs every analog block on transistors with the logic in d_cosim, in the two-run form: a settling run on the model fitted at the corner from the presets 25 ps late, then the loop deck, held to read its own word and flip point, and started in lock in the fine gear 2.5 ps late of that flip point for 10 start cycles, the 20-cycle judged window and the 4 ps REF step. It simulates at most 1000 ns of loop deck a corner (row loop_deck_time). The loop table below and the CI time table come from the single-run bench of commit 23d812c and its runs; the two-run bench's own figures, from by-hand runs at commit 3568295, are in the design notes (section Loop bench in two runs), and no CI run of it has finished yet. Lock needs every count right, the phase within 10 ps peak to peak, under 1 ps of drift and a mean fine code of 4 to 11.
 
 | Loop run | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|

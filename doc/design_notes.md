@@ -158,6 +158,25 @@ In CI's run at commit 4b137e6 (schematic), with the new bias, the loop locked at
 
 The edge-by-edge model gives the same result from the same start once its tank is centred on the deck's own word: with CI's presets, start errors and fine gains (by hand, `simulate` with the loop bench's band tank, model), the last 21 edges span 18.6 ps at ss_cold and 5.1 ps at ff_cold, with the fallback to acquisition between cycles 45 and 50, while tt and ss_hot give 1.8 and 2.1 ps. Over preset errors of up to 0.6 unit either way and start errors 15 ps either side of the bench's, 7 to 12 of 21 such starts end outside 10 ps or 1 ps of drift at every corner. A longer fallback run does not help within the 71 cycles (48 or 64 decisions leave 7 to 22 ps), and a middle gear with twice the integral step, twice the proportional step, or both, still leaves 0 to 9 of the 21 starts outside. In `txpll_top` the integrator leaves acquisition at the mean word of the loop monitor's last window, which in the logic bench lies within 0.04 unit of the word the loop needs; the transistor loop bench runs `txpll_loop` alone, which keeps its acquisition integrator (design review, R12). A by-hand run of the same ss_cold deck with the integrator preset at 5.98 in place of 5.61 settled: its last 21 ckv32 edges spanned 2.29 ps with -0.32 ps of drift (schematic, read by hand from its waveforms over the bench's window, not judged by the bench), so the preset is the cause. Reading the preset from the loop deck itself did not work: with the presets held, the deck's DCO was still settling from 50 to 107 ns (its frequency at tt rose 0.13 MHz over that span), so the word read 0.14 to 0.2 unit low at tt and ss_hot, and ss_hot then failed on drift (failure log). The free-running oscillator deck settles slowly at ss_cold as well: 0.23 MHz between 10 and 550 ns at a fixed code, while at tt it moves by 0.02 MHz (by hand, schematic). Reading the band's two oscillator runs after 300 ns puts the preset at 5.92 at ss_cold, and the loop then locked there with 2.30 ps peak to peak; but at ff_cold, where the oscillator does not creep, the preset fell to 8.05 against the deck's 8.60 and the loop failed (by-hand loop bench runs at all four corners, schematic). So at ss_cold the preset error is the oscillator's slow start, and at ff_cold it is the loop deck itself, whose divider, snapshot, detector and retime work on the same supply and tank. The fix is in the bench. The timing run, which holds the presets to place REF, now runs for 40 reference cycles, and the loop deck's own word comes from its mean ckv32 frequency over the whole periods from 300 to 400 ns, with the oscillator deck's fine gain (`lockcheck.deck_centre`). Read there, the word lies within 0.05 unit of where each corner settles: 9.45, 8.42, 8.64 and 5.98 against 9.50, 8.40, 8.70 and 5.95. With it the loop locked at all four corners (by-hand runs of the loop bench at commit 5d4b093, and CI's run at commit c63d807 with the same figures, schematic): 2.07, 2.58, 1.80 and 3.19 ps peak to peak with 0.31, -0.33, -0.14 and -0.31 ps of drift at tt, ss_hot, ff_cold and ss_cold. The longer timing run adds about 6 minutes to each loop corner. The logic keeps its middle gear and its fallback of 32 decisions; a start 0.4 unit off still falls back, as the model shows, and `txpll_top` avoids it by loading the monitor's mean word.
 
+## Loop bench in two runs
+
+The closed loop on transistors used to start 25 to 30 ps from lock in the acquisition gear and run until it had settled in the fine gear, which it reached only at cycles 51 to 65. With the 400 ns timing run in front and the REF step of row agreement behind, a corner simulated 1742 ns of the loop deck, and the clean-clone run at commit 23d812c spent 67 to 77 minutes a corner on it and 398 single-core minutes in all (design review, R18). The bench now takes the two-run form that the specification allows where the full run passes 30 minutes a corner, and simulates at most 1000 ns of the loop deck a corner (row `loop_deck_time`).
+
+- **Settling run, fitted model.** The model fitted at the corner (the tank and band from the block decks, the divider's ripple delay and the detector's flip point) starts from reset in the acquisition gear with ckv32 25 ps late of the flip point and runs 150 reference cycles. It is judged over its last 20 cycles by the transistor loop's rules, and it must hold the fine gear over that window.
+- **Placement run, transistors.** The loop deck runs with the logic held in reset up to ckv32's fifth edge after the divider restart. It gives those edges, the DCO period before the last one and the delay of the REF path.
+- **Timing run, transistors.** The same deck, held again, for 172 ns. From 80 ns on its ckv32 frequency gives the fine code at which the deck runs at 3.2 GHz, with the oscillator deck's fine gain. Meanwhile REF walks across the next 12 ckv32 edges, from 6 ps late to 26 ps early and densest from -3 to -19 ps, and the detector's decisions give the deck's own flip point. The detector decides on the slope of the heavily loaded q4 edge, so in the loop it flips 4 to 9 ps from its bench's flip point, and a start in the fine gear must know it to about a picosecond.
+- **Closed run, transistors.** The logic starts in the fine gear (`start_fine`) at the deck's word, with REF placed so that ckv32's fifth edge comes 2.5 ps late of the deck's flip point. Over the first 10 cycles every count must be 32 and the phase must move back against the start error. The next 20 cycles are the judged window, by the same rules as before. REF then steps 4 ps later and the run goes on for 40 more cycles for row agreement.
+
+Row `lock_corners` is met only if the settling run locks, the closed run's first 10 cycles count right and correct with the right sign, and the judged window holds lock.
+
+The transistor run must start close to lock. In the model on the tt test tank (`tests/cases/tank_tt.json`, noiseless, 75 cycles from `start_fine`), the fine gear holds for word errors up to 0.05 unit at start errors of -4 to +6 ps and up to 0.1 unit when the two errors pull the same way, and the judged window's drift stays under 0.3 ps for start errors within 2 ps. Both the word and the flip point are therefore read in the loop deck itself.
+
+### Start of the loop deck
+
+Every loop deck starts from its operating point with the tank nodes pushed 0.3 V apart. The first swings pump charge onto the tail gate through the 30-unit tail device, and the tail-gate filter (51 kohm with about 2.8 pF, counting the tail's own gate) gave it back with a time constant near 145 ns, so the deck's DCO crept for some 300 ns and the old timing run read its frequency from 300 to 400 ns. The DCO's start-up bypass (section Bias over the corners) now holds the tail gate on the diode for about 85 ns after enable and carries that charge away. The decks start with the enable high, so the bench sets the bypass's one-shot at its state just after the enable edge (`.ic` on its timing node). With it the held deck at ss_cold settles within about 10 kHz from 50 ns on, where it crept by 0.19 MHz from 20 to 400 ns before.
+
+In by-hand runs of this bench at commit 3568295 (schematic and model) every corner stayed within 991 to 996 ns of loop deck and 18 to 21 minutes of wall time on two threads. The closed run locked at tt, ff_cold and ss_cold with 2.81, 1.64 and 3.21 ps peak to peak and -0.81, 0.11 and -0.07 ps of drift, and agreement was 6.88 % at tt and 7.14 % at ff_cold. At ss_hot the run drifted -1.86 ps over the judged window, since the held deck's word lies 0.06 unit above the running loop's balance, and agreement there (93.96 %) and at ss_cold (33.33 %) is missed. Both stand in `signoff/pending`. The in-loop gain from the two-count fit was 1.115, 1.105, 1.165 and 1.455 ps a unit-cycle at tt, ss_hot, ff_cold and ss_cold, against 1.221, 1.393, 1.033 and 1.452 from the oscillator deck.
+
 ## Whole logic on transistors
 
 The loop bench in CI runs `txpll_loop` alone, from presets, with the divider restarted by the bench, so the sequencer, the snapshot's count into the frequency monitor, lock detection and the register block meet transistors nowhere in CI (design review R12). Running `txpll_top` there would lengthen every corner several times over: its preset path restarts the divider from arm, whose park leaves ckv32 up to 555 ps from REF for the acquisition gear, the gear waits for a settled 64-cycle window, and the lock flag for a clean 64-cycle window in the fine gear.
