@@ -88,6 +88,9 @@ Each failure met while designing, with its cause and its fix.
 - **REF step that was never applied.** The first runs of the loop bench's REF step wrote the REF source's PWL points with six significant digits, which beyond 1 us is a resolution of 10 ps. One REF edge came 4.15 ps early, the transistor loop jumped by 4 ps eight cycles after the real step, and the agreement read 87 to 121 %. Fix: points in picoseconds to four decimals, each edge placed from its index, and a test that every edge of a 140-cycle source lies on its grid to within 0.1 fs.
 - **Judged window in the middle gear.** With the gear on a probe node, the transistor loop at tt reached the fine gear only at cycle 51 to 62, so the judged window of cycles 51 to 71 held the gear shift, and a by-hand run of the same deck with only the REF source written as a PWL failed on 1.32 ps of drift. Fix: the run lasts 91 cycles to the end of the judged window.
 
+- **Fine-gear start placed from the wrong fine count.** In the first two-run loop bench at ss_cold, the closed run started 5.5 ps later than aimed and drifted for 35 cycles with every decision the same. The held runs showed the held word's fine units (5) up to the aligned edge, and the closed run showed the deck word's (6), and one unit more holds ckv32 back by about 1.45 ps every reference cycle. The bench now moves REF by the difference times the unit-cycle gain and the cycles to the aligned edge (by-hand loop bench at ss_cold, commits b2158c4 and 3568295, schematic).
+- **REF walk too coarse at ss_cold.** The walk was placed from the DCO period before ckv32's third edge, while the deck was still speeding up, so it stepped 4.5 ps an edge and not 2.1, and the flip point was known to about 2.3 ps. The placement run now goes on to the fifth edge and takes the period there, and the walk is densest from -3 to -19 ps (by-hand loop bench at ss_cold, commit 356a042 and after, schematic).
+
 ## Start-up, band search and lock logic
 
 - **Watchdog read as stuck.** A REF watchdog that toggled every cycle looked dead when the locked edges dithered by about 1 ps about each other, and it froze the loop falsely on the drift ramp. Fix: the toggles hold for two cycles.
