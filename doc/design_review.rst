@@ -414,6 +414,35 @@ of the model on the test tank. Each row says how far its fix is built.
      - Severity
      - Fix
      - Test or run
+   * - R13
+     - Row agreement compared two dither paths, not two loops. A fit of
+       each cycle's phase change on the fine count of that cycle and of the
+       one before showed the transistor DCO answering its bank as the
+       fitted model does (1.476 ps a unit-cycle at ss_cold against 1.45),
+       so the 35.12 % at ss_cold was the count sequence that the logic
+       sent. How fast one step is answered depends on where the
+       integrator's limit cycle, the modulator, the LFSR and the DWA
+       pointer stand when it comes, and the bench's model started from its
+       own state.
+     - high
+     - The bench saves the transistor loop's detector decisions and
+       replays them through the cycle-exact Python reference from the same
+       presets (``txpll/model/replay.py``), which gives the integrator,
+       modulator, LFSR and DWA state at the step. The model's step starts
+       from that state, centred on the balance and gain of the in-loop fit,
+       with ckv32 placed at the detector's flip point at that edge. The
+       limit stays 20 %. The loop bench prints the in-loop gain of the
+       two-count fit beside the oscillator deck's.
+     - Loop bench at the four corners (clean-clone CI run at commit
+       265bf6c, schematic and model): agreement 6.88 and 7.14 % at tt and
+       ff_cold, 93.96 % at ss_hot, where the closed run had not settled
+       (-1.86 ps of drift, and an in-loop fit of 1.105 ps a unit-cycle with
+       a 0.39 ps residual against the deck's 1.393), and 33.33 % at
+       ss_cold, where the in-loop gain (1.455) matches the deck's (1.452)
+       and the cause is not found. In-loop gain 1.115, 1.105, 1.165 and
+       1.455 ps a unit-cycle at tt, ss_hot, ff_cold and ss_cold. Both
+       misses stand in ``signoff/pending``. Tests of the replay against
+       the model's own logic and of the fit on known sequences.
    * - R14
      - A reference that drops out during band search or confirmation is not
        seen. The REF watchdog sat in the loop monitor, held in reset while
@@ -489,3 +518,47 @@ of the model on the test tank. Each row says how far its fix is built.
        ``bandwidth``, ``peaking`` and ``lock_drops``), with tests of the
        fine-gear transfer, the worst landing and the wander records that
        include a drop from a landing near a loss limit.
+   * - R17
+     - The bias's two start-up circuits never ran in CI. Every deck tied
+       the bias enable high and started from the operating point, and the
+       by-hand enable runs settled within 160 ns, exactly the sequencer's
+       16-cycle bias wait. The first bias bench from enable found the DCO
+       tail 400 to 584 ns from its current, since the tail-gate filter
+       with the tail's own gate has a time constant near 145 ns, and the
+       constant-gm core 80 ns from its current at ss_hot.
+     - medium
+     - A start-up bypass of the tail-gate filter: an RC one-shot of about
+       85 ns from the DCO's enable edge closes a transmission gate across
+       the filter resistor, which opens slowly so that its channel charge
+       drains to the diode's side. The constant-gm start-up kicks about
+       100 uA. The bias bench enables from zero at every corner in CI, with
+       the DCO tail and the buffer as loads, under row ``bias_settle`` (at
+       most 80 ns, half the sequencer's wait). ``BIAS_CYCLES`` stays 16.
+     - Bias bench, row ``bias_settle``: 52.4, 52.9, 45.9 and 62.6 ns at tt,
+       ss_hot, ff_cold and ss_cold (clean-clone CI run at commit 265bf6c,
+       schematic); 41.3 ns at ff, 125 C and 1.71 V (by hand, outside CI,
+       working tree of commit 3b35d55, schematic). Every other deck still
+       starts with the enable high (``signoff/pending``, crossings).
+   * - R18
+     - CI needed a large, fast machine. The clean-clone run at commit
+       23d812c took 87 minutes against CI's 120, with 398 single-core
+       minutes of bench runs, the loop 67 to 77 minutes a corner for
+       1742 ns of loop deck (a 400 ns timing run that waited out the
+       deck's creep and a 1338 ns closed run that reached the fine gear
+       only at cycles 51 to 65). A 2-core machine would not land.
+     - high
+     - The loop bench takes the two-run form. A settling run of 150 cycles
+       on the model fitted at the corner judges the way into lock. The
+       loop deck then runs held up to ckv32's fifth edge (placement), held
+       for 172 ns to read its own word from its frequency after 80 ns and
+       its own flip point from a REF walk (timing), and closed from
+       ``start_fine`` at that word 2.5 ps late of that flip point for 10
+       start cycles, the 20-cycle judged window and 40 cycles after the
+       REF step. The DCO's start-up bypass (R17) ends the creep that the
+       old timing run waited out. Row ``loop_deck_time`` holds the deck to
+       1000 ns a corner.
+     - Clean-clone CI run at commit 265bf6c on eight cores: loop deck 991
+       to 996 ns a corner, the loop 16 to 20 minutes a corner, about 138
+       single-core minutes of bench and fault runs in all, and 25 minutes
+       for the whole of CI (README, Run time). The closed run misses lock
+       at ss_hot (``signoff/pending``).

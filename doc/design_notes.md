@@ -53,9 +53,23 @@ A current from one kit resistor cannot be held over that resistor's own spread. 
 
 Each output sums mirrored units of both. The DCO needs the most current hot, not cold: with the tail mirror scaled by hand, coarse 511 at ss_hot died at 2.6 mA and at 3.2 mA, while ss_cold held it at 2.1 mA (dco_range by hand, schematic). So the DCO output is four constant-gm units and a fifth as much from the threshold-referenced core, which lifts the cold end. The buffer's CML loads are the same poly as the reference resistors, so its swing I*R follows only what the current follows apart from 1/R. Its output is mostly threshold-referenced, with a third from the constant-gm core so that it does not fall hot.
 
-Both cores have a start-up and a disable. In transient runs that enable the bias at 20 ns, every output settles within 160 ns, the 16 reference cycles that the sequencer waits, at the four corners and at the ss_hot_cap_low and ff_cold_cap_high crossings (by hand, schematic).
+Both cores have a start-up and a disable. The constant-gm core's start-up kicks about 100 uA into its diode branch until the core conducts, since the first, weaker kick left it 80 ns from its current at ss_hot.
 
-The tail mirror multiplies the bias block's noise current by 30. Its gate now sits behind 51 kohm and 1 pF, a 3 MHz pole, so the white noise of the cores and the diode above the loop bandwidth does not reach the tail. The filter settles in about 50 ns, short against the 32 reference cycles that the sequencer waits after it enables the DCO. It does nothing for flicker at 1 kHz, which the noise bench reads.
+The tail mirror multiplies the bias block's noise current by 30. Its gate sits behind 51 kohm and a 1 pF MIM, and with the tail's own 1.8 pF of gate the pole is near 1.1 MHz, so the white noise of the cores and the diode above the loop bandwidth does not reach the tail. It does nothing for flicker at 1 kHz, which the noise bench reads. Through that filter alone the tail took 400 to 600 ns from enable to come within 10 % of its current. So the DCO has a start-up bypass: an RC one-shot of about 85 ns, started by the enable edge, closes a transmission gate across the filter resistor, and the tail gate follows the diode at once. The gate opens over about 10 ns, through long devices in its drivers, so that the switches' channel charge drains to the diode's side. Its gate overlap still leaves 0.1 to 2 mV on the tail gate when it opens, which decays with the filter's time constant.
+
+The bias bench (`benches/bias.py`) enables the bias and the DCO from zero at 20 ns, with the DCO tail and the buffer as loads, and row `bias_settle` takes the time after which the DCO tail, the buffer's bias and both cores' currents stay within 10 % of their values at the operating point. The sequencer waits 16 reference cycles (160 ns) for the bias, at least twice the slowest.
+
+| bias bench, clean-clone CI run at commit 265bf6c, schematic | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|
+| settle time, slowest current (ns) | 52.4 | 52.9 | 45.9 | 62.6 |
+| DCO tail (ns) | 52.4 | 52.9 | 45.9 | 47.7 |
+| buffer bias (ns) | 36.8 | 40.4 | 29.8 | 43.6 |
+| constant-gm core (ns) | 50.0 | 46.1 | 44.3 | 62.6 |
+| threshold-referenced core (ns) | 29.3 | 37.4 | 21.6 | 35.4 |
+| DCO tail at the operating point (mA) | 3.44 | 3.60 | 3.40 | 2.44 |
+| buffer bias at the operating point (uA) | 103.9 | 91.8 | 120.7 | 92.6 |
+
+The fast, hot crossing at low supply (ff, 125 C, 1.71 V) ran once outside CI, by hand with the bias bench on the working tree of commit 3b35d55 (schematic), and settled in 41.3 ns.
 
 The buffer also changed for ss_cold. With both thresholds standard, the self-biased first inverter has almost no overdrive at 1.71 V and -40 C, so the first two inverters have low-threshold nMOS. The second CML stage's loads rose from 1.5 to 2 kohm, since at 3.6 GHz and ss_cold the duty-cycle loop went into a limit cycle with the smaller swing. The duty loop's trim pMOS is low-threshold and 2 um long, which keeps its control between 0.6 and 1 V over the corners, and the integrator has a 20 kohm zero, without which the loop rang for 60 ns at ss_cold.
 
@@ -175,7 +189,7 @@ The transistor run must start close to lock. In the model on the tt test tank (`
 
 Every loop deck starts from its operating point with the tank nodes pushed 0.3 V apart. The first swings pump charge onto the tail gate through the 30-unit tail device, and the tail-gate filter (51 kohm with about 2.8 pF, counting the tail's own gate) gave it back with a time constant near 145 ns, so the deck's DCO crept for some 300 ns and the old timing run read its frequency from 300 to 400 ns. The DCO's start-up bypass (section Bias over the corners) now holds the tail gate on the diode for about 85 ns after enable and carries that charge away. The decks start with the enable high, so the bench sets the bypass's one-shot at its state just after the enable edge (`.ic` on its timing node). With it the held deck at ss_cold settles within about 10 kHz from 50 ns on, where it crept by 0.19 MHz from 20 to 400 ns before.
 
-In by-hand runs of this bench at commit 3568295 (schematic and model) every corner stayed within 991 to 996 ns of loop deck and 18 to 21 minutes of wall time on two threads. The closed run locked at tt, ff_cold and ss_cold with 2.81, 1.64 and 3.21 ps peak to peak and -0.81, 0.11 and -0.07 ps of drift, and agreement was 6.88 % at tt and 7.14 % at ff_cold. At ss_hot the run drifted -1.86 ps over the judged window, since the held deck's word lies 0.06 unit above the running loop's balance, and agreement there (93.96 %) and at ss_cold (33.33 %) is missed. Both stand in `signoff/pending`. The in-loop gain from the two-count fit was 1.115, 1.105, 1.165 and 1.455 ps a unit-cycle at tt, ss_hot, ff_cold and ss_cold, against 1.221, 1.393, 1.033 and 1.452 from the oscillator deck.
+In by-hand runs of this bench at commit 3568295 (schematic and model) every corner stayed within 991 to 996 ns of loop deck and 18 to 21 minutes of wall time on two threads. The clean-clone CI run at commit 265bf6c gave the same figures below to the last digit, in 16 to 20 minutes a corner. The closed run locked at tt, ff_cold and ss_cold with 2.81, 1.64 and 3.21 ps peak to peak and -0.81, 0.11 and -0.07 ps of drift, and agreement was 6.88 % at tt and 7.14 % at ff_cold. At ss_hot the run drifted -1.86 ps over the judged window, since the held deck's word lies 0.06 unit above the running loop's balance, and agreement there (93.96 %) and at ss_cold (33.33 %) is missed. Both stand in `signoff/pending`. The in-loop gain from the two-count fit was 1.115, 1.105, 1.165 and 1.455 ps a unit-cycle at tt, ss_hot, ff_cold and ss_cold, against 1.221, 1.393, 1.033 and 1.452 from the oscillator deck.
 
 ## Whole logic on transistors
 
@@ -222,6 +236,22 @@ The DCO now oscillates over its whole range and the buffer gives a clock at ever
 - At ss_cold (crossing and sign-off corner) the divider's first stage divides by 3 at 3.6 GHz, with ck_div from the buffer; it divides at 2.6 GHz from kit inverters. The DCO itself reaches only 3.38 GHz there. The stage's precharge attempts are in the failure log.
 
 The core variant built against the first crossings (a 72 um pair on a fixed 36-unit tail, a start-up boost switched by a peak detector, and a blended bias) was not merged. Its model noise runs put the DCO's flicker corner near 97 MHz and the jitter at 1.77 ps at ff_cold; the noise bench held its swing-sensing boost at zero swing, so that figure may not be the variant's. It was not rerun.
+
+## Run time
+
+The closed loop on transistors is the longest run. The loop deck holds about 570 MOSFETs (kit cells included) besides the bank resistors and MIMs and runs about 50 steps a DCO cycle, and almost all of its time is device evaluation: `rusage all` on a 24 ns run of the tt deck gave 45 s of 60 s in matrix loads for 3428 equations. A `.save` of only the printed vectors took 5 % off a 60 ns run, so the lever is fewer simulated nanoseconds, and the loop bench now simulates at most 1000 ns of the deck a corner (section Loop bench in two runs). The loop bench is listed first in `signoff/txpll.toml`, so its corners start at once.
+
+The step rate depends on the machine more than on sharing it. On one machine a 308 ns run of the tt loop deck of commit d468c23 took 374 s (1.2 s a nanosecond), and eight 48 ns runs side by side took 50 to 59 s each against 46 s alone. The clean-clone run at commit 1c399bb ran the same deck at about 3 s a nanosecond on a slower machine, and the run at commit 23d812c at about 2 s.
+
+Simulator settings gained little. ngspice's device bypass took 12 % off a 60 ns run of the tt loop deck, but in a whole run with it the divider missed its start after the restart (the first ckv32 edge came at 36 ns instead of 7.7 ns), so it is not used. Gear integration made the run slower. The retime block is 184 of the deck's MOSFETs; a 108 ns run of the tt loop deck of commit d468c23 without it (16 resistors in its place, by hand, measured only) took 56.5 s against 87.6 s.
+
+| Clean-clone run of `.ci/run` | Loop deck a corner (ns) | Loop a corner (min) | Bench runs on one core each (min) | CI in all (min) |
+|---|---|---|---|---|
+| c63d807, 71 cycles, no REF step | not recorded | 18 to 22 | not recorded | 26.5 |
+| 6fb8ffd, 91 cycles and the REF step | 1742 | 39 to 45 | 226 | 52 |
+| 23d812c, the same design on a slower machine | 1742 | 67 to 77 | 398 | 87 |
+
+The single-run bench of commits c63d807 to 23d812c held a 400 ns timing run with the presets held, to wait out the deck's creep, and a closed-loop run of 1342 ns, since the transistor loop reached the fine gear only at cycles 51 to 65. The two-run form cut that to the figures of the README's time table.
 
 ## Rules for parts not built yet
 
