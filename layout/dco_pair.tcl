@@ -174,20 +174,22 @@ foreach xc {-6 6} {
     cut via3 $x1 [expr {$rowUpper + 1.2}] $x2 [expr {$rowUpper + 2.8}]
     cut via4 $x1 [expr {$rowUpper + 1.2}] $x2 [expr {$rowUpper + 2.8}]
 }
-rect m3 -8 [expr {$rowUpper + 0.15}] -4 [expr {$rowUpper + 3.9}]
-rect m3 4 [expr {$rowUpper + 0.15}] 8 [expr {$rowUpper + 2.9}]
+rect m3 -8 [expr {$rowUpper + 0.15}] -4 [expr {$rowUpper + 2.9}]
+rect m3 4 [expr {$rowUpper + 0.15}] 8 [expr {$rowUpper + 3.9}]
 
-# upper gates cross above the upper row
+# Upper gates cross above the upper row. The tn line runs outside here and
+# the tp line outside in the lower crossing, which keeps the two trunks'
+# loads alike.
 set gateY [expr {$rowUpper + 1.275}]
-cut via1 -2.25 [expr {$gateY - 0.2}] -1.85 [expr {$gateY + 0.2}]
-rect m2 -2.31 [expr {$gateY - 0.26}] -1.79 [expr {$gateY + 0.26}]
-cut via2 -2.25 [expr {$gateY - 0.2}] -1.85 [expr {$gateY + 0.2}]
-rect m3 -2.31 [expr {$gateY - 0.26}] -1.79 [expr {$rowUpper + 2.9}]
-rect m3 -2.31 [expr {$rowUpper + 2.3}] 8 [expr {$rowUpper + 2.9}]
 cut via1 1.85 [expr {$gateY - 0.2}] 2.25 [expr {$gateY + 0.2}]
-rect m2 1.79 [expr {$gateY - 0.26}] 2.31 [expr {$rowUpper + 3.9}]
-cut via2 1.85 [expr {$rowUpper + 3.4}] 2.25 [expr {$rowUpper + 3.8}]
-rect m3 -8 [expr {$rowUpper + 3.3}] 2.31 [expr {$rowUpper + 3.9}]
+rect m2 1.79 [expr {$gateY - 0.26}] 2.31 [expr {$gateY + 0.26}]
+cut via2 1.85 [expr {$gateY - 0.2}] 2.25 [expr {$gateY + 0.2}]
+rect m3 1.79 [expr {$gateY - 0.26}] 2.31 [expr {$rowUpper + 2.9}]
+rect m3 -8 [expr {$rowUpper + 2.3}] 2.31 [expr {$rowUpper + 2.9}]
+cut via1 -2.25 [expr {$gateY - 0.2}] -1.85 [expr {$gateY + 0.2}]
+rect m2 -2.31 [expr {$gateY - 0.26}] -1.79 [expr {$rowUpper + 3.9}]
+cut via2 -2.25 [expr {$rowUpper + 3.4}] -1.85 [expr {$rowUpper + 3.8}]
+rect m3 -2.31 [expr {$rowUpper + 3.3}] 8 [expr {$rowUpper + 3.9}]
 
 # lower gates straight up to their own trunks
 set gateY [expr {$rowLower + 1.275}]
@@ -276,7 +278,9 @@ foreach row {-1 0 1} {
                 cut via2 [expr {$x - 0.2}] [expr {$y + 0.3}] [expr {$x + 0.2}] [expr {$y + 1.5}]
                 rect m3 [expr {$x - 0.3}] [expr {$y + 0.2}] [expr {$x + 0.3}] [expr {$y + 1.6}]
                 cut via3 [expr {$x - 0.2}] [expr {$y + 0.3}] [expr {$x + 0.2}] [expr {$y + 1.5}]
-                rect m4 -28.8 [expr {$y + 0.2}] [expr {$x + 0.3}] [expr {$y + 1.6}]
+                # The bias line goes on under the tn trunk as well, so both
+                # trunks couple to it alike.
+                rect m4 -28.8 [expr {$y + 0.2}] 8.6 [expr {$y + 1.6}]
             }
             tail {
                 rect m1 [expr {$x - 0.13}] [expr {$y + 0.22}] [expr {$x + 0.13}] [expr {$y + 1.58}]
@@ -328,11 +332,11 @@ rect m1 -25.2 8.0 -24.6 12.3
 # tail drains up to the pair
 foreach column {-5 -4 -3 -2 -1 1 2 3 4 5} {
     set x [expr {$column * $pitchX}]
-    rect m3 [expr {$x - 0.6}] [expr {0.2 - $pitchY}] [expr {$x + 0.6}] 10.6
+    rect m3 [expr {$x - 0.6}] [expr {0.2 - $pitchY}] [expr {$x + 0.6}] 9.5
 }
-rect m3 -19.2 9.4 19.2 10.6
-rect m2 -1.4 9.4 1.4 [expr {$rowUpper - 2.1}]
-cut via2 -1.3 9.5 1.3 10.5
+rect m3 -19.2 8.5 19.2 9.5
+rect m2 -1.4 8.5 1.4 [expr {$rowUpper - 2.1}]
+cut via2 -1.3 8.6 1.3 9.4
 
 # tail gates down to the filter
 foreach xt {-13.02 -5.58 5.58 13.02} {
