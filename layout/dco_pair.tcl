@@ -22,7 +22,7 @@ proc cut {layer x1 y1 x2 y2} {
 set metals {li m1 m2 m3 m4 m5}
 set contacts {{} mcon via1 via2 via3 via4}
 
-# Vias from level lo to level hi over one area; metal grows past the cut area.
+# Via stack between two levels
 proc stack {lo hi x1 y1 x2 y2} {
     for {set level $lo} {$level <= $hi} {incr level} {
         set grow [expr {$level == 5 ? 0.13 : ($level == 0 ? 0.0 : 0.06)}]
@@ -32,13 +32,6 @@ proc stack {lo hi x1 y1 x2 y2} {
             cut [lindex $::contacts $level] $x1 $y1 $x2 $y2
         }
     }
-}
-
-proc label_port {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    box values [u $x1] [u $y1] [u $x2] [u $y2]
-    label $name FreeSans 0.2 0 0 0 c $layer
-    port make
 }
 
 # Generated cells and their geometry
@@ -76,7 +69,7 @@ proc place {inst device params x y {flip 0}} {
     set ::placed($inst) [list $x $y $flip $shapes]
 }
 
-# Shapes of a placed device in cell coordinates, sorted by x then y.
+# Placed shapes, sorted by x
 proc shapes {inst layer} {
     lassign $::placed($inst) x y flip all
     set result {}
@@ -103,14 +96,13 @@ proc centre {r} {
     list [expr {($a + $c) / 2.0}] [expr {($b + $d) / 2.0}]
 }
 
-proc bbox {inst} {lindex [shapes $inst bbox] 0}
 
 load $top
 
 # Cross-coupled pair
-# Four units of 12 fingers in a cross-quad: xpp at upper left and lower right,
-# xpn at upper right and lower left. Each side owns one trunk, so the drains
-# cross below the lower row and the gates above the upper row.
+# In the cross-quad each side's trunk serves one drain and one gate directly,
+# so the other drains cross below the lower row and the other gates above the
+# upper row.
 set rowUpper 22.5
 set rowLower 16.5
 set pairUnit {w 2 l 0.15 nf 12}
@@ -177,9 +169,9 @@ foreach xc {-6 6} {
 rect m3 -8 [expr {$rowUpper + 0.15}] -4 [expr {$rowUpper + 2.9}]
 rect m3 4 [expr {$rowUpper + 0.15}] 8 [expr {$rowUpper + 3.9}]
 
-# Upper gates cross above the upper row. The tn line runs outside here and
-# the tp line outside in the lower crossing, which keeps the two trunks'
-# loads alike.
+# upper gates cross above the upper row
+# The tn line runs outside here and the tp line in the lower crossing, so the
+# trunks see equal loads.
 set gateY [expr {$rowUpper + 1.275}]
 cut via1 1.85 [expr {$gateY - 0.2}] 2.25 [expr {$gateY + 0.2}]
 rect m2 1.79 [expr {$gateY - 0.26}] 2.31 [expr {$gateY + 0.26}]
@@ -233,8 +225,6 @@ foreach side {-1 1} {
 }
 
 # Tail mirror
-# Thirteen columns by three rows of one unit each: the diode at the centre,
-# thirty tail units around it, and dummies at both ends and beside the diode.
 set pitchX 3.72
 set pitchY 5.26
 set mirrorUnit {w 4 l 1 nf 2 botc 0}
@@ -352,8 +342,6 @@ foreach xt {-13.02 -5.58 5.58 13.02} {
 rect m3 -30.3 -10.6 13.32 -9.4
 
 # Filter, start-up bypass and enable logic
-# The devices stand in two rows, nfets below and pfets above a channel of
-# met3 tracks, one per net. Every pin reaches its track on its own met2 line.
 set left -101.0
 set railVss {11.5 12.3}
 set railVdd {33.0 33.8}
@@ -387,8 +375,7 @@ proc pin_to {x1 x2 yFrom target} {
     }
 }
 
-# Small single-finger device: gate pad on the channel side, left stripe s,
-# right stripe d. Pins that share the gate's direction jog sideways.
+# Single-finger logic device
 proc logic_device {inst device params x row pins} {
     set base [expr {$row eq "n" ? 13.0 : 27.0}]
     set cell [magic::gencell_makecell sky130::$device {*}$params]
@@ -408,7 +395,7 @@ proc logic_device {inst device params x row pins} {
     rect m1 [expr {$gx - 0.2}] $g1 [expr {$gx + 0.2}] $g2
     set gy [expr {($g1 + $g2) / 2.0}]
 
-    # the unused short pad alone is under the minimum metal area
+    # The unused short pad alone is under the minimum met1 area.
     lassign [expr {$up ? [lindex $pads 0] : [lindex $pads end]}] a b c d
     if {$c - $a < 1.0} {
         rect m1 [expr {$gx - 0.25}] [expr {$b - 0.03}] [expr {$gx + 0.25}] [expr {$d + 0.03}]
@@ -437,7 +424,7 @@ proc logic_device {inst device params x row pins} {
     tie_ring $inst $row
 }
 
-# Guard ring to its rail through the ring's edge nearest the rail.
+# Guard ring to its rail
 proc tie_ring {inst row} {
     set layer [expr {$row eq "n" ? "psubdiffcont" : "nsubdiffcont"}]
     set edges {}
@@ -553,12 +540,10 @@ rect m2 [expr {$x - 0.8}] [expr {$y + 0.15}] [expr {$x + 2.45}] [expr {$y + 1.9}
 pin_to [expr {$x + 2.15}] [expr {$x + 2.45}] [expr {$y + 1.9}] ibias
 tie_ring xswp p
 
-# Resistors stand left of the capacitors, drawn as straight segments in one
-# ring and joined in series by met1 at alternate ends. The kit's snake
-# extracts 3 to 7 % short of its nominal length, while straight segments
-# extract exactly and merge in series for LVS. The heads already carry met1,
-# so no mcon is drawn over them. Both ends sit at the bottom and climb to
-# their tracks on met2.
+# Resistors
+# Straight segments are joined in series by met1, because the kit's snake
+# extracts 3 to 7 % short of its nominal length. The heads already carry met1
+# and mcon, so no mcon is drawn over them.
 proc resistor {inst params x ends} {
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 {*}$params]
     set y [expr {10.0 - [lindex [dict get [geometry $cell] bbox] 0 3]}]
@@ -593,8 +578,7 @@ proc resistor {inst params x ends} {
 resistor xrtg {l 12.5 nx 4 snake 0} -96.0 {ibias tgate}
 resistor xdlr {l 15 nx 8 snake 0} -88.0 {armed timing}
 
-# Capacitors: the top plate climbs to its track on met4, the bottom plate
-# reaches the vss rail through a met3 tab.
+# Capacitors
 proc capacitor {inst x net} {
     place $inst sky130_fd_pr__cap_mim_m3_1 {w 22 l 22} $x -1.0
     set yt $::track($net)
