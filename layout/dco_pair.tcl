@@ -339,13 +339,14 @@ foreach xt {-13.02 -5.58 5.58 13.02} {
         cut via2 [expr {$xt - 0.14}] [expr {$y + 2.01}] [expr {$xt + 0.14}] [expr {$y + 2.29}]
     }
 }
-rect m3 -30.3 -10.6 13.32 -9.4
+rect m3 -31.0 -10.6 13.32 -9.4
 
 # Filter, start-up bypass and enable logic
 set left -101.0
 set railVss {11.5 12.3}
 set railVdd {33.0 33.8}
-set nets {tgate ibias bypass_n bypass bystack expired armed timing enb en}
+# Static nets stand beside tgate and ibias, so little couples across the filter.
+set nets {tgate en bypass_n bypass bystack expired armed timing enb ibias}
 set index 0
 foreach net $nets {
     set track($net) [expr {18.0 + 0.8 * $index}]
@@ -595,9 +596,9 @@ capacitor xdlc -70.0 armed
 # bias and tail gate from the mirror
 rect m4 -28.8 0.2 -28.0 [expr {$track(ibias) + 0.3}]
 cut via3 -28.7 [expr {$track(ibias) - 0.17}] -28.1 [expr {$track(ibias) + 0.17}]
-cut via3 -30.2 -10.5 -29.6 -9.5
-rect m4 -30.3 -10.6 -29.5 [expr {$track(tgate) + 0.3}]
-cut via3 -30.2 [expr {$track(tgate) - 0.17}] -29.6 [expr {$track(tgate) + 0.17}]
+cut via3 -30.9 -10.5 -30.3 -9.5
+rect m4 -31.0 -10.6 -30.2 [expr {$track(tgate) + 0.3}]
+cut via3 -30.9 [expr {$track(tgate) - 0.17}] -30.3 [expr {$track(tgate) + 0.17}]
 
 # Cuts go in last, since paint over a contact replaces it.
 foreach c $cuts {
