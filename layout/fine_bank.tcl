@@ -1,0 +1,253 @@
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/fine_bank.tcl
+
+drc off
+units internal
+snap internal
+
+# helpers (um in, 5 nm grid)
+proc nm {x} { return [expr {round($x * 200.0)}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [nm $x1] [nm $y1] [nm $x2] [nm $y2]
+    paint $layer
+}
+
+proc place {cell orient x y} {
+    if {$orient eq ""} {
+        getcell $cell child 0 0 parent [nm $x] [nm $y]
+    } else {
+        getcell $cell $orient child 0 0 parent [nm $x] [nm $y]
+    }
+}
+
+# One cut with its metals, centred at x y. Metals go down first, since
+# painting a metal over a contact can replace the contact.
+proc via {type x y} {
+    switch $type {
+        via1 { set s 0.26; set below {m1 0.06}; set above {m2 0.06} }
+        via2 { set s 0.28; set below {m2 0.06}; set above {m3 0.11} }
+        via3 { set s 0.32; set below {m3 0.09}; set above {m4 0.09} }
+        via4 { set s 1.18; set below {m4 0.19}; set above {m5 0.12} }
+    }
+    set h [expr {$s / 2.0}]
+    foreach {layer margin} [concat $below $above] {
+        set g [expr {$h + $margin}]
+        rect $layer [expr {$x - $g}] [expr {$y - $g}] [expr {$x + $g}] [expr {$y + $g}]
+    }
+    rect $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# devices
+set cap_unit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 1.42 l 1.42]
+set cap_shunt [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 1.45 l 1.45]
+set cap_couple [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 23.3 l 23.3]
+set switch [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 2 l 0.15 guard 0]
+set res_unit [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w 0.35 l 12.5 nx 16 guard 0]
+set res_inner [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w 0.35 l 12.5 nx 4 guard 0]
+
+# floorplan
+set bx 10.0
+set by 1.0
+set tile_w 13.53
+set tile_h 21.35
+set site_x 4.51
+set site_y 3.05
+set edge 65.5
+set top 111.5
+set strap_x 64.2
+set trunk_lo 4.0
+set trunk_hi 8.0
+
+# Placement map, row by row from the bottom, column 0 beside the trunk.
+# Units 2j and 2j+1 sit point-symmetric about the array centre.
+set unit_map {
+    {0 8 12 4}
+    {14 2 6 10}
+    {11 7 3 15}
+    {5 13 9 1}
+}
+
+# Slot y of the band lines above each switch, tile-local
+set vss_line {18.5 18.9}
+proc fslot {c} { return [expr {19.15 + 0.55 * $c}] }
+
+# Segment centre and pads of the unit resistor, tile-local
+proc seg {k} { return [expr {0.54 + 0.83 * $k}] }
+set pad_top {14.825 16.93}
+set pad_bot {0.33 2.435}
+
+cellname create fine_bank_half
+load fine_bank_half
+
+# trunk
+rect m5 $trunk_lo 0 $trunk_hi $top
+
+# tiles
+for {set r 0} {$r < 4} {incr r} {
+    set oy [expr {$by + $tile_h * $r}]
+    for {set c 0} {$c < 4} {incr c} {
+        set ox [expr {$bx + $tile_w * $c}]
+
+        place $res_unit "" [expr {$ox + 6.765}] [expr {$oy + 8.63}]
+
+        # series jumpers
+        foreach k {1 3 5 7 9 11 13} {
+            rect m1 [expr {$ox + [seg $k] - 0.125}] [expr {$oy + [lindex $pad_top 0]}] \
+                [expr {$ox + [seg [expr {$k + 1}]] + 0.125}] [expr {$oy + [lindex $pad_top 1]}]
+        }
+        foreach k {0 2 4 6 8 10 12 14} {
+            rect m1 [expr {$ox + [seg $k] - 0.125}] [expr {$oy + [lindex $pad_bot 0]}] \
+                [expr {$ox + [seg [expr {$k + 1}]] + 0.125}] [expr {$oy + [lindex $pad_bot 1]}]
+        }
+
+        # tank end
+        via via1 [expr {$ox + [seg 0]}] [expr {$oy + 15.55}]
+
+        # switch
+        place $switch 90 [expr {$ox + 6.765}] [expr {$oy + 17.95}]
+        rect m1 [expr {$ox + 6.6}] [expr {$oy + 16.9}] [expr {$ox + 6.93}] [expr {$oy + 17.7}]
+        rect m1 [expr {$ox + 6.0}] [expr {$oy + 18.1}] [expr {$ox + 6.4}] [expr {$oy + 18.89}]
+        via via1 [expr {$ox + 6.2}] [expr {$oy + 18.7}]
+        set fy [expr {[fslot $c] + 0.15}]
+        rect m1 [expr {$ox + 7.92}] [expr {$oy + 17.78}] [expr {$ox + 8.24}] [expr {$oy + $fy + 0.19}]
+        via via1 [expr {$ox + 8.08}] [expr {$oy + $fy}]
+
+        # switch node to the unit capacitor
+        rect m1 [expr {$ox + 6.905}] [expr {$oy + 13.52}] [expr {$ox + 7.305}] [expr {$oy + 14.9}]
+        via via1 [expr {$ox + 7.105}] [expr {$oy + 13.725}]
+        via via2 [expr {$ox + 7.105}] [expr {$oy + 13.725}]
+        place $cap_unit "" [expr {$ox + 6.765}] [expr {$oy + 13.725}]
+
+        # ground end and tap
+        rect m1 [expr {$ox + 12.83}] [expr {$oy + 16.9}] [expr {$ox + 13.15}] [expr {$oy + 18.91}]
+        via via1 [expr {$ox + 12.99}] [expr {$oy + 18.7}]
+        box values [nm [expr {$ox + 12.905}]] [nm [expr {$oy + 17.8}]] [nm [expr {$ox + 13.075}]] [nm [expr {$oy + 18.4}]]
+        sky130::subconn_draw
+        rect mcon [expr {$ox + 12.905}] [expr {$oy + 18.015}] [expr {$ox + 13.075}] [expr {$oy + 18.185}]
+    }
+
+    # row lines
+    set tp_end [expr {$bx + 3 * $tile_w + [seg 0] + 0.25}]
+    rect m2 4.39 [expr {$oy + 15.35}] $tp_end [expr {$oy + 15.75}]
+    via via2 4.64 [expr {$oy + 15.55}]
+    via via3 4.64 [expr {$oy + 15.55}]
+    via via4 4.84 [expr {$oy + 15.55}]
+    rect m2 0 [expr {$oy + [lindex $vss_line 0]}] $edge [expr {$oy + [lindex $vss_line 1]}]
+    via via2 [expr {$strap_x + 0.5}] [expr {$oy + 18.7}]
+    for {set c 0} {$c < 4} {incr c} {
+        set y [expr {$oy + [fslot $c]}]
+        rect m2 0 $y $edge [expr {$y + 0.3}]
+    }
+}
+
+# shunt array
+# Rows 0 and 1 of every tile stay empty over the lower resistor pads, and
+# site (2,6) is filled only in the four corner tiles, for 212 in all.
+set shunt_count 0
+for {set r 0} {$r < 4} {incr r} {
+    for {set c 0} {$c < 4} {incr c} {
+        set corner [expr {($r == 0 || $r == 3) && ($c == 0 || $c == 3)}]
+        for {set i 0} {$i < 3} {incr i} {
+            for {set j 2} {$j < 7} {incr j} {
+                if {$i == 1 && $j == 4} continue
+                if {$i == 2 && $j == 6 && !$corner} continue
+                set x [expr {$bx + $tile_w * $c + $site_x * ($i + 0.5)}]
+                set y [expr {$by + $tile_h * $r + $site_y * ($j + 0.5)}]
+                place $cap_shunt "" $x $y
+                incr shunt_count
+            }
+        }
+    }
+}
+if {$shunt_count != 212} { error "shunt count $shunt_count" }
+
+# array plates: inner node up, ground down
+set strip_top [expr {$by + 4 * $tile_h + 0.3}]
+set pad_top_row [expr {$by + 3 * $tile_h + $site_y * 6.5 + 0.865}]
+for {set col 0} {$col < 12} {incr col} {
+    set x [expr {$bx + $site_x * ($col + 0.5)}]
+    rect m4 [expr {$x - 1.13}] [expr {$by + 5.5}] [expr {$x - 0.33}] $strip_top
+    set y0 [expr {$by + 0.3}]
+    if {$col % 3 == 1} {
+        for {set r 0} {$r < 4} {incr r} {
+            set yu [expr {$by + $tile_h * $r + $site_y * 4.5}]
+            rect m4 [expr {$x + 1.155}] $y0 [expr {$x + 1.635}] [expr {$yu - 1.2}]
+            rect m4 [expr {$x + 1.155}] [expr {$yu - 1.7}] [expr {$x + 2.6}] [expr {$yu - 1.2}]
+            rect m4 [expr {$x + 2.0}] [expr {$yu - 1.7}] [expr {$x + 2.6}] [expr {$yu + 1.7}]
+            rect m4 [expr {$x + 1.155}] [expr {$yu + 1.2}] [expr {$x + 2.6}] [expr {$yu + 1.7}]
+            set y0 [expr {$yu + 1.2}]
+        }
+    }
+    rect m4 [expr {$x + 1.155}] $y0 [expr {$x + 1.635}] $pad_top_row
+}
+rect m4 [expr {$bx + 1.0}] [expr {$by + 0.3}] [expr {$strap_x + 1.0}] [expr {$by + 1.0}]
+rect m4 [expr {$bx + 1.0}] [expr {$by + 85.4}] 62.0 [expr {$by + 86.4}]
+
+# ground strap at the outer edge
+rect m2 0 0.2 $edge 0.7
+rect m3 $strap_x 0.2 [expr {$strap_x + 1.0}] [expr {$by + 3 * $tile_h + 19.0}]
+via via2 [expr {$strap_x + 0.5}] 0.45
+via via3 [expr {$strap_x + 0.5}] [expr {$by + 0.65}]
+
+# coupling capacitor
+place $cap_couple "" 22.08 [expr {$by + 98.65}]
+rect m4 34.16 [expr {$by + 86.3}] 34.64 [expr {$by + 87.0}]
+rect m4 3.9 [expr {$by + 87.3}] 10.2 [expr {$by + 110.0}]
+for {set k 0} {$k < 13} {incr k} {
+    set y [expr {$by + 88.09 + 1.6 * $k}]
+    rect via4 4.25 $y 5.43 [expr {$y + 1.18}]
+    rect via4 5.85 $y 7.03 [expr {$y + 1.18}]
+}
+
+# inner resistor
+place $res_inner "" 38.5 [expr {$by + 95.53}]
+set iy [expr {$by + 95.53}]
+rect m1 37.13 [expr {$iy + 6.195}] 38.21 [expr {$iy + 8.3}]
+rect m1 37.96 [expr {$iy - 8.3}] 39.04 [expr {$iy - 6.195}]
+rect m1 38.79 [expr {$iy + 6.195}] 39.87 [expr {$iy + 8.3}]
+via via1 37.255 [expr {$by + 88.6}]
+via via2 37.255 [expr {$by + 88.6}]
+via via3 37.255 [expr {$by + 88.6}]
+rect m4 37.005 [expr {$by + 86.0}] 37.505 [expr {$by + 88.9}]
+via via1 39.745 [expr {$by + 87.75}]
+rect m2 4.39 [expr {$by + 87.55}] 39.935 [expr {$by + 87.95}]
+via via2 4.64 [expr {$by + 87.75}]
+via via3 4.64 [expr {$by + 87.75}]
+
+# top cell
+cellname create fine_bank
+load fine_bank
+place fine_bank_half "" 0 0
+place fine_bank_half h 0 0
+
+# ports
+set order 1
+foreach {name x} {tp -6 tn 6} {
+    rect m5 [expr {$x - 2}] 0 [expr {$x + 2}] $top
+    box values [nm [expr {$x - 2}]] [nm 0] [nm [expr {$x + 2}]] [nm $top]
+    label $name c m5
+    port make $order
+    incr order
+}
+rect m2 [expr {-$edge}] 0.2 $edge 0.7
+box values [nm [expr {-$edge}]] [nm 0.2] [nm $edge] [nm 0.7]
+label vss c m2
+port make $order
+incr order
+for {set k 0} {$k < 16} {incr k} {
+    for {set r 0} {$r < 4} {incr r} {
+        set c [lsearch [lindex $unit_map $r] $k]
+        if {$c >= 0} break
+    }
+    set y [expr {$by + $tile_h * $r + [fslot $c]}]
+    rect m2 [expr {-$edge}] $y [expr {-$edge + 1.0}] [expr {$y + 0.3}]
+    box values [nm [expr {-$edge}]] [nm $y] [nm [expr {-$edge + 1.0}]] [nm [expr {$y + 0.3}]]
+    label f$k w m2
+    port make $order
+    incr order
+}
+
+# output
+file mkdir build/layout
+gds write build/layout/fine_bank.gds
+quit -noprompt
