@@ -106,6 +106,7 @@ for {set r 0} {$r < 4} {incr r} {
         # switch
         place $switch 90 [expr {$ox + 6.765}] [expr {$oy + 17.95}]
         rect m1 [expr {$ox + 6.6}] [expr {$oy + 16.9}] [expr {$ox + 6.93}] [expr {$oy + 17.7}]
+        rect m1 [expr {$ox + 5.05}] [expr {$oy + 17.805}] [expr {$ox + 5.605}] [expr {$oy + 18.095}]
         rect m1 [expr {$ox + 6.0}] [expr {$oy + 18.1}] [expr {$ox + 6.4}] [expr {$oy + 18.89}]
         via via1 [expr {$ox + 6.2}] [expr {$oy + 18.7}]
         set fy [expr {[fslot $c] + 0.15}]
