@@ -71,6 +71,9 @@ set unit_map {
 set vss_line {18.5 18.9}
 proc fslot {c} { return [expr {19.15 + 0.55 * $c}] }
 
+# Shunt rows of each tile, each on its own ground line
+set shunt_rows {0 1 2 3 5}
+
 # Segment centre and pads of the unit resistor, tile-local
 proc seg {k} { return [expr {0.54 + 0.83 * $k}] }
 set pad_top {14.825 16.93}
@@ -101,7 +104,8 @@ for {set r 0} {$r < 4} {incr r} {
         }
 
         # tank end
-        via via1 [expr {$ox + [seg 0]}] [expr {$oy + 15.55}]
+        rect m1 [expr {$ox + [seg 0] - 0.125}] [expr {$oy + 12.0}] [expr {$ox + [seg 0] + 0.125}] [expr {$oy + 14.9}]
+        via via1 [expr {$ox + [seg 0]}] [expr {$oy + 12.2}]
 
         # switch
         place $switch 90 [expr {$ox + 6.765}] [expr {$oy + 17.95}]
@@ -129,12 +133,17 @@ for {set r 0} {$r < 4} {incr r} {
 
     # row lines
     set tp_end [expr {$bx + 3 * $tile_w + [seg 0] + 0.25}]
-    rect m2 4.39 [expr {$oy + 15.35}] $tp_end [expr {$oy + 15.75}]
-    via via2 4.64 [expr {$oy + 15.55}]
-    via via3 4.64 [expr {$oy + 15.55}]
-    via via4 4.84 [expr {$oy + 15.55}]
+    rect m2 4.39 [expr {$oy + 12.0}] $tp_end [expr {$oy + 12.4}]
+    via via2 4.64 [expr {$oy + 12.2}]
+    via via3 4.64 [expr {$oy + 12.2}]
+    via via4 4.84 [expr {$oy + 12.2}]
     rect m2 0 [expr {$oy + [lindex $vss_line 0]}] $edge [expr {$oy + [lindex $vss_line 1]}]
     via via2 [expr {$strap_x + 0.5}] [expr {$oy + 18.7}]
+    foreach j $shunt_rows {
+        set y [expr {$oy + $site_y * ($j + 0.5)}]
+        rect m2 0 [expr {$y - 0.2}] $edge [expr {$y + 0.2}]
+        via via2 [expr {$strap_x + 0.5}] $y
+    }
     for {set c 0} {$c < 4} {incr c} {
         set y [expr {$oy + [fslot $c]}]
         rect m2 0 $y $edge [expr {$y + 0.3}]
@@ -142,19 +151,21 @@ for {set r 0} {$r < 4} {incr r} {
 }
 
 # shunt array
-# Rows 0 and 1 of every tile stay empty over the lower resistor pads, and
-# site (2,6) is filled only in the four corner tiles, for 212 in all.
+# Site (2,0) is filled only in the four corner tiles, for 212 in all.
+# The unit row and the top row carry no shunt, since the switch node and
+# the band lines hold the metal2 there.
 set shunt_count 0
 for {set r 0} {$r < 4} {incr r} {
     for {set c 0} {$c < 4} {incr c} {
         set corner [expr {($r == 0 || $r == 3) && ($c == 0 || $c == 3)}]
         for {set i 0} {$i < 3} {incr i} {
-            for {set j 2} {$j < 7} {incr j} {
-                if {$i == 1 && $j == 4} continue
-                if {$i == 2 && $j == 6 && !$corner} continue
+            foreach j $shunt_rows {
+                if {$j == 0 && $i == 0} continue
+                if {$j == 0 && $i == 2 && !$corner} continue
                 set x [expr {$bx + $tile_w * $c + $site_x * ($i + 0.5)}]
                 set y [expr {$by + $tile_h * $r + $site_y * ($j + 0.5)}]
                 place $cap_shunt "" $x $y
+                via via2 [expr {$x + 0.34}] $y
                 incr shunt_count
             }
         }
@@ -162,37 +173,22 @@ for {set r 0} {$r < 4} {incr r} {
 }
 if {$shunt_count != 212} { error "shunt count $shunt_count" }
 
-# array plates: inner node up, ground down
+# inner node plates
 set strip_top [expr {$by + 4 * $tile_h + 0.3}]
-set pad_top_row [expr {$by + 3 * $tile_h + $site_y * 6.5 + 0.865}]
 for {set col 0} {$col < 12} {incr col} {
     set x [expr {$bx + $site_x * ($col + 0.5)}]
-    rect m4 [expr {$x - 1.13}] [expr {$by + 5.5}] [expr {$x - 0.33}] $strip_top
-    set y0 [expr {$by + 0.3}]
-    if {$col % 3 == 1} {
-        for {set r 0} {$r < 4} {incr r} {
-            set yu [expr {$by + $tile_h * $r + $site_y * 4.5}]
-            rect m4 [expr {$x + 1.155}] $y0 [expr {$x + 1.635}] [expr {$yu - 1.2}]
-            rect m4 [expr {$x + 1.155}] [expr {$yu - 1.7}] [expr {$x + 2.6}] [expr {$yu - 1.2}]
-            rect m4 [expr {$x + 2.0}] [expr {$yu - 1.7}] [expr {$x + 2.6}] [expr {$yu + 1.7}]
-            rect m4 [expr {$x + 1.155}] [expr {$yu + 1.2}] [expr {$x + 2.6}] [expr {$yu + 1.7}]
-            set y0 [expr {$yu + 1.2}]
-        }
-    }
-    rect m4 [expr {$x + 1.155}] $y0 [expr {$x + 1.635}] $pad_top_row
+    rect m4 [expr {$x - 1.13}] [expr {$by + 0.5}] [expr {$x - 0.33}] $strip_top
 }
-rect m4 [expr {$bx + 1.0}] [expr {$by + 0.3}] [expr {$strap_x + 1.0}] [expr {$by + 1.0}]
-rect m4 [expr {$bx + 1.0}] [expr {$by + 85.4}] 62.0 [expr {$by + 86.4}]
+rect m4 [expr {$bx + 1.0}] [expr {$by + 83.4}] 62.0 [expr {$by + 86.4}]
 
 # ground strap at the outer edge
 rect m2 0 0.2 $edge 0.7
 rect m3 $strap_x 0.2 [expr {$strap_x + 1.0}] [expr {$by + 3 * $tile_h + 19.0}]
 via via2 [expr {$strap_x + 0.5}] 0.45
-via via3 [expr {$strap_x + 0.5}] [expr {$by + 0.65}]
 
 # coupling capacitor
 place $cap_couple "" 22.08 [expr {$by + 98.65}]
-rect m4 34.16 [expr {$by + 86.3}] 34.64 [expr {$by + 87.0}]
+rect m4 34.16 [expr {$by + 86.3}] 36.0 [expr {$by + 110.4}]
 rect m4 3.9 [expr {$by + 87.3}] 10.2 [expr {$by + 110.0}]
 for {set k 0} {$k < 13} {incr k} {
     set y [expr {$by + 88.09 + 1.6 * $k}]
