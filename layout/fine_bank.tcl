@@ -38,6 +38,9 @@ proc via {type x y} {
 }
 
 # devices
+# gencell_makecell draws without the kit's parameter check, whose 2 um floor
+# on MIM sides would redraw the 1.42 and 1.45 um units at 2 um. The rule deck
+# allows 1 um.
 set cap_unit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 1.42 l 1.42]
 set cap_shunt [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 1.45 l 1.45]
 set cap_couple [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 23.3 l 23.3]
@@ -59,12 +62,13 @@ set trunk_lo 4.0
 set trunk_hi 8.0
 
 # Placement map, row by row from the bottom, column 0 beside the trunk.
-# Units 2j and 2j+1 sit point-symmetric about the array centre.
+# It was found by a search for the least centroid offset over every cyclic
+# run of consecutive units, since those runs are what the DWA pointer turns on.
 set unit_map {
-    {0 8 12 4}
-    {14 2 6 10}
-    {11 7 3 15}
-    {5 13 9 1}
+    {14 2 0 10}
+    {6 8 12 5}
+    {4 9 13 3}
+    {11 1 15 7}
 }
 
 # Slot y of the band lines above each switch, tile-local
