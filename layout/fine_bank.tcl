@@ -20,8 +20,7 @@ proc place {cell orient x y} {
     }
 }
 
-# One cut with its metals, centred at x y. Metals go down first, since
-# painting a metal over a contact can replace the contact.
+# cut and its pads, centred at x y
 proc via {type x y} {
     switch $type {
         via1 { set s 0.26; set below {m1 0.06}; set above {m2 0.06} }
@@ -71,14 +70,14 @@ set unit_map {
     {11 1 15 7}
 }
 
-# Slot y of the band lines above each switch, tile-local
+# band lines above each switch, tile-local
 set vss_line {18.5 18.9}
 proc fslot {c} { return [expr {19.15 + 0.55 * $c}] }
 
-# Shunt rows of each tile, each on its own ground line
+# shunt rows of each tile, one ground line each
 set shunt_rows {0 1 2 3 5}
 
-# Segment centre and pads of the unit resistor, tile-local
+# unit resistor segments and pads, tile-local
 proc seg {k} { return [expr {0.54 + 0.83 * $k}] }
 set pad_top {14.825 16.93}
 set pad_bot {0.33 2.435}
@@ -201,8 +200,8 @@ for {set k 0} {$k < 13} {incr k} {
 }
 
 # inner resistor
-place $res_inner "" 38.5 [expr {$by + 95.53}]
 set iy [expr {$by + 95.53}]
+place $res_inner "" 38.5 $iy
 rect m1 37.13 [expr {$iy + 6.195}] 38.21 [expr {$iy + 8.3}]
 rect m1 37.96 [expr {$iy - 8.3}] 39.04 [expr {$iy - 6.195}]
 rect m1 38.79 [expr {$iy + 6.195}] 39.87 [expr {$iy + 8.3}]
