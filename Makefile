@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/txpll.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps cosim cosim_top test loop loop_top signoff blocks crossings crossings_blocks clean
+.PHONY: all deps cosim cosim_top test loop loop_top signoff blocks crossings crossings_blocks layout clean
 
 all: test
 
@@ -60,6 +60,24 @@ crossings_blocks: deps
 	  $(SIGNOFF) sim $(BLOCK_CROSSINGS) $$bench --corner ss_cap_low --out build/crossings/ss_hot_cap_low/$$bench || status=1; \
 	  $(SIGNOFF) sim $(BLOCK_CROSSINGS) $$bench --corner ff_cap_high --out build/crossings/ff_cold_cap_high/$$bench || status=1; \
 	done; exit $$status
+
+# Drawn cells of the DCO core, from their Magic scripts
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN := dco_pair coarse_bank fine_bank
+
+layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/lvs/%.spice)
+
+# LVS reads each drawn cell's schematic without its estimated wire loads
+build/lvs/%.spice: circuits/%.spice
+	@mkdir -p build/lvs
+	grep -v -E '^c[^ ]* .*\$$ wire' $< > $@
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
+	@test -s $@ || { echo "$<: no GDS written (build/layout/$*.log)"; exit 1; }
 
 signoff: deps cosim
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)

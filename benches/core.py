@@ -1,0 +1,112 @@
+#!/usr/bin/env python3
+"""Tuning range of the DCO core with the coil model, drawn or schematic, at one corner."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np
+
+from txpll.dco import code_lines
+from txpll.measure import MeasurementError, frequency
+from txpll.spice import KIT_CELLS, Corner, SimulationError, read_table, run
+
+COARSE_CODES = 512
+FINE_LOW = 4
+FINE_HIGH = 11
+BAND_LOW = 3.12e9
+BAND_HIGH = 3.28e9
+SETTLE = 5e-9
+STOP = 9e-9
+MAX_STEP = 6e-12
+GROWTH = 0.9
+
+# The core's inner nets are not probed, since the drawn core's netlist names
+# its devices and nets apart from the schematic.
+PROBES = ["tp", "tn"]
+
+
+def deck(corner, coarse, fine, data_file):
+    coarse_bits, fine_units = code_lines(coarse, fine)
+    lines = [f"* DCO core at coarse {coarse} fine {fine}, {corner.name}",
+             corner.includes("circuits/dco_core.spice", "circuits/coil.spice", "circuits/bias.spice",
+                             "circuits/cml2cmos.spice", "circuits/divider.spice"),
+             f".include {KIT_CELLS}",
+             ".options method=trap rshunt=1e12",
+             f"vsupply vdd 0 {corner.vdd}",
+             "vground vss 0 0",
+             "xbias vdd vdd vss ibias ibias_buf bias",
+             "xcoil tp tn vdd vss coil",
+             f"xcore tp tn vdd vss ibias vdd {' '.join(coarse_bits)} {' '.join(fine_units)} dco_core",
+             "xbuffer tp tn ibias_buf vdd vss ck_ser ck_div cml2cmos",
+             "xserial0 ck_ser vss vss vdd vdd serial0 sky130_fd_sc_hd__clkinv_4",
+             "xserial1 ck_ser vss vss vdd vdd serial1 sky130_fd_sc_hd__clkinv_4",
+             "cwire ck_ser vss 30f",
+             "xdivider ck_div vss q0 q1 q2 q3 q4 vdd vss divider",
+             ".nodeset v(q0)=0 v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0",
+             f".ic v(tp)={corner.vdd + 0.15:.3f} v(tn)={corner.vdd - 0.15:.3f}",
+             ".control",
+             "set num_threads=1",
+             f"save {' '.join(f'v({node})' for node in PROBES)}",
+             f"tran {MAX_STEP} {STOP} 0 {MAX_STEP}",
+             f"wrdata {data_file} {' '.join(f'v({node})' for node in PROBES)}",
+             ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def oscillation_frequency(time, difference):
+    """Frequency of a settled oscillation, which must not decay over the run."""
+    settled = time >= SETTLE
+    middle = SETTLE + (STOP - SETTLE) / 2
+    early = np.max(np.abs(difference[settled & (time < middle)]), initial=0.0)
+    late = np.max(np.abs(difference[time >= middle]), initial=0.0)
+    if early <= 0 or late < GROWTH * early:
+        raise MeasurementError(f"oscillation decays from {early:.3f} V to {late:.3f} V")
+    return frequency(time, difference, 0.0, start=SETTLE)
+
+
+def range_margin(lowest, highest):
+    """Least of the margins below BAND_LOW and above BAND_HIGH."""
+    if not lowest < highest:
+        raise MeasurementError(f"lowest frequency {lowest:.6g} Hz is not below the highest {highest:.6g} Hz")
+    return min(BAND_LOW - lowest, highest - BAND_HIGH)
+
+
+def measure(corner, coarse, fine):
+    name = f"core_{coarse}_{fine}"
+    data = corner.folder / f"{name}.txt"
+    run(deck(corner, coarse, fine, data), corner.folder, name)
+    time, wave = read_table(data, PROBES)
+    try:
+        return oscillation_frequency(time, wave["tp"] - wave["tn"])
+    except MeasurementError as error:
+        raise MeasurementError(f"coarse {coarse} fine {fine}: {error}") from None
+
+
+def main():
+    corner = Corner.from_environment()
+    corner.folder.mkdir(parents=True, exist_ok=True)
+
+    # The bank falls monotonically in frequency with both codes, so the ends
+    # of the range are all coarse bits off at the least fine code and all on
+    # at the most.
+    highest = measure(corner, 0, FINE_LOW)
+    lowest = measure(corner, COARSE_CODES - 1, FINE_HIGH)
+    figures = {
+        "range_margin_mhz": range_margin(lowest, highest) / 1e6,
+        "margin_low_mhz": (BAND_LOW - lowest) / 1e6,
+        "margin_high_mhz": (highest - BAND_HIGH) / 1e6,
+        "f_low_ghz": lowest / 1e9,
+        "f_high_ghz": highest / 1e9,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasurementError, SimulationError) as error:
+        print(f"core bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
