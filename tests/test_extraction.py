@@ -155,6 +155,18 @@ def test_broken_structure_fails():
             merge_parallel(text)
 
 
+@pytest.mark.parametrize("text", ["", "* extracted by Magic\n.subckt cell a vss\nCw0 a vss 1e-15\n.ends cell\n"])
+def test_netlist_without_devices_fails(text):
+    with pytest.raises(NetlistError, match="no devices"):
+        merge_parallel(text)
+
+
+def test_command_without_input_fails(tmp_path):
+    with pytest.raises(SystemExit, match="missing.spice"):
+        extraction.main([str(tmp_path / "missing.spice"), str(tmp_path / "out.spice")])
+    assert not (tmp_path / "out.spice").exists()
+
+
 # small realistic cell
 
 def test_extracted_pair():

@@ -11,6 +11,7 @@ MIM_MODEL = re.compile(r"sky130_fd_pr__cap_mim_m3_\w+$")
 RESISTOR_MODEL = re.compile(r"sky130_fd_pr__res_(high_po|xhigh_po|generic_nd|generic_pd|iso_pw)\w*$")
 DIODE_MODEL = re.compile(r"sky130_fd_pr__diode_\w+$")
 
+DEVICES = ("mosfet", "mim", "resistor", "diode")
 JUNCTION = ("ad", "as", "pd", "ps")
 MULTIPLIERS = ("m", "mult")
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)(e[+-]?\d+)?(meg|mil|[tgkmunpfa])?$", re.IGNORECASE)
@@ -253,6 +254,8 @@ def merge_counted(text):
                 groups.setdefault(key, []).append(index)
     if scope is not None:
         raise NetlistError(f"subcircuit '{scope}' is not closed by .ends")
+    if not any(statement.kind in DEVICES for statement in parsed):
+        raise NetlistError("no devices in the netlist")
 
     replaced = {}
     dropped = set()
@@ -281,10 +284,10 @@ def main(arguments):
     if len(arguments) != 2:
         sys.exit("usage: python3 -m txpll.extraction IN OUT")
     source, target = Path(arguments[0]), Path(arguments[1])
-    text = source.read_text()
     try:
+        text = source.read_text()
         reduced, merged, groups = merge_counted(text)
-    except NetlistError as error:
+    except (OSError, NetlistError) as error:
         sys.exit(f"{source}: {error}")
     target.write_text(reduced)
     print(f"{source}: {merged} devices merged into {groups}; "
