@@ -6,9 +6,9 @@
 set mim [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
     w 1.42 l 1.42 wmin 1.42 lmin 1.42]
 set switch4 [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
-    w 2 l 0.15 nf 4 guard 0]
+    w 2 l 0.15 nf 4 guard 0 viasrc 0 viadrn 0]
 set switch3 [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
-    w 2 l 0.15 nf 3 guard 0]
+    w 2 l 0.15 nf 3 guard 0 viasrc 0 viadrn 0]
 set resistor [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
     l 20 guard 0]
 
@@ -40,7 +40,7 @@ set finger_pitch 0.48
 set gate_x {0.825 1.145}
 set drain_x {1.56 1.84}
 set source_x {2.77 3.03}
-set stub_y {0.055 2.935}
+set stub_y {0.07 2.95}
 
 # Unit cell, drawn for the tn side with x growing away from the centre. It
 # holds one MIM over its switch fingers and the substrate tap.
@@ -53,30 +53,30 @@ proc unit_cell {name switch fingers} {
     # MIM, plate contact towards the centre
     place $mim 2.24 1.51 h
 
-    # tank column
-    rect m4 2.38 0 3.56 $pitch_y
+    # tank strap to the via landing shared with the flipped row above
+    rect m4 2.455 1.51 3.485 2.24
+    rect m4 2.38 2.24 3.56 $pitch_y
 
     # switch fingers
     place $switch $fet_x $fet_y 90
 
-    # drain and source strips
+    # drain and source contacts
+    # The strips stay on li with one contact each, since full-length metal
+    # strips doubled the plate's capacitance to ground.
     for {set i 0} {$i <= $fingers} {incr i} {
         set y [expr {$fet_y + ($fingers / 2.0 - $i) * $finger_pitch}]
-        if {$i % 2 == 0} {
-            rect m1 2.74 [expr {$y - 0.13}] 3.06 [expr {$y + 0.13}]
-            rect via1 2.77 [expr {$y - 0.13}] 3.03 [expr {$y + 0.13}]
-        } else {
-            rect m1 1.54 [expr {$y - 0.13}] 1.86 [expr {$y + 0.13}]
-            rect via1 1.57 [expr {$y - 0.13}] 1.83 [expr {$y + 0.13}]
-        }
+        set x [expr {$i % 2 == 0 ? 2.9 : 1.7}]
+        rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+        rect m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+        rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     }
 
     # gate ring
-    rect m1 0.91 0.05 1.14 2.38
-    rect m1 3.46 0.05 3.69 2.38
-    rect m1 0.91 0.05 3.69 0.28
-    rect m1 0.825 0.05 1.145 0.315
-    rect via1 0.855 0.055 1.115 0.315
+    rect m1 0.91 0.07 1.14 2.38
+    rect m1 3.46 0.07 3.69 2.38
+    rect m1 0.91 0.07 3.69 0.28
+    rect m1 0.825 0.07 1.145 0.35
+    rect via1 0.855 0.07 1.115 0.33
 
     # vertical lines
     rect m2 [lindex $gate_x 0] [lindex $stub_y 0] [lindex $gate_x 1] [lindex $stub_y 1]
@@ -98,169 +98,205 @@ unit_cell coarse_unit $switch4 4
 unit_cell coarse_unit_short $switch3 3
 
 # bank plan
-# Column 0 holds bits 0 to 4 in a ruler order and one empty slot, and every
-# other column holds one bit, the larger bits interleaved about the middle.
+# Each bit is one block of units, graded outwards from the centre. A bus
+# between spread columns is a fixed capacitance on the bit's plate node, and
+# a fixed part of each bit upsets the binary ratio at every carry.
 set rows 32
 set origin_x 3.0
-set column_bits {lsb 5 8 7 8 6 8 7 8 8 7 8 6 8 7 8}
+set column_bits {lsb 5 6 6 7 7 7 7 8 8 8 8 8 8 8 8}
 set columns [llength $column_bits]
 set edge_x [expr {$origin_x + $columns * $pitch_x}]
 
-proc lsb_bit {row} {
-    set n [expr {$row + 1}]
-    set zeros 0
-    while {$n % 2 == 0} {
-        set n [expr {$n / 2}]
-        incr zeros
-    }
-    if {$zeros > 4} {return -1}
-    return [expr {4 - $zeros}]
+# column 0 holds bits 0 to 4 from the bottom and one empty slot
+proc unit_bit {column row} {
+    global column_bits
+    set bit [lindex $column_bits $column]
+    if {$bit ne "lsb"} {return $bit}
+    set bit [expr {int(floor(log($row + 1) / log(2) + 1e-9))}]
+    return [expr {$bit > 4 ? -1 : $bit}]
 }
 
-# bus heights below the array
+# heights below the array
 set rail_y {-0.9 -0.5}
+set link_y {-6.6 -6.2}
+set ground_y {-25.8 -25.4}
+set strap_y {-27.0 -25.4}
 proc control_y {bit} {expr {-1.3 - 0.55 * $bit}}
-proc plate_y {bit} {expr {-6.7 - 0.75 * $bit}}
-proc divider_y {bit} {expr {-14.2 - 1.0 * $bit}}
+proc divider_y {row} {expr {-7.6 - $row}}
 
 # channel lines of bits 0 to 4 at the centre
 proc control_x {bit} {expr {-1.0 + 0.5 * $bit}}
-proc plate_x {bit} {expr {1.5 + 0.5 * $bit}}
+proc plate_x {bit} {expr {3.5 - 0.5 * $bit}}
 
 cellname create coarse_bank
 load coarse_bank
 
 # units
 set short_done {}
-set channel_top {}
-set plate_reach {}
+set control_top {}
+set plate_top {}
 for {set column 0} {$column < $columns} {incr column} {
     set x [expr {$origin_x + $column * $pitch_x}]
-    set bit [lindex $column_bits $column]
     for {set row 0} {$row < $rows} {incr row} {
         set y [expr {$row * $pitch_y}]
-        set here $bit
-        if {$bit eq "lsb"} {
-            set here [lsb_bit $row]
-            if {$here < 0} {continue}
-        }
+        set bit [unit_bit $column $row]
+        if {$bit < 0} {continue}
         set cell coarse_unit
-        if {[lsearch $short_done $here] < 0} {
+        if {[lsearch $short_done $bit] < 0} {
             set cell coarse_unit_short
-            lappend short_done $here
+            lappend short_done $bit
         }
-        place $cell $x $y
-        place $cell [expr {-$x}] $y h
         if {$row % 2 == 0} {
+            place $cell $x $y
+            place $cell [expr {-$x}] $y h
             twin via4 [expr {$x + 2.38}] [expr {$y + 2.24}] [expr {$x + 3.56}] [expr {$y + 3.42}]
+            set jumper_y [expr {$y + 0.07}]
+        } else {
+            place $cell $x [expr {$y + $pitch_y}] v
+            place $cell [expr {-$x}] [expr {$y + $pitch_y}] 180
+            set jumper_y [expr {$y + $pitch_y - 0.35}]
         }
 
-        # lsb units to the channel
-        if {$bit eq "lsb"} {
-            set xc [control_x $here]
-            set xa [plate_x $here]
-            rect m1 [expr {$xc - 0.16}] [expr {$y + 0.05}] [expr {$x + 0.85}] [expr {$y + 0.315}]
-            rect m1 [expr {-$x - 0.85}] [expr {$y + 0.05}] [expr {$xc + 0.16}] [expr {$y + 0.315}]
-            rect via1 [expr {$xc - 0.13}] [expr {$y + 0.055}] [expr {$xc + 0.13}] [expr {$y + 0.315}]
+        # gate and drain lines on to the next unit of the bit
+        if {$row < $rows - 1 && [unit_bit $column [expr {$row + 1}]] == $bit} {
+            set y0 [expr {$y + [lindex $stub_y 1]}]
+            set y1 [expr {$y + $pitch_y + [lindex $stub_y 0]}]
+            twin m2 [expr {$x + [lindex $gate_x 0]}] $y0 [expr {$x + [lindex $gate_x 1]}] $y1
+            twin m2 [expr {$x + [lindex $drain_x 0]}] $y0 [expr {$x + [lindex $drain_x 1]}] $y1
+        }
+
+        # lowest unit of a small bit to the channel
+        if {$column == 0 && $row == (1 << $bit) - 1} {
+            set xc [control_x $bit]
+            set xa [plate_x $bit]
+            rect m1 [expr {$xc - 0.16}] $jumper_y [expr {$x + 0.85}] [expr {$jumper_y + 0.28}]
+            rect m1 [expr {-$x - 0.85}] $jumper_y [expr {$xc + 0.16}] [expr {$jumper_y + 0.28}]
+            rect via1 [expr {$xc - 0.13}] [expr {$jumper_y + 0.01}] [expr {$xc + 0.13}] [expr {$jumper_y + 0.27}]
             twin m3 [expr {$xa - 0.2}] [expr {$y + 1.3}] [expr {$x + 0.65}] [expr {$y + 1.72}]
             twin via2 [expr {$xa - 0.14}] [expr {$y + 1.37}] [expr {$xa + 0.14}] [expr {$y + 1.65}]
-            dict lappend channel_top $here [expr {$y + 1.72}]
+            dict set control_top $bit [expr {$jumper_y + 0.31}]
+            dict set plate_top $bit [expr {$y + 1.72}]
         }
     }
 
-    # column lines and drops
+    # ground line down to the rail
     twin m2 [expr {$x + [lindex $source_x 0]}] [lindex $rail_y 0] [expr {$x + [lindex $source_x 1]}] 0
     twin via1 [expr {$x + [lindex $source_x 0]}] -0.83 [expr {$x + [lindex $source_x 1]}] -0.57
-    if {$bit eq "lsb"} {continue}
-    for {set row 0} {$row < $rows - 1} {incr row} {
-        set y0 [expr {$row * $pitch_y + [lindex $stub_y 1]}]
-        set y1 [expr {($row + 1) * $pitch_y + [lindex $stub_y 0]}]
-        twin m2 [expr {$x + [lindex $gate_x 0]}] $y0 [expr {$x + [lindex $gate_x 1]}] $y1
-        twin m2 [expr {$x + [lindex $drain_x 0]}] $y0 [expr {$x + [lindex $drain_x 1]}] $y1
-    }
+}
+
+# resistor of a divider, lying along x from its left end
+proc divider {row left} {
+    global resistor
+    set y [divider_y $row]
+    place $resistor [expr {$left + 12.08}] $y 90
+    place $resistor [expr {-$left - 12.08}] $y 90
+    twin m1 [expr {$left + 0.03}] [expr {$y - 0.145}] [expr {$left + 2.13}] [expr {$y + 0.145}]
+    twin m1 [expr {$left + 22.03}] [expr {$y - 0.145}] [expr {$left + 24.13}] [expr {$y + 0.145}]
+}
+
+# column drops of bits 5 to 8
+# The first column of a bit carries its drain line on down to its divider,
+# and the others join it on a link below the control buses.
+set first_drop {}
+set link_reach {}
+for {set column 1} {$column < $columns} {incr column} {
+    set x [expr {$origin_x + $column * $pitch_x}]
+    set bit [lindex $column_bits $column]
     set yc [control_y $bit]
-    set ya [plate_y $bit]
     twin m2 [expr {$x + [lindex $gate_x 0]}] [expr {$yc - 0.165}] [expr {$x + [lindex $gate_x 1]}] [lindex $stub_y 0]
     twin via1 [expr {$x + 0.855}] [expr {$yc - 0.13}] [expr {$x + 1.115}] [expr {$yc + 0.13}]
-    twin m2 [expr {$x + [lindex $drain_x 0]}] [expr {$ya - 0.2}] [expr {$x + [lindex $drain_x 1]}] [lindex $stub_y 0]
-    twin via2 [expr {$x + [lindex $drain_x 0]}] [expr {$ya - 0.14}] [expr {$x + [lindex $drain_x 1]}] [expr {$ya + 0.14}]
-    dict lappend plate_reach $bit [expr {$x + 1.7}]
+    set bottom [lindex $link_y 0]
+    if {![dict exists $first_drop $bit]} {
+        dict set first_drop $bit [expr {$x + 1.7}]
+        set bottom [expr {[divider_y [expr {2 * $bit + 1}]] - 0.18}]
+    }
+    twin m2 [expr {$x + [lindex $drain_x 0]}] $bottom [expr {$x + [lindex $drain_x 1]}] [lindex $stub_y 0]
+    dict lappend link_reach $bit [expr {$x + 1.7}]
+}
+foreach bit {6 7 8} {
+    set reach [dict get $link_reach $bit]
+    foreach xd $reach {
+        twin via2 [expr {$xd - 0.14}] -6.54 [expr {$xd + 0.14}] -6.26
+    }
+    twin m3 [expr {[tcl::mathfunc::min {*}$reach] - 0.2}] [lindex $link_y 0] \
+        [expr {[tcl::mathfunc::max {*}$reach] + 0.2}] [lindex $link_y 1]
 }
 
-# channel lines
+# dividers of bits 0 to 4, plate ends by the channel
 for {set bit 0} {$bit <= 4} {incr bit} {
-    set top [tcl::mathfunc::max {*}[dict get $channel_top $bit]]
-    set xc [control_x $bit]
+    set upper [expr {2 * $bit}]
+    set lower [expr {2 * $bit + 1}]
+    divider $upper 3.9
+    divider $lower 6.3
     set xa [plate_x $bit]
+    foreach row [list $upper $lower] reach {4.4 6.8} {
+        set y [divider_y $row]
+        twin m1 [expr {$xa - 0.16}] [expr {$y - 0.145}] $reach [expr {$y + 0.145}]
+        twin via1 [expr {$xa - 0.13}] [expr {$y - 0.13}] [expr {$xa + 0.13}] [expr {$y + 0.13}]
+    }
+    twin via1 27.6 [expr {[divider_y $upper] - 0.13}] 27.86 [expr {[divider_y $upper] + 0.13}]
+
+    # channel lines
+    set xc [control_x $bit]
     set yc [control_y $bit]
-    set ya [plate_y $bit]
-    rect m2 [expr {$xc - 0.16}] [expr {$yc - 0.165}] [expr {$xc + 0.16}] $top
+    rect m2 [expr {$xc - 0.16}] [expr {$yc - 0.165}] [expr {$xc + 0.16}] [dict get $control_top $bit]
     rect via1 [expr {$xc - 0.13}] [expr {$yc - 0.13}] [expr {$xc + 0.13}] [expr {$yc + 0.13}]
-    twin m2 [expr {$xa - 0.17}] [expr {$ya - 0.2}] [expr {$xa + 0.17}] $top
-    twin via2 [expr {$xa - 0.14}] [expr {$ya - 0.14}] [expr {$xa + 0.14}] [expr {$ya + 0.14}]
-    dict lappend plate_reach $bit $xa
+    twin m2 [expr {$xa - 0.17}] [expr {[divider_y $lower] - 0.2}] [expr {$xa + 0.17}] [dict get $plate_top $bit]
 }
 
-# dividers, upper resistor from the tank and lower one to ground
-# Each riser to a plate bus runs in a gap between the column drops above.
-set upper_x 18.08
-set lower_x 52.08
-set head 2.16
-set riser_x {31.86 32.28 32.70 33.12 33.54 33.96 34.38 36.34 36.76}
-for {set bit 0} {$bit <= 8} {incr bit} {
-    set y [divider_y $bit]
-    place $resistor $upper_x $y 90
-    place $resistor [expr {-$upper_x}] $y 90
-    place $resistor $lower_x $y 90
-    place $resistor [expr {-$lower_x}] $y 90
-    foreach center [list $upper_x $lower_x] {
-        foreach side {-1 1} {
-            set x1 [expr {$center + $side * (12.08 - $head)}]
-            set x2 [expr {$center + $side * 12.08}]
-            if {$x1 > $x2} {lassign [list $x1 $x2] x2 x1}
-            twin m1 [expr {$x1 + 0.03}] [expr {$y - 0.145}] [expr {$x2 - 0.03}] [expr {$y + 0.145}]
-        }
+# tank ends of bits 0 to 4
+set top_row [expr {[divider_y 0] + 0.2}]
+twin m2 26.2 [expr {[divider_y 8] - 0.2}] 27.96 $top_row
+twin via2 26.3 [expr {[divider_y 4]}] 27.2 $top_row
+twin m3 26.2 [expr {[divider_y 8] - 0.2}] 27.96 $top_row
+twin via3 26.3 [expr {[divider_y 8] - 0.1}] 27.2 [divider_y 5]
+twin m4 26.2 [expr {[lindex $strap_y 0] + 0.12}] 27.96 $top_row
+twin via4 26.49 [expr {[lindex $strap_y 0] + 0.12}] 27.67 [expr {[lindex $strap_y 0] + 1.3}]
+
+# ground ends of bits 0 to 4 up to the rail
+twin m1 28.4 [expr {[divider_y 9] - 0.145}] 30.36 [expr {[divider_y 1] + 0.145}]
+twin via1 29.3 [expr {[divider_y 1] - 0.13}] 29.56 [expr {[divider_y 1] + 0.13}]
+twin m2 29.3 [expr {[divider_y 1] - 0.18}] 29.56 [lindex $rail_y 1]
+twin via1 29.3 -0.83 29.56 -0.57
+
+# dividers of bits 5 to 8, plate ends under the first column
+foreach bit {5 6 7 8} {
+    set upper [expr {2 * $bit}]
+    set lower [expr {2 * $bit + 1}]
+    set xd [dict get $first_drop $bit]
+    divider $upper [expr {$xd - 1.08}]
+    divider $lower [expr {$xd - 1.08}]
+    foreach row [list $upper $lower] {
+        set y [divider_y $row]
+        twin via1 [expr {$xd - 0.13}] [expr {$y - 0.13}] [expr {$xd + 0.13}] [expr {$y + 0.13}]
     }
 
-    # plate bridge and riser
-    set xr [lindex $riser_x $bit]
-    set ya [plate_y $bit]
-    twin m1 [expr {$upper_x + 12.08 - $head + 0.14}] [expr {$y - 0.145}] [expr {$lower_x - 12.08 + $head - 0.14}] [expr {$y + 0.145}]
-    twin via1 [expr {$xr + 0.01}] [expr {$y - 0.13}] [expr {$xr + 0.27}] [expr {$y + 0.13}]
-    twin m2 $xr [expr {$y - 0.18}] [expr {$xr + 0.28}] [expr {$ya + 0.2}]
-    twin via2 $xr [expr {$ya - 0.14}] [expr {$xr + 0.28}] [expr {$ya + 0.14}]
-    dict lappend plate_reach $bit [expr {$xr + 0.14}]
+    # tank end down to the strap
+    set xt [expr {$xd + 22.0}]
+    set y [divider_y $upper]
+    twin via1 [expr {$xt - 0.9}] [expr {$y - 0.13}] [expr {$xt - 0.64}] [expr {$y + 0.13}]
+    twin m2 [expr {$xt - 0.93}] [expr {$y - 0.16}] $xt [expr {$y + 0.16}]
+    twin via2 [expr {$xt - 0.34}] [expr {$y - 0.14}] [expr {$xt - 0.06}] [expr {$y + 0.14}]
+    twin m3 [expr {$xt - 0.4}] [expr {$y - 0.2}] [expr {$xt + 0.63}] [expr {$y + 0.2}]
+    twin via3 [expr {$xt + 0.25}] [expr {$y - 0.16}] [expr {$xt + 0.57}] [expr {$y + 0.16}]
+    twin m4 [expr {$xt - 0.59}] [expr {[lindex $strap_y 0] + 0.12}] [expr {$xt + 0.65}] [expr {$y + 0.2}]
+    twin via4 [expr {$xt - 0.59}] [expr {[lindex $strap_y 0] + 0.12}] [expr {$xt + 0.59}] [expr {[lindex $strap_y 0] + 1.3}]
 
-    # tank end
-    twin via1 7.4 [expr {$y - 0.13}] 7.66 [expr {$y + 0.13}]
+    # ground end down to the lower rail
+    set y [divider_y $lower]
+    twin via1 [expr {$xt - 0.13}] [expr {$y - 0.13}] [expr {$xt + 0.13}] [expr {$y + 0.13}]
+    twin m2 [expr {$xt - 0.14}] [lindex $ground_y 0] [expr {$xt + 0.14}] [expr {$y + 0.18}]
+    twin via1 [expr {$xt - 0.13}] -25.73 [expr {$xt + 0.13}] -25.47
 }
 
-# tank stack to the trunk
-set stack_y0 [expr {[divider_y 8] - 0.3}]
-set stack_y1 [expr {[divider_y 0] + 0.3}]
-twin m2 5.0 $stack_y0 7.76 $stack_y1
-twin via2 5.1 [expr {$stack_y0 + 0.1}] 6.9 [divider_y 6]
-twin m3 5.0 $stack_y0 7.0 $stack_y1
-twin via3 5.1 [divider_y 5] 6.9 [divider_y 3]
-twin m4 5.0 $stack_y0 7.0 $stack_y1
-twin via4 5.1 [divider_y 2] 6.9 $stack_y1
+# lower ground rail, tied to the upper one at the last column
+set tie_x [expr {$origin_x + ($columns - 1) * $pitch_x + [lindex $source_x 0]}]
+twin m1 31.0 [lindex $ground_y 0] [expr {$tie_x + 0.3}] [lindex $ground_y 1]
+twin m2 $tie_x [lindex $ground_y 0] [expr {$tie_x + 0.26}] [lindex $rail_y 0]
+twin via1 $tie_x -25.73 [expr {$tie_x + 0.26}] -25.47
 
-# ground ends to the rail
-set ground_x [expr {$origin_x + 13 * $pitch_x + [lindex $source_x 0]}]
-twin m1 62.14 [expr {[divider_y 8] - 0.145}] [expr {$ground_x + 0.29}] [expr {[divider_y 0] + 0.145}]
-twin m2 $ground_x [expr {[divider_y 8] - 0.2}] [expr {$ground_x + 0.26}] [lindex $rail_y 0]
-for {set bit 0} {$bit <= 8} {incr bit} {
-    set y [divider_y $bit]
-    twin via1 $ground_x [expr {$y - 0.13}] [expr {$ground_x + 0.26}] [expr {$y + 0.13}]
-}
-
-# plate buses
-for {set bit 0} {$bit <= 8} {incr bit} {
-    set reach [dict get $plate_reach $bit]
-    set ya [plate_y $bit]
-    twin m3 [expr {[tcl::mathfunc::min {*}$reach] - 0.2}] [expr {$ya - 0.2}] \
-        [expr {[tcl::mathfunc::max {*}$reach] + 0.2}] [expr {$ya + 0.2}]
-}
+# tank strap under the dividers
+twin m5 4.0 [lindex $strap_y 0] [expr {[dict get $first_drop 8] + 22.9}] [lindex $strap_y 1]
 
 # control buses and ground rail
 for {set bit 0} {$bit <= 8} {incr bit} {
@@ -269,10 +305,10 @@ for {set bit 0} {$bit <= 8} {incr bit} {
 }
 rect m1 [expr {-$edge_x}] [lindex $rail_y 0] $edge_x [lindex $rail_y 1]
 
-# tank straps, one a row pair
+# tank straps over the via landings, one a row pair
 for {set pair 0} {$pair < $rows / 2} {incr pair} {
     set y [expr {2 * $pair * $pitch_y}]
-    twin m5 $origin_x [expr {$y + 0.8}] $edge_x [expr {$y + 5.24}]
+    twin m5 $origin_x [expr {$y + 2.03}] $edge_x [expr {$y + 3.63}]
 }
 
 # trunks over the whole height
