@@ -125,7 +125,9 @@ proc control_y {bit} {expr {-1.3 - 0.55 * $bit}}
 proc divider_y {row} {expr {-7.6 - $row}}
 
 # channel lines of bits 0 to 4 at the centre
-proc control_x {bit} {expr {-1.0 + 0.5 * $bit}}
+# The long control lines of bits 3 and 4 sit in the middle, away from the
+# plate lines on either side.
+proc control_x {bit} {lindex {-1.0 1.0 -0.5 0.5 0.0} $bit}
 proc plate_x {bit} {expr {3.5 - 0.5 * $bit}}
 
 cellname create coarse_bank
