@@ -100,10 +100,13 @@ unit_cell coarse_unit_short $switch3 3
 # bank plan
 # Each bit is one block of units, graded outwards from the centre. A bus
 # between spread columns is a fixed capacitance on the bit's plate node, and
-# a fixed part of each bit upsets the binary ratio at every carry.
+# a fixed part of each bit upsets the binary ratio at every carry. Column 1
+# lies under the edge of the trunk and couples more to the tank, so it goes to
+# bit 8, where the extra is a small fraction.
 set rows 32
 set origin_x 3.0
-set column_bits {lsb 5 6 6 7 7 7 7 8 8 8 8 8 8 8 8}
+set column_bits {lsb 8 5 6 6 7 7 7 7 8 8 8 8 8 8 8}
+set divider_column {5 2 6 3 7 6 8 9}
 set columns [llength $column_bits]
 set edge_x [expr {$origin_x + $columns * $pitch_x}]
 
@@ -119,6 +122,7 @@ proc unit_bit {column row} {
 # heights below the array
 set rail_y {-0.9 -0.5}
 set link_y {-6.6 -6.2}
+set far_link_y {-7.35 -6.9}
 set ground_y {-25.8 -25.4}
 set strap_y {-27.0 -25.4}
 proc control_y {bit} {expr {-1.3 - 0.55 * $bit}}
@@ -197,8 +201,8 @@ proc divider {row left} {
 }
 
 # column drops of bits 5 to 8
-# The first column of a bit carries its drain line on down to its divider,
-# and the others join it on a link below the control buses.
+# One column of a bit carries its drain line on down to its divider, and the
+# others of its block join it on a link below the control buses.
 set first_drop {}
 set link_reach {}
 for {set column 1} {$column < $columns} {incr column} {
@@ -207,13 +211,24 @@ for {set column 1} {$column < $columns} {incr column} {
     set yc [control_y $bit]
     twin m2 [expr {$x + [lindex $gate_x 0]}] [expr {$yc - 0.165}] [expr {$x + [lindex $gate_x 1]}] [lindex $stub_y 0]
     twin via1 [expr {$x + 0.855}] [expr {$yc - 0.13}] [expr {$x + 1.115}] [expr {$yc + 0.13}]
-    set bottom [lindex $link_y 0]
-    if {![dict exists $first_drop $bit]} {
+    if {$column == 1} {
+        set bottom [lindex $far_link_y 0]
+    } elseif {$column == [dict get $divider_column $bit]} {
         dict set first_drop $bit [expr {$x + 1.7}]
         set bottom [expr {[divider_y [expr {2 * $bit + 1}]] - 0.18}]
+        dict lappend link_reach $bit [expr {$x + 1.7}]
+    } else {
+        set bottom [lindex $link_y 0]
+        dict lappend link_reach $bit [expr {$x + 1.7}]
     }
     twin m2 [expr {$x + [lindex $drain_x 0]}] $bottom [expr {$x + [lindex $drain_x 1]}] [lindex $stub_y 0]
-    dict lappend link_reach $bit [expr {$x + 1.7}]
+}
+
+# column 1 to the block of bit 8
+set far_x [expr {$origin_x + $pitch_x + 1.7}]
+twin m3 [expr {$far_x - 0.2}] [lindex $far_link_y 0] [expr {[dict get $first_drop 8] + 0.2}] [lindex $far_link_y 1]
+foreach xd [list $far_x [dict get $first_drop 8]] {
+    twin via2 [expr {$xd - 0.14}] -7.265 [expr {$xd + 0.14}] -6.985
 }
 foreach bit {6 7 8} {
     set reach [dict get $link_reach $bit]
@@ -247,12 +262,11 @@ for {set bit 0} {$bit <= 4} {incr bit} {
 }
 
 # tank ends of bits 0 to 4
-set top_row [expr {[divider_y 0] + 0.2}]
-twin m2 26.2 [expr {[divider_y 8] - 0.2}] 27.96 $top_row
-twin via2 26.3 [expr {[divider_y 4]}] 27.2 $top_row
-twin m3 26.2 [expr {[divider_y 8] - 0.2}] 27.96 $top_row
-twin via3 26.3 [expr {[divider_y 8] - 0.1}] 27.2 [divider_y 5]
-twin m4 26.2 [expr {[lindex $strap_y 0] + 0.12}] 27.96 $top_row
+twin m2 26.2 [expr {[divider_y 8] - 0.2}] 27.96 [expr {[divider_y 0] + 0.2}]
+twin via2 26.3 [expr {[divider_y 8] - 0.1}] 27.2 [divider_y 7]
+twin m3 26.2 [expr {[divider_y 8] - 0.2}] 27.96 [divider_y 4]
+twin via3 26.3 [divider_y 6] 27.2 [expr {[divider_y 4] - 0.1}]
+twin m4 26.2 [expr {[lindex $strap_y 0] + 0.12}] 27.96 [divider_y 4]
 twin via4 26.49 [expr {[lindex $strap_y 0] + 0.12}] 27.67 [expr {[lindex $strap_y 0] + 1.3}]
 
 # ground ends of bits 0 to 4 up to the rail
