@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/txpll.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps cosim cosim_top test loop loop_top signoff blocks crossings crossings_blocks layout clean
+.PHONY: all deps cosim cosim_top test loop loop_top signoff blocks crossings crossings_blocks layout drawn clean
 
 all: test
 
@@ -63,10 +63,20 @@ crossings_blocks: deps
 
 # Drawn cells of the DCO core, from their Magic scripts
 MAGIC ?= magic
+PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := dco_pair coarse_bank fine_bank
 
-layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/lvs/%.spice)
+layout: drawn $(DRAWN:%=build/merged/%.spice)
+
+drawn: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/lvs/%.spice)
+
+# Magic's extraction with parallel fingers and unit capacitors merged, which
+# the benches simulate in its place
+build/merged/%.spice: build/layout/%.gds build/lvs/%.spice txpll/extraction.py
+	@mkdir -p build/merged
+	$(SIGNOFF) extract -D merged= --out build/extract/$* signoff/dco_core.toml $*
+	$(PYTHON) -m txpll.extraction build/extracted/$*.spice $@
 
 # LVS reads each drawn cell's schematic without its estimated wire loads
 build/lvs/%.spice: circuits/%.spice

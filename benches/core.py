@@ -91,17 +91,15 @@ def main():
     # The bank falls monotonically in frequency with both codes, so the ends
     # of the range are all coarse bits off at the least fine code and all on
     # at the most.
+    # The high end is printed first, so that a core that does not oscillate
+    # at the low end still shows it in the log.
     highest = measure(corner, 0, FINE_LOW)
+    print(f"f_high_ghz = {highest / 1e9:.6g}")
+    print(f"margin_high_mhz = {(highest - BAND_HIGH) / 1e6:.6g}")
     lowest = measure(corner, COARSE_CODES - 1, FINE_HIGH)
-    figures = {
-        "range_margin_mhz": range_margin(lowest, highest) / 1e6,
-        "margin_low_mhz": (BAND_LOW - lowest) / 1e6,
-        "margin_high_mhz": (highest - BAND_HIGH) / 1e6,
-        "f_low_ghz": lowest / 1e9,
-        "f_high_ghz": highest / 1e9,
-    }
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print(f"f_low_ghz = {lowest / 1e9:.6g}")
+    print(f"margin_low_mhz = {(BAND_LOW - lowest) / 1e6:.6g}")
+    print(f"range_margin_mhz = {range_margin(lowest, highest) / 1e6:.6g}")
 
 
 if __name__ == "__main__":

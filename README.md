@@ -15,7 +15,9 @@ ilotxclock is transistor-level clocking IP on SKY130. Its first product is the 3
 
 ## Results
 
-The figures come from the clean-clone run of `.ci/run` at commit 265bf6c, whose design is the one committed here. No block is drawn yet, so every figure is from the schematic or from the edge-by-edge model fitted to schematic block runs. The run passed 560 tests and caught 4 of 4 faults. It met 24 of 38 specification items and ended in `SIGNOFF OPEN`, with every miss listed in `signoff/pending`.
+The figures of the PLL come from the clean-clone run of `.ci/run` at commit 265bf6c, whose loop, blocks and logic are the ones committed here. They are from the schematic or from the edge-by-edge model fitted to schematic block runs. The run passed 560 tests and caught 4 of 4 faults. It met 24 of 38 specification items and ended in `SIGNOFF OPEN`, with every miss listed in `signoff/pending`.
+
+The DCO core's three cells are now drawn and pass DRC and LVS (`signoff/dco_core.toml`; datasheet, Layout). Simulated from their extraction, the core misses row core_range: at tt its range tops out at 3.188 GHz against 3.28 GHz, and at ss_hot and ss_cold it reaches only 2.99 GHz and does not hold its oscillation with every coarse bit on. The loop still runs the schematic, and the drawn core enters it once it is re-centred (design notes, Drawn core).
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_cold | From |
 |---|---|---|---|---|---|---|
@@ -60,13 +62,14 @@ On a fresh machine of the project's kind, from a clone:
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool of this workplace, on the PATH. `signoff run signoff/txpll.toml` judges every row of the specification at every corner, and only `SIGNOFF PASS` on its last line is signed off. Until the whole specification is built the verdict is `SIGNOFF OPEN`: each row that is unmet or not built stands in `signoff/pending` with its reason, and CI prints that list. `signoff/txpll.limits.toml` and `signoff/dco_core.limits.toml` are copies of the locked limits and are never edited here.
+The project needs `signoff`, the sign-off tool of this workplace, on the PATH. `signoff run signoff/txpll.toml` judges every row of the specification at every corner, and only `SIGNOFF PASS` on its last line is signed off. Until the whole specification is built the verdict is `SIGNOFF OPEN`: each row that is unmet or not built stands in `signoff/pending` with its reason, and CI prints that list. `signoff run signoff/dco_core.toml` judges the drawn core, after `make layout` has built its cells from their Magic scripts. `signoff/txpll.limits.toml` and `signoff/dco_core.limits.toml` are copies of the locked limits and are never edited here.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block |
+| `layout/` | Magic scripts of the drawn cells and the layout plot |
 | `rtl/` | the loop, start-up, band-search, lock and register logic, and the d_cosim wrappers |
 | `benches/` | command benches that signoff runs at each corner |
 | `txpll/` | the Python package behind the benches: ngspice runner, measurements, the edge-by-edge model and the noise estimate |

@@ -237,6 +237,29 @@ The DCO now oscillates over its whole range and the buffer gives a clock at ever
 
 The core variant built against the first crossings (a 72 um pair on a fixed 36-unit tail, a start-up boost switched by a peak detector, and a blended bias) was not merged. Its model noise runs put the DCO's flicker corner near 97 MHz and the jitter at 1.77 ps at ff_cold; the noise bench held its swing-sensing boost at zero swing, so that figure may not be the variant's. It was not rerun.
 
+## Drawn core
+
+The DCO core is drawn as its three leaf cells (`layout/dco_pair.tcl`, `layout/fine_bank.tcl`, `layout/coarse_bank.tcl`) and signed off by `signoff/dco_core.toml`: DRC in the kit's KLayout deck and Magic's full rules, LVS, C-only extraction, and row core_range from the core bench (`benches/core.py`), which runs the core with the coil model, the bias block and the real buffer and divider as loads at the two ends of the range. The trunk between the cells and the top cell that places them are not drawn yet, so the core bench still takes the schematic's 10 fF a side for the trunk (`circuits/dco_core.spice`). LVS reads each cell's schematic without its estimated wire loads, which `make layout` strips from the lines marked `$ wire`.
+
+Magic's extraction lists every finger and unit capacitor on its own, 5128 devices for the coarse bank, and one 9 ns oscillator run of the core took 4.5 minutes against about 5 s on the schematic. `txpll/extraction.py` merges devices that lie exactly in parallel, as the schematic writes them with `m`, keeping each finger's junction area and perimeter, and the benches simulate that netlist (5128 devices to 72 for the coarse bank, 159 to 49 for the pair). By hand on the pair, the merged and the unmerged netlist agreed to 2 ppm in a 5 ns transient. The fine bank keeps 520 resistor segments and 3037 capacitors after merging, and dco_range with it drawn ran at 288 steps a second against 572 on the schematic.
+
+The extraction moves the tank far more than the schematic's estimates allowed. The figures are per side. The coarse bank's come from AC runs of the cell alone at tt and 3.2 GHz, the fine unit steps from dco_range's bank deck at ss_hot, and the rest from the capacitors of the extracted netlists (all by hand, extracted against schematic):
+
+| | Schematic | Drawn |
+|---|---|---|
+| coarse bank, every bit off (fF) | 1228.6 | 1633.1 |
+| coarse bank, every bit on (fF) | 2544.9 | 2948.7 |
+| coarse switch node to ground, a unit (fF) | 0.3 estimated | about 2.0 |
+| fine bank inner node to ground and tank (fF) | 5 estimated | 227 |
+| fine unit step at the tank (fF) | 0.625 to 0.646 | 0.63 and 0.69 |
+| pair: tail node, tail gate (fF) | 10, 2 estimated | 121, 165 |
+
+The coarse bank's range of 1316 fF is kept and every carry stays positive, but its off state rises by about 400 fF a side. About 0.6 fF of each unit's switch node is the MIM cell's own bottom plate to substrate, so the schematic's 0.3 fF a unit could never be reached. The fine bank's units fall into two groups: the four in the outer column of each 4 by 4 array step about 9 % less than the twelve inside. With the pair and coarse bank from the schematic, the drawn fine bank gives a largest fine step of 0.507 MHz at ss_hot and 0.506 MHz at ss_cold against the limit of 0.5 MHz, and band overlap of 0.67 and 0.70 MHz (dco_range by hand with the fine switches left out of the stress list, extracted fine bank).
+
+With all three cells drawn the core tunes from 2.561 to 3.188 GHz at tt and from 2.819 to 3.404 GHz at ff_cold, and reaches only 2.987 GHz at ss_hot and 2.998 GHz at ss_cold (core bench by hand on the cells of commit e057fd7, extracted). At ss_hot and ss_cold the oscillation with every coarse bit on decays (0.33 to 0.28 V and 0.26 to 0.23 V differential over the run), so the low end is not reached at all. Against the schematic's 3.358 GHz at ss_hot the top of the range has fallen by 12 %, about 520 fF a side, which the coarse bank's off state, the fine bank and the pair share roughly as 400, 100 and 45 fF.
+
+Re-centring is not done. It needs less capacitance on the coarse switch nodes, the fine units drawn alike (dummies around the array and the unit resized), the coil's inductance lowered for the fixed part that remains, and more loop gain in the pair at the low end of the slow corners. Each of these changes the schematic too, so the drawn core enters the loop and the estimated wire loads leave the schematic in one step, with the benches reading the core's nets rather than its device names.
+
 ## Run time
 
 The closed loop on transistors is the longest run. The loop deck holds about 570 MOSFETs (kit cells included) besides the bank resistors and MIMs and runs about 50 steps a DCO cycle, and almost all of its time is device evaluation: `rusage all` on a 24 ns run of the tt deck gave 45 s of 60 s in matrix loads for 3428 equations. A `.save` of only the printed vectors took 5 % off a 60 ns run, so the lever is fewer simulated nanoseconds, and the loop bench now simulates at most 1000 ns of the deck a corner (section Loop bench in two runs). The loop bench is listed first in `signoff/txpll.toml`, so its corners start at once.

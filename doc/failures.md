@@ -134,3 +134,15 @@ Each failure met while designing, with its cause and its fix.
 - **Buffer edge traced one cycle early.** The capacitor-coupled input of the first inverter crosses 0.2 ps after the CML output, so a trace that demanded an earlier crossing skipped back a cycle. Fix: the nearest crossing within 1 ns.
 - **Buffer deck read as a B source.** Inside the frozen deck the buffer deck's title line, which has no `*`, was read as an element. Fix: frozen decks drop the title line.
 - **Start-up swing of several volts.** A 0.35 V tank `.ic` put about 0.2 A through the coil's series loss and swung the tank to 5 V for 2 ns. Fix: a start offset of 0.75/(2Q) a side, about 34 mV at Q of 11. The loop deck still starts from 0.3 V and is not changed yet.
+
+## Layout of the DCO core
+
+- **Snake resistors extracted short.** The kit generator's snake form (5 segments of 10 um, 10 of 12 um) extracted as 46.36 and 117.01 um against 50 and 120 um, so LVS failed on the pair's filter and one-shot resistors. Fix: straight segments in one guard ring, joined in series on met1; they extract exactly and merge in series.
+- **Cut on top of the generator's own contacts.** The resistor heads already carry mcon and met1, and a second mcon drawn over them left cuts 5 nm apart (mcon.2). Fix: no cut of our own on a generated head.
+- **First placement of each generated cell lost.** Reading a generated cell's geometry back with `load` and `save` dropped its first instance, and `save` to a path renamed the top cell. Fix: the cell's file path is set with `cellname filepath` and written with `writeall force`.
+- **Minimum-area and spacing slips.** Unused gate contacts of single switch fingers fell under met1's minimum area (met1.6), and the first widening of one came 30 nm too close to the source strip (met1.2). Wide met2 needed 0.28 um of spacing (met2.3b), and via1 on the generator's 0.23 um met1 stripes needed met1 around it (via.5a). Fix: each shape widened on its free side.
+- **Unequal tank loads from the pair's crossings.** With the tp line outermost in both drain crossings, tp and tn differed in wiring. Fix: the lines alternate between the two crossings, and the bias line runs under both trunks alike (14.3 and 14.0 fF to vss).
+- **Tail-gate filter bypassed by coupling.** The tail-gate and ibias tracks ran side by side, 14 fF across the 51 kohm filter resistor. Fix: static nets between them and the risers apart, 6.8 fF.
+- **Fine-bank shunt plates open.** The inner-node strap on met4 stopped at the inner resistor and left six of the twelve shunt columns open, and the ground strips broke around each unit's contact, floating the middle plates. Fix: the strap spans every column, and each shunt's bottom plate reaches its row's met2 ground line through via2.
+- **Inner node of the fine bank loaded by its own ground.** Continuous met4 ground strips beside the inner-node strips put 186 fF on xp. Fix: the shunts grounded through via2 instead, 149 fF. That is still 30 times the schematic's estimate of 5 fF, and about 98 fF of it is the unit MIMs' own fringe and substrate capacitance (design notes, Drawn core).
+- **Tank feed over the resistor heads.** The tank line over the fine units' resistor heads coupled 19.7 fF to their inner nodes. Fix: the line runs over the resistor bodies, 5.8 fF.
