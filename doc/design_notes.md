@@ -258,7 +258,7 @@ The coarse bank's range of 1316 fF is kept and every carry stays positive, but i
 
 With all three cells drawn the core tunes from 2.561 to 3.188 GHz at tt and from 2.819 to 3.404 GHz at ff_cold, and reaches only 2.987 GHz at ss_hot and 2.998 GHz at ss_cold (core bench by hand on the cells of commit e057fd7, extracted). At ss_hot and ss_cold the oscillation with every coarse bit on decays (0.33 to 0.28 V and 0.26 to 0.23 V differential over the run), so the low end is not reached at all. Against the schematic's 3.358 GHz at ss_hot the top of the range has fallen by 12 %, about 520 fF a side, which the coarse bank's off state, the fine bank and the pair share roughly as 400, 100 and 45 fF.
 
-Re-centring is not done. It needs less capacitance on the coarse switch nodes, the fine units drawn alike (dummies around the array and the unit resized), the coil's inductance lowered for the fixed part that remains, and more loop gain in the pair at the low end of the slow corners. Each of these changes the schematic too, so the drawn core enters the loop and the estimated wire loads leave the schematic in one step, with the benches reading the core's nets rather than its device names.
+Re-centring is not done. Lowering the coil to 1.7 nH alone moves the range up to 2.780 to 3.459 GHz at tt and 3.060 to 3.693 GHz at ff_cold, but the top reaches only 3.242 and 3.254 GHz at ss_hot and ss_cold and coarse 511 still decays there (core bench by hand, extracted, coil changed in a copy only). It needs less capacitance on the coarse switch nodes, the fine units drawn alike (dummies around the array and the unit resized), the coil's inductance lowered for the fixed part that remains, and more loop gain in the pair at the low end of the slow corners. Each of these changes the schematic too, so the drawn core enters the loop and the estimated wire loads leave the schematic in one step, with the benches reading the core's nets rather than its device names.
 
 ## Run time
 
