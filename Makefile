@@ -89,6 +89,19 @@ build/layout/%.gds: layout/%.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "$<: no GDS written (build/layout/$*.log)"; exit 1; }
 
+# The core from its three drawn parts, and its LVS schematic as the parts'
+# subcircuits ahead of the top one
+build/layout/dco_core.gds: layout/dco_core.tcl $(DRAWN:%=build/layout/%.gds)
+	@mkdir -p build/layout
+	@rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/dco_core.log 2>&1 < /dev/null
+	@test -s $@ || { echo "$<: no GDS written (build/layout/dco_core.log)"; exit 1; }
+
+build/lvs/dco_core.spice: build/lvs/dco_pair.spice build/lvs/coarse_bank.spice build/lvs/fine_bank.spice circuits/dco_core.spice
+	@mkdir -p build/lvs
+	cat $(filter build/lvs/%,$^) > $@
+	grep -v -E '^c[^ ]* .*\$$ wire' circuits/dco_core.spice >> $@
+
 signoff: deps cosim
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
