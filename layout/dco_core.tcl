@@ -31,11 +31,15 @@ foreach part {coarse_bank fine_bank dco_pair} {
 }
 
 # stack heights
+# The parts do not quite abut. The fine bank's met3 corners come within
+# 0.8 um of the coarse bank's top MIMs, where 1.34 um is needed, so it sits
+# 0.6 um higher. The pair's MIM plates at its lower edge overlap the fine
+# bank's upper plates in x, so the pair sits 1.5 um higher. The trunks are
+# bridged across both gaps.
 set coarse_y 27.0
-set fine_y [expr {$coarse_y + 96.64}]
+set coarse_top [expr {$coarse_y + 96.64}]
+set fine_y [expr {$coarse_top + 0.6}]
 set fine_top [expr {$fine_y + 111.5}]
-# The pair's MIM plates at its lower edge overlap the fine bank's upper
-# plates in x, so the pair sits 1.5 um higher and the trunks are bridged.
 set pair_y [expr {$fine_top + 1.5 + 12.2}]
 set top [expr {$pair_y + 33.8}]
 
@@ -46,13 +50,14 @@ foreach {part y} [list coarse_bank $coarse_y fine_bank $fine_y dco_pair $pair_y]
     getcell $part child 0 0 parent 0 [nm $y]
 }
 
-# trunks across the gap
+# trunks across the gaps
+twin m5 4.0 $coarse_top 8.0 $fine_y
 twin m5 4.0 $fine_top 8.0 [expr {$pair_y - 12.2}]
 
 # vss from the coarse bank's ground lines to the fine bank's strap
 for {set column 1} {$column <= 13} {incr column} {
     set x [expr {5.77 + 4.48 * $column}]
-    twin m2 $x $fine_y [expr {$x + 0.26}] [expr {$fine_y + 0.2}]
+    twin m2 $x $coarse_top [expr {$x + 0.26}] [expr {$fine_y + 0.2}]
 }
 
 # vss up the centre to the pair's tap ring
