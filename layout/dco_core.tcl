@@ -23,8 +23,7 @@ proc port_label {name layer x1 y1 x2 y2 index} {
 }
 
 # drawn parts
-# Kept as written, so the core holds exactly the geometry each part was
-# checked with.
+# They are read only, to write them out as they were checked on their own.
 gds readonly true
 foreach part {coarse_bank fine_bank dco_pair} {
     gds read build/layout/$part.gds
