@@ -67,9 +67,9 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DRAWN := dco_pair coarse_bank fine_bank
 
-layout: drawn $(DRAWN:%=build/merged/%.spice)
+layout: drawn build/merged/dco_core.spice
 
-drawn: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/lvs/%.spice)
+drawn: build/layout/dco_core.gds build/lvs/dco_core.spice
 
 # Magic's extraction with parallel fingers and unit capacitors merged, which
 # the benches simulate in its place

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Tuning range of the DCO core with the coil model, drawn or schematic, at one corner."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -27,10 +28,18 @@ GROWTH = 0.9
 PROBES = ["tp", "tn"]
 
 
-def deck(corner, coarse, fine, data_file):
+def carries_core(netlist_text):
+    """True when the cells' netlist holds the drawn core itself."""
+    return re.search(r"^\s*\.subckt\s+dco_core\s", netlist_text, re.I | re.M) is not None
+
+
+def deck(corner, coarse, fine, data_file, netlist_text):
     coarse_bits, fine_units = code_lines(coarse, fine)
+    # The core's own subcircuit comes from the drawn core when there is one,
+    # else from the schematic's parts
+    parent = () if carries_core(netlist_text) else ("circuits/dco_core.spice",)
     lines = [f"* DCO core at coarse {coarse} fine {fine}, {corner.name}",
-             corner.includes("circuits/dco_core.spice", "circuits/coil.spice", "circuits/bias.spice",
+             corner.includes(*parent, "circuits/coil.spice", "circuits/bias.spice",
                              "circuits/cml2cmos.spice", "circuits/divider.spice"),
              f".include {KIT_CELLS}",
              ".options method=trap rshunt=1e12",
@@ -73,10 +82,10 @@ def range_margin(lowest, highest):
     return min(BAND_LOW - lowest, highest - BAND_HIGH)
 
 
-def measure(corner, coarse, fine):
+def measure(corner, coarse, fine, netlist_text):
     name = f"core_{coarse}_{fine}"
     data = corner.folder / f"{name}.txt"
-    run(deck(corner, coarse, fine, data), corner.folder, name)
+    run(deck(corner, coarse, fine, data, netlist_text), corner.folder, name)
     time, wave = read_table(data, PROBES)
     try:
         return oscillation_frequency(time, wave["tp"] - wave["tn"])
@@ -87,16 +96,17 @@ def measure(corner, coarse, fine):
 def main():
     corner = Corner.from_environment()
     corner.folder.mkdir(parents=True, exist_ok=True)
+    netlist_text = corner.netlist.read_text()
 
     # The bank falls monotonically in frequency with both codes, so the ends
     # of the range are all coarse bits off at the least fine code and all on
     # at the most.
     # The high end is printed first, so that a core that does not oscillate
     # at the low end still shows it in the log.
-    highest = measure(corner, 0, FINE_LOW)
+    highest = measure(corner, 0, FINE_LOW, netlist_text)
     print(f"f_high_ghz = {highest / 1e9:.6g}")
     print(f"margin_high_mhz = {(highest - BAND_HIGH) / 1e6:.6g}")
-    lowest = measure(corner, COARSE_CODES - 1, FINE_HIGH)
+    lowest = measure(corner, COARSE_CODES - 1, FINE_HIGH, netlist_text)
     print(f"f_low_ghz = {lowest / 1e9:.6g}")
     print(f"margin_low_mhz = {(BAND_LOW - lowest) / 1e6:.6g}")
     print(f"range_margin_mhz = {range_margin(lowest, highest) / 1e6:.6g}")

@@ -54,11 +54,30 @@ def test_ends_in_the_wrong_order_fail():
         core.range_margin(3.3e9, 3.1e9)
 
 
+def corner_at(folder):
+    return core.Corner("tt", folder / "header.spice", folder / "cells.spice", folder, 1.8, 27, 11, "")
+
+
 def test_deck_drives_the_codes_and_saves_only_the_tank(tmp_path):
-    corner = core.Corner("tt", tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.8, 27, 11, "")
-    text = core.deck(corner, 511, 11, tmp_path / "data.txt")
+    text = core.deck(corner_at(tmp_path), 511, 11, tmp_path / "data.txt", ".subckt dco_pair tp tn\n.ends\n")
     instance = next(line for line in text.splitlines() if line.startswith("xcore"))
     nodes = instance.split()[7:-1]
     assert nodes[:9] == ["vdd"] * 9
     assert nodes[9:] == ["vdd"] * 11 + ["vss"] * 5
     assert "save v(tp) v(tn)" in text
+
+
+def test_schematic_parts_bring_the_core_wrapper(tmp_path):
+    text = core.deck(corner_at(tmp_path), 0, 4, tmp_path / "data.txt", ".subckt dco_pair tp tn\n.ends\n")
+    assert "circuits/dco_core.spice" in text
+
+
+def test_drawn_core_is_not_defined_twice(tmp_path):
+    netlist = "* extracted\n.SUBCKT dco_core tp tn vdd vss\n.ENDS\n"
+    text = core.deck(corner_at(tmp_path), 0, 4, tmp_path / "data.txt", netlist)
+    assert "circuits/dco_core.spice" not in text
+    assert "circuits/coil.spice" in text
+
+
+def test_core_wrapper_named_in_a_comment_is_not_a_definition():
+    assert not core.carries_core("* .subckt dco_core tp tn\n.subckt dco_core_old a\n")

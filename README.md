@@ -17,7 +17,7 @@ ilotxclock is transistor-level clocking IP on SKY130. Its first product is the 3
 
 The figures of the PLL come from the clean-clone run of `.ci/run` at commit 265bf6c, whose loop, blocks and logic are the ones committed here. They are from the schematic or from the edge-by-edge model fitted to schematic block runs. The run passed 560 tests and caught 4 of 4 faults. It met 24 of 38 specification items and ended in `SIGNOFF OPEN`, with every miss listed in `signoff/pending`.
 
-The DCO core's three cells are now drawn and pass DRC and LVS (`signoff/dco_core.toml`; datasheet, Layout). Simulated from their extraction, the core misses row core_range: at tt its range tops out at 3.188 GHz against 3.28 GHz, and at ss_hot and ss_cold it reaches only 2.99 GHz and does not hold its oscillation with every coarse bit on. The loop still runs the schematic, and the drawn core enters it once it is re-centred (design notes, Drawn core).
+The DCO core is now drawn and passes DRC and LVS (`signoff/dco_core.toml`; datasheet, Layout). Simulated from its extraction, it misses row core_range: at tt its range tops out at 3.194 GHz against 3.28 GHz, and at ss_hot and ss_cold it reaches only 3.0 GHz and does not hold its oscillation with every coarse bit on. The loop still runs the schematic, and the drawn core enters it once it is re-centred (design notes, Drawn core).
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_cold | From |
 |---|---|---|---|---|---|---|

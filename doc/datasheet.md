@@ -292,19 +292,20 @@ The largest line sits at 19.5 MHz at the fraction 51 in every sample and barely 
 
 ## Layout
 
-The DCO core is drawn as three cells, each by a short Magic script from the kit's device generators (`layout/`), and `make layout` builds them. Each is mirrored about the line between its tank trunks, which run on met5 at x = -6 and +6 um. The pair is a cross-quad of four 12-finger units with the diode at the centre of a 3 by 13 array of tail units and dummies. The fine bank's sixteen units sit in a 4 by 4 array on each side in an order that keeps every run of consecutive units near the array's centre. The coarse bank builds every bit from one unit cell of a MIM and four switch fingers, bit by bit in blocks with the small bits beside the trunk.
+The DCO core is drawn in Magic from the kit's device generators (`layout/`), and `make layout` builds it. Three cells are stacked on the tank trunks, which run on met5 at x = -6 and +6 um: the coarse bank at the bottom, the fine bank above it, and the pair at the top, where the coil connects. Each cell is mirrored about the line between the trunks. The pair is a cross-quad of four 12-finger units with the diode at the centre of a 3 by 13 array of tail units and dummies. The fine bank's sixteen units sit in a 4 by 4 array on each side in an order that keeps every run of consecutive units near the array's centre. The coarse bank builds every bit from one unit cell of a MIM and four switch fingers, bit by bit in blocks with the small bits beside the trunk. Every control and supply port is at the left edge.
 
-![Drawn cells of the DCO core](plots/dco_core_layout.png)
+![Drawn DCO core](plots/dco_core_layout.png)
 
 | Cell | Width (um) | Height (um) | Area (um2) | Wiring (fF) |
 |---|---|---|---|---|
+| dco_core | 175.7 | 283.2 | 49760 | 6266.4 |
 | dco_pair | 126.2 | 46.0 | 5805 | 487.5 |
 | fine_bank | 131.0 | 111.5 | 14606 | 1336.8 |
 | coarse_bank | 149.4 | 123.6 | 18467 | 4425.1 |
 
-Area and wiring come from `signoff run signoff/dco_core.toml` on the cells of commit e057fd7 (C-only extraction), and the plot from `layout/plot.py` on the same GDS. All three cells pass DRC in the kit's KLayout deck and Magic's full rules, and LVS.
+The core's area and wiring come from `signoff run signoff/dco_core.toml` on the drawing of commit 90a924d (C-only extraction), the cells' from the same run on each cell alone, and the plot from `layout/plot.py` on the core's GDS. The core passes DRC in the kit's KLayout deck and Magic's full rules, and LVS.
 
-Simulated from that extraction with the coil model, the core tunes from 2.561 to 3.188 GHz at tt and from 2.819 to 3.404 GHz at ff_cold, and reaches only 2.987 and 2.998 GHz at ss_hot and ss_cold, where it does not hold its oscillation with every coarse bit on (core bench, by hand at that commit, extracted). Row core_range is missed at three corners (design notes, Drawn core).
+Simulated from that extraction with the coil model, the core tunes from 2.565 to 3.194 GHz at tt and from 2.824 to 3.412 GHz at ff_cold, and reaches only 2.992 and 3.004 GHz at ss_hot and ss_cold, where it does not hold its oscillation with every coarse bit on (core bench in the same run, extracted). Row core_range is missed at three corners (design notes, Drawn core).
 
 ## Known limits of this version
 

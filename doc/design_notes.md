@@ -239,7 +239,7 @@ The core variant built against the first crossings (a 72 um pair on a fixed 36-u
 
 ## Drawn core
 
-The DCO core is drawn as its three leaf cells (`layout/dco_pair.tcl`, `layout/fine_bank.tcl`, `layout/coarse_bank.tcl`) and signed off by `signoff/dco_core.toml`: DRC in the kit's KLayout deck and Magic's full rules, LVS, C-only extraction, and row core_range from the core bench (`benches/core.py`), which runs the core with the coil model, the bias block and the real buffer and divider as loads at the two ends of the range. The trunk between the cells and the top cell that places them are not drawn yet, so the core bench still takes the schematic's 10 fF a side for the trunk (`circuits/dco_core.spice`). LVS reads each cell's schematic without its estimated wire loads, which `make layout` strips from the lines marked `$ wire`.
+The DCO core is drawn as three cells (`layout/dco_pair.tcl`, `layout/fine_bank.tcl`, `layout/coarse_bank.tcl`), which `layout/dco_core.tcl` stacks on their tank trunks, and `signoff/dco_core.toml` signs off the whole: DRC in the kit's KLayout deck and Magic's full rules, LVS, C-only extraction, and row core_range from the core bench (`benches/core.py`), which runs the core with the coil model, the bias block and the real buffer and divider as loads at the two ends of the range. LVS reads the schematics without their estimated wire loads, which `make layout` strips from the lines marked `$ wire`. The fine bank and the pair could not abut, since the pair's MIM plates at its lower edge would have met the fine bank's coupling MIMs, so the stack leaves gaps of 0.6 and 1.5 um that the trunks bridge at full width. The top cell adds 17 fF of wiring, 0.3 fF of it on each tank node.
 
 Magic's extraction lists every finger and unit capacitor on its own, 5128 devices for the coarse bank, and one 9 ns oscillator run of the core took 4.5 minutes against about 5 s on the schematic. `txpll/extraction.py` merges devices that lie exactly in parallel, as the schematic writes them with `m`, keeping each finger's junction area and perimeter, and the benches simulate that netlist (5128 devices to 72 for the coarse bank, 159 to 49 for the pair). By hand on the pair, the merged and the unmerged netlist agreed to 2 ppm in a 5 ns transient. The fine bank keeps 520 resistor segments and 3037 capacitors after merging, and dco_range with it drawn ran at 288 steps a second against 572 on the schematic.
 
@@ -256,7 +256,9 @@ The extraction moves the tank far more than the schematic's estimates allowed. T
 
 The coarse bank's range of 1316 fF is kept and every carry stays positive, but its off state rises by about 400 fF a side. About 0.6 fF of each unit's switch node is the MIM cell's own bottom plate to substrate, so the schematic's 0.3 fF a unit could never be reached. The fine bank's units fall into two groups: the four in the outer column of each 4 by 4 array step about 9 % less than the twelve inside. With the pair and coarse bank from the schematic, the drawn fine bank gives a largest fine step of 0.507 MHz at ss_hot and 0.506 MHz at ss_cold against the limit of 0.5 MHz, and band overlap of 0.67 and 0.70 MHz (dco_range by hand with the fine switches left out of the stress list, extracted fine bank).
 
-With all three cells drawn the core tunes from 2.561 to 3.188 GHz at tt and from 2.819 to 3.404 GHz at ff_cold, and reaches only 2.987 GHz at ss_hot and 2.998 GHz at ss_cold (core bench by hand on the cells of commit e057fd7, extracted). At ss_hot and ss_cold the oscillation with every coarse bit on decays (0.33 to 0.28 V and 0.26 to 0.23 V differential over the run), so the low end is not reached at all. Against the schematic's 3.358 GHz at ss_hot the top of the range has fallen by 12 %, about 520 fF a side, which the coarse bank's off state, the fine bank and the pair share roughly as 400, 100 and 45 fF.
+With the whole core drawn the core tunes from 2.565 to 3.194 GHz at tt and from 2.824 to 3.412 GHz at ff_cold, and reaches only 2.992 GHz at ss_hot and 3.004 GHz at ss_cold (`signoff run signoff/dco_core.toml` on the drawing of commit 90a924d, extracted). At ss_hot and ss_cold the oscillation with every coarse bit on decays (0.33 to 0.28 V and 0.26 to 0.23 V differential over the run), so the low end is not reached at all. Against the schematic's 3.358 GHz at ss_hot the top of the range has fallen by 12 %, about 520 fF a side, which the coarse bank's off state, the fine bank and the pair share roughly as 400, 100 and 45 fF.
+
+A by-hand study of the fine bank, whose drawing and schematic were not kept, found the cause of its two step sizes and how far its drawing can be mended. The tank line of each row of units stopped before the outer column, so those units' switch nodes coupled 0.013 fF to the tank against 0.155 fF for the others, and that coupling bypasses the divider. Carried on to a dummy tank end, every unit stepped within 1.8 % of the mean, and a coupling MIM of 22.66 um in place of 23.3 um brought the largest step to 0.478 MHz at ss_hot with 0.613 MHz of band overlap. But band overlap at ff_cold then fell to 0.475 MHz, under the 0.5 MHz of its row. The drawn switch node sees the bias legs' poly capacitance through their resistance, so the unit step is 1.71 times larger at ss_hot than at ff_cold, where the schematic's single 100 um leg gave 1.31. Legs of the higher-resistance poly, 17.5 um for 100 kohm, would bring that ratio near 1.43 (schematic what-if, not drawn).
 
 Re-centring is not done. Lowering the coil to 1.7 nH alone moves the range up to 2.780 to 3.459 GHz at tt and 3.060 to 3.693 GHz at ff_cold, but the top reaches only 3.242 and 3.254 GHz at ss_hot and ss_cold and coarse 511 still decays there (core bench by hand, extracted, coil changed in a copy only). It needs less capacitance on the coarse switch nodes, the fine units drawn alike (dummies around the array and the unit resized), the coil's inductance lowered for the fixed part that remains, and more loop gain in the pair at the low end of the slow corners. Each of these changes the schematic too, so the drawn core enters the loop and the estimated wire loads leave the schematic in one step, with the benches reading the core's nets rather than its device names.
 

@@ -146,3 +146,6 @@ Each failure met while designing, with its cause and its fix.
 - **Fine-bank shunt plates open.** The inner-node strap on met4 stopped at the inner resistor and left six of the twelve shunt columns open, and the ground strips broke around each unit's contact, floating the middle plates. Fix: the strap spans every column, and each shunt's bottom plate reaches its row's met2 ground line through via2.
 - **Inner node of the fine bank loaded by its own ground.** Continuous met4 ground strips beside the inner-node strips put 186 fF on xp. Fix: the shunts grounded through via2 instead, 149 fF. That is still 30 times the schematic's estimate of 5 fF, and about 98 fF of it is the unit MIMs' own fringe and substrate capacitance (design notes, Drawn core).
 - **Tank feed over the resistor heads.** The tank line over the fine units' resistor heads coupled 19.7 fF to their inner nodes. Fix: the line runs over the resistor bodies, 5.8 fF.
+- **Fine bank and pair could not abut.** The pair's MIM bottom plates at its lower edge lay over the fine bank's coupling MIMs, which would have shorted vss to the inner node, and the coarse bank's top-row MIMs came 0.8 um from a met3 corner of the fine bank (capm.2b and capm.11). Fix: gaps of 1.5 and 0.6 um in the stack, bridged by the met5 trunks at full width.
+- **Extracted core too slow to simulate.** Magic lists each of the coarse bank's 4070 switch fingers, and one 9 ns oscillator run of the core took 4.5 minutes against about 5 s on the schematic. Fix: parallel fingers and unit MIMs merged as the schematic writes them (`txpll/extraction.py`), 5630 of the core's devices into 42.
+- **Outer fine units stepped 9 % small.** The tank line of each row of fine units stopped before the outer column, so those units' switch nodes coupled 0.013 fF to the tank against 0.155 fF for the others, and that coupling bypasses the divider. Found by hand, not yet mended in the drawing: a dummy tank end past the last column brought every unit within 1.8 % (design notes, Drawn core).
