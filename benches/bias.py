@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from txpll.dco import code_lines
+from txpll.dco import DCO_CORE, code_lines, summed, tail_probes
 from txpll.measure import MeasurementError, crossings
 from txpll.spice import KIT_CELLS, Corner, SimulationError, read_table, run, values
 
@@ -26,9 +26,10 @@ OPERATING_AGREEMENT = 0.05
 REFERENCE_PERIOD = 10e-9
 BIAS_CYCLES = 16
 
-# Drain currents by name, the cores' in their diode branches
-CURRENTS = {
-    "dco_tail": "@m.xcore.xpair.xtail.msky130_fd_pr__nfet_01v8[id]",
+# Drain currents by name, the cores' in their diode branches. The DCO tail's
+# transistors are found by their nets, so that a drawn pair's fingers add up.
+CURRENTS = ("dco_tail", "buffer_bias", "constant_gm", "threshold")
+NAMED = {
     "buffer_bias": "@m.xbuffer.xbd.msky130_fd_pr__nfet_01v8[id]",
     "constant_gm": "@m.xbias.xmp2.msky130_fd_pr__pfet_01v8[id]",
     "threshold": "@m.xbias.xvp2.msky130_fd_pr__pfet_01v8_lvt[id]",
@@ -116,28 +117,40 @@ cdivider ck_div 0 15f
 """
 
 
+def current_probes(corner, text):
+    """Probes that add up to each current, by name."""
+    core = "\n".join([corner.netlist.read_text(), DCO_CORE.read_text(), text])
+    return {"dco_tail": tail_probes(core), **{name: [probe] for name, probe in NAMED.items()}}
+
+
 def start_deck(corner, data_file):
     vdd = corner.vdd
-    probes = " ".join(["v(en)", "v(tp)", "v(tn)"] + list(CURRENTS.values()))
     source = f"pwl(0 {vdd} {ENABLE_AT:.6g} {vdd} {ENABLE_AT + 50e-12:.6g} 0)"
+    text = circuit(corner, source)
+    probes = current_probes(corner, text)
+    saved = " ".join(["v(en)", "v(tp)", "v(tn)"] + [probe for name in CURRENTS for probe in probes[name]])
+    written = " ".join(["v(en)", "v(tp)", "v(tn)"] + [f"current_{name}" for name in CURRENTS])
+    sums = "\n".join(line for name in CURRENTS for line in summed(f"current_{name}", probes[name]))
     return f"""* bias from enable, {corner.name}
-{circuit(corner, source)}
+{text}
 .options method=trap
 .control
 set num_threads=1
-save {probes}
+save {saved}
 tran {MAX_STEP:.4g} {STOP:.4g} 0 {MAX_STEP:.4g}
-wrdata {data_file} {probes}
+{sums}
+wrdata {data_file} {written}
 .endc
 .end
 """
 
 
 def final_deck(corner):
-    lines = [f"* bias enabled, operating point, {corner.name}", circuit(corner, "dc 0"), ".control",
-             "set num_threads=1", "op"]
-    for name, probe in CURRENTS.items():
-        lines.append(f"let final_{name} = {probe}")
+    text = circuit(corner, "dc 0")
+    probes = current_probes(corner, text)
+    lines = [f"* bias enabled, operating point, {corner.name}", text, ".control", "set num_threads=1", "op"]
+    for name in CURRENTS:
+        lines += summed(f"final_{name}", probes[name])
         lines.append(f"print final_{name}")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)

@@ -10,9 +10,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np
 
 from txpll.measure import MeasurementError, frequency
-from txpll.spice import KIT_CELLS, ROOT, Corner, SimulationError, instance_nodes, read_table, run, values
-from txpll.stress import JUNCTION_PAIRS, MOSFET_TERMINALS, STRESS_PAIRS, largest_voltage
-from txpll.dco import code_lines
+from txpll.spice import KIT_CELLS, ROOT, Corner, SimulationError, instance_nodes, kit_mosfets, read_table, run, values
+from txpll.stress import JUNCTION_PAIRS, MOSFET_TERMINALS, STRESS_PAIRS, largest_voltage, terminal_sets, touching
+from txpll.dco import CORE, code_lines, summed, switch_nodes, tail_node, tail_probes, tank_nodes
 from txpll.tank import coarse_capacitance, fit_tank, tank_frequency
 
 COARSE_BITS = 9
@@ -26,6 +26,10 @@ SETTLE = 5e-9
 STOP = 9e-9
 MAX_STEP = 6e-12
 DCO_CORE = ROOT / "circuits/dco_core.spice"
+BUFFER_INPUTS = ("xbuffer.xinp", "xbuffer.xinn")
+
+# pair sides, tail, and both sides of every coarse bit and fine unit
+CORE_TANK_DEVICES = 3 + 2 * (COARSE_BITS + FINE_UNITS)
 
 # Which figures come from where: f_high_ghz, f_low_ghz, tail_ma, swing_v, the
 # device voltages and the run-time figures are read straight from transients.
@@ -96,24 +100,19 @@ def coarse_step(table, low, high, fine):
 
 # Device stress
 
-def tank_devices():
-    """Every MOSFET with a terminal on the tank, by instance path."""
-    devices = ["xcore.xpair.xpp", "xcore.xpair.xpn", "xcore.xpair.xtail"]
-    for k in range(COARSE_BITS):
-        devices += [f"xcore.xcoarse.xbit{k}.xswp", f"xcore.xcoarse.xbit{k}.xswn"]
-    for j in range(FINE_UNITS):
-        devices += [f"xcore.xfine.xunit{j}.xswp", f"xcore.xfine.xunit{j}.xswn"]
-    return devices + ["xbuffer.xinp", "xbuffer.xinn"]
+def device_terminals(text):
+    """Saved node of each terminal of every MOSFET with a terminal on the tank, by instance path.
 
-
-TANK_DEVICES = tank_devices()
-
-
-def device_terminals(netlist_text):
-    """Saved node of each terminal of every tank device."""
-    terminals = {}
-    for path in TANK_DEVICES:
-        nodes = instance_nodes(netlist_text, path)
+    The core's are found by their nets (the tank, the pair's tail and the bank
+    switch nodes), so that a drawn core gives the same devices as the
+    schematic, finger by finger. The buffer's input pair is named."""
+    nets = tank_nodes(text) | {tail_node(text)} | {node for _, node in switch_nodes(text)}
+    terminals = touching({path: nodes for path, (_, nodes) in kit_mosfets(text, CORE).items()}, nets)
+    found = len(terminal_sets(terminals))
+    if found != CORE_TANK_DEVICES:
+        raise SimulationError(f"{found} tank devices in {CORE} by their nets, the schematic has {CORE_TANK_DEVICES}")
+    for path in BUFFER_INPUTS:
+        nodes = instance_nodes(text, path)
         if len(nodes) != len(MOSFET_TERMINALS):
             raise SimulationError(f"{path} has {len(nodes)} nodes, not a MOSFET")
         terminals[path] = dict(zip(MOSFET_TERMINALS, nodes))
@@ -182,17 +181,20 @@ def transient_deck(corner, coarse, fine, data_file, netlist_text):
                *buffer_lines(),
                f".ic v(tp)={corner.vdd + 0.15:.3f} v(tn)={corner.vdd - 0.15:.3f}"]
 
-    terminals = device_terminals("\n".join([netlist_text, DCO_CORE.read_text(), *circuit]))
+    text = "\n".join([netlist_text, DCO_CORE.read_text(), *circuit])
+    terminals = device_terminals(text)
+    tail = tail_probes(text)
     nodes = sorted({node for device in terminals.values() for node in device.values()} - {"0", "tp", "tn"})
     columns = ["tp", "tn", "tail_current"] + nodes
-    probes = " ".join(["v(tp)", "v(tn)", "@m.xcore.xpair.xtail.msky130_fd_pr__nfet_01v8[id]"]
-                      + [f"v({node})" for node in nodes])
+    saved = " ".join(["v(tp)", "v(tn)", *tail] + [f"v({node})" for node in nodes])
+    written = " ".join(["v(tp)", "v(tn)", "tail_current"] + [f"v({node})" for node in nodes])
 
     control = [".control",
                "set num_threads=1",
-               f"save {probes}",
+               f"save {saved}",
                f"tran {MAX_STEP} {STOP} 0 {MAX_STEP}",
-               f"wrdata {data_file} {probes}",
+               *summed("tail_current", tail),
+               f"wrdata {data_file} {written}",
                "rusage all",
                ".endc", ".end", ""]
     return "\n".join(circuit + control), columns, terminals
@@ -269,6 +271,7 @@ def oscillation(corner, coarse, fine, netlist_text):
         "points": points,
         "seconds": seconds,
         "deck": deck,
+        "terminals": terminals,
     }
 
 
@@ -348,6 +351,9 @@ def main():
         except ValueError as error:
             print(f"dco_range: {name} not measured: {error}", file=sys.stderr)
 
+    core = {path: nodes for path, nodes in top["terminals"].items() if path.startswith(f"{CORE}.")}
+    print(f"dco_range: {len(terminal_sets(core))} tank devices in {CORE} by their nets, as {len(core)} instances, "
+          f"and the buffer's input pair", file=sys.stderr)
     for kind in ("stress", "junction"):
         key = max(runs, key=lambda key: runs[key][kind][0])
         value, device, pair = runs[key][kind]

@@ -61,3 +61,34 @@ def test_running_mean_of_a_square_wave():
     signal = np.where((time * 1e9) % 1 < 0.5, 2.0, 0.0)
     mean = bias.running_mean(time, signal, 10e-9)
     assert mean[-1] == pytest.approx(1.0, abs=2e-3)
+
+
+def decks(tmp_path, cells):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(cells)
+    corner = bias.Corner("tt", tmp_path / "header.spice", netlist, tmp_path, 1.8, 27, 11, "")
+    return bias.start_deck(corner, "start.dat"), bias.final_deck(corner)
+
+
+def circuits_text():
+    root = Path(__file__).resolve().parent.parent / "circuits"
+    return "\n".join(path.read_text() for path in sorted(root.glob("*.spice")))
+
+
+def test_decks_add_the_tail_fingers_found_by_their_nets(tmp_path):
+    tail = "@m.xcore.xpair.xtail.msky130_fd_pr__nfet_01v8[id]"
+    start, final = decks(tmp_path, circuits_text())
+    assert f"let current_dco_tail = {tail}\n" in start and f"let final_dco_tail = {tail}\n" in final
+    written = next(line for line in start.splitlines() if line.startswith("wrdata")).split()[2:]
+    assert written == ["v(en)", "v(tp)", "v(tn)"] + [f"current_{name}" for name in bias.CURRENTS]
+
+    fingers = [f"X{n} {'tail tgate vss' if n % 2 else 'vss tgate tail'} vss sky130_fd_pr__nfet_01v8 w=4 l=1"
+               for n in range(4)]
+    pair = "\n".join([".subckt dco_pair tp tn vdd vss ibias en", *fingers,
+                      "X4 tail tn tp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15",
+                      "X5 tn tp tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15", ".ends dco_pair", ""])
+    start, final = decks(tmp_path, circuits_text() + pair)
+    sums = [line for line in final.splitlines() if line.startswith("let final_dco_tail")]
+    assert sums == ["let final_dco_tail = @m.xcore.xpair.x0.msky130_fd_pr__nfet_01v8[id]"] + [
+        f"let final_dco_tail = final_dco_tail + @m.xcore.xpair.x{n}.msky130_fd_pr__nfet_01v8[id]" for n in (1, 2, 3)]
+    assert start.count("xcore.xpair.x") == 2 * 4

@@ -44,7 +44,23 @@ def test_bank_deck_keeps_one_instance_of_each_bank(tmp_path):
     assert "print c_fine_unit15 >>" in text and "print c_coarse_bit8 >>" in text
 
 
+def circuits_text():
+    root = Path(__file__).resolve().parent.parent / "circuits"
+    return "\n".join(path.read_text() for path in sorted(root.glob("*.spice")))
+
+
 def test_transient_deck_sets_the_temperature_after_the_header(tmp_path):
-    text = dco.transient_deck(corner(tmp_path), 256, 8, "out.txt", "", temperature=47)
+    text = dco.transient_deck(corner(tmp_path), 256, 8, "out.txt", circuits_text(), temperature=47)
     assert text.index(".temp 47") > text.index(".include netlist.spice")
-    assert ".temp" not in dco.transient_deck(corner(tmp_path), 256, 8, "out.txt", "")
+    assert ".temp" not in dco.transient_deck(corner(tmp_path), 256, 8, "out.txt", circuits_text())
+
+
+def test_transient_deck_writes_the_schematic_tail_and_switch_nodes(tmp_path):
+    text = dco.transient_deck(corner(tmp_path), 256, 8, "out.txt", circuits_text())
+    assert "save v(tp) v(tn) @m.xcore.xpair.xtail.msky130_fd_pr__nfet_01v8[id] v(xcore.xpair.tail) " in text
+    assert "let tail_current = @m.xcore.xpair.xtail.msky130_fd_pr__nfet_01v8[id]\n" in text
+    written = next(line for line in text.splitlines() if line.startswith("wrdata")).split()[2:]
+    assert written[:4] == ["v(tp)", "v(tn)", "tail_current", "v(xcore.xpair.tail)"]
+    assert written[4:6] == ["v(xcore.xcoarse.xbit0.ap)", "v(xcore.xcoarse.xbit0.an)"]
+    assert written[-1] == "v(xcore.xfine.xunit15.an)"
+    assert len(written) == 4 + len(dco.switch_paths())

@@ -302,6 +302,34 @@ def test_kit_transistors_rejects_wrong_port_count():
         noise.kit_transistors(LIBRARY, "xdco p n vdda core\n")
 
 
+EXTRACTED_PAIR = """
+.subckt dco_pair tp tn vdd vss ibias en
+X0 tail tgate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1
+X1 vss tgate tail vss sky130_fd_pr__nfet_01v8 w=4 l=1
+X2 tail tn tp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+X3 tn tp tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+X4 vss vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=1
+X5 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1
+X6 net_n86_1_7_275 tgate vss sky130_fd_pr__res_high_po_0p35 l=15
+C0 tail vss 1.5f
+.ends dco_pair
+.subckt dco_core tp tn vdd vss ibias en
+xpair tp tn vdd vss ibias en dco_pair
+.ends dco_core
+"""
+
+
+def test_flicker_devices_of_an_extracted_pair():
+    pair, behind = noise.flicker_devices(EXTRACTED_PAIR, "xcore tp tn vdda 0 bias vdda dco_core\n")
+    name = "m.xcore.xpair.x{}.msky130_fd_pr__nfet_01v8"
+    assert pair == [(name.format(2), {"d": "xcore.xpair.tail", "g": "tn", "s": "tp", "b": "0"}),
+                    (name.format(3), {"d": "tn", "g": "tp", "s": "xcore.xpair.tail", "b": "0"})]
+    assert [device for device, _ in behind] == [name.format(n) for n in (0, 1, 4, 5)]
+    with pytest.raises(MeasurementError):
+        noise.flicker_devices(EXTRACTED_PAIR.replace("tail tn tp", "tail tn vss").replace("tn tp tail", "vss tp tail"),
+                              "xcore tp tn vdda 0 bias vdda dco_core\n")
+
+
 def test_spice_numbers_and_the_coil():
     assert noise.spice_number("1n") == pytest.approx(1e-9, rel=1e-6, abs=0)
     assert noise.spice_number("2.5meg") == pytest.approx(2.5e6, rel=1e-6, abs=0)

@@ -4,7 +4,7 @@ import numpy as np
 
 from txpll.measure import MeasurementError, frequency
 from txpll.model.loop import choose_band
-from txpll.spice import read_table, run, values
+from txpll.spice import ROOT, SimulationError, kit_mosfets, net_node, read_table, run, values
 from txpll.tank import COARSE_BITS, FINE_UNITS, TankParameters, fit_tank
 
 STOP = 9e-9
@@ -16,15 +16,60 @@ TARGET = 3.2e9
 # the operating point can land in the middle of a printed line in the log
 BANK_VALUES = "bank_values.txt"
 
+CORE = "xcore"
+DCO_CORE = ROOT / "circuits/dco_core.spice"
 
-def switch_nodes():
-    """Saved switch drains of both banks, as column name and simulator node."""
-    nodes = []
+
+# Core nets and devices, schematic or extracted
+
+def switch_paths():
+    """Switch drains of both banks, as column name and schematic path."""
+    paths = []
     for k in range(COARSE_BITS):
-        nodes += [(f"coarse{k}_{side}", f"xcore.xcoarse.xbit{k}.{side}") for side in ("ap", "an")]
+        paths += [(f"coarse{k}_{side}", f"{CORE}.xcoarse.xbit{k}.{side}") for side in ("ap", "an")]
     for j in range(FINE_UNITS):
-        nodes += [(f"fine{j}_{side}", f"xcore.xfine.xunit{j}.{side}") for side in ("ap", "an")]
-    return nodes
+        paths += [(f"fine{j}_{side}", f"{CORE}.xfine.xunit{j}.{side}") for side in ("ap", "an")]
+    return paths
+
+
+def switch_nodes(text):
+    """Switch drains of both banks, as column name and simulator node."""
+    return [(column, net_node(text, path)) for column, path in switch_paths()]
+
+
+def tank_nodes(text):
+    return {net_node(text, f"{CORE}.tp"), net_node(text, f"{CORE}.tn")}
+
+
+def tail_node(text):
+    return net_node(text, f"{CORE}.xpair.tail")
+
+
+def tail_probes(text):
+    """Drain current probes of the core's transistors that carry the pair's tail current.
+
+    They are found by their nets, with a channel terminal on the tail and none
+    on the tank, so that the fingers of an extracted tail count too."""
+    tail, tank = tail_node(text), tank_nodes(text)
+    probes = []
+    for path, (model, nodes) in kit_mosfets(text, CORE).items():
+        channel = {nodes["d"], nodes["s"]}
+        if tail in channel and len(channel) == 2 and not channel & tank:
+            probes.append(f"@m.{path}.m{model}[id]")
+    if not probes:
+        raise SimulationError(f"no transistor of {CORE} carries the tail current at {tail}")
+    return probes
+
+
+def summed(name, probes):
+    """Control lines that add the probes into one vector.
+
+    ngspice gives a MOSFET's [id] from the terminal that acts as its drain,
+    whichever one the netlist names first, so fingers that Magic wrote source
+    first add without a sign."""
+    if not probes:
+        raise SimulationError(f"nothing to add into {name}")
+    return [f"let {name} = {probes[0]}"] + [f"let {name} = {name} + {probe}" for probe in probes[1:]]
 
 
 def code_lines(coarse, fine):
@@ -49,29 +94,34 @@ def buffer_lines():
 
 def transient_deck(corner, coarse, fine, data_file, netlist_text, temperature=None, stop=STOP):
     coarse_bits, fine_units = code_lines(coarse, fine)
-    tail = "@m.xcore.xpair.xtail.msky130_fd_pr__nfet_01v8[id]"
-    probes = f"v(tp) v(tn) {tail} v(xcore.xpair.tail) " + " ".join(f"v({node})" for _, node in switch_nodes())
     # The last .temp card wins, so this one overrides the header's
     heat = [] if temperature is None else [f".temp {temperature:g}"]
-    lines = [f"* DCO at coarse {coarse} fine {fine}, {corner.name}",
-             corner.includes("circuits/dco_core.spice"),
-             *heat,
-             ".options method=trap",
-             f"vsupply vdd 0 {corner.vdd}",
-             "vground vss 0 0",
-             "xbias vdd vdd vss ibias ibias_buf bias",
-             "xcoil tp tn vdd vss coil",
-             f"xcore tp tn vdd vss ibias vdd {' '.join(coarse_bits)} {' '.join(fine_units)} dco_core",
-             *buffer_lines(),
-             f".ic v(tp)={corner.vdd + 0.15:.3f} v(tn)={corner.vdd - 0.15:.3f}",
-             ".control",
-             "set num_threads=1",
-             f"save {probes}",
-             f"tran {MAX_STEP} {stop} 0 {MAX_STEP}",
-             f"wrdata {data_file} {probes}",
-             "rusage all",
-             ".endc", ".end", ""]
-    return "\n".join(lines)
+    circuit = [f"* DCO at coarse {coarse} fine {fine}, {corner.name}",
+               corner.includes("circuits/dco_core.spice"),
+               *heat,
+               ".options method=trap",
+               f"vsupply vdd 0 {corner.vdd}",
+               "vground vss 0 0",
+               "xbias vdd vdd vss ibias ibias_buf bias",
+               "xcoil tp tn vdd vss coil",
+               f"xcore tp tn vdd vss ibias vdd {' '.join(coarse_bits)} {' '.join(fine_units)} dco_core",
+               *buffer_lines(),
+               f".ic v(tp)={corner.vdd + 0.15:.3f} v(tn)={corner.vdd - 0.15:.3f}"]
+
+    text = "\n".join([netlist_text, DCO_CORE.read_text(), *circuit])
+    tail = tail_probes(text)
+    nodes = [tail_node(text)] + [node for _, node in switch_nodes(text)]
+    saved = " ".join(["v(tp)", "v(tn)", *tail] + [f"v({node})" for node in nodes])
+    written = " ".join(["v(tp)", "v(tn)", "tail_current"] + [f"v({node})" for node in nodes])
+    control = [".control",
+               "set num_threads=1",
+               f"save {saved}",
+               f"tran {MAX_STEP} {stop} 0 {MAX_STEP}",
+               *summed("tail_current", tail),
+               f"wrdata {data_file} {written}",
+               "rusage all",
+               ".endc", ".end", ""]
+    return "\n".join(circuit + control)
 
 
 def oscillator_frequency(corner, coarse, fine, temperature=None, stop=STOP, start=SETTLE):
@@ -79,8 +129,9 @@ def oscillator_frequency(corner, coarse, fine, temperature=None, stop=STOP, star
     heat = "" if temperature is None else f"_{temperature:g}c"
     name = f"dco_{coarse}_{fine}{heat}"
     data = corner.folder / f"{name}.txt"
-    run(transient_deck(corner, coarse, fine, data, "", temperature, stop), corner.folder, name)
-    time_axis, wave = read_table(data, ["tp", "tn", "tail_current", "tail"] + [name for name, _ in switch_nodes()])
+    deck = transient_deck(corner, coarse, fine, data, corner.netlist.read_text(), temperature, stop)
+    run(deck, corner.folder, name)
+    time_axis, wave = read_table(data, ["tp", "tn", "tail_current", "tail"] + [column for column, _ in switch_paths()])
     difference = wave["tp"] - wave["tn"]
     settled = time_axis >= start
     if np.max(np.abs(difference[settled])) < 0.1:

@@ -401,6 +401,22 @@ def kit_transistors(library_text, top_text):
     return found
 
 
+def flicker_devices(library_text, top_text):
+    """The pair's transistors, with a channel terminal on the tank, and every
+    other one of the core and the bias, whose flicker reaches the tank through
+    the tail.
+
+    An extracted cell's transistors are named by their number in it
+    (m.xcore.xpair.x12.msky130_fd_pr__nfet_01v8), finger by finger."""
+    devices = [(name, nodes) for name, nodes in kit_transistors(library_text, top_text)
+               if name.startswith(("m.xcore.", "m.xbias."))]
+    pair = [(name, nodes) for name, nodes in devices if {nodes["d"], nodes["s"]} & {"tp", "tn"}]
+    behind = [(name, nodes) for name, nodes in devices if (name, nodes) not in pair]
+    if not pair or not behind:
+        raise MeasurementError("no pair or tail transistors found for the flicker")
+    return pair, behind
+
+
 def split_control(deck_text):
     """Circuit part of a deck, without its control block and .end."""
     lines = deck_text.splitlines()
@@ -713,12 +729,7 @@ def dco_analysis(corner, coarse, starts, reference, kicked, sensitivity):
     # at each phase. Everything else reaches the tank through the tail current.
     _, tank = dco_circuit(corner, coarse)
     library = corner.netlist.read_text() + "\n" + (ROOT / "circuits/dco_core.spice").read_text()
-    devices = [(name, nodes) for name, nodes in kit_transistors(library, tank)
-               if name.startswith(("m.xcore.", "m.xbias."))]
-    pair = [(name, nodes) for name, nodes in devices if {nodes["d"], nodes["s"]} & {"tp", "tn"}]
-    behind = [(name, nodes) for name, nodes in devices if (name, nodes) not in pair]
-    if not pair or not behind:
-        raise MeasurementError("no pair or tail transistors found for the flicker")
+    pair, behind = flicker_devices(library, tank)
     white, pair_flicker = frozen_cycle(corner, coarse, reference, isf, pair)
     tail_density = tail_flicker(corner, coarse, reference, behind)
     tail_amplitude = 2 * np.pi * sensitivity * swing * np.sqrt(tail_density * FLICKER_FREQUENCY)

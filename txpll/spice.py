@@ -138,20 +138,48 @@ def _nodes_and_master(word):
     return positional[:-1], positional[-1]
 
 
+# Nodes of the other elements, which are not subcircuit instances
+ELEMENT_NODES = {"c": 2, "r": 2, "l": 2, "d": 2, "v": 2, "i": 2, "b": 2, "f": 2, "h": 2,
+                 "e": 4, "g": 4, "m": 4, "q": 3, "j": 3}
+KIT_MOSFET = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
+
+
 def subcircuits(text):
-    """Ports and instance statements of every .subckt, and the top level under ''."""
-    bodies = {"": ([], [])}
+    """Ports, instance statements and nets of every .subckt, and of the top level under ''."""
+    bodies = {"": ([], [], set())}
     current = ""
     for statement in _statements(text):
         word = statement.split()
         if word[0] == ".subckt":
             current = word[1]
-            bodies[current] = ([token for token in word[2:] if "=" not in token], [])
+            bodies[current] = ([token for token in word[2:] if "=" not in token], [], set())
         elif word[0] == ".ends":
             current = ""
         elif word[0][0] == "x":
             bodies[current][1].append(word)
+            bodies[current][2].update(_nodes_and_master(word)[0])
+        elif word[0][0] in ELEMENT_NODES:
+            bodies[current][2].update(word[1:1 + ELEMENT_NODES[word[0][0]]])
     return bodies
+
+
+def _instance(body, name, path):
+    found = [word for word in body[1] if word[0] == name]
+    if len(found) != 1:
+        raise SimulationError(f"{path}: {len(found)} instances named {name}")
+    return found[0]
+
+
+def _enter(bodies, word, mapping, prefix, path):
+    """Port map, prefix and body of the subcircuit that an instance places."""
+    local, master = _nodes_and_master(word)
+    nodes = [node if node == "0" else mapping.get(node, prefix + node) for node in local]
+    if master not in bodies:
+        raise SimulationError(f"{path}: no subcircuit {master}")
+    ports = bodies[master][0]
+    if len(ports) != len(nodes):
+        raise SimulationError(f"{path}: {word[0]} gives {len(nodes)} nodes to {len(ports)} ports of {master}")
+    return dict(zip(ports, nodes)), prefix + word[0] + ".", bodies[master]
 
 
 def instance_nodes(text, path):
@@ -163,17 +191,55 @@ def instance_nodes(text, path):
     bodies = subcircuits(text)
     names = path.lower().split(".")
     mapping, prefix, body = {}, "", bodies[""]
-    for depth, name in enumerate(names):
-        found = [word for word in body[1] if word[0] == name]
-        if len(found) != 1:
-            raise SimulationError(f"{path}: {len(found)} instances named {name}")
-        local, master = _nodes_and_master(found[0])
-        nodes = [node if node == "0" else mapping.get(node, prefix + node) for node in local]
-        if depth == len(names) - 1:
-            return nodes
-        if master not in bodies:
-            raise SimulationError(f"{path}: no subcircuit {master}")
-        ports, _ = bodies[master]
-        if len(ports) != len(nodes):
-            raise SimulationError(f"{path}: {name} gives {len(nodes)} nodes to {len(ports)} ports of {master}")
-        mapping, prefix, body = dict(zip(ports, nodes)), prefix + name + ".", bodies[master]
+    for name in names[:-1]:
+        mapping, prefix, body = _enter(bodies, _instance(body, name, path), mapping, prefix, path)
+    local, _ = _nodes_and_master(_instance(body, names[-1], path))
+    return [node if node == "0" else mapping.get(node, prefix + node) for node in local]
+
+
+def net_node(text, path):
+    """Node of the net at a dotted path, in a schematic cell or in an extracted one.
+
+    An extracted cell is flat and spells a net inside one of its instances
+    with underscores, so where the path names an instance that the cell does
+    not hold, the rest of the path is taken as one net (xbit3.ap as xbit3_ap)."""
+    bodies = subcircuits(text)
+    names = path.lower().split(".")
+    mapping, prefix, body = {}, "", bodies[""]
+    depth = 0
+    while depth < len(names) - 1 and any(word[0] == names[depth] for word in body[1]):
+        mapping, prefix, body = _enter(bodies, _instance(body, names[depth], path), mapping, prefix, path)
+        depth += 1
+
+    net = "_".join(names[depth:])
+    if net == "0":
+        return net
+    if net in body[0]:
+        return mapping.get(net, prefix + net)
+    if net in body[2]:
+        return prefix + net
+    place = prefix.rstrip(".") or "the top level"
+    raise SimulationError(f"{path}: neither {'.'.join(names[depth:])} nor {net} is a net of {place}")
+
+
+def kit_mosfets(text, root):
+    """Every kit MOSFET below the instance at a dotted path, as its path, model and {d, g, s, b} nodes."""
+    bodies = subcircuits(text)
+    mapping, prefix, body = {}, "", bodies[""]
+    for name in root.lower().split("."):
+        mapping, prefix, body = _enter(bodies, _instance(body, name, root), mapping, prefix, root)
+    found = {}
+
+    def expand(mapping, prefix, body):
+        for word in body[1]:
+            local, master = _nodes_and_master(word)
+            if KIT_MOSFET.match(master):
+                if len(local) != 4:
+                    raise SimulationError(f"{prefix}{word[0]}: {len(local)} nodes, not a MOSFET")
+                nodes = [node if node == "0" else mapping.get(node, prefix + node) for node in local]
+                found[prefix + word[0]] = (master, dict(zip("dgsb", nodes)))
+            elif master in bodies:
+                expand(*_enter(bodies, word, mapping, prefix, root))
+
+    expand(mapping, prefix, body)
+    return found

@@ -38,3 +38,18 @@ def largest_voltage(devices, pairs=STRESS_PAIRS):
             if worst is None or across > worst[0]:
                 worst = (across, name, f"{first}{second}")
     return worst
+
+
+def touching(devices, nets):
+    """Devices with a drain, gate or source on one of the nets."""
+    nets = set(nets)
+    return {name: terminals for name, terminals in devices.items()
+            if {terminals["d"], terminals["g"], terminals["s"]} & nets}
+
+
+def terminal_sets(devices):
+    """Distinct gate and channel nets, so that the fingers of one device count once.
+
+    Drain and source go unordered, because an extracted finger may have them
+    either way round."""
+    return {(terminals["g"], frozenset((terminals["d"], terminals["s"]))) for terminals in devices.values()}
