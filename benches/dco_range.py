@@ -203,13 +203,17 @@ def transient_deck(corner, coarse, fine, data_file, netlist_text):
 def count_devices(deck_text, netlist_text):
     """Device instances the simulator sees, with kit devices and cells counted once each."""
     text = "\n".join([netlist_text, DCO_CORE.read_text(), deck_text])
-    bodies, top, current = {}, [], None
+    bodies, top, current, control = {}, [], None, False
     for raw in text.splitlines():
         line = raw.split("$")[0].strip()
         if not line or line.startswith("*"):
             continue
         word = line.split()
-        if word[0].lower() == ".subckt":
+        if word[0].lower() in (".control", ".endc"):
+            control = word[0].lower() == ".control"
+        elif control:
+            continue
+        elif word[0].lower() == ".subckt":
             current = word[1].lower()
             bodies[current] = []
         elif word[0].lower() == ".ends":

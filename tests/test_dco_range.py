@@ -131,3 +131,12 @@ def test_settled_waves_feed_the_stress():
     assert dco_range.largest_voltage(devices) == (pytest.approx(1.9, rel=1e-6, abs=0), "xpp", "gs")
     with pytest.raises(KeyError):
         dco_range.terminal_waves({"xpp": {"d": "missing"}}, wave)
+
+
+def test_device_count_leaves_out_the_control_block(tmp_path):
+    corner = dco_range.Corner("tt", tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, 1.8, 27, 11, "")
+    deck, _, _ = dco_range.transient_deck(corner, 5, 3, tmp_path / "run.txt", circuits_text())
+    circuit = deck[:deck.index(".control")]
+    assert dco_range.count_devices(deck, circuits_text()) == dco_range.count_devices(circuit, circuits_text())
+    assert dco_range.count_devices("xa a b 0 rload\nr1 a 0 1k\n.control\nrusage all\nlet x = 1\n.endc\n",
+                                   ".subckt rload a b c\nr1 a b 1k\nc1 b c 1f\n.ends rload") == 3
