@@ -11,7 +11,8 @@ import numpy as np
 
 from txpll.measure import MeasurementError, frequency
 from txpll.spice import KIT_CELLS, ROOT, Corner, SimulationError, instance_nodes, kit_mosfets, read_table, run, values
-from txpll.stress import JUNCTION_PAIRS, MOSFET_TERMINALS, STRESS_PAIRS, largest_voltage, terminal_sets, touching
+from txpll.stress import (JUNCTION_PAIRS, MOSFET_TERMINALS, STRESS_PAIRS, largest_voltage, oriented, terminal_sets,
+                          touching)
 from txpll.dco import CORE, code_lines, summed, switch_nodes, tail_node, tail_probes, tank_nodes
 from txpll.tank import coarse_capacitance, fit_tank, tank_frequency
 
@@ -106,8 +107,10 @@ def device_terminals(text):
     The core's are found by their nets (the tank, the pair's tail and the bank
     switch nodes), so that a drawn core gives the same devices as the
     schematic, finger by finger. The buffer's input pair is named."""
-    nets = tank_nodes(text) | {tail_node(text)} | {node for _, node in switch_nodes(text)}
-    terminals = touching({path: nodes for path, (_, nodes) in kit_mosfets(text, CORE).items()}, nets)
+    switches = {node for _, node in switch_nodes(text)}
+    nets = tank_nodes(text) | {tail_node(text)} | switches
+    found = touching({path: nodes for path, (_, nodes) in kit_mosfets(text, CORE).items()}, nets)
+    terminals = oriented(found, tank_nodes(text) | switches)
     found = len(terminal_sets(terminals))
     if found != CORE_TANK_DEVICES:
         raise SimulationError(f"{found} tank devices in {CORE} by their nets, the schematic has {CORE_TANK_DEVICES}")

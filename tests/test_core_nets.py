@@ -230,6 +230,9 @@ def test_drawn_core_gives_the_schematic_count(tmp_path):
     assert len(core) == 60 + 48 + 2 * 9 + 2 * 16
     assert len(terminal_sets(core)) == dco_range.CORE_TANK_DEVICES == 53
     assert terminals["xcore.xfine.x3"] == {"d": "xcore.xfine.xunit0_an", "g": "vdd", "s": "vss", "b": "vss"}
+    assert terminals["xcore.xfine.x2"] == {"d": "xcore.xfine.xunit0_ap", "g": "vdd", "s": "vss", "b": "vss"}
+    assert terminals["xcore.xpair.x61"] == {"d": "tp", "g": "tn", "s": "xcore.xpair.tail", "b": "vss"}
+    assert terminals["xcore.xpair.x0"] == {"d": "xcore.xpair.tail", "g": "xcore.xpair.tgate", "s": "vss", "b": "vss"}
     assert "xcore.xpair.x108" not in terminals and "xcore.xpair.x109" not in terminals
     assert "let tail_current = tail_current + @m.xcore.xpair.x59.msky130_fd_pr__nfet_01v8[id]" in deck
     assert "x60.msky130_fd_pr__nfet_01v8[id]" not in deck

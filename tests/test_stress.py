@@ -3,7 +3,7 @@ import pytest
 
 from txpll.measure import MeasurementError
 from txpll.spice import SimulationError, instance_nodes
-from txpll.stress import JUNCTION_PAIRS, STRESS_PAIRS, largest_voltage
+from txpll.stress import JUNCTION_PAIRS, STRESS_PAIRS, largest_voltage, oriented, terminal_sets, touching
 
 
 def device(d=0.0, g=0.0, s=0.0, b=0.0):
@@ -105,3 +105,48 @@ def test_wrong_port_count_fails():
         instance_nodes(NETLIST.replace("xtop tp tn vss outer", "xtop tp tn outer"), "xtop.xone.xsw")
     with pytest.raises(SimulationError):
         instance_nodes(NETLIST + "xtwice tp tn vss outer\nxtwice tp tn vss outer\n", "xtwice")
+
+
+# Devices found by their nets
+
+FINGERS = {
+    "x0": {"d": "tail", "g": "tn", "s": "tp", "b": "vss"},
+    "x1": {"d": "tp", "g": "tn", "s": "tail", "b": "vss"},
+    "x2": {"d": "vss", "g": "c0", "s": "ap", "b": "vss"},
+    "x3": {"d": "ap", "g": "c0", "s": "vss", "b": "vss"},
+    "x4": {"d": "vss", "g": "bias", "s": "tail", "b": "vss"},
+    "x5": {"d": "vss", "g": "vss", "s": "vss", "b": "vss"},
+    "x6": {"d": "armed", "g": "en", "s": "vdd", "b": "vdd"},
+    "x7": {"d": "inner", "g": "en", "s": "other", "b": "vss"},
+}
+
+
+def test_touching_takes_drain_gate_or_source():
+    assert sorted(touching(FINGERS, {"tp", "tail", "ap"})) == ["x0", "x1", "x2", "x3", "x4"]
+    assert sorted(touching(FINGERS, {"tn"})) == ["x0", "x1"]
+    assert touching(FINGERS, {"vdda"}) == {}
+
+
+def test_fingers_either_way_round_count_once():
+    assert len(terminal_sets(touching(FINGERS, {"tp", "tail", "ap"}))) == 3
+
+
+def test_fingers_turned_the_schematic_way():
+    turned = oriented(FINGERS, {"tp", "tn", "ap"})
+    assert turned["x0"] == FINGERS["x1"]
+    assert turned["x2"] == FINGERS["x3"]
+    assert turned["x4"] == {"d": "tail", "g": "bias", "s": "vss", "b": "vss"}
+    for name in ("x1", "x3", "x5", "x6", "x7"):
+        assert turned[name] == FINGERS[name]
+
+
+def test_a_backwards_finger_would_read_its_junction_as_stress():
+    levels = {"tail": np.full(2, 0.4), "tn": np.array([2.2, 1.0]), "tp": np.array([1.0, 2.2]), "vss": 0.0}
+    finger = {"x0": {"d": "tail", "g": "tn", "s": "tp", "b": "vss"}}
+
+    def bulk_source(devices):
+        return largest_voltage({name: {terminal: levels[net] for terminal, net in terminals.items()}
+                                for name, terminals in devices.items()}, (("b", "s"),))[0]
+
+    assert bulk_source(finger) == pytest.approx(2.2)
+    assert bulk_source(oriented(finger, {"tp", "tn"})) == pytest.approx(0.4)

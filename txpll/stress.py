@@ -53,3 +53,20 @@ def terminal_sets(devices):
     Drain and source go unordered, because an extracted finger may have them
     either way round."""
     return {(terminals["g"], frozenset((terminals["d"], terminals["s"]))) for terminals in devices.values()}
+
+
+def oriented(devices, drains):
+    """Devices with drain and source the way round that the schematic has them.
+
+    Magic writes a finger either way round, and one read backwards puts its
+    drain junction into the bulk-source stress. So the source is taken as the
+    channel terminal on the bulk's net, or else the drain as the one on a net
+    of drains (the tank); a device that neither settles keeps its order."""
+    drains = set(drains)
+    turned = {}
+    for name, terminals in devices.items():
+        backwards = terminals["d"] == terminals["b"] != terminals["s"]
+        if terminals["s"] != terminals["b"] != terminals["d"]:
+            backwards = terminals["s"] in drains and terminals["d"] not in drains
+        turned[name] = {**terminals, "d": terminals["s"], "s": terminals["d"]} if backwards else dict(terminals)
+    return turned
