@@ -330,6 +330,18 @@ def test_flicker_devices_of_an_extracted_pair():
                               "xcore tp tn vdda 0 bias vdda dco_core\n")
 
 
+def test_parallel_fingers_share_one_transfer():
+    reversed_finger = "X8 tail tp tn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15\n.ends dco_pair"
+    pair, _ = noise.flicker_devices(EXTRACTED_PAIR.replace(".ends dco_pair", reversed_finger),
+                                    "xcore tp tn vdda 0 bias vdda dco_core\n")
+    sides, side_of = noise.parallel_groups(pair)
+    assert [name for name, _ in pair] == [f"m.xcore.xpair.x{n}.msky130_fd_pr__nfet_01v8" for n in (2, 3, 8)]
+    assert sides == pair[:2] and side_of == [0, 1, 1]
+    schematic = [("m.xpp", {"d": "tp", "g": "tn", "s": "tail", "b": "0"}),
+                 ("m.xpn", {"d": "tn", "g": "tp", "s": "tail", "b": "0"})]
+    assert noise.parallel_groups(schematic) == (schematic, [0, 1])
+
+
 def test_spice_numbers_and_the_coil():
     assert noise.spice_number("1n") == pytest.approx(1e-9, rel=1e-6, abs=0)
     assert noise.spice_number("2.5meg") == pytest.approx(2.5e6, rel=1e-6, abs=0)

@@ -417,6 +417,22 @@ def flicker_devices(library_text, top_text):
     return pair, behind
 
 
+def parallel_groups(devices):
+    """One device for each set of gate and channel nets, and the set of every device.
+
+    The fingers of one drawn device share their transfer, so tf runs once a
+    set. A finger written source first gets the opposite sign at every phase,
+    which the cycle mean's square does not see."""
+    first, side_of = {}, []
+    for name, nodes in devices:
+        key = (nodes["g"], frozenset((nodes["d"], nodes["s"])))
+        side_of.append(first.setdefault(key, len(first)))
+    chosen = {}
+    for (name, nodes), index in zip(devices, side_of):
+        chosen.setdefault(index, (name, nodes))
+    return [chosen[index] for index in range(len(first))], side_of
+
+
 def split_control(deck_text):
     """Circuit part of a deck, without its control block and .end."""
     lines = deck_text.splitlines()
@@ -605,6 +621,7 @@ def frozen_cycle(corner, coarse, reference, isf, pair):
     node, weighted by that node's ISF at the phase, is the noise output. The
     sign of each pair device's flicker there is the sign of its DC transfer,
     which tf gives."""
+    sides, side_of = parallel_groups(pair)
     time, wave = reference
     _, rises = running_frequency(time, wave, 0.0)
     start, stop = rises[-3], rises[-2]
@@ -621,7 +638,7 @@ def frozen_cycle(corner, coarse, reference, isf, pair):
              "vholdp tp 0 dc 0", "vholdn tn 0 dc 0",
              "hweightp weighted_p 0 vholdp 1", "hweightn weighted weighted_p vholdn 1",
              "vnoise_input noise_input 0 dc 0 ac 1", "rnoise_input noise_input 0 1k noisy=0"]
-    lines += [f"itest{j} {nodes['d']} {nodes['s']} dc 0" for j, (_, nodes) in enumerate(pair)]
+    lines += [f"itest{j} {nodes['d']} {nodes['s']} dc 0" for j, (_, nodes) in enumerate(sides)]
     lines += [".control", "set num_threads=1", "set sqrnoise"]
     for m in range(PHASES):
         lines += [f"alter vholdp dc={held_p[m]:.6f}", f"alter vholdn dc={held_n[m]:.6f}",
@@ -631,7 +648,7 @@ def frozen_cycle(corner, coarse, reference, isf, pair):
                   f"let white_{m} = onoise_spectrum", f"print white_{m} >> {VALUES}", "destroy all",
                   f"noise v(weighted) vnoise_input lin 1 {FLICKER_FREQUENCY:g} {FLICKER_FREQUENCY:g} 1"]
         lines += [f"print onoise.{device}.1overf >> {VALUES}" for device, _ in pair]
-        for j, _ in enumerate(pair):
+        for j, _ in enumerate(sides):
             lines += ["destroy all", f"tf v(weighted) itest{j}", f"let transfer_{m}_{j} = transfer_function",
                       f"print transfer_{m}_{j} >> {VALUES}"]
     lines += [".endc", ".end", ""]
@@ -639,7 +656,7 @@ def frozen_cycle(corner, coarse, reference, isf, pair):
     found = values(text)
     try:
         white = np.array([found[f"white_{m}"] for m in range(PHASES)])
-        transfer = np.array([[found[f"transfer_{m}_{j}"] for m in range(PHASES)] for j in range(len(pair))])
+        transfer = np.array([[found[f"transfer_{m}_{side_of[j]}"] for m in range(PHASES)] for j in range(len(pair))])
     except KeyError as missing:
         raise MeasurementError(f"frozen cycle: {missing} not printed") from None
     flicker = np.array([printed_series(text, f"onoise.{device}.1overf", PHASES) for device, _ in pair])
