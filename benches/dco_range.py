@@ -107,10 +107,9 @@ def device_terminals(text):
     The core's are found by their nets (the tank, the pair's tail and the bank
     switch nodes), so that a drawn core gives the same devices as the
     schematic, finger by finger. The buffer's input pair is named."""
-    switches = {node for _, node in switch_nodes(text)}
-    nets = tank_nodes(text) | {tail_node(text)} | switches
-    found = touching({path: nodes for path, (_, nodes) in kit_mosfets(text, CORE).items()}, nets)
-    terminals = oriented(found, tank_nodes(text) | switches)
+    drains = tank_nodes(text) | {node for _, node in switch_nodes(text)}
+    core = touching({path: nodes for path, (_, nodes) in kit_mosfets(text, CORE).items()}, drains | {tail_node(text)})
+    terminals = oriented(core, drains)
     found = len(terminal_sets(terminals))
     if found != CORE_TANK_DEVICES:
         raise SimulationError(f"{found} tank devices in {CORE} by their nets, the schematic has {CORE_TANK_DEVICES}")
