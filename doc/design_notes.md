@@ -21,7 +21,7 @@ The PLL follows the DCO study cited in the specification, "Analysis on Influence
 
 The coil's centre tap sits at vdd, so the tank swings about vdd and each drain of the pair rises above the supply by its single-ended peak. The kit models its 1.8 V devices for gate-source, drain-source and bulk-source voltages up to 1.95 V, and we hold gate-drain to the same value because it stresses the same oxide at the other end of the channel. Drain-bulk is not held to 1.95 V. A drain above vdd against the grounded p-well reverse-biases the n-diffusion to p-well junction, which the kit models with its 5.5 V diode (`diode_pw2nd_05v5`).
 
-The dco_range bench prints the largest of these four voltages as `device_stress_v` (row device_voltage). It covers every MOSFET with a terminal on the tank: the cross-coupled pair, its tail, both switches of each coarse bit and each fine unit, and the input pair of cml2cmos. The devices are listed once, by instance path, in `tank_devices()`, and the bench reads their nodes from the subcircuits, so a change of wiring in circuits/ is followed without editing the bench. Every oscillator run of the bench counts (both ends of the range, code 256 and the preset band, each at fine codes 4 and 11). In these runs the tank drives the real cml2cmos, whose ck_ser goes into two sky130_fd_sc_hd__clkinv_4 inputs and 30 fF of wire and whose ck_div goes into the divider.
+The dco_range bench prints the largest of these four voltages as `device_stress_v` (row device_voltage). It covers every MOSFET with a terminal on the tank: the cross-coupled pair, its tail, both switches of each coarse bit and each fine unit, and the input pair of cml2cmos. The bench finds the core's devices by their nets (a drain, gate or source on the tank, the tail net or a bank switch node), so that it reads a drawn core, whose extraction renumbers the devices and splits them into fingers, as it reads the schematic. It fails unless it finds the 53 devices of the schematic, and it turns each extracted finger the schematic way round before it reads the voltages. Every oscillator run of the bench counts (both ends of the range, code 256 and the preset band, each at fine codes 4 and 11). In these runs the tank drives the real cml2cmos, whose ck_ser goes into two sky130_fd_sc_hd__clkinv_4 inputs and 30 fF of wire and whose ck_div goes into the divider.
 
 Each run is read from 5 ns on. The bench starts the tank from an `.ic`, which puts tens of milliamperes through the coil, and for the first few nanoseconds the tank swings far past anything the oscillator does in use (3.4 V differential at tt). The bench also prints `drain_junction_v`, the largest drain-to-bulk voltage of the same devices. No row reads it, and it is given only for comparison with the 5.5 V junction.
 
@@ -259,6 +259,8 @@ The coarse bank's range of 1316 fF is kept and every carry stays positive, but i
 With the whole core drawn the core tunes from 2.565 to 3.194 GHz at tt and from 2.824 to 3.412 GHz at ff_cold, and reaches only 2.992 GHz at ss_hot and 3.004 GHz at ss_cold (`signoff run signoff/dco_core.toml` on the drawing of commit 90a924d, extracted). At ss_hot and ss_cold the oscillation with every coarse bit on decays (0.33 to 0.28 V and 0.26 to 0.23 V differential over the run), so the low end is not reached at all. Against the schematic's 3.358 GHz at ss_hot the top of the range has fallen by 12 %, about 520 fF a side, which the coarse bank's off state, the fine bank and the pair share roughly as 400, 100 and 45 fF.
 
 A by-hand study of the fine bank, whose drawing and schematic were not kept, found the cause of its two step sizes and how far its drawing can be mended. The tank line of each row of units stopped before the outer column, so those units' switch nodes coupled 0.013 fF to the tank against 0.155 fF for the others, and that coupling bypasses the divider. Carried on to a dummy tank end, every unit stepped within 1.8 % of the mean, and a coupling MIM of 22.66 um in place of 23.3 um brought the largest step to 0.478 MHz at ss_hot with 0.613 MHz of band overlap. But band overlap at ff_cold then fell to 0.475 MHz, under the 0.5 MHz of its row. The drawn switch node sees the bias legs' poly capacitance through their resistance, so the unit step is 1.71 times larger at ss_hot than at ff_cold, where the schematic's single 100 um leg gave 1.31. Legs of the higher-resistance poly, 17.5 um for 100 kohm, would bring that ratio near 1.43 (schematic what-if, not drawn).
+
+The benches find the core's devices and nets by their nets, so dco_range, the bias bench and the noise estimate also run on drawn cells. With the drawn pair and fine bank and the coarse bank from the schematic, the highest frequency at ss_hot fell from 3.358 to 3.256 GHz and the largest fine step rose from 0.468 to 0.499 MHz, and at tt the DCO's flicker corner rose from 325 to 1627 kHz, with the pushing from 0.93 to 2.12 MHz a milliampere while the tail's own flicker stayed the same (by hand at commit b9d1bfa, extracted pair and fine bank). The cause of the higher pushing is not found. The noise estimate took 13.3 minutes on the drawn pair against 2.9 on the schematic.
 
 Re-centring is not done. Lowering the coil to 1.7 nH alone moves the range up to 2.780 to 3.459 GHz at tt and 3.060 to 3.693 GHz at ff_cold, but the top reaches only 3.242 and 3.254 GHz at ss_hot and ss_cold and coarse 511 still decays there (core bench by hand, extracted, coil changed in a copy only). It needs less capacitance on the coarse switch nodes, the fine units drawn alike (dummies around the array and the unit resized), the coil's inductance lowered for the fixed part that remains, and more loop gain in the pair at the low end of the slow corners. Each of these changes the schematic too, so the drawn core enters the loop and the estimated wire loads leave the schematic in one step, with the benches reading the core's nets rather than its device names.
 

@@ -149,3 +149,5 @@ Each failure met while designing, with its cause and its fix.
 - **Fine bank and pair could not abut.** The pair's MIM bottom plates at its lower edge lay over the fine bank's coupling MIMs, which would have shorted vss to the inner node, and the coarse bank's top-row MIMs came 0.8 um from a met3 corner of the fine bank (capm.2b and capm.11). Fix: gaps of 1.5 and 0.6 um in the stack, bridged by the met5 trunks at full width.
 - **Extracted core too slow to simulate.** Magic lists each of the coarse bank's 4070 switch fingers, and one 9 ns oscillator run of the core took 4.5 minutes against about 5 s on the schematic. Fix: parallel fingers and unit MIMs merged as the schematic writes them (`txpll/extraction.py`), 5630 of the core's devices into 42.
 - **Outer fine units stepped 9 % small.** The tank line of each row of fine units stopped before the outer column, so those units' switch nodes coupled 0.013 fF to the tank against 0.155 fF for the others, and that coupling bypasses the divider. Found by hand, not yet mended in the drawing: a dummy tank end past the last column brought every unit within 1.8 % (design notes, Drawn core).
+- **Reversed extracted fingers read as stress.** Magic writes about half the fingers source first, and the first dco_range run on the drawn pair read one finger's drain junction as 2.157 V of bulk-source stress. Fix: each finger is turned the schematic way round, with its source on the bulk net or its drain on the tank or a switch node (1.718 V).
+- **Control lines counted as devices.** The deck's device count took `rusage all` for a resistor (477 against 476). Fix: the count stops at `.control`.
