@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from txpll.dco import code_lines
+from txpll.dco import oscillator_lines, serializer_lines
 from txpll.measure import MeasurementError, frequency
 from txpll.spice import KIT_CELLS, Corner, SimulationError, read_table, run
 
@@ -34,7 +34,6 @@ def carries_core(netlist_text):
 
 
 def deck(corner, coarse, fine, data_file, netlist_text):
-    coarse_bits, fine_units = code_lines(coarse, fine)
     # The core's own subcircuit comes from the drawn core when there is one,
     # else from the schematic's parts
     parent = () if carries_core(netlist_text) else ("circuits/dco_core.spice",)
@@ -43,18 +42,8 @@ def deck(corner, coarse, fine, data_file, netlist_text):
                              "circuits/cml2cmos.spice", "circuits/divider.spice"),
              f".include {KIT_CELLS}",
              ".options method=trap rshunt=1e12",
-             f"vsupply vdd 0 {corner.vdd}",
-             "vground vss 0 0",
-             "xbias vdd vdd vss ibias ibias_buf bias",
-             "xcoil tp tn vdd vss coil",
-             f"xcore tp tn vdd vss ibias vdd {' '.join(coarse_bits)} {' '.join(fine_units)} dco_core",
-             "xbuffer tp tn ibias_buf vdd vss ck_ser ck_div cml2cmos",
-             "xserial0 ck_ser vss vss vdd vdd serial0 sky130_fd_sc_hd__clkinv_4",
-             "xserial1 ck_ser vss vss vdd vdd serial1 sky130_fd_sc_hd__clkinv_4",
-             "cwire ck_ser vss 30f",
-             "xdivider ck_div vss q0 q1 q2 q3 q4 vdd vss divider",
-             ".nodeset v(q0)=0 v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0",
-             f".ic v(tp)={corner.vdd + 0.15:.3f} v(tn)={corner.vdd - 0.15:.3f}",
+             *oscillator_lines(corner, coarse, fine),
+             *serializer_lines(),
              ".control",
              "set num_threads=1",
              f"save {' '.join(f'v({node})' for node in PROBES)}",

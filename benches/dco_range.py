@@ -13,7 +13,7 @@ from txpll.measure import MeasurementError, frequency
 from txpll.spice import KIT_CELLS, ROOT, Corner, SimulationError, instance_nodes, kit_mosfets, read_table, run, values
 from txpll.stress import (JUNCTION_PAIRS, MOSFET_TERMINALS, STRESS_PAIRS, largest_voltage, oriented, terminal_sets,
                           touching)
-from txpll.dco import CORE, code_lines, summed, switch_nodes, tail_node, tail_probes, tank_nodes
+from txpll.dco import CORE, code_lines, oscillator_lines, serializer_lines, summed, switch_nodes, tail_node, tail_probes, tank_nodes
 from txpll.tank import coarse_capacitance, fit_tank, tank_frequency
 
 COARSE_BITS = 9
@@ -157,31 +157,17 @@ def capacitance_deck(corner):
     return "\n".join(lines), probes
 
 
-def buffer_lines():
-    """The output buffer into the serializer's clock inputs and the divider."""
-    return ["xbuffer tp tn ibias_buf vdd vss ck_ser ck_div cml2cmos",
-            "xserial0 ck_ser vss vss vdd vdd serial0 sky130_fd_sc_hd__clkinv_4",
-            "xserial1 ck_ser vss vss vdd vdd serial1 sky130_fd_sc_hd__clkinv_4",
-            "cwire ck_ser vss 30f",
-            "xdivider ck_div vss q0 q1 q2 q3 q4 vdd vss divider",
-            ".nodeset v(q0)=0 v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0"]
-
-
 def transient_deck(corner, coarse, fine, data_file, netlist_text):
     """Deck of one oscillator run, with the saved columns and each tank device's terminals."""
-    coarse_bits, fine_units = code_lines(coarse, fine)
     # The divider's dynamic TSPC nodes have no DC path, hence the teraohm shunt
+    oscillator = oscillator_lines(corner, coarse, fine)
     circuit = [f"* DCO at coarse {coarse} fine {fine}, {corner.name}",
                corner.includes("circuits/dco_core.spice"),
                f".include {KIT_CELLS}",
                ".options method=trap rshunt=1e12",
-               f"vsupply vdd 0 {corner.vdd}",
-               "vground vss 0 0",
-               "xbias vdd vdd vss ibias ibias_buf bias",
-               "xcoil tp tn vdd vss coil",
-               f"xcore tp tn vdd vss ibias vdd {' '.join(coarse_bits)} {' '.join(fine_units)} dco_core",
-               *buffer_lines(),
-               f".ic v(tp)={corner.vdd + 0.15:.3f} v(tn)={corner.vdd - 0.15:.3f}"]
+               *oscillator[:-1],
+               *serializer_lines(),
+               oscillator[-1]]
 
     text = "\n".join([netlist_text, DCO_CORE.read_text(), *circuit])
     terminals = device_terminals(text)

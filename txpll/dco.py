@@ -80,6 +80,27 @@ def code_lines(coarse, fine):
     return coarse_bits, fine_units
 
 
+def oscillator_lines(corner, coarse, fine):
+    """Supply, bias, coil and core at one code, started with the tank pushed apart."""
+    coarse_bits, fine_units = code_lines(coarse, fine)
+    return [f"vsupply vdd 0 {corner.vdd}",
+            "vground vss 0 0",
+            "xbias vdd vdd vss ibias ibias_buf bias",
+            "xcoil tp tn vdd vss coil",
+            f"xcore tp tn vdd vss ibias vdd {' '.join(coarse_bits)} {' '.join(fine_units)} dco_core",
+            f".ic v(tp)={corner.vdd + 0.15:.3f} v(tn)={corner.vdd - 0.15:.3f}"]
+
+
+def serializer_lines():
+    """The real output buffer into the serializer's clock inputs and the divider."""
+    return ["xbuffer tp tn ibias_buf vdd vss ck_ser ck_div cml2cmos",
+            "xserial0 ck_ser vss vss vdd vdd serial0 sky130_fd_sc_hd__clkinv_4",
+            "xserial1 ck_ser vss vss vdd vdd serial1 sky130_fd_sc_hd__clkinv_4",
+            "cwire ck_ser vss 30f",
+            "xdivider ck_div vss q0 q1 q2 q3 q4 vdd vss divider",
+            ".nodeset v(q0)=0 v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0"]
+
+
 def buffer_lines():
     """The output buffer as its tank load and its share of the bias block.
 
