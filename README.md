@@ -58,7 +58,7 @@ On a fresh machine of the project's kind, from a clone:
 | `make loop` | installs the Python packages, builds the Verilator library for d_cosim, and runs the closed loop on transistors at the typical corner |
 | `make test` | installs the same, builds the library, and runs the tests (`pytest`) |
 
-`make blocks` runs every block bench at tt and `make signoff` the whole sign-off. `make loop_top` runs the whole logic from its register block in the closed loop at tt, and `make crossings` and `make crossings_blocks` run the block benches at the crossings of supply, temperature and passives, all outside CI (design notes, Whole logic on transistors and Crossings).
+`make blocks` runs every block bench at tt and `make signoff` the whole sign-off. `make layout` builds the drawn DCO core from its Magic scripts, with its LVS schematic and the merged extraction that the core bench simulates. `make loop_top` runs the whole logic from its register block in the closed loop at tt, and `make crossings` and `make crossings_blocks` run the block benches at the crossings of supply, temperature and passives, all outside CI (design notes, Whole logic on transistors and Crossings).
 
 ## Sign-off
 

@@ -262,6 +262,8 @@ A by-hand study of the fine bank, whose drawing and schematic were not kept, fou
 
 The benches find the core's devices and nets by their nets, so dco_range, the bias bench and the noise estimate also run on drawn cells. With the drawn pair and fine bank and the coarse bank from the schematic, the highest frequency at ss_hot fell from 3.358 to 3.256 GHz and the largest fine step rose from 0.468 to 0.499 MHz, and at tt the DCO's flicker corner rose from 325 to 1627 kHz, with the pushing from 0.93 to 2.12 MHz a milliampere while the tail's own flicker stayed the same (by hand at commit b9d1bfa, extracted pair and fine bank). The cause of the higher pushing is not found. The noise estimate took 13.3 minutes on the drawn pair against 2.9 on the schematic.
 
+A by-hand study of the coarse bank, whose drawing and schematic were not kept either, took most of the off state back. Shorter drain lines and the gate line moved off the plates saved only 13 fF a side, since the MIM's own plate coupling and the source line under the plate remain. Turning the MIM so that its bottom plate sits on the tank raises the off state by about 180 fF a side, and the m3_2 MIM's generated met4 plate has more substrate capacitance than m3_1's and does not fit the unit pitch. A unit of two 2 um fingers and a 1.26 um MIM gave an off state of 1131 fF a side against the schematic's 1229, with the range kept (1314 fF) and every carry positive. With it the drawn core met core_range at every corner (292, 91, 89 and 108 MHz at tt, ss_hot, ff_cold and ss_cold, 2 nH coil), and coarse 511 held its oscillation at the slow corners. At ss and 125 C the on unit's Q falls from 78 to 48. The same device change in the schematic, whose wire loads are still the 0.3 fF estimates, moves its own range to 3.392 GHz at the bottom at ff_cold and leaves 0.498 MHz of band overlap at ss_hot, so the smaller unit lands only with the drawn core in the loop.
+
 Re-centring is not done. Lowering the coil to 1.7 nH alone moves the range up to 2.780 to 3.459 GHz at tt and 3.060 to 3.693 GHz at ff_cold, but the top reaches only 3.242 and 3.254 GHz at ss_hot and ss_cold and coarse 511 still decays there (core bench by hand, extracted, coil changed in a copy only). It needs less capacitance on the coarse switch nodes, the fine units drawn alike (dummies around the array and the unit resized), the coil's inductance lowered for the fixed part that remains, and more loop gain in the pair at the low end of the slow corners. Each of these changes the schematic too, so the drawn core enters the loop and the estimated wire loads leave the schematic in one step, with the benches reading the core's nets rather than its device names.
 
 ## Run time
