@@ -151,3 +151,5 @@ Each failure met while designing, with its cause and its fix.
 - **Outer fine units stepped 9 % small.** The tank line of each row of fine units stopped before the outer column, so those units' switch nodes coupled 0.013 fF to the tank against 0.155 fF for the others, and that coupling bypasses the divider. Found by hand, not yet mended in the drawing: a dummy tank end past the last column brought every unit within 1.8 % (design notes, Drawn core).
 - **Reversed extracted fingers read as stress.** Magic writes about half the fingers source first, and the first dco_range run on the drawn pair read one finger's drain junction as 2.157 V of bulk-source stress. Fix: each finger is turned the schematic way round, with its source on the bulk net or its drain on the tank or a switch node (1.718 V).
 - **Control lines counted as devices.** The deck's device count took `rusage all` for a resistor (477 against 476). Fix: the count stops at `.control`.
+- **Coarse off state 400 fF a side over the schematic.** The switch nodes carry about 2 fF a unit in the extraction against the schematic's 0.3 fF estimate, a third of it the MIM cell's own bottom plate to substrate, so the drawn core topped out at 3.19 GHz at tt and 2.99 GHz at ss_hot. Redrawn lines saved only 13 fF. Fix, found by hand and not yet kept: a unit of two switch fingers and a 1.26 um MIM (design notes, Drawn core).
+- **Plates cut off by a smaller MIM.** In that study the met3 joins between plates stayed at the 1.42 um plate edges, so with a smaller MIM LVS saw 1000 separate plate nets. Fix: the joins follow the MIM's side in the script.
