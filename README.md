@@ -15,9 +15,9 @@ ilotxclock is transistor-level clocking IP on SKY130. Its first product is the 3
 
 ## Results
 
-The figures of the PLL come from the clean-clone run of `.ci/run` at commit 265bf6c, whose loop, blocks and logic are the ones committed here. They are from the schematic or from the edge-by-edge model fitted to schematic block runs. The run passed 560 tests and caught 4 of 4 faults. It met 24 of 38 specification items and ended in `SIGNOFF OPEN`, with every miss listed in `signoff/pending`.
+The figures of the PLL come from the clean-clone run of `.ci/run` at commit 468b2aa, whose design is the one committed here (only documents and `signoff/pending` changed after it). They are from the schematic or from the edge-by-edge model fitted to schematic block runs, and they repeat the run at commit 265bf6c to the last digit. The run passed 659 tests and caught 5 of 5 faults. It met 24 of 38 specification items of the PLL and 5 of 6 checks of the drawn core, and both configurations ended in `SIGNOFF OPEN`, with every miss listed in `signoff/pending`.
 
-The DCO core is now drawn and passes DRC and LVS (`signoff/dco_core.toml`; datasheet, Layout). Simulated from its extraction, it misses row core_range: at tt its range tops out at 3.194 GHz against 3.28 GHz, and at ss_hot and ss_cold it reaches only 3.0 GHz and does not hold its oscillation with every coarse bit on. The loop still runs the schematic, and the drawn core enters it once it is re-centred (design notes, Drawn core).
+The DCO core is now drawn and passes DRC and LVS (`signoff/dco_core.toml`; datasheet, Layout). Simulated from its extraction in the same run, it misses row core_range: at tt its range tops out at 3.194 GHz against 3.28 GHz, and at ss_hot and ss_cold it reaches only 3.0 GHz and does not hold its oscillation with every coarse bit on. The loop still runs the schematic, and the drawn core enters it once it is re-centred (design notes, Drawn core).
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_cold | From |
 |---|---|---|---|---|---|---|
@@ -79,22 +79,23 @@ The project needs `signoff`, the sign-off tool of this workplace, on the PATH. `
 
 ## Run time
 
-CI installs, builds and tests in under 2 minutes and then signs off every bench at every corner in parallel. In the run at commit 265bf6c on eight cores the whole of CI took 25 minutes and 142 minutes of CPU time (user and system, from `time`), which bounds the sign-off's single-core minutes from above and stays under the 200 that let a 2-core machine land within CI's 120 minutes. The table gives each bench's wall time summed over its runs, from the run folders' file times. Every deck runs one ngspice thread. The loop and model benches run their block decks in a second process beside the main run (for the loop about 2.7 minutes a corner at tt, beside 16.6 minutes of loop deck).
+CI installs, builds and tests in about 2 minutes, builds the drawn core in under a minute, and then signs off every bench at every corner in parallel. In the run at commit 468b2aa on eight cores the whole of CI took 29 minutes and 150 minutes of CPU time (user and system, from `time`), which bounds the sign-off's single-core minutes from above and stays under the 200 that let a 2-core machine land within CI's 120 minutes. Other work shared the machine during that run. The table gives each bench's wall time summed over its runs, from the run folders' file times. Every deck runs one ngspice thread. The loop and model benches run their block decks in a second process beside the main run (for the loop about 2.7 minutes a corner at tt, beside 16.6 minutes of loop deck).
 
 | Bench | Runs | Transistor ns a run | Wall minutes, all runs |
 |---|---|---|---|
-| loop | 4 corners | 991 to 996 of loop deck, 1494 of block decks | 69.4 |
-| model | 4 corners | 1934 of block and noise decks | 30.0 |
-| bias | 4 corners | 1000 | 5.8 |
-| buffer | 4 corners, 5 samples each | 120 | 5.9 |
-| snapshot | 4 corners | 355 | 5.9 |
-| mismatch | 4 corners, 4 samples each | 54 | 3.7 |
-| bbpd | 4 corners | 1426 | 3.4 |
+| loop | 4 corners | 991 to 996 of loop deck, 1494 of block decks | 73.6 |
+| model | 4 corners | 1934 of block and noise decks | 33.6 |
+| buffer | 4 corners, 5 samples each | 120 | 7.2 |
+| bias | 4 corners | 1000 | 6.4 |
+| snapshot | 4 corners | 355 | 6.2 |
+| mismatch | 4 corners, 4 samples each | 54 | 4.5 |
+| bbpd | 4 corners | 1426 | 3.5 |
 | divider | 4 corners | 130 (stops early at ss_cold) | 3.1 |
-| dco_range | 4 corners | 54 | 1.9 |
+| dco_range | 4 corners | 54 | 2.5 |
+| core (drawn core) | 4 corners | 18 (9 where the low end fails) | 1.4 |
 | retime | 4 corners | 132 | 1.1 |
 | logic | 1 | RTL only | 0.8 |
-| faults | 4 | as the benches they patch | 5.7 |
-| in all | | | 136.7 |
+| faults | 5 | as the benches they patch | 5.9 |
+| in all | | | 149.8 |
 
 The design notes (section Run time) hold the history of CI's time and what was tried to shorten it.
