@@ -258,7 +258,7 @@ The coarse bank's range of 1316 fF is kept and every carry stays positive, but i
 
 With the whole core drawn the core tunes from 2.565 to 3.194 GHz at tt and from 2.824 to 3.412 GHz at ff_cold, and reaches only 2.992 GHz at ss_hot and 3.004 GHz at ss_cold (`signoff run signoff/dco_core.toml` on the drawing of commit 90a924d, extracted). At ss_hot and ss_cold the oscillation with every coarse bit on decays (0.33 to 0.28 V and 0.26 to 0.23 V differential over the run), so the low end is not reached at all. Against the schematic's 3.358 GHz at ss_hot the top of the range has fallen by 12 %, about 520 fF a side, which the coarse bank's off state, the fine bank and the pair share roughly as 400, 100 and 45 fF.
 
-A by-hand study of the fine bank, whose drawing and schematic were not kept, found the cause of its two step sizes and how far its drawing can be mended. The tank line of each row of units stopped before the outer column, so those units' switch nodes coupled 0.013 fF to the tank against 0.155 fF for the others, and that coupling bypasses the divider. Carried on to a dummy tank end, every unit stepped within 1.8 % of the mean, and a coupling MIM of 22.66 um in place of 23.3 um brought the largest step to 0.478 MHz at ss_hot with 0.613 MHz of band overlap. But band overlap at ff_cold then fell to 0.475 MHz, under the 0.5 MHz of its row. The drawn switch node sees the bias legs' poly capacitance through their resistance, so the unit step is 1.71 times larger at ss_hot than at ff_cold, where the schematic's single 100 um leg gave 1.31. Legs of the higher-resistance poly, 17.5 um for 100 kohm, would bring that ratio near 1.43 (schematic what-if, not drawn).
+A by-hand study of the fine bank, whose drawing and schematic were not kept, found the cause of its two step sizes and how far its drawing can be mended. The tank line of each row of units stopped before the outer column, so those units' switch nodes coupled 0.013 fF to the tank against 0.155 fF for the others, and that coupling bypasses the divider. Carried on to a dummy tank end, every unit stepped within 1.8 % of the mean, and a coupling MIM of 22.66 um in place of 23.3 um brought the largest step to 0.478 MHz at ss_hot with 0.613 MHz of band overlap. But band overlap at ff_cold then fell to 0.475 MHz, under the 0.5 MHz of its row. The drawn switch node sees the bias legs' poly capacitance through their resistance, so the unit step is 1.71 times larger at ss_hot than at ff_cold, where the schematic's single 100 um leg gave 1.31. Drawn with legs of two 12.5 um segments of the higher-resistance poly, one 4 um switch finger (the switch's on-resistance moves with temperature, and a 2 um finger left the cold step 2 % above the hot one), a 1.28 um unit MIM and a 22.53 um coupling MIM, the bank brought the ratio to 1.455 and met its rows at all four corners: largest step 0.473, 0.479, 0.310 and 0.390 MHz and band overlap 0.609, 0.666, 0.711 and 0.738 MHz at ss_hot, ss_cold, ff_cold and tt, every unit within 1.4 % of the mean (by hand, extracted fine bank with the pair and coarse bank from the schematic; drawing not kept). A schematic that carries the extracted loads, with the legs written in their segments, agreed with it to 0.5 %.
 
 The benches find the core's devices and nets by their nets, so dco_range, the bias bench and the noise estimate also run on drawn cells. With the drawn pair and fine bank and the coarse bank from the schematic, the highest frequency at ss_hot fell from 3.358 to 3.256 GHz and the largest fine step rose from 0.468 to 0.499 MHz, and at tt the DCO's flicker corner rose from 325 to 1627 kHz, with the pushing from 0.93 to 2.12 MHz a milliampere while the tail's own flicker stayed the same (by hand at commit b9d1bfa, extracted pair and fine bank). The cause of the higher pushing is not found. The noise estimate took 13.3 minutes on the drawn pair against 2.9 on the schematic.
 
