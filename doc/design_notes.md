@@ -264,6 +264,8 @@ The benches find the core's devices and nets by their nets, so dco_range, the bi
 
 A by-hand study of the coarse bank, whose drawing and schematic were not kept either, took most of the off state back. Shorter drain lines and the gate line moved off the plates saved only 13 fF a side, since the MIM's own plate coupling and the source line under the plate remain. Turning the MIM so that its bottom plate sits on the tank raises the off state by about 180 fF a side, and the m3_2 MIM's generated met4 plate has more substrate capacitance than m3_1's and does not fit the unit pitch. A unit of two 2 um fingers and a 1.26 um MIM gave an off state of 1131 fF a side against the schematic's 1229, with the range kept (1314 fF) and every carry positive. With it the drawn core met core_range at every corner (292, 91, 89 and 108 MHz at tt, ss_hot, ff_cold and ss_cold, 2 nH coil), and coarse 511 held its oscillation at the slow corners. At ss and 125 C the on unit's Q falls from 78 to 48. The same device change in the schematic, whose wire loads are still the 0.3 fF estimates, moves its own range to 3.392 GHz at the bottom at ff_cold and leaves 0.498 MHz of band overlap at ss_hot, so the smaller unit lands only with the drawn core in the loop.
 
+A by-hand trial put the drawn core, with the smaller coarse unit, into the PLL's own benches in place of the schematic (extraction merged, estimated wire loads dropped). The range then holds at tt, ss_hot and ff_cold (2.757 to 3.580, 2.504 to 3.379 and 3.036 to 3.787 GHz), but band overlap falls to 0.23, 0.14 and 0.12 MHz, since the drawn bit 0 steps only 0.74 of its binary share, so bits 1 to 3 step 2.34, 4.70 and 9.30 times bit 0, and the carry into bit 8 is negative. The fine step at ss_hot is 0.505 MHz with the fine bank as first drawn. The loop deck at tt held lock (2.66 ps peak to peak, -0.73 ps of drift), though the bench stopped where it reads the in-loop flip point, and its closed run took 20.5 minutes against about 16 on the schematic: the drawn core has 525 inner nodes and 3682 capacitors against 61 nodes in the schematic, and factoring costs four times as much. The retime block's fine lines carry 23 to 30 fF of extracted wiring, which adds 24 ps of delay and 57 ps of spread. The benches that place a bank on its own, and the noise estimate's tail node, still need the drawn core's own names.
+
 Re-centring is not done. Lowering the coil to 1.7 nH alone moves the range up to 2.780 to 3.459 GHz at tt and 3.060 to 3.693 GHz at ff_cold, but the top reaches only 3.242 and 3.254 GHz at ss_hot and ss_cold and coarse 511 still decays there (core bench by hand, extracted, coil changed in a copy only). It needs less capacitance on the coarse switch nodes, the fine units drawn alike (dummies around the array and the unit resized), the coil's inductance lowered for the fixed part that remains, and more loop gain in the pair at the low end of the slow corners. Each of these changes the schematic too, so the drawn core enters the loop and the estimated wire loads leave the schematic in one step, with the benches reading the core's nets rather than its device names.
 
 ## Run time
