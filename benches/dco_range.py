@@ -10,10 +10,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np
 
 from txpll.measure import MeasurementError, frequency
-from txpll.spice import KIT_CELLS, ROOT, Corner, SimulationError, instance_nodes, kit_mosfets, read_table, run, values
+from txpll.spice import KIT_CELLS, Corner, SimulationError, instance_nodes, kit_mosfets, read_table, run, values
 from txpll.stress import (JUNCTION_PAIRS, MOSFET_TERMINALS, STRESS_PAIRS, largest_voltage, oriented, terminal_sets,
                           touching)
-from txpll.dco import CORE, code_lines, oscillator_lines, serializer_lines, summed, switch_nodes, tail_node, tail_probes, tank_nodes
+from txpll.dco import CORE, DCO_CORE, code_lines, oscillator_lines, serializer_lines, summed, switch_nodes, tail_node, tail_probes, tank_nodes
 from txpll.tank import coarse_capacitance, fit_tank, tank_frequency
 
 COARSE_BITS = 9
@@ -26,7 +26,6 @@ TARGET = 3.2e9
 SETTLE = 5e-9
 STOP = 9e-9
 MAX_STEP = 6e-12
-DCO_CORE = ROOT / "circuits/dco_core.spice"
 BUFFER_INPUTS = ("xbuffer.xinp", "xbuffer.xinn")
 
 # pair sides, tail, and both sides of every coarse bit and fine unit

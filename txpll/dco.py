@@ -114,20 +114,16 @@ def buffer_lines():
 
 
 def transient_deck(corner, coarse, fine, data_file, netlist_text, temperature=None, stop=STOP):
-    coarse_bits, fine_units = code_lines(coarse, fine)
     # The last .temp card wins, so this one overrides the header's
     heat = [] if temperature is None else [f".temp {temperature:g}"]
+    oscillator = oscillator_lines(corner, coarse, fine)
     circuit = [f"* DCO at coarse {coarse} fine {fine}, {corner.name}",
                corner.includes("circuits/dco_core.spice"),
                *heat,
                ".options method=trap",
-               f"vsupply vdd 0 {corner.vdd}",
-               "vground vss 0 0",
-               "xbias vdd vdd vss ibias ibias_buf bias",
-               "xcoil tp tn vdd vss coil",
-               f"xcore tp tn vdd vss ibias vdd {' '.join(coarse_bits)} {' '.join(fine_units)} dco_core",
+               *oscillator[:-1],
                *buffer_lines(),
-               f".ic v(tp)={corner.vdd + 0.15:.3f} v(tn)={corner.vdd - 0.15:.3f}"]
+               oscillator[-1]]
 
     text = "\n".join([netlist_text, DCO_CORE.read_text(), *circuit])
     tail = tail_probes(text)

@@ -13,6 +13,7 @@ from txpll import detector as detector_decks
 from txpll import divider as divider_decks
 from txpll.measure import MeasurementError, crossings, phase_errors
 from txpll.spice import KIT_CELLS, ROOT, SimulationError, read_table, run, values
+from txpll.stress import channel_key
 
 TARGET = 3.2e9
 PRESET_FINE = 8
@@ -425,8 +426,7 @@ def parallel_groups(devices):
     which the cycle mean's square does not see."""
     first, side_of = {}, []
     for name, nodes in devices:
-        key = (nodes["g"], frozenset((nodes["d"], nodes["s"])))
-        side_of.append(first.setdefault(key, len(first)))
+        side_of.append(first.setdefault(channel_key(nodes), len(first)))
     chosen = {}
     for (name, nodes), index in zip(devices, side_of):
         chosen.setdefault(index, (name, nodes))

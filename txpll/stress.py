@@ -47,12 +47,15 @@ def touching(devices, nets):
             if {terminals["d"], terminals["g"], terminals["s"]} & nets}
 
 
-def terminal_sets(devices):
-    """Distinct gate and channel nets, so that the fingers of one device count once.
+def channel_key(terminals):
+    """Gate and channel nets of a device, drain and source unordered, because
+    an extracted finger may have them either way round."""
+    return terminals["g"], frozenset((terminals["d"], terminals["s"]))
 
-    Drain and source go unordered, because an extracted finger may have them
-    either way round."""
-    return {(terminals["g"], frozenset((terminals["d"], terminals["s"]))) for terminals in devices.values()}
+
+def terminal_sets(devices):
+    """Distinct gate and channel nets, so that the fingers of one device count once."""
+    return {channel_key(terminals) for terminals in devices.values()}
 
 
 def oriented(devices, drains):
