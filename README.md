@@ -79,7 +79,7 @@ The project needs `signoff`, the sign-off tool of this workplace, on the PATH. `
 
 ## Run time
 
-CI installs, builds and tests in about 2 minutes, builds the drawn core in under a minute, and then signs off every bench at every corner in parallel. In the run at commit 468b2aa on eight cores the whole of CI took 29 minutes and 150 minutes of CPU time (user and system, from `time`), which bounds the sign-off's single-core minutes from above and stays under the 200 that let a 2-core machine land within CI's 120 minutes. Other work shared the machine during that run. The table gives each bench's wall time summed over its runs, from the run folders' file times. Every deck runs one ngspice thread. The loop and model benches run their block decks in a second process beside the main run (for the loop about 2.7 minutes a corner at tt, beside 16.6 minutes of loop deck).
+CI installs, builds and tests in about 2 minutes, builds the drawn core in under a minute, and then signs off every bench at every corner in parallel. In the run at commit 468b2aa on eight cores the whole of CI took 29 minutes and 150 minutes of CPU time (user and system, from `time`), which bounds the sign-off's single-core minutes from above and stays under the 200 that let a 2-core machine land within CI's 120 minutes. Other work shared the machine during that run. The table gives each bench's wall time summed over its runs, from the run folders' file times. Every deck runs one ngspice thread. The loop and model benches run their block decks in a second process beside the main run (for the loop at tt about 2.7 minutes beside 16.6 minutes of loop deck, from the run folder of the clean-clone run at commit 265bf6c).
 
 | Bench | Runs | Transistor ns a run | Wall minutes, all runs |
 |---|---|---|---|
