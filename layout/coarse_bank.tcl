@@ -38,15 +38,18 @@ set fet_x 2.3
 set fet_y 1.51
 set finger_pitch 0.48
 set gate_x {0.825 1.145}
+set outer_gate_x {0.14 0.46}
 set drain_x {1.56 1.84}
 set source_x {2.77 3.03}
 set stub_y {0.07 2.95}
+set plate_y {0.6 2.42}
+set drop_top 0.9
 
 # Unit cell, drawn for the tn side with x growing away from the centre. It
 # holds one MIM over its switch fingers and the substrate tap.
-proc unit_cell {name switch fingers} {
+proc unit_cell {name switch fingers gate} {
     global mim pitch_x pitch_y fet_x fet_y finger_pitch
-    global gate_x drain_x source_x stub_y
+    global drain_x source_x stub_y
     cellname create $name
     load $name
 
@@ -75,12 +78,20 @@ proc unit_cell {name switch fingers} {
     rect m1 0.91 0.07 1.14 2.38
     rect m1 3.46 0.07 3.69 2.38
     rect m1 0.91 0.07 3.69 0.28
-    rect m1 0.825 0.07 1.145 0.35
-    rect via1 0.855 0.07 1.115 0.33
+    rect m1 [lindex $gate 0] 0.07 1.145 0.35
+    rect via1 [expr {[lindex $gate 0] + 0.03}] 0.07 [expr {[lindex $gate 1] - 0.03}] 0.33
 
     # vertical lines
-    rect m2 [lindex $gate_x 0] [lindex $stub_y 0] [lindex $gate_x 1] [lindex $stub_y 1]
-    rect m2 [lindex $drain_x 0] [lindex $stub_y 0] [lindex $drain_x 1] [lindex $stub_y 1]
+    # The drain line spans only the drain contacts and the plates of a bit
+    # join on met3, since the full-height line doubled its coupling to the
+    # gate and source lines.
+    set drain_top [expr {$fet_y + ($fingers / 2.0 - 1) * $finger_pitch + 0.215}]
+    set drain_bottom [expr {$fet_y - ($fingers / 2.0 - 1) * $finger_pitch - 0.215}]
+    if {$fingers % 2 == 1} {
+        set drain_bottom [expr {$drain_bottom - $finger_pitch}]
+    }
+    rect m2 [lindex $gate 0] [lindex $stub_y 0] [lindex $gate 1] [lindex $stub_y 1]
+    rect m2 [lindex $drain_x 0] $drain_bottom [lindex $drain_x 1] $drain_top
     rect m2 [lindex $source_x 0] 0 [lindex $source_x 1] $pitch_y
     rect via2 1.56 1.37 1.84 1.65
 
@@ -94,8 +105,12 @@ proc unit_cell {name switch fingers} {
     rect m2 2.77 1.38 4.23 1.64
 }
 
-unit_cell coarse_unit $switch4 4
-unit_cell coarse_unit_short $switch3 3
+# Beside the channel the gate line stays inside the plate, clear of the
+# channel's plate lines. Everywhere else it runs outside the plate.
+unit_cell coarse_unit $switch4 4 $outer_gate_x
+unit_cell coarse_unit_short $switch3 3 $outer_gate_x
+unit_cell coarse_unit_inner $switch4 4 $gate_x
+unit_cell coarse_unit_inner_short $switch3 3 $gate_x
 
 # bank plan
 # Each bit is one block of units, graded outwards from the centre. A bus
@@ -148,8 +163,13 @@ for {set column 0} {$column < $columns} {incr column} {
         set bit [unit_bit $column $row]
         if {$bit < 0} {continue}
         set cell coarse_unit
+        set gate $outer_gate_x
+        if {$column == 0} {
+            set cell coarse_unit_inner
+            set gate $gate_x
+        }
         if {[lsearch $short_done $bit] < 0} {
-            set cell coarse_unit_short
+            append cell _short
             lappend short_done $bit
         }
         if {$row % 2 == 0} {
@@ -167,8 +187,9 @@ for {set column 0} {$column < $columns} {incr column} {
         if {$row < $rows - 1 && [unit_bit $column [expr {$row + 1}]] == $bit} {
             set y0 [expr {$y + [lindex $stub_y 1]}]
             set y1 [expr {$y + $pitch_y + [lindex $stub_y 0]}]
-            twin m2 [expr {$x + [lindex $gate_x 0]}] $y0 [expr {$x + [lindex $gate_x 1]}] $y1
-            twin m2 [expr {$x + [lindex $drain_x 0]}] $y0 [expr {$x + [lindex $drain_x 1]}] $y1
+            twin m2 [expr {$x + [lindex $gate 0]}] $y0 [expr {$x + [lindex $gate 1]}] $y1
+            twin m3 [expr {$x + [lindex $drain_x 0] - 0.01}] [expr {$y + [lindex $plate_y 1]}] \
+                [expr {$x + [lindex $drain_x 1] + 0.01}] [expr {$y + $pitch_y + [lindex $plate_y 0]}]
         }
 
         # lowest unit of a small bit to the channel
@@ -209,8 +230,8 @@ for {set column 1} {$column < $columns} {incr column} {
     set x [expr {$origin_x + $column * $pitch_x}]
     set bit [lindex $column_bits $column]
     set yc [control_y $bit]
-    twin m2 [expr {$x + [lindex $gate_x 0]}] [expr {$yc - 0.165}] [expr {$x + [lindex $gate_x 1]}] [lindex $stub_y 0]
-    twin via1 [expr {$x + 0.855}] [expr {$yc - 0.13}] [expr {$x + 1.115}] [expr {$yc + 0.13}]
+    twin m2 [expr {$x + [lindex $outer_gate_x 0]}] [expr {$yc - 0.165}] [expr {$x + [lindex $outer_gate_x 1]}] [lindex $stub_y 0]
+    twin via1 [expr {$x + [lindex $outer_gate_x 0] + 0.03}] [expr {$yc - 0.13}] [expr {$x + [lindex $outer_gate_x 1] - 0.03}] [expr {$yc + 0.13}]
     if {$column == 1} {
         set bottom [lindex $far_link_y 0]
     } elseif {$column == [dict get $divider_column $bit]} {
@@ -221,7 +242,7 @@ for {set column 1} {$column < $columns} {incr column} {
         set bottom [lindex $link_y 0]
         dict lappend link_reach $bit [expr {$x + 1.7}]
     }
-    twin m2 [expr {$x + [lindex $drain_x 0]}] $bottom [expr {$x + [lindex $drain_x 1]}] [lindex $stub_y 0]
+    twin m2 [expr {$x + [lindex $drain_x 0]}] $bottom [expr {$x + [lindex $drain_x 1]}] $drop_top
 }
 
 # column 1 to the block of bit 8
