@@ -8,15 +8,15 @@
 
 * unit MIMs
 * The kit model uses mult only in its mismatch term, so m= carries the count.
-xcapp tp ap sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42 m={units} mult={units} $ 4.9 fF a unit, sized so the LSB stays under 7 fine units at ss_hot and the range still reaches 3.12 GHz at ff_cold
-xcapn tn an sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42 m={units} mult={units} $ as xcapp
+xcapp tp ap sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26 m={units} mult={units} $ 4.0 fF a unit, which with the drawn unit's 0.6 fF from tank to plate gives the bank about 1316 fF of range, so the LSB stays under 7 fine units at ss_hot
+xcapn tn an sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26 m={units} mult={units} $ as xcapp
 
 * switches to ground
-* Every bit drops one 2 um finger from its four a unit. The divider's poly adds
+* Every bit drops one 2 um finger from its two a unit. The divider's poly adds
 * the same plate capacitance to each bit whatever its size, which would leave
 * each carry short by a fixed amount, and the missing finger takes it back out.
-xswp ap c vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m={4*units-1} ad=0.29 as=0.435 pd=2.29 ps=3.435 $ 2 um fingers with shared-diffusion areas, off capacitance near the MIM's so half of it switches
-xswn an c vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m={4*units-1} ad=0.29 as=0.435 pd=2.29 ps=3.435 $ as xswp
+xswp ap c vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m={2*units-1} ad=0.33 as=0.62 pd=2.33 ps=4.62 $ two 2 um fingers a unit on a shared drain, as drawn, which with the drawn node's 1.3 fF of wiring keeps the off state near 1130 fF a side and the on unit's Q at 48 (ss, 125 C)
+xswn an c vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m={2*units-1} ad=0.33 as=0.62 pd=2.33 ps=4.62 $ as xswp
 
 * off-state bias
 xuppp ap tp  vss sky130_fd_pr__res_high_po_0p35 l=20 $ about 21 k, as short as the 0.8 mA of the nine dividers allows, for a plate near one finger's off capacitance

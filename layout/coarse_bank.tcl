@@ -2,13 +2,15 @@
 
 # kit devices
 # The generator's MIM minimum is 2 um, below the rule's 1 um, so the unit's
-# 1.42 um is passed with its own minimum.
+# side is passed as its own minimum.
+set mim_side 1.26
+set fingers 2
 set mim [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
-    w 1.42 l 1.42 wmin 1.42 lmin 1.42]
-set switch4 [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
-    w 2 l 0.15 nf 4 guard 0 viasrc 0 viadrn 0]
-set switch3 [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
-    w 2 l 0.15 nf 3 guard 0 viasrc 0 viadrn 0]
+    w $mim_side l $mim_side wmin $mim_side lmin $mim_side]
+set switch_full [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
+    w 2 l 0.15 nf $fingers guard 0 viasrc 0 viadrn 0]
+set switch_short [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
+    w 2 l 0.15 nf [expr {$fingers - 1}] guard 0 viasrc 0 viadrn 0]
 set resistor [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
     l 20 guard 0]
 
@@ -42,8 +44,8 @@ set outer_gate_x {0.14 0.46}
 set drain_x {1.56 1.84}
 set source_x {2.77 3.03}
 set stub_y {0.07 2.95}
-set plate_y {0.6 2.42}
-set drop_top 0.9
+set plate_y [list [expr {$fet_y - $mim_side / 2 - 0.2}] [expr {$fet_y + $mim_side / 2 + 0.2}]]
+set drop_top 1.4
 
 # Unit cell, drawn for the tn side with x growing away from the centre. It
 # holds one MIM over its switch fingers and the substrate tap.
@@ -83,17 +85,15 @@ proc unit_cell {name switch fingers gate} {
 
     # vertical lines
     # The drain line spans only the drain contacts and the plates of a bit
-    # join on met3, since the full-height line doubled its coupling to the
-    # gate and source lines.
-    set drain_top [expr {$fet_y + ($fingers / 2.0 - 1) * $finger_pitch + 0.215}]
-    set drain_bottom [expr {$fet_y - ($fingers / 2.0 - 1) * $finger_pitch - 0.215}]
-    if {$fingers % 2 == 1} {
-        set drain_bottom [expr {$drain_bottom - $finger_pitch}]
-    }
+    # join on met3, since a full-height drain line couples to the gate and
+    # source lines beside it. The plate via sits on the upper drain contact.
+    set last [expr {$fingers % 2 == 1 ? $fingers : $fingers - 1}]
+    set drain_top [expr {$fet_y + ($fingers / 2.0 - 1) * $finger_pitch}]
+    set drain_bottom [expr {$fet_y + ($fingers / 2.0 - $last) * $finger_pitch}]
     rect m2 [lindex $gate 0] [lindex $stub_y 0] [lindex $gate 1] [lindex $stub_y 1]
-    rect m2 [lindex $drain_x 0] $drain_bottom [lindex $drain_x 1] $drain_top
+    rect m2 [lindex $drain_x 0] [expr {$drain_bottom - 0.215}] [lindex $drain_x 1] [expr {$drain_top + 0.215}]
     rect m2 [lindex $source_x 0] 0 [lindex $source_x 1] $pitch_y
-    rect via2 1.56 1.37 1.84 1.65
+    rect via2 1.56 [expr {$drain_top - 0.14}] 1.84 [expr {$drain_top + 0.14}]
 
     # substrate tap
     rect psd 3.9 0.6 4.24 2.42
@@ -107,10 +107,11 @@ proc unit_cell {name switch fingers gate} {
 
 # Beside the channel the gate line stays inside the plate, clear of the
 # channel's plate lines. Everywhere else it runs outside the plate.
-unit_cell coarse_unit $switch4 4 $outer_gate_x
-unit_cell coarse_unit_short $switch3 3 $outer_gate_x
-unit_cell coarse_unit_inner $switch4 4 $gate_x
-unit_cell coarse_unit_inner_short $switch3 3 $gate_x
+set short_fingers [expr {$fingers - 1}]
+unit_cell coarse_unit $switch_full $fingers $outer_gate_x
+unit_cell coarse_unit_short $switch_short $short_fingers $outer_gate_x
+unit_cell coarse_unit_inner $switch_full $fingers $gate_x
+unit_cell coarse_unit_inner_short $switch_short $short_fingers $gate_x
 
 # bank plan
 # Each bit is one block of units, graded outwards from the centre. A bus
@@ -199,7 +200,7 @@ for {set column 0} {$column < $columns} {incr column} {
             rect m1 [expr {$xc - 0.16}] $jumper_y [expr {$x + 0.85}] [expr {$jumper_y + 0.28}]
             rect m1 [expr {-$x - 0.85}] $jumper_y [expr {$xc + 0.16}] [expr {$jumper_y + 0.28}]
             rect via1 [expr {$xc - 0.13}] [expr {$jumper_y + 0.01}] [expr {$xc + 0.13}] [expr {$jumper_y + 0.27}]
-            twin m3 [expr {$xa - 0.2}] [expr {$y + 1.3}] [expr {$x + 0.65}] [expr {$y + 1.72}]
+            twin m3 [expr {$xa - 0.2}] [expr {$y + 1.3}] [expr {$x + 1.0}] [expr {$y + 1.72}]
             twin via2 [expr {$xa - 0.14}] [expr {$y + 1.37}] [expr {$xa + 0.14}] [expr {$y + 1.65}]
             dict set control_top $bit [expr {$jumper_y + 0.31}]
             dict set plate_top $bit [expr {$y + 1.72}]
