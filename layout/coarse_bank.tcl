@@ -2,13 +2,15 @@
 
 # kit devices
 # The generator's MIM minimum is 2 um, below the rule's 1 um, so the unit's
-# 1.42 um is passed with its own minimum.
+# side is passed as its own minimum.
+set mim_side 1.26
+set fingers 2
 set mim [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
-    w 1.42 l 1.42 wmin 1.42 lmin 1.42]
-set switch4 [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
-    w 2 l 0.15 nf 4 guard 0 viasrc 0 viadrn 0]
-set switch3 [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
-    w 2 l 0.15 nf 3 guard 0 viasrc 0 viadrn 0]
+    w $mim_side l $mim_side wmin $mim_side lmin $mim_side]
+set switch_full [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
+    w 2 l 0.15 nf $fingers guard 0 viasrc 0 viadrn 0]
+set switch_short [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 \
+    w 2 l 0.15 nf [expr {$fingers - 1}] guard 0 viasrc 0 viadrn 0]
 set resistor [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
     l 20 guard 0]
 
@@ -38,15 +40,18 @@ set fet_x 2.3
 set fet_y 1.51
 set finger_pitch 0.48
 set gate_x {0.825 1.145}
+set outer_gate_x {0.14 0.46}
 set drain_x {1.56 1.84}
 set source_x {2.77 3.03}
 set stub_y {0.07 2.95}
+set plate_y [list [expr {$fet_y - $mim_side / 2 - 0.2}] [expr {$fet_y + $mim_side / 2 + 0.2}]]
+set drop_top 1.4
 
 # Unit cell, drawn for the tn side with x growing away from the centre. It
 # holds one MIM over its switch fingers and the substrate tap.
-proc unit_cell {name switch fingers} {
+proc unit_cell {name switch fingers gate} {
     global mim pitch_x pitch_y fet_x fet_y finger_pitch
-    global gate_x drain_x source_x stub_y
+    global drain_x source_x stub_y
     cellname create $name
     load $name
 
@@ -75,14 +80,20 @@ proc unit_cell {name switch fingers} {
     rect m1 0.91 0.07 1.14 2.38
     rect m1 3.46 0.07 3.69 2.38
     rect m1 0.91 0.07 3.69 0.28
-    rect m1 0.825 0.07 1.145 0.35
-    rect via1 0.855 0.07 1.115 0.33
+    rect m1 [lindex $gate 0] 0.07 1.145 0.35
+    rect via1 [expr {[lindex $gate 0] + 0.03}] 0.07 [expr {[lindex $gate 1] - 0.03}] 0.33
 
     # vertical lines
-    rect m2 [lindex $gate_x 0] [lindex $stub_y 0] [lindex $gate_x 1] [lindex $stub_y 1]
-    rect m2 [lindex $drain_x 0] [lindex $stub_y 0] [lindex $drain_x 1] [lindex $stub_y 1]
+    # The drain line spans only the drain contacts and the plates of a bit
+    # join on met3, since a full-height drain line couples to the gate and
+    # source lines beside it. The plate via sits on the upper drain contact.
+    set last [expr {$fingers % 2 == 1 ? $fingers : $fingers - 1}]
+    set drain_top [expr {$fet_y + ($fingers / 2.0 - 1) * $finger_pitch}]
+    set drain_bottom [expr {$fet_y + ($fingers / 2.0 - $last) * $finger_pitch}]
+    rect m2 [lindex $gate 0] [lindex $stub_y 0] [lindex $gate 1] [lindex $stub_y 1]
+    rect m2 [lindex $drain_x 0] [expr {$drain_bottom - 0.215}] [lindex $drain_x 1] [expr {$drain_top + 0.215}]
     rect m2 [lindex $source_x 0] 0 [lindex $source_x 1] $pitch_y
-    rect via2 1.56 1.37 1.84 1.65
+    rect via2 1.56 [expr {$drain_top - 0.14}] 1.84 [expr {$drain_top + 0.14}]
 
     # substrate tap
     rect psd 3.9 0.6 4.24 2.42
@@ -94,8 +105,13 @@ proc unit_cell {name switch fingers} {
     rect m2 2.77 1.38 4.23 1.64
 }
 
-unit_cell coarse_unit $switch4 4
-unit_cell coarse_unit_short $switch3 3
+# Beside the channel the gate line stays inside the plate, clear of the
+# channel's plate lines. Everywhere else it runs outside the plate.
+set short_fingers [expr {$fingers - 1}]
+unit_cell coarse_unit $switch_full $fingers $outer_gate_x
+unit_cell coarse_unit_short $switch_short $short_fingers $outer_gate_x
+unit_cell coarse_unit_inner $switch_full $fingers $gate_x
+unit_cell coarse_unit_inner_short $switch_short $short_fingers $gate_x
 
 # bank plan
 # Each bit is one block of units, graded outwards from the centre. A bus
@@ -148,8 +164,13 @@ for {set column 0} {$column < $columns} {incr column} {
         set bit [unit_bit $column $row]
         if {$bit < 0} {continue}
         set cell coarse_unit
+        set gate $outer_gate_x
+        if {$column == 0} {
+            set cell coarse_unit_inner
+            set gate $gate_x
+        }
         if {[lsearch $short_done $bit] < 0} {
-            set cell coarse_unit_short
+            append cell _short
             lappend short_done $bit
         }
         if {$row % 2 == 0} {
@@ -167,8 +188,9 @@ for {set column 0} {$column < $columns} {incr column} {
         if {$row < $rows - 1 && [unit_bit $column [expr {$row + 1}]] == $bit} {
             set y0 [expr {$y + [lindex $stub_y 1]}]
             set y1 [expr {$y + $pitch_y + [lindex $stub_y 0]}]
-            twin m2 [expr {$x + [lindex $gate_x 0]}] $y0 [expr {$x + [lindex $gate_x 1]}] $y1
-            twin m2 [expr {$x + [lindex $drain_x 0]}] $y0 [expr {$x + [lindex $drain_x 1]}] $y1
+            twin m2 [expr {$x + [lindex $gate 0]}] $y0 [expr {$x + [lindex $gate 1]}] $y1
+            twin m3 [expr {$x + [lindex $drain_x 0] - 0.01}] [expr {$y + [lindex $plate_y 1]}] \
+                [expr {$x + [lindex $drain_x 1] + 0.01}] [expr {$y + $pitch_y + [lindex $plate_y 0]}]
         }
 
         # lowest unit of a small bit to the channel
@@ -178,7 +200,7 @@ for {set column 0} {$column < $columns} {incr column} {
             rect m1 [expr {$xc - 0.16}] $jumper_y [expr {$x + 0.85}] [expr {$jumper_y + 0.28}]
             rect m1 [expr {-$x - 0.85}] $jumper_y [expr {$xc + 0.16}] [expr {$jumper_y + 0.28}]
             rect via1 [expr {$xc - 0.13}] [expr {$jumper_y + 0.01}] [expr {$xc + 0.13}] [expr {$jumper_y + 0.27}]
-            twin m3 [expr {$xa - 0.2}] [expr {$y + 1.3}] [expr {$x + 0.65}] [expr {$y + 1.72}]
+            twin m3 [expr {$xa - 0.2}] [expr {$y + 1.3}] [expr {$x + 1.0}] [expr {$y + 1.72}]
             twin via2 [expr {$xa - 0.14}] [expr {$y + 1.37}] [expr {$xa + 0.14}] [expr {$y + 1.65}]
             dict set control_top $bit [expr {$jumper_y + 0.31}]
             dict set plate_top $bit [expr {$y + 1.72}]
@@ -209,8 +231,8 @@ for {set column 1} {$column < $columns} {incr column} {
     set x [expr {$origin_x + $column * $pitch_x}]
     set bit [lindex $column_bits $column]
     set yc [control_y $bit]
-    twin m2 [expr {$x + [lindex $gate_x 0]}] [expr {$yc - 0.165}] [expr {$x + [lindex $gate_x 1]}] [lindex $stub_y 0]
-    twin via1 [expr {$x + 0.855}] [expr {$yc - 0.13}] [expr {$x + 1.115}] [expr {$yc + 0.13}]
+    twin m2 [expr {$x + [lindex $outer_gate_x 0]}] [expr {$yc - 0.165}] [expr {$x + [lindex $outer_gate_x 1]}] [lindex $stub_y 0]
+    twin via1 [expr {$x + [lindex $outer_gate_x 0] + 0.03}] [expr {$yc - 0.13}] [expr {$x + [lindex $outer_gate_x 1] - 0.03}] [expr {$yc + 0.13}]
     if {$column == 1} {
         set bottom [lindex $far_link_y 0]
     } elseif {$column == [dict get $divider_column $bit]} {
@@ -221,7 +243,7 @@ for {set column 1} {$column < $columns} {incr column} {
         set bottom [lindex $link_y 0]
         dict lappend link_reach $bit [expr {$x + 1.7}]
     }
-    twin m2 [expr {$x + [lindex $drain_x 0]}] $bottom [expr {$x + [lindex $drain_x 1]}] [lindex $stub_y 0]
+    twin m2 [expr {$x + [lindex $drain_x 0]}] $bottom [expr {$x + [lindex $drain_x 1]}] $drop_top
 }
 
 # column 1 to the block of bit 8
