@@ -13,7 +13,7 @@ from txpll import dco, detector, divider, lockcheck, pd, settling
 from txpll.measure import MeasurementError, crossings, frequency
 from txpll.model import replay, spectra
 from txpll.model.loop import RETIME_DELAY, LoopParameters
-from txpll.spice import KIT_CELLS, ROOT, Corner, SimulationError, read_table, run
+from txpll.spice import KIT_CELLS, ROOT, Corner, SimulationError, net_node, read_table, run
 
 REFERENCE = 100e6
 TARGET = 3.2e9
@@ -126,15 +126,17 @@ def start_conditions(vdd, coarse=None, count=None):
     return "\n".join(lines) + "\n"
 
 
-def enable_edge(vdd):
+def enable_edge(corner):
     """The DCO's start-up bypass as it stands just after the enable edge.
 
     The deck starts with the enable high, from the operating point, so the
     one-shot that holds the tail-gate filter's bypass for the first 85 ns is
     set by hand. It carries away the charge that the tank's first swings pump
     onto the tail gate; without it the tail gate recovers through its filter
-    alone, and the deck's frequency crept for some 300 ns at ss_cold."""
-    return f".ic v(xcore.xpair.armed)={vdd}\n"
+    alone, and the deck's frequency crept for some 300 ns at ss_cold. The node
+    is looked up by its net, since a drawn core names it flat (xpair_armed)."""
+    text = "\n".join([corner.netlist.read_text(), dco.DCO_CORE.read_text(), tank()])
+    return f".ic v({net_node(text, 'xcore.xpair.armed')})={corner.vdd}\n"
 
 
 def oscillator_deck(corner, coarse, count, stop):
@@ -413,7 +415,7 @@ def loop_deck(corner, coarse, preset_word, first_edge, stop, release=True, step_
 {restart(corner.vdd)}
 {logic(coarse, preset_word, release, start_fine)}
 {start_conditions(corner.vdd, coarse, preset_word >> 7)}
-{enable_edge(corner.vdd)}
+{enable_edge(corner)}
 * fine code probe, not part of the loop
 bcount fine_count 0 v=({fine})/{corner.vdd}
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from txpll import dco
+from txpll import dco, spice
 from txpll.spice import SimulationError, kit_mosfets, net_node, read_table
 from txpll.stress import terminal_sets, touching
 
@@ -225,7 +225,7 @@ def deck_terminals(tmp_path, cells):
 
 
 def test_drawn_core_gives_the_schematic_count(tmp_path):
-    deck, columns, terminals = deck_terminals(tmp_path, circuits_text() + drawn_pair() + drawn_fine_bank())
+    deck, columns, terminals = deck_terminals(tmp_path, drawn_pair() + drawn_fine_bank() + circuits_text())
     core = {path: nodes for path, nodes in terminals.items() if path.startswith("xcore.")}
     assert len(core) == 60 + 48 + 2 * 9 + 2 * 16
     assert len(terminal_sets(core)) == dco_range.CORE_TANK_DEVICES == 53
@@ -246,13 +246,13 @@ def test_missing_tank_devices_fail(tmp_path):
         deck_terminals(tmp_path, text)
     pair = drawn_pair().replace("tail tgate vss", "sink tgate vss").replace("vss tgate tail", "vss tgate sink")
     with pytest.raises(SimulationError, match="52 tank devices"):
-        deck_terminals(tmp_path, circuits_text() + pair)
+        deck_terminals(tmp_path, pair + circuits_text())
 
 
 def test_missing_switch_node_fails(tmp_path):
     bank = drawn_fine_bank().replace("xunit7_ap", "xunit7_bp")
     with pytest.raises(SimulationError, match="xunit7"):
-        deck_terminals(tmp_path, circuits_text() + bank)
+        deck_terminals(tmp_path, bank + circuits_text())
 
 
 def test_deck_writes_the_summed_tail_current(tmp_path):
@@ -263,3 +263,36 @@ def test_deck_writes_the_summed_tail_current(tmp_path):
     assert written == ["v(tp)", "v(tn)", "tail_current"] + [f"v({node})" for node in columns[3:]]
     assert lines.index("let tail_current = @m.xcore.xpair.xtail.msky130_fd_pr__nfet_01v8[id]") < lines.index(
         next(line for line in lines if line.startswith("wrdata")))
+
+
+# The drawn core in the cells' netlist, ahead of the schematic's wrapper
+
+DRAWN_CORE = f"""
+.subckt dco_core tp tn vdd vss ibias en c0 c1 f0 f1
+X0 xpair_armed xpair_timing vss sky130_fd_pr__res_high_po_0p35 l=120
+X1 xcoarse_xbit1_ap c1 vss vss {NFET} w=2 l=0.15 m=2
+X2 tp xcoarse_xbit1_ap {MIM} l=1.26 w=1.26 m=2
+.ends dco_core
+"""
+
+
+def test_first_definition_of_a_subcircuit_wins():
+    text = DRAWN_CORE + (ROOT / "circuits/dco_core.spice").read_text() + "xcore tp tn vdd vss ib en c0 c1 f0 f1 dco_core\n"
+    assert net_node(text, "xcore.xpair.armed") == "xcore.xpair_armed"
+    assert net_node(text, "xcore.xcoarse.xbit1.ap") == "xcore.xcoarse_xbit1_ap"
+    assert list(kit_mosfets(text, "xcore")) == ["xcore.x1"]
+
+
+def test_drawn_core_stands_in_for_each_bank():
+    parts = spice.drawn_parts(DRAWN_CORE, 1.8).splitlines()
+    assert parts[0] == ".subckt coarse_bank tp tn vss c0 c1"
+    assert parts[2] == "xcore tp tn supply vss vss vss c0 c1 vss vss dco_core"
+    assert parts[4] == ".subckt fine_bank tp tn vss f0 f1"
+    assert parts[6] == "xcore tp tn supply vss vss vss vss vss f0 f1 dco_core"
+    assert "vsupply supply vss 1.8" in parts
+
+
+def test_schematic_cells_get_no_stand_ins():
+    assert spice.drawn_parts(SCHEMATIC, 1.8) == ""
+    assert spice.drawn_parts(DRAWN_CORE + ".subckt fine_bank tp tn vss f0 f1\n.ends\n", 1.8).count(".subckt") == 1
+

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from txpll.spice import SimulationError
+from txpll.spice import Corner, SimulationError
 
 spec = importlib.util.spec_from_file_location(
     "loop_bench", Path(__file__).resolve().parent.parent / "benches/loop.py")
@@ -85,3 +85,12 @@ def test_reference_from_edges_starts_each_rise_there():
 def test_reference_edges_out_of_order_fail(edges):
     with pytest.raises(SimulationError):
         bench.reference(1.8, None, edges=edges)
+
+
+def test_loop_deck_sets_the_drawn_one_shot(tmp_path):
+    ports = " ".join([f"c{k}" for k in range(9)] + [f"f{j}" for j in range(16)])
+    cells = tmp_path / "cells.spice"
+    cells.write_text(f".subckt dco_core tp tn vdd vss ibias en {ports}\n"
+                     "X0 xpair_armed xpair_timing vss sky130_fd_pr__res_high_po_0p35 l=120\n.ends dco_core\n")
+    corner = Corner("tt", tmp_path / "header.spice", cells, tmp_path, 1.8, 27, 11, "")
+    assert bench.enable_edge(corner) == ".ic v(xcore.xpair_armed)=1.8\n"

@@ -47,7 +47,8 @@ class Corner:
     def includes(self, *extra):
         lines = [f".include {self.header}", f".include {self.netlist}"]
         lines += [f".include {ROOT / name}" for name in extra]
-        return "\n".join(lines)
+        parts = drawn_parts(self.netlist.read_text(), self.vdd) if self.netlist.exists() else ""
+        return "\n".join(lines + ([parts] if parts else []))
 
 
 ERROR_PATTERNS = (
@@ -145,16 +146,23 @@ KIT_MOSFET = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
 
 
 def subcircuits(text):
-    """Ports, instance statements and nets of every .subckt, and of the top level under ''."""
+    """Ports, instance statements and nets of every .subckt, and of the top level under ''.
+
+    ngspice keeps the first definition of a name and skips the rest, so a
+    drawn dco_core ahead of the schematic's wrapper is the one read here too."""
     bodies = {"": ([], [], set())}
     current = ""
     for statement in _statements(text):
         word = statement.split()
         if word[0] == ".subckt":
-            current = word[1]
+            current = word[1] if word[1] not in bodies else None
+            if current is None:
+                continue
             bodies[current] = ([token for token in word[2:] if "=" not in token], [], set())
         elif word[0] == ".ends":
             current = ""
+        elif current is None:
+            continue
         elif word[0][0] == "x":
             bodies[current][1].append(word)
             bodies[current][2].update(_nodes_and_master(word)[0])
@@ -243,3 +251,38 @@ def kit_mosfets(text, root):
 
     expand(mapping, prefix, body)
     return found
+
+
+# Bank subcircuits from a drawn core
+
+PART_CONTROLS = {"coarse_bank": "c", "fine_bank": "f"}
+
+
+def carries_core(netlist_text):
+    """True when the cells' netlist holds the drawn core itself."""
+    return re.search(r"^\s*\.subckt\s+dco_core\s", netlist_text, re.I | re.M) is not None
+
+
+def drawn_parts(netlist_text, vdd):
+    """Stand-ins for the banks of a drawn core, for decks that place a bank alone.
+
+    A flat extraction holds no coarse_bank or fine_bank, so each stand-in is
+    the whole drawn core with the pair disabled and the other bank's lines
+    low. The pair's and the other bank's capacitance then adds a constant to
+    every pattern, which the tank fit takes into its fixed capacitance."""
+    if not carries_core(netlist_text):
+        return ""
+    bodies = subcircuits(netlist_text)
+    ports = bodies["dco_core"][0]
+    lines = []
+    for part, control in PART_CONTROLS.items():
+        if part in bodies:
+            continue
+        own = [port for port in ports if re.fullmatch(control + r"\d+", port)]
+        kept = {"tp", "tn", "vss", *own}
+        nodes = ["supply" if port == "vdd" else port if port in kept else "vss" for port in ports]
+        lines += [f".subckt {part} tp tn vss {' '.join(own)}",
+                  f"vsupply supply vss {vdd}",
+                  f"xcore {' '.join(nodes)} dco_core",
+                  f".ends {part}"]
+    return "\n".join(lines)
