@@ -87,7 +87,7 @@ def test_decks_add_the_tail_fingers_found_by_their_nets(tmp_path):
     pair = "\n".join([".subckt dco_pair tp tn vdd vss ibias en", *fingers,
                       "X4 tail tn tp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15",
                       "X5 tn tp tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15", ".ends dco_pair", ""])
-    start, final = decks(tmp_path, circuits_text() + pair)
+    start, final = decks(tmp_path, pair + circuits_text())
     sums = [line for line in final.splitlines() if line.startswith("let final_dco_tail")]
     assert sums == ["let final_dco_tail = @m.xcore.xpair.x0.msky130_fd_pr__nfet_01v8[id]"] + [
         f"let final_dco_tail = final_dco_tail + @m.xcore.xpair.x{n}.msky130_fd_pr__nfet_01v8[id]" for n in (1, 2, 3)]

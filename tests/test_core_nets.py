@@ -296,3 +296,14 @@ def test_schematic_cells_get_no_stand_ins():
     assert spice.drawn_parts(SCHEMATIC, 1.8) == ""
     assert spice.drawn_parts(DRAWN_CORE + ".subckt fine_bank tp tn vss f0 f1\n.ends\n", 1.8).count(".subckt") == 1
 
+
+
+def test_includes_bring_the_stand_ins_from_a_file(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(DRAWN_CORE)
+    corner = spice.Corner("tt", tmp_path / "header.spice", cells, tmp_path / "run", 1.8, 27, 11, "")
+    lines = corner.includes("circuits/dco_core.spice").splitlines()
+    assert lines[-1] == f".include {tmp_path / 'run' / spice.DRAWN_PARTS}"
+    assert ".subckt fine_bank" in (tmp_path / "run" / spice.DRAWN_PARTS).read_text()
+    cells.write_text(SCHEMATIC)
+    assert len(corner.includes().splitlines()) == 2

@@ -47,8 +47,16 @@ class Corner:
     def includes(self, *extra):
         lines = [f".include {self.header}", f".include {self.netlist}"]
         lines += [f".include {ROOT / name}" for name in extra]
+
+        # Bank stand-ins go in a file of their own, because the benches that
+        # count devices read the deck's text with the last definition winning,
+        # and the schematic's wrapper and the stand-ins would then place each other.
         parts = drawn_parts(self.netlist.read_text(), self.vdd) if self.netlist.exists() else ""
-        return "\n".join(lines + ([parts] if parts else []))
+        if parts:
+            self.folder.mkdir(parents=True, exist_ok=True)
+            (self.folder / DRAWN_PARTS).write_text(parts + "\n")
+            lines.append(f".include {self.folder / DRAWN_PARTS}")
+        return "\n".join(lines)
 
 
 ERROR_PATTERNS = (
@@ -256,6 +264,7 @@ def kit_mosfets(text, root):
 # Bank subcircuits from a drawn core
 
 PART_CONTROLS = {"coarse_bank": "c", "fine_bank": "f"}
+DRAWN_PARTS = "drawn_parts.spice"
 
 
 def carries_core(netlist_text):
