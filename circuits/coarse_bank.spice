@@ -24,8 +24,6 @@ xlowp ap vss vss sky130_fd_pr__res_high_po_0p35 l=20 $ equal to xuppp for vdd/2
 xuppn an tn  vss sky130_fd_pr__res_high_po_0p35 l=20 $ as xuppp
 xlown an vss vss sky130_fd_pr__res_high_po_0p35 l=20 $ as xlowp
 
-cwirep ap vss {0.3f*units} $ wire, per tiled unit
-cwiren an vss {0.3f*units} $ wire, per tiled unit
 .ends coarse_cell
 
 .subckt coarse_bank tp tn vss c0 c1 c2 c3 c4 c5 c6 c7 c8

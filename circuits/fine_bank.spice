@@ -12,8 +12,6 @@ xuppp ap tp  vss sky130_fd_pr__res_high_po_0p35 l=100 $ about 100 k, long since 
 xlowp ap vss vss sky130_fd_pr__res_high_po_0p35 l=100 $ equal to xuppp for vdd/2
 xuppn an tn  vss sky130_fd_pr__res_high_po_0p35 l=100 $ as xuppp
 xlown an vss vss sky130_fd_pr__res_high_po_0p35 l=100 $ as xlowp
-cwirep ap vss 0.3f $ wire
-cwiren an vss 0.3f $ wire
 .ends fine_cell
 
 .subckt fine_bank tp tn vss f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15
@@ -29,8 +27,6 @@ xshuntp xp vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 m=212 mult=212 $ about 1
 xshuntn xn vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 m=212 mult=212 $ as xshuntp
 xinnerp xp tp vss sky130_fd_pr__res_high_po_0p35 l=50 $ about 51 k, carries vdd to the inner node; its plate is lost in the shunt
 xinnern xn tn vss sky130_fd_pr__res_high_po_0p35 l=50 $ as xinnerp
-cxp xp vss 5f $ wire
-cxn xn vss 5f $ wire
 
 * units
 xunit0  tp tn xp xn vss f0  fine_cell
