@@ -42,7 +42,7 @@ proc via {type x y} {
 # allows 1 um.
 set cap_unit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 1.42 l 1.42]
 set cap_shunt [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 1.45 l 1.45]
-set cap_couple [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 23.3 l 23.3]
+set cap_couple [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 22.66 l 22.66]
 set switch [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 2 l 0.15 guard 0]
 set res_unit [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w 0.35 l 12.5 nx 16 guard 0]
 set res_inner [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w 0.35 l 12.5 nx 4 guard 0]
@@ -135,8 +135,13 @@ for {set r 0} {$r < 4} {incr r} {
     }
 
     # row lines
-    set tp_end [expr {$bx + 3 * $tile_w + [seg 0] + 0.25}]
-    rect m2 4.39 [expr {$oy + 12.0}] $tp_end [expr {$oy + 12.4}]
+    # The tank line runs on past the last column to a dummy tank end, where
+    # no tile needs it. Every unit's switch node then sees the same tank
+    # wiring, which keeps the outer column's step equal to the others.
+    set dummy_x [expr {$bx + 4 * $tile_w + [seg 0]}]
+    rect m2 4.39 [expr {$oy + 12.0}] [expr {$dummy_x + 0.25}] [expr {$oy + 12.4}]
+    rect m1 [expr {$dummy_x - 0.125}] [expr {$oy + 12.0}] [expr {$dummy_x + 0.125}] [expr {$oy + 14.9}]
+    via via1 $dummy_x [expr {$oy + 12.2}]
     via via2 4.64 [expr {$oy + 12.2}]
     via via3 4.64 [expr {$oy + 12.2}]
     via via4 4.84 [expr {$oy + 12.2}]
@@ -190,9 +195,9 @@ rect m3 $strap_x 0.2 [expr {$strap_x + 1.0}] [expr {$by + 3 * $tile_h + 19.0}]
 via via2 [expr {$strap_x + 0.5}] 0.45
 
 # coupling capacitor
-place $cap_couple "" 22.08 [expr {$by + 98.65}]
+place $cap_couple "" 22.40 [expr {$by + 98.65}]
 rect m4 34.16 [expr {$by + 86.3}] 36.0 [expr {$by + 110.4}]
-rect m4 3.9 [expr {$by + 87.3}] 10.2 [expr {$by + 110.0}]
+rect m4 3.9 [expr {$by + 87.3}] 10.8 [expr {$by + 110.0}]
 for {set k 0} {$k < 13} {incr k} {
     set y [expr {$by + 88.09 + 1.6 * $k}]
     rect via4 4.25 $y 5.43 [expr {$y + 1.18}]
