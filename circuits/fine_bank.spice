@@ -2,7 +2,9 @@
 
 * Bias leg of a fine unit, about 100 k in the eight 12.5 um segments that
 * are drawn. Written whole, the model would lump half the body's capacitance
-* on the switch node, about four times what the drawn leg puts there.
+* on the switch node, about four times what the drawn leg puts there. Note
+* that the switch node sees the rest of the leg through its resistance, so
+* the step falls with the poly's sheet resistance, most at ff_cold.
 .subckt fine_leg a b vss
 xseg1 a  n1 vss sky130_fd_pr__res_high_po_0p35 l=12.5
 xseg2 n1 n2 vss sky130_fd_pr__res_high_po_0p35 l=12.5
@@ -50,10 +52,10 @@ cplaten an xn 0.55f $ wire, as cplatep
 
 * divider
 * A unit seen through the divider moves the tank by the square of its ratio,
-* about a quarter here. We build the shunt from bank units and the coupling
+* about a fifth here. We build the shunt from bank units and the coupling
 * capacitor as one plate, so at the high-capacitance corner the ratio falls
 * while the unit step rises, and the two partly cancel.
-xcoupp tp xp sky130_fd_pr__cap_mim_m3_1 w=22.66 l=22.66 $ about 1.04 pF, sized with the drawn wiring below for a largest step near 0.478 MHz at ss_hot; 23.3 gave 0.507 MHz
+xcoupp tp xp sky130_fd_pr__cap_mim_m3_1 w=22.66 l=22.66 $ about 1.04 pF, for a largest step of 0.478 MHz at ss_hot with the drawn wiring below (23.3 gave 0.507 MHz)
 xcoupn tn xn sky130_fd_pr__cap_mim_m3_1 w=22.66 l=22.66 $ as xcoupp
 xshuntp xp vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 m=212 mult=212 $ about 1.1 pF, keeps the 16 units within 4 % of the inner node
 xshuntn xn vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 m=212 mult=212 $ as xshuntp
@@ -61,8 +63,8 @@ xinnerp xp tp vss sky130_fd_pr__res_high_po_0p35 l=50 $ about 51 k, carries vdd 
 xinnern xn tn vss sky130_fd_pr__res_high_po_0p35 l=50 $ as xinnerp
 cxp xp vss 160f $ wire, extracted, mostly the shunt plates' fringe and the inner-node strips
 cxn xn vss 160f $ wire, as cxp
-cxtp tp xp 57f $ wire, extracted, beside the coupling capacitor
-cxtn tn xn 57f $ wire, as cxtp
+cxtp tp xp 54f $ wire, extracted, beside the coupling capacitor
+cxtn tn xn 54f $ wire, as cxtp
 ctp tp vss 57f $ wire, extracted, the tank lines over the tiles
 ctn tn vss 57f $ wire, as ctp
 
