@@ -1,41 +1,22 @@
 * Fine capacitor bank of the LC DCO, sixteen equal units behind a MIM divider
 
-* Bias leg of a fine unit, about 100 k in the eight 12.5 um segments that
-* are drawn. Written whole, the model would lump half the body's capacitance
-* on the switch node, about four times what the drawn leg puts there. Note
-* that the switch node sees the rest of the leg through its resistance, so
-* the step falls with the poly's sheet resistance, most at ff_cold.
+* Bias leg of a fine unit, about 100 k in the two 8.75 um segments that are
+* drawn. The switch node sees the leg's poly capacitance through its
+* resistance, and less of it as the sheet resistance rises. We draw the leg
+* in the 2 k per square poly, whose short body holds the step's spread over
+* the corners near that of the lumped switch.
 .subckt fine_leg a b vss
-xseg1 a  n1 vss sky130_fd_pr__res_high_po_0p35 l=12.5
-xseg2 n1 n2 vss sky130_fd_pr__res_high_po_0p35 l=12.5
-xseg3 n2 n3 vss sky130_fd_pr__res_high_po_0p35 l=12.5
-xseg4 n3 n4 vss sky130_fd_pr__res_high_po_0p35 l=12.5
-xseg5 n4 n5 vss sky130_fd_pr__res_high_po_0p35 l=12.5
-xseg6 n5 n6 vss sky130_fd_pr__res_high_po_0p35 l=12.5
-xseg7 n6 n7 vss sky130_fd_pr__res_high_po_0p35 l=12.5
-xseg8 n7 b  vss sky130_fd_pr__res_high_po_0p35 l=12.5
-cn1 n1 vss 0.7f $ wire, each joint's jumper as extracted
-cn2 n2 vss 0.7f $ wire
-cn3 n3 vss 0.7f $ wire
-cn4 n4 vss 0.7f $ wire
-cn5 n5 vss 0.7f $ wire
-cn6 n6 vss 0.7f $ wire
-cn7 n7 vss 0.7f $ wire
-cj13 n1 n3 0.3f $ wire, jumpers side by side
-cj24 n2 n4 0.3f $ wire
-cj35 n3 n5 0.3f $ wire
-cj46 n4 n6 0.3f $ wire
-cj57 n5 n7 0.3f $ wire
-cja a n2 0.32f $ wire
-cjb b n6 0.3f $ wire
+xseg1 a  n1 vss sky130_fd_pr__res_xhigh_po_0p35 l=12.5
+xseg2 n1 b  vss sky130_fd_pr__res_xhigh_po_0p35 l=12.5
+cn1 n1 vss 0.7f $ wire, the joint's jumper as extracted
 .ends fine_leg
 
 * One fine unit
 .subckt fine_cell tp tn xp xn vss f
-xcapp xp ap sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42 $ about 5 fF, a little larger than the coarse unit
-xcapn xn an sky130_fd_pr__cap_mim_m3_1 w=1.42 l=1.42 $ as xcapp
-xswp ap f vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one 2 um finger, about 2.4 fF of step at the inner node; its loss is diluted by the divider. Junctions as drawn
-xswn an f vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xswp
+xcapp xp ap sky130_fd_pr__cap_mim_m3_1 w=1.28 l=1.28 $ about 5 fF, a little larger than the coarse unit
+xcapn xn an sky130_fd_pr__cap_mim_m3_1 w=1.28 l=1.28 $ as xcapp
+xswp ap f vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one 4 um finger, about 2.4 fF of step at the inner node; its loss is diluted by the divider. Junctions as drawn
+xswn an f vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xswp
 xuppp ap tp  vss fine_leg $ long, since an on unit puts it across the tank
 xlowp ap vss vss fine_leg $ equal to xuppp for vdd/2
 xuppn an tn  vss fine_leg $ as xuppp
@@ -55,8 +36,8 @@ cplaten an xn 0.55f $ wire, as cplatep
 * about a fifth here. We build the shunt from bank units and the coupling
 * capacitor as one plate, so at the high-capacitance corner the ratio falls
 * while the unit step rises, and the two partly cancel.
-xcoupp tp xp sky130_fd_pr__cap_mim_m3_1 w=22.66 l=22.66 $ about 1.04 pF, for a largest step of 0.478 MHz at ss_hot with the drawn wiring below (23.3 gave 0.507 MHz)
-xcoupn tn xn sky130_fd_pr__cap_mim_m3_1 w=22.66 l=22.66 $ as xcoupp
+xcoupp tp xp sky130_fd_pr__cap_mim_m3_1 w=22.55 l=22.55 $ about 1.04 pF, for a largest step of 0.478 MHz at ss_hot with the drawn wiring below (23.3 gave 0.507 MHz)
+xcoupn tn xn sky130_fd_pr__cap_mim_m3_1 w=22.55 l=22.55 $ as xcoupp
 xshuntp xp vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 m=212 mult=212 $ about 1.1 pF, keeps the 16 units within 4 % of the inner node
 xshuntn xn vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 m=212 mult=212 $ as xshuntp
 xinnerp xp tp vss sky130_fd_pr__res_high_po_0p35 l=50 $ about 51 k, carries vdd to the inner node; its plate is lost in the shunt

@@ -38,13 +38,13 @@ proc via {type x y} {
 
 # devices
 # gencell_makecell draws without the kit's parameter check, whose 2 um floor
-# on MIM sides would redraw the 1.42 and 1.45 um units at 2 um. The rule deck
+# on MIM sides would redraw the 1.28 and 1.45 um units at 2 um. The rule deck
 # allows 1 um.
-set cap_unit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 1.42 l 1.42]
+set cap_unit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 1.28 l 1.28]
 set cap_shunt [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 1.45 l 1.45]
-set cap_couple [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 22.66 l 22.66]
-set switch [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 2 l 0.15 guard 0]
-set res_unit [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w 0.35 l 12.5 nx 16 guard 0]
+set cap_couple [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 22.55 l 22.55]
+set switch [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 4 l 0.15 guard 0]
+set res_unit [magic::gencell_makecell sky130::sky130_fd_pr__res_xhigh_po_0p35 w 0.35 l 12.5 nx 4 guard 0]
 set res_inner [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w 0.35 l 12.5 nx 4 guard 0]
 
 # floorplan
@@ -78,7 +78,7 @@ proc fslot {c} { return [expr {19.15 + 0.55 * $c}] }
 set shunt_rows {0 1 2 3 5}
 
 # unit resistor segments and pads, tile-local
-proc seg {k} { return [expr {0.54 + 0.83 * $k}] }
+proc seg {k} { return [expr {5.52 + 0.83 * $k}] }
 set pad_top {14.825 16.93}
 set pad_bot {0.33 2.435}
 
@@ -97,11 +97,9 @@ for {set r 0} {$r < 4} {incr r} {
         place $res_unit "" [expr {$ox + 6.765}] [expr {$oy + 8.63}]
 
         # series jumpers
-        foreach k {1 3 5 7 9 11 13} {
-            rect m1 [expr {$ox + [seg $k] - 0.125}] [expr {$oy + [lindex $pad_top 0]}] \
-                [expr {$ox + [seg [expr {$k + 1}]] + 0.125}] [expr {$oy + [lindex $pad_top 1]}]
-        }
-        foreach k {0 2 4 6 8 10 12 14} {
+        rect m1 [expr {$ox + [seg 1] - 0.125}] [expr {$oy + [lindex $pad_top 0]}] \
+            [expr {$ox + [seg 2] + 0.125}] [expr {$oy + [lindex $pad_top 1]}]
+        foreach k {0 2} {
             rect m1 [expr {$ox + [seg $k] - 0.125}] [expr {$oy + [lindex $pad_bot 0]}] \
                 [expr {$ox + [seg [expr {$k + 1}]] + 0.125}] [expr {$oy + [lindex $pad_bot 1]}]
         }
@@ -113,12 +111,12 @@ for {set r 0} {$r < 4} {incr r} {
         # switch
         place $switch 90 [expr {$ox + 6.765}] [expr {$oy + 17.95}]
         rect m1 [expr {$ox + 6.6}] [expr {$oy + 16.9}] [expr {$ox + 6.93}] [expr {$oy + 17.7}]
-        rect m1 [expr {$ox + 5.05}] [expr {$oy + 17.805}] [expr {$ox + 5.605}] [expr {$oy + 18.095}]
+        rect m1 [expr {$ox + 4.05}] [expr {$oy + 17.805}] [expr {$ox + 4.605}] [expr {$oy + 18.095}]
         rect m1 [expr {$ox + 6.0}] [expr {$oy + 18.1}] [expr {$ox + 6.4}] [expr {$oy + 18.89}]
         via via1 [expr {$ox + 6.2}] [expr {$oy + 18.7}]
         set fy [expr {[fslot $c] + 0.15}]
-        rect m1 [expr {$ox + 7.92}] [expr {$oy + 17.78}] [expr {$ox + 8.24}] [expr {$oy + $fy + 0.19}]
-        via via1 [expr {$ox + 8.08}] [expr {$oy + $fy}]
+        rect m1 [expr {$ox + 8.925}] [expr {$oy + 17.805}] [expr {$ox + 9.245}] [expr {$oy + $fy + 0.19}]
+        via via1 [expr {$ox + 9.085}] [expr {$oy + $fy}]
 
         # switch node to the unit capacitor
         rect m1 [expr {$ox + 6.905}] [expr {$oy + 13.52}] [expr {$ox + 7.305}] [expr {$oy + 14.9}]
@@ -127,6 +125,7 @@ for {set r 0} {$r < 4} {incr r} {
         place $cap_unit "" [expr {$ox + 6.765}] [expr {$oy + 13.725}]
 
         # ground end and tap
+        rect m1 [expr {$ox + [seg 3] - 0.125}] [expr {$oy + 16.4}] [expr {$ox + 13.15}] [expr {$oy + [lindex $pad_top 1]}]
         rect m1 [expr {$ox + 12.83}] [expr {$oy + 16.9}] [expr {$ox + 13.15}] [expr {$oy + 18.91}]
         via via1 [expr {$ox + 12.99}] [expr {$oy + 18.7}]
         box values [nm [expr {$ox + 12.905}]] [nm [expr {$oy + 17.8}]] [nm [expr {$ox + 13.075}]] [nm [expr {$oy + 18.4}]]
@@ -138,7 +137,7 @@ for {set r 0} {$r < 4} {incr r} {
     # The tank line runs on past the last column to a dummy tank end, where
     # no tile needs it. Every unit's switch node then sees the same tank
     # wiring, which keeps the outer column's step equal to the others.
-    set dummy_x [expr {$bx + 4 * $tile_w + [seg 0]}]
+    set dummy_x [expr {$bx + 4 * $tile_w + 0.54}]
     rect m2 4.39 [expr {$oy + 12.0}] [expr {$dummy_x + 0.25}] [expr {$oy + 12.4}]
     rect m1 [expr {$dummy_x - 0.125}] [expr {$oy + 12.0}] [expr {$dummy_x + 0.125}] [expr {$oy + 14.9}]
     via via1 $dummy_x [expr {$oy + 12.2}]
