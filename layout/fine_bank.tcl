@@ -42,7 +42,7 @@ proc via {type x y} {
 # allows 1 um.
 set cap_unit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 1.28 l 1.28]
 set cap_shunt [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 1.45 l 1.45]
-set cap_couple [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 22.55 l 22.55]
+set cap_couple [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 22.53 l 22.53]
 set switch [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 4 l 0.15 guard 0]
 set res_unit [magic::gencell_makecell sky130::sky130_fd_pr__res_xhigh_po_0p35 w 0.35 l 12.5 nx 4 guard 0]
 set res_inner [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w 0.35 l 12.5 nx 4 guard 0]
