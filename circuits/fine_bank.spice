@@ -25,6 +25,8 @@ ctankp ap tp 0.54f $ wire, extracted, mostly the tank end beside the switch node
 ctankn an tn 0.54f $ wire, as ctankp
 cplatep ap xp 0.5f $ wire, extracted, the unit plate's fringe to the inner-node strips
 cplaten an xn 0.5f $ wire, as cplatep
+cgatep ap f 0.075f $ wire, extracted, the gate's band strap beside the switch node. Small, but the step moves about 0.7 % for each 0.1 fF here
+cgaten an f 0.075f $ wire, as cgatep
 cjupp jupp vss 0.93f $ wire, extracted, each leg joint's jumper and segment ends
 cjlowp jlowp vss 0.93f $ wire
 cjupn jupn vss 0.93f $ wire
