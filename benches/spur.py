@@ -15,7 +15,7 @@ from txpll.measure import MeasurementError, crossings
 from txpll.model.loop import centre_code, code_frequency
 from txpll.spice import KIT_CELLS, Corner, SimulationError, read_table, run
 from txpll.spur import cycle_frequencies, fm_line_dbc, reference_spur, zero_crossings
-from txpll.tank import COARSE_BITS, FINE_UNITS
+from txpll.tank import FINE_UNITS
 
 REFERENCE = 100e6
 TARGET = 3.2e9
@@ -41,9 +41,8 @@ def code_nodes(coarse):
 def logic_lines(low):
     """A kit flop toggling on ckv32 in place of the logic, onto fine line d{low}; the other lines held.
 
-    The flop's output goes through a kit delay gate because the flow gives
-    f_sel at least 0.5 ns after ckv32, and a bare flop would change inside
-    the retime flops' hold time at ff_cold."""
+    The flop's output goes through a kit delay gate, since the flow must give
+    f_sel at least 0.5 ns after ckv32, later than the retime flops' clock."""
     lines = ["xclock_a q4 vss vss vdd vdd ckv32_n sky130_fd_sc_hd__inv_2",
              "xclock_b ckv32_n vss vss vdd vdd ckv32_logic sky130_fd_sc_hd__inv_4",
              "xtoggle ckv32_logic toggle_n vss vss vdd vdd toggle toggle_n sky130_fd_sc_hd__dfxbp_1",
@@ -93,6 +92,19 @@ def toggling_codes(centre):
     return int(min(max(math.floor(centre), FINE_LOW), FINE_HIGH - 1))
 
 
+def edge_delays(time, signal, window, level):
+    """Delay from each ckv32 edge of the window but the last to the one crossing in the half cycle after it."""
+    switching = np.sort(np.concatenate([crossings(time, signal, level, edge) for edge in ("rise", "fall")]))
+    half = np.median(np.diff(window)) / 2
+    delays = []
+    for edge in window[:-1]:
+        after = switching[(switching > edge) & (switching < edge + half)]
+        if after.size != 1:
+            raise MeasurementError(f"{after.size} crossings in the half cycle after a ckv32 edge, not one")
+        delays.append(after[0] - edge)
+    return np.array(delays)
+
+
 def check_controls(time, wave, window, low, vdd):
     """The toggling unit alternates every cycle in the window and every other unit holds its level.
 
@@ -108,14 +120,7 @@ def check_controls(time, wave, window, low, vdd):
         held = vdd if unit < low else 0.0
         if np.max(np.abs(wave[f"f{unit}"][inside] - held)) > HELD * vdd:
             raise MeasurementError(f"fine line f{unit} leaves its level")
-    switching = np.sort(np.concatenate([crossings(time, wave[f"f{low}"], vdd / 2, edge) for edge in ("rise", "fall")]))
-    delays = []
-    for edge in window[:-1]:
-        after = switching[(switching > edge) & (switching < edge + np.median(np.diff(window)) / 2)]
-        if after.size != 1:
-            raise MeasurementError(f"{after.size} switchings of f{low} in the half cycle after a ckv32 edge")
-        delays.append(after[0] - edge)
-    return np.array(delays)
+    return edge_delays(time, wave[f"f{low}"], window, vdd / 2)
 
 
 def toggle_step(frequencies):
@@ -154,10 +159,12 @@ def main():
     window = edges[SETTLE_CYCLES:SETTLE_CYCLES + CYCLES + 1]
     lines = reference_spur(time, wave["tp"] - wave["tn"], edges, SETTLE_CYCLES, CYCLES)
     delays = check_controls(time, wave, window, low, corner.vdd)
+    data_delays = edge_delays(time, wave["d"], window, corner.vdd / 2)
     cycles = cycle_frequencies(zero_crossings(time, wave["tp"] - wave["tn"]), window + np.mean(delays))
     step = toggle_step(cycles)
     fitted_step = code_frequency(tank, coarse, low) - code_frequency(tank, coarse, low + 1)
 
+    # The tank's amplitude lines are not taken, since the buffer limits its swing
     figures = {
         "ref_spur_dbc": lines.reference_line_dbc,
         "half_ref_line_dbc": lines.half_line_dbc,
@@ -169,6 +176,7 @@ def main():
         "centre_code": centre,
         "toggle_step_mhz": step / 1e6,
         "fitted_step_mhz": fitted_step / 1e6,
+        "data_delay_ps": np.min(data_delays) * 1e12,
         "switch_delay_ps": np.mean(delays) * 1e12,
         "switch_delay_spread_ps": (np.max(delays) - np.min(delays)) * 1e12,
         "phase_residual_mrad": lines.residual * 1e3,

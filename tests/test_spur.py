@@ -220,3 +220,11 @@ def test_cycle_frequencies_short_record_fails():
 def test_toggle_step_needs_whole_pairs():
     with pytest.raises(MeasurementError):
         bench.toggle_step([3.2e9, 3.1996e9, 3.2e9])
+
+
+def test_edge_delays_fail_on_a_doubled_edge():
+    time, wave, edges = controls(7)
+    glitch = (time > edges[2] + 1e-9) & (time < edges[2] + 1.2e-9)
+    wave["f7"][glitch] = 1.8 - wave["f7"][glitch]
+    with pytest.raises(MeasurementError):
+        bench.edge_delays(time, wave["f7"], edges, 0.9)
