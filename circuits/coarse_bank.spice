@@ -4,19 +4,21 @@
 * grounded switch. An off switch node idles at vdd/2 from its own divider off
 * the tank, which keeps the off switch under 1.95 V gate to drain with the tank
 * swinging around vdd. A line shared by all cells would sag as bits turn on.
-.subckt coarse_cell tp tn vss c units=1
+.subckt coarse_cell tp tn vss c units=2 trim=1.26 fingers=3
 
 * unit MIMs
 * The kit model uses mult only in its mismatch term, so m= carries the count.
-xcapp tp ap sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26 m={units} mult={units} $ 4.0 fF a unit, which with the drawn unit's 0.6 fF from tank to plate gives the bank about 1316 fF of range, so the LSB stays under 7 fine units at ss_hot
-xcapn tn an sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26 m={units} mult={units} $ as xcapp
+xcapp tp ap sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26 m={units-1} mult={units-1} $ 4.0 fF a unit, which with the drawn unit's 0.6 fF from tank to plate gives the bank about 1316 fF of range, so the LSB stays under 7 fine units at ss_hot
+xcapn tn an sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26 m={units-1} mult={units-1} $ as xcapp
+xtrimp tp ap sky130_fd_pr__cap_mim_m3_1 w={trim} l={trim} $ the bit's trim unit, sized in the bank below
+xtrimn tn an sky130_fd_pr__cap_mim_m3_1 w={trim} l={trim} $ as xtrimp
 
 * switches to ground
 * Every bit drops one 2 um finger from its two a unit. The divider's poly adds
 * the same plate capacitance to each bit whatever its size, which would leave
 * each carry short by a fixed amount, and the missing finger takes it back out.
-xswp ap c vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m={2*units-1} ad=0.33 as=0.62 pd=2.33 ps=4.62 $ two 2 um fingers a unit on a shared drain, as drawn, which with the drawn node's 1.3 fF of wiring keeps the off state near 1130 fF a side and the on unit's Q at 48 (ss, 125 C)
-xswn an c vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m={2*units-1} ad=0.33 as=0.62 pd=2.33 ps=4.62 $ as xswp
+xswp ap c vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m={fingers} ad=0.33 as=0.62 pd=2.33 ps=4.62 $ two 2 um fingers a unit on a shared drain, as drawn, which with the drawn node's 1.3 fF of wiring keeps the off state near 1130 fF a side and the on unit's Q at 48 (ss, 125 C)
+xswn an c vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m={fingers} ad=0.33 as=0.62 pd=2.33 ps=4.62 $ as xswp
 
 * off-state bias
 xuppp ap tp  vss sky130_fd_pr__res_high_po_0p35 l=20 $ about 21 k, as short as the 0.8 mA of the nine dividers allows, for a plate near one finger's off capacitance
@@ -26,17 +28,32 @@ xlown an vss vss sky130_fd_pr__res_high_po_0p35 l=20 $ as xlowp
 
 .ends coarse_cell
 
+* The least significant bit, its trim unit alone
+.subckt coarse_lsb tp tn vss c trim=1.26
+xtrimp tp ap sky130_fd_pr__cap_mim_m3_1 w={trim} l={trim} $ as in coarse_cell
+xtrimn tn an sky130_fd_pr__cap_mim_m3_1 w={trim} l={trim} $ as xtrimp
+xswp ap c vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the one finger of the dropped pair
+xswn an c vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xswp
+xuppp ap tp  vss sky130_fd_pr__res_high_po_0p35 l=20 $ as in coarse_cell
+xlowp ap vss vss sky130_fd_pr__res_high_po_0p35 l=20 $ as xuppp
+xuppn an tn  vss sky130_fd_pr__res_high_po_0p35 l=20 $ as xuppp
+xlown an vss vss sky130_fd_pr__res_high_po_0p35 l=20 $ as xuppp
+.ends coarse_lsb
+
 .subckt coarse_bank tp tn vss c0 c1 c2 c3 c4 c5 c6 c7 c8
 
 * bits
-xbit0 tp tn vss c0 coarse_cell units=1
-xbit1 tp tn vss c1 coarse_cell units=2
-xbit2 tp tn vss c2 coarse_cell units=4
-xbit3 tp tn vss c3 coarse_cell units=8
-xbit4 tp tn vss c4 coarse_cell units=16
-xbit5 tp tn vss c5 coarse_cell units=32
-xbit6 tp tn vss c6 coarse_cell units=64
-xbit7 tp tn vss c7 coarse_cell units=128
-xbit8 tp tn vss c8 coarse_cell units=256
+* Each trim unit's side is set so that every bit's step is its binary share
+* in the drawn bank, where the bits differ in their own wiring and in their
+* coupling to the plates of their neighbours.
+xbit0 tp tn vss c0 coarse_lsb trim=1.38
+xbit1 tp tn vss c1 coarse_cell units=2 trim=1.24 fingers=3
+xbit2 tp tn vss c2 coarse_cell units=4 trim=1.18 fingers=7
+xbit3 tp tn vss c3 coarse_cell units=8 trim=1.09 fingers=15
+xbit4 tp tn vss c4 coarse_cell units=16 trim=1.40 fingers=31
+xbit5 tp tn vss c5 coarse_cell units=32 trim=1.03 fingers=64
+xbit6 tp tn vss c6 coarse_cell units=64 trim=1.10 fingers=127
+xbit7 tp tn vss c7 coarse_cell units=128 trim=1.26 fingers=255
+xbit8 tp tn vss c8 coarse_cell units=256 trim=1.26 fingers=511
 
 .ends coarse_bank

@@ -44,19 +44,19 @@ set outer_gate_x {0.14 0.46}
 set drain_x {1.56 1.84}
 set source_x {2.77 3.03}
 set stub_y {0.07 2.95}
-set plate_y [list [expr {$fet_y - $mim_side / 2 - 0.2}] [expr {$fet_y + $mim_side / 2 + 0.2}]]
+set plate_y [list [expr {$fet_y - 0.6}] [expr {$fet_y + 0.6}]]
 set drop_top 1.4
 
 # Unit cell, drawn for the tn side with x growing away from the centre. It
 # holds one MIM over its switch fingers and the substrate tap.
-proc unit_cell {name switch fingers gate} {
-    global mim pitch_x pitch_y fet_x fet_y finger_pitch
+proc unit_cell {name switch fingers gate cap} {
+    global pitch_x pitch_y fet_x fet_y finger_pitch
     global drain_x source_x stub_y
     cellname create $name
     load $name
 
     # MIM, plate contact towards the centre
-    place $mim 2.24 1.51 h
+    place $cap 2.24 1.51 h
 
     # tank strap to the via landing shared with the flipped row above
     rect m4 2.455 1.51 3.485 2.24
@@ -108,10 +108,30 @@ proc unit_cell {name switch fingers gate} {
 # Beside the channel the gate line stays inside the plate, clear of the
 # channel's plate lines. Everywhere else it runs outside the plate.
 set short_fingers [expr {$fingers - 1}]
-unit_cell coarse_unit $switch_full $fingers $outer_gate_x
-unit_cell coarse_unit_short $switch_short $short_fingers $outer_gate_x
-unit_cell coarse_unit_inner $switch_full $fingers $gate_x
-unit_cell coarse_unit_inner_short $switch_short $short_fingers $gate_x
+unit_cell coarse_unit $switch_full $fingers $outer_gate_x $mim
+unit_cell coarse_unit_short $switch_short $short_fingers $outer_gate_x $mim
+unit_cell coarse_unit_inner $switch_full $fingers $gate_x $mim
+unit_cell coarse_unit_inner_short $switch_short $short_fingers $gate_x $mim
+
+# trim units
+# The first unit of a bit carries a MIM of its own size, which takes up what
+# the bit's own wiring and its coupling to the plates of other bits add to or
+# take from its step. A MIM trim tracks the units over the cap corners, where
+# a switch finger would not. Bit 5 also keeps its dropped finger.
+set trim_side {0 1.38 1 1.24 2 1.18 3 1.09 4 1.40 5 1.03 6 1.10}
+set full_bits {5}
+dict for {bit side} $trim_side {
+    set cap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
+        w $side l $side wmin $side lmin $side]
+    set switch $switch_short
+    set count $short_fingers
+    if {$bit in $full_bits} {
+        set switch $switch_full
+        set count $fingers
+    }
+    set gate [expr {$bit <= 4 ? $gate_x : $outer_gate_x}]
+    unit_cell coarse_unit_trim$bit $switch $count $gate $cap
+}
 
 # bank plan
 # Each bit is one block of units, graded outwards from the centre. A bus
@@ -146,9 +166,12 @@ proc divider_y {row} {expr {-7.6 - $row}}
 
 # channel lines of bits 0 to 4 at the centre
 # The long control lines of bits 3 and 4 sit in the middle, away from the
-# plate lines on either side.
-proc control_x {bit} {lindex {-1.0 1.0 -0.5 0.5 0.0} $bit}
-proc plate_x {bit} {expr {3.5 - 0.5 * $bit}}
+# plate lines on either side. The lines are drawn at minimum width and spread
+# over the channel, widening only at their vias, since the coupling between
+# plate lines of two bits breaks the binary ratio whenever both are off.
+proc control_x {bit} {lindex {-0.8 0.8 -0.4 0.4 0.0} $bit}
+proc plate_x {bit} {expr {3.55 - 0.595 * $bit}}
+set line_half 0.07
 
 cellname create coarse_bank
 load coarse_bank
@@ -170,7 +193,11 @@ for {set column 0} {$column < $columns} {incr column} {
             set gate $gate_x
         }
         if {[lsearch $short_done $bit] < 0} {
-            append cell _short
+            if {[dict exists $trim_side $bit]} {
+                set cell coarse_unit_trim$bit
+            } else {
+                append cell _short
+            }
             lappend short_done $bit
         }
         if {$row % 2 == 0} {
@@ -278,9 +305,18 @@ for {set bit 0} {$bit <= 4} {incr bit} {
     # channel lines
     set xc [control_x $bit]
     set yc [control_y $bit]
-    rect m2 [expr {$xc - 0.16}] [expr {$yc - 0.165}] [expr {$xc + 0.16}] [dict get $control_top $bit]
+    set top [dict get $control_top $bit]
+    rect m2 [expr {$xc - $line_half}] $yc [expr {$xc + $line_half}] $top
+    rect m2 [expr {$xc - 0.16}] [expr {$yc - 0.165}] [expr {$xc + 0.16}] [expr {$yc + 0.165}]
+    rect m2 [expr {$xc - 0.16}] [expr {$top - 0.33}] [expr {$xc + 0.16}] $top
     rect via1 [expr {$xc - 0.13}] [expr {$yc - 0.13}] [expr {$xc + 0.13}] [expr {$yc + 0.13}]
-    twin m2 [expr {$xa - 0.17}] [expr {[divider_y $lower] - 0.2}] [expr {$xa + 0.17}] [dict get $plate_top $bit]
+    set top [dict get $plate_top $bit]
+    twin m2 [expr {$xa - $line_half}] [divider_y $lower] [expr {$xa + $line_half}] $top
+    twin m2 [expr {$xa - 0.17}] [expr {$top - 0.42}] [expr {$xa + 0.17}] $top
+    foreach row [list $upper $lower] {
+        set y [divider_y $row]
+        twin m2 [expr {$xa - 0.16}] [expr {$y - 0.2}] [expr {$xa + 0.16}] [expr {$y + 0.2}]
+    }
 }
 
 # tank ends of bits 0 to 4
