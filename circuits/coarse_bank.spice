@@ -46,10 +46,10 @@ xlown an vss vss sky130_fd_pr__res_high_po_0p35 l=20 $ as xuppp
 * Each trim unit's side is set so that every bit's step is its binary share
 * in the drawn bank, where the bits differ in their own wiring and in their
 * coupling to the plates of their neighbours.
-xbit0 tp tn vss c0 coarse_lsb trim=1.38
-xbit1 tp tn vss c1 coarse_cell units=2 trim=1.24 fingers=3
-xbit2 tp tn vss c2 coarse_cell units=4 trim=1.18 fingers=7
-xbit3 tp tn vss c3 coarse_cell units=8 trim=1.09 fingers=15
+xbit0 tp tn vss c0 coarse_lsb trim=1.36
+xbit1 tp tn vss c1 coarse_cell units=2 trim=1.23 fingers=3
+xbit2 tp tn vss c2 coarse_cell units=4 trim=1.17 fingers=7
+xbit3 tp tn vss c3 coarse_cell units=8 trim=1.06 fingers=15
 xbit4 tp tn vss c4 coarse_cell units=16 trim=1.40 fingers=31
 xbit5 tp tn vss c5 coarse_cell units=32 trim=1.03 fingers=64
 xbit6 tp tn vss c6 coarse_cell units=64 trim=1.10 fingers=127

@@ -49,14 +49,14 @@ set drop_top 1.4
 
 # Unit cell, drawn for the tn side with x growing away from the centre. It
 # holds one MIM over its switch fingers and the substrate tap.
-proc unit_cell {name switch fingers gate cap} {
+proc unit_cell {name switch fingers gate cap {cap_x 2.24}} {
     global pitch_x pitch_y fet_x fet_y finger_pitch
     global drain_x source_x stub_y
     cellname create $name
     load $name
 
     # MIM, plate contact towards the centre
-    place $cap 2.24 1.51 h
+    place $cap $cap_x 1.51 h
 
     # tank strap to the via landing shared with the flipped row above
     rect m4 2.455 1.51 3.485 2.24
@@ -116,9 +116,10 @@ unit_cell coarse_unit_inner_short $switch_short $short_fingers $gate_x $mim
 # trim units
 # The first unit of a bit carries a MIM of its own size, which takes up what
 # the bit's own wiring and its coupling to the plates of other bits add to or
-# take from its step. A MIM trim tracks the units over the cap corners, where
-# a switch finger would not. Bit 5 also keeps its dropped finger.
-set trim_side {0 1.38 1 1.24 2 1.18 3 1.09 4 1.40 5 1.03 6 1.10}
+# take from its step. Bit 5 also keeps its dropped finger. The generator
+# centres a MIM of any other size 0.725 um left of the unit's, so the trim MIM
+# is placed that much further out to keep its plate clear of the drain via.
+set trim_side {0 1.36 1 1.23 2 1.17 3 1.06 4 1.40 5 1.03 6 1.10}
 set full_bits {5}
 dict for {bit side} $trim_side {
     set cap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
@@ -130,7 +131,7 @@ dict for {bit side} $trim_side {
         set count $fingers
     }
     set gate [expr {$bit <= 4 ? $gate_x : $outer_gate_x}]
-    unit_cell coarse_unit_trim$bit $switch $count $gate $cap
+    unit_cell coarse_unit_trim$bit $switch $count $gate $cap 2.965
 }
 
 # bank plan
@@ -170,7 +171,7 @@ proc divider_y {row} {expr {-7.6 - $row}}
 # over the channel, widening only at their vias, since the coupling between
 # plate lines of two bits breaks the binary ratio whenever both are off.
 proc control_x {bit} {lindex {-0.8 0.8 -0.4 0.4 0.0} $bit}
-proc plate_x {bit} {expr {3.55 - 0.595 * $bit}}
+proc plate_x {bit} {expr {3.5 - 0.58 * $bit}}
 set line_half 0.07
 
 cellname create coarse_bank
