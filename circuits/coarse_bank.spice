@@ -4,7 +4,7 @@
 * grounded switch. An off switch node idles at vdd/2 from its own divider off
 * the tank, which keeps the off switch under 1.95 V gate to drain with the tank
 * swinging around vdd. A line shared by all cells would sag as bits turn on.
-.subckt coarse_cell tp tn vss c units=2 trim=1.26 fingers=3
+.subckt coarse_cell tp tn vss c units=2 trim=1.26 fingers=3 lift=0.01f sink=0.01f
 
 * unit MIMs
 * The kit model uses mult only in its mismatch term, so m= carries the count.
@@ -14,11 +14,22 @@ xtrimp tp ap sky130_fd_pr__cap_mim_m3_1 w={trim} l={trim} $ the bit's trim unit,
 xtrimn tn an sky130_fd_pr__cap_mim_m3_1 w={trim} l={trim} $ as xtrimp
 
 * switches to ground
-* Every bit drops one 2 um finger from its two a unit. The divider's poly adds
-* the same plate capacitance to each bit whatever its size, which would leave
-* each carry short by a fixed amount, and the missing finger takes it back out.
+* Every bit but bit 5 drops one 2 um finger from its two a unit. The divider's
+* poly adds the same plate capacitance to each bit whatever its size, which
+* would leave each carry short by a fixed amount, and the missing finger takes
+* it back out. Bit 5 keeps its finger, as its trim MIM would otherwise fall
+* under the kit's 1 um minimum.
 xswp ap c vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m={fingers} ad=0.33 as=0.62 pd=2.33 ps=4.62 $ two 2 um fingers a unit on a shared drain, as drawn, which with the drawn node's 1.3 fF of wiring keeps the off state near 1130 fF a side and the on unit's Q at 48 (ss, 125 C)
 xswn an c vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 m={fingers} ad=0.33 as=0.62 pd=2.33 ps=4.62 $ as xswp
+
+* estimated wire loads
+* The drawn bit couples to the plates of its neighbours, which lifts its step
+* as if from the tank, and its own lines load the plate. The trim unit takes
+* out what these add to the drawn bit, so the schematic carries them too.
+cliftp tp ap {lift} $ wire
+cliftn tn an {lift} $ wire
+csinkp ap vss {sink} $ wire
+csinkn an vss {sink} $ wire
 
 * off-state bias
 xuppp ap tp  vss sky130_fd_pr__res_high_po_0p35 l=20 $ about 21 k, as short as the 0.8 mA of the nine dividers allows, for a plate near one finger's off capacitance
@@ -29,7 +40,9 @@ xlown an vss vss sky130_fd_pr__res_high_po_0p35 l=20 $ as xlowp
 .ends coarse_cell
 
 * The least significant bit, its trim unit alone
-.subckt coarse_lsb tp tn vss c trim=1.26
+.subckt coarse_lsb tp tn vss c trim=1.26 sink=0.01f
+csinkp ap vss {sink} $ wire
+csinkn an vss {sink} $ wire
 xtrimp tp ap sky130_fd_pr__cap_mim_m3_1 w={trim} l={trim} $ as in coarse_cell
 xtrimn tn an sky130_fd_pr__cap_mim_m3_1 w={trim} l={trim} $ as xtrimp
 xswp ap c vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the one finger of the dropped pair
@@ -44,15 +57,16 @@ xlown an vss vss sky130_fd_pr__res_high_po_0p35 l=20 $ as xuppp
 
 * bits
 * Each trim unit's side is set so that every bit's step is its binary share
-* in the drawn bank, where the bits differ in their own wiring and in their
-* coupling to the plates of their neighbours.
-xbit0 tp tn vss c0 coarse_lsb trim=1.36
-xbit1 tp tn vss c1 coarse_cell units=2 trim=1.23 fingers=3
-xbit2 tp tn vss c2 coarse_cell units=4 trim=1.17 fingers=7
-xbit3 tp tn vss c3 coarse_cell units=8 trim=1.06 fingers=15
-xbit4 tp tn vss c4 coarse_cell units=16 trim=1.40 fingers=31
-xbit5 tp tn vss c5 coarse_cell units=32 trim=1.03 fingers=64
-xbit6 tp tn vss c6 coarse_cell units=64 trim=1.10 fingers=127
+* in the drawn bank at ss_hot, where the bits differ in their own wiring and
+* in their coupling to the plates of their neighbours. The wire loads are set
+* so that the schematic's steps stay as they were before the trims.
+xbit0 tp tn vss c0 coarse_lsb trim=1.36 sink=1.56f
+xbit1 tp tn vss c1 coarse_cell units=2 trim=1.23 fingers=3 lift=0.21f
+xbit2 tp tn vss c2 coarse_cell units=4 trim=1.17 fingers=7 lift=0.60f
+xbit3 tp tn vss c3 coarse_cell units=8 trim=1.06 fingers=15 lift=1.26f
+xbit4 tp tn vss c4 coarse_cell units=16 trim=1.40 fingers=31 sink=1.92f
+xbit5 tp tn vss c5 coarse_cell units=32 trim=1.03 fingers=64 lift=2.04f
+xbit6 tp tn vss c6 coarse_cell units=64 trim=1.10 fingers=127 lift=1.03f
 xbit7 tp tn vss c7 coarse_cell units=128 trim=1.26 fingers=255
 xbit8 tp tn vss c8 coarse_cell units=256 trim=1.26 fingers=511
 
