@@ -116,7 +116,7 @@ unit_cell coarse_unit_inner_short $switch_short $short_fingers $gate_x $mim
 # trim units
 # The first unit of a bit carries a MIM of its own size, which takes up what
 # the bit's own wiring and its coupling to the plates of other bits add to or
-# take from its step. Bit 5 also keeps its dropped finger. The generator
+# take from its step. Bit 5 keeps the finger the others drop. The generator
 # centres a MIM of any other size 0.725 um left of the unit's, so the trim MIM
 # is placed that much further out to keep its plate clear of the drain via.
 set trim_side {0 1.36 1 1.23 2 1.17 3 1.06 4 1.40 5 1.03 6 1.10}
