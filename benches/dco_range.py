@@ -26,6 +26,8 @@ TARGET = 3.2e9
 SETTLE = 5e-9
 STOP = 9e-9
 MAX_STEP = 6e-12
+CODE_MARGIN = 3
+CODES_A_DECK = 16
 BUFFER_INPUTS = ("xbuffer.xinp", "xbuffer.xinn")
 
 # pair sides, tail, and both sides of every coarse bit and fine unit
@@ -87,6 +89,27 @@ def preset_code(table, target, fine_codes=(7, 8)):
     return int(np.argmin(error))
 
 
+def codes_near_range(table, low, high, margin=CODE_MARGIN, fine_low=FINE_LOW, fine_high=FINE_HIGH):
+    """Coarse codes whose band meets [low, high], widened by margin codes each way."""
+    table = _checked_table(table)
+    meets = np.flatnonzero(touches(table, low, high, fine_low, fine_high))
+    if meets.size == 0:
+        raise ValueError("no coarse band meets the range")
+    first = max(int(meets[0]) - margin, 0)
+    last = min(int(meets[-1]) + margin, table.shape[0] - 1)
+    return list(range(first, last + 1))
+
+
+def with_measured_codes(superposed, measured):
+    """Coarse capacitance of every code, the measured codes replacing the sum of single bits."""
+    coarse = np.array(superposed, dtype=float)
+    for code, value in measured.items():
+        if not np.isfinite(value):
+            raise MeasurementError(f"coarse code {code}: capacitance not finite")
+        coarse[code] = value
+    return coarse
+
+
 def coarse_step(table, low, high, fine):
     """Mean step between adjacent coarse codes with both ends in [low, high]."""
     table = _checked_table(table)
@@ -128,8 +151,11 @@ def terminal_waves(terminals, wave):
 
 # Decks
 
-def capacitance_deck(corner):
-    """Small-signal capacitance per side of each coarse bit and fine code at the tank's bias."""
+def capacitance_deck(corner, coarse_codes=None):
+    """Small-signal capacitance per side at the tank's bias.
+
+    With no codes given, the deck holds every coarse bit alone and every fine
+    code. Given coarse codes, it holds just those codes of the coarse bank."""
     lines = [f"* DCO bank capacitance, {corner.name}", corner.includes("circuits/dco_core.spice"),
              f"vsupply vdd 0 {corner.vdd}", "vground vss 0 0"]
     probes = []
@@ -142,11 +168,15 @@ def capacitance_deck(corner):
         lines.append(f"x_{name} tp_{name} tn_{name} vss {' '.join(controls)} {kind}_bank")
         probes.append(name)
 
-    bank("coarse_off", "coarse", 0)
-    for k in range(COARSE_BITS):
-        bank(f"coarse_bit{k}", "coarse", 1 << k)
-    for j in range(FINE_UNITS + 1):
-        bank(f"fine_code{j}", "fine", j)
+    if coarse_codes is not None:
+        for code in coarse_codes:
+            bank(f"coarse_code{code}", "coarse", code)
+    else:
+        bank("coarse_off", "coarse", 0)
+        for k in range(COARSE_BITS):
+            bank(f"coarse_bit{k}", "coarse", 1 << k)
+        for j in range(FINE_UNITS + 1):
+            bank(f"fine_code{j}", "fine", j)
 
     lines += [".control", "set num_threads=1", f"ac lin 1 {TARGET} {TARGET}"]
     for name in probes:
@@ -304,8 +334,28 @@ def main():
         if (preset, unit) not in runs:
             runs[(preset, unit)] = oscillation(corner, preset, unit, netlist_text)
     table, inductance, fixed = table_from(runs)
+
+    # The drawn bits couple to one another, so a code's capacitance is not
+    # the sum of its bits alone. Every code near the range, and every code
+    # that ran, is measured whole, and the fit is made again with them.
+    codes = sorted((set(codes_near_range(table, BAND_LOW, BAND_HIGH)) | {key[0] for key in runs}) - {0})
+    measured = {}
+    for start in range(0, len(codes), CODES_A_DECK):
+        batch = codes[start:start + CODES_A_DECK]
+        found = values(run(capacitance_deck(corner, batch)[0], corner.folder, f"code_capacitance_{batch[0]}"))
+        try:
+            measured.update({code: found[f"c_coarse_code{code}"] for code in batch})
+        except KeyError as missing:
+            raise MeasurementError(f"capacitance {missing} not printed") from None
+    superposition_error = max(abs(measured[code] - coarse[code]) for code in codes)
+    coarse = with_measured_codes(coarse, measured)
+    table, inductance, fixed = table_from(runs)
     preset = preset_code(table, TARGET)
     residual = max(abs(table[key] - result["frequency"]) for key, result in runs.items())
+    near = codes_near_range(table, BAND_LOW, BAND_HIGH, margin=1)
+    if not set(near) <= set(codes) | {0}:
+        raise MeasurementError(f"coarse codes {sorted(set(near) - set(codes) - {0})} meet the range but were not measured")
+    table = table[near[0]:near[-1] + 1]
 
     nearest = min((key[0] for key in runs), key=lambda code: abs(code - preset))
     preset_runs = [result for key, result in runs.items() if key[0] == nearest]
@@ -313,8 +363,8 @@ def main():
         "f_low_ghz": bottom["frequency"] / 1e9,
         "f_high_ghz": top["frequency"] / 1e9,
         "preset_code": preset,
-        "preset_ghz": table[preset, 8] / 1e9,
-        "fine_mhz_per_unit": (table[preset, 0] - table[preset, FINE_UNITS]) / FINE_UNITS / 1e6,
+        "preset_ghz": table[preset - near[0], 8] / 1e9,
+        "fine_mhz_per_unit": (table[preset - near[0], 0] - table[preset - near[0], FINE_UNITS]) / FINE_UNITS / 1e6,
         "tail_ma": min(result["tail"] for result in preset_runs) * 1e3,
         "swing_v": min(result["swing"] for result in preset_runs),
         "device_stress_v": max(result["stress"][0] for result in runs.values()),
@@ -322,6 +372,7 @@ def main():
         **{f"stress_{first}{second}_v": max(result["by_pair"][(first, second)] for result in runs.values())
            for first, second in STRESS_PAIRS},
         "fit_error_mhz": residual / 1e6,
+        "superposition_error_ff": superposition_error * 1e15,
         "inductance_nh": inductance * 1e9,
         "fixed_ff": fixed * 1e15,
         "steps_per_second": top["points"] / top["seconds"],

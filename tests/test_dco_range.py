@@ -65,6 +65,47 @@ def test_overlap_picks_the_worst_pair_in_either_order():
         assert dco_range.band_overlap(bumped, 3.12e9, 3.28e9) < dco_range.band_overlap(table, 3.12e9, 3.28e9)
 
 
+def test_codes_near_range_cover_the_band_and_margin():
+    table = ideal_table()
+    meets = np.flatnonzero(dco_range.touches(table, 3.12e9, 3.28e9, 4, 11))
+    codes = dco_range.codes_near_range(table, 3.12e9, 3.28e9, margin=2)
+    assert codes == list(range(meets[0] - 2, meets[-1] + 3))
+    assert dco_range.codes_near_range(table, 3.12e9, 3.28e9, margin=0) == list(meets)
+
+
+def test_codes_near_range_stop_at_the_ends():
+    table = ideal_table()
+    codes = dco_range.codes_near_range(table, table[5, 11], table[0, 4], margin=3)
+    assert codes[0] == 0
+    assert codes == list(range(0, codes[-1] + 1))
+
+
+def test_codes_near_range_need_a_band_inside():
+    with pytest.raises(ValueError):
+        dco_range.codes_near_range(ideal_table(), 5e9, 6e9)
+
+
+def test_measured_codes_replace_the_sum_and_open_a_gap():
+    lsb, unit = 2.5e-15, 0.6e-15
+    superposed = 1.9e-12 + lsb * np.arange(512)
+    table = dco_range.tank_frequency(1e-9, 0.0, superposed[:, None] + unit * np.arange(17)[None, :])
+    before = dco_range.band_overlap(table, 3.12e9, 3.28e9)
+
+    # one code measured 4 LSB above its sum, as where coupled bits carry
+    code = int(np.flatnonzero(dco_range.touches(table, 3.12e9, 3.28e9, 4, 11))[0]) + 5
+    coarse = dco_range.with_measured_codes(superposed, {code: superposed[code] + 4 * lsb})
+    assert coarse[code] == pytest.approx(superposed[code] + 4 * lsb, rel=1e-12)
+    assert np.array_equal(np.delete(coarse, code), np.delete(superposed, code))
+    table = dco_range.tank_frequency(1e-9, 0.0, coarse[:, None] + unit * np.arange(17)[None, :])
+    assert before > 0
+    assert dco_range.band_overlap(table, 3.12e9, 3.28e9) < 0
+
+
+def test_measured_codes_reject_a_garbled_value():
+    with pytest.raises(dco_range.MeasurementError):
+        dco_range.with_measured_codes(np.zeros(512), {7: np.nan})
+
+
 def test_fine_step_is_largest_in_band():
     table = ideal_table()
     step = dco_range.largest_fine_step(table, 3.12e9, 3.28e9)
