@@ -5,7 +5,7 @@ import pytest
 
 from txpll import noise
 from txpll.measure import MeasurementError
-from txpll.spice import SimulationError
+from txpll.spice import Corner, SimulationError
 
 BOLTZMANN_300K = 1.380649e-23 * 300.0
 
@@ -272,74 +272,87 @@ def test_trace_edge_fails_on_a_broken_path():
 
 # Netlists and files
 
-LIBRARY = """
-.subckt pair d1 d2 tail vss
-xa d1 d2 tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
-xb d2 d1 tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
-.ends pair
-.subckt core tp tn vdd vss
-xpair tp tn inner vss pair
-xsource inner bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 m=30 $ comment
-+ ad=1
-xload vdd bias vdd sky130_fd_pr__res_high_po_0p35 l=10
-xup bias bias vdd
+NFET = "sky130_fd_pr__nfet_01v8"
+
+BIAS = f"""
+.subckt bias en vdd vss ibias_dco ibias_buf
+xmirror ibias_dco ibias_dco vss vss {NFET} w=8 l=1
+xup ibias_dco en vdd
 + vdd sky130_fd_pr__pfet_01v8 w=2 l=1
-.ends core
+.ends bias
 """
 
-
-def test_kit_transistors_maps_nodes_through_the_hierarchy():
-    found = dict(noise.kit_transistors(LIBRARY, "xdco p n vdda 0 core\nxother a b c d e unknown_cell\n"))
-    assert set(found) == {"m.xdco.xpair.xa.msky130_fd_pr__nfet_01v8", "m.xdco.xpair.xb.msky130_fd_pr__nfet_01v8",
-                          "m.xdco.xsource.msky130_fd_pr__nfet_01v8", "m.xdco.xup.msky130_fd_pr__pfet_01v8"}
-    assert found["m.xdco.xpair.xb.msky130_fd_pr__nfet_01v8"] == {"d": "n", "g": "p", "s": "xdco.inner", "b": "0"}
-    assert found["m.xdco.xup.msky130_fd_pr__pfet_01v8"] == {"d": "xdco.bias", "g": "xdco.bias", "s": "vdda",
-                                                           "b": "vdda"}
-
-
-def test_kit_transistors_rejects_wrong_port_count():
-    with pytest.raises(MeasurementError):
-        noise.kit_transistors(LIBRARY, "xdco p n vdda core\n")
-
-
-EXTRACTED_PAIR = """
+SCHEMATIC_CORE = f"""
 .subckt dco_pair tp tn vdd vss ibias en
-X0 tail tgate vss vss sky130_fd_pr__nfet_01v8 w=4 l=1
-X1 vss tgate tail vss sky130_fd_pr__nfet_01v8 w=4 l=1
-X2 tail tn tp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
-X3 tn tp tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
-X4 vss vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=1
-X5 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1
-X6 net_n86_1_7_275 tgate vss sky130_fd_pr__res_high_po_0p35 l=15
-C0 tail vss 1.5f
+xtail tail tgate vss vss {NFET} w=8 l=1 m=30 $ comment
+xrtg ibias tgate vss sky130_fd_pr__res_high_po_0p35 l=50
+xpp tp tn tail vss {NFET} w=48 l=0.15 nf=24
+xpn tn tp tail vss {NFET} w=48 l=0.15 nf=24
 .ends dco_pair
-.subckt dco_core tp tn vdd vss ibias en
+.subckt coarse_bank tp tn vss c0
+xcap tp ap sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xswitch ap c0 vss vss {NFET} w=2 l=0.15
+.ends coarse_bank
+.subckt dco_core tp tn vdd vss ibias en c0
 xpair tp tn vdd vss ibias en dco_pair
+xcoarse tp tn vss c0 coarse_bank
 .ends dco_core
 """
 
+# Magic's flat core, with a pair finger written source first and merged fingers
+DRAWN_CORE = f"""
+.subckt dco_core tp tn vdd vss ibias en c0
+X0 xcoarse_xbit0_ap c0 vss vss {NFET} w=2 l=0.15 m=3
+X2 xpair_tail xpair_tgate vss vss {NFET} w=4 l=1 m=60
+X3 tp xcoarse_xbit0_ap sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+X13 xpair_tail tn tp vss {NFET} w=2 l=0.15 m=24
+X116 tn tp xpair_tail vss {NFET} w=2 l=0.15 m=24
+C0 xpair_tail vss 121f
+.ends dco_core
+"""
 
-def test_flicker_devices_of_an_extracted_pair():
-    pair, behind = noise.flicker_devices(EXTRACTED_PAIR, "xcore tp tn vdda 0 bias vdda dco_core\n")
-    name = "m.xcore.xpair.x{}.msky130_fd_pr__nfet_01v8"
-    assert pair == [(name.format(2), {"d": "xcore.xpair.tail", "g": "tn", "s": "tp", "b": "0"}),
-                    (name.format(3), {"d": "tn", "g": "tp", "s": "xcore.xpair.tail", "b": "0"})]
-    assert [device for device, _ in behind] == [name.format(n) for n in (0, 1, 4, 5)]
+DECK = "vanalog vdda 0 1.8\nxbias vdda vdda 0 ibias_dco ibias_buf bias\n" \
+       "xcore tp tn vdda 0 ibias_dco vdda c0 dco_core\nxser ck 0 0 vdda vdda ser sky130_fd_sc_hd__clkinv_4\n"
+
+
+def test_flicker_devices_of_the_schematic():
+    pair, behind = noise.flicker_devices(BIAS + SCHEMATIC_CORE + DECK)
+    assert pair == [(f"m.xcore.xpair.xpp.m{NFET}", {"d": "tp", "g": "tn", "s": "xcore.xpair.tail", "b": "0"}),
+                    (f"m.xcore.xpair.xpn.m{NFET}", {"d": "tn", "g": "tp", "s": "xcore.xpair.tail", "b": "0"})]
+    assert [name for name, _ in behind] == [f"m.xbias.xmirror.m{NFET}", "m.xbias.xup.msky130_fd_pr__pfet_01v8",
+                                            f"m.xcore.xpair.xtail.m{NFET}", f"m.xcore.xcoarse.xswitch.m{NFET}"]
+    assert behind[1][1] == {"d": "ibias_dco", "g": "vdda", "s": "vdda", "b": "vdda"}
+
+
+def test_flicker_devices_of_a_flat_core_ahead_of_the_wrapper():
+    pair, behind = noise.flicker_devices(BIAS + DRAWN_CORE + SCHEMATIC_CORE + DECK)
+    assert pair == [(f"m.xcore.x13.m{NFET}", {"d": "xcore.xpair_tail", "g": "tn", "s": "tp", "b": "0"}),
+                    (f"m.xcore.x116.m{NFET}", {"d": "tn", "g": "tp", "s": "xcore.xpair_tail", "b": "0"})]
+    assert [name for name, _ in behind][2:] == [f"m.xcore.x0.m{NFET}", f"m.xcore.x2.m{NFET}"]
+    sides, side_of = noise.parallel_groups(pair)
+    assert sides == pair and side_of == [0, 1]
     with pytest.raises(MeasurementError):
-        noise.flicker_devices(EXTRACTED_PAIR.replace("tail tn tp", "tail tn vss").replace("tn tp tail", "vss tp tail"),
-                              "xcore tp tn vdda 0 bias vdda dco_core\n")
+        noise.flicker_devices(BIAS + DRAWN_CORE.replace("tn tp xpair_tail", "vss vss xpair_tail")
+                              .replace("xpair_tail tn tp", "xpair_tail tn vss") + DECK)
 
 
 def test_parallel_fingers_share_one_transfer():
-    reversed_finger = "X8 tail tp tn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15\n.ends dco_pair"
-    pair, _ = noise.flicker_devices(EXTRACTED_PAIR.replace(".ends dco_pair", reversed_finger),
-                                    "xcore tp tn vdda 0 bias vdda dco_core\n")
+    reversed_finger = f"X8 xpair_tail tp tn vss {NFET} w=2 l=0.15\n.ends dco_core"
+    pair, _ = noise.flicker_devices(BIAS + DRAWN_CORE.replace(".ends dco_core", reversed_finger) + DECK)
     sides, side_of = noise.parallel_groups(pair)
-    assert [name for name, _ in pair] == [f"m.xcore.xpair.x{n}.msky130_fd_pr__nfet_01v8" for n in (2, 3, 8)]
+    assert [name for name, _ in pair] == [f"m.xcore.x{n}.m{NFET}" for n in (13, 116, 8)]
     assert sides == pair[:2] and side_of == [0, 1, 1]
     schematic = [("m.xpp", {"d": "tp", "g": "tn", "s": "tail", "b": "0"}),
                  ("m.xpn", {"d": "tn", "g": "tp", "s": "tail", "b": "0"})]
     assert noise.parallel_groups(schematic) == (schematic, [0, 1])
+
+
+def test_tail_node_of_either_core(tmp_path):
+    for core, tail in ((SCHEMATIC_CORE, "xcore.xpair.tail"), (DRAWN_CORE + SCHEMATIC_CORE, "xcore.xpair_tail")):
+        netlist = tmp_path / "cells.spice"
+        netlist.write_text(BIAS + core)
+        corner = Corner("tt", tmp_path / "header.spice", netlist, tmp_path, 1.8, 27.0, 11.0, "")
+        assert noise.dco_decks.tail_node(noise.with_cells(corner, DECK)) == tail
 
 
 def test_spice_numbers_and_the_coil():

@@ -9,10 +9,11 @@ from pathlib import Path
 
 import numpy as np
 
+from txpll import dco as dco_decks
 from txpll import detector as detector_decks
 from txpll import divider as divider_decks
 from txpll.measure import MeasurementError, crossings, phase_errors
-from txpll.spice import KIT_CELLS, ROOT, SimulationError, read_table, run, values
+from txpll.spice import KIT_CELLS, ROOT, SimulationError, kit_mosfets, read_table, run, values
 from txpll.stress import channel_key
 
 TARGET = 3.2e9
@@ -32,7 +33,6 @@ SEED = 20261
 SETTLING_GRID = np.geomspace(0.1e-9, 5e-9, 40)
 
 # tail
-TAIL_NODE = "xcore.xpair.tail"
 PUSH = 30e-6
 PUSH_STOP = 20e-9
 PUSH_WINDOW = 8e-9
@@ -367,51 +367,18 @@ def _statements(text):
     return lines
 
 
-def kit_transistors(library_text, top_text):
-    """Every kit MOSFET below the top instances, as (simulator name, {d, g, s, b: node})."""
-    subcircuits, current = {}, None
-    for line in _statements(library_text):
-        words = line.lower().split()
-        if words[0] == ".subckt":
-            ports = [word for word in words[2:] if "=" not in word]
-            current = subcircuits[words[1]] = (ports, [])
-        elif words[0] == ".ends":
-            current = None
-        elif current is not None and words[0].startswith("x"):
-            current[1].append(words)
-    found = []
-
-    def expand(words, path, nets):
-        nodes = [word for word in words[1:] if "=" not in word]
-        master, nodes = nodes[-1], nodes[:-1]
-        name = f"{path}.{words[0]}" if path else words[0]
-        mapped = [nets.get(node, f"{path}.{node}" if path else node) if node != "0" else "0" for node in nodes]
-        if master in subcircuits:
-            ports, body = subcircuits[master]
-            if len(ports) != len(mapped):
-                raise MeasurementError(f"{name}: {len(mapped)} nodes for {len(ports)} ports of {master}")
-            for inner in body:
-                expand(inner, name, dict(zip(ports, mapped)))
-        elif re.match(r"sky130_fd_pr__[np]fet", master):
-            found.append((f"m.{name}.m{master}", dict(zip("dgsb", mapped))))
-
-    for line in _statements(top_text):
-        words = line.lower().split()
-        if words[0].startswith("x"):
-            expand(words, "", {})
-    return found
-
-
-def flicker_devices(library_text, top_text):
+def flicker_devices(text):
     """The pair's transistors, with a channel terminal on the tank, and every
     other one of the core and the bias, whose flicker reaches the tank through
     the tail.
 
-    An extracted cell's transistors are named by their number in it
-    (m.xcore.xpair.x12.msky130_fd_pr__nfet_01v8), finger by finger."""
-    devices = [(name, nodes) for name, nodes in kit_transistors(library_text, top_text)
-               if name.startswith(("m.xcore.", "m.xbias."))]
-    pair = [(name, nodes) for name, nodes in devices if {nodes["d"], nodes["s"]} & {"tp", "tn"}]
+    They are found by their nets in the deck's text with its cells, so an
+    extracted core's transistors count finger by finger, named by their number
+    in the flat cell (m.xcore.x13.msky130_fd_pr__nfet_01v8)."""
+    tank = dco_decks.tank_nodes(text)
+    devices = [(f"m.{path}.m{model}", nodes) for root in ("xbias", dco_decks.CORE)
+               for path, (model, nodes) in kit_mosfets(text, root).items()]
+    pair = [(name, nodes) for name, nodes in devices if {nodes["d"], nodes["s"]} & tank]
     behind = [(name, nodes) for name, nodes in devices if (name, nodes) not in pair]
     if not pair or not behind:
         raise MeasurementError("no pair or tail transistors found for the flicker")
@@ -559,25 +526,31 @@ def start_offset(coil_q, differential_peak=0.75):
 
 def dco_circuit(corner, coarse):
     loop = bench_module("loop")
-    tank = loop.tank()
     text = f"""{corner.includes("circuits/dco_core.spice")}
 .include {KIT_CELLS}
 {loop.supplies(corner.vdd)}
-{tank}
+{loop.tank()}
 {loop.static_codes(coarse, PRESET_FINE)}"""
-    return text, tank
+    return text
+
+
+def with_cells(corner, circuit):
+    """A deck's circuit behind the cells it includes, so that the core's nets
+    and devices can be found in one text whichever core the corner holds."""
+    return "\n".join([corner.netlist.read_text(), dco_decks.DCO_CORE.read_text(), circuit])
 
 
 def dco_transient(corner, coarse, name, stop, steps_per_cycle, kicks=(), peak=0.0, push=0.0):
     """Free-running DCO with optional charge kicks into tp and a DC current drawn from the tail node."""
     step = 1 / TARGET / steps_per_cycle
     offset = start_offset(corner.coil_q)
-    circuit, _ = dco_circuit(corner, coarse)
+    circuit = dco_circuit(corner, coarse)
+    tail = dco_decks.tail_node(with_cells(corner, circuit))
     extra = []
     if len(kicks):
         extra.append(f"ikick 0 tp pwl({triangle_pulses(kicks, KICK_WIDTH, peak)})")
     if push:
-        extra.append(f"ipush {TAIL_NODE} 0 dc {push:.6g}")
+        extra.append(f"ipush {tail} 0 dc {push:.6g}")
     deck = f"""* DCO at coarse {coarse} fine {PRESET_FINE}, {corner.name}
 {circuit}
 {chr(10).join(extra)}
@@ -586,7 +559,7 @@ def dco_transient(corner, coarse, name, stop, steps_per_cycle, kicks=(), peak=0.
 .control
 set num_threads=1
 tran {step:.4g} {stop:.4g} 0 {step:.4g}
-wrdata {name}.dat v(tp) v(tn) v({TAIL_NODE})
+wrdata {name}.dat v(tp) v(tn) v({tail})
 .endc
 .end
 """
@@ -633,7 +606,7 @@ def frozen_cycle(corner, coarse, reference, isf, pair):
     weight_n = fourier_value(isf, phases + np.pi)
     frequency = 1 / (stop - start)
 
-    circuit, _ = dco_circuit(corner, coarse)
+    circuit = dco_circuit(corner, coarse)
     lines = [f"* DCO frozen cycle, {corner.name}", circuit,
              "vholdp tp 0 dc 0", "vholdn tn 0 dc 0",
              "hweightp weighted_p 0 vholdp 1", "hweightn weighted weighted_p vholdn 1",
@@ -692,10 +665,11 @@ def tail_flicker(corner, coarse, reference, devices):
     flicker that reaches the tail flows into the tail's holding source."""
     time, wave = reference
     late = time > time[-1] - 2e-9
-    circuit, _ = dco_circuit(corner, coarse)
+    circuit = dco_circuit(corner, coarse)
+    tail = dco_decks.tail_node(with_cells(corner, circuit))
     lines = [f"* DCO tail flicker, {corner.name}", circuit,
              f"vholdp tp 0 dc {np.mean(wave['tp'][late]):.6f}", f"vholdn tn 0 dc {np.mean(wave['tn'][late]):.6f}",
-             f"vholdt {TAIL_NODE} 0 dc {np.mean(wave['tail'][late]):.6f}", "hsense tail_current 0 vholdt 1",
+             f"vholdt {tail} 0 dc {np.mean(wave['tail'][late]):.6f}", "hsense tail_current 0 vholdt 1",
              "vnoise_input noise_input 0 dc 0 ac 1", "rnoise_input noise_input 0 1k noisy=0",
              ".control", "set num_threads=1", "set sqrnoise", "op",
              f"noise v(tail_current) vnoise_input lin 1 {FLICKER_FREQUENCY:g} {FLICKER_FREQUENCY:g} 1"]
@@ -744,9 +718,7 @@ def dco_analysis(corner, coarse, starts, reference, kicked, sensitivity):
 
     # The pair's flicker enters the tank directly and is weighted by the ISF
     # at each phase. Everything else reaches the tank through the tail current.
-    _, tank = dco_circuit(corner, coarse)
-    library = corner.netlist.read_text() + "\n" + (ROOT / "circuits/dco_core.spice").read_text()
-    pair, behind = flicker_devices(library, tank)
+    pair, behind = flicker_devices(with_cells(corner, dco_circuit(corner, coarse)))
     white, pair_flicker = frozen_cycle(corner, coarse, reference, isf, pair)
     tail_density = tail_flicker(corner, coarse, reference, behind)
     tail_amplitude = 2 * np.pi * sensitivity * swing * np.sqrt(tail_density * FLICKER_FREQUENCY)
