@@ -479,15 +479,27 @@ def _parallel(jobs):
 
 # DCO
 
-def preset_band(corner):
-    """Coarse code whose frequency at fine code 8 lies nearest 3.2 GHz, by the dco_range tank fit."""
+def preset_band(corner, beside=()):
+    """Coarse code whose frequency at fine code 8 lies nearest 3.2 GHz, by the dco_range tank fit.
+
+    The jobs beside run two at a time with the first runs, and their results
+    come back after the code."""
     dco_range = bench_module("dco_range")
     folder = corner.folder / "preset"
     folder.mkdir(parents=True, exist_ok=True)
     local = _moved(corner, folder)
     netlist_text = corner.netlist.read_text()
     deck, probes = dco_range.capacitance_deck(local)
-    found = values(run(deck, folder, "bank_capacitance"))
+    top = 2 ** dco_range.COARSE_BITS - 1
+
+    def frequency(coarse_code, fine_code):
+        return dco_range.oscillation(local, coarse_code, fine_code, netlist_text)["frequency"]
+
+    ends = [(0, dco_range.FINE_LOW), (top, dco_range.FINE_HIGH), (256, dco_range.FINE_LOW), (256, dco_range.FINE_HIGH)]
+    jobs = [lambda: values(run(deck, folder, "bank_capacitance"))]
+    jobs += [lambda point=point: frequency(*point) for point in ends]
+    found, *results = _parallel(jobs + list(beside))
+    measured = dict(zip(ends, results[:len(ends)]))
     try:
         capacitance = {name: found[f"c_{name}"] for name in probes}
     except KeyError as missing:
@@ -496,21 +508,15 @@ def preset_band(corner):
     coarse = dco_range.coarse_capacitance(capacitance["coarse_off"], steps)
     fine = np.array([capacitance[f"fine_code{j}"] for j in range(dco_range.FINE_UNITS + 1)])
     fine -= fine[0]
-    top = 2 ** dco_range.COARSE_BITS - 1
-
-    def frequency(coarse_code, fine_code):
-        return dco_range.oscillation(local, coarse_code, fine_code, netlist_text)["frequency"]
 
     def nearest(measured):
         inductance, fixed = dco_range.fit_tank([coarse[c] + fine[f] for c, f in measured], list(measured.values()))
         table = dco_range.tank_frequency(inductance, fixed, coarse[:, None] + fine[None, :])
         return dco_range.preset_code(table, TARGET, fine_codes=(PRESET_FINE,))
 
-    ends = [(0, dco_range.FINE_LOW), (top, dco_range.FINE_HIGH), (256, dco_range.FINE_LOW), (256, dco_range.FINE_HIGH)]
-    measured = {point: frequency(*point) for point in ends}
     first = nearest(measured)
     measured[(first, PRESET_FINE)] = frequency(first, PRESET_FINE)
-    return nearest(measured)
+    return nearest(measured), results[len(ends):]
 
 
 def _moved(corner, folder):
@@ -576,13 +582,17 @@ def running_frequency(time, wave, start):
     return (rises.size - 1) / (rises[-1] - rises[0]), rises
 
 
-def pushing(corner, coarse):
-    """Frequency change per ampere drawn from the tail node, from two runs
-    PUSH apart. This is the cycle mean of the tail node's ISF, which sets how
-    much tail-current flicker reaches the phase."""
-    runs = _parallel([lambda: dco_transient(corner, coarse, "dco_push_low", PUSH_STOP, 100, push=-PUSH / 2),
-                      lambda: dco_transient(corner, coarse, "dco_push_high", PUSH_STOP, 100, push=PUSH / 2)])
-    low, high = (running_frequency(time, wave, PUSH_STOP - PUSH_WINDOW)[0] for time, wave in runs)
+def pushed_frequency(corner, coarse, side):
+    """Frequency with PUSH / 2 more (high) or less (low) drawn from the tail node."""
+    push = PUSH / 2 if side == "high" else -PUSH / 2
+    time, wave = dco_transient(corner, coarse, f"dco_push_{side}", PUSH_STOP, 100, push=push)
+    return running_frequency(time, wave, PUSH_STOP - PUSH_WINDOW)[0]
+
+
+def pushing(low, high):
+    """Frequency change per ampere drawn from the tail node. This is the cycle
+    mean of the tail node's ISF, which sets how much tail-current flicker
+    reaches the phase."""
     return (high - low) / PUSH
 
 
@@ -683,11 +693,15 @@ def tail_flicker(corner, coarse, reference, devices):
         raise MeasurementError(f"tail flicker: {missing} not printed") from None
 
 
-def dco_noise(corner, coarse):
-    """Free-running DCO phase noise at OFFSET and its 1/f^3 corner, with details."""
+def dco_noise(corner, coarse, beside=()):
+    """Free-running DCO phase noise at OFFSET and its 1/f^3 corner, with details.
+
+    The jobs beside run with the frozen cycle, and their results come last."""
     # A short run at the same step gives the period, so that the kicks land
     # on the phases planned for them a hundred nanoseconds later.
-    time, wave = dco_transient(corner, coarse, "dco_start", WARMUP, STEPS_PER_CYCLE)
+    # The drawn core is slow, so each push run goes beside a single run
+    (time, wave), low = _parallel([lambda: dco_transient(corner, coarse, "dco_start", WARMUP, STEPS_PER_CYCLE),
+                                   lambda: pushed_frequency(corner, coarse, "low")])
     frequency, rises = running_frequency(time, wave, WARMUP / 2)
     period = 1 / frequency
     cycles = int(round(KICK_SPACING / period))
@@ -697,11 +711,10 @@ def dco_noise(corner, coarse):
     reference, kicked = _parallel([
         lambda: dco_transient(corner, coarse, "dco_reference", stop, STEPS_PER_CYCLE, starts, 0.0),
         lambda: dco_transient(corner, coarse, "dco_kicked", stop, STEPS_PER_CYCLE, starts, peak)])
-    sensitivity = pushing(corner, coarse)
-    return dco_analysis(corner, coarse, starts, reference, kicked, sensitivity)
+    return dco_analysis(corner, coarse, starts, reference, kicked, low, beside)
 
 
-def dco_analysis(corner, coarse, starts, reference, kicked, sensitivity):
+def dco_analysis(corner, coarse, starts, reference, kicked, low, beside):
     time, wave = reference
     late = time > time[-1] - 5e-9
     difference = wave["tp"] - wave["tn"]
@@ -719,8 +732,16 @@ def dco_analysis(corner, coarse, starts, reference, kicked, sensitivity):
     # The pair's flicker enters the tank directly and is weighted by the ISF
     # at each phase. Everything else reaches the tank through the tail current.
     pair, behind = flicker_devices(with_cells(corner, dco_circuit(corner, coarse)))
-    white, pair_flicker = frozen_cycle(corner, coarse, reference, isf, pair)
-    tail_density = tail_flicker(corner, coarse, reference, behind)
+
+    def flicker():
+        return frozen_cycle(corner, coarse, reference, isf, pair), tail_flicker(corner, coarse, reference, behind)
+
+    def others():
+        high = pushed_frequency(corner, coarse, "high")
+        return [high] + [job(differential_peak) for job in beside]
+
+    ((white, pair_flicker), tail_density), (high, *companions) = _parallel([flicker, others])
+    sensitivity = pushing(low, high)
     tail_amplitude = 2 * np.pi * sensitivity * swing * np.sqrt(tail_density * FLICKER_FREQUENCY)
     amplitudes = np.vstack((pair_flicker, np.full((1, PHASES), tail_amplitude)))
 
@@ -737,7 +758,7 @@ def dco_analysis(corner, coarse, starts, reference, kicked, sensitivity):
         "tail_flicker_na_1khz": np.sqrt(tail_density) * 1e9,
         "pair_flicker_corner_khz": flicker_corner(pair_flicker, white) / 1e3,
     }
-    return dbc, corner_hz, details
+    return dbc, corner_hz, details, companions
 
 
 # Edges
@@ -929,14 +950,16 @@ def pd_jitter(corner):
 
 def measure_with_details(corner):
     corner.folder.mkdir(parents=True, exist_ok=True)
-    coarse = preset_band(corner)
-    dbc, corner_hz, details = dco_noise(corner, coarse)
+
+    # The edge decks hold no DCO core, so they fill the second process
+    # beside the DCO's single runs. The buffer's waits for the DCO's swing.
+    coarse, (reference, divider, pd) = preset_band(corner, [
+        lambda: reference_jitter(corner), lambda: divider_jitter(corner), lambda: pd_jitter(corner)])
+    dbc, corner_hz, details, (buffer,) = dco_noise(corner, coarse, [
+        lambda differential_peak: buffer_jitter(corner, differential_peak / 2)])
     if corner_hz <= 0:
         print("noise: no flicker reaches the DCO's phase, so no 1/f^3 corner is found", file=sys.stderr)
         corner_hz = 0.0
-    reference, divider, pd, buffer = _parallel([
-        lambda: reference_jitter(corner), lambda: divider_jitter(corner),
-        lambda: pd_jitter(corner), lambda: buffer_jitter(corner, details["dco_swing_v"] / 2)])
     details["preset_code"] = coarse
     sources = NoiseSources(dco_dbc_at_1mhz=dbc, dco_flicker_corner_hz=corner_hz, reference_jitter_s=reference,
                            divider_jitter_s=divider, pd_jitter_s=pd, buffer_jitter_s=buffer)
