@@ -9,10 +9,11 @@ from pathlib import Path
 
 import numpy as np
 
+from txpll import dco as dco_decks
 from txpll import detector as detector_decks
 from txpll import divider as divider_decks
 from txpll.measure import MeasurementError, crossings, phase_errors
-from txpll.spice import KIT_CELLS, ROOT, SimulationError, read_table, run, values
+from txpll.spice import KIT_CELLS, ROOT, SimulationError, kit_mosfets, read_table, run, values
 from txpll.stress import channel_key
 
 TARGET = 3.2e9
@@ -32,7 +33,6 @@ SEED = 20261
 SETTLING_GRID = np.geomspace(0.1e-9, 5e-9, 40)
 
 # tail
-TAIL_NODE = "xcore.xpair.tail"
 PUSH = 30e-6
 PUSH_STOP = 20e-9
 PUSH_WINDOW = 8e-9
@@ -367,51 +367,18 @@ def _statements(text):
     return lines
 
 
-def kit_transistors(library_text, top_text):
-    """Every kit MOSFET below the top instances, as (simulator name, {d, g, s, b: node})."""
-    subcircuits, current = {}, None
-    for line in _statements(library_text):
-        words = line.lower().split()
-        if words[0] == ".subckt":
-            ports = [word for word in words[2:] if "=" not in word]
-            current = subcircuits[words[1]] = (ports, [])
-        elif words[0] == ".ends":
-            current = None
-        elif current is not None and words[0].startswith("x"):
-            current[1].append(words)
-    found = []
-
-    def expand(words, path, nets):
-        nodes = [word for word in words[1:] if "=" not in word]
-        master, nodes = nodes[-1], nodes[:-1]
-        name = f"{path}.{words[0]}" if path else words[0]
-        mapped = [nets.get(node, f"{path}.{node}" if path else node) if node != "0" else "0" for node in nodes]
-        if master in subcircuits:
-            ports, body = subcircuits[master]
-            if len(ports) != len(mapped):
-                raise MeasurementError(f"{name}: {len(mapped)} nodes for {len(ports)} ports of {master}")
-            for inner in body:
-                expand(inner, name, dict(zip(ports, mapped)))
-        elif re.match(r"sky130_fd_pr__[np]fet", master):
-            found.append((f"m.{name}.m{master}", dict(zip("dgsb", mapped))))
-
-    for line in _statements(top_text):
-        words = line.lower().split()
-        if words[0].startswith("x"):
-            expand(words, "", {})
-    return found
-
-
-def flicker_devices(library_text, top_text):
+def flicker_devices(text):
     """The pair's transistors, with a channel terminal on the tank, and every
     other one of the core and the bias, whose flicker reaches the tank through
     the tail.
 
-    An extracted cell's transistors are named by their number in it
-    (m.xcore.xpair.x12.msky130_fd_pr__nfet_01v8), finger by finger."""
-    devices = [(name, nodes) for name, nodes in kit_transistors(library_text, top_text)
-               if name.startswith(("m.xcore.", "m.xbias."))]
-    pair = [(name, nodes) for name, nodes in devices if {nodes["d"], nodes["s"]} & {"tp", "tn"}]
+    They are found by their nets in the deck's text with its cells, so an
+    extracted core's transistors count finger by finger, named by their number
+    in the flat cell (m.xcore.x13.msky130_fd_pr__nfet_01v8)."""
+    tank = dco_decks.tank_nodes(text)
+    devices = [(f"m.{path}.m{model}", nodes) for root in ("xbias", dco_decks.CORE)
+               for path, (model, nodes) in kit_mosfets(text, root).items()]
+    pair = [(name, nodes) for name, nodes in devices if {nodes["d"], nodes["s"]} & tank]
     behind = [(name, nodes) for name, nodes in devices if (name, nodes) not in pair]
     if not pair or not behind:
         raise MeasurementError("no pair or tail transistors found for the flicker")
@@ -512,15 +479,27 @@ def _parallel(jobs):
 
 # DCO
 
-def preset_band(corner):
-    """Coarse code whose frequency at fine code 8 lies nearest 3.2 GHz, by the dco_range tank fit."""
+def preset_band(corner, beside=()):
+    """Coarse code whose frequency at fine code 8 lies nearest 3.2 GHz, by the dco_range tank fit.
+
+    The jobs beside run two at a time with the first runs, and their results
+    come back after the code."""
     dco_range = bench_module("dco_range")
     folder = corner.folder / "preset"
     folder.mkdir(parents=True, exist_ok=True)
     local = _moved(corner, folder)
     netlist_text = corner.netlist.read_text()
     deck, probes = dco_range.capacitance_deck(local)
-    found = values(run(deck, folder, "bank_capacitance"))
+    top = 2 ** dco_range.COARSE_BITS - 1
+
+    def frequency(coarse_code, fine_code):
+        return dco_range.oscillation(local, coarse_code, fine_code, netlist_text)["frequency"]
+
+    ends = [(0, dco_range.FINE_LOW), (top, dco_range.FINE_HIGH), (256, dco_range.FINE_LOW), (256, dco_range.FINE_HIGH)]
+    jobs = [lambda: values(run(deck, folder, "bank_capacitance"))]
+    jobs += [lambda point=point: frequency(*point) for point in ends]
+    found, *results = _parallel(jobs + list(beside))
+    measured = dict(zip(ends, results[:len(ends)]))
     try:
         capacitance = {name: found[f"c_{name}"] for name in probes}
     except KeyError as missing:
@@ -529,21 +508,15 @@ def preset_band(corner):
     coarse = dco_range.coarse_capacitance(capacitance["coarse_off"], steps)
     fine = np.array([capacitance[f"fine_code{j}"] for j in range(dco_range.FINE_UNITS + 1)])
     fine -= fine[0]
-    top = 2 ** dco_range.COARSE_BITS - 1
-
-    def frequency(coarse_code, fine_code):
-        return dco_range.oscillation(local, coarse_code, fine_code, netlist_text)["frequency"]
 
     def nearest(measured):
         inductance, fixed = dco_range.fit_tank([coarse[c] + fine[f] for c, f in measured], list(measured.values()))
         table = dco_range.tank_frequency(inductance, fixed, coarse[:, None] + fine[None, :])
         return dco_range.preset_code(table, TARGET, fine_codes=(PRESET_FINE,))
 
-    ends = [(0, dco_range.FINE_LOW), (top, dco_range.FINE_HIGH), (256, dco_range.FINE_LOW), (256, dco_range.FINE_HIGH)]
-    measured = {point: frequency(*point) for point in ends}
     first = nearest(measured)
     measured[(first, PRESET_FINE)] = frequency(first, PRESET_FINE)
-    return nearest(measured)
+    return nearest(measured), results[len(ends):]
 
 
 def _moved(corner, folder):
@@ -559,25 +532,31 @@ def start_offset(coil_q, differential_peak=0.75):
 
 def dco_circuit(corner, coarse):
     loop = bench_module("loop")
-    tank = loop.tank()
     text = f"""{corner.includes("circuits/dco_core.spice")}
 .include {KIT_CELLS}
 {loop.supplies(corner.vdd)}
-{tank}
+{loop.tank()}
 {loop.static_codes(coarse, PRESET_FINE)}"""
-    return text, tank
+    return text
+
+
+def with_cells(corner, circuit):
+    """A deck's circuit behind the cells it includes, so that the core's nets
+    and devices can be found in one text whichever core the corner holds."""
+    return "\n".join([corner.netlist.read_text(), dco_decks.DCO_CORE.read_text(), circuit])
 
 
 def dco_transient(corner, coarse, name, stop, steps_per_cycle, kicks=(), peak=0.0, push=0.0):
     """Free-running DCO with optional charge kicks into tp and a DC current drawn from the tail node."""
     step = 1 / TARGET / steps_per_cycle
     offset = start_offset(corner.coil_q)
-    circuit, _ = dco_circuit(corner, coarse)
+    circuit = dco_circuit(corner, coarse)
+    tail = dco_decks.tail_node(with_cells(corner, circuit))
     extra = []
     if len(kicks):
         extra.append(f"ikick 0 tp pwl({triangle_pulses(kicks, KICK_WIDTH, peak)})")
     if push:
-        extra.append(f"ipush {TAIL_NODE} 0 dc {push:.6g}")
+        extra.append(f"ipush {tail} 0 dc {push:.6g}")
     deck = f"""* DCO at coarse {coarse} fine {PRESET_FINE}, {corner.name}
 {circuit}
 {chr(10).join(extra)}
@@ -586,7 +565,7 @@ def dco_transient(corner, coarse, name, stop, steps_per_cycle, kicks=(), peak=0.
 .control
 set num_threads=1
 tran {step:.4g} {stop:.4g} 0 {step:.4g}
-wrdata {name}.dat v(tp) v(tn) v({TAIL_NODE})
+wrdata {name}.dat v(tp) v(tn) v({tail})
 .endc
 .end
 """
@@ -603,13 +582,17 @@ def running_frequency(time, wave, start):
     return (rises.size - 1) / (rises[-1] - rises[0]), rises
 
 
-def pushing(corner, coarse):
-    """Frequency change per ampere drawn from the tail node, from two runs
-    PUSH apart. This is the cycle mean of the tail node's ISF, which sets how
-    much tail-current flicker reaches the phase."""
-    runs = _parallel([lambda: dco_transient(corner, coarse, "dco_push_low", PUSH_STOP, 100, push=-PUSH / 2),
-                      lambda: dco_transient(corner, coarse, "dco_push_high", PUSH_STOP, 100, push=PUSH / 2)])
-    low, high = (running_frequency(time, wave, PUSH_STOP - PUSH_WINDOW)[0] for time, wave in runs)
+def pushed_frequency(corner, coarse, side):
+    """Frequency with PUSH / 2 more (high) or less (low) drawn from the tail node."""
+    push = PUSH / 2 if side == "high" else -PUSH / 2
+    time, wave = dco_transient(corner, coarse, f"dco_push_{side}", PUSH_STOP, 100, push=push)
+    return running_frequency(time, wave, PUSH_STOP - PUSH_WINDOW)[0]
+
+
+def pushing(low, high):
+    """Frequency change per ampere drawn from the tail node. This is the cycle
+    mean of the tail node's ISF, which sets how much tail-current flicker
+    reaches the phase."""
     return (high - low) / PUSH
 
 
@@ -633,7 +616,7 @@ def frozen_cycle(corner, coarse, reference, isf, pair):
     weight_n = fourier_value(isf, phases + np.pi)
     frequency = 1 / (stop - start)
 
-    circuit, _ = dco_circuit(corner, coarse)
+    circuit = dco_circuit(corner, coarse)
     lines = [f"* DCO frozen cycle, {corner.name}", circuit,
              "vholdp tp 0 dc 0", "vholdn tn 0 dc 0",
              "hweightp weighted_p 0 vholdp 1", "hweightn weighted weighted_p vholdn 1",
@@ -692,10 +675,11 @@ def tail_flicker(corner, coarse, reference, devices):
     flicker that reaches the tail flows into the tail's holding source."""
     time, wave = reference
     late = time > time[-1] - 2e-9
-    circuit, _ = dco_circuit(corner, coarse)
+    circuit = dco_circuit(corner, coarse)
+    tail = dco_decks.tail_node(with_cells(corner, circuit))
     lines = [f"* DCO tail flicker, {corner.name}", circuit,
              f"vholdp tp 0 dc {np.mean(wave['tp'][late]):.6f}", f"vholdn tn 0 dc {np.mean(wave['tn'][late]):.6f}",
-             f"vholdt {TAIL_NODE} 0 dc {np.mean(wave['tail'][late]):.6f}", "hsense tail_current 0 vholdt 1",
+             f"vholdt {tail} 0 dc {np.mean(wave['tail'][late]):.6f}", "hsense tail_current 0 vholdt 1",
              "vnoise_input noise_input 0 dc 0 ac 1", "rnoise_input noise_input 0 1k noisy=0",
              ".control", "set num_threads=1", "set sqrnoise", "op",
              f"noise v(tail_current) vnoise_input lin 1 {FLICKER_FREQUENCY:g} {FLICKER_FREQUENCY:g} 1"]
@@ -709,11 +693,15 @@ def tail_flicker(corner, coarse, reference, devices):
         raise MeasurementError(f"tail flicker: {missing} not printed") from None
 
 
-def dco_noise(corner, coarse):
-    """Free-running DCO phase noise at OFFSET and its 1/f^3 corner, with details."""
+def dco_noise(corner, coarse, beside=()):
+    """Free-running DCO phase noise at OFFSET and its 1/f^3 corner, with details.
+
+    The jobs beside run with the frozen cycle, and their results come last."""
     # A short run at the same step gives the period, so that the kicks land
     # on the phases planned for them a hundred nanoseconds later.
-    time, wave = dco_transient(corner, coarse, "dco_start", WARMUP, STEPS_PER_CYCLE)
+    # The drawn core is slow, so each push run goes beside a single run
+    (time, wave), low = _parallel([lambda: dco_transient(corner, coarse, "dco_start", WARMUP, STEPS_PER_CYCLE),
+                                   lambda: pushed_frequency(corner, coarse, "low")])
     frequency, rises = running_frequency(time, wave, WARMUP / 2)
     period = 1 / frequency
     cycles = int(round(KICK_SPACING / period))
@@ -723,11 +711,10 @@ def dco_noise(corner, coarse):
     reference, kicked = _parallel([
         lambda: dco_transient(corner, coarse, "dco_reference", stop, STEPS_PER_CYCLE, starts, 0.0),
         lambda: dco_transient(corner, coarse, "dco_kicked", stop, STEPS_PER_CYCLE, starts, peak)])
-    sensitivity = pushing(corner, coarse)
-    return dco_analysis(corner, coarse, starts, reference, kicked, sensitivity)
+    return dco_analysis(corner, coarse, starts, reference, kicked, low, beside)
 
 
-def dco_analysis(corner, coarse, starts, reference, kicked, sensitivity):
+def dco_analysis(corner, coarse, starts, reference, kicked, low, beside):
     time, wave = reference
     late = time > time[-1] - 5e-9
     difference = wave["tp"] - wave["tn"]
@@ -744,11 +731,17 @@ def dco_analysis(corner, coarse, starts, reference, kicked, sensitivity):
 
     # The pair's flicker enters the tank directly and is weighted by the ISF
     # at each phase. Everything else reaches the tank through the tail current.
-    _, tank = dco_circuit(corner, coarse)
-    library = corner.netlist.read_text() + "\n" + (ROOT / "circuits/dco_core.spice").read_text()
-    pair, behind = flicker_devices(library, tank)
-    white, pair_flicker = frozen_cycle(corner, coarse, reference, isf, pair)
-    tail_density = tail_flicker(corner, coarse, reference, behind)
+    pair, behind = flicker_devices(with_cells(corner, dco_circuit(corner, coarse)))
+
+    def flicker():
+        return frozen_cycle(corner, coarse, reference, isf, pair), tail_flicker(corner, coarse, reference, behind)
+
+    def others():
+        high = pushed_frequency(corner, coarse, "high")
+        return [high] + [job(differential_peak) for job in beside]
+
+    ((white, pair_flicker), tail_density), (high, *companions) = _parallel([flicker, others])
+    sensitivity = pushing(low, high)
     tail_amplitude = 2 * np.pi * sensitivity * swing * np.sqrt(tail_density * FLICKER_FREQUENCY)
     amplitudes = np.vstack((pair_flicker, np.full((1, PHASES), tail_amplitude)))
 
@@ -765,7 +758,7 @@ def dco_analysis(corner, coarse, starts, reference, kicked, sensitivity):
         "tail_flicker_na_1khz": np.sqrt(tail_density) * 1e9,
         "pair_flicker_corner_khz": flicker_corner(pair_flicker, white) / 1e3,
     }
-    return dbc, corner_hz, details
+    return dbc, corner_hz, details, companions
 
 
 # Edges
@@ -957,14 +950,16 @@ def pd_jitter(corner):
 
 def measure_with_details(corner):
     corner.folder.mkdir(parents=True, exist_ok=True)
-    coarse = preset_band(corner)
-    dbc, corner_hz, details = dco_noise(corner, coarse)
+
+    # The edge decks hold no DCO core, so they fill the second process
+    # beside the DCO's single runs. The buffer's waits for the DCO's swing.
+    coarse, (reference, divider, pd) = preset_band(corner, [
+        lambda: reference_jitter(corner), lambda: divider_jitter(corner), lambda: pd_jitter(corner)])
+    dbc, corner_hz, details, (buffer,) = dco_noise(corner, coarse, [
+        lambda differential_peak: buffer_jitter(corner, differential_peak / 2)])
     if corner_hz <= 0:
         print("noise: no flicker reaches the DCO's phase, so no 1/f^3 corner is found", file=sys.stderr)
         corner_hz = 0.0
-    reference, divider, pd, buffer = _parallel([
-        lambda: reference_jitter(corner), lambda: divider_jitter(corner),
-        lambda: pd_jitter(corner), lambda: buffer_jitter(corner, details["dco_swing_v"] / 2)])
     details["preset_code"] = coarse
     sources = NoiseSources(dco_dbc_at_1mhz=dbc, dco_flicker_corner_hz=corner_hz, reference_jitter_s=reference,
                            divider_jitter_s=divider, pd_jitter_s=pd, buffer_jitter_s=buffer)
