@@ -51,11 +51,17 @@ class Corner:
         # Bank stand-ins go in a file of their own, because the benches that
         # count devices read the deck's text with the last definition winning,
         # and the schematic's wrapper and the stand-ins would then place each other.
+        # The file is replaced whole and only when it changes, since a deck
+        # of a second process may be reading it.
         parts = drawn_parts(self.netlist.read_text(), self.vdd) if self.netlist.exists() else ""
         if parts:
-            self.folder.mkdir(parents=True, exist_ok=True)
-            (self.folder / DRAWN_PARTS).write_text(parts + "\n")
-            lines.append(f".include {self.folder / DRAWN_PARTS}")
+            path = self.folder / DRAWN_PARTS
+            if not path.exists() or path.read_text() != parts + "\n":
+                self.folder.mkdir(parents=True, exist_ok=True)
+                staged = path.with_suffix(f".{os.getpid()}")
+                staged.write_text(parts + "\n")
+                staged.replace(path)
+            lines.append(f".include {path}")
         return "\n".join(lines)
 
 
