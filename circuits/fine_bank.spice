@@ -1,24 +1,19 @@
 * Fine capacitor bank of the LC DCO, sixteen equal units behind a MIM divider
 
 * One fine unit
-* Each bias leg is two 12.5 um segments of the 2 k per square poly, about
-* 170 k. The switch node sees part of a leg's poly capacitance through its
-* resistance, more of it as the sheet resistance falls, which would shrink
-* the step at ff_cold. This poly needs a quarter of the length that the
-* 320 per square poly would, so that part stays small.
+* Each bias leg is a single device of the 320 per square poly. The kit's
+* model puts half of a leg's poly capacitance on each terminal, so the
+* switch node carries that part alike at every corner, and more of it at
+* the high-capacitance corners, where the step would otherwise be largest.
 .subckt fine_cell tp tn xp xn vss f
-xcapp xp ap sky130_fd_pr__cap_mim_m3_1 w=1.28 l=1.28 $ about 4.1 fF, for a largest step under 0.48 MHz at ss_cold with the 22.53 um coupling capacitor
-xcapn xn an sky130_fd_pr__cap_mim_m3_1 w=1.28 l=1.28 $ as xcapp
+xcapp xp ap sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ about 5.5 fF. The legs load the switch node with about 14 fF, so the unit is larger than the bare step would need
+xcapn xn an sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ as xcapp
 xswp ap f vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one 4 um finger, about 3 fF of step at the inner node. At 2 um its on-resistance made the ss_cold step about 2 % larger than the ss_hot one. Junctions as drawn
 xswn an f vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xswp
-xupp1 ap jupp vss sky130_fd_pr__res_xhigh_po_0p35 l=12.5 $ long, since an on unit puts the leg across the tank
-xupp2 jupp tp vss sky130_fd_pr__res_xhigh_po_0p35 l=12.5 $ as xupp1
-xlowp1 ap jlowp vss sky130_fd_pr__res_xhigh_po_0p35 l=12.5 $ equal to the upper leg for vdd/2
-xlowp2 jlowp vss vss sky130_fd_pr__res_xhigh_po_0p35 l=12.5 $ as xlowp1
-xupn1 an jupn vss sky130_fd_pr__res_xhigh_po_0p35 l=12.5 $ as xupp1
-xupn2 jupn tn vss sky130_fd_pr__res_xhigh_po_0p35 l=12.5 $ as xupp1
-xlown1 an jlown vss sky130_fd_pr__res_xhigh_po_0p35 l=12.5 $ as xlowp1
-xlown2 jlown vss vss sky130_fd_pr__res_xhigh_po_0p35 l=12.5 $ as xlowp1
+xupp ap tp vss sky130_fd_pr__res_high_po_0p35 l=95.49 $ one six-finger snake, about 107 k. Every unit's upper leg loads the tank, the sixteen together about 6.7 k against its 200
+xlowp ap vss vss sky130_fd_pr__res_high_po_0p35 l=95.49 $ equal to the upper leg for vdd/2
+xupn an tn vss sky130_fd_pr__res_high_po_0p35 l=95.49 $ as xupp
+xlown an vss vss sky130_fd_pr__res_high_po_0p35 l=95.49 $ as xlowp
 .ends fine_cell
 
 .subckt fine_bank tp tn vss f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15
@@ -32,8 +27,8 @@ xcoupp tp xp sky130_fd_pr__cap_mim_m3_1 w=22.53 l=22.53 $ about 1.03 pF, trimmed
 xcoupn tn xn sky130_fd_pr__cap_mim_m3_1 w=22.53 l=22.53 $ as xcoupp
 xshuntp xp vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 m=212 mult=212 $ about 1.1 pF, keeps the 16 units within 4 % of the inner node
 xshuntn xn vss sky130_fd_pr__cap_mim_m3_1 w=1.45 l=1.45 m=212 mult=212 $ as xshuntp
-xinnerp xp tp vss sky130_fd_pr__res_high_po_0p35 l=50 $ about 51 k, carries vdd to the inner node; its plate is lost in the shunt
-xinnern xn tn vss sky130_fd_pr__res_high_po_0p35 l=50 $ as xinnerp
+xinnerp xp tp vss sky130_fd_pr__res_high_po_0p35 l=48.23 $ about 55 k, one four-finger snake, carries vdd to the inner node; its plate is lost in the shunt
+xinnern xn tn vss sky130_fd_pr__res_high_po_0p35 l=48.23 $ as xinnerp
 
 * units
 xunit0  tp tn xp xn vss f0  fine_cell

@@ -38,14 +38,14 @@ proc via {type x y} {
 
 # devices
 # gencell_makecell draws without the kit's parameter check, whose 2 um floor
-# on MIM sides would redraw the 1.28 and 1.45 um units at 2 um. The rule deck
+# on MIM sides would redraw the 1.5 and 1.45 um units at 2 um. The rule deck
 # allows 1 um.
-set cap_unit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 1.28 l 1.28]
+set cap_unit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 1.5 l 1.5]
 set cap_shunt [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 1.45 l 1.45]
 set cap_couple [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 22.53 l 22.53]
 set switch [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 4 l 0.15 guard 0]
-set res_unit [magic::gencell_makecell sky130::sky130_fd_pr__res_xhigh_po_0p35 w 0.35 l 12.5 nx 4 guard 0]
-set res_inner [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w 0.35 l 12.5 nx 4 guard 0]
+set res_leg [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w 0.35 l 16.5 nx 6 snake 1 guard 0]
+set res_inner [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w 0.35 l 13 nx 4 snake 1 guard 0]
 
 # floorplan
 set bx 10.0
@@ -77,10 +77,21 @@ proc fslot {c} { return [expr {19.15 + 0.55 * $c}] }
 # shunt rows of each tile, one ground line each
 set shunt_rows {0 1 2 3 5}
 
-# unit resistor segments and pads, tile-local
-proc seg {k} { return [expr {5.52 + 0.83 * $k}] }
+# unit legs, tile-local: centres, then ends from tank to ground
+# Each leg is one snake device, since the simulator's cost goes with the
+# number of resistor instances and not with their length.
+set leg_x {4.61 9.59}
+set leg_ends {2.535 6.685 7.515 11.665}
 set pad_top {14.825 16.93}
-set pad_bot {0.33 2.435}
+
+# end pad of a snake resistor, whose head the generator leaves on local
+# interconnect, with contacts from y1 up
+proc snake_pad {x y1 y2 first} {
+    rect m1 [expr {$x - 0.175}] $y1 [expr {$x + 0.175}] $y2
+    for {set y [expr {$first + 0.085}]} {$y < $y2 - 0.3} {set y [expr {$y + 0.4}]} {
+        rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    }
+}
 
 cellname create fine_bank_half
 load fine_bank_half
@@ -94,19 +105,20 @@ for {set r 0} {$r < 4} {incr r} {
     for {set c 0} {$c < 4} {incr c} {
         set ox [expr {$bx + $tile_w * $c}]
 
-        place $res_unit "" [expr {$ox + 6.765}] [expr {$oy + 8.63}]
-
-        # series jumpers
-        rect m1 [expr {$ox + [seg 1] - 0.125}] [expr {$oy + [lindex $pad_top 0]}] \
-            [expr {$ox + [seg 2] + 0.125}] [expr {$oy + [lindex $pad_top 1]}]
-        foreach k {0 2} {
-            rect m1 [expr {$ox + [seg $k] - 0.125}] [expr {$oy + [lindex $pad_bot 0]}] \
-                [expr {$ox + [seg [expr {$k + 1}]] + 0.125}] [expr {$oy + [lindex $pad_bot 1]}]
+        # bias legs
+        foreach x $leg_x {
+            place $res_leg v [expr {$ox + $x}] [expr {$oy + 8.63}]
         }
+        foreach x $leg_ends {
+            snake_pad [expr {$ox + $x}] [expr {$oy + [lindex $pad_top 0]}] [expr {$oy + [lindex $pad_top 1]}] [expr {$oy + 14.915}]
+        }
+        rect m1 [expr {$ox + [lindex $leg_ends 1]}] [expr {$oy + [lindex $pad_top 0]}] \
+            [expr {$ox + [lindex $leg_ends 2]}] [expr {$oy + [lindex $pad_top 1]}]
 
         # tank end
-        rect m1 [expr {$ox + [seg 0] - 0.125}] [expr {$oy + 12.0}] [expr {$ox + [seg 0] + 0.125}] [expr {$oy + 14.9}]
-        via via1 [expr {$ox + [seg 0]}] [expr {$oy + 12.2}]
+        set tx [expr {$ox + [lindex $leg_ends 0]}]
+        rect m1 [expr {$tx - 0.125}] [expr {$oy + 12.0}] [expr {$tx + 0.125}] [expr {$oy + 14.9}]
+        via via1 $tx [expr {$oy + 12.2}]
 
         # switch
         place $switch 90 [expr {$ox + 6.765}] [expr {$oy + 17.95}]
@@ -125,7 +137,7 @@ for {set r 0} {$r < 4} {incr r} {
         place $cap_unit "" [expr {$ox + 6.765}] [expr {$oy + 13.725}]
 
         # ground end and tap
-        rect m1 [expr {$ox + [seg 3] - 0.125}] [expr {$oy + 16.4}] [expr {$ox + 13.15}] [expr {$oy + [lindex $pad_top 1]}]
+        rect m1 [expr {$ox + [lindex $leg_ends 3] - 0.125}] [expr {$oy + 16.4}] [expr {$ox + 13.15}] [expr {$oy + [lindex $pad_top 1]}]
         rect m1 [expr {$ox + 12.83}] [expr {$oy + 16.9}] [expr {$ox + 13.15}] [expr {$oy + 18.91}]
         via via1 [expr {$ox + 12.99}] [expr {$oy + 18.7}]
         box values [nm [expr {$ox + 12.905}]] [nm [expr {$oy + 17.8}]] [nm [expr {$ox + 13.075}]] [nm [expr {$oy + 18.4}]]
@@ -204,11 +216,11 @@ for {set k 0} {$k < 13} {incr k} {
 }
 
 # inner resistor
-set iy [expr {$by + 95.53}]
+set iy [expr {$by + 93.6}]
 place $res_inner "" 38.5 $iy
-rect m1 37.13 [expr {$iy + 6.195}] 38.21 [expr {$iy + 8.3}]
-rect m1 37.96 [expr {$iy - 8.3}] 39.04 [expr {$iy - 6.195}]
-rect m1 38.79 [expr {$iy + 6.195}] 39.87 [expr {$iy + 8.3}]
+foreach x {37.255 39.745} {
+    snake_pad $x [expr {$iy - 6.5}] [expr {$iy - 4.34}] [expr {$iy - 6.4}]
+}
 via via1 37.255 [expr {$by + 88.6}]
 via via2 37.255 [expr {$by + 88.6}]
 via via3 37.255 [expr {$by + 88.6}]
