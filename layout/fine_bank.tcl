@@ -80,8 +80,10 @@ set shunt_rows {0 1 2 3 5}
 # unit legs, tile-local: centres, then ends from tank to ground
 # Each leg is one snake device, since the simulator's cost goes with the
 # number of resistor instances and not with their length.
-set leg_x {4.61 9.59}
-set leg_ends {2.535 6.685 7.515 11.665}
+# The two snakes stand wide apart, because at the finger pitch their
+# resistor marks leave slivers and notches that fail the rpm rules.
+set leg_x {3.45 9.75}
+set leg_ends {1.375 5.525 7.675 11.825}
 set pad_top {14.825 16.93}
 
 # end pad of a snake resistor, whose head the generator leaves on local
