@@ -38,9 +38,9 @@ proc via {type x y} {
 
 # devices
 # gencell_makecell draws without the kit's parameter check, whose 2 um floor
-# on MIM sides would redraw the 1.5 and 1.45 um units at 2 um. The rule deck
+# on MIM sides would redraw the 1.53 and 1.45 um units at 2 um. The rule deck
 # allows 1 um.
-set cap_unit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 1.5 l 1.5]
+set cap_unit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 1.53 l 1.53]
 set cap_shunt [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 1.45 l 1.45]
 set cap_couple [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 22.53 l 22.53]
 set switch [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 4 l 0.15 guard 0]
@@ -78,16 +78,16 @@ proc fslot {c} { return [expr {19.15 + 0.55 * $c}] }
 set shunt_rows {0 1 2 3 5}
 
 # unit legs, tile-local: centres, then ends from tank to ground
-# Each leg is one snake device, since the simulator's cost goes with the
-# number of resistor instances and not with their length.
-# The two snakes stand wide apart, because at the finger pitch their
-# resistor marks leave slivers and notches that fail the rpm rules.
+# Each leg is one snake device, because the simulator's cost goes with the
+# number of resistor instances. The two snakes stand wide apart, since at
+# the finger pitch their resistor marks leave notches that fail rpm rules.
 set leg_x {3.45 9.75}
 set leg_ends {1.375 5.525 7.675 11.825}
 set pad_top {14.825 16.93}
 
-# end pad of a snake resistor, whose head the generator leaves on local
-# interconnect, with contacts from y1 up
+# snake end pad
+# The generator leaves a snake's heads on local interconnect, so the
+# contacts up to metal1 are drawn here.
 proc snake_pad {x y1 y2 first} {
     rect m1 [expr {$x - 0.175}] $y1 [expr {$x + 0.175}] $y2
     for {set y [expr {$first + 0.085}]} {$y < $y2 - 0.3} {set y [expr {$y + 0.4}]} {
