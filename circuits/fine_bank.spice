@@ -7,8 +7,8 @@
 * resistance. It grows at the high-capacitance corners, which trims the
 * step where it would otherwise be largest.
 .subckt fine_cell tp tn xp xn vss f
-xcapp xp ap sky130_fd_pr__cap_mim_m3_1 w=1.53 l=1.53 $ about 5.7 fF. The legs load the switch node with about 14 fF, so the unit is larger than the bare step would need
-xcapn xn an sky130_fd_pr__cap_mim_m3_1 w=1.53 l=1.53 $ as xcapp
+xcapp xp ap sky130_fd_pr__cap_mim_m3_1 w=1.52 l=1.52 $ about 5.7 fF. The legs load the switch node with about 14 fF, so the unit is larger than the bare step would need
+xcapn xn an sky130_fd_pr__cap_mim_m3_1 w=1.52 l=1.52 $ as xcapp
 xswp ap f vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one 4 um finger, about 3 fF of step at the inner node. At 2 um its on-resistance made the ss_cold step about 2 % larger than the ss_hot one. Junctions as drawn
 xswn an f vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xswp
 xupp ap tp vss sky130_fd_pr__res_high_po_0p35 l=95.49 $ one six-finger snake, about 107 k. All sixteen upper legs load the tank, together about 6.7 k against its 200 ohm a side

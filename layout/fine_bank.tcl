@@ -38,9 +38,9 @@ proc via {type x y} {
 
 # devices
 # gencell_makecell draws without the kit's parameter check, whose 2 um floor
-# on MIM sides would redraw the 1.53 and 1.45 um units at 2 um. The rule deck
+# on MIM sides would redraw the 1.52 and 1.45 um units at 2 um. The rule deck
 # allows 1 um.
-set cap_unit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 1.53 l 1.53]
+set cap_unit [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 1.52 l 1.52]
 set cap_shunt [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 1.45 l 1.45]
 set cap_couple [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 22.53 l 22.53]
 set switch [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 4 l 0.15 guard 0]
