@@ -148,8 +148,19 @@ Each failure met while designing, with its cause and its fix.
 - **Tank feed over the resistor heads.** The tank line over the fine units' resistor heads coupled 19.7 fF to their inner nodes. Fix: the line runs over the resistor bodies, 5.8 fF.
 - **Fine bank and pair could not abut.** The pair's MIM bottom plates at its lower edge lay over the fine bank's coupling MIMs, which would have shorted vss to the inner node, and the coarse bank's top-row MIMs came 0.8 um from a met3 corner of the fine bank (capm.2b and capm.11). Fix: gaps of 1.5 and 0.6 um in the stack, bridged by the met5 trunks at full width.
 - **Extracted core too slow to simulate.** Magic lists each of the coarse bank's 4070 switch fingers, and one 9 ns oscillator run of the core took 4.5 minutes against about 5 s on the schematic. Fix: parallel fingers and unit MIMs merged as the schematic writes them (`txpll/extraction.py`), 5630 of the core's devices into 42.
-- **Outer fine units stepped 9 % small.** The tank line of each row of fine units stopped before the outer column, so those units' switch nodes coupled 0.013 fF to the tank against 0.155 fF for the others, and that coupling bypasses the divider. Found by hand, not yet mended in the drawing: a dummy tank end past the last column brought every unit within 1.8 % (design notes, Drawn core).
+- **Outer fine units stepped 9 % small.** The tank line of each row of fine units stopped before the outer column, so those units' switch nodes coupled 0.013 fF to the tank against 0.155 fF for the others, and that coupling bypasses the divider. Fix: the tank line carried past the last column to a dummy end, every unit within 1.6 % of the mean.
 - **Reversed extracted fingers read as stress.** Magic writes about half the fingers source first, and the first dco_range run on the drawn pair read one finger's drain junction as 2.157 V of bulk-source stress. Fix: each finger is turned the schematic way round, with its source on the bulk net or its drain on the tank or a switch node (1.718 V).
 - **Control lines counted as devices.** The deck's device count took `rusage all` for a resistor (477 against 476). Fix: the count stops at `.control`.
-- **Coarse off state 400 fF a side over the schematic.** The switch nodes carry about 2 fF a unit in the extraction against the schematic's 0.3 fF estimate, a third of it the MIM cell's own bottom plate to substrate, so the drawn core topped out at 3.19 GHz at tt and 2.99 GHz at ss_hot. Redrawn lines saved only 13 fF. Fix, found by hand and not yet kept: a unit of two switch fingers and a 1.26 um MIM (design notes, Drawn core).
+- **Coarse off state 400 fF a side over the schematic.** The switch nodes carry about 2 fF a unit in the extraction against the schematic's 0.3 fF estimate, a third of it the MIM cell's own bottom plate to substrate, so the drawn core topped out at 3.19 GHz at tt and 2.99 GHz at ss_hot. Redrawn lines saved only 13 fF. Fix: a unit of two switch fingers and a 1.26 um MIM, 1131 fF a side.
 - **Plates cut off by a smaller MIM.** In that study the met3 joins between plates stayed at the 1.42 um plate edges, so with a smaller MIM LVS saw 1000 separate plate nets. Fix: the joins follow the MIM's side in the script.
+- **Fine bank slow again with the higher-resistance poly.** Legs of two 12.5 um xhigh_po segments, chosen to steady the fine step over the corners, put 128 instances of that model's behavioural body into the core, about 70 % of every DCO transient. dco_range ran at 118 steps a second against 490 to 585 on the schematic, and the closed loop at tt took 50 minutes against 17. Merging a leg's two segments in the netlist moved the frequency by 1.8 MHz, since the middle net's capacitance went with it. Fix: each leg one high_po device drawn with the generator's snake form, 64 leg instances in all (533 steps a second, loop at tt 18 minutes).
+- **Notches between snake resistors.** Two six-finger snakes at the finger pitch left 0.08 um notches in their resistor marks (64 rpm.1a and 64 rpm.2 errors). Fix: snake centres 6.3 um apart.
+- **Snake length in LVS.** A four-finger snake of 13 um extracts as 48.23 um, not 50 um. Fix: the schematic gives the extracted length.
+- **Fine step lost to the leg model.** The kit's resistor model puts half the body's capacitance on each terminal, about 14 fF on each switch node with the snake legs, and the ss_cold step fell from 0.651 to 0.422 fF. Fix: a 1.52 um unit MIM.
+- **Coarse bits not binary.** Bit 0 stepped 0.88 of a unit and bits 1 to 3 about 6 % over, so the carries into bits 1 to 3 were 1.23 to 1.29 LSB and band overlap fell to 0.065 MHz at ss_hot. Cause: the channel's plate lines of neighbouring bits coupled 1.7 to 4.7 fF, and each bit's plate carries a fixed wiring load that does not scale with its size. Fix: minimum-width channel lines spread apart, and a trim unit a bit with its own MIM side, which made every single bit binary at ss_hot.
+- **Trim MIMs off their plates.** The generator centres MIMs of other sizes 0.725 um away from where it centres the 1.26 um one, and the first trims failed capm.8 and capm.11. Fix: the trims placed on their own centre.
+- **A code is not the sum of its bits.** With the trims, single bits were binary, but two coupled bits that are both on short the coupling between their plates, so codes with many low bits on fell up to 5.4 fF (1.6 LSB) below the sum at ss_hot. dco_range built every code from single bits and read 0.65 MHz of band overlap where the bands had gaps of 2.7 MHz. Fix of the bench: every coarse code near the band is measured whole (superposition_error_ff prints the largest difference).
+- **Fault patches left behind by the drawing.** The faults that patched the schematic banks no longer reached the benches, which read the drawn core, and the layout fault's patch no longer applied after the fine bank was redrawn. Fix: the bank faults patch the schematic and the drawing alike, and the layout fault's coordinates follow the drawing.
+- **Noise estimate on a flat core.** The tail node was written as a path of the schematic's hierarchy, and the flicker device list let the schematic wrapper replace the drawn core. Fix: both are found by their nets in the deck's whole text.
+- **Bank stand-ins rewritten under a running deck.** Every deck rewrote the included file of bank stand-ins, which a deck of the second process could be reading. Fix: the file is replaced whole, and only when it changes.
+- **Reference spur step read from ckv32.** The spur bench's first run took the fine step from the alternating ckv32 periods and read 0.315 MHz against 0.360 MHz from the tank's own crossings, cause not found. Fix: the step is counted in tank crossings between switching instants, which agrees with the 50 MHz line.
