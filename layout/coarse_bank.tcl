@@ -298,8 +298,8 @@ for {set bit 0} {$bit <= 4} {incr bit} {
     set xa [plate_x $bit]
     foreach row [list $upper $lower] reach {4.4 6.8} {
         set y [divider_y $row]
-        twin m1 [expr {$xa - 0.16}] [expr {$y - 0.145}] $reach [expr {$y + 0.145}]
-        twin via1 [expr {$xa - 0.13}] [expr {$y - 0.13}] [expr {$xa + 0.13}] [expr {$y + 0.13}]
+        twin m1 [expr {$xa - 0.07}] [expr {$y - 0.145}] $reach [expr {$y + 0.145}]
+        twin via1 [expr {$xa - 0.04}] [expr {$y - 0.13}] [expr {$xa + 0.22}] [expr {$y + 0.13}]
     }
     twin via1 27.6 [expr {[divider_y $upper] - 0.13}] 27.86 [expr {[divider_y $upper] + 0.13}]
 
@@ -316,8 +316,23 @@ for {set bit 0} {$bit <= 4} {incr bit} {
     twin m2 [expr {$xa - 0.17}] [expr {$top - 0.42}] [expr {$xa + 0.17}] $top
     foreach row [list $upper $lower] {
         set y [divider_y $row]
-        twin m2 [expr {$xa - 0.16}] [expr {$y - 0.2}] [expr {$xa + 0.16}] [expr {$y + 0.2}]
+        twin m2 [expr {$xa - 0.07}] [expr {$y - 0.2}] [expr {$xa + 0.25}] [expr {$y + 0.2}]
     }
+}
+
+# channel shields
+# A grounded line runs between the plate lines of every two bits, since
+# plate lines side by side couple, and two bits that are on together short
+# that coupling out of the code. Each shield drops below its bit's divider
+# and joins the dividers' ground end on m1.
+for {set bit 0} {$bit < 4} {incr bit} {
+    set xs [expr {[plate_x $bit] - 0.29}]
+    set yb [expr {-9.26 - 2 * $bit}]
+    set top [expr {[dict get $plate_top $bit] - 0.56}]
+    twin m2 [expr {$xs - $line_half}] $yb [expr {$xs + $line_half}] $top
+    twin m2 [expr {$xs - 0.07}] $yb [expr {$xs + 0.25}] [expr {$yb + 0.32}]
+    twin via1 [expr {$xs - 0.04}] [expr {$yb + 0.03}] [expr {$xs + 0.22}] [expr {$yb + 0.29}]
+    twin m1 [expr {$xs - 0.07}] [expr {$yb + 0.015}] 28.5 [expr {$yb + 0.305}]
 }
 
 # tank ends of bits 0 to 4
