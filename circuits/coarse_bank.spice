@@ -4,12 +4,12 @@
 * grounded switch. An off switch node idles at vdd/2 from its own divider off
 * the tank, which keeps the off switch under 1.95 V gate to drain with the tank
 * swinging around vdd. A line shared by all cells would sag as bits turn on.
-.subckt coarse_cell tp tn vss c units=2 trim=1.26 fingers=3 lift=0.01f sink=0.01f
+.subckt coarse_cell tp tn vss c units=2 side=1.26 trim=1.26 fingers=3 lift=0.01f sink=0.01f
 
 * unit MIMs
 * The kit model uses mult only in its mismatch term, so m= carries the count.
-xcapp tp ap sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26 m={units-1} mult={units-1} $ 4.0 fF a unit, which with the drawn unit's 0.6 fF from tank to plate gives the bank about 1316 fF of range, so the LSB stays under 7 fine units at ss_hot
-xcapn tn an sky130_fd_pr__cap_mim_m3_1 w=1.26 l=1.26 m={units-1} mult={units-1} $ as xcapp
+xcapp tp ap sky130_fd_pr__cap_mim_m3_1 w={side} l={side} m={units-1} mult={units-1} $ 4.0 fF a unit, which with the drawn unit's 0.6 fF from tank to plate gives the bank about 1316 fF of range, so the LSB stays under 7 fine units at ss_hot
+xcapn tn an sky130_fd_pr__cap_mim_m3_1 w={side} l={side} m={units-1} mult={units-1} $ as xcapp
 xtrimp tp ap sky130_fd_pr__cap_mim_m3_1 w={trim} l={trim} $ the bit's trim unit, sized in the bank below
 xtrimn tn an sky130_fd_pr__cap_mim_m3_1 w={trim} l={trim} $ as xtrimp
 
@@ -60,11 +60,11 @@ xlown an vss vss sky130_fd_pr__res_high_po_0p35 l=20 $ as xuppp
 * in the drawn bank at ss_hot, where the bits differ in their own wiring and
 * in their coupling to the plates of their neighbours. The wire loads are set
 * so that the schematic's steps stay as they were before the trims.
-xbit0 tp tn vss c0 coarse_lsb trim=1.36 sink=1.56f
-xbit1 tp tn vss c1 coarse_cell units=2 trim=1.23 fingers=3 lift=0.21f
-xbit2 tp tn vss c2 coarse_cell units=4 trim=1.17 fingers=7 lift=0.60f
-xbit3 tp tn vss c3 coarse_cell units=8 trim=1.06 fingers=15 lift=1.26f
-xbit4 tp tn vss c4 coarse_cell units=16 trim=1.40 fingers=31 sink=1.92f
+xbit0 tp tn vss c0 coarse_lsb trim=1.47 sink=1.56f
+xbit1 tp tn vss c1 coarse_cell units=2 side=1.4 trim=1.37 fingers=3 lift=0.21f
+xbit2 tp tn vss c2 coarse_cell units=4 side=1.37 trim=1.29 fingers=7 lift=0.60f
+xbit3 tp tn vss c3 coarse_cell units=8 side=1.335 trim=1.25 fingers=15 lift=1.26f
+xbit4 tp tn vss c4 coarse_cell units=16 side=1.28 trim=1.48 fingers=31 sink=1.92f
 xbit5 tp tn vss c5 coarse_cell units=32 trim=1.03 fingers=64 lift=2.04f
 xbit6 tp tn vss c6 coarse_cell units=64 trim=1.10 fingers=127 lift=1.03f
 xbit7 tp tn vss c7 coarse_cell units=128 trim=1.26 fingers=255

@@ -49,7 +49,7 @@ set drop_top 1.4
 
 # Unit cell, drawn for the tn side with x growing away from the centre. It
 # holds one MIM over its switch fingers and the substrate tap.
-proc unit_cell {name switch fingers gate cap {cap_x 2.24}} {
+proc unit_cell {name switch fingers gate cap {cap_x 2.24} {neck {2.455 3.485}}} {
     global pitch_x pitch_y fet_x fet_y finger_pitch
     global drain_x source_x stub_y
     cellname create $name
@@ -59,7 +59,7 @@ proc unit_cell {name switch fingers gate cap {cap_x 2.24}} {
     place $cap $cap_x 1.51 h
 
     # tank strap to the via landing shared with the flipped row above
-    rect m4 2.455 1.51 3.485 2.24
+    rect m4 [lindex $neck 0] 1.51 [lindex $neck 1] 2.24
     rect m4 2.38 2.24 3.56 $pitch_y
 
     # switch fingers
@@ -119,7 +119,7 @@ unit_cell coarse_unit_inner_short $switch_short $short_fingers $gate_x $mim
 # take from its step. Bit 5 keeps the finger the others drop. The generator
 # centres a MIM of any other size 0.725 um left of the unit's, so the trim MIM
 # is placed that much further out to keep its plate clear of the drain via.
-set trim_side {0 1.36 1 1.23 2 1.17 3 1.06 4 1.40 5 1.03 6 1.10}
+set trim_side {0 1.47 1 1.37 2 1.29 3 1.25 4 1.48 5 1.03 6 1.10}
 set full_bits {5}
 dict for {bit side} $trim_side {
     set cap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
@@ -131,7 +131,22 @@ dict for {bit side} $trim_side {
         set count $fingers
     }
     set gate [expr {$bit <= 4 ? $gate_x : $outer_gate_x}]
-    unit_cell coarse_unit_trim$bit $switch $count $gate $cap 2.965
+    # A top plate wider than the strap's neck would leave a notch in m4.
+    set neck {2.455 3.485}
+    if {$side > 1.41} {
+        set neck {2.38 3.56}
+    }
+    unit_cell coarse_unit_trim$bit $switch $count $gate $cap 2.965 $neck
+}
+
+# larger units of bits 1 to 4
+# The channel shields load each plate line of bits 0 to 4, more so the
+# longer it is, and larger MIMs restore these bits' steps.
+set unit_side {1 1.40 2 1.37 3 1.335 4 1.28}
+dict for {bit side} $unit_side {
+    set cap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
+        w $side l $side wmin $side lmin $side]
+    unit_cell coarse_unit_bit$bit $switch_full $fingers $gate_x $cap 2.965
 }
 
 # bank plan
@@ -192,6 +207,9 @@ for {set column 0} {$column < $columns} {incr column} {
         if {$column == 0} {
             set cell coarse_unit_inner
             set gate $gate_x
+            if {[dict exists $unit_side $bit]} {
+                set cell coarse_unit_bit$bit
+            }
         }
         if {[lsearch $short_done $bit] < 0} {
             if {[dict exists $trim_side $bit]} {
