@@ -150,17 +150,35 @@ dict for {bit side} $unit_side {
 }
 
 # bank plan
-# Each bit is one block of units, graded outwards from the centre. A bus
+# Each bit is one block of units, in order outwards from the centre. A bus
 # between spread columns is a fixed capacitance on the bit's plate node, and
-# a fixed part of each bit upsets the binary ratio at every carry. Column 1
-# lies under the edge of the trunk and couples more to the tank, so it goes to
-# bit 8, where the extra is a small fraction.
+# a fixed part of each bit upsets the binary ratio at every carry.
 set rows 32
 set origin_x 3.0
-set column_bits {lsb 8 5 6 6 7 7 7 7 8 8 8 8 8 8 8}
-set divider_column {5 2 6 3 7 6 8 9}
+set column_bits {lsb 5 6 6 7 7 7 7 8 8 8 8 8 8 8 8}
+set divider_column {5 1 6 2 7 4 8 9}
 set columns [llength $column_bits]
-set edge_x [expr {$origin_x + $columns * $pitch_x}]
+
+# Blocks of two bits stand one empty column apart, with a grounded m3 line
+# down its middle, since the plates of side-by-side units couple, and two
+# bits that are on together short that coupling out of the code. The empty
+# column keeps the ground line where the core's vss lines land.
+set block_gap $pitch_x
+proc column_x {column} {
+    global origin_x pitch_x block_gap column_bits
+    set x [expr {$origin_x + $column * $pitch_x}]
+    for {set i 1} {$i <= $column} {incr i} {
+        if {[lindex $column_bits $i] ne [lindex $column_bits [expr {$i - 1}]]} {
+            set x [expr {$x + $block_gap}]
+        }
+    }
+    return $x
+}
+set edge_x [expr {[column_x [expr {$columns - 1}]] + $pitch_x}]
+
+# divider rows, bits 5 to 8 in reverse so that no drop crosses the
+# resistors of another of these bits
+proc divider_row {bit} {expr {$bit <= 4 ? 2 * $bit : 2 * (13 - $bit)}}
 
 # column 0 holds bits 0 to 4 from the bottom and one empty slot
 proc unit_bit {column row} {
@@ -174,7 +192,6 @@ proc unit_bit {column row} {
 # heights below the array
 set rail_y {-0.9 -0.5}
 set link_y {-6.6 -6.2}
-set far_link_y {-7.35 -6.9}
 set ground_y {-25.8 -25.4}
 set strap_y {-27.0 -25.4}
 proc control_y {bit} {expr {-1.3 - 0.55 * $bit}}
@@ -197,7 +214,7 @@ set short_done {}
 set control_top {}
 set plate_top {}
 for {set column 0} {$column < $columns} {incr column} {
-    set x [expr {$origin_x + $column * $pitch_x}]
+    set x [column_x $column]
     for {set row 0} {$row < $rows} {incr row} {
         set y [expr {$row * $pitch_y}]
         set bit [unit_bit $column $row]
@@ -274,16 +291,14 @@ proc divider {row left} {
 set first_drop {}
 set link_reach {}
 for {set column 1} {$column < $columns} {incr column} {
-    set x [expr {$origin_x + $column * $pitch_x}]
+    set x [column_x $column]
     set bit [lindex $column_bits $column]
     set yc [control_y $bit]
     twin m2 [expr {$x + [lindex $outer_gate_x 0]}] [expr {$yc - 0.165}] [expr {$x + [lindex $outer_gate_x 1]}] [lindex $stub_y 0]
     twin via1 [expr {$x + [lindex $outer_gate_x 0] + 0.03}] [expr {$yc - 0.13}] [expr {$x + [lindex $outer_gate_x 1] - 0.03}] [expr {$yc + 0.13}]
-    if {$column == 1} {
-        set bottom [lindex $far_link_y 0]
-    } elseif {$column == [dict get $divider_column $bit]} {
+    if {$column == [dict get $divider_column $bit]} {
         dict set first_drop $bit [expr {$x + 1.7}]
-        set bottom [expr {[divider_y [expr {2 * $bit + 1}]] - 0.18}]
+        set bottom [expr {[divider_y [expr {[divider_row $bit] + 1}]] - 0.18}]
         dict lappend link_reach $bit [expr {$x + 1.7}]
     } else {
         set bottom [lindex $link_y 0]
@@ -292,12 +307,6 @@ for {set column 1} {$column < $columns} {incr column} {
     twin m2 [expr {$x + [lindex $drain_x 0]}] $bottom [expr {$x + [lindex $drain_x 1]}] $drop_top
 }
 
-# column 1 to the block of bit 8
-set far_x [expr {$origin_x + $pitch_x + 1.7}]
-twin m3 [expr {$far_x - 0.2}] [lindex $far_link_y 0] [expr {[dict get $first_drop 8] + 0.2}] [lindex $far_link_y 1]
-foreach xd [list $far_x [dict get $first_drop 8]] {
-    twin via2 [expr {$xd - 0.14}] -7.265 [expr {$xd + 0.14}] -6.985
-}
 foreach bit {6 7 8} {
     set reach [dict get $link_reach $bit]
     foreach xd $reach {
@@ -369,8 +378,8 @@ twin via1 29.3 -0.83 29.56 -0.57
 
 # dividers of bits 5 to 8, plate ends under the first column
 foreach bit {5 6 7 8} {
-    set upper [expr {2 * $bit}]
-    set lower [expr {2 * $bit + 1}]
+    set upper [divider_row $bit]
+    set lower [expr {$upper + 1}]
     set xd [dict get $first_drop $bit]
     divider $upper [expr {$xd - 1.08}]
     divider $lower [expr {$xd - 1.08}]
@@ -398,13 +407,14 @@ foreach bit {5 6 7 8} {
 }
 
 # lower ground rail, tied to the upper one at the last column
-set tie_x [expr {$origin_x + ($columns - 1) * $pitch_x + [lindex $source_x 0]}]
+set tie_x [expr {[column_x [expr {$columns - 1}]] + [lindex $source_x 0]}]
 twin m1 31.0 [lindex $ground_y 0] [expr {$tie_x + 0.3}] [lindex $ground_y 1]
 twin m2 $tie_x [lindex $ground_y 0] [expr {$tie_x + 0.26}] [lindex $rail_y 0]
 twin via1 $tie_x -25.73 [expr {$tie_x + 0.26}] -25.47
 
 # tank strap under the dividers
-twin m5 4.0 [lindex $strap_y 0] [expr {[dict get $first_drop 8] + 22.9}] [lindex $strap_y 1]
+set far_drop [tcl::mathfunc::max {*}[dict values $first_drop]]
+twin m5 4.0 [lindex $strap_y 0] [expr {$far_drop + 22.9}] [lindex $strap_y 1]
 
 # control buses and ground rail
 for {set bit 0} {$bit <= 8} {incr bit} {
@@ -412,6 +422,17 @@ for {set bit 0} {$bit <= 8} {incr bit} {
     rect m1 [expr {-$edge_x}] [expr {$yc - 0.165}] $edge_x [expr {$yc + 0.165}]
 }
 rect m1 [expr {-$edge_x}] [lindex $rail_y 0] $edge_x [lindex $rail_y 1]
+
+# block shields down to the ground rail
+for {set column 1} {$column < $columns} {incr column} {
+    if {[lindex $column_bits $column] eq [lindex $column_bits [expr {$column - 1}]]} {continue}
+    set xm [expr {[column_x $column] - $pitch_x + 2.9}]
+    twin m3 [expr {$xm - 0.5}] -0.47 [expr {$xm + 0.5}] [expr {$rows * $pitch_y - 1.3}]
+    twin via2 [expr {$xm - 0.14}] -0.40 [expr {$xm + 0.14}] -0.12
+    twin m2 [expr {$xm - 0.17}] [lindex $rail_y 0] [expr {$xm + 0.17}] -0.05
+    twin m2 [expr {$xm - 0.13}] [lindex $rail_y 0] [expr {$xm + 0.13}] [expr {$rows * $pitch_y}]
+    twin via1 [expr {$xm - 0.13}] -0.83 [expr {$xm + 0.13}] -0.57
+}
 
 # tank straps over the via landings, one a row pair
 for {set pair 0} {$pair < $rows / 2} {incr pair} {
