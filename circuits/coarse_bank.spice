@@ -61,13 +61,13 @@ xlown an vss vss sky130_fd_pr__res_high_po_0p35 l=20 $ as xuppp
 * in their coupling to the plates of their neighbours. The wire loads are set
 * so that the schematic's steps stay as they were before the trims.
 xbit0 tp tn vss c0 coarse_lsb trim=1.47 sink=1.56f
-xbit1 tp tn vss c1 coarse_cell units=2 side=1.4 trim=1.37 fingers=3 lift=0.21f
+xbit1 tp tn vss c1 coarse_cell units=2 side=1.42 trim=1.37 fingers=3 lift=0.21f
 xbit2 tp tn vss c2 coarse_cell units=4 side=1.37 trim=1.29 fingers=7 lift=0.60f
-xbit3 tp tn vss c3 coarse_cell units=8 side=1.335 trim=1.25 fingers=15 lift=1.26f
-xbit4 tp tn vss c4 coarse_cell units=16 side=1.28 trim=1.48 fingers=31 sink=1.92f
-xbit5 tp tn vss c5 coarse_cell units=32 trim=1.03 fingers=64 lift=2.04f
-xbit6 tp tn vss c6 coarse_cell units=64 trim=1.10 fingers=127 lift=1.03f
-xbit7 tp tn vss c7 coarse_cell units=128 trim=1.26 fingers=255
-xbit8 tp tn vss c8 coarse_cell units=256 trim=1.26 fingers=511
+xbit3 tp tn vss c3 coarse_cell units=8 side=1.34 trim=1.22 fingers=15 lift=1.26f
+xbit4 tp tn vss c4 coarse_cell units=16 side=1.29 trim=1.43 fingers=31 sink=1.92f
+xbit5 tp tn vss c5 coarse_cell units=32 side=1.28 trim=1.16 fingers=64 lift=2.04f
+xbit6 tp tn vss c6 coarse_cell units=64 side=1.27 trim=1.03 fingers=127 lift=1.03f
+xbit7 tp tn vss c7 coarse_cell units=128 trim=1.42 fingers=255
+xbit8 tp tn vss c8 coarse_cell units=256 trim=1.09 fingers=511
 
 .ends coarse_bank
