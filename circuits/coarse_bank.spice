@@ -57,9 +57,11 @@ xlown an vss vss sky130_fd_pr__res_high_po_0p35 l=20 $ as xuppp
 
 * bits
 * Each trim unit's side is set so that every bit's step is its binary share
-* in the drawn bank at ss_hot, where the bits differ in their own wiring and
-* in their coupling to the plates of their neighbours. The wire loads are set
-* so that the schematic's steps stay as they were before the trims.
+* in the drawn bank at ss_hot, where the bits differ in their own wiring.
+* Bits 1 to 6 take larger units, since the grounded lines beside the small
+* bits' plate lines and the drops of bits 5 and 6 across the small bits'
+* dividers load their plates. The wire loads were set for the earlier trims
+* and have not been estimated again for these sizes.
 xbit0 tp tn vss c0 coarse_lsb trim=1.47 sink=1.56f
 xbit1 tp tn vss c1 coarse_cell units=2 side=1.42 trim=1.37 fingers=3 lift=0.21f
 xbit2 tp tn vss c2 coarse_cell units=4 side=1.37 trim=1.29 fingers=7 lift=0.60f
