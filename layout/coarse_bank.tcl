@@ -119,7 +119,7 @@ unit_cell coarse_unit_inner_short $switch_short $short_fingers $gate_x $mim
 # take from its step. Bit 5 keeps the finger the others drop. The generator
 # centres a MIM of any other size 0.725 um left of the unit's, so the trim MIM
 # is placed that much further out to keep its plate clear of the drain via.
-set trim_side {0 1.47 1 1.37 2 1.29 3 1.22 4 1.43 5 1.16 6 1.03 7 1.42 8 1.09}
+set trim_side {0 1.47 1 1.37 2 1.30 3 1.25 4 1.45 5 1.17 6 1.02 7 1.43 8 1.09}
 set full_bits {5}
 dict for {bit side} $trim_side {
     set cap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
@@ -143,7 +143,7 @@ dict for {bit side} $trim_side {
 # The channel shields load each plate line of bits 0 to 4, more so the
 # longer it is, and the drops of bits 5 and 6 cross the small bits'
 # dividers. Larger MIMs restore these bits' steps.
-set unit_side {1 1.42 2 1.37 3 1.34 4 1.29 5 1.28 6 1.27}
+set unit_side {1 1.45 2 1.37 3 1.34 4 1.29 5 1.28 6 1.27}
 dict for {bit side} $unit_side {
     set cap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
         w $side l $side wmin $side lmin $side]
