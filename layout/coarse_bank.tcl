@@ -328,6 +328,7 @@ for {set bit 0} {$bit <= 4} {incr bit} {
     set lower [expr {2 * $bit + 1}]
     divider $upper 3.9
     divider $lower 6.3
+    # The plate vias sit off centre, away from the shield beside the line.
     set xa [plate_x $bit]
     foreach row [list $upper $lower] reach {4.4 6.8} {
         set y [divider_y $row]
@@ -430,6 +431,8 @@ for {set bit 0} {$bit <= 8} {incr bit} {
 rect m1 [expr {-$edge_x}] [lindex $rail_y 0] $edge_x [lindex $rail_y 1]
 
 # block shields down to the ground rail
+# The m3 line stops 1.3 um under the top edge, clear of the fine bank's
+# plates above.
 for {set column 1} {$column < $columns} {incr column} {
     if {[lindex $column_bits $column] eq [lindex $column_bits [expr {$column - 1}]]} {continue}
     set xm [expr {[column_x $column] - $pitch_x + 2.9}]
