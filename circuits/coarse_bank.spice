@@ -64,11 +64,11 @@ xlown an vss vss sky130_fd_pr__res_high_po_0p35 l=20 $ as xuppp
 * and have not been estimated again for these sizes.
 xbit0 tp tn vss c0 coarse_lsb trim=1.47 sink=1.56f
 xbit1 tp tn vss c1 coarse_cell units=2 side=1.45 trim=1.37 fingers=3 lift=0.21f
-xbit2 tp tn vss c2 coarse_cell units=4 side=1.37 trim=1.30 fingers=7 lift=0.60f
+xbit2 tp tn vss c2 coarse_cell units=4 side=1.37 trim=1.33 fingers=7 lift=0.60f
 xbit3 tp tn vss c3 coarse_cell units=8 side=1.34 trim=1.25 fingers=15 lift=1.26f
-xbit4 tp tn vss c4 coarse_cell units=16 side=1.29 trim=1.45 fingers=31 sink=1.92f
+xbit4 tp tn vss c4 coarse_cell units=16 side=1.29 trim=1.44 fingers=31 sink=1.92f
 xbit5 tp tn vss c5 coarse_cell units=32 side=1.28 trim=1.17 fingers=64 lift=2.04f
-xbit6 tp tn vss c6 coarse_cell units=64 side=1.27 trim=1.02 fingers=127 lift=1.03f
+xbit6 tp tn vss c6 coarse_cell units=64 side=1.27 trim=1.01 fingers=127 lift=1.03f
 xbit7 tp tn vss c7 coarse_cell units=128 trim=1.43 fingers=255
 xbit8 tp tn vss c8 coarse_cell units=256 trim=1.09 fingers=511
 

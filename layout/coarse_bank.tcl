@@ -119,7 +119,7 @@ unit_cell coarse_unit_inner_short $switch_short $short_fingers $gate_x $mim
 # take from its step. Bit 5 keeps the finger the others drop. The generator
 # centres a MIM of any other size 0.725 um left of the unit's, so the trim MIM
 # is placed that much further out to keep its plate clear of the drain via.
-set trim_side {0 1.47 1 1.37 2 1.30 3 1.25 4 1.45 5 1.17 6 1.02 7 1.43 8 1.09}
+set trim_side {0 1.47 1 1.37 2 1.33 3 1.25 4 1.44 5 1.17 6 1.01 7 1.43 8 1.09}
 set full_bits {5}
 dict for {bit side} $trim_side {
     set cap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
