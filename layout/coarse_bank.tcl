@@ -119,6 +119,8 @@ unit_cell coarse_unit_inner_short $switch_short $short_fingers $gate_x $mim
 # take from its step. Bit 5 keeps the finger the others drop. The generator
 # centres a MIM of any other size 0.725 um left of the unit's, so the trim MIM
 # is placed that much further out to keep its plate clear of the drain via.
+# No trim or unit side may be exactly 1.26 um, since the generator then hands
+# back the unit's own MIM cell. Sides are kept to 0.01 um, as Magic rounds them.
 set trim_side {0 1.47 1 1.37 2 1.33 3 1.25 4 1.44 5 1.17 6 1.01 7 1.43 8 1.09}
 set full_bits {5}
 dict for {bit side} $trim_side {
