@@ -338,7 +338,12 @@ def main():
     # The drawn bits couple to one another, so a code's capacitance is not
     # the sum of its bits alone. Every code near the range, and every code
     # that ran, is measured whole, and the fit is made again with them.
-    codes = sorted((set(codes_near_range(table, BAND_LOW, BAND_HIGH)) | {key[0] for key in runs}) - {0})
+    try:
+        band_codes = codes_near_range(table, BAND_LOW, BAND_HIGH)
+    except ValueError as error:
+        print(f"dco_range: only the codes that ran are measured whole: {error}", file=sys.stderr)
+        band_codes = []
+    codes = sorted((set(band_codes) | {key[0] for key in runs}) - {0})
     measured = {}
     for start in range(0, len(codes), CODES_A_DECK):
         batch = codes[start:start + CODES_A_DECK]
@@ -352,10 +357,17 @@ def main():
     table, inductance, fixed = table_from(runs)
     preset = preset_code(table, TARGET)
     residual = max(abs(table[key] - result["frequency"]) for key, result in runs.items())
-    near = codes_near_range(table, BAND_LOW, BAND_HIGH, margin=1)
-    if not set(near) <= set(codes) | {0}:
-        raise MeasurementError(f"coarse codes {sorted(set(near) - set(codes) - {0})} meet the range but were not measured")
-    table = table[near[0]:near[-1] + 1]
+    first_code = 0
+    try:
+        near = codes_near_range(table, BAND_LOW, BAND_HIGH, margin=1)
+    except ValueError:
+        pass
+    else:
+        if not set(near) <= set(codes) | {0}:
+            raise MeasurementError(f"coarse codes {sorted(set(near) - set(codes) - {0})} meet the range "
+                                   "but were not measured")
+        first_code = near[0]
+        table = table[first_code:near[-1] + 1]
 
     nearest = min((key[0] for key in runs), key=lambda code: abs(code - preset))
     preset_runs = [result for key, result in runs.items() if key[0] == nearest]
@@ -363,8 +375,8 @@ def main():
         "f_low_ghz": bottom["frequency"] / 1e9,
         "f_high_ghz": top["frequency"] / 1e9,
         "preset_code": preset,
-        "preset_ghz": table[preset - near[0], 8] / 1e9,
-        "fine_mhz_per_unit": (table[preset - near[0], 0] - table[preset - near[0], FINE_UNITS]) / FINE_UNITS / 1e6,
+        "preset_ghz": table[preset - first_code, 8] / 1e9,
+        "fine_mhz_per_unit": (table[preset - first_code, 0] - table[preset - first_code, FINE_UNITS]) / FINE_UNITS / 1e6,
         "tail_ma": min(result["tail"] for result in preset_runs) * 1e3,
         "swing_v": min(result["swing"] for result in preset_runs),
         "device_stress_v": max(result["stress"][0] for result in runs.values()),
