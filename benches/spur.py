@@ -33,11 +33,6 @@ MAX_STEP = 5e-12
 HELD = 0.1
 
 
-def code_nodes(coarse):
-    coarse_bits, _ = dco.code_lines(coarse, 0)
-    return coarse_bits
-
-
 def logic_lines(low):
     """A kit flop toggling on ckv32 in place of the logic, onto fine line d{low}; the other lines held.
 
@@ -63,11 +58,7 @@ def deck(corner, coarse, low, data_file):
              ".options method=trap rshunt=1e12",
              "",
              "* oscillator",
-             f"vsupply vdd 0 {corner.vdd}",
-             "vground vss 0 0",
-             "xbias vdd vdd vss ibias ibias_buf bias",
-             "xcoil tp tn vdd vss coil",
-             f"xcore tp tn vdd vss ibias vdd {' '.join(code_nodes(coarse))} {fine} dco_core",
+             *dco.oscillator_lines(corner, coarse, 0, fine_controls=fine.split()),
              "",
              "* buffer, serializer and divider",
              *dco.serializer_lines(),
@@ -76,7 +67,6 @@ def deck(corner, coarse, low, data_file):
              *logic_lines(low),
              f"xretime q4 {data} {fine} vdd vss retime",
              "",
-             f".ic v(tp)={corner.vdd + 0.15:.3f} v(tn)={corner.vdd - 0.15:.3f}",
              ".control",
              "set num_threads=1",
              f"save {' '.join(probes)}",

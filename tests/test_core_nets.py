@@ -307,3 +307,21 @@ def test_includes_bring_the_stand_ins_from_a_file(tmp_path):
     assert ".subckt fine_bank" in (tmp_path / "run" / spice.DRAWN_PARTS).read_text()
     cells.write_text(SCHEMATIC)
     assert len(corner.includes().splitlines()) == 2
+
+
+class _Corner:
+    vdd = 1.8
+
+
+def test_oscillator_lines_take_fine_control_nets():
+    nets = [f"f{unit}" for unit in range(dco.FINE_UNITS)]
+    held = next(line for line in dco.oscillator_lines(_Corner(), 3, 5) if line.startswith("xcore "))
+    driven = next(line for line in dco.oscillator_lines(_Corner(), 3, 5, fine_controls=nets) if line.startswith("xcore "))
+    assert held.split()[-1 - dco.FINE_UNITS:-1] == ["vdd"] * 5 + ["vss"] * 11
+    assert driven.split()[-1 - dco.FINE_UNITS:-1] == nets
+    assert driven.split()[:-1 - dco.FINE_UNITS] == held.split()[:-1 - dco.FINE_UNITS]
+
+
+def test_oscillator_lines_need_every_fine_net():
+    with pytest.raises(ValueError):
+        dco.oscillator_lines(_Corner(), 3, 5, fine_controls=["f0", "f1"])

@@ -80,9 +80,16 @@ def code_lines(coarse, fine):
     return coarse_bits, fine_units
 
 
-def oscillator_lines(corner, coarse, fine):
-    """Supply, bias, coil and core at one code, started with the tank pushed apart."""
+def oscillator_lines(corner, coarse, fine, fine_controls=None):
+    """Supply, bias, coil and core at one code, started with the tank pushed apart.
+
+    fine_controls names the nets that drive the fine bank in place of the
+    fine code's fixed levels."""
     coarse_bits, fine_units = code_lines(coarse, fine)
+    if fine_controls is not None:
+        if len(fine_controls) != FINE_UNITS:
+            raise ValueError(f"need {FINE_UNITS} fine control nets, not {len(fine_controls)}")
+        fine_units = list(fine_controls)
     return [f"vsupply vdd 0 {corner.vdd}",
             "vground vss 0 0",
             "xbias vdd vdd vss ibias ibias_buf bias",

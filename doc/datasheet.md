@@ -292,26 +292,26 @@ The largest line sits at 19.5 MHz at the fraction 51 in every sample and barely 
 
 ## Layout
 
-The DCO core is drawn in Magic from the kit's device generators (`layout/`), and `make layout` builds it. Three cells are stacked on the tank trunks, which run on met5 at x = -6 and +6 um: the coarse bank at the bottom, the fine bank above it, and the pair at the top, where the coil connects. Each cell is mirrored about the line between the trunks. The pair is a cross-quad of four 12-finger units with the diode at the centre of a 3 by 13 array of tail units and dummies. The fine bank's sixteen units sit in a 4 by 4 array on each side in an order that keeps every run of consecutive units near the array's centre. The coarse bank builds every bit from one unit cell of a MIM and four switch fingers, bit by bit in blocks with the small bits beside the trunk. Every control and supply port is at the left edge.
+The DCO core is drawn in Magic from the kit's device generators (`layout/`), and `make layout` builds it. Three cells are stacked on the tank trunks, which run on met5 at x = -6 and +6 um: the coarse bank at the bottom, the fine bank above it, and the pair at the top, where the coil connects. Each cell is mirrored about the line between the trunks. The pair is a cross-quad of four 12-finger units with the diode at the centre of a 3 by 13 array of tail units and dummies. The fine bank's sixteen units sit in a 4 by 4 array on each side in an order that keeps every run of consecutive units near the array's centre, and each bias leg is one snake resistor. The coarse bank builds each bit from one unit cell of a MIM and two switch fingers, with a trim unit a bit, in one block of columns a bit with grounded lines between the blocks and between the small bits' plate lines. Every control and supply port is on the left.
 
 ![Drawn DCO core](plots/dco_core_layout.png)
 
-| Cell | Width (um) | Height (um) | Area (um2) | Wiring (fF) |
-|---|---|---|---|---|
-| dco_core | 175.7 | 283.2 | 49760 | 6266.4 |
-| dco_pair | 126.2 | 46.0 | 5805 | 487.5 |
-| fine_bank | 131.0 | 111.5 | 14606 | 1336.8 |
-| coarse_bank | 149.4 | 123.6 | 18467 | 4425.1 |
+| Cell | Width (um) | Height (um) | Bounding box (um2) |
+|---|---|---|---|
+| dco_core | 193.6 | 283.2 | 54835 |
+| dco_pair | 126.2 | 46.0 | 5805 |
+| fine_bank | 131.0 | 111.5 | 14606 |
+| coarse_bank | 185.2 | 123.6 | 22898 |
 
-The core's area and wiring come from `signoff run signoff/dco_core.toml` on the drawing of commit 90a924d (C-only extraction), the cells' from the same run on each cell alone, and the plot from `layout/plot.py` on the core's GDS. The core passes DRC in the kit's KLayout deck and Magic's full rules, and LVS.
+In CI's run at commit 02e0470 the core's area is 54835 um2 and its C-only extraction holds 5119 fF of wiring, and the core passes DRC in the kit's KLayout deck and Magic's full rules, LVS, and row core_range at every corner: 260.3, 65.5, 97.8 and 84.7 MHz of margin at tt, ss_hot, ff_cold and ss_cold (core bench, extracted, with the coil model). The cells' sizes come from `layout/plot.py` on the GDS of that commit.
 
-Simulated from that extraction with the coil model, the core tunes from 2.565 to 3.194 GHz at tt and from 2.824 to 3.412 GHz at ff_cold, and reaches only 2.992 and 3.004 GHz at ss_hot and ss_cold, where it does not hold its oscillation with every coarse bit on (core bench in the same run, extracted). Row core_range is missed at three corners (design notes, Drawn core).
+The PLL's benches simulate this extraction wherever they hold the core, so the DCO figures of this sheet that name CI's run at 02e0470 are extracted. The plot comes from `layout/plot.py` on the GDS of the same drawing.
 
 ## Known limits of this version
 
 - At ss_cold (ss, 1.71 V, -40 C, res and cap high) the divider's first stage divides by 3 at 3.6 GHz with ck_div from the buffer, although the DCO there reaches only 3.38 GHz. Outside the sign-off corners, device stress reaches 1.995 V at ff, 1.71 V and 125 C with res and cap low, and the largest fine step is 0.505 MHz at ff, 1.89 V, -40 C with res and cap high (design notes, Crossings).
 - Drift hold is 2.4 to 10.0 degrees from the worst landings that band confirmation kept in the lock sweep, shortest at ss_hot, where targets at mean codes 4.6 and 10.6 kept their band. The tracking bank that holds lock through warming is not built.
 - The fine-gear bandwidth at a REF modulation of 3 ps is 0.96 MHz at ff_cold, under the 1 MHz of the row, and one transfer record there leaves the fine gear (lock_drops 1; 5 at ss_cold from the wander record with the 1/f^3 corner tripled). The closed loop on transistors drifts -1.86 ps over its judged window at ss_hot, so lock is missed there, and the loop's answer to a 4 ps REF step differs from the model's by 93.96 % at ss_hot and 33.33 % at ss_cold (clean-clone CI run at commit 265bf6c).
-- The drawn core misses the tuning range (section Layout). Every other figure of this sheet is from the schematic.
+- Figures of this sheet that name a run before commit 02e0470 come from the schematic with its estimated wire loads, which were far from the drawing (design notes, Drawn core). The DCO's flicker corner on the drawn core is about three times the schematic's.
 - The margin on lock time is thinnest at ff_cold (9.40 us against 10 us).
 - The closed-loop bench on transistors still runs `txpll_loop` alone from presets and finds its band by simulation. The sequencer, band search, lock detection and registers of `txpll_top` have run in CI only in the logic bench and the model's lock sweep, around a Python model of the analog blocks. `make loop_top` runs `txpll_top` whole on transistors at tt outside CI. In its run at commit a7fd14b the logic locked at 3.77 us with a summed count of 2048 and a mean fine code of 7.48, and the last 20 cycles held 1.88 ps of phase peak to peak (design notes, Whole logic on transistors).

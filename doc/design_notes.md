@@ -239,34 +239,42 @@ The core variant built against the first crossings (a 72 um pair on a fixed 36-u
 
 ## Drawn core
 
-The DCO core is drawn as three cells (`layout/dco_pair.tcl`, `layout/fine_bank.tcl`, `layout/coarse_bank.tcl`), which `layout/dco_core.tcl` stacks on their tank trunks, and `signoff/dco_core.toml` signs off the whole: DRC in the kit's KLayout deck and Magic's full rules, LVS, C-only extraction, and row core_range from the core bench (`benches/core.py`), which runs the core with the coil model, the bias block and the real buffer and divider as loads at the two ends of the range. LVS reads the schematics without their estimated wire loads, which `make layout` strips from the lines marked `$ wire`. The fine bank and the pair could not abut, since the pair's MIM plates at its lower edge would have met the fine bank's coupling MIMs, so the stack leaves gaps of 0.6 and 1.5 um that the trunks bridge at full width. The top cell adds 17 fF of wiring, 0.3 fF of it on each tank node.
+The DCO core is drawn as three cells (`layout/dco_pair.tcl`, `layout/fine_bank.tcl`, `layout/coarse_bank.tcl`), which `layout/dco_core.tcl` stacks on their met5 tank trunks. `signoff/dco_core.toml` signs off the whole: DRC in the kit's KLayout deck and Magic's full rules, LVS, C-only extraction, and row core_range from the core bench (`benches/core.py`), which runs the core with the coil model, the bias block and the real buffer and divider as loads at the two ends of the range. The fine bank and the pair could not abut, since the pair's MIM plates at its lower edge would have met the fine bank's coupling MIMs, so the stack leaves gaps of 0.6 and 1.5 um that the trunks bridge at full width.
 
-Magic's extraction lists every finger and unit capacitor on its own, 5128 devices for the coarse bank, and one 9 ns oscillator run of the core took 4.5 minutes against about 5 s on the schematic. `txpll/extraction.py` merges devices that lie exactly in parallel, as the schematic writes them with `m`, keeping each finger's junction area and perimeter, and the benches simulate that netlist (5128 devices to 72 for the coarse bank, 159 to 49 for the pair). By hand on the pair, the merged and the unmerged netlist agreed to 2 ppm in a 5 ns transient. The fine bank keeps 520 resistor segments and 3037 capacitors after merging, and dco_range with it drawn ran at 288 steps a second against 572 on the schematic.
+Every PLL bench that holds the core simulates its extraction, with parallel fingers and unit MIMs merged as the schematic writes them (`txpll/extraction.py`, 3801 devices to 271). `signoff/txpll.toml` lists `dco_core` as a leaf cell with its layout, so dco_range, loop, model, noise, bias, retime, mismatch and spur read the drawing. The schematics in `circuits/` are the LVS reference, and `make layout` strips the few lines marked `$ wire` from them. The benches find the core's devices and nets by their nets, since a flat extraction keeps none of the schematic's hierarchy, and a deck that places a bank alone gets a stand-in made of the whole core with the pair disabled and the other bank off.
 
-The extraction moves the tank far more than the schematic's estimates allowed. The figures are per side. The coarse bank's come from AC runs of the cell alone at tt and 3.2 GHz, the fine unit steps from dco_range's bank deck at ss_hot, and the rest from the capacitors of the extracted netlists (all by hand, extracted against schematic):
+### What the extraction moved
 
-| | Schematic | Drawn |
+The first drawing followed the schematic's devices, and the extraction moved the tank far more than the schematic's estimates allowed. The figures are per side (AC runs at 3.2 GHz, by hand):
+
+| | Schematic | First drawing |
 |---|---|---|
 | coarse bank, every bit off (fF) | 1228.6 | 1633.1 |
-| coarse bank, every bit on (fF) | 2544.9 | 2948.7 |
 | coarse switch node to ground, a unit (fF) | 0.3 estimated | about 2.0 |
 | fine bank inner node to ground and tank (fF) | 5 estimated | 227 |
-| fine unit step at the tank (fF) | 0.625 to 0.646 | 0.63 and 0.69 |
 | pair: tail node, tail gate (fF) | 10, 2 estimated | 121, 165 |
 
-The coarse bank's range of 1316 fF is kept and every carry stays positive, but its off state rises by about 400 fF a side. About 0.6 fF of each unit's switch node is the MIM cell's own bottom plate to substrate, so the schematic's 0.3 fF a unit could never be reached. The fine bank's units fall into two groups: the four in the outer column of each 4 by 4 array step about 9 % less than the twelve inside. With the pair and coarse bank from the schematic, the drawn fine bank gives a largest fine step of 0.507 MHz at ss_hot and 0.506 MHz at ss_cold against the limit of 0.5 MHz, and band overlap of 0.67 and 0.70 MHz (dco_range by hand with the fine switches left out of the stress list, extracted fine bank).
+That drawing tuned from 2.565 to 3.194 GHz at tt and reached only 2.99 GHz at ss_hot, where the oscillation with every coarse bit on decayed. About 400 fF of the 520 fF a side that it added sat in the coarse bank's off state, 0.6 fF a unit of it the MIM cell's own bottom plate to substrate.
 
-With the whole core drawn the core tunes from 2.565 to 3.194 GHz at tt and from 2.824 to 3.412 GHz at ff_cold, and reaches only 2.992 GHz at ss_hot and 3.004 GHz at ss_cold (`signoff run signoff/dco_core.toml` on the drawing of commit 90a924d, extracted). At ss_hot and ss_cold the oscillation with every coarse bit on decays (0.33 to 0.28 V and 0.26 to 0.23 V differential over the run), so the low end is not reached at all. Against the schematic's 3.358 GHz at ss_hot the top of the range has fallen by 12 %, about 520 fF a side, which the coarse bank's off state, the fine bank and the pair share roughly as 400, 100 and 45 fF.
+### Re-centring
 
-A by-hand study of the fine bank, whose drawing and schematic were not kept, found the cause of its two step sizes and how far its drawing can be mended. The tank line of each row of units stopped before the outer column, so those units' switch nodes coupled 0.013 fF to the tank against 0.155 fF for the others, and that coupling bypasses the divider. Carried on to a dummy tank end, every unit stepped within 1.8 % of the mean, and a coupling MIM of 22.66 um in place of 23.3 um brought the largest step to 0.478 MHz at ss_hot with 0.613 MHz of band overlap. But band overlap at ff_cold then fell to 0.475 MHz, under the 0.5 MHz of its row. The drawn switch node sees the bias legs' poly capacitance through their resistance, so the unit step is 1.71 times larger at ss_hot than at ff_cold, where the schematic's single 100 um leg gave 1.31. Drawn with legs of two 12.5 um segments of the higher-resistance poly, one 4 um switch finger (the switch's on-resistance moves with temperature, and a 2 um finger left the cold step 2 % above the hot one), a 1.28 um unit MIM and a 22.53 um coupling MIM, the bank brought the ratio to 1.455 and met its rows at all four corners: largest step 0.473, 0.479, 0.310 and 0.390 MHz and band overlap 0.609, 0.666, 0.711 and 0.738 MHz at ss_hot, ss_cold, ff_cold and tt, every unit within 1.4 % of the mean (by hand, extracted fine bank with the pair and coarse bank from the schematic; drawing not kept). A schematic that carries the extracted loads, with the legs written in their segments, agreed with it to 0.5 %.
+Three changes brought the drawn core back into its range, each made in the drawing and the schematic alike.
 
-The benches find the core's devices and nets by their nets, so dco_range, the bias bench and the noise estimate also run on drawn cells. With the drawn pair and fine bank and the coarse bank from the schematic, the highest frequency at ss_hot fell from 3.358 to 3.256 GHz and the largest fine step rose from 0.468 to 0.499 MHz, and at tt the DCO's flicker corner rose from 325 to 1627 kHz, with the pushing from 0.93 to 2.12 MHz a milliampere while the tail's own flicker stayed the same (by hand at commit b9d1bfa, extracted pair and fine bank). The cause of the higher pushing is not found. The noise estimate took 13.3 minutes on the drawn pair against 2.9 on the schematic.
+- **Coarse unit.** Two 2 um switch fingers and a 1.26 um MIM a unit took the off state to about 1130 fF a side with the bank's range kept. At ss and 125 C the on unit's Q falls from 78 to 48.
+- **Fine bank.** Each bias leg is one high_po resistor of about 95 um, drawn with the generator's snake form so that it extracts as one device, and the tank line runs past the outer column to a dummy end so that every unit couples alike. A 1.52 um unit MIM holds the step against the legs' capacitance on the switch node. Every unit steps within 1.6 % of the mean, and the largest fine step is 0.458 MHz at ss_hot and 0.467 MHz at ss_cold (dco_range by hand, extracted, before the coarse bank's shields). An earlier redraw with legs of the 2 k per square poly steadied the step better over the corners, but its 128 behavioural resistor instances took about 70 % of every DCO transient, and the closed loop at tt ran 50 minutes against 17.
+- **Coarse bits that add up.** The bits' plate lines in the channel beside the small bits coupled 1.7 to 4.7 fF to one another, and the m3 plates of neighbouring columns of different bits 3 to 5 fF. When two coupled bits are both on, that coupling is shorted out, so a code's capacitance fell up to 7.4 fF (2 LSB) below the sum of its bits at ss_hot, and the carry steps ran from 0.74 to 3.16 LSB, which left gaps between the bands. Grounded m2 shields now run between the channel's plate lines, each bit fills one block of columns, and an empty column with a grounded m3 line stands between blocks. A trim unit a bit, with its own MIM side, then sets the steps between codes, and unit MIMs of 1.45 down to 1.27 um for bits 1 to 6 restore what the shields took. The worst code now lies 0.87 fF under the sum of its bits, and the steps in the band are 0.93 to 1.09 LSB at ss_hot and 0.81 to 1.06 LSB at ff_cold (AC runs by hand on the extraction).
 
-A by-hand study of the coarse bank, whose drawing and schematic were not kept either, took most of the off state back. Shorter drain lines and the gate line moved off the plates saved only 13 fF a side, since the MIM's own plate coupling and the source line under the plate remain. Turning the MIM so that its bottom plate sits on the tank raises the off state by about 180 fF a side, and the m3_2 MIM's generated met4 plate has more substrate capacitance than m3_1's and does not fit the unit pitch. A unit of two 2 um fingers and a 1.26 um MIM gave an off state of 1131 fF a side against the schematic's 1229, with the range kept (1314 fF) and every carry positive. With it the drawn core met core_range at every corner (292, 91, 89 and 108 MHz at tt, ss_hot, ff_cold and ss_cold, 2 nH coil), and coarse 511 held its oscillation at the slow corners. At ss and 125 C the on unit's Q falls from 78 to 48. The same device change in the schematic, whose wire loads are still the 0.3 fF estimates, moves its own range to 3.392 GHz at the bottom at ff_cold and leaves 0.498 MHz of band overlap at ss_hot, so the smaller unit lands only with the drawn core in the loop.
+dco_range used to build every code from the single bits, which read 0.65 MHz of band overlap on a bank whose bands had gaps of 2.7 MHz. It now simulates every coarse code near the band whole, in decks of 16 stand-ins, and prints the largest difference from the sum of the bits as `superposition_error_ff`. The model and the noise estimate still build a code from its bits, which holds to within 1 fF on this drawing.
 
-A by-hand trial put the drawn core, with the smaller coarse unit, into the PLL's own benches in place of the schematic (extraction merged, estimated wire loads dropped). The range then holds at tt, ss_hot and ff_cold (2.757 to 3.580, 2.504 to 3.379 and 3.036 to 3.787 GHz), but band overlap falls to 0.23, 0.14 and 0.12 MHz, since the drawn bit 0 steps only 0.74 of its binary share, so bits 1 to 3 step 2.34, 4.70 and 9.30 times bit 0, and the carry into bit 8 is negative. The fine step at ss_hot is 0.505 MHz with the fine bank as first drawn. The loop deck at tt held lock (2.66 ps peak to peak, -0.73 ps of drift), though the bench stopped where it reads the in-loop flip point, and its closed run took 20.5 minutes against about 16 on the schematic: the drawn core has 525 inner nodes and 3682 capacitors against 61 nodes in the schematic, and factoring costs four times as much. The retime block's fine lines carry 23 to 30 fF of extracted wiring, which adds 24 ps of delay and 57 ps of spread. The benches that place a bank on its own, and the noise estimate's tail node, still need the drawn core's own names.
+By hand on the final drawing (extracted), core_range is met at every corner: 281, 88, 88 and 108 MHz at tt, ss_hot, ff_cold and ss_cold. dco_range gave band overlap of 0.706, 0.557 and 0.640 MHz at tt, ss_hot and ff_cold, the largest fine step 0.397, 0.476 and 0.306 MHz, and the range 2.744 to 3.540, 2.503 to 3.368 and 3.032 to 3.759 GHz. The core is 193.6 by 283.2 um.
 
-Re-centring is not done. Lowering the coil to 1.7 nH alone moves the range up to 2.780 to 3.459 GHz at tt and 3.060 to 3.693 GHz at ff_cold, but the top reaches only 3.242 and 3.254 GHz at ss_hot and ss_cold and coarse 511 still decays there (core bench by hand, extracted, coil changed in a copy only). It needs less capacitance on the coarse switch nodes, the fine units drawn alike (dummies around the array and the unit resized), the coil's inductance lowered for the fixed part that remains, and more loop gain in the pair at the low end of the slow corners. Each of these changes the schematic too, so the drawn core enters the loop and the estimated wire loads leave the schematic in one step, with the benches reading the core's nets rather than its device names.
+### Pair and noise
+
+The drawn pair's DCO flicker corner is about three times the schematic's (1017 against 325 kHz at tt), because the pushing, the frequency's answer to the tail current, rose from 0.93 to 1.61 MHz a milliampere while the tail's own flicker stayed the same (noise estimate by hand on the drawn core before the banks were redrawn). The pushing is real and linear (1.59 MHz a milliampere at a push of 15 uA and 1.58 at 100 uA). It does not come from the tail's wiring: the drawn tail node's capacitance to ground lowers the pushing, and only its 37 fF to the tank nodes raises it, by about 0.15 MHz a milliampere. It comes from the smaller coarse unit, since the pushing depends strongly on the coarse code (from -16 MHz a milliampere at code 0 to +2 at 511 on the schematic), and the new unit moves where 3.2 GHz falls on that curve. Routing the tail net away from the tank would take about a fifth off the corner. The DCO's share of the jitter stays small (0.073 against 0.099 ps in the model at tt).
+
+### Reference spur
+
+The spur bench (`benches/spur.py`) runs the extracted core with its coil, bias, buffer, serializer load and divider, and the retime block driving the fine bank's controls from the divider's ckv32, as in the loop. A toggle flop on ckv32, through a kit delay gate, flips one fine line every reference cycle, so the fine code alternates by one unit at the band that reaches 3.2 GHz. The phase of the tank is taken from its zero crossings over 8 whole cycles after 2 to settle, and one least-squares fit removes the carrier, a slow drift and the harmonics of the 50 MHz toggle. The 100 MHz line then comes only from what repeats every reference cycle. By hand on the earlier fine bank with the higher-resistance legs it lay at -94.8 to -101.1 dBc over the four corners, about 50 dB under the row, and the 50 MHz line agreed within 0.2 dB with what the square FM of the measured step predicts. With the code held and the retime still clocked the line falls to -132 dBc, so it is the unit's on and off asymmetry rather than the clocking. One femtofarad from ckv32 onto one tank node gave -72.6 dBc at tt, so about 25 fF of such coupling would reach the row's -45 dBc.
 
 ## Run time
 
