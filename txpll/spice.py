@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -58,9 +59,10 @@ class Corner:
             path = self.folder / DRAWN_PARTS
             if not path.exists() or path.read_text() != parts + "\n":
                 self.folder.mkdir(parents=True, exist_ok=True)
-                staged = path.with_suffix(f".{os.getpid()}")
-                staged.write_text(parts + "\n")
-                staged.replace(path)
+                handle, staged = tempfile.mkstemp(dir=self.folder, prefix="drawn_parts.")
+                with os.fdopen(handle, "w") as stream:
+                    stream.write(parts + "\n")
+                os.replace(staged, path)
             lines.append(f".include {path}")
         return "\n".join(lines)
 
