@@ -15,35 +15,36 @@ ilotxclock is transistor-level clocking IP on SKY130. Its first product is the 3
 
 ## Results
 
-The figures of the PLL come from the clean-clone run of `.ci/run` at commit 468b2aa, whose design is the one committed here (only documents and `signoff/pending` changed after it). They are from the schematic or from the edge-by-edge model fitted to schematic block runs, and they repeat the run at commit 265bf6c to the last digit. The run passed 659 tests and caught 5 of 5 faults. It met 24 of 38 specification items of the PLL and 5 of 6 checks of the drawn core, and both configurations ended in `SIGNOFF OPEN`, with every miss listed in `signoff/pending`.
-
-The DCO core is now drawn and passes DRC and LVS (`signoff/dco_core.toml`; datasheet, Layout). Simulated from its extraction in the same run, it misses row core_range: at tt its range tops out at 3.194 GHz against 3.28 GHz, and at ss_hot and ss_cold it reaches only 3.0 GHz and does not hold its oscillation with every coarse bit on. The loop still runs the schematic, and the drawn core enters it once it is re-centred (design notes, Drawn core).
+The figures of the PLL come from the clean-clone run of `.ci/run` at commit RUN5 (RUN5NOTE). Every bench that holds the DCO core simulates the drawn core from its extraction, and the other analog blocks from their schematics. The run passed TESTS tests, and both configurations ended in VERDICT, with every miss listed in `signoff/pending`. The drawn core alone (`signoff/dco_core.toml`) passes DRC, LVS and row core_range at every corner (260.3, 65.5, 97.8 and 84.7 MHz of margin at tt, ss_hot, ff_cold and ss_cold; datasheet, Layout).
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_cold | From |
 |---|---|---|---|---|---|---|
-| range_low (GHz) | at most 3.12 | 2.776 | 2.490 | 3.112 | 2.491 | schematic |
-| range_high (GHz) | at least 3.28 | 3.613 | 3.358 | 3.893 | 3.377 | schematic |
-| band_overlap (MHz) | at least 0.5 | 0.832 | 0.561 | 0.873 | 0.680 | schematic |
-| fine_step (MHz) | at most 0.5 | 0.408 | 0.468 | 0.338 | 0.483 | schematic |
-| device_voltage (V) | at most 1.95 | 1.806 | 1.719 | 1.895 | 1.713 | schematic |
+| range_low (GHz) | at most 3.12 | 2.744 | 2.493 | 3.022 | 2.496 | extracted |
+| range_high (GHz) | at least 3.28 | 3.540 | 3.345 | 3.740 | 3.365 | extracted |
+| band_overlap (MHz) | at least 0.5 | 0.706 | 0.460 (missed) | 0.756 | 0.564 | extracted |
+| fine_step (MHz) | at most 0.5 | 0.397 | 0.462 | 0.327 | 0.472 | extracted |
+| device_voltage (V) | at most 1.95 | 1.808 | 1.725 | 1.896 | 1.716 | extracted |
+| ref_spur (dBc) | at most -45 | -101.3 | -104.2 | -95.9 | -93.9 | extracted |
 | duty_cycle (%), 5 mismatch samples | 47 to 53 | 50.19 to 50.55 | 50.66 to 51.11 | 49.87 to 50.27 | 50.31 to 50.67 | schematic |
-| power (mW) | at most 90 (stretch 15) | 14.1 | | | | schematic |
-| bias_settle (ns) | at most 80 | 52.4 | 52.9 | 45.9 | 62.6 | schematic |
-| lock_corners (lock_typical at tt) | 1 | 1 | 0 (missed) | 1 | 1 | schematic and model |
-| lock_phase (ps peak to peak) | at most 10 | 2.81 | 4.75 | 1.64 | 3.21 | schematic |
-| agreement (%) | at most 20 | 6.88 | 93.96 (missed) | 7.14 | 33.33 (missed) | schematic and model |
-| loop_deck_time (ns) | at most 1000 | 995 | 996 | 994 | 991 | schematic |
-| mismatch_spur (dBc), 4 samples | at most -45 | -65.95 to -65.85 | -64.77 to -64.74 | -67.57 to -67.42 | -64.51 to -64.45 | model |
-| jitter (ps rms, 10 kHz to 50 MHz, an estimate from sensitivities and device noise) | at most 1.5 (stretch 1.2) | 0.462 | 0.527 | 0.394 | 0.570 | model |
-| lock_time (us), worst of 40 starts | at most 10 | 9.37 | 8.70 | 9.41 | 8.61 | model, RTL in cocotb |
-| bandwidth (MHz), fine-gear records at 0.3, 1 and 3 ps | 1 to 4 | 1.14 | 3.76 | 0.96 (missed) | 3.95 | model |
-| peaking (dB) | at most 1 | 0.56 | 0.55 | 0.61 | 0.63 | model |
-| lock_drops | 0 | 0 | 0 | 1 (missed) | 5 (missed) | model |
+| power (mW) | at most 90 (stretch 15) | 14.0 | | | | extracted core |
+| bias_settle (ns) | at most 80 | 50.8 | 55.7 | 46.2 | 62.7 | extracted core |
+| lock_corners (lock_typical at tt) | 1 | 0 (missed) | LOCK_SH | LOCK_FC | 0 (missed) | extracted core and model |
+| lock_phase (ps peak to peak) | at most 10 | 2.39 | PP_SH | PP_FC | 7.64 | extracted core |
+| agreement (%) | at most 20 | 11.93 | AG_SH | AG_FC | 83.40 (missed) | extracted core and model |
+| loop_deck_time (ns) | at most 1000 | 995 | DT_SH | DT_FC | 991 | extracted core |
+| mismatch_spur (dBc), 4 samples | at most -45 | -66.15 to -66.09 | -64.84 to -64.76 | -67.82 to -67.64 | -64.66 to -64.59 | model |
+| jitter (ps rms, 10 kHz to 50 MHz, an estimate from sensitivities and device noise) | at most 1.5 (stretch 1.2) | 0.458 | 0.530 | 0.384 | 0.590 | model |
+| lock_time (us), worst of 40 starts | at most 10 | none (missed) | 10.12 (missed) | 9.20 | 10.07 (missed) | model, RTL in cocotb |
+| bandwidth (MHz), fine-gear records at 0.3, 1 and 3 ps | 1 to 4 | 1.11 | 3.75 | none (missed) | none (missed) | model |
+| peaking (dB) | at most 1 | 0.59 | 0.52 | none (missed) | none (missed) | model |
+| lock_drops | 0 | 0 | 0 | none (missed) | none (missed) | model |
 | logic_bench, logic_reset (failures, unknowns) | 0 | 0, 0 | | | | RTL |
 
-The block rows of the project's own hold at every corner but one. The snapshot's summed count is off by at most 1 cycle, the phase detector flips at -1.45 to -7.9 ps with its hysteresis within 0.18 ps, the retime keeps 197 ps or more of hold margin, and the bias settles within 63 ns of enable against the sequencer's 160 ns wait. The divider's first stage divides by 3 at 3.6 GHz at ss_cold, so the divider bench stops there and its four rows are listed. The reference spur, the drawn core and the logic's flow are not built yet.
+The drawn core moved several loop figures that held on the schematic. In the model, 2 of the 40 lock starts at tt (landing at mean code 4.6) did not lock within 45 us, lock time at ss_hot and ss_cold went just over 10 us, and at ff_cold and ss_cold both 3 ps transfer records at 0.708 MHz left the fine gear, so bandwidth, peaking and lock drops have no figure there. The closed loop on transistors at tt held 2.39 ps peak to peak with 0.16 ps of drift, but its start check read no correction, and at ss_cold it drifted -3.58 ps over its judged window. Band overlap at ss_hot is 0.46 MHz, since the carry into bit 6 steps 1.09 LSB there. Each miss stands in `signoff/pending` with its attempts.
 
-The closed loop runs every analog block on transistors with the logic in d_cosim, in two runs. A settling run on the model fitted at the corner takes the loop from 25 ps off into lock. The loop deck then reads its own word and flip point with the logic held, starts in the fine gear close to lock, and is judged over 20 cycles before a 4 ps REF step that row agreement compares with the model started from the same logic state. Lock needs every count right, the phase within 10 ps peak to peak, under 1 ps of drift and a mean fine code of 4 to 11. At ss_hot the closed run drifts -1.86 ps over its judged window, since the deck's word lies 0.06 unit above where the running loop balances. The design notes give the loop's figures and history (sections Loop gains, Loop bench in two runs).
+The block rows of the project's own hold at every corner but one. The snapshot's summed count is off by at most 1 cycle, the phase detector flips at -1.45 to -7.9 ps with its hysteresis within 0.18 ps, the retime keeps 197 ps or more of hold margin, and the bias settles within 63 ns of enable against the sequencer's 160 ns wait. The divider's first stage divides by 3 at 3.6 GHz at ss_cold, so the divider bench stops there and its four rows are listed. The logic's flow is not built yet.
+
+The closed loop runs every analog block on transistors with the logic in d_cosim, in two runs. A settling run on the model fitted at the corner takes the loop from 25 ps off into lock. The loop deck then reads its own word and flip point with the logic held, starts in the fine gear close to lock, and is judged over 20 cycles before a 4 ps REF step that row agreement compares with the model started from the same logic state. Lock needs every count right, the phase within 10 ps peak to peak, under 1 ps of drift, a correction of the right sign in the first 10 cycles and a mean fine code of 4 to 11. The design notes give the loop's figures and history (sections Loop gains, Loop bench in two runs, Drawn core).
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 

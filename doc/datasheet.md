@@ -115,23 +115,26 @@ The registers are 16 bits wide. Bits not listed read 0, and writes to the status
 
 ## Performance
 
-The figures of this section come from CI's clean-clone run at commit 6fb8ffd (schematic, or the model where it says so), at the four sign-off corners. Every figure but the closed loop's repeats those of the runs at commits 4b137e6 and c63d807 to the digits shown. ss_cold (ss, 1.71 V, -40 C, res and cap high, coil Q 10) became the fourth corner at the review of the corners, and the bias, buffer and fine unit changed for it in that commit (design notes, Bias over the corners). At ss_cold the divider's first stage divides by 3 at 3.6 GHz, so the divider's rows are not measured there; they stand in `signoff/pending`.
+The DCO figures below come from CI's clean-clone run at commit 02e0470, with the drawn core simulated from its extraction, and the buffer's from the schematic in the same run. The closed-loop table further down still gives the schematic's run at commit 6fb8ffd. At ss_cold the divider's first stage divides by 3 at 3.6 GHz, so the divider's rows are not measured there; they stand in `signoff/pending`.
 
 | Figure | tt | ss_hot | ff_cold | ss_cold | Limit |
 |---|---|---|---|---|---|
-| Lowest frequency, fine code 11 (GHz) | 2.776 | 2.490 | 3.112 | 2.491 | at most 3.12 |
-| Highest frequency, fine code 4 (GHz) | 3.613 | 3.358 | 3.893 | 3.377 | at least 3.28 |
-| Least band overlap (MHz) | 0.83 | 0.56 | 0.87 | 0.68 | at least 0.5 |
-| Largest fine step over 3.12 to 3.28 GHz (MHz) | 0.408 | 0.468 | 0.338 | 0.483 | at most 0.5 |
-| Mean fine step (MHz a unit) | 0.372 | 0.428 | 0.309 | 0.441 |  |
-| Coarse LSB (MHz) | 1.70 | 2.32 | 1.19 | 2.34 |  |
-| DCO tail (mA) | 3.48 | 3.63 | 3.45 | 2.46 |  |
-| Tank swing, differential peak (V) | 0.88 | 0.84 | 0.92 | 0.58 |  |
-| Device stress on the tank, largest gate-source, gate-drain, drain-source or bulk-source (V) | 1.806 | 1.719 | 1.895 | 1.713 | at most 1.95 |
+| Lowest frequency, fine code 11 (GHz) | 2.744 | 2.493 | 3.022 | 2.496 | at most 3.12 |
+| Highest frequency, fine code 4 (GHz) | 3.540 | 3.345 | 3.740 | 3.365 | at least 3.28 |
+| Least band overlap, every code in the band simulated whole (MHz) | 0.71 | 0.46 | 0.76 | 0.56 | at least 0.5 |
+| Largest fine step over 3.12 to 3.28 GHz (MHz) | 0.397 | 0.462 | 0.327 | 0.472 | at most 0.5 |
+| Mean fine step (MHz a unit) | 0.363 | 0.423 | 0.300 | 0.432 |  |
+| Coarse LSB (MHz) | 1.69 | 2.28 | 1.21 | 2.31 |  |
+| DCO tail (mA) | 3.50 | 3.65 | 3.48 | 2.47 |  |
+| Tank swing, differential peak (V) | 0.90 | 0.86 | 0.96 | 0.60 |  |
+| Device stress on the tank, largest gate-source, gate-drain, drain-source or bulk-source (V) | 1.808 | 1.725 | 1.896 | 1.716 | at most 1.95 |
+| Reference spur, one fine unit toggled every reference cycle (dBc) | -101.3 | -104.2 | -95.9 | -93.9 | at most -45 |
 | ck_ser duty cycle, 5 mismatch samples (%) | 50.19 to 50.55 | 50.66 to 51.11 | 49.87 to 50.27 | 50.31 to 50.67 | 47 to 53 |
 | Buffer supply, 5 samples (mA) | 1.97 to 2.01 | 1.73 to 1.76 | 2.22 to 2.27 | 1.71 to 1.74 |  |
 
 Every row of this table comes from CI's run, in which the tank drives the real output buffer and divider. The design notes explain why drain-to-bulk voltage is not counted and give each part of the figure.
+
+The closed-loop figures below are from CI's run at commit 6fb8ffd on the schematic. The README gives the closed loop's rows on the drawn core.
 
 | Closed loop on transistors | tt | ss_hot | ff_cold | ss_cold | Limit |
 |---|---|---|---|---|---|
