@@ -15,7 +15,7 @@ ilotxclock is transistor-level clocking IP on SKY130. Its first product is the 3
 
 ## Results
 
-The figures of the PLL come from the clean-clone run of `.ci/run` at commit RUN5 (RUN5NOTE). Every bench that holds the DCO core simulates the drawn core from its extraction, and the other analog blocks from their schematics. The run passed TESTS tests, and both configurations ended in VERDICT, with every miss listed in `signoff/pending`. The drawn core alone (`signoff/dco_core.toml`) passes DRC, LVS and row core_range at every corner (260.3, 65.5, 97.8 and 84.7 MHz of margin at tt, ss_hot, ff_cold and ss_cold; datasheet, Layout).
+The figures of the PLL come from the clean-clone run of `.ci/run` at commit 9ec324a (the design committed here; only documents and `signoff/pending` changed after it). Every bench that holds the DCO core simulates the drawn core from its extraction, and the other analog blocks from their schematics. The run passed 695 tests, and the drawn core's configuration ended in `SIGNOFF PASS`. The PLL's ended in an error, because the loop bench stopped at ff_cold before its figures, so rows lock_phase and loop_deck_time had no value there and were not yet listed. They are listed now with every other miss in `signoff/pending`, and no run has been made since. The drawn core alone (`signoff/dco_core.toml`) passes DRC, LVS and row core_range at every corner (260.3, 65.5, 97.8 and 84.7 MHz of margin at tt, ss_hot, ff_cold and ss_cold; datasheet, Layout).
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_cold | From |
 |---|---|---|---|---|---|---|
@@ -28,10 +28,10 @@ The figures of the PLL come from the clean-clone run of `.ci/run` at commit RUN5
 | duty_cycle (%), 5 mismatch samples | 47 to 53 | 50.19 to 50.55 | 50.66 to 51.11 | 49.87 to 50.27 | 50.31 to 50.67 | schematic |
 | power (mW) | at most 90 (stretch 15) | 14.0 | | | | extracted core |
 | bias_settle (ns) | at most 80 | 50.8 | 55.7 | 46.2 | 62.7 | extracted core |
-| lock_corners (lock_typical at tt) | 1 | 0 (missed) | LOCK_SH | LOCK_FC | 0 (missed) | extracted core and model |
-| lock_phase (ps peak to peak) | at most 10 | 2.39 | PP_SH | PP_FC | 7.64 | extracted core |
-| agreement (%) | at most 20 | 11.93 | AG_SH | AG_FC | 83.40 (missed) | extracted core and model |
-| loop_deck_time (ns) | at most 1000 | 995 | DT_SH | DT_FC | 991 | extracted core |
+| lock_corners (lock_typical at tt) | 1 | 0 (missed) | 0 (missed) | none (missed) | 0 (missed) | extracted core and model |
+| lock_phase (ps peak to peak) | at most 10 | 2.39 | 4.08 | none (missed) | 7.64 | extracted core |
+| agreement (%) | at most 20 | 11.93 | 77.97 (missed) | none (missed) | 83.40 (missed) | extracted core and model |
+| loop_deck_time (ns) | at most 1000 | 995 | 996 | none (missed) | 991 | extracted core |
 | mismatch_spur (dBc), 4 samples | at most -45 | -66.15 to -66.09 | -64.84 to -64.76 | -67.82 to -67.64 | -64.66 to -64.59 | model |
 | jitter (ps rms, 10 kHz to 50 MHz, an estimate from sensitivities and device noise) | at most 1.5 (stretch 1.2) | 0.458 | 0.530 | 0.384 | 0.590 | model |
 | lock_time (us), worst of 40 starts | at most 10 | none (missed) | 10.12 (missed) | 9.20 | 10.07 (missed) | model, RTL in cocotb |
@@ -40,7 +40,7 @@ The figures of the PLL come from the clean-clone run of `.ci/run` at commit RUN5
 | lock_drops | 0 | 0 | 0 | none (missed) | none (missed) | model |
 | logic_bench, logic_reset (failures, unknowns) | 0 | 0, 0 | | | | RTL |
 
-The drawn core moved several loop figures that held on the schematic. In the model, 2 of the 40 lock starts at tt (landing at mean code 4.6) did not lock within 45 us, lock time at ss_hot and ss_cold went just over 10 us, and at ff_cold and ss_cold both 3 ps transfer records at 0.708 MHz left the fine gear, so bandwidth, peaking and lock drops have no figure there. The closed loop on transistors at tt held 2.39 ps peak to peak with 0.16 ps of drift, but its start check read no correction, and at ss_cold it drifted -3.58 ps over its judged window. Band overlap at ss_hot is 0.46 MHz, since the carry into bit 6 steps 1.09 LSB there. Each miss stands in `signoff/pending` with its attempts.
+The drawn core moved several loop figures that held on the schematic. In the model, 2 of the 40 lock starts at tt (landing at mean code 4.6) did not lock within 45 us, lock time at ss_hot and ss_cold went just over 10 us, and at ff_cold and ss_cold both 3 ps transfer records at 0.708 MHz left the fine gear, so bandwidth, peaking and lock drops have no figure there. The closed loop on transistors at tt held 2.39 ps peak to peak with 0.16 ps of drift, but its start check read no correction, at ss_hot and ss_cold it drifted -1.29 and -3.58 ps over its judged window, and at ff_cold the bench stopped before its figures. Band overlap at ss_hot is 0.46 MHz, since the carry into bit 6 steps 1.09 LSB there. Each miss stands in `signoff/pending` with its attempts.
 
 The block rows of the project's own hold at every corner but one. The snapshot's summed count is off by at most 1 cycle, the phase detector flips at -1.45 to -7.9 ps with its hysteresis within 0.18 ps, the retime keeps 197 ps or more of hold margin, and the bias settles within 63 ns of enable against the sequencer's 160 ns wait. The divider's first stage divides by 3 at 3.6 GHz at ss_cold, so the divider bench stops there and its four rows are listed. The logic's flow is not built yet.
 
@@ -80,23 +80,24 @@ The project needs `signoff`, the sign-off tool of this workplace, on the PATH. `
 
 ## Run time
 
-CI installs, builds and tests in about 2 minutes, builds the drawn core in under a minute, and then signs off every bench at every corner in parallel. In the run at commit 468b2aa on eight cores the whole of CI took 29 minutes and 150 minutes of CPU time (user and system, from `time`), which bounds the sign-off's single-core minutes from above and stays under the 200 that let a 2-core machine land within CI's 120 minutes. Other work shared the machine during that run. The table gives each bench's wall time summed over its runs, from the run folders' file times. Every deck runs one ngspice thread. The loop and model benches run their block decks in a second process beside the main run (for the loop at tt about 2.7 minutes beside 16.6 minutes of loop deck, from the run folder of the clean-clone run at commit 265bf6c).
+CI installs, builds and tests in about 2 minutes, builds the drawn core in under a minute, and then signs off every configuration, each bench at every corner in parallel. The table gives each bench's wall time summed over its runs, from the run folders' file times of the clean-clone run at commit 9ec324a on eight cores, where the sign-off of the PLL's rows took 29 minutes. Every deck runs one ngspice thread, and the loop and model benches run their block decks in a second process beside the main run.
 
-| Bench | Runs | Transistor ns a run | Wall minutes, all runs |
-|---|---|---|---|
-| loop | 4 corners | 991 to 996 of loop deck, 1494 of block decks | 73.6 |
-| model | 4 corners | 1934 of block and noise decks | 33.6 |
-| buffer | 4 corners, 5 samples each | 120 | 7.2 |
-| bias | 4 corners | 1000 | 6.4 |
-| snapshot | 4 corners | 355 | 6.2 |
-| mismatch | 4 corners, 4 samples each | 54 | 4.5 |
-| bbpd | 4 corners | 1426 | 3.5 |
-| divider | 4 corners | 130 (stops early at ss_cold) | 3.1 |
-| dco_range | 4 corners | 54 | 2.5 |
-| core (drawn core) | 4 corners | 18 (9 where the low end fails) | 1.4 |
-| retime | 4 corners | 132 | 1.1 |
-| logic | 1 | RTL only | 0.8 |
-| faults | 5 | as the benches they patch | 5.9 |
-| in all | | | 149.8 |
+| Bench | Runs | Wall minutes, all runs |
+|---|---|---|
+| loop | 4 corners (ff_cold stopped after 7 minutes, see `signoff/pending`) | 77.9 |
+| model | 4 corners | 40.9 |
+| spur | 4 corners | 9.6 |
+| dco_range | 4 corners | 8.6 |
+| bias | 4 corners | 8.3 |
+| snapshot | 4 corners | 6.9 |
+| buffer | 4 corners, 5 samples each | 6.6 |
+| mismatch | 4 corners, 4 samples each | 6.1 |
+| bbpd | 4 corners | 4.0 |
+| divider | 4 corners | 3.3 |
+| retime | 4 corners | 1.9 |
+| logic | 1 | 0.7 |
+| in all, without the faults | | 174.8 |
+
+A whole loop corner on the drawn core takes about 24 minutes against about 17 on the schematic, so with ff_cold run to its end and the faults (two of which now rebuild the layout and rerun dco_range or mismatch) the sign-off run comes to roughly 210 single-core minutes, over the 200 that let a 2-core machine land within CI's 120 minutes. That is not mended yet.
 
 The design notes (section Run time) hold the history of CI's time and what was tried to shorten it.
