@@ -164,3 +164,5 @@ Each failure met while designing, with its cause and its fix.
 - **Noise estimate on a flat core.** The tail node was written as a path of the schematic's hierarchy, and the flicker device list let the schematic wrapper replace the drawn core. Fix: both are found by their nets in the deck's whole text.
 - **Bank stand-ins rewritten under a running deck.** Every deck rewrote the included file of bank stand-ins, which a deck of the second process could be reading. Fix: the file is replaced whole, and only when it changes.
 - **Reference spur step read from ckv32.** The spur bench's first run took the fine step from the alternating ckv32 periods and read 0.315 MHz against 0.360 MHz from the tank's own crossings, cause not found. Fix: the step is counted in tank crossings between switching instants, which agrees with the 50 MHz line.
+- **Stand-ins' file lost between threads.** The staged file for the bank stand-ins was named by the process id, and the loop bench's threads share one, so one thread's rename took the file from under the other, and the loop stopped at ss_hot and ff_cold in CI's run at 02e0470. Fix: a unique staged file from mkstemp.
+- **Loop at ff_cold stops on the drawn core.** In CI's run at 9ec324a the loop bench at ff_cold stopped with "a moment lies outside the simulated time", so lock_phase and loop_deck_time had no value there. Not mended yet, cause not found.
