@@ -98,6 +98,6 @@ CI installs, builds and tests in about 2 minutes, builds the drawn core in under
 | logic | 1 | 0.7 |
 | in all, without the faults | | 174.8 |
 
-A whole loop corner on the drawn core takes about 24 minutes against about 17 on the schematic, so with ff_cold run to its end and the faults (two of which now rebuild the layout and rerun dco_range or mismatch) the sign-off run comes to roughly 210 single-core minutes, over the 200 that let a 2-core machine land within CI's 120 minutes. That is not mended yet.
+The whole of CI took 37 minutes and 199 minutes of CPU time (user 192.4, system 6.5, from `time`), with all four of the PLL's faults caught in 5.7 minutes. A whole loop corner on the drawn core takes about 24 minutes against about 17 on the schematic, so with ff_cold run to its end the CPU time would come to about 215 minutes, over the 200 that let a 2-core machine land within CI's 120 minutes. That is not mended yet.
 
 The design notes (section Run time) hold the history of CI's time and what was tried to shorten it.
