@@ -52,8 +52,8 @@ class Corner:
         # Bank stand-ins go in a file of their own, because the benches that
         # count devices read the deck's text with the last definition winning,
         # and the schematic's wrapper and the stand-ins would then place each other.
-        # The file is replaced whole and only when it changes, since a deck
-        # of a second process may be reading it.
+        # The file is replaced whole and only when it changes, since a deck of
+        # another thread or process may be reading it.
         parts = drawn_parts(self.netlist.read_text(), self.vdd) if self.netlist.exists() else ""
         if parts:
             path = self.folder / DRAWN_PARTS
