@@ -35,7 +35,7 @@ xdriven q hold vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd
 
 * delay cell
 * Four stages up to the flop clocks put it about 230 ps after ckv32 at tt
-* (180 to 300 ps over corners), well before the logic's earliest change at 0.5 ns.
+* (180 to 300 ps over corners), well before 0.5 ns, the earliest that the datasheet lets f_sel change.
 xdelay1p delay1 ckv32 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ small load on ckv32
 xdelay1n delay1 ckv32 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 xdelay2p delay2 delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ taper of about three

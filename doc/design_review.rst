@@ -562,3 +562,9 @@ of the model on the test tank. Each row says how far its fix is built.
        single-core minutes of bench and fault runs in all, and 25 minutes
        for the whole of CI (README, Run time). The closed run misses lock
        at ss_hot (``signoff/pending``).
+   * - R19
+     - ``f_sel`` from a kit flop on ckv32 with no clock tree: at ff_cold
+       the retime takes the new word a cycle early.
+     - medium
+     - ``f_sel`` changes 0.5 ns or more after ckv32.
+     - No project bench; listed under flow in ``signoff/pending``.

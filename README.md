@@ -42,7 +42,7 @@ The figures of the PLL come from the clean-clone run of `.ci/run` at commit 9ec3
 
 The drawn core moved several loop figures that held on the schematic. In the model, 2 of the 40 lock starts at tt (landing at mean code 4.6) did not lock within 45 us, lock time at ss_hot and ss_cold went just over 10 us, and at ff_cold and ss_cold both 3 ps transfer records at 0.708 MHz left the fine gear, so bandwidth, peaking and lock drops have no figure there. The closed loop on transistors at tt held 2.39 ps peak to peak with 0.16 ps of drift, but its start check read no correction, at ss_hot and ss_cold it drifted -1.29 and -3.58 ps over its judged window, and at ff_cold the bench stopped before its figures. Band overlap at ss_hot is 0.46 MHz, since the carry into bit 6 steps 1.09 LSB there. Each miss stands in `signoff/pending` with its attempts.
 
-The block rows of the project's own hold at every corner but one. The snapshot's summed count is off by at most 1 cycle, the phase detector flips at -1.45 to -7.9 ps with its hysteresis within 0.18 ps, the retime keeps 197 ps or more of hold margin, and the bias settles within 63 ns of enable against the sequencer's 160 ns wait. The divider's first stage divides by 3 at 3.6 GHz at ss_cold, so the divider bench stops there and its four rows are listed. The logic's flow is not built yet.
+The block rows of the project's own hold at every corner but one. The snapshot's summed count is off by at most 1 cycle, the phase detector flips at -1.45 to -7.9 ps with its hysteresis within 0.18 ps, the retime keeps 197 ps or more of hold margin while `f_sel` changes 0.5 ns or more after ckv32, which the logic's flow must hold, and the bias settles within 63 ns of enable against the sequencer's 160 ns wait. The divider's first stage divides by 3 at 3.6 GHz at ss_cold, so the divider bench stops there and its four rows are listed. The logic's flow is not built yet.
 
 The closed loop runs every analog block on transistors with the logic in d_cosim, in two runs. A settling run on the model fitted at the corner takes the loop from 25 ps off into lock. The loop deck then reads its own word and flip point with the logic held, starts in the fine gear close to lock, and is judged over 20 cycles before a 4 ps REF step that row agreement compares with the model started from the same logic state. Lock needs every count right, the phase within 10 ps peak to peak, under 1 ps of drift, a correction of the right sign in the first 10 cycles and a mean fine code of 4 to 11. The design notes give the loop's figures and history (sections Loop gains, Loop bench in two runs, Drawn core).
 

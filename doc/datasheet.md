@@ -53,7 +53,7 @@ Leaving acquisition, the integrator takes `shift_word` when `shift_load` is high
 | bias_en, dco_en | out | ref_clk | bias and DCO enables |
 | arm | out | ref_clk | restart arm of the snapshot and divider |
 | coarse[8:0] | out | ref_clk | coarse bank code |
-| f_sel[15:0] | out | ckv32 | fine units to the retime flops |
+| f_sel[15:0] | out | ckv32 | fine units to the retime flops. Each line must change no earlier than 0.5 ns after ckv32 at the retime's inputs, so that the retime takes the word held before the edge |
 | lock | out | both | AND of the lock flags of the two domains |
 | bus_addr[2:0], bus_write, bus_wdata[15:0] | in | ref_clk | register bus, sampled on the rising edge |
 | bus_rdata[15:0] | out | ref_clk | addressed register, one cycle after its address |
@@ -93,7 +93,7 @@ A change between the fine and middle gears is not a loss of lock. The fine gear 
 
 ## Registers
 
-The registers are 16 bits wide. Bits not listed read 0, and writes to the status registers are ignored.
+The registers are 16 bits wide. Bits not listed read 0, and writes to the status registers are ignored. The registers leave reset on the second rising ref_clk edge after rst_n rises, since their reset is synchronised to ref_clk in two flops. A write on that edge or before it is lost, so the first write that takes effect is on the third rising edge.
 
 | Address | Register | Bits | Reset | Meaning |
 |---|---|---|---|---|
@@ -317,4 +317,5 @@ The PLL's benches simulate this extraction wherever they hold the core, so the D
 - The fine-gear bandwidth at a REF modulation of 3 ps is 0.96 MHz at ff_cold, under the 1 MHz of the row, and one transfer record there leaves the fine gear (lock_drops 1; 5 at ss_cold from the wander record with the 1/f^3 corner tripled). The closed loop on transistors drifts -1.86 ps over its judged window at ss_hot, so lock is missed there, and the loop's answer to a 4 ps REF step differs from the model's by 93.96 % at ss_hot and 33.33 % at ss_cold (clean-clone CI run at commit 265bf6c).
 - Figures of this sheet that name a run before commit 02e0470 come from the schematic with its estimated wire loads, which were far from the drawing (design notes, Drawn core). The DCO's flicker corner on the drawn core is about three times the schematic's.
 - The margin on lock time is thinnest at ff_cold (9.40 us against 10 us).
+- The logic's flow is not built, so nothing yet holds `f_sel`'s earliest change to 0.5 ns after ckv32. With `f_sel` taken straight from a kit flop on ckv32 and no clock tree, the retime fails at ff_cold: it takes the new word, one cycle early, so the bank moves when the logic's output arrives rather than at the delayed clock. The retime bench drives `f_sel` 0.5 ns after ckv32, so it does not show this case.
 - The closed-loop bench on transistors still runs `txpll_loop` alone from presets and finds its band by simulation. The sequencer, band search, lock detection and registers of `txpll_top` have run in CI only in the logic bench and the model's lock sweep, around a Python model of the analog blocks. `make loop_top` runs `txpll_top` whole on transistors at tt outside CI. In its run at commit a7fd14b the logic locked at 3.77 us with a summed count of 2048 and a mean fine code of 7.48, and the last 20 cycles held 1.88 ps of phase peak to peak (design notes, Whole logic on transistors).
