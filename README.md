@@ -15,7 +15,7 @@ ilotxclock is transistor-level clocking IP on SKY130. Its first product is the 3
 
 ## Results
 
-The figures of the PLL come from the clean-clone run of `.ci/run` at commit 9ec324a (the design committed here; only documents and `signoff/pending` changed after it). Every bench that holds the DCO core simulates the drawn core from its extraction, and the other analog blocks from their schematics. The run passed 695 tests, and the drawn core's configuration ended in `SIGNOFF PASS`. The PLL's ended in an error, because the loop bench stopped at ff_cold before its figures, so rows lock_phase and loop_deck_time had no value there and were not yet listed. They are listed now with every other miss in `signoff/pending`, and no run has been made since. The drawn core alone (`signoff/dco_core.toml`) passes DRC, LVS and row core_range at every corner (260.3, 65.5, 97.8 and 84.7 MHz of margin at tt, ss_hot, ff_cold and ss_cold; datasheet, Layout).
+The figures of the PLL come from the clean-clone run of `.ci/run` at commit 9ec324a (the design committed here; only documents and `signoff/pending` changed after it). Every bench that holds the DCO core simulates the drawn core from its extraction, and the other analog blocks from their schematics. The run passed 695 tests, and the drawn core's configuration ended in `SIGNOFF PASS`. The PLL's ended in an error, because the loop bench stopped at ff_cold before its figures, so rows lock_phase and loop_deck_time had no value there and were not yet listed. They are listed now with every other miss in `signoff/pending`. The clean-clone run at commit 664eadd, whose circuits, benches and logic are those of 9ec324a, gave the same figures at every row and ended in `SIGNOFF OPEN`, with every miss listed. The drawn core alone (`signoff/dco_core.toml`) passes DRC, LVS and row core_range at every corner (260.3, 65.5, 97.8 and 84.7 MHz of margin at tt, ss_hot, ff_cold and ss_cold; datasheet, Layout).
 
 | Row | Limit | tt | ss_hot | ff_cold | ss_cold | From |
 |---|---|---|---|---|---|---|
@@ -98,6 +98,6 @@ CI installs, builds and tests in about 2 minutes, builds the drawn core in under
 | logic | 1 | 0.7 |
 | in all, without the faults | | 174.8 |
 
-The whole of CI took 37 minutes and 199 minutes of CPU time (user 192.4, system 6.5, from `time`), with all four of the PLL's faults caught in 5.7 minutes. A whole loop corner on the drawn core takes about 24 minutes against about 17 on the schematic, so with ff_cold run to its end the CPU time would come to about 215 minutes, over the 200 that let a 2-core machine land within CI's 120 minutes. That is not mended yet.
+The whole of CI took 37 minutes and 199 minutes of CPU time (user 192.4, system 6.5, from `time`), with all four of the PLL's faults caught in 5.7 minutes. A whole loop corner on the drawn core takes about 24 minutes against about 17 on the schematic, so with ff_cold run to its end the CPU time would come to about 215 minutes, over the 200 that let a 2-core machine land within CI's 120 minutes. That is not mended yet. The clean-clone run at commit 664eadd, on the same design and on eight cores, took 64 minutes and 349 minutes of CPU time (user 342.5, system 6.4, from `time`): each bench took 1.3 to 2.7 times its wall time in the table, 313 minutes in all without the faults, and a loop corner took 42 to 43 minutes (ff_cold stopped after 17), so that machine ran slower than the one of the table.
 
 The design notes (section Run time) hold the history of CI's time and what was tried to shorten it.
